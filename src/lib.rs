@@ -1,0 +1,3 @@
+pub mod char;
+pub mod liberty;
+pub mod spice;

@@ -1,0 +1,100 @@
+use std::fmt;
+
+#[derive(Debug, Clone)]
+pub struct Document {
+    pub items: Vec<Statement>,
+}
+
+#[derive(Debug, Clone)]
+pub enum Statement {
+    Group(Group),
+    Simple(Simple),
+    Complex(Complex),
+    Comment(Comment),
+}
+
+#[derive(Debug, Clone)]
+pub struct Group {
+    pub name: String,
+    pub args: Vec<String>,
+    pub body: Vec<Statement>,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone)]
+pub struct Simple {
+    pub name: String,
+    pub value: String,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone)]
+pub struct Complex {
+    pub name: String,
+    pub args: Vec<String>,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone)]
+pub struct Comment {
+    pub text: String,
+    pub line: usize,
+}
+
+// line numbers are where a node was read, so they take no part in equality
+impl PartialEq for Group {
+    fn eq(&self, other: &Self) -> bool {
+        self.name == other.name && self.args == other.args && self.body == other.body
+    }
+}
+
+impl PartialEq for Simple {
+    fn eq(&self, other: &Self) -> bool {
+        self.name == other.name && self.value == other.value
+    }
+}
+
+impl PartialEq for Complex {
+    fn eq(&self, other: &Self) -> bool {
+        self.name == other.name && self.args == other.args
+    }
+}
+
+impl PartialEq for Comment {
+    fn eq(&self, other: &Self) -> bool {
+        self.text == other.text
+    }
+}
+
+impl PartialEq for Statement {
+    fn eq(&self, other: &Self) -> bool {
+        match (self, other) {
+            (Statement::Group(a), Statement::Group(b)) => a == b,
+            (Statement::Simple(a), Statement::Simple(b)) => a == b,
+            (Statement::Complex(a), Statement::Complex(b)) => a == b,
+            (Statement::Comment(a), Statement::Comment(b)) => a == b,
+            _ => false,
+        }
+    }
+}
+
+impl PartialEq for Document {
+    fn eq(&self, other: &Self) -> bool {
+        self.items == other.items
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct ParseError {
+    pub file: String,
+    pub line: usize,
+    pub message: String,
+}
+
+impl fmt::Display for ParseError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}:{}: {}", self.file, self.line, self.message)
+    }
+}
+
+impl std::error::Error for ParseError {}
