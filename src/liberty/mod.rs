@@ -1,3 +1,11 @@
+pub mod check;
+pub mod lexer;
+pub mod parser;
+pub mod text;
 pub mod tree;
+pub mod writer;
 
+pub use parser::{parse, read};
+pub use text::{number, numbers, unquote};
 pub use tree::*;
+pub use writer::write;

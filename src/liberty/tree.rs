@@ -98,3 +98,35 @@ impl fmt::Display for ParseError {
 }
 
 impl std::error::Error for ParseError {}
+
+impl Group {
+    pub fn simple(&self, name: &str) -> Option<&Simple> {
+        self.body.iter().find_map(|statement| match statement {
+            Statement::Simple(simple) if simple.name == name => Some(simple),
+            _ => None,
+        })
+    }
+
+    pub fn complex(&self, name: &str) -> Option<&Complex> {
+        self.body.iter().find_map(|statement| match statement {
+            Statement::Complex(complex) if complex.name == name => Some(complex),
+            _ => None,
+        })
+    }
+
+    pub fn groups<'a>(&'a self, name: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
+        self.body.iter().filter_map(move |statement| match statement {
+            Statement::Group(group) if group.name == name => Some(group),
+            _ => None,
+        })
+    }
+}
+
+impl Document {
+    pub fn library(&self) -> Option<&Group> {
+        self.items.iter().find_map(|statement| match statement {
+            Statement::Group(group) => Some(group),
+            _ => None,
+        })
+    }
+}
