@@ -1,4 +1,5 @@
 pub mod check;
+pub mod interp;
 pub mod lexer;
 pub mod parser;
 pub mod text;
