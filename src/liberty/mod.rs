@@ -1,4 +1,5 @@
 pub mod check;
+pub mod function;
 pub mod interp;
 pub mod lexer;
 pub mod parser;
