@@ -43,6 +43,14 @@ mod tests {
                     values (\"1\");\n        }\n      }\n      internal_power () {\n        rise_power (t) {\n          \
                     values (\"2\");\n        }\n      }\n    }\n    test_cell () {\n      pin (A) {\n      }\n    }\n  }\n}\n";
         let counts = count(&parse(text, "test.lib").unwrap());
-        assert_eq!(counts, Counts { cells: 1, pins: 2, timing: 1, tables: 2 });
+        assert_eq!(
+            counts,
+            Counts {
+                cells: 1,
+                pins: 2,
+                timing: 1,
+                tables: 2
+            }
+        );
     }
 }

@@ -137,7 +137,7 @@ impl Parser<'_> {
         loop {
             match self.peek() {
                 Some(Token::And) => self.position += 1,
-                // operands side by side are an implicit AND
+                // juxtaposition is AND
                 Some(Token::Name(_) | Token::Not | Token::Open) => {}
                 _ => return Ok(expr),
             }
@@ -162,7 +162,10 @@ impl Parser<'_> {
                 "0" => Expr::Const(false),
                 "1" => Expr::Const(true),
                 _ if name.starts_with(|first: char| first.is_ascii_digit()) => {
-                    return Err(format!("{name} is not a pin or constant in function {}", self.text));
+                    return Err(format!(
+                        "{name} is not a pin or constant in function {}",
+                        self.text
+                    ));
                 }
                 _ => Expr::Var(name),
             },
@@ -181,7 +184,7 @@ impl Parser<'_> {
 mod tests {
     use super::*;
 
-    // every assignment of the named inputs, as a lookup closure per row
+    // all input assignments
     fn truth_table(names: &[&str], check: impl Fn(&dyn Fn(&str) -> bool, &[bool])) {
         for row in 0..1usize << names.len() {
             let bits: Vec<bool> = (0..names.len()).map(|bit| row >> bit & 1 == 1).collect();
@@ -200,23 +203,43 @@ mod tests {
 
     #[test]
     fn kit_functions() {
-        agrees("!(!A_N*B*C)", &["A_N", "B", "C"], |v| !(!v[0] && v[1] && v[2]));
-        agrees("((A1*A2)+B1)", &["A1", "A2", "B1"], |v| (v[0] && v[1]) || v[2]);
-        agrees("!((A1*A2)+(B1*B2)+C1)", &["A1", "A2", "B1", "B2", "C1"], |v| {
-            !((v[0] && v[1]) || (v[2] && v[3]) || v[4])
+        agrees("!(!A_N*B*C)", &["A_N", "B", "C"], |v| {
+            !(!v[0] && v[1] && v[2])
         });
-        agrees("(A0*!S)+(S*A1)", &["A0", "S", "A1"], |v| if v[1] { v[2] } else { v[0] });
+        agrees("((A1*A2)+B1)", &["A1", "A2", "B1"], |v| {
+            (v[0] && v[1]) || v[2]
+        });
+        agrees(
+            "!((A1*A2)+(B1*B2)+C1)",
+            &["A1", "A2", "B1", "B2", "C1"],
+            |v| !((v[0] && v[1]) || (v[2] && v[3]) || v[4]),
+        );
+        agrees("(A0*!S)+(S*A1)", &["A0", "S", "A1"], |v| {
+            if v[1] {
+                v[2]
+            } else {
+                v[0]
+            }
+        });
         agrees("!(A^B)", &["A", "B"], |v| v[0] == v[1]);
     }
 
     #[test]
     fn operator_forms() {
         agrees("A B' | C", &["A", "B", "C"], |v| (v[0] && !v[1]) || v[2]);
-        agrees("A & B ^ C + D", &["A", "B", "C", "D"], |v| ((v[0] && v[1]) ^ v[2]) || v[3]);
+        agrees("A & B ^ C + D", &["A", "B", "C", "D"], |v| {
+            ((v[0] && v[1]) ^ v[2]) || v[3]
+        });
         agrees("A | B ^ C", &["A", "B", "C"], |v| v[0] || (v[1] ^ v[2]));
         agrees("!A'", &["A"], |v| v[0]);
-        assert_eq!(parse_function("1 * !0").unwrap().eval(&|_| false), true);
-        assert_eq!(parse_function("A * 0").unwrap(), Expr::And(Box::new(Expr::Var("A".into())), Box::new(Expr::Const(false))));
+        assert!(parse_function("1 * !0").unwrap().eval(&|_| false));
+        assert_eq!(
+            parse_function("A * 0").unwrap(),
+            Expr::And(
+                Box::new(Expr::Var("A".into())),
+                Box::new(Expr::Const(false))
+            )
+        );
     }
 
     #[test]

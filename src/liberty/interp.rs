@@ -1,15 +1,19 @@
-// the lower grid point of the interval used for x and the fraction of the way across it
+// lower grid point and fraction
 fn locate(index: &[f64], x: f64) -> (usize, f64) {
     if index.len() < 2 {
         return (0, 0.0);
     }
-    // outside the grid the first or last interval is extended, as OpenSTA does
+    // extrapolate from the end intervals, as OpenSTA does
     let lower = index[1..index.len() - 1]
         .iter()
         .take_while(|point| x >= **point)
         .count();
     let span = index[lower + 1] - index[lower];
-    let fraction = if span == 0.0 { 0.0 } else { (x - index[lower]) / span };
+    let fraction = if span == 0.0 {
+        0.0
+    } else {
+        (x - index[lower]) / span
+    };
     (lower, fraction)
 }
 
@@ -17,10 +21,15 @@ pub fn lookup(index_1: &[f64], index_2: &[f64], values: &[Vec<f64>], x1: f64, x2
     let (row, fraction_1) = locate(index_1, x1);
     let (column, fraction_2) = locate(index_2, x2);
     let next_row = if index_1.len() < 2 { row } else { row + 1 };
-    let next_column = if index_2.len() < 2 { column } else { column + 1 };
+    let next_column = if index_2.len() < 2 {
+        column
+    } else {
+        column + 1
+    };
 
     let low = values[row][column] * (1.0 - fraction_2) + values[row][next_column] * fraction_2;
-    let high = values[next_row][column] * (1.0 - fraction_2) + values[next_row][next_column] * fraction_2;
+    let high =
+        values[next_row][column] * (1.0 - fraction_2) + values[next_row][next_column] * fraction_2;
     low * (1.0 - fraction_1) + high * fraction_1
 }
 

@@ -20,7 +20,7 @@ pub struct Token {
     pub start: usize,
     pub end: usize,
     pub line: usize,
-    // an unescaped newline lies between the previous token and this one
+    // unescaped newline before this token
     pub newline: bool,
 }
 
@@ -168,7 +168,7 @@ pub fn tokens(text: &str, file: &str) -> Result<Vec<Token>, ParseError> {
             }
             _ if is_word(byte) => {
                 while position < bytes.len() && is_word(bytes[position]) {
-                    // a slash that opens a comment ends the word
+                    // comment opener ends a word
                     if bytes[position] == b'/'
                         && matches!(bytes.get(position + 1), Some(b'*') | Some(b'/'))
                     {
@@ -180,7 +180,10 @@ pub fn tokens(text: &str, file: &str) -> Result<Vec<Token>, ParseError> {
             }
             _ => {
                 let character = text[position..].chars().next().unwrap_or('?');
-                return Err(error(line, format!("stray character '{}'", character.escape_default())));
+                return Err(error(
+                    line,
+                    format!("stray character '{}'", character.escape_default()),
+                ));
             }
         };
 
@@ -201,7 +204,11 @@ mod tests {
     use super::*;
 
     fn kinds(text: &str) -> Vec<Kind> {
-        tokens(text, "test.lib").unwrap().iter().map(|token| token.kind).collect()
+        tokens(text, "test.lib")
+            .unwrap()
+            .iter()
+            .map(|token| token.kind)
+            .collect()
     }
 
     #[test]
@@ -242,7 +249,11 @@ mod tests {
         for character in ["@", "#", "%", "?", "`"] {
             let error = tokens(&format!("a : 1;\nb : {character};"), "test.lib").unwrap_err();
             assert_eq!(error.line, 2, "{character}");
-            assert!(error.message.contains("stray character"), "{}", error.message);
+            assert!(
+                error.message.contains("stray character"),
+                "{}",
+                error.message
+            );
         }
     }
 

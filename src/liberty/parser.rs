@@ -31,7 +31,7 @@ struct Parser<'a> {
     file: &'a str,
     tokens: Vec<Token>,
     position: usize,
-    // first group whose closing brace is indented unlike its opening line
+    // first badly indented closing brace
     misplaced: Option<(String, usize)>,
 }
 
@@ -78,7 +78,9 @@ impl Parser<'_> {
                     Statement::Group(group) => items.push(Statement::Group(group)),
                     _ => {
                         let name = self.raw(&token);
-                        return Err(self.error(token.line, format!("attribute {name} outside a group")));
+                        return Err(
+                            self.error(token.line, format!("attribute {name} outside a group"))
+                        );
                     }
                 },
                 kind => {
@@ -137,7 +139,10 @@ impl Parser<'_> {
             }
             kind => Err(self.error(
                 next.line,
-                format!("expected ':' or '(' after {name}, found {}", kind.describe()),
+                format!(
+                    "expected ':' or '(' after {name}, found {}",
+                    kind.describe()
+                ),
             )),
         }
     }
@@ -224,6 +229,8 @@ impl Parser<'_> {
         let mut body = Vec::new();
         loop {
             let Some(token) = self.peek() else {
+                // Blame the first group whose closing brace is indented unlike its opening,
+                // because brace counting alone finds the loss only at the end of the file.
                 let (name, line) = self
                     .misplaced
                     .clone()
@@ -251,7 +258,7 @@ impl Parser<'_> {
         }
     }
 
-    // the column of a token that opens its line, or None when text precedes it
+    // column of a line-leading token
     fn indentation(&self, offset: usize) -> Option<usize> {
         let before = &self.text[..offset];
         let line_start = before.rfind('\n').map_or(0, |newline| newline + 1);
@@ -287,7 +294,11 @@ mod tests {
 
     #[test]
     fn values_table() {
-        let doc = parse("g () {\n  values ( \\\n    \"1, 2\", \\\n    \"3, 4\" \\\n  );\n}\n", "t").unwrap();
+        let doc = parse(
+            "g () {\n  values ( \\\n    \"1, 2\", \\\n    \"3, 4\" \\\n  );\n}\n",
+            "t",
+        )
+        .unwrap();
         let values = doc.library().unwrap().complex("values").unwrap();
         assert_eq!(values.args, vec!["\"1, 2\"", "\"3, 4\""]);
     }
@@ -311,7 +322,10 @@ mod tests {
     #[test]
     fn missing_semicolon() {
         let error = fails("g () {\n  x : 1\n  y : 2;\n}\n");
-        assert_eq!((error.line, error.message.as_str()), (2, "missing semicolon after x"));
+        assert_eq!(
+            (error.line, error.message.as_str()),
+            (2, "missing semicolon after x")
+        );
         assert_eq!(fails("g () {\n  y : 2;\n  x : 1\n}\n").line, 3);
         assert_eq!(fails("g () {\n  c (1)\n  y : 2;\n}\n").line, 2);
     }
@@ -319,7 +333,10 @@ mod tests {
     #[test]
     fn unclosed_group() {
         let error = fails("library (x) {\n  cell (a) {\n    pin (A) {\n      d : 1;\n  }\n}\n");
-        assert_eq!((error.line, error.message.as_str()), (3, "group pin is not closed"));
+        assert_eq!(
+            (error.line, error.message.as_str()),
+            (3, "group pin is not closed")
+        );
         assert_eq!(fails("g () { h () { x : 1; }").line, 1);
     }
 

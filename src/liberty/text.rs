@@ -1,5 +1,8 @@
 pub fn unquote(raw: &str) -> String {
-    let inner = match raw.strip_prefix('"').and_then(|rest| rest.strip_suffix('"')) {
+    let inner = match raw
+        .strip_prefix('"')
+        .and_then(|rest| rest.strip_suffix('"'))
+    {
         Some(inner) => inner,
         None => raw,
     };
@@ -36,16 +39,24 @@ mod tests {
     fn unquote_strips_quotes_and_continuations() {
         assert_eq!(unquote("\"A1\""), "A1");
         assert_eq!(unquote("table_lookup"), "table_lookup");
-        assert_eq!(unquote("\"L L : - : L,\\\n  H - : - : N\""), "L L : - : L,  H - : - : N");
+        assert_eq!(
+            unquote("\"L L : - : L,\\\n  H - : - : N\""),
+            "L L : - : L,  H - : - : N"
+        );
     }
 
     #[test]
     fn number_lists() {
-        assert_eq!(numbers("\"0.0186, 0.51636, 1.263\"").unwrap(), vec![0.0186, 0.51636, 1.263]);
+        assert_eq!(
+            numbers("\"0.0186, 0.51636, 1.263\"").unwrap(),
+            vec![0.0186, 0.51636, 1.263]
+        );
         assert_eq!(numbers("1.27008e+06").unwrap(), vec![1.27008e6]);
         assert_eq!(numbers("\"-0.5,\\\n 2\"").unwrap(), vec![-0.5, 2.0]);
         assert!(numbers("\"1, , 2\"").unwrap_err().contains("1, , 2"));
-        assert!(numbers("\"1, x\"").unwrap_err().contains("x is not a number"));
+        assert!(numbers("\"1, x\"")
+            .unwrap_err()
+            .contains("x is not a number"));
         assert!(numbers("\"inf\"").is_err());
         assert_eq!(number("\"25\"").unwrap(), 25.0);
     }

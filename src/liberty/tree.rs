@@ -115,10 +115,12 @@ impl Group {
     }
 
     pub fn groups<'a>(&'a self, name: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
-        self.body.iter().filter_map(move |statement| match statement {
-            Statement::Group(group) if group.name == name => Some(group),
-            _ => None,
-        })
+        self.body
+            .iter()
+            .filter_map(move |statement| match statement {
+                Statement::Group(group) if group.name == name => Some(group),
+                _ => None,
+            })
     }
 }
 

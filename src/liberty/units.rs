@@ -34,7 +34,7 @@ const PREFIXES: [(&str, f64); 7] = [
     ("", 1.0),
 ];
 
-// the SI value of a unit such as "100ps" whose base unit is "s"
+// SI value of a unit string
 pub fn scale(text: &str, base: &str) -> Option<f64> {
     let digits = text.bytes().take_while(u8::is_ascii_digit).count();
     let multiplier = multiplier(&text[..digits])?;
@@ -57,7 +57,9 @@ pub fn capacitive_scale(args: &[String]) -> Option<f64> {
         return None;
     };
     let count = number(count).ok()?;
-    let multiplier = [1.0, 10.0, 100.0].into_iter().find(|allowed| *allowed == count)?;
+    let multiplier = [1.0, 10.0, 100.0]
+        .into_iter()
+        .find(|allowed| *allowed == count)?;
     let unit = unquote(unit).trim().to_lowercase();
     scale(&format!("1{unit}"), "f").map(|factor| multiplier * factor)
 }
@@ -187,13 +189,18 @@ mod tests {
 
     #[test]
     fn refused_unit() {
-        let group = library("  capacitive_load_unit (1,pf);\n  time_unit : \"1ms\";\n  voltage_unit : \"1Mv\";\n");
+        let group = library(
+            "  capacitive_load_unit (1,pf);\n  time_unit : \"1ms\";\n  voltage_unit : \"1Mv\";\n",
+        );
         let error = units(&group, "test.lib").unwrap_err();
         assert_eq!(error.line, 4);
         assert!(error.message.contains("voltage_unit"), "{}", error.message);
 
         let error = units(&library("  time_unit : \"1ns\";\n"), "test.lib").unwrap_err();
-        assert_eq!((error.line, error.message.as_str()), (1, "missing capacitive_load_unit"));
+        assert_eq!(
+            (error.line, error.message.as_str()),
+            (1, "missing capacitive_load_unit")
+        );
     }
 
     #[test]
@@ -208,7 +215,10 @@ mod tests {
             ("slew_lower_threshold_pct_fall", 10.0),
             ("slew_upper_threshold_pct_fall", 90.0),
         ];
-        let body: String = names.iter().map(|(name, value)| format!("  {name} : {value};\n")).collect();
+        let body: String = names
+            .iter()
+            .map(|(name, value)| format!("  {name} : {value};\n"))
+            .collect();
         let found = thresholds(&library(&body), "test.lib").unwrap();
         assert_eq!(found.input_rise, 0.5);
         assert_eq!(found.input_fall, 0.45);
@@ -217,7 +227,8 @@ mod tests {
         assert_eq!(found.slew_upper_fall, 0.9);
         assert_eq!(found.slew_derate, 1.0);
 
-        let error = thresholds(&library(&body[body.find('\n').unwrap() + 1..]), "test.lib").unwrap_err();
+        let error =
+            thresholds(&library(&body[body.find('\n').unwrap() + 1..]), "test.lib").unwrap_err();
         assert_eq!(error.message, "missing input_threshold_pct_rise");
     }
 }

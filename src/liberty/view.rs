@@ -101,7 +101,10 @@ pub fn library(doc: &Document, file: &str) -> Result<Library, ParseError> {
         .library()
         .ok_or_else(|| error(1, "no library group".to_string()))?;
     if group.name != "library" {
-        return Err(error(group.line, format!("the first group is {}, not library", group.name)));
+        return Err(error(
+            group.line,
+            format!("the first group is {}, not library", group.name),
+        ));
     }
 
     let reader = Reader {
@@ -208,7 +211,9 @@ impl Reader<'_> {
             return Err(self.error(complex.line, format!("{name} needs one quoted list")));
         };
         let values = numbers(list).map_err(|message| self.error(complex.line, message))?;
-        Ok(Some(values.into_iter().map(|value| value * scale).collect()))
+        Ok(Some(
+            values.into_iter().map(|value| value * scale).collect(),
+        ))
     }
 
     fn template(&self, group: &Group) -> Result<Template, ParseError> {
@@ -228,7 +233,7 @@ impl Reader<'_> {
 
     fn table(&self, group: &Group, templates: &[Template]) -> Result<Table, ParseError> {
         let template_name = self.name(group)?;
-        // scalar is built into Liberty and holds a single value
+        // built-in scalar template
         let scalar = Template {
             name: template_name.clone(),
             variable_1: None,
@@ -237,7 +242,10 @@ impl Reader<'_> {
             index_2: Vec::new(),
             line: group.line,
         };
-        let template = match templates.iter().find(|template| template.name == template_name) {
+        let template = match templates
+            .iter()
+            .find(|template| template.name == template_name)
+        {
             Some(template) => template,
             None if template_name == "scalar" => &scalar,
             None => {
@@ -259,11 +267,19 @@ impl Reader<'_> {
         let Some(complex) = group.complex("values") else {
             return Err(self.error(group.line, format!("{} without values", group.name)));
         };
-        let scale = if is_timing_table(&group.name) { self.units.time } else { 1.0 };
+        let scale = if is_timing_table(&group.name) {
+            self.units.time
+        } else {
+            1.0
+        };
         let mut rows = Vec::with_capacity(complex.args.len());
         for arg in &complex.args {
             let row = numbers(arg).map_err(|message| self.error(complex.line, message))?;
-            rows.push(row.into_iter().map(|value| value * scale).collect::<Vec<f64>>());
+            rows.push(
+                row.into_iter()
+                    .map(|value| value * scale)
+                    .collect::<Vec<f64>>(),
+            );
         }
 
         let mismatch = |expected: String| {
@@ -277,16 +293,25 @@ impl Reader<'_> {
                 ),
             )
         };
-        // one-dimensional tables hold one row in the file and one value per row here
+        // Store a one-dimensional table as a column so that rows follow index_1 in every table.
         let values = match (index_1.len(), index_2.len()) {
             (0, 0) if rows.len() == 1 && rows[0].len() == 1 => rows,
             (0, 0) => return Err(mismatch("a single value".to_string())),
-            (0, _) => return Err(self.error(group.line, format!("{} has index_2 without index_1", group.name))),
+            (0, _) => {
+                return Err(self.error(
+                    group.line,
+                    format!("{} has index_2 without index_1", group.name),
+                ))
+            }
             (length, 0) if rows.len() == 1 && rows[0].len() == length => {
                 rows[0].iter().map(|value| vec![*value]).collect()
             }
             (length, 0) => return Err(mismatch(format!("one row of {length}"))),
-            (length_1, length_2) if rows.len() == length_1 && rows.iter().all(|row| row.len() == length_2) => rows,
+            (length_1, length_2)
+                if rows.len() == length_1 && rows.iter().all(|row| row.len() == length_2) =>
+            {
+                rows
+            }
             (length_1, length_2) => return Err(mismatch(format!("{length_1} rows of {length_2}"))),
         };
 
@@ -344,7 +369,7 @@ impl Reader<'_> {
             line: group.line,
         };
 
-        // pin (A, B) declares pins that share one description
+        // pin (A, B) shares one description
         Ok(group
             .args
             .iter()
@@ -458,14 +483,24 @@ mod tests {
         let timing = &pin.timings[0];
         assert_eq!(timing.related_pin, "A");
         assert_eq!(timing.timing_sense.as_deref(), Some("negative_unate"));
-        let kinds: Vec<&str> = timing.tables.iter().map(|table| table.kind.as_str()).collect();
-        assert_eq!(kinds, ["cell_rise", "rise_power", "fall_constraint", "cell_fall"]);
+        let kinds: Vec<&str> = timing
+            .tables
+            .iter()
+            .map(|table| table.kind.as_str())
+            .collect();
+        assert_eq!(
+            kinds,
+            ["cell_rise", "rise_power", "fall_constraint", "cell_fall"]
+        );
 
         let rise = &timing.tables[0];
         assert!(close(rise.index_1[1], 0.2e-9));
         assert!(close(rise.index_2[1], 0.1e-12));
         assert!(close(rise.values[1][0], 3e-9));
-        assert_eq!(timing.tables[1].values, vec![vec![5.0, 6.0], vec![7.0, 8.0]]);
+        assert_eq!(
+            timing.tables[1].values,
+            vec![vec![5.0, 6.0], vec![7.0, 8.0]]
+        );
         let constraint = &timing.tables[2];
         assert!(close(constraint.values[1][0], 0.4e-9));
         assert_eq!(constraint.values.len(), 2);
@@ -484,6 +519,9 @@ mod tests {
     fn unknown_template() {
         let text = LIBRARY.replace("rise_power (delay_2x2)", "rise_power (delay_3x3)");
         let error = library(&parse(&text, "small.lib").unwrap(), "small.lib").unwrap_err();
-        assert_eq!((error.line, error.message.as_str()), (46, "unknown template delay_3x3"));
+        assert_eq!(
+            (error.line, error.message.as_str()),
+            (46, "unknown template delay_3x3")
+        );
     }
 }

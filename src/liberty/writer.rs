@@ -11,7 +11,11 @@ fn statements(out: &mut String, items: &[Statement], depth: usize) {
         let indent = "  ".repeat(depth);
         match item {
             Statement::Group(group) => {
-                out.push_str(&format!("{indent}{} ({}) {{\n", group.name, group.args.join(", ")));
+                out.push_str(&format!(
+                    "{indent}{} ({}) {{\n",
+                    group.name,
+                    group.args.join(", ")
+                ));
                 statements(out, &group.body, depth + 1);
                 out.push_str(&format!("{indent}}}\n"));
             }
@@ -29,7 +33,11 @@ fn statements(out: &mut String, items: &[Statement], depth: usize) {
 fn complex_attribute(out: &mut String, complex: &Complex, indent: &str) {
     let quoted = complex.args.iter().any(|arg| arg.starts_with('"'));
     if complex.args.len() < 2 || !quoted {
-        out.push_str(&format!("{indent}{} ({});\n", complex.name, complex.args.join(", ")));
+        out.push_str(&format!(
+            "{indent}{} ({});\n",
+            complex.name,
+            complex.args.join(", ")
+        ));
         return;
     }
 
