@@ -1,0 +1,9 @@
+library (semicolon) {
+  time_unit : "1ns";
+  cell (first) {
+    area : 1
+    pin (A) {
+      direction : input;
+    }
+  }
+}

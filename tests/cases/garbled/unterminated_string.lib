@@ -1,0 +1,11 @@
+library (string) {
+  time_unit : "1ns";
+  cell (first) {
+    pin (A) {
+      direction : "input;
+    }
+    pin (B) {
+      direction : "input";
+    }
+  }
+}
