@@ -16,12 +16,31 @@ enum Command {
     Check {
         lib: PathBuf,
     },
+    /// Characterise kit cells with ngspice and write an NLDM library
+    Char {
+        /// Comma-separated cell names
+        #[arg(long, value_delimiter = ',', required = true)]
+        cells: Vec<String>,
+        /// Corner of the kit's cornerMOSlv.lib
+        #[arg(long)]
+        corner: String,
+        /// Liberty file to write
+        #[arg(short, long)]
+        output: PathBuf,
+        /// Folder for the cache and run folders
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Number of ngspice workers (default: bounded by cores and memory)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
 }
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
         Command::Check { lib } => check(&lib),
+        Command::Char { cells, corner, output, build, jobs } => characterise(cells, corner, output, build, jobs),
     }
 }
 
@@ -39,4 +58,28 @@ fn check(path: &PathBuf) -> ExitCode {
     println!("timing {}", counts.timing);
     println!("tables {}", counts.tables);
     ExitCode::SUCCESS
+}
+
+fn characterise(cells: Vec<String>, corner: String, output: PathBuf, build: PathBuf, jobs: Option<usize>) -> ExitCode {
+    let command_line = format!("kelt char --cells {} --corner {corner}", cells.join(","));
+    let options = kelt::char::Options { cells, corner, output: output.clone(), build, workers: jobs, command_line };
+    match kelt::char::run(&options) {
+        Ok(summary) => {
+            for (cell, reason) in &summary.left_out {
+                eprintln!("kelt char: left out {cell}: {reason}");
+            }
+            eprintln!(
+                "kelt char: wrote {} with {} ({}); report in {}",
+                output.display(),
+                summary.written.len(),
+                summary.written.join(", "),
+                summary.report.display()
+            );
+            ExitCode::SUCCESS
+        }
+        Err(error) => {
+            eprintln!("kelt char: {error}");
+            ExitCode::from(1)
+        }
+    }
 }

@@ -1,1 +1,366 @@
+pub mod arcs;
+pub mod bench;
+pub mod cell;
+pub mod corner;
+pub mod deck;
+pub mod engine;
+pub mod gate;
+pub mod grid;
+pub mod library;
+pub mod measure;
+pub mod pins;
 
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::time::Instant;
+
+use crate::liberty::{self, view};
+use crate::spice::{Job, Simulator};
+use bench::{Context, Stats};
+use cell::KitFiles;
+use engine::{Engine, GroupReport};
+use library::{CellResult, Header, TimingInfo};
+use measure::Edge;
+use pins::{Capacitance, CapacitanceSetup};
+
+pub struct Options {
+    pub cells: Vec<String>,
+    pub corner: String,
+    pub output: PathBuf,
+    pub build: PathBuf,
+    pub workers: Option<usize>,
+    pub command_line: String,
+}
+
+fn read_text(path: &Path) -> Result<String, String> {
+    fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+fn delay_template(library: &view::Library, file: &str) -> Result<(Vec<f64>, Vec<f64>), String> {
+    library
+        .templates
+        .iter()
+        .find(|template| {
+            template.variable_1.as_deref() == Some("input_net_transition")
+                && template.variable_2.as_deref() == Some("total_output_net_capacitance")
+        })
+        .map(|template| (template.index_1.clone(), template.index_2.clone()))
+        .ok_or_else(|| format!("{file}: no lu_table_template over input_net_transition and total_output_net_capacitance"))
+}
+
+fn check_corner(library: &view::Library, corner: &corner::Corner, file: &str) -> Result<(), String> {
+    let close = |a: Option<f64>, b: f64| a.map_or(false, |a| (a - b).abs() < 1e-9);
+    if !close(library.nom_voltage.map(|v| v * library.units.voltage), corner.vdd) {
+        return Err(format!("{file}: nom_voltage {:?} differs from corner {} ({} V)", library.nom_voltage, corner.name, corner.vdd));
+    }
+    if !close(library.nom_temperature, corner.temperature) {
+        return Err(format!(
+            "{file}: nom_temperature {:?} differs from corner {} ({} C)",
+            library.nom_temperature, corner.name, corner.temperature
+        ));
+    }
+    Ok(())
+}
+
+pub struct Summary {
+    pub written: Vec<String>,
+    pub left_out: BTreeMap<String, String>,
+    pub report: PathBuf,
+}
+
+fn report_path(output: &Path) -> PathBuf {
+    let stem = output.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
+    output.with_file_name(format!("{stem}.char.txt"))
+}
+
+fn write_atomically(path: &Path, text: &str) -> Result<(), String> {
+    if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
+        fs::create_dir_all(parent).map_err(|error| format!("{}: {error}", parent.display()))?;
+    }
+    let temporary = path.with_file_name(format!(
+        ".{}.{}.partial",
+        path.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default(),
+        std::process::id()
+    ));
+    fs::write(&temporary, text).map_err(|error| {
+        let _ = fs::remove_file(&temporary);
+        format!("{}: {error}", path.display())
+    })?;
+    fs::rename(&temporary, path).map_err(|error| {
+        let _ = fs::remove_file(&temporary);
+        format!("{}: {error}", path.display())
+    })
+}
+
+pub fn run(options: &Options) -> Result<Summary, String> {
+    let started = Instant::now();
+    let corner = corner::find(&options.corner)?;
+    if options.cells.is_empty() {
+        return Err("no cells named".to_string());
+    }
+    let simulator = Simulator::new(&options.build)?;
+    let files = KitFiles::new(&simulator.kit, corner.kit_liberty);
+    let liberty_name = files.liberty.display().to_string();
+    let kit_document = liberty::read(&files.liberty).map_err(|error| error.to_string())?;
+    let kit = liberty::library(&kit_document, &liberty_name).map_err(|error| error.to_string())?;
+    check_corner(&kit, corner, &liberty_name)?;
+    let (slews, template_loads) = delay_template(&kit, &liberty_name)?;
+
+    let lef = read_text(&files.lef)?;
+    let netlist = read_text(&files.netlist)?;
+    let lef_name = files.lef.display().to_string();
+    let netlist_name = files.netlist.display().to_string();
+    let mut cells = BTreeMap::new();
+    for name in &options.cells {
+        let described = cell::describe(&kit, &liberty_name, (&lef, &lef_name), (&netlist, &netlist_name), name)?;
+        cells.insert(name.clone(), described);
+    }
+
+    let context = Context {
+        simulator: &simulator,
+        corner,
+        vdd: corner.vdd,
+        temperature: corner.temperature,
+        thresholds: kit.thresholds.clone(),
+        template_loads,
+        workers: options.workers.unwrap_or_else(crate::spice::pool::default_workers),
+        stats: Mutex::new(Stats::default()),
+    };
+
+    let mut truth_jobs = Vec::new();
+    let mut truth_states = Vec::new();
+    for cell in cells.values() {
+        let (deck, states) = pins::truth_deck(&context, cell)?;
+        truth_jobs.push(Job { label: format!("{} truth table", cell.name), deck });
+        truth_states.push((cell.name.clone(), states));
+    }
+    let outcomes = context.run(truth_jobs, "truth tables", &vec![0; truth_states.len()]);
+    let mut truth_failures = BTreeMap::new();
+    for ((name, states), outcome) in truth_states.iter().zip(outcomes) {
+        let verdict = outcome.and_then(|outcome| pins::judge_truth(&context, &cells[name], states, &outcome.values));
+        if let Err(error) = verdict {
+            truth_failures.insert(name.clone(), error);
+        }
+    }
+
+    let mut engine = Engine::new(&context, cells.clone(), &slews)?;
+    for (name, error) in truth_failures {
+        engine.failed.insert(name, error);
+    }
+    engine.pilot();
+    engine.refine();
+    let reports = engine.verify();
+
+    let capacitances = measure_capacitances(&engine, &slews)?;
+    for (name, result) in &capacitances {
+        if let Err(error) = result {
+            engine.failed.entry(name.0.clone()).or_insert_with(|| format!("{} capacitance: {error}", name.1));
+        }
+    }
+
+    let mut results = Vec::new();
+    let mut written = Vec::new();
+    for cell in cells.values().filter(|cell| !engine.failed.contains_key(&cell.name)) {
+        let capacitance: BTreeMap<String, Capacitance> = capacitances
+            .iter()
+            .filter(|((name, _), _)| name == &cell.name)
+            .filter_map(|((_, pin), result)| result.as_ref().ok().map(|value| (pin.clone(), *value)))
+            .collect();
+        let groups: Vec<(&GroupReport, TimingInfo)> = engine
+            .groups
+            .iter()
+            .zip(&reports_by_group(&engine, &reports))
+            .filter(|(group, _)| group.cell == cell.name)
+            .filter_map(|(group, report)| {
+                report.map(|report| {
+                    (
+                        report,
+                        TimingInfo {
+                            related_pin: group.arc.input.clone(),
+                            output: group.arc.output.clone(),
+                            sense: group.arc.sense.liberty(),
+                            when: group.arc.when.clone(),
+                            sdf_cond: group.arc.sdf_cond.clone(),
+                        },
+                    )
+                })
+            })
+            .collect();
+        results.push(CellResult { cell, capacitance, groups });
+        written.push(cell.name.clone());
+    }
+
+    let report = report_path(&options.output);
+    let report_text = render_report(options, &context, &engine, &reports, &capacitances, started.elapsed().as_secs_f64());
+    write_atomically(&report, &report_text)?;
+
+    if results.is_empty() {
+        let reasons: Vec<String> = engine.failed.iter().map(|(cell, reason)| format!("{cell}: {reason}")).collect();
+        return Err(format!("no cell passed, so no library was written\n{}", reasons.join("\n")));
+    }
+
+    let name = options
+        .output
+        .file_stem()
+        .map(|stem| stem.to_string_lossy().to_string())
+        .unwrap_or_else(|| "kelt".to_string());
+    let generator = format!(
+        "Generated by {} from {} runs of the kit netlists at corner {}. Do not edit.",
+        options.command_line, simulator.ngspice_version, corner.name
+    );
+    let document = library::write_library(
+        &Header { kit_library: kit_document.library().expect("kit has a library group"), units: &kit.units, name: &name, generator: &generator, vdd: corner.vdd },
+        &results,
+    );
+    write_atomically(&options.output, &liberty::write(&document))?;
+
+    Ok(Summary { written, left_out: engine.failed.clone(), report })
+}
+
+fn reports_by_group<'r>(engine: &Engine, reports: &'r [GroupReport]) -> Vec<Option<&'r GroupReport>> {
+    engine
+        .groups
+        .iter()
+        .map(|group| reports.iter().find(|report| report.label == group.label()))
+        .collect()
+}
+
+type CapacitanceResults = BTreeMap<(String, String), Result<Capacitance, String>>;
+
+fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceResults, String> {
+    let context = engine.context;
+    let slew = slews[slews.len() / 2];
+    let mut setups = Vec::new();
+    for cell in engine.cells.values().filter(|cell| !engine.failed.contains_key(&cell.name)) {
+        for pin in &cell.inputs {
+            let Some(group) = engine.groups.iter().find(|group| group.cell == cell.name && &group.arc.input == pin) else {
+                continue;
+            };
+            let load = context.template_loads[context.template_loads.len() / 2].max(group.loads[0]);
+            let load = group.loads.iter().copied().find(|&value| value >= load).unwrap_or(load);
+            let mut settle: f64 = 0.0;
+            let mut step: f64 = 20e-12;
+            for edge in [Edge::Rise, Edge::Fall] {
+                for series in group.series(edge) {
+                    let estimate = engine
+                        .measured(&series, nearest(&group.slews, slew), load)
+                        .ok_or_else(|| format!("{} {pin}: no timing at the capacitance point", cell.name))?;
+                    settle = settle.max(3.0 * (estimate.timing.delay.max(0.0) + estimate.timing.transition) + 50e-12);
+                    step = step.min(estimate.step);
+                }
+            }
+            setups.push((
+                cell.name.clone(),
+                CapacitanceSetup {
+                    pin: pin.clone(),
+                    output: group.arc.output.clone(),
+                    state: group.arc.states[0].clone(),
+                    slew,
+                    load,
+                    settle,
+                    step,
+                },
+            ));
+        }
+    }
+
+    let mut jobs = Vec::new();
+    let mut keys = Vec::new();
+    let mut results = BTreeMap::new();
+    for (name, setup) in &setups {
+        match pins::capacitance_job(context, &engine.cells[name], setup) {
+            Ok(job) => {
+                jobs.push(job);
+                keys.push((name.clone(), setup.pin.clone()));
+            }
+            Err(error) => {
+                results.insert((name.clone(), setup.pin.clone()), Err(error));
+            }
+        }
+    }
+    let outcomes = context.run(jobs, "capacitance", &vec![1; keys.len()]);
+    for (key, outcome) in keys.into_iter().zip(outcomes) {
+        results.insert(key, outcome.and_then(|outcome| pins::capacitance(context.vdd, &outcome.values)));
+    }
+    Ok(results)
+}
+
+fn nearest(axis: &[f64], value: f64) -> f64 {
+    *axis.iter().min_by(|a, b| (*a - value).abs().total_cmp(&(*b - value).abs())).expect("axis is not empty")
+}
+
+fn render_report(
+    options: &Options,
+    context: &Context,
+    engine: &Engine,
+    reports: &[GroupReport],
+    capacitances: &CapacitanceResults,
+    wall_seconds: f64,
+) -> String {
+    let stats = context.stats.lock().unwrap().clone();
+    let mut text = String::new();
+    let _ = writeln!(text, "command        {}", options.command_line);
+    let _ = writeln!(text, "ngspice        {}", context.simulator.ngspice_version);
+    let _ = writeln!(text, "corner         {}", context.corner.name);
+    let _ = writeln!(text, "workers        {}", context.workers);
+    let _ = writeln!(text, "wall time      {wall_seconds:.1} s");
+    let _ = writeln!(text, "transients     {} run, {} from the cache", stats.transients_run, stats.transients_cached);
+    let _ = writeln!(text, "decks          {} run, {} from the cache", stats.decks_run, stats.decks_cached);
+    if stats.transients_run > 0 {
+        let _ = writeln!(text, "cpu a transient {:.3} s (ngspice CPU time over transients run)", stats.cpu_seconds / stats.transients_run as f64);
+    }
+    if stats.wall_seconds > 0.0 {
+        let _ = writeln!(text, "cpu over wall  {:.3} (summed over decks run)", stats.cpu_seconds / stats.wall_seconds);
+    }
+    let _ = writeln!(text, "peak memory    {:.1} MB (largest resident size of one ngspice run)", stats.peak_megabytes);
+    let _ = writeln!(text);
+
+    for cell in engine.cells.keys() {
+        match engine.failed.get(cell) {
+            Some(reason) => {
+                let _ = writeln!(text, "cell {cell}: left out: {reason}");
+            }
+            None => {
+                let _ = writeln!(text, "cell {cell}: written");
+            }
+        }
+    }
+    let _ = writeln!(text);
+
+    let _ = writeln!(text, "{:<44} {:>6} {:<16} {:>10} {:>8} {:>10} {:>8} {:>9}", "group", "grid", "table", "unseen ps", "of bound", "centre ps", "of bound", "step ps");
+    for report in reports {
+        for table in &report.tables {
+            let _ = writeln!(
+                text,
+                "{:<44} {:>6} {:<16} {:>10.3} {:>7.0}% {:>10.3} {:>7.0}% {:>9.4}",
+                report.label,
+                format!("{}x{}", report.slews.len(), report.loads.len()),
+                table.kind.liberty(),
+                table.unseen.worst_error * 1e12,
+                table.unseen.worst_ratio * 100.0,
+                table.centres.worst_error * 1e12,
+                table.centres.worst_ratio * 100.0,
+                table.step.worst_change * 1e12
+            );
+        }
+        if report.limit_reached {
+            let _ = writeln!(text, "{:<44} refinement stopped at the axis limit", report.label);
+        }
+    }
+    let _ = writeln!(text);
+
+    for ((cell, pin), result) in capacitances {
+        match result {
+            Ok(value) => {
+                let _ = writeln!(text, "capacitance {cell} {pin}: rise {:.3} fF, fall {:.3} fF", value.rise * 1e15, value.fall * 1e15);
+            }
+            Err(error) => {
+                let _ = writeln!(text, "capacitance {cell} {pin}: {error}");
+            }
+        }
+    }
+    text
+}

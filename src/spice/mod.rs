@@ -1,1 +1,8 @@
+pub mod cache;
+pub mod kit;
+pub mod output;
+pub mod pool;
+mod process;
 
+pub use kit::Simulator;
+pub use pool::{run_all, Job, Outcome};

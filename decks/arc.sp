@@ -1,0 +1,17 @@
+* kelt arc {{cell}} {{input}} to {{output}}, output {{edge}}
+.lib cornerMOSlv.lib {{section}}
+.include sg13g2_stdcell.spice
+.temp {{temperature}}
+.param vdd={{vdd}} tfull=1e-12 load=1e-15
+
+vvdd VDD 0 {vdd}
+vvss VSS 0 0
+{{side_sources}}
+vin {{input}} 0 pwl(0 {{input_start}} {{ramp_start}} {{input_start}} '{{ramp_start}}+tfull' {{input_end}})
+xdut {{ports}} {{cell}}
+cload {{output}} 0 {load}
+
+.control
+{{points}}
+.endc
+.end

@@ -1,0 +1,22 @@
+* kelt capacitance {{cell}} {{pin}}
+.lib cornerMOSlv.lib {{section}}
+.include sg13g2_stdcell.spice
+.temp {{temperature}}
+.param vdd={{vdd}}
+
+vvdd VDD 0 {vdd}
+vvss VSS 0 0
+{{side_sources}}
+vin {{pin}} 0 pwl(0 0 {{rise_start}} 0 {{rise_end}} {vdd} {{fall_start}} {vdd} {{fall_end}} 0)
+xdut {{ports}} {{cell}}
+cload {{output}} 0 {{load}}
+
+.control
+tran {{step}} {{stop}} 0 {{step}}
+meas tran q_rise integ i(vin) from={{rise_start}} to={{rise_end}}
+meas tran q_fall integ i(vin) from={{fall_start}} to={{fall_end}}
+meas tran v_after_rise find v({{output}}) at={{fall_start}}
+meas tran v_after_fall find v({{output}}) at={{fall_settled}}
+destroy all
+.endc
+.end

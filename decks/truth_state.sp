@@ -1,0 +1,5 @@
+{{alterations}}
+reset
+op
+{{prints}}
+destroy all

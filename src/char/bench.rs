@@ -1,0 +1,224 @@
+use std::collections::BTreeMap;
+use std::sync::Mutex;
+
+use super::arcs::State;
+use super::cell::Cell;
+use super::corner::Corner;
+use super::deck::{self, number};
+use super::measure::{self, Crossings, Edge, Thresholds, Timing};
+use crate::spice::{self, Job, Outcome, Simulator};
+
+pub const RAMP_START: f64 = 20e-12;
+const POINTS_PER_DECK: usize = 8;
+
+pub struct Context<'a> {
+    pub simulator: &'a Simulator,
+    pub corner: &'a Corner,
+    pub vdd: f64,
+    pub temperature: f64,
+    pub thresholds: Thresholds,
+    pub template_loads: Vec<f64>,
+    pub workers: usize,
+    pub stats: Mutex<Stats>,
+}
+
+#[derive(Default, Clone, Debug)]
+pub struct Stats {
+    pub decks_run: usize,
+    pub decks_cached: usize,
+    pub transients_run: usize,
+    pub transients_cached: usize,
+    pub cpu_seconds: f64,
+    pub wall_seconds: f64,
+    pub peak_megabytes: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Series {
+    pub cell: String,
+    pub input: String,
+    pub output: String,
+    pub state: State,
+    pub input_edge: Edge,
+    pub output_edge: Edge,
+}
+
+#[derive(Clone, Copy, Debug)]
+pub struct Point {
+    pub slew: f64,
+    pub load: f64,
+    pub step: f64,
+    pub stop: f64,
+}
+
+fn side_sources(state: &State, vdd: f64) -> String {
+    state
+        .iter()
+        .map(|(name, high)| format!("vside_{} {name} 0 {}", name.to_lowercase(), if *high { number(vdd) } else { "0".into() }))
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+fn ports(cell: &Cell) -> String {
+    cell.ports.join(" ")
+}
+
+impl<'a> Context<'a> {
+    fn header(&self) -> Vec<(&'static str, String)> {
+        vec![
+            ("section", self.corner.section.to_string()),
+            ("temperature", number(self.temperature)),
+            ("vdd", number(self.vdd)),
+        ]
+    }
+
+    pub fn ramp(&self, edge: Edge, slew: f64) -> f64 {
+        self.thresholds.ramp_time(edge, slew)
+    }
+
+    pub fn arc_deck(&self, cell: &Cell, series: &Series, points: &[Point]) -> Result<String, String> {
+        let t = &self.thresholds;
+        let (input_start, input_end) = match series.input_edge {
+            Edge::Rise => ("0".to_string(), number(self.vdd)),
+            Edge::Fall => (number(self.vdd), "0".to_string()),
+        };
+        let (lower, upper) = t.slew_levels(series.output_edge);
+        let mut blocks = String::new();
+        for (k, point) in points.iter().enumerate() {
+            let block = deck::render(
+                deck::ARC_POINT,
+                &[
+                    ("ramp", number(self.ramp(series.input_edge, point.slew))),
+                    ("load", number(point.load)),
+                    ("step", number(point.step)),
+                    ("stop", number(point.stop)),
+                    ("name", format!("p{k}")),
+                    ("input", series.input.clone()),
+                    ("output", series.output.clone()),
+                    ("input_level", number(self.vdd * t.delay_level(series.input_edge, true))),
+                    ("output_level", number(self.vdd * t.delay_level(series.output_edge, false))),
+                    ("lower_level", number(self.vdd * lower)),
+                    ("upper_level", number(self.vdd * upper)),
+                    ("input_edge", series.input_edge.word().into()),
+                    ("output_edge", series.output_edge.word().into()),
+                ],
+            )?;
+            blocks.push_str(&block);
+        }
+        let mut values = self.header();
+        values.extend([
+            ("cell", cell.name.clone()),
+            ("input", series.input.clone()),
+            ("output", series.output.clone()),
+            ("edge", series.output_edge.word().to_string()),
+            ("side_sources", side_sources(&series.state, self.vdd)),
+            ("input_start", input_start),
+            ("input_end", input_end),
+            ("ramp_start", number(RAMP_START)),
+            ("ports", ports(cell)),
+            ("points", blocks.trim_end().to_string()),
+        ]);
+        deck::render(deck::ARC, &values)
+    }
+
+    pub fn run(&self, jobs: Vec<Job>, stage: &str, transients: &[usize]) -> Vec<Result<Outcome, String>> {
+        let outcomes = spice::run_all(self.simulator, jobs, self.workers, stage);
+        let mut stats = self.stats.lock().unwrap();
+        for (outcome, &count) in outcomes.iter().zip(transients) {
+            let Ok(outcome) = outcome else { continue };
+            if outcome.cached {
+                stats.decks_cached += 1;
+                stats.transients_cached += count;
+            } else {
+                stats.decks_run += 1;
+                stats.transients_run += count;
+                stats.cpu_seconds += outcome.cpu_seconds;
+                stats.wall_seconds += outcome.wall_seconds;
+                stats.peak_megabytes = stats.peak_megabytes.max(outcome.peak_megabytes);
+            }
+        }
+        outcomes
+    }
+
+    // Each request is measured once at the step and stop time it carries; a missing
+    // measurement is returned as an error for that point alone.
+    pub fn measure(
+        &self,
+        cells: &BTreeMap<String, Cell>,
+        requests: &[(Series, Point)],
+        stage: &str,
+    ) -> Vec<Result<Timing, String>> {
+        let mut order: Vec<usize> = (0..requests.len()).collect();
+        order.sort_by(|&a, &b| {
+            let (series_a, point_a) = &requests[a];
+            let (series_b, point_b) = &requests[b];
+            series_a
+                .cmp(series_b)
+                .then(point_a.slew.total_cmp(&point_b.slew))
+                .then(point_a.load.total_cmp(&point_b.load))
+        });
+
+        let mut chunks: Vec<Vec<usize>> = Vec::new();
+        for index in order {
+            match chunks.last_mut() {
+                Some(chunk) if chunk.len() < POINTS_PER_DECK && requests[chunk[0]].0 == requests[index].0 => {
+                    chunk.push(index)
+                }
+                _ => chunks.push(vec![index]),
+            }
+        }
+
+        let mut results: Vec<Result<Timing, String>> = (0..requests.len()).map(|_| Err(String::new())).collect();
+        let mut jobs = Vec::new();
+        let mut job_chunks = Vec::new();
+        for chunk in chunks {
+            let series = &requests[chunk[0]].0;
+            let points: Vec<Point> = chunk.iter().map(|&index| requests[index].1).collect();
+            let cell = &cells[&series.cell];
+            match self.arc_deck(cell, series, &points) {
+                Ok(text) => {
+                    jobs.push(Job {
+                        label: format!("{} {} to {} {}", series.cell, series.input, series.output, series.output_edge.word()),
+                        deck: text,
+                    });
+                    job_chunks.push(chunk);
+                }
+                Err(error) => {
+                    for &index in &chunk {
+                        results[index] = Err(format!("deck: {error}"));
+                    }
+                }
+            }
+        }
+
+        let transients: Vec<usize> = job_chunks.iter().map(|chunk| chunk.len()).collect();
+        let outcomes = self.run(jobs, stage, &transients);
+        for (chunk, outcome) in job_chunks.iter().zip(outcomes) {
+            for (k, &index) in chunk.iter().enumerate() {
+                let series = &requests[index].0;
+                results[index] = match &outcome {
+                    Err(error) => Err(error.clone()),
+                    Ok(outcome) => self.timing(outcome, k, series),
+                };
+            }
+        }
+        results
+    }
+
+    fn timing(&self, outcome: &Outcome, k: usize, series: &Series) -> Result<Timing, String> {
+        let get = |suffix: &str| {
+            let name = format!("p{k}_{suffix}");
+            outcome.values.get(&name).copied().ok_or(name)
+        };
+        let found = (get("tin"), get("tout"), get("tlower"), get("tupper"));
+        match found {
+            (Ok(input), Ok(output), Ok(lower), Ok(upper)) => {
+                measure::timing(&self.thresholds, series.output_edge, &Crossings { input, output, lower, upper })
+            }
+            (a, b, c, d) => {
+                let missing: Vec<String> = [a, b, c, d].into_iter().filter_map(|value| value.err()).collect();
+                Err(format!("measurement failed: {} missing", missing.join(", ")))
+            }
+        }
+    }
+}

@@ -1,0 +1,148 @@
+use std::path::{Path, PathBuf};
+
+use crate::liberty::function::{parse_function, Expr};
+use crate::liberty::view;
+
+pub struct KitFiles {
+    pub liberty: PathBuf,
+    pub lef: PathBuf,
+    pub netlist: PathBuf,
+}
+
+impl KitFiles {
+    pub fn new(kit: &Path, liberty_name: &str) -> KitFiles {
+        let cells = kit.join("libs.ref/sg13g2_stdcell");
+        KitFiles {
+            liberty: cells.join("lib").join(liberty_name),
+            lef: cells.join("lef/sg13g2_stdcell.lef"),
+            netlist: cells.join("spice/sg13g2_stdcell.spice"),
+        }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Output {
+    pub name: String,
+    pub function_text: String,
+    pub function: Expr,
+    pub max_capacitance: f64,
+}
+
+#[derive(Clone, Debug)]
+pub struct Cell {
+    pub name: String,
+    pub area: f64,
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<Output>,
+}
+
+pub fn lef_area(text: &str, file: &str, cell: &str) -> Result<f64, String> {
+    let mut inside = false;
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name, ..] => inside = *name == cell,
+            ["END", name, ..] if inside && *name == cell => break,
+            ["SIZE", width, "BY", height, ..] if inside => {
+                let width: f64 = width.parse().map_err(|_| format!("{file}:{}: bad SIZE", number + 1))?;
+                let height: f64 = height.parse().map_err(|_| format!("{file}:{}: bad SIZE", number + 1))?;
+                return Ok(width * height);
+            }
+            _ => {}
+        }
+    }
+    Err(format!("{file}: no SIZE for MACRO {cell}"))
+}
+
+pub fn subckt_ports(text: &str, file: &str, cell: &str) -> Result<Vec<String>, String> {
+    let mut lines = text.lines();
+    while let Some(line) = lines.next() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
+            let mut ports: Vec<String> = words[2..].iter().map(|word| word.to_string()).collect();
+            for next in lines.by_ref() {
+                let Some(rest) = next.trim_start().strip_prefix('+') else { break };
+                ports.extend(rest.split_whitespace().map(|word| word.to_string()));
+            }
+            return Ok(ports);
+        }
+    }
+    Err(format!("{file}: no .subckt {cell}"))
+}
+
+pub fn describe(
+    library: &view::Library,
+    liberty_file: &str,
+    lef: (&str, &str),
+    netlist: (&str, &str),
+    name: &str,
+) -> Result<Cell, String> {
+    let kit_cell = library
+        .cell(name)
+        .ok_or_else(|| format!("unknown cell '{name}': it is not in the kit Liberty {liberty_file}"))?;
+    let area = lef_area(lef.0, lef.1, name)?;
+    let ports = subckt_ports(netlist.0, netlist.1, name)?;
+    for supply in ["VDD", "VSS"] {
+        if !ports.iter().any(|port| port == supply) {
+            return Err(format!("{}: .subckt {name} has no {supply} port", netlist.1));
+        }
+    }
+
+    let mut inputs = Vec::new();
+    let mut outputs = Vec::new();
+    for pin in &kit_cell.pins {
+        if !ports.contains(&pin.name) {
+            return Err(format!("{}: .subckt {name} has no port {}", netlist.1, pin.name));
+        }
+        match pin.direction.as_deref() {
+            Some("input") => inputs.push(pin.name.clone()),
+            Some("output") => {
+                let function_text = pin
+                    .function
+                    .clone()
+                    .ok_or_else(|| format!("{liberty_file}:{}: output {} has no function", pin.line, pin.name))?;
+                let function = parse_function(&function_text)
+                    .map_err(|error| format!("{liberty_file}:{}: {error}", pin.line))?;
+                let max_capacitance = pin.max_capacitance.ok_or_else(|| {
+                    format!("{liberty_file}:{}: output {} has no max_capacitance", pin.line, pin.name)
+                })?;
+                outputs.push(Output { name: pin.name.clone(), function_text, function, max_capacitance });
+            }
+            other => {
+                return Err(format!(
+                    "{liberty_file}:{}: pin {} has direction {:?}, which kelt char does not handle yet",
+                    pin.line, pin.name, other
+                ))
+            }
+        }
+    }
+    for output in &outputs {
+        for variable in output.function.variables() {
+            if !inputs.contains(&variable) {
+                return Err(format!("{liberty_file}: function of {}.{} names {variable}, not an input", name, output.name));
+            }
+        }
+    }
+    Ok(Cell { name: name.to_string(), area, ports, inputs, outputs })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LEF: &str = "MACRO sg13g2_buf_1\n  SIZE 2.88 BY 3.78 ;\nEND sg13g2_buf_1\nMACRO sg13g2_buf_8\n  CLASS CORE ;\n  SIZE 6.24 BY 3.78 ;\nEND sg13g2_buf_8\n";
+
+    #[test]
+    fn area_of_the_named_macro() {
+        assert!((lef_area(LEF, "x.lef", "sg13g2_buf_8").unwrap() - 23.5872).abs() < 1e-9);
+        assert!(lef_area(LEF, "x.lef", "nokit_buf").is_err());
+    }
+
+    #[test]
+    fn ports_with_continuation() {
+        let text = ".subckt other A\n.ends\n.subckt sg13g2_buf_8 X A\n+ VDD VSS\nXN0 net1 A VSS VSS sg13_lv_nmos\n";
+        assert_eq!(subckt_ports(text, "x.spice", "sg13g2_buf_8").unwrap(), vec!["X", "A", "VDD", "VSS"]);
+        assert!(subckt_ports(text, "x.spice", "sg13g2_inv_1").is_err());
+    }
+}

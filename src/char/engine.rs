@@ -1,0 +1,680 @@
+use std::collections::{BTreeMap, BTreeSet, HashMap, HashSet};
+
+use super::arcs::{Arc, Sense};
+use super::bench::{Context, Point, Series, RAMP_START};
+use super::cell::Cell;
+use super::gate::{self, Check, StepCheck, StepVerdict, Verdict};
+use super::grid;
+use super::measure::{Edge, Timing};
+use crate::liberty::interp::lookup;
+
+const PILOT_STEP: f64 = 2e-12;
+const PILOT_SETTLE: f64 = 5e-9;
+const STOP_TRIES: usize = 3;
+const STEP_TRIES: usize = 2;
+const STEP_SLACK: f64 = 1.25;
+
+pub fn policy_step(transition: f64) -> f64 {
+    (transition / 50.0).clamp(0.05e-12, 20e-12)
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum TableKind {
+    CellRise,
+    RiseTransition,
+    CellFall,
+    FallTransition,
+}
+
+pub const TABLE_KINDS: [TableKind; 4] =
+    [TableKind::CellRise, TableKind::RiseTransition, TableKind::CellFall, TableKind::FallTransition];
+
+impl TableKind {
+    pub fn edge(self) -> Edge {
+        match self {
+            TableKind::CellRise | TableKind::RiseTransition => Edge::Rise,
+            TableKind::CellFall | TableKind::FallTransition => Edge::Fall,
+        }
+    }
+
+    pub fn pick(self, timing: &Timing) -> f64 {
+        match self {
+            TableKind::CellRise | TableKind::CellFall => timing.delay,
+            TableKind::RiseTransition | TableKind::FallTransition => timing.transition,
+        }
+    }
+
+    pub fn liberty(self) -> &'static str {
+        match self {
+            TableKind::CellRise => "cell_rise",
+            TableKind::RiseTransition => "rise_transition",
+            TableKind::CellFall => "cell_fall",
+            TableKind::FallTransition => "fall_transition",
+        }
+    }
+}
+
+type Key = (u64, u64);
+
+fn key(slew: f64, load: f64) -> Key {
+    (slew.to_bits(), load.to_bits())
+}
+
+#[derive(Clone, Copy, Debug)]
+pub struct Measured {
+    pub timing: Timing,
+    pub step: f64,
+    pub stop: f64,
+}
+
+pub struct Group {
+    pub cell: String,
+    pub arc: Arc,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    checked: HashSet<[u64; 4]>,
+    pub limit_reached: bool,
+    pub centre_checks: usize,
+}
+
+impl Group {
+    pub fn series(&self, edge: Edge) -> Vec<Series> {
+        let input_edge = match self.arc.sense {
+            Sense::Positive => edge,
+            Sense::Negative => edge.opposite(),
+        };
+        self.arc
+            .states
+            .iter()
+            .map(|state| Series {
+                cell: self.cell.clone(),
+                input: self.arc.input.clone(),
+                output: self.arc.output.clone(),
+                state: state.clone(),
+                input_edge,
+                output_edge: edge,
+            })
+            .collect()
+    }
+
+    pub fn all_series(&self) -> Vec<Series> {
+        let mut all = self.series(Edge::Rise);
+        all.extend(self.series(Edge::Fall));
+        all
+    }
+
+    pub fn label(&self) -> String {
+        let when = self.arc.when.as_ref().map(|when| format!(" when {when}")).unwrap_or_default();
+        format!("{} {} to {} {}{}", self.cell, self.arc.input, self.arc.output, self.arc.sense.liberty(), when)
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct TableReport {
+    pub kind: TableKind,
+    pub values: Vec<Vec<f64>>,
+    pub centres: Verdict,
+    pub unseen: Verdict,
+    pub step: StepVerdict,
+}
+
+#[derive(Clone, Debug)]
+pub struct GroupReport {
+    pub label: String,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub limit_reached: bool,
+    pub tables: Vec<TableReport>,
+}
+
+struct Attempt {
+    series: Series,
+    slew: f64,
+    load: f64,
+    step: f64,
+    stop: f64,
+    stop_tries: usize,
+    step_tries: usize,
+}
+
+pub struct Engine<'a> {
+    pub context: &'a Context<'a>,
+    pub cells: BTreeMap<String, Cell>,
+    pub groups: Vec<Group>,
+    points: HashMap<(Series, Key), Measured>,
+    pilot: HashMap<(Series, Key), Timing>,
+    halved: HashMap<(Series, Key), Timing>,
+    pub failed: BTreeMap<String, String>,
+}
+
+impl<'a> Engine<'a> {
+    pub fn new(context: &'a Context<'a>, cells: BTreeMap<String, Cell>, slews: &[f64]) -> Result<Engine<'a>, String> {
+        let mut groups = Vec::new();
+        for cell in cells.values() {
+            for output in &cell.outputs {
+                let loads = grid::load_axis(&context.template_loads, output.max_capacitance)
+                    .map_err(|error| format!("{}: {error}", cell.name))?;
+                for arc in super::arcs::arcs(&output.name, &output.function) {
+                    groups.push(Group {
+                        cell: cell.name.clone(),
+                        arc,
+                        slews: slews.to_vec(),
+                        loads: loads.clone(),
+                        checked: HashSet::new(),
+                        limit_reached: false,
+                        centre_checks: 0,
+                    });
+                }
+            }
+        }
+        Ok(Engine {
+            context,
+            cells,
+            groups,
+            points: HashMap::new(),
+            pilot: HashMap::new(),
+            halved: HashMap::new(),
+            failed: BTreeMap::new(),
+        })
+    }
+
+    fn live(&self, group: &Group) -> bool {
+        !self.failed.contains_key(&group.cell)
+    }
+
+    fn fail(&mut self, cell: &str, reason: String) {
+        self.failed.entry(cell.to_string()).or_insert(reason);
+    }
+
+    fn stop_time(&self, series: &Series, slew: f64, delay: f64, transition: f64) -> f64 {
+        RAMP_START + self.context.ramp(series.input_edge, slew) + 3.0 * (delay.max(0.0) + transition) + 20e-12
+    }
+
+    fn estimate(&self, group: &Group, series: &Series, slew: f64, load: f64) -> Timing {
+        let from_grid = self.grid_values(group, series, &group.slews, &group.loads);
+        let (slews, loads, delays, transitions) = match from_grid {
+            Some((delays, transitions)) => (group.slews.clone(), group.loads.clone(), delays, transitions),
+            None => {
+                let slews = vec![group.slews[0], *group.slews.last().unwrap()];
+                let loads = vec![group.loads[0], *group.loads.last().unwrap()];
+                let mut delays = vec![vec![0.0; 2]; 2];
+                let mut transitions = vec![vec![0.0; 2]; 2];
+                for (i, &s) in slews.iter().enumerate() {
+                    for (j, &l) in loads.iter().enumerate() {
+                        let timing = self.pilot[&(series.clone(), key(s, l))];
+                        delays[i][j] = timing.delay;
+                        transitions[i][j] = timing.transition;
+                    }
+                }
+                (slews, loads, delays, transitions)
+            }
+        };
+        Timing {
+            delay: lookup(&slews, &loads, &delays, slew, load),
+            transition: lookup(&slews, &loads, &transitions, slew, load).max(1e-12),
+        }
+    }
+
+    fn grid_values(&self, _group: &Group, series: &Series, slews: &[f64], loads: &[f64]) -> Option<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
+        let mut delays = Vec::new();
+        let mut transitions = Vec::new();
+        for &s in slews {
+            let mut delay_row = Vec::new();
+            let mut transition_row = Vec::new();
+            for &l in loads {
+                let measured = self.points.get(&(series.clone(), key(s, l)))?;
+                delay_row.push(measured.timing.delay);
+                transition_row.push(measured.timing.transition);
+            }
+            delays.push(delay_row);
+            transitions.push(transition_row);
+        }
+        Some((delays, transitions))
+    }
+
+    pub fn pilot(&mut self) {
+        let mut attempts = Vec::new();
+        for group in self.groups.iter().filter(|group| self.live(group)) {
+            let slews = [group.slews[0], *group.slews.last().unwrap()];
+            let loads = [group.loads[0], *group.loads.last().unwrap()];
+            for series in group.all_series() {
+                for &slew in &slews {
+                    for &load in &loads {
+                        if self.pilot.contains_key(&(series.clone(), key(slew, load))) {
+                            continue;
+                        }
+                        let stop = RAMP_START + self.context.ramp(series.input_edge, slew) + PILOT_SETTLE;
+                        attempts.push(Attempt {
+                            series: series.clone(),
+                            slew,
+                            load,
+                            step: PILOT_STEP,
+                            stop,
+                            stop_tries: 0,
+                            step_tries: STEP_TRIES,
+                        });
+                    }
+                }
+            }
+        }
+        attempts.sort_by(|a, b| a.series.cmp(&b.series));
+        attempts.dedup_by(|a, b| a.series == b.series && a.slew == b.slew && a.load == b.load);
+        let results = self.attempt(attempts, "pilot", false);
+        for (attempt, result) in results {
+            match result {
+                Ok(measured) => {
+                    self.pilot.insert((attempt.series.clone(), key(attempt.slew, attempt.load)), measured.timing);
+                }
+                Err(error) => {
+                    let cell = attempt.series.cell.clone();
+                    self.fail(&cell, format!("pilot of {} {}: {error}", attempt.series.input, attempt.series.output_edge.word()));
+                }
+            }
+        }
+    }
+
+    fn attempt(&self, mut pending: Vec<Attempt>, stage: &str, check_step: bool) -> Vec<(Attempt, Result<Measured, String>)> {
+        let mut done = Vec::new();
+        let mut round = 0;
+        while !pending.is_empty() {
+            round += 1;
+            let requests: Vec<(Series, Point)> = pending
+                .iter()
+                .map(|attempt| {
+                    (attempt.series.clone(), Point { slew: attempt.slew, load: attempt.load, step: attempt.step, stop: attempt.stop })
+                })
+                .collect();
+            let label = if round == 1 { stage.to_string() } else { format!("{stage}, retry {}", round - 1) };
+            let results = self.context.measure(&self.cells, &requests, &label);
+            let mut next = Vec::new();
+            for (mut attempt, result) in pending.into_iter().zip(results) {
+                match result {
+                    Ok(timing) => {
+                        let required = policy_step(timing.transition);
+                        if check_step && attempt.step > STEP_SLACK * required {
+                            if attempt.step_tries >= STEP_TRIES {
+                                let error = format!(
+                                    "step {:e} s is still above one fiftieth of the {:e} s transition after {STEP_TRIES} reruns",
+                                    attempt.step, timing.transition
+                                );
+                                done.push((attempt, Err(error)));
+                            } else {
+                                attempt.step_tries += 1;
+                                attempt.step = required;
+                                attempt.stop = attempt.stop.max(self.stop_time(&attempt.series, attempt.slew, timing.delay, timing.transition));
+                                next.push(attempt);
+                            }
+                        } else {
+                            let stop = attempt.stop;
+                            let step = attempt.step;
+                            done.push((attempt, Ok(Measured { timing, step, stop })));
+                        }
+                    }
+                    Err(error) if error.starts_with("measurement failed") && attempt.stop_tries + 1 < STOP_TRIES => {
+                        attempt.stop_tries += 1;
+                        attempt.stop = RAMP_START + (attempt.stop - RAMP_START) * 3.0;
+                        next.push(attempt);
+                    }
+                    Err(error) => {
+                        let error = format!(
+                            "at slew {:e} s and load {:e} F: {error}",
+                            attempt.slew, attempt.load
+                        );
+                        done.push((attempt, Err(error)));
+                    }
+                }
+            }
+            pending = next;
+        }
+        done
+    }
+
+    pub fn ensure(&mut self, wanted: Vec<(usize, f64, f64)>, stage: &str) {
+        let mut seen = HashSet::new();
+        let mut attempts = Vec::new();
+        for (index, slew, load) in wanted {
+            let group = &self.groups[index];
+            if !self.live(group) {
+                continue;
+            }
+            for series in group.all_series() {
+                let point_key = (series.clone(), key(slew, load));
+                if self.points.contains_key(&point_key) || !seen.insert(point_key) {
+                    continue;
+                }
+                let estimate = self.estimate(group, &series, slew, load);
+                attempts.push(Attempt {
+                    stop: self.stop_time(&series, slew, estimate.delay, estimate.transition),
+                    step: policy_step(estimate.transition),
+                    series,
+                    slew,
+                    load,
+                    stop_tries: 0,
+                    step_tries: 0,
+                });
+            }
+        }
+        for (attempt, result) in self.attempt(attempts, stage, true) {
+            match result {
+                Ok(measured) => {
+                    self.points.insert((attempt.series.clone(), key(attempt.slew, attempt.load)), measured);
+                }
+                Err(error) => {
+                    let cell = attempt.series.cell.clone();
+                    self.fail(&cell, format!("{} {}: {error}", attempt.series.input, attempt.series.output_edge.word()));
+                }
+            }
+        }
+    }
+
+    pub fn value(&self, group: &Group, kind: TableKind, slew: f64, load: f64) -> Option<(f64, Series)> {
+        let mut best: Option<(f64, Series)> = None;
+        for series in group.series(kind.edge()) {
+            let measured = self.points.get(&(series.clone(), key(slew, load)))?;
+            let value = kind.pick(&measured.timing);
+            if best.as_ref().map_or(true, |(known, _)| value > *known) {
+                best = Some((value, series));
+            }
+        }
+        best
+    }
+
+    pub fn table(&self, group: &Group, kind: TableKind) -> Option<Vec<Vec<f64>>> {
+        group
+            .slews
+            .iter()
+            .map(|&s| group.loads.iter().map(|&l| self.value(group, kind, s, l).map(|(value, _)| value)).collect())
+            .collect()
+    }
+
+    fn grid_wanted(&self) -> Vec<(usize, f64, f64)> {
+        let mut wanted = Vec::new();
+        for (index, group) in self.groups.iter().enumerate() {
+            for &s in &group.slews {
+                for &l in &group.loads {
+                    wanted.push((index, s, l));
+                }
+            }
+        }
+        wanted
+    }
+
+    fn cells_of(group: &Group) -> Vec<(usize, usize, [u64; 4])> {
+        let mut cells = Vec::new();
+        for i in 0..group.slews.len() - 1 {
+            for j in 0..group.loads.len() - 1 {
+                let id = [group.slews[i].to_bits(), group.slews[i + 1].to_bits(), group.loads[j].to_bits(), group.loads[j + 1].to_bits()];
+                cells.push((i, j, id));
+            }
+        }
+        cells
+    }
+
+    fn misses_at(&self, group: &Group, kind: TableKind, corners: (f64, f64, f64, f64), slew: f64, load: f64, bound: fn(f64) -> f64) -> Option<bool> {
+        let (s0, s1, l0, l1) = corners;
+        let mut values = vec![vec![0.0; 2]; 2];
+        for (i, &s) in [s0, s1].iter().enumerate() {
+            for (j, &l) in [l0, l1].iter().enumerate() {
+                values[i][j] = self.value(group, kind, s, l)?.0;
+            }
+        }
+        let model = lookup(&[s0, s1], &[l0, l1], &values, slew, load);
+        let measured = self.value(group, kind, slew, load)?.0;
+        Some((model - measured).abs() > bound(measured))
+    }
+
+    pub fn refine(&mut self) {
+        let mut pass = 0;
+        loop {
+            pass += 1;
+            self.ensure(self.grid_wanted(), &format!("grid, pass {pass}"));
+
+            let mut centres = Vec::new();
+            let mut fresh: Vec<(usize, usize, usize, [u64; 4])> = Vec::new();
+            for (index, group) in self.groups.iter().enumerate() {
+                if !self.live(group) {
+                    continue;
+                }
+                for (i, j, id) in Self::cells_of(group) {
+                    if group.checked.contains(&id) {
+                        continue;
+                    }
+                    let centre = (grid::midpoint(group.slews[i], group.slews[i + 1]), grid::midpoint(group.loads[j], group.loads[j + 1]));
+                    centres.push((index, centre.0, centre.1));
+                    fresh.push((index, i, j, id));
+                }
+            }
+            if fresh.is_empty() {
+                break;
+            }
+            self.ensure(centres, &format!("centres, pass {pass}"));
+
+            let mut missed = Vec::new();
+            for &(index, i, j, id) in &fresh {
+                let group = &self.groups[index];
+                if !self.live(group) {
+                    continue;
+                }
+                let corners = (group.slews[i], group.slews[i + 1], group.loads[j], group.loads[j + 1]);
+                let centre = (grid::midpoint(corners.0, corners.1), grid::midpoint(corners.2, corners.3));
+                let miss = TABLE_KINDS
+                    .iter()
+                    .any(|&kind| self.misses_at(group, kind, corners, centre.0, centre.1, grid::refinement_bound).unwrap_or(false));
+                if miss {
+                    missed.push((index, corners));
+                }
+                let group = &mut self.groups[index];
+                group.checked.insert(id);
+                group.centre_checks += 1;
+            }
+            if missed.is_empty() {
+                break;
+            }
+
+            let mut edges = Vec::new();
+            for &(index, (s0, s1, l0, l1)) in &missed {
+                let mid_slew = grid::midpoint(s0, s1);
+                let mid_load = grid::midpoint(l0, l1);
+                edges.extend([(index, mid_slew, l0), (index, mid_slew, l1), (index, s0, mid_load), (index, s1, mid_load)]);
+            }
+            self.ensure(edges, &format!("edges, pass {pass}"));
+
+            let mut additions: BTreeMap<usize, (BTreeSet<u64>, BTreeSet<u64>)> = BTreeMap::new();
+            for &(index, corners) in &missed {
+                let group = &self.groups[index];
+                if !self.live(group) {
+                    continue;
+                }
+                let (s0, s1, l0, l1) = corners;
+                let mid_slew = grid::midpoint(s0, s1);
+                let mid_load = grid::midpoint(l0, l1);
+                let edge_miss = |slew: f64, load: f64, along_slew: bool| {
+                    TABLE_KINDS.iter().any(|&kind| {
+                        let edge_corners = if along_slew { (s0, s1, load, load) } else { (slew, slew, l0, l1) };
+                        self.misses_line(group, kind, edge_corners, slew, load).unwrap_or(false)
+                    })
+                };
+                let slew_miss = edge_miss(mid_slew, l0, true) || edge_miss(mid_slew, l1, true);
+                let load_miss = edge_miss(s0, mid_load, false) || edge_miss(s1, mid_load, false);
+                let choice = grid::choose_axes(slew_miss, load_miss);
+                let entry = additions.entry(index).or_default();
+                if choice.slew {
+                    entry.0.insert(mid_slew.to_bits());
+                }
+                if choice.load {
+                    entry.1.insert(mid_load.to_bits());
+                }
+            }
+
+            let mut changed = false;
+            for (index, (slews, loads)) in additions {
+                let group = &mut self.groups[index];
+                for bits in slews {
+                    if grid::insert(&mut group.slews, f64::from_bits(bits)) {
+                        changed = true;
+                    } else {
+                        group.limit_reached = true;
+                    }
+                }
+                for bits in loads {
+                    if grid::insert(&mut group.loads, f64::from_bits(bits)) {
+                        changed = true;
+                    } else {
+                        group.limit_reached = true;
+                    }
+                }
+            }
+            if !changed {
+                break;
+            }
+        }
+    }
+
+    fn misses_line(&self, group: &Group, kind: TableKind, corners: (f64, f64, f64, f64), slew: f64, load: f64) -> Option<bool> {
+        let (s0, s1, l0, l1) = corners;
+        let first = self.value(group, kind, s0, l0)?.0;
+        let second = self.value(group, kind, s1, l1)?.0;
+        let share = if s1 != s0 { (slew - s0) / (s1 - s0) } else { (load - l0) / (l1 - l0) };
+        let model = first + share * (second - first);
+        let measured = self.value(group, kind, slew, load)?.0;
+        Some((model - measured).abs() > grid::refinement_bound(measured))
+    }
+
+    pub fn verify(&mut self) -> Vec<GroupReport> {
+        let mut unseen_wanted = Vec::new();
+        for (index, group) in self.groups.iter().enumerate() {
+            for (slew, load) in grid::unseen_points(&group.slews, &group.loads) {
+                unseen_wanted.push((index, slew, load));
+            }
+        }
+        self.ensure(unseen_wanted, "unseen points");
+
+        let mut halved_attempts = Vec::new();
+        for group in self.groups.iter().filter(|group| self.live(group)) {
+            for kind in TABLE_KINDS {
+                let Some(values) = self.table(group, kind) else { continue };
+                let Ok((low, high)) = gate::extremes(&values) else { continue };
+                for (i, j) in [low, high] {
+                    let (slew, load) = (group.slews[i], group.loads[j]);
+                    let (_, series) = self.value(group, kind, slew, load).expect("table entry exists");
+                    let measured = self.points[&(series.clone(), key(slew, load))];
+                    halved_attempts.push(Attempt {
+                        series,
+                        slew,
+                        load,
+                        step: measured.step / 2.0,
+                        stop: measured.stop,
+                        stop_tries: STOP_TRIES,
+                        step_tries: STEP_TRIES,
+                    });
+                }
+            }
+        }
+        halved_attempts.sort_by(|a, b| a.series.cmp(&b.series).then(a.slew.total_cmp(&b.slew)).then(a.load.total_cmp(&b.load)));
+        halved_attempts.dedup_by(|a, b| a.series == b.series && a.slew == b.slew && a.load == b.load);
+        for (attempt, result) in self.attempt(halved_attempts, "step test", false) {
+            match result {
+                Ok(measured) => {
+                    self.halved.insert((attempt.series.clone(), key(attempt.slew, attempt.load)), measured.timing);
+                }
+                Err(error) => {
+                    let cell = attempt.series.cell.clone();
+                    self.fail(&cell, format!("step test of {}: {error}", attempt.series.input));
+                }
+            }
+        }
+
+        let mut reports = Vec::new();
+        for index in 0..self.groups.len() {
+            let group = &self.groups[index];
+            if !self.live(group) {
+                continue;
+            }
+            match self.judge(group) {
+                Ok(report) => {
+                    let misses: Vec<String> = report
+                        .tables
+                        .iter()
+                        .filter(|table| !table.unseen.passed || !table.centres.passed || !table.step.passed)
+                        .map(|table| {
+                            format!(
+                                "{} misses (unseen worst {:.2} ps, {:.0}% of bound; centre worst {:.2} ps, {:.0}% of bound; step change {:.3} ps)",
+                                table.kind.liberty(),
+                                table.unseen.worst_error * 1e12,
+                                table.unseen.worst_ratio * 100.0,
+                                table.centres.worst_error * 1e12,
+                                table.centres.worst_ratio * 100.0,
+                                table.step.worst_change * 1e12
+                            )
+                        })
+                        .collect();
+                    if !misses.is_empty() {
+                        let cell = group.cell.clone();
+                        let reason = format!("{}: {}", group.label(), misses.join("; "));
+                        self.fail(&cell, reason);
+                    }
+                    reports.push(report);
+                }
+                Err(error) => {
+                    let cell = group.cell.clone();
+                    let reason = format!("{}: {error}", group.label());
+                    self.fail(&cell, reason);
+                }
+            }
+        }
+        reports
+    }
+
+    fn judge(&self, group: &Group) -> Result<GroupReport, String> {
+        let mut tables = Vec::new();
+        for kind in TABLE_KINDS {
+            let values = self.table(group, kind).ok_or_else(|| format!("{} has missing entries", kind.liberty()))?;
+
+            let mut centre_checks = Vec::new();
+            for (i, j, _) in Self::cells_of(group) {
+                let slew = grid::midpoint(group.slews[i], group.slews[i + 1]);
+                let load = grid::midpoint(group.loads[j], group.loads[j + 1]);
+                let Some((measured, _)) = self.value(group, kind, slew, load) else {
+                    return Err(format!("{} centre at slew {slew:e} s and load {load:e} F was not simulated", kind.liberty()));
+                };
+                centre_checks.push(Check { slew, load, model: lookup(&group.slews, &group.loads, &values, slew, load), measured });
+            }
+            let centres = gate::centres(&centre_checks).map_err(|error| format!("{} centres: {error}", kind.liberty()))?;
+
+            let mut unseen_checks = Vec::new();
+            for (slew, load) in grid::unseen_points(&group.slews, &group.loads) {
+                let (measured, _) = self
+                    .value(group, kind, slew, load)
+                    .ok_or_else(|| format!("{} unseen point at slew {slew:e} s and load {load:e} F has no value", kind.liberty()))?;
+                unseen_checks.push(Check { slew, load, model: lookup(&group.slews, &group.loads, &values, slew, load), measured });
+            }
+            let unseen = gate::unseen(&group.slews, &group.loads, &unseen_checks)
+                .map_err(|error| format!("{} unseen points: {error}", kind.liberty()))?;
+
+            let (low, high) = gate::extremes(&values)?;
+            let mut step_checks = Vec::new();
+            for (i, j) in [low, high] {
+                let (slew, load) = (group.slews[i], group.loads[j]);
+                let (normal, series) = self.value(group, kind, slew, load).expect("table entry exists");
+                let halved = self
+                    .halved
+                    .get(&(series, key(slew, load)))
+                    .ok_or_else(|| format!("{} step test at ({i}, {j}) was not run", kind.liberty()))?;
+                step_checks.push(StepCheck { at: (i, j), normal, halved: kind.pick(halved) });
+            }
+            let step = gate::step(&step_checks)?;
+            tables.push(TableReport { kind, values, centres, unseen, step });
+        }
+        Ok(GroupReport {
+            label: group.label(),
+            slews: group.slews.clone(),
+            loads: group.loads.clone(),
+            limit_reached: group.limit_reached,
+            tables,
+        })
+    }
+
+    pub fn measured(&self, series: &Series, slew: f64, load: f64) -> Option<Measured> {
+        self.points.get(&(series.clone(), key(slew, load))).copied()
+    }
+}

@@ -1,0 +1,146 @@
+pub use crate::liberty::units::Thresholds;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn opposite(self) -> Edge {
+        match self {
+            Edge::Rise => Edge::Fall,
+            Edge::Fall => Edge::Rise,
+        }
+    }
+
+    pub fn word(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+}
+
+impl Thresholds {
+    pub fn delay_level(&self, edge: Edge, input: bool) -> f64 {
+        match (edge, input) {
+            (Edge::Rise, true) => self.input_rise,
+            (Edge::Fall, true) => self.input_fall,
+            (Edge::Rise, false) => self.output_rise,
+            (Edge::Fall, false) => self.output_fall,
+        }
+    }
+
+    pub fn slew_levels(&self, edge: Edge) -> (f64, f64) {
+        match edge {
+            Edge::Rise => (self.slew_lower_rise, self.slew_upper_rise),
+            Edge::Fall => (self.slew_lower_fall, self.slew_upper_fall),
+        }
+    }
+
+    // The ramp is straight from rail to rail, so its full time is the threshold time
+    // (index times derate) over the share of the swing between the slew thresholds.
+    pub fn ramp_time(&self, edge: Edge, slew: f64) -> f64 {
+        let (lower, upper) = self.slew_levels(edge);
+        slew * self.slew_derate / (upper - lower)
+    }
+
+    pub fn transition(&self, time_lower: f64, time_upper: f64) -> f64 {
+        (time_upper - time_lower).abs() / self.slew_derate
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Crossings {
+    pub input: f64,
+    pub output: f64,
+    pub lower: f64,
+    pub upper: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Timing {
+    pub delay: f64,
+    pub transition: f64,
+}
+
+pub fn timing(thresholds: &Thresholds, output_edge: Edge, crossings: &Crossings) -> Result<Timing, String> {
+    let ordered = match output_edge {
+        Edge::Rise => crossings.upper > crossings.lower,
+        Edge::Fall => crossings.lower > crossings.upper,
+    };
+    if !ordered {
+        return Err(format!(
+            "output {} crosses its slew thresholds in the wrong order (lower at {:e} s, upper at {:e} s)",
+            output_edge.word(),
+            crossings.lower,
+            crossings.upper
+        ));
+    }
+    Ok(Timing {
+        delay: crossings.output - crossings.input,
+        transition: thresholds.transition(crossings.lower, crossings.upper),
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn kit_like() -> Thresholds {
+        Thresholds {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        }
+    }
+
+    #[test]
+    fn ramp_spans_the_slew_over_the_threshold_share() {
+        let thresholds = kit_like();
+        let full = thresholds.ramp_time(Edge::Rise, 18.6e-12);
+        assert!((full - 31.0e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn derate_scales_input_and_output_the_liberty_way() {
+        let mut thresholds = kit_like();
+        thresholds.slew_lower_rise = 0.1;
+        thresholds.slew_upper_rise = 0.9;
+        thresholds.slew_derate = 0.8;
+        // an index of 100 ps means 80 ps between 10% and 90%, so 100 ps rail to rail
+        assert!((thresholds.ramp_time(Edge::Rise, 100e-12) - 100e-12).abs() < 1e-18);
+        // 80 ps between the thresholds is written back as 100 ps
+        assert!((thresholds.transition(10e-12, 90e-12) - 100e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn rising_output() {
+        let crossings = Crossings { input: 25.5e-12, output: 69.8e-12, lower: 61.7e-12, upper: 80.0e-12 };
+        let result = timing(&kit_like(), Edge::Rise, &crossings).unwrap();
+        assert!((result.delay - 44.3e-12).abs() < 1e-16);
+        assert!((result.transition - 18.3e-12).abs() < 1e-16);
+    }
+
+    #[test]
+    fn falling_output_crosses_upper_first() {
+        let crossings = Crossings { input: 25.5e-12, output: 60.0e-12, lower: 66.0e-12, upper: 55.0e-12 };
+        let result = timing(&kit_like(), Edge::Fall, &crossings).unwrap();
+        assert!((result.transition - 11.0e-12).abs() < 1e-16);
+        assert!(timing(&kit_like(), Edge::Rise, &crossings).is_err());
+    }
+
+    #[test]
+    fn negative_delay_is_kept() {
+        let crossings = Crossings { input: 1.0e-9, output: 0.99e-9, lower: 0.98e-9, upper: 1.0e-9 };
+        let result = timing(&kit_like(), Edge::Rise, &crossings).unwrap();
+        assert!(result.delay < 0.0);
+    }
+}

@@ -1,0 +1,117 @@
+use std::collections::{BTreeMap, VecDeque};
+use std::fs;
+use std::path::PathBuf;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
+
+use super::kit::Simulator;
+use super::output::{parse_values, render_values};
+use super::process::run_logged;
+
+pub struct Job {
+    pub label: String,
+    pub deck: String,
+}
+
+#[derive(Clone, Debug)]
+pub struct Outcome {
+    pub values: BTreeMap<String, f64>,
+    pub cached: bool,
+    pub wall_seconds: f64,
+    pub cpu_seconds: f64,
+    pub peak_megabytes: f64,
+}
+
+const WORKER_MEMORY_MB: u64 = 512;
+
+fn available_memory_mb() -> Option<u64> {
+    let text = fs::read_to_string("/proc/meminfo").ok()?;
+    let line = text.lines().find(|line| line.starts_with("MemAvailable:"))?;
+    let kilobytes: u64 = line.split_whitespace().nth(1)?.parse().ok()?;
+    Some(kilobytes / 1024)
+}
+
+pub fn default_workers() -> usize {
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let by_memory = available_memory_mb()
+        .map(|mb| (mb / WORKER_MEMORY_MB) as usize)
+        .unwrap_or(cores);
+    cores.min(by_memory).max(1)
+}
+
+fn run_one(simulator: &Simulator, folder: &PathBuf, job: &Job) -> Result<Outcome, String> {
+    let key = simulator.cache_key(&job.deck).map_err(|error| format!("{}: {error}", job.label))?;
+    if let Some(text) = simulator.cache.load(&key) {
+        return Ok(Outcome {
+            values: parse_values(&text),
+            cached: true,
+            wall_seconds: 0.0,
+            cpu_seconds: 0.0,
+            peak_megabytes: 0.0,
+        });
+    }
+
+    let deck = folder.join("deck.sp");
+    let log = folder.join("deck.log");
+    fs::write(&deck, &job.deck).map_err(|error| format!("{}: {error}", deck.display()))?;
+    let finished = run_logged(&mut simulator.command(&deck), &log)
+        .map_err(|error| format!("{}: ngspice could not be run: {error}", job.label))?;
+    let text = fs::read_to_string(&log).map_err(|error| format!("{}: {error}", log.display()))?;
+    if !finished.success {
+        let tail: Vec<&str> = text.lines().rev().take(5).collect();
+        let tail: Vec<&str> = tail.into_iter().rev().collect();
+        return Err(format!("{}: ngspice ended with {}: {}", job.label, finished.status, tail.join(" | ")));
+    }
+
+    let values = parse_values(&text);
+    simulator
+        .cache
+        .store(&key, &render_values(&values))
+        .map_err(|error| format!("cache: {error}"))?;
+    Ok(Outcome {
+        values,
+        cached: false,
+        wall_seconds: finished.wall_seconds,
+        cpu_seconds: finished.cpu_seconds,
+        peak_megabytes: finished.peak_megabytes,
+    })
+}
+
+pub fn run_all(simulator: &Simulator, jobs: Vec<Job>, workers: usize, stage: &str) -> Vec<Result<Outcome, String>> {
+    let total = jobs.len();
+    let queue: Mutex<VecDeque<(usize, Job)>> = Mutex::new(jobs.into_iter().enumerate().collect());
+    let results: Mutex<Vec<Option<Result<Outcome, String>>>> = Mutex::new((0..total).map(|_| None).collect());
+    let done = AtomicUsize::new(0);
+    let workers = workers.max(1).min(total.max(1));
+
+    std::thread::scope(|scope| {
+        for worker in 0..workers {
+            let queue = &queue;
+            let results = &results;
+            let done = &done;
+            scope.spawn(move || {
+                let folder = simulator.run_dir.join(format!("w{worker}"));
+                let prepared = fs::create_dir_all(&folder)
+                    .and_then(|_| fs::write(folder.join(".spiceinit"), &simulator.spiceinit))
+                    .map_err(|error| format!("{}: {error}", folder.display()));
+                loop {
+                    let Some((index, job)) = queue.lock().unwrap().pop_front() else { break };
+                    let result = match &prepared {
+                        Ok(()) => run_one(simulator, &folder, &job),
+                        Err(error) => Err(error.clone()),
+                    };
+                    results.lock().unwrap()[index] = Some(result);
+                    let finished = done.fetch_add(1, Ordering::SeqCst) + 1;
+                    eprintln!("kelt char: {stage}: {finished} of {total} jobs done");
+                }
+            });
+        }
+    });
+
+    results
+        .into_inner()
+        .unwrap()
+        .into_iter()
+        .map(|result| result.unwrap_or_else(|| Err("job was not run".to_string())))
+        .collect()
+}
