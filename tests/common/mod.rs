@@ -1,0 +1,59 @@
+#![allow(dead_code)]
+
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+pub fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+pub fn kelt() -> Command {
+    Command::new(env!("CARGO_BIN_EXE_kelt"))
+}
+
+pub fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("kelt-test-{name}-{}", std::process::id()));
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+pub fn pdk_root() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set, and this test reads the ihp-sg13g2 kit under it");
+    let root = PathBuf::from(root);
+    assert!(root.join("ihp-sg13g2").is_dir(), "$PDK_ROOT/ihp-sg13g2 is missing");
+    root
+}
+
+// Runs a deck of tests/cases/spice in a folder of its own with the kit's .spiceinit beside it.
+pub fn ngspice(deck: &str) -> BTreeMap<String, f64> {
+    let root = pdk_root();
+    let folder = scratch(deck.trim_end_matches(".sp"));
+    let spiceinit = fs::read_to_string(root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit")).unwrap();
+    fs::write(folder.join(".spiceinit"), format!("{spiceinit}\nset num_threads=1\n")).unwrap();
+    fs::copy(self::root().join("tests/cases/spice").join(deck), folder.join(deck)).unwrap();
+    let output: Output = Command::new("ngspice")
+        .arg("-b")
+        .arg(deck)
+        .current_dir(&folder)
+        .env("PDK", "ihp-sg13g2")
+        .env("PDK_ROOT", &root)
+        .output()
+        .expect("ngspice must be on PATH");
+    assert!(output.status.success(), "ngspice failed on {deck}");
+    let values = kelt::spice::output::parse_values(&String::from_utf8_lossy(&output.stdout));
+    let _ = fs::remove_dir_all(&folder);
+    values
+}
+
+pub fn sample() -> kelt::liberty::view::Library {
+    let path = root().join("samples/kelt_mos_tt.lib");
+    let document = kelt::liberty::read(&path).unwrap_or_else(|error| panic!("{error}"));
+    kelt::liberty::library(&document, &path.display().to_string()).unwrap_or_else(|error| panic!("{error}"))
+}
+
+pub fn without(path: &Path) -> bool {
+    !path.exists()
+}
