@@ -1,4 +1,4 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
@@ -13,9 +13,7 @@ struct Cli {
 #[derive(Subcommand)]
 enum Command {
     /// Parse a Liberty file and print its counts
-    Check {
-        lib: PathBuf,
-    },
+    Check { lib: PathBuf },
     /// Characterise kit cells with ngspice and write an NLDM library
     Char {
         /// Comma-separated cell names
@@ -40,11 +38,17 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
         Command::Check { lib } => check(&lib),
-        Command::Char { cells, corner, output, build, jobs } => characterise(cells, corner, output, build, jobs),
+        Command::Char {
+            cells,
+            corner,
+            output,
+            build,
+            jobs,
+        } => characterise(cells, corner, output, build, jobs),
     }
 }
 
-fn check(path: &PathBuf) -> ExitCode {
+fn check(path: &Path) -> ExitCode {
     let doc = match kelt::liberty::read(path) {
         Ok(doc) => doc,
         Err(error) => {
@@ -60,9 +64,22 @@ fn check(path: &PathBuf) -> ExitCode {
     ExitCode::SUCCESS
 }
 
-fn characterise(cells: Vec<String>, corner: String, output: PathBuf, build: PathBuf, jobs: Option<usize>) -> ExitCode {
+fn characterise(
+    cells: Vec<String>,
+    corner: String,
+    output: PathBuf,
+    build: PathBuf,
+    jobs: Option<usize>,
+) -> ExitCode {
     let command_line = format!("kelt char --cells {} --corner {corner}", cells.join(","));
-    let options = kelt::char::Options { cells, corner, output: output.clone(), build, workers: jobs, command_line };
+    let options = kelt::char::Options {
+        cells,
+        corner,
+        output: output.clone(),
+        build,
+        workers: jobs,
+        command_line,
+    };
     match kelt::char::run(&options) {
         Ok(summary) => {
             for (cell, reason) in &summary.left_out {

@@ -19,9 +19,13 @@ fn assert_refused(folder: &Path, output: std::process::Output, words: &[&str]) {
     for word in words {
         assert!(stderr.contains(word), "stderr lacks {word:?}: {stderr}");
     }
-    let left: Vec<_> = fs::read_dir(folder).unwrap().map(|entry| entry.unwrap().file_name()).collect();
+    let left: Vec<_> = fs::read_dir(folder)
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name())
+        .collect();
     assert!(
-        left.iter().all(|name| name != "out.lib" && !name.to_string_lossy().ends_with(".partial")),
+        left.iter()
+            .all(|name| name != "out.lib" && !name.to_string_lossy().ends_with(".partial")),
         "files left behind: {left:?}"
     );
 }
@@ -36,14 +40,19 @@ fn unknown_corner_names_the_known_ones() {
 #[test]
 fn unknown_cell_is_named() {
     let folder = common::scratch("unknown-cell");
-    let output = char_in(&folder, "sg13g2_buf_8,nokit", "mos_tt").output().unwrap();
+    let output = char_in(&folder, "sg13g2_buf_8,nokit", "mos_tt")
+        .output()
+        .unwrap();
     assert_refused(&folder, output, &["unknown cell 'nokit'"]);
 }
 
 #[test]
 fn missing_pdk_root_is_named() {
     let folder = common::scratch("no-pdk-root");
-    let output = char_in(&folder, "sg13g2_buf_8", "mos_tt").env_remove("PDK_ROOT").output().unwrap();
+    let output = char_in(&folder, "sg13g2_buf_8", "mos_tt")
+        .env_remove("PDK_ROOT")
+        .output()
+        .unwrap();
     assert_refused(&folder, output, &["PDK_ROOT is not set"]);
 }
 
@@ -52,7 +61,10 @@ fn pdk_root_without_the_kit_is_named() {
     let folder = common::scratch("wrong-kit");
     let wrong = folder.join("nokit");
     fs::create_dir_all(&wrong).unwrap();
-    let output = char_in(&folder, "sg13g2_buf_8", "mos_tt").env("PDK_ROOT", &wrong).output().unwrap();
+    let output = char_in(&folder, "sg13g2_buf_8", "mos_tt")
+        .env("PDK_ROOT", &wrong)
+        .output()
+        .unwrap();
     assert_refused(&folder, output, &["nokit", "ihp-sg13g2"]);
 }
 
@@ -61,6 +73,9 @@ fn missing_ngspice_is_named() {
     let folder = common::scratch("no-ngspice");
     let empty = folder.join("empty-path");
     fs::create_dir_all(&empty).unwrap();
-    let output = char_in(&folder, "sg13g2_buf_8", "mos_tt").env("PATH", &empty).output().unwrap();
+    let output = char_in(&folder, "sg13g2_buf_8", "mos_tt")
+        .env("PATH", &empty)
+        .output()
+        .unwrap();
     assert_refused(&folder, output, &["ngspice cannot be started"]);
 }

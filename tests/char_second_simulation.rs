@@ -4,7 +4,9 @@ use kelt::liberty::interp::lookup;
 
 fn table(cell: &str, related: &str, kind: &str) -> kelt::liberty::view::Table {
     let library = common::sample();
-    let cell = library.cell(cell).unwrap_or_else(|| panic!("{cell} is not in the sample"));
+    let cell = library
+        .cell(cell)
+        .unwrap_or_else(|| panic!("{cell} is not in the sample"));
     cell.pins
         .iter()
         .flat_map(|pin| &pin.timings)
@@ -20,8 +22,15 @@ fn nand3b_delay_matches_a_second_deck() {
     let (slew, load) = (0.3294e-9, 0.039e-12);
     let rise = table("sg13g2_nand3b_1", "B", "cell_rise");
     let fall = table("sg13g2_nand3b_1", "B", "cell_fall");
-    let on_grid = |index: &[f64], value: f64| index.iter().any(|known| (known - value).abs() < 1e-6 * value);
-    assert!(on_grid(&rise.index_1, slew) && on_grid(&rise.index_2, load), "the point is not on the sample's grid");
+    let on_grid = |index: &[f64], value: f64| {
+        index
+            .iter()
+            .any(|known| (known - value).abs() < 1e-6 * value)
+    };
+    assert!(
+        on_grid(&rise.index_1, slew) && on_grid(&rise.index_2, load),
+        "the point is not on the sample's grid"
+    );
     let library_rise = lookup(&rise.index_1, &rise.index_2, &rise.values, slew, load);
     let library_fall = lookup(&fall.index_1, &fall.index_2, &fall.values, slew, load);
 
@@ -31,9 +40,16 @@ fn nand3b_delay_matches_a_second_deck() {
 
     // at this point rise and fall differ by far more than the tolerance, so a swapped edge fails
     assert!((simulated_rise - simulated_fall).abs() > 0.2 * simulated_fall);
-    for (name, library, simulated) in [("cell_rise", library_rise, simulated_rise), ("cell_fall", library_fall, simulated_fall)] {
+    for (name, library, simulated) in [
+        ("cell_rise", library_rise, simulated_rise),
+        ("cell_fall", library_fall, simulated_fall),
+    ] {
         let tolerance = (0.01 * simulated.abs()).max(0.5e-12);
-        eprintln!("{name}: library {:.3} ps, second deck {:.3} ps", library * 1e12, simulated * 1e12);
+        eprintln!(
+            "{name}: library {:.3} ps, second deck {:.3} ps",
+            library * 1e12,
+            simulated * 1e12
+        );
         assert!(
             (library - simulated).abs() <= tolerance,
             "{name}: library {library:e} s, second deck {simulated:e} s"
@@ -44,20 +60,34 @@ fn nand3b_delay_matches_a_second_deck() {
 #[test]
 fn buf8_capacitance_matches_a_resistor_step() {
     let library = common::sample();
-    let pin = library.cell("sg13g2_buf_8").unwrap().pin("A").unwrap().clone();
+    let pin = library
+        .cell("sg13g2_buf_8")
+        .unwrap()
+        .pin("A")
+        .unwrap()
+        .clone();
     let capacitance = pin.capacitance.expect("A has a capacitance");
 
     let values = common::ngspice("buf8_input_rc.sp");
-    assert!(values["v_rise"] > 1.19 && values["v_fall"] < 0.01, "the input did not settle within the window");
+    assert!(
+        values["v_rise"] > 1.19 && values["v_fall"] < 0.01,
+        "the input did not settle within the window"
+    );
     for (edge, charge, library) in [
         ("rise", -values["q_rise"], pin.rise_capacitance.unwrap()),
         ("fall", values["q_fall"], pin.fall_capacitance.unwrap()),
     ] {
         let simulated = charge / 1.2;
         let ratio = library / simulated;
-        eprintln!("{edge}_capacitance: library {:.3} fF, resistor step {:.3} fF", library * 1e15, simulated * 1e15);
-        assert!((0.8..1.25).contains(&ratio), "{edge}: library {library:e} F, resistor step {simulated:e} F");
+        eprintln!(
+            "{edge}_capacitance: library {:.3} fF, resistor step {:.3} fF",
+            library * 1e15,
+            simulated * 1e15
+        );
+        assert!(
+            (0.8..1.25).contains(&ratio),
+            "{edge}: library {library:e} F, resistor step {simulated:e} F"
+        );
     }
     assert!(capacitance > 0.0);
 }
-

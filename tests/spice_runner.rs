@@ -64,19 +64,38 @@ fn rendered_deck_frees_every_point() {
     let context = context(&simulator);
     let points: Vec<Point> = [1e-15, 10e-15, 100e-15]
         .iter()
-        .map(|&load| Point { slew: 18.6e-12, load, step: 0.2e-12, stop: 400e-12 })
+        .map(|&load| Point {
+            slew: 18.6e-12,
+            load,
+            step: 0.2e-12,
+            stop: 400e-12,
+        })
         .collect();
     let deck = context.arc_deck(&buffer(), &series(), &points).unwrap();
 
     let lines: Vec<&str> = deck.lines().map(str::trim).collect();
-    let transients: Vec<usize> = lines.iter().enumerate().filter(|(_, line)| line.starts_with("tran ")).map(|(k, _)| k).collect();
+    let transients: Vec<usize> = lines
+        .iter()
+        .enumerate()
+        .filter(|(_, line)| line.starts_with("tran "))
+        .map(|(k, _)| k)
+        .collect();
     assert_eq!(transients.len(), points.len());
     for (number, &start) in transients.iter().enumerate() {
         let end = transients.get(number + 1).copied().unwrap_or(lines.len());
         let block = &lines[start..end];
-        let last_measure = block.iter().rposition(|line| line.starts_with("meas ")).expect("point has measurements");
-        let destroy = block.iter().position(|line| *line == "destroy all").expect("point frees its plot");
-        assert!(destroy > last_measure, "point {number} frees its plot before measuring");
+        let last_measure = block
+            .iter()
+            .rposition(|line| line.starts_with("meas "))
+            .expect("point has measurements");
+        let destroy = block
+            .iter()
+            .position(|line| *line == "destroy all")
+            .expect("point frees its plot");
+        assert!(
+            destroy > last_measure,
+            "point {number} frees its plot before measuring"
+        );
     }
     let _ = fs::remove_dir_all(&build);
 }
@@ -89,11 +108,24 @@ fn one_run_uses_one_thread() {
     let context = context(&simulator);
     let points: Vec<Point> = [100e-15, 1000e-15, 2400e-15]
         .iter()
-        .map(|&load| Point { slew: 1.263e-9, load, step: 0.5e-12, stop: 5e-9 })
+        .map(|&load| Point {
+            slew: 1.263e-9,
+            load,
+            step: 0.5e-12,
+            stop: 5e-9,
+        })
         .collect();
     let deck = context.arc_deck(&buffer(), &series(), &points).unwrap();
 
-    let outcomes = run_all(&simulator, vec![Job { label: "one thread".into(), deck }], 1, "test");
+    let outcomes = run_all(
+        &simulator,
+        vec![Job {
+            label: "one thread".into(),
+            deck,
+        }],
+        1,
+        "test",
+    );
     let outcome = outcomes.into_iter().next().unwrap().unwrap();
     assert!(!outcome.cached);
     let spiceinit = fs::read_to_string(build.join("run/w0/.spiceinit")).unwrap();
@@ -103,7 +135,10 @@ fn one_run_uses_one_thread() {
         "one run: {:.2} s CPU, {:.2} s wall, peak {:.1} MB",
         outcome.cpu_seconds, outcome.wall_seconds, outcome.peak_megabytes
     );
-    assert!(outcome.cpu_seconds < 1.2 * outcome.wall_seconds, "CPU time is well above wall time, so ngspice ran more than one thread");
+    assert!(
+        outcome.cpu_seconds < 1.2 * outcome.wall_seconds,
+        "CPU time is well above wall time, so ngspice ran more than one thread"
+    );
     assert!(outcome.peak_megabytes > 0.0);
     for k in 0..points.len() {
         assert!(outcome.values.contains_key(&format!("p{k}_tout")));

@@ -44,7 +44,11 @@ fn evaluate(function: &Expr, state: &State, input: &str, level: bool) -> bool {
         if name == input {
             level
         } else {
-            state.iter().find(|(known, _)| known == name).map(|(_, value)| *value).unwrap_or(false)
+            state
+                .iter()
+                .find(|(known, _)| known == name)
+                .map(|(_, value)| *value)
+                .unwrap_or(false)
         }
     })
 }
@@ -52,7 +56,13 @@ fn evaluate(function: &Expr, state: &State, input: &str, level: bool) -> bool {
 fn minterm(state: &State) -> String {
     state
         .iter()
-        .map(|(name, value)| if *value { name.clone() } else { format!("!{name}") })
+        .map(|(name, value)| {
+            if *value {
+                name.clone()
+            } else {
+                format!("!{name}")
+            }
+        })
         .collect::<Vec<_>>()
         .join("&")
 }
@@ -72,14 +82,24 @@ fn condition(states: &[State], term: fn(&State) -> String, or: &str) -> Option<S
     if states.len() == 1 {
         return Some(term(&states[0]));
     }
-    Some(states.iter().map(|state| format!("({})", term(state))).collect::<Vec<_>>().join(or))
+    Some(
+        states
+            .iter()
+            .map(|state| format!("({})", term(state)))
+            .collect::<Vec<_>>()
+            .join(or),
+    )
 }
 
 pub fn arcs(output: &str, function: &Expr) -> Vec<Arc> {
     let variables = function.variables();
     let mut result = Vec::new();
     for input in &variables {
-        let others: Vec<String> = variables.iter().filter(|name| *name != input).cloned().collect();
+        let others: Vec<String> = variables
+            .iter()
+            .filter(|name| *name != input)
+            .cloned()
+            .collect();
         let mut positive = Vec::new();
         let mut negative = Vec::new();
         for state in assignments(&others) {
@@ -99,9 +119,19 @@ pub fn arcs(output: &str, function: &Expr) -> Vec<Arc> {
             let (when, sdf_cond) = if unate {
                 (None, None)
             } else {
-                (condition(&states, minterm, "|"), condition(&states, sdf_term, " || "))
+                (
+                    condition(&states, minterm, "|"),
+                    condition(&states, sdf_term, " || "),
+                )
             };
-            result.push(Arc { input: input.clone(), output: output.to_string(), sense, states, when, sdf_cond });
+            result.push(Arc {
+                input: input.clone(),
+                output: output.to_string(),
+                sense,
+                states,
+                when,
+                sdf_cond,
+            });
         }
     }
     result
@@ -132,9 +162,15 @@ mod tests {
         let b = found.iter().find(|arc| arc.input == "B").unwrap();
         assert_eq!(found.len(), 3);
         assert_eq!(a_n.sense, Sense::Positive);
-        assert_eq!(a_n.states, vec![vec![("B".to_string(), true), ("C".to_string(), true)]]);
+        assert_eq!(
+            a_n.states,
+            vec![vec![("B".to_string(), true), ("C".to_string(), true)]]
+        );
         assert_eq!(b.sense, Sense::Negative);
-        assert_eq!(b.states, vec![vec![("A_N".to_string(), false), ("C".to_string(), true)]]);
+        assert_eq!(
+            b.states,
+            vec![vec![("A_N".to_string(), false), ("C".to_string(), true)]]
+        );
     }
 
     #[test]
@@ -163,8 +199,14 @@ mod tests {
     #[test]
     fn mux_select_conditions() {
         let found = arcs_of("(A0*!S)+(S*A1)");
-        let positive = found.iter().find(|arc| arc.input == "S" && arc.sense == Sense::Positive).unwrap();
+        let positive = found
+            .iter()
+            .find(|arc| arc.input == "S" && arc.sense == Sense::Positive)
+            .unwrap();
         assert_eq!(positive.when.as_deref(), Some("!A0&A1"));
-        assert_eq!(positive.sdf_cond.as_deref(), Some("A0 == 1'b0 && A1 == 1'b1"));
+        assert_eq!(
+            positive.sdf_cond.as_deref(),
+            Some("A0 == 1'b0 && A1 == 1'b1")
+        );
     }
 }

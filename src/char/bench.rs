@@ -54,7 +54,13 @@ pub struct Point {
 fn side_sources(state: &State, vdd: f64) -> String {
     state
         .iter()
-        .map(|(name, high)| format!("vside_{} {name} 0 {}", name.to_lowercase(), if *high { number(vdd) } else { "0".into() }))
+        .map(|(name, high)| {
+            format!(
+                "vside_{} {name} 0 {}",
+                name.to_lowercase(),
+                if *high { number(vdd) } else { "0".into() }
+            )
+        })
         .collect::<Vec<_>>()
         .join("\n")
 }
@@ -76,7 +82,12 @@ impl<'a> Context<'a> {
         self.thresholds.ramp_time(edge, slew)
     }
 
-    pub fn arc_deck(&self, cell: &Cell, series: &Series, points: &[Point]) -> Result<String, String> {
+    pub fn arc_deck(
+        &self,
+        cell: &Cell,
+        series: &Series,
+        points: &[Point],
+    ) -> Result<String, String> {
         let t = &self.thresholds;
         let (input_start, input_end) = match series.input_edge {
             Edge::Rise => ("0".to_string(), number(self.vdd)),
@@ -95,8 +106,14 @@ impl<'a> Context<'a> {
                     ("name", format!("p{k}")),
                     ("input", series.input.clone()),
                     ("output", series.output.clone()),
-                    ("input_level", number(self.vdd * t.delay_level(series.input_edge, true))),
-                    ("output_level", number(self.vdd * t.delay_level(series.output_edge, false))),
+                    (
+                        "input_level",
+                        number(self.vdd * t.delay_level(series.input_edge, true)),
+                    ),
+                    (
+                        "output_level",
+                        number(self.vdd * t.delay_level(series.output_edge, false)),
+                    ),
                     ("lower_level", number(self.vdd * lower)),
                     ("upper_level", number(self.vdd * upper)),
                     ("input_edge", series.input_edge.word().into()),
@@ -121,7 +138,12 @@ impl<'a> Context<'a> {
         deck::render(deck::ARC, &values)
     }
 
-    pub fn run(&self, jobs: Vec<Job>, stage: &str, transients: &[usize]) -> Vec<Result<Outcome, String>> {
+    pub fn run(
+        &self,
+        jobs: Vec<Job>,
+        stage: &str,
+        transients: &[usize],
+    ) -> Vec<Result<Outcome, String>> {
         let outcomes = spice::run_all(self.simulator, jobs, self.workers, stage);
         let mut stats = self.stats.lock().unwrap();
         for (outcome, &count) in outcomes.iter().zip(transients) {
@@ -161,14 +183,18 @@ impl<'a> Context<'a> {
         let mut chunks: Vec<Vec<usize>> = Vec::new();
         for index in order {
             match chunks.last_mut() {
-                Some(chunk) if chunk.len() < POINTS_PER_DECK && requests[chunk[0]].0 == requests[index].0 => {
+                Some(chunk)
+                    if chunk.len() < POINTS_PER_DECK
+                        && requests[chunk[0]].0 == requests[index].0 =>
+                {
                     chunk.push(index)
                 }
                 _ => chunks.push(vec![index]),
             }
         }
 
-        let mut results: Vec<Result<Timing, String>> = (0..requests.len()).map(|_| Err(String::new())).collect();
+        let mut results: Vec<Result<Timing, String>> =
+            (0..requests.len()).map(|_| Err(String::new())).collect();
         let mut jobs = Vec::new();
         let mut job_chunks = Vec::new();
         for chunk in chunks {
@@ -178,7 +204,13 @@ impl<'a> Context<'a> {
             match self.arc_deck(cell, series, &points) {
                 Ok(text) => {
                     jobs.push(Job {
-                        label: format!("{} {} to {} {}", series.cell, series.input, series.output, series.output_edge.word()),
+                        label: format!(
+                            "{} {} to {} {}",
+                            series.cell,
+                            series.input,
+                            series.output,
+                            series.output_edge.word()
+                        ),
                         deck: text,
                     });
                     job_chunks.push(chunk);
@@ -212,12 +244,25 @@ impl<'a> Context<'a> {
         };
         let found = (get("tin"), get("tout"), get("tlower"), get("tupper"));
         match found {
-            (Ok(input), Ok(output), Ok(lower), Ok(upper)) => {
-                measure::timing(&self.thresholds, series.output_edge, &Crossings { input, output, lower, upper })
-            }
+            (Ok(input), Ok(output), Ok(lower), Ok(upper)) => measure::timing(
+                &self.thresholds,
+                series.output_edge,
+                &Crossings {
+                    input,
+                    output,
+                    lower,
+                    upper,
+                },
+            ),
             (a, b, c, d) => {
-                let missing: Vec<String> = [a, b, c, d].into_iter().filter_map(|value| value.err()).collect();
-                Err(format!("measurement failed: {} missing", missing.join(", ")))
+                let missing: Vec<String> = [a, b, c, d]
+                    .into_iter()
+                    .filter_map(|value| value.err())
+                    .collect();
+                Err(format!(
+                    "measurement failed: {} missing",
+                    missing.join(", ")
+                ))
             }
         }
     }

@@ -45,8 +45,12 @@ pub fn lef_area(text: &str, file: &str, cell: &str) -> Result<f64, String> {
             ["MACRO", name, ..] => inside = *name == cell,
             ["END", name, ..] if inside && *name == cell => break,
             ["SIZE", width, "BY", height, ..] if inside => {
-                let width: f64 = width.parse().map_err(|_| format!("{file}:{}: bad SIZE", number + 1))?;
-                let height: f64 = height.parse().map_err(|_| format!("{file}:{}: bad SIZE", number + 1))?;
+                let width: f64 = width
+                    .parse()
+                    .map_err(|_| format!("{file}:{}: bad SIZE", number + 1))?;
+                let height: f64 = height
+                    .parse()
+                    .map_err(|_| format!("{file}:{}: bad SIZE", number + 1))?;
                 return Ok(width * height);
             }
             _ => {}
@@ -62,7 +66,9 @@ pub fn subckt_ports(text: &str, file: &str, cell: &str) -> Result<Vec<String>, S
         if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
             let mut ports: Vec<String> = words[2..].iter().map(|word| word.to_string()).collect();
             for next in lines.by_ref() {
-                let Some(rest) = next.trim_start().strip_prefix('+') else { break };
+                let Some(rest) = next.trim_start().strip_prefix('+') else {
+                    break;
+                };
                 ports.extend(rest.split_whitespace().map(|word| word.to_string()));
             }
             return Ok(ports);
@@ -78,14 +84,17 @@ pub fn describe(
     netlist: (&str, &str),
     name: &str,
 ) -> Result<Cell, String> {
-    let kit_cell = library
-        .cell(name)
-        .ok_or_else(|| format!("unknown cell '{name}': it is not in the kit Liberty {liberty_file}"))?;
+    let kit_cell = library.cell(name).ok_or_else(|| {
+        format!("unknown cell '{name}': it is not in the kit Liberty {liberty_file}")
+    })?;
     let area = lef_area(lef.0, lef.1, name)?;
     let ports = subckt_ports(netlist.0, netlist.1, name)?;
     for supply in ["VDD", "VSS"] {
         if !ports.iter().any(|port| port == supply) {
-            return Err(format!("{}: .subckt {name} has no {supply} port", netlist.1));
+            return Err(format!(
+                "{}: .subckt {name} has no {supply} port",
+                netlist.1
+            ));
         }
     }
 
@@ -93,38 +102,58 @@ pub fn describe(
     let mut outputs = Vec::new();
     for pin in &kit_cell.pins {
         if !ports.contains(&pin.name) {
-            return Err(format!("{}: .subckt {name} has no port {}", netlist.1, pin.name));
+            return Err(format!(
+                "{}: .subckt {name} has no port {}",
+                netlist.1, pin.name
+            ));
         }
         match pin.direction.as_deref() {
             Some("input") => inputs.push(pin.name.clone()),
             Some("output") => {
-                let function_text = pin
-                    .function
-                    .clone()
-                    .ok_or_else(|| format!("{liberty_file}:{}: output {} has no function", pin.line, pin.name))?;
+                let function_text = pin.function.clone().ok_or_else(|| {
+                    format!(
+                        "{liberty_file}:{}: output {} has no function",
+                        pin.line, pin.name
+                    )
+                })?;
                 let function = parse_function(&function_text)
                     .map_err(|error| format!("{liberty_file}:{}: {error}", pin.line))?;
                 let max_capacitance = pin.max_capacitance.ok_or_else(|| {
-                    format!("{liberty_file}:{}: output {} has no max_capacitance", pin.line, pin.name)
+                    format!(
+                        "{liberty_file}:{}: output {} has no max_capacitance",
+                        pin.line, pin.name
+                    )
                 })?;
-                outputs.push(Output { name: pin.name.clone(), function_text, function, max_capacitance });
+                outputs.push(Output {
+                    name: pin.name.clone(),
+                    function_text,
+                    function,
+                    max_capacitance,
+                });
             }
-            other => {
-                return Err(format!(
-                    "{liberty_file}:{}: pin {} has direction {:?}, which kelt char does not handle yet",
-                    pin.line, pin.name, other
-                ))
-            }
+            other => return Err(format!(
+                "{liberty_file}:{}: pin {} has direction {:?}, which kelt char does not handle yet",
+                pin.line, pin.name, other
+            )),
         }
     }
     for output in &outputs {
         for variable in output.function.variables() {
             if !inputs.contains(&variable) {
-                return Err(format!("{liberty_file}: function of {}.{} names {variable}, not an input", name, output.name));
+                return Err(format!(
+                    "{liberty_file}: function of {}.{} names {variable}, not an input",
+                    name, output.name
+                ));
             }
         }
     }
-    Ok(Cell { name: name.to_string(), area, ports, inputs, outputs })
+    Ok(Cell {
+        name: name.to_string(),
+        area,
+        ports,
+        inputs,
+        outputs,
+    })
 }
 
 #[cfg(test)]
@@ -142,7 +171,10 @@ mod tests {
     #[test]
     fn ports_with_continuation() {
         let text = ".subckt other A\n.ends\n.subckt sg13g2_buf_8 X A\n+ VDD VSS\nXN0 net1 A VSS VSS sg13_lv_nmos\n";
-        assert_eq!(subckt_ports(text, "x.spice", "sg13g2_buf_8").unwrap(), vec!["X", "A", "VDD", "VSS"]);
+        assert_eq!(
+            subckt_ports(text, "x.spice", "sg13g2_buf_8").unwrap(),
+            vec!["X", "A", "VDD", "VSS"]
+        );
         assert!(subckt_ports(text, "x.spice", "sg13g2_inv_1").is_err());
     }
 }

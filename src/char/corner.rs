@@ -15,10 +15,16 @@ pub const CORNERS: &[Corner] = &[Corner {
 }];
 
 pub fn find(name: &str) -> Result<&'static Corner, String> {
-    CORNERS.iter().find(|corner| corner.name == name).ok_or_else(|| {
-        let known: Vec<&str> = CORNERS.iter().map(|corner| corner.name).collect();
-        format!("unknown corner '{name}'; known corners: {}", known.join(", "))
-    })
+    CORNERS
+        .iter()
+        .find(|corner| corner.name == name)
+        .ok_or_else(|| {
+            let known: Vec<&str> = CORNERS.iter().map(|corner| corner.name).collect();
+            format!(
+                "unknown corner '{name}'; known corners: {}",
+                known.join(", ")
+            )
+        })
 }
 
 #[cfg(test)]

@@ -38,7 +38,11 @@ mod tests {
 
     #[test]
     fn fills_every_placeholder() {
-        let text = render("a {{x}} b {{y}} {{x}}", &[("x", "1".into()), ("y", "2".into())]).unwrap();
+        let text = render(
+            "a {{x}} b {{y}} {{x}}",
+            &[("x", "1".into()), ("y", "2".into())],
+        )
+        .unwrap();
         assert_eq!(text, "a 1 b 2 1");
     }
 

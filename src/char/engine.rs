@@ -26,8 +26,12 @@ pub enum TableKind {
     FallTransition,
 }
 
-pub const TABLE_KINDS: [TableKind; 4] =
-    [TableKind::CellRise, TableKind::RiseTransition, TableKind::CellFall, TableKind::FallTransition];
+pub const TABLE_KINDS: [TableKind; 4] = [
+    TableKind::CellRise,
+    TableKind::RiseTransition,
+    TableKind::CellFall,
+    TableKind::FallTransition,
+];
 
 impl TableKind {
     pub fn edge(self) -> Edge {
@@ -55,6 +59,7 @@ impl TableKind {
 }
 
 type Key = (u64, u64);
+type Table = Vec<Vec<f64>>;
 
 fn key(slew: f64, load: f64) -> Key {
     (slew.to_bits(), load.to_bits())
@@ -104,8 +109,20 @@ impl Group {
     }
 
     pub fn label(&self) -> String {
-        let when = self.arc.when.as_ref().map(|when| format!(" when {when}")).unwrap_or_default();
-        format!("{} {} to {} {}{}", self.cell, self.arc.input, self.arc.output, self.arc.sense.liberty(), when)
+        let when = self
+            .arc
+            .when
+            .as_ref()
+            .map(|when| format!(" when {when}"))
+            .unwrap_or_default();
+        format!(
+            "{} {} to {} {}{}",
+            self.cell,
+            self.arc.input,
+            self.arc.output,
+            self.arc.sense.liberty(),
+            when
+        )
     }
 }
 
@@ -148,7 +165,11 @@ pub struct Engine<'a> {
 }
 
 impl<'a> Engine<'a> {
-    pub fn new(context: &'a Context<'a>, cells: BTreeMap<String, Cell>, slews: &[f64]) -> Result<Engine<'a>, String> {
+    pub fn new(
+        context: &'a Context<'a>,
+        cells: BTreeMap<String, Cell>,
+        slews: &[f64],
+    ) -> Result<Engine<'a>, String> {
         let mut groups = Vec::new();
         for cell in cells.values() {
             for output in &cell.outputs {
@@ -187,13 +208,21 @@ impl<'a> Engine<'a> {
     }
 
     fn stop_time(&self, series: &Series, slew: f64, delay: f64, transition: f64) -> f64 {
-        RAMP_START + self.context.ramp(series.input_edge, slew) + 3.0 * (delay.max(0.0) + transition) + 20e-12
+        RAMP_START
+            + self.context.ramp(series.input_edge, slew)
+            + 3.0 * (delay.max(0.0) + transition)
+            + 20e-12
     }
 
     fn estimate(&self, group: &Group, series: &Series, slew: f64, load: f64) -> Timing {
-        let from_grid = self.grid_values(group, series, &group.slews, &group.loads);
+        let from_grid = self.grid_values(series, &group.slews, &group.loads);
         let (slews, loads, delays, transitions) = match from_grid {
-            Some((delays, transitions)) => (group.slews.clone(), group.loads.clone(), delays, transitions),
+            Some((delays, transitions)) => (
+                group.slews.clone(),
+                group.loads.clone(),
+                delays,
+                transitions,
+            ),
             None => {
                 let slews = vec![group.slews[0], *group.slews.last().unwrap()];
                 let loads = vec![group.loads[0], *group.loads.last().unwrap()];
@@ -215,7 +244,7 @@ impl<'a> Engine<'a> {
         }
     }
 
-    fn grid_values(&self, _group: &Group, series: &Series, slews: &[f64], loads: &[f64]) -> Option<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
+    fn grid_values(&self, series: &Series, slews: &[f64], loads: &[f64]) -> Option<(Table, Table)> {
         let mut delays = Vec::new();
         let mut transitions = Vec::new();
         for &s in slews {
@@ -243,7 +272,8 @@ impl<'a> Engine<'a> {
                         if self.pilot.contains_key(&(series.clone(), key(slew, load))) {
                             continue;
                         }
-                        let stop = RAMP_START + self.context.ramp(series.input_edge, slew) + PILOT_SETTLE;
+                        let stop =
+                            RAMP_START + self.context.ramp(series.input_edge, slew) + PILOT_SETTLE;
                         attempts.push(Attempt {
                             series: series.clone(),
                             slew,
@@ -263,17 +293,32 @@ impl<'a> Engine<'a> {
         for (attempt, result) in results {
             match result {
                 Ok(measured) => {
-                    self.pilot.insert((attempt.series.clone(), key(attempt.slew, attempt.load)), measured.timing);
+                    self.pilot.insert(
+                        (attempt.series.clone(), key(attempt.slew, attempt.load)),
+                        measured.timing,
+                    );
                 }
                 Err(error) => {
                     let cell = attempt.series.cell.clone();
-                    self.fail(&cell, format!("pilot of {} {}: {error}", attempt.series.input, attempt.series.output_edge.word()));
+                    self.fail(
+                        &cell,
+                        format!(
+                            "pilot of {} {}: {error}",
+                            attempt.series.input,
+                            attempt.series.output_edge.word()
+                        ),
+                    );
                 }
             }
         }
     }
 
-    fn attempt(&self, mut pending: Vec<Attempt>, stage: &str, check_step: bool) -> Vec<(Attempt, Result<Measured, String>)> {
+    fn attempt(
+        &self,
+        mut pending: Vec<Attempt>,
+        stage: &str,
+        check_step: bool,
+    ) -> Vec<(Attempt, Result<Measured, String>)> {
         let mut done = Vec::new();
         let mut round = 0;
         while !pending.is_empty() {
@@ -281,10 +326,22 @@ impl<'a> Engine<'a> {
             let requests: Vec<(Series, Point)> = pending
                 .iter()
                 .map(|attempt| {
-                    (attempt.series.clone(), Point { slew: attempt.slew, load: attempt.load, step: attempt.step, stop: attempt.stop })
+                    (
+                        attempt.series.clone(),
+                        Point {
+                            slew: attempt.slew,
+                            load: attempt.load,
+                            step: attempt.step,
+                            stop: attempt.stop,
+                        },
+                    )
                 })
                 .collect();
-            let label = if round == 1 { stage.to_string() } else { format!("{stage}, retry {}", round - 1) };
+            let label = if round == 1 {
+                stage.to_string()
+            } else {
+                format!("{stage}, retry {}", round - 1)
+            };
             let results = self.context.measure(&self.cells, &requests, &label);
             let mut next = Vec::new();
             for (mut attempt, result) in pending.into_iter().zip(results) {
@@ -301,7 +358,12 @@ impl<'a> Engine<'a> {
                             } else {
                                 attempt.step_tries += 1;
                                 attempt.step = required;
-                                attempt.stop = attempt.stop.max(self.stop_time(&attempt.series, attempt.slew, timing.delay, timing.transition));
+                                attempt.stop = attempt.stop.max(self.stop_time(
+                                    &attempt.series,
+                                    attempt.slew,
+                                    timing.delay,
+                                    timing.transition,
+                                ));
                                 next.push(attempt);
                             }
                         } else {
@@ -310,7 +372,10 @@ impl<'a> Engine<'a> {
                             done.push((attempt, Ok(Measured { timing, step, stop })));
                         }
                     }
-                    Err(error) if error.starts_with("measurement failed") && attempt.stop_tries + 1 < STOP_TRIES => {
+                    Err(error)
+                        if error.starts_with("measurement failed")
+                            && attempt.stop_tries + 1 < STOP_TRIES =>
+                    {
                         attempt.stop_tries += 1;
                         attempt.stop = RAMP_START + (attempt.stop - RAMP_START) * 3.0;
                         next.push(attempt);
@@ -357,22 +422,38 @@ impl<'a> Engine<'a> {
         for (attempt, result) in self.attempt(attempts, stage, true) {
             match result {
                 Ok(measured) => {
-                    self.points.insert((attempt.series.clone(), key(attempt.slew, attempt.load)), measured);
+                    self.points.insert(
+                        (attempt.series.clone(), key(attempt.slew, attempt.load)),
+                        measured,
+                    );
                 }
                 Err(error) => {
                     let cell = attempt.series.cell.clone();
-                    self.fail(&cell, format!("{} {}: {error}", attempt.series.input, attempt.series.output_edge.word()));
+                    self.fail(
+                        &cell,
+                        format!(
+                            "{} {}: {error}",
+                            attempt.series.input,
+                            attempt.series.output_edge.word()
+                        ),
+                    );
                 }
             }
         }
     }
 
-    pub fn value(&self, group: &Group, kind: TableKind, slew: f64, load: f64) -> Option<(f64, Series)> {
+    pub fn value(
+        &self,
+        group: &Group,
+        kind: TableKind,
+        slew: f64,
+        load: f64,
+    ) -> Option<(f64, Series)> {
         let mut best: Option<(f64, Series)> = None;
         for series in group.series(kind.edge()) {
             let measured = self.points.get(&(series.clone(), key(slew, load)))?;
             let value = kind.pick(&measured.timing);
-            if best.as_ref().map_or(true, |(known, _)| value > *known) {
+            if best.as_ref().is_none_or(|(known, _)| value > *known) {
                 best = Some((value, series));
             }
         }
@@ -383,7 +464,13 @@ impl<'a> Engine<'a> {
         group
             .slews
             .iter()
-            .map(|&s| group.loads.iter().map(|&l| self.value(group, kind, s, l).map(|(value, _)| value)).collect())
+            .map(|&s| {
+                group
+                    .loads
+                    .iter()
+                    .map(|&l| self.value(group, kind, s, l).map(|(value, _)| value))
+                    .collect()
+            })
             .collect()
     }
 
@@ -403,14 +490,27 @@ impl<'a> Engine<'a> {
         let mut cells = Vec::new();
         for i in 0..group.slews.len() - 1 {
             for j in 0..group.loads.len() - 1 {
-                let id = [group.slews[i].to_bits(), group.slews[i + 1].to_bits(), group.loads[j].to_bits(), group.loads[j + 1].to_bits()];
+                let id = [
+                    group.slews[i].to_bits(),
+                    group.slews[i + 1].to_bits(),
+                    group.loads[j].to_bits(),
+                    group.loads[j + 1].to_bits(),
+                ];
                 cells.push((i, j, id));
             }
         }
         cells
     }
 
-    fn misses_at(&self, group: &Group, kind: TableKind, corners: (f64, f64, f64, f64), slew: f64, load: f64, bound: fn(f64) -> f64) -> Option<bool> {
+    fn misses_at(
+        &self,
+        group: &Group,
+        kind: TableKind,
+        corners: (f64, f64, f64, f64),
+        slew: f64,
+        load: f64,
+        bound: fn(f64) -> f64,
+    ) -> Option<bool> {
         let (s0, s1, l0, l1) = corners;
         let mut values = vec![vec![0.0; 2]; 2];
         for (i, &s) in [s0, s1].iter().enumerate() {
@@ -439,7 +539,10 @@ impl<'a> Engine<'a> {
                     if group.checked.contains(&id) {
                         continue;
                     }
-                    let centre = (grid::midpoint(group.slews[i], group.slews[i + 1]), grid::midpoint(group.loads[j], group.loads[j + 1]));
+                    let centre = (
+                        grid::midpoint(group.slews[i], group.slews[i + 1]),
+                        grid::midpoint(group.loads[j], group.loads[j + 1]),
+                    );
                     centres.push((index, centre.0, centre.1));
                     fresh.push((index, i, j, id));
                 }
@@ -455,11 +558,27 @@ impl<'a> Engine<'a> {
                 if !self.live(group) {
                     continue;
                 }
-                let corners = (group.slews[i], group.slews[i + 1], group.loads[j], group.loads[j + 1]);
-                let centre = (grid::midpoint(corners.0, corners.1), grid::midpoint(corners.2, corners.3));
-                let miss = TABLE_KINDS
-                    .iter()
-                    .any(|&kind| self.misses_at(group, kind, corners, centre.0, centre.1, grid::refinement_bound).unwrap_or(false));
+                let corners = (
+                    group.slews[i],
+                    group.slews[i + 1],
+                    group.loads[j],
+                    group.loads[j + 1],
+                );
+                let centre = (
+                    grid::midpoint(corners.0, corners.1),
+                    grid::midpoint(corners.2, corners.3),
+                );
+                let miss = TABLE_KINDS.iter().any(|&kind| {
+                    self.misses_at(
+                        group,
+                        kind,
+                        corners,
+                        centre.0,
+                        centre.1,
+                        grid::refinement_bound,
+                    )
+                    .unwrap_or(false)
+                });
                 if miss {
                     missed.push((index, corners));
                 }
@@ -475,7 +594,12 @@ impl<'a> Engine<'a> {
             for &(index, (s0, s1, l0, l1)) in &missed {
                 let mid_slew = grid::midpoint(s0, s1);
                 let mid_load = grid::midpoint(l0, l1);
-                edges.extend([(index, mid_slew, l0), (index, mid_slew, l1), (index, s0, mid_load), (index, s1, mid_load)]);
+                edges.extend([
+                    (index, mid_slew, l0),
+                    (index, mid_slew, l1),
+                    (index, s0, mid_load),
+                    (index, s1, mid_load),
+                ]);
             }
             self.ensure(edges, &format!("edges, pass {pass}"));
 
@@ -490,8 +614,13 @@ impl<'a> Engine<'a> {
                 let mid_load = grid::midpoint(l0, l1);
                 let edge_miss = |slew: f64, load: f64, along_slew: bool| {
                     TABLE_KINDS.iter().any(|&kind| {
-                        let edge_corners = if along_slew { (s0, s1, load, load) } else { (slew, slew, l0, l1) };
-                        self.misses_line(group, kind, edge_corners, slew, load).unwrap_or(false)
+                        let edge_corners = if along_slew {
+                            (s0, s1, load, load)
+                        } else {
+                            (slew, slew, l0, l1)
+                        };
+                        self.misses_line(group, kind, edge_corners, slew, load)
+                            .unwrap_or(false)
                     })
                 };
                 let slew_miss = edge_miss(mid_slew, l0, true) || edge_miss(mid_slew, l1, true);
@@ -530,11 +659,22 @@ impl<'a> Engine<'a> {
         }
     }
 
-    fn misses_line(&self, group: &Group, kind: TableKind, corners: (f64, f64, f64, f64), slew: f64, load: f64) -> Option<bool> {
+    fn misses_line(
+        &self,
+        group: &Group,
+        kind: TableKind,
+        corners: (f64, f64, f64, f64),
+        slew: f64,
+        load: f64,
+    ) -> Option<bool> {
         let (s0, s1, l0, l1) = corners;
         let first = self.value(group, kind, s0, l0)?.0;
         let second = self.value(group, kind, s1, l1)?.0;
-        let share = if s1 != s0 { (slew - s0) / (s1 - s0) } else { (load - l0) / (l1 - l0) };
+        let share = if s1 != s0 {
+            (slew - s0) / (s1 - s0)
+        } else {
+            (load - l0) / (l1 - l0)
+        };
         let model = first + share * (second - first);
         let measured = self.value(group, kind, slew, load)?.0;
         Some((model - measured).abs() > grid::refinement_bound(measured))
@@ -552,11 +692,17 @@ impl<'a> Engine<'a> {
         let mut halved_attempts = Vec::new();
         for group in self.groups.iter().filter(|group| self.live(group)) {
             for kind in TABLE_KINDS {
-                let Some(values) = self.table(group, kind) else { continue };
-                let Ok((low, high)) = gate::extremes(&values) else { continue };
+                let Some(values) = self.table(group, kind) else {
+                    continue;
+                };
+                let Ok((low, high)) = gate::extremes(&values) else {
+                    continue;
+                };
                 for (i, j) in [low, high] {
                     let (slew, load) = (group.slews[i], group.loads[j]);
-                    let (_, series) = self.value(group, kind, slew, load).expect("table entry exists");
+                    let (_, series) = self
+                        .value(group, kind, slew, load)
+                        .expect("table entry exists");
                     let measured = self.points[&(series.clone(), key(slew, load))];
                     halved_attempts.push(Attempt {
                         series,
@@ -570,16 +716,28 @@ impl<'a> Engine<'a> {
                 }
             }
         }
-        halved_attempts.sort_by(|a, b| a.series.cmp(&b.series).then(a.slew.total_cmp(&b.slew)).then(a.load.total_cmp(&b.load)));
-        halved_attempts.dedup_by(|a, b| a.series == b.series && a.slew == b.slew && a.load == b.load);
+        halved_attempts.sort_by(|a, b| {
+            a.series
+                .cmp(&b.series)
+                .then(a.slew.total_cmp(&b.slew))
+                .then(a.load.total_cmp(&b.load))
+        });
+        halved_attempts
+            .dedup_by(|a, b| a.series == b.series && a.slew == b.slew && a.load == b.load);
         for (attempt, result) in self.attempt(halved_attempts, "step test", false) {
             match result {
                 Ok(measured) => {
-                    self.halved.insert((attempt.series.clone(), key(attempt.slew, attempt.load)), measured.timing);
+                    self.halved.insert(
+                        (attempt.series.clone(), key(attempt.slew, attempt.load)),
+                        measured.timing,
+                    );
                 }
                 Err(error) => {
                     let cell = attempt.series.cell.clone();
-                    self.fail(&cell, format!("step test of {}: {error}", attempt.series.input));
+                    self.fail(
+                        &cell,
+                        format!("step test of {}: {error}", attempt.series.input),
+                    );
                 }
             }
         }
@@ -628,25 +786,44 @@ impl<'a> Engine<'a> {
     fn judge(&self, group: &Group) -> Result<GroupReport, String> {
         let mut tables = Vec::new();
         for kind in TABLE_KINDS {
-            let values = self.table(group, kind).ok_or_else(|| format!("{} has missing entries", kind.liberty()))?;
+            let values = self
+                .table(group, kind)
+                .ok_or_else(|| format!("{} has missing entries", kind.liberty()))?;
 
             let mut centre_checks = Vec::new();
             for (i, j, _) in Self::cells_of(group) {
                 let slew = grid::midpoint(group.slews[i], group.slews[i + 1]);
                 let load = grid::midpoint(group.loads[j], group.loads[j + 1]);
                 let Some((measured, _)) = self.value(group, kind, slew, load) else {
-                    return Err(format!("{} centre at slew {slew:e} s and load {load:e} F was not simulated", kind.liberty()));
+                    return Err(format!(
+                        "{} centre at slew {slew:e} s and load {load:e} F was not simulated",
+                        kind.liberty()
+                    ));
                 };
-                centre_checks.push(Check { slew, load, model: lookup(&group.slews, &group.loads, &values, slew, load), measured });
+                centre_checks.push(Check {
+                    slew,
+                    load,
+                    model: lookup(&group.slews, &group.loads, &values, slew, load),
+                    measured,
+                });
             }
-            let centres = gate::centres(&centre_checks).map_err(|error| format!("{} centres: {error}", kind.liberty()))?;
+            let centres = gate::centres(&centre_checks)
+                .map_err(|error| format!("{} centres: {error}", kind.liberty()))?;
 
             let mut unseen_checks = Vec::new();
             for (slew, load) in grid::unseen_points(&group.slews, &group.loads) {
-                let (measured, _) = self
-                    .value(group, kind, slew, load)
-                    .ok_or_else(|| format!("{} unseen point at slew {slew:e} s and load {load:e} F has no value", kind.liberty()))?;
-                unseen_checks.push(Check { slew, load, model: lookup(&group.slews, &group.loads, &values, slew, load), measured });
+                let (measured, _) = self.value(group, kind, slew, load).ok_or_else(|| {
+                    format!(
+                        "{} unseen point at slew {slew:e} s and load {load:e} F has no value",
+                        kind.liberty()
+                    )
+                })?;
+                unseen_checks.push(Check {
+                    slew,
+                    load,
+                    model: lookup(&group.slews, &group.loads, &values, slew, load),
+                    measured,
+                });
             }
             let unseen = gate::unseen(&group.slews, &group.loads, &unseen_checks)
                 .map_err(|error| format!("{} unseen points: {error}", kind.liberty()))?;
@@ -655,15 +832,26 @@ impl<'a> Engine<'a> {
             let mut step_checks = Vec::new();
             for (i, j) in [low, high] {
                 let (slew, load) = (group.slews[i], group.loads[j]);
-                let (normal, series) = self.value(group, kind, slew, load).expect("table entry exists");
-                let halved = self
-                    .halved
-                    .get(&(series, key(slew, load)))
-                    .ok_or_else(|| format!("{} step test at ({i}, {j}) was not run", kind.liberty()))?;
-                step_checks.push(StepCheck { at: (i, j), normal, halved: kind.pick(halved) });
+                let (normal, series) = self
+                    .value(group, kind, slew, load)
+                    .expect("table entry exists");
+                let halved = self.halved.get(&(series, key(slew, load))).ok_or_else(|| {
+                    format!("{} step test at ({i}, {j}) was not run", kind.liberty())
+                })?;
+                step_checks.push(StepCheck {
+                    at: (i, j),
+                    normal,
+                    halved: kind.pick(halved),
+                });
             }
             let step = gate::step(&step_checks)?;
-            tables.push(TableReport { kind, values, centres, unseen, step });
+            tables.push(TableReport {
+                kind,
+                values,
+                centres,
+                unseen,
+                step,
+            });
         }
         Ok(GroupReport {
             label: group.label(),
@@ -676,5 +864,27 @@ impl<'a> Engine<'a> {
 
     pub fn measured(&self, series: &Series, slew: f64, load: f64) -> Option<Measured> {
         self.points.get(&(series.clone(), key(slew, load))).copied()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn step_is_a_fiftieth_of_the_transition_and_at_most_twenty_picoseconds() {
+        assert!((policy_step(11.41e-12) - 0.2282e-12).abs() < 1e-18);
+        assert_eq!(policy_step(999.0e-12), 19.98e-12);
+        assert_eq!(policy_step(1001.0e-12), 20e-12);
+        assert_eq!(policy_step(0.0), 0.05e-12);
+    }
+
+    #[test]
+    fn table_kinds_take_their_edge_and_figure() {
+        let timing = Timing { delay: 1.0, transition: 2.0 };
+        assert_eq!(TableKind::CellRise.pick(&timing), 1.0);
+        assert_eq!(TableKind::FallTransition.pick(&timing), 2.0);
+        assert_eq!(TableKind::CellFall.edge(), Edge::Fall);
+        assert_eq!(TableKind::RiseTransition.edge(), Edge::Rise);
     }
 }

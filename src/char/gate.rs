@@ -40,7 +40,10 @@ fn worst(checks: &[Check], bound: fn(f64) -> f64) -> Result<Verdict, String> {
         }
         let error = (check.model - check.measured).abs();
         let ratio = error / bound(check.measured);
-        if verdict.as_ref().map_or(true, |known| ratio > known.worst_ratio) {
+        if verdict
+            .as_ref()
+            .is_none_or(|known| ratio > known.worst_ratio)
+        {
             verdict = Some(Verdict {
                 worst_error: error,
                 worst_ratio: ratio,
@@ -63,7 +66,10 @@ pub fn unseen(slews: &[f64], loads: &[f64], checks: &[Check]) -> Result<Verdict,
         return Err("the table needs two points on each axis".to_string());
     }
     if checks.len() < UNSEEN_MINIMUM {
-        return Err(format!("{} unseen points, at least {UNSEEN_MINIMUM} are needed", checks.len()));
+        return Err(format!(
+            "{} unseen points, at least {UNSEEN_MINIMUM} are needed",
+            checks.len()
+        ));
     }
     for check in checks {
         if !strictly_inside(slews, check.slew) || !strictly_inside(loads, check.load) {
@@ -73,7 +79,10 @@ pub fn unseen(slews: &[f64], loads: &[f64], checks: &[Check]) -> Result<Verdict,
             ));
         }
     }
-    if !checks.iter().any(|check| in_last_interval(slews, check.slew) && in_last_interval(loads, check.load)) {
+    if !checks
+        .iter()
+        .any(|check| in_last_interval(slews, check.slew) && in_last_interval(loads, check.load))
+    {
         return Err("no unseen point lies in the last interval of both axes".to_string());
     }
     worst(checks, grid::bound)
@@ -107,7 +116,10 @@ pub fn step(checks: &[StepCheck]) -> Result<StepVerdict, String> {
         }
         worst_change = worst_change.max((check.normal - check.halved).abs());
     }
-    Ok(StepVerdict { worst_change, passed: worst_change < STEP_LIMIT })
+    Ok(StepVerdict {
+        worst_change,
+        passed: worst_change < STEP_LIMIT,
+    })
 }
 
 pub fn extremes(values: &[Vec<f64>]) -> Result<((usize, usize), (usize, usize)), String> {
@@ -118,10 +130,10 @@ pub fn extremes(values: &[Vec<f64>]) -> Result<((usize, usize), (usize, usize)),
             if !value.is_finite() {
                 return Err(format!("entry ({i}, {j}) is not a number"));
             }
-            if smallest.map_or(true, |(_, known)| value < known) {
+            if smallest.is_none_or(|(_, known)| value < known) {
                 smallest = Some(((i, j), value));
             }
-            if largest.map_or(true, |(_, known)| value > known) {
+            if largest.is_none_or(|(_, known)| value > known) {
                 largest = Some(((i, j), value));
             }
         }
@@ -140,7 +152,12 @@ mod tests {
     const LOADS: [f64; 3] = [1e-15, 10e-15, 100e-15];
 
     fn check(slew: f64, load: f64, model: f64, measured: f64) -> Check {
-        Check { slew, load, model, measured }
+        Check {
+            slew,
+            load,
+            model,
+            measured,
+        }
     }
 
     fn three(last_model: f64, last_measured: f64) -> Vec<Check> {
@@ -166,9 +183,21 @@ mod tests {
 
     #[test]
     fn two_picoseconds_rule_below_forty() {
-        assert!(unseen(&SLEWS, &LOADS, &three(21.99e-12, 20e-12)).unwrap().passed);
-        assert!(!unseen(&SLEWS, &LOADS, &three(22.01e-12, 20e-12)).unwrap().passed);
-        assert!(!unseen(&SLEWS, &LOADS, &three(17.99e-12, 20e-12)).unwrap().passed);
+        assert!(
+            unseen(&SLEWS, &LOADS, &three(21.99e-12, 20e-12))
+                .unwrap()
+                .passed
+        );
+        assert!(
+            !unseen(&SLEWS, &LOADS, &three(22.01e-12, 20e-12))
+                .unwrap()
+                .passed
+        );
+        assert!(
+            !unseen(&SLEWS, &LOADS, &three(17.99e-12, 20e-12))
+                .unwrap()
+                .passed
+        );
     }
 
     #[test]
@@ -176,7 +205,12 @@ mod tests {
         let small = check(40e-12, 4e-15, 101e-12, 100e-12);
         let large = check(400e-12, 40e-15, 103e-12, 100e-12);
         let middle = check(50e-12, 40e-15, 80e-12, 80e-12);
-        let forward = unseen(&SLEWS, &LOADS, &[small.clone(), middle.clone(), large.clone()]).unwrap();
+        let forward = unseen(
+            &SLEWS,
+            &LOADS,
+            &[small.clone(), middle.clone(), large.clone()],
+        )
+        .unwrap();
         let backward = unseen(&SLEWS, &LOADS, &[large, middle, small]).unwrap();
         assert_eq!(forward.worst_at, (400e-12, 40e-15));
         assert_eq!(backward.worst_at, (400e-12, 40e-15));
@@ -213,8 +247,16 @@ mod tests {
 
     #[test]
     fn step_limit() {
-        let inside = StepCheck { at: (0, 0), normal: 11.41e-12, halved: 11.2101e-12 };
-        let outside = StepCheck { at: (6, 6), normal: 1.2e-9, halved: 1.2e-9 + 0.2001e-12 };
+        let inside = StepCheck {
+            at: (0, 0),
+            normal: 11.41e-12,
+            halved: 11.2101e-12,
+        };
+        let outside = StepCheck {
+            at: (6, 6),
+            normal: 1.2e-9,
+            halved: 1.2e-9 + 0.2001e-12,
+        };
         assert!(step(&[inside.clone()]).unwrap().passed);
         assert!(!step(&[outside.clone()]).unwrap().passed);
         let both = step(&[outside.clone(), inside.clone()]).unwrap();
@@ -222,13 +264,24 @@ mod tests {
         assert!((both.worst_change - reversed.worst_change).abs() < 1e-24);
         assert!(both.worst_change > 0.2e-12);
         assert!(step(&[]).is_err());
-        assert!(step(&[StepCheck { at: (0, 0), normal: f64::NAN, halved: 1.0 }]).is_err());
+        assert!(step(&[StepCheck {
+            at: (0, 0),
+            normal: f64::NAN,
+            halved: 1.0
+        }])
+        .is_err());
     }
 
     #[test]
     fn extremes_in_both_orders() {
-        assert_eq!(extremes(&[vec![1.0, 5.0], vec![3.0, 2.0]]).unwrap(), ((0, 0), (0, 1)));
-        assert_eq!(extremes(&[vec![5.0, 1.0], vec![2.0, 3.0]]).unwrap(), ((0, 1), (0, 0)));
+        assert_eq!(
+            extremes(&[vec![1.0, 5.0], vec![3.0, 2.0]]).unwrap(),
+            ((0, 0), (0, 1))
+        );
+        assert_eq!(
+            extremes(&[vec![5.0, 1.0], vec![2.0, 3.0]]).unwrap(),
+            ((0, 1), (0, 0))
+        );
         assert!(extremes(&[]).is_err());
         assert!(extremes(&[vec![1.0, f64::NAN]]).is_err());
     }

@@ -4,7 +4,10 @@ pub fn load_axis(template_loads: &[f64], max_capacitance: f64) -> Result<Vec<f64
     let (Some(&first), Some(&last)) = (template_loads.first(), template_loads.last()) else {
         return Err("the kit template has no load index".to_string());
     };
-    if template_loads.len() < 2 || !(max_capacitance > first) || !(last > first) {
+    if template_loads.len() < 2
+        || max_capacitance.partial_cmp(&first) != Some(std::cmp::Ordering::Greater)
+        || last <= first
+    {
         return Err(format!(
             "cannot span loads from {first:e} F to a drive of {max_capacitance:e} F"
         ));
@@ -27,7 +30,7 @@ pub fn one_third(low: f64, high: f64) -> f64 {
 }
 
 pub fn insert(axis: &mut Vec<f64>, value: f64) -> bool {
-    if axis.len() >= MAX_POINTS || axis.iter().any(|&known| known == value) {
+    if axis.len() >= MAX_POINTS || axis.contains(&value) {
         return false;
     }
     let position = axis.partition_point(|&known| known < value);
@@ -54,9 +57,18 @@ pub struct Refine {
 // Where both or neither do, the miss comes from the twist of the surface and both axes are split.
 pub fn choose_axes(slew_edges_miss: bool, load_edges_miss: bool) -> Refine {
     match (slew_edges_miss, load_edges_miss) {
-        (true, false) => Refine { slew: true, load: false },
-        (false, true) => Refine { slew: false, load: true },
-        _ => Refine { slew: true, load: true },
+        (true, false) => Refine {
+            slew: true,
+            load: false,
+        },
+        (false, true) => Refine {
+            slew: false,
+            load: true,
+        },
+        _ => Refine {
+            slew: true,
+            load: true,
+        },
     }
 }
 
@@ -72,7 +84,10 @@ pub fn unseen_points(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
     ];
     let mut points: Vec<(f64, f64)> = Vec::new();
     for (i, j) in cells {
-        let point = (one_third(slews[i], slews[i + 1]), one_third(loads[j], loads[j + 1]));
+        let point = (
+            one_third(slews[i], slews[i + 1]),
+            one_third(loads[j], loads[j + 1]),
+        );
         if !points.contains(&point) {
             points.push(point);
         }
@@ -86,7 +101,9 @@ mod tests {
 
     #[test]
     fn loads_scale_to_the_drive_and_keep_the_first() {
-        let template = [0.001e-12, 0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12];
+        let template = [
+            0.001e-12, 0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12,
+        ];
         let loads = load_axis(&template, 2.4e-12).unwrap();
         assert_eq!(loads[0], 0.001e-12);
         assert!((loads[1] - 0.1872e-12).abs() < 1e-20);
@@ -118,11 +135,43 @@ mod tests {
     }
 
     #[test]
+    fn refinement_bound_just_past_each_side() {
+        assert_eq!(refinement_bound(39.99e-12), 1e-12);
+        assert!(refinement_bound(40.01e-12) > 1e-12);
+        assert!(bound(40.01e-12) > 2e-12);
+        assert!((refinement_bound(200e-12) - bound(200e-12) / 2.0).abs() < 1e-24);
+    }
+
+    #[test]
     fn axis_choice() {
-        assert_eq!(choose_axes(true, false), Refine { slew: true, load: false });
-        assert_eq!(choose_axes(false, true), Refine { slew: false, load: true });
-        assert_eq!(choose_axes(true, true), Refine { slew: true, load: true });
-        assert_eq!(choose_axes(false, false), Refine { slew: true, load: true });
+        assert_eq!(
+            choose_axes(true, false),
+            Refine {
+                slew: true,
+                load: false
+            }
+        );
+        assert_eq!(
+            choose_axes(false, true),
+            Refine {
+                slew: false,
+                load: true
+            }
+        );
+        assert_eq!(
+            choose_axes(true, true),
+            Refine {
+                slew: true,
+                load: true
+            }
+        );
+        assert_eq!(
+            choose_axes(false, false),
+            Refine {
+                slew: true,
+                load: true
+            }
+        );
     }
 
     #[test]

@@ -45,7 +45,9 @@ pub struct TimingInfo {
 }
 
 pub fn format_number(value: f64) -> String {
-    let rounded: f64 = format!("{value:.5e}").parse().expect("formatted number reads back");
+    let rounded: f64 = format!("{value:.5e}")
+        .parse()
+        .expect("formatted number reads back");
     let text = format!("{rounded}");
     if text == "-0" {
         "0".to_string()
@@ -55,20 +57,36 @@ pub fn format_number(value: f64) -> String {
 }
 
 fn list(values: &[f64], scale: f64) -> String {
-    let items: Vec<String> = values.iter().map(|value| format_number(value / scale)).collect();
+    let items: Vec<String> = values
+        .iter()
+        .map(|value| format_number(value / scale))
+        .collect();
     format!("\"{}\"", items.join(", "))
 }
 
 fn simple(name: &str, value: impl Into<String>) -> Statement {
-    Statement::Simple(Simple { name: name.to_string(), value: value.into(), line: 0 })
+    Statement::Simple(Simple {
+        name: name.to_string(),
+        value: value.into(),
+        line: 0,
+    })
 }
 
 fn complex(name: &str, args: Vec<String>) -> Statement {
-    Statement::Complex(Complex { name: name.to_string(), args, line: 0 })
+    Statement::Complex(Complex {
+        name: name.to_string(),
+        args,
+        line: 0,
+    })
 }
 
 fn group(name: &str, args: Vec<String>, body: Vec<Statement>) -> Statement {
-    Statement::Group(Group { name: name.to_string(), args, body, line: 0 })
+    Statement::Group(Group {
+        name: name.to_string(),
+        args,
+        body,
+        line: 0,
+    })
 }
 
 fn quoted(text: &str) -> String {
@@ -101,13 +119,18 @@ pub fn write_library(header: &Header, cells: &[CellResult]) -> Document {
             body.push(statement.clone());
         }
     }
-    body.push(complex("voltage_map", vec!["VDD".into(), format_number(header.vdd / units.voltage)]));
+    body.push(complex(
+        "voltage_map",
+        vec!["VDD".into(), format_number(header.vdd / units.voltage)],
+    ));
     body.push(complex("voltage_map", vec!["VSS".into(), "0".into()]));
 
     let mut templates: BTreeMap<(usize, usize), (&[f64], &[f64])> = BTreeMap::new();
     for result in cells {
         for (report, _) in &result.groups {
-            templates.entry((report.slews.len(), report.loads.len())).or_insert((&report.slews, &report.loads));
+            templates
+                .entry((report.slews.len(), report.loads.len()))
+                .or_insert((&report.slews, &report.loads));
         }
     }
     for ((slew_count, load_count), (slews, loads)) in &templates {
@@ -129,7 +152,13 @@ pub fn write_library(header: &Header, cells: &[CellResult]) -> Document {
 
     let library = group("library", vec![header.name.to_string()], body);
     Document {
-        items: vec![Statement::Comment(Comment { text: format!("/* {} */", header.generator), line: 0 }), library],
+        items: vec![
+            Statement::Comment(Comment {
+                text: format!("/* {} */", header.generator),
+                line: 0,
+            }),
+            library,
+        ],
     }
 }
 
@@ -137,7 +166,11 @@ fn power_pins() -> Vec<Statement> {
     [("VDD", "primary_power"), ("VSS", "primary_ground")]
         .iter()
         .map(|(name, kind)| {
-            group("pg_pin", vec![name.to_string()], vec![simple("voltage_name", *name), simple("pg_type", *kind)])
+            group(
+                "pg_pin",
+                vec![name.to_string()],
+                vec![simple("voltage_name", *name), simple("pg_type", *kind)],
+            )
         })
         .collect()
 }
@@ -154,16 +187,27 @@ fn cell_group(result: &CellResult, units: &Units) -> Statement {
             simple("related_ground_pin", "VSS"),
         ];
         if let Some(capacitance) = result.capacitance.get(input) {
-            pin.push(simple("capacitance", format_number(capacitance.mean() / units.capacitance)));
-            pin.push(simple("rise_capacitance", format_number(capacitance.rise / units.capacitance)));
-            pin.push(simple("fall_capacitance", format_number(capacitance.fall / units.capacitance)));
+            pin.push(simple(
+                "capacitance",
+                format_number(capacitance.mean() / units.capacitance),
+            ));
+            pin.push(simple(
+                "rise_capacitance",
+                format_number(capacitance.rise / units.capacitance),
+            ));
+            pin.push(simple(
+                "fall_capacitance",
+                format_number(capacitance.fall / units.capacitance),
+            ));
         }
         let slowest = result
             .groups
             .iter()
             .filter(|(_, info)| &info.related_pin == input)
             .filter_map(|(report, _)| report.slews.last().copied())
-            .fold(None, |known: Option<f64>, value| Some(known.map_or(value, |k| k.max(value))));
+            .fold(None, |known: Option<f64>, value| {
+                Some(known.map_or(value, |k| k.max(value)))
+            });
         if let Some(slew) = slowest {
             pin.push(simple("max_transition", format_number(slew / units.time)));
         }
@@ -182,11 +226,20 @@ fn cell_group(result: &CellResult, units: &Units) -> Statement {
             .iter()
             .filter(|(_, info)| info.output == output.name)
             .filter_map(|(report, _)| report.loads.last().copied())
-            .fold(None, |known: Option<f64>, value| Some(known.map_or(value, |k| k.min(value))));
+            .fold(None, |known: Option<f64>, value| {
+                Some(known.map_or(value, |k| k.min(value)))
+            });
         if let Some(load) = heaviest {
-            pin.push(simple("max_capacitance", format_number(load / units.capacitance)));
+            pin.push(simple(
+                "max_capacitance",
+                format_number(load / units.capacitance),
+            ));
         }
-        for (report, info) in result.groups.iter().filter(|(_, info)| info.output == output.name) {
+        for (report, info) in result
+            .groups
+            .iter()
+            .filter(|(_, info)| info.output == output.name)
+        {
             pin.push(timing_group(report, info, units));
         }
         body.push(group("pin", vec![output.name.clone()], pin));
@@ -206,7 +259,11 @@ fn timing_group(report: &GroupReport, info: &TimingInfo, units: &Units) -> State
     body.push(simple("timing_type", "combinational"));
     let template = template_name(report.slews.len(), report.loads.len());
     for table in &report.tables {
-        let rows: Vec<String> = table.values.iter().map(|row| list(row, units.time)).collect();
+        let rows: Vec<String> = table
+            .values
+            .iter()
+            .map(|row| list(row, units.time))
+            .collect();
         body.push(group(
             table.kind.liberty(),
             vec![template.clone()],

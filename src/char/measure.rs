@@ -65,7 +65,11 @@ pub struct Timing {
     pub transition: f64,
 }
 
-pub fn timing(thresholds: &Thresholds, output_edge: Edge, crossings: &Crossings) -> Result<Timing, String> {
+pub fn timing(
+    thresholds: &Thresholds,
+    output_edge: Edge,
+    crossings: &Crossings,
+) -> Result<Timing, String> {
     let ordered = match output_edge {
         Edge::Rise => crossings.upper > crossings.lower,
         Edge::Fall => crossings.lower > crossings.upper,
@@ -123,7 +127,12 @@ mod tests {
 
     #[test]
     fn rising_output() {
-        let crossings = Crossings { input: 25.5e-12, output: 69.8e-12, lower: 61.7e-12, upper: 80.0e-12 };
+        let crossings = Crossings {
+            input: 25.5e-12,
+            output: 69.8e-12,
+            lower: 61.7e-12,
+            upper: 80.0e-12,
+        };
         let result = timing(&kit_like(), Edge::Rise, &crossings).unwrap();
         assert!((result.delay - 44.3e-12).abs() < 1e-16);
         assert!((result.transition - 18.3e-12).abs() < 1e-16);
@@ -131,7 +140,12 @@ mod tests {
 
     #[test]
     fn falling_output_crosses_upper_first() {
-        let crossings = Crossings { input: 25.5e-12, output: 60.0e-12, lower: 66.0e-12, upper: 55.0e-12 };
+        let crossings = Crossings {
+            input: 25.5e-12,
+            output: 60.0e-12,
+            lower: 66.0e-12,
+            upper: 55.0e-12,
+        };
         let result = timing(&kit_like(), Edge::Fall, &crossings).unwrap();
         assert!((result.transition - 11.0e-12).abs() < 1e-16);
         assert!(timing(&kit_like(), Edge::Rise, &crossings).is_err());
@@ -139,7 +153,12 @@ mod tests {
 
     #[test]
     fn negative_delay_is_kept() {
-        let crossings = Crossings { input: 1.0e-9, output: 0.99e-9, lower: 0.98e-9, upper: 1.0e-9 };
+        let crossings = Crossings {
+            input: 1.0e-9,
+            output: 0.99e-9,
+            lower: 0.98e-9,
+            upper: 1.0e-9,
+        };
         let result = timing(&kit_like(), Edge::Rise, &crossings).unwrap();
         assert!(result.delay < 0.0);
     }

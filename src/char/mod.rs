@@ -51,10 +51,20 @@ fn delay_template(library: &view::Library, file: &str) -> Result<(Vec<f64>, Vec<
         .ok_or_else(|| format!("{file}: no lu_table_template over input_net_transition and total_output_net_capacitance"))
 }
 
-fn check_corner(library: &view::Library, corner: &corner::Corner, file: &str) -> Result<(), String> {
-    let close = |a: Option<f64>, b: f64| a.map_or(false, |a| (a - b).abs() < 1e-9);
-    if !close(library.nom_voltage.map(|v| v * library.units.voltage), corner.vdd) {
-        return Err(format!("{file}: nom_voltage {:?} differs from corner {} ({} V)", library.nom_voltage, corner.name, corner.vdd));
+fn check_corner(
+    library: &view::Library,
+    corner: &corner::Corner,
+    file: &str,
+) -> Result<(), String> {
+    let close = |a: Option<f64>, b: f64| a.is_some_and(|a| (a - b).abs() < 1e-9);
+    if !close(
+        library.nom_voltage.map(|v| v * library.units.voltage),
+        corner.vdd,
+    ) {
+        return Err(format!(
+            "{file}: nom_voltage {:?} differs from corner {} ({} V)",
+            library.nom_voltage, corner.name, corner.vdd
+        ));
     }
     if !close(library.nom_temperature, corner.temperature) {
         return Err(format!(
@@ -72,17 +82,25 @@ pub struct Summary {
 }
 
 fn report_path(output: &Path) -> PathBuf {
-    let stem = output.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
+    let stem = output
+        .file_stem()
+        .map(|stem| stem.to_string_lossy().to_string())
+        .unwrap_or_default();
     output.with_file_name(format!("{stem}.char.txt"))
 }
 
 fn write_atomically(path: &Path, text: &str) -> Result<(), String> {
-    if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
+    if let Some(parent) = path
+        .parent()
+        .filter(|parent| !parent.as_os_str().is_empty())
+    {
         fs::create_dir_all(parent).map_err(|error| format!("{}: {error}", parent.display()))?;
     }
     let temporary = path.with_file_name(format!(
         ".{}.{}.partial",
-        path.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default(),
+        path.file_name()
+            .map(|name| name.to_string_lossy().to_string())
+            .unwrap_or_default(),
         std::process::id()
     ));
     fs::write(&temporary, text).map_err(|error| {
@@ -115,7 +133,13 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let netlist_name = files.netlist.display().to_string();
     let mut cells = BTreeMap::new();
     for name in &options.cells {
-        let described = cell::describe(&kit, &liberty_name, (&lef, &lef_name), (&netlist, &netlist_name), name)?;
+        let described = cell::describe(
+            &kit,
+            &liberty_name,
+            (&lef, &lef_name),
+            (&netlist, &netlist_name),
+            name,
+        )?;
         cells.insert(name.clone(), described);
     }
 
@@ -126,7 +150,9 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         temperature: corner.temperature,
         thresholds: kit.thresholds.clone(),
         template_loads,
-        workers: options.workers.unwrap_or_else(crate::spice::pool::default_workers),
+        workers: options
+            .workers
+            .unwrap_or_else(crate::spice::pool::default_workers),
         stats: Mutex::new(Stats::default()),
     };
 
@@ -134,13 +160,17 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let mut truth_states = Vec::new();
     for cell in cells.values() {
         let (deck, states) = pins::truth_deck(&context, cell)?;
-        truth_jobs.push(Job { label: format!("{} truth table", cell.name), deck });
+        truth_jobs.push(Job {
+            label: format!("{} truth table", cell.name),
+            deck,
+        });
         truth_states.push((cell.name.clone(), states));
     }
     let outcomes = context.run(truth_jobs, "truth tables", &vec![0; truth_states.len()]);
     let mut truth_failures = BTreeMap::new();
     for ((name, states), outcome) in truth_states.iter().zip(outcomes) {
-        let verdict = outcome.and_then(|outcome| pins::judge_truth(&context, &cells[name], states, &outcome.values));
+        let verdict = outcome
+            .and_then(|outcome| pins::judge_truth(&context, &cells[name], states, &outcome.values));
         if let Err(error) = verdict {
             truth_failures.insert(name.clone(), error);
         }
@@ -157,17 +187,25 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let capacitances = measure_capacitances(&engine, &slews)?;
     for (name, result) in &capacitances {
         if let Err(error) = result {
-            engine.failed.entry(name.0.clone()).or_insert_with(|| format!("{} capacitance: {error}", name.1));
+            engine
+                .failed
+                .entry(name.0.clone())
+                .or_insert_with(|| format!("{} capacitance: {error}", name.1));
         }
     }
 
     let mut results = Vec::new();
     let mut written = Vec::new();
-    for cell in cells.values().filter(|cell| !engine.failed.contains_key(&cell.name)) {
+    for cell in cells
+        .values()
+        .filter(|cell| !engine.failed.contains_key(&cell.name))
+    {
         let capacitance: BTreeMap<String, Capacitance> = capacitances
             .iter()
             .filter(|((name, _), _)| name == &cell.name)
-            .filter_map(|((_, pin), result)| result.as_ref().ok().map(|value| (pin.clone(), *value)))
+            .filter_map(|((_, pin), result)| {
+                result.as_ref().ok().map(|value| (pin.clone(), *value))
+            })
             .collect();
         let groups: Vec<(&GroupReport, TimingInfo)> = engine
             .groups
@@ -189,17 +227,35 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                 })
             })
             .collect();
-        results.push(CellResult { cell, capacitance, groups });
+        results.push(CellResult {
+            cell,
+            capacitance,
+            groups,
+        });
         written.push(cell.name.clone());
     }
 
     let report = report_path(&options.output);
-    let report_text = render_report(options, &context, &engine, &reports, &capacitances, started.elapsed().as_secs_f64());
+    let report_text = render_report(
+        options,
+        &context,
+        &engine,
+        &reports,
+        &capacitances,
+        started.elapsed().as_secs_f64(),
+    );
     write_atomically(&report, &report_text)?;
 
     if results.is_empty() {
-        let reasons: Vec<String> = engine.failed.iter().map(|(cell, reason)| format!("{cell}: {reason}")).collect();
-        return Err(format!("no cell passed, so no library was written\n{}", reasons.join("\n")));
+        let reasons: Vec<String> = engine
+            .failed
+            .iter()
+            .map(|(cell, reason)| format!("{cell}: {reason}"))
+            .collect();
+        return Err(format!(
+            "no cell passed, so no library was written\n{}",
+            reasons.join("\n")
+        ));
     }
 
     let name = options
@@ -212,15 +268,28 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         options.command_line, simulator.ngspice_version, corner.name
     );
     let document = library::write_library(
-        &Header { kit_library: kit_document.library().expect("kit has a library group"), units: &kit.units, name: &name, generator: &generator, vdd: corner.vdd },
+        &Header {
+            kit_library: kit_document.library().expect("kit has a library group"),
+            units: &kit.units,
+            name: &name,
+            generator: &generator,
+            vdd: corner.vdd,
+        },
         &results,
     );
     write_atomically(&options.output, &liberty::write(&document))?;
 
-    Ok(Summary { written, left_out: engine.failed.clone(), report })
+    Ok(Summary {
+        written,
+        left_out: engine.failed.clone(),
+        report,
+    })
 }
 
-fn reports_by_group<'r>(engine: &Engine, reports: &'r [GroupReport]) -> Vec<Option<&'r GroupReport>> {
+fn reports_by_group<'r>(
+    engine: &Engine,
+    reports: &'r [GroupReport],
+) -> Vec<Option<&'r GroupReport>> {
     engine
         .groups
         .iter()
@@ -234,21 +303,39 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
     let context = engine.context;
     let slew = slews[slews.len() / 2];
     let mut setups = Vec::new();
-    for cell in engine.cells.values().filter(|cell| !engine.failed.contains_key(&cell.name)) {
+    for cell in engine
+        .cells
+        .values()
+        .filter(|cell| !engine.failed.contains_key(&cell.name))
+    {
         for pin in &cell.inputs {
-            let Some(group) = engine.groups.iter().find(|group| group.cell == cell.name && &group.arc.input == pin) else {
+            let Some(group) = engine
+                .groups
+                .iter()
+                .find(|group| group.cell == cell.name && &group.arc.input == pin)
+            else {
                 continue;
             };
             let load = context.template_loads[context.template_loads.len() / 2].max(group.loads[0]);
-            let load = group.loads.iter().copied().find(|&value| value >= load).unwrap_or(load);
+            let load = group
+                .loads
+                .iter()
+                .copied()
+                .find(|&value| value >= load)
+                .unwrap_or(load);
             let mut settle: f64 = 0.0;
             let mut step: f64 = 20e-12;
             for edge in [Edge::Rise, Edge::Fall] {
                 for series in group.series(edge) {
                     let estimate = engine
                         .measured(&series, nearest(&group.slews, slew), load)
-                        .ok_or_else(|| format!("{} {pin}: no timing at the capacitance point", cell.name))?;
-                    settle = settle.max(3.0 * (estimate.timing.delay.max(0.0) + estimate.timing.transition) + 50e-12);
+                        .ok_or_else(|| {
+                            format!("{} {pin}: no timing at the capacitance point", cell.name)
+                        })?;
+                    settle = settle.max(
+                        3.0 * (estimate.timing.delay.max(0.0) + estimate.timing.transition)
+                            + 50e-12,
+                    );
                     step = step.min(estimate.step);
                 }
             }
@@ -283,13 +370,19 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
     }
     let outcomes = context.run(jobs, "capacitance", &vec![1; keys.len()]);
     for (key, outcome) in keys.into_iter().zip(outcomes) {
-        results.insert(key, outcome.and_then(|outcome| pins::capacitance(context.vdd, &outcome.values)));
+        results.insert(
+            key,
+            outcome.and_then(|outcome| pins::capacitance(context.vdd, &outcome.values)),
+        );
     }
     Ok(results)
 }
 
 fn nearest(axis: &[f64], value: f64) -> f64 {
-    *axis.iter().min_by(|a, b| (*a - value).abs().total_cmp(&(*b - value).abs())).expect("axis is not empty")
+    *axis
+        .iter()
+        .min_by(|a, b| (*a - value).abs().total_cmp(&(*b - value).abs()))
+        .expect("axis is not empty")
 }
 
 fn render_report(
@@ -307,15 +400,35 @@ fn render_report(
     let _ = writeln!(text, "corner         {}", context.corner.name);
     let _ = writeln!(text, "workers        {}", context.workers);
     let _ = writeln!(text, "wall time      {wall_seconds:.1} s");
-    let _ = writeln!(text, "transients     {} run, {} from the cache", stats.transients_run, stats.transients_cached);
-    let _ = writeln!(text, "decks          {} run, {} from the cache", stats.decks_run, stats.decks_cached);
+    let _ = writeln!(
+        text,
+        "transients     {} run, {} from the cache",
+        stats.transients_run, stats.transients_cached
+    );
+    let _ = writeln!(
+        text,
+        "decks          {} run, {} from the cache",
+        stats.decks_run, stats.decks_cached
+    );
     if stats.transients_run > 0 {
-        let _ = writeln!(text, "cpu a transient {:.3} s (ngspice CPU time over transients run)", stats.cpu_seconds / stats.transients_run as f64);
+        let _ = writeln!(
+            text,
+            "cpu a transient {:.3} s (ngspice CPU time over transients run)",
+            stats.cpu_seconds / stats.transients_run as f64
+        );
     }
     if stats.wall_seconds > 0.0 {
-        let _ = writeln!(text, "cpu over wall  {:.3} (summed over decks run)", stats.cpu_seconds / stats.wall_seconds);
+        let _ = writeln!(
+            text,
+            "cpu over wall  {:.3} (summed over decks run)",
+            stats.cpu_seconds / stats.wall_seconds
+        );
     }
-    let _ = writeln!(text, "peak memory    {:.1} MB (largest resident size of one ngspice run)", stats.peak_megabytes);
+    let _ = writeln!(
+        text,
+        "peak memory    {:.1} MB (largest resident size of one ngspice run)",
+        stats.peak_megabytes
+    );
     let _ = writeln!(text);
 
     for cell in engine.cells.keys() {
@@ -330,7 +443,11 @@ fn render_report(
     }
     let _ = writeln!(text);
 
-    let _ = writeln!(text, "{:<44} {:>6} {:<16} {:>10} {:>8} {:>10} {:>8} {:>9}", "group", "grid", "table", "unseen ps", "of bound", "centre ps", "of bound", "step ps");
+    let _ = writeln!(
+        text,
+        "{:<44} {:>6} {:<16} {:>10} {:>8} {:>10} {:>8} {:>9}",
+        "group", "grid", "table", "unseen ps", "of bound", "centre ps", "of bound", "step ps"
+    );
     for report in reports {
         for table in &report.tables {
             let _ = writeln!(
@@ -347,7 +464,11 @@ fn render_report(
             );
         }
         if report.limit_reached {
-            let _ = writeln!(text, "{:<44} refinement stopped at the axis limit", report.label);
+            let _ = writeln!(
+                text,
+                "{:<44} refinement stopped at the axis limit",
+                report.label
+            );
         }
     }
     let _ = writeln!(text);
@@ -355,7 +476,12 @@ fn render_report(
     for ((cell, pin), result) in capacitances {
         match result {
             Ok(value) => {
-                let _ = writeln!(text, "capacitance {cell} {pin}: rise {:.3} fF, fall {:.3} fF", value.rise * 1e15, value.fall * 1e15);
+                let _ = writeln!(
+                    text,
+                    "capacitance {cell} {pin}: rise {:.3} fF, fall {:.3} fF",
+                    value.rise * 1e15,
+                    value.fall * 1e15
+                );
             }
             Err(error) => {
                 let _ = writeln!(text, "capacitance {cell} {pin}: {error}");

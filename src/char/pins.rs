@@ -11,24 +11,46 @@ pub fn truth_deck(context: &Context, cell: &Cell) -> Result<(String, Vec<Vec<boo
     let parameter = |pin: &str| format!("in_{}", pin.to_lowercase());
     let inputs = &cell.inputs;
     let states: Vec<Vec<bool>> = (0..1usize << inputs.len())
-        .map(|bits| (0..inputs.len()).map(|k| bits >> (inputs.len() - 1 - k) & 1 == 1).collect())
+        .map(|bits| {
+            (0..inputs.len())
+                .map(|k| bits >> (inputs.len() - 1 - k) & 1 == 1)
+                .collect()
+        })
         .collect();
     let mut blocks = String::new();
     for (index, state) in states.iter().enumerate() {
         let alterations: Vec<String> = inputs
             .iter()
             .zip(state)
-            .map(|(pin, &high)| format!("alterparam {}={}", parameter(pin), if high { number(context.vdd) } else { "0".into() }))
+            .map(|(pin, &high)| {
+                format!(
+                    "alterparam {}={}",
+                    parameter(pin),
+                    if high {
+                        number(context.vdd)
+                    } else {
+                        "0".into()
+                    }
+                )
+            })
             .collect();
         let prints: Vec<String> = cell
             .outputs
             .iter()
             .enumerate()
-            .map(|(k, output)| format!("let s{index}_o{k} = v({})\nprint s{index}_o{k}", output.name))
+            .map(|(k, output)| {
+                format!(
+                    "let s{index}_o{k} = v({})\nprint s{index}_o{k}",
+                    output.name
+                )
+            })
             .collect();
         blocks.push_str(&deck::render(
             deck::TRUTH_STATE,
-            &[("alterations", alterations.join("\n")), ("prints", prints.join("\n"))],
+            &[
+                ("alterations", alterations.join("\n")),
+                ("prints", prints.join("\n")),
+            ],
         )?);
     }
     let deck = deck::render(
@@ -38,8 +60,22 @@ pub fn truth_deck(context: &Context, cell: &Cell) -> Result<(String, Vec<Vec<boo
             ("section", context.corner.section.to_string()),
             ("temperature", number(context.temperature)),
             ("vdd", number(context.vdd)),
-            ("input_parameters", inputs.iter().map(|pin| format!("{}=0", parameter(pin))).collect::<Vec<_>>().join(" ")),
-            ("input_sources", inputs.iter().map(|pin| format!("vin_{} {pin} 0 {{{}}}", pin.to_lowercase(), parameter(pin))).collect::<Vec<_>>().join("\n")),
+            (
+                "input_parameters",
+                inputs
+                    .iter()
+                    .map(|pin| format!("{}=0", parameter(pin)))
+                    .collect::<Vec<_>>()
+                    .join(" "),
+            ),
+            (
+                "input_sources",
+                inputs
+                    .iter()
+                    .map(|pin| format!("vin_{} {pin} 0 {{{}}}", pin.to_lowercase(), parameter(pin)))
+                    .collect::<Vec<_>>()
+                    .join("\n"),
+            ),
             ("ports", cell.ports.join(" ")),
             ("states", blocks.trim_end().to_string()),
         ],
@@ -47,16 +83,38 @@ pub fn truth_deck(context: &Context, cell: &Cell) -> Result<(String, Vec<Vec<boo
     Ok((deck, states))
 }
 
-pub fn judge_truth(context: &Context, cell: &Cell, states: &[Vec<bool>], values: &BTreeMap<String, f64>) -> Result<(), String> {
+pub fn judge_truth(
+    context: &Context,
+    cell: &Cell,
+    states: &[Vec<bool>],
+    values: &BTreeMap<String, f64>,
+) -> Result<(), String> {
     for (index, state) in states.iter().enumerate() {
-        let level = |name: &str| cell.inputs.iter().position(|pin| pin == name).map(|k| state[k]).unwrap_or(false);
+        let level = |name: &str| {
+            cell.inputs
+                .iter()
+                .position(|pin| pin == name)
+                .map(|k| state[k])
+                .unwrap_or(false)
+        };
         for (k, output) in cell.outputs.iter().enumerate() {
             let name = format!("s{index}_o{k}");
-            let voltage = *values.get(&name).ok_or_else(|| format!("truth table: {name} was not printed"))?;
+            let voltage = *values
+                .get(&name)
+                .ok_or_else(|| format!("truth table: {name} was not printed"))?;
             let expected = output.function.eval(&level);
-            let settled = if expected { voltage >= 0.9 * context.vdd } else { voltage <= 0.1 * context.vdd };
+            let settled = if expected {
+                voltage >= 0.9 * context.vdd
+            } else {
+                voltage <= 0.1 * context.vdd
+            };
             if !settled {
-                let inputs: Vec<String> = cell.inputs.iter().zip(state).map(|(pin, &high)| format!("{pin}={}", u8::from(high))).collect();
+                let inputs: Vec<String> = cell
+                    .inputs
+                    .iter()
+                    .zip(state)
+                    .map(|(pin, &high)| format!("{pin}={}", u8::from(high)))
+                    .collect();
                 return Err(format!(
                     "truth table: {} is {voltage:.3} V with {}, where {} gives {}",
                     output.name,
@@ -80,7 +138,11 @@ pub struct CapacitanceSetup {
     pub step: f64,
 }
 
-pub fn capacitance_job(context: &Context, cell: &Cell, setup: &CapacitanceSetup) -> Result<Job, String> {
+pub fn capacitance_job(
+    context: &Context,
+    cell: &Cell,
+    setup: &CapacitanceSetup,
+) -> Result<Job, String> {
     let rise_ramp = context.ramp(Edge::Rise, setup.slew);
     let fall_ramp = context.ramp(Edge::Fall, setup.slew);
     let rise_start = RAMP_START;
@@ -92,7 +154,17 @@ pub fn capacitance_job(context: &Context, cell: &Cell, setup: &CapacitanceSetup)
     let side_sources = setup
         .state
         .iter()
-        .map(|(name, high)| format!("vside_{} {name} 0 {}", name.to_lowercase(), if *high { number(context.vdd) } else { "0".into() }))
+        .map(|(name, high)| {
+            format!(
+                "vside_{} {name} 0 {}",
+                name.to_lowercase(),
+                if *high {
+                    number(context.vdd)
+                } else {
+                    "0".into()
+                }
+            )
+        })
         .collect::<Vec<_>>()
         .join("\n");
     let text = deck::render(
@@ -116,7 +188,10 @@ pub fn capacitance_job(context: &Context, cell: &Cell, setup: &CapacitanceSetup)
             ("stop", number(stop)),
         ],
     )?;
-    Ok(Job { label: format!("{} {} capacitance", cell.name, setup.pin), deck: text })
+    Ok(Job {
+        label: format!("{} {} capacitance", cell.name, setup.pin),
+        deck: text,
+    })
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -134,19 +209,28 @@ impl Capacitance {
 // ngspice counts a source's current as flowing into its positive node from outside, so the
 // charge that the rising ramp delivers to the pin is negative.
 pub fn capacitance(vdd: f64, values: &BTreeMap<String, f64>) -> Result<Capacitance, String> {
-    let get = |name: &str| values.get(name).copied().ok_or_else(|| format!("capacitance: {name} was not measured"));
+    let get = |name: &str| {
+        values
+            .get(name)
+            .copied()
+            .ok_or_else(|| format!("capacitance: {name} was not measured"))
+    };
     let rise = -get("q_rise")? / vdd;
     let fall = get("q_fall")? / vdd;
     for (edge, value) in [("rise", rise), ("fall", fall)] {
         if !(value > 0.0 && value.is_finite()) {
-            return Err(format!("capacitance: {edge} charge gives {value:e} F, which is not a positive capacitance"));
+            return Err(format!(
+                "capacitance: {edge} charge gives {value:e} F, which is not a positive capacitance"
+            ));
         }
     }
     let after_rise = get("v_after_rise")?;
     let after_fall = get("v_after_fall")?;
     for (moment, voltage) in [("rising", after_rise), ("falling", after_fall)] {
         if voltage > 0.1 * vdd && voltage < 0.9 * vdd {
-            return Err(format!("capacitance: the output had not settled after the {moment} input ({voltage:.3} V)"));
+            return Err(format!(
+                "capacitance: the output had not settled after the {moment} input ({voltage:.3} V)"
+            ));
         }
     }
     Ok(Capacitance { rise, fall })
@@ -157,12 +241,24 @@ mod tests {
     use super::*;
 
     fn values(pairs: &[(&str, f64)]) -> BTreeMap<String, f64> {
-        pairs.iter().map(|(name, value)| (name.to_string(), *value)).collect()
+        pairs
+            .iter()
+            .map(|(name, value)| (name.to_string(), *value))
+            .collect()
     }
 
     #[test]
     fn charge_over_swing() {
-        let found = capacitance(1.2, &values(&[("q_rise", -12e-15), ("q_fall", 9.6e-15), ("v_after_rise", 1.2), ("v_after_fall", 0.0)])).unwrap();
+        let found = capacitance(
+            1.2,
+            &values(&[
+                ("q_rise", -12e-15),
+                ("q_fall", 9.6e-15),
+                ("v_after_rise", 1.2),
+                ("v_after_fall", 0.0),
+            ]),
+        )
+        .unwrap();
         assert!((found.rise - 10e-15).abs() < 1e-21);
         assert!((found.fall - 8e-15).abs() < 1e-21);
         assert!((found.mean() - 9e-15).abs() < 1e-21);
@@ -170,8 +266,34 @@ mod tests {
 
     #[test]
     fn wrong_sign_missing_value_and_unsettled_output_fail() {
-        assert!(capacitance(1.2, &values(&[("q_rise", 12e-15), ("q_fall", 9.6e-15), ("v_after_rise", 1.2), ("v_after_fall", 0.0)])).is_err());
-        assert!(capacitance(1.2, &values(&[("q_rise", -12e-15), ("v_after_rise", 1.2), ("v_after_fall", 0.0)])).is_err());
-        assert!(capacitance(1.2, &values(&[("q_rise", -12e-15), ("q_fall", 9.6e-15), ("v_after_rise", 0.6), ("v_after_fall", 0.0)])).is_err());
+        assert!(capacitance(
+            1.2,
+            &values(&[
+                ("q_rise", 12e-15),
+                ("q_fall", 9.6e-15),
+                ("v_after_rise", 1.2),
+                ("v_after_fall", 0.0)
+            ])
+        )
+        .is_err());
+        assert!(capacitance(
+            1.2,
+            &values(&[
+                ("q_rise", -12e-15),
+                ("v_after_rise", 1.2),
+                ("v_after_fall", 0.0)
+            ])
+        )
+        .is_err());
+        assert!(capacitance(
+            1.2,
+            &values(&[
+                ("q_rise", -12e-15),
+                ("q_fall", 9.6e-15),
+                ("v_after_rise", 0.6),
+                ("v_after_fall", 0.0)
+            ])
+        )
+        .is_err());
     }
 }

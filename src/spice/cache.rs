@@ -45,7 +45,9 @@ pub struct Cache {
 
 impl Cache {
     pub fn new(dir: &Path) -> Cache {
-        Cache { dir: dir.to_path_buf() }
+        Cache {
+            dir: dir.to_path_buf(),
+        }
     }
 
     fn path(&self, key: &str) -> PathBuf {
@@ -71,27 +73,67 @@ mod tests {
     use super::*;
 
     fn parts<'a>(deck: &'a str, spiceinit: &'a str, files: &'a [(String, String)]) -> KeyParts<'a> {
-        KeyParts { deck, spiceinit, files, ngspice_version: "ngspice-45" }
+        KeyParts {
+            deck,
+            spiceinit,
+            files,
+            ngspice_version: "ngspice-45",
+        }
     }
 
     #[test]
     fn key_follows_every_part() {
         let files = vec![("cornerMOSlv.lib".to_string(), digest(b"model"))];
         let other_files = vec![("cornerMOSlv.lib".to_string(), digest(b"model changed"))];
-        let base = key(&parts("deck", "osdi psp103.osdi\nset num_threads=1\n", &files));
-        assert_ne!(base, key(&parts("deck ", "osdi psp103.osdi\nset num_threads=1\n", &files)));
-        assert_ne!(base, key(&parts("deck", "osdi psp103.osdi\nset num_threads=1\noption klu\n", &files)));
-        assert_ne!(base, key(&parts("deck", "osdi psp103.osdi\nset num_threads=1\n", &other_files)));
+        let base = key(&parts(
+            "deck",
+            "osdi psp103.osdi\nset num_threads=1\n",
+            &files,
+        ));
+        assert_ne!(
+            base,
+            key(&parts(
+                "deck ",
+                "osdi psp103.osdi\nset num_threads=1\n",
+                &files
+            ))
+        );
+        assert_ne!(
+            base,
+            key(&parts(
+                "deck",
+                "osdi psp103.osdi\nset num_threads=1\noption klu\n",
+                &files
+            ))
+        );
+        assert_ne!(
+            base,
+            key(&parts(
+                "deck",
+                "osdi psp103.osdi\nset num_threads=1\n",
+                &other_files
+            ))
+        );
         let mut other_version = parts("deck", "osdi psp103.osdi\nset num_threads=1\n", &files);
         other_version.ngspice_version = "ngspice-44";
         assert_ne!(base, key(&other_version));
-        assert_eq!(base, key(&parts("deck", "osdi psp103.osdi\nset num_threads=1\n", &files)));
+        assert_eq!(
+            base,
+            key(&parts(
+                "deck",
+                "osdi psp103.osdi\nset num_threads=1\n",
+                &files
+            ))
+        );
     }
 
     #[test]
     fn parts_cannot_be_shifted_between_fields() {
         let files: Vec<(String, String)> = Vec::new();
-        assert_ne!(key(&parts("ab", "c", &files)), key(&parts("a", "bc", &files)));
+        assert_ne!(
+            key(&parts("ab", "c", &files)),
+            key(&parts("a", "bc", &files))
+        );
     }
 
     #[test]

@@ -26,7 +26,10 @@ pub fn pdk_root() -> Result<PathBuf, String> {
     let root = PathBuf::from(root);
     let kit = root.join(PDK);
     if !kit.is_dir() {
-        return Err(format!("{} does not exist; PDK_ROOT must hold the {PDK} kit", kit.display()));
+        return Err(format!(
+            "{} does not exist; PDK_ROOT must hold the {PDK} kit",
+            kit.display()
+        ));
     }
     Ok(root)
 }
@@ -39,7 +42,10 @@ pub fn ngspice_version() -> Result<String, String> {
     let text = String::from_utf8_lossy(&output.stdout);
     text.lines()
         .find(|line| line.contains("ngspice-"))
-        .and_then(|line| line.split_whitespace().find(|word| word.starts_with("ngspice-")))
+        .and_then(|line| {
+            line.split_whitespace()
+                .find(|word| word.starts_with("ngspice-"))
+        })
         .map(|word| word.to_string())
         .ok_or_else(|| "ngspice -v printed no version line".to_string())
 }
@@ -69,7 +75,10 @@ fn section_lines<'a>(text: &'a str, section: &str) -> Option<Vec<&'a str>> {
         let words: Vec<&str> = line.split_whitespace().collect();
         let first = words.first().map(|word| word.to_ascii_lowercase());
         if !inside {
-            if first.as_deref() == Some(".lib") && words.len() == 2 && words[1].eq_ignore_ascii_case(section) {
+            if first.as_deref() == Some(".lib")
+                && words.len() == 2
+                && words[1].eq_ignore_ascii_case(section)
+            {
                 inside = true;
             }
             continue;
@@ -109,7 +118,11 @@ impl Simulator {
         let name = expand(unquote(name), &self.pdk_root);
         let path = PathBuf::from(&name);
         if path.is_absolute() {
-            return if path.is_file() { Ok(path) } else { Err(format!("{name} does not exist")) };
+            return if path.is_file() {
+                Ok(path)
+            } else {
+                Err(format!("{name} does not exist"))
+            };
         }
         self.search
             .iter()
@@ -124,12 +137,18 @@ impl Simulator {
         }
         let data = fs::read(path).map_err(|error| format!("{}: {error}", path.display()))?;
         let value = cache::digest(&data);
-        self.digests.lock().unwrap().insert(path.to_path_buf(), value.clone());
+        self.digests
+            .lock()
+            .unwrap()
+            .insert(path.to_path_buf(), value.clone());
         Ok(value)
     }
 
     fn key_name(&self, path: &Path) -> String {
-        path.strip_prefix(&self.pdk_root).unwrap_or(path).display().to_string()
+        path.strip_prefix(&self.pdk_root)
+            .unwrap_or(path)
+            .display()
+            .to_string()
     }
 
     fn follow(
@@ -152,7 +171,8 @@ impl Simulator {
                 continue;
             }
             reached.insert(self.key_name(&path), self.file_digest(&path)?);
-            let text = fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
+            let text = fs::read_to_string(&path)
+                .map_err(|error| format!("{}: {error}", path.display()))?;
             let inner: Vec<&str> = match &section {
                 Some(section) => section_lines(&text, section)
                     .ok_or_else(|| format!("{} has no section {section}", path.display()))?,
@@ -215,7 +235,10 @@ mod tests {
     #[test]
     fn section_is_cut_at_endl() {
         let text = ".LIB mos_ff\n.include ff.lib\n.ENDL mos_ff\n.LIB mos_tt\n  .include sg13g2_moslv_mod.lib\n.ENDL mos_tt\n";
-        assert_eq!(section_lines(text, "mos_tt").unwrap(), vec!["  .include sg13g2_moslv_mod.lib"]);
+        assert_eq!(
+            section_lines(text, "mos_tt").unwrap(),
+            vec!["  .include sg13g2_moslv_mod.lib"]
+        );
         assert!(section_lines(text, "mos_ss").is_none());
     }
 }

@@ -57,7 +57,8 @@ mod tests {
 
     #[test]
     fn garbled_value_is_not_read() {
-        let values = parse_values("p0_tin = 2.5e-11x\np0_tout = nan\np0_thi =\np0_tlow = 1e-12 and more\n");
+        let values =
+            parse_values("p0_tin = 2.5e-11x\np0_tout = nan\np0_thi =\np0_tlow = 1e-12 and more\n");
         assert!(values.is_empty());
     }
 

@@ -1,6 +1,6 @@
 use std::collections::{BTreeMap, VecDeque};
 use std::fs;
-use std::path::PathBuf;
+use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
@@ -26,21 +26,27 @@ const WORKER_MEMORY_MB: u64 = 512;
 
 fn available_memory_mb() -> Option<u64> {
     let text = fs::read_to_string("/proc/meminfo").ok()?;
-    let line = text.lines().find(|line| line.starts_with("MemAvailable:"))?;
+    let line = text
+        .lines()
+        .find(|line| line.starts_with("MemAvailable:"))?;
     let kilobytes: u64 = line.split_whitespace().nth(1)?.parse().ok()?;
     Some(kilobytes / 1024)
 }
 
 pub fn default_workers() -> usize {
-    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let cores = std::thread::available_parallelism()
+        .map(|n| n.get())
+        .unwrap_or(1);
     let by_memory = available_memory_mb()
         .map(|mb| (mb / WORKER_MEMORY_MB) as usize)
         .unwrap_or(cores);
     cores.min(by_memory).max(1)
 }
 
-fn run_one(simulator: &Simulator, folder: &PathBuf, job: &Job) -> Result<Outcome, String> {
-    let key = simulator.cache_key(&job.deck).map_err(|error| format!("{}: {error}", job.label))?;
+fn run_one(simulator: &Simulator, folder: &Path, job: &Job) -> Result<Outcome, String> {
+    let key = simulator
+        .cache_key(&job.deck)
+        .map_err(|error| format!("{}: {error}", job.label))?;
     if let Some(text) = simulator.cache.load(&key) {
         return Ok(Outcome {
             values: parse_values(&text),
@@ -60,7 +66,12 @@ fn run_one(simulator: &Simulator, folder: &PathBuf, job: &Job) -> Result<Outcome
     if !finished.success {
         let tail: Vec<&str> = text.lines().rev().take(5).collect();
         let tail: Vec<&str> = tail.into_iter().rev().collect();
-        return Err(format!("{}: ngspice ended with {}: {}", job.label, finished.status, tail.join(" | ")));
+        return Err(format!(
+            "{}: ngspice ended with {}: {}",
+            job.label,
+            finished.status,
+            tail.join(" | ")
+        ));
     }
 
     let values = parse_values(&text);
@@ -77,10 +88,16 @@ fn run_one(simulator: &Simulator, folder: &PathBuf, job: &Job) -> Result<Outcome
     })
 }
 
-pub fn run_all(simulator: &Simulator, jobs: Vec<Job>, workers: usize, stage: &str) -> Vec<Result<Outcome, String>> {
+pub fn run_all(
+    simulator: &Simulator,
+    jobs: Vec<Job>,
+    workers: usize,
+    stage: &str,
+) -> Vec<Result<Outcome, String>> {
     let total = jobs.len();
     let queue: Mutex<VecDeque<(usize, Job)>> = Mutex::new(jobs.into_iter().enumerate().collect());
-    let results: Mutex<Vec<Option<Result<Outcome, String>>>> = Mutex::new((0..total).map(|_| None).collect());
+    let results: Mutex<Vec<Option<Result<Outcome, String>>>> =
+        Mutex::new((0..total).map(|_| None).collect());
     let done = AtomicUsize::new(0);
     let workers = workers.max(1).min(total.max(1));
 
@@ -95,7 +112,9 @@ pub fn run_all(simulator: &Simulator, jobs: Vec<Job>, workers: usize, stage: &st
                     .and_then(|_| fs::write(folder.join(".spiceinit"), &simulator.spiceinit))
                     .map_err(|error| format!("{}: {error}", folder.display()));
                 loop {
-                    let Some((index, job)) = queue.lock().unwrap().pop_front() else { break };
+                    let Some((index, job)) = queue.lock().unwrap().pop_front() else {
+                        break;
+                    };
                     let result = match &prepared {
                         Ok(()) => run_one(simulator, &folder, &job),
                         Err(error) => Err(error.clone()),

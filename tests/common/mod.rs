@@ -21,9 +21,13 @@ pub fn scratch(name: &str) -> PathBuf {
 }
 
 pub fn pdk_root() -> PathBuf {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set, and this test reads the ihp-sg13g2 kit under it");
+    let root = std::env::var("PDK_ROOT")
+        .expect("PDK_ROOT is not set, and this test reads the ihp-sg13g2 kit under it");
     let root = PathBuf::from(root);
-    assert!(root.join("ihp-sg13g2").is_dir(), "$PDK_ROOT/ihp-sg13g2 is missing");
+    assert!(
+        root.join("ihp-sg13g2").is_dir(),
+        "$PDK_ROOT/ihp-sg13g2 is missing"
+    );
     root
 }
 
@@ -31,9 +35,18 @@ pub fn pdk_root() -> PathBuf {
 pub fn ngspice(deck: &str) -> BTreeMap<String, f64> {
     let root = pdk_root();
     let folder = scratch(deck.trim_end_matches(".sp"));
-    let spiceinit = fs::read_to_string(root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit")).unwrap();
-    fs::write(folder.join(".spiceinit"), format!("{spiceinit}\nset num_threads=1\n")).unwrap();
-    fs::copy(self::root().join("tests/cases/spice").join(deck), folder.join(deck)).unwrap();
+    let spiceinit =
+        fs::read_to_string(root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit")).unwrap();
+    fs::write(
+        folder.join(".spiceinit"),
+        format!("{spiceinit}\nset num_threads=1\n"),
+    )
+    .unwrap();
+    fs::copy(
+        self::root().join("tests/cases/spice").join(deck),
+        folder.join(deck),
+    )
+    .unwrap();
     let output: Output = Command::new("ngspice")
         .arg("-b")
         .arg(deck)
@@ -51,7 +64,8 @@ pub fn ngspice(deck: &str) -> BTreeMap<String, f64> {
 pub fn sample() -> kelt::liberty::view::Library {
     let path = root().join("samples/kelt_mos_tt.lib");
     let document = kelt::liberty::read(&path).unwrap_or_else(|error| panic!("{error}"));
-    kelt::liberty::library(&document, &path.display().to_string()).unwrap_or_else(|error| panic!("{error}"))
+    kelt::liberty::library(&document, &path.display().to_string())
+        .unwrap_or_else(|error| panic!("{error}"))
 }
 
 pub fn without(path: &Path) -> bool {

@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Findings R1 to R15 come from that review, and S1 to
+S3 from a second reading of the plan. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+A finding whose part is not built yet names the row of ``signoff/pending`` that
+holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Swapping early and late sigma of sg13g2_buf_8 at 0.2 pF and 0.5 ns moves
+       each entry by 0.6 ps, below every gate.
+     - high
+     - The catching test will use a fixed, strongly skewed sample set (late
+       about twice early) and read the tables back by ``sigma_type``.
+     - Not built. ``kelt sigma`` and the fault stand on the pending list as
+       ``project:sigma-mc`` and ``project:fault-early-late``.
+   * - R2
+     - A percentile estimate of sigma has a relative standard error of 0.145 at
+       N = 100, so a correct model misses the 10% path gate for about 40% of
+       seeds.
+     - high
+     - Sigma will be the sample standard deviation, and early and late the
+       scaled lower and upper semi-deviations.
+     - Not built. Stands as ``project:sigma-mc``.
+   * - R3
+     - Global sensitivity through length and threshold gives 2.8 ps where Monte
+       Carlo gives 23 ps on sg13g2_buf_8.
+     - high
+     - Global mode will perturb each of the kit's 34 global multipliers by its
+       own sigma.
+     - Not built. Stands as ``project:sigma-sensitivity``.
+   * - R4
+     - The enable arc of sg13g2_ebufn_2 held until TE_B crosses 50% gives
+       73.1 ps where signoff's release before the ramp gives -0.8 ps.
+     - high
+     - Z will be precharged and released before the input ramp, and negative
+       delays kept as measured.
+     - Not built. Stands as ``kelt:liberty:sg13g2_ebufn_2/mos_tt/present``.
+   * - R5
+     - A disable delay measured into a pull resistor grows with R C, and
+       signoff does not judge disable groups.
+     - medium
+     - The disable delay will be taken from the driver current with Z held by
+       a source, checked by a second simulation at one point of each table.
+     - Not built. Stands as ``kelt:liberty:sg13g2_ebufn_2/mos_tt/present``.
+   * - R6
+     - OpenSTA adds Z's own capacitance to the load of sg13g2_ebufn_2, so
+       tables indexed by the external load alone are 21 to 26% slow at light
+       loads.
+     - medium
+     - Z's tables will be indexed by external load plus Z's capacitance, with a
+       'tool:' row for signoff's reading and an own check at one point.
+     - Not built. Stands as ``kelt:liberty:sg13g2_ebufn_2/mos_tt/present``.
+   * - R7
+     - Chain sigma is 1.19 (global) and 1.23 (local) times the sum of isolated
+       cell sigmas, because each stage passes variation on through its slew.
+     - high
+     - Each stage will carry the next stage's slew slope times its own
+       transition sigma.
+     - Not built. Stands as ``project:pathsigma``.
+   * - R8
+     - Stages alternating fall and rise are nearly uncorrelated under global
+       variation, and OpenSTA adds ocv_sigma as independent.
+     - high
+     - ocv_sigma tables will carry local variation only, and global variation
+       the canonical first-order file beside the library.
+     - Not built. Stands as ``project:sigma-sensitivity`` and
+       ``project:pathsigma``.
+   * - R9
+     - The sigma and path gates need about four hours on two workers against a
+       planned 15 minutes.
+     - high
+     - The budget is kept in transients, and Monte Carlo runs in CI only where
+       a gate needs it.
+     - The CI run counts the transients of ``kelt char`` and the report in
+       ``doc/report.md`` gives the measured cost. The sigma parts are not
+       built.
+   * - R10
+     - ngspice ran two threads with ``OMP_NUM_THREADS=1`` (19.8 s CPU in
+       10.3 s wall).
+     - medium
+     - The runner appends ``set num_threads=1`` to the .spiceinit copied
+       beside each deck.
+     - ``spice_runner::one_run_uses_one_thread`` reads the copy in the run
+       folder and requires CPU time below 1.2 times wall time.
+       ``kit::tests::spiceinit_copy_runs_one_thread`` checks the appended line.
+   * - R11
+     - sg13g2_buf_8 at 18.6 ps and 1 fF gives 15.98 ps rise transition with
+       adaptive 20 ps steps against 11.41 ps at 1 ps.
+     - high
+     - The maximum step is one fiftieth of the expected transition and never
+       above 20 ps, a point is rerun when its measured transition asks for a
+       smaller step, and the stop time follows from the expected delay.
+     - ``kelt char`` halves the step at the smallest and largest entry of each
+       table and leaves out a cell that moves 0.2 ps or more
+       (``gate::tests::step_limit``). The char report gives each table's change.
+   * - R12
+     - ``set rndseed`` redraws on every reset, and one added instance shifts
+       every later draw.
+     - high
+     - Monte Carlo decks will set ``.option seed`` and hold one cell instance.
+     - Not built. Stands as ``project:sigma-mc``.
+   * - R13
+     - Local sensitivity costs 1 + 4T runs a point, 49 for sg13g2_mux2_2.
+     - medium
+     - The method histogram will be drawn only at the sigma gate's points, and
+       the report will give each method's cost.
+     - Not built. Stands as ``project:sigma-sensitivity``.
+   * - R14
+     - ngspice keeps about 1.3 MB a transient, so a 12 x 12 per-sample deck
+       holds about 4 GB.
+     - medium
+     - Each point ends with ``destroy all``, and the pool's workers are bounded
+       by memory (512 MB each) as well as cores.
+     - ``spice_runner::rendered_deck_frees_every_point`` checks the rendered
+       deck. The char report and ``spice_runner::one_run_uses_one_thread``
+       give the peak resident size of a run.
+   * - R15
+     - Enabling the kit's commented ``option klu`` changes results but not the
+       cache key.
+     - low
+     - The key includes the .spiceinit text copied beside the deck.
+     - ``cache::tests::key_follows_every_part``.
+   * - S1
+     - Local path sigma needs each stage's delay-to-transition correlation,
+       which neither the LVF library nor the global file stores. For equal
+       stages with a true correlation of 0.5, assuming 1 is 12% high, and for
+       a true correlation of 1, assuming 0 is 17% low.
+     - high
+     - ``kelt sigma`` will write the local delay-transition covariance of each
+       table point beside the library, and ``kelt pathsigma`` will read it.
+     - Not built. The rule is in the row ``project:pathsigma``.
+   * - S2
+     - The 2 ps sigma gate compares only Monte Carlo tables, while the
+       sensitivity method leaves out mobility and width. Where they carry 36%
+       of the variance, a 12 ps sigma is written as 9.6 ps.
+     - high
+     - The same gate will judge tables written by the sensitivity method,
+       reusing the direct runs.
+     - Not built. The rule is in the row ``project:sigma-gate``.
+   * - S3
+     - A parser that drops a repeated complex attribute or a nested group on
+       the first read still passes parse, write, parse, because both trees lack
+       the item.
+     - high
+     - The round-trip test also compares the written text with the source,
+       token by token, with a tokeniser that shares nothing with the parser.
+     - ``liberty_roundtrip::kit_library_round_trip`` on the typ file and
+       ``liberty_roundtrip::repeated_attributes_survive``. A probe that made
+       the parser drop part of each value passed the tree comparison and
+       failed the token comparison.

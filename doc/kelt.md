@@ -1,0 +1,94 @@
+# kelt manual
+
+kelt reads and writes Liberty without loss and characterises IHP SG13G2 standard cells with ngspice. This page covers the commands that are built: `kelt check` and `kelt char`.
+
+## kelt check
+
+    kelt check LIB
+
+The file is parsed into a lossless tree of groups, simple attributes, complex attributes and comments. Every value keeps its source text, so a number that no command touched is written back exactly as read. The command prints four counts.
+
+| line | counts |
+|---|---|
+| `cells N` | `cell` groups |
+| `pins N` | `pin` groups |
+| `timing N` | `timing` groups |
+| `tables N` | groups that hold a `values` attribute |
+
+Any construct that the grammar does not cover is an error that names the file and line, for example an unclosed group, a missing semicolon, an unterminated string, a stray character, an empty file or a comment inside a statement.
+
+| exit code | meaning |
+|---|---|
+| 0 | the file parsed |
+| 1 | a parse error or an unreadable file, named on standard error |
+| 2 | a command-line error |
+
+## kelt char
+
+    kelt char --cells sg13g2_buf_8,sg13g2_nand3b_1 --corner mos_tt -o build/lib/mos_tt/kelt_mos_tt.lib
+
+| option | meaning | default |
+|---|---|---|
+| `--cells LIST` | kit cells, separated by commas | required |
+| `--corner NAME` | section of the kit's `cornerMOSlv.lib` | required |
+| `-o, --output FILE` | Liberty file to write | required |
+| `--build DIR` | folder for the cache and the run folders | `build` |
+| `--jobs N` | ngspice workers | cores, bounded by free memory at 512 MB a worker |
+
+| corner | model section | kit Liberty header | vdd (V) | temperature (C) |
+|---|---|---|---|---|
+| mos_tt | mos_tt | sg13g2_stdcell_typ_1p20V_25C.lib | 1.2 | 25 |
+
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`, and `ngspice` must be on `PATH`. kelt sets `PDK=ihp-sg13g2` for every ngspice run, because the machine's default is another kit.
+
+### Outputs
+
+| file | contents |
+|---|---|
+| `OUT` | the library of every cell that passed |
+| `OUT` with `.char.txt` in place of `.lib` | the run's report: transients run and cached, CPU time a transient, peak memory of one ngspice run, each cell written or left out with its reason, and for each table its grid, worst unseen-point error, worst centre error and step-test change |
+
+Both files are written under a temporary name and renamed when complete. A run that fails leaves no library behind.
+
+| exit code | meaning |
+|---|---|
+| 0 | the library was written; cells left out are named on standard error and in the report |
+| 1 | nothing was written: an unknown cell or corner, a missing `PDK_ROOT`, kit file or ngspice, or no cell passed |
+
+### Header
+
+The library header is copied at run time from the kit Liberty of the corner: `delay_model`, the units, the delay and slew thresholds, `slew_derate_from_library`, `nom_process`, `nom_temperature`, `nom_voltage`, `operating_conditions` and `default_operating_conditions`. The corner's supply and temperature are checked against `nom_voltage` and `nom_temperature`. kelt adds `voltage_map` for VDD and VSS and one `lu_table_template` for each table size. Cell area is the product of the `SIZE` of the cell's macro in the kit LEF.
+
+### Cells and arcs
+
+Pins, directions and functions come from the kit Liberty, and the cell netlist from the kit's `sg13g2_stdcell.spice`, included as it is. A DC truth-table run in ngspice must give each output within 10% of the rail that its function asks for, at every input vector, before any timing run.
+
+For each input of an output's function, a side state is an assignment of the other inputs under which the output follows the input. Every side state is simulated. An input with one sense gets one timing group without `when`, whose tables hold at every point the largest value over its side states. An input with both senses gets one group a sense, with `when` and `sdf_cond`. Each group has `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`.
+
+### Measurement
+
+The input is a straight ramp from rail to rail whose time between the slew thresholds is the index value times `slew_derate_from_library`. Delay runs from the input's delay threshold to the output's, and transition is the time between the output's slew thresholds divided by the derate. The load is an ideal capacitor. A failed measurement fails its cell, which is left out of the library. It is never replaced by a default.
+
+The maximum time step of a point is one fiftieth of the expected output transition, at most 20 ps. The expected values come from a pilot run at the four corners of the grid, and later from the measured grid. A point whose measured transition asks for a step smaller than the one used by more than a quarter is rerun at the right step, at most twice. The stop time is three times the expected delay plus transition after the ramp, and it is tripled, at most twice, when the output has not crossed its thresholds.
+
+Input capacitance is the charge drawn from the ramp source while it ramps, over the supply voltage, for rise and fall separately. `capacitance` is their mean. The point is the middle slew of the kit template and the load of the group's grid nearest the middle load of the template, with the input's first side state applied.
+
+### Grid and refinement
+
+Slews start from the slew index of the kit's delay template. Loads start from its load index scaled so that the last point equals the `max_capacitance` of the cell's output in the kit Liberty, with the first point kept. After each pass the centre of every grid interval not yet checked is simulated. Where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger, the midpoints of the interval's four edges are simulated too. The axis whose edge midpoints miss gains its midpoint, and both axes do where both or neither miss. The pass repeats until no centre misses or an axis holds 12 points.
+
+### Own gates
+
+| gate | rule | where it fails |
+|---|---|---|
+| unseen points | at five points of each table at one third of an interval in both axes, one of them in the last interval of both, interpolation within 5% or 2 ps of ngspice, whichever is larger | the cell is left out |
+| centres | every interval centre within the same bound after refinement | the cell is left out |
+| step test | halving the step at the smallest and largest entry of each table moves it by less than 0.2 ps | the cell is left out |
+
+A cell that is left out must stand on `signoff/pending` as `kelt:liberty:CELL/CORNER/present` with its measured error. Otherwise signoff fails its `liberty` check, and CI fails with it.
+
+### Runner and cache
+
+A job is one deck in a run folder of its own worker. The deck templates are in `decks/`: `arc.sp` with `arc_point.sp` for each point, `capacitance.sp`, and `truth.sp` with `truth_state.sp` for each vector. A deck holds up to eight points of one arc, side state and edge, and ends each point with `destroy all`. ngspice runs as `ngspice -b` with the kit's `.spiceinit` copied beside the deck and `set num_threads=1` appended, because ngspice ignores `OMP_NUM_THREADS`. Progress goes to standard error as jobs done of the stage's total.
+
+Results are cached under `build/cache/` by SHA-256 of the deck text, the `.spiceinit` text, the contents of every model and OSDI file that the deck reaches, and the ngspice version. The kit's cell netlist is one of the reached files. A cache hit returns the measured values only, and no waveform is kept.
