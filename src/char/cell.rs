@@ -131,10 +131,12 @@ pub fn describe(
                     max_capacitance,
                 });
             }
-            other => return Err(format!(
+            other => {
+                return Err(format!(
                 "{liberty_file}:{}: pin {} has direction {:?}, which kelt char does not handle yet",
                 pin.line, pin.name, other
-            )),
+            ))
+            }
         }
     }
     for output in &outputs {

@@ -290,27 +290,35 @@ impl<'a> Engine<'a> {
         attempts.sort_by(|a, b| a.series.cmp(&b.series));
         attempts.dedup_by(|a, b| a.series == b.series && a.slew == b.slew && a.load == b.load);
         let results = self.attempt(attempts, "pilot", false);
+        for (point, measured) in self.keep(results, "pilot") {
+            self.pilot.insert(point, measured.timing);
+        }
+    }
+
+    fn keep(
+        &mut self,
+        results: Vec<(Attempt, Result<Measured, String>)>,
+        stage: &str,
+    ) -> Vec<((Series, Key), Measured)> {
+        let mut kept = Vec::new();
         for (attempt, result) in results {
             match result {
-                Ok(measured) => {
-                    self.pilot.insert(
-                        (attempt.series.clone(), key(attempt.slew, attempt.load)),
-                        measured.timing,
-                    );
-                }
+                Ok(measured) => kept.push((
+                    (attempt.series.clone(), key(attempt.slew, attempt.load)),
+                    measured,
+                )),
                 Err(error) => {
-                    let cell = attempt.series.cell.clone();
-                    self.fail(
-                        &cell,
-                        format!(
-                            "pilot of {} {}: {error}",
-                            attempt.series.input,
-                            attempt.series.output_edge.word()
-                        ),
+                    let reason = format!(
+                        "{stage} of {} to {} {}: {error}",
+                        attempt.series.input,
+                        attempt.series.output,
+                        attempt.series.output_edge.word()
                     );
+                    self.fail(&attempt.series.cell, reason);
                 }
             }
         }
+        kept
     }
 
     fn attempt(
@@ -419,26 +427,9 @@ impl<'a> Engine<'a> {
                 });
             }
         }
-        for (attempt, result) in self.attempt(attempts, stage, true) {
-            match result {
-                Ok(measured) => {
-                    self.points.insert(
-                        (attempt.series.clone(), key(attempt.slew, attempt.load)),
-                        measured,
-                    );
-                }
-                Err(error) => {
-                    let cell = attempt.series.cell.clone();
-                    self.fail(
-                        &cell,
-                        format!(
-                            "{} {}: {error}",
-                            attempt.series.input,
-                            attempt.series.output_edge.word()
-                        ),
-                    );
-                }
-            }
+        let results = self.attempt(attempts, stage, true);
+        for (point, measured) in self.keep(results, stage) {
+            self.points.insert(point, measured);
         }
     }
 
@@ -724,22 +715,9 @@ impl<'a> Engine<'a> {
         });
         halved_attempts
             .dedup_by(|a, b| a.series == b.series && a.slew == b.slew && a.load == b.load);
-        for (attempt, result) in self.attempt(halved_attempts, "step test", false) {
-            match result {
-                Ok(measured) => {
-                    self.halved.insert(
-                        (attempt.series.clone(), key(attempt.slew, attempt.load)),
-                        measured.timing,
-                    );
-                }
-                Err(error) => {
-                    let cell = attempt.series.cell.clone();
-                    self.fail(
-                        &cell,
-                        format!("step test of {}: {error}", attempt.series.input),
-                    );
-                }
-            }
+        let results = self.attempt(halved_attempts, "step test", false);
+        for (point, measured) in self.keep(results, "step test") {
+            self.halved.insert(point, measured.timing);
         }
 
         let mut reports = Vec::new();
@@ -881,7 +859,10 @@ mod tests {
 
     #[test]
     fn table_kinds_take_their_edge_and_figure() {
-        let timing = Timing { delay: 1.0, transition: 2.0 };
+        let timing = Timing {
+            delay: 1.0,
+            transition: 2.0,
+        };
         assert_eq!(TableKind::CellRise.pick(&timing), 1.0);
         assert_eq!(TableKind::FallTransition.pick(&timing), 2.0);
         assert_eq!(TableKind::CellFall.edge(), Edge::Fall);
