@@ -316,13 +316,13 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
             else {
                 continue;
             };
-            let load = context.template_loads[context.template_loads.len() / 2].max(group.loads[0]);
-            let load = group
-                .loads
+            let output = cell
+                .outputs
                 .iter()
-                .copied()
-                .find(|&value| value >= load)
-                .unwrap_or(load);
+                .find(|output| output.name == group.arc.output)
+                .expect("a group's output is a cell output");
+            let initial = grid::load_axis(&context.template_loads, output.max_capacitance)?;
+            let load = initial[initial.len() / 2];
             let mut settle: f64 = 0.0;
             let mut step: f64 = 20e-12;
             for edge in [Edge::Rise, Edge::Fall] {

@@ -71,7 +71,7 @@ The input is a straight ramp from rail to rail whose time between the slew thres
 
 The maximum time step of a point is one fiftieth of the expected output transition, at most 20 ps. The expected values come from a pilot run at the four corners of the grid, and later from the measured grid. A point whose measured transition asks for a step smaller than the one used by more than a quarter is rerun at the right step, at most twice. The stop time is three times the expected delay plus transition after the ramp, and it is tripled, at most twice, when the output has not crossed its thresholds.
 
-Input capacitance is the charge drawn from the ramp source while it ramps, over the supply voltage, for rise and fall separately. `capacitance` is their mean. The point is the middle slew of the kit template and the load of the group's grid nearest the middle load of the template, with the input's first side state applied.
+Input capacitance is the charge drawn from the ramp source while it ramps, over the supply voltage, for rise and fall separately. `capacitance` is their mean. The point is the middle slew of the kit template and the middle load of the cell's first load index, with the input's first side state applied.
 
 ### Grid and refinement
 
