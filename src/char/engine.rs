@@ -603,15 +603,23 @@ impl<'a> Engine<'a> {
                 let (s0, s1, l0, l1) = corners;
                 let mid_slew = grid::midpoint(s0, s1);
                 let mid_load = grid::midpoint(l0, l1);
+                // an edge is a cell of zero width in the other axis
                 let edge_miss = |slew: f64, load: f64, along_slew: bool| {
+                    let edge_corners = if along_slew {
+                        (s0, s1, load, load)
+                    } else {
+                        (slew, slew, l0, l1)
+                    };
                     TABLE_KINDS.iter().any(|&kind| {
-                        let edge_corners = if along_slew {
-                            (s0, s1, load, load)
-                        } else {
-                            (slew, slew, l0, l1)
-                        };
-                        self.misses_line(group, kind, edge_corners, slew, load)
-                            .unwrap_or(false)
+                        self.misses_at(
+                            group,
+                            kind,
+                            edge_corners,
+                            slew,
+                            load,
+                            grid::refinement_bound,
+                        )
+                        .unwrap_or(false)
                     })
                 };
                 let slew_miss = edge_miss(mid_slew, l0, true) || edge_miss(mid_slew, l1, true);
@@ -648,27 +656,6 @@ impl<'a> Engine<'a> {
                 break;
             }
         }
-    }
-
-    fn misses_line(
-        &self,
-        group: &Group,
-        kind: TableKind,
-        corners: (f64, f64, f64, f64),
-        slew: f64,
-        load: f64,
-    ) -> Option<bool> {
-        let (s0, s1, l0, l1) = corners;
-        let first = self.value(group, kind, s0, l0)?.0;
-        let second = self.value(group, kind, s1, l1)?.0;
-        let share = if s1 != s0 {
-            (slew - s0) / (s1 - s0)
-        } else {
-            (load - l0) / (l1 - l0)
-        };
-        let model = first + share * (second - first);
-        let measured = self.value(group, kind, slew, load)?.0;
-        Some((model - measured).abs() > grid::refinement_bound(measured))
     }
 
     pub fn verify(&mut self) -> Vec<GroupReport> {
