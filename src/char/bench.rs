@@ -51,7 +51,7 @@ pub struct Point {
     pub stop: f64,
 }
 
-fn side_sources(state: &State, vdd: f64) -> String {
+pub(super) fn side_sources(state: &State, vdd: f64) -> String {
     state
         .iter()
         .map(|(name, high)| {
@@ -65,12 +65,8 @@ fn side_sources(state: &State, vdd: f64) -> String {
         .join("\n")
 }
 
-fn ports(cell: &Cell) -> String {
-    cell.ports.join(" ")
-}
-
 impl<'a> Context<'a> {
-    fn header(&self) -> Vec<(&'static str, String)> {
+    pub(super) fn header(&self) -> Vec<(&'static str, String)> {
         vec![
             ("section", self.corner.section.to_string()),
             ("temperature", number(self.temperature)),
@@ -132,7 +128,7 @@ impl<'a> Context<'a> {
             ("input_start", input_start),
             ("input_end", input_end),
             ("ramp_start", number(RAMP_START)),
-            ("ports", ports(cell)),
+            ("ports", cell.ports.join(" ")),
             ("points", blocks.trim_end().to_string()),
         ]);
         deck::render(deck::ARC, &values)

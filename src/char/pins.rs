@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
 use super::arcs::State;
-use super::bench::{Context, RAMP_START};
+use super::bench::{side_sources, Context, RAMP_START};
 use super::cell::Cell;
 use super::deck::{self, number};
 use super::measure::Edge;
@@ -53,33 +53,29 @@ pub fn truth_deck(context: &Context, cell: &Cell) -> Result<(String, Vec<Vec<boo
             ],
         )?);
     }
-    let deck = deck::render(
-        deck::TRUTH,
-        &[
-            ("cell", cell.name.clone()),
-            ("section", context.corner.section.to_string()),
-            ("temperature", number(context.temperature)),
-            ("vdd", number(context.vdd)),
-            (
-                "input_parameters",
-                inputs
-                    .iter()
-                    .map(|pin| format!("{}=0", parameter(pin)))
-                    .collect::<Vec<_>>()
-                    .join(" "),
-            ),
-            (
-                "input_sources",
-                inputs
-                    .iter()
-                    .map(|pin| format!("vin_{} {pin} 0 {{{}}}", pin.to_lowercase(), parameter(pin)))
-                    .collect::<Vec<_>>()
-                    .join("\n"),
-            ),
-            ("ports", cell.ports.join(" ")),
-            ("states", blocks.trim_end().to_string()),
-        ],
-    )?;
+    let mut values = context.header();
+    values.extend([
+        ("cell", cell.name.clone()),
+        (
+            "input_parameters",
+            inputs
+                .iter()
+                .map(|pin| format!("{}=0", parameter(pin)))
+                .collect::<Vec<_>>()
+                .join(" "),
+        ),
+        (
+            "input_sources",
+            inputs
+                .iter()
+                .map(|pin| format!("vin_{} {pin} 0 {{{}}}", pin.to_lowercase(), parameter(pin)))
+                .collect::<Vec<_>>()
+                .join("\n"),
+        ),
+        ("ports", cell.ports.join(" ")),
+        ("states", blocks.trim_end().to_string()),
+    ]);
+    let deck = deck::render(deck::TRUTH, &values)?;
     Ok((deck, states))
 }
 
@@ -151,43 +147,23 @@ pub fn capacitance_job(
     let fall_end = fall_start + fall_ramp;
     let fall_settled = fall_end + setup.settle;
     let stop = fall_settled + 10.0 * setup.step;
-    let side_sources = setup
-        .state
-        .iter()
-        .map(|(name, high)| {
-            format!(
-                "vside_{} {name} 0 {}",
-                name.to_lowercase(),
-                if *high {
-                    number(context.vdd)
-                } else {
-                    "0".into()
-                }
-            )
-        })
-        .collect::<Vec<_>>()
-        .join("\n");
-    let text = deck::render(
-        deck::CAPACITANCE,
-        &[
-            ("cell", cell.name.clone()),
-            ("pin", setup.pin.clone()),
-            ("section", context.corner.section.to_string()),
-            ("temperature", number(context.temperature)),
-            ("vdd", number(context.vdd)),
-            ("side_sources", side_sources),
-            ("rise_start", number(rise_start)),
-            ("rise_end", number(rise_end)),
-            ("fall_start", number(fall_start)),
-            ("fall_end", number(fall_end)),
-            ("fall_settled", number(fall_settled)),
-            ("ports", cell.ports.join(" ")),
-            ("output", setup.output.clone()),
-            ("load", number(setup.load)),
-            ("step", number(setup.step)),
-            ("stop", number(stop)),
-        ],
-    )?;
+    let mut values = context.header();
+    values.extend([
+        ("cell", cell.name.clone()),
+        ("pin", setup.pin.clone()),
+        ("side_sources", side_sources(&setup.state, context.vdd)),
+        ("rise_start", number(rise_start)),
+        ("rise_end", number(rise_end)),
+        ("fall_start", number(fall_start)),
+        ("fall_end", number(fall_end)),
+        ("fall_settled", number(fall_settled)),
+        ("ports", cell.ports.join(" ")),
+        ("output", setup.output.clone()),
+        ("load", number(setup.load)),
+        ("step", number(setup.step)),
+        ("stop", number(stop)),
+    ]);
+    let text = deck::render(deck::CAPACITANCE, &values)?;
     Ok(Job {
         label: format!("{} {} capacitance", cell.name, setup.pin),
         deck: text,
