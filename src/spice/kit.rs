@@ -17,6 +17,7 @@ pub struct Simulator {
     pub cache: Cache,
     pub run_dir: PathBuf,
     digests: Mutex<HashMap<PathBuf, String>>,
+    reached: Mutex<HashMap<String, Vec<(String, String)>>>,
 }
 
 pub fn pdk_root() -> Result<PathBuf, String> {
@@ -111,6 +112,7 @@ impl Simulator {
             cache: Cache::new(&build.join("cache")),
             run_dir: build.join("run"),
             digests: Mutex::new(HashMap::new()),
+            reached: Mutex::new(HashMap::new()),
         })
     }
 
@@ -183,11 +185,28 @@ impl Simulator {
         Ok(())
     }
 
+    // Decks of one run share their include lines, so the model files are read and followed
+    // once for each set of those lines, not once a deck.
     pub fn reached_files(&self, deck: &str) -> Result<Vec<(String, String)>, String> {
+        let includes: Vec<&str> = deck
+            .lines()
+            .filter(|line| {
+                let first = line
+                    .split_whitespace()
+                    .next()
+                    .unwrap_or("")
+                    .to_ascii_lowercase();
+                matches!(first.as_str(), ".include" | ".inc" | ".lib")
+            })
+            .collect();
+        let memo_key = includes.join("\n");
+        if let Some(known) = self.reached.lock().unwrap().get(&memo_key) {
+            return Ok(known.clone());
+        }
+
         let mut reached = BTreeMap::new();
         let mut visited = HashSet::new();
-        let deck_lines: Vec<&str> = deck.lines().collect();
-        self.follow(&deck_lines, &mut reached, &mut visited)?;
+        self.follow(&includes, &mut reached, &mut visited)?;
         for line in self.spiceinit.lines() {
             let mut words = line.split_whitespace();
             if words.next() == Some("osdi") {
@@ -196,7 +215,9 @@ impl Simulator {
                 reached.insert(self.key_name(&path), self.file_digest(&path)?);
             }
         }
-        Ok(reached.into_iter().collect())
+        let files: Vec<(String, String)> = reached.into_iter().collect();
+        self.reached.lock().unwrap().insert(memo_key, files.clone());
+        Ok(files)
     }
 
     pub fn cache_key(&self, deck: &str) -> Result<String, String> {
