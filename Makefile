@@ -1,7 +1,7 @@
 SHELL := bash
 KELT := target/release/kelt
 CORNER := mos_tt
-CELLS := sg13g2_buf_8,sg13g2_nand3b_1
+CELLS := sg13g2_buf_8,sg13g2_nand3b_1,sg13g2_a221oi_1,sg13g2_mux2_2,sg13g2_xnor2_1,sg13g2_ebufn_2
 LIBRARY := build/lib/$(CORNER)/kelt_$(CORNER).lib
 
 .PHONY: char test unit signoff sample

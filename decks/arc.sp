@@ -10,7 +10,7 @@ vvss VSS 0 0
 vin {{input}} 0 pwl(0 {{input_start}} {{ramp_start}} {{input_start}} '{{ramp_start}}+tfull' {{input_end}})
 xdut {{ports}} {{cell}}
 cload {{output}} 0 {load}
-
+{{precharge}}
 .control
 {{points}}
 .endc

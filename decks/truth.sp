@@ -8,6 +8,7 @@ vvdd VDD 0 {vdd}
 vvss VSS 0 0
 {{input_sources}}
 xdut {{ports}} {{cell}}
+{{float_probes}}
 
 .control
 {{states}}

@@ -44,24 +44,38 @@ holds it open.
      - The enable arc of sg13g2_ebufn_2 held until TE_B crosses 50% gives
        73.1 ps where signoff's release before the ramp gives -0.8 ps.
      - high
-     - Z will be precharged and released before the input ramp, and negative
-       delays kept as measured.
-     - Not built. Stands as ``kelt:liberty:sg13g2_ebufn_2/mos_tt/present``.
+     - Z is precharged to the opposite rail by ``.ic``, which ngspice releases
+       at time zero, before the ramp starts at 20 ps. Negative delays are kept
+       as measured.
+     - ``three_state::enable_matches_a_precharge_released_by_a_switch``
+       compares the sample's enable tables at 0.0186 ns and 1.263 ns with a
+       deck that precharges Z through a switch opened at 10 ps.
    * - R5
      - A disable delay measured into a pull resistor grows with R C, and
        signoff does not judge disable groups.
      - medium
-     - The disable delay will be taken from the driver current with Z held by
-       a source, checked by a second simulation at one point of each table.
-     - Not built. Stands as ``kelt:liberty:sg13g2_ebufn_2/mos_tt/present``.
+     - The disable delay runs from the input threshold until the driver
+       current into a source holding Z at 10% or 90% of the swing has fallen
+       for the last time to 10% of its value at the start of the ramp.
+     - ``three_state::disable_matches_a_pull_into_the_hold_level`` compares
+       one point of each disable table with a deck that pulls Z through
+       100 ohm to the hold level. The two tables differ by more than both
+       tolerances together, so swapped 0-to-Z and 1-to-Z tables fail it.
    * - R6
      - OpenSTA adds Z's own capacitance to the load of sg13g2_ebufn_2, so
        tables indexed by the external load alone are 21 to 26% slow at light
        loads.
      - medium
-     - Z's tables will be indexed by external load plus Z's capacitance, with a
-       'tool:' row for signoff's reading and an own check at one point.
-     - Not built. Stands as ``kelt:liberty:sg13g2_ebufn_2/mos_tt/present``.
+     - Z's rise tables are indexed by external load plus Z's
+       ``rise_capacitance`` and its fall tables by external load plus
+       ``fall_capacitance``. signoff's reading of the index stands on
+       ``signoff/pending`` as 'tool:' rows with the measured offset.
+     - ``three_state::opensta_adds_z_capacitance_to_the_load`` runs
+       ``report_dcalc`` on the sample at a 2.45 fF load.
+       ``three_state::tables_hold_with_the_load_reduced_by_z_capacitance``
+       stands in for signoff's items at one point between grid points, and
+       ``three_state::z_capacitance_matches_a_resistor_step_with_the_driver_off``
+       checks Z's capacitance.
    * - R7
      - Chain sigma is 1.19 (global) and 1.23 (local) times the sum of isolated
        cell sigmas, because each stage passes variation on through its slew.

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::sync::Mutex;
 
-use super::arcs::State;
+use super::arcs::{Kind, State};
 use super::cell::Cell;
 use super::corner::Corner;
 use super::deck::{self, number};
@@ -9,7 +9,19 @@ use super::measure::{self, Crossings, Edge, Thresholds, Timing};
 use crate::spice::{self, Job, Outcome, Simulator};
 
 pub const RAMP_START: f64 = 20e-12;
-const POINTS_PER_DECK: usize = 8;
+const POINTS_PER_DECK: usize = 16;
+// TE_B's ramp feeds about 8% of the starting current of sg13g2_ebufn_2 into Z until the ramp
+// ends, so the current of 1 to Z crosses 10% more than once at slews from 0.08 to 0.13 ns and
+// the crossing time jumps by up to 43 ps between neighbouring slews. At 20% it falls once.
+pub const DISABLE_END_SHARE: f64 = 0.2;
+
+// A disable rise leaves 0 for high impedance, so the output is held near ground.
+pub fn disable_hold_share(output_edge: Edge) -> f64 {
+    match output_edge {
+        Edge::Rise => 0.1,
+        Edge::Fall => 0.9,
+    }
+}
 
 pub struct Context<'a> {
     pub simulator: &'a Simulator,
@@ -31,6 +43,32 @@ pub struct Stats {
     pub cpu_seconds: f64,
     pub wall_seconds: f64,
     pub peak_megabytes: f64,
+    pub crash_reruns: usize,
+    pub by_cell: BTreeMap<String, Share>,
+    pub by_stage: BTreeMap<String, Share>,
+}
+
+#[derive(Default, Clone, Debug)]
+pub struct Share {
+    pub transients_run: usize,
+    pub transients_cached: usize,
+    pub wall_seconds: f64,
+}
+
+impl Share {
+    fn add(&mut self, outcome: &Outcome, transients: usize) {
+        if outcome.cached {
+            self.transients_cached += transients;
+        } else {
+            self.transients_run += transients;
+            self.wall_seconds += outcome.wall_seconds;
+        }
+    }
+}
+
+// "grid, pass 2, retry 1" is counted as "grid"
+fn stage_name(stage: &str) -> &str {
+    stage.split(',').next().unwrap_or(stage).trim()
 }
 
 #[derive(Clone, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -38,6 +76,7 @@ pub struct Series {
     pub cell: String,
     pub input: String,
     pub output: String,
+    pub kind: Kind,
     pub state: State,
     pub input_edge: Edge,
     pub output_edge: Edge,
@@ -78,6 +117,16 @@ impl<'a> Context<'a> {
         self.thresholds.ramp_time(edge, slew)
     }
 
+    // time from the start of the ramp to the input's delay threshold
+    pub fn input_crossing(&self, edge: Edge, slew: f64) -> f64 {
+        let share = self.thresholds.delay_level(edge, true);
+        let travelled = match edge {
+            Edge::Rise => share,
+            Edge::Fall => 1.0 - share,
+        };
+        self.ramp(edge, slew) * travelled
+    }
+
     pub fn arc_deck(
         &self,
         cell: &Cell,
@@ -90,33 +139,41 @@ impl<'a> Context<'a> {
             Edge::Fall => (number(self.vdd), "0".to_string()),
         };
         let (lower, upper) = t.slew_levels(series.output_edge);
+        let input_level = number(self.vdd * t.delay_level(series.input_edge, true));
         let mut blocks = String::new();
         for (k, point) in points.iter().enumerate() {
-            let block = deck::render(
-                deck::ARC_POINT,
-                &[
-                    ("ramp", number(self.ramp(series.input_edge, point.slew))),
+            let mut values = vec![
+                ("ramp", number(self.ramp(series.input_edge, point.slew))),
+                ("step", number(point.step)),
+                ("stop", number(point.stop)),
+                ("name", format!("p{k}")),
+                ("input", series.input.clone()),
+                ("input_level", input_level.clone()),
+                ("input_edge", series.input_edge.word().into()),
+            ];
+            let template = if series.kind == Kind::Disable {
+                values.extend([
+                    ("ramp_start", number(RAMP_START)),
+                    ("end_share", number(DISABLE_END_SHARE)),
+                    ("lower_share", number(lower)),
+                    ("upper_share", number(upper)),
+                ]);
+                deck::DISABLE_POINT
+            } else {
+                values.extend([
                     ("load", number(point.load)),
-                    ("step", number(point.step)),
-                    ("stop", number(point.stop)),
-                    ("name", format!("p{k}")),
-                    ("input", series.input.clone()),
                     ("output", series.output.clone()),
-                    (
-                        "input_level",
-                        number(self.vdd * t.delay_level(series.input_edge, true)),
-                    ),
                     (
                         "output_level",
                         number(self.vdd * t.delay_level(series.output_edge, false)),
                     ),
                     ("lower_level", number(self.vdd * lower)),
                     ("upper_level", number(self.vdd * upper)),
-                    ("input_edge", series.input_edge.word().into()),
                     ("output_edge", series.output_edge.word().into()),
-                ],
-            )?;
-            blocks.push_str(&block);
+                ]);
+                deck::ARC_POINT
+            };
+            blocks.push_str(&deck::render(template, &values)?);
         }
         let mut values = self.header();
         values.extend([
@@ -131,19 +188,55 @@ impl<'a> Context<'a> {
             ("ports", cell.ports.join(" ")),
             ("points", blocks.trim_end().to_string()),
         ]);
-        deck::render(deck::ARC, &values)
+        match series.kind {
+            Kind::Combinational => {
+                values.push(("precharge", String::new()));
+                deck::render(deck::ARC, &values)
+            }
+            Kind::Enable => {
+                let start = match series.output_edge {
+                    Edge::Rise => 0.0,
+                    Edge::Fall => self.vdd,
+                };
+                values.push((
+                    "precharge",
+                    format!(".ic v({})={}", series.output, number(start)),
+                ));
+                deck::render(deck::ARC, &values)
+            }
+            Kind::Disable => {
+                values.push((
+                    "hold",
+                    number(self.vdd * disable_hold_share(series.output_edge)),
+                ));
+                deck::render(deck::DISABLE, &values)
+            }
+        }
     }
 
+    // Each job is counted against its cell with the number of transients that it holds.
     pub fn run(
         &self,
         jobs: Vec<Job>,
         stage: &str,
-        transients: &[usize],
+        counts: &[(String, usize)],
     ) -> Vec<Result<Outcome, String>> {
         let outcomes = spice::run_all(self.simulator, jobs, self.workers, stage);
         let mut stats = self.stats.lock().unwrap();
-        for (outcome, &count) in outcomes.iter().zip(transients) {
+        for (outcome, (cell, count)) in outcomes.iter().zip(counts) {
             let Ok(outcome) = outcome else { continue };
+            let count = *count;
+            stats.crash_reruns += outcome.crashes;
+            stats
+                .by_cell
+                .entry(cell.clone())
+                .or_default()
+                .add(outcome, count);
+            stats
+                .by_stage
+                .entry(stage_name(stage).to_string())
+                .or_default()
+                .add(outcome, count);
             if outcome.cached {
                 stats.decks_cached += 1;
                 stats.transients_cached += count;
@@ -219,8 +312,11 @@ impl<'a> Context<'a> {
             }
         }
 
-        let transients: Vec<usize> = job_chunks.iter().map(|chunk| chunk.len()).collect();
-        let outcomes = self.run(jobs, stage, &transients);
+        let counts: Vec<(String, usize)> = job_chunks
+            .iter()
+            .map(|chunk| (requests[chunk[0]].0.cell.clone(), chunk.len()))
+            .collect();
+        let outcomes = self.run(jobs, stage, &counts);
         for (chunk, outcome) in job_chunks.iter().zip(outcomes) {
             for (k, &index) in chunk.iter().enumerate() {
                 let series = &requests[index].0;
@@ -240,9 +336,13 @@ impl<'a> Context<'a> {
         };
         let found = (get("tin"), get("tout"), get("tlower"), get("tupper"));
         match found {
+            // the driver current of a disable falls, whichever edge its table describes
             (Ok(input), Ok(output), Ok(lower), Ok(upper)) => measure::timing(
                 &self.thresholds,
-                series.output_edge,
+                match series.kind {
+                    Kind::Disable => Edge::Fall,
+                    _ => series.output_edge,
+                },
                 &Crossings {
                     input,
                     output,

@@ -25,6 +25,7 @@ pub struct Output {
     pub name: String,
     pub function_text: String,
     pub function: Expr,
+    pub three_state: Option<(String, Expr)>,
     pub max_capacitance: f64,
 }
 
@@ -124,10 +125,19 @@ pub fn describe(
                         pin.line, pin.name
                     )
                 })?;
+                let three_state = match &pin.three_state {
+                    Some(text) => Some((
+                        text.clone(),
+                        parse_function(text)
+                            .map_err(|error| format!("{liberty_file}:{}: {error}", pin.line))?,
+                    )),
+                    None => None,
+                };
                 outputs.push(Output {
                     name: pin.name.clone(),
                     function_text,
                     function,
+                    three_state,
                     max_capacitance,
                 });
             }
@@ -140,12 +150,18 @@ pub fn describe(
         }
     }
     for output in &outputs {
-        for variable in output.function.variables() {
-            if !inputs.contains(&variable) {
-                return Err(format!(
-                    "{liberty_file}: function of {}.{} names {variable}, not an input",
-                    name, output.name
-                ));
+        let mut named = vec![("function", output.function.variables())];
+        if let Some((_, expression)) = &output.three_state {
+            named.push(("three_state", expression.variables()));
+        }
+        for (attribute, variables) in named {
+            for variable in variables {
+                if !inputs.contains(&variable) {
+                    return Err(format!(
+                        "{liberty_file}: {attribute} of {}.{} names {variable}, not an input",
+                        name, output.name
+                    ));
+                }
             }
         }
     }

@@ -1,6 +1,9 @@
 pub const ARC: &str = include_str!("../../decks/arc.sp");
 pub const ARC_POINT: &str = include_str!("../../decks/arc_point.sp");
+pub const DISABLE: &str = include_str!("../../decks/disable.sp");
+pub const DISABLE_POINT: &str = include_str!("../../decks/disable_point.sp");
 pub const CAPACITANCE: &str = include_str!("../../decks/capacitance.sp");
+pub const OUTPUT_CAPACITANCE: &str = include_str!("../../decks/output_capacitance.sp");
 pub const TRUTH: &str = include_str!("../../decks/truth.sp");
 pub const TRUTH_STATE: &str = include_str!("../../decks/truth_state.sp");
 

@@ -1,6 +1,6 @@
-use std::collections::{BTreeMap, BTreeSet, HashMap, HashSet};
+use std::collections::{BTreeMap, HashMap, HashSet};
 
-use super::arcs::{Arc, Sense};
+use super::arcs::{Arc, Kind};
 use super::bench::{Context, Point, Series, RAMP_START};
 use super::cell::Cell;
 use super::gate::{self, Check, StepCheck, StepVerdict, Verdict};
@@ -8,11 +8,25 @@ use super::grid;
 use super::measure::{Edge, Timing};
 use crate::liberty::interp::lookup;
 
-const PILOT_STEP: f64 = 2e-12;
-const PILOT_SETTLE: f64 = 5e-9;
+// The pilot only gives the first estimates of delay and transition, so the lightest load is
+// run at 2 ps for 1 ns after the input threshold and the heaviest at 10 ps for 5 ns. A window
+// that proves too short is tripled like any other.
+const PILOT_WINDOWS: [(f64, f64); 2] = [(2e-12, 1e-9), (10e-12, 5e-9)];
 const STOP_TRIES: usize = 3;
 const STEP_TRIES: usize = 2;
 const STEP_SLACK: f64 = 1.25;
+
+// A group without `when` carries at each point the largest value over its side states, taken
+// for each table on its own. Of equal values the first state is kept.
+pub fn slowest(values: &[f64]) -> Option<(usize, f64)> {
+    let mut best: Option<(usize, f64)> = None;
+    for (index, &value) in values.iter().enumerate() {
+        if best.is_none_or(|(_, known)| value > known) {
+            best = Some((index, value));
+        }
+    }
+    best
+}
 
 pub fn policy_step(transition: f64) -> f64 {
     (transition / 50.0).clamp(0.05e-12, 20e-12)
@@ -59,6 +73,7 @@ impl TableKind {
 }
 
 type Key = (u64, u64);
+type Candidates = Vec<(f64, f64)>;
 type Table = Vec<Vec<f64>>;
 
 fn key(slew: f64, load: f64) -> Key {
@@ -84,17 +99,15 @@ pub struct Group {
 
 impl Group {
     pub fn series(&self, edge: Edge) -> Vec<Series> {
-        let input_edge = match self.arc.sense {
-            Sense::Positive => edge,
-            Sense::Negative => edge.opposite(),
-        };
+        let input_edge = self.arc.input_edge(edge);
         self.arc
-            .states
+            .states(edge)
             .iter()
             .map(|state| Series {
                 cell: self.cell.clone(),
                 input: self.arc.input.clone(),
                 output: self.arc.output.clone(),
+                kind: self.arc.kind,
                 state: state.clone(),
                 input_edge,
                 output_edge: edge,
@@ -115,12 +128,17 @@ impl Group {
             .as_ref()
             .map(|when| format!(" when {when}"))
             .unwrap_or_default();
+        let kind = match self.arc.kind {
+            Kind::Combinational => String::new(),
+            kind => format!(" {}", kind.liberty()),
+        };
         format!(
-            "{} {} to {} {}{}",
+            "{} {} to {} {}{}{}",
             self.cell,
             self.arc.input,
             self.arc.output,
             self.arc.sense.liberty(),
+            kind,
             when
         )
     }
@@ -175,12 +193,25 @@ impl<'a> Engine<'a> {
             for output in &cell.outputs {
                 let loads = grid::load_axis(&context.template_loads, output.max_capacitance)
                     .map_err(|error| format!("{}: {error}", cell.name))?;
-                for arc in super::arcs::arcs(&output.name, &output.function) {
+                for arc in super::arcs::arcs(
+                    &output.name,
+                    &output.function,
+                    output
+                        .three_state
+                        .as_ref()
+                        .map(|(_, expression)| expression),
+                ) {
+                    // A disable is timed into a held output, so its tables do not depend on the
+                    // load and two load points carry them.
+                    let loads = match arc.kind {
+                        Kind::Disable => vec![loads[0], loads[loads.len() - 1]],
+                        _ => loads.clone(),
+                    };
                     groups.push(Group {
                         cell: cell.name.clone(),
                         arc,
                         slews: slews.to_vec(),
-                        loads: loads.clone(),
+                        loads,
                         checked: HashSet::new(),
                         limit_reached: false,
                         centre_checks: 0,
@@ -207,10 +238,12 @@ impl<'a> Engine<'a> {
         self.failed.entry(cell.to_string()).or_insert(reason);
     }
 
+    // The output has settled well before a slow ramp ends, so the window runs from the input's
+    // delay threshold rather than from the end of the ramp.
     fn stop_time(&self, series: &Series, slew: f64, delay: f64, transition: f64) -> f64 {
         RAMP_START
-            + self.context.ramp(series.input_edge, slew)
-            + 3.0 * (delay.max(0.0) + transition)
+            + self.context.input_crossing(series.input_edge, slew)
+            + 2.0 * (delay.max(0.0) + transition)
             + 20e-12
     }
 
@@ -268,17 +301,18 @@ impl<'a> Engine<'a> {
             let loads = [group.loads[0], *group.loads.last().unwrap()];
             for series in group.all_series() {
                 for &slew in &slews {
-                    for &load in &loads {
+                    for (&load, (step, settle)) in loads.iter().zip(PILOT_WINDOWS) {
                         if self.pilot.contains_key(&(series.clone(), key(slew, load))) {
                             continue;
                         }
-                        let stop =
-                            RAMP_START + self.context.ramp(series.input_edge, slew) + PILOT_SETTLE;
+                        let stop = RAMP_START
+                            + self.context.input_crossing(series.input_edge, slew)
+                            + settle;
                         attempts.push(Attempt {
                             series: series.clone(),
                             slew,
                             load,
-                            step: PILOT_STEP,
+                            step,
                             stop,
                             stop_tries: 0,
                             step_tries: STEP_TRIES,
@@ -440,15 +474,14 @@ impl<'a> Engine<'a> {
         slew: f64,
         load: f64,
     ) -> Option<(f64, Series)> {
-        let mut best: Option<(f64, Series)> = None;
-        for series in group.series(kind.edge()) {
+        let all = group.series(kind.edge());
+        let mut values = Vec::new();
+        for series in &all {
             let measured = self.points.get(&(series.clone(), key(slew, load)))?;
-            let value = kind.pick(&measured.timing);
-            if best.as_ref().is_none_or(|(known, _)| value > *known) {
-                best = Some((value, series));
-            }
+            values.push(kind.pick(&measured.timing));
         }
-        best
+        let (index, value) = slowest(&values)?;
+        Some((value, all[index].clone()))
     }
 
     pub fn table(&self, group: &Group, kind: TableKind) -> Option<Vec<Vec<f64>>> {
@@ -501,7 +534,7 @@ impl<'a> Engine<'a> {
         slew: f64,
         load: f64,
         bound: fn(f64) -> f64,
-    ) -> Option<bool> {
+    ) -> Option<f64> {
         let (s0, s1, l0, l1) = corners;
         let mut values = vec![vec![0.0; 2]; 2];
         for (i, &s) in [s0, s1].iter().enumerate() {
@@ -511,7 +544,23 @@ impl<'a> Engine<'a> {
         }
         let model = lookup(&[s0, s1], &[l0, l1], &values, slew, load);
         let measured = self.value(group, kind, slew, load)?.0;
-        Some((model - measured).abs() > bound(measured))
+        Some((model - measured).abs() / bound(measured))
+    }
+
+    // worst share of the refinement bound over the four tables
+    fn miss_ratio(
+        &self,
+        group: &Group,
+        corners: (f64, f64, f64, f64),
+        slew: f64,
+        load: f64,
+    ) -> f64 {
+        TABLE_KINDS
+            .iter()
+            .filter_map(|&kind| {
+                self.misses_at(group, kind, corners, slew, load, grid::refinement_bound)
+            })
+            .fold(0.0, f64::max)
     }
 
     pub fn refine(&mut self) {
@@ -559,19 +608,9 @@ impl<'a> Engine<'a> {
                     grid::midpoint(corners.0, corners.1),
                     grid::midpoint(corners.2, corners.3),
                 );
-                let miss = TABLE_KINDS.iter().any(|&kind| {
-                    self.misses_at(
-                        group,
-                        kind,
-                        corners,
-                        centre.0,
-                        centre.1,
-                        grid::refinement_bound,
-                    )
-                    .unwrap_or(false)
-                });
-                if miss {
-                    missed.push((index, corners));
+                let ratio = self.miss_ratio(group, corners, centre.0, centre.1);
+                if ratio > 1.0 {
+                    missed.push((index, corners, ratio));
                 }
                 let group = &mut self.groups[index];
                 group.checked.insert(id);
@@ -582,7 +621,7 @@ impl<'a> Engine<'a> {
             }
 
             let mut edges = Vec::new();
-            for &(index, (s0, s1, l0, l1)) in &missed {
+            for &(index, (s0, s1, l0, l1), _) in &missed {
                 let mid_slew = grid::midpoint(s0, s1);
                 let mid_load = grid::midpoint(l0, l1);
                 edges.extend([
@@ -594,8 +633,8 @@ impl<'a> Engine<'a> {
             }
             self.ensure(edges, &format!("edges, pass {pass}"));
 
-            let mut additions: BTreeMap<usize, (BTreeSet<u64>, BTreeSet<u64>)> = BTreeMap::new();
-            for &(index, corners) in &missed {
+            let mut additions: BTreeMap<usize, (Candidates, Candidates)> = BTreeMap::new();
+            for &(index, corners, ratio) in &missed {
                 let group = &self.groups[index];
                 if !self.live(group) {
                     continue;
@@ -610,46 +649,49 @@ impl<'a> Engine<'a> {
                     } else {
                         (slew, slew, l0, l1)
                     };
-                    TABLE_KINDS.iter().any(|&kind| {
-                        self.misses_at(
-                            group,
-                            kind,
-                            edge_corners,
-                            slew,
-                            load,
-                            grid::refinement_bound,
-                        )
-                        .unwrap_or(false)
-                    })
+                    self.miss_ratio(group, edge_corners, slew, load) > 1.0
                 };
                 let slew_miss = edge_miss(mid_slew, l0, true) || edge_miss(mid_slew, l1, true);
                 let load_miss = edge_miss(s0, mid_load, false) || edge_miss(s1, mid_load, false);
                 let choice = grid::choose_axes(slew_miss, load_miss);
                 let entry = additions.entry(index).or_default();
                 if choice.slew {
-                    entry.0.insert(mid_slew.to_bits());
+                    entry.0.push((mid_slew, ratio));
                 }
                 if choice.load {
-                    entry.1.insert(mid_load.to_bits());
+                    entry.1.push((mid_load, ratio));
                 }
             }
 
             let mut changed = false;
             for (index, (slews, loads)) in additions {
                 let group = &mut self.groups[index];
-                for bits in slews {
-                    if grid::insert(&mut group.slews, f64::from_bits(bits)) {
-                        changed = true;
-                    } else {
+                for (axis, candidates) in [(&mut group.slews, slews), (&mut group.loads, loads)] {
+                    let worst = candidates
+                        .iter()
+                        .map(|(_, ratio)| *ratio)
+                        .fold(0.0, f64::max);
+                    let wanted = !candidates.is_empty();
+                    for value in grid::by_priority(candidates, axis.len()) {
+                        changed |= grid::insert(axis, value);
+                    }
+                    if wanted && grid::axis_full(axis.len(), worst) {
                         group.limit_reached = true;
                     }
                 }
-                for bits in loads {
-                    if grid::insert(&mut group.loads, f64::from_bits(bits)) {
-                        changed = true;
-                    } else {
-                        group.limit_reached = true;
-                    }
+            }
+
+            // an interval whose split waits for a later pass is checked again there
+            for &(index, (s0, s1, l0, l1), ratio) in &missed {
+                let group = &mut self.groups[index];
+                let split = group.slews.contains(&grid::midpoint(s0, s1))
+                    || group.loads.contains(&grid::midpoint(l0, l1));
+                let full = grid::axis_full(group.slews.len(), ratio)
+                    && grid::axis_full(group.loads.len(), ratio);
+                if !split && !full {
+                    group
+                        .checked
+                        .remove(&[s0.to_bits(), s1.to_bits(), l0.to_bits(), l1.to_bits()]);
                 }
             }
             if !changed {
@@ -854,5 +896,25 @@ mod tests {
         assert_eq!(TableKind::FallTransition.pick(&timing), 2.0);
         assert_eq!(TableKind::CellFall.edge(), Edge::Fall);
         assert_eq!(TableKind::RiseTransition.edge(), Edge::Rise);
+    }
+
+    #[test]
+    fn slowest_state_changes_between_grid_points() {
+        // two side states whose delays cross between the first and the second point
+        let first_state = [40e-12, 90e-12];
+        let second_state = [55e-12, 70e-12];
+        for (a, b, first_index) in [
+            (&first_state, &second_state, 0),
+            (&second_state, &first_state, 1),
+        ] {
+            let at_first = slowest(&[a[0], b[0]]).unwrap();
+            let at_second = slowest(&[a[1], b[1]]).unwrap();
+            assert_eq!(at_first.1, 55e-12);
+            assert_eq!(at_second.1, 90e-12);
+            assert_eq!(at_first.0, 1 - first_index);
+            assert_eq!(at_second.0, first_index);
+        }
+        assert_eq!(slowest(&[-3e-12, -1e-12, -2e-12]), Some((1, -1e-12)));
+        assert_eq!(slowest(&[]), None);
     }
 }

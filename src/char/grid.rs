@@ -1,4 +1,5 @@
 pub const MAX_POINTS: usize = 12;
+pub const MAX_POINTS_PAST_BOUND: usize = 20;
 
 pub fn load_axis(template_loads: &[f64], max_capacitance: f64) -> Result<Vec<f64>, String> {
     let (Some(&first), Some(&last)) = (template_loads.first(), template_loads.last()) else {
@@ -30,13 +31,46 @@ pub fn one_third(low: f64, high: f64) -> f64 {
 }
 
 pub fn insert(axis: &mut Vec<f64>, value: f64) -> bool {
-    if axis.len() >= MAX_POINTS || axis.contains(&value) {
+    if axis.len() >= MAX_POINTS_PAST_BOUND || axis.contains(&value) {
         return false;
     }
     let position = axis.partition_point(|&known| known < value);
     axis.insert(position, value);
     true
 }
+
+// Candidates carry the interval's miss as a share of the refinement bound. The largest misses
+// go first, and one pass fills at most half of the room left on the axis, so that a region that
+// still misses after the split can get points in a later pass. An axis stops at MAX_POINTS,
+// except for intervals that miss the sign-off bound itself, which may take it to
+// MAX_POINTS_PAST_BOUND rather than fail the gate.
+pub fn by_priority(mut candidates: Vec<(f64, f64)>, axis_length: usize) -> Vec<f64> {
+    candidates.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.total_cmp(&b.0)));
+    let room = |limit: usize| limit.saturating_sub(axis_length).div_ceil(2);
+    let mut chosen: Vec<f64> = Vec::new();
+    for (value, ratio) in candidates {
+        let limit = if ratio > SIGN_OFF_OVER_REFINEMENT {
+            MAX_POINTS_PAST_BOUND
+        } else {
+            MAX_POINTS
+        };
+        if chosen.len() < room(limit) && !chosen.contains(&value) {
+            chosen.push(value);
+        }
+    }
+    chosen
+}
+
+pub fn axis_full(axis_length: usize, worst_ratio: f64) -> bool {
+    let limit = if worst_ratio > SIGN_OFF_OVER_REFINEMENT {
+        MAX_POINTS_PAST_BOUND
+    } else {
+        MAX_POINTS
+    };
+    axis_length >= limit
+}
+
+const SIGN_OFF_OVER_REFINEMENT: f64 = 2.0;
 
 // sign-off bound and half of it, used by refinement
 pub fn bound(measured: f64) -> f64 {
@@ -118,11 +152,11 @@ mod tests {
         assert!(insert(&mut axis, 3.0));
         assert_eq!(axis, vec![1.0, 2.0, 3.0, 4.0]);
         assert!(!insert(&mut axis, 3.0));
-        let mut full: Vec<f64> = (0..MAX_POINTS).map(|k| k as f64).collect();
+        let mut full: Vec<f64> = (0..MAX_POINTS_PAST_BOUND).map(|k| k as f64).collect();
         assert!(!insert(&mut full, 0.5));
-        let mut eleven: Vec<f64> = (0..MAX_POINTS - 1).map(|k| k as f64).collect();
-        assert!(insert(&mut eleven, 0.5));
-        assert_eq!(eleven.len(), MAX_POINTS);
+        let mut short: Vec<f64> = (0..MAX_POINTS_PAST_BOUND - 1).map(|k| k as f64).collect();
+        assert!(insert(&mut short, 0.5));
+        assert_eq!(short.len(), MAX_POINTS_PAST_BOUND);
     }
 
     #[test]
@@ -185,5 +219,33 @@ mod tests {
         }
         assert!(points.contains(&(4.0 + 4.0 / 3.0, 20.0 + 20.0 / 3.0)));
         assert!(points.contains(&(1.0 + 1.0 / 3.0, 10.0 + 10.0 / 3.0)));
+    }
+
+    #[test]
+    fn priority_takes_the_largest_misses_first_in_either_order() {
+        let candidates = vec![(1.0, 1.5), (2.0, 1.9), (3.0, 1.7), (4.0, 1.2)];
+        let mut reversed = candidates.clone();
+        reversed.reverse();
+        // seven points leave five, and one pass takes three of them
+        assert_eq!(by_priority(candidates.clone(), 7), vec![2.0, 3.0, 1.0]);
+        assert_eq!(by_priority(reversed, 7), vec![2.0, 3.0, 1.0]);
+        assert_eq!(by_priority(candidates.clone(), MAX_POINTS - 1), vec![2.0]);
+        assert!(by_priority(candidates, MAX_POINTS).is_empty());
+    }
+
+    #[test]
+    fn only_a_miss_past_the_sign_off_bound_goes_beyond_the_limit() {
+        let candidates = vec![(1.0, 1.99), (2.0, 2.01)];
+        assert_eq!(by_priority(candidates.clone(), MAX_POINTS), vec![2.0]);
+        assert!(by_priority(candidates, MAX_POINTS_PAST_BOUND).is_empty());
+        assert!(!axis_full(MAX_POINTS, 2.01));
+        assert!(axis_full(MAX_POINTS, 2.0));
+        assert!(axis_full(MAX_POINTS_PAST_BOUND, 9.0));
+    }
+
+    #[test]
+    fn priority_keeps_one_copy_of_a_value() {
+        let chosen = by_priority(vec![(5.0, 3.0), (5.0, 2.0), (6.0, 1.0)], 2);
+        assert_eq!(chosen, vec![5.0, 6.0]);
     }
 }

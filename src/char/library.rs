@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 
 use super::cell::Cell;
 use super::engine::GroupReport;
+use super::measure::Edge;
 use super::pins::Capacitance;
 use crate::liberty::view::Units;
 use crate::liberty::{Comment, Complex, Document, Group, Simple, Statement};
@@ -39,6 +40,7 @@ pub struct CellResult<'a> {
 pub struct TimingInfo {
     pub related_pin: String,
     pub output: String,
+    pub timing_type: &'static str,
     pub sense: &'static str,
     pub when: Option<String>,
     pub sdf_cond: Option<String>,
@@ -187,18 +189,7 @@ fn cell_group(result: &CellResult, units: &Units) -> Statement {
             simple("related_ground_pin", "VSS"),
         ];
         if let Some(capacitance) = result.capacitance.get(input) {
-            pin.push(simple(
-                "capacitance",
-                format_number(capacitance.mean() / units.capacitance),
-            ));
-            pin.push(simple(
-                "rise_capacitance",
-                format_number(capacitance.rise / units.capacitance),
-            ));
-            pin.push(simple(
-                "fall_capacitance",
-                format_number(capacitance.fall / units.capacitance),
-            ));
+            pin.extend(capacitances(capacitance, units));
         }
         let slowest = result
             .groups
@@ -218,14 +209,27 @@ fn cell_group(result: &CellResult, units: &Units) -> Statement {
         let mut pin = vec![
             simple("direction", "output"),
             simple("function", quoted(&output.function_text)),
-            simple("related_power_pin", "VDD"),
-            simple("related_ground_pin", "VSS"),
         ];
+        let own = match &output.three_state {
+            Some((text, _)) => {
+                pin.push(simple("three_state", quoted(text)));
+                result.capacitance.get(&output.name).copied()
+            }
+            None => None,
+        };
+        if let Some(capacitance) = &own {
+            pin.extend(capacitances(capacitance, units));
+        }
+        pin.push(simple("related_power_pin", "VDD"));
+        pin.push(simple("related_ground_pin", "VSS"));
         let heaviest = result
             .groups
             .iter()
             .filter(|(_, info)| info.output == output.name)
-            .filter_map(|(report, _)| report.loads.last().copied())
+            .flat_map(|(report, _)| {
+                let last = report.loads.last().copied().unwrap_or(0.0);
+                [Edge::Rise, Edge::Fall].map(|edge| last + load_offset(own.as_ref(), edge))
+            })
             .fold(None, |known: Option<f64>, value| {
                 Some(known.map_or(value, |k| k.min(value)))
             });
@@ -240,14 +244,46 @@ fn cell_group(result: &CellResult, units: &Units) -> Statement {
             .iter()
             .filter(|(_, info)| info.output == output.name)
         {
-            pin.push(timing_group(report, info, units));
+            pin.push(timing_group(report, info, units, own.as_ref()));
         }
         body.push(group("pin", vec![output.name.clone()], pin));
     }
     group("cell", vec![cell.name.clone()], body)
 }
 
-fn timing_group(report: &GroupReport, info: &TimingInfo, units: &Units) -> Statement {
+fn capacitances(capacitance: &Capacitance, units: &Units) -> Vec<Statement> {
+    vec![
+        simple(
+            "capacitance",
+            format_number(capacitance.mean() / units.capacitance),
+        ),
+        simple(
+            "rise_capacitance",
+            format_number(capacitance.rise / units.capacitance),
+        ),
+        simple(
+            "fall_capacitance",
+            format_number(capacitance.fall / units.capacitance),
+        ),
+    ]
+}
+
+// OpenSTA indexes an output's tables by the whole net, the pin's own capacitance of that edge
+// included, while the decks load the output with the external capacitor alone.
+pub fn load_offset(own: Option<&Capacitance>, edge: Edge) -> f64 {
+    match (own, edge) {
+        (None, _) => 0.0,
+        (Some(capacitance), Edge::Rise) => capacitance.rise,
+        (Some(capacitance), Edge::Fall) => capacitance.fall,
+    }
+}
+
+fn timing_group(
+    report: &GroupReport,
+    info: &TimingInfo,
+    units: &Units,
+    own: Option<&Capacitance>,
+) -> Statement {
     let mut body = vec![simple("related_pin", quoted(&info.related_pin))];
     if let Some(when) = &info.when {
         body.push(simple("when", quoted(when)));
@@ -256,7 +292,7 @@ fn timing_group(report: &GroupReport, info: &TimingInfo, units: &Units) -> State
         body.push(simple("sdf_cond", quoted(sdf_cond)));
     }
     body.push(simple("timing_sense", info.sense));
-    body.push(simple("timing_type", "combinational"));
+    body.push(simple("timing_type", info.timing_type));
     let template = template_name(report.slews.len(), report.loads.len());
     for table in &report.tables {
         let rows: Vec<String> = table
@@ -264,12 +300,14 @@ fn timing_group(report: &GroupReport, info: &TimingInfo, units: &Units) -> State
             .iter()
             .map(|row| list(row, units.time))
             .collect();
+        let offset = load_offset(own, table.kind.edge());
+        let loads: Vec<f64> = report.loads.iter().map(|load| load + offset).collect();
         body.push(group(
             table.kind.liberty(),
             vec![template.clone()],
             vec![
                 complex("index_1", vec![list(&report.slews, units.time)]),
-                complex("index_2", vec![list(&report.loads, units.capacitance)]),
+                complex("index_2", vec![list(&loads, units.capacitance)]),
                 complex("values", rows),
             ],
         ));

@@ -24,7 +24,10 @@ use cell::KitFiles;
 use engine::{Engine, GroupReport};
 use library::{CellResult, Header, TimingInfo};
 use measure::Edge;
-use pins::{Capacitance, CapacitanceSetup};
+use pins::{Capacitance, CapacitanceSetup, OutputCapacitanceSetup};
+
+const OUTPUT_CAPACITANCE_SETTLE: f64 = 200e-12;
+const OUTPUT_CAPACITANCE_STEP: f64 = 1e-12;
 
 pub struct Options {
     pub cells: Vec<String>,
@@ -166,7 +169,11 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         });
         truth_states.push((cell.name.clone(), states));
     }
-    let outcomes = context.run(truth_jobs, "truth tables", &vec![0; truth_states.len()]);
+    let counts: Vec<(String, usize)> = truth_states
+        .iter()
+        .map(|(name, _)| (name.clone(), 0))
+        .collect();
+    let outcomes = context.run(truth_jobs, "truth tables", &counts);
     let mut truth_failures = BTreeMap::new();
     for ((name, states), outcome) in truth_states.iter().zip(outcomes) {
         let verdict = outcome
@@ -219,6 +226,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                         TimingInfo {
                             related_pin: group.arc.input.clone(),
                             output: group.arc.output.clone(),
+                            timing_type: group.arc.kind.liberty(),
                             sense: group.arc.sense.liberty(),
                             when: group.arc.when.clone(),
                             sdf_cond: group.arc.sdf_cond.clone(),
@@ -344,13 +352,38 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
                 CapacitanceSetup {
                     pin: pin.clone(),
                     output: group.arc.output.clone(),
-                    state: group.arc.states[0].clone(),
+                    state: group.arc.states(Edge::Rise)[0].clone(),
                     slew,
                     load,
                     settle,
                     step,
                 },
             ));
+        }
+    }
+
+    let mut output_setups = Vec::new();
+    for cell in engine
+        .cells
+        .values()
+        .filter(|cell| !engine.failed.contains_key(&cell.name))
+    {
+        for output in &cell.outputs {
+            let Some((_, three_state)) = &output.three_state else {
+                continue;
+            };
+            for state in arcs::off_states(&output.function, three_state) {
+                output_setups.push((
+                    cell.name.clone(),
+                    OutputCapacitanceSetup {
+                        pin: output.name.clone(),
+                        state,
+                        slew,
+                        settle: OUTPUT_CAPACITANCE_SETTLE,
+                        step: OUTPUT_CAPACITANCE_STEP,
+                    },
+                ));
+            }
         }
     }
 
@@ -368,12 +401,47 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
             }
         }
     }
-    let outcomes = context.run(jobs, "capacitance", &vec![1; keys.len()]);
+    let counts: Vec<(String, usize)> = keys.iter().map(|(cell, _)| (cell.clone(), 1)).collect();
+    let outcomes = context.run(jobs, "capacitance", &counts);
     for (key, outcome) in keys.into_iter().zip(outcomes) {
         results.insert(
             key,
             outcome.and_then(|outcome| pins::capacitance(context.vdd, &outcome.values)),
         );
+    }
+
+    let mut jobs = Vec::new();
+    let mut keys = Vec::new();
+    for (name, setup) in &output_setups {
+        let key = (name.clone(), setup.pin.clone());
+        match pins::output_capacitance_job(context, &engine.cells[name], setup) {
+            Ok(job) => {
+                jobs.push(job);
+                keys.push(key);
+            }
+            Err(error) => {
+                results.insert(key, Err(error));
+            }
+        }
+    }
+    let counts: Vec<(String, usize)> = keys.iter().map(|(cell, _)| (cell.clone(), 1)).collect();
+    let outcomes = context.run(jobs, "output capacitance", &counts);
+    let mut by_pin: BTreeMap<(String, String), Result<Vec<Capacitance>, String>> = BTreeMap::new();
+    for (key, outcome) in keys.into_iter().zip(outcomes) {
+        let value =
+            outcome.and_then(|outcome| pins::output_capacitance(context.vdd, &outcome.values));
+        let entry = by_pin.entry(key).or_insert_with(|| Ok(Vec::new()));
+        match (entry.as_mut(), value) {
+            (Ok(found), Ok(value)) => found.push(value),
+            (Ok(_), Err(error)) => *entry = Err(error),
+            (Err(_), _) => {}
+        }
+    }
+    for (key, found) in by_pin {
+        if results.contains_key(&key) {
+            continue;
+        }
+        results.insert(key, found.and_then(|found| pins::largest(&found)));
     }
     Ok(results)
 }
@@ -429,6 +497,37 @@ fn render_report(
         "peak memory    {:.1} MB (largest resident size of one ngspice run)",
         stats.peak_megabytes
     );
+    let _ = writeln!(
+        text,
+        "crash reruns   {} (decks run again after ngspice failed, kept under failed/)",
+        stats.crash_reruns
+    );
+    let _ = writeln!(text);
+
+    let _ = writeln!(
+        text,
+        "{:<20} {:>10} {:>10} {:>14}",
+        "cell", "transients", "cached", "ngspice s"
+    );
+    let shares = |map: &BTreeMap<String, bench::Share>| {
+        let mut lines = String::new();
+        for (name, share) in map {
+            let _ = writeln!(
+                lines,
+                "{:<20} {:>10} {:>10} {:>14.1}",
+                name, share.transients_run, share.transients_cached, share.wall_seconds
+            );
+        }
+        lines
+    };
+    text.push_str(&shares(&stats.by_cell));
+    let _ = writeln!(text);
+    let _ = writeln!(
+        text,
+        "{:<20} {:>10} {:>10} {:>14}",
+        "stage", "transients", "cached", "ngspice s"
+    );
+    text.push_str(&shares(&stats.by_stage));
     let _ = writeln!(text);
 
     for cell in engine.cells.keys() {
@@ -443,31 +542,53 @@ fn render_report(
     }
     let _ = writeln!(text);
 
-    let _ = writeln!(
-        text,
-        "{:<44} {:>6} {:<16} {:>10} {:>8} {:>10} {:>8} {:>9}",
-        "group", "grid", "table", "unseen ps", "of bound", "centre ps", "of bound", "step ps"
-    );
+    let axis = |values: &[f64], scale: f64| {
+        values
+            .iter()
+            .map(|value| format!("{:.4}", value / scale))
+            .collect::<Vec<_>>()
+            .join(" ")
+    };
     for report in reports {
+        let _ = writeln!(
+            text,
+            "{}: grid {}x{}{}",
+            report.label,
+            report.slews.len(),
+            report.loads.len(),
+            if report.limit_reached {
+                ", refinement stopped at the axis limit"
+            } else {
+                ""
+            }
+        );
+        let _ = writeln!(text, "  slews ns  {}", axis(&report.slews, 1e-9));
+        let _ = writeln!(text, "  loads pF  {}", axis(&report.loads, 1e-12));
+        let _ = writeln!(
+            text,
+            "  {:<16} {:>10} {:>8} {:>20} {:>10} {:>8} {:>20} {:>9}",
+            "table",
+            "unseen ps",
+            "of bound",
+            "at ns, pF",
+            "centre ps",
+            "of bound",
+            "at ns, pF",
+            "step ps"
+        );
+        let at = |point: (f64, f64)| format!("{:.4}, {:.4}", point.0 * 1e9, point.1 * 1e12);
         for table in &report.tables {
             let _ = writeln!(
                 text,
-                "{:<44} {:>6} {:<16} {:>10.3} {:>7.0}% {:>10.3} {:>7.0}% {:>9.4}",
-                report.label,
-                format!("{}x{}", report.slews.len(), report.loads.len()),
+                "  {:<16} {:>10.3} {:>7.0}% {:>20} {:>10.3} {:>7.0}% {:>20} {:>9.4}",
                 table.kind.liberty(),
                 table.unseen.worst_error * 1e12,
                 table.unseen.worst_ratio * 100.0,
+                at(table.unseen.worst_at),
                 table.centres.worst_error * 1e12,
                 table.centres.worst_ratio * 100.0,
+                at(table.centres.worst_at),
                 table.step.worst_change * 1e12
-            );
-        }
-        if report.limit_reached {
-            let _ = writeln!(
-                text,
-                "{:<44} refinement stopped at the axis limit",
-                report.label
             );
         }
     }

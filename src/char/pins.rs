@@ -73,10 +73,35 @@ pub fn truth_deck(context: &Context, cell: &Cell) -> Result<(String, Vec<Vec<boo
                 .join("\n"),
         ),
         ("ports", cell.ports.join(" ")),
+        ("float_probes", float_probes(cell)),
         ("states", blocks.trim_end().to_string()),
     ]);
     let deck = deck::render(deck::TRUTH, &values)?;
     Ok((deck, states))
+}
+
+// A three-state output is pulled towards mid-rail through a resistor that a driver
+// overrides, so an output that is off settles in the middle and one that drives sits at a rail.
+pub const FLOAT_PULL: f64 = 100e3;
+
+fn float_probes(cell: &Cell) -> String {
+    let pulled: Vec<String> = cell
+        .outputs
+        .iter()
+        .filter(|output| output.three_state.is_some())
+        .map(|output| {
+            format!(
+                "rfloat_{} {} mid {}",
+                output.name.to_lowercase(),
+                output.name,
+                number(FLOAT_PULL)
+            )
+        })
+        .collect();
+    if pulled.is_empty() {
+        return "* no three-state output".to_string();
+    }
+    format!("vmid mid 0 {{vdd/2}}\n{}", pulled.join("\n"))
 }
 
 pub fn judge_truth(
@@ -98,8 +123,14 @@ pub fn judge_truth(
             let voltage = *values
                 .get(&name)
                 .ok_or_else(|| format!("truth table: {name} was not printed"))?;
+            let off = output
+                .three_state
+                .as_ref()
+                .is_some_and(|(_, expression)| expression.eval(&level));
             let expected = output.function.eval(&level);
-            let settled = if expected {
+            let settled = if off {
+                (voltage - context.vdd / 2.0).abs() <= 0.1 * context.vdd
+            } else if expected {
                 voltage >= 0.9 * context.vdd
             } else {
                 voltage <= 0.1 * context.vdd
@@ -111,12 +142,18 @@ pub fn judge_truth(
                     .zip(state)
                     .map(|(pin, &high)| format!("{pin}={}", u8::from(high)))
                     .collect();
+                let wanted = if off {
+                    format!(
+                        "{} turns it off",
+                        output.three_state.as_ref().map_or("", |(text, _)| text)
+                    )
+                } else {
+                    format!("{} gives {}", output.function_text, u8::from(expected))
+                };
                 return Err(format!(
-                    "truth table: {} is {voltage:.3} V with {}, where {} gives {}",
+                    "truth table: {} is {voltage:.3} V with {}, where {wanted}",
                     output.name,
                     inputs.join(" "),
-                    output.function_text,
-                    u8::from(expected)
                 ));
             }
         }
@@ -182,17 +219,18 @@ impl Capacitance {
     }
 }
 
+fn measured(values: &BTreeMap<String, f64>, name: &str) -> Result<f64, String> {
+    values
+        .get(name)
+        .copied()
+        .ok_or_else(|| format!("capacitance: {name} was not measured"))
+}
+
 // ngspice counts a source's current as flowing into its positive node from outside, so the
 // charge that the rising ramp delivers to the pin is negative.
-pub fn capacitance(vdd: f64, values: &BTreeMap<String, f64>) -> Result<Capacitance, String> {
-    let get = |name: &str| {
-        values
-            .get(name)
-            .copied()
-            .ok_or_else(|| format!("capacitance: {name} was not measured"))
-    };
-    let rise = -get("q_rise")? / vdd;
-    let fall = get("q_fall")? / vdd;
+fn charge_over_swing(vdd: f64, values: &BTreeMap<String, f64>) -> Result<Capacitance, String> {
+    let rise = -measured(values, "q_rise")? / vdd;
+    let fall = measured(values, "q_fall")? / vdd;
     for (edge, value) in [("rise", rise), ("fall", fall)] {
         if !(value > 0.0 && value.is_finite()) {
             return Err(format!(
@@ -200,6 +238,12 @@ pub fn capacitance(vdd: f64, values: &BTreeMap<String, f64>) -> Result<Capacitan
             ));
         }
     }
+    Ok(Capacitance { rise, fall })
+}
+
+pub fn capacitance(vdd: f64, values: &BTreeMap<String, f64>) -> Result<Capacitance, String> {
+    let Capacitance { rise, fall } = charge_over_swing(vdd, values)?;
+    let get = |name: &str| measured(values, name);
     let after_rise = get("v_after_rise")?;
     let after_fall = get("v_after_fall")?;
     for (moment, voltage) in [("rising", after_rise), ("falling", after_fall)] {
@@ -210,6 +254,79 @@ pub fn capacitance(vdd: f64, values: &BTreeMap<String, f64>) -> Result<Capacitan
         }
     }
     Ok(Capacitance { rise, fall })
+}
+
+pub struct OutputCapacitanceSetup {
+    pub pin: String,
+    pub state: State,
+    pub slew: f64,
+    pub settle: f64,
+    pub step: f64,
+}
+
+pub fn output_capacitance_job(
+    context: &Context,
+    cell: &Cell,
+    setup: &OutputCapacitanceSetup,
+) -> Result<Job, String> {
+    let rise_start = RAMP_START;
+    let rise_end = rise_start + context.ramp(Edge::Rise, setup.slew);
+    let fall_start = rise_end + setup.settle;
+    let fall_end = fall_start + context.ramp(Edge::Fall, setup.slew);
+    let stop = fall_end + setup.settle;
+    let mut values = context.header();
+    values.extend([
+        ("cell", cell.name.clone()),
+        ("pin", setup.pin.clone()),
+        ("side_sources", side_sources(&setup.state, context.vdd)),
+        ("rise_start", number(rise_start)),
+        ("rise_end", number(rise_end)),
+        ("fall_start", number(fall_start)),
+        ("fall_end", number(fall_end)),
+        ("ports", cell.ports.join(" ")),
+        ("step", number(setup.step)),
+        ("stop", number(stop)),
+    ]);
+    let text = deck::render(deck::OUTPUT_CAPACITANCE, &values)?;
+    let state: Vec<String> = setup
+        .state
+        .iter()
+        .map(|(name, high)| format!("{name}={}", u8::from(*high)))
+        .collect();
+    Ok(Job {
+        label: format!(
+            "{} {} capacitance with {}",
+            cell.name,
+            setup.pin,
+            state.join(" ")
+        ),
+        deck: text,
+    })
+}
+
+// The pin is driven by the ramp alone, so the charge is taken until the next ramp starts and
+// includes inner nodes that follow it through a conducting channel.
+pub fn output_capacitance(vdd: f64, values: &BTreeMap<String, f64>) -> Result<Capacitance, String> {
+    charge_over_swing(vdd, values)
+}
+
+// The off output is described by the largest charge over the states that leave it off, for
+// each edge on its own.
+pub fn largest(found: &[Capacitance]) -> Result<Capacitance, String> {
+    let mut result: Option<Capacitance> = None;
+    for value in found {
+        if !(value.rise.is_finite() && value.fall.is_finite()) {
+            return Err("capacitance: a state gave no finite value".to_string());
+        }
+        result = Some(match result {
+            None => *value,
+            Some(known) => Capacitance {
+                rise: known.rise.max(value.rise),
+                fall: known.fall.max(value.fall),
+            },
+        });
+    }
+    result.ok_or_else(|| "capacitance: no state was measured".to_string())
 }
 
 #[cfg(test)]
@@ -271,5 +388,40 @@ mod tests {
             ])
         )
         .is_err());
+    }
+
+    #[test]
+    fn largest_takes_each_edge_on_its_own_in_either_order() {
+        let first = Capacitance {
+            rise: 4.5e-15,
+            fall: 7.4e-15,
+        };
+        let second = Capacitance {
+            rise: 5.1e-15,
+            fall: 6.2e-15,
+        };
+        for order in [[first, second], [second, first]] {
+            let found = largest(&order).unwrap();
+            assert_eq!(found.rise, 5.1e-15);
+            assert_eq!(found.fall, 7.4e-15);
+        }
+        assert!(largest(&[]).is_err());
+        assert!(largest(&[Capacitance {
+            rise: f64::NAN,
+            fall: 1e-15
+        }])
+        .is_err());
+    }
+
+    #[test]
+    fn output_charge_needs_both_edges() {
+        let found = output_capacitance(1.2, &values(&[("q_rise", -5.4e-15), ("q_fall", 8.88e-15)]))
+            .unwrap();
+        assert!((found.rise - 4.5e-15).abs() < 1e-21);
+        assert!((found.fall - 7.4e-15).abs() < 1e-21);
+        assert!(output_capacitance(1.2, &values(&[("q_rise", -5.4e-15)])).is_err());
+        assert!(
+            output_capacitance(1.2, &values(&[("q_rise", 5.4e-15), ("q_fall", 8.88e-15)])).is_err()
+        );
     }
 }

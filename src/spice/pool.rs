@@ -17,6 +17,7 @@ pub struct Job {
 pub struct Outcome {
     pub values: BTreeMap<String, f64>,
     pub cached: bool,
+    pub crashes: usize,
     pub wall_seconds: f64,
     pub cpu_seconds: f64,
     pub peak_megabytes: f64,
@@ -43,6 +44,18 @@ pub fn default_workers() -> usize {
     cores.min(by_memory).max(1)
 }
 
+fn keep_failed(simulator: &Simulator, key: &str, deck: &str, log: &str) -> String {
+    let folder = simulator.run_dir.with_file_name("failed");
+    let name = &key[..key.len().min(16)];
+    let kept = fs::create_dir_all(&folder)
+        .and_then(|_| fs::write(folder.join(format!("{name}.sp")), deck))
+        .and_then(|_| fs::write(folder.join(format!("{name}.log")), log));
+    match kept {
+        Ok(()) => format!("deck and log kept as {}/{name}.*", folder.display()),
+        Err(error) => format!("deck not kept: {error}"),
+    }
+}
+
 fn run_one(simulator: &Simulator, folder: &Path, job: &Job) -> Result<Outcome, String> {
     let key = simulator
         .cache_key(&job.deck)
@@ -51,6 +64,7 @@ fn run_one(simulator: &Simulator, folder: &Path, job: &Job) -> Result<Outcome, S
         return Ok(Outcome {
             values: parse_values(&text),
             cached: true,
+            crashes: 0,
             wall_seconds: 0.0,
             cpu_seconds: 0.0,
             peak_megabytes: 0.0,
@@ -60,19 +74,32 @@ fn run_one(simulator: &Simulator, folder: &Path, job: &Job) -> Result<Outcome, S
     let deck = folder.join("deck.sp");
     let log = folder.join("deck.log");
     fs::write(&deck, &job.deck).map_err(|error| format!("{}: {error}", deck.display()))?;
-    let finished = run_logged(&mut simulator.command(&deck), &log)
-        .map_err(|error| format!("{}: ngspice could not be run: {error}", job.label))?;
-    let text = fs::read_to_string(&log).map_err(|error| format!("{}: {error}", log.display()))?;
-    if !finished.success {
-        let tail: Vec<&str> = text.lines().rev().take(5).collect();
-        let tail: Vec<&str> = tail.into_iter().rev().collect();
-        return Err(format!(
-            "{}: ngspice ended with {}: {}",
-            job.label,
-            finished.status,
-            tail.join(" | ")
-        ));
-    }
+
+    // ngspice has once ended with exit code 1 and "no simulations run" on a deck that ran clean
+    // 549 times afterwards, so a failed run is kept under failed/ and run once more. A second
+    // failure fails the job.
+    let mut crashes = 0;
+    let (finished, text) = loop {
+        let finished = run_logged(&mut simulator.command(&deck), &log)
+            .map_err(|error| format!("{}: ngspice could not be run: {error}", job.label))?;
+        let text =
+            fs::read_to_string(&log).map_err(|error| format!("{}: {error}", log.display()))?;
+        if finished.success {
+            break (finished, text);
+        }
+        crashes += 1;
+        let kept = keep_failed(simulator, &key, &job.deck, &text);
+        if crashes > 1 {
+            let tail: Vec<&str> = text.lines().rev().take(5).collect();
+            let tail: Vec<&str> = tail.into_iter().rev().collect();
+            return Err(format!(
+                "{}: ngspice ended with {} twice ({kept}): {}",
+                job.label,
+                finished.status,
+                tail.join(" | ")
+            ));
+        }
+    };
 
     let values = parse_values(&text);
     simulator
@@ -82,6 +109,7 @@ fn run_one(simulator: &Simulator, folder: &Path, job: &Job) -> Result<Outcome, S
     Ok(Outcome {
         values,
         cached: false,
+        crashes,
         wall_seconds: finished.wall_seconds,
         cpu_seconds: finished.cpu_seconds,
         peak_megabytes: finished.peak_megabytes,

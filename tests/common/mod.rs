@@ -33,6 +33,11 @@ pub fn pdk_root() -> PathBuf {
 
 // Runs a deck of tests/cases/spice in a folder of its own with the kit's .spiceinit beside it.
 pub fn ngspice(deck: &str) -> BTreeMap<String, f64> {
+    ngspice_with(deck, &[])
+}
+
+// Each {{name}} of the deck is replaced by its value, written in farads or seconds.
+pub fn ngspice_with(deck: &str, values: &[(&str, f64)]) -> BTreeMap<String, f64> {
     let root = pdk_root();
     let folder = scratch(deck.trim_end_matches(".sp"));
     let spiceinit =
@@ -42,11 +47,15 @@ pub fn ngspice(deck: &str) -> BTreeMap<String, f64> {
         format!("{spiceinit}\nset num_threads=1\n"),
     )
     .unwrap();
-    fs::copy(
-        self::root().join("tests/cases/spice").join(deck),
-        folder.join(deck),
-    )
-    .unwrap();
+    let mut text = fs::read_to_string(self::root().join("tests/cases/spice").join(deck)).unwrap();
+    for (name, value) in values {
+        text = text.replace(&format!("{{{{{name}}}}}"), &format!("{value:e}"));
+    }
+    assert!(
+        !text.contains("{{"),
+        "{deck} has a placeholder without a value"
+    );
+    fs::write(folder.join(deck), text).unwrap();
     let output: Output = Command::new("ngspice")
         .arg("-b")
         .arg(deck)

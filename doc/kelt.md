@@ -25,7 +25,7 @@ Any construct that the grammar does not cover is an error that names the file an
 
 ## kelt char
 
-    kelt char --cells sg13g2_buf_8,sg13g2_nand3b_1 --corner mos_tt -o build/lib/mos_tt/kelt_mos_tt.lib
+    kelt char --cells sg13g2_buf_8,sg13g2_nand3b_1,sg13g2_a221oi_1,sg13g2_mux2_2,sg13g2_xnor2_1,sg13g2_ebufn_2 --corner mos_tt -o build/lib/mos_tt/kelt_mos_tt.lib
 
 | option | meaning | default |
 |---|---|---|
@@ -46,7 +46,7 @@ Any construct that the grammar does not cover is an error that names the file an
 | file | contents |
 |---|---|
 | `OUT` | the library of every cell that passed |
-| `OUT` with `.char.txt` in place of `.lib` | the run's report: transients run and cached, CPU time a transient, peak memory of one ngspice run, each cell written or left out with its reason, and for each table its grid, worst unseen-point error, worst centre error and step-test change |
+| `OUT` with `.char.txt` in place of `.lib` | the run's report: transients run and cached, CPU time a transient, peak memory of one ngspice run, transients and ngspice seconds for each cell and each stage, each cell written or left out with its reason, and for each group its axes and for each table the worst unseen-point error, the worst centre error, where each lies, and the step-test change |
 
 Both files are written under a temporary name and renamed when complete. A run that fails leaves no library behind.
 
@@ -61,21 +61,47 @@ The library header is copied at run time from the kit Liberty of the corner: `de
 
 ### Cells and arcs
 
-Pins, directions and functions come from the kit Liberty, and the cell netlist from the kit's `sg13g2_stdcell.spice`, included as it is. A DC truth-table run in ngspice must give each output within 10% of the rail that its function asks for, at every input vector, before any timing run.
+Pins, directions, functions and `three_state` expressions come from the kit Liberty, and the cell netlist from the kit's `sg13g2_stdcell.spice`, included as it is. A DC truth-table run in ngspice checks every input vector before any timing run. Each three-state output is pulled towards mid-rail through 100 kohm in that run. An output that its `three_state` expression turns off must settle within 10% of the swing of mid-rail, and every other output within 10% of the rail that its function asks for.
 
-For each input of an output's function, a side state is an assignment of the other inputs under which the output follows the input. Every side state is simulated. An input with one sense gets one timing group without `when`, whose tables hold at every point the largest value over its side states. An input with both senses gets one group a sense, with `when` and `sdf_cond`. Each group has `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`.
+For each input of an output's function, a side state is an assignment of the other inputs under which the output follows the input and is driven. Every side state is simulated at every point. An input with one sense gets one timing group without `when`, whose tables hold at every point the largest value over its side states, taken for each of the four tables on its own. An input with both senses gets one group a sense, with `when` and `sdf_cond`. Each group has `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`.
+
+| cell | groups |
+|---|---|
+| sg13g2_buf_8 | A positive |
+| sg13g2_nand3b_1 | A_N positive, B and C negative |
+| sg13g2_a221oi_1 | A1, A2, B1 and B2 negative over three side states each, C1 negative over nine |
+| sg13g2_mux2_2 | A0 and A1 positive, S positive when `!A0&A1` and negative when `A0&!A1` |
+| sg13g2_xnor2_1 | A positive when `B` and negative when `!B`, B positive when `A` and negative when `!A` |
+| sg13g2_ebufn_2 | A positive with TE_B low, TE_B `three_state_enable` (negative) and `three_state_disable` (positive) |
+
+### Three-state outputs
+
+An input of a `three_state` expression gets a `three_state_enable` and a `three_state_disable` group. For sg13g2_ebufn_2 the enable is TE_B falling and the disable TE_B rising. The rise tables of an enable group describe Z to 1 (A high) and its fall tables Z to 0 (A low). The rise tables of a disable group describe 0 to Z (A low) and its fall tables 1 to Z (A high).
+
+| group | stimulus | delay | transition |
+|---|---|---|---|
+| enable | Z precharged by `.ic` to the opposite rail, which ngspice releases at time zero, 20 ps before the ramp starts | input threshold to output threshold, negative where Z moves before TE_B reaches its threshold | between the slew thresholds, over the derate |
+| disable | Z held by a voltage source at 10% of the swing (0 to Z) or 90% (1 to Z), with no load | input threshold to the last time the current into the source falls to 10% of its value at the start of the ramp | the last falls of that current through the upper and lower slew thresholds, as shares of its starting value, over the derate |
+
+A disable is timed into a held output, so its tables do not depend on the load. Its load axis holds the first and last load of the cell's axis.
+
+The output's `capacitance`, `rise_capacitance` and `fall_capacitance` are measured with the driver off. The pin is driven by a ramp at the middle slew of the kit template, from 0 V to the supply and back, and the charge drawn from the ramp up to the next ramp, over the supply voltage, is taken for each edge. This is done for every assignment of the other inputs that turns the output off (TE_B high, A low or high), and the largest charge of each edge is written.
+
+OpenSTA indexes an output's tables by the whole net capacitance, which includes the output pin's own capacitance of that edge. The tables of a three-state output are therefore written with `index_2` equal to the external load of the deck plus `rise_capacitance` for the rise tables and plus `fall_capacitance` for the fall tables, so rise and fall tables of one group carry different `index_2` values. `max_capacitance` is the smallest last index of the output's tables.
 
 ### Measurement
 
 The input is a straight ramp from rail to rail whose time between the slew thresholds is the index value times `slew_derate_from_library`. Delay runs from the input's delay threshold to the output's, and transition is the time between the output's slew thresholds divided by the derate. The load is an ideal capacitor. A failed measurement fails its cell, which is left out of the library. It is never replaced by a default.
 
-The maximum time step of a point is one fiftieth of the expected output transition, at most 20 ps. The expected values come from a pilot run at the four corners of the grid, and later from the measured grid. A point whose measured transition asks for a step smaller than the one used by more than a quarter is rerun at the right step, at most twice. The stop time is three times the expected delay plus transition after the ramp, and it is tripled, at most twice, when the output has not crossed its thresholds.
+The maximum time step of a point is one fiftieth of the expected output transition, at most 20 ps. The expected values come from a pilot run at the four corners of the grid, and later from the measured grid. The pilot runs the lightest load at a 2 ps step for 1 ns after the input threshold and the heaviest at 10 ps for 5 ns. A point whose measured transition asks for a step smaller than the one used by more than a quarter is rerun at the right step, at most twice. The stop time is twice the expected delay plus transition after the input crosses its delay threshold, and it is tripled, at most twice, when the output has not crossed its thresholds.
 
 Input capacitance is the charge drawn from the ramp source while it ramps, over the supply voltage, for rise and fall separately. `capacitance` is their mean. The point is the middle slew of the kit template and the middle load of the cell's first load index, with the input's first side state applied.
 
 ### Grid and refinement
 
-Slews start from the slew index of the kit's delay template. Loads start from its load index scaled so that the last point equals the `max_capacitance` of the cell's output in the kit Liberty, with the first point kept. After each pass the centre of every grid interval not yet checked is simulated. Where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger, the midpoints of the interval's four edges are simulated too. The axis whose edge midpoints miss gains its midpoint, and both axes do where both or neither miss. The pass repeats until no centre misses or an axis holds 12 points.
+Slews start from the slew index of the kit's delay template. Loads start from its load index scaled so that the last point equals the `max_capacitance` of the cell's output in the kit Liberty, with the first point kept. After each pass the centre of every grid interval not yet checked is simulated. Where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger, the midpoints of the interval's four edges are simulated too. The axis whose edge midpoints miss gains its midpoint, and both axes do where both or neither miss.
+
+The midpoints asked for are taken in order of the size of the miss, and one pass fills at most half of the room left on an axis. An interval whose midpoint is not taken is checked again in the next pass. An axis holds at most 12 points. Only an interval that misses its centre by more than the sign-off bound itself (5% or 2 ps) may take its axes up to 20 points, so that the cell is not left out for want of points. The pass repeats until no centre misses or the axes are full.
 
 ### Own gates
 
@@ -89,6 +115,6 @@ A cell that is left out must stand on `signoff/pending` as `kelt:liberty:CELL/CO
 
 ### Runner and cache
 
-A job is one deck in a run folder of its own worker. The deck templates are in `decks/`: `arc.sp` with `arc_point.sp` for each point, `capacitance.sp`, and `truth.sp` with `truth_state.sp` for each vector. A deck holds up to eight points of one arc, side state and edge, and ends each point with `destroy all`. ngspice runs as `ngspice -b` with the kit's `.spiceinit` copied beside the deck and `set num_threads=1` appended, because ngspice ignores `OMP_NUM_THREADS`. Progress goes to standard error as jobs done of the stage's total.
+A job is one deck in a run folder of its own worker. The deck templates are in `decks/`: `arc.sp` with `arc_point.sp` for each point, `capacitance.sp`, and `truth.sp` with `truth_state.sp` for each vector. A deck holds up to 16 points of one arc, side state and edge, and ends each point with `destroy all`. The templates `disable.sp` and `disable_point.sp` time disable arcs, and `output_capacitance.sp` measures a three-state output with its driver off. ngspice runs as `ngspice -b` with the kit's `.spiceinit` copied beside the deck and `set num_threads=1` appended, because ngspice ignores `OMP_NUM_THREADS`. Progress goes to standard error as jobs done of the stage's total.
 
 Results are cached under `build/cache/` by SHA-256 of the deck text, the `.spiceinit` text, the contents of every model and OSDI file that the deck reaches, and the ngspice version. The kit's cell netlist is one of the reached files. A cache hit returns the measured values only, and no waveform is kept.
