@@ -2,11 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-specification and the plan. Findings R1 to R15 come from that review, and S1 to
-S3 from a second reading of the plan. Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it.
-A finding whose part is not built yet names the row of ``signoff/pending`` that
-holds it open.
+specification and the plan. Findings R1 to R15 come from that review, R16 to
+R20 from the review of the variation plan, and S1 to S3 from a second reading
+of the plan. Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A finding whose part is
+not built yet names the row of ``signoff/pending`` that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +146,44 @@ holds it open.
      - low
      - The key includes the .spiceinit text copied beside the deck.
      - ``cache::tests::key_follows_every_part``.
+   * - R16
+     - Three 200-sample runs of sg13g2_nand3b_1 B falling at 2.5074 ns and
+       0.3 pF gave 59.5, 53.8 and 58.5 ps, so a gate against an independent
+       run measures sampling noise.
+     - high
+     - The sensitivity model will be judged on the direct runs' own draws,
+       and only Monte Carlo tables built with N = 200 are gated.
+     - Not built. Stands as ``project:sigma-gate``.
+   * - R17
+     - Yosys ``abc -liberty`` stops on a 4-bit adder with the six cells, which
+       lack an inverter and a two-input NAND.
+     - high
+     - sg13g2_inv_1 and sg13g2_nand2_1 will be characterised, and a library
+       without them mapped after ``kelt merge``.
+     - Not built. Stands as ``project:yosys-mapping``.
+   * - R18
+     - The CI budget undercounted chain transients, the sigma gate's second
+       edge and the rebuilt subset by 20 to 30 minutes.
+     - medium
+     - The CI table counts every run, and each issue reports the time of each
+       CI step.
+     - The char report counts the transients of each cell and stage.
+       ``doc/report.md`` gives the CI steps of the latest run.
+   * - R19
+     - A reader that takes the kit's relative ``gauss`` sigma as absolute
+       steps pmos ``ctl`` by 0.188 instead of 0.368, and a playback with the
+       same steps cannot see it.
+     - medium
+     - Each parameter sigma will be compared with ngspice's own draws, and the
+       files beside the library played back against independent runs.
+     - Not built. Stands as ``project:sigma-sensitivity`` and
+       ``project:global-playback``.
+   * - R20
+     - The full sigma library was built with no unseen-point check, so a
+       group's sigma could ship never compared with a direct run.
+     - medium
+     - ``kelt sigma`` will run the gate on every group while it builds.
+     - Not built. Stands as ``project:sigma-gate``.
    * - S1
      - Local path sigma needs each stage's delay-to-transition correlation,
        which neither the LVF library nor the global file stores. For equal

@@ -2,6 +2,7 @@ mod common;
 
 use std::fs;
 
+use kelt::char::arcs::Kind;
 use kelt::char::bench::{Context, Point, Series, Stats};
 use kelt::char::cell::Cell;
 use kelt::char::corner;
@@ -37,6 +38,7 @@ fn series() -> Series {
         cell: "sg13g2_buf_8".into(),
         input: "A".into(),
         output: "X".into(),
+        kind: Kind::Combinational,
         state: Vec::new(),
         input_edge: Edge::Rise,
         output_edge: Edge::Rise,

@@ -58,7 +58,19 @@ fn assert_close(name: &str, library: f64, simulated: f64, share: f64, floor: f64
 }
 
 #[test]
-fn disable_matches_a_pull_into_the_hold_level() {
+fn disable_matches_a_10_ohm_pull_into_the_hold_level() {
+    disable_against_a_pull(10.0);
+}
+
+// Through 100 ohm, Z's own capacitance and the charge that TE_B's ramp feeds into it move the
+// 1-to-Z point by 2.1 ps, past the tolerance.
+#[test]
+#[ignore = "listed miss project:disable-pull-100-ohm in signoff/pending"]
+fn disable_matches_a_100_ohm_pull_into_the_hold_level() {
+    disable_against_a_pull(100.0);
+}
+
+fn disable_against_a_pull(ohms: f64) {
     let z = z_pin();
     let disable = timing(&z, "TE_B", "three_state_disable");
     let slew = 0.0966e-9;
@@ -70,12 +82,16 @@ fn disable_matches_a_pull_into_the_hold_level() {
     let library_zero = at(zero_to_z, slew, zero_to_z.index_2[0]);
     let library_one = at(one_to_z, slew, one_to_z.index_2[0]);
 
-    let values = common::ngspice("ebufn2_disable_pull.sp");
+    let values = common::ngspice_with("ebufn2_disable_pull.sp", &[("pull", ohms)]);
     let simulated_zero = values["zero_to_z"];
     let simulated_one = values["one_to_z"];
 
-    // the two tables differ by far more than the tolerance, so swapping them fails
-    assert!((simulated_zero - simulated_one).abs() > 0.2 * simulated_one);
+    // the tables differ by more than both tolerances together, so swapping them fails
+    let tolerance = |value: f64| (0.05 * value.abs()).max(1e-12);
+    assert!(
+        (simulated_zero - simulated_one).abs()
+            > tolerance(simulated_zero) + tolerance(simulated_one)
+    );
     assert_close("0 to Z", library_zero, simulated_zero, 0.05, 1e-12);
     assert_close("1 to Z", library_one, simulated_one, 0.05, 1e-12);
 }

@@ -230,6 +230,12 @@ impl<'a> Engine<'a> {
         })
     }
 
+    pub fn live_cells(&self) -> impl Iterator<Item = &Cell> {
+        self.cells
+            .values()
+            .filter(|cell| !self.failed.contains_key(&cell.name))
+    }
+
     fn live(&self, group: &Group) -> bool {
         !self.failed.contains_key(&group.cell)
     }

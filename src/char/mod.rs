@@ -311,11 +311,7 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
     let context = engine.context;
     let slew = slews[slews.len() / 2];
     let mut setups = Vec::new();
-    for cell in engine
-        .cells
-        .values()
-        .filter(|cell| !engine.failed.contains_key(&cell.name))
-    {
+    for cell in engine.live_cells() {
         for pin in &cell.inputs {
             let Some(group) = engine
                 .groups
@@ -363,11 +359,7 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
     }
 
     let mut output_setups = Vec::new();
-    for cell in engine
-        .cells
-        .values()
-        .filter(|cell| !engine.failed.contains_key(&cell.name))
-    {
+    for cell in engine.live_cells() {
         for output in &cell.outputs {
             let Some((_, three_state)) = &output.three_state else {
                 continue;

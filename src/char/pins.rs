@@ -171,30 +171,50 @@ pub struct CapacitanceSetup {
     pub step: f64,
 }
 
+// a ramp up at RAMP_START and a ramp down once the pin has settled
+fn swing(
+    context: &Context,
+    cell: &Cell,
+    pin: &str,
+    state: &State,
+    slew: f64,
+    settle: f64,
+) -> (Vec<(&'static str, String)>, f64) {
+    let rise_start = RAMP_START;
+    let rise_end = rise_start + context.ramp(Edge::Rise, slew);
+    let fall_start = rise_end + settle;
+    let fall_end = fall_start + context.ramp(Edge::Fall, slew);
+    let mut values = context.header();
+    values.extend([
+        ("cell", cell.name.clone()),
+        ("pin", pin.to_string()),
+        ("side_sources", side_sources(state, context.vdd)),
+        ("rise_start", number(rise_start)),
+        ("rise_end", number(rise_end)),
+        ("fall_start", number(fall_start)),
+        ("fall_end", number(fall_end)),
+        ("ports", cell.ports.join(" ")),
+    ]);
+    (values, fall_end)
+}
+
 pub fn capacitance_job(
     context: &Context,
     cell: &Cell,
     setup: &CapacitanceSetup,
 ) -> Result<Job, String> {
-    let rise_ramp = context.ramp(Edge::Rise, setup.slew);
-    let fall_ramp = context.ramp(Edge::Fall, setup.slew);
-    let rise_start = RAMP_START;
-    let rise_end = rise_start + rise_ramp;
-    let fall_start = rise_end + setup.settle;
-    let fall_end = fall_start + fall_ramp;
+    let (mut values, fall_end) = swing(
+        context,
+        cell,
+        &setup.pin,
+        &setup.state,
+        setup.slew,
+        setup.settle,
+    );
     let fall_settled = fall_end + setup.settle;
     let stop = fall_settled + 10.0 * setup.step;
-    let mut values = context.header();
     values.extend([
-        ("cell", cell.name.clone()),
-        ("pin", setup.pin.clone()),
-        ("side_sources", side_sources(&setup.state, context.vdd)),
-        ("rise_start", number(rise_start)),
-        ("rise_end", number(rise_end)),
-        ("fall_start", number(fall_start)),
-        ("fall_end", number(fall_end)),
         ("fall_settled", number(fall_settled)),
-        ("ports", cell.ports.join(" ")),
         ("output", setup.output.clone()),
         ("load", number(setup.load)),
         ("step", number(setup.step)),
@@ -269,24 +289,16 @@ pub fn output_capacitance_job(
     cell: &Cell,
     setup: &OutputCapacitanceSetup,
 ) -> Result<Job, String> {
-    let rise_start = RAMP_START;
-    let rise_end = rise_start + context.ramp(Edge::Rise, setup.slew);
-    let fall_start = rise_end + setup.settle;
-    let fall_end = fall_start + context.ramp(Edge::Fall, setup.slew);
+    let (mut values, fall_end) = swing(
+        context,
+        cell,
+        &setup.pin,
+        &setup.state,
+        setup.slew,
+        setup.settle,
+    );
     let stop = fall_end + setup.settle;
-    let mut values = context.header();
-    values.extend([
-        ("cell", cell.name.clone()),
-        ("pin", setup.pin.clone()),
-        ("side_sources", side_sources(&setup.state, context.vdd)),
-        ("rise_start", number(rise_start)),
-        ("rise_end", number(rise_end)),
-        ("fall_start", number(fall_start)),
-        ("fall_end", number(fall_end)),
-        ("ports", cell.ports.join(" ")),
-        ("step", number(setup.step)),
-        ("stop", number(stop)),
-    ]);
+    values.extend([("step", number(setup.step)), ("stop", number(stop))]);
     let text = deck::render(deck::OUTPUT_CAPACITANCE, &values)?;
     let state: Vec<String> = setup
         .state

@@ -1,6 +1,6 @@
 * second simulation of the disable arc of sg13g2_ebufn_2 at slew 0.0966 ns
-* Z is pulled through 100 ohm to the hold level of each table, and the delay runs until its
-* offset from that level has fallen to 20% of the offset before the ramp.
+* Z is pulled through a resistor that the test fills in to the hold level of each table, and the
+* delay runs until Z's offset from that level has fallen to 20% of the offset before the ramp.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .temp 25
@@ -12,8 +12,8 @@ vhigh AH 0 1.2
 vte TE_B 0 pwl(0 0 100p 0 261p 1.2)
 xzero ZR AL TE_B VDD VSS sg13g2_ebufn_2
 xone ZF AH TE_B VDD VSS sg13g2_ebufn_2
-rzero ZR HR 100
-rone ZF HF 100
+rzero ZR HR {{pull}}
+rone ZF HF {{pull}}
 vholdr HR 0 0.12
 vholdf HF 0 1.08
 

@@ -117,4 +117,6 @@ A cell that is left out must stand on `signoff/pending` as `kelt:liberty:CELL/CO
 
 A job is one deck in a run folder of its own worker. The deck templates are in `decks/`: `arc.sp` with `arc_point.sp` for each point, `capacitance.sp`, and `truth.sp` with `truth_state.sp` for each vector. A deck holds up to 16 points of one arc, side state and edge, and ends each point with `destroy all`. The templates `disable.sp` and `disable_point.sp` time disable arcs, and `output_capacitance.sp` measures a three-state output with its driver off. ngspice runs as `ngspice -b` with the kit's `.spiceinit` copied beside the deck and `set num_threads=1` appended, because ngspice ignores `OMP_NUM_THREADS`. Progress goes to standard error as jobs done of the stage's total.
 
+ngspice once ended with exit code 1 and "no simulations run" on a deck that ran clean 549 times afterwards. A job whose ngspice run fails is therefore run once more, and its deck and log are kept under `build/failed/`. A second failure fails the job, and the report counts the reruns.
+
 Results are cached under `build/cache/` by SHA-256 of the deck text, the `.spiceinit` text, the contents of every model and OSDI file that the deck reaches, and the ngspice version. The kit's cell netlist is one of the reached files. A cache hit returns the measured values only, and no waveform is kept.
