@@ -56,7 +56,10 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - medium
      - The disable delay runs from the input threshold until the driver
        current into a source holding Z at 10% or 90% of the swing has fallen
-       for the last time to 10% of its value at the start of the ramp.
+       for the last time to 20% of its value at the start of the ramp. The
+       plan's 10% is crossed more than once for 1 to Z at slews from 0.08 to
+       0.13 ns, where the crossing time jumps by up to 41.5 ps
+       (``three_state::disable_current_crosses_a_fifth_once_where_a_tenth_jumps``).
      - ``three_state::disable_matches_a_pull_into_the_hold_level`` compares
        one point of each disable table with a deck that pulls Z through
        100 ohm to the hold level. The two tables differ by more than both

@@ -96,6 +96,27 @@ fn disable_against_a_pull(ohms: f64) {
     assert_close("1 to Z", library_one, simulated_one, 0.05, 1e-12);
 }
 
+// The disable delay ends at 20% of the starting current, because 10% is crossed more than once.
+#[test]
+fn disable_current_crosses_a_fifth_once_where_a_tenth_jumps() {
+    let values = common::ngspice("ebufn2_disable_crossings.sp");
+    let change = |first: &str, second: &str| (values[first] - values[second]).abs();
+    let first_tenth = change("first_tenth_a1", "first_tenth_a2");
+    let last_tenth = change("last_tenth_b1", "last_tenth_b2");
+    eprintln!(
+        "2 ps more ramp moves the first 10% crossing by {:.1} ps and the last by {:.1} ps",
+        first_tenth * 1e12,
+        last_tenth * 1e12
+    );
+    assert!(first_tenth > 10e-12 && last_tenth > 10e-12);
+    for (first, second) in [
+        ("first_fifth_a1", "first_fifth_a2"),
+        ("last_fifth_b1", "last_fifth_b2"),
+    ] {
+        assert!(change(first, second) < 0.5e-12, "{first} and {second}");
+    }
+}
+
 #[test]
 fn enable_matches_a_precharge_released_by_a_switch() {
     let z = z_pin();

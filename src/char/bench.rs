@@ -12,7 +12,7 @@ pub const RAMP_START: f64 = 20e-12;
 const POINTS_PER_DECK: usize = 16;
 // TE_B's ramp feeds about 8% of the starting current of sg13g2_ebufn_2 into Z until the ramp
 // ends, so the current of 1 to Z crosses 10% more than once at slews from 0.08 to 0.13 ns and
-// the crossing time jumps by up to 43 ps between neighbouring slews. At 20% it falls once.
+// the crossing time jumps between neighbouring slews. The disable delay ends at 20% instead.
 pub const DISABLE_END_SHARE: f64 = 0.2;
 
 // A disable rise leaves 0 for high impedance, so the output is held near ground.
@@ -117,14 +117,8 @@ impl<'a> Context<'a> {
         self.thresholds.ramp_time(edge, slew)
     }
 
-    // time from the start of the ramp to the input's delay threshold
     pub fn input_crossing(&self, edge: Edge, slew: f64) -> f64 {
-        let share = self.thresholds.delay_level(edge, true);
-        let travelled = match edge {
-            Edge::Rise => share,
-            Edge::Fall => 1.0 - share,
-        };
-        self.ramp(edge, slew) * travelled
+        self.thresholds.input_crossing(edge, slew)
     }
 
     pub fn arc_deck(

@@ -46,6 +46,16 @@ impl Thresholds {
         slew * self.slew_derate / (upper - lower)
     }
 
+    // time from the start of the ramp to the input's delay threshold
+    pub fn input_crossing(&self, edge: Edge, slew: f64) -> f64 {
+        let share = self.delay_level(edge, true);
+        let travelled = match edge {
+            Edge::Rise => share,
+            Edge::Fall => 1.0 - share,
+        };
+        self.ramp_time(edge, slew) * travelled
+    }
+
     pub fn transition(&self, time_lower: f64, time_upper: f64) -> f64 {
         (time_upper - time_lower).abs() / self.slew_derate
     }
@@ -161,5 +171,15 @@ mod tests {
         };
         let result = timing(&kit_like(), Edge::Rise, &crossings).unwrap();
         assert!(result.delay < 0.0);
+    }
+
+    #[test]
+    fn input_crosses_its_threshold_from_the_side_it_starts() {
+        let mut thresholds = kit_like();
+        thresholds.input_rise = 0.4;
+        thresholds.input_fall = 0.3;
+        // a 0.6 ns slew between 20% and 80% is a 1 ns ramp
+        assert!((thresholds.input_crossing(Edge::Rise, 0.6e-9) - 0.4e-9).abs() < 1e-18);
+        assert!((thresholds.input_crossing(Edge::Fall, 0.6e-9) - 0.7e-9).abs() < 1e-18);
     }
 }

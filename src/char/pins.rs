@@ -104,6 +104,18 @@ fn float_probes(cell: &Cell) -> String {
     format!("vmid mid 0 {{vdd/2}}\n{}", pulled.join("\n"))
 }
 
+// An output that is off must sit within 10% of the swing of mid-rail, where the probe pulls it,
+// and a driven one within 10% of its rail.
+pub fn settles(voltage: f64, vdd: f64, off: bool, expected: bool) -> bool {
+    if off {
+        (voltage - vdd / 2.0).abs() <= 0.1 * vdd
+    } else if expected {
+        voltage >= 0.9 * vdd
+    } else {
+        voltage <= 0.1 * vdd
+    }
+}
+
 pub fn judge_truth(
     context: &Context,
     cell: &Cell,
@@ -128,14 +140,7 @@ pub fn judge_truth(
                 .as_ref()
                 .is_some_and(|(_, expression)| expression.eval(&level));
             let expected = output.function.eval(&level);
-            let settled = if off {
-                (voltage - context.vdd / 2.0).abs() <= 0.1 * context.vdd
-            } else if expected {
-                voltage >= 0.9 * context.vdd
-            } else {
-                voltage <= 0.1 * context.vdd
-            };
-            if !settled {
+            if !settles(voltage, context.vdd, off, expected) {
                 let inputs: Vec<String> = cell
                     .inputs
                     .iter()
@@ -435,5 +440,21 @@ mod tests {
         assert!(
             output_capacitance(1.2, &values(&[("q_rise", 5.4e-15), ("q_fall", 8.88e-15)])).is_err()
         );
+    }
+
+    #[test]
+    fn outputs_settle_within_a_tenth_of_the_swing() {
+        assert!(settles(0.7199, 1.2, true, true));
+        assert!(!settles(0.7201, 1.2, true, false));
+        assert!(settles(0.4801, 1.2, true, false));
+        assert!(!settles(0.4799, 1.2, true, true));
+        // a driven output near mid-rail fails either way
+        assert!(!settles(0.6, 1.2, false, true));
+        assert!(!settles(0.6, 1.2, false, false));
+        assert!(settles(1.0801, 1.2, false, true));
+        assert!(!settles(1.0799, 1.2, false, true));
+        assert!(settles(0.1199, 1.2, false, false));
+        assert!(!settles(0.1201, 1.2, false, false));
+        assert!(!settles(f64::NAN, 1.2, true, false));
     }
 }

@@ -81,9 +81,11 @@ An input of a `three_state` expression gets a `three_state_enable` and a `three_
 | group | stimulus | delay | transition |
 |---|---|---|---|
 | enable | Z precharged by `.ic` to the opposite rail, which ngspice releases at time zero, 20 ps before the ramp starts | input threshold to output threshold, negative where Z moves before TE_B reaches its threshold | between the slew thresholds, over the derate |
-| disable | Z held by a voltage source at 10% of the swing (0 to Z) or 90% (1 to Z), with no load | input threshold to the last time the current into the source falls to 10% of its value at the start of the ramp | the last falls of that current through the upper and lower slew thresholds, as shares of its starting value, over the derate |
+| disable | Z held by a voltage source at 10% of the swing (0 to Z) or 90% (1 to Z), with no load | input threshold to the last time the current into the source falls to 20% of its value at the start of the ramp | the last falls of that current through the upper and lower slew thresholds, as shares of its starting value, over the derate |
 
 A disable is timed into a held output, so its tables do not depend on the load. Its load axis holds the first and last load of the cell's axis.
+
+The plan ends the disable delay when the current has fallen to 10%. On sg13g2_ebufn_2, TE_B's ramp feeds about 8% of the starting current into Z until the ramp ends, and the current of 1 to Z dips below 10% and rises above it again at slews from 0.08 to 0.13 ns. Where that happens the crossing time of 10% jumps, which no table can follow. The test `three_state::disable_current_crosses_a_fifth_once_where_a_tenth_jumps` shows it on two pairs of ramps 2 ps apart: the first crossing of 10% moves by 18.5 ps at slew 0.08 ns and the last by 41.5 ps at 0.135 ns, while the crossings of 20% move by less than 0.1 ps. The delay therefore ends at 20%.
 
 The output's `capacitance`, `rise_capacitance` and `fall_capacitance` are measured with the driver off. The pin is driven by a ramp at the middle slew of the kit template, from 0 V to the supply and back, and the charge drawn from the ramp up to the next ramp, over the supply voltage, is taken for each edge. This is done for every assignment of the other inputs that turns the output off (TE_B high, A low or high), and the largest charge of each edge is written.
 
@@ -101,7 +103,7 @@ Input capacitance is the charge drawn from the ramp source while it ramps, over 
 
 Slews start from the slew index of the kit's delay template. Loads start from its load index scaled so that the last point equals the `max_capacitance` of the cell's output in the kit Liberty, with the first point kept. After each pass the centre of every grid interval not yet checked is simulated. Where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger, the midpoints of the interval's four edges are simulated too. The axis whose edge midpoints miss gains its midpoint, and both axes do where both or neither miss.
 
-The midpoints asked for are taken in order of the size of the miss, and one pass fills at most half of the room left on an axis. An interval whose midpoint is not taken is checked again in the next pass. An axis holds at most 12 points. Only an interval that misses its centre by more than the sign-off bound itself (5% or 2 ps) may take its axes up to 20 points, so that the cell is not left out for want of points. The pass repeats until no centre misses or the axes are full.
+The midpoints asked for are taken in order of the size of the miss, and one pass fills at most half of the room left on an axis. An interval whose midpoint is not taken is checked again in the next pass. An axis holds at most 12 points. Only an interval that misses its centre by more than the sign-off bound itself (5% or 2 ps) may take its axes up to 20 points, so that the cell is not left out for want of points. The plan allows 12. With 12 points on each axis the enable group of sg13g2_ebufn_2 missed the unseen-point gate at slow slews and loads below 10 fF, where Z follows TE_B's ramp. The pass repeats until no centre misses or the axes are full.
 
 ### Own gates
 

@@ -1,63 +1,136 @@
 # Characterisation report
 
-Every figure here comes from one run unless its row names another. That run is `.ci/run` on a clean clone of commit 8ee58e4, limited to two cores by `taskset -c 0,1`, on 2026-12-20. It characterised sg13g2_buf_8 and sg13g2_nand3b_1 at mos_tt with an empty cache. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt` and the kit comparison from `build/signoff/kelt/`.
+Every figure here comes from one run unless its row names another. That run is `.ci/run` on a clean clone of commit 822fcdd, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21. It characterised the six cells of the specification at mos_tt with an empty cache. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt` and the kit comparison from `build/signoff/kelt/`. The library it wrote is byte for byte the committed sample.
 
 ## Cost
 
 | figure | value |
 |---|---|
-| transients of the char run | 2,257 in 332 decks |
-| wall time of the char run | 197 s on two workers |
-| ngspice CPU time a transient, deck start-up included | 0.168 s |
-| ngspice CPU time over wall time, summed over decks | 0.998 |
-| largest resident size of one ngspice run | 17.6 MB |
+| transients of the char run | 20,012 in 1,902 decks |
+| wall time of the char run | 2,099 s on two workers |
+| ngspice CPU time a transient, deck start-up included | 0.208 s |
+| ngspice CPU time over wall time, summed over decks | 0.997 |
+| largest resident size of one ngspice run | 29.7 MB |
+| decks run again after an ngspice failure | 0 |
 
-The plan's budget assumed 0.15 s a transient on one thread. The measured figure is 0.168 s, or 0.087 s of wall time a transient with two workers.
+The ngspice seconds of a cell are the wall times of its decks, summed. Two workers ran side by side, so half of the sum is the cell's share of the run's wall time.
+
+| cell | transients | ngspice s | share of wall time |
+|---|---|---|---|
+| sg13g2_a221oi_1 | 11,670 | 2,108.6 | 1,054 s |
+| sg13g2_mux2_2 | 2,641 | 934.0 | 467 s |
+| sg13g2_xnor2_1 | 1,783 | 375.2 | 188 s |
+| sg13g2_ebufn_2 | 1,735 | 412.4 | 206 s |
+| sg13g2_nand3b_1 | 1,726 | 280.9 | 140 s |
+| sg13g2_buf_8 | 457 | 60.2 | 30 s |
+
+| stage | transients | ngspice s |
+|---|---|---|
+| pilot | 316 | 141.7 |
+| grid | 5,560 | 989.6 |
+| centres | 10,616 | 2,095.8 |
+| edges | 3,028 | 796.5 |
+| unseen points | 376 | 86.4 |
+| step test | 98 | 47.1 |
+| capacitance, inputs and Z | 18 | 9.7 |
+
+sg13g2_a221oi_1 takes 58% of the transients. Its A1, A2, B1 and B2 groups carry three side states each and C1 nine, and every state is simulated at every grid point, centre and edge midpoint for both output edges. The plan's CI table allows about 8,000 transients and 12 minutes for the char step of eight cells. This run needs 20,012 transients and 35 minutes for six, so the step stands on `signoff/pending` as `project:ci-char-budget`.
 
 ## Tables
 
-Each timing group's tables share one grid. The unseen-point error is the worst of five points at one third of an interval in both axes, and its share is that error over the bound of 5% or 2 ps, whichever is larger. Refinement of nand3b_1 B and C stopped at 12 points an axis.
+The unseen-point error is the worst of five points at one third of an interval in both axes, and its share is that error over the bound of 5% or 2 ps, whichever is larger. The centre error is the worst over every interval centre of the final grid, against the same bound. The step change is the largest move of the smallest or largest entry of a table when the step is halved, against a limit of 0.2 ps. Each figure is the worst over the cell's tables.
 
-| group | grid | cell_rise | rise_transition | cell_fall | fall_transition |
-|---|---|---|---|---|---|
-| buf_8 A to X | 12 x 10 | 0.96 ps (32%) | 0.47 ps (24%) | 0.84 ps (25%) | 0.25 ps (5%) |
-| nand3b_1 A_N to Y | 9 x 9 | 0.85 ps (25%) | 0.83 ps (21%) | 2.61 ps (18%) | 0.47 ps (10%) |
-| nand3b_1 B to Y | 12 x 12 | 4.85 ps (45%) | 4.64 ps (34%) | 6.11 ps (38%) | 3.48 ps (26%) |
-| nand3b_1 C to Y | 12 x 12 | 15.74 ps (21%) | 2.65 ps (36%) | 2.05 ps (15%) | 1.46 ps (11%) |
+| cell | worst unseen point | worst centre | largest step change |
+|---|---|---|---|
+| sg13g2_a221oi_1 | 7.79 ps (45%), A1 cell_fall | 5.77 ps (52%), C1 cell_fall | 0.134 ps |
+| sg13g2_buf_8 | 5.52 ps (40%), cell_fall | 5.87 ps (40%), cell_fall | 0.086 ps |
+| sg13g2_ebufn_2 | 0.65 ps (33%), enable cell_rise | 1.67 ps (84%), enable cell_rise | 0.065 ps |
+| sg13g2_mux2_2 | 0.90 ps (45%), S negative fall_transition | 0.87 ps (43%), the same | 0.176 ps |
+| sg13g2_nand3b_1 | 1.07 ps (53%), C rise_transition | 1.12 ps (56%), the same | 0.091 ps |
+| sg13g2_xnor2_1 | 1.73 ps (48%), B positive rise_transition | 1.89 ps (47%), the same | 0.115 ps |
 
-The worst interval centre after refinement is at 63% of the bound (nand3b_1 B cell_rise). Halving the step at the smallest and largest entry of each table moved no entry by more than 0.091 ps, against the limit of 0.2 ps. No cell was left out.
+Grid points after refinement, slews by loads:
+
+| group | grid | group | grid |
+|---|---|---|---|
+| a221oi_1 A1 | 11 x 9 | mux2_2 S when !A0&A1 | 9 x 10 |
+| a221oi_1 A2 | 10 x 9 | mux2_2 S when A0&!A1 | 7 x 9 |
+| a221oi_1 B1 | 10 x 10 | mux2_2 A0 | 10 x 11 |
+| a221oi_1 B2 | 11 x 10 | mux2_2 A1 | 9 x 11 |
+| a221oi_1 C1 | 12 x 12 | nand3b_1 A_N | 9 x 9 |
+| buf_8 A | 10 x 10 | nand3b_1 B | 12 x 12 |
+| ebufn_2 A | 9 x 10 | nand3b_1 C | 12 x 12 |
+| ebufn_2 TE_B enable | 14 x 16 | xnor2_1 A when B | 9 x 10 |
+| ebufn_2 TE_B disable | 13 x 2 | xnor2_1 A when !B | 11 x 10 |
+| | | xnor2_1 B when A | 9 x 9 |
+| | | xnor2_1 B when !A | 10 x 11 |
+
+Refinement of a221oi_1 C1 and nand3b_1 B and C stopped at 12 points an axis with centres still above half the bound. The enable group of ebufn_2 missed the sign-off bound at slow slews and loads below 10 fF, where Z follows TE_B's ramp, so it went past 12 points on both axes. No cell was left out.
 
 ## Agreement with the kit
 
-signoff's `reference` check gives a median error of 3.11% over 1,956 entries against the kit's typ_1p20V_25C tables, with a limit of 25% for plain netlists. Its report names sg13g2_buf_8 as the furthest cell at 6.07%. The median for sg13g2_nand3b_1, 2.09% over 1,476 entries, is computed from signoff's `models/reference.mos_tt.csv` as the median of the absolute difference over the kit value.
+signoff's `reference` check gives a median error of 3.00% over 8,242 entries against the kit's typ_1p20V_25C tables, with a limit of 25% for plain netlists. The medians for each cell are computed from signoff's `models/reference.mos_tt.csv` as the median of the absolute difference over the kit value. signoff compares the combinational and enable tables, and not the disable tables.
+
+| cell | entries | median error |
+|---|---|---|
+| sg13g2_a221oi_1 | 2,172 | 3.77% |
+| sg13g2_buf_8 | 400 | 6.08% |
+| sg13g2_ebufn_2 | 1,182 | 4.99% |
+| sg13g2_mux2_2 | 1,448 | 2.37% |
+| sg13g2_nand3b_1 | 1,476 | 2.36% |
+| sg13g2_xnor2_1 | 1,564 | 1.93% |
+
+## Three-state buffer
+
+Z's capacitance with TE_B high is 5.723 fF for rise and 5.128 fF for fall, the larger of A low and A high for each edge. The written tables of Z are indexed by the external load plus these values.
+
+signoff simulates the index of Z's tables as an external capacitor. Of its 18 arcs items on sg13g2_ebufn_2, 7 pass and 11 fail, all of them delay and slew items of the A and enable groups. Its liberty and logic items on the cell pass. At the failing items the tables lie 6.0% to 12.1% below signoff's delays and 5.8% to 41.0% below its slews, the most at light loads. These items stand on `signoff/pending` as the two 'tool:' rows of sg13g2_ebufn_2. In their place, the test below with the load reduced by Z's capacitance checks the same groups.
 
 ## Second simulations
 
-The tests in `tests/char_second_simulation.rs` compare the committed sample with decks written apart from kelt's templates. They were run with `cargo test --release --test char_second_simulation -- --nocapture` on the same commit.
+The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compare the committed sample with decks written apart from kelt's templates. They were run with `cargo test --release --test char_second_simulation --test three_state -- --nocapture` on commit 822fcdd.
 
-| figure | library | second simulation | method |
-|---|---|---|---|
-| nand3b_1 B cell_rise at 0.3294 ns and 0.039 pF | 270.017 ps | 270.020 ps | fixed 0.1 ps step, trig and targ |
-| nand3b_1 B cell_fall at the same point | 389.985 ps | 389.984 ps | the same |
-| buf_8 A rise_capacitance | 9.664 fF | 9.691 fF | a step through 20 kohm, charge over swing |
-| buf_8 A fall_capacitance | 9.635 fF | 9.689 fF | the same |
+| figure | library | second simulation | method | allowed |
+|---|---|---|---|---|
+| nand3b_1 B cell_rise at 0.3294 ns and 0.039 pF | 270.017 ps | 270.020 ps | fixed 0.1 ps step, trig and targ | 1% or 0.5 ps |
+| nand3b_1 B cell_fall at the same point | 389.985 ps | 389.984 ps | the same | 1% or 0.5 ps |
+| buf_8 A rise_capacitance | 9.664 fF | 9.691 fF | a step through 20 kohm, charge over swing | ratio 0.8 to 1.25 |
+| buf_8 A fall_capacitance | 9.635 fF | 9.689 fF | the same | ratio 0.8 to 1.25 |
+| ebufn_2 disable cell_rise (0 to Z) at 0.0966 ns | 64.314 ps | 64.465 ps | Z pulled through 10 ohm to the hold level | 5% or 1 ps |
+| ebufn_2 disable cell_fall (1 to Z) at 0.0966 ns | 21.585 ps | 21.784 ps | the same | 5% or 1 ps |
+| ebufn_2 enable cell_rise at 0.0186 ns, 1 fF external | 30.844 ps | 30.843 ps | Z precharged through a switch opened at 10 ps | 1% or 0.5 ps |
+| ebufn_2 enable cell_rise at 1.263 ns | 1.510 ps | 1.504 ps | the same | 1% or 0.5 ps |
+| ebufn_2 enable cell_fall at 0.0186 ns | 48.245 ps | 48.244 ps | the same | 1% or 0.5 ps |
+| ebufn_2 enable cell_fall at 1.263 ns | 180.894 ps | 180.912 ps | the same | 1% or 0.5 ps |
+| ebufn_2 Z rise_capacitance, TE_B high | 5.723 fF | 5.723 fF | a step through 20 kohm, larger of A low and high | ratio 0.8 to 1.25 |
+| ebufn_2 Z fall_capacitance, TE_B high | 5.128 fF | 5.255 fF | the same | ratio 0.8 to 1.25 |
+| ebufn_2 A cell_rise at 0.25 ns and 0.05 pF of net | 261.763 ps | 263.259 ps | external load 0.05 pF less Z's capacitance | 5% or 2 ps |
+| ebufn_2 A cell_fall at the same point | 231.477 ps | 233.317 ps | the same | 5% or 2 ps |
+| ebufn_2 A rise_transition | 192.118 ps | 192.030 ps | the same | 5% or 2 ps |
+| ebufn_2 A fall_transition | 134.118 ps | 133.997 ps | the same | 5% or 2 ps |
+| ebufn_2 enable cell_rise at the same point | 230.330 ps | 230.917 ps | the same | 5% or 2 ps |
+| ebufn_2 enable cell_fall | 204.024 ps | 205.383 ps | the same | 5% or 2 ps |
+| ebufn_2 enable rise_transition | 201.311 ps | 199.605 ps | the same | 5% or 2 ps |
+| ebufn_2 enable fall_transition | 133.677 ps | 133.685 ps | the same | 5% or 2 ps |
 
-The delay test allows 1% or 0.5 ps, and cell_fall is 44% above cell_rise at its point, so swapped edges fail it. The capacitance test allows a ratio of 0.8 to 1.25.
+cell_fall of nand3b_1 B is 44% above cell_rise at its point, and 0 to Z of the disable arc is three times 1 to Z, so swapped edges or swapped disable tables fail these tests. Through a 100 ohm pull the disable deck gives 65.680 ps and 23.661 ps. The 1-to-Z point then lies 2.08 ps from the table where 1.18 ps is allowed, because Z's own capacitance and the charge that TE_B's ramp feeds into it act through the resistor. That case stays in the tests as an ignored test and on `signoff/pending` as `project:disable-pull-100-ohm`.
+
+`three_state::opensta_adds_z_capacitance_to_the_load` runs `report_dcalc` of OpenSTA 3.1 on the sample with ebufn_2 driving 2.45 fF at an input slew of 0.1 ns. OpenSTA looks up 8.1730 fF for the rise tables and 7.5780 fF for the fall tables, against 8.1726 fF and 7.5781 fF from the external load plus Z's capacitance. Its delays equal the tables at those loads within 0.01 ps.
 
 ## Runner
 
-`spice_runner::one_run_uses_one_thread` ran one deck of three buf_8 points alone with the copied `.spiceinit`. It took 2.58 s of CPU time in 2.59 s of wall time, with a peak resident size of 17.5 MB.
+`spice_runner::one_run_uses_one_thread` ran one deck of three buf_8 points alone with the copied `.spiceinit`. On commit 8ee58e4 it took 2.58 s of CPU time in 2.59 s of wall time, with a peak resident size of 17.5 MB.
 
 ## Liberty core
 
-Parsing the kit's sg13g2_stdcell_typ_1p20V_25C.lib took 25.8 ms and writing it 19.1 ms, as printed by `cargo test --release --test liberty_roundtrip -- --nocapture` on the same commit.
+Parsing the kit's sg13g2_stdcell_typ_1p20V_25C.lib took 25.8 ms and writing it 19.1 ms, as printed by `cargo test --release --test liberty_roundtrip -- --nocapture` on commit 8ee58e4.
 
 ## CI steps
 
 | step | time |
 |---|---|
-| build, with crates fetched into an empty cargo home | 40 s |
-| char of the two cells | 197 s |
-| unit and integration tests | 21 s |
-| `signoff run signoff/kelt.toml` | 4 s |
-| `make test` in all | 262 s |
+| build, with crates fetched into an empty cargo home | 49 s |
+| char of the six cells | 2,099 s |
+| unit and integration tests | 48 s |
+| `signoff run signoff/kelt.toml` | 17 s |
+| `make test` in all | 2,213 s |
