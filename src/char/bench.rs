@@ -182,30 +182,20 @@ impl<'a> Context<'a> {
             ("ports", cell.ports.join(" ")),
             ("points", blocks.trim_end().to_string()),
         ]);
-        match series.kind {
-            Kind::Combinational => {
-                values.push(("precharge", String::new()));
-                deck::render(deck::ARC, &values)
-            }
-            Kind::Enable => {
-                let start = match series.output_edge {
-                    Edge::Rise => 0.0,
-                    Edge::Fall => self.vdd,
-                };
-                values.push((
-                    "precharge",
-                    format!(".ic v({})={}", series.output, number(start)),
-                ));
-                deck::render(deck::ARC, &values)
-            }
-            Kind::Disable => {
-                values.push((
-                    "hold",
-                    number(self.vdd * disable_hold_share(series.output_edge)),
-                ));
-                deck::render(deck::DISABLE, &values)
-            }
+        if series.kind == Kind::Disable {
+            values.push((
+                "hold",
+                number(self.vdd * disable_hold_share(series.output_edge)),
+            ));
+            return deck::render(deck::DISABLE, &values);
         }
+        let precharge = match (series.kind, series.output_edge) {
+            (Kind::Enable, Edge::Rise) => format!(".ic v({})={}", series.output, number(0.0)),
+            (Kind::Enable, Edge::Fall) => format!(".ic v({})={}", series.output, number(self.vdd)),
+            _ => String::new(),
+        };
+        values.push(("precharge", precharge));
+        deck::render(deck::ARC, &values)
     }
 
     // Each job is counted against its cell with the number of transients that it holds.

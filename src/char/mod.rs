@@ -402,6 +402,16 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
         );
     }
 
+    // every state of an off output, the first failure standing for the pin
+    let mut by_pin: BTreeMap<(String, String), Result<Vec<Capacitance>, String>> = BTreeMap::new();
+    let mut add = |key: (String, String), value: Result<Capacitance, String>| {
+        let entry = by_pin.entry(key).or_insert_with(|| Ok(Vec::new()));
+        match (entry.as_mut(), value) {
+            (Ok(found), Ok(value)) => found.push(value),
+            (Ok(_), Err(error)) => *entry = Err(error),
+            (Err(_), _) => {}
+        }
+    };
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
     for (name, setup) in &output_setups {
@@ -411,28 +421,18 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
                 jobs.push(job);
                 keys.push(key);
             }
-            Err(error) => {
-                results.insert(key, Err(error));
-            }
+            Err(error) => add(key, Err(error)),
         }
     }
     let counts: Vec<(String, usize)> = keys.iter().map(|(cell, _)| (cell.clone(), 1)).collect();
     let outcomes = context.run(jobs, "output capacitance", &counts);
-    let mut by_pin: BTreeMap<(String, String), Result<Vec<Capacitance>, String>> = BTreeMap::new();
     for (key, outcome) in keys.into_iter().zip(outcomes) {
-        let value =
-            outcome.and_then(|outcome| pins::output_capacitance(context.vdd, &outcome.values));
-        let entry = by_pin.entry(key).or_insert_with(|| Ok(Vec::new()));
-        match (entry.as_mut(), value) {
-            (Ok(found), Ok(value)) => found.push(value),
-            (Ok(_), Err(error)) => *entry = Err(error),
-            (Err(_), _) => {}
-        }
+        add(
+            key,
+            outcome.and_then(|outcome| pins::output_capacitance(context.vdd, &outcome.values)),
+        );
     }
     for (key, found) in by_pin {
-        if results.contains_key(&key) {
-            continue;
-        }
         results.insert(key, found.and_then(|found| pins::largest(&found)));
     }
     Ok(results)
