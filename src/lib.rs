@@ -1,3 +1,4 @@
 pub mod char;
+pub mod files;
 pub mod liberty;
 pub mod spice;

@@ -14,6 +14,37 @@ struct Cli {
 enum Command {
     /// Parse a Liberty file and print its counts
     Check { lib: PathBuf },
+    /// Keep the header and the named cells of a library
+    Subset {
+        lib: PathBuf,
+        /// Comma-separated cell names
+        #[arg(long, value_delimiter = ',', required = true)]
+        cells: Vec<String>,
+        /// Liberty file to write
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Multiply every values table inside every group of one name
+    Scale {
+        lib: PathBuf,
+        /// Group name, for example cell_rise
+        #[arg(long)]
+        group: String,
+        /// Positive factor
+        #[arg(long)]
+        factor: f64,
+        /// Liberty file to write
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Join the cells of two libraries that share units, thresholds and operating conditions
+    Merge {
+        first: PathBuf,
+        second: PathBuf,
+        /// Liberty file to write
+        #[arg(short, long)]
+        output: PathBuf,
+    },
     /// Characterise kit cells with ngspice and write an NLDM library
     Char {
         /// Comma-separated cell names
@@ -38,6 +69,18 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
         Command::Check { lib } => check(&lib),
+        Command::Subset { lib, cells, output } => subset(&lib, &cells, &output),
+        Command::Scale {
+            lib,
+            group,
+            factor,
+            output,
+        } => scale(&lib, &group, factor, &output),
+        Command::Merge {
+            first,
+            second,
+            output,
+        } => merge(&first, &second, &output),
         Command::Char {
             cells,
             corner,
@@ -61,6 +104,112 @@ fn check(path: &Path) -> ExitCode {
     println!("pins {}", counts.pins);
     println!("timing {}", counts.timing);
     println!("tables {}", counts.tables);
+    ExitCode::SUCCESS
+}
+
+fn read(command: &str, path: &Path) -> Option<kelt::liberty::Document> {
+    match kelt::liberty::read(path) {
+        Ok(doc) => Some(doc),
+        Err(error) => {
+            eprintln!("kelt {command}: {error}");
+            None
+        }
+    }
+}
+
+fn finish(command: &str, output: &Path, doc: &kelt::liberty::Document) -> bool {
+    match kelt::files::write_atomically(output, &kelt::liberty::write(doc)) {
+        Ok(()) => true,
+        Err(error) => {
+            eprintln!("kelt {command}: cannot write {error}");
+            false
+        }
+    }
+}
+
+fn subset(path: &Path, cells: &[String], output: &Path) -> ExitCode {
+    let Some(doc) = read("subset", path) else {
+        return ExitCode::from(1);
+    };
+    let result = match kelt::liberty::subset::subset(&doc, &path.display().to_string(), cells) {
+        Ok(result) => result,
+        Err(error) => {
+            eprintln!("kelt subset: {error}");
+            return ExitCode::from(1);
+        }
+    };
+    if !finish("subset", output, &result) {
+        return ExitCode::from(1);
+    }
+    let count = kelt::liberty::check::count(&result).cells;
+    eprintln!("kelt subset: wrote {} with {count} cells", output.display());
+    ExitCode::SUCCESS
+}
+
+fn scale(path: &Path, group: &str, factor: f64, output: &Path) -> ExitCode {
+    let Some(mut doc) = read("scale", path) else {
+        return ExitCode::from(1);
+    };
+    let file = path.display().to_string();
+    let scaled = match kelt::liberty::scale::scale(&mut doc, &file, group, factor) {
+        Ok(scaled) => scaled,
+        Err(error) => {
+            eprintln!("kelt scale: {error}");
+            return ExitCode::from(1);
+        }
+    };
+    if !finish("scale", output, &doc) {
+        return ExitCode::from(1);
+    }
+    eprintln!(
+        "kelt scale: wrote {} with {} entries of {} tables in {} {group} groups multiplied by {factor}",
+        output.display(),
+        scaled.entries,
+        scaled.tables,
+        scaled.groups
+    );
+    ExitCode::SUCCESS
+}
+
+fn merge(first: &Path, second: &Path, output: &Path) -> ExitCode {
+    let (Some(a), Some(b)) = (read("merge", first), read("merge", second)) else {
+        return ExitCode::from(1);
+    };
+    let (a_file, b_file) = (first.display().to_string(), second.display().to_string());
+    let merged = match kelt::liberty::merge::merge(
+        &kelt::liberty::merge::Source {
+            doc: &a,
+            file: &a_file,
+        },
+        &kelt::liberty::merge::Source {
+            doc: &b,
+            file: &b_file,
+        },
+    ) {
+        Ok(merged) => merged,
+        Err(refusals) => {
+            for refusal in refusals {
+                eprintln!("kelt merge: {refusal}");
+            }
+            eprintln!("kelt merge: nothing written");
+            return ExitCode::from(1);
+        }
+    };
+    for note in &merged.notes {
+        eprintln!("kelt merge: note: {note}");
+    }
+    for cell in &merged.shared_cells {
+        eprintln!("kelt merge: note: cell {cell} is the same in both and is written once");
+    }
+    if !finish("merge", output, &merged.document) {
+        return ExitCode::from(1);
+    }
+    eprintln!(
+        "kelt merge: wrote {} with {} cells, {} of them from {b_file}",
+        output.display(),
+        kelt::liberty::check::count(&merged.document).cells,
+        merged.added_cells.len()
+    );
     ExitCode::SUCCESS
 }
 

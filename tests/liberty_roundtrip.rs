@@ -4,15 +4,23 @@ use std::time::Instant;
 
 use kelt::liberty::{parse, write, Document, Statement};
 
-const KIT_LIBRARY: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+const KIT_FOLDER: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib";
+const KIT_LIBRARIES: [&str; 6] = [
+    "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "sg13g2_stdcell_typ_1p50V_25C.lib",
+    "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "sg13g2_stdcell_slow_1p35V_125C.lib",
+    "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "sg13g2_stdcell_fast_1p65V_m40C.lib",
+];
 
-fn kit_file() -> PathBuf {
+fn kit_file(name: &str) -> PathBuf {
     let root = std::env::var("PDK_ROOT")
-        .expect("PDK_ROOT is not set, and the test reads the kit typ library under it");
-    let path = Path::new(&root).join(KIT_LIBRARY);
+        .expect("PDK_ROOT is not set, and the test reads the kit Liberty files under it");
+    let path = Path::new(&root).join(KIT_FOLDER).join(name);
     assert!(
         path.is_file(),
-        "kit file $PDK_ROOT/{KIT_LIBRARY} is missing"
+        "kit file $PDK_ROOT/{KIT_FOLDER}/{name} is missing"
     );
     path
 }
@@ -161,9 +169,16 @@ fn round_trip(path: &Path) -> (Document, String) {
 }
 
 #[test]
-fn kit_library_round_trip() {
-    let (doc, _) = round_trip(&kit_file());
-    assert_eq!(doc.library().unwrap().name, "library");
+fn kit_libraries_round_trip() {
+    let start = Instant::now();
+    for name in KIT_LIBRARIES {
+        let (doc, _) = round_trip(&kit_file(name));
+        assert_eq!(doc.library().unwrap().name, "library");
+    }
+    eprintln!(
+        "six kit files: {:.1} ms for read, parse, write, parse and both comparisons",
+        start.elapsed().as_secs_f64() * 1e3
+    );
 }
 
 #[test]
@@ -235,22 +250,42 @@ fn opening_lines(text: &str, name: &str) -> usize {
         .count()
 }
 
-#[test]
-fn check_counts_kit_library() {
-    let path = kit_file();
+fn check(path: &Path) -> String {
     let output = Command::new(env!("CARGO_BIN_EXE_kelt"))
         .arg("check")
-        .arg(&path)
+        .arg(path)
         .output()
         .expect("cannot run kelt");
-    let stdout = String::from_utf8_lossy(&output.stdout);
     assert_eq!(
         output.status.code(),
         Some(0),
-        "kelt check failed: {}",
+        "kelt check failed on {}: {}",
+        path.display(),
         String::from_utf8_lossy(&output.stderr)
     );
+    String::from_utf8_lossy(&output.stdout).to_string()
+}
 
+#[test]
+fn check_counts_kit_libraries() {
+    for name in KIT_LIBRARIES {
+        let counts = check(&kit_file(name));
+        eprintln!("{name}: {}", counts.trim_end().replace('\n', ", "));
+        let cells = counts
+            .lines()
+            .next()
+            .and_then(|line| line.strip_prefix("cells "))
+            .and_then(|count| count.parse::<usize>().ok())
+            .unwrap_or_else(|| panic!("{name}: no cell count in {counts:?}"));
+        assert!(cells > 0, "{name}: no cells counted");
+    }
+}
+
+// a second count, by the opening lines of the text, at one file
+#[test]
+fn check_counts_match_opening_lines() {
+    let path = kit_file(KIT_LIBRARIES[0]);
+    let stdout = check(&path);
     let text = std::fs::read_to_string(&path).unwrap();
     let expected = format!(
         "cells {}\npins {}\ntiming {}\ntables {}\n",

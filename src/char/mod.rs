@@ -92,30 +92,6 @@ fn report_path(output: &Path) -> PathBuf {
     output.with_file_name(format!("{stem}.char.txt"))
 }
 
-fn write_atomically(path: &Path, text: &str) -> Result<(), String> {
-    if let Some(parent) = path
-        .parent()
-        .filter(|parent| !parent.as_os_str().is_empty())
-    {
-        fs::create_dir_all(parent).map_err(|error| format!("{}: {error}", parent.display()))?;
-    }
-    let temporary = path.with_file_name(format!(
-        ".{}.{}.partial",
-        path.file_name()
-            .map(|name| name.to_string_lossy().to_string())
-            .unwrap_or_default(),
-        std::process::id()
-    ));
-    fs::write(&temporary, text).map_err(|error| {
-        let _ = fs::remove_file(&temporary);
-        format!("{}: {error}", path.display())
-    })?;
-    fs::rename(&temporary, path).map_err(|error| {
-        let _ = fs::remove_file(&temporary);
-        format!("{}: {error}", path.display())
-    })
-}
-
 pub fn run(options: &Options) -> Result<Summary, String> {
     let started = Instant::now();
     let corner = corner::find(&options.corner)?;
@@ -252,7 +228,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         &capacitances,
         started.elapsed().as_secs_f64(),
     );
-    write_atomically(&report, &report_text)?;
+    crate::files::write_atomically(&report, &report_text)?;
 
     if results.is_empty() {
         let reasons: Vec<String> = engine
@@ -285,7 +261,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         },
         &results,
     );
-    write_atomically(&options.output, &liberty::write(&document))?;
+    crate::files::write_atomically(&options.output, &liberty::write(&document))?;
 
     Ok(Summary {
         written,
