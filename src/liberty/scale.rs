@@ -170,7 +170,7 @@ mod tests {
         assert_eq!(format_number(1.5e-5, 15), "1.5e-05");
         assert_eq!(format_number(-2.5e20, 15), "-2.5e+20");
         assert_eq!(format_number(0.0001, 15), "0.0001");
-        assert_eq!(format_number(9.9999999999999999e14, 15), "1e+15");
+        assert_eq!(format_number(999_999_999_999_999.9, 15), "1e+15");
     }
 
     #[test]
