@@ -211,7 +211,7 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - high
      - The round-trip test also compares the written text with the source,
        token by token, with a tokeniser that shares nothing with the parser.
-     - ``liberty_roundtrip::kit_library_round_trip`` on the typ file and
+     - ``liberty_roundtrip::kit_libraries_round_trip`` on the six kit files and
        ``liberty_roundtrip::repeated_attributes_survive``. A probe that made
        the parser drop part of each value passed the tree comparison and
        failed the token comparison.

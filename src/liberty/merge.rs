@@ -440,3 +440,90 @@ fn line(statement: &Statement) -> usize {
         Statement::Comment(comment) => comment.line,
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::parse;
+
+    #[test]
+    fn values_compare_by_number_and_text() {
+        assert!(same_value("1.2", "1.20"));
+        assert!(same_value("1.2", "1.2e0"));
+        assert!(same_value("\"0.5, 1\"", "\"0.50, 1.0\""));
+        assert!(same_value("\"1ns\"", "1ns"));
+        assert!(!same_value("1.2", "1.21"));
+        assert!(!same_value("\"0.5, 1\"", "\"0.5, 1, 2\""));
+        assert!(!same_value("\"1ns\"", "\"1ps\""));
+    }
+
+    #[test]
+    fn capacitive_units_by_size() {
+        let units =
+            |count: &str, unit: &str| capacitive_size(&[count.to_string(), unit.to_string()]);
+        assert_eq!(units("1", "pf"), units("1000", "ff"));
+        assert_ne!(units("1", "pf"), units("1", "ff"));
+        assert_eq!(units("0", "pf"), None);
+        assert_eq!(units("1", "farad"), None);
+    }
+
+    #[test]
+    fn difference_names_each_side_in_order() {
+        let a = parse(
+            "library (x) {\n  area : 1;\n  pin (A) {\n    capacitance : 0.002;\n  }\n}\n",
+            "a.lib",
+        )
+        .unwrap();
+        let b = parse(
+            "library (x) {\n  area : 1.0;\n  pin (A) {\n    capacitance : 0.003;\n  }\n}\n",
+            "b.lib",
+        )
+        .unwrap();
+        let body = |doc: &Document| doc.library().unwrap().body.clone();
+        assert_eq!(
+            difference(&body(&a), &body(&b), "a.lib", "b.lib").unwrap(),
+            "capacitance : 0.002 at a.lib:4 against capacitance : 0.003 at b.lib:4"
+        );
+        assert_eq!(
+            difference(&body(&b), &body(&a), "b.lib", "a.lib").unwrap(),
+            "capacitance : 0.003 at b.lib:4 against capacitance : 0.002 at a.lib:4"
+        );
+        assert_eq!(difference(&body(&a), &body(&a), "a.lib", "a.lib"), None);
+
+        let longer = parse("library (x) {\n  area : 1;\n  pin (A) {\n    capacitance : 0.002;\n  }\n  pin (B) {\n  }\n}\n", "c.lib").unwrap();
+        assert_eq!(
+            difference(&body(&a), &body(&longer), "a.lib", "c.lib").unwrap(),
+            "group pin at c.lib:6 has no counterpart"
+        );
+        assert_eq!(
+            difference(&body(&longer), &body(&a), "c.lib", "a.lib").unwrap(),
+            "group pin at c.lib:6 has no counterpart"
+        );
+    }
+
+    #[test]
+    fn comments_take_no_part() {
+        let a = parse("library (x) {\n  /* one */\n  area : 1;\n}\n", "a.lib").unwrap();
+        let b = parse("library (x) {\n  area : 1;\n  // two\n}\n", "b.lib").unwrap();
+        let body = |doc: &Document| doc.library().unwrap().body.clone();
+        assert_eq!(difference(&body(&a), &body(&b), "a.lib", "b.lib"), None);
+    }
+
+    #[test]
+    fn second_library_must_be_a_library() {
+        let a = parse("library (x) {\n  area : 1;\n}\n", "a.lib").unwrap();
+        let b = parse("cell (y) {\n  area : 1;\n}\n", "b.lib").unwrap();
+        let refusals = merge(
+            &Source {
+                doc: &a,
+                file: "a.lib",
+            },
+            &Source {
+                doc: &b,
+                file: "b.lib",
+            },
+        )
+        .unwrap_err();
+        assert_eq!(refusals, ["b.lib: no library group"]);
+    }
+}

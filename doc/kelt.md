@@ -1,27 +1,6 @@
 # kelt manual
 
-kelt reads and writes Liberty without loss and characterises IHP SG13G2 standard cells with ngspice. This page covers the commands that are built: `kelt check` and `kelt char`.
-
-## kelt check
-
-    kelt check LIB
-
-The file is parsed into a lossless tree of groups, simple attributes, complex attributes and comments. Every value keeps its source text, so a number that no command touched is written back exactly as read. The command prints four counts.
-
-| line | counts |
-|---|---|
-| `cells N` | `cell` groups |
-| `pins N` | `pin` groups |
-| `timing N` | `timing` groups |
-| `tables N` | groups that hold a `values` attribute |
-
-Any construct that the grammar does not cover is an error that names the file and line, for example an unclosed group, a missing semicolon, an unterminated string, a stray character, an empty file or a comment inside a statement.
-
-| exit code | meaning |
-|---|---|
-| 0 | the file parsed |
-| 1 | a parse error or an unreadable file, named on standard error |
-| 2 | a command-line error |
+kelt reads and writes Liberty without loss and characterises IHP SG13G2 standard cells with ngspice. This page covers `kelt char`. The Liberty commands `kelt check`, `kelt subset`, `kelt scale` and `kelt merge` are described in [liberty.md](liberty.md).
 
 ## kelt char
 

@@ -1,0 +1,82 @@
+# Liberty commands
+
+The four Liberty commands work on one lossless tree. A file is parsed into groups, simple attributes, complex attributes and comments in file order, and every value keeps its source text. A number that no command touched is written back exactly as read, and comments stay where they were. The writer lays the file out afresh with two spaces an indent level and one table row a line, so the text of an untouched library can differ from its source in white space only.
+
+Every command that writes a file builds it under a hidden temporary name beside the output and renames it when complete. A command that fails leaves neither an output nor a partial file behind, and an existing file of the output's name is kept.
+
+| exit code | meaning |
+|---|---|
+| 0 | the command succeeded |
+| 1 | bad input: an unreadable or garbled file, an unknown cell or group, a bad factor or a refused merge, named on standard error with the file and line where there is one |
+| 2 | a command-line error, such as a missing option or a factor that is not a number |
+
+## kelt check
+
+    kelt check LIB
+
+The file is parsed and four counts are printed on standard output.
+
+| line | counts |
+|---|---|
+| `cells N` | `cell` groups |
+| `pins N` | `pin` groups |
+| `timing N` | `timing` groups |
+| `tables N` | groups that hold a `values` attribute |
+
+Any construct that the grammar does not cover is an error that names the file and line, for example an unclosed group, a missing semicolon, an unterminated string, a stray character, an empty file or a comment inside a statement.
+
+## kelt subset
+
+    kelt subset sg13g2_stdcell_typ_1p20V_25C.lib --cells sg13g2_a221oi_1,sg13g2_mux2_2,sg13g2_xnor2_1,sg13g2_nand3b_1,sg13g2_buf_8,sg13g2_ebufn_2 -o six.lib
+
+| option | meaning |
+|---|---|
+| `LIB` | Liberty file to read |
+| `--cells LIST` | cells to keep, separated by commas |
+| `-o, --output FILE` | Liberty file to write |
+
+The output holds every library-level attribute, group and comment of the source (units, thresholds, operating conditions, wire loads, templates and `define` statements), unchanged and in file order, and the named cells as read. Cells keep the order of the source, not of the list. A name that is not a cell of the library is an error that names every such cell.
+
+## kelt scale
+
+    kelt scale six.lib --group cell_rise --factor 1.10 -o slow.lib
+
+| option | meaning |
+|---|---|
+| `LIB` | Liberty file to read |
+| `--group NAME` | group name, for example `cell_rise` or `rise_transition` |
+| `--factor F` | positive factor |
+| `-o, --output FILE` | Liberty file to write |
+
+Every `values` attribute inside every group named NAME, at any depth, is multiplied by F. `index_1`, `index_2`, the templates and every other attribute keep their text. A group named `timing` therefore scales all delay, transition and constraint tables of its arcs, and a group named `cell` scales every table of the cells, power tables included.
+
+Each number of a scaled table is replaced where it stands, so quotes, separators and line breaks of the row are kept. The product is written with 15 significant digits and trailing zeros dropped (0.0392374 times 1.1 is written 0.04316114). Any decimal of up to 15 digits comes back exactly from 15 digits, so a factor of 1.0 gives the same value for every entry. A source number with more than 15 significant digits is written with 17, which reproduce any double. Small and large numbers are written in exponent form, as in `1.5e-05`.
+
+A group name that occurs nowhere, a factor that is zero, negative or not finite, and a table entry that is not a number are errors. The last names the file and the line of its `values` attribute. Standard error gives the count of entries, tables and groups scaled.
+
+## kelt merge
+
+    kelt merge six.lib two.lib -o eight.lib
+
+| option | meaning |
+|---|---|
+| `FIRST` | Liberty file whose name and header are kept |
+| `SECOND` | Liberty file whose cells are added |
+| `-o, --output FILE` | Liberty file to write |
+
+The output is the first library with the cells of the second added after its last cell. Library-level groups of the second that the first lacks, such as a template of another size, are added before the first cell, and so are attributes that the first lacks. The second file's library-level comments are not carried over.
+
+Some attributes must agree, because a table of the second library would mean something else under the first header. Merge refuses, writes nothing and names the attribute with both values and lines when any of them differs, or is present in one library and absent from the other.
+
+| compared | how |
+|---|---|
+| `time_unit`, `voltage_unit`, `current_unit`, `pulling_resistance_unit`, `leakage_power_unit` | by size, so `"1ns"` equals `1ns` and differs from `"1ps"` |
+| `capacitive_load_unit` | by size, so `(1, pf)` equals `(1000, ff)` |
+| every attribute whose name holds `_threshold_pct_`, `slew_derate_from_library`, every `nom_` attribute, `default_operating_conditions`, `delay_model` | by value |
+| `operating_conditions` groups | each by name, and its content by value |
+| library-level groups present in both, templates included | by name, and content by value |
+| cells present in both | by name, and content by value |
+
+Numbers are compared by value, so 1.2 equals 1.20 and 1.2e0, and a quoted list such as `"0.5, 1"` equals `"0.50, 1.0"`. Text is compared without its quotes and surrounding white space. Comments take no part. A content comparison reports the first statement that differs, with its line in each file.
+
+A cell or group that is equal in both libraries is written once, from the first, and standard error names each such cell. Any other header attribute that differs, such as `date` or `default_max_transition`, keeps the first library's value, and standard error prints a note that gives both.
