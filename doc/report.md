@@ -123,7 +123,17 @@ cell_fall of nand3b_1 B is 44% above cell_rise at its point, and 0 to Z of the d
 
 ## Liberty core
 
-Parsing the kit's sg13g2_stdcell_typ_1p20V_25C.lib took 25.8 ms and writing it 19.1 ms, as printed by `cargo test --release --test liberty_roundtrip -- --nocapture` on commit 8ee58e4.
+The six kit Liberty files each hold 84 cells, 319 pins, 384 timing groups and 2,197 tables, as counted by `kelt check`. The times below were printed by `cargo bench --bench liberty` on commit d79b63a, pinned to one core (`taskset -c 5`), as the median of seven runs. Between runs on this machine the same file's parse time ranged from about 9 to 16 ms.
+
+| file | size (bytes) | read (ms) | parse (ms) | write (ms) |
+|---|---|---|---|---|
+| sg13g2_stdcell_typ_1p20V_25C.lib | 1,720,231 | 0.9 | 14.5 | 17.6 |
+| sg13g2_stdcell_typ_1p50V_25C.lib | 1,717,445 | 0.9 | 16.0 | 19.9 |
+| sg13g2_stdcell_slow_1p08V_125C.lib | 1,715,979 | 1.0 | 16.5 | 22.3 |
+| sg13g2_stdcell_slow_1p35V_125C.lib | 1,713,881 | 1.0 | 16.1 | 19.9 |
+| sg13g2_stdcell_fast_1p32V_m40C.lib | 1,721,355 | 0.9 | 16.1 | 19.2 |
+| sg13g2_stdcell_fast_1p65V_m40C.lib | 1,715,385 | 0.9 | 10.6 | 11.9 |
+| all six in turn | | 5.9 | 94.5 | 122.8 |
 
 ## CI steps
 
