@@ -1,19 +1,43 @@
 SHELL := bash
 KELT := target/release/kelt
 CORNER := mos_tt
-CELLS := sg13g2_buf_8,sg13g2_nand3b_1,sg13g2_a221oi_1,sg13g2_mux2_2,sg13g2_xnor2_1,sg13g2_ebufn_2
+CELLS := sg13g2_buf_8,sg13g2_nand3b_1,sg13g2_a221oi_1,sg13g2_mux2_2,sg13g2_xnor2_1,sg13g2_ebufn_2,sg13g2_inv_1,sg13g2_nand2_1
 LIBRARY := build/lib/$(CORNER)/kelt_$(CORNER).lib
+KIT_LIBRARY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SIX := sg13g2_a221oi_1,sg13g2_mux2_2,sg13g2_xnor2_1,sg13g2_nand3b_1,sg13g2_buf_8,sg13g2_ebufn_2
+LIBERTY := build/liberty
+DESIGNS := adder4 mux4_xor
 
-.PHONY: char test unit signoff sample
+.PHONY: char test unit liberty paths mapping signoff sample
 
 char:
 	@start=$$SECONDS; cargo build --release --locked; echo "step build: $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(KELT) char --cells $(CELLS) --corner $(CORNER) -o $(LIBRARY); echo "step char: $$((SECONDS - start)) s"
 
-test: char unit signoff
+test: char unit paths mapping signoff
 
 unit:
 	@start=$$SECONDS; cargo test --release --locked; echo "step unit tests: $$((SECONDS - start)) s"
+
+paths: char
+	@start=$$SECONDS; $(KELT) paths --lib $(LIBRARY) --corner $(CORNER) tests/cases/paths/*.chain -o build/paths/report.txt; status=$$?; cat build/paths/report.txt 2>/dev/null; echo "step timed paths: $$((SECONDS - start)) s"; exit $$status
+
+# the six-cell subset of the kit, its scaled copy, and both merged with the kit's inverter and NAND
+liberty: char
+	@$(KELT) subset $(KIT_LIBRARY) --cells $(SIX) -o $(LIBERTY)/six.lib
+	@$(KELT) scale $(LIBERTY)/six.lib --group cell_rise --factor 1.10 -o $(LIBERTY)/six_slow.lib
+	@$(KELT) subset $(KIT_LIBRARY) --cells sg13g2_inv_1,sg13g2_nand2_1 -o $(LIBERTY)/inv_nand.lib
+	@$(KELT) merge $(LIBERTY)/six.lib $(LIBERTY)/inv_nand.lib -o $(LIBERTY)/six_inv_nand.lib
+	@$(KELT) merge $(LIBERTY)/six_slow.lib $(LIBERTY)/inv_nand.lib -o $(LIBERTY)/six_slow_inv_nand.lib
+
+mapping: liberty
+	@start=$$SECONDS; \
+	for design in $(DESIGNS); do \
+	  yosys/map.sh $(LIBRARY) tests/cases/designs/$$design.v $$design build/mapping/kelt $(CELLS) || exit 1; \
+	  yosys/map.sh $(LIBERTY)/six_inv_nand.lib tests/cases/designs/$$design.v $$design build/mapping/six $(SIX) || exit 1; \
+	  yosys/map.sh $(LIBERTY)/six_slow_inv_nand.lib tests/cases/designs/$$design.v $$design build/mapping/six_slow $(SIX) || exit 1; \
+	done; \
+	echo "step mapping: $$((SECONDS - start)) s"
 
 signoff:
 	@start=$$SECONDS; signoff run signoff/kelt.toml; status=$$?; echo "step signoff: $$((SECONDS - start)) s"; exit $$status

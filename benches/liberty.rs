@@ -1,15 +1,8 @@
 use std::path::PathBuf;
 use std::time::{Duration, Instant};
 
-const FOLDER: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib";
-const FILES: [&str; 6] = [
-    "sg13g2_stdcell_typ_1p20V_25C.lib",
-    "sg13g2_stdcell_typ_1p50V_25C.lib",
-    "sg13g2_stdcell_slow_1p08V_125C.lib",
-    "sg13g2_stdcell_slow_1p35V_125C.lib",
-    "sg13g2_stdcell_fast_1p32V_m40C.lib",
-    "sg13g2_stdcell_fast_1p65V_m40C.lib",
-];
+use kelt::char::cell::{KIT_LIBERTY_FILES as FILES, KIT_LIBERTY_FOLDER as FOLDER};
+
 const REPEATS: usize = 7;
 
 fn median(mut times: Vec<Duration>) -> f64 {

@@ -1,4 +1,5 @@
 pub mod char;
 pub mod files;
 pub mod liberty;
+pub mod path;
 pub mod spice;

@@ -45,6 +45,27 @@ enum Command {
         #[arg(short, long)]
         output: PathBuf,
     },
+    /// Time chains of cells with OpenSTA and ngspice and compare the path delays
+    Paths {
+        /// Liberty file to time with
+        #[arg(long)]
+        lib: PathBuf,
+        /// Corner of the kit's cornerMOSlv.lib
+        #[arg(long)]
+        corner: String,
+        /// Chain descriptions
+        #[arg(required = true)]
+        chains: Vec<PathBuf>,
+        /// Report to write
+        #[arg(short, long)]
+        output: PathBuf,
+        /// Folder for the cache and run folders
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Number of ngspice workers (default: bounded by cores and memory)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// Characterise kit cells with ngspice and write an NLDM library
     Char {
         /// Comma-separated cell names
@@ -81,6 +102,21 @@ fn main() -> ExitCode {
             second,
             output,
         } => merge(&first, &second, &output),
+        Command::Paths {
+            lib,
+            corner,
+            chains,
+            output,
+            build,
+            jobs,
+        } => paths(kelt::path::timed::Options {
+            library: lib,
+            corner,
+            chains,
+            report: output,
+            build,
+            workers: jobs,
+        }),
         Command::Char {
             cells,
             corner,
@@ -211,6 +247,33 @@ fn merge(first: &Path, second: &Path, output: &Path) -> ExitCode {
         merged.added_cells.len()
     );
     ExitCode::SUCCESS
+}
+
+fn paths(options: kelt::path::timed::Options) -> ExitCode {
+    match kelt::path::timed::run(&options) {
+        Ok(summary) => {
+            let worst = &summary.rows[summary.verdict.worst];
+            eprintln!(
+                "kelt paths: {} delays, worst {:.2}% ({} {} input at {:.4} ns); report in {}",
+                summary.rows.len(),
+                worst.error() * 100.0,
+                worst.chain,
+                worst.input_edge.word(),
+                worst.slew * 1e9,
+                options.report.display()
+            );
+            if summary.verdict.passed {
+                ExitCode::SUCCESS
+            } else {
+                eprintln!("kelt paths: a path misses its bound");
+                ExitCode::from(1)
+            }
+        }
+        Err(error) => {
+            eprintln!("kelt paths: {error}");
+            ExitCode::from(1)
+        }
+    }
 }
 
 fn characterise(

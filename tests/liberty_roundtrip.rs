@@ -2,17 +2,8 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Instant;
 
+use kelt::char::cell::{KIT_LIBERTY_FILES as KIT_LIBRARIES, KIT_LIBERTY_FOLDER as KIT_FOLDER};
 use kelt::liberty::{parse, write, Document, Statement};
-
-const KIT_FOLDER: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib";
-const KIT_LIBRARIES: [&str; 6] = [
-    "sg13g2_stdcell_typ_1p20V_25C.lib",
-    "sg13g2_stdcell_typ_1p50V_25C.lib",
-    "sg13g2_stdcell_slow_1p08V_125C.lib",
-    "sg13g2_stdcell_slow_1p35V_125C.lib",
-    "sg13g2_stdcell_fast_1p32V_m40C.lib",
-    "sg13g2_stdcell_fast_1p65V_m40C.lib",
-];
 
 fn kit_file(name: &str) -> PathBuf {
     let root = std::env::var("PDK_ROOT")

@@ -126,6 +126,7 @@ fn one_run_uses_one_thread() {
             deck,
         }],
         1,
+        "kelt test",
         "test",
     );
     let outcome = outcomes.into_iter().next().unwrap().unwrap();

@@ -205,7 +205,7 @@ impl<'a> Context<'a> {
         stage: &str,
         counts: &[(String, usize)],
     ) -> Vec<Result<Outcome, String>> {
-        let outcomes = spice::run_all(self.simulator, jobs, self.workers, stage);
+        let outcomes = spice::run_all(self.simulator, jobs, self.workers, "kelt char", stage);
         let mut stats = self.stats.lock().unwrap();
         for (outcome, (cell, count)) in outcomes.iter().zip(counts) {
             let Ok(outcome) = outcome else { continue };

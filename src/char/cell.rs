@@ -3,6 +3,16 @@ use std::path::{Path, PathBuf};
 use crate::liberty::function::{parse_function, Expr};
 use crate::liberty::view;
 
+pub const KIT_LIBERTY_FOLDER: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib";
+pub const KIT_LIBERTY_FILES: [&str; 6] = [
+    "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "sg13g2_stdcell_typ_1p50V_25C.lib",
+    "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "sg13g2_stdcell_slow_1p35V_125C.lib",
+    "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "sg13g2_stdcell_fast_1p65V_m40C.lib",
+];
+
 pub struct KitFiles {
     pub liberty: PathBuf,
     pub lef: PathBuf,

@@ -1,5 +1,6 @@
 use std::collections::{BTreeMap, VecDeque};
 use std::fs;
+use std::io::IsTerminal;
 use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
@@ -116,12 +117,34 @@ fn run_one(simulator: &Simulator, folder: &Path, job: &Job) -> Result<Outcome, S
     })
 }
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Progress {
+    Rewrite,
+    Finish,
+    Line,
+    Silent,
+}
+
+// A terminal gets one line that is rewritten, and a log a line at each tenth of the pass.
+pub fn progress(finished: usize, total: usize, terminal: bool) -> Progress {
+    let tenth = |count: usize| count * 10 / total.max(1);
+    match (terminal, finished >= total) {
+        (true, true) => Progress::Finish,
+        (true, false) => Progress::Rewrite,
+        (false, true) => Progress::Line,
+        (false, false) if tenth(finished) > tenth(finished - 1) => Progress::Line,
+        (false, false) => Progress::Silent,
+    }
+}
+
 pub fn run_all(
     simulator: &Simulator,
     jobs: Vec<Job>,
     workers: usize,
+    command: &str,
     stage: &str,
 ) -> Vec<Result<Outcome, String>> {
+    let terminal = std::io::stderr().is_terminal();
     let total = jobs.len();
     let queue: Mutex<VecDeque<(usize, Job)>> = Mutex::new(jobs.into_iter().enumerate().collect());
     let results: Mutex<Vec<Option<Result<Outcome, String>>>> =
@@ -149,7 +172,13 @@ pub fn run_all(
                     };
                     results.lock().unwrap()[index] = Some(result);
                     let finished = done.fetch_add(1, Ordering::SeqCst) + 1;
-                    eprintln!("kelt char: {stage}: {finished} of {total} jobs done");
+                    let line = format!("{command}: {stage}: {finished} of {total} jobs done");
+                    match progress(finished, total, terminal) {
+                        Progress::Rewrite => eprint!("\r{line}\x1b[K"),
+                        Progress::Finish => eprintln!("\r{line}\x1b[K"),
+                        Progress::Line => eprintln!("{line}"),
+                        Progress::Silent => {}
+                    }
                 }
             });
         }
@@ -161,4 +190,33 @@ pub fn run_all(
         .into_iter()
         .map(|result| result.unwrap_or_else(|| Err("job was not run".to_string())))
         .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn lines(total: usize) -> usize {
+        (1..=total)
+            .filter(|finished| progress(*finished, total, false) == Progress::Line)
+            .count()
+    }
+
+    #[test]
+    fn log_gets_a_line_a_tenth() {
+        assert_eq!(lines(76), 10);
+        assert_eq!(lines(1000), 10);
+        assert_eq!(lines(3), 3);
+        assert_eq!(lines(1), 1);
+        assert_eq!(progress(76, 76, false), Progress::Line);
+        assert_eq!(progress(7, 76, false), Progress::Silent);
+        assert_eq!(progress(8, 76, false), Progress::Line);
+    }
+
+    #[test]
+    fn terminal_line_is_rewritten_until_the_last_job() {
+        assert_eq!(progress(1, 76, true), Progress::Rewrite);
+        assert_eq!(progress(75, 76, true), Progress::Rewrite);
+        assert_eq!(progress(76, 76, true), Progress::Finish);
+    }
 }

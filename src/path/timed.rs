@@ -1,0 +1,508 @@
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use super::chain::{self, Chain};
+use crate::char::bench::RAMP_START;
+use crate::char::cell::{subckt_ports, KitFiles};
+use crate::char::corner;
+use crate::char::deck::{self, number};
+use crate::char::measure::Edge;
+use crate::liberty::view::Library;
+use crate::spice::{self, Job, Simulator};
+
+pub const CHAIN: &str = include_str!("../../decks/chain.sp");
+pub const CHAIN_POINT: &str = include_str!("../../decks/chain_point.sp");
+pub const TIMED_PATH_TCL: &str = include_str!("../../sta/timed_path.tcl");
+
+// OpenSTA's path delay must lie within this share of ngspice's.
+pub const PATH_BOUND: f64 = 0.10;
+// Halving the step must move the path delay by less than this.
+pub const STEP_BOUND: f64 = 0.2e-12;
+pub const STEP: f64 = 1e-12;
+
+pub struct Options {
+    pub library: PathBuf,
+    pub corner: String,
+    pub chains: Vec<PathBuf>,
+    pub report: PathBuf,
+    pub build: PathBuf,
+    pub workers: Option<usize>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub chain: String,
+    pub slew: f64,
+    pub input_edge: Edge,
+    pub output_edge: Edge,
+    pub sta: f64,
+    pub spice: f64,
+    pub spice_half_step: f64,
+}
+
+impl Row {
+    pub fn error(&self) -> f64 {
+        (self.sta - self.spice) / self.spice
+    }
+
+    pub fn step_change(&self) -> f64 {
+        (self.spice - self.spice_half_step).abs()
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Verdict {
+    pub worst: usize,
+    pub worst_step: usize,
+    pub passed: bool,
+}
+
+pub fn judge(rows: &[Row]) -> Result<Verdict, String> {
+    if rows.is_empty() {
+        return Err("no path was timed".to_string());
+    }
+    for row in rows {
+        if !(row.sta.is_finite() && row.spice.is_finite() && row.spice_half_step.is_finite())
+            || row.spice <= 0.0
+        {
+            return Err(format!(
+                "{} {} input at {} s has no usable delay (OpenSTA {}, ngspice {})",
+                row.chain,
+                row.input_edge.word(),
+                row.slew,
+                row.sta,
+                row.spice
+            ));
+        }
+    }
+    let largest = |key: &dyn Fn(&Row) -> f64| {
+        (0..rows.len())
+            .max_by(|a, b| key(&rows[*a]).total_cmp(&key(&rows[*b])))
+            .expect("rows are not empty")
+    };
+    let worst = largest(&|row| row.error().abs());
+    let worst_step = largest(&|row| row.step_change());
+    Ok(Verdict {
+        worst,
+        worst_step,
+        passed: rows[worst].error().abs() <= PATH_BOUND
+            && rows[worst_step].step_change() < STEP_BOUND,
+    })
+}
+
+// lines "arrival SLEW FROM TO VALUE", in the library's units
+pub fn parse_arrivals(text: &str) -> Result<BTreeMap<(String, Edge, Edge), f64>, String> {
+    let edge = |word: &str| match word {
+        "rise" => Ok(Edge::Rise),
+        "fall" => Ok(Edge::Fall),
+        _ => Err(format!("{word} is not rise or fall")),
+    };
+    let mut arrivals = BTreeMap::new();
+    for line in text.lines().filter(|line| line.starts_with("arrival")) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let [_, slew, from, to, value] = words[..] else {
+            return Err(format!("OpenSTA printed an unreadable line: {line}"));
+        };
+        let value: f64 = value
+            .parse()
+            .ok()
+            .filter(|value: &f64| value.is_finite())
+            .ok_or_else(|| format!("OpenSTA printed an unreadable arrival: {line}"))?;
+        let key = (slew.to_string(), edge(from)?, edge(to)?);
+        if arrivals.insert(key, value).is_some() {
+            return Err(format!("OpenSTA printed an arrival twice: {line}"));
+        }
+    }
+    Ok(arrivals)
+}
+
+pub fn slews(library: &Library) -> Result<Vec<f64>, String> {
+    let template = library
+        .templates
+        .iter()
+        .find(|template| template.index_1.len() >= 3)
+        .ok_or_else(|| {
+            format!(
+                "library {} has no template with three slews or more",
+                library.name
+            )
+        })?;
+    let index = &template.index_1;
+    Ok(vec![index[0], index[index.len() - 2]])
+}
+
+fn sta_text(value: f64) -> String {
+    format!("{value}")
+}
+
+struct Prepared {
+    chain: Chain,
+    inverting: Vec<bool>,
+    arrivals: Arrivals,
+}
+
+pub type Arrivals = BTreeMap<(usize, Edge, Edge), f64>;
+
+// OpenSTA's arrival at the chain's end in seconds, by slew index and by input and output edge
+pub fn sta_arrivals(
+    chain: &Chain,
+    library: &Library,
+    library_path: &Path,
+    folder: &Path,
+    slews: &[f64],
+) -> Result<Arrivals, String> {
+    fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+    let netlist = folder.join(format!("{}.v", chain.name));
+    fs::write(&netlist, chain::verilog(chain, library)?)
+        .map_err(|error| format!("{}: {error}", netlist.display()))?;
+    fs::write(folder.join("timed_path.tcl"), TIMED_PATH_TCL)
+        .map_err(|error| format!("{}: {error}", folder.display()))?;
+
+    let time = library.units.time;
+    let capacitance = library.units.capacitance;
+    let loads: Vec<String> = chain::nets(chain)
+        .iter()
+        .filter(|net| net.name != "in")
+        .map(|net| format!("{} {}", net.name, sta_text(net.wire / capacitance)))
+        .collect();
+    let mut ties = Vec::new();
+    for stage in &chain.stages {
+        for (pin, value) in &stage.sides {
+            ties.push(format!(
+                "{} {} {pin} {}",
+                chain::tie_port(stage, pin),
+                stage.instance,
+                u8::from(*value)
+            ));
+        }
+    }
+    let slew_words: Vec<String> = slews.iter().map(|slew| sta_text(slew / time)).collect();
+    let absolute = fs::canonicalize(library_path)
+        .map_err(|error| format!("{}: {error}", library_path.display()))?;
+    let script = format!(
+        "set liberty_file {{{}}}\nset netlist_file {{{}}}\nset design {}\nset slews {{{}}}\nset loads {{{}}}\nset ties {{{}}}\nsource timed_path.tcl\n",
+        absolute.display(),
+        netlist.file_name().unwrap().to_string_lossy(),
+        chain.name,
+        slew_words.join(" "),
+        loads.join(" "),
+        ties.join(" ")
+    );
+    fs::write(folder.join("run.tcl"), script)
+        .map_err(|error| format!("{}: {error}", folder.display()))?;
+    let output = Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit", "run.tcl"])
+        .current_dir(folder)
+        .output()
+        .map_err(|error| format!("sta cannot be started ({error}); it must be on PATH"))?;
+    let text = String::from_utf8_lossy(&output.stdout).to_string()
+        + &String::from_utf8_lossy(&output.stderr);
+    fs::write(folder.join("sta.log"), &text)
+        .map_err(|error| format!("{}: {error}", folder.display()))?;
+    if !output.status.success() || text.contains("Warning") || text.contains("Error") {
+        return Err(format!(
+            "{}: OpenSTA failed or warned, see {}/sta.log",
+            chain.file,
+            folder.display()
+        ));
+    }
+    let arrivals = parse_arrivals(&text).map_err(|message| format!("{}: {message}", chain.file))?;
+    let mut scaled = BTreeMap::new();
+    for ((slew, from, to), value) in arrivals {
+        let index = slew_words
+            .iter()
+            .position(|word| *word == slew)
+            .ok_or_else(|| {
+                format!(
+                    "{}: OpenSTA printed an arrival at slew {slew}, which was not asked for",
+                    chain.file
+                )
+            })?;
+        scaled.insert((index, from, to), value * time);
+    }
+    Ok(scaled)
+}
+
+pub struct Summary {
+    pub rows: Vec<Row>,
+    pub verdict: Verdict,
+    pub cpu_per_transient: f64,
+}
+
+pub fn run(options: &Options) -> Result<Summary, String> {
+    let corner = corner::find(&options.corner)?;
+    let file = options.library.display().to_string();
+    let doc = crate::liberty::read(&options.library).map_err(|error| error.to_string())?;
+    let library = crate::liberty::library(&doc, &file).map_err(|error| error.to_string())?;
+    let slews = slews(&library)?;
+    let simulator = Simulator::new(&options.build)?;
+    let kit = KitFiles::new(&simulator.kit, corner.kit_liberty);
+    let netlist = fs::read_to_string(&kit.netlist)
+        .map_err(|error| format!("{}: {error}", kit.netlist.display()))?;
+    let netlist_file = kit.netlist.display().to_string();
+    let ports_of = |cell: &str| subckt_ports(&netlist, &netlist_file, cell);
+    let thresholds = &library.thresholds;
+    let vdd = corner.vdd;
+
+    let mut prepared = Vec::new();
+    for path in &options.chains {
+        let chain = chain::read(path)?;
+        let inverting = chain::check(&chain, &library)?;
+        let folder = options.build.join("paths").join(&chain.name);
+        let arrivals = sta_arrivals(&chain, &library, &options.library, &folder, &slews)?;
+        prepared.push(Prepared {
+            chain,
+            inverting,
+            arrivals,
+        });
+    }
+
+    let mut jobs = Vec::new();
+    let mut expected = Vec::new();
+    for item in &prepared {
+        let instances = chain::spice_instances(&item.chain, &library, &ports_of)?;
+        let wires: Vec<String> = chain::nets(&item.chain)
+            .iter()
+            .filter(|net| net.wire > 0.0)
+            .map(|net| format!("cwire_{0} {0} 0 {1}", net.name, number(net.wire)))
+            .collect();
+        for input_edge in [Edge::Rise, Edge::Fall] {
+            let output_edge = chain::output_edge(&item.inverting, input_edge);
+            let mut blocks = String::new();
+            let mut names = Vec::new();
+            for (slew_index, slew) in slews.iter().enumerate() {
+                let arrival = item
+                    .arrivals
+                    .get(&(slew_index, input_edge, output_edge))
+                    .copied()
+                    .ok_or_else(|| {
+                        format!(
+                            "{}: OpenSTA gave no path for {} in, {} out at {slew:e} s",
+                            item.chain.file,
+                            input_edge.word(),
+                            output_edge.word()
+                        )
+                    })?;
+                let ramp = thresholds.ramp_time(input_edge, *slew);
+                let stop = RAMP_START + ramp + 3.0 * arrival.max(0.0) + 100e-12;
+                for (k, step) in [STEP, STEP / 2.0].into_iter().enumerate() {
+                    let name = format!("p{}", names.len());
+                    blocks.push_str(&deck::render(
+                        CHAIN_POINT,
+                        &[
+                            ("ramp", number(ramp)),
+                            ("step", number(step)),
+                            ("stop", number(stop)),
+                            ("name", name.clone()),
+                            (
+                                "input_level",
+                                number(vdd * thresholds.delay_level(input_edge, true)),
+                            ),
+                            ("input_edge", input_edge.word().to_string()),
+                            (
+                                "output_level",
+                                number(vdd * thresholds.delay_level(output_edge, false)),
+                            ),
+                            ("output_edge", output_edge.word().to_string()),
+                        ],
+                    )?);
+                    names.push((name, slew_index, k == 1));
+                }
+            }
+            let (input_start, input_end) = match input_edge {
+                Edge::Rise => ("0".to_string(), number(vdd)),
+                Edge::Fall => (number(vdd), "0".to_string()),
+            };
+            let text = deck::render(
+                CHAIN,
+                &[
+                    ("chain", item.chain.name.clone()),
+                    ("edge", input_edge.word().to_string()),
+                    ("section", corner.section.to_string()),
+                    ("temperature", number(corner.temperature)),
+                    ("vdd", number(vdd)),
+                    ("input_start", input_start),
+                    ("input_end", input_end),
+                    ("ramp_start", number(RAMP_START)),
+                    ("instances", instances.trim_end().to_string()),
+                    ("wires", wires.join("\n")),
+                    ("points", blocks.trim_end().to_string()),
+                ],
+            )?;
+            jobs.push(Job {
+                label: format!("{} {}", item.chain.name, input_edge.word()),
+                deck: text,
+            });
+            expected.push((item, input_edge, output_edge, names));
+        }
+    }
+
+    let workers = options.workers.unwrap_or_else(spice::pool::default_workers);
+    let outcomes = spice::run_all(&simulator, jobs, workers, "kelt paths", "chains");
+    let mut rows = Vec::new();
+    let mut cpu = 0.0;
+    let mut transients = 0;
+    for ((item, input_edge, output_edge, names), outcome) in expected.into_iter().zip(outcomes) {
+        let outcome = outcome
+            .map_err(|error| format!("{} {} input: {error}", item.chain.file, input_edge.word()))?;
+        if !outcome.cached {
+            cpu += outcome.cpu_seconds;
+            transients += names.len();
+        }
+        let delay = |name: &str| -> Result<f64, String> {
+            let get = |suffix: &str| {
+                outcome
+                    .values
+                    .get(&format!("{name}_{suffix}"))
+                    .copied()
+                    .ok_or_else(|| {
+                        format!(
+                            "{} {} input: ngspice gave no {name}_{suffix}",
+                            item.chain.file,
+                            input_edge.word()
+                        )
+                    })
+            };
+            Ok(get("tout")? - get("tin")?)
+        };
+        for pair in names.chunks(2) {
+            let [(full, slew_index, _), (half, _, _)] = pair else {
+                return Err("a point lacks its half-step run".to_string());
+            };
+            rows.push(Row {
+                chain: item.chain.name.clone(),
+                slew: slews[*slew_index],
+                input_edge,
+                output_edge,
+                sta: item.arrivals[&(*slew_index, input_edge, output_edge)],
+                spice: delay(full)?,
+                spice_half_step: delay(half)?,
+            });
+        }
+    }
+    let verdict = judge(&rows)?;
+    let summary = Summary {
+        rows,
+        verdict,
+        cpu_per_transient: if transients > 0 {
+            cpu / transients as f64
+        } else {
+            0.0
+        },
+    };
+    crate::files::write_atomically(&options.report, &report(&summary, options))?;
+    Ok(summary)
+}
+
+pub fn report(summary: &Summary, options: &Options) -> String {
+    let mut text = format!(
+        "library        {}\ncorner         {}\nbound          {:.0}% of the ngspice delay, step change under {:.1} ps\nstep           {} ps, checked against {} ps\ncpu a transient {:.2} s\n\n",
+        options.library.display(),
+        options.corner,
+        PATH_BOUND * 100.0,
+        STEP_BOUND * 1e12,
+        STEP * 1e12,
+        STEP * 0.5e12,
+        summary.cpu_per_transient
+    );
+    text.push_str(
+        "chain            input  output   slew ns    OpenSTA ps   ngspice ps    error   step ps\n",
+    );
+    for row in &summary.rows {
+        text.push_str(&format!(
+            "{:<16} {:<6} {:<6} {:>9.4} {:>13.2} {:>12.2} {:>7.2}% {:>9.3}\n",
+            row.chain,
+            row.input_edge.word(),
+            row.output_edge.word(),
+            row.slew * 1e9,
+            row.sta * 1e12,
+            row.spice * 1e12,
+            row.error() * 100.0,
+            row.step_change() * 1e12
+        ));
+    }
+    let worst = &summary.rows[summary.verdict.worst];
+    let worst_step = &summary.rows[summary.verdict.worst_step];
+    text.push_str(&format!(
+        "\nworst error    {:.2}% ({} {} input at {:.4} ns)\nlargest step change {:.3} ps ({} {} input at {:.4} ns)\nverdict        {}\n",
+        worst.error() * 100.0,
+        worst.chain,
+        worst.input_edge.word(),
+        worst.slew * 1e9,
+        worst_step.step_change() * 1e12,
+        worst_step.chain,
+        worst_step.input_edge.word(),
+        worst_step.slew * 1e9,
+        if summary.verdict.passed { "pass" } else { "fail" }
+    ));
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(sta: f64, spice: f64) -> Row {
+        Row {
+            chain: "c".to_string(),
+            slew: 1e-10,
+            input_edge: Edge::Rise,
+            output_edge: Edge::Fall,
+            sta,
+            spice,
+            spice_half_step: spice,
+        }
+    }
+
+    #[test]
+    fn bound_is_inclusive_at_ten_percent() {
+        assert!(judge(&[row(109.9e-12, 100e-12)]).unwrap().passed);
+        assert!(!judge(&[row(110.1e-12, 100e-12)]).unwrap().passed);
+        assert!(!judge(&[row(89.9e-12, 100e-12)]).unwrap().passed);
+    }
+
+    #[test]
+    fn worst_of_unequal_errors_in_both_orders() {
+        let small = row(101e-12, 100e-12);
+        let large = row(92e-12, 100e-12);
+        assert_eq!(judge(&[small.clone(), large.clone()]).unwrap().worst, 1);
+        assert_eq!(judge(&[large, small]).unwrap().worst, 0);
+    }
+
+    #[test]
+    fn step_change_fails_past_its_bound() {
+        let mut moved = row(100e-12, 100e-12);
+        moved.spice_half_step = 100.19e-12;
+        assert!(judge(&[moved.clone()]).unwrap().passed);
+        moved.spice_half_step = 100.21e-12;
+        let other = row(100e-12, 100e-12);
+        let verdict = judge(&[other.clone(), moved.clone()]).unwrap();
+        assert!(!verdict.passed);
+        assert_eq!(verdict.worst_step, 1);
+        assert_eq!(judge(&[moved, other]).unwrap().worst_step, 0);
+    }
+
+    #[test]
+    fn missing_values_fail() {
+        assert!(judge(&[]).is_err());
+        assert!(judge(&[row(f64::NAN, 100e-12)]).is_err());
+        assert!(judge(&[row(100e-12, 0.0)]).is_err());
+    }
+
+    #[test]
+    fn arrivals_are_read_and_garbled_lines_fail() {
+        let text = "read\narrival 0.0186 rise fall 0.056143\narrival 0.0186 fall rise 0.071268\n";
+        let arrivals = parse_arrivals(text).unwrap();
+        assert_eq!(
+            arrivals[&("0.0186".to_string(), Edge::Rise, Edge::Fall)],
+            0.056143
+        );
+        assert_eq!(arrivals.len(), 2);
+        assert!(parse_arrivals("arrival 0.0186 rise fall\n").is_err());
+        assert!(parse_arrivals("arrival 0.0186 rise fall x\n").is_err());
+        assert!(parse_arrivals("arrival 0.0186 up fall 0.1\n").is_err());
+        assert!(parse_arrivals("arrival 0.1 rise fall 0.1\narrival 0.1 rise fall 0.2\n").is_err());
+    }
+}

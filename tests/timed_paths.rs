@@ -1,0 +1,193 @@
+mod common;
+
+use std::path::Path;
+
+use common::{kelt, root, scratch};
+use kelt::char::measure::Edge;
+use kelt::liberty::function::parse_function;
+use kelt::liberty::interp::lookup;
+use kelt::liberty::unquote;
+use kelt::liberty::view::{Library, Pin, Table};
+use kelt::path::chain::{self, Chain};
+use kelt::path::timed;
+
+fn sample_path() -> std::path::PathBuf {
+    root().join("samples/kelt_mos_tt.lib")
+}
+
+fn table<'a>(pin: &'a Pin, input: &str, sides: &[(String, bool)], kind: &str) -> &'a Table {
+    let side = |name: &str| {
+        sides
+            .iter()
+            .find(|(pin, _)| pin == name)
+            .map(|(_, value)| *value)
+            .unwrap_or(false)
+    };
+    let timing = pin
+        .timings
+        .iter()
+        .filter(|timing| unquote(&timing.related_pin) == input)
+        .find(|timing| match &timing.when {
+            Some(when) => parse_function(&unquote(when))
+                .unwrap()
+                .eval(&|name| side(name)),
+            None => true,
+        })
+        .unwrap_or_else(|| panic!("no timing group from {input}"));
+    timing
+        .tables
+        .iter()
+        .find(|table| table.kind == kind)
+        .unwrap_or_else(|| panic!("no {kind} from {input}"))
+}
+
+fn pin_capacitance(pin: &Pin, edge: Edge) -> f64 {
+    let by_edge = match edge {
+        Edge::Rise => pin.rise_capacitance,
+        Edge::Fall => pin.fall_capacitance,
+    };
+    by_edge.or(pin.capacitance).unwrap_or(0.0)
+}
+
+// Each stage is looked up at its propagated slew and at its net's load: the wire, the input pins
+// on the net at the net's edge, and the driving pin's own capacitance where it has one.
+fn hand_arrival(chain: &Chain, library: &Library, slew: f64, input_edge: Edge) -> f64 {
+    let inverting = chain::check(chain, library).unwrap();
+    let connections = chain::connections(chain);
+    let nets = chain::nets(chain);
+    let (mut arrival, mut slew, mut edge) = (0.0, slew, input_edge);
+    let mut path_position = 0;
+    for (stage, (_, output_net)) in chain.stages.iter().zip(&connections) {
+        let Some(output) = &stage.output else {
+            continue;
+        };
+        let out_edge = if inverting[path_position] {
+            edge.opposite()
+        } else {
+            edge
+        };
+        let cell = library.cell(&stage.cell).unwrap();
+        let driver = cell.pin(output).unwrap();
+        let mut load = nets[path_position + 1].wire + pin_capacitance(driver, out_edge);
+        for (other, (input_net, _)) in chain.stages.iter().zip(&connections) {
+            if input_net == output_net {
+                let pin = library
+                    .cell(&other.cell)
+                    .unwrap()
+                    .pin(&other.input)
+                    .unwrap();
+                load += pin_capacitance(pin, out_edge);
+            }
+        }
+        let (delay_kind, transition_kind) = match out_edge {
+            Edge::Rise => ("cell_rise", "rise_transition"),
+            Edge::Fall => ("cell_fall", "fall_transition"),
+        };
+        let delay = table(driver, &stage.input, &stage.sides, delay_kind);
+        let transition = table(driver, &stage.input, &stage.sides, transition_kind);
+        arrival += lookup(&delay.index_1, &delay.index_2, &delay.values, slew, load);
+        slew = lookup(
+            &transition.index_1,
+            &transition.index_2,
+            &transition.values,
+            slew,
+            load,
+        );
+        edge = out_edge;
+        path_position += 1;
+    }
+    arrival
+}
+
+#[test]
+fn sta_arrival_matches_hand_calculation() {
+    let library = common::sample();
+    let chain = chain::read(&root().join("tests/cases/paths/fanout.chain")).unwrap();
+    let slews = [0.0966e-9, 0.9e-9];
+    let folder = scratch("hand-arrival");
+    let arrivals = timed::sta_arrivals(&chain, &library, &sample_path(), &folder, &slews).unwrap();
+    let inverting = chain::check(&chain, &library).unwrap();
+
+    for (index, slew) in slews.iter().enumerate() {
+        for input_edge in [Edge::Rise, Edge::Fall] {
+            let output_edge = chain::output_edge(&inverting, input_edge);
+            let sta = arrivals[&(index, input_edge, output_edge)];
+            let hand = hand_arrival(&chain, &library, *slew, input_edge);
+            let swapped = hand_arrival(&chain, &library, *slew, input_edge.opposite());
+            eprintln!(
+                "{} at {slew:e} s: OpenSTA {:.3} ps, by hand {:.3} ps, other edge {:.3} ps",
+                input_edge.word(),
+                sta * 1e12,
+                hand * 1e12,
+                swapped * 1e12
+            );
+            assert!(
+                (sta - hand).abs() < 0.01e-12,
+                "OpenSTA gives {sta:e} s and the tables {hand:e} s"
+            );
+            assert!(
+                (swapped - hand).abs() > 1e-12,
+                "the two edges are too close to tell apart"
+            );
+        }
+    }
+}
+
+fn refused(name: &str, message: &str) {
+    let folder = scratch(&format!("chain-{name}"));
+    let report = folder.join("report.txt");
+    let chain = root().join("tests/cases/paths_refused").join(name);
+    assert!(chain.is_file(), "{} is missing", chain.display());
+    let output = kelt()
+        .args(["paths", "--lib"])
+        .arg(sample_path())
+        .args(["--corner", "mos_tt", "-o"])
+        .arg(&report)
+        .arg("--build")
+        .arg(&folder)
+        .arg(&chain)
+        .output()
+        .expect("cannot run kelt");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    let expected = format!("kelt paths: {}:{message}", chain.display());
+    assert!(
+        stderr.contains(&expected),
+        "expected {expected:?} in:\n{stderr}"
+    );
+    assert!(!Path::new(&report).exists());
+}
+
+#[test]
+fn chain_with_open_side_input_is_refused() {
+    refused("open_side.chain", "3: side input C1 of u2 is left open");
+}
+
+#[test]
+fn chain_with_unknown_cell_is_refused() {
+    refused(
+        "unknown_cell.chain",
+        "2: no cell sg13g2_nand4_9 in library kelt_mos_tt",
+    );
+}
+
+#[test]
+fn chain_with_missing_pin_is_refused() {
+    refused("missing_pin.chain", "3: sg13g2_mux2_2 has no output pin Y");
+}
+
+#[test]
+fn chain_that_does_not_sensitise_is_refused() {
+    refused(
+        "blocked.chain",
+        "2: Y of u2 does not follow A_N under these side inputs",
+    );
+}
+
+#[test]
+fn chain_with_disabled_three_state_is_refused() {
+    refused(
+        "disabled.chain",
+        "3: Z of u2 is off under these side inputs",
+    );
+}

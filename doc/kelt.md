@@ -1,6 +1,6 @@
 # kelt manual
 
-kelt reads and writes Liberty without loss and characterises IHP SG13G2 standard cells with ngspice. This page covers `kelt char`. The Liberty commands `kelt check`, `kelt subset`, `kelt scale` and `kelt merge` are described in [liberty.md](liberty.md).
+kelt reads and writes Liberty without loss and characterises IHP SG13G2 standard cells with ngspice. This page covers `kelt char`. Timed paths and mapping are described in [paths.md](paths.md), and the Liberty commands `kelt check`, `kelt subset`, `kelt scale` and `kelt merge` are described in [liberty.md](liberty.md).
 
 ## kelt char
 
@@ -96,7 +96,7 @@ A cell that is left out must stand on `signoff/pending` as `kelt:liberty:CELL/CO
 
 ### Runner and cache
 
-A job is one deck in a run folder of its own worker. The deck templates are in `decks/`: `arc.sp` with `arc_point.sp` for each point, `capacitance.sp`, and `truth.sp` with `truth_state.sp` for each vector. A deck holds up to 16 points of one arc, side state and edge, and ends each point with `destroy all`. The templates `disable.sp` and `disable_point.sp` time disable arcs, and `output_capacitance.sp` measures a three-state output with its driver off. ngspice runs as `ngspice -b` with the kit's `.spiceinit` copied beside the deck and `set num_threads=1` appended, because ngspice ignores `OMP_NUM_THREADS`. Progress goes to standard error as jobs done of the stage's total.
+A job is one deck in a run folder of its own worker. The deck templates are in `decks/`: `arc.sp` with `arc_point.sp` for each point, `capacitance.sp`, and `truth.sp` with `truth_state.sp` for each vector. A deck holds up to 16 points of one arc, side state and edge, and ends each point with `destroy all`. The templates `disable.sp` and `disable_point.sp` time disable arcs, and `output_capacitance.sp` measures a three-state output with its driver off. ngspice runs as `ngspice -b` with the kit's `.spiceinit` copied beside the deck and `set num_threads=1` appended, because ngspice ignores `OMP_NUM_THREADS`. Progress goes to standard error as jobs done of the stage's total. On a terminal it is one line that is rewritten after every job. Otherwise a line is written each time another tenth of the stage's jobs has finished, so a CI log holds at most ten lines a stage.
 
 ngspice once ended with exit code 1 and "no simulations run" on a deck that ran clean 549 times afterwards. A job whose ngspice run fails is therefore run once more, and its deck and log are kept under `build/failed/`. A second failure fails the job, and the report counts the reruns.
 

@@ -1,0 +1,70 @@
+# Timed paths and mapping
+
+A written library must time whole paths as the transistors do and must be usable for synthesis. `kelt paths` times chains of cells with OpenSTA and with ngspice and compares the path delays, and `yosys/map.sh` maps small designs with Yosys and reads the result back with OpenSTA. Both run in CI on every landing through `make paths` and `make mapping`.
+
+## Chain description
+
+A chain is a text file with one stage a line. The file name without `.chain` is the chain's name and the Verilog module's name. A `#` starts a comment.
+
+| field | meaning |
+|---|---|
+| instance | instance name, unique in the file |
+| cell | cell of the library |
+| input | the input pin on the path |
+| output | the output pin on the path, or `-` for a load |
+| side inputs | every other input of the cell as `PIN=0` or `PIN=1`, separated by commas, or `-` where there is none |
+| wire fF | wire capacitance of the output net, or `-` for a load |
+
+The first stage's input is the chain's input `in`, and the last stage's output is `out`. A load line places a cell whose input sits on the output net of the nearest path stage above it and whose output is left open, so that pin capacitance on a net can be tested. Its side inputs are tied as well. In the example u1 drives the inputs of u2 and u3 and 3 fF of wire.
+
+```
+# instance  cell            input  output  side inputs  wire fF
+u1          sg13g2_inv_1    A      Y       -            3
+u2          sg13g2_nand2_1  B      -       A=1          -
+u3          sg13g2_nand2_1  A      Y       B=1          2
+u4          sg13g2_inv_1    A      Y       -            4
+```
+
+A chain is refused with its file and line when a field is missing, a cell or pin is not in the library, a side input is left open or given twice, the side inputs do not make the output follow the input, or a three-state output is off under them.
+
+## kelt paths
+
+    kelt paths --lib build/lib/mos_tt/kelt_mos_tt.lib --corner mos_tt tests/cases/paths/*.chain -o build/paths/report.txt
+
+| option | meaning | default |
+|---|---|---|
+| `--lib FILE` | library to time with | required |
+| `--corner NAME` | section of the kit's `cornerMOSlv.lib` | required |
+| `CHAIN...` | chain descriptions | required |
+| `-o, --output FILE` | report to write | required |
+| `--build DIR` | folder for the cache, run folders and OpenSTA files | `build` |
+| `--jobs N` | ngspice workers | cores, bounded by free memory |
+
+Each chain is written as a structural Verilog netlist for OpenSTA and as a SPICE deck from `decks/chain.sp` and `decks/chain_point.sp`, so both tools see the same circuit. The deck includes the corner's model section and the kit's `sg13g2_stdcell.spice`, ties side inputs to VDD or VSS, and places a capacitor of the wire value on every net. The input is the straight ramp of `kelt char`, with the time between the library's slew thresholds equal to the slew times `slew_derate_from_library`.
+
+`sta/timed_path.tcl` is plain OpenSTA Tcl. It reads the library and the netlist, sets the wire capacitance of every net with `set_load`, ties each side input with `set_case_analysis`, sets the input slew with `set_input_transition` and prints the arrival at `out` for a rising and a falling input as `arrival SLEW FROM TO VALUE`. OpenSTA passes the zero slew of a constant pin through that pin's arcs into the output's slew, although the arc is disabled for delay. The script therefore also disables the arcs from each tied pin with `set_disable_timing`, because otherwise the slower slew of a tied input of sg13g2_nand2_1 replaces the path's own.
+
+Each chain is timed at two input slews, the first and the next to last `index_1` value of the library's first template, and for both input edges. The delay is measured between the library's input and output delay thresholds, to the last crossing of the output. Every point is simulated at a 1 ps maximum step and again at 0.5 ps.
+
+| check | bound |
+|---|---|
+| OpenSTA's path delay against ngspice's | within 10% |
+| change of ngspice's path delay when the step is halved | under 0.2 ps |
+
+The report gives, for every chain, edge and slew, both delays, the error and the step change, then the worst of each and the verdict. kelt exits with 1 when a path misses either bound, and with 1 and no report when a chain is refused or a run fails, including a warning from OpenSTA.
+
+## Mapping
+
+    yosys/map.sh LIBERTY DESIGN.v TOP OUTDIR CELLS
+
+The script runs Yosys with `synth -flatten -noabc` and then `abc -liberty` on the library, prints `stat -liberty`, runs `check -assert` and writes the mapped netlist. The ABC script is Yosys's default for Liberty mapping without `scorr` and `dretime`, which only warn that a combinational network has no latches. OpenSTA then reads the mapped netlist with the library and reports a path. The script fails on any error or warning of either tool, on a cell that is not in the library, and when none of CELLS appears in the mapped netlist.
+
+`make mapping` maps `tests/cases/designs/adder4.v` (a 4-bit adder with carry in and out) and `tests/cases/designs/mux4_xor.v` (a 4-to-1 multiplexer whose output is XORed with a fifth input) with every library that CI writes.
+
+| library | written by | CELLS |
+|---|---|---|
+| `build/lib/mos_tt/kelt_mos_tt.lib` | `kelt char` | its eight cells |
+| `build/liberty/six_inv_nand.lib` | `kelt subset` of the kit's typ file, merged with its sg13g2_inv_1 and sg13g2_nand2_1 | the six cells of the specification |
+| `build/liberty/six_slow_inv_nand.lib` | the same six cells after `kelt scale --group cell_rise --factor 1.10`, merged in the same way | the six cells of the specification |
+
+ABC needs an inverter and a two-input NAND. The six-cell subset and its scaled copy lack both and stop ABC, so each is merged with the kit's sg13g2_inv_1 and sg13g2_nand2_1 of the same file into one library, because ABC stops on two separate `-liberty` files.
