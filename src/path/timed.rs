@@ -286,7 +286,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                         )
                     })?;
                 let ramp = thresholds.ramp_time(input_edge, *slew);
-                let stop = RAMP_START + ramp + 3.0 * arrival.max(0.0) + 100e-12;
+                let stop = RAMP_START + ramp + 1.5 * arrival.max(0.0) + 200e-12;
                 for (k, step) in [STEP, STEP / 2.0].into_iter().enumerate() {
                     let name = format!("p{}", names.len());
                     blocks.push_str(&deck::render(
