@@ -161,17 +161,23 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - Yosys ``abc -liberty`` stops on a 4-bit adder with the six cells, which
        lack an inverter and a two-input NAND.
      - high
-     - sg13g2_inv_1 and sg13g2_nand2_1 will be characterised, and a library
-       without them mapped after ``kelt merge``.
-     - Not built. Stands as ``project:yosys-mapping``.
+     - sg13g2_inv_1 and sg13g2_nand2_1 are characterised, and the six-cell
+       subset of the kit and its scaled copy are mapped after ``kelt merge``
+       with the kit's inverter and NAND.
+     - ``make mapping`` runs ``yosys/map.sh`` on a 4-bit adder and a 4-to-1
+       multiplexer with an XOR, with each library that CI writes, and fails
+       on a warning, a cell outside the library or a netlist without a cell
+       of the library under test. OpenSTA then reads each mapped netlist.
    * - R18
      - The CI budget undercounted chain transients, the sigma gate's second
        edge and the rebuilt subset by 20 to 30 minutes.
      - medium
      - The CI table counts every run, and each issue reports the time of each
        CI step.
-     - The char report counts the transients of each cell and stage.
-       ``doc/report.md`` gives the CI steps of the latest run.
+     - The char report counts the transients of each cell and stage, and
+       ``make test`` prints the time of each step. ``doc/report.md`` gives
+       the build, char, unit test, timed path, mapping and signoff times of
+       the latest clean-clone run on two cores.
    * - R19
      - A reader that takes the kit's relative ``gauss`` sigma as absolute
        steps pmos ``ctl`` by 0.188 instead of 0.368, and a playback with the

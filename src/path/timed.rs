@@ -118,6 +118,24 @@ pub fn parse_arrivals(text: &str) -> Result<BTreeMap<(String, Edge, Edge), f64>,
     Ok(arrivals)
 }
 
+// from the input's crossing to the output's last crossing, both printed by the deck
+pub fn path_delay(values: &BTreeMap<String, f64>, name: &str) -> Result<f64, String> {
+    let get = |suffix: &str| {
+        values
+            .get(&format!("{name}_{suffix}"))
+            .copied()
+            .filter(|value| value.is_finite())
+            .ok_or_else(|| format!("ngspice gave no {name}_{suffix}"))
+    };
+    let (input, output) = (get("tin")?, get("tout")?);
+    if output <= input {
+        return Err(format!(
+            "the output of {name} crossed at {output:e} s, before the input at {input:e} s"
+        ));
+    }
+    Ok(output - input)
+}
+
 pub fn slews(library: &Library) -> Result<Vec<f64>, String> {
     let template = library
         .templates
@@ -351,21 +369,10 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             cpu += outcome.cpu_seconds;
             transients += names.len();
         }
-        let delay = |name: &str| -> Result<f64, String> {
-            let get = |suffix: &str| {
-                outcome
-                    .values
-                    .get(&format!("{name}_{suffix}"))
-                    .copied()
-                    .ok_or_else(|| {
-                        format!(
-                            "{} {} input: ngspice gave no {name}_{suffix}",
-                            item.chain.file,
-                            input_edge.word()
-                        )
-                    })
-            };
-            Ok(get("tout")? - get("tin")?)
+        let delay = |name: &str| {
+            path_delay(&outcome.values, name).map_err(|message| {
+                format!("{} {} input: {message}", item.chain.file, input_edge.word())
+            })
         };
         for pair in names.chunks(2) {
             let [(full, slew_index, _), (half, _, _)] = pair else {
@@ -489,6 +496,27 @@ mod tests {
         assert!(judge(&[]).is_err());
         assert!(judge(&[row(f64::NAN, 100e-12)]).is_err());
         assert!(judge(&[row(100e-12, 0.0)]).is_err());
+    }
+
+    #[test]
+    fn path_delay_needs_both_crossings_in_order() {
+        let values = |pairs: &[(&str, f64)]| -> BTreeMap<String, f64> {
+            pairs
+                .iter()
+                .map(|(name, value)| (name.to_string(), *value))
+                .collect()
+        };
+        let delay = path_delay(&values(&[("p0_tin", 1e-10), ("p0_tout", 4e-10)]), "p0").unwrap();
+        assert!((delay - 3e-10).abs() < 1e-22);
+        assert!(path_delay(&values(&[("p0_tin", 1e-10)]), "p0")
+            .unwrap_err()
+            .contains("no p0_tout"));
+        assert!(path_delay(&values(&[("p0_tout", 1e-10)]), "p0")
+            .unwrap_err()
+            .contains("no p0_tin"));
+        assert!(path_delay(&values(&[("p0_tin", 1e-10), ("p0_tout", f64::NAN)]), "p0").is_err());
+        assert!(path_delay(&values(&[("p0_tin", 4e-10), ("p0_tout", 1e-10)]), "p0").is_err());
+        assert!(path_delay(&values(&[("p1_tin", 1e-10), ("p1_tout", 4e-10)]), "p0").is_err());
     }
 
     #[test]
