@@ -180,11 +180,16 @@ pub fn sta_arrivals(
 
     let time = library.units.time;
     let capacitance = library.units.capacitance;
-    let loads: Vec<String> = chain::nets(chain)
+    // every net gets a load, the open outputs of loads and the input included
+    let mut loads: Vec<String> = chain::nets(chain)
         .iter()
-        .filter(|net| net.name != "in")
         .map(|net| format!("{} {}", net.name, sta_text(net.wire / capacitance)))
         .collect();
+    for (_, output) in chain::connections(chain) {
+        if output.starts_with("open_") {
+            loads.push(format!("{output} 0"));
+        }
+    }
     let mut ties = Vec::new();
     for stage in &chain.stages {
         for (pin, value) in &stage.sides {
