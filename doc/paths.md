@@ -67,4 +67,4 @@ The script runs Yosys with `synth -flatten -noabc` and then `abc -liberty` on th
 | `build/liberty/six_inv_nand.lib` | `kelt subset` of the kit's typ file, merged with its sg13g2_inv_1 and sg13g2_nand2_1 | the six cells of the specification |
 | `build/liberty/six_slow_inv_nand.lib` | the same six cells after `kelt scale --group cell_rise --factor 1.10`, merged in the same way | the six cells of the specification |
 
-ABC needs an inverter and a two-input NAND. The six-cell subset and its scaled copy lack both and stop ABC, so each is merged with the kit's sg13g2_inv_1 and sg13g2_nand2_1 of the same file into one library, because ABC stops on two separate `-liberty` files.
+ABC needs an inverter and a two-input NAND. The six-cell subset and its scaled copy lack both and stop ABC, so each is merged with the kit's sg13g2_inv_1 and sg13g2_nand2_1 of the same file into one library, because ABC stops on two separate `-liberty` files. Those two cells are written to `build/liberty/inv_nand.lib` for the merges. That file is not mapped on its own, because ABC refuses a library of only two cell classes.

@@ -1,40 +1,42 @@
-# Characterisation report
+# Report
 
-Every figure here comes from one run unless its row names another. That run is `.ci/run` on a clean clone of commit 822fcdd, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21. It characterised the six cells of the specification at mos_tt with an empty cache. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt` and the kit comparison from `build/signoff/kelt/`. The library it wrote is byte for byte the committed sample.
+Every figure here comes from one run unless its row names another. That run is `.ci/run` on a clean clone of commit b42cee3, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21. It characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. The library it wrote is byte for byte the committed sample.
 
 ## Cost
 
 | figure | value |
 |---|---|
-| transients of the char run | 20,012 in 1,902 decks |
-| wall time of the char run | 2,099 s on two workers |
-| ngspice CPU time a transient, deck start-up included | 0.208 s |
-| ngspice CPU time over wall time, summed over decks | 0.997 |
-| largest resident size of one ngspice run | 29.7 MB |
+| transients of the char run | 22,121 in 2,095 decks |
+| wall time of the char run | 2,233 s on two workers |
+| ngspice CPU time a transient, deck start-up included | 0.199 s |
+| ngspice CPU time over wall time, summed over decks | 0.992 |
+| largest resident size of one ngspice run | 30.0 MB |
 | decks run again after an ngspice failure | 0 |
 
 The ngspice seconds of a cell are the wall times of its decks, summed. Two workers ran side by side, so half of the sum is the cell's share of the run's wall time.
 
 | cell | transients | ngspice s | share of wall time |
 |---|---|---|---|
-| sg13g2_a221oi_1 | 11,670 | 2,108.6 | 1,054 s |
-| sg13g2_mux2_2 | 2,641 | 934.0 | 467 s |
-| sg13g2_xnor2_1 | 1,783 | 375.2 | 188 s |
-| sg13g2_ebufn_2 | 1,735 | 412.4 | 206 s |
-| sg13g2_nand3b_1 | 1,726 | 280.9 | 140 s |
-| sg13g2_buf_8 | 457 | 60.2 | 30 s |
+| sg13g2_a221oi_1 | 11,670 | 2,191.5 | 1,096 s |
+| sg13g2_mux2_2 | 2,641 | 904.4 | 452 s |
+| sg13g2_xnor2_1 | 1,783 | 385.1 | 193 s |
+| sg13g2_ebufn_2 | 1,735 | 413.1 | 207 s |
+| sg13g2_nand3b_1 | 1,726 | 299.3 | 150 s |
+| sg13g2_nand2_1 | 1,392 | 139.4 | 70 s |
+| sg13g2_inv_1 | 717 | 46.9 | 23 s |
+| sg13g2_buf_8 | 457 | 57.5 | 29 s |
 
 | stage | transients | ngspice s |
 |---|---|---|
-| pilot | 316 | 141.7 |
-| grid | 5,560 | 989.6 |
-| centres | 10,616 | 2,095.8 |
-| edges | 3,028 | 796.5 |
-| unseen points | 376 | 86.4 |
-| step test | 98 | 47.1 |
-| capacitance, inputs and Z | 18 | 9.7 |
+| pilot | 340 | 134.6 |
+| grid | 6,054 | 1,124.7 |
+| centres | 11,728 | 2,239.0 |
+| edges | 3,462 | 770.5 |
+| unseen points | 406 | 101.4 |
+| step test | 110 | 48.5 |
+| capacitance, inputs and Z | 21 | 14.3 |
 
-sg13g2_a221oi_1 takes 58% of the transients. Its A1, A2, B1 and B2 groups carry three side states each and C1 nine, and every state is simulated at every grid point, centre and edge midpoint for both output edges. The plan's CI table allows about 8,000 transients and 12 minutes for the char step of eight cells. This run needs 20,012 transients and 35 minutes for six, so the step stands on `signoff/pending` as `project:ci-char-budget`.
+The two cells added for mapping, sg13g2_inv_1 and sg13g2_nand2_1, took 2,109 transients and 186 ngspice seconds, about 93 s of the run's wall time. sg13g2_a221oi_1 takes 53% of the transients. Its A1, A2, B1 and B2 groups carry three side states each and C1 nine, and every state is simulated at every grid point, centre and edge midpoint for both output edges. The plan's CI table allows about 8,000 transients and 12 minutes for the char step of eight cells. This run needs 22,121 transients and 37 minutes, so the step stands on `signoff/pending` as `project:ci-char-budget`.
 
 ## Tables
 
@@ -45,7 +47,9 @@ The unseen-point error is the worst of five points at one third of an interval i
 | sg13g2_a221oi_1 | 7.79 ps (45%), A1 cell_fall | 5.77 ps (52%), C1 cell_fall | 0.134 ps |
 | sg13g2_buf_8 | 5.52 ps (40%), cell_fall | 5.87 ps (40%), cell_fall | 0.086 ps |
 | sg13g2_ebufn_2 | 0.65 ps (33%), enable cell_rise | 1.67 ps (84%), enable cell_rise | 0.065 ps |
+| sg13g2_inv_1 | 3.06 ps (48%), cell_rise | 2.27 ps (64%), cell_rise | 0.147 ps |
 | sg13g2_mux2_2 | 0.90 ps (45%), S negative fall_transition | 0.87 ps (43%), the same | 0.176 ps |
+| sg13g2_nand2_1 | 2.67 ps (39%), A cell_rise | 2.13 ps (54%), A cell_rise | 0.110 ps |
 | sg13g2_nand3b_1 | 1.07 ps (53%), C rise_transition | 1.12 ps (56%), the same | 0.091 ps |
 | sg13g2_xnor2_1 | 1.73 ps (48%), B positive rise_transition | 1.89 ps (47%), the same | 0.115 ps |
 
@@ -53,30 +57,33 @@ Grid points after refinement, slews by loads:
 
 | group | grid | group | grid |
 |---|---|---|---|
-| a221oi_1 A1 | 11 x 9 | mux2_2 S when !A0&A1 | 9 x 10 |
-| a221oi_1 A2 | 10 x 9 | mux2_2 S when A0&!A1 | 7 x 9 |
-| a221oi_1 B1 | 10 x 10 | mux2_2 A0 | 10 x 11 |
-| a221oi_1 B2 | 11 x 10 | mux2_2 A1 | 9 x 11 |
+| a221oi_1 A1 | 11 x 9 | mux2_2 A0 | 10 x 11 |
+| a221oi_1 A2 | 10 x 9 | mux2_2 A1 | 9 x 11 |
+| a221oi_1 B1 | 10 x 10 | nand2_1 A | 12 x 12 |
+| a221oi_1 B2 | 11 x 10 | nand2_1 B | 12 x 12 |
 | a221oi_1 C1 | 12 x 12 | nand3b_1 A_N | 9 x 9 |
 | buf_8 A | 10 x 10 | nand3b_1 B | 12 x 12 |
 | ebufn_2 A | 9 x 10 | nand3b_1 C | 12 x 12 |
 | ebufn_2 TE_B enable | 14 x 16 | xnor2_1 A when B | 9 x 10 |
 | ebufn_2 TE_B disable | 13 x 2 | xnor2_1 A when !B | 11 x 10 |
-| | | xnor2_1 B when A | 9 x 9 |
-| | | xnor2_1 B when !A | 10 x 11 |
+| inv_1 A | 12 x 12 | xnor2_1 B when A | 9 x 9 |
+| mux2_2 S when !A0&A1 | 9 x 10 | xnor2_1 B when !A | 10 x 11 |
+| mux2_2 S when A0&!A1 | 7 x 9 |  |  |
 
-Refinement of a221oi_1 C1 and nand3b_1 B and C stopped at 12 points an axis with centres still above half the bound. The enable group of ebufn_2 missed the sign-off bound at slow slews and loads below 10 fF, where Z follows TE_B's ramp, so it went past 12 points on both axes. No cell was left out.
+Refinement of a221oi_1 C1, nand3b_1 B and C, inv_1 A and nand2_1 A and B stopped at 12 points an axis with centres still above half the bound. The enable group of ebufn_2 missed the sign-off bound at slow slews and loads below 10 fF, where Z follows TE_B's ramp, so it went past 12 points on both axes. No cell was left out.
 
 ## Agreement with the kit
 
-signoff's `reference` check gives a median error of 3.00% over 8,242 entries against the kit's typ_1p20V_25C tables, with a limit of 25% for plain netlists. The medians for each cell are computed from signoff's `models/reference.mos_tt.csv` as the median of the absolute difference over the kit value. signoff compares the combinational and enable tables, and not the disable tables.
+signoff's `reference` check gives a median error of 3.25% over 9,970 entries against the kit's typ_1p20V_25C tables, with a limit of 25% for plain netlists. The medians for each cell are computed from signoff's `models/reference.mos_tt.csv` as the median of the absolute difference over the kit value. signoff compares the combinational and enable tables, and not the disable tables.
 
 | cell | entries | median error |
 |---|---|---|
 | sg13g2_a221oi_1 | 2,172 | 3.77% |
 | sg13g2_buf_8 | 400 | 6.08% |
 | sg13g2_ebufn_2 | 1,182 | 4.99% |
+| sg13g2_inv_1 | 576 | 5.82% |
 | sg13g2_mux2_2 | 1,448 | 2.37% |
+| sg13g2_nand2_1 | 1,152 | 4.75% |
 | sg13g2_nand3b_1 | 1,476 | 2.36% |
 | sg13g2_xnor2_1 | 1,564 | 1.93% |
 
@@ -88,7 +95,7 @@ signoff simulates the index of Z's tables as an external capacitor. Of its 18 ar
 
 ## Second simulations
 
-The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compare the committed sample with decks written apart from kelt's templates. They were run with `cargo test --release --test char_second_simulation --test three_state -- --nocapture` on commit 822fcdd.
+The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compare the committed sample with decks written apart from kelt's templates. They were run with `cargo test --release --test char_second_simulation --test three_state -- --nocapture` on commit b8ee5d6. The tables of the six cells are the same as in the run on commit 822fcdd that first gave these figures.
 
 | figure | library | second simulation | method | allowed |
 |---|---|---|---|---|
@@ -117,6 +124,48 @@ cell_fall of nand3b_1 B is 44% above cell_rise at its point, and 0 to Z of the d
 
 `three_state::opensta_adds_z_capacitance_to_the_load` runs `report_dcalc` of OpenSTA 3.1 on the sample with ebufn_2 driving 2.45 fF at an input slew of 0.1 ns. OpenSTA looks up 8.1730 fF for the rise tables and 7.5780 fF for the fall tables, against 8.1726 fF and 7.5781 fF from the external load plus Z's capacitance. Its delays equal the tables at those loads within 0.01 ps.
 
+## Timed paths
+
+`make paths` timed the four chains of `tests/cases/paths/` with the written library, each at the first and the next to last slew of its first template and for both input edges. Every OpenSTA path delay lies within 10% of ngspice's, and halving the 1 ps step moved no ngspice delay by more than 0.114 ps.
+
+| chain | input | output | slew (ns) | OpenSTA (ps) | ngspice (ps) | error | step change (ps) |
+|---|---|---|---|---|---|---|---|
+| all_cells | rise | fall | 0.0186 | 654.36 | 662.41 | -1.21% | 0.078 |
+| all_cells | rise | fall | 1.263 | 878.87 | 885.68 | -0.77% | 0.114 |
+| all_cells | fall | rise | 0.0186 | 792.71 | 771.08 | 2.81% | 0.003 |
+| all_cells | fall | rise | 1.263 | 1,002.82 | 980.15 | 2.31% | 0.010 |
+| fanout | rise | fall | 0.0186 | 128.53 | 139.42 | -7.81% | 0.010 |
+| fanout | rise | fall | 1.263 | 451.81 | 468.92 | -3.65% | 0.042 |
+| fanout | fall | rise | 0.0186 | 163.14 | 179.20 | -8.96% | 0.025 |
+| fanout | fall | rise | 1.263 | 474.26 | 497.59 | -4.69% | 0.042 |
+| heavy | rise | rise | 0.0186 | 644.71 | 655.83 | -1.70% | 0.019 |
+| heavy | rise | rise | 1.263 | 887.05 | 893.86 | -0.76% | 0.009 |
+| heavy | fall | fall | 0.0186 | 802.14 | 793.91 | 1.04% | 0.015 |
+| heavy | fall | fall | 1.263 | 1,028.65 | 1,016.98 | 1.15% | 0.052 |
+| select | rise | rise | 0.0186 | 428.72 | 425.83 | 0.68% | 0.021 |
+| select | rise | rise | 1.263 | 637.27 | 622.08 | 2.44% | 0.069 |
+| select | fall | fall | 0.0186 | 436.41 | 440.39 | -0.90% | 0.020 |
+| select | fall | fall | 1.263 | 630.48 | 622.25 | 1.32% | 0.016 |
+
+The 32 chain transients, at 1 ps and at 0.5 ps, took 4.99 s of ngspice CPU time each on average. One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
+
+The fanout chain has the largest errors, with OpenSTA up to 9% below ngspice at the fast slew. sg13g2_inv_1 drives 3 fF of wire and four sg13g2_nand2_1 inputs whose other outputs are open. A deck that measured each stage of its falling-input case (uncommitted, on commit b42cee3) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so most of the error comes from the Miller charge of the unloaded NAND gates, which makes the inverter's output far from a ramp. The pin capacitances agree with the kit's within 5%.
+
+## Mapping
+
+`make mapping` mapped both designs with each library that CI writes. Every run passed `check -assert` and OpenSTA's reading of the mapped netlist with no warning. The arrival is OpenSTA's longest path with 0.1 ns input slews and 5 fF on each output.
+
+| design | library | cells | area (um2) | arrival (ns) |
+|---|---|---|---|---|
+| adder4 | kelt_mos_tt.lib | 8 inv_1, 12 nand2_1, 8 xnor2_1 | 246.7584 | 0.6345 |
+| adder4 | six_inv_nand.lib | the same | 246.7584 | 0.6477 |
+| adder4 | six_slow_inv_nand.lib | the same | 246.7584 | 0.6571 |
+| mux4_xor | kelt_mos_tt.lib | 1 inv_1, 3 mux2_2, 1 xnor2_1 | 79.8336 | 0.4214 |
+| mux4_xor | six_inv_nand.lib | the same | 79.8336 | 0.4296 |
+| mux4_xor | six_slow_inv_nand.lib | the same | 79.8336 | 0.4296 |
+
+The mux4_xor arrival does not move with the scaled copy, because only `cell_rise` is scaled and the longest path of that design ends in a falling output. `build/liberty/inv_nand.lib`, the two kit cells that both merges take, is not mapped on its own, because ABC refuses a library of only two cell classes.
+
 ## Runner
 
 `spice_runner::one_run_uses_one_thread` ran one deck of three buf_8 points alone with the copied `.spiceinit`. On commit 8ee58e4 it took 2.58 s of CPU time in 2.59 s of wall time, with a peak resident size of 17.5 MB.
@@ -139,8 +188,10 @@ The six kit Liberty files each hold 84 cells, 319 pins, 384 timing groups and 2,
 
 | step | time |
 |---|---|
-| build, with crates fetched into an empty cargo home | 49 s |
-| char of the six cells | 2,099 s |
-| unit and integration tests | 48 s |
-| `signoff run signoff/kelt.toml` | 17 s |
-| `make test` in all | 2,213 s |
+| build, with crates fetched into an empty cargo home | 54 s |
+| char of the eight cells | 2,232 s |
+| unit and integration tests | 62 s |
+| timed paths | 81 s |
+| mapping, with the subset, scale and merge commands | 2 s |
+| `signoff run signoff/kelt.toml`, with 30 s for the planted fault | 48 s |
+| `make test` in all | 2,480 s |
