@@ -18,10 +18,14 @@ fail() {
 }
 
 # mapping
-yosys -q -l "$log" -p "read_liberty -lib $library; read_verilog $design; synth -flatten -noabc -top $top; abc -liberty $library -script +strash;ifraig;dc2;strash;&get,-n;&dch,-f;&nf,{D};&put; opt_clean; stat -liberty $library; check -assert; write_verilog -noattr $mapped" >/dev/null 2>&1 \
-  || fail "yosys failed, see $log"
-if grep -qi 'warning' "$log"; then
-  fail "yosys warned: $(grep -i -m 1 'warning' "$log")"
+yosys -q -l "$log" -p "read_liberty -lib $library; read_verilog $design; synth -flatten -noabc -top $top; abc -liberty $library -script +strash;ifraig;dc2;strash;&get,-n;&dch,-f;&nf,{D};&put; opt_clean; stat -liberty $library; check -assert; select -assert-none t:\$*; write_verilog -noattr -noexpr $mapped" >/dev/null 2>&1 \
+  || {
+    grep -q 'selection is not empty: t:\$\*' "$log" && fail "a cell that is not in the library remains after mapping, see $log"
+    fail "yosys failed, see $log"
+  }
+# warnings are matched as yosys and ABC print them, not anywhere in a line, because the log also echoes file names
+if grep -qE '(^|: )Warning:' "$log"; then
+  fail "yosys warned: $(grep -m 1 -E '(^|: )Warning:' "$log")"
 fi
 
 # every cell from the library

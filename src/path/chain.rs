@@ -10,7 +10,7 @@ pub struct Stage {
     pub instance: String,
     pub cell: String,
     pub input: String,
-    // None for a load that hangs on the net of the stage above it
+    // None for a load on the output net of the nearest path stage above it
     pub output: Option<String>,
     pub sides: Vec<(String, bool)>,
     pub wire: f64,
@@ -152,7 +152,7 @@ fn direction(cell: &Cell, pin: &str) -> Option<String> {
         .map(|direction| unquote(direction).trim().to_string())
 }
 
-// Output edge of each stage of the path for a rising input, after the library's functions.
+// whether each stage of the path inverts, from the library's functions and the side inputs
 pub fn check(chain: &Chain, library: &Library) -> Result<Vec<bool>, String> {
     let mut inverting = Vec::new();
     for stage in &chain.stages {

@@ -251,7 +251,8 @@ pub fn sta_arrivals(
 pub struct Summary {
     pub rows: Vec<Row>,
     pub verdict: Verdict,
-    pub cpu_per_transient: f64,
+    // None when every deck came from the cache
+    pub cpu_per_transient: Option<f64>,
 }
 
 pub fn run(options: &Options) -> Result<Summary, String> {
@@ -398,11 +399,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let summary = Summary {
         rows,
         verdict,
-        cpu_per_transient: if transients > 0 {
-            cpu / transients as f64
-        } else {
-            0.0
-        },
+        cpu_per_transient: (transients > 0).then(|| cpu / transients as f64),
     };
     crate::files::write_atomically(&options.report, &report(&summary, options))?;
     Ok(summary)
@@ -410,14 +407,17 @@ pub fn run(options: &Options) -> Result<Summary, String> {
 
 pub fn report(summary: &Summary, options: &Options) -> String {
     let mut text = format!(
-        "library        {}\ncorner         {}\nbound          {:.0}% of the ngspice delay, step change under {:.1} ps\nstep           {} ps, checked against {} ps\ncpu a transient {:.2} s\n\n",
+        "library        {}\ncorner         {}\nbound          {:.0}% of the ngspice delay, step change under {:.1} ps\nstep           {} ps, checked against {} ps\ncpu a transient {}\n\n",
         options.library.display(),
         options.corner,
         PATH_BOUND * 100.0,
         STEP_BOUND * 1e12,
         STEP * 1e12,
         STEP * 0.5e12,
-        summary.cpu_per_transient
+        match summary.cpu_per_transient {
+            Some(seconds) => format!("{seconds:.2} s"),
+            None => "none run, every deck came from the cache".to_string(),
+        }
     );
     text.push_str(
         "chain            input  output   slew ns    OpenSTA ps   ngspice ps    error   step ps\n",
@@ -469,7 +469,7 @@ mod tests {
     }
 
     #[test]
-    fn bound_is_inclusive_at_ten_percent() {
+    fn bound_of_ten_percent_in_both_directions() {
         assert!(judge(&[row(109.9e-12, 100e-12)]).unwrap().passed);
         assert!(!judge(&[row(110.1e-12, 100e-12)]).unwrap().passed);
         assert!(!judge(&[row(89.9e-12, 100e-12)]).unwrap().passed);

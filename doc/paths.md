@@ -57,7 +57,7 @@ The report gives, for every chain, edge and slew, both delays, the error and the
 
     yosys/map.sh LIBERTY DESIGN.v TOP OUTDIR CELLS
 
-The script runs Yosys with `synth -flatten -noabc` and then `abc -liberty` on the library, prints `stat -liberty`, runs `check -assert` and writes the mapped netlist. The ABC script is Yosys's default for Liberty mapping without `scorr` and `dretime`, which only warn that a combinational network has no latches. OpenSTA then reads the mapped netlist with the library and reports a path. The script fails on any error or warning of either tool, on a cell that is not in the library, and when none of CELLS appears in the mapped netlist.
+The script runs Yosys with `synth -flatten -noabc` and then `abc -liberty` on the library, prints `stat -liberty`, runs `check -assert`, asserts with `select -assert-none t:$*` that no internal cell such as an unmapped flip-flop is left, and writes the mapped netlist with `-noexpr`. The ABC script is Yosys's default for Liberty mapping without `scorr` and `dretime`, which only warn that a combinational network has no latches. OpenSTA then reads the mapped netlist with the library and reports a path. The script fails on any error or warning of either tool, on a cell that is not in the library, and when none of CELLS appears in the mapped netlist. `tests/mapping.rs` runs it on a flip-flop, on a design with an implicit wire, on a missing and a garbled library, and with CELLS that the adder does not use, and each must fail.
 
 `make mapping` maps `tests/cases/designs/adder4.v` (a 4-bit adder with carry in and out) and `tests/cases/designs/mux4_xor.v` (a 4-to-1 multiplexer whose output is XORed with a fifth input) with every library that CI writes.
 
