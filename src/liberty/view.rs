@@ -26,6 +26,8 @@ pub struct Template {
 pub struct Table {
     pub kind: String,
     pub template: String,
+    // early or late on an ocv_sigma table
+    pub sigma_type: Option<String>,
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub values: Vec<Vec<f64>>,
@@ -318,6 +320,7 @@ impl Reader<'_> {
         Ok(Table {
             kind: group.name.clone(),
             template: template_name,
+            sigma_type: self.text(group, "sigma_type"),
             index_1,
             index_2,
             values,

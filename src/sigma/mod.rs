@@ -1,0 +1,2 @@
+pub mod lvf;
+pub mod stats;
