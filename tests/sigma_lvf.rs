@@ -1,0 +1,176 @@
+mod common;
+
+use std::fs;
+use std::path::Path;
+use std::process::Command;
+
+use common::{root, scratch};
+use kelt::liberty::view::Table;
+use kelt::liberty::{library, parse, read, write};
+use kelt::sigma::lvf::{self, GroupSigma, SigmaTable, TimingKey};
+use kelt::sigma::stats::spread;
+
+// One delay above the mean and four below: the upper squares add to four times the lower ones,
+// so late is twice early. By hand, late is sqrt(2 x 16 / 4) = 2.828427 ps and early
+// sqrt(2 x 4 / 4) = 1.414214 ps, times the scale of each entry.
+const SKEWED_PS: [f64; 5] = [4.0, -1.0, -1.0, -1.0, -1.0];
+const SCALES: [[f64; 2]; 2] = [[1.0, 1.5], [2.0, 3.0]];
+
+fn skewed(scale: f64) -> Vec<f64> {
+    SKEWED_PS
+        .iter()
+        .map(|offset| 50e-12 + offset * scale * 1e-12)
+        .collect()
+}
+
+fn buf_key() -> TimingKey {
+    TimingKey {
+        cell: "sg13g2_buf_8".to_string(),
+        pin: "X".to_string(),
+        related_pin: "A".to_string(),
+        timing_type: Some("combinational".to_string()),
+        timing_sense: Some("positive_unate".to_string()),
+        when: None,
+    }
+}
+
+const SLEWS: [f64; 2] = [0.0966e-9, 1.263e-9];
+const LOADS: [f64; 2] = [0.024275e-12, 0.5184e-12];
+
+// the sample with the buf_8 delay sigma of the skewed sets, as kelt sigma would write it
+fn written(folder: &Path) -> std::path::PathBuf {
+    let mut early = vec![vec![0.0; 2]; 2];
+    let mut late = vec![vec![0.0; 2]; 2];
+    for (row, scales) in SCALES.iter().enumerate() {
+        for (column, scale) in scales.iter().enumerate() {
+            let spread = spread(&skewed(*scale)).unwrap();
+            early[row][column] = spread.early;
+            late[row][column] = spread.late;
+        }
+    }
+    let tables = ["cell_rise", "cell_fall"]
+        .into_iter()
+        .map(|kind| SigmaTable {
+            kind: kind.to_string(),
+            index_1: SLEWS.to_vec(),
+            index_2: LOADS.to_vec(),
+            early: early.clone(),
+            late: late.clone(),
+        })
+        .collect();
+    let path = root().join("samples/kelt_mos_tt.lib");
+    let mut doc = read(&path).unwrap_or_else(|error| panic!("{error}"));
+    lvf::write(
+        &mut doc,
+        &path.display().to_string(),
+        &[GroupSigma {
+            key: buf_key(),
+            tables,
+        }],
+    )
+    .unwrap();
+    let out = folder.join("lvf.lib");
+    fs::write(&out, write(&doc)).unwrap();
+    out
+}
+
+fn sigma_table(path: &Path, kind: &str, side: &str) -> Table {
+    let doc = parse(&fs::read_to_string(path).unwrap(), "lvf.lib").unwrap();
+    let view = library(&doc, "lvf.lib").unwrap();
+    let timing = &view.cell("sg13g2_buf_8").unwrap().pin("X").unwrap().timings[0];
+    timing
+        .tables
+        .iter()
+        .find(|table| table.kind == kind && table.sigma_type.as_deref() == Some(side))
+        .unwrap_or_else(|| panic!("no {kind} with sigma_type {side}"))
+        .clone()
+}
+
+#[test]
+fn early_and_late_read_back_by_sigma_type() {
+    let folder = scratch("lvf-sides");
+    let path = written(&folder);
+    for kind in ["ocv_sigma_cell_rise", "ocv_sigma_cell_fall"] {
+        let early = sigma_table(&path, kind, "early");
+        let late = sigma_table(&path, kind, "late");
+        for (row, scales) in SCALES.iter().enumerate() {
+            for (column, scale) in scales.iter().enumerate() {
+                let hand_early = 2f64.sqrt() * scale * 1e-12;
+                let hand_late = 8f64.sqrt() * scale * 1e-12;
+                let (read_early, read_late) = (early.values[row][column], late.values[row][column]);
+                assert!(
+                    (read_early - hand_early).abs() < 1e-17,
+                    "early sigma of {kind} at row {row} column {column} reads {read_early:e} s, by hand {hand_early:e} s"
+                );
+                assert!(
+                    (read_late - hand_late).abs() < 1e-17,
+                    "late sigma of {kind} at row {row} column {column} reads {read_late:e} s, by hand {hand_late:e} s"
+                );
+                assert!(read_late > 1.9 * read_early);
+            }
+        }
+    }
+}
+
+#[test]
+fn written_entry_in_nanoseconds() {
+    let folder = scratch("lvf-unit");
+    let text = fs::read_to_string(written(&folder)).unwrap();
+    // late on the last row: 2 and 3 times 2.828427 ps, in a library whose time_unit is 1ns
+    assert!(
+        text.contains("\"0.00565685, 0.00848528\""),
+        "written late entry is not 0.00848528 ns:\n{}",
+        text.lines()
+            .filter(|line| line.contains("0.0084") || line.contains("8.48"))
+            .collect::<Vec<_>>()
+            .join("\n")
+    );
+}
+
+// OpenSTA takes the late table for max analysis and the early one for min.
+#[test]
+fn opensta_reads_the_sigma_tables() {
+    let folder = scratch("lvf-opensta");
+    let path = written(&folder);
+    fs::write(
+        folder.join("top.v"),
+        "module top (a, x);\n  input a;\n  output x;\n  sg13g2_buf_8 u1 (.A(a), .X(x));\nendmodule\n",
+    )
+    .unwrap();
+    let mut script = format!(
+        "read_liberty {}\nread_verilog top.v\nlink_design top\nsta::set_pocv_mode normal\n",
+        path.display()
+    );
+    script.push_str("set_input_transition 1.263 [get_ports a]\nset_load 0.5184 [get_nets x]\n");
+    script.push_str("report_dcalc -from u1/A -to u1/X -digits 8\nreport_dcalc -min -from u1/A -to u1/X -digits 8\n");
+    fs::write(folder.join("lvf.tcl"), script).unwrap();
+    let output = Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit", "lvf.tcl"])
+        .current_dir(&folder)
+        .output()
+        .expect("sta must be on PATH");
+    let text = String::from_utf8_lossy(&output.stdout).to_string()
+        + &String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "sta failed:\n{text}");
+    assert!(
+        !text.contains("Warning") && !text.contains("Error"),
+        "sta warned:\n{text}"
+    );
+
+    let sigmas: Vec<f64> = text
+        .lines()
+        .filter(|line| line.starts_with("Delay sigma(late)"))
+        .map(|line| line.rsplit('=').next().unwrap().trim().parse().unwrap())
+        .collect();
+    // max analysis: rise then fall, then min analysis: rise then fall
+    assert_eq!(sigmas.len(), 4, "four delay sigmas expected:\n{text}");
+    let late = 3.0 * 8f64.sqrt() * 1e-3;
+    let early = 3.0 * 2f64.sqrt() * 1e-3;
+    for (position, expected) in [late, late, early, early].into_iter().enumerate() {
+        assert!(
+            (sigmas[position] - expected).abs() < 2e-8,
+            "OpenSTA sigma {position} is {} ns, the table {expected} ns:\n{text}",
+            sigmas[position]
+        );
+    }
+}
