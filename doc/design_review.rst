@@ -21,18 +21,21 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - Swapping early and late sigma of sg13g2_buf_8 at 0.2 pF and 0.5 ns moves
        each entry by 0.6 ps, below every gate.
      - high
-     - The catching test will use a fixed, strongly skewed sample set (late
-       about twice early) and read the tables back by ``sigma_type``.
-     - Not built. ``kelt sigma`` and the fault stand on the pending list as
-       ``project:sigma-mc`` and ``project:fault-early-late``.
+     - The catching test uses a fixed, strongly skewed sample set (late twice
+       early), writes it with the LVF writer and reads the tables back by
+       ``sigma_type``.
+     - ``sigma_lvf::early_and_late_read_back_by_sigma_type``, which catches
+       ``tests/faults/early_late_swap.patch`` under signoff's ``faults``
+       check. ``kelt sigma`` itself stands as ``project:sigma-mc``.
    * - R2
      - A percentile estimate of sigma has a relative standard error of 0.145 at
        N = 100, so a correct model misses the 10% path gate for about 40% of
        seeds.
      - high
-     - Sigma will be the sample standard deviation, and early and late the
-       scaled lower and upper semi-deviations.
-     - Not built. Stands as ``project:sigma-mc``.
+     - Sigma is the sample standard deviation, and early and late the lower
+       and upper semi-deviations scaled by two.
+     - ``sigma::stats`` tests against hand values. The Monte Carlo runs that
+       feed it stand as ``project:sigma-mc``.
    * - R3
      - Global sensitivity through length and threshold gives 2.8 ps where Monte
        Carlo gives 23 ps on sg13g2_buf_8.

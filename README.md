@@ -2,7 +2,7 @@
 
 kelt is a Liberty toolkit in Rust for library and reliability engineers on the IHP SG13G2 kit. It parses and writes Liberty without loss, takes subsets of libraries, scales their tables and merges them, characterises standard cells with ngspice into NLDM libraries that OpenSTA and Yosys read, and checks those libraries on whole timed paths and by mapping designs with Yosys. Adding LVF sigma, by the sensitivity method and by Monte Carlo, and computing path sigma are planned. `signoff/pending` lists every part of the specification that is not built yet.
 
-The first release characterises eight cells at the typical corner mos_tt: the six cells of the specification (sg13g2_buf_8, sg13g2_nand3b_1, sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1 and the three-state buffer sg13g2_ebufn_2), and sg13g2_inv_1 and sg13g2_nand2_1, without which Yosys's ABC cannot map a design. The Liberty commands are described in [doc/liberty.md](doc/liberty.md), characterisation in [doc/kelt.md](doc/kelt.md), timed paths and mapping in [doc/paths.md](doc/paths.md), the measured figures in [doc/report.md](doc/report.md) and the review of the plan in [doc/design_review.rst](doc/design_review.rst).
+The first release characterises eight cells at the typical corner mos_tt: the six cells of the specification (sg13g2_buf_8, sg13g2_nand3b_1, sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1 and the three-state buffer sg13g2_ebufn_2), and sg13g2_inv_1 and sg13g2_nand2_1, without which Yosys's ABC cannot map a design. The Liberty commands are described in [doc/liberty.md](doc/liberty.md), characterisation in [doc/kelt.md](doc/kelt.md), timed paths and mapping in [doc/paths.md](doc/paths.md), the sigma statistics and LVF writer in [doc/sigma.md](doc/sigma.md), the measured figures in [doc/report.md](doc/report.md) and the review of the plan in [doc/design_review.rst](doc/design_review.rst).
 
 ## Commands
 
@@ -41,6 +41,7 @@ The unseen-point gate and the step test are kelt's own and run inside `kelt char
 | `src/char/` | corners, arcs and side states, deck rendering, measurement, grid refinement, own gates, library writing |
 | `src/spice/` | job pool, run folders, cache |
 | `src/path/` | chain descriptions and the timed-path comparison |
+| `src/sigma/` | sigma statistics and the LVF writer |
 | `sta/` | OpenSTA Tcl of the timed paths |
 | `yosys/` | the mapping script |
 | `decks/` | SPICE deck templates |
