@@ -1,2 +1,3 @@
 pub mod lvf;
+pub mod mc;
 pub mod stats;

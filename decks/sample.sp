@@ -1,0 +1,16 @@
+* kelt sigma {{cell}}, sample seed {{seed}}
+.lib cornerMOSlv.lib {{section}}_mismatch
+.include sg13g2_stdcell.spice
+.option seed={{seed}}
+.temp {{temperature}}
+.param vdd={{vdd}} tfull=1e-12 load=1e-15 {{levels}}
+
+vvdd VDD 0 {vdd}
+vvss VSS 0 0
+{{sources}}
+xdut {{ports}} {{cell}}
+cload {{output}} 0 {load}
+.control
+{{points}}
+.endc
+.end

@@ -1,0 +1,258 @@
+use crate::char::arcs::State;
+use crate::char::bench::RAMP_START;
+use crate::char::cell::Cell;
+use crate::char::corner::Corner;
+use crate::char::deck::{self, number};
+use crate::char::measure::{self, Crossings, Edge, Thresholds, Timing};
+use crate::spice::{self, Job, Simulator};
+
+pub const SAMPLE: &str = include_str!("../../decks/sample.sp");
+pub const SAMPLE_POINT: &str = include_str!("../../decks/sample_point.sp");
+
+pub const FEWEST_SAMPLES: usize = 50;
+pub const MOST_SAMPLES: usize = 200;
+
+pub fn check_samples(samples: usize) -> Result<(), String> {
+    if (FEWEST_SAMPLES..=MOST_SAMPLES).contains(&samples) {
+        Ok(())
+    } else {
+        Err(format!(
+            "{samples} samples asked for; the count must lie from {FEWEST_SAMPLES} to {MOST_SAMPLES}"
+        ))
+    }
+}
+
+pub struct Setup<'a> {
+    pub simulator: &'a Simulator,
+    pub corner: &'a Corner,
+    pub thresholds: Thresholds,
+    pub workers: usize,
+}
+
+// one transient of one arc, side state and edge at one slew and load
+#[derive(Clone, Debug, PartialEq)]
+pub struct SamplePoint {
+    pub input: String,
+    pub output: String,
+    pub state: State,
+    pub input_edge: Edge,
+    pub output_edge: Edge,
+    pub slew: f64,
+    pub load: f64,
+    pub step: f64,
+    pub stop: f64,
+}
+
+fn level_name(pin: &str, end: &str) -> String {
+    format!("{end}_{}", pin.to_lowercase())
+}
+
+// Every input has a ramp source whose start and end levels are parameters, so one deck can
+// drive any arc and side state of the cell from point to point.
+pub fn sample_deck(
+    setup: &Setup,
+    cell: &Cell,
+    points: &[SamplePoint],
+    seed: u64,
+) -> Result<String, String> {
+    let [output] = &cell.outputs[..] else {
+        return Err(format!(
+            "{}: sigma decks take cells with one output",
+            cell.name
+        ));
+    };
+    if output.three_state.is_some() {
+        return Err(format!(
+            "{}: sigma of three-state outputs is not built yet",
+            cell.name
+        ));
+    }
+    let vdd = setup.corner.vdd;
+    let thresholds = &setup.thresholds;
+    let mut blocks = String::new();
+    for (k, point) in points.iter().enumerate() {
+        if point.output != output.name || !cell.inputs.contains(&point.input) {
+            return Err(format!(
+                "{}: no arc from {} to {}",
+                cell.name, point.input, point.output
+            ));
+        }
+        let mut levels = Vec::new();
+        for pin in &cell.inputs {
+            let (start, end) = if *pin == point.input {
+                match point.input_edge {
+                    Edge::Rise => (0.0, vdd),
+                    Edge::Fall => (vdd, 0.0),
+                }
+            } else {
+                let high = point
+                    .state
+                    .iter()
+                    .find(|(name, _)| name == pin)
+                    .map(|(_, high)| *high)
+                    .ok_or_else(|| format!("{}: side input {pin} has no value", cell.name))?;
+                let level = if high { vdd } else { 0.0 };
+                (level, level)
+            };
+            levels.push(format!(
+                "alterparam {}={}",
+                level_name(pin, "start"),
+                number(start)
+            ));
+            levels.push(format!(
+                "alterparam {}={}",
+                level_name(pin, "end"),
+                number(end)
+            ));
+        }
+        let (lower, upper) = thresholds.slew_levels(point.output_edge);
+        blocks.push_str(&deck::render(
+            SAMPLE_POINT,
+            &[
+                (
+                    "ramp",
+                    number(thresholds.ramp_time(point.input_edge, point.slew)),
+                ),
+                ("load", number(point.load)),
+                ("levels", levels.join("\n")),
+                ("step", number(point.step)),
+                ("stop", number(point.stop)),
+                ("name", format!("p{k}")),
+                ("input", point.input.clone()),
+                (
+                    "input_level",
+                    number(vdd * thresholds.delay_level(point.input_edge, true)),
+                ),
+                ("input_edge", point.input_edge.word().to_string()),
+                ("output", point.output.clone()),
+                (
+                    "output_level",
+                    number(vdd * thresholds.delay_level(point.output_edge, false)),
+                ),
+                ("lower_level", number(vdd * lower)),
+                ("upper_level", number(vdd * upper)),
+                ("output_edge", point.output_edge.word().to_string()),
+            ],
+        )?);
+    }
+    let parameters: Vec<String> = cell
+        .inputs
+        .iter()
+        .flat_map(|pin| {
+            [
+                format!("{}=0", level_name(pin, "start")),
+                format!("{}=0", level_name(pin, "end")),
+            ]
+        })
+        .collect();
+    let sources: Vec<String> = cell
+        .inputs
+        .iter()
+        .map(|pin| {
+            format!(
+                "vin_{0} {pin} 0 pwl(0 {{{1}}} {2} {{{1}}} '{2}+tfull' {{{3}}})",
+                pin.to_lowercase(),
+                level_name(pin, "start"),
+                number(RAMP_START),
+                level_name(pin, "end")
+            )
+        })
+        .collect();
+    deck::render(
+        SAMPLE,
+        &[
+            ("cell", cell.name.clone()),
+            ("seed", seed.to_string()),
+            ("section", setup.corner.section.to_string()),
+            ("temperature", number(setup.corner.temperature)),
+            ("vdd", number(vdd)),
+            ("levels", parameters.join(" ")),
+            ("sources", sources.join("\n")),
+            ("ports", cell.ports.join(" ")),
+            ("output", output.name.clone()),
+            ("points", blocks.trim_end().to_string()),
+        ],
+    )
+}
+
+// Runs one deck a sample, with seeds seed, seed + 1 and so on, and returns each point's timing
+// for every sample in order. A sample whose measurement fails fails the run.
+pub fn run_samples(
+    setup: &Setup,
+    cell: &Cell,
+    points: &[SamplePoint],
+    samples: usize,
+    seed: u64,
+) -> Result<Vec<Vec<Timing>>, String> {
+    for point in points {
+        if point.step <= 0.0 || point.stop <= RAMP_START {
+            return Err(format!(
+                "{}: a point has no usable step or stop time",
+                cell.name
+            ));
+        }
+    }
+    let mut jobs = Vec::with_capacity(samples);
+    for k in 0..samples {
+        jobs.push(Job {
+            label: format!("{} sample {k}", cell.name),
+            deck: sample_deck(setup, cell, points, seed + k as u64)?,
+        });
+    }
+    let outcomes = spice::run_all(
+        setup.simulator,
+        jobs,
+        setup.workers,
+        "kelt sigma",
+        "samples",
+    );
+    let mut timings = vec![Vec::with_capacity(samples); points.len()];
+    for (k, outcome) in outcomes.into_iter().enumerate() {
+        let outcome = outcome
+            .map_err(|error| format!("{} sample seed {}: {error}", cell.name, seed + k as u64))?;
+        for (j, point) in points.iter().enumerate() {
+            let get = |suffix: &str| {
+                outcome
+                    .values
+                    .get(&format!("p{j}_{suffix}"))
+                    .copied()
+                    .ok_or_else(|| {
+                        format!(
+                            "{} {} to {} at {:e} s and {:e} F, sample seed {}: no {suffix}",
+                            cell.name,
+                            point.input,
+                            point.output,
+                            point.slew,
+                            point.load,
+                            seed + k as u64
+                        )
+                    })
+            };
+            let crossings = Crossings {
+                input: get("tin")?,
+                output: get("tout")?,
+                lower: get("tlower")?,
+                upper: get("tupper")?,
+            };
+            let timing = measure::timing(&setup.thresholds, point.output_edge, &crossings)
+                .map_err(|message| {
+                    format!("{} sample seed {}: {message}", cell.name, seed + k as u64)
+                })?;
+            timings[j].push(timing);
+        }
+    }
+    Ok(timings)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn sample_count_limits() {
+        assert!(check_samples(49).is_err());
+        assert!(check_samples(50).is_ok());
+        assert!(check_samples(200).is_ok());
+        assert!(check_samples(201).unwrap_err().contains("from 50 to 200"));
+    }
+}

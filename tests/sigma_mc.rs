@@ -1,0 +1,164 @@
+mod common;
+
+use std::fs;
+
+use common::{pdk_root, sample, scratch};
+use kelt::char::bench::RAMP_START;
+use kelt::char::cell::{describe, KitFiles};
+use kelt::char::corner;
+use kelt::char::measure::{Edge, Timing};
+use kelt::liberty::interp::lookup;
+use kelt::sigma::mc::{run_samples, sample_deck, SamplePoint, Setup};
+use kelt::sigma::stats::spread;
+use kelt::spice::Simulator;
+
+const SAMPLES: usize = 12;
+
+fn points() -> Vec<SamplePoint> {
+    let library = sample();
+    let timing = &library
+        .cell("sg13g2_buf_8")
+        .unwrap()
+        .pin("X")
+        .unwrap()
+        .timings[0];
+    let table = |kind: &str| {
+        timing
+            .tables
+            .iter()
+            .find(|table| table.kind == kind)
+            .unwrap()
+            .clone()
+    };
+    let (delay, transition) = (table("cell_rise"), table("rise_transition"));
+    [(0.0966e-9, 0.024275e-12), (1.263e-9, 0.5184e-12)]
+        .into_iter()
+        .map(|(slew, load)| {
+            let d = lookup(&delay.index_1, &delay.index_2, &delay.values, slew, load);
+            let t = lookup(
+                &transition.index_1,
+                &transition.index_2,
+                &transition.values,
+                slew,
+                load,
+            );
+            SamplePoint {
+                input: "A".to_string(),
+                output: "X".to_string(),
+                state: Vec::new(),
+                input_edge: Edge::Rise,
+                output_edge: Edge::Rise,
+                slew,
+                load,
+                step: (t / 50.0).min(20e-12),
+                stop: RAMP_START
+                    + library.thresholds.input_crossing(Edge::Rise, slew)
+                    + 2.0 * (d + t)
+                    + 20e-12,
+            }
+        })
+        .collect()
+}
+
+fn run(name: &str, seed: u64) -> (Vec<Vec<Timing>>, String) {
+    let root = pdk_root();
+    let build = scratch(name);
+    let simulator = Simulator::new(&build).unwrap();
+    let corner = corner::find("mos_tt").unwrap();
+    let files = KitFiles::new(&root.join("ihp-sg13g2"), corner.kit_liberty);
+    let kit_doc = kelt::liberty::read(&files.liberty).unwrap();
+    let kit = kelt::liberty::library(&kit_doc, "kit").unwrap();
+    let lef = fs::read_to_string(&files.lef).unwrap();
+    let netlist = fs::read_to_string(&files.netlist).unwrap();
+    let cell = describe(
+        &kit,
+        "kit",
+        (&lef, "lef"),
+        (&netlist, "netlist"),
+        "sg13g2_buf_8",
+    )
+    .unwrap();
+    let setup = Setup {
+        simulator: &simulator,
+        corner,
+        thresholds: sample().thresholds,
+        workers: 4,
+    };
+    let points = points();
+    let deck = sample_deck(&setup, &cell, &points, seed).unwrap();
+    let timings = run_samples(&setup, &cell, &points, SAMPLES, seed).unwrap();
+    let _ = fs::remove_dir_all(&build);
+    (timings, deck)
+}
+
+#[test]
+fn seeds_fix_the_draws() {
+    let (first, deck) = run("mc-first", 1);
+    let (again, _) = run("mc-again", 1);
+    let (other, _) = run("mc-other", 1001);
+
+    assert_eq!(deck.matches(".option seed=1\n").count(), 1);
+    assert_eq!(
+        deck.lines()
+            .filter(|line| line.starts_with("xdut "))
+            .count(),
+        1
+    );
+    assert!(deck.contains(".lib cornerMOSlv.lib mos_tt_mismatch"));
+
+    let library = sample();
+    let timing = &library
+        .cell("sg13g2_buf_8")
+        .unwrap()
+        .pin("X")
+        .unwrap()
+        .timings[0];
+    let nominal = timing
+        .tables
+        .iter()
+        .find(|table| table.kind == "cell_rise")
+        .unwrap();
+    for (j, point) in points().iter().enumerate() {
+        assert_eq!(first[j].len(), SAMPLES);
+        let delays = |timings: &[Timing]| {
+            timings
+                .iter()
+                .map(|timing| timing.delay)
+                .collect::<Vec<f64>>()
+        };
+        assert_eq!(
+            delays(&first[j]),
+            delays(&again[j]),
+            "the same seeds gave other delays"
+        );
+        assert_ne!(
+            delays(&first[j]),
+            delays(&other[j]),
+            "other seeds gave the same delays"
+        );
+
+        let spread = spread(&delays(&first[j])).unwrap();
+        let table = lookup(
+            &nominal.index_1,
+            &nominal.index_2,
+            &nominal.values,
+            point.slew,
+            point.load,
+        );
+        eprintln!(
+            "buf_8 rise at {:e} s, {:e} F: mean {:.3} ps against {:.3} ps nominal, sigma {:.3} ps, early {:.3} ps, late {:.3} ps",
+            point.slew,
+            point.load,
+            spread.mean * 1e12,
+            table * 1e12,
+            spread.sigma * 1e12,
+            spread.early * 1e12,
+            spread.late * 1e12
+        );
+        assert!(
+            (spread.mean - table).abs() < 0.05 * table,
+            "the mean is far from nominal"
+        );
+        assert!(spread.sigma > 0.0 && spread.sigma < 0.1 * table);
+    }
+}

@@ -1,6 +1,6 @@
 # Sigma and LVF
 
-Local variation is written as LVF tables beside the nominal tables of each timing group. The statistics and the writer are built. The command `kelt sigma --method mc`, its sample decks, the sigma grid, the gate and `LIB.local.csv` are not, and they stand on `signoff/pending` as `project:sigma-mc` and `project:sigma-gate`.
+Local variation is written as LVF tables beside the nominal tables of each timing group. The statistics, the writer and the Monte Carlo sample decks are built. The command `kelt sigma --method mc`, the sigma grid, the gate and `LIB.local.csv` are not, and they stand on `signoff/pending` as `project:sigma-mc` and `project:sigma-gate`.
 
 ## Statistics
 
@@ -13,6 +13,12 @@ Local variation is written as LVF tables beside the nominal tables of each timin
 | standard error of early and late | the standard deviation of the squared terms over the square root of N, divided by twice the semi-deviation |
 
 The factor of two makes early and late equal to sigma for a Gaussian, and early squared plus late squared is always twice sigma squared. A set with a long upper tail has late above early. Where a timing group has no `when`, each sigma point takes the side state that is slowest at nominal.
+
+## Sample decks
+
+A Monte Carlo sample is one deck from `decks/sample.sp`, holding one instance of the cell with the corner's `_mismatch` model section and `.option seed=S+k` for sample k. Every input is driven by a ramp source whose start and end levels are parameters, so the points of every arc, side state and edge follow one another through `alterparam` and `reset` (`decks/sample_point.sp`). ngspice draws each transistor's mismatch once a run, and `reset` keeps the draw, so every point of a deck sees the same sample. A point's maximum step and stop time come from the nominal tables as in `kelt char`. A sample whose measurement fails fails the run, and the sample count is never reduced. Cells with a three-state output are refused for now.
+
+`sigma_mc::seeds_fix_the_draws` runs 12 samples of sg13g2_buf_8 A to X rising at two points three times in separate build folders. Two runs with seed 1 give identical delays, seed 1001 gives other delays, and the mean lies within 5% of the nominal table (89.62 ps against 89.84 ps at 0.0966 ns and 24.3 fF when it was first run on commit d815e57's successor).
 
 ## LVF output
 
