@@ -61,6 +61,10 @@ fn points() -> Vec<SamplePoint> {
 }
 
 fn run(name: &str, seed: u64) -> (Vec<Vec<Timing>>, String) {
+    run_points(name, seed, &points())
+}
+
+fn run_points(name: &str, seed: u64, points: &[SamplePoint]) -> (Vec<Vec<Timing>>, String) {
     let root = pdk_root();
     let build = scratch(name);
     let simulator = Simulator::new(&build).unwrap();
@@ -84,9 +88,8 @@ fn run(name: &str, seed: u64) -> (Vec<Vec<Timing>>, String) {
         thresholds: sample().thresholds,
         workers: 4,
     };
-    let points = points();
-    let deck = sample_deck(&setup, &cell, &points, seed).unwrap();
-    let timings = run_samples(&setup, &cell, &points, SAMPLES, seed).unwrap();
+    let deck = sample_deck(&setup, &cell, points, seed).unwrap();
+    let timings = run_samples(&setup, &cell, points, SAMPLES, seed).unwrap();
     let _ = fs::remove_dir_all(&build);
     (timings, deck)
 }
@@ -161,4 +164,20 @@ fn seeds_fix_the_draws() {
         );
         assert!(spread.sigma > 0.0 && spread.sigma < 0.1 * table);
     }
+}
+
+// A point keeps its draws in a deck that holds other points, so midpoints and gate points can
+// share the seeds of the grid.
+#[test]
+fn a_point_alone_sees_the_same_draws() {
+    let both = points();
+    let (together, _) = run_points("mc-together", 7, &both);
+    let (alone, _) = run_points("mc-alone", 7, &both[1..]);
+    let delays = |timings: &[Timing]| {
+        timings
+            .iter()
+            .map(|timing| timing.delay)
+            .collect::<Vec<f64>>()
+    };
+    assert_eq!(delays(&together[1]), delays(&alone[0]));
 }
