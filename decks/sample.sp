@@ -1,7 +1,7 @@
-* kelt sigma {{cell}}, sample seed {{seed}}
-.lib cornerMOSlv.lib {{section}}_mismatch
+* kelt sigma {{cell}}, {{sample}}
+.lib cornerMOSlv.lib {{section}}
 .include sg13g2_stdcell.spice
-.option seed={{seed}}
+{{seed_option}}
 .temp {{temperature}}
 .param vdd={{vdd}} tfull=1e-12 load=1e-15 {{levels}}
 

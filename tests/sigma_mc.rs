@@ -88,7 +88,7 @@ fn run_points(name: &str, seed: u64, points: &[SamplePoint]) -> (Vec<Vec<Timing>
         thresholds: sample().thresholds,
         workers: 4,
     };
-    let deck = sample_deck(&setup, &cell, points, seed).unwrap();
+    let deck = sample_deck(&setup, &cell, points, Some(seed)).unwrap();
     let timings = run_samples(&setup, &cell, points, SAMPLES, seed).unwrap();
     let _ = fs::remove_dir_all(&build);
     (timings, deck)

@@ -48,12 +48,13 @@ fn level_name(pin: &str, end: &str) -> String {
 }
 
 // Every input has a ramp source whose start and end levels are parameters, so one deck can
-// drive any arc and side state of the cell from point to point.
+// drive any arc and side state of the cell from point to point. A seed gives a mismatch
+// sample, and no seed the nominal corner.
 pub fn sample_deck(
     setup: &Setup,
     cell: &Cell,
     points: &[SamplePoint],
-    seed: u64,
+    seed: Option<u64>,
 ) -> Result<String, String> {
     let [output] = &cell.outputs[..] else {
         return Err(format!(
@@ -162,8 +163,25 @@ pub fn sample_deck(
         SAMPLE,
         &[
             ("cell", cell.name.clone()),
-            ("seed", seed.to_string()),
-            ("section", setup.corner.section.to_string()),
+            (
+                "sample",
+                match seed {
+                    Some(seed) => format!("sample seed {seed}"),
+                    None => "nominal".to_string(),
+                },
+            ),
+            (
+                "section",
+                match seed {
+                    Some(_) => format!("{}_mismatch", setup.corner.section),
+                    None => setup.corner.section.to_string(),
+                },
+            ),
+            (
+                "seed_option",
+                seed.map(|seed| format!(".option seed={seed}"))
+                    .unwrap_or_default(),
+            ),
             ("temperature", number(setup.corner.temperature)),
             ("vdd", number(vdd)),
             ("levels", parameters.join(" ")),
@@ -184,6 +202,29 @@ pub fn run_samples(
     samples: usize,
     seed: u64,
 ) -> Result<Vec<Vec<Timing>>, String> {
+    let seeds: Vec<Option<u64>> = (0..samples).map(|k| Some(seed + k as u64)).collect();
+    run_decks(setup, cell, points, &seeds)
+}
+
+// each point's timing at the nominal corner
+pub fn run_nominal(
+    setup: &Setup,
+    cell: &Cell,
+    points: &[SamplePoint],
+) -> Result<Vec<Timing>, String> {
+    let timings = run_decks(setup, cell, points, &[None])?;
+    Ok(timings
+        .into_iter()
+        .map(|mut timings| timings.remove(0))
+        .collect())
+}
+
+fn run_decks(
+    setup: &Setup,
+    cell: &Cell,
+    points: &[SamplePoint],
+    seeds: &[Option<u64>],
+) -> Result<Vec<Vec<Timing>>, String> {
     for point in points {
         if point.step <= 0.0 || point.stop <= RAMP_START {
             return Err(format!(
@@ -192,24 +233,27 @@ pub fn run_samples(
             ));
         }
     }
-    let mut jobs = Vec::with_capacity(samples);
-    for k in 0..samples {
+    let describe = |seed: &Option<u64>| match seed {
+        Some(seed) => format!("sample seed {seed}"),
+        None => "nominal run".to_string(),
+    };
+    let mut jobs = Vec::with_capacity(seeds.len());
+    for seed in seeds {
         jobs.push(Job {
-            label: format!("{} sample {k}", cell.name),
-            deck: sample_deck(setup, cell, points, seed + k as u64)?,
+            label: format!("{} {}", cell.name, describe(seed)),
+            deck: sample_deck(setup, cell, points, *seed)?,
         });
     }
-    let outcomes = spice::run_all(
-        setup.simulator,
-        jobs,
-        setup.workers,
-        "kelt sigma",
-        "samples",
-    );
-    let mut timings = vec![Vec::with_capacity(samples); points.len()];
-    for (k, outcome) in outcomes.into_iter().enumerate() {
-        let outcome = outcome
-            .map_err(|error| format!("{} sample seed {}: {error}", cell.name, seed + k as u64))?;
+    let stage = if seeds.iter().all(Option::is_none) {
+        "nominal"
+    } else {
+        "samples"
+    };
+    let outcomes = spice::run_all(setup.simulator, jobs, setup.workers, "kelt sigma", stage);
+    let mut timings = vec![Vec::with_capacity(seeds.len()); points.len()];
+    for (seed, outcome) in seeds.iter().zip(outcomes) {
+        let outcome =
+            outcome.map_err(|error| format!("{} {}: {error}", cell.name, describe(seed)))?;
         for (j, point) in points.iter().enumerate() {
             let get = |suffix: &str| {
                 outcome
@@ -218,13 +262,13 @@ pub fn run_samples(
                     .copied()
                     .ok_or_else(|| {
                         format!(
-                            "{} {} to {} at {:e} s and {:e} F, sample seed {}: no {suffix}",
+                            "{} {} to {} at {:e} s and {:e} F, {}: no {suffix}",
                             cell.name,
                             point.input,
                             point.output,
                             point.slew,
                             point.load,
-                            seed + k as u64
+                            describe(seed)
                         )
                     })
             };
@@ -235,9 +279,7 @@ pub fn run_samples(
                 upper: get("tupper")?,
             };
             let timing = measure::timing(&setup.thresholds, point.output_edge, &crossings)
-                .map_err(|message| {
-                    format!("{} sample seed {}: {message}", cell.name, seed + k as u64)
-                })?;
+                .map_err(|message| format!("{} {}: {message}", cell.name, describe(seed)))?;
             timings[j].push(timing);
         }
     }
