@@ -66,6 +66,28 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Add early and late LVF sigma to a library written by kelt char
+    Sigma {
+        lib: PathBuf,
+        /// mc (Monte Carlo); sensitivity is not built yet
+        #[arg(long)]
+        method: String,
+        /// Samples a point, from 50 to 200
+        #[arg(long)]
+        samples: usize,
+        /// Seed of the first sample
+        #[arg(long)]
+        seed: u64,
+        /// Liberty file to write
+        #[arg(short, long)]
+        output: PathBuf,
+        /// Folder for the cache and run folders
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Number of ngspice workers (default: bounded by cores and memory)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// Characterise kit cells with ngspice and write an NLDM library
     Char {
         /// Comma-separated cell names
@@ -114,6 +136,23 @@ fn main() -> ExitCode {
             corner,
             chains,
             report: output,
+            build,
+            workers: jobs,
+        }),
+        Command::Sigma {
+            lib,
+            method,
+            samples,
+            seed,
+            output,
+            build,
+            jobs,
+        } => sigma(kelt::sigma::run::Options {
+            library: lib,
+            method,
+            samples,
+            seed,
+            output,
             build,
             workers: jobs,
         }),
@@ -271,6 +310,31 @@ fn paths(options: kelt::path::timed::Options) -> ExitCode {
         }
         Err(error) => {
             eprintln!("kelt paths: {error}");
+            ExitCode::from(1)
+        }
+    }
+}
+
+fn sigma(options: kelt::sigma::run::Options) -> ExitCode {
+    match kelt::sigma::run::run(&options) {
+        Ok(summary) => {
+            for (group, reason) in &summary.left_out {
+                eprintln!("kelt sigma: left out {group}: {reason}");
+            }
+            for item in &summary.not_built {
+                eprintln!("kelt sigma: not built: {item}");
+            }
+            eprintln!(
+                "kelt sigma: wrote {} with sigma for {} groups, {} transients; report in {}",
+                options.output.display(),
+                summary.groups.len() - summary.left_out.len(),
+                summary.transients,
+                summary.report.display()
+            );
+            ExitCode::SUCCESS
+        }
+        Err(error) => {
+            eprintln!("kelt sigma: {error}");
             ExitCode::from(1)
         }
     }

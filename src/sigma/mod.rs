@@ -1,3 +1,4 @@
 pub mod lvf;
 pub mod mc;
+pub mod run;
 pub mod stats;
