@@ -383,4 +383,51 @@ mod tests {
             .unwrap_err()
             .contains("already holds ocv_sigma"));
     }
+
+    // a 3 x 3 sigma table whose corners all differ, read back and interpolated off the grid
+    #[test]
+    fn sigma_table_interpolates_off_its_grid() {
+        let mut doc = parse(&library_text("1ns"), "x.lib").unwrap();
+        let early = vec![
+            vec![1e-12, 2e-12, 4e-12],
+            vec![3e-12, 5e-12, 8e-12],
+            vec![6e-12, 9e-12, 15e-12],
+        ];
+        let table = SigmaTable {
+            kind: "cell_rise".to_string(),
+            index_1: vec![0.02e-9, 0.5e-9, 1e-9],
+            index_2: vec![1e-15, 10e-15, 100e-15],
+            early: early.clone(),
+            late: early,
+        };
+        write(
+            &mut doc,
+            "x.lib",
+            &[GroupSigma {
+                key: key(),
+                tables: vec![table],
+            }],
+        )
+        .unwrap();
+        let text = write_text(&doc);
+        let doc = parse(&text, "x.lib").unwrap();
+        let view = library(&doc, "x.lib").unwrap();
+        let timing = &view.cell("buf").unwrap().pin("X").unwrap().timings[0];
+        let read = timing
+            .tables
+            .iter()
+            .find(|table| {
+                table.kind == "ocv_sigma_cell_rise" && table.sigma_type.as_deref() == Some("early")
+            })
+            .unwrap();
+        let at = |slew: f64, load: f64| {
+            crate::liberty::interp::lookup(&read.index_1, &read.index_2, &read.values, slew, load)
+        };
+        // first interval of both axes: a quarter along slew, a third along load
+        let hand = 0.75 * (1e-12 + (2e-12 - 1e-12) / 3.0) + 0.25 * (3e-12 + (5e-12 - 3e-12) / 3.0);
+        assert!((at(0.14e-9, 4e-15) - hand).abs() < 1e-18);
+        // last interval of both axes: half along slew, a fifth along load
+        let hand = 0.5 * (5e-12 + 0.2 * (8e-12 - 5e-12)) + 0.5 * (9e-12 + 0.2 * (15e-12 - 9e-12));
+        assert!((at(0.75e-9, 28e-15) - hand).abs() < 1e-18);
+    }
 }
