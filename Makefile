@@ -8,7 +8,7 @@ SIX := sg13g2_a221oi_1,sg13g2_mux2_2,sg13g2_xnor2_1,sg13g2_nand3b_1,sg13g2_buf_8
 LIBERTY := build/liberty
 DESIGNS := adder4 mux4_xor
 
-.PHONY: char test unit liberty paths mapping signoff sample
+.PHONY: char test unit liberty paths mapping signoff sample sigma
 
 char:
 	@start=$$SECONDS; cargo build --release --locked; echo "step build: $$((SECONDS - start)) s"
@@ -44,3 +44,7 @@ signoff:
 
 sample: char
 	cp $(LIBRARY) samples/kelt_$(CORNER).lib
+
+# the written cells at 200 samples, outside CI
+sigma: char
+	$(KELT) sigma $(LIBRARY) --method mc --samples 200 --seed 1 -o build/lib/$(CORNER)/kelt_$(CORNER)_lvf.lib

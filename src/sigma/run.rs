@@ -737,6 +737,16 @@ fn report(summary: &Summary, options: &Options) -> String {
                 (true, false) => "left out",
             }
         ));
+        for entry in &group.gate {
+            text.push_str(&format!(
+                "  {:<52} table {:>8.3} ps  direct {:>8.3} ps  error {:>7.3} ps  standard error {:>6.3} ps\n",
+                entry.label,
+                entry.table * 1e12,
+                entry.direct * 1e12,
+                (entry.table - entry.direct) * 1e12,
+                entry.standard_error * 1e12
+            ));
+        }
     }
     for item in &summary.not_built {
         text.push_str(&format!("not built: {item}\n"));

@@ -1,8 +1,8 @@
 # kelt
 
-kelt is a Liberty toolkit in Rust for library and reliability engineers on the IHP SG13G2 kit. It parses and writes Liberty without loss, takes subsets of libraries, scales their tables and merges them, characterises standard cells with ngspice into NLDM libraries that OpenSTA and Yosys read, and checks those libraries on whole timed paths and by mapping designs with Yosys. Adding LVF sigma, by the sensitivity method and by Monte Carlo, and computing path sigma are planned. `signoff/pending` lists every part of the specification that is not built yet.
+kelt is a Liberty toolkit in Rust for library and reliability engineers on the IHP SG13G2 kit. It parses and writes Liberty without loss, takes subsets of libraries, scales their tables and merges them, characterises standard cells with ngspice into NLDM libraries that OpenSTA and Yosys read, and checks those libraries on whole timed paths and by mapping designs with Yosys. It adds LVF sigma by Monte Carlo to the combinational cells. The sensitivity method, the three-state cell's sigma and path sigma are planned. `signoff/pending` lists every part of the specification that is not built yet.
 
-The first release characterises eight cells at the typical corner mos_tt: the six cells of the specification (sg13g2_buf_8, sg13g2_nand3b_1, sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1 and the three-state buffer sg13g2_ebufn_2), and sg13g2_inv_1 and sg13g2_nand2_1, without which Yosys's ABC cannot map a design. The Liberty commands are described in [doc/liberty.md](doc/liberty.md), characterisation in [doc/kelt.md](doc/kelt.md), timed paths and mapping in [doc/paths.md](doc/paths.md), the sigma statistics and LVF writer in [doc/sigma.md](doc/sigma.md), the measured figures in [doc/report.md](doc/report.md) and the review of the plan in [doc/design_review.rst](doc/design_review.rst).
+The first release characterises eight cells at the typical corner mos_tt: the six cells of the specification (sg13g2_buf_8, sg13g2_nand3b_1, sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1 and the three-state buffer sg13g2_ebufn_2), and sg13g2_inv_1 and sg13g2_nand2_1, without which Yosys's ABC cannot map a design. The Liberty commands are described in [doc/liberty.md](doc/liberty.md), characterisation in [doc/kelt.md](doc/kelt.md), timed paths and mapping in [doc/paths.md](doc/paths.md), sigma and LVF in [doc/sigma.md](doc/sigma.md), the measured figures in [doc/report.md](doc/report.md) and the review of the plan in [doc/design_review.rst](doc/design_review.rst).
 
 ## Commands
 
@@ -12,6 +12,7 @@ The first release characterises eight cells at the typical corner mos_tt: the si
 | `make test` | runs `make char`, `cargo test --release`, `make paths`, `make mapping` and `signoff run signoff/kelt.toml` |
 | `make paths` | times the chains of `tests/cases/paths/` with OpenSTA and ngspice and fails when a path delay misses 10% |
 | `make mapping` | writes the six-cell subset of the kit, its scaled copy and their merges with the kit's inverter and NAND, and maps two designs with each library that CI writes |
+| `make sigma` | writes the LVF library of the written cells at 200 samples, outside CI, with sigma for every combinational cell |
 
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 
@@ -41,7 +42,7 @@ The unseen-point gate and the step test are kelt's own and run inside `kelt char
 | `src/char/` | corners, arcs and side states, deck rendering, measurement, grid refinement, own gates, library writing |
 | `src/spice/` | job pool, run folders, cache |
 | `src/path/` | chain descriptions and the timed-path comparison |
-| `src/sigma/` | sigma statistics and the LVF writer |
+| `src/sigma/` | Monte Carlo sample decks, statistics, the sigma grid and gate, and the LVF writer |
 | `sta/` | OpenSTA Tcl of the timed paths |
 | `yosys/` | the mapping script |
 | `decks/` | SPICE deck templates |

@@ -1,6 +1,36 @@
 # Sigma and LVF
 
-Local variation is written as LVF tables beside the nominal tables of each timing group. The statistics, the writer and the Monte Carlo sample decks are built. The command `kelt sigma --method mc`, the sigma grid, the gate and `LIB.local.csv` are not, and they stand on `signoff/pending` as `project:sigma-mc` and `project:sigma-gate`.
+Local variation is written as LVF tables beside the nominal tables of each timing group. `kelt sigma --method mc` takes a library written by `kelt char`, simulates fixed-seed Monte Carlo samples of each cell with the corner's mismatch models, and writes early and late sigma for every combinational timing group. The three-state cell sg13g2_ebufn_2, the sensitivity method and the CI step are not built, and they stand on `signoff/pending` as `project:sigma-mc`, `project:sigma-sensitivity` and `project:sigma-gate`.
+
+## kelt sigma
+
+    kelt sigma build/lib/mos_tt/kelt_mos_tt.lib --method mc --samples 200 --seed 1 -o build/lib/mos_tt/kelt_mos_tt_lvf.lib
+
+| option | meaning | default |
+|---|---|---|
+| `LIB` | library written by `kelt char`, whose opening comment names the corner | required |
+| `--method mc` | Monte Carlo; `sensitivity` is refused as not built yet | required |
+| `--samples N` | samples a point, from 50 to 200 | required |
+| `--seed S` | seed of the first sample; sample k uses S + k | required |
+| `-o, --output FILE` | Liberty file to write | required |
+| `--build DIR` | folder for the cache and run folders | `build` |
+| `--jobs N` | ngspice workers | cores, bounded by free memory |
+
+| file | contents |
+|---|---|
+| `OUT` | the library as read, with `ocv_sigma` tables in every group that passed |
+| `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every group and edge, the sigma of delay and of transition in ps and their sample correlation |
+| `OUT` with `.sigma.txt` in place of `.lib` | transients run, and for each group its sigma grid, its worst gate entry with the table value, the direct value and the standard error, and its verdict |
+
+Each group starts from a 4 x 4 sigma grid taken from its nominal indices, ends included. The centre of every interval is then simulated with the same seeds, and where interpolation misses any of its eight entries (delay and transition, early and late, both edges) by more than 1 ps, its slew and load join the axes, up to 8 points an axis. The pass repeats until no centre misses or the axes are full. Sigma points need not be nominal grid points, so each sigma table carries its own indices.
+
+The gate simulates, with the same seeds, the points at one third of an interval in both axes that the unseen-point gate of `kelt char` uses, one of them in the last interval of both axes. Every entry of the sigma tables interpolated there must lie within 2 ps of the direct run. A group that misses is left out of the written library and named on standard error and in the report with its measured error. Only tables built with 200 samples share the seeds that make the gate bound interpolation rather than sampling noise, so with fewer samples the gate's figures are printed with their standard errors, unjudged, and the written library says so in a second opening comment.
+
+| exit code | meaning |
+|---|---|
+| 0 | the library was written; groups left out are named on standard error |
+| 1 | nothing was written: a sample count outside 50 to 200, an unknown or unbuilt method, a missing or garbled library, a library not written by `kelt char`, or a failed run |
+| 2 | a command-line error |
 
 ## Statistics
 
