@@ -44,6 +44,10 @@ The gate simulates, with the same seeds, the points at one third of an interval 
 
 The factor of two makes early and late equal to sigma for a Gaussian, and early squared plus late squared is always twice sigma squared. A set with a long upper tail has late above early. Where a timing group has no `when`, each sigma point takes the side state that is slowest at nominal.
 
+## First run
+
+`kelt sigma` on the sg13g2_buf_8 subset of the committed sample, with 200 samples from seed 1 on six workers and commit 51f1e1d, ran 20,000 transients in 7 min 23 s (0.116 s of CPU time a transient). Refinement took the A to X group from 4 x 4 to 5 x 5. At the gate's five points the worst entry was rise delay late at 0.0963 ns and 32.0 fF, 1.560 ps in the table against 1.261 ps in the direct run (standard error 0.095 ps), so the group passed. The full library of `make sigma` has not been built.
+
 ## Sample decks
 
 A Monte Carlo sample is one deck from `decks/sample.sp`, holding one instance of the cell with the corner's `_mismatch` model section and `.option seed=S+k` for sample k. Every input is driven by a ramp source whose start and end levels are parameters, so the points of every arc, side state and edge follow one another through `alterparam` and `reset` (`decks/sample_point.sp`). ngspice draws each transistor's mismatch once a run, and `reset` keeps the draw, so every point of a deck sees the same sample. A point's maximum step and stop time come from the nominal tables as in `kelt char`. A sample whose measurement fails fails the run, and the sample count is never reduced. Cells with a three-state output are refused for now. `sigma_mc::a_point_alone_sees_the_same_draws` shows that a point simulated alone with seed 7 gets the same 12 delays as in a deck that holds another point before it, so midpoints and gate points can share the seeds of the grid.
