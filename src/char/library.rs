@@ -5,7 +5,7 @@ use super::engine::GroupReport;
 use super::measure::Edge;
 use super::pins::Capacitance;
 use crate::liberty::view::Units;
-use crate::liberty::{Comment, Complex, Document, Group, Simple, Statement};
+use crate::liberty::{Comment, Document, Group, Statement};
 
 const HEADER: &[&str] = &[
     "delay_model",
@@ -66,22 +66,6 @@ fn list(values: &[f64], scale: f64) -> String {
     format!("\"{}\"", items.join(", "))
 }
 
-fn simple(name: &str, value: impl Into<String>) -> Statement {
-    Statement::Simple(Simple {
-        name: name.to_string(),
-        value: value.into(),
-        line: 0,
-    })
-}
-
-fn complex(name: &str, args: Vec<String>) -> Statement {
-    Statement::Complex(Complex {
-        name: name.to_string(),
-        args,
-        line: 0,
-    })
-}
-
 fn group(name: &str, args: Vec<String>, body: Vec<Statement>) -> Statement {
     Statement::Group(Group {
         name: name.to_string(),
@@ -121,11 +105,14 @@ pub fn write_library(header: &Header, cells: &[CellResult]) -> Document {
             body.push(statement.clone());
         }
     }
-    body.push(complex(
+    body.push(Statement::new_complex(
         "voltage_map",
         vec!["VDD".into(), format_number(header.vdd / units.voltage)],
     ));
-    body.push(complex("voltage_map", vec!["VSS".into(), "0".into()]));
+    body.push(Statement::new_complex(
+        "voltage_map",
+        vec!["VSS".into(), "0".into()],
+    ));
 
     let mut templates: BTreeMap<(usize, usize), (&[f64], &[f64])> = BTreeMap::new();
     for result in cells {
@@ -140,10 +127,10 @@ pub fn write_library(header: &Header, cells: &[CellResult]) -> Document {
             "lu_table_template",
             vec![template_name(*slew_count, *load_count)],
             vec![
-                simple("variable_1", "input_net_transition"),
-                simple("variable_2", "total_output_net_capacitance"),
-                complex("index_1", vec![list(slews, units.time)]),
-                complex("index_2", vec![list(loads, units.capacitance)]),
+                Statement::new_simple("variable_1", "input_net_transition"),
+                Statement::new_simple("variable_2", "total_output_net_capacitance"),
+                Statement::new_complex("index_1", vec![list(slews, units.time)]),
+                Statement::new_complex("index_2", vec![list(loads, units.capacitance)]),
             ],
         ));
     }
@@ -171,7 +158,10 @@ fn power_pins() -> Vec<Statement> {
             group(
                 "pg_pin",
                 vec![name.to_string()],
-                vec![simple("voltage_name", *name), simple("pg_type", *kind)],
+                vec![
+                    Statement::new_simple("voltage_name", *name),
+                    Statement::new_simple("pg_type", *kind),
+                ],
             )
         })
         .collect()
@@ -179,14 +169,14 @@ fn power_pins() -> Vec<Statement> {
 
 fn cell_group(result: &CellResult, units: &Units) -> Statement {
     let cell = result.cell;
-    let mut body = vec![simple("area", format_number(cell.area))];
+    let mut body = vec![Statement::new_simple("area", format_number(cell.area))];
     body.extend(power_pins());
 
     for input in &cell.inputs {
         let mut pin = vec![
-            simple("direction", "input"),
-            simple("related_power_pin", "VDD"),
-            simple("related_ground_pin", "VSS"),
+            Statement::new_simple("direction", "input"),
+            Statement::new_simple("related_power_pin", "VDD"),
+            Statement::new_simple("related_ground_pin", "VSS"),
         ];
         if let Some(capacitance) = result.capacitance.get(input) {
             pin.extend(capacitances(capacitance, units));
@@ -200,19 +190,22 @@ fn cell_group(result: &CellResult, units: &Units) -> Statement {
                 Some(known.map_or(value, |k| k.max(value)))
             });
         if let Some(slew) = slowest {
-            pin.push(simple("max_transition", format_number(slew / units.time)));
+            pin.push(Statement::new_simple(
+                "max_transition",
+                format_number(slew / units.time),
+            ));
         }
         body.push(group("pin", vec![input.clone()], pin));
     }
 
     for output in &cell.outputs {
         let mut pin = vec![
-            simple("direction", "output"),
-            simple("function", quoted(&output.function_text)),
+            Statement::new_simple("direction", "output"),
+            Statement::new_simple("function", quoted(&output.function_text)),
         ];
         let own = match &output.three_state {
             Some((text, _)) => {
-                pin.push(simple("three_state", quoted(text)));
+                pin.push(Statement::new_simple("three_state", quoted(text)));
                 result.capacitance.get(&output.name).copied()
             }
             None => None,
@@ -220,8 +213,8 @@ fn cell_group(result: &CellResult, units: &Units) -> Statement {
         if let Some(capacitance) = &own {
             pin.extend(capacitances(capacitance, units));
         }
-        pin.push(simple("related_power_pin", "VDD"));
-        pin.push(simple("related_ground_pin", "VSS"));
+        pin.push(Statement::new_simple("related_power_pin", "VDD"));
+        pin.push(Statement::new_simple("related_ground_pin", "VSS"));
         let heaviest = result
             .groups
             .iter()
@@ -234,7 +227,7 @@ fn cell_group(result: &CellResult, units: &Units) -> Statement {
                 Some(known.map_or(value, |k| k.min(value)))
             });
         if let Some(load) = heaviest {
-            pin.push(simple(
+            pin.push(Statement::new_simple(
                 "max_capacitance",
                 format_number(load / units.capacitance),
             ));
@@ -253,15 +246,15 @@ fn cell_group(result: &CellResult, units: &Units) -> Statement {
 
 fn capacitances(capacitance: &Capacitance, units: &Units) -> Vec<Statement> {
     vec![
-        simple(
+        Statement::new_simple(
             "capacitance",
             format_number(capacitance.mean() / units.capacitance),
         ),
-        simple(
+        Statement::new_simple(
             "rise_capacitance",
             format_number(capacitance.rise / units.capacitance),
         ),
-        simple(
+        Statement::new_simple(
             "fall_capacitance",
             format_number(capacitance.fall / units.capacitance),
         ),
@@ -284,15 +277,18 @@ fn timing_group(
     units: &Units,
     own: Option<&Capacitance>,
 ) -> Statement {
-    let mut body = vec![simple("related_pin", quoted(&info.related_pin))];
+    let mut body = vec![Statement::new_simple(
+        "related_pin",
+        quoted(&info.related_pin),
+    )];
     if let Some(when) = &info.when {
-        body.push(simple("when", quoted(when)));
+        body.push(Statement::new_simple("when", quoted(when)));
     }
     if let Some(sdf_cond) = &info.sdf_cond {
-        body.push(simple("sdf_cond", quoted(sdf_cond)));
+        body.push(Statement::new_simple("sdf_cond", quoted(sdf_cond)));
     }
-    body.push(simple("timing_sense", info.sense));
-    body.push(simple("timing_type", info.timing_type));
+    body.push(Statement::new_simple("timing_sense", info.sense));
+    body.push(Statement::new_simple("timing_type", info.timing_type));
     let template = template_name(report.slews.len(), report.loads.len());
     for table in &report.tables {
         let rows: Vec<String> = table
@@ -306,9 +302,9 @@ fn timing_group(
             table.kind.liberty(),
             vec![template.clone()],
             vec![
-                complex("index_1", vec![list(&report.slews, units.time)]),
-                complex("index_2", vec![list(&loads, units.capacitance)]),
-                complex("values", rows),
+                Statement::new_complex("index_1", vec![list(&report.slews, units.time)]),
+                Statement::new_complex("index_2", vec![list(&loads, units.capacitance)]),
+                Statement::new_complex("values", rows),
             ],
         ));
     }

@@ -99,6 +99,25 @@ impl fmt::Display for ParseError {
 
 impl std::error::Error for ParseError {}
 
+impl Statement {
+    // statements made by a command carry no source line
+    pub fn new_simple(name: &str, value: impl Into<String>) -> Statement {
+        Statement::Simple(Simple {
+            name: name.to_string(),
+            value: value.into(),
+            line: 0,
+        })
+    }
+
+    pub fn new_complex(name: &str, args: Vec<String>) -> Statement {
+        Statement::Complex(Complex {
+            name: name.to_string(),
+            args,
+            line: 0,
+        })
+    }
+}
+
 impl Group {
     pub fn simple(&self, name: &str) -> Option<&Simple> {
         self.body.iter().find_map(|statement| match statement {

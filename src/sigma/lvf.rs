@@ -1,5 +1,5 @@
 use crate::liberty::scale::format_number;
-use crate::liberty::tree::{Complex, Document, Group, Simple, Statement};
+use crate::liberty::tree::{Document, Group, Statement};
 use crate::liberty::units::units;
 use crate::liberty::unquote;
 
@@ -116,22 +116,6 @@ fn template_name(
     name
 }
 
-fn simple(name: &str, value: &str) -> Statement {
-    Statement::Simple(Simple {
-        name: name.to_string(),
-        value: value.to_string(),
-        line: 0,
-    })
-}
-
-fn complex(name: &str, args: Vec<String>) -> Statement {
-    Statement::Complex(Complex {
-        name: name.to_string(),
-        args,
-        line: 0,
-    })
-}
-
 pub fn write(doc: &mut Document, file: &str, groups: &[GroupSigma]) -> Result<(), String> {
     let library = doc
         .items
@@ -214,9 +198,12 @@ pub fn write(doc: &mut Document, file: &str, groups: &[GroupSigma]) -> Result<()
             let name = template_name(&mut templates, &taken, table);
             for (side, values) in [("early", &table.early), ("late", &table.late)] {
                 let mut body = vec![
-                    simple("sigma_type", side),
-                    complex("index_1", vec![numbers_text(&table.index_1, units.time)]),
-                    complex(
+                    Statement::new_simple("sigma_type", side),
+                    Statement::new_complex(
+                        "index_1",
+                        vec![numbers_text(&table.index_1, units.time)],
+                    ),
+                    Statement::new_complex(
                         "index_2",
                         vec![numbers_text(&table.index_2, units.capacitance)],
                     ),
@@ -225,7 +212,7 @@ pub fn write(doc: &mut Document, file: &str, groups: &[GroupSigma]) -> Result<()
                     .iter()
                     .map(|row| numbers_text(row, units.time))
                     .collect();
-                body.push(complex("values", rows));
+                body.push(Statement::new_complex("values", rows));
                 added.push(Statement::Group(Group {
                     name: format!("ocv_sigma_{kind}"),
                     args: vec![name.clone()],
@@ -259,10 +246,13 @@ pub fn write(doc: &mut Document, file: &str, groups: &[GroupSigma]) -> Result<()
                 name: "lu_table_template".to_string(),
                 args: vec![name],
                 body: vec![
-                    simple("variable_1", "input_net_transition"),
-                    simple("variable_2", "total_output_net_capacitance"),
-                    complex("index_1", vec![numbers_text(&index_1, units.time)]),
-                    complex("index_2", vec![numbers_text(&index_2, units.capacitance)]),
+                    Statement::new_simple("variable_1", "input_net_transition"),
+                    Statement::new_simple("variable_2", "total_output_net_capacitance"),
+                    Statement::new_complex("index_1", vec![numbers_text(&index_1, units.time)]),
+                    Statement::new_complex(
+                        "index_2",
+                        vec![numbers_text(&index_2, units.capacitance)],
+                    ),
                 ],
                 line: 0,
             })
