@@ -11,13 +11,13 @@ DESIGNS := adder4 mux4_xor
 .PHONY: char test unit liberty paths mapping signoff sample sigma
 
 char:
-	@start=$$SECONDS; cargo build --release --locked; echo "step build: $$((SECONDS - start)) s"
-	@start=$$SECONDS; $(KELT) char --cells $(CELLS) --corner $(CORNER) -o $(LIBRARY); echo "step char: $$((SECONDS - start)) s"
+	@start=$$SECONDS; cargo build --release --locked; status=$$?; echo "step build: $$((SECONDS - start)) s"; exit $$status
+	@start=$$SECONDS; $(KELT) char --cells $(CELLS) --corner $(CORNER) -o $(LIBRARY); status=$$?; echo "step char: $$((SECONDS - start)) s"; exit $$status
 
 test: char unit paths mapping signoff
 
 unit:
-	@start=$$SECONDS; cargo test --release --locked; echo "step unit tests: $$((SECONDS - start)) s"
+	@start=$$SECONDS; cargo test --release --locked; status=$$?; echo "step unit tests: $$((SECONDS - start)) s"; exit $$status
 
 paths: char
 	@start=$$SECONDS; $(KELT) paths --lib $(LIBRARY) --corner $(CORNER) tests/cases/paths/*.chain -o build/paths/report.txt; status=$$?; cat build/paths/report.txt 2>/dev/null; echo "step timed paths: $$((SECONDS - start)) s"; exit $$status
