@@ -3,9 +3,9 @@ mod common;
 use std::fs;
 
 use common::{pdk_root, sample, scratch};
-use kelt::char::bench::RAMP_START;
 use kelt::char::cell::{describe, KitFiles};
 use kelt::char::corner;
+use kelt::char::engine::{policy_step, policy_stop};
 use kelt::char::measure::{Edge, Timing};
 use kelt::liberty::interp::lookup;
 use kelt::sigma::mc::{run_samples, sample_deck, SamplePoint, Setup};
@@ -50,11 +50,8 @@ fn points() -> Vec<SamplePoint> {
                 output_edge: Edge::Rise,
                 slew,
                 load,
-                step: (t / 50.0).min(20e-12),
-                stop: RAMP_START
-                    + library.thresholds.input_crossing(Edge::Rise, slew)
-                    + 2.0 * (d + t)
-                    + 20e-12,
+                step: policy_step(t),
+                stop: policy_stop(&library.thresholds, Edge::Rise, slew, d, t),
             }
         })
         .collect()

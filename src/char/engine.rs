@@ -5,7 +5,7 @@ use super::bench::{Context, Point, Series, RAMP_START};
 use super::cell::Cell;
 use super::gate::{self, Check, StepCheck, StepVerdict, Verdict};
 use super::grid;
-use super::measure::{Edge, Timing};
+use super::measure::{Edge, Thresholds, Timing};
 use crate::liberty::interp::lookup;
 
 // The pilot only gives the first estimates of delay and transition, so the lightest load is
@@ -30,6 +30,21 @@ pub fn slowest(values: &[f64]) -> Option<(usize, f64)> {
 
 pub fn policy_step(transition: f64) -> f64 {
     (transition / 50.0).clamp(0.05e-12, 20e-12)
+}
+
+// The output has settled well before a slow ramp ends, so the window runs from the input's
+// delay threshold rather than from the end of the ramp.
+pub fn policy_stop(
+    thresholds: &Thresholds,
+    input_edge: Edge,
+    slew: f64,
+    delay: f64,
+    transition: f64,
+) -> f64 {
+    RAMP_START
+        + thresholds.input_crossing(input_edge, slew)
+        + 2.0 * (delay.max(0.0) + transition)
+        + 20e-12
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -244,13 +259,14 @@ impl<'a> Engine<'a> {
         self.failed.entry(cell.to_string()).or_insert(reason);
     }
 
-    // The output has settled well before a slow ramp ends, so the window runs from the input's
-    // delay threshold rather than from the end of the ramp.
     fn stop_time(&self, series: &Series, slew: f64, delay: f64, transition: f64) -> f64 {
-        RAMP_START
-            + self.context.input_crossing(series.input_edge, slew)
-            + 2.0 * (delay.max(0.0) + transition)
-            + 20e-12
+        policy_stop(
+            &self.context.thresholds,
+            series.input_edge,
+            slew,
+            delay,
+            transition,
+        )
     }
 
     fn estimate(&self, group: &Group, series: &Series, slew: f64, load: f64) -> Timing {

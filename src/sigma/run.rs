@@ -5,9 +5,9 @@ use super::lvf::{self, GroupSigma, SigmaTable, TimingKey};
 use super::mc::{self, SamplePoint, Setup};
 use super::stats::{correlation, slowest, spread, Spread};
 use crate::char::arcs::{arcs, Arc, Sense};
-use crate::char::bench::RAMP_START;
 use crate::char::cell::{describe, Cell, KitFiles};
 use crate::char::corner::{self, Corner};
+use crate::char::engine::{policy_step, policy_stop};
 use crate::char::grid::{midpoint, unseen_points};
 use crate::char::measure::{Edge, Thresholds};
 use crate::liberty::interp::lookup;
@@ -256,11 +256,8 @@ impl Runner<'_> {
             output_edge: key.edge,
             slew,
             load,
-            step: (transition / 50.0).min(20e-12),
-            stop: RAMP_START
-                + self.setup.thresholds.input_crossing(input_edge, slew)
-                + 2.0 * (delay.max(0.0) + transition)
-                + 20e-12,
+            step: policy_step(transition),
+            stop: policy_stop(&self.setup.thresholds, input_edge, slew, delay, transition),
         })
     }
 
