@@ -20,7 +20,7 @@ Local variation is written as LVF tables beside the nominal tables of each timin
 |---|---|
 | `OUT` | the library as read, with `ocv_sigma` tables in every group that passed |
 | `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every group and edge, the sigma of delay and of transition in ps and their sample correlation |
-| `OUT` with `.sigma.txt` in place of `.lib` | transients run, and for each group its sigma grid, its worst gate entry and its verdict, then every gate entry with the table value, the direct value, the error and the standard error |
+| `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, and for each group its sigma grid, its worst gate entry and its verdict, then every gate entry with the table value, the direct value, the error and the standard error |
 
 Each group starts from a 4 x 4 sigma grid taken from its nominal indices, ends included. The centre of every interval is then simulated with the same seeds, and where interpolation misses any of its eight entries (delay and transition, early and late, both edges) by more than 1 ps, its slew and load join the axes, up to 8 points an axis. The pass repeats until no centre misses or the axes are full. Sigma points need not be nominal grid points, so each sigma table carries its own indices.
 
