@@ -206,11 +206,17 @@ impl Sides<'_> {
         refusals.push(format!("{name} differs: {first}, {second}"));
     }
 
-    fn simple(&self, name: &str, refusals: &mut Vec<String>) {
+    // A simple attribute must be absent from both or present in both with values that agree.
+    fn compare(
+        &self,
+        name: &str,
+        agree: &dyn Fn(&Simple, &Simple) -> bool,
+        refusals: &mut Vec<String>,
+    ) {
         let first = self.a.simple(name);
         let second = self.b.simple(name);
         let same = match (first, second) {
-            (Some(x), Some(y)) => same_value(&x.value, &y.value),
+            (Some(x), Some(y)) => agree(x, y),
             (None, None) => true,
             _ => false,
         };
@@ -224,28 +230,17 @@ impl Sides<'_> {
         }
     }
 
+    fn simple(&self, name: &str, refusals: &mut Vec<String>) {
+        self.compare(name, &|x, y| same_value(&x.value, &y.value), refusals);
+    }
+
     fn unit(&self, name: &str, base: &str, refusals: &mut Vec<String>) {
-        let first = self.a.simple(name);
-        let second = self.b.simple(name);
-        let same = match (first, second) {
-            (Some(x), Some(y)) => {
-                let size = |simple: &Simple| scale(unquote(&simple.value).trim(), base);
-                match (size(x), size(y)) {
-                    (Some(p), Some(q)) => close(p, q),
-                    _ => same_value(&x.value, &y.value),
-                }
-            }
-            (None, None) => true,
-            _ => false,
+        let size = |simple: &Simple| scale(unquote(&simple.value).trim(), base);
+        let agree = |x: &Simple, y: &Simple| match (size(x), size(y)) {
+            (Some(p), Some(q)) => close(p, q),
+            _ => same_value(&x.value, &y.value),
         };
-        if !same {
-            self.refuse(
-                name,
-                self.describe_simple(first, self.a_file),
-                self.describe_simple(second, self.b_file),
-                refusals,
-            );
-        }
+        self.compare(name, &agree, refusals);
     }
 
     fn capacitive_unit(&self, refusals: &mut Vec<String>) {
