@@ -95,6 +95,29 @@ fn key(slew: f64, load: f64) -> Key {
     (slew.to_bits(), load.to_bits())
 }
 
+// the states that are slowest in at least one of the sets of values, one value a state each
+pub fn slowest_somewhere(sets: &[Vec<f64>], states: usize) -> Vec<bool> {
+    let mut kept = vec![false; states];
+    for values in sets {
+        if let Some((index, _)) = slowest(values) {
+            kept[index] = true;
+        }
+    }
+    kept
+}
+
+// the grid values that enclose a value, one where it lies on the axis
+fn bracket(axis: &[f64], value: f64) -> Option<Vec<f64>> {
+    if axis.contains(&value) {
+        return Some(vec![value]);
+    }
+    let above = axis.partition_point(|&known| known < value);
+    if above == 0 || above == axis.len() {
+        return None;
+    }
+    Some(vec![axis[above - 1], axis[above]])
+}
+
 #[derive(Clone, Copy, Debug)]
 pub struct Measured {
     pub timing: Timing,
@@ -107,6 +130,8 @@ pub struct Group {
     pub arc: Arc,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
+    pub initial_slews: Vec<f64>,
+    pub initial_loads: Vec<f64>,
     checked: HashSet<[u64; 4]>,
     pub limit_reached: bool,
     pub centre_checks: usize,
@@ -226,6 +251,8 @@ impl<'a> Engine<'a> {
                         cell: cell.name.clone(),
                         arc,
                         slews: slews.to_vec(),
+                        initial_slews: slews.to_vec(),
+                        initial_loads: loads.clone(),
                         loads,
                         checked: HashSet::new(),
                         limit_reached: false,
@@ -466,7 +493,10 @@ impl<'a> Engine<'a> {
             if !self.live(group) {
                 continue;
             }
-            for series in group.all_series() {
+            let wanted_series = [Edge::Rise, Edge::Fall]
+                .into_iter()
+                .flat_map(|edge| self.states_at(group, edge, slew, load));
+            for series in wanted_series {
                 let point_key = (series.clone(), key(slew, load));
                 if self.points.contains_key(&point_key) || !seen.insert(point_key) {
                     continue;
@@ -496,7 +526,7 @@ impl<'a> Engine<'a> {
         slew: f64,
         load: f64,
     ) -> Option<(f64, Series)> {
-        let all = group.series(kind.edge());
+        let all = self.states_at(group, kind.edge(), slew, load);
         let mut values = Vec::new();
         for series in &all {
             let measured = self.points.get(&(series.clone(), key(slew, load)))?;
@@ -504,6 +534,43 @@ impl<'a> Engine<'a> {
         }
         let (index, value) = slowest(&values)?;
         Some((value, all[index].clone()))
+    }
+
+    // Every state is simulated on the first grid. Elsewhere only the states that are slowest,
+    // for either table of the edge, at a corner of the enclosing interval of the first grid are
+    // simulated, since a state slowest at none of the corners would have to cross another
+    // state's curve twice within one interval. Where a corner lacks a value every state is
+    // taken.
+    pub fn states_at(&self, group: &Group, edge: Edge, slew: f64, load: f64) -> Vec<Series> {
+        let all = group.series(edge);
+        let (Some(slews), Some(loads)) =
+            (bracket(&group.initial_slews, slew), bracket(&group.initial_loads, load))
+        else {
+            return all;
+        };
+        if slews.len() == 1 && loads.len() == 1 {
+            return all;
+        }
+        let mut tables = Vec::new();
+        for &s in &slews {
+            for &l in &loads {
+                for kind in TABLE_KINDS.iter().filter(|kind| kind.edge() == edge) {
+                    let mut values = Vec::new();
+                    for series in &all {
+                        match self.points.get(&(series.clone(), key(s, l))) {
+                            Some(measured) => values.push(kind.pick(&measured.timing)),
+                            None => return all,
+                        }
+                    }
+                    tables.push(values);
+                }
+            }
+        }
+        let kept = slowest_somewhere(&tables, all.len());
+        all.into_iter()
+            .zip(kept)
+            .filter_map(|(series, kept)| kept.then_some(series))
+            .collect()
     }
 
     pub fn table(&self, group: &Group, kind: TableKind) -> Option<Vec<Vec<f64>>> {
@@ -938,5 +1005,32 @@ mod tests {
         }
         assert_eq!(slowest(&[-3e-12, -1e-12, -2e-12]), Some((1, -1e-12)));
         assert_eq!(slowest(&[]), None);
+    }
+
+    #[test]
+    fn states_slowest_at_any_corner_are_kept() {
+        let low_corner = vec![40e-12, 55e-12, 30e-12];
+        let high_corner = vec![90e-12, 70e-12, 80e-12];
+        assert_eq!(
+            slowest_somewhere(&[low_corner.clone(), high_corner.clone()], 3),
+            [true, true, false]
+        );
+        assert_eq!(
+            slowest_somewhere(&[high_corner, low_corner], 3),
+            [true, true, false]
+        );
+        let reversed = vec![30e-12, 55e-12, 40e-12];
+        assert_eq!(slowest_somewhere(&[reversed], 3), [false, true, false]);
+        assert_eq!(slowest_somewhere(&[], 2), [false, false]);
+    }
+
+    #[test]
+    fn bracket_of_a_value() {
+        let axis = [1.0, 2.0, 4.0];
+        assert_eq!(bracket(&axis, 2.0), Some(vec![2.0]));
+        assert_eq!(bracket(&axis, 3.0), Some(vec![2.0, 4.0]));
+        assert_eq!(bracket(&axis, 1.5), Some(vec![1.0, 2.0]));
+        assert_eq!(bracket(&axis, 0.5), None);
+        assert_eq!(bracket(&axis, 5.0), None);
     }
 }

@@ -42,7 +42,7 @@ The library header is copied at run time from the kit Liberty of the corner: `de
 
 Pins, directions, functions and `three_state` expressions come from the kit Liberty, and the cell netlist from the kit's `sg13g2_stdcell.spice`, included as it is. A DC truth-table run in ngspice checks every input vector before any timing run. Each three-state output is pulled towards mid-rail through 100 kohm in that run. An output that its `three_state` expression turns off must settle within 10% of the swing of mid-rail, and every other output within 10% of the rail that its function asks for.
 
-For each input of an output's function, a side state is an assignment of the other inputs under which the output follows the input and is driven. Every side state is simulated at every point. An input with one sense gets one timing group without `when`, whose tables hold at every point the largest value over its side states, taken for each of the four tables on its own. An input with both senses gets one group a sense, with `when` and `sdf_cond`. Each group has `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`.
+For each input of an output's function, a side state is an assignment of the other inputs under which the output follows the input and is driven. Every side state is simulated at every point of the first grid, the kit template's slews by the cell's load index. At a point that refinement adds, and at the centres, edge midpoints and unseen points that check the tables, only the states that are slowest at a corner of the enclosing interval of the first grid are simulated, taken for either table of the edge. A state that is slowest at none of those corners would have to cross another state's curve twice within one interval. A run that simulated every state everywhere (the char run of the committed sample, read back from its cache) held 2,066 such points, and at each of them the largest value over the kept states equalled the largest over all states. The cut took the char run of the eight cells from 22,121 to 14,849 transients and wrote the same library byte for byte. An input with one sense gets one timing group without `when`, whose tables hold at every point the largest value over its side states, taken for each of the four tables on its own. An input with both senses gets one group a sense, with `when` and `sdf_cond`. Each group has `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`.
 
 | cell | groups |
 |---|---|
