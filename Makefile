@@ -6,15 +6,20 @@ LIBRARY := build/lib/$(CORNER)/kelt_$(CORNER).lib
 KIT_LIBRARY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SIX := sg13g2_a221oi_1,sg13g2_mux2_2,sg13g2_xnor2_1,sg13g2_nand3b_1,sg13g2_buf_8,sg13g2_ebufn_2
 LIBERTY := build/liberty
+SIGMA := build/sigma
+SIGMA_CELL := sg13g2_buf_8
+SIGMA_NAME := kelt_$(CORNER)_buf_8
+PLAYBACK_SLEW := 0.2517
+PLAYBACK_LOAD := 0.5184
 DESIGNS := adder4 mux4_xor
 
-.PHONY: char test unit liberty paths mapping signoff sample sigma
+.PHONY: char test unit liberty paths mapping sigma-gate signoff sample sigma-sample sigma
 
 char:
 	@start=$$SECONDS; cargo build --release --locked; status=$$?; echo "step build: $$((SECONDS - start)) s"; exit $$status
 	@start=$$SECONDS; $(KELT) char --cells $(CELLS) --corner $(CORNER) -o $(LIBRARY); status=$$?; echo "step char: $$((SECONDS - start)) s"; exit $$status
 
-test: char unit paths mapping signoff
+test: char unit paths mapping sigma-gate signoff
 
 unit:
 	@start=$$SECONDS; cargo test --release --locked; status=$$?; echo "step unit tests: $$((SECONDS - start)) s"; exit $$status
@@ -39,11 +44,26 @@ mapping: liberty
 	done; \
 	echo "step mapping: $$((SECONDS - start)) s"
 
+# buf_8's LVF afresh at 200 samples with its gate, and the playback of one stored correlation
+# against 200 samples of other seeds
+sigma-gate: char
+	@start=$$SECONDS; \
+	$(KELT) subset $(LIBRARY) --cells $(SIGMA_CELL) -o $(SIGMA)/$(SIGMA_NAME).lib && \
+	$(KELT) sigma $(SIGMA)/$(SIGMA_NAME).lib --method mc --samples 200 --seed 1 -o $(SIGMA)/$(SIGMA_NAME)_lvf.lib; \
+	status=$$?; cat $(SIGMA)/$(SIGMA_NAME)_lvf.sigma.txt 2>/dev/null; echo "step sigma: $$((SECONDS - start)) s"; \
+	[ $$status -eq 0 ] || exit $$status; \
+	start=$$SECONDS; \
+	$(KELT) playback $(SIGMA)/$(SIGMA_NAME)_lvf.lib --cell $(SIGMA_CELL) --related-pin A --edge rise --slew $(PLAYBACK_SLEW) --load $(PLAYBACK_LOAD) --seed 1001; \
+	status=$$?; echo "step playback: $$((SECONDS - start)) s"; exit $$status
+
 signoff:
 	@start=$$SECONDS; signoff run signoff/kelt.toml; status=$$?; echo "step signoff: $$((SECONDS - start)) s"; exit $$status
 
 sample: char
 	cp $(LIBRARY) samples/kelt_$(CORNER).lib
+
+sigma-sample: sigma-gate
+	cp $(SIGMA)/$(SIGMA_NAME)_lvf.lib $(SIGMA)/$(SIGMA_NAME)_lvf.sigma.txt $(SIGMA)/$(SIGMA_NAME)_lvf.local.csv samples/
 
 # the written cells at 200 samples, outside CI
 sigma: char

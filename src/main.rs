@@ -88,6 +88,39 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Compare one point's stored delay-transition correlation with a run of other seeds
+    Playback {
+        /// Library written by kelt sigma, with its .local.csv beside it
+        lib: PathBuf,
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        related_pin: String,
+        /// Condition of the timing group, where it has one
+        #[arg(long)]
+        when: Option<String>,
+        /// Output edge, rise or fall
+        #[arg(long)]
+        edge: String,
+        /// Input slew in ns, a point of the sigma grid
+        #[arg(long)]
+        slew: f64,
+        /// Load in pF, a point of the sigma grid
+        #[arg(long)]
+        load: f64,
+        /// Seed of the first of 200 samples, outside the table's seeds
+        #[arg(long)]
+        seed: u64,
+        /// Report to write (default: beside the library, ending .playback.txt)
+        #[arg(short, long)]
+        output: Option<PathBuf>,
+        /// Folder for the cache and run folders
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Number of ngspice workers (default: bounded by cores and memory)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// Characterise kit cells with ngspice and write an NLDM library
     Char {
         /// Comma-separated cell names
@@ -156,6 +189,41 @@ fn main() -> ExitCode {
             build,
             workers: jobs,
         }),
+        Command::Playback {
+            lib,
+            cell,
+            related_pin,
+            when,
+            edge,
+            slew,
+            load,
+            seed,
+            output,
+            build,
+            jobs,
+        } => {
+            let edge = match edge.as_str() {
+                "rise" => kelt::char::measure::Edge::Rise,
+                "fall" => kelt::char::measure::Edge::Fall,
+                other => {
+                    eprintln!("kelt playback: edge '{other}' is not rise or fall");
+                    return ExitCode::from(2);
+                }
+            };
+            playback(kelt::sigma::playback::Options {
+                output: output.unwrap_or_else(|| kelt::sigma::playback::default_report(&lib)),
+                library: lib,
+                cell,
+                related_pin,
+                when,
+                edge,
+                slew: slew * 1e-9,
+                load: load * 1e-12,
+                seed,
+                build,
+                workers: jobs,
+            })
+        }
         Command::Char {
             cells,
             corner,
@@ -315,6 +383,24 @@ fn paths(options: kelt::path::timed::Options) -> ExitCode {
     }
 }
 
+fn playback(options: kelt::sigma::playback::Options) -> ExitCode {
+    match kelt::sigma::playback::run(&options) {
+        Ok(outcome) => {
+            eprint!("{}", outcome.report);
+            eprintln!("kelt playback: report in {}", options.output.display());
+            if outcome.passed {
+                ExitCode::SUCCESS
+            } else {
+                ExitCode::from(1)
+            }
+        }
+        Err(error) => {
+            eprintln!("kelt playback: {error}");
+            ExitCode::from(1)
+        }
+    }
+}
+
 fn sigma(options: kelt::sigma::run::Options) -> ExitCode {
     match kelt::sigma::run::run(&options) {
         Ok(summary) => {
@@ -331,7 +417,12 @@ fn sigma(options: kelt::sigma::run::Options) -> ExitCode {
                 summary.transients,
                 summary.report.display()
             );
-            ExitCode::SUCCESS
+            // a group that misses the gate fails the command, after the rest is written
+            if summary.left_out.is_empty() {
+                ExitCode::SUCCESS
+            } else {
+                ExitCode::from(1)
+            }
         }
         Err(error) => {
             eprintln!("kelt sigma: {error}");

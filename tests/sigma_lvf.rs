@@ -174,3 +174,81 @@ fn opensta_reads_the_sigma_tables() {
         );
     }
 }
+
+// The committed LVF sample of sg13g2_buf_8, read by OpenSTA at a point of its sigma grid
+#[test]
+fn opensta_reads_the_committed_lvf_sample() {
+    let path = root().join("samples/kelt_mos_tt_buf_8_lvf.lib");
+    let doc = read(&path).unwrap();
+    let sample = library(&doc, "sample").unwrap();
+    let timing = &sample
+        .cell("sg13g2_buf_8")
+        .unwrap()
+        .pin("X")
+        .unwrap()
+        .timings[0];
+    let entry = |sigma_type: &str| {
+        let table = timing
+            .tables
+            .iter()
+            .find(|table| {
+                table.kind == "ocv_sigma_cell_rise"
+                    && table.sigma_type.as_deref() == Some(sigma_type)
+            })
+            .unwrap();
+        let i = table
+            .index_1
+            .iter()
+            .position(|s| (s - 0.2517e-9).abs() < 1e-15)
+            .unwrap();
+        let j = table
+            .index_2
+            .iter()
+            .position(|l| (l - 0.5184e-12).abs() < 1e-18)
+            .unwrap();
+        table.values[i][j] * 1e9
+    };
+    let (late, early) = (entry("late"), entry("early"));
+    assert!(
+        late != early,
+        "the sample's early and late entries are equal"
+    );
+
+    let folder = scratch("lvf-sample-opensta");
+    fs::write(
+        folder.join("top.v"),
+        "module top (a, x);\n  input a;\n  output x;\n  sg13g2_buf_8 u1 (.A(a), .X(x));\nendmodule\n",
+    )
+    .unwrap();
+    let script = format!(
+        "read_liberty {}\nread_verilog top.v\nlink_design top\nsta::set_pocv_mode normal\nset_input_transition 0.2517 [get_ports a]\nset_load 0.5184 [get_nets x]\nreport_dcalc -from u1/A -to u1/X -digits 8\nreport_dcalc -min -from u1/A -to u1/X -digits 8\n",
+        path.display()
+    );
+    fs::write(folder.join("lvf.tcl"), script).unwrap();
+    let output = Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit", "lvf.tcl"])
+        .current_dir(&folder)
+        .output()
+        .expect("sta must be on PATH");
+    let text = String::from_utf8_lossy(&output.stdout).to_string()
+        + &String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "sta failed:\n{text}");
+    assert!(
+        !text.contains("Warning") && !text.contains("Error"),
+        "sta warned:\n{text}"
+    );
+    let sigmas: Vec<f64> = text
+        .lines()
+        .filter(|line| line.starts_with("Delay sigma(late)"))
+        .map(|line| line.rsplit('=').next().unwrap().trim().parse().unwrap())
+        .collect();
+    assert_eq!(sigmas.len(), 4, "four delay sigmas expected:\n{text}");
+    for (position, expected) in [(0, late), (2, early)] {
+        assert!(
+            (sigmas[position] - expected).abs() < 1e-8,
+            "OpenSTA rise sigma {position} is {} ns, the table {expected} ns:\n{text}",
+            sigmas[position]
+        );
+    }
+    let _ = fs::remove_dir_all(&folder);
+}

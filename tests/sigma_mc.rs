@@ -3,12 +3,12 @@ mod common;
 use std::fs;
 
 use common::{pdk_root, sample, scratch};
-use kelt::char::cell::{describe, KitFiles};
+use kelt::char::cell::{describe, subckt_transistors, KitFiles};
 use kelt::char::corner;
 use kelt::char::engine::{policy_step, policy_stop};
 use kelt::char::measure::{Edge, Timing};
 use kelt::liberty::interp::lookup;
-use kelt::sigma::mc::{run_samples, sample_deck, SamplePoint, Setup};
+use kelt::sigma::mc::{run_direct, run_samples, sample_deck, SamplePoint, Setup, DRAWN_PARAMETERS};
 use kelt::sigma::stats::spread;
 use kelt::spice::Simulator;
 
@@ -85,7 +85,7 @@ fn run_points(name: &str, seed: u64, points: &[SamplePoint]) -> (Vec<Vec<Timing>
         thresholds: sample().thresholds,
         workers: 4,
     };
-    let deck = sample_deck(&setup, &cell, points, Some(seed)).unwrap();
+    let deck = sample_deck(&setup, &cell, points, Some(seed), &[]).unwrap();
     let timings = run_samples(&setup, &cell, points, SAMPLES, seed).unwrap();
     let _ = fs::remove_dir_all(&build);
     (timings, deck)
@@ -177,4 +177,81 @@ fn a_point_alone_sees_the_same_draws() {
             .collect::<Vec<f64>>()
     };
     assert_eq!(delays(&together[1]), delays(&alone[0]));
+}
+
+// The draws are read back from the devices inside the kit's model subckts, so each
+// transistor's drawn width lies near its width in the cell netlist.
+#[test]
+fn direct_runs_print_the_drawn_parameters() {
+    let root = pdk_root();
+    let corner = corner::find("mos_tt").unwrap();
+    let files = KitFiles::new(&root.join("ihp-sg13g2"), corner.kit_liberty);
+    let netlist = fs::read_to_string(&files.netlist).unwrap();
+    let transistors = subckt_transistors(&netlist, "netlist", "sg13g2_buf_8").unwrap();
+    let names: Vec<&str> = transistors.iter().map(|t| t.name.as_str()).collect();
+    assert_eq!(names, ["xn0", "xn1", "xp1", "xp0"]);
+    let kit_doc = kelt::liberty::read(&files.liberty).unwrap();
+    let kit = kelt::liberty::library(&kit_doc, "kit").unwrap();
+    let lef = fs::read_to_string(&files.lef).unwrap();
+    let cell = describe(
+        &kit,
+        "kit",
+        (&lef, "lef"),
+        (&netlist, "netlist"),
+        "sg13g2_buf_8",
+    )
+    .unwrap();
+    let point = &points()[..1];
+
+    let mut runs = Vec::new();
+    for (name, seed) in [
+        ("mc-draws-first", 1),
+        ("mc-draws-again", 1),
+        ("mc-draws-other", 1001),
+    ] {
+        let build = scratch(name);
+        let simulator = Simulator::new(&build).unwrap();
+        let setup = Setup {
+            simulator: &simulator,
+            corner,
+            thresholds: sample().thresholds,
+            workers: 4,
+        };
+        let (timings, draws) = run_direct(&setup, &cell, point, 3, seed, &transistors).unwrap();
+        assert!(run_direct(&setup, &cell, point, 3, seed, &[]).is_err());
+        let _ = fs::remove_dir_all(&build);
+        assert_eq!(timings[0].len(), 3);
+        assert_eq!(draws.len(), 3);
+        runs.push(draws);
+    }
+    assert_eq!(runs[0], runs[1], "the same seeds drew other parameters");
+    assert_ne!(runs[0], runs[2], "other seeds drew the same parameters");
+
+    let drawn_widths = [2.22e-6, 5.92e-6, 8.96e-6, 3.36e-6];
+    for sample in &runs[0] {
+        assert_eq!(sample.len(), 4 * DRAWN_PARAMETERS.len());
+        for (k, width) in drawn_widths.iter().enumerate() {
+            let at = |parameter: &str| {
+                sample[k * DRAWN_PARAMETERS.len()
+                    + DRAWN_PARAMETERS
+                        .iter()
+                        .position(|p| *p == parameter)
+                        .unwrap()]
+            };
+            assert!(
+                (at("w") - width).abs() < 0.01 * width,
+                "w of {} is {}",
+                names[k],
+                at("w")
+            );
+            assert!(
+                (at("l") - 130e-9).abs() < 0.05 * 130e-9,
+                "l of {} is {}",
+                names[k],
+                at("l")
+            );
+            assert!(at("delvto").abs() < 0.05 && at("delvto") != 0.0);
+            assert!((at("factuo") - 1.0).abs() < 0.1 && at("factuo") != 1.0);
+        }
+    }
 }

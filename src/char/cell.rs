@@ -88,6 +88,66 @@ pub fn subckt_ports(text: &str, file: &str, cell: &str) -> Result<Vec<String>, S
     Err(format!("{file}: no .subckt {cell}"))
 }
 
+// a transistor of a cell netlist: its instance name and the kit model it calls
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Transistor {
+    pub name: String,
+    pub model: String,
+}
+
+// Only the kit's low-voltage devices are read, because their mismatch draws are the ones
+// whose parameters kelt prints.
+pub const TRANSISTOR_MODELS: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
+
+pub fn subckt_transistors(text: &str, file: &str, cell: &str) -> Result<Vec<Transistor>, String> {
+    let mut inside = false;
+    let mut found = false;
+    let mut transistors = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else {
+            continue;
+        };
+        if first.eq_ignore_ascii_case(".subckt") {
+            inside = words.get(1) == Some(&cell);
+            found |= inside;
+            continue;
+        }
+        if !inside {
+            continue;
+        }
+        if first.eq_ignore_ascii_case(".ends") {
+            break;
+        }
+        if !first.starts_with(['X', 'x']) {
+            continue;
+        }
+        let model = words
+            .iter()
+            .skip(1)
+            .take_while(|word| !word.contains('='))
+            .last()
+            .ok_or_else(|| format!("{file}:{}: instance without a model", number + 1))?;
+        if !TRANSISTOR_MODELS.contains(model) {
+            return Err(format!(
+                "{file}:{}: {cell} calls {model}, which is not a transistor model kelt reads",
+                number + 1
+            ));
+        }
+        transistors.push(Transistor {
+            name: first.to_lowercase(),
+            model: model.to_string(),
+        });
+    }
+    if !found {
+        return Err(format!("{file}: no .subckt {cell}"));
+    }
+    if transistors.is_empty() {
+        return Err(format!("{file}: {cell} has no transistor"));
+    }
+    Ok(transistors)
+}
+
 pub fn describe(
     library: &view::Library,
     liberty_file: &str,
@@ -204,5 +264,34 @@ mod tests {
             vec!["X", "A", "VDD", "VSS"]
         );
         assert!(subckt_ports(text, "x.spice", "sg13g2_inv_1").is_err());
+    }
+
+    #[test]
+    fn transistors_of_one_subckt() {
+        let text = ".subckt other A\nXN9 a b c d sg13_lv_nmos w=1u\n.ends\n.subckt sg13g2_buf_8 X A VDD VSS\nXN0 net1 A VSS VSS sg13_lv_nmos w=2.22u l=130.00n\nXP0 net1 A VDD VDD sg13_lv_pmos w=3.36u\n.ends\n";
+        let transistors = subckt_transistors(text, "x.spice", "sg13g2_buf_8").unwrap();
+        assert_eq!(
+            transistors,
+            vec![
+                Transistor {
+                    name: "xn0".to_string(),
+                    model: "sg13_lv_nmos".to_string()
+                },
+                Transistor {
+                    name: "xp0".to_string(),
+                    model: "sg13_lv_pmos".to_string()
+                },
+            ]
+        );
+        assert!(subckt_transistors(text, "x.spice", "sg13g2_inv_1")
+            .unwrap_err()
+            .contains("no .subckt sg13g2_inv_1"));
+        let foreign =
+            ".subckt sg13g2_buf_8 X A VDD VSS\nXN0 net1 A VSS VSS sg13_hv_nmos w=1u\n.ends\n";
+        assert!(subckt_transistors(foreign, "x.spice", "sg13g2_buf_8")
+            .unwrap_err()
+            .contains("x.spice:2: sg13g2_buf_8 calls sg13_hv_nmos"));
+        let empty = ".subckt sg13g2_buf_8 X A VDD VSS\n.ends\n";
+        assert!(subckt_transistors(empty, "x.spice", "sg13g2_buf_8").is_err());
     }
 }

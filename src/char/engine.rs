@@ -543,9 +543,10 @@ impl<'a> Engine<'a> {
     // taken.
     pub fn states_at(&self, group: &Group, edge: Edge, slew: f64, load: f64) -> Vec<Series> {
         let all = group.series(edge);
-        let (Some(slews), Some(loads)) =
-            (bracket(&group.initial_slews, slew), bracket(&group.initial_loads, load))
-        else {
+        let (Some(slews), Some(loads)) = (
+            bracket(&group.initial_slews, slew),
+            bracket(&group.initial_loads, load),
+        ) else {
             return all;
         };
         if slews.len() == 1 && loads.len() == 1 {

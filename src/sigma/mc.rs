@@ -1,6 +1,6 @@
 use crate::char::arcs::State;
 use crate::char::bench::RAMP_START;
-use crate::char::cell::Cell;
+use crate::char::cell::{Cell, Transistor};
 use crate::char::corner::Corner;
 use crate::char::deck::{self, number};
 use crate::char::measure::{self, Crossings, Edge, Thresholds, Timing};
@@ -8,6 +8,8 @@ use crate::spice::{self, Job, Simulator};
 
 pub const SAMPLE: &str = include_str!("../../decks/sample.sp");
 pub const SAMPLE_POINT: &str = include_str!("../../decks/sample_point.sp");
+
+pub const DRAWN_PARAMETERS: [&str; 4] = ["delvto", "factuo", "l", "w"];
 
 pub const FEWEST_SAMPLES: usize = 50;
 pub const MOST_SAMPLES: usize = 200;
@@ -47,6 +49,25 @@ fn level_name(pin: &str, end: &str) -> String {
     format!("{end}_{}", pin.to_lowercase())
 }
 
+pub fn draw_name(transistor: &Transistor, parameter: &str) -> String {
+    format!("draw_{}_{parameter}", transistor.name)
+}
+
+// The kit's model subckt holds the device as n followed by the model's name.
+fn draw_lines(transistors: &[Transistor]) -> String {
+    let mut lines = String::new();
+    for transistor in transistors {
+        for parameter in DRAWN_PARAMETERS {
+            let name = draw_name(transistor, parameter);
+            lines.push_str(&format!(
+                "let {name} = @n.xdut.{}.n{}[{parameter}]\nprint {name}\n",
+                transistor.name, transistor.model
+            ));
+        }
+    }
+    lines
+}
+
 // Every input has a ramp source whose start and end levels are parameters, so one deck can
 // drive any arc and side state of the cell from point to point. A seed gives a mismatch
 // sample, and no seed the nominal corner.
@@ -55,6 +76,7 @@ pub fn sample_deck(
     cell: &Cell,
     points: &[SamplePoint],
     seed: Option<u64>,
+    draws: &[Transistor],
 ) -> Result<String, String> {
     let [output] = &cell.outputs[..] else {
         return Err(format!(
@@ -62,12 +84,6 @@ pub fn sample_deck(
             cell.name
         ));
     };
-    if output.three_state.is_some() {
-        return Err(format!(
-            "{}: sigma of three-state outputs is not built yet",
-            cell.name
-        ));
-    }
     let vdd = setup.corner.vdd;
     let thresholds = &setup.thresholds;
     let mut blocks = String::new();
@@ -136,6 +152,9 @@ pub fn sample_deck(
             ],
         )?);
     }
+    if seed.is_some() {
+        blocks.push_str(&draw_lines(draws));
+    }
     let parameters: Vec<String> = cell
         .inputs
         .iter()
@@ -203,7 +222,24 @@ pub fn run_samples(
     seed: u64,
 ) -> Result<Vec<Vec<Timing>>, String> {
     let seeds: Vec<Option<u64>> = (0..samples).map(|k| Some(seed + k as u64)).collect();
-    run_decks(setup, cell, points, &seeds)
+    Ok(run_decks(setup, cell, points, &seeds, &[])?.0)
+}
+
+// As run_samples, and also returns each sample's drawn parameters of every transistor, in the
+// order of the transistors and of DRAWN_PARAMETERS.
+pub fn run_direct(
+    setup: &Setup,
+    cell: &Cell,
+    points: &[SamplePoint],
+    samples: usize,
+    seed: u64,
+    transistors: &[Transistor],
+) -> Result<(Vec<Vec<Timing>>, Vec<Vec<f64>>), String> {
+    if transistors.is_empty() {
+        return Err(format!("{}: no transistor to print draws of", cell.name));
+    }
+    let seeds: Vec<Option<u64>> = (0..samples).map(|k| Some(seed + k as u64)).collect();
+    run_decks(setup, cell, points, &seeds, transistors)
 }
 
 // each point's timing at the nominal corner
@@ -212,7 +248,7 @@ pub fn run_nominal(
     cell: &Cell,
     points: &[SamplePoint],
 ) -> Result<Vec<Timing>, String> {
-    let timings = run_decks(setup, cell, points, &[None])?;
+    let (timings, _) = run_decks(setup, cell, points, &[None], &[])?;
     Ok(timings
         .into_iter()
         .map(|mut timings| timings.remove(0))
@@ -224,7 +260,8 @@ fn run_decks(
     cell: &Cell,
     points: &[SamplePoint],
     seeds: &[Option<u64>],
-) -> Result<Vec<Vec<Timing>>, String> {
+    transistors: &[Transistor],
+) -> Result<(Vec<Vec<Timing>>, Vec<Vec<f64>>), String> {
     for point in points {
         if point.step <= 0.0 || point.stop <= RAMP_START {
             return Err(format!(
@@ -241,7 +278,7 @@ fn run_decks(
     for seed in seeds {
         jobs.push(Job {
             label: format!("{} {}", cell.name, describe(seed)),
-            deck: sample_deck(setup, cell, points, *seed)?,
+            deck: sample_deck(setup, cell, points, *seed, transistors)?,
         });
     }
     let stage = if seeds.iter().all(Option::is_none) {
@@ -251,9 +288,24 @@ fn run_decks(
     };
     let outcomes = spice::run_all(setup.simulator, jobs, setup.workers, "kelt sigma", stage);
     let mut timings = vec![Vec::with_capacity(seeds.len()); points.len()];
+    let mut draws = Vec::new();
     for (seed, outcome) in seeds.iter().zip(outcomes) {
         let outcome =
             outcome.map_err(|error| format!("{} {}: {error}", cell.name, describe(seed)))?;
+        if seed.is_some() && !transistors.is_empty() {
+            let mut drawn = Vec::new();
+            for transistor in transistors {
+                for parameter in DRAWN_PARAMETERS {
+                    let name = draw_name(transistor, parameter);
+                    let value =
+                        outcome.values.get(&name).copied().ok_or_else(|| {
+                            format!("{} {}: no {name}", cell.name, describe(seed))
+                        })?;
+                    drawn.push(value);
+                }
+            }
+            draws.push(drawn);
+        }
         for (j, point) in points.iter().enumerate() {
             let get = |suffix: &str| {
                 outcome
@@ -283,7 +335,7 @@ fn run_decks(
             timings[j].push(timing);
         }
     }
-    Ok(timings)
+    Ok((timings, draws))
 }
 
 #[cfg(test)]

@@ -1,4 +1,5 @@
 pub mod lvf;
 pub mod mc;
+pub mod playback;
 pub mod run;
 pub mod stats;

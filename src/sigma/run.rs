@@ -2,15 +2,16 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use super::lvf::{self, GroupSigma, SigmaTable, TimingKey};
-use super::mc::{self, SamplePoint, Setup};
+use super::mc::{self, SamplePoint, Setup, DRAWN_PARAMETERS};
 use super::stats::{correlation, slowest, spread, Spread};
-use crate::char::arcs::{arcs, Arc, Sense};
-use crate::char::cell::{describe, Cell, KitFiles};
+use crate::char::arcs::{arcs, Arc, Kind, Sense};
+use crate::char::cell::{describe, subckt_transistors, Cell, KitFiles, Transistor};
 use crate::char::corner::{self, Corner};
 use crate::char::engine::{policy_step, policy_stop};
 use crate::char::grid::{midpoint, unseen_points};
 use crate::char::measure::{Edge, Thresholds};
 use crate::liberty::interp::lookup;
+use crate::liberty::scale::format_number;
 use crate::liberty::view::{Library, Table, Timing};
 use crate::liberty::{self, unquote, Document, Statement};
 use crate::spice::Simulator;
@@ -43,7 +44,7 @@ pub struct Measured {
 
 // a point of one group and output edge, in seconds and farads
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-struct PointKey {
+pub(super) struct PointKey {
     group: usize,
     edge: Edge,
     slew: u64,
@@ -51,7 +52,7 @@ struct PointKey {
 }
 
 impl PointKey {
-    fn new(group: usize, edge: Edge, slew: f64, load: f64) -> PointKey {
+    pub(super) fn new(group: usize, edge: Edge, slew: f64, load: f64) -> PointKey {
         PointKey {
             group,
             edge,
@@ -61,12 +62,14 @@ impl PointKey {
     }
 }
 
-struct Group {
-    key: TimingKey,
+pub(super) struct Group {
+    pub(super) key: TimingKey,
     arc: Arc,
     timing: Timing,
-    slews: Vec<f64>,
-    loads: Vec<f64>,
+    pub(super) slews: Vec<f64>,
+    pub(super) loads: Vec<f64>,
+    // the output pin's own capacitance for rise and fall, which the load index includes
+    own: [f64; 2],
 }
 
 pub struct GroupResult {
@@ -129,7 +132,7 @@ pub fn sigma_axis(nominal: &[f64]) -> Vec<f64> {
     axis
 }
 
-fn corner_of(doc: &Document, file: &str) -> Result<&'static Corner, String> {
+pub(super) fn corner_of(doc: &Document, file: &str) -> Result<&'static Corner, String> {
     let comment = doc
         .items
         .iter()
@@ -164,18 +167,53 @@ fn kinds(edge: Edge) -> (&'static str, &'static str) {
     }
 }
 
-fn groups_of(cell: &Cell, library: &Library) -> Result<Vec<Group>, String> {
+// The groups of a cell that kelt sigma builds, and a label for each group that it does not.
+pub(super) fn groups_of(
+    cell: &Cell,
+    library: &Library,
+) -> Result<(Vec<Group>, Vec<String>), String> {
     let written = library
         .cell(&cell.name)
         .ok_or_else(|| format!("no cell {}", cell.name))?;
     let mut groups = Vec::new();
+    let mut not_built = Vec::new();
     for output in &cell.outputs {
         let pin = written
             .pin(&output.name)
             .ok_or_else(|| format!("{}: no pin {}", cell.name, output.name))?;
-        let cell_arcs = arcs(&output.name, &output.function, None);
+        let three_state = output
+            .three_state
+            .as_ref()
+            .map(|(_, expression)| expression);
+        let cell_arcs = arcs(&output.name, &output.function, three_state);
+        let own = if three_state.is_some() {
+            let get = |value: Option<f64>, name: &str| {
+                value.ok_or_else(|| {
+                    format!(
+                        "{}/{}: a three-state output without {name}",
+                        cell.name, output.name
+                    )
+                })
+            };
+            [
+                get(pin.rise_capacitance, "rise_capacitance")?,
+                get(pin.fall_capacitance, "fall_capacitance")?,
+            ]
+        } else {
+            [0.0, 0.0]
+        };
         for timing in &pin.timings {
             let related = unquote(&timing.related_pin);
+            let timing_type = timing.timing_type.as_deref().map(unquote);
+            if let Some(kind @ ("three_state_enable" | "three_state_disable")) =
+                timing_type.as_deref()
+            {
+                not_built.push(format!(
+                    "{}/{} from {related} {kind}: sigma of three-state enable and disable groups",
+                    cell.name, output.name
+                ));
+                continue;
+            }
             let sense = match timing.timing_sense.as_deref() {
                 Some("positive_unate") => Sense::Positive,
                 Some("negative_unate") => Sense::Negative,
@@ -189,7 +227,12 @@ fn groups_of(cell: &Cell, library: &Library) -> Result<Vec<Group>, String> {
             let when = timing.when.as_ref().map(|when| unquote(when));
             let arc = cell_arcs
                 .iter()
-                .find(|arc| arc.input == related && arc.sense == sense && arc.when == when)
+                .find(|arc| {
+                    arc.kind == Kind::Combinational
+                        && arc.input == related
+                        && arc.sense == sense
+                        && arc.when == when
+                })
                 .ok_or_else(|| {
                     format!(
                         "{}/{} from {related}: no arc of the function matches the group",
@@ -211,20 +254,22 @@ fn groups_of(cell: &Cell, library: &Library) -> Result<Vec<Group>, String> {
                 timing: timing.clone(),
                 slews: sigma_axis(&nominal.index_1),
                 loads: sigma_axis(&nominal.index_2),
+                own,
             });
         }
     }
-    Ok(groups)
+    Ok((groups, not_built))
 }
 
-struct Runner<'a> {
-    setup: Setup<'a>,
-    cell: &'a Cell,
-    groups: &'a [Group],
-    samples: usize,
-    seed: u64,
-    measured: BTreeMap<PointKey, Measured>,
-    transients: usize,
+pub(super) struct Runner<'a> {
+    pub(super) setup: Setup<'a>,
+    pub(super) cell: &'a Cell,
+    pub(super) groups: &'a [Group],
+    pub(super) samples: usize,
+    pub(super) seed: u64,
+    pub(super) measured: BTreeMap<PointKey, Measured>,
+    pub(super) transients: usize,
+    pub(super) draws: Vec<Vec<f64>>,
 }
 
 impl Runner<'_> {
@@ -248,6 +293,17 @@ impl Runner<'_> {
         };
         let (delay, transition) = (look(delay_kind)?, look(transition_kind)?.max(1e-12));
         let input_edge = group.arc.input_edge(key.edge);
+        let own = match key.edge {
+            Edge::Rise => group.own[0],
+            Edge::Fall => group.own[1],
+        };
+        let external = load - own;
+        if external <= 0.0 {
+            return Err(format!(
+                "{}/{}: load {load:e} F does not exceed the pin's own {own:e} F",
+                group.key.cell, group.key.pin
+            ));
+        }
         Ok(SamplePoint {
             input: group.arc.input.clone(),
             output: group.arc.output.clone(),
@@ -255,14 +311,19 @@ impl Runner<'_> {
             input_edge,
             output_edge: key.edge,
             slew,
-            load,
+            load: external,
             step: policy_step(transition),
             stop: policy_stop(&self.setup.thresholds, input_edge, slew, delay, transition),
         })
     }
 
-    // Simulates every key not yet measured, with the side state slowest at nominal.
-    fn measure(&mut self, keys: &[PointKey]) -> Result<(), String> {
+    // Simulates every key not yet measured, with the side state slowest at nominal. Direct
+    // runs also print the drawn parameters of the given transistors.
+    pub(super) fn measure(
+        &mut self,
+        keys: &[PointKey],
+        transistors: &[Transistor],
+    ) -> Result<(), String> {
         let mut wanted: Vec<PointKey> = keys
             .iter()
             .filter(|key| !self.measured.contains_key(key))
@@ -310,7 +371,20 @@ impl Runner<'_> {
             points.push(self.sample_point(key, state)?);
         }
 
-        let timings = mc::run_samples(&self.setup, self.cell, &points, self.samples, self.seed)?;
+        let timings = if transistors.is_empty() {
+            mc::run_samples(&self.setup, self.cell, &points, self.samples, self.seed)?
+        } else {
+            let (timings, draws) = mc::run_direct(
+                &self.setup,
+                self.cell,
+                &points,
+                self.samples,
+                self.seed,
+                transistors,
+            )?;
+            self.draws = draws;
+            timings
+        };
         self.transients += points.len() * self.samples;
         for (key, timings) in wanted.iter().zip(timings) {
             let delays: Vec<f64> = timings.iter().map(|timing| timing.delay).collect();
@@ -392,7 +466,49 @@ pub struct Summary {
     pub report: PathBuf,
 }
 
-fn sibling(output: &Path, suffix: &str) -> PathBuf {
+// the kit's Liberty, LEF and netlist of the corner, as kelt char reads them
+pub(super) struct KitViews {
+    library: Library,
+    library_name: String,
+    lef: (String, String),
+    netlist: (String, String),
+}
+
+impl KitViews {
+    pub(super) fn read(simulator: &Simulator, corner: &Corner) -> Result<KitViews, String> {
+        let files = KitFiles::new(&simulator.kit, corner.kit_liberty);
+        let library_name = files.liberty.display().to_string();
+        let doc = liberty::read(&files.liberty).map_err(|error| error.to_string())?;
+        let library = liberty::library(&doc, &library_name).map_err(|error| error.to_string())?;
+        let read = |path: &Path| {
+            std::fs::read_to_string(path)
+                .map(|text| (text, path.display().to_string()))
+                .map_err(|error| format!("{}: {error}", path.display()))
+        };
+        Ok(KitViews {
+            library,
+            library_name,
+            lef: read(&files.lef)?,
+            netlist: read(&files.netlist)?,
+        })
+    }
+
+    pub(super) fn cell(&self, name: &str) -> Result<Cell, String> {
+        describe(
+            &self.library,
+            &self.library_name,
+            (&self.lef.0, &self.lef.1),
+            (&self.netlist.0, &self.netlist.1),
+            name,
+        )
+    }
+
+    pub(super) fn transistors(&self, name: &str) -> Result<Vec<Transistor>, String> {
+        subckt_transistors(&self.netlist.0, &self.netlist.1, name)
+    }
+}
+
+pub(super) fn sibling(output: &Path, suffix: &str) -> PathBuf {
     let stem = output
         .file_stem()
         .map(|stem| stem.to_string_lossy().to_string())
@@ -417,19 +533,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let library = liberty::library(&doc, &file).map_err(|error| error.to_string())?;
 
     let simulator = Simulator::new(&options.build)?;
-    let files = KitFiles::new(&simulator.kit, corner.kit_liberty);
-    let kit_name = files.liberty.display().to_string();
-    let kit_doc = liberty::read(&files.liberty).map_err(|error| error.to_string())?;
-    let kit = liberty::library(&kit_doc, &kit_name).map_err(|error| error.to_string())?;
-    let read = |path: &Path| {
-        std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))
-    };
-    let lef = read(&files.lef)?;
-    let netlist = read(&files.netlist)?;
-    let (lef_name, netlist_name) = (
-        files.lef.display().to_string(),
-        files.netlist.display().to_string(),
-    );
+    let kit = KitViews::read(&simulator, corner)?;
     let thresholds: Thresholds = library.thresholds.clone();
     let workers = options
         .workers
@@ -443,28 +547,20 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         report: sibling(&options.output, ".sigma.txt"),
     };
     let mut written = Vec::new();
-    let mut local = String::from("cell,pin,related_pin,when,edge,slew_ns,load_pf,delay_sigma_ps,transition_sigma_ps,correlation\n");
+    let mut draws = format!(
+        "cell,seed,transistor,model,{}\n",
+        DRAWN_PARAMETERS.join(",")
+    );
+    let mut local = format!("{}\n", super::playback::LOCAL_HEADER);
 
     for written_cell in &library.cells {
-        let cell = describe(
-            &kit,
-            &kit_name,
-            (&lef, &lef_name),
-            (&netlist, &netlist_name),
-            &written_cell.name,
-        )?;
-        if cell
-            .outputs
-            .iter()
-            .any(|output| output.three_state.is_some())
-        {
-            summary.not_built.push(format!(
-                "{}: sigma of cells with a three-state output",
-                cell.name
-            ));
+        let cell = kit.cell(&written_cell.name)?;
+        let (groups, not_built) = groups_of(&cell, &library)?;
+        summary.not_built.extend(not_built);
+        if groups.is_empty() {
             continue;
         }
-        let groups = groups_of(&cell, &library)?;
+        let transistors = kit.transistors(&cell.name)?;
         let mut runner = Runner {
             setup: Setup {
                 simulator: &simulator,
@@ -478,6 +574,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             seed: options.seed,
             measured: BTreeMap::new(),
             transients: 0,
+            draws: Vec::new(),
         };
 
         let mut axes: Vec<(Vec<f64>, Vec<f64>)> = groups
@@ -490,7 +587,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             for (position, (slews, loads)) in axes.iter().enumerate() {
                 keys.extend(runner.grid_keys(position, slews, loads));
             }
-            runner.measure(&keys)?;
+            runner.measure(&keys, &[])?;
 
             // centre of every interval not checked yet
             let mut centres = Vec::new();
@@ -514,7 +611,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             if centres.is_empty() {
                 break;
             }
-            runner.measure(&centres)?;
+            runner.measure(&centres, &[])?;
             checked.extend(&centres);
 
             // judge every centre on the axes it was taken from, then grow them
@@ -560,7 +657,31 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                 }
             }
         }
-        runner.measure(&gate_keys)?;
+        runner.measure(&gate_keys, &transistors)?;
+        if runner.draws.len() != options.samples {
+            return Err(format!(
+                "{}: the direct runs gave draws of {} samples, not {}",
+                cell.name,
+                runner.draws.len(),
+                options.samples
+            ));
+        }
+        for (k, drawn) in runner.draws.iter().enumerate() {
+            for (transistor, values) in transistors.iter().zip(drawn.chunks(DRAWN_PARAMETERS.len()))
+            {
+                draws.push_str(&format!(
+                    "{},{},{},{},{:e},{:e},{:e},{:e}\n",
+                    cell.name,
+                    options.seed + k as u64,
+                    transistor.name,
+                    transistor.model,
+                    values[0],
+                    values[1],
+                    values[2],
+                    values[3]
+                ));
+            }
+        }
 
         for (position, group) in groups.iter().enumerate() {
             let (slews, loads) = &axes[position];
@@ -647,8 +768,8 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                                 group.key.related_pin,
                                 group.key.when.clone().unwrap_or_default(),
                                 edge.word(),
-                                s * 1e9,
-                                l * 1e12,
+                                format_number(s * 1e9, 6),
+                                format_number(l * 1e12, 6),
                                 measured.delay.sigma * 1e12,
                                 measured.transition.sigma * 1e12,
                                 measured.correlation
@@ -684,9 +805,19 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     }
 
     lvf::write(&mut doc, &file, &written)?;
+    doc.items.insert(
+        1,
+        Statement::Comment(crate::liberty::Comment {
+            text: format!(
+                "/* Sigma added by kelt sigma --method {} --samples {} --seed {} */",
+                options.method, options.samples, options.seed
+            ),
+            line: 0,
+        }),
+    );
     if options.samples != GATED_SAMPLES {
         doc.items.insert(
-            1,
+            2,
             Statement::Comment(crate::liberty::Comment {
                 text: format!(
                     "/* Sigma from {} samples, fewer than the {GATED_SAMPLES} that the gate judges, so its figures are printed unjudged. */",
@@ -697,6 +828,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         );
     }
     crate::files::write_atomically(&sibling(&options.output, ".local.csv"), &local)?;
+    crate::files::write_atomically(&sibling(&options.output, ".draws.csv"), &draws)?;
     crate::files::write_atomically(&summary.report, &report(&summary, options))?;
     crate::files::write_atomically(&options.output, &liberty::write(&doc))?;
     Ok(summary)
@@ -790,6 +922,67 @@ mod tests {
     fn gate_needs_values() {
         assert!(gate(&[], 200).is_err());
         assert!(gate(&[entry(f64::NAN, 10e-12)], 200).is_err());
+    }
+
+    // The sample deck's capacitor is the load index less Z's own capacitance of that edge,
+    // 6.72258 - 5.72258 fF for rise and 6.72258 - 5.12814 fF for fall in the committed sample.
+    #[test]
+    fn three_state_points_take_the_load_less_the_pin_capacitance() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("samples/kelt_mos_tt.lib");
+        let doc = liberty::read(&path).unwrap();
+        let library = liberty::library(&doc, "sample").unwrap();
+        let build = std::env::temp_dir().join(format!("kelt-sigma-own-{}", std::process::id()));
+        let simulator = Simulator::new(&build).unwrap();
+        let corner = corner::find("mos_tt").unwrap();
+        let kit = KitViews::read(&simulator, corner).unwrap();
+        let cell = kit.cell("sg13g2_ebufn_2").unwrap();
+        let (groups, not_built) = groups_of(&cell, &library).unwrap();
+        assert_eq!(groups.len(), 1);
+        assert_eq!(groups[0].key.related_pin, "A");
+        assert_eq!(not_built.len(), 2);
+        assert_eq!(
+            groups[0].arc.rise_states,
+            vec![vec![("TE_B".to_string(), false)]]
+        );
+        let runner = Runner {
+            setup: Setup {
+                simulator: &simulator,
+                corner,
+                thresholds: library.thresholds.clone(),
+                workers: 1,
+            },
+            cell: &cell,
+            groups: &groups,
+            samples: 200,
+            seed: 1,
+            measured: BTreeMap::new(),
+            transients: 0,
+            draws: Vec::new(),
+        };
+        let (slew, load) = (groups[0].slews[0], groups[0].loads[0]);
+        assert!((load - 6.72258e-15).abs() < 1e-20);
+        let rise = runner
+            .sample_point(&PointKey::new(0, Edge::Rise, slew, load), Vec::new())
+            .unwrap();
+        let fall = runner
+            .sample_point(&PointKey::new(0, Edge::Fall, slew, load), Vec::new())
+            .unwrap();
+        assert!(
+            (rise.load - 1.0e-15).abs() < 1e-20,
+            "rise load {}",
+            rise.load
+        );
+        assert!(
+            (fall.load - 1.59444e-15).abs() < 1e-20,
+            "fall load {}",
+            fall.load
+        );
+        let too_light =
+            runner.sample_point(&PointKey::new(0, Edge::Rise, slew, 5.0e-15), Vec::new());
+        assert!(too_light
+            .unwrap_err()
+            .contains("does not exceed the pin's own"));
+        let _ = std::fs::remove_dir_all(&build);
     }
 
     #[test]

@@ -1,0 +1,379 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use super::mc::Setup;
+use super::run::{corner_of, groups_of, sibling, KitViews, PointKey, Runner};
+use crate::char::measure::Edge;
+use crate::liberty::scale::format_number;
+use crate::liberty::{self, Statement};
+use crate::spice::Simulator;
+
+// The replayed correlation must lie within this many standard errors of the stored one.
+pub const STANDARD_ERRORS: f64 = 3.0;
+pub const PLAYBACK_SAMPLES: usize = 200;
+
+pub struct Options {
+    pub library: PathBuf,
+    pub cell: String,
+    pub related_pin: String,
+    pub when: Option<String>,
+    pub edge: Edge,
+    pub slew: f64,
+    pub load: f64,
+    pub seed: u64,
+    pub output: PathBuf,
+    pub build: PathBuf,
+    pub workers: Option<usize>,
+}
+
+// one line of LIB.local.csv, in seconds and farads
+#[derive(Clone, Debug, PartialEq)]
+pub struct LocalRow {
+    pub line: usize,
+    pub cell: String,
+    pub pin: String,
+    pub related_pin: String,
+    pub when: String,
+    pub edge: Edge,
+    pub slew: f64,
+    pub load: f64,
+    pub delay_sigma: f64,
+    pub transition_sigma: f64,
+    pub correlation: f64,
+}
+
+pub const LOCAL_HEADER: &str =
+    "cell,pin,related_pin,when,edge,slew_ns,load_pf,delay_sigma_ps,transition_sigma_ps,correlation";
+
+pub fn read_local(text: &str, file: &str) -> Result<Vec<LocalRow>, String> {
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, header)) if header == LOCAL_HEADER => {}
+        _ => return Err(format!("{file}:1: the header is not {LOCAL_HEADER}")),
+    }
+    let mut rows = Vec::new();
+    for (index, line) in lines {
+        let number = index + 1;
+        let fields: Vec<&str> = line.split(',').collect();
+        let [cell, pin, related_pin, when, edge, slew, load, delay, transition, correlation] =
+            fields[..]
+        else {
+            return Err(format!(
+                "{file}:{number}: {} fields where the header has 10",
+                fields.len()
+            ));
+        };
+        let value = |text: &str, name: &str| -> Result<f64, String> {
+            text.parse::<f64>()
+                .ok()
+                .filter(|value| value.is_finite())
+                .ok_or_else(|| format!("{file}:{number}: {name} '{text}' is not a number"))
+        };
+        let edge = match edge {
+            "rise" => Edge::Rise,
+            "fall" => Edge::Fall,
+            other => {
+                return Err(format!(
+                    "{file}:{number}: edge '{other}' is not rise or fall"
+                ))
+            }
+        };
+        let correlation = value(correlation, "correlation")?;
+        if !(-1.0..=1.0).contains(&correlation) {
+            return Err(format!(
+                "{file}:{number}: correlation {correlation} lies outside -1 to 1"
+            ));
+        }
+        rows.push(LocalRow {
+            line: number,
+            cell: cell.to_string(),
+            pin: pin.to_string(),
+            related_pin: related_pin.to_string(),
+            when: when.to_string(),
+            edge,
+            slew: value(slew, "slew_ns")? * 1e-9,
+            load: value(load, "load_pf")? * 1e-12,
+            delay_sigma: value(delay, "delay_sigma_ps")? * 1e-12,
+            transition_sigma: value(transition, "transition_sigma_ps")? * 1e-12,
+            correlation,
+        });
+    }
+    if rows.is_empty() {
+        return Err(format!("{file}: no rows"));
+    }
+    Ok(rows)
+}
+
+fn close(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
+}
+
+pub fn find_row<'a>(rows: &'a [LocalRow], options: &Options) -> Result<&'a LocalRow, String> {
+    let when = options.when.clone().unwrap_or_default();
+    rows.iter()
+        .find(|row| {
+            row.cell == options.cell
+                && row.related_pin == options.related_pin
+                && row.when == when
+                && row.edge == options.edge
+                && close(row.slew, options.slew)
+                && close(row.load, options.load)
+        })
+        .ok_or_else(|| {
+            format!(
+                "no row for {} from {}{} {} at {} ns and {} pF",
+                options.cell,
+                options.related_pin,
+                if when.is_empty() {
+                    String::new()
+                } else {
+                    format!(" when {when}")
+                },
+                options.edge.word(),
+                options.slew * 1e9,
+                options.load * 1e12
+            )
+        })
+}
+
+// The samples and first seed of the stored table, from the comment that kelt sigma writes.
+pub fn table_seeds(doc: &liberty::Document, file: &str) -> Result<(usize, u64), String> {
+    let text = doc
+        .items
+        .iter()
+        .find_map(|item| match item {
+            Statement::Comment(comment) if comment.text.contains("by kelt sigma") => {
+                Some(comment.text.as_str())
+            }
+            _ => None,
+        })
+        .ok_or_else(|| format!("{file}: no comment from kelt sigma names its seeds"))?;
+    let after = |flag: &str| -> Result<u64, String> {
+        text.split_whitespace()
+            .skip_while(|word| *word != flag)
+            .nth(1)
+            .and_then(|word| word.parse().ok())
+            .ok_or_else(|| format!("{file}: the kelt sigma comment gives no {flag}"))
+    };
+    Ok((after("--samples")? as usize, after("--seed")?))
+}
+
+pub fn seeds_overlap(first: (u64, usize), second: (u64, usize)) -> bool {
+    let end = |(seed, count): (u64, usize)| seed + count as u64;
+    first.0 < end(second) && second.0 < end(first)
+}
+
+// Fisher's z of a correlation has a standard error of 1 / sqrt(n - 3) whatever the
+// correlation, so two independent sets are compared through the difference of their z.
+pub fn correlation_bound(stored_samples: usize, replayed_samples: usize) -> f64 {
+    let variance = |n: usize| 1.0 / (n as f64 - 3.0);
+    STANDARD_ERRORS * (variance(stored_samples) + variance(replayed_samples)).sqrt()
+}
+
+pub fn fisher_z(correlation: f64) -> f64 {
+    correlation.clamp(-1.0 + 1e-12, 1.0 - 1e-12).atanh()
+}
+
+pub struct Outcome {
+    pub row: LocalRow,
+    pub replayed_delay_sigma: f64,
+    pub replayed_transition_sigma: f64,
+    pub replayed_correlation: f64,
+    pub difference: f64,
+    pub bound: f64,
+    pub passed: bool,
+    pub report: String,
+}
+
+pub fn run(options: &Options) -> Result<Outcome, String> {
+    let file = options.library.display().to_string();
+    let doc = liberty::read(&options.library).map_err(|error| error.to_string())?;
+    let corner = corner_of(&doc, &file)?;
+    let (stored_samples, stored_seed) = table_seeds(&doc, &file)?;
+    if seeds_overlap(
+        (stored_seed, stored_samples),
+        (options.seed, PLAYBACK_SAMPLES),
+    ) {
+        return Err(format!(
+            "seeds {} to {} overlap the table's {} to {}, and a run with the table's own seeds would only reproduce it",
+            options.seed,
+            options.seed + PLAYBACK_SAMPLES as u64 - 1,
+            stored_seed,
+            stored_seed + stored_samples as u64 - 1
+        ));
+    }
+    let local_path = sibling(&options.library, ".local.csv");
+    let local_name = local_path.display().to_string();
+    let local =
+        std::fs::read_to_string(&local_path).map_err(|error| format!("{local_name}: {error}"))?;
+    let rows = read_local(&local, &local_name)?;
+    let row = find_row(&rows, options).map_err(|error| format!("{local_name}: {error}"))?;
+
+    let library = liberty::library(&doc, &file).map_err(|error| error.to_string())?;
+    let simulator = Simulator::new(&options.build)?;
+    let kit = KitViews::read(&simulator, corner)?;
+    let cell = kit.cell(&row.cell)?;
+    let (groups, _) = groups_of(&cell, &library)?;
+    let position = groups
+        .iter()
+        .position(|group| {
+            group.key.pin == row.pin
+                && group.key.related_pin == row.related_pin
+                && group.key.when.clone().unwrap_or_default() == row.when
+        })
+        .ok_or_else(|| format!("{file}: no timing group for {local_name} line {}", row.line))?;
+    let mut runner = Runner {
+        setup: Setup {
+            simulator: &simulator,
+            corner,
+            thresholds: library.thresholds.clone(),
+            workers: options
+                .workers
+                .unwrap_or_else(crate::spice::pool::default_workers),
+        },
+        cell: &cell,
+        groups: &groups,
+        samples: PLAYBACK_SAMPLES,
+        seed: options.seed,
+        measured: BTreeMap::new(),
+        transients: 0,
+        draws: Vec::new(),
+    };
+    let key = PointKey::new(position, row.edge, row.slew, row.load);
+    runner.measure(&[key], &[])?;
+    let measured = runner.measured[&key];
+
+    let difference = (fisher_z(measured.correlation) - fisher_z(row.correlation)).abs();
+    let bound = correlation_bound(stored_samples, PLAYBACK_SAMPLES);
+    let passed = difference <= bound;
+    let report = format!(
+        "command        kelt playback {} --cell {} --related-pin {}{} --edge {} --slew {} --load {} --seed {}\n\
+         row            {local_name} line {}\n\
+         stored         {} samples from seed {}\n\
+         replayed       {PLAYBACK_SAMPLES} samples from seed {}, {} transients\n\
+         correlation    stored {:.4}, replayed {:.4}, Fisher z apart {:.4}, bound {:.4} ({STANDARD_ERRORS} standard errors), {}\n\
+         delay sigma    stored {:.4} ps, replayed {:.4} ps, not judged\n\
+         transition sigma stored {:.4} ps, replayed {:.4} ps, not judged\n",
+        options.library.display(),
+        options.cell,
+        options.related_pin,
+        options
+            .when
+            .as_ref()
+            .map(|when| format!(" --when {when}"))
+            .unwrap_or_default(),
+        options.edge.word(),
+        format_number(options.slew * 1e9, 6),
+        format_number(options.load * 1e12, 6),
+        options.seed,
+        row.line,
+        stored_samples,
+        stored_seed,
+        options.seed,
+        runner.transients,
+        row.correlation,
+        measured.correlation,
+        difference,
+        bound,
+        if passed { "pass" } else { "fail" },
+        row.delay_sigma * 1e12,
+        measured.delay.sigma * 1e12,
+        row.transition_sigma * 1e12,
+        measured.transition.sigma * 1e12,
+    );
+    crate::files::write_atomically(&options.output, &report)?;
+    Ok(Outcome {
+        row: row.clone(),
+        replayed_delay_sigma: measured.delay.sigma,
+        replayed_transition_sigma: measured.transition.sigma,
+        replayed_correlation: measured.correlation,
+        difference,
+        bound,
+        passed,
+        report,
+    })
+}
+
+pub fn default_report(library: &Path) -> PathBuf {
+    sibling(library, ".playback.txt")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const ROW: &str = "sg13g2_buf_8,X,A,,rise,0.0966,0.0324,1.2,0.8,0.9";
+
+    fn options(slew: f64, edge: Edge) -> Options {
+        Options {
+            library: PathBuf::from("x.lib"),
+            cell: "sg13g2_buf_8".to_string(),
+            related_pin: "A".to_string(),
+            when: None,
+            edge,
+            slew,
+            load: 0.0324e-12,
+            seed: 1001,
+            output: PathBuf::from("x.txt"),
+            build: PathBuf::from("build"),
+            workers: None,
+        }
+    }
+
+    #[test]
+    fn rows_read_in_seconds_and_farads() {
+        let rows = read_local(&format!("{LOCAL_HEADER}\n{ROW}\n"), "x.csv").unwrap();
+        assert_eq!(rows.len(), 1);
+        assert!((rows[0].slew - 0.0966e-9).abs() < 1e-21);
+        assert!((rows[0].delay_sigma - 1.2e-12).abs() < 1e-24);
+        assert_eq!(rows[0].line, 2);
+        assert!(find_row(&rows, &options(0.0966e-9, Edge::Rise)).is_ok());
+        assert!(find_row(&rows, &options(0.0966e-9, Edge::Fall)).is_err());
+        assert!(find_row(&rows, &options(0.0967e-9, Edge::Rise)).is_err());
+    }
+
+    #[test]
+    fn garbled_local_files_fail_with_their_line() {
+        let bad = |row: &str| read_local(&format!("{LOCAL_HEADER}\n{ROW}\n{row}\n"), "x.csv");
+        assert!(bad("sg13g2_buf_8,X,A,,rise,0.0966,0.0324,1.2,0.8")
+            .unwrap_err()
+            .starts_with("x.csv:3: 9 fields"));
+        assert!(bad("sg13g2_buf_8,X,A,,rise,0.0966,0.0324,1.2,0.8,abc")
+            .unwrap_err()
+            .contains("x.csv:3: correlation 'abc'"));
+        assert!(bad("sg13g2_buf_8,X,A,,up,0.0966,0.0324,1.2,0.8,0.9")
+            .unwrap_err()
+            .contains("x.csv:3: edge 'up'"));
+        assert!(bad("sg13g2_buf_8,X,A,,rise,0.0966,0.0324,1.2,0.8,1.01")
+            .unwrap_err()
+            .contains("outside -1 to 1"));
+        assert!(read_local("cell,pin\n", "x.csv")
+            .unwrap_err()
+            .starts_with("x.csv:1:"));
+        assert!(read_local(&format!("{LOCAL_HEADER}\n"), "x.csv").is_err());
+        assert!(read_local("", "x.csv").is_err());
+    }
+
+    #[test]
+    fn bound_of_three_standard_errors() {
+        let bound = correlation_bound(200, 200);
+        assert!((bound - 3.0 * (2.0f64 / 197.0).sqrt()).abs() < 1e-12);
+        let stored = 0.9;
+        let just_inside = (fisher_z(stored) + 0.999 * bound).tanh();
+        let just_outside = (fisher_z(stored) + 1.001 * bound).tanh();
+        assert!((fisher_z(just_inside) - fisher_z(stored)).abs() <= bound);
+        assert!((fisher_z(just_outside) - fisher_z(stored)).abs() > bound);
+        let below = (fisher_z(stored) - 1.001 * bound).tanh();
+        assert!((fisher_z(below) - fisher_z(stored)).abs() > bound);
+        // a flipped sign is far outside
+        assert!((fisher_z(-stored) - fisher_z(stored)).abs() > 5.0 * bound);
+    }
+
+    #[test]
+    fn seed_ranges_that_overlap() {
+        assert!(seeds_overlap((1, 200), (200, 200)));
+        assert!(seeds_overlap((200, 200), (1, 200)));
+        assert!(!seeds_overlap((1, 200), (201, 200)));
+        assert!(!seeds_overlap((201, 200), (1, 200)));
+    }
+}

@@ -1,6 +1,6 @@
 # Sigma and LVF
 
-Local variation is written as LVF tables beside the nominal tables of each timing group. `kelt sigma --method mc` takes a library written by `kelt char`, simulates fixed-seed Monte Carlo samples of each cell with the corner's mismatch models, and writes early and late sigma for every combinational timing group. The three-state cell sg13g2_ebufn_2, the sensitivity method and the CI step are not built, and they stand on `signoff/pending` as `project:sigma-mc`, `project:sigma-sensitivity` and `project:sigma-gate`.
+Local variation is written as LVF tables beside the nominal tables of each timing group. `kelt sigma --method mc` takes a library written by `kelt char`, simulates fixed-seed Monte Carlo samples of each cell with the corner's mismatch models, and writes early and late sigma for every combinational timing group, the A to Z group of the three-state buffer sg13g2_ebufn_2 included. `kelt playback` checks one stored delay-transition correlation against a run of other seeds. The enable and disable groups of sg13g2_ebufn_2 and the sensitivity method are not built, and they stand on `signoff/pending` as `project:sigma-mc` and `project:sigma-sensitivity`.
 
 ## kelt sigma
 
@@ -21,6 +21,9 @@ Local variation is written as LVF tables beside the nominal tables of each timin
 | `OUT` | the library as read, with `ocv_sigma` tables in every group that passed |
 | `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every group and edge, the sigma of delay and of transition in ps and their sample correlation |
 | `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, and for each group its sigma grid, its worst gate entry and its verdict, then every gate entry with the table value, the direct value, the error and the standard error |
+| `OUT` with `.draws.csv` in place of `.lib` | for every sample of the gate's direct runs, each transistor's drawn `delvto` in V, `factuo`, `l` and `w` in m |
+
+The written library gains a second opening comment, `Sigma added by kelt sigma --method mc --samples N --seed S`, from which `kelt playback` reads the table's seeds.
 
 Each group starts from a 4 x 4 sigma grid taken from its nominal indices, ends included. The centre of every interval is then simulated with the same seeds, and where interpolation misses any of its eight entries (delay and transition, early and late, both edges) by more than 1 ps, its slew and load join the axes, up to 8 points an axis. The pass repeats until no centre misses or the axes are full. Sigma points need not be nominal grid points, so each sigma table carries its own indices.
 
@@ -28,9 +31,12 @@ The gate simulates, with the same seeds, the points at one third of an interval 
 
 | exit code | meaning |
 |---|---|
-| 0 | the library was written; groups left out are named on standard error |
+| 0 | the library was written with sigma for every group that kelt sigma builds |
+| 1 | the library was written without the groups that missed the gate, which are named on standard error and in the report |
 | 1 | nothing was written: a sample count outside 50 to 200, an unknown or unbuilt method, a missing or garbled library, a library not written by `kelt char`, or a failed run |
 | 2 | a command-line error |
+
+Groups that kelt sigma does not build, the enable and disable groups of a three-state output, are named on standard error and in the report as not built and do not change the exit code.
 
 ## Statistics
 
@@ -44,15 +50,39 @@ The gate simulates, with the same seeds, the points at one third of an interval 
 
 The factor of two makes early and late equal to sigma for a Gaussian, and early squared plus late squared is always twice sigma squared. A set with a long upper tail has late above early. Where a timing group has no `when`, each sigma point takes the side state that is slowest at nominal.
 
-## First run
+## In CI
 
-`kelt sigma` on the sg13g2_buf_8 subset of the committed sample, with 200 samples from seed 1 on six workers and commit 51f1e1d, ran 20,000 transients in 7 min 23 s (0.116 s of CPU time a transient). Refinement took the A to X group from 4 x 4 to 5 x 5. At the gate's five points the worst entry was rise delay late at 0.0963 ns and 32.0 fF, 1.560 ps in the table against 1.261 ps in the direct run (standard error 0.095 ps), so the group passed. The full library of `make sigma` has not been built.
+`make sigma-gate` takes the sg13g2_buf_8 subset of the library that CI has just written, builds its LVF afresh with 200 samples from seed 1 and the gate, and fails when the group misses. signoff's `[[rebuilt]]` compares the result with `samples/kelt_mos_tt_buf_8_lvf.lib`, which `make sigma-sample` copies together with its report `samples/kelt_mos_tt_buf_8_lvf.sigma.txt` and its `.local.csv`. The step then runs `kelt playback` on rise at 0.2517 ns and 0.5184 pF with seeds 1001 to 1200, against the table's 1 to 200.
+
+The committed sample has a 5 x 5 sigma grid, refined once from 4 x 4, and took 20,000 transients, 100 a sample deck. Its worst gate entry is rise delay late at 0.0963 ns and 32.0 fF, 1.560 ps in the table against 1.261 ps in the direct run (standard error 0.095 ps). The playback found a correlation of 0.8959 against the stored 0.8649, 0.139 apart in Fisher's z where 0.302 is allowed. The step's time on two cores is in the report.
 
 ## Sample decks
 
-A Monte Carlo sample is one deck from `decks/sample.sp`, holding one instance of the cell with the corner's `_mismatch` model section and `.option seed=S+k` for sample k. Every input is driven by a ramp source whose start and end levels are parameters, so the points of every arc, side state and edge follow one another through `alterparam` and `reset` (`decks/sample_point.sp`). ngspice draws each transistor's mismatch once a run, and `reset` keeps the draw, so every point of a deck sees the same sample. A point's maximum step and stop time come from the nominal tables as in `kelt char`. A sample whose measurement fails fails the run, and the sample count is never reduced. Cells with a three-state output are refused for now. `sigma_mc::a_point_alone_sees_the_same_draws` shows that a point simulated alone with seed 7 gets the same 12 delays as in a deck that holds another point before it, so midpoints and gate points can share the seeds of the grid.
+A Monte Carlo sample is one deck from `decks/sample.sp`, holding one instance of the cell with the corner's `_mismatch` model section and `.option seed=S+k` for sample k. Every input is driven by a ramp source whose start and end levels are parameters, so the points of every arc, side state and edge follow one another through `alterparam` and `reset` (`decks/sample_point.sp`). ngspice draws each transistor's mismatch once a run, and `reset` keeps the draw, so every point of a deck sees the same sample. A point's maximum step and stop time come from the nominal tables as in `kelt char`. A sample whose measurement fails fails the run, and the sample count is never reduced. `sigma_mc::a_point_alone_sees_the_same_draws` shows that a point simulated alone with seed 7 gets the same 12 delays as in a deck that holds another point before it, so midpoints and gate points can share the seeds of the grid.
 
 `sigma_mc::seeds_fix_the_draws` runs 12 samples of sg13g2_buf_8 A to X rising at two points three times in separate build folders. Two runs with seed 1 give identical delays, seed 1001 gives other delays, and the mean lies within 5% of the nominal table (89.62 ps against 89.84 ps at 0.0966 ns and 24.3 fF, as printed by `cargo test --release --test sigma_mc -- --nocapture` on commit a0cd45d).
+
+The gate's direct runs also print each transistor's drawn parameters. The cell's transistors are the `X` instances of its subckt in the kit netlist that call `sg13_lv_nmos` or `sg13_lv_pmos`, and the kit's model subckt holds the device as `nsg13_lv_nmos` or `nsg13_lv_pmos`, so the deck ends with `let draw_xn0_delvto = @n.xdut.xn0.nsg13_lv_nmos[delvto]` and `print draw_xn0_delvto` for each transistor and parameter. A sample that does not print every value fails the run. `sigma_mc::direct_runs_print_the_drawn_parameters` reads the four transistors of sg13g2_buf_8 for three samples, finds identical draws for one seed and other draws for another, and each drawn width within 1% of the netlist's.
+
+## Three-state outputs
+
+The tables of a three-state output are indexed by the external load plus the pin's own capacitance of that edge, as `kelt char` writes them, so a sample point's capacitor is the load index less `rise_capacitance` or `fall_capacitance`. A point whose load does not exceed the pin's own capacitance fails the run. The side input that enables the output (TE_B low for sg13g2_ebufn_2) is part of the arc's side state. `sigma::run::tests::three_state_points_take_the_load_less_the_pin_capacitance` checks the capacitor of the first sigma point of sg13g2_ebufn_2 A to Z in the committed sample, 1.0 fF for rise and 1.59444 fF for fall at a load index of 6.72258 fF.
+
+## Playback
+
+    kelt playback build/sigma/kelt_mos_tt_buf_8_lvf.lib --cell sg13g2_buf_8 --related-pin A --edge rise --slew 0.2517 --load 0.5184 --seed 1001
+
+| option | meaning | default |
+|---|---|---|
+| `LIB` | library written by `kelt sigma`, with its `.local.csv` beside it | required |
+| `--cell`, `--related-pin`, `--when` | the timing group; `--when` only where the group has one | required, `--when` none |
+| `--edge rise` or `fall` | output edge | required |
+| `--slew NS`, `--load PF` | a point of the sigma grid, as written in `.local.csv` | required |
+| `--seed S` | seed of the first of 200 samples | required |
+| `-o, --output FILE` | report | `LIB` with `.playback.txt` in place of `.lib` |
+| `--build DIR`, `--jobs N` | as for `kelt sigma` | `build`, cores |
+
+The command simulates the point with 200 samples from seed S, taking the side state that is slowest at nominal as `kelt sigma` does, and compares the sample correlation of delay and transition with the stored one. Seeds that overlap the table's are refused, because a run with the table's own seeds would reproduce it exactly. Fisher's z of a correlation from n samples has a standard error of 1 over the square root of n - 3 whatever the correlation, so the two z values must lie within 3 standard errors of their difference, 0.302 for 200 samples each. The report also prints both runs' sigma of delay and of transition, unjudged. The command exits with 0 on a pass, 1 on a miss or an error, and 2 on a command-line error. A `.local.csv` with a wrong header, a row whose field count, number, edge or correlation is wrong, or no rows is refused with the file and line.
 
 ## LVF output
 
