@@ -26,7 +26,9 @@ not built yet names the row of ``signoff/pending`` that holds it open.
        ``sigma_type``.
      - ``sigma_lvf::early_and_late_read_back_by_sigma_type``, which catches
        ``tests/faults/early_late_swap.patch`` under signoff's ``faults``
-       check. ``kelt sigma`` itself stands as ``project:sigma-mc``.
+       check. ``sigma_lvf::opensta_reads_the_committed_lvf_sample`` shows
+       OpenSTA taking the late table for max and the early one for min from
+       the sample that CI rebuilds.
    * - R2
      - A percentile estimate of sigma has a relative standard error of 0.145 at
        N = 100, so a correct model misses the 10% path gate for about 40% of
@@ -34,8 +36,9 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - high
      - Sigma is the sample standard deviation, and early and late the lower
        and upper semi-deviations scaled by two.
-     - ``sigma::stats`` tests against hand values. The Monte Carlo runs that
-       feed it stand as ``project:sigma-mc``.
+     - ``sigma::stats`` tests against hand values. Each gate entry of the
+       sigma report, as in ``samples/kelt_mos_tt_buf_8_lvf.sigma.txt``,
+       prints its standard error.
    * - R3
      - Global sensitivity through length and threshold gives 2.8 ps where Monte
        Carlo gives 23 ps on sg13g2_buf_8.
@@ -129,8 +132,12 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - ``set rndseed`` redraws on every reset, and one added instance shifts
        every later draw.
      - high
-     - Monte Carlo decks will set ``.option seed`` and hold one cell instance.
-     - Not built. Stands as ``project:sigma-mc``.
+     - Monte Carlo decks set ``.option seed`` and hold one cell instance.
+       Table and gate share N = 200 and the seeds.
+     - ``sigma_mc::seeds_fix_the_draws`` (one seed twice gives identical
+       delays, another seed others), ``sigma_mc::a_point_alone_sees_the_same_draws``
+       and the deck checks in the same test. ``make sigma-gate`` in CI
+       builds sg13g2_buf_8 with the gate on every landing.
    * - R13
      - Local sensitivity costs 1 + 4T runs a point, 49 for sg13g2_mux2_2.
      - medium
@@ -159,7 +166,11 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - high
      - The sensitivity model will be judged on the direct runs' own draws,
        and only Monte Carlo tables built with N = 200 are gated.
-     - Not built. Stands as ``project:sigma-gate``.
+     - Monte Carlo half: ``sigma::run::tests::gate_judges_only_full_sample_counts``,
+       and the direct runs write each transistor's drawn ``delvto``,
+       ``factuo``, ``l`` and ``w`` to ``.draws.csv``
+       (``sigma_mc::direct_runs_print_the_drawn_parameters``). The
+       sensitivity half stands as ``project:sigma-sensitivity``.
    * - R17
      - Yosys ``abc -liberty`` stops on a 4-bit adder with the six cells, which
        lack an inverter and a two-input NAND.
@@ -188,14 +199,20 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - medium
      - Each parameter sigma will be compared with ngspice's own draws, and the
        files beside the library played back against independent runs.
-     - Not built. Stands as ``project:sigma-sensitivity`` and
+     - Local file: ``make sigma-gate`` runs ``kelt playback`` in CI against
+       200 samples of seeds 1001 to 1200, within three standard errors of
+       Fisher's z (``sigma::playback`` tests). The parameter sigmas and the
+       global file stand as ``project:sigma-sensitivity`` and
        ``project:global-playback``.
    * - R20
      - The full sigma library was built with no unseen-point check, so a
        group's sigma could ship never compared with a direct run.
      - medium
-     - ``kelt sigma`` will run the gate on every group while it builds.
-     - Not built. Stands as ``project:sigma-gate``.
+     - ``kelt sigma`` runs the gate on every group while it builds, leaves
+       out a group that misses and exits with 1.
+     - ``sigma::run`` gate tests, and the gate report committed with the
+       sg13g2_buf_8 sample. ``make sigma`` over every cell has not been run
+       and stands as ``project:sigma-mc``.
    * - S1
      - Local path sigma needs each stage's delay-to-transition correlation,
        which neither the LVF library nor the global file stores. For equal
@@ -204,7 +221,10 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - high
      - ``kelt sigma`` will write the local delay-transition covariance of each
        table point beside the library, and ``kelt pathsigma`` will read it.
-     - Not built. The rule is in the row ``project:pathsigma``.
+     - ``kelt sigma`` writes the sigma of delay and transition and their
+       correlation at every sigma point to ``.local.csv``, played back in CI
+       by ``kelt playback``. ``kelt pathsigma`` stands as
+       ``project:pathsigma``.
    * - S2
      - The 2 ps sigma gate compares only Monte Carlo tables, while the
        sensitivity method leaves out mobility and width. Where they carry 36%
@@ -212,7 +232,7 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - high
      - The same gate will judge tables written by the sensitivity method,
        reusing the direct runs.
-     - Not built. The rule is in the row ``project:sigma-gate``.
+     - Not built. The rule is in the row ``project:sigma-sensitivity``.
    * - S3
      - A parser that drops a repeated complex attribute or a nested group on
        the first read still passes parse, write, parse, because both trees lack

@@ -3,6 +3,7 @@ mod common;
 use std::fs;
 
 use common::{pdk_root, sample, scratch};
+use kelt::char::arcs::Kind;
 use kelt::char::cell::{describe, subckt_transistors, KitFiles};
 use kelt::char::corner;
 use kelt::char::engine::{policy_step, policy_stop};
@@ -43,6 +44,7 @@ fn points() -> Vec<SamplePoint> {
                 load,
             );
             SamplePoint {
+                kind: Kind::Combinational,
                 input: "A".to_string(),
                 output: "X".to_string(),
                 state: Vec::new(),
@@ -79,12 +81,7 @@ fn run_points(name: &str, seed: u64, points: &[SamplePoint]) -> (Vec<Vec<Timing>
         "sg13g2_buf_8",
     )
     .unwrap();
-    let setup = Setup {
-        simulator: &simulator,
-        corner,
-        thresholds: sample().thresholds,
-        workers: 4,
-    };
+    let setup = Setup::new(&simulator, corner, sample().thresholds, 4);
     let deck = sample_deck(&setup, &cell, points, Some(seed), &[]).unwrap();
     let timings = run_samples(&setup, &cell, points, SAMPLES, seed).unwrap();
     let _ = fs::remove_dir_all(&build);
@@ -211,12 +208,7 @@ fn direct_runs_print_the_drawn_parameters() {
     ] {
         let build = scratch(name);
         let simulator = Simulator::new(&build).unwrap();
-        let setup = Setup {
-            simulator: &simulator,
-            corner,
-            thresholds: sample().thresholds,
-            workers: 4,
-        };
+        let setup = Setup::new(&simulator, corner, sample().thresholds, 4);
         let (timings, draws) = run_direct(&setup, &cell, point, 3, seed, &transistors).unwrap();
         assert!(run_direct(&setup, &cell, point, 3, seed, &[]).is_err());
         let _ = fs::remove_dir_all(&build);
@@ -254,4 +246,114 @@ fn direct_runs_print_the_drawn_parameters() {
             assert!((at("factuo") - 1.0).abs() < 0.1 && at("factuo") != 1.0);
         }
     }
+}
+
+// Enable and disable points of sg13g2_ebufn_2 run in decks of their own kind, which draw the
+// same devices as the A to Z decks of the same seed.
+#[test]
+fn three_state_kinds_share_the_draws() {
+    let root = pdk_root();
+    let corner = corner::find("mos_tt").unwrap();
+    let files = KitFiles::new(&root.join("ihp-sg13g2"), corner.kit_liberty);
+    let netlist = fs::read_to_string(&files.netlist).unwrap();
+    let kit_doc = kelt::liberty::read(&files.liberty).unwrap();
+    let kit = kelt::liberty::library(&kit_doc, "kit").unwrap();
+    let lef = fs::read_to_string(&files.lef).unwrap();
+    let cell = describe(
+        &kit,
+        "kit",
+        (&lef, "lef"),
+        (&netlist, "netlist"),
+        "sg13g2_ebufn_2",
+    )
+    .unwrap();
+    let transistors = subckt_transistors(&netlist, "netlist", "sg13g2_ebufn_2").unwrap();
+    let library = sample();
+    let z = library.cell("sg13g2_ebufn_2").unwrap().pin("Z").unwrap();
+    let (slew, load) = (0.0966e-9, 0.0525226e-12);
+
+    let point = |kind: Kind, input: &str, side: (&str, bool), timing_type: &str| {
+        let timing = z
+            .timings
+            .iter()
+            .find(|timing| timing.timing_type.as_deref() == Some(timing_type))
+            .unwrap();
+        let look = |name: &str| {
+            let table = timing
+                .tables
+                .iter()
+                .find(|table| table.kind == name)
+                .unwrap();
+            lookup(&table.index_1, &table.index_2, &table.values, slew, load)
+        };
+        let (delay, transition) = (look("cell_rise"), look("rise_transition"));
+        let input_edge = match kind {
+            Kind::Enable => Edge::Fall,
+            _ => Edge::Rise,
+        };
+        let point = SamplePoint {
+            kind,
+            input: input.to_string(),
+            output: "Z".to_string(),
+            state: vec![(side.0.to_string(), side.1)],
+            input_edge,
+            output_edge: Edge::Rise,
+            slew,
+            load: load - z.rise_capacitance.unwrap(),
+            step: policy_step(transition),
+            stop: policy_stop(&library.thresholds, input_edge, slew, delay, transition),
+        };
+        (point, delay)
+    };
+    let runs = [
+        point(Kind::Combinational, "A", ("TE_B", false), "combinational"),
+        point(Kind::Enable, "TE_B", ("A", true), "three_state_enable"),
+        point(Kind::Disable, "TE_B", ("A", false), "three_state_disable"),
+    ];
+
+    let build = scratch("mc-three-state");
+    let simulator = Simulator::new(&build).unwrap();
+    let setup = Setup::new(&simulator, corner, library.thresholds.clone(), 4);
+    let mixed = [runs[0].0.clone(), runs[1].0.clone()];
+    assert!(sample_deck(&setup, &cell, &mixed, Some(3), &[])
+        .unwrap_err()
+        .contains("one kind of arc"));
+    let enable_deck = sample_deck(&setup, &cell, &[runs[1].0.clone()], Some(3), &[]).unwrap();
+    assert!(enable_deck.contains(".ic v(Z)={precharge}"));
+    assert!(enable_deck.contains("alterparam precharge=0e0\n"));
+    let disable_deck = sample_deck(&setup, &cell, &[runs[2].0.clone()], Some(3), &[]).unwrap();
+    assert!(disable_deck.contains("vhold Z 0 {hold}") && !disable_deck.contains("cload"));
+    assert!(disable_deck.contains("alterparam hold=1.2e-1"));
+
+    let mut draws = Vec::new();
+    for (point, nominal) in &runs {
+        let (timings, drawn) = run_direct(
+            &setup,
+            &cell,
+            std::slice::from_ref(point),
+            3,
+            3,
+            &transistors,
+        )
+        .unwrap();
+        for timing in &timings[0] {
+            eprintln!(
+                "ebufn_2 {:?} rise: {:.3} ps against {:.3} ps nominal",
+                point.kind,
+                timing.delay * 1e12,
+                nominal * 1e12
+            );
+            assert!(
+                (timing.delay - nominal).abs() < 0.25 * nominal.abs() + 2e-12,
+                "{:?} delay {} s is far from the table's {} s",
+                point.kind,
+                timing.delay,
+                nominal
+            );
+        }
+        draws.push(drawn);
+    }
+    let _ = fs::remove_dir_all(&build);
+    assert_eq!(draws[0], draws[1], "the enable decks drew other devices");
+    assert_eq!(draws[0], draws[2], "the disable decks drew other devices");
 }

@@ -1,13 +1,17 @@
-use crate::char::arcs::State;
-use crate::char::bench::RAMP_START;
+use crate::char::arcs::{Kind, State};
+use crate::char::bench::{disable_hold_share, DISABLE_END_SHARE, RAMP_START};
 use crate::char::cell::{Cell, Transistor};
 use crate::char::corner::Corner;
 use crate::char::deck::{self, number};
 use crate::char::measure::{self, Crossings, Edge, Thresholds, Timing};
+use std::sync::Mutex;
+
 use crate::spice::{self, Job, Simulator};
 
 pub const SAMPLE: &str = include_str!("../../decks/sample.sp");
 pub const SAMPLE_POINT: &str = include_str!("../../decks/sample_point.sp");
+pub const SAMPLE_DISABLE: &str = include_str!("../../decks/sample_disable.sp");
+pub const SAMPLE_DISABLE_POINT: &str = include_str!("../../decks/sample_disable_point.sp");
 
 pub const DRAWN_PARAMETERS: [&str; 4] = ["delvto", "factuo", "l", "w"];
 
@@ -29,11 +33,43 @@ pub struct Setup<'a> {
     pub corner: &'a Corner,
     pub thresholds: Thresholds,
     pub workers: usize,
+    pub usage: Mutex<Usage>,
+}
+
+// decks run and read from the cache, and the largest resident size of one ngspice run
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Usage {
+    pub decks_run: usize,
+    pub decks_cached: usize,
+    pub cpu_seconds: f64,
+    pub peak_megabytes: f64,
+}
+
+impl<'a> Setup<'a> {
+    pub fn new(
+        simulator: &'a Simulator,
+        corner: &'a Corner,
+        thresholds: Thresholds,
+        workers: usize,
+    ) -> Setup<'a> {
+        Setup {
+            simulator,
+            corner,
+            thresholds,
+            workers,
+            usage: Mutex::new(Usage::default()),
+        }
+    }
+
+    pub fn usage(&self) -> Usage {
+        *self.usage.lock().expect("usage lock")
+    }
 }
 
 // one transient of one arc, side state and edge at one slew and load
 #[derive(Clone, Debug, PartialEq)]
 pub struct SamplePoint {
+    pub kind: Kind,
     pub input: String,
     pub output: String,
     pub state: State,
@@ -86,6 +122,17 @@ pub fn sample_deck(
     };
     let vdd = setup.corner.vdd;
     let thresholds = &setup.thresholds;
+    // Enable points start from Z precharged by .ic and disable points hold Z with a source,
+    // so each kind has decks of its own.
+    let Some(kind) = points.first().map(|point| point.kind) else {
+        return Err(format!("{}: a sample deck without points", cell.name));
+    };
+    if points.iter().any(|point| point.kind != kind) {
+        return Err(format!(
+            "{}: a sample deck holds points of one kind of arc",
+            cell.name
+        ));
+    }
     let mut blocks = String::new();
     for (k, point) in points.iter().enumerate() {
         if point.output != output.name || !cell.inputs.contains(&point.input) {
@@ -123,6 +170,43 @@ pub fn sample_deck(
             ));
         }
         let (lower, upper) = thresholds.slew_levels(point.output_edge);
+        if kind == Kind::Disable {
+            levels.push(format!(
+                "alterparam hold={}",
+                number(vdd * disable_hold_share(point.output_edge))
+            ));
+            blocks.push_str(&deck::render(
+                SAMPLE_DISABLE_POINT,
+                &[
+                    (
+                        "ramp",
+                        number(thresholds.ramp_time(point.input_edge, point.slew)),
+                    ),
+                    ("levels", levels.join("\n")),
+                    ("step", number(point.step)),
+                    ("stop", number(point.stop)),
+                    ("name", format!("p{k}")),
+                    ("input", point.input.clone()),
+                    (
+                        "input_level",
+                        number(vdd * thresholds.delay_level(point.input_edge, true)),
+                    ),
+                    ("input_edge", point.input_edge.word().to_string()),
+                    ("ramp_start", number(RAMP_START)),
+                    ("end_share", number(DISABLE_END_SHARE)),
+                    ("lower_share", number(lower)),
+                    ("upper_share", number(upper)),
+                ],
+            )?);
+            continue;
+        }
+        if kind == Kind::Enable {
+            let start = match point.output_edge {
+                Edge::Rise => 0.0,
+                Edge::Fall => vdd,
+            };
+            levels.push(format!("alterparam precharge={}", number(start)));
+        }
         blocks.push_str(&deck::render(
             SAMPLE_POINT,
             &[
@@ -165,7 +249,7 @@ pub fn sample_deck(
             ]
         })
         .collect();
-    let sources: Vec<String> = cell
+    let mut sources: Vec<String> = cell
         .inputs
         .iter()
         .map(|pin| {
@@ -178,8 +262,17 @@ pub fn sample_deck(
             )
         })
         .collect();
+    let mut parameters = parameters;
+    if kind == Kind::Enable {
+        parameters.push("precharge=0".to_string());
+        sources.push(format!(".ic v({})={{precharge}}", output.name));
+    }
     deck::render(
-        SAMPLE,
+        if kind == Kind::Disable {
+            SAMPLE_DISABLE
+        } else {
+            SAMPLE
+        },
         &[
             ("cell", cell.name.clone()),
             (
@@ -287,6 +380,18 @@ fn run_decks(
         "samples"
     };
     let outcomes = spice::run_all(setup.simulator, jobs, setup.workers, "kelt sigma", stage);
+    {
+        let mut usage = setup.usage.lock().expect("usage lock");
+        for outcome in outcomes.iter().flatten() {
+            if outcome.cached {
+                usage.decks_cached += 1;
+            } else {
+                usage.decks_run += 1;
+                usage.cpu_seconds += outcome.cpu_seconds;
+                usage.peak_megabytes = usage.peak_megabytes.max(outcome.peak_megabytes);
+            }
+        }
+    }
     let mut timings = vec![Vec::with_capacity(seeds.len()); points.len()];
     let mut draws = Vec::new();
     for (seed, outcome) in seeds.iter().zip(outcomes) {
@@ -330,7 +435,12 @@ fn run_decks(
                 lower: get("tlower")?,
                 upper: get("tupper")?,
             };
-            let timing = measure::timing(&setup.thresholds, point.output_edge, &crossings)
+            // the driver current of a disable falls, whichever edge its table describes
+            let edge = match point.kind {
+                Kind::Disable => Edge::Fall,
+                _ => point.output_edge,
+            };
+            let timing = measure::timing(&setup.thresholds, edge, &crossings)
                 .map_err(|message| format!("{} {}: {message}", cell.name, describe(seed)))?;
             timings[j].push(timing);
         }

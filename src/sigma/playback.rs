@@ -223,14 +223,14 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
         })
         .ok_or_else(|| format!("{file}: no timing group for {local_name} line {}", row.line))?;
     let mut runner = Runner {
-        setup: Setup {
-            simulator: &simulator,
+        setup: Setup::new(
+            &simulator,
             corner,
-            thresholds: library.thresholds.clone(),
-            workers: options
+            library.thresholds.clone(),
+            options
                 .workers
                 .unwrap_or_else(crate::spice::pool::default_workers),
-        },
+        ),
         cell: &cell,
         groups: &groups,
         samples: PLAYBACK_SAMPLES,

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use super::lvf::{self, GroupSigma, SigmaTable, TimingKey};
-use super::mc::{self, SamplePoint, Setup, DRAWN_PARAMETERS};
+use super::mc::{self, SamplePoint, Setup, Usage, DRAWN_PARAMETERS};
 use super::stats::{correlation, slowest, spread, Spread};
 use crate::char::arcs::{arcs, Arc, Kind, Sense};
 use crate::char::cell::{describe, subckt_transistors, Cell, KitFiles, Transistor};
@@ -204,16 +204,18 @@ pub(super) fn groups_of(
         };
         for timing in &pin.timings {
             let related = unquote(&timing.related_pin);
-            let timing_type = timing.timing_type.as_deref().map(unquote);
-            if let Some(kind @ ("three_state_enable" | "three_state_disable")) =
-                timing_type.as_deref()
-            {
-                not_built.push(format!(
-                    "{}/{} from {related} {kind}: sigma of three-state enable and disable groups",
-                    cell.name, output.name
-                ));
-                continue;
-            }
+            let kind = match timing.timing_type.as_deref().map(unquote).as_deref() {
+                None | Some("combinational") => Kind::Combinational,
+                Some("three_state_enable") => Kind::Enable,
+                Some("three_state_disable") => Kind::Disable,
+                Some(other) => {
+                    not_built.push(format!(
+                        "{}/{} from {related}: sigma of {other} groups",
+                        cell.name, output.name
+                    ));
+                    continue;
+                }
+            };
             let sense = match timing.timing_sense.as_deref() {
                 Some("positive_unate") => Sense::Positive,
                 Some("negative_unate") => Sense::Negative,
@@ -228,7 +230,7 @@ pub(super) fn groups_of(
             let arc = cell_arcs
                 .iter()
                 .find(|arc| {
-                    arc.kind == Kind::Combinational
+                    arc.kind == kind
                         && arc.input == related
                         && arc.sense == sense
                         && arc.when == when
@@ -259,6 +261,39 @@ pub(super) fn groups_of(
         }
     }
     Ok((groups, not_built))
+}
+
+// Runs the points of each kind of arc apart, since each kind has decks of its own, and returns
+// the results in the order of the points.
+fn by_kind<T>(
+    points: &[SamplePoint],
+    mut run: impl FnMut(&[SamplePoint]) -> Result<Vec<T>, String>,
+) -> Result<Vec<T>, String> {
+    let mut results: Vec<Option<T>> = points.iter().map(|_| None).collect();
+    for kind in [Kind::Combinational, Kind::Enable, Kind::Disable] {
+        let positions: Vec<usize> = (0..points.len())
+            .filter(|&k| points[k].kind == kind)
+            .collect();
+        if positions.is_empty() {
+            continue;
+        }
+        let subset: Vec<SamplePoint> = positions.iter().map(|&k| points[k].clone()).collect();
+        let found = run(&subset)?;
+        if found.len() != subset.len() {
+            return Err(format!(
+                "{} results for {} points of one kind",
+                found.len(),
+                subset.len()
+            ));
+        }
+        for (position, result) in positions.into_iter().zip(found) {
+            results[position] = Some(result);
+        }
+    }
+    Ok(results
+        .into_iter()
+        .map(|result| result.expect("every point has a kind"))
+        .collect())
 }
 
 pub(super) struct Runner<'a> {
@@ -305,6 +340,7 @@ impl Runner<'_> {
             ));
         }
         Ok(SamplePoint {
+            kind: group.arc.kind,
             input: group.arc.input.clone(),
             output: group.arc.output.clone(),
             state,
@@ -347,11 +383,9 @@ impl Runner<'_> {
                 }
             }
         }
-        let nominal = if nominal_points.is_empty() {
-            Vec::new()
-        } else {
-            mc::run_nominal(&self.setup, self.cell, &nominal_points)?
-        };
+        let nominal = by_kind(&nominal_points, |subset| {
+            mc::run_nominal(&self.setup, self.cell, subset)
+        })?;
         self.transients += nominal_points.len();
 
         let mut points = Vec::with_capacity(wanted.len());
@@ -371,20 +405,26 @@ impl Runner<'_> {
             points.push(self.sample_point(key, state)?);
         }
 
-        let timings = if transistors.is_empty() {
-            mc::run_samples(&self.setup, self.cell, &points, self.samples, self.seed)?
-        } else {
-            let (timings, draws) = mc::run_direct(
+        // the draws are printed by the first kind's decks and are the same in every deck of a seed
+        let mut draws = None;
+        let timings = by_kind(&points, |subset| {
+            if transistors.is_empty() || draws.is_some() {
+                return mc::run_samples(&self.setup, self.cell, subset, self.samples, self.seed);
+            }
+            let (timings, drawn) = mc::run_direct(
                 &self.setup,
                 self.cell,
-                &points,
+                subset,
                 self.samples,
                 self.seed,
                 transistors,
             )?;
+            draws = Some(drawn);
+            Ok(timings)
+        })?;
+        if let Some(draws) = draws {
             self.draws = draws;
-            timings
-        };
+        }
         self.transients += points.len() * self.samples;
         for (key, timings) in wanted.iter().zip(timings) {
             let delays: Vec<f64> = timings.iter().map(|timing| timing.delay).collect();
@@ -459,6 +499,7 @@ const ENTRY_NAMES: [&str; 4] = [
 ];
 
 pub struct Summary {
+    pub usage: Usage,
     pub groups: Vec<GroupResult>,
     pub left_out: Vec<(String, String)>,
     pub not_built: Vec<String>,
@@ -540,6 +581,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         .unwrap_or_else(crate::spice::pool::default_workers);
 
     let mut summary = Summary {
+        usage: Usage::default(),
         groups: Vec::new(),
         left_out: Vec::new(),
         not_built: Vec::new(),
@@ -562,12 +604,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         }
         let transistors = kit.transistors(&cell.name)?;
         let mut runner = Runner {
-            setup: Setup {
-                simulator: &simulator,
-                corner,
-                thresholds: thresholds.clone(),
-                workers,
-            },
+            setup: Setup::new(&simulator, corner, thresholds.clone(), workers),
             cell: &cell,
             groups: &groups,
             samples: options.samples,
@@ -802,6 +839,11 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             });
         }
         summary.transients += runner.transients;
+        let usage = runner.setup.usage();
+        summary.usage.decks_run += usage.decks_run;
+        summary.usage.decks_cached += usage.decks_cached;
+        summary.usage.cpu_seconds += usage.cpu_seconds;
+        summary.usage.peak_megabytes = summary.usage.peak_megabytes.max(usage.peak_megabytes);
     }
 
     lvf::write(&mut doc, &file, &written)?;
@@ -835,13 +877,22 @@ pub fn run(options: &Options) -> Result<Summary, String> {
 }
 
 fn report(summary: &Summary, options: &Options) -> String {
+    let usage = &summary.usage;
     let mut text = format!(
-        "command        kelt sigma {} --method {} --samples {} --seed {}\ntransients     {}\ngate           {} ps at one-third points, {}\n\n",
+        "command        kelt sigma {} --method {} --samples {} --seed {}\ntransients     {}\ndecks          {} run, {} from the cache\ncpu a deck     {:.2} s (ngspice CPU time over decks run)\npeak memory    {:.1} MB (largest resident size of one ngspice run)\ngate           {} ps at one-third points, {}\n\n",
         options.library.display(),
         options.method,
         options.samples,
         options.seed,
         summary.transients,
+        usage.decks_run,
+        usage.decks_cached,
+        if usage.decks_run > 0 {
+            usage.cpu_seconds / usage.decks_run as f64
+        } else {
+            0.0
+        },
+        usage.peak_megabytes,
         GATE_BOUND * 1e12,
         if options.samples == GATED_SAMPLES {
             "judged".to_string()
@@ -937,20 +988,25 @@ mod tests {
         let kit = KitViews::read(&simulator, corner).unwrap();
         let cell = kit.cell("sg13g2_ebufn_2").unwrap();
         let (groups, not_built) = groups_of(&cell, &library).unwrap();
-        assert_eq!(groups.len(), 1);
-        assert_eq!(groups[0].key.related_pin, "A");
-        assert_eq!(not_built.len(), 2);
+        let kinds: Vec<(&str, Kind)> = groups
+            .iter()
+            .map(|group| (group.key.related_pin.as_str(), group.arc.kind))
+            .collect();
+        assert_eq!(
+            kinds,
+            [
+                ("A", Kind::Combinational),
+                ("TE_B", Kind::Enable),
+                ("TE_B", Kind::Disable)
+            ]
+        );
+        assert!(not_built.is_empty());
         assert_eq!(
             groups[0].arc.rise_states,
             vec![vec![("TE_B".to_string(), false)]]
         );
         let runner = Runner {
-            setup: Setup {
-                simulator: &simulator,
-                corner,
-                thresholds: library.thresholds.clone(),
-                workers: 1,
-            },
+            setup: Setup::new(&simulator, corner, library.thresholds.clone(), 1),
             cell: &cell,
             groups: &groups,
             samples: 200,

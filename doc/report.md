@@ -1,46 +1,46 @@
 # Report
 
-Every figure here comes from one run unless its row names another. That run is `.ci/run` on a clean clone of commit b42cee3, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21. It characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. The library it wrote is byte for byte the committed sample.
+Every figure here comes from one run unless its row names another. That run is `.ci/run` on a clean clone of commit be926ba, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21. It characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. Both libraries it wrote are byte for byte the committed samples.
 
 ## Cost
 
 | figure | value |
 |---|---|
-| transients of the char run | 22,121 in 2,095 decks |
-| wall time of the char run | 2,233 s on two workers |
-| ngspice CPU time a transient, deck start-up included | 0.199 s |
-| ngspice CPU time over wall time, summed over decks | 0.992 |
-| largest resident size of one ngspice run | 30.0 MB |
+| transients of the char run | 14,849 in 1,456 decks |
+| wall time of the char run | 1,490 s on two workers |
+| ngspice CPU time a transient, deck start-up included | 0.198 s |
+| ngspice CPU time over wall time, summed over decks | 0.995 |
+| largest resident size of one ngspice run | 29.0 MB |
 | decks run again after an ngspice failure | 0 |
 
 The ngspice seconds of a cell are the wall times of its decks, summed. Two workers ran side by side, so half of the sum is the cell's share of the run's wall time.
 
 | cell | transients | ngspice s | share of wall time |
 |---|---|---|---|
-| sg13g2_a221oi_1 | 11,670 | 2,191.5 | 1,096 s |
-| sg13g2_mux2_2 | 2,641 | 904.4 | 452 s |
-| sg13g2_xnor2_1 | 1,783 | 385.1 | 193 s |
-| sg13g2_ebufn_2 | 1,735 | 413.1 | 207 s |
-| sg13g2_nand3b_1 | 1,726 | 299.3 | 150 s |
-| sg13g2_nand2_1 | 1,392 | 139.4 | 70 s |
-| sg13g2_inv_1 | 717 | 46.9 | 23 s |
-| sg13g2_buf_8 | 457 | 57.5 | 29 s |
+| sg13g2_a221oi_1 | 4,554 | 830.1 | 415 s |
+| sg13g2_mux2_2 | 2,485 | 863.6 | 432 s |
+| sg13g2_xnor2_1 | 1,783 | 355.2 | 178 s |
+| sg13g2_ebufn_2 | 1,735 | 389.3 | 195 s |
+| sg13g2_nand3b_1 | 1,726 | 272.7 | 136 s |
+| sg13g2_nand2_1 | 1,392 | 137.7 | 69 s |
+| sg13g2_inv_1 | 717 | 48.8 | 24 s |
+| sg13g2_buf_8 | 457 | 57.1 | 29 s |
 
 | stage | transients | ngspice s |
 |---|---|---|
-| pilot | 340 | 134.6 |
-| grid | 6,054 | 1,124.7 |
-| centres | 11,728 | 2,239.0 |
-| edges | 3,462 | 770.5 |
-| unseen points | 406 | 101.4 |
-| step test | 110 | 48.5 |
-| capacitance, inputs and Z | 21 | 14.3 |
+| pilot | 340 | 107.2 |
+| grid | 5,114 | 878.9 |
+| centres | 6,921 | 1,347.3 |
+| edges | 2,088 | 490.1 |
+| unseen points | 255 | 66.5 |
+| step test | 110 | 47.7 |
+| capacitance, inputs and Z | 21 | 13.3 |
 
-The two cells added for mapping, sg13g2_inv_1 and sg13g2_nand2_1, took 2,109 transients and 186 ngspice seconds, about 93 s of the run's wall time. sg13g2_a221oi_1 takes 53% of the transients. Its A1, A2, B1 and B2 groups carry three side states each and C1 nine, and every state is simulated at every grid point, centre and edge midpoint for both output edges. The plan's CI table allows about 8,000 transients and 12 minutes for the char step of eight cells. This run needs 22,121 transients and 37 minutes, so the step stands on `signoff/pending` as `project:ci-char-budget`.
+Every side state is simulated on the first grid, and off it only the states that are slowest at a corner of the enclosing first-grid interval, as the kelt manual describes under Cells and arcs. The run of commit b42cee3, which simulated every state at every point, took 22,121 transients and 2,232 s, 11,670 of them for sg13g2_a221oi_1. This run took 14,849 and 1,490 s and wrote the same library. The plan's CI table allows about 8,000 transients and 12 minutes for the char step of eight cells, so the step stands on `signoff/pending` as `project:ci-char-budget`.
 
 ## Tables
 
-The unseen-point error is the worst of five points at one third of an interval in both axes, and its share is that error over the bound of 5% or 2 ps, whichever is larger. The centre error is the worst over every interval centre of the final grid, against the same bound. The step change is the largest move of the smallest or largest entry of a table when the step is halved, against a limit of 0.2 ps. Each figure is the worst over the cell's tables.
+The group sections of the char report, from which this section is read, are the same line for line as in the run of commit b42cee3. The unseen-point error is the worst of five points at one third of an interval in both axes, and its share is that error over the bound of 5% or 2 ps, whichever is larger. The centre error is the worst over every interval centre of the final grid, against the same bound. The step change is the largest move of the smallest or largest entry of a table when the step is halved, against a limit of 0.2 ps. Each figure is the worst over the cell's tables.
 
 | cell | worst unseen point | worst centre | largest step change |
 |---|---|---|---|
@@ -147,7 +147,7 @@ cell_fall of nand3b_1 B is 44% above cell_rise at its point, and 0 to Z of the d
 | select | fall | fall | 0.0186 | 436.41 | 440.39 | -0.90% | 0.020 |
 | select | fall | fall | 1.263 | 630.48 | 622.25 | 1.32% | 0.016 |
 
-The 32 chain transients, at 1 ps and at 0.5 ps, took 4.99 s of ngspice CPU time each on average. One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
+The 32 chain transients, at 1 ps and at 0.5 ps, took 2.88 s of ngspice CPU time each on average. One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
 
 The fanout chain has the largest errors, with OpenSTA up to 9% below ngspice at the fast slew. sg13g2_inv_1 drives 3 fF of wire and four sg13g2_nand2_1 inputs whose other outputs are open. A deck that measured each stage of its falling-input case (uncommitted, on commit b42cee3) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so most of the error comes from the Miller charge of the unloaded NAND gates, which makes the inverter's output far from a ramp. The pin capacitances agree with the kit's within 5%.
 
@@ -186,12 +186,18 @@ The six kit Liberty files each hold 84 cells, 319 pins, 384 timing groups and 2,
 
 ## CI steps
 
-| step | time |
-|---|---|
-| build, with crates fetched into an empty cargo home | 54 s |
-| char of the eight cells | 2,232 s |
-| unit and integration tests | 62 s |
-| timed paths | 81 s |
-| mapping, with the subset, scale and merge commands | 2 s |
-| `signoff run signoff/kelt.toml`, with 30 s for the planted fault | 48 s |
-| `make test` in all | 2,480 s |
+The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
+
+| step | time | plan |
+|---|---|---|
+| build, with crates fetched into an empty cargo home | 51 s | 1 min |
+| char of the eight cells | 1,490 s | 12 min |
+| unit and integration tests | 82 s | 1 min |
+| timed paths | 51 s | 1 min, with mapping |
+| mapping, with the subset, scale and merge commands | 3 s | |
+| LVF of sg13g2_buf_8 at 200 samples with its gate | 1,060 s | 14 min |
+| playback of one correlation, 200 samples | 32 s | 1 min |
+| `signoff run signoff/kelt.toml`, with 103 s for the three planted faults | 119 s | 2 min |
+| `make test` in all | 2,888 s | 31 min for these rows |
+
+The run took 48 minutes, 3 minutes over the ceiling and 12 minutes under the 60-minute limit. The char step takes twice its row and the sigma step a quarter more than its row, because refinement took buf_8's sigma grid from 4 x 4 to 5 x 5 and checked the new intervals' centres, 100 transients a sample where the plan counted 60.

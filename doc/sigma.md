@@ -1,6 +1,6 @@
 # Sigma and LVF
 
-Local variation is written as LVF tables beside the nominal tables of each timing group. `kelt sigma --method mc` takes a library written by `kelt char`, simulates fixed-seed Monte Carlo samples of each cell with the corner's mismatch models, and writes early and late sigma for every combinational timing group, the A to Z group of the three-state buffer sg13g2_ebufn_2 included. `kelt playback` checks one stored delay-transition correlation against a run of other seeds. The enable and disable groups of sg13g2_ebufn_2 and the sensitivity method are not built, and they stand on `signoff/pending` as `project:sigma-mc` and `project:sigma-sensitivity`.
+Local variation is written as LVF tables beside the nominal tables of each timing group. `kelt sigma --method mc` takes a library written by `kelt char`, simulates fixed-seed Monte Carlo samples of each cell with the corner's mismatch models, and writes early and late sigma for every timing group, the combinational groups and the three-state enable and disable groups of sg13g2_ebufn_2. `kelt playback` checks one stored delay-transition correlation against a run of other seeds. The sensitivity method is not built and stands on `signoff/pending` as `project:sigma-sensitivity`.
 
 ## kelt sigma
 
@@ -20,7 +20,7 @@ Local variation is written as LVF tables beside the nominal tables of each timin
 |---|---|
 | `OUT` | the library as read, with `ocv_sigma` tables in every group that passed |
 | `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every group and edge, the sigma of delay and of transition in ps and their sample correlation |
-| `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, and for each group its sigma grid, its worst gate entry and its verdict, then every gate entry with the table value, the direct value, the error and the standard error |
+| `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, the decks run and read from the cache, the ngspice CPU time a deck run and the largest resident size of one run, and for each group its sigma grid, its worst gate entry and its verdict, then every gate entry with the table value, the direct value, the error and the standard error |
 | `OUT` with `.draws.csv` in place of `.lib` | for every sample of the gate's direct runs, each transistor's drawn `delvto` in V, `factuo`, `l` and `w` in m |
 
 The written library gains a second opening comment, `Sigma added by kelt sigma --method mc --samples N --seed S`, from which `kelt playback` reads the table's seeds.
@@ -36,7 +36,7 @@ The gate simulates, with the same seeds, the points at one third of an interval 
 | 1 | nothing was written: a sample count outside 50 to 200, an unknown or unbuilt method, a missing or garbled library, a library not written by `kelt char`, or a failed run |
 | 2 | a command-line error |
 
-Groups that kelt sigma does not build, the enable and disable groups of a three-state output, are named on standard error and in the report as not built and do not change the exit code.
+A timing group of another type than combinational, three_state_enable or three_state_disable is named on standard error and in the report as not built. None of the eight cells has one.
 
 ## Statistics
 
@@ -66,7 +66,9 @@ The gate's direct runs also print each transistor's drawn parameters. The cell's
 
 ## Three-state outputs
 
-The tables of a three-state output are indexed by the external load plus the pin's own capacitance of that edge, as `kelt char` writes them, so a sample point's capacitor is the load index less `rise_capacitance` or `fall_capacitance`. A point whose load does not exceed the pin's own capacitance fails the run. The side input that enables the output (TE_B low for sg13g2_ebufn_2) is part of the arc's side state. `sigma::run::tests::three_state_points_take_the_load_less_the_pin_capacitance` checks the capacitor of the first sigma point of sg13g2_ebufn_2 A to Z in the committed sample, 1.0 fF for rise and 1.59444 fF for fall at a load index of 6.72258 fF.
+The tables of a three-state output are indexed by the external load plus the pin's own capacitance of that edge, as `kelt char` writes them, so a sample point's capacitor is the load index less `rise_capacitance` or `fall_capacitance`. A point whose load does not exceed the pin's own capacitance fails the run. The side input that enables the output (TE_B low for sg13g2_ebufn_2) is part of the arc's side state.
+
+Enable and disable points are measured as `kelt char` measures them, each kind in decks of its own with the same seed. An enable deck adds `.ic v(Z)={precharge}`, and each point sets `precharge` to the rail opposite its output edge. A disable deck (`decks/sample_disable.sp` with `decks/sample_disable_point.sp`) holds Z with `vhold` at 10% of the supply for 0 to Z and 90% for 1 to Z and times the driver's current down to 20% of its starting value, with the slew thresholds applied to the same current. ngspice draws the mismatch of the one cell instance alike in every kind of deck. `sigma_mc::three_state_kinds_share_the_draws` runs three samples of seed 3 of A to Z, the enable and the disable of sg13g2_ebufn_2 rising at 0.0966 ns and 52.5 fF, finds identical draws in the three kinds, and each delay within 25% of the nominal table (for example 63.2 ps against 64.3 ps for the disable). `sigma::run::tests::three_state_points_take_the_load_less_the_pin_capacitance` checks the capacitor of the first sigma point of sg13g2_ebufn_2 A to Z in the committed sample, 1.0 fF for rise and 1.59444 fF for fall at a load index of 6.72258 fF.
 
 ## Playback
 
