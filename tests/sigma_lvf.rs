@@ -127,26 +127,22 @@ fn written_entry_in_nanoseconds() {
     );
 }
 
-// OpenSTA takes the late table for max analysis and the early one for min.
-#[test]
-fn opensta_reads_the_sigma_tables() {
-    let folder = scratch("lvf-opensta");
-    let path = written(&folder);
+// The delay sigmas that OpenSTA's report_dcalc prints for sg13g2_buf_8 A to X: max rise and
+// fall, then min rise and fall, with the text of the run.
+fn opensta_sigmas(folder: &Path, library: &Path, slew_ns: f64, load_pf: f64) -> (Vec<f64>, String) {
     fs::write(
         folder.join("top.v"),
         "module top (a, x);\n  input a;\n  output x;\n  sg13g2_buf_8 u1 (.A(a), .X(x));\nendmodule\n",
     )
     .unwrap();
-    let mut script = format!(
-        "read_liberty {}\nread_verilog top.v\nlink_design top\nsta::set_pocv_mode normal\n",
-        path.display()
+    let script = format!(
+        "read_liberty {}\nread_verilog top.v\nlink_design top\nsta::set_pocv_mode normal\nset_input_transition {slew_ns} [get_ports a]\nset_load {load_pf} [get_nets x]\nreport_dcalc -from u1/A -to u1/X -digits 8\nreport_dcalc -min -from u1/A -to u1/X -digits 8\n",
+        library.display()
     );
-    script.push_str("set_input_transition 1.263 [get_ports a]\nset_load 0.5184 [get_nets x]\n");
-    script.push_str("report_dcalc -from u1/A -to u1/X -digits 8\nreport_dcalc -min -from u1/A -to u1/X -digits 8\n");
     fs::write(folder.join("lvf.tcl"), script).unwrap();
     let output = Command::new("sta")
         .args(["-no_init", "-no_splash", "-exit", "lvf.tcl"])
-        .current_dir(&folder)
+        .current_dir(folder)
         .output()
         .expect("sta must be on PATH");
     let text = String::from_utf8_lossy(&output.stdout).to_string()
@@ -156,14 +152,21 @@ fn opensta_reads_the_sigma_tables() {
         !text.contains("Warning") && !text.contains("Error"),
         "sta warned:\n{text}"
     );
-
     let sigmas: Vec<f64> = text
         .lines()
         .filter(|line| line.starts_with("Delay sigma(late)"))
         .map(|line| line.rsplit('=').next().unwrap().trim().parse().unwrap())
         .collect();
-    // max analysis: rise then fall, then min analysis: rise then fall
     assert_eq!(sigmas.len(), 4, "four delay sigmas expected:\n{text}");
+    (sigmas, text)
+}
+
+// OpenSTA takes the late table for max analysis and the early one for min.
+#[test]
+fn opensta_reads_the_sigma_tables() {
+    let folder = scratch("lvf-opensta");
+    let path = written(&folder);
+    let (sigmas, text) = opensta_sigmas(&folder, &path, 1.263, 0.5184);
     let late = 3.0 * 8f64.sqrt() * 1e-3;
     let early = 3.0 * 2f64.sqrt() * 1e-3;
     for (position, expected) in [late, late, early, early].into_iter().enumerate() {
@@ -215,34 +218,7 @@ fn opensta_reads_the_committed_lvf_sample() {
     );
 
     let folder = scratch("lvf-sample-opensta");
-    fs::write(
-        folder.join("top.v"),
-        "module top (a, x);\n  input a;\n  output x;\n  sg13g2_buf_8 u1 (.A(a), .X(x));\nendmodule\n",
-    )
-    .unwrap();
-    let script = format!(
-        "read_liberty {}\nread_verilog top.v\nlink_design top\nsta::set_pocv_mode normal\nset_input_transition 0.2517 [get_ports a]\nset_load 0.5184 [get_nets x]\nreport_dcalc -from u1/A -to u1/X -digits 8\nreport_dcalc -min -from u1/A -to u1/X -digits 8\n",
-        path.display()
-    );
-    fs::write(folder.join("lvf.tcl"), script).unwrap();
-    let output = Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit", "lvf.tcl"])
-        .current_dir(&folder)
-        .output()
-        .expect("sta must be on PATH");
-    let text = String::from_utf8_lossy(&output.stdout).to_string()
-        + &String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "sta failed:\n{text}");
-    assert!(
-        !text.contains("Warning") && !text.contains("Error"),
-        "sta warned:\n{text}"
-    );
-    let sigmas: Vec<f64> = text
-        .lines()
-        .filter(|line| line.starts_with("Delay sigma(late)"))
-        .map(|line| line.rsplit('=').next().unwrap().trim().parse().unwrap())
-        .collect();
-    assert_eq!(sigmas.len(), 4, "four delay sigmas expected:\n{text}");
+    let (sigmas, text) = opensta_sigmas(&folder, &path, 0.2517, 0.5184);
     for (position, expected) in [(0, late), (2, early)] {
         assert!(
             (sigmas[position] - expected).abs() < 1e-8,

@@ -4,7 +4,7 @@ use std::fs;
 
 use common::{pdk_root, sample, scratch};
 use kelt::char::arcs::Kind;
-use kelt::char::cell::{describe, subckt_transistors, KitFiles};
+use kelt::char::cell::{describe, subckt_transistors, Cell, KitFiles, Transistor};
 use kelt::char::corner;
 use kelt::char::engine::{policy_step, policy_stop};
 use kelt::char::measure::{Edge, Timing};
@@ -63,24 +63,24 @@ fn run(name: &str, seed: u64) -> (Vec<Vec<Timing>>, String) {
     run_points(name, seed, &points())
 }
 
-fn run_points(name: &str, seed: u64, points: &[SamplePoint]) -> (Vec<Vec<Timing>>, String) {
-    let root = pdk_root();
-    let build = scratch(name);
-    let simulator = Simulator::new(&build).unwrap();
+// a kit cell as kelt reads it, with the transistors of its netlist
+fn kit_cell(name: &str) -> (Cell, Vec<Transistor>) {
     let corner = corner::find("mos_tt").unwrap();
-    let files = KitFiles::new(&root.join("ihp-sg13g2"), corner.kit_liberty);
+    let files = KitFiles::new(&pdk_root().join("ihp-sg13g2"), corner.kit_liberty);
     let kit_doc = kelt::liberty::read(&files.liberty).unwrap();
     let kit = kelt::liberty::library(&kit_doc, "kit").unwrap();
     let lef = fs::read_to_string(&files.lef).unwrap();
     let netlist = fs::read_to_string(&files.netlist).unwrap();
-    let cell = describe(
-        &kit,
-        "kit",
-        (&lef, "lef"),
-        (&netlist, "netlist"),
-        "sg13g2_buf_8",
-    )
-    .unwrap();
+    let cell = describe(&kit, "kit", (&lef, "lef"), (&netlist, "netlist"), name).unwrap();
+    let transistors = subckt_transistors(&netlist, "netlist", name).unwrap();
+    (cell, transistors)
+}
+
+fn run_points(name: &str, seed: u64, points: &[SamplePoint]) -> (Vec<Vec<Timing>>, String) {
+    let build = scratch(name);
+    let simulator = Simulator::new(&build).unwrap();
+    let corner = corner::find("mos_tt").unwrap();
+    let (cell, _) = kit_cell("sg13g2_buf_8");
     let setup = Setup::new(&simulator, corner, sample().thresholds, 4);
     let deck = sample_deck(&setup, &cell, points, Some(seed), &[]).unwrap();
     let timings = run_samples(&setup, &cell, points, SAMPLES, seed).unwrap();
@@ -180,24 +180,10 @@ fn a_point_alone_sees_the_same_draws() {
 // transistor's drawn width lies near its width in the cell netlist.
 #[test]
 fn direct_runs_print_the_drawn_parameters() {
-    let root = pdk_root();
     let corner = corner::find("mos_tt").unwrap();
-    let files = KitFiles::new(&root.join("ihp-sg13g2"), corner.kit_liberty);
-    let netlist = fs::read_to_string(&files.netlist).unwrap();
-    let transistors = subckt_transistors(&netlist, "netlist", "sg13g2_buf_8").unwrap();
+    let (cell, transistors) = kit_cell("sg13g2_buf_8");
     let names: Vec<&str> = transistors.iter().map(|t| t.name.as_str()).collect();
     assert_eq!(names, ["xn0", "xn1", "xp1", "xp0"]);
-    let kit_doc = kelt::liberty::read(&files.liberty).unwrap();
-    let kit = kelt::liberty::library(&kit_doc, "kit").unwrap();
-    let lef = fs::read_to_string(&files.lef).unwrap();
-    let cell = describe(
-        &kit,
-        "kit",
-        (&lef, "lef"),
-        (&netlist, "netlist"),
-        "sg13g2_buf_8",
-    )
-    .unwrap();
     let point = &points()[..1];
 
     let mut runs = Vec::new();
@@ -252,22 +238,8 @@ fn direct_runs_print_the_drawn_parameters() {
 // same devices as the A to Z decks of the same seed.
 #[test]
 fn three_state_kinds_share_the_draws() {
-    let root = pdk_root();
     let corner = corner::find("mos_tt").unwrap();
-    let files = KitFiles::new(&root.join("ihp-sg13g2"), corner.kit_liberty);
-    let netlist = fs::read_to_string(&files.netlist).unwrap();
-    let kit_doc = kelt::liberty::read(&files.liberty).unwrap();
-    let kit = kelt::liberty::library(&kit_doc, "kit").unwrap();
-    let lef = fs::read_to_string(&files.lef).unwrap();
-    let cell = describe(
-        &kit,
-        "kit",
-        (&lef, "lef"),
-        (&netlist, "netlist"),
-        "sg13g2_ebufn_2",
-    )
-    .unwrap();
-    let transistors = subckt_transistors(&netlist, "netlist", "sg13g2_ebufn_2").unwrap();
+    let (cell, transistors) = kit_cell("sg13g2_ebufn_2");
     let library = sample();
     let z = library.cell("sg13g2_ebufn_2").unwrap().pin("Z").unwrap();
     let (slew, load) = (0.0966e-9, 0.0525226e-12);

@@ -175,30 +175,6 @@ pub fn sample_deck(
                 "alterparam hold={}",
                 number(vdd * disable_hold_share(point.output_edge))
             ));
-            blocks.push_str(&deck::render(
-                SAMPLE_DISABLE_POINT,
-                &[
-                    (
-                        "ramp",
-                        number(thresholds.ramp_time(point.input_edge, point.slew)),
-                    ),
-                    ("levels", levels.join("\n")),
-                    ("step", number(point.step)),
-                    ("stop", number(point.stop)),
-                    ("name", format!("p{k}")),
-                    ("input", point.input.clone()),
-                    (
-                        "input_level",
-                        number(vdd * thresholds.delay_level(point.input_edge, true)),
-                    ),
-                    ("input_edge", point.input_edge.word().to_string()),
-                    ("ramp_start", number(RAMP_START)),
-                    ("end_share", number(DISABLE_END_SHARE)),
-                    ("lower_share", number(lower)),
-                    ("upper_share", number(upper)),
-                ],
-            )?);
-            continue;
         }
         if kind == Kind::Enable {
             let start = match point.output_edge {
@@ -207,24 +183,33 @@ pub fn sample_deck(
             };
             levels.push(format!("alterparam precharge={}", number(start)));
         }
-        blocks.push_str(&deck::render(
-            SAMPLE_POINT,
-            &[
-                (
-                    "ramp",
-                    number(thresholds.ramp_time(point.input_edge, point.slew)),
-                ),
+        let mut values = vec![
+            (
+                "ramp",
+                number(thresholds.ramp_time(point.input_edge, point.slew)),
+            ),
+            ("levels", levels.join("\n")),
+            ("step", number(point.step)),
+            ("stop", number(point.stop)),
+            ("name", format!("p{k}")),
+            ("input", point.input.clone()),
+            (
+                "input_level",
+                number(vdd * thresholds.delay_level(point.input_edge, true)),
+            ),
+            ("input_edge", point.input_edge.word().to_string()),
+        ];
+        let template = if kind == Kind::Disable {
+            values.extend([
+                ("ramp_start", number(RAMP_START)),
+                ("end_share", number(DISABLE_END_SHARE)),
+                ("lower_share", number(lower)),
+                ("upper_share", number(upper)),
+            ]);
+            SAMPLE_DISABLE_POINT
+        } else {
+            values.extend([
                 ("load", number(point.load)),
-                ("levels", levels.join("\n")),
-                ("step", number(point.step)),
-                ("stop", number(point.stop)),
-                ("name", format!("p{k}")),
-                ("input", point.input.clone()),
-                (
-                    "input_level",
-                    number(vdd * thresholds.delay_level(point.input_edge, true)),
-                ),
-                ("input_edge", point.input_edge.word().to_string()),
                 ("output", point.output.clone()),
                 (
                     "output_level",
@@ -233,8 +218,10 @@ pub fn sample_deck(
                 ("lower_level", number(vdd * lower)),
                 ("upper_level", number(vdd * upper)),
                 ("output_edge", point.output_edge.word().to_string()),
-            ],
-        )?);
+            ]);
+            SAMPLE_POINT
+        };
+        blocks.push_str(&deck::render(template, &values)?);
     }
     if seed.is_some() {
         blocks.push_str(&draw_lines(draws));

@@ -8,7 +8,7 @@ use crate::char::arcs::{arcs, Arc, Kind, Sense};
 use crate::char::cell::{describe, subckt_transistors, Cell, KitFiles, Transistor};
 use crate::char::corner::{self, Corner};
 use crate::char::engine::{policy_step, policy_stop};
-use crate::char::grid::{midpoint, unseen_points};
+use crate::char::grid::{choose_axes, midpoint, unseen_points};
 use crate::char::measure::{Edge, Thresholds};
 use crate::liberty::interp::lookup;
 use crate::liberty::scale::format_number;
@@ -549,6 +549,15 @@ impl KitViews {
     }
 }
 
+// a point misses where any of its four sigma entries lies further than the refinement bound
+// from the model
+pub fn misses(model: &[f64], measured: &[f64; 4]) -> bool {
+    model
+        .iter()
+        .zip(measured)
+        .any(|(a, b)| (a - b).abs() > REFINE_BOUND)
+}
+
 pub(super) fn sibling(output: &Path, suffix: &str) -> PathBuf {
     let stem = output
         .file_stem()
@@ -651,33 +660,71 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             runner.measure(&centres, &[])?;
             checked.extend(&centres);
 
-            // judge every centre on the axes it was taken from, then grow them
-            let mut additions: Vec<(usize, f64, f64)> = Vec::new();
+            // judge every centre on the axes it was taken from
+            let mut missed = Vec::new();
             for key in &centres {
                 let (slews, loads) = &axes[key.group];
                 let (slew, load) = (f64::from_bits(key.slew), f64::from_bits(key.load));
                 let model = runner.interpolated(key.group, key.edge, slews, loads, slew, load);
-                let measured = Runner::entries(&runner.measured[key]);
-                if model
-                    .iter()
-                    .zip(measured)
-                    .any(|(a, b)| (a - b).abs() > REFINE_BOUND)
-                {
-                    additions.push((key.group, slew, load));
+                if misses(&model, &Runner::entries(&runner.measured[key])) {
+                    let i = slews.partition_point(|&known| known < slew);
+                    let j = loads.partition_point(|&known| known < load);
+                    let corners = (slews[i - 1], slews[i], loads[j - 1], loads[j]);
+                    missed.push((*key, corners));
                 }
+            }
+
+            // split the axis whose edge midpoints miss, or both where both or neither do
+            let edge_keys = |key: &PointKey, (s0, s1, l0, l1): (f64, f64, f64, f64)| {
+                let (mid_slew, mid_load) = (midpoint(s0, s1), midpoint(l0, l1));
+                let at = |slew, load| PointKey::new(key.group, key.edge, slew, load);
+                (
+                    [
+                        (at(mid_slew, l0), at(s0, l0), at(s1, l0)),
+                        (at(mid_slew, l1), at(s0, l1), at(s1, l1)),
+                    ],
+                    [
+                        (at(s0, mid_load), at(s0, l0), at(s0, l1)),
+                        (at(s1, mid_load), at(s1, l0), at(s1, l1)),
+                    ],
+                )
+            };
+            let mut wanted = Vec::new();
+            for (key, corners) in &missed {
+                let (slew_edges, load_edges) = edge_keys(key, *corners);
+                wanted.extend(slew_edges.iter().chain(&load_edges).map(|edge| edge.0));
+            }
+            runner.measure(&wanted, &[])?;
+            let mut additions: Vec<(usize, Option<f64>, Option<f64>)> = Vec::new();
+            for (key, corners) in &missed {
+                let (slew_edges, load_edges) = edge_keys(key, *corners);
+                let edge_misses = |edges: &[(PointKey, PointKey, PointKey); 2]| {
+                    edges.iter().any(|(middle, low, high)| {
+                        let entries = |key: &PointKey| Runner::entries(&runner.measured[key]);
+                        let (low, high) = (entries(low), entries(high));
+                        let model: Vec<f64> = (0..4).map(|k| (low[k] + high[k]) / 2.0).collect();
+                        misses(&model, &entries(middle))
+                    })
+                };
+                let choice = choose_axes(edge_misses(&slew_edges), edge_misses(&load_edges));
+                let (s0, s1, l0, l1) = *corners;
+                additions.push((
+                    key.group,
+                    choice.slew.then(|| midpoint(s0, s1)),
+                    choice.load.then(|| midpoint(l0, l1)),
+                ));
             }
             let mut grown = false;
             for (group, slew, load) in additions {
                 let (slews, loads) = &mut axes[group];
-                if slews.len() < MOST_POINTS && !slews.contains(&slew) {
-                    slews.push(slew);
-                    slews.sort_by(f64::total_cmp);
-                    grown = true;
-                }
-                if loads.len() < MOST_POINTS && !loads.contains(&load) {
-                    loads.push(load);
-                    loads.sort_by(f64::total_cmp);
-                    grown = true;
+                for (axis, value) in [(slews, slew), (loads, load)] {
+                    if let Some(value) = value {
+                        if axis.len() < MOST_POINTS && !axis.contains(&value) {
+                            axis.push(value);
+                            axis.sort_by(f64::total_cmp);
+                            grown = true;
+                        }
+                    }
                 }
             }
             if !grown {
@@ -967,6 +1014,17 @@ mod tests {
         let verdict = gate(&[entry(20e-12, 10e-12)], 100).unwrap();
         assert!(!verdict.judged && verdict.passed);
         assert!(!gate(&[entry(20e-12, 10e-12)], 200).unwrap().passed);
+    }
+
+    #[test]
+    fn refinement_bound_of_one_picosecond() {
+        let measured = [5e-12, 5e-12, 2e-12, 2e-12];
+        let near = [5.99e-12, 5e-12, 2e-12, 2e-12];
+        let far = [5e-12, 5e-12, 2e-12, 0.99e-12];
+        assert!(!misses(&near, &measured));
+        assert!(misses(&far, &measured));
+        assert!(misses(&[6.01e-12, 5e-12, 2e-12, 2e-12], &measured));
+        assert!(misses(&[3.99e-12, 5e-12, 2e-12, 2e-12], &measured));
     }
 
     #[test]
