@@ -96,6 +96,9 @@ enum Command {
         cell: String,
         #[arg(long)]
         related_pin: String,
+        /// timing_type of the group
+        #[arg(long, default_value = "combinational")]
+        timing_type: String,
         /// Condition of the timing group, where it has one
         #[arg(long)]
         when: Option<String>,
@@ -193,6 +196,7 @@ fn main() -> ExitCode {
             lib,
             cell,
             related_pin,
+            timing_type,
             when,
             edge,
             slew,
@@ -215,6 +219,7 @@ fn main() -> ExitCode {
                 library: lib,
                 cell,
                 related_pin,
+                timing_type,
                 when,
                 edge,
                 slew: slew * 1e-9,

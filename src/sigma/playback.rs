@@ -5,7 +5,7 @@ use super::mc::Setup;
 use super::run::{corner_of, groups_of, sibling, KitViews, PointKey, Runner};
 use crate::char::measure::Edge;
 use crate::liberty::scale::format_number;
-use crate::liberty::{self, Statement};
+use crate::liberty::{self, unquote, Statement};
 use crate::spice::Simulator;
 
 // The replayed correlation must lie within this many standard errors of the stored one.
@@ -16,6 +16,7 @@ pub struct Options {
     pub library: PathBuf,
     pub cell: String,
     pub related_pin: String,
+    pub timing_type: String,
     pub when: Option<String>,
     pub edge: Edge,
     pub slew: f64,
@@ -33,6 +34,7 @@ pub struct LocalRow {
     pub cell: String,
     pub pin: String,
     pub related_pin: String,
+    pub timing_type: String,
     pub when: String,
     pub edge: Edge,
     pub slew: f64,
@@ -43,7 +45,7 @@ pub struct LocalRow {
 }
 
 pub const LOCAL_HEADER: &str =
-    "cell,pin,related_pin,when,edge,slew_ns,load_pf,delay_sigma_ps,transition_sigma_ps,correlation";
+    "cell,pin,related_pin,timing_type,when,edge,slew_ns,load_pf,delay_sigma_ps,transition_sigma_ps,correlation";
 
 pub fn read_local(text: &str, file: &str) -> Result<Vec<LocalRow>, String> {
     let mut lines = text.lines().enumerate();
@@ -55,11 +57,11 @@ pub fn read_local(text: &str, file: &str) -> Result<Vec<LocalRow>, String> {
     for (index, line) in lines {
         let number = index + 1;
         let fields: Vec<&str> = line.split(',').collect();
-        let [cell, pin, related_pin, when, edge, slew, load, delay, transition, correlation] =
+        let [cell, pin, related_pin, timing_type, when, edge, slew, load, delay, transition, correlation] =
             fields[..]
         else {
             return Err(format!(
-                "{file}:{number}: {} fields where the header has 10",
+                "{file}:{number}: {} fields where the header has 11",
                 fields.len()
             ));
         };
@@ -89,6 +91,7 @@ pub fn read_local(text: &str, file: &str) -> Result<Vec<LocalRow>, String> {
             cell: cell.to_string(),
             pin: pin.to_string(),
             related_pin: related_pin.to_string(),
+            timing_type: timing_type.to_string(),
             when: when.to_string(),
             edge,
             slew: value(slew, "slew_ns")? * 1e-9,
@@ -114,6 +117,7 @@ pub fn find_row<'a>(rows: &'a [LocalRow], options: &Options) -> Result<&'a Local
         .find(|row| {
             row.cell == options.cell
                 && row.related_pin == options.related_pin
+                && row.timing_type == options.timing_type
                 && row.when == when
                 && row.edge == options.edge
                 && close(row.slew, options.slew)
@@ -121,9 +125,10 @@ pub fn find_row<'a>(rows: &'a [LocalRow], options: &Options) -> Result<&'a Local
         })
         .ok_or_else(|| {
             format!(
-                "no row for {} from {}{} {} at {} ns and {} pF",
+                "no row for {} from {} {}{} {} at {} ns and {} pF",
                 options.cell,
                 options.related_pin,
+                options.timing_type,
                 if when.is_empty() {
                     String::new()
                 } else {
@@ -220,6 +225,13 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
             group.key.pin == row.pin
                 && group.key.related_pin == row.related_pin
                 && group.key.when.clone().unwrap_or_default() == row.when
+                && group
+                    .key
+                    .timing_type
+                    .as_deref()
+                    .map(unquote)
+                    .unwrap_or_else(|| "combinational".to_string())
+                    == row.timing_type
         })
         .ok_or_else(|| format!("{file}: no timing group for {local_name} line {}", row.line))?;
     let mut runner = Runner {
@@ -247,7 +259,7 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
     let bound = correlation_bound(stored_samples, PLAYBACK_SAMPLES);
     let passed = difference <= bound;
     let report = format!(
-        "command        kelt playback {} --cell {} --related-pin {}{} --edge {} --slew {} --load {} --seed {}\n\
+        "command        kelt playback {} --cell {} --related-pin {} --timing-type {}{} --edge {} --slew {} --load {} --seed {}\n\
          row            {local_name} line {}\n\
          stored         {} samples from seed {}\n\
          replayed       {PLAYBACK_SAMPLES} samples from seed {}, {} transients\n\
@@ -257,6 +269,7 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
         options.library.display(),
         options.cell,
         options.related_pin,
+        options.timing_type,
         options
             .when
             .as_ref()
@@ -302,13 +315,14 @@ pub fn default_report(library: &Path) -> PathBuf {
 mod tests {
     use super::*;
 
-    const ROW: &str = "sg13g2_buf_8,X,A,,rise,0.0966,0.0324,1.2,0.8,0.9";
+    const ROW: &str = "sg13g2_buf_8,X,A,combinational,,rise,0.0966,0.0324,1.2,0.8,0.9";
 
     fn options(slew: f64, edge: Edge) -> Options {
         Options {
             library: PathBuf::from("x.lib"),
             cell: "sg13g2_buf_8".to_string(),
             related_pin: "A".to_string(),
+            timing_type: "combinational".to_string(),
             when: None,
             edge,
             slew,
@@ -335,18 +349,26 @@ mod tests {
     #[test]
     fn garbled_local_files_fail_with_their_line() {
         let bad = |row: &str| read_local(&format!("{LOCAL_HEADER}\n{ROW}\n{row}\n"), "x.csv");
-        assert!(bad("sg13g2_buf_8,X,A,,rise,0.0966,0.0324,1.2,0.8")
-            .unwrap_err()
-            .starts_with("x.csv:3: 9 fields"));
-        assert!(bad("sg13g2_buf_8,X,A,,rise,0.0966,0.0324,1.2,0.8,abc")
-            .unwrap_err()
-            .contains("x.csv:3: correlation 'abc'"));
-        assert!(bad("sg13g2_buf_8,X,A,,up,0.0966,0.0324,1.2,0.8,0.9")
-            .unwrap_err()
-            .contains("x.csv:3: edge 'up'"));
-        assert!(bad("sg13g2_buf_8,X,A,,rise,0.0966,0.0324,1.2,0.8,1.01")
-            .unwrap_err()
-            .contains("outside -1 to 1"));
+        assert!(
+            bad("sg13g2_buf_8,X,A,combinational,,rise,0.0966,0.0324,1.2,0.8")
+                .unwrap_err()
+                .starts_with("x.csv:3: 10 fields")
+        );
+        assert!(
+            bad("sg13g2_buf_8,X,A,combinational,,rise,0.0966,0.0324,1.2,0.8,abc")
+                .unwrap_err()
+                .contains("x.csv:3: correlation 'abc'")
+        );
+        assert!(
+            bad("sg13g2_buf_8,X,A,combinational,,up,0.0966,0.0324,1.2,0.8,0.9")
+                .unwrap_err()
+                .contains("x.csv:3: edge 'up'")
+        );
+        assert!(
+            bad("sg13g2_buf_8,X,A,combinational,,rise,0.0966,0.0324,1.2,0.8,1.01")
+                .unwrap_err()
+                .contains("outside -1 to 1")
+        );
         assert!(read_local("cell,pin\n", "x.csv")
             .unwrap_err()
             .starts_with("x.csv:1:"));

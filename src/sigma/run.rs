@@ -770,10 +770,14 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         for (position, group) in groups.iter().enumerate() {
             let (slews, loads) = &axes[position];
             let label = format!(
-                "{}/{} from {}{}",
+                "{}/{} from {}{}{}",
                 cell.name,
                 group.key.pin,
                 group.key.related_pin,
+                match group.arc.kind {
+                    Kind::Combinational => String::new(),
+                    kind => format!(" {}", kind.liberty()),
+                },
                 group
                     .key
                     .when
@@ -846,10 +850,16 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                         for &l in loads {
                             let measured = runner.measured[&PointKey::new(position, edge, s, l)];
                             local.push_str(&format!(
-                                "{},{},{},{},{},{},{},{:.6},{:.6},{:.6}\n",
+                                "{},{},{},{},{},{},{},{},{:.6},{:.6},{:.6}\n",
                                 cell.name,
                                 group.key.pin,
                                 group.key.related_pin,
+                                group
+                                    .key
+                                    .timing_type
+                                    .as_deref()
+                                    .map(unquote)
+                                    .unwrap_or_else(|| "combinational".to_string()),
                                 group.key.when.clone().unwrap_or_default(),
                                 edge.word(),
                                 format_number(s * 1e9, 6),

@@ -19,7 +19,7 @@ Local variation is written as LVF tables beside the nominal tables of each timin
 | file | contents |
 |---|---|
 | `OUT` | the library as read, with `ocv_sigma` tables in every group that passed |
-| `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every group and edge, the sigma of delay and of transition in ps and their sample correlation |
+| `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every written group and edge, the group (cell, pin, related_pin, timing_type, when), the point in ns and pF, the sigma of delay and of transition in ps and their sample correlation |
 | `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, the decks run and read from the cache, the ngspice CPU time a deck run and the largest resident size of one run, and for each group its sigma grid, its worst gate entry and its verdict, then every gate entry with the table value, the direct value, the error and the standard error |
 | `OUT` with `.draws.csv` in place of `.lib` | for every sample of the gate's direct runs, each transistor's drawn `delvto` in V, `factuo`, `l` and `w` in m |
 
@@ -70,6 +70,16 @@ The tables of a three-state output are indexed by the external load plus the pin
 
 Enable and disable points are measured as `kelt char` measures them, each kind in decks of its own with the same seed. An enable deck adds `.ic v(Z)={precharge}`, and each point sets `precharge` to the rail opposite its output edge. A disable deck (`decks/sample_disable.sp` with `decks/sample_disable_point.sp`) holds Z with `vhold` at 10% of the supply for 0 to Z and 90% for 1 to Z and times the driver's current down to 20% of its starting value, with the slew thresholds applied to the same current. ngspice draws the mismatch of the one cell instance alike in every kind of deck. `sigma_mc::three_state_kinds_share_the_draws` runs three samples of seed 3 of A to Z, the enable and the disable of sg13g2_ebufn_2 rising at 0.0966 ns and 52.5 fF, finds identical draws in the three kinds, and each delay within 25% of the nominal table (for example 63.2 ps against 64.3 ps for the disable). `sigma::run::tests::three_state_points_take_the_load_less_the_pin_capacitance` checks the capacitor of the first sigma point of sg13g2_ebufn_2 A to Z in the committed sample, 1.0 fF for rise and 1.59444 fF for fall at a load index of 6.72258 fF.
 
+One run of `kelt sigma` on the sg13g2_ebufn_2 subset of the committed sample, with 200 samples from seed 1 on six workers, took 51,800 transients, with a largest resident size of 18.5 MB for one sample deck. It ran on the commit that added the side checks, with part of its grid and first centres read from the cache of an interrupted run of the same decks. Its three groups came out as follows.
+
+| group | sigma grid | worst gate entry | table | direct run | standard error | verdict |
+|---|---|---|---|---|---|---|
+| Z from A | 4 x 5 | fall delay late at 1.4704 ns, 0.4489 pF | 22.349 ps | 21.514 ps | 1.663 ps | pass |
+| Z from TE_B three_state_enable | 4 x 6 | rise delay late at 0.6406 ns, 0.1272 pF | 8.888 ps | 8.125 ps | 0.580 ps | pass |
+| Z from TE_B three_state_disable | 8 x 2 | fall transition late at 0.0673 ns, 0.2064 pF | 3.338 ps | 0.336 ps | 0.026 ps | left out |
+
+The disable group's load axis kept its two points, and its slew axis reached 8 points with the miss still standing, so the group is left out of that library and stands on `signoff/pending` with its error. OpenSTA 3.1 read the written library with `sta::set_pocv_mode normal` and no warning. `kelt playback` of the enable group rising at 0.3294 ns and 83.7 fF with seeds 1001 to 1200 gave a correlation of 0.9280 against the stored 0.9363, 0.064 apart in Fisher's z.
+
 ## Playback
 
     kelt playback build/sigma/kelt_mos_tt_buf_8_lvf.lib --cell sg13g2_buf_8 --related-pin A --edge rise --slew 0.2517 --load 0.5184 --seed 1001
@@ -77,7 +87,7 @@ Enable and disable points are measured as `kelt char` measures them, each kind i
 | option | meaning | default |
 |---|---|---|
 | `LIB` | library written by `kelt sigma`, with its `.local.csv` beside it | required |
-| `--cell`, `--related-pin`, `--when` | the timing group; `--when` only where the group has one | required, `--when` none |
+| `--cell`, `--related-pin`, `--timing-type`, `--when` | the timing group; `--when` only where the group has one | required, `combinational`, none |
 | `--edge rise` or `fall` | output edge | required |
 | `--slew NS`, `--load PF` | a point of the sigma grid, as written in `.local.csv` | required |
 | `--seed S` | seed of the first of 200 samples | required |
