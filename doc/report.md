@@ -1,42 +1,42 @@
 # Report
 
-Every figure here comes from one run unless its row names another. That run is `.ci/run` on a clean clone of commit be926ba, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21. It characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. Both libraries it wrote are byte for byte the committed samples.
+Every figure here comes from one run unless its row names another. That run is `.ci/run` on a clean clone of commit 28d3cae, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21. It characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. Both libraries it wrote are byte for byte the committed samples.
 
 ## Cost
 
 | figure | value |
 |---|---|
 | transients of the char run | 14,849 in 1,456 decks |
-| wall time of the char run | 1,490 s on two workers |
-| ngspice CPU time a transient, deck start-up included | 0.198 s |
-| ngspice CPU time over wall time, summed over decks | 0.995 |
-| largest resident size of one ngspice run | 29.0 MB |
+| wall time of the char run | 1,365 s on two workers |
+| ngspice CPU time a transient, deck start-up included | 0.181 s |
+| ngspice CPU time over wall time, summed over decks | 0.994 |
+| largest resident size of one ngspice run | 29.3 MB |
 | decks run again after an ngspice failure | 0 |
 
 The ngspice seconds of a cell are the wall times of its decks, summed. Two workers ran side by side, so half of the sum is the cell's share of the run's wall time.
 
 | cell | transients | ngspice s | share of wall time |
 |---|---|---|---|
-| sg13g2_a221oi_1 | 4,554 | 830.1 | 415 s |
-| sg13g2_mux2_2 | 2,485 | 863.6 | 432 s |
-| sg13g2_xnor2_1 | 1,783 | 355.2 | 178 s |
-| sg13g2_ebufn_2 | 1,735 | 389.3 | 195 s |
-| sg13g2_nand3b_1 | 1,726 | 272.7 | 136 s |
-| sg13g2_nand2_1 | 1,392 | 137.7 | 69 s |
-| sg13g2_inv_1 | 717 | 48.8 | 24 s |
-| sg13g2_buf_8 | 457 | 57.1 | 29 s |
+| sg13g2_a221oi_1 | 4,554 | 724.0 | 362 s |
+| sg13g2_mux2_2 | 2,485 | 801.1 | 401 s |
+| sg13g2_xnor2_1 | 1,783 | 350.7 | 175 s |
+| sg13g2_ebufn_2 | 1,735 | 372.3 | 186 s |
+| sg13g2_nand3b_1 | 1,726 | 247.2 | 124 s |
+| sg13g2_nand2_1 | 1,392 | 115.0 | 58 s |
+| sg13g2_inv_1 | 717 | 43.2 | 22 s |
+| sg13g2_buf_8 | 457 | 52.2 | 26 s |
 
 | stage | transients | ngspice s |
 |---|---|---|
-| pilot | 340 | 107.2 |
-| grid | 5,114 | 878.9 |
-| centres | 6,921 | 1,347.3 |
-| edges | 2,088 | 490.1 |
-| unseen points | 255 | 66.5 |
-| step test | 110 | 47.7 |
-| capacitance, inputs and Z | 21 | 13.3 |
+| pilot | 340 | 116.8 |
+| grid | 5,114 | 724.5 |
+| centres | 6,921 | 1,262.1 |
+| edges | 2,088 | 510.1 |
+| unseen points | 255 | 45.3 |
+| step test | 110 | 33.7 |
+| capacitance, inputs and Z | 21 | 8.1 |
 
-Every side state is simulated on the first grid, and off it only the states that are slowest at a corner of the enclosing first-grid interval, as the kelt manual describes under Cells and arcs. The run of commit b42cee3, which simulated every state at every point, took 22,121 transients and 2,232 s, 11,670 of them for sg13g2_a221oi_1. This run took 14,849 and 1,490 s and wrote the same library. The plan's CI table allows about 8,000 transients and 12 minutes for the char step of eight cells, so the step stands on `signoff/pending` as `project:ci-char-budget`.
+Every side state is simulated on the first grid, and off it only the states that are slowest at a corner of the enclosing first-grid interval, as the kelt manual describes under Cells and arcs. The run of commit b42cee3, which simulated every state at every point, took 22,121 transients and 2,232 s, 11,670 of them for sg13g2_a221oi_1. This run took 14,849 and 1,365 s and wrote the same library. A run of commit be926ba with the same transients took 1,490 s. The plan's CI table allows about 8,000 transients and 12 minutes for the char step of eight cells, so the step stands on `signoff/pending` as `project:ci-char-budget`.
 
 ## Tables
 
@@ -124,6 +124,31 @@ cell_fall of nand3b_1 B is 44% above cell_rise at its point, and 0 to Z of the d
 
 `three_state::opensta_adds_z_capacitance_to_the_load` runs `report_dcalc` of OpenSTA 3.1 on the sample with ebufn_2 driving 2.45 fF at an input slew of 0.1 ns. OpenSTA looks up 8.1730 fF for the rise tables and 7.5780 fF for the fall tables, against 8.1726 fF and 7.5781 fF from the external load plus Z's capacitance. Its delays equal the tables at those loads within 0.01 ps.
 
+## Sigma
+
+The CI step builds the LVF of sg13g2_buf_8 A to X with 200 samples from seed 1. Its figures are read from `samples/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, which CI rebuilds byte for byte, and its time from the run named under CI steps. The sg13g2_ebufn_2 figures come from one run of `kelt sigma` on six workers described in the sigma manual under Three-state outputs.
+
+| figure | sg13g2_buf_8 | sg13g2_ebufn_2 |
+|---|---|---|
+| groups | 1 | 3 |
+| transients | 16,400 | 51,800 |
+| transients a sample | 82 in six decks | 259 |
+| largest resident size of one sample deck | 17.6 MB | 18.5 MB |
+| sigma grids | 4 x 5 | A 4 x 5, enable 4 x 6, disable 8 x 2 |
+| worst gate entry (table against direct run, standard error) | 19.523 against 18.794 ps (1.302 ps) | A 22.349 against 21.514 ps (1.663 ps), enable 8.888 against 8.125 ps (0.580 ps) |
+| left out | none | disable, 3.338 against 0.336 ps |
+
+The correlation of delay and transition at the corners of the A to X and A to Z grids is below. It is close to 1 at the fast slew, where the output edge follows the load alone, and falls at the slow slew, where the input ramp sets the delay. At the slow slew and light load of a falling output it is negative for both cells.
+
+| cell | edge | 0.0186 ns, lightest | 0.0186 ns, heaviest | 2.5074 ns, lightest | 2.5074 ns, heaviest |
+|---|---|---|---|---|---|
+| sg13g2_buf_8 | rise | 0.966 | 0.999 | 0.652 | 0.702 |
+| sg13g2_buf_8 | fall | 0.941 | 0.990 | -0.320 | 0.420 |
+| sg13g2_ebufn_2 A | rise | 0.775 | 0.999 | 0.776 | 0.708 |
+| sg13g2_ebufn_2 A | fall | 0.931 | 0.998 | -0.431 | 0.713 |
+
+The lightest and heaviest loads are 1 fF and 2.4 pF for sg13g2_buf_8, and 6.7 fF and 605.7 fF of net for sg13g2_ebufn_2. The full library of `make sigma` has not been built. Its 23 groups would take about 400,000 transients at the counts above, some 20 core-hours at the char run's 0.181 s of CPU time a transient.
+
 ## Timed paths
 
 `make paths` timed the four chains of `tests/cases/paths/` with the written library, each at the first and the next to last slew of its first template and for both input edges. Every OpenSTA path delay lies within 10% of ngspice's, and halving the 1 ps step moved no ngspice delay by more than 0.114 ps.
@@ -147,7 +172,7 @@ cell_fall of nand3b_1 B is 44% above cell_rise at its point, and 0 to Z of the d
 | select | fall | fall | 0.0186 | 436.41 | 440.39 | -0.90% | 0.020 |
 | select | fall | fall | 1.263 | 630.48 | 622.25 | 1.32% | 0.016 |
 
-The 32 chain transients, at 1 ps and at 0.5 ps, took 2.88 s of ngspice CPU time each on average. One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
+The 32 chain transients, at 1 ps and at 0.5 ps, took 2.29 s of ngspice CPU time each on average. One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
 
 The fanout chain has the largest errors, with OpenSTA up to 9% below ngspice at the fast slew. sg13g2_inv_1 drives 3 fF of wire and four sg13g2_nand2_1 inputs whose other outputs are open. A deck that measured each stage of its falling-input case (uncommitted, on commit b42cee3) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so most of the error comes from the Miller charge of the unloaded NAND gates, which makes the inverter's output far from a ramp. The pin capacitances agree with the kit's within 5%.
 
@@ -190,14 +215,14 @@ The plan's CI table gives each step's budget in minutes on two cores, with a cei
 
 | step | time | plan |
 |---|---|---|
-| build, with crates fetched into an empty cargo home | 51 s | 1 min |
-| char of the eight cells | 1,490 s | 12 min |
-| unit and integration tests | 82 s | 1 min |
-| timed paths | 51 s | 1 min, with mapping |
-| mapping, with the subset, scale and merge commands | 3 s | |
-| LVF of sg13g2_buf_8 at 200 samples with its gate | 1,060 s | 14 min |
-| playback of one correlation, 200 samples | 32 s | 1 min |
-| `signoff run signoff/kelt.toml`, with 103 s for the three planted faults | 119 s | 2 min |
-| `make test` in all | 2,888 s | 31 min for these rows |
+| build, with crates fetched into an empty cargo home | 57 s | 1 min |
+| char of the eight cells | 1,365 s | 12 min |
+| unit and integration tests | 70 s | 1 min |
+| timed paths | 37 s | 1 min, with mapping |
+| mapping, with the subset, scale and merge commands | 2 s | |
+| LVF of sg13g2_buf_8 at 200 samples with its gate, 16,400 transients | 724 s | 14 min for 12,000 |
+| playback of one correlation, 200 samples | 23 s | 1 min |
+| `signoff run signoff/kelt.toml`, with 78 s for the three planted faults | 91 s | 2 min |
+| `make test` in all | 2,370 s | 31 min for these rows |
 
-The run took 48 minutes, 3 minutes over the ceiling and 12 minutes under the 60-minute limit. The char step takes twice its row and the sigma step a quarter more than its row, because refinement took buf_8's sigma grid from 4 x 4 to 5 x 5 and checked the new intervals' centres, 100 transients a sample where the plan counted 60.
+The run took 39.5 minutes, within the ceiling of 45. The char step takes nearly twice its row, and it stands on `signoff/pending` as `project:ci-char-budget`. The steps that the plan adds later (sensitivity, path sigma and the second playback, 13 minutes) do not fit until it is cut back. The run of commit be926ba, before the sigma side checks, took 1,060 s for a 5 x 5 sigma grid of 20,000 transients and 2,888 s in all.

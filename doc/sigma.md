@@ -54,7 +54,7 @@ The factor of two makes early and late equal to sigma for a Gaussian, and early 
 
 `make sigma-gate` takes the sg13g2_buf_8 subset of the library that CI has just written, builds its LVF afresh with 200 samples from seed 1 and the gate, and fails when the group misses. signoff's `[[rebuilt]]` compares the result with `samples/kelt_mos_tt_buf_8_lvf.lib`, which `make sigma-sample` copies together with its report `samples/kelt_mos_tt_buf_8_lvf.sigma.txt` and its `.local.csv`. The step then runs `kelt playback` on rise at 0.2517 ns and 0.5184 pF with seeds 1001 to 1200, against the table's 1 to 200.
 
-The committed sample has a 4 x 5 sigma grid. Refinement split the load interval from 0.5184 to 2.4 pF once, at 1.4592 pF, because a side along load missed its straight line and no side along slew did. The build took 16,400 transients, 82 a sample in six decks, with a largest resident size of 18.1 MB for one sample deck. Its worst gate entry is rise delay late at 1.263 ns and 1.7728 pF, 19.523 ps in the table against 18.794 ps in the direct run (standard error 1.302 ps). The playback found a correlation of 0.8959 against the stored 0.8649, 0.139 apart in Fisher's z where 0.302 is allowed. These figures are from `make sigma-gate` on six workers on the commit that added the side checks, with the grid, first centres and playback read from the cache of earlier runs of the same decks. The step's time on two cores is in the report.
+The committed sample has a 4 x 5 sigma grid. Refinement split the load interval from 0.5184 to 2.4 pF once, at 1.4592 pF, because a side along load missed its straight line and no side along slew did. The build took 16,400 transients, 82 a sample in six decks, with a largest resident size of 18.1 MB for one sample deck. Its worst gate entry is rise delay late at 1.263 ns and 1.7728 pF, 19.523 ps in the table against 18.794 ps in the direct run (standard error 1.302 ps). The playback found a correlation of 0.8959 against the stored 0.8649, 0.139 apart in Fisher's z where 0.302 is allowed. These figures are from `make sigma-gate` on six workers with the code of commit 28d3cae, with the grid, first centres and playback read from the cache of earlier runs of the same decks. The step's time on two cores is in the report.
 
 ## Sample decks
 
@@ -70,7 +70,7 @@ The tables of a three-state output are indexed by the external load plus the pin
 
 Enable and disable points are measured as `kelt char` measures them, each kind in decks of its own with the same seed. An enable deck adds `.ic v(Z)={precharge}`, and each point sets `precharge` to the rail opposite its output edge. A disable deck (`decks/sample_disable.sp` with `decks/sample_disable_point.sp`) holds Z with `vhold` at 10% of the supply for 0 to Z and 90% for 1 to Z and times the driver's current down to 20% of its starting value, with the slew thresholds applied to the same current. ngspice draws the mismatch of the one cell instance alike in every kind of deck. `sigma_mc::three_state_kinds_share_the_draws` runs three samples of seed 3 of A to Z, the enable and the disable of sg13g2_ebufn_2 rising at 0.0966 ns and 52.5 fF, finds identical draws in the three kinds, and each delay within 25% of the nominal table (for example 63.2 ps against 64.3 ps for the disable). `sigma::run::tests::three_state_points_take_the_load_less_the_pin_capacitance` checks the capacitor of the first sigma point of sg13g2_ebufn_2 A to Z in the committed sample, 1.0 fF for rise and 1.59444 fF for fall at a load index of 6.72258 fF.
 
-One run of `kelt sigma` on the sg13g2_ebufn_2 subset of the committed sample, with 200 samples from seed 1 on six workers, took 51,800 transients, with a largest resident size of 18.5 MB for one sample deck. It ran on the commit that added the side checks, with part of its grid and first centres read from the cache of an interrupted run of the same decks. Its three groups came out as follows.
+One run of `kelt sigma` on the sg13g2_ebufn_2 subset of the committed sample, with 200 samples from seed 1 on six workers, took 51,800 transients, with a largest resident size of 18.5 MB for one sample deck. It ran the code of commit 28d3cae, with part of its grid and first centres read from the cache of an interrupted run of the same decks. Its three groups came out as follows.
 
 | group | sigma grid | worst gate entry | table | direct run | standard error | verdict |
 |---|---|---|---|---|---|---|
