@@ -167,3 +167,78 @@ fn bad_libraries_are_refused() {
         &out,
     );
 }
+
+// Playback refuses before it simulates: seeds inside the table's, a library without the
+// comment of kelt sigma, a missing local file and a point that is not in it.
+#[test]
+fn playback_refusals() {
+    let _ = pdk_root();
+    let folder = scratch("playback-refused");
+    let lvf = folder.join("kelt_mos_tt_buf_8_lvf.lib");
+    std::fs::copy(root().join("samples/kelt_mos_tt_buf_8_lvf.lib"), &lvf).unwrap();
+    let report = folder.join("report.txt");
+    let args = |library: &Path, slew: &str, seed: &str| -> Vec<String> {
+        [
+            "playback",
+            &library.display().to_string(),
+            "--cell",
+            "sg13g2_buf_8",
+            "--related-pin",
+            "A",
+            "--edge",
+            "rise",
+            "--slew",
+            slew,
+            "--load",
+            "0.5184",
+            "--seed",
+            seed,
+            "-o",
+            &report.display().to_string(),
+            "--build",
+            &folder.join("build").display().to_string(),
+        ]
+        .iter()
+        .map(|word| word.to_string())
+        .collect()
+    };
+    let run = |words: Vec<String>, message: &str| {
+        let words: Vec<&str> = words.iter().map(String::as_str).collect();
+        refused(&words, 1, message, &report);
+    };
+
+    run(args(&lvf, "0.2517", "200"), "overlap the table's 1 to 200");
+    run(
+        args(&lvf, "0.2517", "1001"),
+        "kelt_mos_tt_buf_8_lvf.local.csv: No such file",
+    );
+    std::fs::copy(
+        root().join("samples/kelt_mos_tt_buf_8_lvf.local.csv"),
+        folder.join("kelt_mos_tt_buf_8_lvf.local.csv"),
+    )
+    .unwrap();
+    run(
+        args(&lvf, "0.2516", "1001"),
+        "no row for sg13g2_buf_8 from A combinational rise",
+    );
+    run(
+        args(Path::new(&sample()), "0.2517", "1001"),
+        "no comment from kelt sigma names its seeds",
+    );
+    let output = kelt()
+        .args([
+            "playback",
+            "x.lib",
+            "--cell",
+            "c",
+            "--related-pin",
+            "A",
+            "--edge",
+            "up",
+        ])
+        .args(["--slew", "1", "--load", "1", "--seed", "1"])
+        .output()
+        .unwrap();
+    assert_eq!(output.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&output.stderr).contains("edge 'up' is not rise or fall"));
+}

@@ -27,7 +27,7 @@ The written library gains a second opening comment, `Sigma added by kelt sigma -
 
 Each group starts from a 4 x 4 sigma grid taken from its nominal indices, ends included. The centre of every interval is then simulated with the same seeds for both output edges. Where interpolation misses any of the four entries of an edge (delay and transition, early and late) by more than 1 ps, the midpoints of the interval's four sides are simulated for that edge. The slew midpoint joins the slew axis where a side along slew misses its straight line by more than 1 ps, and the load midpoint the load axis where a side along load does. Where both or neither do, the miss comes from the twist of the surface and both join, as in `kelt char`. An axis holds at most 8 points. The pass repeats until no centre misses or the axes are full. The disable tables of sg13g2_ebufn_2 do not depend on the load, so their sides along load do not miss and their two load points stay. Sigma points need not be nominal grid points, so each sigma table carries its own indices.
 
-The gate simulates, with the same seeds, the points at one third of an interval in both axes that the unseen-point gate of `kelt char` uses, one of them in the last interval of both axes. Every entry of the sigma tables interpolated there must lie within 2 ps of the direct run. A group that misses is left out of the written library and named on standard error and in the report with its measured error. Only tables built with 200 samples share the seeds that make the gate bound interpolation rather than sampling noise, so with fewer samples the gate's figures are printed with their standard errors, unjudged, and the written library says so in a second opening comment.
+The gate simulates, with the same seeds, the points at one third of an interval in both axes that the unseen-point gate of `kelt char` uses, one of them in the last interval of both axes. Every entry of the sigma tables interpolated there must lie within 2 ps of the direct run. A group that misses is left out of the written library and named on standard error and in the report with its measured error. Only tables built with 200 samples share the seeds that make the gate bound interpolation rather than sampling noise, so with fewer samples the gate's figures are printed with their standard errors, unjudged, and the written library says so in a further opening comment.
 
 | exit code | meaning |
 |---|---|
@@ -55,6 +55,10 @@ The factor of two makes early and late equal to sigma for a Gaussian, and early 
 `make sigma-gate` takes the sg13g2_buf_8 subset of the library that CI has just written, builds its LVF afresh with 200 samples from seed 1 and the gate, and fails when the group misses. signoff's `[[rebuilt]]` compares the result with `samples/kelt_mos_tt_buf_8_lvf.lib`, which `make sigma-sample` copies together with its report `samples/kelt_mos_tt_buf_8_lvf.sigma.txt` and its `.local.csv`. The step then runs `kelt playback` on rise at 0.2517 ns and 0.5184 pF with seeds 1001 to 1200, against the table's 1 to 200.
 
 The committed sample has a 4 x 5 sigma grid. Refinement split the load interval from 0.5184 to 2.4 pF once, at 1.4592 pF, because a side along load missed its straight line and no side along slew did. The build took 16,400 transients, 82 a sample in six decks, with a largest resident size of 18.1 MB for one sample deck. Its worst gate entry is rise delay late at 1.263 ns and 1.7728 pF, 19.523 ps in the table against 18.794 ps in the direct run (standard error 1.302 ps). The playback found a correlation of 0.8959 against the stored 0.8649, 0.139 apart in Fisher's z where 0.302 is allowed. These figures are from `make sigma-gate` on six workers with the code of commit 28d3cae, with the grid, first centres and playback read from the cache of earlier runs of the same decks. The step's time on two cores is in the report.
+
+## Full library
+
+`make sigma` builds the LVF of every cell of the library that `make char` writes, at 200 samples from seed 1, into `build/lib/mos_tt/kelt_mos_tt_lvf.lib`, outside CI. It has not been run. At the 16,400 transients of sg13g2_buf_8 and the 51,800 of the three groups of sg13g2_ebufn_2, the 23 groups of the eight cells need some 400,000 transients, and the library, its committed sample and its gate report stand on `signoff/pending` as `project:sigma-mc`.
 
 ## Sample decks
 
@@ -94,7 +98,7 @@ The disable group's load axis kept its two points, and its slew axis reached 8 p
 | `-o, --output FILE` | report | `LIB` with `.playback.txt` in place of `.lib` |
 | `--build DIR`, `--jobs N` | as for `kelt sigma` | `build`, cores |
 
-The command simulates the point with 200 samples from seed S, taking the side state that is slowest at nominal as `kelt sigma` does, and compares the sample correlation of delay and transition with the stored one. Seeds that overlap the table's are refused, because a run with the table's own seeds would reproduce it exactly. Fisher's z of a correlation from n samples has a standard error of 1 over the square root of n - 3 whatever the correlation, so the two z values must lie within 3 standard errors of their difference, 0.302 for 200 samples each. The report also prints both runs' sigma of delay and of transition, unjudged. The command exits with 0 on a pass, 1 on a miss or an error, and 2 on a command-line error. A `.local.csv` with a wrong header, a row whose field count, number, edge or correlation is wrong, or no rows is refused with the file and line.
+The command simulates the point with 200 samples from seed S, taking the side state that is slowest at nominal as `kelt sigma` does, and compares the sample correlation of delay and transition with the stored one. Seeds that overlap the table's are refused, because a run with the table's own seeds would reproduce it exactly. Fisher's z of a correlation from n samples has a standard error of 1 over the square root of n - 3 whatever the correlation, so the two z values must lie within 3 standard errors of their difference, 0.302 for 200 samples each. The report also prints both runs' sigma of delay and of transition, unjudged. The command exits with 0 on a pass, 1 on a miss or an error, and 2 on a command-line error. A `.local.csv` with a wrong header, a row whose field count, number, edge or correlation is wrong, or no rows is refused with the file and line. A library without the opening comment of `kelt sigma`, a missing `.local.csv` and a point that it does not hold are refused before any run (`sigma_cli::playback_refusals`).
 
 ## LVF output
 
