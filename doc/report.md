@@ -147,7 +147,7 @@ The correlation of delay and transition at the corners of the A to X and A to Z 
 | sg13g2_ebufn_2 A | rise | 0.775 | 0.999 | 0.776 | 0.708 |
 | sg13g2_ebufn_2 A | fall | 0.931 | 0.998 | -0.431 | 0.713 |
 
-The lightest and heaviest loads are 1 fF and 2.4 pF for sg13g2_buf_8, and 6.7 fF and 605.7 fF of net for sg13g2_ebufn_2. The full library of `make sigma` has not been built. Its 23 groups would take about 400,000 transients at the counts above, some 20 core-hours at the char run's 0.181 s of CPU time a transient.
+The lightest and heaviest loads are 1 fF and 2.4 pF for sg13g2_buf_8, and 6.7 fF and 605.7 fF of net for sg13g2_ebufn_2. The full library of `make sigma` has not been built. A run on sg13g2_inv_1 and sg13g2_nand2_1, described in the sigma manual under Full library, took 162,400 transients for their three groups, on sigma grids of 7 and 8 points an axis. At the counts of these runs the 23 groups need between 0.5 and 1.1 million transients, 25 to 55 core-hours at the char run's 0.181 s of CPU time a transient.
 
 ## Timed paths
 

@@ -58,7 +58,15 @@ The committed sample has a 4 x 5 sigma grid. Refinement split the load interval 
 
 ## Full library
 
-`make sigma` builds the LVF of every cell of the library that `make char` writes, at 200 samples from seed 1, into `build/lib/mos_tt/kelt_mos_tt_lvf.lib`, outside CI. It has not been run. At the 16,400 transients of sg13g2_buf_8 and the 51,800 of the three groups of sg13g2_ebufn_2, the 23 groups of the eight cells need some 400,000 transients, and the library, its committed sample and its gate report stand on `signoff/pending` as `project:sigma-mc`.
+`make sigma` builds the LVF of every cell of the library that `make char` writes, at 200 samples from seed 1, into `build/lib/mos_tt/kelt_mos_tt_lvf.lib`, outside CI. It has not been run. Runs on subsets of the committed sample give the cost of seven of its 23 groups.
+
+| cells | groups | sigma grids | transients | gate |
+|---|---|---|---|---|
+| sg13g2_buf_8 | 1 | 4 x 5 | 16,400 | pass |
+| sg13g2_ebufn_2 | 3 | 4 x 5, 4 x 6, 8 x 2 | 51,800 | the disable group left out |
+| sg13g2_inv_1 and sg13g2_nand2_1 | 3 | 8 x 8, 8 x 8, 7 x 8 | 162,400 | pass |
+
+The inv_1 and nand2_1 run used the code of commit 4480143 on six workers, with the decks read from the cache of an interrupted run of the same decks on the four cells inv_1, nand2_1, nand3b_1 and xnor2_1. Its worst gate entries were 8.377 ps in the table against 6.559 ps direct (standard error 0.523 ps) for inv_1 fall transition late at 2.1963 ns and 0.2216 pF, and 18.683 against 17.836 ps (1.420 ps) for nand2_1 A fall delay late at 0.9519 ns and 84.4 fF. Their sigma grids reached 8 points an axis, the most that refinement allows. At these counts the 16 groups not yet run need between 270,000 and 870,000 transients, and the library between 0.5 and 1.1 million, 25 to 55 core-hours at 0.181 s of CPU time a transient. The library, its committed sample and its gate report stand on `signoff/pending` as `project:sigma-mc`.
 
 ## Sample decks
 
