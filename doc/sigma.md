@@ -99,7 +99,7 @@ The disable group's load axis kept its two points, and its slew axis reached 8 p
 | option | meaning | default |
 |---|---|---|
 | `LIB` | library written by `kelt sigma`, with its `.local.csv` beside it | required |
-| `--cell`, `--related-pin`, `--timing-type`, `--when` | the timing group; `--when` only where the group has one | required, `combinational`, none |
+| `--cell`, `--related-pin`, `--timing-type`, `--when` | the timing group, with `--when` only where the group has one | required, `combinational`, none |
 | `--edge rise` or `fall` | output edge | required |
 | `--slew NS`, `--load PF` | a point of the sigma grid, as written in `.local.csv` | required |
 | `--seed S` | seed of the first of 200 samples | required |
