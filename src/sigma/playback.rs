@@ -5,7 +5,7 @@ use super::mc::Setup;
 use super::run::{corner_of, groups_of, sibling, KitViews, PointKey, Runner};
 use crate::char::measure::Edge;
 use crate::liberty::scale::format_number;
-use crate::liberty::{self, unquote, Statement};
+use crate::liberty::{self, Statement};
 use crate::spice::Simulator;
 
 // The replayed correlation must lie within this many standard errors of the stored one.
@@ -225,13 +225,7 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
             group.key.pin == row.pin
                 && group.key.related_pin == row.related_pin
                 && group.key.when.clone().unwrap_or_default() == row.when
-                && group
-                    .key
-                    .timing_type
-                    .as_deref()
-                    .map(unquote)
-                    .unwrap_or_else(|| "combinational".to_string())
-                    == row.timing_type
+                && group.arc.kind.liberty() == row.timing_type
         })
         .ok_or_else(|| format!("{file}: no timing group for {local_name} line {}", row.line))?;
     let mut runner = Runner {

@@ -64,7 +64,7 @@ impl PointKey {
 
 pub(super) struct Group {
     pub(super) key: TimingKey,
-    arc: Arc,
+    pub(super) arc: Arc,
     timing: Timing,
     pub(super) slews: Vec<f64>,
     pub(super) loads: Vec<f64>,
@@ -689,6 +689,11 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                     ],
                 )
             };
+            // a group whose axes are both full cannot grow, so its sides are not simulated
+            missed.retain(|(key, _)| {
+                let (slews, loads) = &axes[key.group];
+                slews.len() < MOST_POINTS || loads.len() < MOST_POINTS
+            });
             let mut wanted = Vec::new();
             for (key, corners) in &missed {
                 let (slew_edges, load_edges) = edge_keys(key, *corners);
@@ -854,12 +859,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                                 cell.name,
                                 group.key.pin,
                                 group.key.related_pin,
-                                group
-                                    .key
-                                    .timing_type
-                                    .as_deref()
-                                    .map(unquote)
-                                    .unwrap_or_else(|| "combinational".to_string()),
+                                group.arc.kind.liberty(),
                                 group.key.when.clone().unwrap_or_default(),
                                 edge.word(),
                                 format_number(s * 1e9, 6),
