@@ -141,6 +141,9 @@ enum Command {
         /// Number of ngspice workers (default: bounded by cores and memory)
         #[arg(long)]
         jobs: Option<usize>,
+        /// Also simulate every centre that the rule skipped and report its error
+        #[arg(long)]
+        all_centres: bool,
     },
 }
 
@@ -235,7 +238,8 @@ fn main() -> ExitCode {
             output,
             build,
             jobs,
-        } => characterise(cells, corner, output, build, jobs),
+            all_centres,
+        } => characterise(cells, corner, output, build, jobs, all_centres),
     }
 }
 
@@ -442,6 +446,7 @@ fn characterise(
     output: PathBuf,
     build: PathBuf,
     jobs: Option<usize>,
+    all_centres: bool,
 ) -> ExitCode {
     let command_line = format!("kelt char --cells {} --corner {corner}", cells.join(","));
     let options = kelt::char::Options {
@@ -451,6 +456,7 @@ fn characterise(
         build,
         workers: jobs,
         command_line,
+        all_centres,
     };
     match kelt::char::run(&options) {
         Ok(summary) => {

@@ -130,11 +130,11 @@ pub struct Group {
     pub arc: Arc,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
-    pub initial_slews: Vec<f64>,
-    pub initial_loads: Vec<f64>,
-    checked: HashSet<[u64; 4]>,
+    pub state_slews: Vec<f64>,
+    pub state_loads: Vec<f64>,
+    checked: HashSet<([u64; 4], Edge)>,
+    simulated: HashSet<([u64; 4], Edge)>,
     pub limit_reached: bool,
-    pub centre_checks: usize,
 }
 
 impl Group {
@@ -193,12 +193,30 @@ pub struct TableReport {
     pub step: StepVerdict,
 }
 
+pub fn kinds_of(edge: Edge) -> [TableKind; 2] {
+    match edge {
+        Edge::Rise => [TableKind::CellRise, TableKind::RiseTransition],
+        Edge::Fall => [TableKind::CellFall, TableKind::FallTransition],
+    }
+}
+
+// Each centre holds the two tables of its edge in the order of kinds_of.
+#[derive(Clone, Debug)]
+pub struct CentreAudit {
+    pub cell: String,
+    pub label: String,
+    pub centres: Vec<(Edge, Vec<Check>)>,
+    pub unmeasured: Vec<(f64, f64, Edge)>,
+}
+
 #[derive(Clone, Debug)]
 pub struct GroupReport {
     pub label: String,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
     pub limit_reached: bool,
+    pub centres_simulated: usize,
+    pub centres_skipped: usize,
     pub tables: Vec<TableReport>,
 }
 
@@ -251,12 +269,12 @@ impl<'a> Engine<'a> {
                         cell: cell.name.clone(),
                         arc,
                         slews: slews.to_vec(),
-                        initial_slews: slews.to_vec(),
-                        initial_loads: loads.clone(),
+                        state_slews: grid::every_other(slews),
+                        state_loads: grid::every_other(&loads),
                         loads,
                         checked: HashSet::new(),
+                        simulated: HashSet::new(),
                         limit_reached: false,
-                        centre_checks: 0,
                     });
                 }
             }
@@ -486,17 +504,35 @@ impl<'a> Engine<'a> {
     }
 
     pub fn ensure(&mut self, wanted: Vec<(usize, f64, f64)>, stage: &str) {
+        let both = wanted
+            .into_iter()
+            .flat_map(|(index, slew, load)| {
+                [Edge::Rise, Edge::Fall].map(|edge| (index, slew, load, edge))
+            })
+            .collect();
+        self.ensure_edges(both, stage);
+    }
+
+    pub fn ensure_edges(&mut self, wanted: Vec<(usize, f64, f64, Edge)>, stage: &str) {
+        let results = self.request(wanted, stage);
+        for (point, measured) in self.keep(results, stage) {
+            self.points.insert(point, measured);
+        }
+    }
+
+    fn request(
+        &self,
+        wanted: Vec<(usize, f64, f64, Edge)>,
+        stage: &str,
+    ) -> Vec<(Attempt, Result<Measured, String>)> {
         let mut seen = HashSet::new();
         let mut attempts = Vec::new();
-        for (index, slew, load) in wanted {
+        for (index, slew, load, edge) in wanted {
             let group = &self.groups[index];
             if !self.live(group) {
                 continue;
             }
-            let wanted_series = [Edge::Rise, Edge::Fall]
-                .into_iter()
-                .flat_map(|edge| self.states_at(group, edge, slew, load));
-            for series in wanted_series {
+            for series in self.states_at(group, edge, slew, load) {
                 let point_key = (series.clone(), key(slew, load));
                 if self.points.contains_key(&point_key) || !seen.insert(point_key) {
                     continue;
@@ -513,10 +549,84 @@ impl<'a> Engine<'a> {
                 });
             }
         }
-        let results = self.attempt(attempts, stage, true);
-        for (point, measured) in self.keep(results, stage) {
-            self.points.insert(point, measured);
+        self.attempt(attempts, stage, true)
+    }
+
+    // Every centre of the final grids that the rule skipped is simulated once and compared with
+    // the written tables. A failed run here is reported with the centre and fails no cell, so the
+    // library is the one that the run writes without the audit.
+    pub fn audit_centres(&mut self) -> (Vec<CentreAudit>, BTreeMap<String, Vec<String>>) {
+        let mut wanted = Vec::new();
+        for (index, group) in self.groups.iter().enumerate() {
+            for (i, j, id) in Self::cells_of(group) {
+                for edge in [Edge::Rise, Edge::Fall] {
+                    if !group.simulated.contains(&(id, edge)) {
+                        wanted.push((
+                            index,
+                            grid::midpoint(group.slews[i], group.slews[i + 1]),
+                            grid::midpoint(group.loads[j], group.loads[j + 1]),
+                            edge,
+                        ));
+                    }
+                }
+            }
         }
+        let mut failures: BTreeMap<String, Vec<String>> = BTreeMap::new();
+        let results = self.request(wanted.clone(), "skipped centres");
+        for (attempt, result) in results {
+            match result {
+                Ok(measured) => {
+                    self.points
+                        .insert((attempt.series, key(attempt.slew, attempt.load)), measured);
+                }
+                Err(error) => {
+                    failures
+                        .entry(attempt.series.cell.clone())
+                        .or_default()
+                        .push(format!(
+                            "{} to {} {}: {error}",
+                            attempt.series.input,
+                            attempt.series.output,
+                            attempt.series.output_edge.word()
+                        ));
+                }
+            }
+        }
+
+        let mut audits = Vec::new();
+        for (index, group) in self.groups.iter().enumerate() {
+            if !self.live(group) {
+                continue;
+            }
+            let mut centres = Vec::new();
+            let mut unmeasured = Vec::new();
+            for &(_, slew, load, edge) in wanted.iter().filter(|(at, _, _, _)| *at == index) {
+                let checks: Option<Vec<Check>> = kinds_of(edge)
+                    .iter()
+                    .map(|&kind| {
+                        let values = self.table(group, kind)?;
+                        let (measured, _) = self.value(group, kind, slew, load)?;
+                        Some(Check {
+                            slew,
+                            load,
+                            model: lookup(&group.slews, &group.loads, &values, slew, load),
+                            measured,
+                        })
+                    })
+                    .collect();
+                match checks {
+                    Some(checks) => centres.push((edge, checks)),
+                    None => unmeasured.push((slew, load, edge)),
+                }
+            }
+            audits.push(CentreAudit {
+                cell: group.cell.clone(),
+                label: group.label(),
+                centres,
+                unmeasured,
+            });
+        }
+        (audits, failures)
     }
 
     pub fn value(
@@ -536,16 +646,16 @@ impl<'a> Engine<'a> {
         Some((value, all[index].clone()))
     }
 
-    // Every state is simulated on the first grid. Elsewhere only the states that are slowest,
-    // for either table of the edge, at a corner of the enclosing interval of the first grid are
-    // simulated, since a state slowest at none of the corners would have to cross another
-    // state's curve twice within one interval. Where a corner lacks a value every state is
-    // taken.
+    // Every state is simulated on the state grid, every other point of the first grid's axes.
+    // Elsewhere only the states that are slowest, for either table of the edge, at a corner of
+    // the enclosing interval of the state grid are simulated, since a state slowest at none of
+    // the corners would have to cross another state's curve twice within one interval. Where a
+    // corner lacks a value every state is taken.
     pub fn states_at(&self, group: &Group, edge: Edge, slew: f64, load: f64) -> Vec<Series> {
         let all = group.series(edge);
         let (Some(slews), Some(loads)) = (
-            bracket(&group.initial_slews, slew),
-            bracket(&group.initial_loads, load),
+            bracket(&group.state_slews, slew),
+            bracket(&group.state_loads, load),
         ) else {
             return all;
         };
@@ -586,6 +696,18 @@ impl<'a> Engine<'a> {
                     .collect()
             })
             .collect()
+    }
+
+    fn state_grid_wanted(&self) -> Vec<(usize, f64, f64)> {
+        let mut wanted = Vec::new();
+        for (index, group) in self.groups.iter().enumerate() {
+            for &s in &group.state_slews {
+                for &l in &group.state_loads {
+                    wanted.push((index, s, l));
+                }
+            }
+        }
+        wanted
     }
 
     fn grid_wanted(&self) -> Vec<(usize, f64, f64)> {
@@ -637,15 +759,16 @@ impl<'a> Engine<'a> {
         Some((model - measured).abs() / bound(measured))
     }
 
-    // worst share of the refinement bound over the four tables
+    // worst share of the refinement bound over the tables that have values
     fn miss_ratio(
         &self,
         group: &Group,
+        kinds: &[TableKind],
         corners: (f64, f64, f64, f64),
         slew: f64,
         load: f64,
     ) -> f64 {
-        TABLE_KINDS
+        kinds
             .iter()
             .filter_map(|&kind| {
                 self.misses_at(group, kind, corners, slew, load, grid::refinement_bound)
@@ -654,36 +777,67 @@ impl<'a> Engine<'a> {
     }
 
     pub fn refine(&mut self) {
+        self.ensure(self.state_grid_wanted(), "state grid");
         let mut pass = 0;
+        let mut every_flagged = false;
         loop {
             pass += 1;
             self.ensure(self.grid_wanted(), &format!("grid, pass {pass}"));
 
-            let mut centres = Vec::new();
-            let mut fresh: Vec<(usize, usize, usize, [u64; 4])> = Vec::new();
+            // each edge's centre is judged on its own two tables
+            let mut fresh: Vec<(usize, usize, usize, [u64; 4], Edge)> = Vec::new();
+            let mut later = Vec::new();
             for (index, group) in self.groups.iter().enumerate() {
                 if !self.live(group) {
                     continue;
                 }
-                for (i, j, id) in Self::cells_of(group) {
-                    if group.checked.contains(&id) {
-                        continue;
+                for edge in [Edge::Rise, Edge::Fall] {
+                    let tables: Option<Vec<Table>> = kinds_of(edge)
+                        .iter()
+                        .map(|&kind| self.table(group, kind))
+                        .collect();
+                    for (i, j, id) in Self::cells_of(group) {
+                        if group.checked.contains(&(id, edge)) {
+                            continue;
+                        }
+                        let need = match &tables {
+                            Some(tables) => {
+                                let tables: Vec<&Table> = tables.iter().collect();
+                                grid::centre_need(&group.slews, &group.loads, &tables, i, j)
+                            }
+                            None => grid::CentreNeed::Now,
+                        };
+                        match need {
+                            grid::CentreNeed::Skip => {}
+                            grid::CentreNeed::Later => later.push((index, i, j, id, edge)),
+                            grid::CentreNeed::Now => fresh.push((index, i, j, id, edge)),
+                        }
                     }
-                    let centre = (
-                        grid::midpoint(group.slews[i], group.slews[i + 1]),
-                        grid::midpoint(group.loads[j], group.loads[j + 1]),
-                    );
-                    centres.push((index, centre.0, centre.1));
-                    fresh.push((index, i, j, id));
                 }
+            }
+            if fresh.is_empty() || every_flagged {
+                fresh.extend(later);
+                every_flagged = true;
             }
             if fresh.is_empty() {
                 break;
             }
-            self.ensure(centres, &format!("centres, pass {pass}"));
+            let centres = fresh
+                .iter()
+                .map(|&(index, i, j, _, edge)| {
+                    let group = &self.groups[index];
+                    (
+                        index,
+                        grid::midpoint(group.slews[i], group.slews[i + 1]),
+                        grid::midpoint(group.loads[j], group.loads[j + 1]),
+                        edge,
+                    )
+                })
+                .collect();
+            self.ensure_edges(centres, &format!("centres, pass {pass}"));
 
-            let mut missed = Vec::new();
-            for &(index, i, j, id) in &fresh {
+            let mut missed_edges: BTreeMap<(usize, [u64; 4]), (f64, Vec<Edge>)> = BTreeMap::new();
+            for &(index, i, j, id, edge) in &fresh {
                 let group = &self.groups[index];
                 if !self.live(group) {
                     continue;
@@ -698,37 +852,63 @@ impl<'a> Engine<'a> {
                     grid::midpoint(corners.0, corners.1),
                     grid::midpoint(corners.2, corners.3),
                 );
-                let ratio = self.miss_ratio(group, corners, centre.0, centre.1);
+                let ratio = self.miss_ratio(group, &kinds_of(edge), corners, centre.0, centre.1);
                 if ratio > 1.0 {
-                    missed.push((index, corners, ratio));
+                    let entry = missed_edges.entry((index, id)).or_insert((0.0, Vec::new()));
+                    entry.0 = entry.0.max(ratio);
+                    entry.1.push(edge);
                 }
                 let group = &mut self.groups[index];
-                group.checked.insert(id);
-                group.centre_checks += 1;
+                group.checked.insert((id, edge));
+                group.simulated.insert((id, edge));
             }
+            let missed: Vec<(usize, (f64, f64, f64, f64), f64, Vec<Edge>)> = missed_edges
+                .into_iter()
+                .map(|((index, id), (ratio, edges))| {
+                    let corners = (
+                        f64::from_bits(id[0]),
+                        f64::from_bits(id[1]),
+                        f64::from_bits(id[2]),
+                        f64::from_bits(id[3]),
+                    );
+                    (index, corners, ratio, edges)
+                })
+                .collect();
             if missed.is_empty() {
-                break;
+                if every_flagged {
+                    break;
+                }
+                every_flagged = true;
+                continue;
             }
 
+            // edge midpoints only for the output edges whose centre missed
             let mut edges = Vec::new();
-            for &(index, (s0, s1, l0, l1), _) in &missed {
-                let mid_slew = grid::midpoint(s0, s1);
-                let mid_load = grid::midpoint(l0, l1);
-                edges.extend([
-                    (index, mid_slew, l0),
-                    (index, mid_slew, l1),
-                    (index, s0, mid_load),
-                    (index, s1, mid_load),
-                ]);
+            for (index, (s0, s1, l0, l1), _, missed_edges) in &missed {
+                let mid_slew = grid::midpoint(*s0, *s1);
+                let mid_load = grid::midpoint(*l0, *l1);
+                for &edge in missed_edges {
+                    edges.extend([
+                        (*index, mid_slew, *l0, edge),
+                        (*index, mid_slew, *l1, edge),
+                        (*index, *s0, mid_load, edge),
+                        (*index, *s1, mid_load, edge),
+                    ]);
+                }
             }
-            self.ensure(edges, &format!("edges, pass {pass}"));
+            self.ensure_edges(edges, &format!("edges, pass {pass}"));
 
             let mut additions: BTreeMap<usize, (Candidates, Candidates)> = BTreeMap::new();
-            for &(index, corners, ratio) in &missed {
+            for (index, corners, ratio, missed_edges) in &missed {
+                let (index, corners, ratio) = (*index, *corners, *ratio);
                 let group = &self.groups[index];
                 if !self.live(group) {
                     continue;
                 }
+                let kinds: Vec<TableKind> = missed_edges
+                    .iter()
+                    .flat_map(|&edge| kinds_of(edge))
+                    .collect();
                 let (s0, s1, l0, l1) = corners;
                 let mid_slew = grid::midpoint(s0, s1);
                 let mid_load = grid::midpoint(l0, l1);
@@ -739,7 +919,7 @@ impl<'a> Engine<'a> {
                     } else {
                         (slew, slew, l0, l1)
                     };
-                    self.miss_ratio(group, edge_corners, slew, load) > 1.0
+                    self.miss_ratio(group, &kinds, edge_corners, slew, load) > 1.0
                 };
                 let slew_miss = edge_miss(mid_slew, l0, true) || edge_miss(mid_slew, l1, true);
                 let load_miss = edge_miss(s0, mid_load, false) || edge_miss(s1, mid_load, false);
@@ -772,20 +952,26 @@ impl<'a> Engine<'a> {
             }
 
             // an interval whose split waits for a later pass is checked again there
-            for &(index, (s0, s1, l0, l1), ratio) in &missed {
+            for &(index, (s0, s1, l0, l1), ratio, _) in &missed {
                 let group = &mut self.groups[index];
                 let split = group.slews.contains(&grid::midpoint(s0, s1))
                     || group.loads.contains(&grid::midpoint(l0, l1));
                 let full = grid::axis_full(group.slews.len(), ratio)
                     && grid::axis_full(group.loads.len(), ratio);
                 if !split && !full {
-                    group
-                        .checked
-                        .remove(&[s0.to_bits(), s1.to_bits(), l0.to_bits(), l1.to_bits()]);
+                    let id = [s0.to_bits(), s1.to_bits(), l0.to_bits(), l1.to_bits()];
+                    for edge in [Edge::Rise, Edge::Fall] {
+                        group.checked.remove(&(id, edge));
+                    }
                 }
             }
             if !changed {
-                break;
+                if every_flagged {
+                    break;
+                }
+                every_flagged = true;
+            } else {
+                every_flagged = false;
             }
         }
     }
@@ -888,7 +1074,10 @@ impl<'a> Engine<'a> {
                 .ok_or_else(|| format!("{} has missing entries", kind.liberty()))?;
 
             let mut centre_checks = Vec::new();
-            for (i, j, _) in Self::cells_of(group) {
+            for (i, j, _) in Self::cells_of(group)
+                .into_iter()
+                .filter(|(_, _, id)| group.simulated.contains(&(*id, kind.edge())))
+            {
                 let slew = grid::midpoint(group.slews[i], group.slews[i + 1]);
                 let load = grid::midpoint(group.loads[j], group.loads[j + 1]);
                 let Some((measured, _)) = self.value(group, kind, slew, load) else {
@@ -950,11 +1139,19 @@ impl<'a> Engine<'a> {
                 step,
             });
         }
+        let intervals = Self::cells_of(group);
+        let centres_simulated = intervals
+            .iter()
+            .flat_map(|(_, _, id)| [(*id, Edge::Rise), (*id, Edge::Fall)])
+            .filter(|centre| group.simulated.contains(centre))
+            .count();
         Ok(GroupReport {
             label: group.label(),
             slews: group.slews.clone(),
             loads: group.loads.clone(),
             limit_reached: group.limit_reached,
+            centres_simulated,
+            centres_skipped: 2 * intervals.len() - centres_simulated,
             tables,
         })
     }

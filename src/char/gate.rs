@@ -92,6 +92,69 @@ pub fn centres(checks: &[Check]) -> Result<Verdict, String> {
     worst(checks, grid::bound)
 }
 
+#[derive(Clone, Debug, PartialEq)]
+pub struct SkippedWorst {
+    pub centre: usize,
+    pub table: usize,
+    pub error: f64,
+    pub ratio: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct SkippedSummary {
+    pub centres: usize,
+    pub above_half: usize,
+    pub above_whole: usize,
+    pub worst: Option<SkippedWorst>,
+}
+
+// Each centre holds one check a table. A centre counts above half of the sign-off bound, or
+// above the whole bound, where any of its tables does.
+pub fn skipped_centres(centres: &[Vec<Check>]) -> Result<SkippedSummary, String> {
+    let mut summary = SkippedSummary {
+        centres: centres.len(),
+        above_half: 0,
+        above_whole: 0,
+        worst: None,
+    };
+    for (centre, checks) in centres.iter().enumerate() {
+        if checks.is_empty() {
+            return Err(format!("skipped centre {centre} has no table values"));
+        }
+        let mut centre_ratio: f64 = 0.0;
+        for (table, check) in checks.iter().enumerate() {
+            if !check.model.is_finite() || !check.measured.is_finite() {
+                return Err(format!(
+                    "skipped centre at slew {:e} s and load {:e} F has no finite value",
+                    check.slew, check.load
+                ));
+            }
+            let error = (check.model - check.measured).abs();
+            let ratio = error / grid::bound(check.measured);
+            centre_ratio = centre_ratio.max(ratio);
+            if summary
+                .worst
+                .as_ref()
+                .is_none_or(|known| ratio > known.ratio)
+            {
+                summary.worst = Some(SkippedWorst {
+                    centre,
+                    table,
+                    error,
+                    ratio,
+                });
+            }
+        }
+        if centre_ratio > 0.5 {
+            summary.above_half += 1;
+        }
+        if centre_ratio > 1.0 {
+            summary.above_whole += 1;
+        }
+    }
+    Ok(summary)
+}
+
 #[derive(Clone, Debug)]
 pub struct StepCheck {
     pub at: (usize, usize),
@@ -284,5 +347,53 @@ mod tests {
         );
         assert!(extremes(&[]).is_err());
         assert!(extremes(&[vec![1.0, f64::NAN]]).is_err());
+    }
+
+    fn at_centre(pairs: &[(f64, f64)]) -> Vec<Check> {
+        pairs
+            .iter()
+            .map(|&(model, measured)| check(50e-12, 5e-15, model, measured))
+            .collect()
+    }
+
+    #[test]
+    fn skipped_centres_counted_just_past_half_and_the_whole_bound() {
+        // 20 ps measured, so the bound is 2 ps
+        let summary = skipped_centres(&[
+            at_centre(&[(20.999e-12, 20e-12), (20e-12, 20e-12)]),
+            at_centre(&[(20e-12, 20e-12), (21.001e-12, 20e-12)]),
+            at_centre(&[(21.999e-12, 20e-12), (20e-12, 20e-12)]),
+            at_centre(&[(20e-12, 20e-12), (22.001e-12, 20e-12)]),
+        ])
+        .unwrap();
+        assert_eq!(summary.centres, 4);
+        assert_eq!(summary.above_half, 3);
+        assert_eq!(summary.above_whole, 1);
+        let worst = summary.worst.unwrap();
+        assert_eq!((worst.centre, worst.table), (3, 1));
+        assert!((worst.error - 2.001e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn worst_skipped_centre_in_either_order() {
+        // 1.5 ps on 20 ps is 75% of the bound and 6 ps on 200 ps is 60%, so the smaller error
+        // is the worse share
+        let small = at_centre(&[(21.5e-12, 20e-12), (20e-12, 20e-12)]);
+        let large = at_centre(&[(200e-12, 200e-12), (206e-12, 200e-12)]);
+        let forward = skipped_centres(&[small.clone(), large.clone()]).unwrap();
+        let backward = skipped_centres(&[large, small]).unwrap();
+        let (forward, backward) = (forward.worst.unwrap(), backward.worst.unwrap());
+        assert_eq!((forward.centre, forward.table), (0, 0));
+        assert_eq!((backward.centre, backward.table), (1, 0));
+        assert!((forward.ratio - 0.75).abs() < 1e-9 && (backward.ratio - 0.75).abs() < 1e-9);
+    }
+
+    #[test]
+    fn skipped_centres_refuse_garbled_values() {
+        assert!(skipped_centres(&[at_centre(&[(f64::NAN, 20e-12)])]).is_err());
+        assert!(skipped_centres(&[at_centre(&[(20e-12, f64::INFINITY)])]).is_err());
+        assert!(skipped_centres(&[vec![]]).is_err());
+        let none = skipped_centres(&[]).unwrap();
+        assert_eq!((none.centres, none.above_half, none.worst), (0, 0, None));
     }
 }

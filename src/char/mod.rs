@@ -21,7 +21,9 @@ use crate::liberty::{self, view};
 use crate::spice::{Job, Simulator};
 use bench::{Context, Stats};
 use cell::KitFiles;
-use engine::{Engine, GroupReport};
+use engine::{CentreAudit, Engine, GroupReport};
+
+type Audit = (Vec<CentreAudit>, BTreeMap<String, Vec<String>>);
 use library::{CellResult, Header, TimingInfo};
 use measure::Edge;
 use pins::{Capacitance, CapacitanceSetup, OutputCapacitanceSetup};
@@ -36,6 +38,7 @@ pub struct Options {
     pub build: PathBuf,
     pub workers: Option<usize>,
     pub command_line: String,
+    pub all_centres: bool,
 }
 
 fn read_text(path: &Path) -> Result<String, String> {
@@ -166,6 +169,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     engine.pilot();
     engine.refine();
     let reports = engine.verify();
+    let audit = options.all_centres.then(|| engine.audit_centres());
 
     let capacitances = measure_capacitances(&engine, &slews)?;
     for (name, result) in &capacitances {
@@ -225,6 +229,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         &context,
         &engine,
         &reports,
+        audit.as_ref(),
         &capacitances,
         started.elapsed().as_secs_f64(),
     );
@@ -303,21 +308,30 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
                 .expect("a group's output is a cell output");
             let initial = grid::load_axis(&context.template_loads, output.max_capacitance)?;
             let load = initial[initial.len() / 2];
+            // the states simulated at the point, which off the state grid are not all of them
             let mut settle: f64 = 0.0;
             let mut step: f64 = 20e-12;
+            let mut found = 0;
             for edge in [Edge::Rise, Edge::Fall] {
                 for series in group.series(edge) {
-                    let estimate = engine
-                        .measured(&series, nearest(&group.slews, slew), load)
-                        .ok_or_else(|| {
-                            format!("{} {pin}: no timing at the capacitance point", cell.name)
-                        })?;
+                    let Some(estimate) =
+                        engine.measured(&series, nearest(&group.slews, slew), load)
+                    else {
+                        continue;
+                    };
+                    found += 1;
                     settle = settle.max(
                         3.0 * (estimate.timing.delay.max(0.0) + estimate.timing.transition)
                             + 50e-12,
                     );
                     step = step.min(estimate.step);
                 }
+            }
+            if found == 0 {
+                return Err(format!(
+                    "{} {pin}: no timing at the capacitance point",
+                    cell.name
+                ));
             }
             setups.push((
                 cell.name.clone(),
@@ -426,6 +440,7 @@ fn render_report(
     context: &Context,
     engine: &Engine,
     reports: &[GroupReport],
+    audit: Option<&Audit>,
     capacitances: &CapacitanceResults,
     wall_seconds: f64,
 ) -> String {
@@ -534,6 +549,11 @@ fn render_report(
         let _ = writeln!(text, "  loads pF  {}", axis(&report.loads, 1e-12));
         let _ = writeln!(
             text,
+            "  centres   {} simulated, {} skipped, each edge counted apart",
+            report.centres_simulated, report.centres_skipped
+        );
+        let _ = writeln!(
+            text,
             "  {:<16} {:>10} {:>8} {:>20} {:>10} {:>8} {:>20} {:>9}",
             "table",
             "unseen ps",
@@ -562,6 +582,11 @@ fn render_report(
     }
     let _ = writeln!(text);
 
+    if let Some(audit) = audit {
+        text.push_str(&render_audit(engine, audit));
+        let _ = writeln!(text);
+    }
+
     for ((cell, pin), result) in capacitances {
         match result {
             Ok(value) => {
@@ -575,6 +600,105 @@ fn render_report(
             Err(error) => {
                 let _ = writeln!(text, "capacitance {cell} {pin}: {error}");
             }
+        }
+    }
+    text
+}
+
+fn render_audit(engine: &Engine, (audits, failures): &Audit) -> String {
+    let mut text = String::new();
+    let at = |slew: f64, load: f64| format!("{:.4} ns, {:.4} pF", slew * 1e9, load * 1e12);
+    let _ = writeln!(
+        text,
+        "skipped centres, each simulated once and compared with the written tables against 5% or 2 ps"
+    );
+    let _ = writeln!(
+        text,
+        "{:<20} {:>8} {:>11} {:>12}  worst",
+        "cell", "skipped", "above half", "above bound"
+    );
+    for cell in engine.cells.keys() {
+        let groups: Vec<&CentreAudit> = audits.iter().filter(|audit| &audit.cell == cell).collect();
+        if groups.is_empty() {
+            continue;
+        }
+        let mut centres = Vec::new();
+        let mut owners = Vec::new();
+        for audit in &groups {
+            for (edge, checks) in &audit.centres {
+                centres.push(checks.clone());
+                owners.push((*audit, *edge));
+            }
+        }
+        match gate::skipped_centres(&centres) {
+            Ok(summary) => {
+                let worst = match &summary.worst {
+                    Some(worst) => {
+                        let check = &centres[worst.centre][worst.table];
+                        format!(
+                            "{:.3} ps ({:.0}% of bound), {} {} at {}",
+                            worst.error * 1e12,
+                            worst.ratio * 100.0,
+                            owners[worst.centre].0.label,
+                            engine::kinds_of(owners[worst.centre].1)[worst.table].liberty(),
+                            at(check.slew, check.load)
+                        )
+                    }
+                    None => "none skipped".to_string(),
+                };
+                let _ = writeln!(
+                    text,
+                    "{:<20} {:>8} {:>11} {:>12}  {worst}",
+                    cell, summary.centres, summary.above_half, summary.above_whole
+                );
+            }
+            Err(error) => {
+                let _ = writeln!(text, "{cell:<20} {error}");
+            }
+        }
+    }
+
+    let _ = writeln!(text, "skipped centres above half of the bound");
+    let mut any = false;
+    for audit in audits {
+        for (edge, checks) in &audit.centres {
+            for (table, check) in checks.iter().enumerate() {
+                let error = (check.model - check.measured).abs();
+                let ratio = error / grid::bound(check.measured);
+                if ratio > 0.5 {
+                    any = true;
+                    let _ = writeln!(
+                        text,
+                        "  {} {} at {}: table {:.3} ps, ngspice {:.3} ps, error {:.3} ps ({:.0}% of bound)",
+                        audit.label,
+                        engine::kinds_of(*edge)[table].liberty(),
+                        at(check.slew, check.load),
+                        check.model * 1e12,
+                        check.measured * 1e12,
+                        error * 1e12,
+                        ratio * 100.0
+                    );
+                }
+            }
+        }
+    }
+    if !any {
+        let _ = writeln!(text, "  none");
+    }
+    for audit in audits {
+        for (slew, load, edge) in &audit.unmeasured {
+            let _ = writeln!(
+                text,
+                "not measured: {} {} centre at {}",
+                audit.label,
+                edge.word(),
+                at(*slew, *load)
+            );
+        }
+    }
+    for (cell, errors) in failures {
+        for error in errors {
+            let _ = writeln!(text, "failed run: {cell} {error}");
         }
     }
     text
