@@ -1,3 +1,6 @@
+alterparam input_start={{input_start}}
+alterparam input_end={{input_end}}
+{{side_levels}}
 alterparam tfull={{ramp}}
 alterparam load={{load}}
 reset

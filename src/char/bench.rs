@@ -90,6 +90,17 @@ pub struct Point {
     pub stop: f64,
 }
 
+// Points of one arc share a deck, except that a disable deck takes one series.
+fn shares_deck(first: &Series, next: &Series) -> bool {
+    if first.kind == Kind::Disable || next.kind == Kind::Disable {
+        return first == next;
+    }
+    first.cell == next.cell
+        && first.input == next.input
+        && first.output == next.output
+        && first.kind == next.kind
+}
+
 pub(super) fn side_sources(state: &State, vdd: f64) -> String {
     state
         .iter()
@@ -127,6 +138,128 @@ impl<'a> Context<'a> {
         series: &Series,
         points: &[Point],
     ) -> Result<String, String> {
+        let mixed: Vec<(&Series, Point)> = points.iter().map(|&point| (series, point)).collect();
+        self.mixed_deck(cell, &mixed)
+    }
+
+    // Points of one arc may come from several side states and output edges, which each point
+    // sets through alterparam, so one deck start-up serves them all. A disable holds its output
+    // at a level that depends on the edge, so its deck takes one series.
+    pub fn mixed_deck(&self, cell: &Cell, points: &[(&Series, Point)]) -> Result<String, String> {
+        let Some(&(first, _)) = points.first() else {
+            return Err("a deck needs a point".to_string());
+        };
+        if first.kind == Kind::Disable {
+            if points.iter().any(|(series, _)| *series != first) {
+                return Err("a disable deck takes one series".to_string());
+            }
+            let plain: Vec<Point> = points.iter().map(|&(_, point)| point).collect();
+            return self.disable_deck(cell, first, &plain);
+        }
+        if points.iter().any(|(series, _)| {
+            series.cell != first.cell
+                || series.input != first.input
+                || series.output != first.output
+                || series.kind != first.kind
+        }) {
+            return Err("a deck takes the points of one arc".to_string());
+        }
+
+        let t = &self.thresholds;
+        let level = |high: bool| {
+            if high {
+                number(self.vdd)
+            } else {
+                "0".to_string()
+            }
+        };
+        let enable = first.kind == Kind::Enable;
+        let mut blocks = String::new();
+        for (k, &(series, point)) in points.iter().enumerate() {
+            let (lower, upper) = t.slew_levels(series.output_edge);
+            let mut levels: Vec<String> = series
+                .state
+                .iter()
+                .map(|(name, high)| {
+                    format!("alterparam side_{}={}", name.to_lowercase(), level(*high))
+                })
+                .collect();
+            if enable {
+                levels.push(format!(
+                    "alterparam precharge={}",
+                    level(series.output_edge == Edge::Fall)
+                ));
+            }
+            let values = vec![
+                ("input_start", level(series.input_edge == Edge::Fall)),
+                ("input_end", level(series.input_edge == Edge::Rise)),
+                ("side_levels", levels.join("\n")),
+                ("ramp", number(self.ramp(series.input_edge, point.slew))),
+                ("load", number(point.load)),
+                ("step", number(point.step)),
+                ("stop", number(point.stop)),
+                ("name", format!("p{k}")),
+                ("input", series.input.clone()),
+                (
+                    "input_level",
+                    number(self.vdd * t.delay_level(series.input_edge, true)),
+                ),
+                ("input_edge", series.input_edge.word().into()),
+                ("output", series.output.clone()),
+                (
+                    "output_level",
+                    number(self.vdd * t.delay_level(series.output_edge, false)),
+                ),
+                ("lower_level", number(self.vdd * lower)),
+                ("upper_level", number(self.vdd * upper)),
+                ("output_edge", series.output_edge.word().into()),
+            ];
+            blocks.push_str(&deck::render(deck::ARC_POINT, &values)?);
+        }
+
+        let side_parameters: String = first
+            .state
+            .iter()
+            .map(|(name, _)| format!(" side_{}=0", name.to_lowercase()))
+            .collect();
+        let side_sources: Vec<String> = first
+            .state
+            .iter()
+            .map(|(name, _)| {
+                let lower = name.to_lowercase();
+                format!("vside_{lower} {name} 0 {{side_{lower}}}")
+            })
+            .collect();
+        let (precharge_parameter, precharge) = if enable {
+            (
+                " precharge=0".to_string(),
+                format!(".ic v({})={{precharge}}", first.output),
+            )
+        } else {
+            (String::new(), String::new())
+        };
+        let mut values = self.header();
+        values.extend([
+            ("cell", cell.name.clone()),
+            ("input", first.input.clone()),
+            ("output", first.output.clone()),
+            ("side_parameters", side_parameters),
+            ("precharge_parameter", precharge_parameter),
+            ("side_sources", side_sources.join("\n")),
+            ("ramp_start", number(RAMP_START)),
+            ("ports", cell.ports.join(" ")),
+            ("precharge", precharge),
+            ("points", blocks.trim_end().to_string()),
+        ]);
+        deck::render(deck::ARC, &values)
+    }
+
+    fn disable_deck(
+        &self,
+        cell: &Cell,
+        series: &Series,
+        points: &[Point],
+    ) -> Result<String, String> {
         let t = &self.thresholds;
         let (input_start, input_end) = match series.input_edge {
             Edge::Rise => ("0".to_string(), number(self.vdd)),
@@ -136,7 +269,7 @@ impl<'a> Context<'a> {
         let input_level = number(self.vdd * t.delay_level(series.input_edge, true));
         let mut blocks = String::new();
         for (k, point) in points.iter().enumerate() {
-            let mut values = vec![
+            let values = vec![
                 ("ramp", number(self.ramp(series.input_edge, point.slew))),
                 ("step", number(point.step)),
                 ("stop", number(point.stop)),
@@ -144,30 +277,12 @@ impl<'a> Context<'a> {
                 ("input", series.input.clone()),
                 ("input_level", input_level.clone()),
                 ("input_edge", series.input_edge.word().into()),
+                ("ramp_start", number(RAMP_START)),
+                ("end_share", number(DISABLE_END_SHARE)),
+                ("lower_share", number(lower)),
+                ("upper_share", number(upper)),
             ];
-            let template = if series.kind == Kind::Disable {
-                values.extend([
-                    ("ramp_start", number(RAMP_START)),
-                    ("end_share", number(DISABLE_END_SHARE)),
-                    ("lower_share", number(lower)),
-                    ("upper_share", number(upper)),
-                ]);
-                deck::DISABLE_POINT
-            } else {
-                values.extend([
-                    ("load", number(point.load)),
-                    ("output", series.output.clone()),
-                    (
-                        "output_level",
-                        number(self.vdd * t.delay_level(series.output_edge, false)),
-                    ),
-                    ("lower_level", number(self.vdd * lower)),
-                    ("upper_level", number(self.vdd * upper)),
-                    ("output_edge", series.output_edge.word().into()),
-                ]);
-                deck::ARC_POINT
-            };
-            blocks.push_str(&deck::render(template, &values)?);
+            blocks.push_str(&deck::render(deck::DISABLE_POINT, &values)?);
         }
         let mut values = self.header();
         values.extend([
@@ -181,21 +296,12 @@ impl<'a> Context<'a> {
             ("ramp_start", number(RAMP_START)),
             ("ports", cell.ports.join(" ")),
             ("points", blocks.trim_end().to_string()),
-        ]);
-        if series.kind == Kind::Disable {
-            values.push((
+            (
                 "hold",
                 number(self.vdd * disable_hold_share(series.output_edge)),
-            ));
-            return deck::render(deck::DISABLE, &values);
-        }
-        let precharge = match (series.kind, series.output_edge) {
-            (Kind::Enable, Edge::Rise) => format!(".ic v({})={}", series.output, number(0.0)),
-            (Kind::Enable, Edge::Fall) => format!(".ic v({})={}", series.output, number(self.vdd)),
-            _ => String::new(),
-        };
-        values.push(("precharge", precharge));
-        deck::render(deck::ARC, &values)
+            ),
+        ]);
+        deck::render(deck::DISABLE, &values)
     }
 
     // Each job is counted against its cell with the number of transients that it holds.
@@ -258,7 +364,7 @@ impl<'a> Context<'a> {
             match chunks.last_mut() {
                 Some(chunk)
                     if chunk.len() < POINTS_PER_DECK
-                        && requests[chunk[0]].0 == requests[index].0 =>
+                        && shares_deck(&requests[chunk[0]].0, &requests[index].0) =>
                 {
                     chunk.push(index)
                 }
@@ -272,18 +378,15 @@ impl<'a> Context<'a> {
         let mut job_chunks = Vec::new();
         for chunk in chunks {
             let series = &requests[chunk[0]].0;
-            let points: Vec<Point> = chunk.iter().map(|&index| requests[index].1).collect();
+            let points: Vec<(&Series, Point)> = chunk
+                .iter()
+                .map(|&index| (&requests[index].0, requests[index].1))
+                .collect();
             let cell = &cells[&series.cell];
-            match self.arc_deck(cell, series, &points) {
+            match self.mixed_deck(cell, &points) {
                 Ok(text) => {
                     jobs.push(Job {
-                        label: format!(
-                            "{} {} to {} {}",
-                            series.cell,
-                            series.input,
-                            series.output,
-                            series.output_edge.word()
-                        ),
+                        label: format!("{} {} to {}", series.cell, series.input, series.output),
                         deck: text,
                     });
                     job_chunks.push(chunk);
