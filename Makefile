@@ -13,7 +13,7 @@ PLAYBACK_SLEW := 0.2517
 PLAYBACK_LOAD := 0.5184
 DESIGNS := adder4 mux4_xor
 
-.PHONY: char test unit liberty paths mapping sigma-gate signoff sample sigma-sample sigma
+.PHONY: char test unit liberty paths mapping sigma-gate signoff sample sigma-sample sigma centres
 
 char:
 	@start=$$SECONDS; cargo build --release --locked; status=$$?; echo "step build: $$((SECONDS - start)) s"; exit $$status
@@ -68,3 +68,8 @@ sigma-sample: sigma-gate
 # the written cells at 200 samples, outside CI
 sigma: char
 	$(KELT) sigma $(LIBRARY) --method mc --samples 200 --seed 1 -o build/lib/$(CORNER)/kelt_$(CORNER)_lvf.lib
+
+# every centre that the refinement rule skipped, simulated once against the tables, outside CI
+centres:
+	cargo build --release --locked
+	$(KELT) char --cells $(CELLS) --corner $(CORNER) --all-centres -o build/centres/kelt_$(CORNER).lib

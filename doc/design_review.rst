@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Findings R1 to R15 come from that review, R16 to
-R20 from the review of the variation plan, and S1 to S3 from a second reading
-of the plan. Each row gives the failing case, its severity, the fix or the
+R20 from the review of the variation plan, R21 to R25 from the review of the
+variation rework, and S1 to S3 from a second reading of the plan. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 not built yet names the row of ``signoff/pending`` that holds it open.
 
@@ -213,6 +213,51 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - ``sigma::run`` gate tests, and the gate report committed with the
        sg13g2_buf_8 sample. ``make sigma`` over every cell has not been run
        and stands as ``project:sigma-mc``.
+   * - R21
+     - The closed-form sensitivity table of sg13g2_inv_1 gives 37.38 ps for
+       the fall delay sigma at 2.0926 ns and 0.22 pF, where the direct
+       200-sample run gives 41.59 ps, and R16's gate on the run's own draws
+       passes it.
+     - high
+     - The sensitivity method will evaluate its linear model on ngspice's
+       draws for the table's seeds, and the gate will judge the table entry
+       against the direct run.
+     - Not built. Stands as ``project:sigma-sensitivity``.
+   * - R22
+     - The first 100 seeds miss the 200-seed sigma of sg13g2_inv_1 by more
+       than 2 ps in 43 of 432 fall-delay entries, and a library of fewer than
+       200 samples is not judged.
+     - high
+     - Every sample count will be judged against the direct 200-sample run,
+       and the report will split each figure into sampling and interpolation.
+     - Not built. Stands as ``project:sigma-sensitivity``, whose gate judges
+       both methods at every sample count.
+   * - R23
+     - Bilinear interpolation of direct sigma values of sg13g2_inv_1 at its
+       144 grid points gives 8.53 ps for the fall transition at 2.0926 ns and
+       0.22 pF against 6.75 ps direct, and the grid is already at 12 points.
+     - medium
+     - Each nominal interval will be checked for sigma at its centre, and its
+       midpoint will join the sigma table's own index up to 16 points.
+     - Not built. Stands as ``project:sigma-sensitivity``.
+   * - R24
+     - Screening keeps 21 of the 40 local parameters of sg13g2_a221oi_1 A1, so
+       its groups cost about 46,700 transients.
+     - medium
+     - ``make sigma`` will screen one group of each cell before its run and
+       record the cell's cost.
+     - Not built. Stands as ``project:sigma-sensitivity``.
+   * - R25
+     - A char rule that skips every centre whose second-difference estimate is
+       below a quarter of the bound skips centres above half of the bound in
+       first intervals, where the one-sided estimate runs up to 16 times low.
+     - low
+     - The centre of the first interval of each axis is always simulated.
+     - ``grid::tests::first_interval_of_each_axis_is_simulated_whatever_its_estimate``
+       and the other ``grid::tests`` of the rule. ``kelt char --all-centres``
+       simulated every skipped centre of the eight cells once, in the run
+       named in ``doc/report.md`` under Skipped centres, and none lay above
+       half of the bound.
    * - S1
      - Local path sigma needs each stage's delay-to-transition correlation,
        which neither the LVF library nor the global file stores. For equal

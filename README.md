@@ -14,6 +14,7 @@ The first release characterises eight cells at the typical corner mos_tt: the si
 | `make mapping` | writes the six-cell subset of the kit, its scaled copy and their merges with the kit's inverter and NAND, and maps two designs with each library that CI writes |
 | `make sigma-gate` | writes the LVF of sg13g2_buf_8 afresh at 200 samples with its gate into `build/sigma/`, and plays one stored correlation back against 200 samples of other seeds |
 | `make sigma` | writes the LVF library of the written cells at 200 samples, outside CI |
+| `make centres` | characterises the eight cells again with `--all-centres`, which simulates every centre that refinement skipped and reports its error, outside CI |
 
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 
