@@ -91,3 +91,37 @@ fn buf8_capacitance_matches_a_resistor_step() {
     }
     assert!(capacitance > 0.0);
 }
+
+// Every side state of a221oi_1 A1 is simulated at a point of the first grid that the state grid
+// does not hold, so the table there carries only the states kept from the state grid's corners.
+// The slowest rise is 17 ps above the next state's, so a table that lost the slowest state or
+// took the wrong one fails.
+#[test]
+fn a221oi_table_takes_the_slowest_of_three_side_states() {
+    let (slew, load) = (0.3294e-9, 0.0648e-12);
+    let values = common::ngspice("a221oi_a1_states.sp");
+    for (kind, edge) in [("cell_rise", "rise"), ("cell_fall", "fall")] {
+        let table = table("sg13g2_a221oi_1", "A1", kind);
+        let library = lookup(&table.index_1, &table.index_2, &table.values, slew, load);
+        let states: Vec<f64> = ["00", "01", "10"]
+            .iter()
+            .map(|state| values[&format!("{edge}_{state}")])
+            .collect();
+        let slowest = states.iter().copied().fold(f64::MIN, f64::max);
+        let tolerance = (0.01 * slowest.abs()).max(0.5e-12);
+        eprintln!(
+            "{kind}: library {:.3} ps, states with B1 B2 at 00, 01 and 10 {:.3}, {:.3} and {:.3} ps",
+            library * 1e12,
+            states[0] * 1e12,
+            states[1] * 1e12,
+            states[2] * 1e12
+        );
+        assert!(
+            (library - slowest).abs() <= tolerance,
+            "{kind}: library {library:e} s, slowest state {slowest:e} s"
+        );
+    }
+    let mut rises = ["00", "01", "10"].map(|state| values[&format!("rise_{state}")]);
+    rises.sort_by(f64::total_cmp);
+    assert!(rises[2] - rises[1] > 0.02 * rises[2]);
+}

@@ -148,3 +148,50 @@ fn one_run_uses_one_thread() {
     }
     let _ = fs::remove_dir_all(&build);
 }
+
+#[test]
+fn one_deck_takes_one_arc_and_a_disable_one_series() {
+    common::pdk_root();
+    let build = common::scratch("mixed-deck");
+    let simulator = Simulator::new(&build).unwrap();
+    let context = context(&simulator);
+    let point = Point {
+        slew: 18.6e-12,
+        load: 1e-15,
+        step: 0.2e-12,
+        stop: 400e-12,
+    };
+    let rise = series();
+    let fall = Series {
+        input_edge: Edge::Fall,
+        output_edge: Edge::Fall,
+        ..series()
+    };
+    let deck = context
+        .mixed_deck(&buffer(), &[(&rise, point), (&fall, point)])
+        .unwrap();
+    assert!(deck.contains("alterparam input_start=0\nalterparam input_end=1.2e0"));
+    assert!(deck.contains("alterparam input_start=1.2e0\nalterparam input_end=0"));
+    assert!(deck.contains("meas tran p1_tout when v(X)=6e-1 fall=1"));
+
+    let other_input = Series {
+        input: "B".into(),
+        ..series()
+    };
+    assert!(context
+        .mixed_deck(&buffer(), &[(&rise, point), (&other_input, point)])
+        .is_err());
+    let disable = Series {
+        kind: Kind::Disable,
+        ..series()
+    };
+    let disable_fall = Series {
+        output_edge: Edge::Fall,
+        ..disable.clone()
+    };
+    assert!(context
+        .mixed_deck(&buffer(), &[(&disable, point), (&disable_fall, point)])
+        .is_err());
+    assert!(context.mixed_deck(&buffer(), &[]).is_err());
+    let _ = fs::remove_dir_all(&build);
+}

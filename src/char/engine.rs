@@ -698,23 +698,16 @@ impl<'a> Engine<'a> {
             .collect()
     }
 
-    fn state_grid_wanted(&self) -> Vec<(usize, f64, f64)> {
+    fn grid_wanted(&self, state_grid: bool) -> Vec<(usize, f64, f64)> {
         let mut wanted = Vec::new();
         for (index, group) in self.groups.iter().enumerate() {
-            for &s in &group.state_slews {
-                for &l in &group.state_loads {
-                    wanted.push((index, s, l));
-                }
-            }
-        }
-        wanted
-    }
-
-    fn grid_wanted(&self) -> Vec<(usize, f64, f64)> {
-        let mut wanted = Vec::new();
-        for (index, group) in self.groups.iter().enumerate() {
-            for &s in &group.slews {
-                for &l in &group.loads {
+            let (slews, loads) = if state_grid {
+                (&group.state_slews, &group.state_loads)
+            } else {
+                (&group.slews, &group.loads)
+            };
+            for &s in slews {
+                for &l in loads {
                     wanted.push((index, s, l));
                 }
             }
@@ -777,12 +770,12 @@ impl<'a> Engine<'a> {
     }
 
     pub fn refine(&mut self) {
-        self.ensure(self.state_grid_wanted(), "state grid");
+        self.ensure(self.grid_wanted(true), "state grid");
         let mut pass = 0;
         let mut every_flagged = false;
         loop {
             pass += 1;
-            self.ensure(self.grid_wanted(), &format!("grid, pass {pass}"));
+            self.ensure(self.grid_wanted(false), &format!("grid, pass {pass}"));
 
             // each edge's centre is judged on its own two tables
             let mut fresh: Vec<(usize, usize, usize, [u64; 4], Edge)> = Vec::new();

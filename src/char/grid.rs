@@ -451,6 +451,31 @@ mod tests {
     }
 
     #[test]
+    fn centre_waits_below_half_of_the_bound_and_is_simulated_at_once_above() {
+        // 20 ps at the centre, so half of the bound is 1 ps
+        let slews = [0.0, 1.0, 2.0, 3.0];
+        let loads = [0.0, 1.0, 2.0, 3.0];
+        for (error, need) in [
+            (0.9999e-12, CentreNeed::Later),
+            (1.0001e-12, CentreNeed::Now),
+        ] {
+            let a = 4.0 * error;
+            let values = table(&slews, &loads, |s, _| 20e-12 + a * (s - 1.5) * (s - 1.5));
+            assert_eq!(centre_need(&slews, &loads, &[&values], 1, 1), need);
+            assert_eq!(centre_need(&slews, &loads, &[&values], 0, 1), need);
+        }
+        let flat = table(&slews, &loads, |s, l| 20e-12 + s * 1e-12 + l * 1e-12);
+        assert_eq!(
+            centre_need(&slews, &loads, &[&flat], 0, 2),
+            CentreNeed::Later
+        );
+        assert_eq!(
+            centre_need(&slews, &loads, &[&flat], 2, 2),
+            CentreNeed::Skip
+        );
+    }
+
+    #[test]
     fn first_interval_of_each_axis_is_simulated_whatever_its_estimate() {
         let slews = [0.0, 1.0, 2.0, 3.0];
         let loads = [0.0, 1.0, 2.0, 3.0];

@@ -43,7 +43,7 @@ The library header is copied at run time from the kit Liberty of the corner: `de
 
 Pins, directions, functions and `three_state` expressions come from the kit Liberty, and the cell netlist from the kit's `sg13g2_stdcell.spice`, included as it is. A DC truth-table run in ngspice checks every input vector before any timing run. Each three-state output is pulled towards mid-rail through 100 kohm in that run. An output that its `three_state` expression turns off must settle within 10% of the swing of mid-rail, and every other output within 10% of the rail that its function asks for.
 
-For each input of an output's function, a side state is an assignment of the other inputs under which the output follows the input and is driven. Every side state is simulated on the state grid, which takes every other point of each axis of the first grid with both ends kept (4 by 4 of the kit template's 7 slews by the cell's 7 loads). At every other point, those of the first grid included, only the states that are slowest at a corner of the enclosing interval of the state grid are simulated, taken for either table of the edge. A state that is slowest at none of those corners would have to cross another state's curve twice within one interval. A run of code that differed only in simulating every state at all 49 points of the first grid (uncommitted, on six workers) wrote the same tables except four of sg13g2_mux2_2 A0 and A1, which differ by at most 0.014 ps, and the same input capacitances within 0.001 fF, whose settling window follows the states simulated at the capacitance point. The state grid took 1,025 of that run's transients off. An input with one sense gets one timing group without `when`, whose tables hold at every point the largest value over its side states, taken for each of the four tables on its own. An input with both senses gets one group a sense, with `when` and `sdf_cond`. Each group has `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`.
+For each input of an output's function, a side state is an assignment of the other inputs under which the output follows the input and is driven. Every side state is simulated on the state grid, which takes every other point of each axis of the first grid with both ends kept (4 by 4 of the kit template's 7 slews by the cell's 7 loads). At every other point, those of the first grid included, only the states that are slowest at a corner of the enclosing interval of the state grid are simulated, taken for either table of the edge. A state that is slowest at none of those corners would have to cross another state's curve twice within one interval. A run of code that differed only in simulating every state at all 49 points of the first grid (uncommitted, on six workers) wrote the same tables except four of sg13g2_mux2_2 A0 and A1, which differ by at most 0.014 ps, and the same input capacitances within 0.001 fF, whose settling window follows the states simulated at the capacitance point. The state grid took 1,000 of that run's 10,676 transients off. The test `char_second_simulation::a221oi_table_takes_the_slowest_of_three_side_states` compares one point off the state grid with a deck that simulates all three side states of sg13g2_a221oi_1 A1. An input with one sense gets one timing group without `when`, whose tables hold at every point the largest value over its side states, taken for each of the four tables on its own. An input with both senses gets one group a sense, with `when` and `sdf_cond`. Each group has `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`.
 
 | cell | groups |
 |---|---|
@@ -101,7 +101,7 @@ A cell that is left out must stand on `signoff/pending` as `kelt:liberty:CELL/CO
 
 ### Runner and cache
 
-A job is one deck in a run folder of its own worker. The deck templates are in `decks/`: `arc.sp` with `arc_point.sp` for each point, `capacitance.sp`, and `truth.sp` with `truth_state.sp` for each vector. A deck holds up to 16 points of one arc. Each point sets its side state, input edge and, for an enable, the precharge level through `alterparam`, so points of every side state and output edge of the arc share one deck and one start-up of ngspice, which takes about 0.25 s with the kit's models. Each point ends with `destroy all`. A disable deck holds the points of one side state and edge, because its hold source depends on the edge. The templates `disable.sp` and `disable_point.sp` time disable arcs, and `output_capacitance.sp` measures a three-state output with its driver off. ngspice runs as `ngspice -b` with the kit's `.spiceinit` copied beside the deck and `set num_threads=1` appended, because ngspice ignores `OMP_NUM_THREADS`. Progress goes to standard error as jobs done of the stage's total. On a terminal it is one line that is rewritten after every job. Otherwise a line is written each time another tenth of the stage's jobs has finished, so a CI log holds at most ten lines a stage.
+A job is one deck in a run folder of its own worker. The deck templates are in `decks/`: `arc.sp` with `arc_point.sp` for each point, `capacitance.sp`, and `truth.sp` with `truth_state.sp` for each vector. A deck holds up to 16 points of one arc. Each point sets its side state, input edge and, for an enable, the precharge level through `alterparam`, so points of every side state and output edge of the arc share one deck and one start-up of ngspice, in which it loads the kit's models. The report gives the time of one start-up. Each point ends with `destroy all`. A disable deck holds the points of one side state and edge, because its hold source depends on the edge. The templates `disable.sp` and `disable_point.sp` time disable arcs, and `output_capacitance.sp` measures a three-state output with its driver off. ngspice runs as `ngspice -b` with the kit's `.spiceinit` copied beside the deck and `set num_threads=1` appended, because ngspice ignores `OMP_NUM_THREADS`. Progress goes to standard error as jobs done of the stage's total. On a terminal it is one line that is rewritten after every job. Otherwise a line is written each time another tenth of the stage's jobs has finished, so a CI log holds at most ten lines a stage.
 
 ngspice once ended with exit code 1 and "no simulations run" on a deck that ran clean 549 times afterwards. A job whose ngspice run fails is therefore run once more, and its deck and log are kept under `build/failed/`. A second failure fails the job, and the report counts the reruns.
 

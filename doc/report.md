@@ -1,57 +1,98 @@
 # Report
 
-Every figure here comes from one run unless its row names another. That run is `.ci/run` on a clean clone of commit 28d3cae, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21. It characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. Both libraries it wrote are byte for byte the committed samples.
+Every figure here comes from one run unless its row names another. That run is `.ci/run` on a clean clone of commit 754edc5, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21. It characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. Both libraries it wrote are byte for byte the committed samples. The figures marked before come from the same kind of run on commit 28d3cae.
 
 ## Cost
 
-| figure | value |
-|---|---|
-| transients of the char run | 14,849 in 1,456 decks |
-| wall time of the char run | 1,365 s on two workers |
-| ngspice CPU time a transient, deck start-up included | 0.181 s |
-| ngspice CPU time over wall time, summed over decks | 0.994 |
-| largest resident size of one ngspice run | 29.3 MB |
-| decks run again after an ngspice failure | 0 |
+| figure | before | now |
+|---|---|---|
+| transients of the char run | 14,849 in 1,456 decks | 9,676 in 815 decks |
+| wall time of the char run on two workers | 1,365 s | 604.5 s |
+| ngspice CPU time a transient, deck start-up included | 0.181 s | 0.121 s |
+| ngspice CPU time over wall time, summed over decks | 0.994 | 0.999 |
+| largest resident size of one ngspice run | 29.3 MB | 20.9 MB |
+| decks run again after an ngspice failure | 0 | 0 |
 
 The ngspice seconds of a cell are the wall times of its decks, summed. Two workers ran side by side, so half of the sum is the cell's share of the run's wall time.
 
-| cell | transients | ngspice s | share of wall time |
+| cell | transients before | transients now | ngspice s now | share of wall time now |
+|---|---|---|---|---|
+| sg13g2_a221oi_1 | 4,554 | 2,657 | 307.4 | 154 s |
+| sg13g2_mux2_2 | 2,485 | 1,694 | 359.9 | 180 s |
+| sg13g2_xnor2_1 | 1,783 | 1,245 | 154.3 | 77 s |
+| sg13g2_ebufn_2 | 1,735 | 1,087 | 141.1 | 71 s |
+| sg13g2_nand3b_1 | 1,726 | 1,132 | 108.9 | 54 s |
+| sg13g2_nand2_1 | 1,392 | 1,007 | 56.6 | 28 s |
+| sg13g2_inv_1 | 717 | 554 | 22.7 | 11 s |
+| sg13g2_buf_8 | 457 | 300 | 24.9 | 12 s |
+
+| stage | transients before | transients now | ngspice s now |
 |---|---|---|---|
-| sg13g2_a221oi_1 | 4,554 | 724.0 | 362 s |
-| sg13g2_mux2_2 | 2,485 | 801.1 | 401 s |
-| sg13g2_xnor2_1 | 1,783 | 350.7 | 175 s |
-| sg13g2_ebufn_2 | 1,735 | 372.3 | 186 s |
-| sg13g2_nand3b_1 | 1,726 | 247.2 | 124 s |
-| sg13g2_nand2_1 | 1,392 | 115.0 | 58 s |
-| sg13g2_inv_1 | 717 | 43.2 | 22 s |
-| sg13g2_buf_8 | 457 | 52.2 | 26 s |
+| pilot | 340 | 340 | 66.8 |
+| state grid | | 1,296 | 124.7 |
+| grid | 5,114 | 3,296 | 324.3 |
+| centres | 6,921 | 2,848 | 361.6 |
+| edges | 2,088 | 1,510 | 218.3 |
+| unseen points | 255 | 255 | 40.6 |
+| step test | 110 | 110 | 27.1 |
+| capacitance, inputs and Z | 21 | 21 | 9.3 |
 
-| stage | transients | ngspice s |
+Three cuts took the char step from 14,849 to 9,676 transients. The kelt manual describes each under Grid and refinement, Cells and arcs, and Runner and cache.
+
+| cut | what it does | transients saved |
 |---|---|---|
-| pilot | 340 | 116.8 |
-| grid | 5,114 | 724.5 |
-| centres | 6,921 | 1,262.1 |
-| edges | 2,088 | 510.1 |
-| unseen points | 255 | 45.3 |
-| step test | 110 | 33.7 |
-| capacitance, inputs and Z | 21 | 8.1 |
+| centre rule | an interval's centre is simulated only where the second differences put its bilinear error above a quarter of the bound, in the first interval of either axis, or where an axis has two points, and a centre below half of the bound waits until the splits around it are done | 3,561 |
+| centres by output edge | the rule is applied to each output edge on its own with its two tables, and edge midpoints are simulated only for the edge whose centre missed | 612 |
+| state grid | every side state is simulated at 4 x 4 of the first grid's 7 x 7 points, and elsewhere only the states slowest at a corner of the enclosing state-grid interval | 1,000 |
 
-Every side state is simulated on the first grid, and off it only the states that are slowest at a corner of the enclosing first-grid interval, as the kelt manual describes under Cells and arcs. The run of commit b42cee3, which simulated every state at every point, took 22,121 transients and 2,232 s, 11,670 of them for sg13g2_a221oi_1. This run took 14,849 and 1,365 s and wrote the same library. A run of commit be926ba with the same transients took 1,490 s. The plan's CI table allows about 8,000 transients and 12 minutes for the char step of eight cells, so the step stands on `signoff/pending` as `project:ci-char-budget`.
+Each figure is the difference between two runs that differed only in that cut, on six workers with an empty cache, counted without the transients of `--all-centres`. The char code of commit 28d3cae was unchanged up to commit 9c9a86f, so its 14,849 transients are the first run's. The runs of the first two cuts were of uncommitted code, and the run of the third was of commit 9f2e4d0. A fourth change, in commit 448c988, puts the points of every side state and output edge of an arc into one deck, each point setting its state through `alterparam`. It runs no fewer transients, but a run of commit 9f2e4d0 on two cores (`taskset -c 0,1`) took 646 s in 1,172 decks against 604.5 s in 815 decks here, and the two commits wrote the same library byte for byte.
+
+The plan counted about 1,000 of the 4,158 centres of the final grids of the sample of commit 28d3cae as kept by the rule. On the final grids of this run 1,630 of 4,176 centres (each output edge counted apart) were simulated, because a centre that an earlier, coarser pass flagged and simulated stays simulated when later splits around it bring its estimate down.
+
+| cell | centres simulated | centres skipped |
+|---|---|---|
+| sg13g2_a221oi_1 | 345 | 543 |
+| sg13g2_buf_8 | 50 | 112 |
+| sg13g2_ebufn_2 | 193 | 365 |
+| sg13g2_inv_1 | 139 | 103 |
+| sg13g2_mux2_2 | 200 | 398 |
+| sg13g2_nand2_1 | 233 | 251 |
+| sg13g2_nand3b_1 | 215 | 397 |
+| sg13g2_xnor2_1 | 255 | 377 |
+
+## Skipped centres
+
+`kelt char --all-centres` on commit 448c988, on six workers with an empty cache, wrote the same library as this run and then simulated each of the 2,546 skipped centres once. The error is that of the written tables against ngspice at the centre, and its share is of the bound of 5% or 2 ps, whichever is larger. No skipped centre lay above half of the bound, so no skipped centre stands on `signoff/pending`.
+
+| cell | skipped | above half of the bound | above the bound | worst |
+|---|---|---|---|---|
+| sg13g2_a221oi_1 | 543 | 0 | 0 | 1.422 ps (21%), C1 rise_transition at 0.1353 ns, 0.0052 pF |
+| sg13g2_buf_8 | 112 | 0 | 0 | 1.295 ps (23%), cell_fall at 0.1353 ns, 0.0359 pF |
+| sg13g2_ebufn_2 | 365 | 0 | 0 | 1.658 ps (20%), enable cell_rise at 1.1074 ns, 0.0110 pF |
+| sg13g2_inv_1 | 103 | 0 | 0 | 6.936 ps (18%), cell_rise at 1.5741 ns, 0.0756 pF |
+| sg13g2_mux2_2 | 398 | 0 | 0 | 1.043 ps (25%), A1 fall_transition at 0.2517 ns, 0.0353 pF |
+| sg13g2_nand2_1 | 251 | 0 | 0 | 2.833 ps (23%), B rise_transition at 0.2517 ns, 0.0583 pF |
+| sg13g2_nand3b_1 | 397 | 0 | 0 | 2.844 ps (22%), B rise_transition at 0.2517 ns, 0.0583 pF |
+| sg13g2_xnor2_1 | 377 | 0 | 0 | 0.812 ps (21%), B when !A rise_transition at 0.0771 ns, 0.0052 pF |
+
+The audit took 2,826 transients. The largest error, 25% of the bound for mux2_2 A1, is half of the 50% at which a simulated centre splits its interval.
 
 ## Tables
 
-The group sections of the char report, from which this section is read, are the same line for line as in the run of commit b42cee3. The unseen-point error is the worst of five points at one third of an interval in both axes, and its share is that error over the bound of 5% or 2 ps, whichever is larger. The centre error is the worst over every interval centre of the final grid, against the same bound. The step change is the largest move of the smallest or largest entry of a table when the step is halved, against a limit of 0.2 ps. Each figure is the worst over the cell's tables.
+The unseen-point error is the worst of five points at one third of an interval in both axes, and its share is that error over the bound of 5% or 2 ps, whichever is larger. The centre error is the worst over the simulated centres of the final grid, against the same bound. The step change is the largest move of the smallest or largest entry of a table when the step is halved, against a limit of 0.2 ps. Each figure is the worst over the cell's tables.
 
-| cell | worst unseen point | worst centre | largest step change |
+| cell | worst unseen point | worst simulated centre | largest step change |
 |---|---|---|---|
 | sg13g2_a221oi_1 | 7.79 ps (45%), A1 cell_fall | 5.77 ps (52%), C1 cell_fall | 0.134 ps |
-| sg13g2_buf_8 | 5.52 ps (40%), cell_fall | 5.87 ps (40%), cell_fall | 0.086 ps |
+| sg13g2_buf_8 | 5.51 ps (40%), cell_fall | 5.87 ps (40%), cell_fall | 0.086 ps |
 | sg13g2_ebufn_2 | 0.65 ps (33%), enable cell_rise | 1.67 ps (84%), enable cell_rise | 0.065 ps |
 | sg13g2_inv_1 | 3.06 ps (48%), cell_rise | 2.27 ps (64%), cell_rise | 0.147 ps |
 | sg13g2_mux2_2 | 0.90 ps (45%), S negative fall_transition | 0.87 ps (43%), the same | 0.176 ps |
 | sg13g2_nand2_1 | 2.67 ps (39%), A cell_rise | 2.13 ps (54%), A cell_rise | 0.110 ps |
-| sg13g2_nand3b_1 | 1.07 ps (53%), C rise_transition | 1.12 ps (56%), the same | 0.091 ps |
+| sg13g2_nand3b_1 | 1.06 ps (53%), C rise_transition | 1.12 ps (56%), the same | 0.091 ps |
 | sg13g2_xnor2_1 | 1.73 ps (48%), B positive rise_transition | 1.89 ps (47%), the same | 0.115 ps |
+
+These worst figures are those of the run of commit 28d3cae within 0.01 ps, and the tables of the two samples that kept their size differ by at most 0.09 ps (a221oi_1 C1 rise_transition), below the step test's 0.2 ps.
 
 Grid points after refinement, slews by loads:
 
@@ -67,14 +108,14 @@ Grid points after refinement, slews by loads:
 | ebufn_2 TE_B enable | 14 x 16 | xnor2_1 A when B | 9 x 10 |
 | ebufn_2 TE_B disable | 13 x 2 | xnor2_1 A when !B | 11 x 10 |
 | inv_1 A | 12 x 12 | xnor2_1 B when A | 9 x 9 |
-| mux2_2 S when !A0&A1 | 9 x 10 | xnor2_1 B when !A | 10 x 11 |
+| mux2_2 S when !A0&A1 | 10 x 10 | xnor2_1 B when !A | 10 x 11 |
 | mux2_2 S when A0&!A1 | 7 x 9 |  |  |
 
-Refinement of a221oi_1 C1, nand3b_1 B and C, inv_1 A and nand2_1 A and B stopped at 12 points an axis with centres still above half the bound. The enable group of ebufn_2 missed the sign-off bound at slow slews and loads below 10 fF, where Z follows TE_B's ramp, so it went past 12 points on both axes. No cell was left out.
+Every grid is that of commit 28d3cae but mux2_2 S when !A0&A1, which gained a slew point (9 x 10 before). Refinement of a221oi_1 C1, nand3b_1 B and C, inv_1 A and nand2_1 A and B stopped at 12 points an axis with centres still above half the bound. The enable group of ebufn_2 missed the sign-off bound at slow slews and loads below 10 fF, where Z follows TE_B's ramp, so it went past 12 points on both axes. No cell was left out.
 
 ## Agreement with the kit
 
-signoff's `reference` check gives a median error of 3.25% over 9,970 entries against the kit's typ_1p20V_25C tables, with a limit of 25% for plain netlists. The medians for each cell are computed from signoff's `models/reference.mos_tt.csv` as the median of the absolute difference over the kit value. signoff compares the combinational and enable tables, and not the disable tables.
+signoff's `reference` check gives a median error of 3.24% over 10,010 entries against the kit's typ_1p20V_25C tables, with a limit of 25% for plain netlists. The medians for each cell are computed from signoff's `models/reference.mos_tt.csv` as the median of the absolute difference over the kit value. signoff compares the combinational and enable tables, and not the disable tables.
 
 | cell | entries | median error |
 |---|---|---|
@@ -82,7 +123,7 @@ signoff's `reference` check gives a median error of 3.25% over 9,970 entries aga
 | sg13g2_buf_8 | 400 | 6.08% |
 | sg13g2_ebufn_2 | 1,182 | 4.99% |
 | sg13g2_inv_1 | 576 | 5.82% |
-| sg13g2_mux2_2 | 1,448 | 2.37% |
+| sg13g2_mux2_2 | 1,488 | 2.36% |
 | sg13g2_nand2_1 | 1,152 | 4.75% |
 | sg13g2_nand3b_1 | 1,476 | 2.36% |
 | sg13g2_xnor2_1 | 1,564 | 1.93% |
@@ -95,12 +136,14 @@ signoff simulates the index of Z's tables as an external capacitor. Of its 18 ar
 
 ## Second simulations
 
-The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compare the committed sample with decks written apart from kelt's templates. They were run with `cargo test --release --test char_second_simulation --test three_state -- --nocapture` on commit b8ee5d6. The tables of the six cells are the same as in the run on commit 822fcdd that first gave these figures.
+The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compare the committed sample with decks written apart from kelt's templates. They were run with `cargo test --release --test char_second_simulation --test three_state -- --nocapture` on commit 754edc5.
 
 | figure | library | second simulation | method | allowed |
 |---|---|---|---|---|
 | nand3b_1 B cell_rise at 0.3294 ns and 0.039 pF | 270.017 ps | 270.020 ps | fixed 0.1 ps step, trig and targ | 1% or 0.5 ps |
 | nand3b_1 B cell_fall at the same point | 389.985 ps | 389.984 ps | the same | 1% or 0.5 ps |
+| a221oi_1 A1 cell_rise at 0.3294 ns and 0.0648 pF | 762.257 ps | 762.209 ps | the slowest of the three side states (B1 high), each in an instance of its own, fixed 0.1 ps step | 1% or 0.5 ps |
+| a221oi_1 A1 cell_fall at the same point | 444.816 ps | 444.831 ps | the same (B1 and B2 low) | 1% or 0.5 ps |
 | buf_8 A rise_capacitance | 9.664 fF | 9.691 fF | a step through 20 kohm, charge over swing | ratio 0.8 to 1.25 |
 | buf_8 A fall_capacitance | 9.635 fF | 9.689 fF | the same | ratio 0.8 to 1.25 |
 | ebufn_2 disable cell_rise (0 to Z) at 0.0966 ns | 64.314 ps | 64.465 ps | Z pulled through 10 ohm to the hold level | 5% or 1 ps |
@@ -111,7 +154,7 @@ The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compar
 | ebufn_2 enable cell_fall at 1.263 ns | 180.894 ps | 180.912 ps | the same | 1% or 0.5 ps |
 | ebufn_2 Z rise_capacitance, TE_B high | 5.723 fF | 5.723 fF | a step through 20 kohm, larger of A low and high | ratio 0.8 to 1.25 |
 | ebufn_2 Z fall_capacitance, TE_B high | 5.128 fF | 5.255 fF | the same | ratio 0.8 to 1.25 |
-| ebufn_2 A cell_rise at 0.25 ns and 0.05 pF of net | 261.763 ps | 263.259 ps | external load 0.05 pF less Z's capacitance | 5% or 2 ps |
+| ebufn_2 A cell_rise at 0.25 ns and 0.05 pF of net | 261.764 ps | 263.259 ps | external load 0.05 pF less Z's capacitance | 5% or 2 ps |
 | ebufn_2 A cell_fall at the same point | 231.477 ps | 233.317 ps | the same | 5% or 2 ps |
 | ebufn_2 A rise_transition | 192.118 ps | 192.030 ps | the same | 5% or 2 ps |
 | ebufn_2 A fall_transition | 134.118 ps | 133.997 ps | the same | 5% or 2 ps |
@@ -120,20 +163,20 @@ The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compar
 | ebufn_2 enable rise_transition | 201.311 ps | 199.605 ps | the same | 5% or 2 ps |
 | ebufn_2 enable fall_transition | 133.677 ps | 133.685 ps | the same | 5% or 2 ps |
 
-cell_fall of nand3b_1 B is 44% above cell_rise at its point, and 0 to Z of the disable arc is three times 1 to Z, so swapped edges or swapped disable tables fail these tests. Through a 100 ohm pull the disable deck gives 65.680 ps and 23.661 ps. The 1-to-Z point then lies 2.08 ps from the table where 1.18 ps is allowed, because Z's own capacitance and the charge that TE_B's ramp feeds into it act through the resistor. That case stays in the tests as an ignored test and on `signoff/pending` as `project:disable-pull-100-ohm`.
+cell_fall of nand3b_1 B is 44% above cell_rise at its point, and 0 to Z of the disable arc is three times 1 to Z, so swapped edges or swapped disable tables fail these tests. The a221oi_1 A1 point lies off the state grid in both axes, and its slowest rise is 17.25 ps above the next side state's, so a table that lost its slowest side state there fails. Through a 100 ohm pull the disable deck gives 65.680 ps and 23.661 ps. The 1-to-Z point then lies 2.08 ps from the table where 1.18 ps is allowed, because Z's own capacitance and the charge that TE_B's ramp feeds into it act through the resistor. That case stays in the tests as an ignored test and on `signoff/pending` as `project:disable-pull-100-ohm`.
 
 `three_state::opensta_adds_z_capacitance_to_the_load` runs `report_dcalc` of OpenSTA 3.1 on the sample with ebufn_2 driving 2.45 fF at an input slew of 0.1 ns. OpenSTA looks up 8.1730 fF for the rise tables and 7.5780 fF for the fall tables, against 8.1726 fF and 7.5781 fF from the external load plus Z's capacitance. Its delays equal the tables at those loads within 0.01 ps.
 
 ## Sigma
 
-The CI step builds the LVF of sg13g2_buf_8 A to X with 200 samples from seed 1. Its figures are read from `samples/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, which CI rebuilds byte for byte, and its time from the run named under CI steps. The sg13g2_ebufn_2 figures come from one run of `kelt sigma` on six workers described in the sigma manual under Three-state outputs.
+The CI step builds the LVF of sg13g2_buf_8 A to X with 200 samples from seed 1. Its figures are read from the run's `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`. The library and the `.local.csv` are byte for byte the committed samples, and the report differs from its committed copy only in CPU time and memory. The sg13g2_ebufn_2 figures come from one run of `kelt sigma` on six workers described in the sigma manual under Three-state outputs.
 
 | figure | sg13g2_buf_8 | sg13g2_ebufn_2 |
 |---|---|---|
 | groups | 1 | 3 |
 | transients | 16,400 | 51,800 |
 | transients a sample | 82 in six decks | 259 |
-| largest resident size of one sample deck | 17.6 MB | 18.5 MB |
+| largest resident size of one sample deck | 17.5 MB | 18.5 MB |
 | sigma grids | 4 x 5 | A 4 x 5, enable 4 x 6, disable 8 x 2 |
 | worst gate entry (table against direct run, standard error) | 19.523 against 18.794 ps (1.302 ps) | A 22.349 against 21.514 ps (1.663 ps), enable 8.888 against 8.125 ps (0.580 ps) |
 | left out | none | disable, 3.338 against 0.336 ps |
@@ -166,13 +209,13 @@ The lightest and heaviest loads are 1 fF and 2.4 pF for sg13g2_buf_8, and 6.7 fF
 | heavy | rise | rise | 0.0186 | 644.71 | 655.83 | -1.70% | 0.019 |
 | heavy | rise | rise | 1.263 | 887.05 | 893.86 | -0.76% | 0.009 |
 | heavy | fall | fall | 0.0186 | 802.14 | 793.91 | 1.04% | 0.015 |
-| heavy | fall | fall | 1.263 | 1,028.65 | 1,016.98 | 1.15% | 0.052 |
+| heavy | fall | fall | 1.263 | 1,028.66 | 1,016.98 | 1.15% | 0.052 |
 | select | rise | rise | 0.0186 | 428.72 | 425.83 | 0.68% | 0.021 |
 | select | rise | rise | 1.263 | 637.27 | 622.08 | 2.44% | 0.069 |
 | select | fall | fall | 0.0186 | 436.41 | 440.39 | -0.90% | 0.020 |
 | select | fall | fall | 1.263 | 630.48 | 622.25 | 1.32% | 0.016 |
 
-The 32 chain transients, at 1 ps and at 0.5 ps, took 2.29 s of ngspice CPU time each on average. One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
+The 32 chain transients, at 1 ps and at 0.5 ps, took 2.02 s of ngspice CPU time each on average. One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
 
 The fanout chain has the largest errors, with OpenSTA up to 9% below ngspice at the fast slew. sg13g2_inv_1 drives 3 fF of wire and four sg13g2_nand2_1 inputs whose other outputs are open. A deck that measured each stage of its falling-input case (uncommitted, on commit b42cee3) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so most of the error comes from the Miller charge of the unloaded NAND gates, which makes the inverter's output far from a ramp. The pin capacitances agree with the kit's within 5%.
 
@@ -195,6 +238,8 @@ The mux4_xor arrival does not move with the scaled copy, because only `cell_rise
 
 `spice_runner::one_run_uses_one_thread` ran one deck of three buf_8 points alone with the copied `.spiceinit`. On commit 8ee58e4 it took 2.58 s of CPU time in 2.59 s of wall time, with a peak resident size of 17.5 MB.
 
+A deck that loads the kit's models and one sg13g2_ebufn_2 instance and runs no analysis took 0.14 to 0.21 s of wall time in five runs of `ngspice -b` on commit 754edc5. Points of one arc therefore share a deck whatever their side state and output edge.
+
 ## Liberty core
 
 The six kit Liberty files each hold 84 cells, 319 pins, 384 timing groups and 2,197 tables, as counted by `kelt check`. The times below were printed by `cargo bench --bench liberty` on commit d79b63a, pinned to one core (`taskset -c 5`), as the median of seven runs. Between runs on this machine the same file's parse time ranged from about 9 to 16 ms.
@@ -211,18 +256,18 @@ The six kit Liberty files each hold 84 cells, 319 pins, 384 timing groups and 2,
 
 ## CI steps
 
-The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
+The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all. Its char row allows at most 10,000 transients and 15 minutes.
 
 | step | time | plan |
 |---|---|---|
-| build, with crates fetched into an empty cargo home | 57 s | 1 min |
-| char of the eight cells | 1,365 s | 12 min |
-| unit and integration tests | 70 s | 1 min |
-| timed paths | 37 s | 1 min, with mapping |
+| build, with crates fetched into an empty cargo home | 29 s | 1 min |
+| char of the eight cells, 9,676 transients | 604 s | 15 min for at most 10,000 transients |
+| unit and integration tests | 54 s | 2 min |
+| timed paths | 34 s | 1.5 min, with mapping |
 | mapping, with the subset, scale and merge commands | 2 s | |
-| LVF of sg13g2_buf_8 at 200 samples with its gate, 16,400 transients | 724 s | 14 min for 12,000 |
-| playback of one correlation, 200 samples | 23 s | 1 min |
-| `signoff run signoff/kelt.toml`, with 78 s for the three planted faults | 91 s | 2 min |
-| `make test` in all | 2,370 s | 31 min for these rows |
+| LVF of sg13g2_buf_8 at 200 samples with its gate, 16,400 transients | 518 s | no row |
+| playback of one correlation, 200 samples | 22 s | 1.5 min, with the global playback |
+| `signoff run signoff/kelt.toml`, with 58 s for the three planted faults | 69 s | 2 min |
+| `make test` in all | 1,333 s | about 35 min for the whole table |
 
-The run took 39.5 minutes, within the ceiling of 45. The char step takes nearly twice its row, and it stands on `signoff/pending` as `project:ci-char-budget`. The steps that the plan adds later (sensitivity, path sigma and the second playback, 13 minutes) do not fit until it is cut back. The run of commit be926ba, before the sigma side checks, took 1,060 s for a 5 x 5 sigma grid of 20,000 transients and 2,888 s in all.
+The run took 22.2 minutes. The plan's table now puts the LVF of sg13g2_inv_1 by both methods in CI in place of the LVF of sg13g2_buf_8 by Monte Carlo, which CI still runs. The steps that the plan adds later (the LVF of sg13g2_inv_1, path sigma and the global playback, about 13.5 minutes) fit within the ceiling beside the steps measured here.
