@@ -136,7 +136,7 @@ signoff simulates the index of Z's tables as an external capacitor. Of its 18 ar
 
 ## Second simulations
 
-The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compare the committed sample with decks written apart from kelt's templates. They were run with `cargo test --release --test char_second_simulation --test three_state -- --nocapture` on commit 754edc5.
+The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compare the committed sample with decks written apart from kelt's templates. They were run with `cargo test --release --test char_second_simulation --test three_state -- --nocapture` on commit 5931403, whose sample is that of commit 754edc5.
 
 | figure | library | second simulation | method | allowed |
 |---|---|---|---|---|
