@@ -149,20 +149,15 @@ impl<'a> Context<'a> {
         let Some(&(first, _)) = points.first() else {
             return Err("a deck needs a point".to_string());
         };
+        if points.iter().any(|(series, _)| !shares_deck(first, series)) {
+            return Err(
+                "a deck takes the points of one arc, and a disable deck those of one series"
+                    .to_string(),
+            );
+        }
         if first.kind == Kind::Disable {
-            if points.iter().any(|(series, _)| *series != first) {
-                return Err("a disable deck takes one series".to_string());
-            }
             let plain: Vec<Point> = points.iter().map(|&(_, point)| point).collect();
             return self.disable_deck(cell, first, &plain);
-        }
-        if points.iter().any(|(series, _)| {
-            series.cell != first.cell
-                || series.input != first.input
-                || series.output != first.output
-                || series.kind != first.kind
-        }) {
-            return Err("a deck takes the points of one arc".to_string());
         }
 
         let t = &self.thresholds;

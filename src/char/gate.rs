@@ -11,6 +11,19 @@ pub struct Check {
     pub measured: f64,
 }
 
+impl Check {
+    pub fn error(&self) -> f64 {
+        (self.model - self.measured).abs()
+    }
+
+    // error as a share of the sign-off bound
+    pub fn share(&self) -> f64 {
+        self.error() / grid::bound(self.measured)
+    }
+}
+
+pub const HALF_OF_BOUND: f64 = 0.5;
+
 #[derive(Clone, Debug)]
 pub struct Verdict {
     pub worst_error: f64,
@@ -38,7 +51,7 @@ fn worst(checks: &[Check], bound: fn(f64) -> f64) -> Result<Verdict, String> {
                 check.slew, check.load
             ));
         }
-        let error = (check.model - check.measured).abs();
+        let error = check.error();
         let ratio = error / bound(check.measured);
         if verdict
             .as_ref()
@@ -129,8 +142,7 @@ pub fn skipped_centres(centres: &[Vec<Check>]) -> Result<SkippedSummary, String>
                     check.slew, check.load
                 ));
             }
-            let error = (check.model - check.measured).abs();
-            let ratio = error / grid::bound(check.measured);
+            let (error, ratio) = (check.error(), check.share());
             centre_ratio = centre_ratio.max(ratio);
             if summary
                 .worst
@@ -145,7 +157,7 @@ pub fn skipped_centres(centres: &[Vec<Check>]) -> Result<SkippedSummary, String>
                 });
             }
         }
-        if centre_ratio > 0.5 {
+        if centre_ratio > HALF_OF_BOUND {
             summary.above_half += 1;
         }
         if centre_ratio > 1.0 {

@@ -22,11 +22,11 @@ use crate::spice::{Job, Simulator};
 use bench::{Context, Stats};
 use cell::KitFiles;
 use engine::{CentreAudit, Engine, GroupReport};
-
-type Audit = (Vec<CentreAudit>, BTreeMap<String, Vec<String>>);
 use library::{CellResult, Header, TimingInfo};
 use measure::Edge;
 use pins::{Capacitance, CapacitanceSetup, OutputCapacitanceSetup};
+
+type Audit = (Vec<CentreAudit>, BTreeMap<String, Vec<String>>);
 
 const OUTPUT_CAPACITANCE_SETTLE: f64 = 200e-12;
 const OUTPUT_CAPACITANCE_STEP: f64 = 1e-12;
@@ -663,9 +663,8 @@ fn render_audit(engine: &Engine, (audits, failures): &Audit) -> String {
     for audit in audits {
         for (edge, checks) in &audit.centres {
             for (table, check) in checks.iter().enumerate() {
-                let error = (check.model - check.measured).abs();
-                let ratio = error / grid::bound(check.measured);
-                if ratio > 0.5 {
+                let (error, ratio) = (check.error(), check.share());
+                if ratio > gate::HALF_OF_BOUND {
                     any = true;
                     let _ = writeln!(
                         text,
