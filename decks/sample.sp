@@ -1,6 +1,6 @@
 * kelt sigma {{cell}}, {{sample}}
 .lib cornerMOSlv.lib {{section}}
-.include sg13g2_stdcell.spice
+{{netlist}}
 {{seed_option}}
 .temp {{temperature}}
 .param vdd={{vdd}} tfull=1e-12 load=1e-15 {{levels}}

@@ -1,6 +1,6 @@
 alterparam tfull={{ramp}}
 {{levels}}
-reset
+{{reset}}
 tran {{step}} {{stop}} 0 {{step}}
 meas tran {{name}}_istart find i(vhold) at={{ramp_start}}
 let {{name}}_share = i(vhold) / {{name}}_istart

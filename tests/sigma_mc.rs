@@ -9,7 +9,9 @@ use kelt::char::corner;
 use kelt::char::engine::{policy_step, policy_stop};
 use kelt::char::measure::{Edge, Timing};
 use kelt::liberty::interp::lookup;
-use kelt::sigma::mc::{run_direct, run_samples, sample_deck, SamplePoint, Setup, DRAWN_PARAMETERS};
+use kelt::sigma::mc::{
+    run_direct, run_samples, sample_deck, Change, SamplePoint, Setup, DRAWN_PARAMETERS,
+};
 use kelt::sigma::stats::spread;
 use kelt::spice::Simulator;
 
@@ -54,6 +56,7 @@ fn points() -> Vec<SamplePoint> {
                 load,
                 step: policy_step(t),
                 stop: policy_stop(&library.thresholds, Edge::Rise, slew, d, t),
+                change: Change::default(),
             }
         })
         .collect()
@@ -274,6 +277,7 @@ fn three_state_kinds_share_the_draws() {
             load: load - z.rise_capacitance.unwrap(),
             step: policy_step(transition),
             stop: policy_stop(&library.thresholds, input_edge, slew, delay, transition),
+            change: Change::default(),
         };
         (point, delay)
     };

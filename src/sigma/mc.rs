@@ -79,10 +79,53 @@ pub struct SamplePoint {
     pub load: f64,
     pub step: f64,
     pub stop: f64,
+    pub change: Change,
+}
+
+// A parameter step of the sensitivity method: a threshold shift through the gate-series source
+// of one transistor, or an instance parameter set by alter after reset.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Change {
+    pub shift: Option<(String, f64)>,
+    pub alter: Option<Alter>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Alter {
+    pub device: String,
+    pub parameter: String,
+    pub value: f64,
+}
+
+// The devices of a deck: the kit's cell netlist, or a copy of the cell's subckt with a
+// threshold source in series with every gate, named by the shift parameters it holds.
+#[derive(Clone, Copy, Debug)]
+pub enum Devices<'a> {
+    Kit,
+    Copy { subckt: &'a str, shifts: &'a [String] },
+}
+
+pub fn shift_name(transistor: &str) -> String {
+    format!("shift_{transistor}")
 }
 
 fn level_name(pin: &str, end: &str) -> String {
     format!("{end}_{}", pin.to_lowercase())
+}
+
+fn input_sources(cell: &Cell) -> Vec<String> {
+    cell.inputs
+        .iter()
+        .map(|pin| {
+            format!(
+                "vin_{0} {pin} 0 pwl(0 {{{1}}} {2} {{{1}}} '{2}+tfull' {{{3}}})",
+                pin.to_lowercase(),
+                level_name(pin, "start"),
+                number(RAMP_START),
+                level_name(pin, "end")
+            )
+        })
+        .collect()
 }
 
 pub fn draw_name(transistor: &Transistor, parameter: &str) -> String {
@@ -114,6 +157,27 @@ pub fn sample_deck(
     seed: Option<u64>,
     draws: &[Transistor],
 ) -> Result<String, String> {
+    sample_deck_with(setup, cell, points, seed, draws, Devices::Kit)
+}
+
+pub fn sample_deck_with(
+    setup: &Setup,
+    cell: &Cell,
+    points: &[SamplePoint],
+    seed: Option<u64>,
+    draws: &[Transistor],
+    devices: Devices,
+) -> Result<String, String> {
+    let shifts: &[String] = match devices {
+        Devices::Kit => &[],
+        Devices::Copy { shifts, .. } => shifts,
+    };
+    if seed.is_some() && !shifts.is_empty() {
+        return Err(format!(
+            "{}: a sample deck of drawn devices takes no parameter steps",
+            cell.name
+        ));
+    }
     let [output] = &cell.outputs[..] else {
         return Err(format!(
             "{}: sigma decks take cells with one output",
@@ -183,6 +247,34 @@ pub fn sample_deck(
             };
             levels.push(format!("alterparam precharge={}", number(start)));
         }
+        if let Some((name, _)) = &point.change.shift {
+            if !shifts.contains(name) {
+                return Err(format!("{}: no threshold source {name}", cell.name));
+            }
+        }
+        if point.change.alter.is_some() && matches!(devices, Devices::Kit) {
+            return Err(format!(
+                "{}: parameter steps need the copy of the cell's subckt",
+                cell.name
+            ));
+        }
+        for name in shifts {
+            let value = match &point.change.shift {
+                Some((shifted, value)) if shifted == name => *value,
+                _ => 0.0,
+            };
+            levels.push(format!("alterparam {name}={}", number(value)));
+        }
+        // reset builds the instances afresh and drops an alter made before it
+        let mut reset = "reset".to_string();
+        if let Some(alter) = &point.change.alter {
+            reset.push_str(&format!(
+                "\nalter {}[{}] = {}",
+                alter.device,
+                alter.parameter,
+                number(alter.value)
+            ));
+        }
         let mut values = vec![
             (
                 "ramp",
@@ -198,6 +290,7 @@ pub fn sample_deck(
                 number(vdd * thresholds.delay_level(point.input_edge, true)),
             ),
             ("input_edge", point.input_edge.word().to_string()),
+            ("reset", reset),
         ];
         let template = if kind == Kind::Disable {
             values.extend([
@@ -236,20 +329,9 @@ pub fn sample_deck(
             ]
         })
         .collect();
-    let mut sources: Vec<String> = cell
-        .inputs
-        .iter()
-        .map(|pin| {
-            format!(
-                "vin_{0} {pin} 0 pwl(0 {{{1}}} {2} {{{1}}} '{2}+tfull' {{{3}}})",
-                pin.to_lowercase(),
-                level_name(pin, "start"),
-                number(RAMP_START),
-                level_name(pin, "end")
-            )
-        })
-        .collect();
+    let mut sources = input_sources(cell);
     let mut parameters = parameters;
+    parameters.extend(shifts.iter().map(|name| format!("{name}=0")));
     if kind == Kind::Enable {
         parameters.push("precharge=0".to_string());
         sources.push(format!(".ic v({})={{precharge}}", output.name));
@@ -263,10 +345,18 @@ pub fn sample_deck(
         &[
             ("cell", cell.name.clone()),
             (
+                "netlist",
+                match devices {
+                    Devices::Kit => ".include sg13g2_stdcell.spice".to_string(),
+                    Devices::Copy { subckt, .. } => subckt.trim_end().to_string(),
+                },
+            ),
+            (
                 "sample",
-                match seed {
-                    Some(seed) => format!("sample seed {seed}"),
-                    None => "nominal".to_string(),
+                match (seed, devices) {
+                    (Some(seed), _) => format!("sample seed {seed}"),
+                    (None, Devices::Kit) => "nominal".to_string(),
+                    (None, Devices::Copy { .. }) => "parameter steps".to_string(),
                 },
             ),
             (
@@ -342,7 +432,187 @@ fn run_decks(
     seeds: &[Option<u64>],
     transistors: &[Transistor],
 ) -> Result<(Vec<Vec<Timing>>, Vec<Vec<f64>>), String> {
-    for point in points {
+    let decks: Vec<(&[SamplePoint], Option<u64>)> =
+        seeds.iter().map(|seed| (points, *seed)).collect();
+    let stage = if seeds.iter().all(Option::is_none) {
+        "nominal"
+    } else {
+        "samples"
+    };
+    let results = run_jobs(setup, cell, &decks, transistors, Devices::Kit, stage)?;
+    let mut timings = vec![Vec::with_capacity(seeds.len()); points.len()];
+    let mut draws = Vec::new();
+    for (seed, (found, drawn)) in seeds.iter().zip(results) {
+        for (j, timing) in found.into_iter().enumerate() {
+            timings[j].push(timing);
+        }
+        if seed.is_some() && !transistors.is_empty() {
+            draws.push(drawn);
+        }
+    }
+    Ok((timings, draws))
+}
+
+// Runs one deck of parameter steps for each set of points, every deck in one pool, and returns
+// each set's timings in order.
+pub fn run_steps(
+    setup: &Setup,
+    cell: &Cell,
+    decks: &[Vec<SamplePoint>],
+    devices: Devices,
+) -> Result<Vec<Vec<Timing>>, String> {
+    if matches!(devices, Devices::Kit) {
+        return Err(format!(
+            "{}: parameter steps need the copy of the cell's subckt",
+            cell.name
+        ));
+    }
+    let jobs: Vec<(&[SamplePoint], Option<u64>)> =
+        decks.iter().map(|points| (&points[..], None)).collect();
+    Ok(run_jobs(setup, cell, &jobs, &[], devices, "parameter steps")?
+        .into_iter()
+        .map(|(timings, _)| timings)
+        .collect())
+}
+
+// An operating point of a sample deck prints the sample's drawn parameters, the same draws as a
+// transient deck of that seed, since only the netlist decides them.
+pub fn draws_deck(
+    setup: &Setup,
+    cell: &Cell,
+    seed: Option<u64>,
+    transistors: &[Transistor],
+) -> Result<String, String> {
+    let [output] = &cell.outputs[..] else {
+        return Err(format!(
+            "{}: sigma decks take cells with one output",
+            cell.name
+        ));
+    };
+    let levels: Vec<String> = cell
+        .inputs
+        .iter()
+        .flat_map(|pin| {
+            [
+                format!("{}=0", level_name(pin, "start")),
+                format!("{}=0", level_name(pin, "end")),
+            ]
+        })
+        .collect();
+    deck::render(
+        SAMPLE,
+        &[
+            ("cell", cell.name.clone()),
+            ("netlist", ".include sg13g2_stdcell.spice".to_string()),
+            (
+                "sample",
+                match seed {
+                    Some(seed) => format!("draws of seed {seed}"),
+                    None => "nominal parameters".to_string(),
+                },
+            ),
+            (
+                "section",
+                match seed {
+                    Some(_) => format!("{}_mismatch", setup.corner.section),
+                    None => setup.corner.section.to_string(),
+                },
+            ),
+            (
+                "seed_option",
+                seed.map(|seed| format!(".option seed={seed}"))
+                    .unwrap_or_default(),
+            ),
+            ("temperature", number(setup.corner.temperature)),
+            ("vdd", number(setup.corner.vdd)),
+            ("levels", levels.join(" ")),
+            ("sources", input_sources(cell).join("\n")),
+            ("ports", cell.ports.join(" ")),
+            ("output", output.name.clone()),
+            ("points", format!("op\n{}", draw_lines(transistors).trim_end())),
+        ],
+    )
+}
+
+// The parameters of every transistor for each seed, in the order of the transistors and of
+// DRAWN_PARAMETERS. No seed gives the nominal values.
+pub fn run_draws(
+    setup: &Setup,
+    cell: &Cell,
+    seeds: &[Option<u64>],
+    transistors: &[Transistor],
+) -> Result<Vec<Vec<f64>>, String> {
+    if transistors.is_empty() {
+        return Err(format!("{}: no transistor to print draws of", cell.name));
+    }
+    let mut jobs = Vec::with_capacity(seeds.len());
+    for seed in seeds {
+        jobs.push(Job {
+            label: format!("{} {}", cell.name, describe_seed(seed)),
+            deck: draws_deck(setup, cell, *seed, transistors)?,
+        });
+    }
+    let outcomes = spice::run_all(setup.simulator, jobs, setup.workers, "kelt sigma", "draws");
+    count_usage(setup, &outcomes);
+    let mut draws = Vec::with_capacity(seeds.len());
+    for (seed, outcome) in seeds.iter().zip(outcomes) {
+        let outcome = outcome
+            .map_err(|error| format!("{} {}: {error}", cell.name, describe_seed(seed)))?;
+        draws.push(read_draws(cell, seed, &outcome.values, transistors)?);
+    }
+    Ok(draws)
+}
+
+fn describe_seed(seed: &Option<u64>) -> String {
+    match seed {
+        Some(seed) => format!("sample seed {seed}"),
+        None => "nominal run".to_string(),
+    }
+}
+
+fn count_usage(setup: &Setup, outcomes: &[Result<spice::Outcome, String>]) {
+    let mut usage = setup.usage.lock().expect("usage lock");
+    for outcome in outcomes.iter().flatten() {
+        if outcome.cached {
+            usage.decks_cached += 1;
+        } else {
+            usage.decks_run += 1;
+            usage.cpu_seconds += outcome.cpu_seconds;
+            usage.peak_megabytes = usage.peak_megabytes.max(outcome.peak_megabytes);
+        }
+    }
+}
+
+fn read_draws(
+    cell: &Cell,
+    seed: &Option<u64>,
+    values: &std::collections::BTreeMap<String, f64>,
+    transistors: &[Transistor],
+) -> Result<Vec<f64>, String> {
+    let mut drawn = Vec::new();
+    for transistor in transistors {
+        for parameter in DRAWN_PARAMETERS {
+            let name = draw_name(transistor, parameter);
+            let value = values
+                .get(&name)
+                .copied()
+                .ok_or_else(|| format!("{} {}: no {name}", cell.name, describe_seed(seed)))?;
+            drawn.push(value);
+        }
+    }
+    Ok(drawn)
+}
+
+// one job a deck; each result holds the deck's timing of every point and, for a seed, its draws
+fn run_jobs(
+    setup: &Setup,
+    cell: &Cell,
+    decks: &[(&[SamplePoint], Option<u64>)],
+    transistors: &[Transistor],
+    devices: Devices,
+    stage: &str,
+) -> Result<Vec<(Vec<Timing>, Vec<f64>)>, String> {
+    for point in decks.iter().flat_map(|(points, _)| points.iter()) {
         if point.step <= 0.0 || point.stop <= RAMP_START {
             return Err(format!(
                 "{}: a point has no usable step or stop time",
@@ -350,54 +620,25 @@ fn run_decks(
             ));
         }
     }
-    let describe = |seed: &Option<u64>| match seed {
-        Some(seed) => format!("sample seed {seed}"),
-        None => "nominal run".to_string(),
-    };
-    let mut jobs = Vec::with_capacity(seeds.len());
-    for seed in seeds {
+    let mut jobs = Vec::with_capacity(decks.len());
+    for (points, seed) in decks {
         jobs.push(Job {
-            label: format!("{} {}", cell.name, describe(seed)),
-            deck: sample_deck(setup, cell, points, *seed, transistors)?,
+            label: format!("{} {}", cell.name, describe_seed(seed)),
+            deck: sample_deck_with(setup, cell, points, *seed, transistors, devices)?,
         });
     }
-    let stage = if seeds.iter().all(Option::is_none) {
-        "nominal"
-    } else {
-        "samples"
-    };
     let outcomes = spice::run_all(setup.simulator, jobs, setup.workers, "kelt sigma", stage);
-    {
-        let mut usage = setup.usage.lock().expect("usage lock");
-        for outcome in outcomes.iter().flatten() {
-            if outcome.cached {
-                usage.decks_cached += 1;
-            } else {
-                usage.decks_run += 1;
-                usage.cpu_seconds += outcome.cpu_seconds;
-                usage.peak_megabytes = usage.peak_megabytes.max(outcome.peak_megabytes);
-            }
-        }
-    }
-    let mut timings = vec![Vec::with_capacity(seeds.len()); points.len()];
-    let mut draws = Vec::new();
-    for (seed, outcome) in seeds.iter().zip(outcomes) {
-        let outcome =
-            outcome.map_err(|error| format!("{} {}: {error}", cell.name, describe(seed)))?;
-        if seed.is_some() && !transistors.is_empty() {
-            let mut drawn = Vec::new();
-            for transistor in transistors {
-                for parameter in DRAWN_PARAMETERS {
-                    let name = draw_name(transistor, parameter);
-                    let value =
-                        outcome.values.get(&name).copied().ok_or_else(|| {
-                            format!("{} {}: no {name}", cell.name, describe(seed))
-                        })?;
-                    drawn.push(value);
-                }
-            }
-            draws.push(drawn);
-        }
+    count_usage(setup, &outcomes);
+    let mut results = Vec::with_capacity(decks.len());
+    for ((points, seed), outcome) in decks.iter().zip(outcomes) {
+        let describe = describe_seed(seed);
+        let outcome = outcome.map_err(|error| format!("{} {describe}: {error}", cell.name))?;
+        let drawn = if seed.is_some() && !transistors.is_empty() {
+            read_draws(cell, seed, &outcome.values, transistors)?
+        } else {
+            Vec::new()
+        };
+        let mut timings = Vec::with_capacity(points.len());
         for (j, point) in points.iter().enumerate() {
             let get = |suffix: &str| {
                 outcome
@@ -406,13 +647,8 @@ fn run_decks(
                     .copied()
                     .ok_or_else(|| {
                         format!(
-                            "{} {} to {} at {:e} s and {:e} F, {}: no {suffix}",
-                            cell.name,
-                            point.input,
-                            point.output,
-                            point.slew,
-                            point.load,
-                            describe(seed)
+                            "{} {} to {} at {:e} s and {:e} F, {describe}: no {suffix}",
+                            cell.name, point.input, point.output, point.slew, point.load,
                         )
                     })
             };
@@ -428,11 +664,12 @@ fn run_decks(
                 _ => point.output_edge,
             };
             let timing = measure::timing(&setup.thresholds, edge, &crossings)
-                .map_err(|message| format!("{} {}: {message}", cell.name, describe(seed)))?;
-            timings[j].push(timing);
+                .map_err(|message| format!("{} {describe}: {message}", cell.name))?;
+            timings.push(timing);
         }
+        results.push((timings, drawn));
     }
-    Ok((timings, draws))
+    Ok(results)
 }
 
 #[cfg(test)]

@@ -244,6 +244,8 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
         measured: BTreeMap::new(),
         transients: 0,
         draws: Vec::new(),
+        raw: BTreeMap::new(),
+        states: BTreeMap::new(),
     };
     let key = PointKey::new(position, row.edge, row.slew, row.load);
     runner.measure(&[key], &[])?;

@@ -2,9 +2,12 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use super::lvf::{self, GroupSigma, SigmaTable, TimingKey};
-use super::mc::{self, SamplePoint, Setup, Usage, DRAWN_PARAMETERS};
+use super::histogram::{self, Histogram};
+use super::mc::{self, Change, SamplePoint, Setup, Usage, DRAWN_PARAMETERS};
+use super::mismatch::Mismatch;
+use super::sensitivity::Model;
 use super::stats::{correlation, slowest, spread, Spread};
-use crate::char::arcs::{arcs, Arc, Kind, Sense};
+use crate::char::arcs::{arcs, Arc, Kind, Sense, State};
 use crate::char::cell::{describe, subckt_transistors, Cell, KitFiles, Transistor};
 use crate::char::corner::{self, Corner};
 use crate::char::engine::{policy_step, policy_stop};
@@ -20,10 +23,12 @@ use crate::spice::Simulator;
 pub const GATE_BOUND: f64 = 2e-12;
 // A midpoint joins the sigma grid where interpolation misses it by more than this.
 pub const REFINE_BOUND: f64 = 1e-12;
+// histogram bins in ps
+pub const HISTOGRAM_BIN: f64 = 0.1;
 pub const FIRST_POINTS: usize = 4;
 pub const MOST_POINTS: usize = 8;
-// Only tables built with this many samples share the gate's seeds and are judged.
-pub const GATED_SAMPLES: usize = 200;
+// The gate's direct runs take this many samples from the table's first seed.
+pub const DIRECT_SAMPLES: usize = 200;
 
 pub struct Options {
     pub library: PathBuf,
@@ -44,9 +49,9 @@ pub struct Measured {
 
 // a point of one group and output edge, in seconds and farads
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub(super) struct PointKey {
-    group: usize,
-    edge: Edge,
+pub struct PointKey {
+    pub group: usize,
+    pub edge: Edge,
     slew: u64,
     load: u64,
 }
@@ -60,6 +65,14 @@ impl PointKey {
             load: load.to_bits(),
         }
     }
+
+    pub fn slew(&self) -> f64 {
+        f64::from_bits(self.slew)
+    }
+
+    pub fn load(&self) -> f64 {
+        f64::from_bits(self.load)
+    }
 }
 
 pub(super) struct Group {
@@ -68,6 +81,9 @@ pub(super) struct Group {
     timing: Timing,
     pub(super) slews: Vec<f64>,
     pub(super) loads: Vec<f64>,
+    // the nominal tables' indices, where the sensitivity method's sigma tables start
+    pub(super) index_1: Vec<f64>,
+    pub(super) index_2: Vec<f64>,
     // the output pin's own capacitance for rise and fall, which the load index includes
     own: [f64; 2],
 }
@@ -80,42 +96,88 @@ pub struct GroupResult {
     pub verdict: GateVerdict,
 }
 
+// One entry of the gate: the table interpolated at the point against the direct run of
+// DIRECT_SAMPLES samples, with the parts of their difference.
 #[derive(Clone, Debug, PartialEq)]
 pub struct GateEntry {
     pub label: String,
     pub table: f64,
     pub direct: f64,
     pub standard_error: f64,
+    // the table less the method's own value at the point
+    pub interpolation: f64,
+    // the linear model on the direct run's first samples less their Monte Carlo value
+    pub linearisation: Option<f64>,
+    // the direct run's first samples less all of them
+    pub sampling: f64,
+    pub closed_form: Option<f64>,
+}
+
+impl GateEntry {
+    pub fn error(&self) -> f64 {
+        self.table - self.direct
+    }
+}
+
+// The parts add up to the table less the direct run: interpolation from the table to the
+// method's own value, linearisation from the linear model to Monte Carlo on the same draws,
+// and sampling from the first samples to all of them.
+#[allow(clippy::too_many_arguments)]
+pub fn gate_entry(
+    label: String,
+    table: f64,
+    first: f64,
+    direct: f64,
+    linearised: Option<f64>,
+    closed_form: Option<f64>,
+    standard_error: f64,
+) -> GateEntry {
+    let linearisation = linearised.map(|linear| linear - first);
+    let interpolation = table - linearised.unwrap_or(first);
+    GateEntry {
+        label,
+        table,
+        direct,
+        standard_error,
+        interpolation,
+        linearisation,
+        sampling: first - direct,
+        closed_form,
+    }
 }
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct GateVerdict {
     pub worst: usize,
-    pub judged: bool,
     pub passed: bool,
 }
 
-// The gate judges only tables of GATED_SAMPLES samples. With fewer it gives the worst entry
-// and passes nothing judged.
-pub fn gate(entries: &[GateEntry], samples: usize) -> Result<GateVerdict, String> {
+// Every sample count is judged against the direct run, so a table of fewer samples carries its
+// sampling error into the figure.
+pub fn gate(entries: &[GateEntry]) -> Result<GateVerdict, String> {
     if entries.is_empty() {
         return Err("the gate has no entry".to_string());
     }
-    if let Some(bad) = entries
-        .iter()
-        .find(|entry| !entry.table.is_finite() || !entry.direct.is_finite())
-    {
+    if let Some(bad) = entries.iter().find(|entry| {
+        !entry.table.is_finite()
+            || !entry.direct.is_finite()
+            || !entry.sampling.is_finite()
+            || !entry.interpolation.is_finite()
+            || entry.linearisation.is_some_and(|value| !value.is_finite())
+    }) {
         return Err(format!("{} has no value", bad.label));
     }
-    let error = |entry: &GateEntry| (entry.table - entry.direct).abs();
     let worst = (0..entries.len())
-        .max_by(|a, b| error(&entries[*a]).total_cmp(&error(&entries[*b])))
+        .max_by(|a, b| {
+            entries[*a]
+                .error()
+                .abs()
+                .total_cmp(&entries[*b].error().abs())
+        })
         .expect("entries are not empty");
-    let judged = samples == GATED_SAMPLES;
     Ok(GateVerdict {
         worst,
-        judged,
-        passed: !judged || error(&entries[worst]) <= GATE_BOUND,
+        passed: entries[worst].error().abs() <= GATE_BOUND,
     })
 }
 
@@ -256,11 +318,32 @@ pub(super) fn groups_of(
                 timing: timing.clone(),
                 slews: sigma_axis(&nominal.index_1),
                 loads: sigma_axis(&nominal.index_2),
+                index_1: nominal.index_1.clone(),
+                index_2: nominal.index_2.clone(),
                 own,
             });
         }
     }
     Ok((groups, not_built))
+}
+
+pub(super) fn group_label(group: &Group) -> String {
+    format!(
+        "{}/{} from {}{}{}",
+        group.key.cell,
+        group.key.pin,
+        group.key.related_pin,
+        match group.arc.kind {
+            Kind::Combinational => String::new(),
+            kind => format!(" {}", kind.liberty()),
+        },
+        group
+            .key
+            .when
+            .as_ref()
+            .map(|when| format!(" when {when}"))
+            .unwrap_or_default()
+    )
 }
 
 // Runs the points of each kind of arc apart, since each kind has decks of its own, and returns
@@ -296,6 +379,30 @@ fn by_kind<T>(
         .collect())
 }
 
+// every sample's delay and transition at one point
+#[derive(Clone, Debug, PartialEq)]
+pub struct Raw {
+    pub delays: Vec<f64>,
+    pub transitions: Vec<f64>,
+}
+
+impl Raw {
+    pub fn first(&self, samples: usize) -> Result<Measured, String> {
+        if self.delays.len() < samples || self.transitions.len() < samples {
+            return Err(format!(
+                "{} samples kept where {samples} are asked for",
+                self.delays.len().min(self.transitions.len())
+            ));
+        }
+        let (delays, transitions) = (&self.delays[..samples], &self.transitions[..samples]);
+        Ok(Measured {
+            delay: spread(delays)?,
+            transition: spread(transitions)?,
+            correlation: correlation(delays, transitions)?,
+        })
+    }
+}
+
 pub(super) struct Runner<'a> {
     pub(super) setup: Setup<'a>,
     pub(super) cell: &'a Cell,
@@ -305,10 +412,12 @@ pub(super) struct Runner<'a> {
     pub(super) measured: BTreeMap<PointKey, Measured>,
     pub(super) transients: usize,
     pub(super) draws: Vec<Vec<f64>>,
+    pub(super) raw: BTreeMap<PointKey, Raw>,
+    pub(super) states: BTreeMap<PointKey, State>,
 }
 
 impl Runner<'_> {
-    fn sample_point(
+    pub(super) fn sample_point(
         &self,
         key: &PointKey,
         state: Vec<(String, bool)>,
@@ -350,28 +459,20 @@ impl Runner<'_> {
             load: external,
             step: policy_step(transition),
             stop: policy_stop(&self.setup.thresholds, input_edge, slew, delay, transition),
+            change: Change::default(),
         })
     }
 
-    // Simulates every key not yet measured, with the side state slowest at nominal. Direct
-    // runs also print the drawn parameters of the given transistors.
-    pub(super) fn measure(
-        &mut self,
-        keys: &[PointKey],
-        transistors: &[Transistor],
-    ) -> Result<(), String> {
+    // The side state slowest at nominal for each key, from nominal runs of every state where a
+    // group has more than one.
+    pub(super) fn states(&mut self, keys: &[PointKey]) -> Result<Vec<State>, String> {
         let mut wanted: Vec<PointKey> = keys
             .iter()
-            .filter(|key| !self.measured.contains_key(key))
+            .filter(|key| !self.states.contains_key(key))
             .copied()
             .collect();
         wanted.sort();
         wanted.dedup();
-        if wanted.is_empty() {
-            return Ok(());
-        }
-
-        // nominal runs of every state where a group has more than one
         let mut nominal_points = Vec::new();
         let mut owners = Vec::new();
         for (position, key) in wanted.iter().enumerate() {
@@ -387,8 +488,6 @@ impl Runner<'_> {
             mc::run_nominal(&self.setup, self.cell, subset)
         })?;
         self.transients += nominal_points.len();
-
-        let mut points = Vec::with_capacity(wanted.len());
         for (position, key) in wanted.iter().enumerate() {
             let states = self.groups[key.group].arc.states(key.edge);
             let state = if states.len() > 1 {
@@ -402,6 +501,52 @@ impl Runner<'_> {
             } else {
                 states.first().cloned().unwrap_or_default()
             };
+            self.states.insert(*key, state);
+        }
+        Ok(keys.iter().map(|key| self.states[key].clone()).collect())
+    }
+
+    // Simulates every key not yet measured with the table's sample count.
+    pub(super) fn measure(
+        &mut self,
+        keys: &[PointKey],
+        transistors: &[Transistor],
+    ) -> Result<(), String> {
+        self.measure_with(keys, transistors, self.samples)
+    }
+
+    // Simulates every key not yet measured with this many samples, with the side state slowest
+    // at nominal, and keeps each sample. Direct runs also print the drawn parameters of the
+    // given transistors. The measured entries take the table's first samples.
+    pub(super) fn measure_with(
+        &mut self,
+        keys: &[PointKey],
+        transistors: &[Transistor],
+        samples: usize,
+    ) -> Result<(), String> {
+        if samples < self.samples {
+            return Err(format!(
+                "{} samples asked for a table of {}",
+                samples, self.samples
+            ));
+        }
+        let mut wanted: Vec<PointKey> = keys
+            .iter()
+            .filter(|key| {
+                self.raw
+                    .get(key)
+                    .map_or(true, |raw| raw.delays.len() < samples)
+            })
+            .copied()
+            .collect();
+        wanted.sort();
+        wanted.dedup();
+        if wanted.is_empty() {
+            return Ok(());
+        }
+        let states = self.states(&wanted)?;
+        let mut points = Vec::with_capacity(wanted.len());
+        for (key, state) in wanted.iter().zip(states) {
             points.push(self.sample_point(key, state)?);
         }
 
@@ -409,13 +554,13 @@ impl Runner<'_> {
         let mut draws = None;
         let timings = by_kind(&points, |subset| {
             if transistors.is_empty() || draws.is_some() {
-                return mc::run_samples(&self.setup, self.cell, subset, self.samples, self.seed);
+                return mc::run_samples(&self.setup, self.cell, subset, samples, self.seed);
             }
             let (timings, drawn) = mc::run_direct(
                 &self.setup,
                 self.cell,
                 subset,
-                self.samples,
+                samples,
                 self.seed,
                 transistors,
             )?;
@@ -425,18 +570,14 @@ impl Runner<'_> {
         if let Some(draws) = draws {
             self.draws = draws;
         }
-        self.transients += points.len() * self.samples;
+        self.transients += points.len() * samples;
         for (key, timings) in wanted.iter().zip(timings) {
-            let delays: Vec<f64> = timings.iter().map(|timing| timing.delay).collect();
-            let transitions: Vec<f64> = timings.iter().map(|timing| timing.transition).collect();
-            self.measured.insert(
-                *key,
-                Measured {
-                    delay: spread(&delays)?,
-                    transition: spread(&transitions)?,
-                    correlation: correlation(&delays, &transitions)?,
-                },
-            );
+            let raw = Raw {
+                delays: timings.iter().map(|timing| timing.delay).collect(),
+                transitions: timings.iter().map(|timing| timing.transition).collect(),
+            };
+            self.measured.insert(*key, raw.first(self.samples)?);
+            self.raw.insert(*key, raw);
         }
         Ok(())
     }
@@ -453,42 +594,43 @@ impl Runner<'_> {
         keys
     }
 
-    // the four sigma entries of a point: delay and transition, early and late
-    fn entries(measured: &Measured) -> [f64; 4] {
-        [
-            measured.delay.early,
-            measured.delay.late,
-            measured.transition.early,
-            measured.transition.late,
-        ]
-    }
+}
 
-    fn interpolated(
-        &self,
-        group: usize,
-        edge: Edge,
-        slews: &[f64],
-        loads: &[f64],
-        slew: f64,
-        load: f64,
-    ) -> [f64; 4] {
-        let mut result = [0.0; 4];
-        for (entry, value) in result.iter_mut().enumerate() {
-            let values: Vec<Vec<f64>> = slews
-                .iter()
-                .map(|&s| {
-                    loads
-                        .iter()
-                        .map(|&l| {
-                            Self::entries(&self.measured[&PointKey::new(group, edge, s, l)])[entry]
-                        })
-                        .collect()
-                })
-                .collect();
-            *value = lookup(slews, loads, &values, slew, load);
+// the four sigma entries of a point: delay and transition, early and late
+pub fn entries_of(measured: &Measured) -> [f64; 4] {
+    [
+        measured.delay.early,
+        measured.delay.late,
+        measured.transition.early,
+        measured.transition.late,
+    ]
+}
+
+pub(super) fn interpolate(
+    entries: &BTreeMap<PointKey, Measured>,
+    group: usize,
+    edge: Edge,
+    slews: &[f64],
+    loads: &[f64],
+    slew: f64,
+    load: f64,
+) -> Result<[f64; 4], String> {
+    let mut result = [0.0; 4];
+    for (entry, value) in result.iter_mut().enumerate() {
+        let mut values = Vec::with_capacity(slews.len());
+        for &s in slews {
+            let mut row = Vec::with_capacity(loads.len());
+            for &l in loads {
+                let measured = entries
+                    .get(&PointKey::new(group, edge, s, l))
+                    .ok_or_else(|| format!("no sigma at {s:e} s and {l:e} F"))?;
+                row.push(entries_of(measured)[entry]);
+            }
+            values.push(row);
         }
-        result
+        *value = lookup(slews, loads, &values, slew, load);
     }
+    Ok(result)
 }
 
 const ENTRY_NAMES: [&str; 4] = [
@@ -505,14 +647,27 @@ pub struct Summary {
     pub not_built: Vec<String>,
     pub transients: usize,
     pub report: PathBuf,
+    pub histogram: PathBuf,
+    // the sensitivity method's parameters, screening and cost, as report text
+    pub sensitivity: String,
 }
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Method {
+    Mc,
+    Sensitivity,
+}
+
+// the kit's models folder and the file that holds its MOS corner sections
+pub const MODELS: &str = "libs.tech/ngspice/models";
+pub const CORNER_FILE: &str = "cornerMOSlv.lib";
 
 // the kit's Liberty, LEF and netlist of the corner, as kelt char reads them
 pub(super) struct KitViews {
     library: Library,
     library_name: String,
     lef: (String, String),
-    netlist: (String, String),
+    pub(super) netlist: (String, String),
 }
 
 impl KitViews {
@@ -567,15 +722,15 @@ pub(super) fn sibling(output: &Path, suffix: &str) -> PathBuf {
 }
 
 pub fn run(options: &Options) -> Result<Summary, String> {
-    match options.method.as_str() {
-        "mc" => {}
-        "sensitivity" => return Err("--method sensitivity is not built yet".to_string()),
+    let method = match options.method.as_str() {
+        "mc" => Method::Mc,
+        "sensitivity" => Method::Sensitivity,
         other => {
             return Err(format!(
                 "unknown method {other}; the methods are mc and sensitivity"
             ))
         }
-    }
+    };
     mc::check_samples(options.samples)?;
     let file = options.library.display().to_string();
     let mut doc = liberty::read(&options.library).map_err(|error| error.to_string())?;
@@ -584,6 +739,14 @@ pub fn run(options: &Options) -> Result<Summary, String> {
 
     let simulator = Simulator::new(&options.build)?;
     let kit = KitViews::read(&simulator, corner)?;
+    let mismatch = match method {
+        Method::Mc => None,
+        Method::Sensitivity => Some(Mismatch::read(
+            &simulator.kit.join(MODELS),
+            CORNER_FILE,
+            &format!("{}_mismatch", corner.section),
+        )?),
+    };
     let thresholds: Thresholds = library.thresholds.clone();
     let workers = options
         .workers
@@ -596,6 +759,8 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         not_built: Vec::new(),
         transients: 0,
         report: sibling(&options.output, ".sigma.txt"),
+        histogram: sibling(&options.output, ".gate.png"),
+        sensitivity: String::new(),
     };
     let mut written = Vec::new();
     let mut draws = format!(
@@ -621,123 +786,35 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             measured: BTreeMap::new(),
             transients: 0,
             draws: Vec::new(),
+            raw: BTreeMap::new(),
+            states: BTreeMap::new(),
         };
 
-        let mut axes: Vec<(Vec<f64>, Vec<f64>)> = groups
-            .iter()
-            .map(|group| (group.slews.clone(), group.loads.clone()))
-            .collect();
-        let mut checked: Vec<PointKey> = Vec::new();
-        loop {
-            let mut keys = Vec::new();
-            for (position, (slews, loads)) in axes.iter().enumerate() {
-                keys.extend(runner.grid_keys(position, slews, loads));
-            }
-            runner.measure(&keys, &[])?;
-
-            // centre of every interval not checked yet
-            let mut centres = Vec::new();
-            for (position, (slews, loads)) in axes.iter().enumerate() {
-                for i in 0..slews.len() - 1 {
-                    for j in 0..loads.len() - 1 {
-                        for edge in [Edge::Rise, Edge::Fall] {
-                            let key = PointKey::new(
-                                position,
-                                edge,
-                                midpoint(slews[i], slews[i + 1]),
-                                midpoint(loads[j], loads[j + 1]),
-                            );
-                            if !checked.contains(&key) {
-                                centres.push(key);
-                            }
-                        }
-                    }
-                }
-            }
-            if centres.is_empty() {
-                break;
-            }
-            runner.measure(&centres, &[])?;
-            checked.extend(&centres);
-
-            // judge every centre on the axes it was taken from
-            let mut missed = Vec::new();
-            for key in &centres {
-                let (slews, loads) = &axes[key.group];
-                let (slew, load) = (f64::from_bits(key.slew), f64::from_bits(key.load));
-                let model = runner.interpolated(key.group, key.edge, slews, loads, slew, load);
-                if misses(&model, &Runner::entries(&runner.measured[key])) {
-                    let i = slews.partition_point(|&known| known < slew);
-                    let j = loads.partition_point(|&known| known < load);
-                    let corners = (slews[i - 1], slews[i], loads[j - 1], loads[j]);
-                    missed.push((*key, corners));
-                }
-            }
-
-            // split the axis whose edge midpoints miss, or both where both or neither do
-            let edge_keys = |key: &PointKey, (s0, s1, l0, l1): (f64, f64, f64, f64)| {
-                let (mid_slew, mid_load) = (midpoint(s0, s1), midpoint(l0, l1));
-                let at = |slew, load| PointKey::new(key.group, key.edge, slew, load);
-                (
-                    [
-                        (at(mid_slew, l0), at(s0, l0), at(s1, l0)),
-                        (at(mid_slew, l1), at(s0, l1), at(s1, l1)),
-                    ],
-                    [
-                        (at(s0, mid_load), at(s0, l0), at(s0, l1)),
-                        (at(s1, mid_load), at(s1, l0), at(s1, l1)),
-                    ],
-                )
+        let mut model = match method {
+            Method::Mc => None,
+            Method::Sensitivity => Some(Model::new(
+                &mut runner,
+                &kit.netlist,
+                mismatch.as_ref().expect("the sensitivity method reads the mismatch"),
+            )?),
+        };
+        if let Some(model) = &model {
+            let names = |list: &[Transistor]| -> Vec<String> {
+                list.iter().map(|transistor| transistor.name.clone()).collect()
             };
-            // a group whose axes are both full cannot grow, so its sides are not simulated
-            missed.retain(|(key, _)| {
-                let (slews, loads) = &axes[key.group];
-                slews.len() < MOST_POINTS || loads.len() < MOST_POINTS
-            });
-            let mut wanted = Vec::new();
-            for (key, corners) in &missed {
-                let (slew_edges, load_edges) = edge_keys(key, *corners);
-                wanted.extend(slew_edges.iter().chain(&load_edges).map(|edge| edge.0));
-            }
-            runner.measure(&wanted, &[])?;
-            let mut additions: Vec<(usize, Option<f64>, Option<f64>)> = Vec::new();
-            for (key, corners) in &missed {
-                let (slew_edges, load_edges) = edge_keys(key, *corners);
-                let edge_misses = |edges: &[(PointKey, PointKey, PointKey); 2]| {
-                    edges.iter().any(|(middle, low, high)| {
-                        let entries = |key: &PointKey| Runner::entries(&runner.measured[key]);
-                        let (low, high) = (entries(low), entries(high));
-                        let model: Vec<f64> = (0..4).map(|k| (low[k] + high[k]) / 2.0).collect();
-                        misses(&model, &entries(middle))
-                    })
-                };
-                let choice = choose_axes(edge_misses(&slew_edges), edge_misses(&load_edges));
-                let (s0, s1, l0, l1) = *corners;
-                additions.push((
-                    key.group,
-                    choice.slew.then(|| midpoint(s0, s1)),
-                    choice.load.then(|| midpoint(l0, l1)),
+            if names(model.transistors()) != names(&transistors) {
+                return Err(format!(
+                    "{}: the copy of the subckt and the kit netlist list other transistors",
+                    cell.name
                 ));
             }
-            let mut grown = false;
-            for (group, slew, load) in additions {
-                let (slews, loads) = &mut axes[group];
-                for (axis, value) in [(slews, slew), (loads, load)] {
-                    if let Some(value) = value {
-                        if axis.len() < MOST_POINTS && !axis.contains(&value) {
-                            axis.push(value);
-                            axis.sort_by(f64::total_cmp);
-                            grown = true;
-                        }
-                    }
-                }
-            }
-            if !grown {
-                break;
-            }
         }
+        let axes = match &mut model {
+            None => mc_axes(&mut runner)?,
+            Some(model) => model.refine(&mut runner)?,
+        };
 
-        // gate at one-third points with the same seeds
+        // gate at one-third points with the table's first seed
         let mut gate_keys = Vec::new();
         for (position, (slews, loads)) in axes.iter().enumerate() {
             for (slew, load) in unseen_points(slews, loads) {
@@ -746,13 +823,12 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                 }
             }
         }
-        runner.measure(&gate_keys, &transistors)?;
-        if runner.draws.len() != options.samples {
+        runner.measure_with(&gate_keys, &transistors, DIRECT_SAMPLES)?;
+        if runner.draws.len() != DIRECT_SAMPLES {
             return Err(format!(
-                "{}: the direct runs gave draws of {} samples, not {}",
+                "{}: the direct runs gave draws of {} samples, not {DIRECT_SAMPLES}",
                 cell.name,
                 runner.draws.len(),
-                options.samples
             ));
         }
         for (k, drawn) in runner.draws.iter().enumerate() {
@@ -771,57 +847,53 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                 ));
             }
         }
+        if let Some(model) = &mut model {
+            model.gate(&mut runner, &gate_keys)?;
+        }
+        let table_entries: &BTreeMap<PointKey, Measured> = match &model {
+            None => &runner.measured,
+            Some(model) => &model.entries,
+        };
 
         for (position, group) in groups.iter().enumerate() {
             let (slews, loads) = &axes[position];
-            let label = format!(
-                "{}/{} from {}{}{}",
-                cell.name,
-                group.key.pin,
-                group.key.related_pin,
-                match group.arc.kind {
-                    Kind::Combinational => String::new(),
-                    kind => format!(" {}", kind.liberty()),
-                },
-                group
-                    .key
-                    .when
-                    .as_ref()
-                    .map(|when| format!(" when {when}"))
-                    .unwrap_or_default()
-            );
+            let label = group_label(group);
             let mut entries = Vec::new();
             for key in gate_keys.iter().filter(|key| key.group == position) {
-                let (slew, load) = (f64::from_bits(key.slew), f64::from_bits(key.load));
-                let model = runner.interpolated(position, key.edge, slews, loads, slew, load);
-                let measured = runner.measured[key];
+                let (slew, load) = (key.slew(), key.load());
+                let table = interpolate(table_entries, position, key.edge, slews, loads, slew, load)?;
+                let raw = &runner.raw[key];
+                let direct = raw.first(DIRECT_SAMPLES)?;
+                let first = raw.first(options.samples)?;
+                let (linearised, closed) = match &model {
+                    None => (None, None),
+                    Some(model) => (Some(model.linearised[key]), Some(model.closed[key])),
+                };
                 let errors = [
-                    measured.delay.early_error,
-                    measured.delay.late_error,
-                    measured.transition.early_error,
-                    measured.transition.late_error,
+                    direct.delay.early_error,
+                    direct.delay.late_error,
+                    direct.transition.early_error,
+                    direct.transition.late_error,
                 ];
-                for (entry, ((table, direct), standard_error)) in model
-                    .iter()
-                    .zip(Runner::entries(&measured))
-                    .zip(errors)
-                    .enumerate()
-                {
-                    entries.push(GateEntry {
-                        label: format!(
+                for entry in 0..4 {
+                    entries.push(gate_entry(
+                        format!(
                             "{} {} at {:.4} ns, {:.4} pF",
                             key.edge.word(),
                             ENTRY_NAMES[entry],
                             slew * 1e9,
                             load * 1e12
                         ),
-                        table: *table,
-                        direct,
-                        standard_error,
-                    });
+                        table[entry],
+                        entries_of(&first)[entry],
+                        entries_of(&direct)[entry],
+                        linearised.map(|measured| entries_of(&measured)[entry]),
+                        closed.map(|sigmas| sigmas[entry / 2]),
+                        errors[entry],
+                    ));
                 }
             }
-            let verdict = gate(&entries, options.samples)?;
+            let verdict = gate(&entries)?;
             if verdict.passed {
                 let mut tables = Vec::new();
                 for edge in [Edge::Rise, Edge::Fall] {
@@ -834,10 +906,8 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                                     loads
                                         .iter()
                                         .map(|&l| {
-                                            Runner::entries(
-                                                &runner.measured
-                                                    [&PointKey::new(position, edge, s, l)],
-                                            )[pick + side]
+                                            entries_of(&table_entries[&PointKey::new(position, edge, s, l)])
+                                                [pick + side]
                                         })
                                         .collect()
                                 })
@@ -853,7 +923,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                     }
                     for &s in slews {
                         for &l in loads {
-                            let measured = runner.measured[&PointKey::new(position, edge, s, l)];
+                            let measured = table_entries[&PointKey::new(position, edge, s, l)];
                             local.push_str(&format!(
                                 "{},{},{},{},{},{},{},{},{:.6},{:.6},{:.6}\n",
                                 cell.name,
@@ -895,6 +965,10 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                 verdict,
             });
         }
+        if let Some(model) = &model {
+            summary.sensitivity.push_str(&model.report(&cell.name, &groups, &axes));
+            runner.transients += model.steps.transients;
+        }
         summary.transients += runner.transients;
         let usage = runner.setup.usage();
         summary.usage.decks_run += usage.decks_run;
@@ -914,29 +988,153 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             line: 0,
         }),
     );
-    if options.samples != GATED_SAMPLES {
-        doc.items.insert(
-            2,
-            Statement::Comment(crate::liberty::Comment {
-                text: format!(
-                    "/* Sigma from {} samples, fewer than the {GATED_SAMPLES} that the gate judges, so its figures are printed unjudged. */",
-                    options.samples
-                ),
-                line: 0,
-            }),
-        );
-    }
     crate::files::write_atomically(&sibling(&options.output, ".local.csv"), &local)?;
     crate::files::write_atomically(&sibling(&options.output, ".draws.csv"), &draws)?;
+    let figures: Vec<f64> = summary
+        .groups
+        .iter()
+        .flat_map(|group| group.gate.iter().map(|entry| entry.error() * 1e12))
+        .collect();
+    let picture = histogram::draw(&Histogram {
+        title: format!(
+            "kelt sigma --method {} --samples {} --seed {}: table less direct run",
+            options.method, options.samples, options.seed
+        ),
+        values: figures,
+        bin: HISTOGRAM_BIN,
+        bound: GATE_BOUND * 1e12,
+        unit: "error (ps)".to_string(),
+    })?;
+    crate::files::write_bytes_atomically(&summary.histogram, &picture)?;
     crate::files::write_atomically(&summary.report, &report(&summary, options))?;
     crate::files::write_atomically(&options.output, &liberty::write(&doc))?;
     Ok(summary)
 }
 
+// The Monte Carlo method's own sigma grid: a subset of the nominal index, refined where a
+// centre misses by more than REFINE_BOUND.
+fn mc_axes(runner: &mut Runner) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
+    let mut axes: Vec<(Vec<f64>, Vec<f64>)> = runner.groups
+        .iter()
+        .map(|group| (group.slews.clone(), group.loads.clone()))
+        .collect();
+    let mut checked: Vec<PointKey> = Vec::new();
+    loop {
+        let mut keys = Vec::new();
+        for (position, (slews, loads)) in axes.iter().enumerate() {
+            keys.extend(runner.grid_keys(position, slews, loads));
+        }
+        runner.measure(&keys, &[])?;
+
+        // centre of every interval not checked yet
+        let mut centres = Vec::new();
+        for (position, (slews, loads)) in axes.iter().enumerate() {
+            for i in 0..slews.len() - 1 {
+                for j in 0..loads.len() - 1 {
+                    for edge in [Edge::Rise, Edge::Fall] {
+                        let key = PointKey::new(
+                            position,
+                            edge,
+                            midpoint(slews[i], slews[i + 1]),
+                            midpoint(loads[j], loads[j + 1]),
+                        );
+                        if !checked.contains(&key) {
+                            centres.push(key);
+                        }
+                    }
+                }
+            }
+        }
+        if centres.is_empty() {
+            break;
+        }
+        runner.measure(&centres, &[])?;
+        checked.extend(&centres);
+
+        // judge every centre on the axes it was taken from
+        let mut missed = Vec::new();
+        for key in &centres {
+            let (slews, loads) = &axes[key.group];
+            let (slew, load) = (f64::from_bits(key.slew), f64::from_bits(key.load));
+            let model = interpolate(&runner.measured, key.group, key.edge, slews, loads, slew, load)?;
+            if misses(&model, &entries_of(&runner.measured[key])) {
+                let i = slews.partition_point(|&known| known < slew);
+                let j = loads.partition_point(|&known| known < load);
+                let corners = (slews[i - 1], slews[i], loads[j - 1], loads[j]);
+                missed.push((*key, corners));
+            }
+        }
+
+        // split the axis whose edge midpoints miss, or both where both or neither do
+        let edge_keys = |key: &PointKey, (s0, s1, l0, l1): (f64, f64, f64, f64)| {
+            let (mid_slew, mid_load) = (midpoint(s0, s1), midpoint(l0, l1));
+            let at = |slew, load| PointKey::new(key.group, key.edge, slew, load);
+            (
+                [
+                    (at(mid_slew, l0), at(s0, l0), at(s1, l0)),
+                    (at(mid_slew, l1), at(s0, l1), at(s1, l1)),
+                ],
+                [
+                    (at(s0, mid_load), at(s0, l0), at(s0, l1)),
+                    (at(s1, mid_load), at(s1, l0), at(s1, l1)),
+                ],
+            )
+        };
+        // a group whose axes are both full cannot grow, so its sides are not simulated
+        missed.retain(|(key, _)| {
+            let (slews, loads) = &axes[key.group];
+            slews.len() < MOST_POINTS || loads.len() < MOST_POINTS
+        });
+        let mut wanted = Vec::new();
+        for (key, corners) in &missed {
+            let (slew_edges, load_edges) = edge_keys(key, *corners);
+            wanted.extend(slew_edges.iter().chain(&load_edges).map(|edge| edge.0));
+        }
+        runner.measure(&wanted, &[])?;
+        let mut additions: Vec<(usize, Option<f64>, Option<f64>)> = Vec::new();
+        for (key, corners) in &missed {
+            let (slew_edges, load_edges) = edge_keys(key, *corners);
+            let edge_misses = |edges: &[(PointKey, PointKey, PointKey); 2]| {
+                edges.iter().any(|(middle, low, high)| {
+                    let entries = |key: &PointKey| entries_of(&runner.measured[key]);
+                    let (low, high) = (entries(low), entries(high));
+                    let model: Vec<f64> = (0..4).map(|k| (low[k] + high[k]) / 2.0).collect();
+                    misses(&model, &entries(middle))
+                })
+            };
+            let choice = choose_axes(edge_misses(&slew_edges), edge_misses(&load_edges));
+            let (s0, s1, l0, l1) = *corners;
+            additions.push((
+                key.group,
+                choice.slew.then(|| midpoint(s0, s1)),
+                choice.load.then(|| midpoint(l0, l1)),
+            ));
+        }
+        let mut grown = false;
+        for (group, slew, load) in additions {
+            let (slews, loads) = &mut axes[group];
+            for (axis, value) in [(slews, slew), (loads, load)] {
+                if let Some(value) = value {
+                    if axis.len() < MOST_POINTS && !axis.contains(&value) {
+                        axis.push(value);
+                        axis.sort_by(f64::total_cmp);
+                        grown = true;
+                    }
+                }
+            }
+        }
+        if !grown {
+            break;
+        }
+    }
+
+    Ok(axes)
+}
+
 fn report(summary: &Summary, options: &Options) -> String {
     let usage = &summary.usage;
     let mut text = format!(
-        "command        kelt sigma {} --method {} --samples {} --seed {}\ntransients     {}\ndecks          {} run, {} from the cache\ncpu a deck     {:.2} s (ngspice CPU time over decks run)\npeak memory    {:.1} MB (largest resident size of one ngspice run)\ngate           {} ps at one-third points, {}\n\n",
+        "command        kelt sigma {} --method {} --samples {} --seed {}\ntransients     {}\ndecks          {} run, {} from the cache\ncpu a deck     {:.2} s (ngspice CPU time over decks run)\npeak memory    {:.1} MB (largest resident size of one ngspice run)\ngate           {} ps at one-third points against {DIRECT_SAMPLES} samples from seed {}\nhistogram      {}\n\n",
         options.library.display(),
         options.method,
         options.samples,
@@ -951,37 +1149,58 @@ fn report(summary: &Summary, options: &Options) -> String {
         },
         usage.peak_megabytes,
         GATE_BOUND * 1e12,
-        if options.samples == GATED_SAMPLES {
-            "judged".to_string()
-        } else {
-            format!("not judged, because only tables of {GATED_SAMPLES} samples share its seeds")
-        }
+        options.seed,
+        summary
+            .histogram
+            .file_name()
+            .map(|name| name.to_string_lossy().to_string())
+            .unwrap_or_default(),
+    );
+    text.push_str(&summary.sensitivity);
+    text.push_str(
+        "Gate entries in ps: the table interpolated at the point, the direct run, their error and its parts.\n\
+         interpolation is the table less the method's own value at the point, linearisation the linear model\n\
+         on the direct run's first samples less their Monte Carlo value, sampling the first samples less all\n\
+         of them, and closed the tutorial's closed form with the kit's sigmas.\n\n",
     );
     for group in &summary.groups {
         let worst = &group.gate[group.verdict.worst];
         text.push_str(&format!(
-            "{}: sigma grid {}x{}, worst {} table {:.3} ps, direct {:.3} ps, standard error {:.3} ps, {}\n",
+            "{}: sigma grid {}x{}, worst {} table {:.3} ps, direct {:.3} ps, error {:.3} ps (interpolation {:.3}, linearisation {}, sampling {:.3}), standard error {:.3} ps, {}\n",
             group.label,
             group.slews.len(),
             group.loads.len(),
             worst.label,
             worst.table * 1e12,
             worst.direct * 1e12,
+            worst.error() * 1e12,
+            worst.interpolation * 1e12,
+            worst
+                .linearisation
+                .map(|value| format!("{:.3}", value * 1e12))
+                .unwrap_or_else(|| "none".to_string()),
+            worst.sampling * 1e12,
             worst.standard_error * 1e12,
-            match (group.verdict.judged, group.verdict.passed) {
-                (false, _) => "unjudged",
-                (true, true) => "pass",
-                (true, false) => "left out",
-            }
+            if group.verdict.passed { "pass" } else { "left out" }
         ));
         for entry in &group.gate {
             text.push_str(&format!(
-                "  {:<52} table {:>8.3} ps  direct {:>8.3} ps  error {:>7.3} ps  standard error {:>6.3} ps\n",
+                "  {:<44} table {:>8.3}  direct {:>8.3}  error {:>7.3}  interpolation {:>7.3}  linearisation {:>7}  sampling {:>7.3}  standard error {:>6.3}  closed {:>7}\n",
                 entry.label,
                 entry.table * 1e12,
                 entry.direct * 1e12,
-                (entry.table - entry.direct) * 1e12,
-                entry.standard_error * 1e12
+                entry.error() * 1e12,
+                entry.interpolation * 1e12,
+                entry
+                    .linearisation
+                    .map(|value| format!("{:.3}", value * 1e12))
+                    .unwrap_or_else(|| "none".to_string()),
+                entry.sampling * 1e12,
+                entry.standard_error * 1e12,
+                entry
+                    .closed_form
+                    .map(|value| format!("{:.3}", value * 1e12))
+                    .unwrap_or_else(|| "none".to_string()),
             ));
         }
     }
@@ -1082,6 +1301,8 @@ mod tests {
             measured: BTreeMap::new(),
             transients: 0,
             draws: Vec::new(),
+            raw: BTreeMap::new(),
+            states: BTreeMap::new(),
         };
         let (slew, load) = (groups[0].slews[0], groups[0].loads[0]);
         assert!((load - 6.72258e-15).abs() < 1e-20);

@@ -1,4 +1,5 @@
 pub mod cache;
+pub mod expression;
 pub mod kit;
 pub mod output;
 pub mod pool;

@@ -1,0 +1,827 @@
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use super::stats;
+use crate::spice::expression;
+
+pub const DEVICES: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
+pub const PARAMETERS: [&str; 4] = ["delvto", "factuo", "l", "w"];
+pub const LEAST_DRAWS: usize = 50;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Form {
+    Absolute,
+    Relative,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sigma {
+    pub value: f64,
+    pub form: Form,
+    pub source: String,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Call {
+    pub text: String,
+    pub file: String,
+    pub line: usize,
+}
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Device {
+    pub defaults: BTreeMap<String, f64>,
+    pub calls: BTreeMap<String, Call>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Mismatch {
+    pub params: BTreeMap<String, f64>,
+    pub devices: BTreeMap<String, Device>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct DrawCheck {
+    pub read: f64,
+    pub drawn: f64,
+    pub ratio: f64,
+    pub bound: f64,
+    pub agrees: bool,
+}
+
+struct Place {
+    file: String,
+    path: PathBuf,
+}
+
+struct Statement {
+    lines: Vec<(usize, String)>,
+}
+
+impl Statement {
+    fn first(&self) -> usize {
+        self.lines[0].0
+    }
+
+    fn text(&self) -> String {
+        self.lines
+            .iter()
+            .map(|(_, text)| text.as_str())
+            .collect::<Vec<&str>>()
+            .join(" ")
+    }
+
+    fn keyword(&self) -> String {
+        self.lines[0]
+            .1
+            .split_whitespace()
+            .next()
+            .unwrap_or("")
+            .to_ascii_lowercase()
+    }
+}
+
+struct Open {
+    name: String,
+    file: String,
+    at: String,
+}
+
+struct Reader<'a> {
+    models: &'a Path,
+    params: BTreeMap<String, f64>,
+    devices: BTreeMap<String, (Device, String)>,
+    reading: Vec<PathBuf>,
+}
+
+impl Mismatch {
+    pub fn read(models: &Path, corner_file: &str, section: &str) -> Result<Mismatch, String> {
+        let path = models.join(corner_file);
+        let text =
+            fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
+        let lines = section_lines(&text, section, &path)?;
+
+        let mut reader = Reader {
+            models,
+            params: BTreeMap::new(),
+            devices: BTreeMap::new(),
+            reading: vec![path.clone()],
+        };
+        let place = Place {
+            file: corner_file.to_string(),
+            path: path.clone(),
+        };
+        reader.statements(&place, &lines)?;
+
+        // required devices
+        let mut devices = BTreeMap::new();
+        for name in DEVICES {
+            let (device, at) = reader.devices.remove(name).ok_or_else(|| {
+                format!(
+                    "{}: section {section} reaches no subckt {name}",
+                    path.display()
+                )
+            })?;
+            if let Some(missing) = PARAMETERS
+                .iter()
+                .find(|parameter| !device.calls.contains_key(**parameter))
+            {
+                return Err(format!("{at}: subckt {name} sets no {missing}"));
+            }
+            devices.insert(name.to_string(), device);
+        }
+        Ok(Mismatch {
+            params: reader.params,
+            devices,
+        })
+    }
+
+    pub fn sigma(
+        &self,
+        device: &str,
+        parameter: &str,
+        instance: &BTreeMap<String, f64>,
+    ) -> Result<Sigma, String> {
+        let found = self
+            .devices
+            .get(&device.to_ascii_lowercase())
+            .ok_or_else(|| format!("no mismatch subckt {device}"))?;
+        let call = found
+            .calls
+            .get(&parameter.to_ascii_lowercase())
+            .ok_or_else(|| format!("subckt {device} has no mismatch call for {parameter}"))?;
+        let source = format!("{}:{}", call.file, call.line);
+
+        let mut names = self.params.clone();
+        names.extend(found.defaults.clone());
+        names.extend(
+            instance
+                .iter()
+                .map(|(name, value)| (name.to_ascii_lowercase(), *value)),
+        );
+        let evaluate = |text: &str| {
+            expression::evaluate(text, &names).map_err(|error| format!("{source}: {error}"))
+        };
+
+        let (function, arguments) =
+            split_call(&call.text).map_err(|error| format!("{source}: {error}"))?;
+        let form = match function.as_str() {
+            "agauss" => Form::Absolute,
+            "gauss" => Form::Relative,
+            _ => {
+                return Err(format!(
+                    "{source}: '{}' is not an agauss or gauss call",
+                    call.text
+                ))
+            }
+        };
+        if arguments.len() != 3 {
+            return Err(format!(
+                "{source}: {function} has {} arguments, not 3, in '{}'",
+                arguments.len(),
+                call.text
+            ));
+        }
+        let spread = evaluate(&arguments[1])?;
+        let count = evaluate(&arguments[2])?;
+        if count == 0.0 {
+            return Err(format!(
+                "{source}: n is 0 in '{}', so {parameter} is not drawn",
+                call.text
+            ));
+        }
+        let value = match form {
+            Form::Absolute => spread / count,
+            Form::Relative => evaluate(&arguments[0])?.abs() * spread / count,
+        };
+        if !value.is_finite() || value < 0.0 {
+            return Err(format!(
+                "{source}: sigma {value} of '{}' is negative or not a number",
+                call.text
+            ));
+        }
+        Ok(Sigma {
+            value,
+            form,
+            source,
+        })
+    }
+}
+
+impl Reader<'_> {
+    fn statements(&mut self, place: &Place, lines: &[(usize, &str)]) -> Result<(), String> {
+        let mut open: Option<Open> = None;
+        for statement in statements(lines) {
+            let at = format!("{}:{}", place.path.display(), statement.first());
+            let keyword = statement.keyword();
+            match (keyword.as_str(), open.as_ref()) {
+                (".subckt", None) => {
+                    let text = statement.text();
+                    let (head, pairs) =
+                        assignments(&text).map_err(|error| format!("{at}: {error}"))?;
+                    let name = head
+                        .split_whitespace()
+                        .nth(1)
+                        .ok_or_else(|| format!("{at}: .subckt without a name"))?
+                        .to_ascii_lowercase();
+                    if DEVICES.contains(&name.as_str()) {
+                        if let Some((_, first)) = self.devices.get(&name) {
+                            return Err(format!(
+                                "{at}: subckt {name} is defined again, first at {first}"
+                            ));
+                        }
+                        let mut device = Device::default();
+                        for (parameter, value) in pairs {
+                            let value = self.value(&value, &device.defaults, &at)?;
+                            device.defaults.insert(parameter, value);
+                        }
+                        self.devices.insert(name.clone(), (device, at.clone()));
+                    }
+                    open = Some(Open {
+                        name,
+                        file: place.file.clone(),
+                        at,
+                    });
+                }
+                (".ends", Some(_)) => open = None,
+                (".subckt", Some(subckt)) => {
+                    return Err(format!(
+                        "{at}: .subckt inside subckt {} from {}",
+                        subckt.name, subckt.at
+                    ))
+                }
+                (".ends", None) => return Err(format!("{at}: .ends outside a subckt")),
+                (".param", None) => {
+                    let text = statement.text();
+                    let (_, pairs) =
+                        assignments(&text).map_err(|error| format!("{at}: {error}"))?;
+                    for (name, value) in pairs {
+                        let value = self.value(&value, &BTreeMap::new(), &at)?;
+                        self.params.insert(name, value);
+                    }
+                }
+                (".include" | ".inc", None) => self.include(&statement, &at)?,
+                (".param", Some(subckt)) => {
+                    let Some((device, _)) = self.devices.get(&subckt.name) else {
+                        continue;
+                    };
+                    let mut defaults = device.defaults.clone();
+                    let text = statement.text();
+                    let (_, pairs) =
+                        assignments(&text).map_err(|error| format!("{at}: {error}"))?;
+                    for (name, value) in pairs {
+                        let value = self.value(&value, &defaults, &at)?;
+                        defaults.insert(name, value);
+                    }
+                    if let Some((device, _)) = self.devices.get_mut(&subckt.name) {
+                        device.defaults = defaults;
+                    }
+                }
+                (_, Some(subckt)) if !keyword.starts_with('.') => {
+                    self.instance(subckt, &statement, place)?;
+                }
+                // skip includes inside a subckt: the kit keeps only model cards there
+                (".include" | ".inc", Some(_)) => {}
+                _ => {}
+            }
+        }
+        if let Some(subckt) = open {
+            return Err(format!(
+                "{}: subckt {} has no .ends",
+                subckt.at, subckt.name
+            ));
+        }
+        Ok(())
+    }
+
+    fn value(&self, text: &str, local: &BTreeMap<String, f64>, at: &str) -> Result<f64, String> {
+        let mut names = self.params.clone();
+        names.extend(local.clone());
+        expression::evaluate(text, &names).map_err(|error| format!("{at}: {error}"))
+    }
+
+    fn include(&mut self, statement: &Statement, at: &str) -> Result<(), String> {
+        let text = statement.text();
+        let name = unquote(
+            text.split_once(char::is_whitespace)
+                .map_or("", |(_, rest)| rest),
+        );
+        if name.is_empty() {
+            return Err(format!("{at}: .include names no file"));
+        }
+        let path = self.models.join(name);
+        if self.reading.contains(&path) {
+            return Err(format!("{at}: {} includes itself", path.display()));
+        }
+        let included = fs::read_to_string(&path)
+            .map_err(|error| format!("{}: {error}, included at {at}", path.display()))?;
+        let lines: Vec<(usize, &str)> = included
+            .lines()
+            .enumerate()
+            .map(|(index, line)| (index + 1, line))
+            .collect();
+        let place = Place {
+            file: name.to_string(),
+            path: path.clone(),
+        };
+        self.reading.push(path);
+        let result = self.statements(&place, &lines);
+        self.reading.pop();
+        result
+    }
+
+    fn instance(
+        &mut self,
+        subckt: &Open,
+        statement: &Statement,
+        place: &Place,
+    ) -> Result<(), String> {
+        let Some((device, _)) = self.devices.get_mut(&subckt.name) else {
+            return Ok(());
+        };
+        for (line, text) in &statement.lines {
+            let at = format!("{}:{line}", place.path.display());
+            let (_, pairs) = assignments(text).map_err(|error| format!("{at}: {error}"))?;
+            for (parameter, value) in pairs {
+                if !PARAMETERS.contains(&parameter.as_str()) {
+                    continue;
+                }
+                let call = Call {
+                    text: value,
+                    file: subckt.file.clone(),
+                    line: *line,
+                };
+                match device.calls.get(&parameter) {
+                    None => {
+                        device.calls.insert(parameter, call);
+                    }
+                    Some(first) if first.text == call.text => {}
+                    Some(first) => {
+                        return Err(format!(
+                            "{}:{} and {at}: subckt {} sets {parameter} to '{}' and to '{}'",
+                            self.models.join(&first.file).display(),
+                            first.line,
+                            subckt.name,
+                            first.text,
+                            call.text
+                        ))
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+fn section_lines<'a>(
+    text: &'a str,
+    section: &str,
+    path: &Path,
+) -> Result<Vec<(usize, &'a str)>, String> {
+    let mut lines = text
+        .lines()
+        .enumerate()
+        .map(|(index, line)| (index + 1, line));
+    let start = lines
+        .by_ref()
+        .find(|(_, line)| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            words.len() == 2 && words[0].eq_ignore_ascii_case(".lib") && words[1] == section
+        })
+        .ok_or_else(|| format!("{}: no section {section}", path.display()))?;
+    let mut inside = Vec::new();
+    for (number, line) in lines {
+        let first = line.split_whitespace().next().unwrap_or("");
+        if first.eq_ignore_ascii_case(".endl") {
+            return Ok(inside);
+        }
+        inside.push((number, line));
+    }
+    Err(format!(
+        "{}:{}: section {section} has no .ENDL",
+        path.display(),
+        start.0
+    ))
+}
+
+// continuation lines kept apart
+fn statements(lines: &[(usize, &str)]) -> Vec<Statement> {
+    let mut statements: Vec<Statement> = Vec::new();
+    for (number, line) in lines {
+        let trimmed = line.trim();
+        if trimmed.is_empty() || trimmed.starts_with('*') {
+            continue;
+        }
+        if let Some(rest) = trimmed.strip_prefix('+') {
+            if let Some(last) = statements.last_mut() {
+                last.lines.push((*number, rest.trim().to_string()));
+                continue;
+            }
+        }
+        statements.push(Statement {
+            lines: vec![(*number, trimmed.to_string())],
+        });
+    }
+    statements
+}
+
+fn unquote(text: &str) -> &str {
+    let text = text.trim();
+    for (open, close) in [('\'', '\''), ('"', '"'), ('{', '}')] {
+        if text.len() >= 2 && text.starts_with(open) && text.ends_with(close) {
+            return text[1..text.len() - 1].trim();
+        }
+    }
+    text
+}
+
+// Take each value up to the next name, not the next space: the kit writes
+// unquoted values with spaces around the equals sign.
+fn assignments(text: &str) -> Result<(String, Vec<(String, String)>), String> {
+    let bytes = text.as_bytes();
+    let mut marks = Vec::new();
+    let mut depth = 0;
+    let mut quote = None;
+    for (at, &byte) in bytes.iter().enumerate() {
+        if let Some(open) = quote {
+            if byte == open {
+                quote = None;
+            }
+            continue;
+        }
+        match byte {
+            b'\'' | b'"' => quote = Some(byte),
+            b'(' | b'{' => depth += 1,
+            b')' | b'}' => depth -= 1,
+            b'=' if depth == 0 => {
+                let before = at.checked_sub(1).map(|index| bytes[index]);
+                let after = bytes.get(at + 1).copied();
+                if matches!(before, Some(b'=' | b'!' | b'<' | b'>')) || after == Some(b'=') {
+                    continue;
+                }
+                let mut end = at;
+                while end > 0 && bytes[end - 1].is_ascii_whitespace() {
+                    end -= 1;
+                }
+                let mut start = end;
+                while start > 0
+                    && (bytes[start - 1].is_ascii_alphanumeric() || bytes[start - 1] == b'_')
+                {
+                    start -= 1;
+                }
+                if start == end {
+                    return Err(format!("'=' with no name before it in '{}'", text.trim()));
+                }
+                marks.push((start, end, at));
+            }
+            _ => {}
+        }
+    }
+    if quote.is_some() {
+        return Err(format!("unclosed quote in '{}'", text.trim()));
+    }
+
+    let head = text[..marks.first().map_or(text.len(), |mark| mark.0)]
+        .trim()
+        .to_string();
+    let mut pairs = Vec::new();
+    for (index, (start, end, equals)) in marks.iter().enumerate() {
+        let name = &text[*start..*end];
+        let stop = marks.get(index + 1).map_or(text.len(), |next| next.0);
+        let value = unquote(&text[equals + 1..stop]);
+        if value.is_empty() {
+            return Err(format!("{name} has no value in '{}'", text.trim()));
+        }
+        pairs.push((name.to_ascii_lowercase(), value.to_string()));
+    }
+    Ok((head, pairs))
+}
+
+fn split_call(text: &str) -> Result<(String, Vec<String>), String> {
+    let text = text.trim();
+    let open = text
+        .find('(')
+        .ok_or_else(|| format!("'{text}' is not a function call"))?;
+    let function = text[..open].trim().to_ascii_lowercase();
+    let mut arguments = Vec::new();
+    let mut depth = 0;
+    let mut start = open + 1;
+    for (at, character) in text.char_indices().skip_while(|(at, _)| *at <= open) {
+        match character {
+            '(' => depth += 1,
+            ',' if depth == 0 => {
+                arguments.push(text[start..at].trim().to_string());
+                start = at + 1;
+            }
+            ')' if depth == 0 => {
+                if at + 1 != text.len() {
+                    return Err(format!("'{text}' is not a single function call"));
+                }
+                arguments.push(text[start..at].trim().to_string());
+                return Ok((function, arguments));
+            }
+            ')' => depth -= 1,
+            _ => {}
+        }
+    }
+    Err(format!("'{text}' has no closing ')'"))
+}
+
+pub fn instance_parameters(line: &str) -> Result<BTreeMap<String, f64>, String> {
+    let joined = line
+        .lines()
+        .map(|part| part.trim().trim_start_matches('+'))
+        .collect::<Vec<&str>>()
+        .join(" ");
+    let (_, pairs) = assignments(&joined)?;
+    let mut parameters = BTreeMap::new();
+    for (name, value) in pairs {
+        let value = expression::evaluate(&value, &BTreeMap::new())
+            .map_err(|error| format!("{name} of '{}': {error}", joined.trim()))?;
+        parameters.insert(name, value);
+    }
+    Ok(parameters)
+}
+
+// The draws agree with the read sigma when their ratio lies within four standard
+// errors of a sample standard deviation, 1/sqrt(2(N-1)) each.
+pub fn compare_draws(read: f64, draws: &[f64]) -> Result<DrawCheck, String> {
+    if !(read.is_finite() && read > 0.0) {
+        return Err(format!("read sigma {read} is not a positive number"));
+    }
+    if draws.len() < LEAST_DRAWS {
+        return Err(format!(
+            "{} draws, and the check needs {LEAST_DRAWS} or more",
+            draws.len()
+        ));
+    }
+    if let Some((index, bad)) = draws.iter().enumerate().find(|(_, draw)| !draw.is_finite()) {
+        return Err(format!("draw {} is {bad}, not a number", index + 1));
+    }
+    let drawn = stats::spread(draws)?.sigma;
+    let ratio = drawn / read;
+    let bound = 4.0 / (2.0 * (draws.len() as f64 - 1.0)).sqrt();
+    Ok(DrawCheck {
+        read,
+        drawn,
+        ratio,
+        bound,
+        agrees: (ratio - 1.0).abs() <= bound,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::kit;
+
+    const INVERTER_NMOS: &str = "XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1";
+    const INVERTER_PMOS: &str = "XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1";
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-12 * a.abs().max(b.abs())
+    }
+
+    fn kit_models() -> PathBuf {
+        kit::pdk_root()
+            .expect("the kit tests read the mismatch models under $PDK_ROOT")
+            .join(kit::PDK)
+            .join("libs.tech/ngspice/models")
+    }
+
+    fn cases() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases")
+    }
+
+    // source line holds parameter
+    fn assert_source(models: &Path, sigma: &Sigma, parameter: &str) {
+        let (file, line) = sigma.source.split_once(':').unwrap();
+        assert_eq!(file, "sg13g2_moslv_mod_mismatch.lib");
+        let text = fs::read_to_string(models.join(file)).unwrap();
+        let line: usize = line.parse().unwrap();
+        let held = text.lines().nth(line - 1).unwrap();
+        assert!(
+            held.contains(&format!("{parameter}='agauss(")),
+            "{}: {held}",
+            sigma.source
+        );
+    }
+
+    fn normal_draws(mean: f64, sigma: f64, count: usize) -> Vec<f64> {
+        let mut state: u64 = 20240601;
+        let mut uniform = move || {
+            state = state
+                .wrapping_mul(6364136223846793005)
+                .wrapping_add(1442695040888963407);
+            ((state >> 11) as f64 + 0.5) / (1u64 << 53) as f64
+        };
+        (0..count)
+            .map(|_| {
+                let radius = (-2.0 * uniform().ln()).sqrt();
+                let angle = 2.0 * std::f64::consts::PI * uniform();
+                mean + sigma * radius * angle.cos()
+            })
+            .collect()
+    }
+
+    // sample deviation exactly sigma
+    fn exact_draws(sigma: f64, count: usize) -> Vec<f64> {
+        let n = count as f64;
+        let scale = sigma / (n / (n - 1.0)).sqrt();
+        (0..count)
+            .map(|index| if index % 2 == 0 { scale } else { -scale })
+            .collect()
+    }
+
+    #[test]
+    fn kit_nmos_delvto_of_the_inverter() {
+        let models = kit_models();
+        let mismatch = Mismatch::read(&models, "cornerMOSlv.lib", "mos_tt_mismatch").unwrap();
+        let instance = instance_parameters(INVERTER_NMOS).unwrap();
+        let sigma = mismatch.sigma("sg13_lv_nmos", "delvto", &instance).unwrap();
+        assert!(close(sigma.value, 0.0039 / (0.74f64 * 0.13).sqrt()));
+        assert!((sigma.value - 0.01258).abs() < 1e-5);
+        assert_eq!(sigma.form, Form::Absolute);
+        assert_source(&models, &sigma, "delvto");
+    }
+
+    #[test]
+    fn kit_pmos_factuo_of_the_inverter() {
+        let models = kit_models();
+        let mismatch = Mismatch::read(&models, "cornerMOSlv.lib", "mos_tt_mismatch").unwrap();
+        let instance = instance_parameters(INVERTER_PMOS).unwrap();
+        let sigma = mismatch.sigma("sg13_lv_pmos", "factuo", &instance).unwrap();
+        assert!(close(sigma.value, 0.0033 / (1.12f64 * 0.13).sqrt()));
+        assert_eq!(sigma.form, Form::Absolute);
+        assert_source(&models, &sigma, "factuo");
+    }
+
+    #[test]
+    fn kit_length_and_width() {
+        let models = kit_models();
+        let mismatch = Mismatch::read(&models, "cornerMOSlv.lib", "mos_tt_mismatch").unwrap();
+        for (device, line) in [
+            ("sg13_lv_nmos", INVERTER_NMOS),
+            ("sg13_lv_pmos", INVERTER_PMOS),
+        ] {
+            let instance = instance_parameters(line).unwrap();
+            for (parameter, expected) in [("l", 2e-9), ("w", 4e-9)] {
+                let sigma = mismatch.sigma(device, parameter, &instance).unwrap();
+                assert!(close(sigma.value, expected), "{device} {parameter}");
+                assert_eq!(sigma.form, Form::Absolute);
+                assert_source(&models, &sigma, parameter);
+            }
+        }
+    }
+
+    #[test]
+    fn instance_values_override_the_defaults() {
+        let models = kit_models();
+        let mismatch = Mismatch::read(&models, "cornerMOSlv.lib", "mos_tt_mismatch").unwrap();
+        let nmos = &mismatch.devices["sg13_lv_nmos"];
+        assert!(close(nmos.defaults["w"], 0.35e-6));
+        assert!(close(nmos.defaults["l"], 0.34e-6));
+
+        let sigma = mismatch
+            .sigma("sg13_lv_nmos", "delvto", &BTreeMap::new())
+            .unwrap();
+        assert!(close(sigma.value, 0.0039 / (0.35f64 * 0.34).sqrt()));
+        let doubled =
+            instance_parameters("XN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n m=2").unwrap();
+        let sigma = mismatch.sigma("sg13_lv_nmos", "delvto", &doubled).unwrap();
+        assert!(close(sigma.value, 0.0039 / (2.0 * 0.74f64 * 0.13).sqrt()));
+
+        let off = BTreeMap::from([("mm_ok".to_string(), 0.0)]);
+        let error = mismatch.sigma("sg13_lv_nmos", "delvto", &off).unwrap_err();
+        assert!(error.contains("n is 0"), "{error}");
+    }
+
+    #[test]
+    fn relative_form_and_its_draws() {
+        let models = cases().join("mismatch/models");
+        let mismatch = Mismatch::read(&models, "corner.lib", "relative").unwrap();
+        let sigma = mismatch
+            .sigma("sg13_lv_nmos", "factuo", &BTreeMap::new())
+            .unwrap();
+        assert!(close(sigma.value, 0.015));
+        assert_eq!(sigma.form, Form::Relative);
+        assert_eq!(sigma.source, "corner.lib:7");
+
+        let draws = normal_draws(1.5, 0.015, 200);
+        let check = compare_draws(sigma.value, &draws).unwrap();
+        assert!(check.agrees, "{check:?}");
+        // gauss read as absolute
+        let check = compare_draws(0.01, &draws).unwrap();
+        assert!(!check.agrees, "{check:?}");
+
+        let delvto = mismatch
+            .sigma("sg13_lv_nmos", "delvto", &BTreeMap::new())
+            .unwrap();
+        assert!(close(delvto.value, 0.005));
+        assert_eq!(delvto.form, Form::Relative);
+
+        let square = instance_parameters("XP0 Y A VDD VDD sg13_lv_pmos w=1u l=1u").unwrap();
+        let pmos = mismatch.sigma("sg13_lv_pmos", "delvto", &square).unwrap();
+        assert_eq!(pmos.source, "pmos.lib:4");
+        assert!(close(pmos.value, 0.0022));
+    }
+
+    #[test]
+    fn branches_that_differ_name_both_lines() {
+        let models = cases().join("mismatch/models");
+        let error = Mismatch::read(&models, "corner.lib", "branches").unwrap_err();
+        assert!(error.contains("corner.lib:20 and "), "{error}");
+        assert!(
+            error.contains("corner.lib:23: subckt sg13_lv_nmos sets delvto"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn missing_subckt_and_parameter_are_named() {
+        let models = cases().join("mismatch/models");
+        let error = Mismatch::read(&models, "corner.lib", "nopmos").unwrap_err();
+        let corner = models.join("corner.lib");
+        assert_eq!(
+            error,
+            format!(
+                "{}: section nopmos reaches no subckt sg13_lv_pmos",
+                corner.display()
+            )
+        );
+
+        let error = Mismatch::read(&models, "corner.lib", "nowidth").unwrap_err();
+        assert_eq!(
+            error,
+            format!("{}:38: subckt sg13_lv_nmos sets no w", corner.display())
+        );
+
+        let error = Mismatch::read(&models, "absent.lib", "relative").unwrap_err();
+        assert!(error.starts_with(&format!("{}: ", models.join("absent.lib").display())));
+    }
+
+    #[test]
+    fn nokit_has_no_mismatch_section() {
+        let models = cases().join("nokit/models");
+        let error = Mismatch::read(&models, "cornerMOSlv.lib", "mos_tt_mismatch").unwrap_err();
+        assert_eq!(
+            error,
+            format!(
+                "{}: no section mos_tt_mismatch",
+                models.join("cornerMOSlv.lib").display()
+            )
+        );
+    }
+
+    #[test]
+    fn instance_line_values() {
+        let parameters = instance_parameters(INVERTER_NMOS).unwrap();
+        assert!(close(parameters["w"], 740e-9));
+        assert!(close(parameters["l"], 130e-9));
+        assert!(close(parameters["ad"], 2.516e-13));
+        assert_eq!(parameters["m"], 1.0);
+        assert_eq!(parameters.len(), 8);
+
+        let error = instance_parameters("XN0 Y A VSS VSS sg13_lv_nmos w=740q*").unwrap_err();
+        assert!(error.contains("w of"), "{error}");
+    }
+
+    #[test]
+    fn draws_at_the_bound() {
+        let read = 0.01;
+        let bound = 4.0 / (2.0f64 * 199.0).sqrt();
+        assert!((bound - 0.2005).abs() < 1e-4);
+        for direction in [1.0, -1.0] {
+            let inside = exact_draws(read * (1.0 + direction * 0.999 * bound), 200);
+            let check = compare_draws(read, &inside).unwrap();
+            assert!(close(check.bound, bound));
+            assert!(check.agrees, "{check:?}");
+
+            let outside = exact_draws(read * (1.0 + direction * 1.001 * bound), 200);
+            let check = compare_draws(read, &outside).unwrap();
+            assert!(!check.agrees, "{check:?}");
+        }
+    }
+
+    #[test]
+    fn bad_draws_fail() {
+        let error = compare_draws(0.01, &[]).unwrap_err();
+        assert!(error.contains("0 draws"), "{error}");
+        let error = compare_draws(0.01, &exact_draws(0.01, 49)).unwrap_err();
+        assert!(error.contains("49 draws"), "{error}");
+        assert!(compare_draws(0.01, &exact_draws(0.01, 50)).is_ok());
+
+        let mut garbled = exact_draws(0.01, 200);
+        garbled[17] = f64::NAN;
+        let error = compare_draws(0.01, &garbled).unwrap_err();
+        assert!(error.contains("draw 18"), "{error}");
+        garbled[17] = f64::INFINITY;
+        assert!(compare_draws(0.01, &garbled).is_err());
+
+        for read in [0.0, -0.01, f64::NAN] {
+            let error = compare_draws(read, &exact_draws(0.01, 200)).unwrap_err();
+            assert!(error.contains("not a positive number"), "{error}");
+        }
+    }
+}

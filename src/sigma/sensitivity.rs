@@ -1,0 +1,1111 @@
+use std::collections::{BTreeMap, BTreeSet};
+
+use super::mc::{self, shift_name, Alter, Change, Devices, DRAWN_PARAMETERS};
+use super::mismatch::{compare_draws, instance_parameters, DrawCheck, Form, Mismatch, Sigma};
+use super::run::{entries_of, group_label, interpolate, misses, Group, Measured, PointKey, Runner};
+use super::stats::{correlation, spread};
+use crate::char::cell::{Transistor, TRANSISTOR_MODELS};
+use crate::char::grid::{centre_error_estimate, choose_axes, midpoint};
+use crate::char::measure::{Edge, Timing};
+
+// A parameter is left out where its share of every screened entry's variance is below this,
+// as long as the shares left out add up to at most SCREEN_SUM of any entry's variance.
+pub const SCREEN_SHARE: f64 = 0.002;
+pub const SCREEN_SUM: f64 = 0.01;
+// A sigma centre is simulated where the second differences do not put its error below this.
+pub const CENTRE_ESTIMATE: f64 = 0.25 * super::run::GATE_BOUND;
+pub const MOST_SIGMA_POINTS: usize = 16;
+// Draws over this many seeds decide whether the kit's text was read right.
+pub const DRAWS_COMPARED: usize = 200;
+
+// one local parameter of one transistor, in the order of DRAWN_PARAMETERS
+#[derive(Clone, Debug, PartialEq)]
+pub struct Parameter {
+    pub transistor: String,
+    pub model: String,
+    pub name: &'static str,
+    pub nominal: f64,
+    pub sigma: Sigma,
+    pub draws: DrawCheck,
+}
+
+impl Parameter {
+    pub fn label(&self) -> String {
+        format!("{} {}", self.transistor, self.name)
+    }
+
+    // Threshold moves through the gate-series source, the rest through alter on the instance.
+    pub fn change(&self, sign: f64) -> Change {
+        let step = sign * self.sigma.value;
+        if self.name == "delvto" {
+            Change {
+                shift: Some((shift_name(&self.transistor), step)),
+                alter: None,
+            }
+        } else {
+            Change {
+                shift: None,
+                alter: Some(Alter {
+                    device: format!("@n.xdut.{}.n{}", self.transistor, self.model),
+                    parameter: self.name.to_string(),
+                    value: self.nominal + step,
+                }),
+            }
+        }
+    }
+}
+
+// A copy of the cell's subckt from the kit netlist with a source in series with every gate.
+// The nmos source lowers the gate and the pmos source raises it, so that a positive shift moves
+// both thresholds as a positive delvto does.
+pub struct Stepped {
+    pub subckt: String,
+    pub shifts: Vec<String>,
+    pub transistors: Vec<(Transistor, BTreeMap<String, f64>)>,
+}
+
+pub fn stepped_subckt(text: &str, file: &str, cell: &str) -> Result<Stepped, String> {
+    let mut inside = false;
+    let mut found = false;
+    let mut subckt = String::new();
+    let mut shifts = Vec::new();
+    let mut transistors = Vec::new();
+    let mut nets = BTreeSet::new();
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else {
+            continue;
+        };
+        if first.eq_ignore_ascii_case(".subckt") {
+            inside = words.get(1) == Some(&cell);
+            if inside {
+                found = true;
+                subckt.push_str(line.trim_end());
+                subckt.push('\n');
+                nets.extend(words.iter().skip(2).map(|word| word.to_lowercase()));
+            }
+            continue;
+        }
+        if !inside {
+            continue;
+        }
+        if first.eq_ignore_ascii_case(".ends") {
+            subckt.push_str(line.trim_end());
+            subckt.push('\n');
+            inside = false;
+            continue;
+        }
+        if first.starts_with('+') {
+            return Err(format!(
+                "{file}:{}: {cell} has a continued line, which the copy does not take",
+                number + 1
+            ));
+        }
+        if !first.starts_with(['X', 'x']) {
+            subckt.push_str(line.trim_end());
+            subckt.push('\n');
+            continue;
+        }
+        let model_position = words
+            .iter()
+            .position(|word| TRANSISTOR_MODELS.contains(word))
+            .ok_or_else(|| {
+                format!(
+                    "{file}:{}: {cell} calls a subckt that is not a transistor model kelt reads",
+                    number + 1
+                )
+            })?;
+        if model_position != 5 {
+            return Err(format!(
+                "{file}:{}: a transistor needs drain, gate, source and bulk before its model",
+                number + 1
+            ));
+        }
+        let name = first.to_lowercase();
+        let model = words[5];
+        let gate = words[2];
+        nets.extend(words[1..5].iter().map(|word| word.to_lowercase()));
+        let inner = format!("g_{name}");
+        let shift = shift_name(&name);
+        let mut copied: Vec<String> = words.iter().map(|word| word.to_string()).collect();
+        copied[2] = inner.clone();
+        subckt.push_str(&copied.join(" "));
+        subckt.push('\n');
+        let source = if model.contains("nmos") {
+            format!("vshift_{name} {gate} {inner} {{{shift}}}")
+        } else {
+            format!("vshift_{name} {inner} {gate} {{{shift}}}")
+        };
+        subckt.push_str(&source);
+        subckt.push('\n');
+        let parameters = instance_parameters(line)
+            .map_err(|error| format!("{file}:{}: {error}", number + 1))?;
+        shifts.push(shift);
+        transistors.push((
+            Transistor {
+                name,
+                model: model.to_string(),
+            },
+            parameters,
+        ));
+    }
+    if !found {
+        return Err(format!("{file}: no .subckt {cell}"));
+    }
+    if transistors.is_empty() {
+        return Err(format!("{file}: {cell} has no transistor"));
+    }
+    if let Some((transistor, _)) = transistors
+        .iter()
+        .find(|(transistor, _)| nets.contains(&format!("g_{}", transistor.name)))
+    {
+        return Err(format!(
+            "{file}: {cell} already has a net g_{}, the name of a threshold source's node",
+            transistor.name
+        ));
+    }
+    Ok(Stepped {
+        subckt,
+        shifts,
+        transistors,
+    })
+}
+
+// Reads each parameter's sigma from the kit and compares it with the standard deviation of
+// ngspice's draws of it. A sigma that disagrees with its draws stops the run.
+pub fn parameters(
+    mismatch: &Mismatch,
+    stepped: &Stepped,
+    nominal: &[f64],
+    draws: &[Vec<f64>],
+) -> Result<Vec<Parameter>, String> {
+    let count = stepped.transistors.len() * DRAWN_PARAMETERS.len();
+    if nominal.len() != count {
+        return Err(format!(
+            "{} nominal values for {count} parameters",
+            nominal.len()
+        ));
+    }
+    if let Some(short) = draws.iter().find(|drawn| drawn.len() != count) {
+        return Err(format!(
+            "a sample has {} draws for {count} parameters",
+            short.len()
+        ));
+    }
+    let mut parameters = Vec::with_capacity(count);
+    for (t, (transistor, instance)) in stepped.transistors.iter().enumerate() {
+        for (q, name) in DRAWN_PARAMETERS.into_iter().enumerate() {
+            let index = t * DRAWN_PARAMETERS.len() + q;
+            let sigma = mismatch.sigma(&transistor.model, name, instance)?;
+            let values: Vec<f64> = draws.iter().map(|drawn| drawn[index]).collect();
+            let check = compare_draws(sigma.value, &values)
+                .map_err(|error| format!("{} {name}: {error}", transistor.name))?;
+            if !check.agrees {
+                return Err(format!(
+                    "{} {name}: the kit's {} gives sigma {:e}, while {} draws have {:e} ({:.3} times, bound {:.3})",
+                    transistor.name,
+                    sigma.source,
+                    sigma.value,
+                    values.len(),
+                    check.drawn,
+                    check.ratio,
+                    check.bound
+                ));
+            }
+            parameters.push(Parameter {
+                transistor: transistor.name.clone(),
+                model: transistor.model.clone(),
+                name,
+                nominal: nominal[index],
+                sigma,
+                draws: check,
+            });
+        }
+    }
+    Ok(parameters)
+}
+
+// Each sample's value is the nominal plus each deviation times the slope on its side: the plus
+// step's slope for a positive deviation and the minus step's for a negative one.
+pub fn linear_samples(
+    nominal: f64,
+    slopes: &[(usize, f64, f64)],
+    deviations: &[Vec<f64>],
+) -> Result<Vec<f64>, String> {
+    if !nominal.is_finite() {
+        return Err("the nominal value is not a number".to_string());
+    }
+    if let Some((parameter, _, _)) = slopes
+        .iter()
+        .find(|(_, plus, minus)| !plus.is_finite() || !minus.is_finite())
+    {
+        return Err(format!("parameter {parameter} has no slope"));
+    }
+    let mut samples = Vec::with_capacity(deviations.len());
+    for (k, sample) in deviations.iter().enumerate() {
+        let mut value = nominal;
+        for &(parameter, plus, minus) in slopes {
+            let deviation = *sample
+                .get(parameter)
+                .ok_or_else(|| format!("sample {k} has no draw of parameter {parameter}"))?;
+            if !deviation.is_finite() {
+                return Err(format!(
+                    "sample {k} has no usable draw of parameter {parameter}"
+                ));
+            }
+            value += deviation * if deviation > 0.0 { plus } else { minus };
+        }
+        samples.push(value);
+    }
+    Ok(samples)
+}
+
+// the parameters kept and left out, and each one's largest share of an entry's variance
+#[derive(Clone, Debug, PartialEq)]
+pub struct Screening {
+    pub kept: Vec<usize>,
+    pub left_out: Vec<usize>,
+    pub largest: Vec<f64>,
+}
+
+// variances[p][e] is parameter p's variance of entry e
+pub fn screen(variances: &[Vec<f64>]) -> Result<Screening, String> {
+    let Some(entries) = variances.first().map(Vec::len) else {
+        return Err("screening has no parameter".to_string());
+    };
+    if entries == 0 || variances.iter().any(|row| row.len() != entries) {
+        return Err("screening needs every parameter's variance of every entry".to_string());
+    }
+    if variances
+        .iter()
+        .flatten()
+        .any(|value| !value.is_finite() || *value < 0.0)
+    {
+        return Err("a screened variance is not a number".to_string());
+    }
+    let totals: Vec<f64> = (0..entries)
+        .map(|e| variances.iter().map(|row| row[e]).sum())
+        .collect();
+    if let Some(e) = totals.iter().position(|total| *total <= 0.0) {
+        return Err(format!("screened entry {e} has no variance"));
+    }
+    let shares: Vec<Vec<f64>> = variances
+        .iter()
+        .map(|row| row.iter().zip(&totals).map(|(v, t)| v / t).collect())
+        .collect();
+    let largest: Vec<f64> = shares
+        .iter()
+        .map(|row| row.iter().copied().fold(0.0, f64::max))
+        .collect();
+
+    let mut order: Vec<usize> = (0..variances.len()).collect();
+    order.sort_by(|a, b| largest[*a].total_cmp(&largest[*b]).then(a.cmp(b)));
+    let mut left_out = Vec::new();
+    let mut sums = vec![0.0; entries];
+    for p in order {
+        if largest[p] >= SCREEN_SHARE {
+            break;
+        }
+        if (0..entries).all(|e| sums[e] + shares[p][e] <= SCREEN_SUM) {
+            for (sum, share) in sums.iter_mut().zip(&shares[p]) {
+                *sum += share;
+            }
+            left_out.push(p);
+        }
+    }
+    left_out.sort();
+    let kept = (0..variances.len())
+        .filter(|p| !left_out.contains(p))
+        .collect();
+    Ok(Screening {
+        kept,
+        left_out,
+        largest,
+    })
+}
+
+// A centre of the sigma table is simulated in the first interval of either axis, where an axis
+// has two points, or where any entry's second differences put its error at CENTRE_ESTIMATE or
+// above.
+pub fn centre_wanted(
+    slews: &[f64],
+    loads: &[f64],
+    tables: &[Vec<Vec<f64>>],
+    i: usize,
+    j: usize,
+) -> bool {
+    if i == 0 || j == 0 {
+        return true;
+    }
+    tables.iter().any(|values| {
+        centre_error_estimate(slews, loads, values, i, j)
+            .map_or(true, |estimate| estimate >= CENTRE_ESTIMATE)
+    })
+}
+
+pub fn step_index(parameter: usize, sign: f64) -> usize {
+    if sign > 0.0 {
+        1 + 2 * parameter
+    } else {
+        2 + 2 * parameter
+    }
+}
+
+// The nominal and stepped runs of every point, with the parameters each was stepped for.
+pub struct Steps {
+    pub stepped: Stepped,
+    pub parameters: Vec<Parameter>,
+    pub timings: BTreeMap<(PointKey, usize), Timing>,
+    pub transients: usize,
+}
+
+impl Steps {
+    // Runs the nominal and both steps of each group's parameters at every key not yet run.
+    pub(super) fn measure(
+        &mut self,
+        runner: &mut Runner,
+        keys: &[PointKey],
+        parameters: &[Vec<usize>],
+    ) -> Result<(), String> {
+        let steps_of = |key: &PointKey| -> Vec<usize> {
+            let mut steps = vec![0];
+            for &p in &parameters[key.group] {
+                steps.push(step_index(p, 1.0));
+                steps.push(step_index(p, -1.0));
+            }
+            steps
+        };
+        let mut wanted: Vec<PointKey> = keys.to_vec();
+        wanted.sort();
+        wanted.dedup();
+        wanted.retain(|key| {
+            steps_of(key)
+                .iter()
+                .any(|step| !self.timings.contains_key(&(*key, *step)))
+        });
+        if wanted.is_empty() {
+            return Ok(());
+        }
+        let states = runner.states(&wanted)?;
+        let mut decks = Vec::with_capacity(wanted.len());
+        let mut owners = Vec::with_capacity(wanted.len());
+        for (key, state) in wanted.iter().zip(states) {
+            let point = runner.sample_point(key, state)?;
+            let mut deck = Vec::new();
+            let mut owned = Vec::new();
+            for step in steps_of(key) {
+                if self.timings.contains_key(&(*key, step)) {
+                    continue;
+                }
+                let mut stepped = point.clone();
+                if step > 0 {
+                    let parameter = (step - 1) / 2;
+                    let sign = if step % 2 == 1 { 1.0 } else { -1.0 };
+                    stepped.change = self.parameters[parameter].change(sign);
+                }
+                deck.push(stepped);
+                owned.push(step);
+            }
+            decks.push(deck);
+            owners.push(owned);
+        }
+        let timings = mc::run_steps(
+            &runner.setup,
+            runner.cell,
+            &decks,
+            Devices::Copy {
+                subckt: &self.stepped.subckt,
+                shifts: &self.stepped.shifts,
+            },
+        )?;
+        for ((key, owned), found) in wanted.iter().zip(owners).zip(timings) {
+            self.transients += owned.len();
+            for (step, timing) in owned.into_iter().zip(found) {
+                self.timings.insert((*key, step), timing);
+            }
+        }
+        Ok(())
+    }
+
+    fn timing(&self, key: &PointKey, step: usize) -> Result<Timing, String> {
+        self.timings.get(&(*key, step)).copied().ok_or_else(|| {
+            format!(
+                "no run of step {step} at {:e} s and {:e} F",
+                key.slew(),
+                key.load()
+            )
+        })
+    }
+
+    // plus and minus slopes of delay and of transition for each parameter, per unit of it
+    pub fn slopes(
+        &self,
+        key: &PointKey,
+        parameters: &[usize],
+    ) -> Result<(Timing, Vec<(usize, f64, f64)>, Vec<(usize, f64, f64)>), String> {
+        let nominal = self.timing(key, 0)?;
+        let mut delay = Vec::with_capacity(parameters.len());
+        let mut transition = Vec::with_capacity(parameters.len());
+        for &p in parameters {
+            let sigma = self.parameters[p].sigma.value;
+            let plus = self.timing(key, step_index(p, 1.0))?;
+            let minus = self.timing(key, step_index(p, -1.0))?;
+            delay.push((
+                p,
+                (plus.delay - nominal.delay) / sigma,
+                (nominal.delay - minus.delay) / sigma,
+            ));
+            transition.push((
+                p,
+                (plus.transition - nominal.transition) / sigma,
+                (nominal.transition - minus.transition) / sigma,
+            ));
+        }
+        Ok((nominal, delay, transition))
+    }
+
+    // the linear model's spread of delay and transition over the given deviations
+    pub fn linear(
+        &self,
+        key: &PointKey,
+        parameters: &[usize],
+        deviations: &[Vec<f64>],
+    ) -> Result<Measured, String> {
+        let (nominal, delay_slopes, transition_slopes) = self.slopes(key, parameters)?;
+        let delays = linear_samples(nominal.delay, &delay_slopes, deviations)?;
+        let transitions = linear_samples(nominal.transition, &transition_slopes, deviations)?;
+        Ok(Measured {
+            delay: spread(&delays)?,
+            transition: spread(&transitions)?,
+            correlation: correlation(&delays, &transitions)?,
+        })
+    }
+
+    // The tutorial's closed form with the kit's sigmas: the root sum of squares of half the
+    // change between the plus and minus steps, for delay and for transition.
+    pub fn closed_form(&self, key: &PointKey, parameters: &[usize]) -> Result<[f64; 2], String> {
+        let mut sums = [0.0; 2];
+        for &p in parameters {
+            let plus = self.timing(key, step_index(p, 1.0))?;
+            let minus = self.timing(key, step_index(p, -1.0))?;
+            sums[0] += ((plus.delay - minus.delay) / 2.0).powi(2);
+            sums[1] += ((plus.transition - minus.transition) / 2.0).powi(2);
+        }
+        Ok([sums[0].sqrt(), sums[1].sqrt()])
+    }
+
+    // each parameter's variance of delay and of transition, the mean square of its two steps
+    pub fn variances(&self, key: &PointKey, parameter: usize) -> Result<[f64; 2], String> {
+        let nominal = self.timing(key, 0)?;
+        let plus = self.timing(key, step_index(parameter, 1.0))?;
+        let minus = self.timing(key, step_index(parameter, -1.0))?;
+        let square = |a: f64, b: f64| ((a - nominal.delay).powi(2) + (b - nominal.delay).powi(2)) / 2.0;
+        let square_transition = |a: f64, b: f64| {
+            ((a - nominal.transition).powi(2) + (b - nominal.transition).powi(2)) / 2.0
+        };
+        Ok([
+            square(plus.delay, minus.delay),
+            square_transition(plus.transition, minus.transition),
+        ])
+    }
+}
+
+// the five screening points of a grid: its four corners and its middle point, both edges
+pub fn screening_keys(group: usize, slews: &[f64], loads: &[f64]) -> Vec<PointKey> {
+    let (last_slew, last_load) = (slews.len() - 1, loads.len() - 1);
+    let mut points = vec![
+        (0, 0),
+        (0, last_load),
+        (last_slew, 0),
+        (last_slew, last_load),
+        (last_slew / 2, last_load / 2),
+    ];
+    points.dedup();
+    let mut keys = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        for &(i, j) in &points {
+            keys.push(PointKey::new(group, edge, slews[i], loads[j]));
+        }
+    }
+    keys
+}
+
+// deviations of each sample's draws from the nominal values
+pub fn deviations(draws: &[Vec<f64>], nominal: &[f64]) -> Result<Vec<Vec<f64>>, String> {
+    draws
+        .iter()
+        .enumerate()
+        .map(|(k, drawn)| {
+            if drawn.len() != nominal.len() {
+                return Err(format!(
+                    "sample {k} has {} draws for {} parameters",
+                    drawn.len(),
+                    nominal.len()
+                ));
+            }
+            Ok(drawn.iter().zip(nominal).map(|(d, n)| d - n).collect())
+        })
+        .collect()
+}
+
+// The sensitivity method for one cell: the parameters and their draws, each group's screening,
+// the linear model's entries at every point it ran, and its values at the gate's points.
+pub(super) struct Model {
+    pub(super) steps: Steps,
+    transistors: Vec<Transistor>,
+    nominal: Vec<f64>,
+    draws: Vec<Vec<f64>>,
+    deviations: Vec<Vec<f64>>,
+    screenings: Vec<Screening>,
+    kept: Vec<Vec<usize>>,
+    pub(super) entries: BTreeMap<PointKey, Measured>,
+    pub(super) linearised: BTreeMap<PointKey, Measured>,
+    pub(super) closed: BTreeMap<PointKey, [f64; 2]>,
+    centres: Vec<(usize, usize)>,
+    cost: Vec<(&'static str, usize)>,
+}
+
+impl Model {
+    pub(super) fn new(
+        runner: &mut Runner,
+        netlist: &(String, String),
+        mismatch: &Mismatch,
+    ) -> Result<Model, String> {
+        let cell = runner.cell;
+        let stepped = stepped_subckt(&netlist.0, &netlist.1, &cell.name)?;
+        let transistors: Vec<Transistor> = stepped
+            .transistors
+            .iter()
+            .map(|(transistor, _)| transistor.clone())
+            .collect();
+        let nominal = mc::run_draws(&runner.setup, cell, &[None], &transistors)?
+            .pop()
+            .ok_or_else(|| format!("{}: no nominal parameters", cell.name))?;
+        let seeds: Vec<Option<u64>> = (0..DRAWS_COMPARED)
+            .map(|k| Some(runner.seed + k as u64))
+            .collect();
+        let draws = mc::run_draws(&runner.setup, cell, &seeds, &transistors)?;
+        let parameters = parameters(mismatch, &stepped, &nominal, &draws)
+            .map_err(|error| format!("{}: {error}", cell.name))?;
+        if runner.samples > draws.len() {
+            return Err(format!(
+                "{}: {} samples asked for and {} drawn",
+                cell.name,
+                runner.samples,
+                draws.len()
+            ));
+        }
+        let deviations = deviations(&draws[..runner.samples], &nominal)?;
+        Ok(Model {
+            steps: Steps {
+                stepped,
+                parameters,
+                timings: BTreeMap::new(),
+                transients: 0,
+            },
+            transistors,
+            nominal,
+            draws,
+            deviations,
+            screenings: Vec::new(),
+            kept: Vec::new(),
+            entries: BTreeMap::new(),
+            linearised: BTreeMap::new(),
+            closed: BTreeMap::new(),
+            centres: Vec::new(),
+            cost: Vec::new(),
+        })
+    }
+
+    fn screen_groups(&mut self, runner: &mut Runner) -> Result<(), String> {
+        let start = self.steps.transients;
+        let all: Vec<usize> = (0..self.steps.parameters.len()).collect();
+        let groups = runner.groups;
+        let mut keys = Vec::new();
+        for (position, group) in groups.iter().enumerate() {
+            keys.extend(screening_keys(position, &group.index_1, &group.index_2));
+        }
+        self.steps
+            .measure(runner, &keys, &vec![all.clone(); groups.len()])?;
+        for (position, group) in groups.iter().enumerate() {
+            let keys = screening_keys(position, &group.index_1, &group.index_2);
+            let mut variances = vec![Vec::new(); all.len()];
+            for key in &keys {
+                for &p in &all {
+                    variances[p].extend(self.steps.variances(key, p)?);
+                }
+            }
+            let screening = screen(&variances)
+                .map_err(|error| format!("{}: screening: {error}", group_label(group)))?;
+            self.kept.push(screening.kept.clone());
+            self.screenings.push(screening);
+        }
+        self.cost
+            .push(("screening", self.steps.transients - start));
+        Ok(())
+    }
+
+    fn fill(&mut self, keys: &[PointKey]) -> Result<(), String> {
+        for key in keys {
+            if !self.entries.contains_key(key) {
+                let measured = self
+                    .steps
+                    .linear(key, &self.kept[key.group], &self.deviations)?;
+                self.entries.insert(*key, measured);
+            }
+        }
+        Ok(())
+    }
+
+    fn measure(&mut self, runner: &mut Runner, keys: &[PointKey]) -> Result<(), String> {
+        self.steps.measure(runner, keys, &self.kept)?;
+        self.fill(keys)
+    }
+
+    fn tables(&self, group: usize, edge: Edge, slews: &[f64], loads: &[f64]) -> Vec<Vec<Vec<f64>>> {
+        (0..4)
+            .map(|entry| {
+                slews
+                    .iter()
+                    .map(|&s| {
+                        loads
+                            .iter()
+                            .map(|&l| entries_of(&self.entries[&PointKey::new(group, edge, s, l)])[entry])
+                            .collect()
+                    })
+                    .collect()
+            })
+            .collect()
+    }
+
+    // Sigma tables start from the nominal indices. A centre that misses bilinear interpolation by
+    // more than REFINE_BOUND adds its midpoint on the axes whose edge midpoints miss.
+    pub(super) fn refine(&mut self, runner: &mut Runner) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
+        self.screen_groups(runner)?;
+        let start = self.steps.transients;
+        let groups = runner.groups;
+        let mut axes: Vec<(Vec<f64>, Vec<f64>)> = groups
+            .iter()
+            .map(|group| (group.index_1.clone(), group.index_2.clone()))
+            .collect();
+        let mut simulated: BTreeSet<PointKey> = BTreeSet::new();
+        loop {
+            let mut keys = Vec::new();
+            for (position, (slews, loads)) in axes.iter().enumerate() {
+                for edge in [Edge::Rise, Edge::Fall] {
+                    for &slew in slews {
+                        for &load in loads {
+                            keys.push(PointKey::new(position, edge, slew, load));
+                        }
+                    }
+                }
+            }
+            self.measure(runner, &keys)?;
+
+            let mut centres = Vec::new();
+            for (position, (slews, loads)) in axes.iter().enumerate() {
+                for edge in [Edge::Rise, Edge::Fall] {
+                    let tables = self.tables(position, edge, slews, loads);
+                    for i in 0..slews.len() - 1 {
+                        for j in 0..loads.len() - 1 {
+                            let key = PointKey::new(
+                                position,
+                                edge,
+                                midpoint(slews[i], slews[i + 1]),
+                                midpoint(loads[j], loads[j + 1]),
+                            );
+                            if !simulated.contains(&key)
+                                && centre_wanted(slews, loads, &tables, i, j)
+                            {
+                                centres.push((key, (slews[i], slews[i + 1], loads[j], loads[j + 1])));
+                            }
+                        }
+                    }
+                }
+            }
+            if centres.is_empty() {
+                break;
+            }
+            let centre_keys: Vec<PointKey> = centres.iter().map(|(key, _)| *key).collect();
+            self.measure(runner, &centre_keys)?;
+            simulated.extend(&centre_keys);
+
+            let mut missed = Vec::new();
+            for (key, corners) in &centres {
+                let (slews, loads) = &axes[key.group];
+                if slews.len() >= MOST_SIGMA_POINTS && loads.len() >= MOST_SIGMA_POINTS {
+                    continue;
+                }
+                let model = interpolate(
+                    &self.entries,
+                    key.group,
+                    key.edge,
+                    slews,
+                    loads,
+                    key.slew(),
+                    key.load(),
+                )?;
+                if misses(&model, &entries_of(&self.entries[key])) {
+                    missed.push((*key, *corners));
+                }
+            }
+            let sides = |key: &PointKey, (s0, s1, l0, l1): (f64, f64, f64, f64)| {
+                let (mid_slew, mid_load) = (midpoint(s0, s1), midpoint(l0, l1));
+                let at = |slew, load| PointKey::new(key.group, key.edge, slew, load);
+                (
+                    [
+                        (at(mid_slew, l0), at(s0, l0), at(s1, l0)),
+                        (at(mid_slew, l1), at(s0, l1), at(s1, l1)),
+                    ],
+                    [
+                        (at(s0, mid_load), at(s0, l0), at(s0, l1)),
+                        (at(s1, mid_load), at(s1, l0), at(s1, l1)),
+                    ],
+                )
+            };
+            let mut wanted = Vec::new();
+            for (key, corners) in &missed {
+                let (slew_sides, load_sides) = sides(key, *corners);
+                wanted.extend(slew_sides.iter().chain(&load_sides).map(|side| side.0));
+            }
+            self.measure(runner, &wanted)?;
+            let mut grown = false;
+            for (key, corners) in &missed {
+                let (slew_sides, load_sides) = sides(key, *corners);
+                let side_misses = |sides: &[(PointKey, PointKey, PointKey); 2]| {
+                    sides.iter().any(|(middle, low, high)| {
+                        let (low, high) = (entries_of(&self.entries[low]), entries_of(&self.entries[high]));
+                        let model: Vec<f64> = (0..4).map(|k| (low[k] + high[k]) / 2.0).collect();
+                        misses(&model, &entries_of(&self.entries[middle]))
+                    })
+                };
+                let choice = choose_axes(side_misses(&slew_sides), side_misses(&load_sides));
+                let (s0, s1, l0, l1) = *corners;
+                let (slews, loads) = &mut axes[key.group];
+                for (axis, value) in [
+                    (slews, choice.slew.then(|| midpoint(s0, s1))),
+                    (loads, choice.load.then(|| midpoint(l0, l1))),
+                ] {
+                    if let Some(value) = value {
+                        if axis.len() < MOST_SIGMA_POINTS && !axis.contains(&value) {
+                            axis.push(value);
+                            axis.sort_by(f64::total_cmp);
+                            grown = true;
+                        }
+                    }
+                }
+            }
+            if !grown {
+                break;
+            }
+        }
+
+        for (position, (slews, loads)) in axes.iter().enumerate() {
+            let mut counts = (0, 0);
+            for edge in [Edge::Rise, Edge::Fall] {
+                for i in 0..slews.len() - 1 {
+                    for j in 0..loads.len() - 1 {
+                        let key = PointKey::new(
+                            position,
+                            edge,
+                            midpoint(slews[i], slews[i + 1]),
+                            midpoint(loads[j], loads[j + 1]),
+                        );
+                        if simulated.contains(&key) {
+                            counts.0 += 1;
+                        } else {
+                            counts.1 += 1;
+                        }
+                    }
+                }
+            }
+            self.centres.push(counts);
+        }
+        self.cost
+            .push(("sigma grid and centres", self.steps.transients - start));
+        Ok(axes)
+    }
+
+    // The linear model at the gate's points on the direct run's own draws, which must be the
+    // draws that the table was built on.
+    pub(super) fn gate(&mut self, runner: &mut Runner, keys: &[PointKey]) -> Result<(), String> {
+        let start = self.steps.transients;
+        let cell = &runner.cell.name;
+        self.steps.measure(runner, keys, &self.kept)?;
+        if runner.draws.len() < self.draws.len() {
+            return Err(format!(
+                "{cell}: the direct run printed {} samples' draws, not {}",
+                runner.draws.len(),
+                self.draws.len()
+            ));
+        }
+        for (k, (direct, drawn)) in runner.draws.iter().zip(&self.draws).enumerate() {
+            let same = direct.len() == drawn.len()
+                && direct
+                    .iter()
+                    .zip(drawn)
+                    .all(|(a, b)| (a - b).abs() <= 1e-6 * a.abs().max(b.abs()));
+            if !same {
+                return Err(format!(
+                    "{cell}: the direct run's draws of seed {} differ from those of its operating point",
+                    runner.seed + k as u64
+                ));
+            }
+        }
+        let direct = deviations(&runner.draws[..self.deviations.len()], &self.nominal)?;
+        for key in keys {
+            let kept = &self.kept[key.group];
+            self.linearised
+                .insert(*key, self.steps.linear(key, kept, &direct)?);
+            self.closed.insert(*key, self.steps.closed_form(key, kept)?);
+        }
+        self.cost.push(("gate points", self.steps.transients - start));
+        Ok(())
+    }
+
+    pub(super) fn transistors(&self) -> &[Transistor] {
+        &self.transistors
+    }
+
+    pub(super) fn report(&self, cell: &str, groups: &[Group], axes: &[(Vec<f64>, Vec<f64>)]) -> String {
+        let mut text = format!(
+            "{cell} parameters: sigma read from the kit, and the standard deviation of the draws of {} seeds from {} operating points\n",
+            self.draws.len(),
+            self.draws.len() + 1
+        );
+        for parameter in &self.steps.parameters {
+            text.push_str(&format!(
+                "  {:<14} sigma {:>11.4e} {:<9} {:<36} drawn {:>11.4e}  ratio {:.3}  bound {:.3}\n",
+                parameter.label(),
+                parameter.sigma.value,
+                match parameter.sigma.form {
+                    Form::Absolute => "absolute",
+                    Form::Relative => "relative",
+                },
+                parameter.sigma.source,
+                parameter.draws.drawn,
+                parameter.draws.ratio,
+                parameter.draws.bound,
+            ));
+        }
+        for (position, group) in groups.iter().enumerate() {
+            let screening = &self.screenings[position];
+            let states = group
+                .arc
+                .rise_states
+                .len()
+                .max(group.arc.fall_states.len());
+            let name = |p: &usize| {
+                format!(
+                    "{} {:.3}%",
+                    self.steps.parameters[*p].label(),
+                    screening.largest[*p] * 100.0
+                )
+            };
+            text.push_str(&format!(
+                "{}: screening at the corners and middle of the {}x{} grid keeps {} of {} parameters, {} transients a point{}\n  kept      {}\n  left out  {}\n  sigma grid {}x{}, {} slew and {} load midpoints added, centres {} simulated and {} skipped, each edge counted apart\n",
+                group_label(group),
+                group.index_1.len(),
+                group.index_2.len(),
+                screening.kept.len(),
+                self.steps.parameters.len(),
+                1 + 2 * screening.kept.len(),
+                if states > 1 {
+                    format!(" and {states} nominal runs of the side states")
+                } else {
+                    String::new()
+                },
+                screening.kept.iter().map(name).collect::<Vec<_>>().join(", "),
+                if screening.left_out.is_empty() {
+                    "none".to_string()
+                } else {
+                    screening.left_out.iter().map(name).collect::<Vec<_>>().join(", ")
+                },
+                axes[position].0.len(),
+                axes[position].1.len(),
+                axes[position].0.len() - group.index_1.len(),
+                axes[position].1.len() - group.index_2.len(),
+                self.centres[position].0,
+                self.centres[position].1,
+            ));
+        }
+        text.push_str(&format!("{cell} parameter steps:"));
+        for (stage, transients) in &self.cost {
+            text.push_str(&format!(" {stage} {transients},"));
+        }
+        text.pop();
+        text.push_str(" transients\n\n");
+        text
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-12 * a.abs().max(b.abs()).max(1.0)
+    }
+
+    // Deviations -2, -1, 0, 1, 2 of one parameter with slope 3 above and 1 below give samples
+    // 8, 9, 10, 13, 16 about a nominal of 10: mean 11.2, offsets -3.2 -2.2 -1.2 1.8 4.8.
+    #[test]
+    fn linear_samples_take_the_slope_of_their_side() {
+        let deviations: Vec<Vec<f64>> = [-2.0, -1.0, 0.0, 1.0, 2.0]
+            .iter()
+            .map(|d| vec![*d])
+            .collect();
+        let samples = linear_samples(10.0, &[(0, 3.0, 1.0)], &deviations).unwrap();
+        assert_eq!(samples, [8.0, 9.0, 10.0, 13.0, 16.0]);
+        let found = spread(&samples).unwrap();
+        assert!(close(found.mean, 11.2));
+        // squares 10.24 4.84 1.44 3.24 23.04, sum 42.8
+        assert!(close(found.sigma, (42.8f64 / 4.0).sqrt()));
+        // late 2 (3.24 + 23.04) / 4, early 2 (10.24 + 4.84 + 1.44) / 4
+        assert!(close(found.late, (2.0 * 26.28f64 / 4.0).sqrt()));
+        assert!(close(found.early, (2.0 * 16.52f64 / 4.0).sqrt()));
+
+        // slopes the other way round mirror the samples
+        let mirrored = linear_samples(10.0, &[(0, 1.0, 3.0)], &deviations).unwrap();
+        assert_eq!(mirrored, [4.0, 7.0, 10.0, 11.0, 12.0]);
+        let found = spread(&mirrored).unwrap();
+        assert!(close(found.mean, 8.8));
+        assert!(close(found.late, (2.0 * 16.52f64 / 4.0).sqrt()));
+        assert!(close(found.early, (2.0 * 26.28f64 / 4.0).sqrt()));
+    }
+
+    #[test]
+    fn linear_samples_add_parameters() {
+        let deviations = vec![vec![1.0, -1.0], vec![-0.5, 2.0]];
+        let samples = linear_samples(0.0, &[(0, 2.0, 4.0), (1, 10.0, 20.0)], &deviations).unwrap();
+        assert!(close(samples[0], 2.0 - 20.0));
+        assert!(close(samples[1], -2.0 + 20.0));
+    }
+
+    #[test]
+    fn linear_samples_need_every_draw_and_slope() {
+        let deviations = vec![vec![1.0], vec![-1.0]];
+        assert!(linear_samples(0.0, &[(1, 1.0, 1.0)], &deviations)
+            .unwrap_err()
+            .contains("no draw of parameter 1"));
+        assert!(linear_samples(0.0, &[(0, f64::NAN, 1.0)], &deviations)
+            .unwrap_err()
+            .contains("no slope"));
+        assert!(linear_samples(0.0, &[(0, 1.0, 1.0)], &[vec![f64::NAN]]).is_err());
+        assert!(deviations_mismatch());
+    }
+
+    fn deviations_mismatch() -> bool {
+        deviations(&[vec![1.0, 2.0], vec![1.0]], &[0.0, 0.0]).is_err()
+    }
+
+    fn shares(rows: &[&[f64]]) -> Vec<Vec<f64>> {
+        rows.iter().map(|row| row.to_vec()).collect()
+    }
+
+    #[test]
+    fn screening_share_just_below_and_above_the_limit() {
+        // entry totals are 1: the small parameter takes 0.199% or 0.201%
+        let below = shares(&[&[0.00199, 0.00199], &[0.99801, 0.99801]]);
+        assert_eq!(screen(&below).unwrap().left_out, [0]);
+        let above = shares(&[&[0.00201, 0.0], &[0.99799, 1.0]]);
+        assert_eq!(screen(&above).unwrap().left_out, Vec::<usize>::new());
+    }
+
+    #[test]
+    fn screening_sum_just_inside_and_outside() {
+        // five parameters of 0.199% add up to 0.995%, six to 1.194%
+        let mut inside: Vec<Vec<f64>> = vec![vec![0.00199]; 5];
+        inside.push(vec![1.0 - 5.0 * 0.00199]);
+        let found = screen(&inside).unwrap();
+        assert_eq!(found.left_out, [0, 1, 2, 3, 4]);
+        assert_eq!(found.kept, [5]);
+
+        let mut outside: Vec<Vec<f64>> = vec![vec![0.00199]; 6];
+        outside.push(vec![1.0 - 6.0 * 0.00199]);
+        let found = screen(&outside).unwrap();
+        assert_eq!(found.left_out.len(), 5);
+        assert_eq!(found.kept, [5, 6]);
+    }
+
+    #[test]
+    fn screening_leaves_out_the_smallest_first_in_both_orders() {
+        // 0.6%, 0.15% and 0.19% of one entry: the two smallest fit in 1%
+        let one = shares(&[&[0.0019], &[0.0015], &[0.9966]]);
+        assert_eq!(screen(&one).unwrap().left_out, [0, 1]);
+        let two = shares(&[&[0.0015], &[0.0019], &[0.9966]]);
+        assert_eq!(screen(&two).unwrap().left_out, [0, 1]);
+        // 0.19% of one entry and 0.15% of another: the largest share decides
+        let spread_out = shares(&[&[0.0019, 0.0], &[0.0, 0.0015], &[0.9981, 0.9985]]);
+        let found = screen(&spread_out).unwrap();
+        assert!(close(found.largest[0], 0.0019));
+        assert!(close(found.largest[1], 0.0015));
+    }
+
+    #[test]
+    fn screening_refuses_garbled_variances() {
+        assert!(screen(&[]).is_err());
+        assert!(screen(&shares(&[&[1.0, 2.0], &[1.0]])).is_err());
+        assert!(screen(&shares(&[&[f64::NAN], &[1.0]])).is_err());
+        assert!(screen(&shares(&[&[0.0, 1.0], &[0.0, 1.0]]))
+            .unwrap_err()
+            .contains("no variance"));
+    }
+
+    #[test]
+    fn first_intervals_and_flat_tables() {
+        let axis = [1.0, 2.0, 3.0, 4.0];
+        let flat = vec![vec![5e-12; 4]; 4];
+        assert!(centre_wanted(&axis, &axis, &[flat.clone()], 0, 2));
+        assert!(centre_wanted(&axis, &axis, &[flat.clone()], 2, 0));
+        assert!(!centre_wanted(&axis, &axis, &[flat.clone()], 2, 2));
+        assert!(centre_wanted(&axis[..2], &axis, &[vec![vec![5e-12; 4]; 2]], 0, 0));
+    }
+
+    // Along a quadratic c s^2 with h = 1 the estimate is h^2/8 times 2c, so c = 2 ps gives
+    // 0.5 ps, a quarter of the gate's bound.
+    #[test]
+    fn sigma_centre_estimate_just_below_and_above_a_quarter_of_the_gate() {
+        let axis = [1.0, 2.0, 3.0, 4.0];
+        let table = |c: f64| -> Vec<Vec<f64>> {
+            axis.iter()
+                .map(|s| vec![c * s * s; axis.len()])
+                .collect()
+        };
+        assert!(!centre_wanted(&axis, &axis, &[table(1.99e-12)], 1, 1));
+        assert!(centre_wanted(&axis, &axis, &[table(2.01e-12)], 1, 1));
+        assert!(centre_wanted(&axis, &axis, &[table(0.0), table(2.01e-12)], 1, 1));
+        assert!(centre_wanted(&axis, &axis, &[table(2.01e-12), table(0.0)], 1, 1));
+    }
+
+    #[test]
+    fn steps_are_numbered_apart() {
+        assert_eq!(step_index(0, 1.0), 1);
+        assert_eq!(step_index(0, -1.0), 2);
+        assert_eq!(step_index(3, 1.0), 7);
+        assert_eq!(step_index(3, -1.0), 8);
+    }
+
+    #[test]
+    fn the_copy_puts_a_source_in_series_with_every_gate() {
+        let text = ".subckt sg13g2_inv_1 Y A VDD VSS\n\
+            XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1\n\
+            XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1\n\
+            .ends\n";
+        let stepped = stepped_subckt(text, "cells.spice", "sg13g2_inv_1").unwrap();
+        assert_eq!(stepped.shifts, ["shift_xn0", "shift_xp0"]);
+        assert!(stepped
+            .subckt
+            .contains("XN0 Y g_xn0 VSS VSS sg13_lv_nmos w=740.00n"));
+        assert!(stepped.subckt.contains("vshift_xn0 A g_xn0 {shift_xn0}"));
+        assert!(stepped.subckt.contains("vshift_xp0 g_xp0 A {shift_xp0}"));
+        assert!(close(stepped.transistors[1].1["w"], 1.12e-6));
+        assert!(stepped_subckt(text, "cells.spice", "sg13g2_inv_2")
+            .unwrap_err()
+            .contains("no .subckt sg13g2_inv_2"));
+        let clash = text.replace("XN0 Y A", "XN0 Y g_xp0");
+        assert!(stepped_subckt(&clash, "cells.spice", "sg13g2_inv_1")
+            .unwrap_err()
+            .contains("g_xp0"));
+    }
+}

@@ -1,0 +1,2 @@
+.LIB mos_tt
+.ENDL mos_tt
