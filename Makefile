@@ -11,15 +11,19 @@ SIGMA_CELL := sg13g2_buf_8
 SIGMA_NAME := kelt_$(CORNER)_buf_8
 PLAYBACK_SLEW := 0.2517
 PLAYBACK_LOAD := 0.5184
+SENSITIVITY_CELL := sg13g2_inv_1
+SENSITIVITY_NAME := kelt_$(CORNER)_inv_1
+SENSITIVITY_SLEW := 0.9519
+SENSITIVITY_LOAD := 0.0648
 DESIGNS := adder4 mux4_xor
 
-.PHONY: char test unit liberty paths mapping sigma-gate signoff sample sigma-sample sigma centres
+.PHONY: char test unit liberty paths mapping sigma-gate sigma-sensitivity signoff sample sigma-sample sensitivity-sample sigma screening sensitivity-a221oi centres
 
 char:
 	@start=$$SECONDS; cargo build --release --locked; status=$$?; echo "step build: $$((SECONDS - start)) s"; exit $$status
 	@start=$$SECONDS; $(KELT) char --cells $(CELLS) --corner $(CORNER) -o $(LIBRARY); status=$$?; echo "step char: $$((SECONDS - start)) s"; exit $$status
 
-test: char unit paths mapping sigma-gate signoff
+test: char unit paths mapping sigma-gate sigma-sensitivity signoff
 
 unit:
 	@start=$$SECONDS; cargo test --release --locked; status=$$?; echo "step unit tests: $$((SECONDS - start)) s"; exit $$status
@@ -56,6 +60,18 @@ sigma-gate: char
 	$(KELT) playback $(SIGMA)/$(SIGMA_NAME)_lvf.lib --cell $(SIGMA_CELL) --related-pin A --edge rise --slew $(PLAYBACK_SLEW) --load $(PLAYBACK_LOAD) --seed 1001; \
 	status=$$?; echo "step playback: $$((SECONDS - start)) s"; exit $$status
 
+# inv_1's LVF afresh by the sensitivity method at 200 samples with its gate and the draws
+# comparison, and the playback of one stored correlation against 200 samples of other seeds
+sigma-sensitivity: char
+	@start=$$SECONDS; \
+	$(KELT) subset $(LIBRARY) --cells $(SENSITIVITY_CELL) -o $(SIGMA)/$(SENSITIVITY_NAME).lib && \
+	$(KELT) sigma $(SIGMA)/$(SENSITIVITY_NAME).lib --method sensitivity --samples 200 --seed 1 -o $(SIGMA)/$(SENSITIVITY_NAME)_lvf.lib; \
+	status=$$?; cat $(SIGMA)/$(SENSITIVITY_NAME)_lvf.sigma.txt 2>/dev/null; echo "step sensitivity: $$((SECONDS - start)) s"; \
+	[ $$status -eq 0 ] || exit $$status; \
+	start=$$SECONDS; \
+	$(KELT) playback $(SIGMA)/$(SENSITIVITY_NAME)_lvf.lib --cell $(SENSITIVITY_CELL) --related-pin A --edge fall --slew $(SENSITIVITY_SLEW) --load $(SENSITIVITY_LOAD) --seed 1001; \
+	status=$$?; echo "step sensitivity playback: $$((SECONDS - start)) s"; exit $$status
+
 signoff:
 	@start=$$SECONDS; signoff run signoff/kelt.toml; status=$$?; echo "step signoff: $$((SECONDS - start)) s"; exit $$status
 
@@ -63,7 +79,19 @@ sample: char
 	cp $(LIBRARY) samples/kelt_$(CORNER).lib
 
 sigma-sample: sigma-gate
-	cp $(SIGMA)/$(SIGMA_NAME)_lvf.lib $(SIGMA)/$(SIGMA_NAME)_lvf.sigma.txt $(SIGMA)/$(SIGMA_NAME)_lvf.local.csv samples/
+	cp $(SIGMA)/$(SIGMA_NAME)_lvf.lib $(SIGMA)/$(SIGMA_NAME)_lvf.sigma.txt $(SIGMA)/$(SIGMA_NAME)_lvf.local.csv $(SIGMA)/$(SIGMA_NAME)_lvf.gate.png samples/
+
+sensitivity-sample: sigma-sensitivity
+	cp $(SIGMA)/$(SENSITIVITY_NAME)_lvf.lib $(SIGMA)/$(SENSITIVITY_NAME)_lvf.sigma.txt $(SIGMA)/$(SENSITIVITY_NAME)_lvf.local.csv $(SIGMA)/$(SENSITIVITY_NAME)_lvf.gate.png samples/
+
+# the screening of every group of the written cells by the sensitivity method, outside CI
+screening: char
+	$(KELT) sigma $(LIBRARY) --method sensitivity --samples 200 --seed 1 --screen-only -o build/screening/kelt_$(CORNER)_lvf.lib
+
+# the sensitivity LVF of sg13g2_a221oi_1 from A1 at 200 samples, outside CI
+sensitivity-a221oi: char
+	$(KELT) subset $(LIBRARY) --cells sg13g2_a221oi_1 -o build/a221oi/kelt_$(CORNER)_a221oi_1.lib
+	$(KELT) sigma build/a221oi/kelt_$(CORNER)_a221oi_1.lib --method sensitivity --samples 200 --seed 1 --related-pin A1 -o build/a221oi/kelt_$(CORNER)_a221oi_1_lvf.lib
 
 # the written cells at 200 samples, outside CI
 sigma: char

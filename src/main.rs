@@ -69,7 +69,7 @@ enum Command {
     /// Add early and late LVF sigma to a library written by kelt char
     Sigma {
         lib: PathBuf,
-        /// mc (Monte Carlo); sensitivity is not built yet
+        /// sensitivity (the linear model on the kit's own draws) or mc (Monte Carlo)
         #[arg(long)]
         method: String,
         /// Samples a point, from 50 to 200
@@ -81,6 +81,12 @@ enum Command {
         /// Liberty file to write
         #[arg(short, long)]
         output: PathBuf,
+        /// Only the timing groups from this input pin
+        #[arg(long)]
+        related_pin: Option<String>,
+        /// Screen every group's parameters and write only the report (sensitivity method)
+        #[arg(long)]
+        screen_only: bool,
         /// Folder for the cache and run folders
         #[arg(long, default_value = "build")]
         build: PathBuf,
@@ -184,6 +190,8 @@ fn main() -> ExitCode {
             samples,
             seed,
             output,
+            related_pin,
+            screen_only,
             build,
             jobs,
         } => sigma(kelt::sigma::run::Options {
@@ -192,6 +200,8 @@ fn main() -> ExitCode {
             samples,
             seed,
             output,
+            related_pin,
+            screen_only,
             build,
             workers: jobs,
         }),
@@ -419,13 +429,21 @@ fn sigma(options: kelt::sigma::run::Options) -> ExitCode {
             for item in &summary.not_built {
                 eprintln!("kelt sigma: not built: {item}");
             }
-            eprintln!(
-                "kelt sigma: wrote {} with sigma for {} groups, {} transients; report in {}",
-                options.output.display(),
-                summary.groups.len() - summary.left_out.len(),
-                summary.transients,
-                summary.report.display()
-            );
+            if options.screen_only {
+                eprintln!(
+                    "kelt sigma: screened, {} transients; report in {}",
+                    summary.transients,
+                    summary.report.display()
+                );
+            } else {
+                eprintln!(
+                    "kelt sigma: wrote {} with sigma for {} groups, {} transients; report in {}",
+                    options.output.display(),
+                    summary.groups.len() - summary.left_out.len(),
+                    summary.transients,
+                    summary.report.display()
+                );
+            }
             // a group that misses the gate fails the command, after the rest is written
             if summary.left_out.is_empty() {
                 ExitCode::SUCCESS

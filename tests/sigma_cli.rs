@@ -19,71 +19,67 @@ fn sample() -> String {
     root().join("samples/kelt_mos_tt.lib").display().to_string()
 }
 
+fn sigma_args<'a>(
+    library: &'a str,
+    method: &'a str,
+    samples: &'a str,
+    out: &'a str,
+) -> Vec<&'a str> {
+    vec![
+        "sigma",
+        library,
+        "--method",
+        method,
+        "--samples",
+        samples,
+        "--seed",
+        "1",
+        "-o",
+        out,
+    ]
+}
+
 #[test]
 fn sample_counts_outside_the_range_are_refused() {
     let folder = scratch("sigma-count");
     let out = folder.join("lvf.lib");
     let out_text = out.display().to_string();
-    for count in ["49", "201"] {
-        refused(
-            &[
-                "sigma",
-                &sample(),
-                "--method",
-                "mc",
-                "--samples",
-                count,
-                "--seed",
-                "1",
-                "-o",
-                &out_text,
-            ],
-            1,
-            "the count must lie from 50 to 200",
-            &out,
-        );
+    let library = sample();
+    for method in ["mc", "sensitivity"] {
+        for count in ["49", "201"] {
+            refused(
+                &sigma_args(&library, method, count, &out_text),
+                1,
+                "the count must lie from 50 to 200",
+                &out,
+            );
+        }
     }
 }
 
 #[test]
-fn sensitivity_is_not_built_yet() {
+fn unknown_methods_and_options_are_refused() {
     let folder = scratch("sigma-method");
     let out = folder.join("lvf.lib");
     let out_text = out.display().to_string();
+    let library = sample();
     refused(
-        &[
-            "sigma",
-            &sample(),
-            "--method",
-            "sensitivity",
-            "--samples",
-            "200",
-            "--seed",
-            "1",
-            "-o",
-            &out_text,
-        ],
-        1,
-        "--method sensitivity is not built yet",
-        &out,
-    );
-    refused(
-        &[
-            "sigma",
-            &sample(),
-            "--method",
-            "guess",
-            "--samples",
-            "200",
-            "--seed",
-            "1",
-            "-o",
-            &out_text,
-        ],
+        &sigma_args(&library, "guess", "200", &out_text),
         1,
         "unknown method guess",
         &out,
     );
+    let mut screen = sigma_args(&library, "mc", "200", &out_text);
+    screen.push("--screen-only");
+    refused(
+        &screen,
+        1,
+        "--screen-only screens the sensitivity method's parameters",
+        &out,
+    );
+    let mut pin = sigma_args(&library, "sensitivity", "200", &out_text);
+    pin.extend(["--related-pin", "Q"]);
+    refused(&pin, 1, "no timing group from pin Q", &out);
 }
 
 #[test]
@@ -92,80 +88,38 @@ fn bad_libraries_are_refused() {
     let out = folder.join("lvf.lib");
     let out_text = out.display().to_string();
     let missing = folder.join("nofile.lib").display().to_string();
-    refused(
-        &[
-            "sigma",
-            &missing,
-            "--method",
-            "mc",
-            "--samples",
-            "50",
-            "--seed",
-            "1",
-            "-o",
-            &out_text,
-        ],
-        1,
-        "cannot read file",
-        &out,
-    );
     let garbled = root()
         .join("tests/cases/garbled/missing_semicolon.lib")
         .display()
         .to_string();
-    refused(
-        &[
-            "sigma",
-            &garbled,
-            "--method",
-            "mc",
-            "--samples",
-            "50",
-            "--seed",
-            "1",
-            "-o",
-            &out_text,
-        ],
-        1,
-        "missing_semicolon.lib:4: missing semicolon after area",
-        &out,
-    );
     let kit = pdk_root()
         .join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
         .display()
         .to_string();
-    refused(
-        &[
-            "sigma",
-            &kit,
-            "--method",
-            "mc",
-            "--samples",
-            "50",
-            "--seed",
-            "1",
-            "-o",
-            &out_text,
-        ],
-        1,
-        "not a library written by kelt char",
-        &out,
-    );
-    refused(
-        &[
-            "sigma",
-            &sample(),
-            "--method",
-            "mc",
-            "--seed",
-            "1",
-            "-o",
-            &out_text,
-        ],
-        2,
-        "--samples <SAMPLES>",
-        &out,
-    );
+    for method in ["mc", "sensitivity"] {
+        refused(
+            &sigma_args(&missing, method, "50", &out_text),
+            1,
+            "cannot read file",
+            &out,
+        );
+        refused(
+            &sigma_args(&garbled, method, "50", &out_text),
+            1,
+            "missing_semicolon.lib:4: missing semicolon after area",
+            &out,
+        );
+        refused(
+            &sigma_args(&kit, method, "50", &out_text),
+            1,
+            "not a library written by kelt char",
+            &out,
+        );
+        let library = sample();
+        let mut no_count = sigma_args(&library, method, "50", &out_text);
+        no_count.drain(4..6);
+        refused(&no_count, 2, "--samples <SAMPLES>", &out);
+    }
 }
 
 // Playback refuses before it simulates: seeds inside the table's, a library without the

@@ -13,12 +13,14 @@ const RIGHT: usize = 600;
 const TOP: usize = 60;
 const AXIS: usize = 320;
 const MOST_BINS: usize = 100_000;
-const STORED: usize = 65_535;
 
-const WHITE: [u8; 3] = [255, 255, 255];
-const GREY: [u8; 3] = [160, 160, 160];
-const BLACK: [u8; 3] = [0, 0, 0];
-const RED: [u8; 3] = [255, 0, 0];
+const WHITE: u8 = 0;
+const GREY: u8 = 1;
+const BLACK: u8 = 2;
+const RED: u8 = 3;
+
+// entries in the order of the indices above
+const PALETTE: [[u8; 3]; 4] = [[255, 255, 255], [160, 160, 160], [0, 0, 0], [255, 0, 0]];
 
 const DESCENDING: &str = "gpqy";
 
@@ -199,15 +201,14 @@ struct Canvas {
 impl Canvas {
     fn new() -> Canvas {
         Canvas {
-            pixels: WHITE.repeat(WIDTH * HEIGHT),
+            pixels: vec![WHITE; WIDTH * HEIGHT],
         }
     }
 
-    fn fill(&mut self, left: usize, right: usize, top: usize, bottom: usize, colour: [u8; 3]) {
+    fn fill(&mut self, left: usize, right: usize, top: usize, bottom: usize, colour: u8) {
         for row in top..bottom.min(HEIGHT) {
             for column in left..right.min(WIDTH) {
-                let at = 3 * (row * WIDTH + column);
-                self.pixels[at..at + 3].copy_from_slice(&colour);
+                self.pixels[row * WIDTH + column] = colour;
             }
         }
     }
@@ -262,21 +263,23 @@ fn glyph(character: char) -> Option<[u8; 7]> {
 }
 
 fn encode(canvas: &Canvas) -> Vec<u8> {
-    let mut raw = Vec::with_capacity(HEIGHT * (1 + 3 * WIDTH));
-    for row in canvas.pixels.chunks(3 * WIDTH) {
+    let stride = 1 + WIDTH;
+    let mut raw = Vec::with_capacity(HEIGHT * stride);
+    for row in canvas.pixels.chunks(WIDTH) {
         raw.push(0);
         raw.extend_from_slice(row);
     }
 
-    // 8-bit RGB, no interlace
+    // 8-bit palette indices, no interlace
     let mut header = Vec::with_capacity(13);
     header.extend((WIDTH as u32).to_be_bytes());
     header.extend((HEIGHT as u32).to_be_bytes());
-    header.extend([8, 2, 0, 0, 0]);
+    header.extend([8, 3, 0, 0, 0]);
 
     let mut png = SIGNATURE.to_vec();
     chunk(&mut png, b"IHDR", &header);
-    chunk(&mut png, b"IDAT", &zlib(&raw));
+    chunk(&mut png, b"PLTE", &PALETTE.concat());
+    chunk(&mut png, b"IDAT", &zlib(&raw, stride));
     chunk(&mut png, b"IEND", &[]);
     png
 }
@@ -290,19 +293,190 @@ fn chunk(png: &mut Vec<u8>, kind: &[u8; 4], data: &[u8]) {
     png.extend(crc.to_be_bytes());
 }
 
-fn zlib(raw: &[u8]) -> Vec<u8> {
+fn zlib(raw: &[u8], stride: usize) -> Vec<u8> {
     let mut stream = vec![0x78, 0x01];
-    let blocks = raw.len().div_ceil(STORED).max(1);
-    for block in 0..blocks {
-        let data = &raw[block * STORED..((block + 1) * STORED).min(raw.len())];
-        let length = data.len() as u16;
-        stream.push(u8::from(block + 1 == blocks));
-        stream.extend(length.to_le_bytes());
-        stream.extend((!length).to_le_bytes());
-        stream.extend(data);
-    }
+    stream.extend(deflate(raw, stride));
     stream.extend(adler32(raw).to_be_bytes());
     stream
+}
+
+const WINDOW: usize = 32_768;
+const SHORTEST: usize = 3;
+const LONGEST: usize = 258;
+const HASH_BITS: u32 = 15;
+const CHAIN: usize = 64;
+const NONE: usize = usize::MAX;
+const END_OF_BLOCK: usize = 256;
+
+const LENGTH_BASES: [usize; 29] = [
+    3, 4, 5, 6, 7, 8, 9, 10, 11, 13, 15, 17, 19, 23, 27, 31, 35, 43, 51, 59, 67, 83, 99, 115, 131,
+    163, 195, 227, 258,
+];
+const LENGTH_EXTRA: [u32; 29] = [
+    0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 2, 2, 2, 2, 3, 3, 3, 3, 4, 4, 4, 4, 5, 5, 5, 5, 0,
+];
+const DISTANCE_BASES: [usize; 30] = [
+    1, 2, 3, 4, 5, 7, 9, 13, 17, 25, 33, 49, 65, 97, 129, 193, 257, 385, 513, 769, 1025, 1537,
+    2049, 3073, 4097, 6145, 8193, 12289, 16385, 24577,
+];
+const DISTANCE_EXTRA: [u32; 30] = [
+    0, 0, 0, 0, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7, 8, 8, 9, 9, 10, 10, 11, 11, 12, 12, 13,
+    13,
+];
+
+// one final block of fixed Huffman codes, matched greedily
+fn deflate(raw: &[u8], stride: usize) -> Vec<u8> {
+    let mut bits = Bits::default();
+    bits.put(1, 1);
+    bits.put(1, 2);
+
+    let mut matcher = Matcher::new(raw, stride);
+    let mut at = 0;
+    while at < raw.len() {
+        let (length, distance) = matcher.longest(at);
+        let step = if length >= SHORTEST {
+            bits.put_match(length, distance);
+            length
+        } else {
+            bits.put_symbol(raw[at] as usize);
+            1
+        };
+        for position in at..at + step {
+            matcher.insert(position);
+        }
+        at += step;
+    }
+
+    bits.put_symbol(END_OF_BLOCK);
+    bits.finish()
+}
+
+struct Matcher<'a> {
+    raw: &'a [u8],
+    stride: usize,
+    head: Vec<usize>,
+    previous: Vec<usize>,
+}
+
+impl<'a> Matcher<'a> {
+    fn new(raw: &'a [u8], stride: usize) -> Matcher<'a> {
+        Matcher {
+            raw,
+            stride,
+            head: vec![NONE; 1 << HASH_BITS],
+            previous: vec![NONE; WINDOW],
+        }
+    }
+
+    fn key(&self, position: usize) -> Option<usize> {
+        let prefix = self.raw.get(position..position + SHORTEST)?;
+        let word = u32::from_le_bytes([prefix[0], prefix[1], prefix[2], 0]);
+        Some((word.wrapping_mul(0x9E37_79B1) >> (32 - HASH_BITS)) as usize)
+    }
+
+    fn insert(&mut self, position: usize) {
+        if let Some(key) = self.key(position) {
+            self.previous[position % WINDOW] = self.head[key];
+            self.head[key] = position;
+        }
+    }
+
+    // Try one byte and one row back before the hash chain, because inside a row of bars the
+    // chain fills with nearer copies and runs out before it reaches the row above.
+    fn longest(&self, at: usize) -> (usize, usize) {
+        let mut best = (0, 0);
+        for distance in [1, self.stride] {
+            best = self.better(at, distance, best);
+        }
+        let Some(key) = self.key(at) else {
+            return best;
+        };
+
+        let mut candidate = self.head[key];
+        let mut tries = 0;
+        while candidate != NONE && at - candidate <= WINDOW && tries < CHAIN && best.0 < LONGEST {
+            best = self.better(at, at - candidate, best);
+            candidate = self.previous[candidate % WINDOW];
+            tries += 1;
+        }
+        best
+    }
+
+    fn better(&self, at: usize, distance: usize, best: (usize, usize)) -> (usize, usize) {
+        if distance == 0 || distance > at.min(WINDOW) {
+            return best;
+        }
+        let reach = (self.raw.len() - at).min(LONGEST);
+        let length = (0..reach)
+            .take_while(|offset| self.raw[at + offset] == self.raw[at + offset - distance])
+            .count();
+        if length > best.0 {
+            (length, distance)
+        } else {
+            best
+        }
+    }
+}
+
+#[derive(Default)]
+struct Bits {
+    bytes: Vec<u8>,
+    pending: u32,
+    count: u32,
+}
+
+impl Bits {
+    // least significant bit first
+    fn put(&mut self, value: u32, width: u32) {
+        self.pending |= value << self.count;
+        self.count += width;
+        while self.count >= 8 {
+            self.bytes.push(self.pending as u8);
+            self.pending >>= 8;
+            self.count -= 8;
+        }
+    }
+
+    // Huffman codes go most significant bit first
+    fn put_code(&mut self, code: u32, width: u32) {
+        self.put(code.reverse_bits() >> (32 - width), width);
+    }
+
+    fn put_symbol(&mut self, symbol: usize) {
+        let symbol = symbol as u32;
+        match symbol {
+            0..=143 => self.put_code(0x30 + symbol, 8),
+            144..=255 => self.put_code(0x190 + symbol - 144, 9),
+            256..=279 => self.put_code(symbol - 256, 7),
+            _ => self.put_code(0xC0 + symbol - 280, 8),
+        }
+    }
+
+    fn put_match(&mut self, length: usize, distance: usize) {
+        let code = LENGTH_BASES
+            .iter()
+            .rposition(|base| *base <= length)
+            .unwrap();
+        self.put_symbol(END_OF_BLOCK + 1 + code);
+        self.put((length - LENGTH_BASES[code]) as u32, LENGTH_EXTRA[code]);
+
+        let code = DISTANCE_BASES
+            .iter()
+            .rposition(|base| *base <= distance)
+            .unwrap();
+        self.put_code(code as u32, 5);
+        self.put(
+            (distance - DISTANCE_BASES[code]) as u32,
+            DISTANCE_EXTRA[code],
+        );
+    }
+
+    fn finish(mut self) -> Vec<u8> {
+        if self.count > 0 {
+            self.bytes.push(self.pending as u8);
+        }
+        self.bytes
+    }
 }
 
 const CRC_TABLE: [u32; 256] = crc_table();
@@ -486,24 +660,112 @@ mod tests {
         chunks
     }
 
-    fn inflate_stored(stream: &[u8]) -> Vec<u8> {
+    // bases and extra bits by the rule of RFC 1951 3.2.5, apart from the encoder's tables
+    fn length_table() -> Vec<(usize, usize)> {
+        let mut table = Vec::new();
+        let mut base = 3;
+        for code in 0..28 {
+            let extra = if code < 8 { 0 } else { code / 4 - 1 };
+            table.push((base, extra));
+            base += 1 << extra;
+        }
+        table.push((258, 0));
+        table
+    }
+
+    fn distance_table() -> Vec<(usize, usize)> {
+        let mut table = Vec::new();
+        let mut base = 1;
+        for code in 0..30 {
+            let extra = if code < 4 { 0 } else { code / 2 - 1 };
+            table.push((base, extra));
+            base += 1 << extra;
+        }
+        table
+    }
+
+    struct Reader<'a> {
+        bytes: &'a [u8],
+        at: usize,
+    }
+
+    impl Reader<'_> {
+        fn bit(&mut self) -> usize {
+            let bit = self.bytes[self.at / 8] >> (self.at % 8) & 1;
+            self.at += 1;
+            bit as usize
+        }
+
+        // least significant bit first
+        fn bits(&mut self, width: usize) -> usize {
+            (0..width).map(|shift| self.bit() << shift).sum()
+        }
+
+        // most significant bit first
+        fn code(&mut self, width: usize) -> usize {
+            (0..width).fold(0, |code, _| code << 1 | self.bit())
+        }
+
+        // fixed literal and length codes of RFC 1951 3.2.6
+        fn symbol(&mut self) -> usize {
+            let code = self.code(7);
+            if code < 24 {
+                return 256 + code;
+            }
+            let code = code << 1 | self.bit();
+            match code {
+                0x30..=0xBF => code - 0x30,
+                0xC0..=0xC5 => 280 + code - 0xC0,
+                0xC6..=0xC7 => panic!("literal or length code {code:#x} is reserved"),
+                _ => 144 + (code << 1 | self.bit()) - 0x190,
+            }
+        }
+    }
+
+    fn inflate(stream: &[u8]) -> Vec<u8> {
         assert_eq!(stream[..2], [0x78, 0x01]);
+        assert_eq!(u16::from_be_bytes([stream[0], stream[1]]) % 31, 0);
+        let lengths = length_table();
+        let distances = distance_table();
+        let mut reader = Reader {
+            bytes: &stream[2..],
+            at: 0,
+        };
         let mut raw = Vec::new();
-        let mut at = 2;
         loop {
-            let header = stream[at];
-            assert_eq!(header >> 1 & 3, 0, "block type is not stored");
-            let length = u16::from_le_bytes([stream[at + 1], stream[at + 2]]);
-            let complement = u16::from_le_bytes([stream[at + 3], stream[at + 4]]);
-            assert_eq!(length, !complement);
-            raw.extend(&stream[at + 5..at + 5 + length as usize]);
-            at += 5 + length as usize;
-            if header & 1 == 1 {
+            let last = reader.bits(1) == 1;
+            assert_eq!(reader.bits(2), 1, "block type is not fixed Huffman");
+            loop {
+                let symbol = reader.symbol();
+                if symbol < 256 {
+                    raw.push(symbol as u8);
+                    continue;
+                }
+                if symbol == 256 {
+                    break;
+                }
+                let (base, extra) = lengths[symbol - 257];
+                let length = base + reader.bits(extra);
+                let code = reader.code(5);
+                assert!(code < 30, "distance code {code} is reserved");
+                let (base, extra) = distances[code];
+                let distance = base + reader.bits(extra);
+                assert!(
+                    distance <= raw.len().min(32_768),
+                    "distance {distance} too far"
+                );
+                for _ in 0..length {
+                    raw.push(raw[raw.len() - distance]);
+                }
+            }
+            if last {
                 break;
             }
         }
-        assert_eq!(stream.len(), at + 4);
-        assert_eq!(word(&stream[at..]), adler_by_bytes(&raw));
+
+        let end = 2 + reader.at.div_ceil(8);
+        assert_eq!(stream.len(), end + 4);
+        assert_eq!(word(&stream[end..]), adler_by_bytes(&raw));
         raw
     }
 
@@ -580,37 +842,87 @@ mod tests {
         let png = draw(&histogram).unwrap();
         let chunks = chunks(&png);
         let kinds: Vec<&[u8; 4]> = chunks.iter().map(|(kind, _)| kind).collect();
-        assert_eq!(kinds.first(), Some(&b"IHDR"));
-        assert_eq!(kinds.last(), Some(&b"IEND"));
+        assert_eq!(kinds, [b"IHDR", b"PLTE", b"IDAT", b"IEND"]);
+        assert!(png.len() < 6_000, "{} bytes", png.len());
 
         let header = &chunks[0].1;
         assert_eq!(word(&header[0..]), 640);
         assert_eq!(word(&header[4..]), 400);
-        assert_eq!(header[8..], [8, 2, 0, 0, 0]);
+        assert_eq!(header[8..], [8, 3, 0, 0, 0]);
+
+        let palette = &chunks[1].1;
+        assert_eq!(palette.len() % 3, 0);
+        let colours = palette.len() / 3;
 
         let stream: Vec<u8> = chunks
             .iter()
             .filter(|(kind, _)| kind == b"IDAT")
             .flat_map(|(_, data)| data.clone())
             .collect();
-        let raw = inflate_stored(&stream);
-        let stride = 1 + 3 * 640;
+        let raw = inflate(&stream);
+        let stride = 1 + 640;
         assert_eq!(raw.len(), 400 * stride);
         assert!(raw.chunks(stride).all(|row| row[0] == 0));
-        let pixel = |x: usize, y: usize| raw[y * stride + 1 + 3 * x..][..3].to_vec();
+        assert!(raw
+            .chunks(stride)
+            .all(|row| row[1..].iter().all(|index| (*index as usize) < colours)));
+        let pixel = |x: usize, y: usize| {
+            let index = raw[y * stride + 1 + x] as usize;
+            palette[3 * index..][..3].to_vec()
+        };
+        let (white, grey, black, red) = ([255; 3], [160; 3], [0; 3], [255, 0, 0]);
 
         let bins = bins(&histogram.values, histogram.bin, histogram.bound).unwrap();
         let frame = Frame::new(&bins, histogram.bin);
         let tallest = tallest(&bins).unwrap();
         assert_eq!(bins[tallest], (0.0, 3));
         let (start, end) = frame.bar(tallest);
-        assert_eq!(pixel((start + end) / 2, AXIS - 5), GREY);
-        assert_eq!(pixel((start + end) / 2, TOP), GREY);
-        assert_eq!(pixel((start + end) / 2, TOP - 1), WHITE);
-        assert_eq!(pixel(frame.column(-1.4), TOP + 10), WHITE);
-        assert_eq!(pixel(frame.column(-2.0), (TOP + AXIS) / 2), RED);
-        assert_eq!(pixel(frame.column(2.0), (TOP + AXIS) / 2), RED);
-        assert_eq!(pixel(frame.column(-1.4), AXIS), BLACK);
+        assert_eq!(pixel((start + end) / 2, AXIS - 5), grey);
+        assert_eq!(pixel((start + end) / 2, TOP), grey);
+        assert_eq!(pixel((start + end) / 2, TOP - 1), white);
+        assert_eq!(pixel(frame.column(-1.4), TOP + 10), white);
+        assert_eq!(pixel(frame.column(-2.0), (TOP + AXIS) / 2), red);
+        assert_eq!(pixel(frame.column(2.0), (TOP + AXIS) / 2), red);
+        assert_eq!(pixel(frame.column(-1.4), AXIS), black);
+    }
+
+    #[test]
+    fn compressor_round_trips() {
+        let mut state = 12_345u32;
+        let noise: Vec<u8> = (0..40_000)
+            .map(|_| {
+                state = state.wrapping_mul(1_103_515_245).wrapping_add(12_345);
+                (state >> 16) as u8
+            })
+            .collect();
+        // the second copy sits exactly one window back from the first
+        let twice = [&noise[..32_768], &noise[..32_768]].concat();
+        let period: Vec<u8> = (0..10_000)
+            .map(|position| [5, 200, 7][position % 3])
+            .collect();
+        let inputs = [
+            Vec::new(),
+            vec![42],
+            vec![0; 70_000],
+            period,
+            noise.clone(),
+            twice.clone(),
+        ];
+        for input in &inputs {
+            for stride in [1, 3, 641] {
+                assert_eq!(
+                    inflate(&zlib(input, stride)),
+                    *input,
+                    "{} bytes",
+                    input.len()
+                );
+            }
+        }
+
+        assert!(zlib(&inputs[2], 1).len() < 500);
+        assert!(zlib(&inputs[3], 1).len() < 100);
+        assert!(zlib(&noise, 1).len() < noise.len() * 9 / 8 + 16);
+        assert!(zlib(&twice, 1).len() < zlib(&noise[..32_768], 1).len() + 1_000);
     }
 
     #[test]

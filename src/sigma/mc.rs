@@ -102,7 +102,10 @@ pub struct Alter {
 #[derive(Clone, Copy, Debug)]
 pub enum Devices<'a> {
     Kit,
-    Copy { subckt: &'a str, shifts: &'a [String] },
+    Copy {
+        subckt: &'a str,
+        shifts: &'a [String],
+    },
 }
 
 pub fn shift_name(transistor: &str) -> String {
@@ -469,10 +472,12 @@ pub fn run_steps(
     }
     let jobs: Vec<(&[SamplePoint], Option<u64>)> =
         decks.iter().map(|points| (&points[..], None)).collect();
-    Ok(run_jobs(setup, cell, &jobs, &[], devices, "parameter steps")?
-        .into_iter()
-        .map(|(timings, _)| timings)
-        .collect())
+    Ok(
+        run_jobs(setup, cell, &jobs, &[], devices, "parameter steps")?
+            .into_iter()
+            .map(|(timings, _)| timings)
+            .collect(),
+    )
 }
 
 // An operating point of a sample deck prints the sample's drawn parameters, the same draws as a
@@ -529,7 +534,10 @@ pub fn draws_deck(
             ("sources", input_sources(cell).join("\n")),
             ("ports", cell.ports.join(" ")),
             ("output", output.name.clone()),
-            ("points", format!("op\n{}", draw_lines(transistors).trim_end())),
+            (
+                "points",
+                format!("op\n{}", draw_lines(transistors).trim_end()),
+            ),
         ],
     )
 }
@@ -556,8 +564,8 @@ pub fn run_draws(
     count_usage(setup, &outcomes);
     let mut draws = Vec::with_capacity(seeds.len());
     for (seed, outcome) in seeds.iter().zip(outcomes) {
-        let outcome = outcome
-            .map_err(|error| format!("{} {}: {error}", cell.name, describe_seed(seed)))?;
+        let outcome =
+            outcome.map_err(|error| format!("{} {}: {error}", cell.name, describe_seed(seed)))?;
         draws.push(read_draws(cell, seed, &outcome.values, transistors)?);
     }
     Ok(draws)

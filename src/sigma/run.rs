@@ -1,8 +1,8 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use super::lvf::{self, GroupSigma, SigmaTable, TimingKey};
 use super::histogram::{self, Histogram};
+use super::lvf::{self, GroupSigma, SigmaTable, TimingKey};
 use super::mc::{self, Change, SamplePoint, Setup, Usage, DRAWN_PARAMETERS};
 use super::mismatch::Mismatch;
 use super::sensitivity::Model;
@@ -36,6 +36,8 @@ pub struct Options {
     pub samples: usize,
     pub seed: u64,
     pub output: PathBuf,
+    pub related_pin: Option<String>,
+    pub screen_only: bool,
     pub build: PathBuf,
     pub workers: Option<usize>,
 }
@@ -593,7 +595,6 @@ impl Runner<'_> {
         }
         keys
     }
-
 }
 
 // the four sigma entries of a point: delay and transition, early and late
@@ -732,6 +733,9 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         }
     };
     mc::check_samples(options.samples)?;
+    if options.screen_only && method != Method::Sensitivity {
+        return Err("--screen-only screens the sensitivity method's parameters".to_string());
+    }
     let file = options.library.display().to_string();
     let mut doc = liberty::read(&options.library).map_err(|error| error.to_string())?;
     let corner = corner_of(&doc, &file)?;
@@ -769,13 +773,18 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     );
     let mut local = format!("{}\n", super::playback::LOCAL_HEADER);
 
+    let mut selected = 0;
     for written_cell in &library.cells {
         let cell = kit.cell(&written_cell.name)?;
-        let (groups, not_built) = groups_of(&cell, &library)?;
+        let (mut groups, not_built) = groups_of(&cell, &library)?;
         summary.not_built.extend(not_built);
+        if let Some(pin) = &options.related_pin {
+            groups.retain(|group| &group.key.related_pin == pin);
+        }
         if groups.is_empty() {
             continue;
         }
+        selected += groups.len();
         let transistors = kit.transistors(&cell.name)?;
         let mut runner = Runner {
             setup: Setup::new(&simulator, corner, thresholds.clone(), workers),
@@ -795,12 +804,16 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             Method::Sensitivity => Some(Model::new(
                 &mut runner,
                 &kit.netlist,
-                mismatch.as_ref().expect("the sensitivity method reads the mismatch"),
+                mismatch
+                    .as_ref()
+                    .expect("the sensitivity method reads the mismatch"),
             )?),
         };
         if let Some(model) = &model {
             let names = |list: &[Transistor]| -> Vec<String> {
-                list.iter().map(|transistor| transistor.name.clone()).collect()
+                list.iter()
+                    .map(|transistor| transistor.name.clone())
+                    .collect()
             };
             if names(model.transistors()) != names(&transistors) {
                 return Err(format!(
@@ -808,6 +821,17 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                     cell.name
                 ));
             }
+        }
+        if options.screen_only {
+            if let Some(model) = &mut model {
+                model.screen(&mut runner)?;
+                summary
+                    .sensitivity
+                    .push_str(&model.screening_report(&cell.name, &groups));
+                runner.transients += model.steps.transients;
+            }
+            summary.transients += runner.transients;
+            continue;
         }
         let axes = match &mut model {
             None => mc_axes(&mut runner)?,
@@ -861,7 +885,8 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             let mut entries = Vec::new();
             for key in gate_keys.iter().filter(|key| key.group == position) {
                 let (slew, load) = (key.slew(), key.load());
-                let table = interpolate(table_entries, position, key.edge, slews, loads, slew, load)?;
+                let table =
+                    interpolate(table_entries, position, key.edge, slews, loads, slew, load)?;
                 let raw = &runner.raw[key];
                 let direct = raw.first(DIRECT_SAMPLES)?;
                 let first = raw.first(options.samples)?;
@@ -906,8 +931,10 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                                     loads
                                         .iter()
                                         .map(|&l| {
-                                            entries_of(&table_entries[&PointKey::new(position, edge, s, l)])
-                                                [pick + side]
+                                            entries_of(
+                                                &table_entries
+                                                    [&PointKey::new(position, edge, s, l)],
+                                            )[pick + side]
                                         })
                                         .collect()
                                 })
@@ -966,7 +993,9 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             });
         }
         if let Some(model) = &model {
-            summary.sensitivity.push_str(&model.report(&cell.name, &groups, &axes));
+            summary
+                .sensitivity
+                .push_str(&model.report(&cell.name, &groups, &axes));
             runner.transients += model.steps.transients;
         }
         summary.transients += runner.transients;
@@ -977,6 +1006,20 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         summary.usage.peak_megabytes = summary.usage.peak_megabytes.max(usage.peak_megabytes);
     }
 
+    if selected == 0 {
+        return Err(format!(
+            "{file}: no timing group{} for kelt sigma",
+            options
+                .related_pin
+                .as_ref()
+                .map(|pin| format!(" from pin {pin}"))
+                .unwrap_or_default()
+        ));
+    }
+    if options.screen_only {
+        crate::files::write_atomically(&summary.report, &report(&summary, options))?;
+        return Ok(summary);
+    }
     lvf::write(&mut doc, &file, &written)?;
     doc.items.insert(
         1,
@@ -1014,7 +1057,8 @@ pub fn run(options: &Options) -> Result<Summary, String> {
 // The Monte Carlo method's own sigma grid: a subset of the nominal index, refined where a
 // centre misses by more than REFINE_BOUND.
 fn mc_axes(runner: &mut Runner) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
-    let mut axes: Vec<(Vec<f64>, Vec<f64>)> = runner.groups
+    let mut axes: Vec<(Vec<f64>, Vec<f64>)> = runner
+        .groups
         .iter()
         .map(|group| (group.slews.clone(), group.loads.clone()))
         .collect();
@@ -1056,7 +1100,15 @@ fn mc_axes(runner: &mut Runner) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
         for key in &centres {
             let (slews, loads) = &axes[key.group];
             let (slew, load) = (f64::from_bits(key.slew), f64::from_bits(key.load));
-            let model = interpolate(&runner.measured, key.group, key.edge, slews, loads, slew, load)?;
+            let model = interpolate(
+                &runner.measured,
+                key.group,
+                key.edge,
+                slews,
+                loads,
+                slew,
+                load,
+            )?;
             if misses(&model, &entries_of(&runner.measured[key])) {
                 let i = slews.partition_point(|&known| known < slew);
                 let j = loads.partition_point(|&known| known < load);
@@ -1134,11 +1186,17 @@ fn mc_axes(runner: &mut Runner) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
 fn report(summary: &Summary, options: &Options) -> String {
     let usage = &summary.usage;
     let mut text = format!(
-        "command        kelt sigma {} --method {} --samples {} --seed {}\ntransients     {}\ndecks          {} run, {} from the cache\ncpu a deck     {:.2} s (ngspice CPU time over decks run)\npeak memory    {:.1} MB (largest resident size of one ngspice run)\ngate           {} ps at one-third points against {DIRECT_SAMPLES} samples from seed {}\nhistogram      {}\n\n",
+        "command        kelt sigma {} --method {} --samples {} --seed {}{}{}\ntransients     {}\ndecks          {} run, {} from the cache\ncpu a deck     {:.2} s (ngspice CPU time over decks run)\npeak memory    {:.1} MB (largest resident size of one ngspice run)\ngate           {} ps at one-third points against {DIRECT_SAMPLES} samples from seed {}\nhistogram      {}\n\n",
         options.library.display(),
         options.method,
         options.samples,
         options.seed,
+        options
+            .related_pin
+            .as_ref()
+            .map(|pin| format!(" --related-pin {pin}"))
+            .unwrap_or_default(),
+        if options.screen_only { " --screen-only" } else { "" },
         summary.transients,
         usage.decks_run,
         usage.decks_cached,
@@ -1157,6 +1215,9 @@ fn report(summary: &Summary, options: &Options) -> String {
             .unwrap_or_default(),
     );
     text.push_str(&summary.sensitivity);
+    if summary.groups.is_empty() {
+        return text;
+    }
     text.push_str(
         "Gate entries in ps: the table interpolated at the point, the direct run, their error and its parts.\n\
          interpolation is the table less the method's own value at the point, linearisation the linear model\n\
@@ -1215,34 +1276,157 @@ mod tests {
     use super::*;
 
     fn entry(table: f64, direct: f64) -> GateEntry {
-        GateEntry {
-            label: "x".to_string(),
-            table,
-            direct,
-            standard_error: 0.1e-12,
+        gate_entry("x".to_string(), table, direct, direct, None, None, 0.1e-12)
+    }
+
+    // 200 samples whose first 100 have a larger spread than all of them
+    fn direct_samples() -> Raw {
+        let delays: Vec<f64> = (0..200)
+            .map(|k| {
+                let offset = ((k * 37) % 200) as f64 - 99.5;
+                let scale = if k < 100 { 0.3e-12 } else { 0.2e-12 };
+                100e-12 + offset * scale / 57.7
+            })
+            .collect();
+        let transitions = delays.iter().map(|delay| delay * 0.5 + 1e-12).collect();
+        Raw {
+            delays,
+            transitions,
         }
     }
 
     #[test]
     fn gate_bound_of_two_picoseconds() {
-        assert!(gate(&[entry(11.99e-12, 10e-12)], 200).unwrap().passed);
-        assert!(!gate(&[entry(12.01e-12, 10e-12)], 200).unwrap().passed);
-        assert!(!gate(&[entry(7.99e-12, 10e-12)], 200).unwrap().passed);
+        assert!(gate(&[entry(11.99e-12, 10e-12)]).unwrap().passed);
+        assert!(!gate(&[entry(12.01e-12, 10e-12)]).unwrap().passed);
+        assert!(!gate(&[entry(7.99e-12, 10e-12)]).unwrap().passed);
+    }
+
+    // At N = 100 the table is built on the first 100 seeds, so the sampling part joins the
+    // figure and the same table error against all 200 seeds decides.
+    #[test]
+    fn gate_at_two_hundred_and_one_hundred_samples() {
+        let raw = direct_samples();
+        let all = raw.first(200).unwrap().delay.late;
+        for samples in [200, 100] {
+            let first = raw.first(samples).unwrap().delay.late;
+            for (table, passes) in [
+                (all + 1.99e-12, true),
+                (all + 2.01e-12, false),
+                (all - 2.01e-12, false),
+            ] {
+                let judged = gate_entry("late".to_string(), table, first, all, None, None, 0.1e-12);
+                assert!((judged.sampling - (first - all)).abs() < 1e-18);
+                assert!(
+                    (judged.interpolation + judged.sampling - judged.error()).abs() < 1e-18,
+                    "parts of {judged:?}"
+                );
+                assert_eq!(gate(&[judged]).unwrap().passed, passes, "{samples} samples");
+            }
+            if samples == 100 {
+                assert!(
+                    (first - all).abs() > 0.01e-12,
+                    "the first 100 differ from all 200"
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn linearisation_is_a_part_of_the_error() {
+        let judged = gate_entry(
+            "x".to_string(),
+            10e-12,
+            9e-12,
+            8.5e-12,
+            Some(9.4e-12),
+            Some(9.2e-12),
+            0.1e-12,
+        );
+        assert!((judged.linearisation.unwrap() - 0.4e-12).abs() < 1e-18);
+        assert!((judged.interpolation - 0.6e-12).abs() < 1e-18);
+        assert!((judged.sampling - 0.5e-12).abs() < 1e-18);
+        assert!(
+            (judged.interpolation + judged.linearisation.unwrap() + judged.sampling
+                - judged.error())
+            .abs()
+                < 1e-18
+        );
     }
 
     #[test]
     fn gate_worst_in_both_orders() {
         let small = entry(10.5e-12, 10e-12);
         let large = entry(8.5e-12, 10e-12);
-        assert_eq!(gate(&[small.clone(), large.clone()], 200).unwrap().worst, 1);
-        assert_eq!(gate(&[large, small], 200).unwrap().worst, 0);
+        assert_eq!(gate(&[small.clone(), large.clone()]).unwrap().worst, 1);
+        assert_eq!(gate(&[large, small]).unwrap().worst, 0);
     }
 
     #[test]
-    fn gate_judges_only_full_sample_counts() {
-        let verdict = gate(&[entry(20e-12, 10e-12)], 100).unwrap();
-        assert!(!verdict.judged && verdict.passed);
-        assert!(!gate(&[entry(20e-12, 10e-12)], 200).unwrap().passed);
+    fn gate_needs_values() {
+        assert!(gate(&[]).is_err());
+        assert!(gate(&[entry(f64::NAN, 10e-12)]).is_err());
+        let no_linear = gate_entry(
+            "x".to_string(),
+            1e-12,
+            1e-12,
+            1e-12,
+            Some(f64::NAN),
+            None,
+            0.0,
+        );
+        assert!(gate(&[no_linear]).is_err());
+        let short = Raw {
+            delays: vec![1.0; 100],
+            transitions: vec![1.0; 100],
+        };
+        assert!(short.first(200).unwrap_err().contains("100 samples kept"));
+    }
+
+    // A table whose corners all differ, read off its grid in both axes and in its last interval.
+    #[test]
+    fn sigma_entries_interpolate_off_the_grid() {
+        let slews = [0.1e-9, 0.3e-9, 0.7e-9];
+        let loads = [0.01e-12, 0.05e-12, 0.2e-12];
+        let value = |s: f64, l: f64| 1e-12 + 3.0 * s * 1e-3 + 20.0 * l + 4e10 * s * l;
+        let mut entries = BTreeMap::new();
+        for &s in &slews {
+            for &l in &loads {
+                let spread = |scale: f64| Spread {
+                    mean: 0.0,
+                    sigma: value(s, l) * scale,
+                    early: value(s, l) * scale,
+                    late: value(s, l) * scale * 1.5,
+                    sigma_error: 0.0,
+                    early_error: 0.0,
+                    late_error: 0.0,
+                };
+                entries.insert(
+                    PointKey::new(0, Edge::Rise, s, l),
+                    Measured {
+                        delay: spread(1.0),
+                        transition: spread(2.0),
+                        correlation: 0.5,
+                    },
+                );
+            }
+        }
+        // bilinear on each interval is exact for this surface
+        for (slew, load) in [(0.2e-9, 0.03e-12), (0.5e-9, 0.1e-12), (0.6e-9, 0.15e-12)] {
+            let found = interpolate(&entries, 0, Edge::Rise, &slews, &loads, slew, load).unwrap();
+            let expected = value(slew, load);
+            for (found, scale) in found.iter().zip([1.0, 1.5, 2.0, 3.0]) {
+                assert!(
+                    (found - expected * scale).abs() < 1e-6 * expected,
+                    "{found:e} at {slew:e} s, {load:e} F"
+                );
+            }
+        }
+        assert!(
+            interpolate(&entries, 0, Edge::Fall, &slews, &loads, 0.2e-9, 0.03e-12)
+                .unwrap_err()
+                .contains("no sigma")
+        );
     }
 
     #[test]
@@ -1254,12 +1438,6 @@ mod tests {
         assert!(misses(&far, &measured));
         assert!(misses(&[6.01e-12, 5e-12, 2e-12, 2e-12], &measured));
         assert!(misses(&[3.99e-12, 5e-12, 2e-12, 2e-12], &measured));
-    }
-
-    #[test]
-    fn gate_needs_values() {
-        assert!(gate(&[], 200).is_err());
-        assert!(gate(&[entry(f64::NAN, 10e-12)], 200).is_err());
     }
 
     // The sample deck's capacitor is the load index less Z's own capacitance of that edge,

@@ -58,6 +58,7 @@ impl Parameter {
 // A copy of the cell's subckt from the kit netlist with a source in series with every gate.
 // The nmos source lowers the gate and the pmos source raises it, so that a positive shift moves
 // both thresholds as a positive delvto does.
+#[derive(Debug)]
 pub struct Stepped {
     pub subckt: String,
     pub shifts: Vec<String>,
@@ -138,8 +139,8 @@ pub fn stepped_subckt(text: &str, file: &str, cell: &str) -> Result<Stepped, Str
         };
         subckt.push_str(&source);
         subckt.push('\n');
-        let parameters = instance_parameters(line)
-            .map_err(|error| format!("{file}:{}: {error}", number + 1))?;
+        let parameters =
+            instance_parameters(line).map_err(|error| format!("{file}:{}: {error}", number + 1))?;
         shifts.push(shift);
         transistors.push((
             Transistor {
@@ -499,7 +500,8 @@ impl Steps {
         let nominal = self.timing(key, 0)?;
         let plus = self.timing(key, step_index(parameter, 1.0))?;
         let minus = self.timing(key, step_index(parameter, -1.0))?;
-        let square = |a: f64, b: f64| ((a - nominal.delay).powi(2) + (b - nominal.delay).powi(2)) / 2.0;
+        let square =
+            |a: f64, b: f64| ((a - nominal.delay).powi(2) + (b - nominal.delay).powi(2)) / 2.0;
         let square_transition = |a: f64, b: f64| {
             ((a - nominal.transition).powi(2) + (b - nominal.transition).powi(2)) / 2.0
         };
@@ -617,7 +619,7 @@ impl Model {
         })
     }
 
-    fn screen_groups(&mut self, runner: &mut Runner) -> Result<(), String> {
+    pub(super) fn screen(&mut self, runner: &mut Runner) -> Result<(), String> {
         let start = self.steps.transients;
         let all: Vec<usize> = (0..self.steps.parameters.len()).collect();
         let groups = runner.groups;
@@ -640,8 +642,7 @@ impl Model {
             self.kept.push(screening.kept.clone());
             self.screenings.push(screening);
         }
-        self.cost
-            .push(("screening", self.steps.transients - start));
+        self.cost.push(("screening", self.steps.transients - start));
         Ok(())
     }
 
@@ -670,7 +671,9 @@ impl Model {
                     .map(|&s| {
                         loads
                             .iter()
-                            .map(|&l| entries_of(&self.entries[&PointKey::new(group, edge, s, l)])[entry])
+                            .map(|&l| {
+                                entries_of(&self.entries[&PointKey::new(group, edge, s, l)])[entry]
+                            })
                             .collect()
                     })
                     .collect()
@@ -680,8 +683,11 @@ impl Model {
 
     // Sigma tables start from the nominal indices. A centre that misses bilinear interpolation by
     // more than REFINE_BOUND adds its midpoint on the axes whose edge midpoints miss.
-    pub(super) fn refine(&mut self, runner: &mut Runner) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
-        self.screen_groups(runner)?;
+    pub(super) fn refine(
+        &mut self,
+        runner: &mut Runner,
+    ) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
+        self.screen(runner)?;
         let start = self.steps.transients;
         let groups = runner.groups;
         let mut axes: Vec<(Vec<f64>, Vec<f64>)> = groups
@@ -717,7 +723,8 @@ impl Model {
                             if !simulated.contains(&key)
                                 && centre_wanted(slews, loads, &tables, i, j)
                             {
-                                centres.push((key, (slews[i], slews[i + 1], loads[j], loads[j + 1])));
+                                centres
+                                    .push((key, (slews[i], slews[i + 1], loads[j], loads[j + 1])));
                             }
                         }
                     }
@@ -774,7 +781,10 @@ impl Model {
                 let (slew_sides, load_sides) = sides(key, *corners);
                 let side_misses = |sides: &[(PointKey, PointKey, PointKey); 2]| {
                     sides.iter().any(|(middle, low, high)| {
-                        let (low, high) = (entries_of(&self.entries[low]), entries_of(&self.entries[high]));
+                        let (low, high) = (
+                            entries_of(&self.entries[low]),
+                            entries_of(&self.entries[high]),
+                        );
                         let model: Vec<f64> = (0..4).map(|k| (low[k] + high[k]) / 2.0).collect();
                         misses(&model, &entries_of(&self.entries[middle]))
                     })
@@ -859,7 +869,8 @@ impl Model {
                 .insert(*key, self.steps.linear(key, kept, &direct)?);
             self.closed.insert(*key, self.steps.closed_form(key, kept)?);
         }
-        self.cost.push(("gate points", self.steps.transients - start));
+        self.cost
+            .push(("gate points", self.steps.transients - start));
         Ok(())
     }
 
@@ -867,7 +878,16 @@ impl Model {
         &self.transistors
     }
 
-    pub(super) fn report(&self, cell: &str, groups: &[Group], axes: &[(Vec<f64>, Vec<f64>)]) -> String {
+    pub(super) fn screening_report(&self, cell: &str, groups: &[Group]) -> String {
+        self.report(cell, groups, &[])
+    }
+
+    pub(super) fn report(
+        &self,
+        cell: &str,
+        groups: &[Group],
+        axes: &[(Vec<f64>, Vec<f64>)],
+    ) -> String {
         let mut text = format!(
             "{cell} parameters: sigma read from the kit, and the standard deviation of the draws of {} seeds from {} operating points\n",
             self.draws.len(),
@@ -890,11 +910,7 @@ impl Model {
         }
         for (position, group) in groups.iter().enumerate() {
             let screening = &self.screenings[position];
-            let states = group
-                .arc
-                .rise_states
-                .len()
-                .max(group.arc.fall_states.len());
+            let states = group.arc.rise_states.len().max(group.arc.fall_states.len());
             let name = |p: &usize| {
                 format!(
                     "{} {:.3}%",
@@ -903,7 +919,7 @@ impl Model {
                 )
             };
             text.push_str(&format!(
-                "{}: screening at the corners and middle of the {}x{} grid keeps {} of {} parameters, {} transients a point{}\n  kept      {}\n  left out  {}\n  sigma grid {}x{}, {} slew and {} load midpoints added, centres {} simulated and {} skipped, each edge counted apart\n",
+                "{}: screening at the corners and middle of the {}x{} grid keeps {} of {} parameters, {} transients a point{}\n  kept      {}\n  left out  {}\n",
                 group_label(group),
                 group.index_1.len(),
                 group.index_2.len(),
@@ -921,13 +937,16 @@ impl Model {
                 } else {
                     screening.left_out.iter().map(name).collect::<Vec<_>>().join(", ")
                 },
-                axes[position].0.len(),
-                axes[position].1.len(),
-                axes[position].0.len() - group.index_1.len(),
-                axes[position].1.len() - group.index_2.len(),
-                self.centres[position].0,
-                self.centres[position].1,
             ));
+            if let Some((simulated, skipped)) = self.centres.get(position) {
+                text.push_str(&format!(
+                    "  sigma grid {}x{}, {} slew and {} load midpoints added, centres {simulated} simulated and {skipped} skipped, each edge counted apart\n",
+                    axes[position].0.len(),
+                    axes[position].1.len(),
+                    axes[position].0.len() - group.index_1.len(),
+                    axes[position].1.len() - group.index_2.len(),
+                ));
+            }
         }
         text.push_str(&format!("{cell} parameter steps:"));
         for (stage, transients) in &self.cost {
@@ -1059,7 +1078,13 @@ mod tests {
         assert!(centre_wanted(&axis, &axis, &[flat.clone()], 0, 2));
         assert!(centre_wanted(&axis, &axis, &[flat.clone()], 2, 0));
         assert!(!centre_wanted(&axis, &axis, &[flat.clone()], 2, 2));
-        assert!(centre_wanted(&axis[..2], &axis, &[vec![vec![5e-12; 4]; 2]], 0, 0));
+        assert!(centre_wanted(
+            &axis[..2],
+            &axis,
+            &[vec![vec![5e-12; 4]; 2]],
+            0,
+            0
+        ));
     }
 
     // Along a quadratic c s^2 with h = 1 the estimate is h^2/8 times 2c, so c = 2 ps gives
@@ -1068,14 +1093,24 @@ mod tests {
     fn sigma_centre_estimate_just_below_and_above_a_quarter_of_the_gate() {
         let axis = [1.0, 2.0, 3.0, 4.0];
         let table = |c: f64| -> Vec<Vec<f64>> {
-            axis.iter()
-                .map(|s| vec![c * s * s; axis.len()])
-                .collect()
+            axis.iter().map(|s| vec![c * s * s; axis.len()]).collect()
         };
         assert!(!centre_wanted(&axis, &axis, &[table(1.99e-12)], 1, 1));
         assert!(centre_wanted(&axis, &axis, &[table(2.01e-12)], 1, 1));
-        assert!(centre_wanted(&axis, &axis, &[table(0.0), table(2.01e-12)], 1, 1));
-        assert!(centre_wanted(&axis, &axis, &[table(2.01e-12), table(0.0)], 1, 1));
+        assert!(centre_wanted(
+            &axis,
+            &axis,
+            &[table(0.0), table(2.01e-12)],
+            1,
+            1
+        ));
+        assert!(centre_wanted(
+            &axis,
+            &axis,
+            &[table(2.01e-12), table(0.0)],
+            1,
+            1
+        ));
     }
 
     #[test]
