@@ -415,18 +415,24 @@ pub fn run_direct(
     run_decks(setup, cell, points, &seeds, transistors)
 }
 
-// each point's timing at the nominal corner
+// each point's timing at the nominal corner, in decks of at most NOMINAL_POINTS points that
+// run side by side
 pub fn run_nominal(
     setup: &Setup,
     cell: &Cell,
     points: &[SamplePoint],
 ) -> Result<Vec<Timing>, String> {
-    let (timings, _) = run_decks(setup, cell, points, &[None], &[])?;
-    Ok(timings
+    let decks: Vec<(&[SamplePoint], Option<u64>)> = points
+        .chunks(NOMINAL_POINTS)
+        .map(|chunk| (chunk, None))
+        .collect();
+    Ok(run_jobs(setup, cell, &decks, &[], Devices::Kit, "nominal")?
         .into_iter()
-        .map(|mut timings| timings.remove(0))
+        .flat_map(|(timings, _)| timings)
         .collect())
 }
+
+pub const NOMINAL_POINTS: usize = 16;
 
 fn run_decks(
     setup: &Setup,

@@ -653,6 +653,17 @@ pub struct Summary {
     pub sensitivity: String,
 }
 
+impl Summary {
+    fn add(&mut self, runner: &Runner) {
+        self.transients += runner.transients;
+        let usage = runner.setup.usage();
+        self.usage.decks_run += usage.decks_run;
+        self.usage.decks_cached += usage.decks_cached;
+        self.usage.cpu_seconds += usage.cpu_seconds;
+        self.usage.peak_megabytes = self.usage.peak_megabytes.max(usage.peak_megabytes);
+    }
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Method {
     Mc,
@@ -830,7 +841,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                     .push_str(&model.screening_report(&cell.name, &groups));
                 runner.transients += model.steps.transients;
             }
-            summary.transients += runner.transients;
+            summary.add(&runner);
             continue;
         }
         let axes = match &mut model {
@@ -998,12 +1009,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                 .push_str(&model.report(&cell.name, &groups, &axes));
             runner.transients += model.steps.transients;
         }
-        summary.transients += runner.transients;
-        let usage = runner.setup.usage();
-        summary.usage.decks_run += usage.decks_run;
-        summary.usage.decks_cached += usage.decks_cached;
-        summary.usage.cpu_seconds += usage.cpu_seconds;
-        summary.usage.peak_megabytes = summary.usage.peak_megabytes.max(usage.peak_megabytes);
+        summary.add(&runner);
     }
 
     if selected == 0 {
@@ -1186,7 +1192,7 @@ fn mc_axes(runner: &mut Runner) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
 fn report(summary: &Summary, options: &Options) -> String {
     let usage = &summary.usage;
     let mut text = format!(
-        "command        kelt sigma {} --method {} --samples {} --seed {}{}{}\ntransients     {}\ndecks          {} run, {} from the cache\ncpu a deck     {:.2} s (ngspice CPU time over decks run)\npeak memory    {:.1} MB (largest resident size of one ngspice run)\ngate           {} ps at one-third points against {DIRECT_SAMPLES} samples from seed {}\nhistogram      {}\n\n",
+        "command        kelt sigma {} --method {} --samples {} --seed {}{}{}\ntransients     {}\ndecks          {} run, {} from the cache\ncpu a deck     {:.2} s (ngspice CPU time over decks run)\npeak memory    {:.1} MB (largest resident size of one ngspice run)\n{}\n",
         options.library.display(),
         options.method,
         options.samples,
@@ -1206,13 +1212,20 @@ fn report(summary: &Summary, options: &Options) -> String {
             0.0
         },
         usage.peak_megabytes,
-        GATE_BOUND * 1e12,
-        options.seed,
-        summary
-            .histogram
-            .file_name()
-            .map(|name| name.to_string_lossy().to_string())
-            .unwrap_or_default(),
+        if options.screen_only {
+            String::new()
+        } else {
+            format!(
+                "gate           {} ps at one-third points against {DIRECT_SAMPLES} samples from seed {}\nhistogram      {}\n",
+                GATE_BOUND * 1e12,
+                options.seed,
+                summary
+                    .histogram
+                    .file_name()
+                    .map(|name| name.to_string_lossy().to_string())
+                    .unwrap_or_default(),
+            )
+        },
     );
     text.push_str(&summary.sensitivity);
     if summary.groups.is_empty() {

@@ -1,39 +1,94 @@
 # Sigma and LVF
 
-Local variation is written as LVF tables beside the nominal tables of each timing group. `kelt sigma --method mc` takes a library written by `kelt char`, simulates fixed-seed Monte Carlo samples of each cell with the corner's mismatch models, and writes early and late sigma for every timing group, the combinational groups and the three-state enable and disable groups of sg13g2_ebufn_2. `kelt playback` checks one stored delay-transition correlation against a run of other seeds. The sensitivity method is not built and stands on `signoff/pending` as `project:sigma-sensitivity`.
+Local variation is written as LVF tables beside the nominal tables of each timing group. `kelt sigma` takes a library written by `kelt char` and writes early and late sigma of delay and transition for every timing group, the combinational groups and the three-state enable and disable groups of sg13g2_ebufn_2, by one of two methods. The sensitivity method steps each transistor's local parameters by one sigma and evaluates the resulting linear model on ngspice's own draws of those parameters. The Monte Carlo method simulates fixed-seed samples of the cell with the corner's mismatch models. Both methods run the same gate against direct 200-sample Monte Carlo runs at points that the tables never saw. `kelt playback` checks one stored delay-transition correlation against a run of other seeds. Global variation and its file `LIB.global.csv` are not built and stand on `signoff/pending` as `project:sigma-sensitivity`.
+
+## Sensitivity method
+
+### Parameters
+
+Each transistor of the cell has four local parameters, the ones that the kit's `_mismatch` model section draws for each device instance.
+
+| parameter | stepped through | sigma in the kit |
+|---|---|---|
+| `delvto` | a voltage source in series with the gate | `delvto_mm/sqrt(m*l*w*1e12)`, absolute |
+| `factuo` | `alter` of the PSP instance's `factuo` | `factuo_mm/sqrt(m*l*w*1e12)`, absolute |
+| `l` | `alter` of the PSP instance's `l` | `dl_mm`, absolute |
+| `w` | `alter` of the PSP instance's `w` | `dw_mm`, absolute |
+
+The sigmas are read at run time from the corner's `_mismatch` section of `cornerMOSlv.lib` and the files it includes. `kelt sigma` reads the `agauss` or `gauss` call that the model subckt `sg13_lv_nmos` or `sg13_lv_pmos` gives each parameter, evaluates it with the transistor's `w`, `l` and `m` from the cell's netlist line, and takes `agauss(nom, var, n)` as absolute (sigma var/n) and `gauss(nom, rvar, n)` as relative (sigma |nom| rvar/n). Where the subckt gives a parameter in several `.if` branches, every branch must give the same call. The report names the file and line of each call.
+
+Each sigma read is compared with the standard deviation of ngspice's own draws of that parameter for the 200 seeds from the table's first seed. The draws come from an operating point of each seed's sample deck, which prints `@n.xdut.xNAME.nsg13_lv_nmos[delvto]` and the rest. One more operating point at the nominal corner gives each parameter's nominal value. The two must agree within four standard errors of a standard deviation, a ratio from 0.80 to 1.20 at 200 draws. A sigma that disagrees stops the run with both figures, because a reader that takes a relative sigma as absolute errs by the nominal value. `mismatch::tests::relative_form_and_its_draws` shows that `gauss(1.5, 0.01, 1)` read as relative agrees with draws of standard deviation 0.015, and read as absolute does not.
+
+### Steps
+
+A step deck holds a copy of the cell's subckt, rendered at run time from the kit netlist, in which every transistor's gate is driven through a source `vshift_xNAME` of value `{shift_xNAME}`. The nmos source lowers the gate and the pmos source raises it, so a positive shift raises the threshold of either type as a positive `delvto` does. Each point of the deck sets every shift through `alterparam`, calls `reset`, and then sets one instance parameter with `alter @n.xdut.xNAME.nsg13_lv_nmos[l] = VALUE` (or `w`, `factuo`, and `nsg13_lv_pmos` alike). The `alter` must follow every `reset`, because `reset` builds the instances afresh from the netlist and drops it. A deck runs at the corner's nominal section, one deck for each point, holding the nominal run and the plus and minus step of every parameter kept. A point takes the side state that is slowest at nominal, as in the Monte Carlo method.
+
+| test | what it shows |
+|---|---|
+| `sigma_sensitivity::alter_after_reset_matches_an_edited_netlist` | `alter` of the nmos `l` of sg13g2_inv_1 by 2 nm gives the fall delay of a netlist with 132 nm written in, within 0.01 ps, and the next point of the deck, after its `reset`, is back at nominal |
+| `sigma_sensitivity::gate_series_threshold_against_alter_delvto` | a one-sigma shift of the gate-series source moves the inverter's delay within 10% of `alter delvto` by the same value, for the nmos on the falling output and the pmos on the rising output |
+
+### Screening
+
+Every parameter is stepped at the four corners and the middle point of each group's nominal grid, both output edges. A parameter's variance of an entry (delay or transition of one edge at one point) is the mean square of its two steps' changes. A parameter is left out of the group where its share of every entry's variance is below 0.2%, as long as the shares left out add up to at most 1% of every entry's variance. Parameters are taken for leaving out from the smallest largest share upwards. The report lists the parameters kept and left out, each with its largest share, and the transients a point that result, 1 + 2K for K kept, with one nominal run of each side state where the group has more than one.
+
+### Linear model
+
+At each point the plus step's slope is (D+ - D0)/sigma and the minus step's (D0 - D-)/sigma, for delay and for transition. Sample k of the table's N samples (seeds S to S+N-1) is D0 plus the sum, over the parameters kept, of the sample's drawn deviation from nominal times the slope on its side. Sigma, early, late and the delay-transition correlation of the N linear samples are then computed as for Monte Carlo. The sensitivity table and a Monte Carlo run of the same seeds therefore describe the same devices and differ by the linearisation alone. The report prints, beside each gate entry, the tutorial's closed form with the kit's sigmas, the root sum of squares of (D+ - D-)/2.
+
+### Sigma tables
+
+Sigma tables start from the indices of their group's nominal tables. The centre of each interval is simulated for each output edge in the first interval of either axis, where an axis has two points, or where the second differences of any of its four sigma entries put its bilinear error at a quarter of 2 ps or above, by the same estimate as in `kelt char`. Where bilinear interpolation misses a simulated centre by more than 1 ps in any entry, the interval's four side midpoints are simulated and its midpoint joins the sigma table's own index on the axes whose sides miss, or both where both or neither do. An axis holds at most 16 points. The pass repeats until no centre misses or nothing can be added.
+
+## Monte Carlo method
+
+Each group starts from a 4 x 4 sigma grid taken from its nominal indices, ends included. The centre of every interval is then simulated with the same seeds for both output edges. Where interpolation misses any of the four entries of an edge (delay and transition, early and late) by more than 1 ps, the midpoints of the interval's four sides are simulated for that edge. The slew midpoint joins the slew axis where a side along slew misses its straight line by more than 1 ps, and the load midpoint the load axis where a side along load does. Where both or neither do, the miss comes from the twist of the surface and both join, as in `kelt char`. An axis holds at most 8 points. The pass repeats until no centre misses or the axes are full. The disable tables of sg13g2_ebufn_2 do not depend on the load, so their sides along load do not miss and their two load points stay. Sigma points need not be nominal grid points, so each sigma table carries its own indices.
+
+## The gate
+
+The gate simulates the points at one third of an interval in both axes that the unseen-point gate of `kelt char` uses, one of them in the last interval of both axes, with 200 Monte Carlo samples from the table's first seed, for every sample count. Every entry of the sigma tables interpolated there must lie within 2 ps of the direct run. A group that misses is left out of the written library and named on standard error and in the report with its measured error.
+
+The report splits each entry's error into parts that add up to it.
+
+| part | definition |
+|---|---|
+| interpolation | the table interpolated at the point less the method's own value there: the linear model on the direct run's first N draws for the sensitivity method, the first N samples of the direct run for Monte Carlo |
+| linearisation | the linear model on the direct run's first N draws less the Monte Carlo value of those N samples, for the sensitivity method |
+| sampling | the direct run's first N samples less all 200, zero at N = 200 |
+
+The sensitivity method's draws for the table come from the operating points, and its gate uses the draws that the direct run prints. The two must be the same for every seed, or the run stops. The histogram `OUT.gate.png` shows the errors of every gate entry of every group, in bins of 0.1 ps, with the bound of 2 ps on each side.
 
 ## kelt sigma
 
-    kelt sigma build/lib/mos_tt/kelt_mos_tt.lib --method mc --samples 200 --seed 1 -o build/lib/mos_tt/kelt_mos_tt_lvf.lib
+    kelt sigma build/lib/mos_tt/kelt_mos_tt.lib --method sensitivity --samples 200 --seed 1 -o build/lib/mos_tt/kelt_mos_tt_lvf.lib
 
 | option | meaning | default |
 |---|---|---|
 | `LIB` | library written by `kelt char`, whose opening comment names the corner | required |
-| `--method mc` | Monte Carlo; `sensitivity` is refused as not built yet | required |
+| `--method sensitivity` or `mc` | the linear model on the kit's own draws, or Monte Carlo | required |
 | `--samples N` | samples a point, from 50 to 200 | required |
 | `--seed S` | seed of the first sample; sample k uses S + k | required |
 | `-o, --output FILE` | Liberty file to write | required |
+| `--related-pin PIN` | only the timing groups from this input pin | every group |
+| `--screen-only` | screen every group's parameters, write only the report, for the sensitivity method | off |
 | `--build DIR` | folder for the cache and run folders | `build` |
 | `--jobs N` | ngspice workers | cores, bounded by free memory |
 
 | file | contents |
 |---|---|
 | `OUT` | the library as read, with `ocv_sigma` tables in every group that passed |
-| `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every written group and edge, the group (cell, pin, related_pin, timing_type, when), the point in ns and pF, the sigma of delay and of transition in ps and their sample correlation |
-| `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, the decks run and read from the cache, the ngspice CPU time a deck run and the largest resident size of one run, and for each group its sigma grid, its worst gate entry and its verdict, then every gate entry with the table value, the direct value, the error and the standard error |
+| `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every written group and edge, the group (cell, pin, related_pin, timing_type, when), the point in ns and pF, the sigma of delay and of transition in ps and their correlation, from the linear samples or the Monte Carlo samples |
+| `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, the decks run and read from the cache, the ngspice CPU time a deck run and the largest resident size of one run; for the sensitivity method each parameter's sigma, form, source and draws, and each group's screening, sigma grid and centres, and the transients of each stage; for each group its worst gate entry and verdict, then every gate entry with the table value, the direct value, the error, its parts, the standard error and the closed form |
+| `OUT` with `.gate.png` in place of `.lib` | the histogram of the gate errors |
 | `OUT` with `.draws.csv` in place of `.lib` | for every sample of the gate's direct runs, each transistor's drawn `delvto` in V, `factuo`, `l` and `w` in m |
 
-The written library gains a second opening comment, `Sigma added by kelt sigma --method mc --samples N --seed S`, from which `kelt playback` reads the table's seeds.
-
-Each group starts from a 4 x 4 sigma grid taken from its nominal indices, ends included. The centre of every interval is then simulated with the same seeds for both output edges. Where interpolation misses any of the four entries of an edge (delay and transition, early and late) by more than 1 ps, the midpoints of the interval's four sides are simulated for that edge. The slew midpoint joins the slew axis where a side along slew misses its straight line by more than 1 ps, and the load midpoint the load axis where a side along load does. Where both or neither do, the miss comes from the twist of the surface and both join, as in `kelt char`. An axis holds at most 8 points. The pass repeats until no centre misses or the axes are full. The disable tables of sg13g2_ebufn_2 do not depend on the load, so their sides along load do not miss and their two load points stay. Sigma points need not be nominal grid points, so each sigma table carries its own indices.
-
-The gate simulates, with the same seeds, the points at one third of an interval in both axes that the unseen-point gate of `kelt char` uses, one of them in the last interval of both axes. Every entry of the sigma tables interpolated there must lie within 2 ps of the direct run. A group that misses is left out of the written library and named on standard error and in the report with its measured error. Only tables built with 200 samples share the seeds that make the gate bound interpolation rather than sampling noise, so with fewer samples the gate's figures are printed with their standard errors, unjudged, and the written library says so in a further opening comment.
+The written library gains a second opening comment, `Sigma added by kelt sigma --method M --samples N --seed S`, from which `kelt playback` reads the table's seeds. With `--screen-only` only the report is written.
 
 | exit code | meaning |
 |---|---|
 | 0 | the library was written with sigma for every group that kelt sigma builds |
 | 1 | the library was written without the groups that missed the gate, which are named on standard error and in the report |
-| 1 | nothing was written: a sample count outside 50 to 200, an unknown or unbuilt method, a missing or garbled library, a library not written by `kelt char`, or a failed run |
+| 1 | nothing was written: a sample count outside 50 to 200, an unknown method, a missing or garbled library, a library not written by `kelt char`, a kit without the corner's mismatch section, a sigma that disagrees with its draws, no group from `--related-pin`, or a failed run |
 | 2 | a command-line error |
 
 A timing group of another type than combinational, three_state_enable or three_state_disable is named on standard error and in the report as not built. None of the eight cells has one.
