@@ -164,13 +164,16 @@ not built yet names the row of ``signoff/pending`` that holds it open.
        0.3 pF gave 59.5, 53.8 and 58.5 ps, so a gate against an independent
        run measures sampling noise.
      - high
-     - The sensitivity model will be judged on the direct runs' own draws,
-       and only Monte Carlo tables built with N = 200 are gated.
-     - Monte Carlo half: ``sigma::run::tests::gate_judges_only_full_sample_counts``,
-       and the direct runs write each transistor's drawn ``delvto``,
-       ``factuo``, ``l`` and ``w`` to ``.draws.csv``
-       (``sigma_mc::direct_runs_print_the_drawn_parameters``). The
-       sensitivity half stands as ``project:sigma-sensitivity``.
+     - The sensitivity model's linearisation is measured on the direct runs'
+       own draws and printed as a part of every gate figure. R21 and R22
+       replaced the gate itself, which now judges the table against the
+       direct run for both methods and every sample count.
+     - ``sigma::run::tests::linearisation_is_a_part_of_the_error``, and the
+       direct runs write each transistor's drawn ``delvto``, ``factuo``,
+       ``l`` and ``w`` to ``.draws.csv``
+       (``sigma_mc::direct_runs_print_the_drawn_parameters``).
+       ``make sigma-sensitivity`` prints the linearisation of every gate
+       entry of sg13g2_inv_1 in CI.
    * - R17
      - Yosys ``abc -liberty`` stops on a 4-bit adder with the six cells, which
        lack an inverter and a two-input NAND.
@@ -197,12 +200,18 @@ not built yet names the row of ``signoff/pending`` that holds it open.
        steps pmos ``ctl`` by 0.188 instead of 0.368, and a playback with the
        same steps cannot see it.
      - medium
-     - Each parameter sigma will be compared with ngspice's own draws, and the
-       files beside the library played back against independent runs.
-     - Local file: ``make sigma-gate`` runs ``kelt playback`` in CI against
-       200 samples of seeds 1001 to 1200, within three standard errors of
-       Fisher's z (``sigma::playback`` tests). The parameter sigmas and the
-       global file stand as ``project:sigma-sensitivity`` and
+     - Each local parameter sigma is compared with the standard deviation of
+       ngspice's own draws over 200 seeds, and a disagreement stops the run.
+       The files beside the library are played back against independent
+       runs.
+     - ``sigma::mismatch::tests::relative_form_and_its_draws`` shows a
+       relative sigma read as absolute failing the draws comparison, and
+       ``make sigma-sensitivity`` compares the eight sigmas of
+       sg13g2_inv_1 with their draws in CI. ``make sigma-gate`` and
+       ``make sigma-sensitivity`` run ``kelt playback`` on the Monte Carlo
+       and the sensitivity local files against 200 samples of seeds 1001 to
+       1200, within three standard errors of Fisher's z. The global
+       parameters and their file stand as ``project:sigma-sensitivity`` and
        ``project:global-playback``.
    * - R20
      - The full sigma library was built with no unseen-point check, so a
@@ -219,34 +228,48 @@ not built yet names the row of ``signoff/pending`` that holds it open.
        200-sample run gives 41.59 ps, and R16's gate on the run's own draws
        passes it.
      - high
-     - The sensitivity method will evaluate its linear model on ngspice's
-       draws for the table's seeds, and the gate will judge the table entry
-       against the direct run.
-     - Not built. Stands as ``project:sigma-sensitivity``.
+     - The sensitivity method evaluates its linear model on ngspice's draws
+       for the table's seeds, and the gate judges the table entry against the
+       direct run. The closed form is printed beside each entry.
+     - ``make sigma-sensitivity`` in CI. In the run named in
+       ``doc/report.md`` under Sensitivity, the closed form of the inv_1 fall
+       delay at 2.3 ns and 1.9 fF is 27.243 ps, where the table gives 29.364
+       and 29.847 ps (early and late) and the direct run 29.455 and
+       30.014 ps.
    * - R22
      - The first 100 seeds miss the 200-seed sigma of sg13g2_inv_1 by more
        than 2 ps in 43 of 432 fall-delay entries, and a library of fewer than
        200 samples is not judged.
      - high
-     - Every sample count will be judged against the direct 200-sample run,
-       and the report will split each figure into sampling and interpolation.
-     - Not built. Stands as ``project:sigma-sensitivity``, whose gate judges
-       both methods at every sample count.
+     - Every sample count is judged against the direct 200-sample run, and
+       the report splits each figure into sampling, interpolation and, for
+       the sensitivity method, linearisation.
+     - ``sigma::run::tests::gate_at_two_hundred_and_one_hundred_samples``.
+       The sensitivity LVF of sg13g2_inv_1 at 100 and at 50 samples (runs
+       named in ``doc/report.md`` under Sensitivity) left the group out,
+       with sampling parts of 3.036 and 2.343 ps in their worst entries.
    * - R23
      - Bilinear interpolation of direct sigma values of sg13g2_inv_1 at its
        144 grid points gives 8.53 ps for the fall transition at 2.0926 ns and
        0.22 pF against 6.75 ps direct, and the grid is already at 12 points.
      - medium
-     - Each nominal interval will be checked for sigma at its centre, and its
-       midpoint will join the sigma table's own index up to 16 points.
-     - Not built. Stands as ``project:sigma-sensitivity``.
+     - Each nominal interval is checked for sigma at its centre, and its
+       midpoint joins the sigma table's own index up to 16 points.
+     - ``sigma::sensitivity::tests::sigma_centre_estimate_just_below_and_above_a_quarter_of_the_gate``
+       and ``sigma::run::tests::refinement_bound_of_one_picosecond``. In CI
+       the sigma table of sg13g2_inv_1 grows from 12 x 12 to 14 x 15
+       points.
    * - R24
      - Screening keeps 21 of the 40 local parameters of sg13g2_a221oi_1 A1, so
        its groups cost about 46,700 transients.
      - medium
-     - ``make sigma`` will screen one group of each cell before its run and
-       record the cell's cost.
-     - Not built. Stands as ``project:sigma-sensitivity``.
+     - ``kelt sigma --screen-only`` screens every group before a cell's run
+       and records its cost.
+     - ``make screening`` (outside CI) screened the 23 groups of the eight
+       cells. sg13g2_a221oi_1 A1 keeps 25 of 40, 51 transients a point with
+       3 nominal runs of its side states, and its whole build took 26,438
+       transients (``doc/report.md``, Sensitivity).
+       ``sigma::sensitivity::tests`` cover the 0.2% and 1% rule.
    * - R25
      - A char rule that skips every centre whose second-difference estimate is
        below a quarter of the bound skips centres above half of the bound in

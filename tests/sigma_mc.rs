@@ -2,9 +2,9 @@ mod common;
 
 use std::fs;
 
-use common::{pdk_root, sample, scratch};
+use common::{sample, scratch};
 use kelt::char::arcs::Kind;
-use kelt::char::cell::{describe, subckt_transistors, Cell, KitFiles, Transistor};
+use kelt::char::cell::{subckt_transistors, Cell, Transistor};
 use kelt::char::corner;
 use kelt::char::engine::{policy_step, policy_stop};
 use kelt::char::measure::{Edge, Timing};
@@ -68,13 +68,7 @@ fn run(name: &str, seed: u64) -> (Vec<Vec<Timing>>, String) {
 
 // a kit cell as kelt reads it, with the transistors of its netlist
 fn kit_cell(name: &str) -> (Cell, Vec<Transistor>) {
-    let corner = corner::find("mos_tt").unwrap();
-    let files = KitFiles::new(&pdk_root().join("ihp-sg13g2"), corner.kit_liberty);
-    let kit_doc = kelt::liberty::read(&files.liberty).unwrap();
-    let kit = kelt::liberty::library(&kit_doc, "kit").unwrap();
-    let lef = fs::read_to_string(&files.lef).unwrap();
-    let netlist = fs::read_to_string(&files.netlist).unwrap();
-    let cell = describe(&kit, "kit", (&lef, "lef"), (&netlist, "netlist"), name).unwrap();
+    let (cell, netlist) = common::kit_cell(name);
     let transistors = subckt_transistors(&netlist, "netlist", name).unwrap();
     (cell, transistors)
 }

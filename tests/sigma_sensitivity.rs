@@ -2,9 +2,9 @@ mod common;
 
 use std::fs;
 
-use common::{pdk_root, sample, scratch};
+use common::{sample, scratch};
 use kelt::char::arcs::Kind;
-use kelt::char::cell::{describe, Cell, KitFiles};
+use kelt::char::cell::Cell;
 use kelt::char::corner;
 use kelt::char::engine::{policy_step, policy_stop};
 use kelt::char::measure::{Edge, Timing};
@@ -22,14 +22,7 @@ const PMOS_THRESHOLD: f64 = 0.0022 / 0.3815756805667783;
 const LENGTH: f64 = 2e-9;
 
 fn inverter() -> (Cell, String) {
-    let corner = corner::find("mos_tt").unwrap();
-    let files = KitFiles::new(&pdk_root().join("ihp-sg13g2"), corner.kit_liberty);
-    let kit_doc = kelt::liberty::read(&files.liberty).unwrap();
-    let kit = kelt::liberty::library(&kit_doc, "kit").unwrap();
-    let lef = fs::read_to_string(&files.lef).unwrap();
-    let netlist = fs::read_to_string(&files.netlist).unwrap();
-    let cell = describe(&kit, "kit", (&lef, "lef"), (&netlist, "netlist"), CELL).unwrap();
-    (cell, netlist)
+    common::kit_cell(CELL)
 }
 
 fn point(output_edge: Edge, change: Change) -> SamplePoint {

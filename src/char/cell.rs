@@ -99,26 +99,41 @@ pub struct Transistor {
 // whose parameters kelt prints.
 pub const TRANSISTOR_MODELS: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
 
-pub fn subckt_transistors(text: &str, file: &str, cell: &str) -> Result<Vec<Transistor>, String> {
-    let mut inside = false;
-    let mut found = false;
-    let mut transistors = Vec::new();
+// The lines of a cell's subckt from its .subckt line to its .ends, with their line numbers.
+pub fn subckt_lines<'a>(
+    text: &'a str,
+    file: &str,
+    cell: &str,
+) -> Result<Vec<(usize, &'a str)>, String> {
+    let mut lines = Vec::new();
     for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let first = words.first().copied().unwrap_or_default();
+        if lines.is_empty() {
+            if first.eq_ignore_ascii_case(".subckt") && words.get(1) == Some(&cell) {
+                lines.push((number + 1, line));
+            }
+            continue;
+        }
+        lines.push((number + 1, line));
+        if first.eq_ignore_ascii_case(".ends") {
+            return Ok(lines);
+        }
+    }
+    if lines.is_empty() {
+        Err(format!("{file}: no .subckt {cell}"))
+    } else {
+        Err(format!("{file}: .subckt {cell} has no .ends"))
+    }
+}
+
+pub fn subckt_transistors(text: &str, file: &str, cell: &str) -> Result<Vec<Transistor>, String> {
+    let mut transistors = Vec::new();
+    for (number, line) in subckt_lines(text, file, cell)? {
         let words: Vec<&str> = line.split_whitespace().collect();
         let Some(first) = words.first() else {
             continue;
         };
-        if first.eq_ignore_ascii_case(".subckt") {
-            inside = words.get(1) == Some(&cell);
-            found |= inside;
-            continue;
-        }
-        if !inside {
-            continue;
-        }
-        if first.eq_ignore_ascii_case(".ends") {
-            break;
-        }
         if !first.starts_with(['X', 'x']) {
             continue;
         }
@@ -127,20 +142,16 @@ pub fn subckt_transistors(text: &str, file: &str, cell: &str) -> Result<Vec<Tran
             .skip(1)
             .take_while(|word| !word.contains('='))
             .last()
-            .ok_or_else(|| format!("{file}:{}: instance without a model", number + 1))?;
+            .ok_or_else(|| format!("{file}:{number}: instance without a model"))?;
         if !TRANSISTOR_MODELS.contains(model) {
             return Err(format!(
-                "{file}:{}: {cell} calls {model}, which is not a transistor model kelt reads",
-                number + 1
+                "{file}:{number}: {cell} calls {model}, which is not a transistor model kelt reads"
             ));
         }
         transistors.push(Transistor {
             name: first.to_lowercase(),
             model: model.to_string(),
         });
-    }
-    if !found {
-        return Err(format!("{file}: no .subckt {cell}"));
     }
     if transistors.is_empty() {
         return Err(format!("{file}: {cell} has no transistor"));

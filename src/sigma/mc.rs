@@ -116,6 +116,32 @@ fn level_name(pin: &str, end: &str) -> String {
     format!("{end}_{}", pin.to_lowercase())
 }
 
+// A seed draws a mismatch sample from the corner's _mismatch section, and no seed is the
+// nominal corner.
+fn section(setup: &Setup, seed: Option<u64>) -> String {
+    match seed {
+        Some(_) => format!("{}_mismatch", setup.corner.section),
+        None => setup.corner.section.to_string(),
+    }
+}
+
+fn seed_option(seed: Option<u64>) -> String {
+    seed.map(|seed| format!(".option seed={seed}"))
+        .unwrap_or_default()
+}
+
+fn level_parameters(cell: &Cell) -> Vec<String> {
+    cell.inputs
+        .iter()
+        .flat_map(|pin| {
+            [
+                format!("{}=0", level_name(pin, "start")),
+                format!("{}=0", level_name(pin, "end")),
+            ]
+        })
+        .collect()
+}
+
 fn input_sources(cell: &Cell) -> Vec<String> {
     cell.inputs
         .iter()
@@ -322,16 +348,7 @@ pub fn sample_deck_with(
     if seed.is_some() {
         blocks.push_str(&draw_lines(draws));
     }
-    let parameters: Vec<String> = cell
-        .inputs
-        .iter()
-        .flat_map(|pin| {
-            [
-                format!("{}=0", level_name(pin, "start")),
-                format!("{}=0", level_name(pin, "end")),
-            ]
-        })
-        .collect();
+    let parameters = level_parameters(cell);
     let mut sources = input_sources(cell);
     let mut parameters = parameters;
     parameters.extend(shifts.iter().map(|name| format!("{name}=0")));
@@ -362,18 +379,8 @@ pub fn sample_deck_with(
                     (None, Devices::Copy { .. }) => "parameter steps".to_string(),
                 },
             ),
-            (
-                "section",
-                match seed {
-                    Some(_) => format!("{}_mismatch", setup.corner.section),
-                    None => setup.corner.section.to_string(),
-                },
-            ),
-            (
-                "seed_option",
-                seed.map(|seed| format!(".option seed={seed}"))
-                    .unwrap_or_default(),
-            ),
+            ("section", section(setup, seed)),
+            ("seed_option", seed_option(seed)),
             ("temperature", number(setup.corner.temperature)),
             ("vdd", number(vdd)),
             ("levels", parameters.join(" ")),
@@ -500,16 +507,7 @@ pub fn draws_deck(
             cell.name
         ));
     };
-    let levels: Vec<String> = cell
-        .inputs
-        .iter()
-        .flat_map(|pin| {
-            [
-                format!("{}=0", level_name(pin, "start")),
-                format!("{}=0", level_name(pin, "end")),
-            ]
-        })
-        .collect();
+    let levels = level_parameters(cell);
     deck::render(
         SAMPLE,
         &[
@@ -522,18 +520,8 @@ pub fn draws_deck(
                     None => "nominal parameters".to_string(),
                 },
             ),
-            (
-                "section",
-                match seed {
-                    Some(_) => format!("{}_mismatch", setup.corner.section),
-                    None => setup.corner.section.to_string(),
-                },
-            ),
-            (
-                "seed_option",
-                seed.map(|seed| format!(".option seed={seed}"))
-                    .unwrap_or_default(),
-            ),
+            ("section", section(setup, seed)),
+            ("seed_option", seed_option(seed)),
             ("temperature", number(setup.corner.temperature)),
             ("vdd", number(setup.corner.vdd)),
             ("levels", levels.join(" ")),

@@ -583,18 +583,103 @@ impl Runner<'_> {
         }
         Ok(())
     }
+}
 
-    fn grid_keys(&self, group: usize, slews: &[f64], loads: &[f64]) -> Vec<PointKey> {
-        let mut keys = Vec::new();
-        for edge in [Edge::Rise, Edge::Fall] {
-            for &slew in slews {
-                for &load in loads {
-                    keys.push(PointKey::new(group, edge, slew, load));
+// every point of a sigma grid, both edges
+pub(super) fn grid_keys(group: usize, slews: &[f64], loads: &[f64]) -> Vec<PointKey> {
+    let mut keys = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        for &slew in slews {
+            for &load in loads {
+                keys.push(PointKey::new(group, edge, slew, load));
+            }
+        }
+    }
+    keys
+}
+
+pub(super) fn centre_key(
+    group: usize,
+    edge: Edge,
+    slews: &[f64],
+    loads: &[f64],
+    i: usize,
+    j: usize,
+) -> PointKey {
+    PointKey::new(
+        group,
+        edge,
+        midpoint(slews[i], slews[i + 1]),
+        midpoint(loads[j], loads[j + 1]),
+    )
+}
+
+// an interval's corners: its slews and then its loads
+pub(super) type Corners = (f64, f64, f64, f64);
+type Sides = [(PointKey, PointKey, PointKey); 2];
+
+// The midpoint of each side of an interval with the two corners it lies between, the sides
+// along slew first and then those along load.
+fn side_keys(key: &PointKey, (s0, s1, l0, l1): Corners) -> (Sides, Sides) {
+    let (mid_slew, mid_load) = (midpoint(s0, s1), midpoint(l0, l1));
+    let at = |slew, load| PointKey::new(key.group, key.edge, slew, load);
+    (
+        [
+            (at(mid_slew, l0), at(s0, l0), at(s1, l0)),
+            (at(mid_slew, l1), at(s0, l1), at(s1, l1)),
+        ],
+        [
+            (at(s0, mid_load), at(s0, l0), at(s0, l1)),
+            (at(s1, mid_load), at(s1, l0), at(s1, l1)),
+        ],
+    )
+}
+
+pub(super) fn side_midpoints(missed: &[(PointKey, Corners)]) -> Vec<PointKey> {
+    let mut keys = Vec::new();
+    for (key, corners) in missed {
+        let (slew_sides, load_sides) = side_keys(key, *corners);
+        keys.extend(slew_sides.iter().chain(&load_sides).map(|side| side.0));
+    }
+    keys
+}
+
+// Splits each missed interval along the axis whose side midpoints miss their straight line by
+// more than REFINE_BOUND, or along both where both or neither do, while the axis holds fewer
+// than most points. Returns whether an axis grew.
+pub(super) fn split(
+    axes: &mut [(Vec<f64>, Vec<f64>)],
+    entries: &BTreeMap<PointKey, Measured>,
+    missed: &[(PointKey, Corners)],
+    most: usize,
+) -> bool {
+    let side_misses = |sides: &Sides| {
+        sides.iter().any(|(middle, low, high)| {
+            let (low, high) = (entries_of(&entries[low]), entries_of(&entries[high]));
+            let model: Vec<f64> = (0..4).map(|k| (low[k] + high[k]) / 2.0).collect();
+            misses(&model, &entries_of(&entries[middle]))
+        })
+    };
+    let mut grown = false;
+    for (key, corners) in missed {
+        let (slew_sides, load_sides) = side_keys(key, *corners);
+        let choice = choose_axes(side_misses(&slew_sides), side_misses(&load_sides));
+        let (s0, s1, l0, l1) = *corners;
+        let (slews, loads) = &mut axes[key.group];
+        for (axis, value) in [
+            (slews, choice.slew.then(|| midpoint(s0, s1))),
+            (loads, choice.load.then(|| midpoint(l0, l1))),
+        ] {
+            if let Some(value) = value {
+                if axis.len() < most && !axis.contains(&value) {
+                    axis.push(value);
+                    axis.sort_by(f64::total_cmp);
+                    grown = true;
                 }
             }
         }
-        keys
     }
+    grown
 }
 
 // the four sigma entries of a point: delay and transition, early and late
@@ -618,20 +703,33 @@ pub(super) fn interpolate(
 ) -> Result<[f64; 4], String> {
     let mut result = [0.0; 4];
     for (entry, value) in result.iter_mut().enumerate() {
-        let mut values = Vec::with_capacity(slews.len());
-        for &s in slews {
-            let mut row = Vec::with_capacity(loads.len());
-            for &l in loads {
-                let measured = entries
-                    .get(&PointKey::new(group, edge, s, l))
-                    .ok_or_else(|| format!("no sigma at {s:e} s and {l:e} F"))?;
-                row.push(entries_of(measured)[entry]);
-            }
-            values.push(row);
-        }
+        let values = entry_table(entries, group, edge, slews, loads, entry)?;
         *value = lookup(slews, loads, &values, slew, load);
     }
     Ok(result)
+}
+
+// one of the four entries of a group and edge on a sigma grid
+pub(super) fn entry_table(
+    entries: &BTreeMap<PointKey, Measured>,
+    group: usize,
+    edge: Edge,
+    slews: &[f64],
+    loads: &[f64],
+    entry: usize,
+) -> Result<Vec<Vec<f64>>, String> {
+    let mut values = Vec::with_capacity(slews.len());
+    for &s in slews {
+        let mut row = Vec::with_capacity(loads.len());
+        for &l in loads {
+            let measured = entries
+                .get(&PointKey::new(group, edge, s, l))
+                .ok_or_else(|| format!("no sigma at {s:e} s and {l:e} F"))?;
+            row.push(entries_of(measured)[entry]);
+        }
+        values.push(row);
+    }
+    Ok(values)
 }
 
 const ENTRY_NAMES: [&str; 4] = [
@@ -935,28 +1033,15 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                 for edge in [Edge::Rise, Edge::Fall] {
                     let (delay_kind, transition_kind) = kinds(edge);
                     for (kind, pick) in [(delay_kind, 0usize), (transition_kind, 2usize)] {
-                        let grid = |side: usize| -> Vec<Vec<f64>> {
-                            slews
-                                .iter()
-                                .map(|&s| {
-                                    loads
-                                        .iter()
-                                        .map(|&l| {
-                                            entries_of(
-                                                &table_entries
-                                                    [&PointKey::new(position, edge, s, l)],
-                                            )[pick + side]
-                                        })
-                                        .collect()
-                                })
-                                .collect()
+                        let grid = |side: usize| {
+                            entry_table(table_entries, position, edge, slews, loads, pick + side)
                         };
                         tables.push(SigmaTable {
                             kind: kind.to_string(),
                             index_1: slews.clone(),
                             index_2: loads.clone(),
-                            early: grid(0),
-                            late: grid(1),
+                            early: grid(0)?,
+                            late: grid(1)?,
                         });
                     }
                     for &s in slews {
@@ -1072,7 +1157,7 @@ fn mc_axes(runner: &mut Runner) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
     loop {
         let mut keys = Vec::new();
         for (position, (slews, loads)) in axes.iter().enumerate() {
-            keys.extend(runner.grid_keys(position, slews, loads));
+            keys.extend(grid_keys(position, slews, loads));
         }
         runner.measure(&keys, &[])?;
 
@@ -1082,12 +1167,7 @@ fn mc_axes(runner: &mut Runner) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
             for i in 0..slews.len() - 1 {
                 for j in 0..loads.len() - 1 {
                     for edge in [Edge::Rise, Edge::Fall] {
-                        let key = PointKey::new(
-                            position,
-                            edge,
-                            midpoint(slews[i], slews[i + 1]),
-                            midpoint(loads[j], loads[j + 1]),
-                        );
+                        let key = centre_key(position, edge, slews, loads, i, j);
                         if !checked.contains(&key) {
                             centres.push(key);
                         }
@@ -1123,64 +1203,13 @@ fn mc_axes(runner: &mut Runner) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
             }
         }
 
-        // split the axis whose edge midpoints miss, or both where both or neither do
-        let edge_keys = |key: &PointKey, (s0, s1, l0, l1): (f64, f64, f64, f64)| {
-            let (mid_slew, mid_load) = (midpoint(s0, s1), midpoint(l0, l1));
-            let at = |slew, load| PointKey::new(key.group, key.edge, slew, load);
-            (
-                [
-                    (at(mid_slew, l0), at(s0, l0), at(s1, l0)),
-                    (at(mid_slew, l1), at(s0, l1), at(s1, l1)),
-                ],
-                [
-                    (at(s0, mid_load), at(s0, l0), at(s0, l1)),
-                    (at(s1, mid_load), at(s1, l0), at(s1, l1)),
-                ],
-            )
-        };
         // a group whose axes are both full cannot grow, so its sides are not simulated
         missed.retain(|(key, _)| {
             let (slews, loads) = &axes[key.group];
             slews.len() < MOST_POINTS || loads.len() < MOST_POINTS
         });
-        let mut wanted = Vec::new();
-        for (key, corners) in &missed {
-            let (slew_edges, load_edges) = edge_keys(key, *corners);
-            wanted.extend(slew_edges.iter().chain(&load_edges).map(|edge| edge.0));
-        }
-        runner.measure(&wanted, &[])?;
-        let mut additions: Vec<(usize, Option<f64>, Option<f64>)> = Vec::new();
-        for (key, corners) in &missed {
-            let (slew_edges, load_edges) = edge_keys(key, *corners);
-            let edge_misses = |edges: &[(PointKey, PointKey, PointKey); 2]| {
-                edges.iter().any(|(middle, low, high)| {
-                    let entries = |key: &PointKey| entries_of(&runner.measured[key]);
-                    let (low, high) = (entries(low), entries(high));
-                    let model: Vec<f64> = (0..4).map(|k| (low[k] + high[k]) / 2.0).collect();
-                    misses(&model, &entries(middle))
-                })
-            };
-            let choice = choose_axes(edge_misses(&slew_edges), edge_misses(&load_edges));
-            let (s0, s1, l0, l1) = *corners;
-            additions.push((
-                key.group,
-                choice.slew.then(|| midpoint(s0, s1)),
-                choice.load.then(|| midpoint(l0, l1)),
-            ));
-        }
-        let mut grown = false;
-        for (group, slew, load) in additions {
-            let (slews, loads) = &mut axes[group];
-            for (axis, value) in [(slews, slew), (loads, load)] {
-                if let Some(value) = value {
-                    if axis.len() < MOST_POINTS && !axis.contains(&value) {
-                        axis.push(value);
-                        axis.sort_by(f64::total_cmp);
-                        grown = true;
-                    }
-                }
-            }
-        }
+        runner.measure(&side_midpoints(&missed), &[])?;
+        let grown = split(&mut axes, &runner.measured, &missed, MOST_POINTS);
         if !grown {
             break;
         }

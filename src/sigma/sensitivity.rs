@@ -2,10 +2,13 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use super::mc::{self, shift_name, Alter, Change, Devices, DRAWN_PARAMETERS};
 use super::mismatch::{compare_draws, instance_parameters, DrawCheck, Form, Mismatch, Sigma};
-use super::run::{entries_of, group_label, interpolate, misses, Group, Measured, PointKey, Runner};
+use super::run::{
+    centre_key, entries_of, entry_table, grid_keys, group_label, interpolate, misses,
+    side_midpoints, split, Group, Measured, PointKey, Runner,
+};
 use super::stats::{correlation, spread};
-use crate::char::cell::{Transistor, TRANSISTOR_MODELS};
-use crate::char::grid::{centre_error_estimate, choose_axes, midpoint};
+use crate::char::cell::{subckt_lines, Transistor, TRANSISTOR_MODELS};
+use crate::char::grid::centre_error_estimate;
 use crate::char::measure::{Edge, Timing};
 
 // A parameter is left out where its share of every screened entry's variance is below this,
@@ -66,41 +69,20 @@ pub struct Stepped {
 }
 
 pub fn stepped_subckt(text: &str, file: &str, cell: &str) -> Result<Stepped, String> {
-    let mut inside = false;
-    let mut found = false;
     let mut subckt = String::new();
     let mut shifts = Vec::new();
     let mut transistors = Vec::new();
     let mut nets = BTreeSet::new();
-    for (number, line) in text.lines().enumerate() {
+    for (number, line) in subckt_lines(text, file, cell)? {
         let words: Vec<&str> = line.split_whitespace().collect();
-        let Some(first) = words.first() else {
-            continue;
-        };
-        if first.eq_ignore_ascii_case(".subckt") {
-            inside = words.get(1) == Some(&cell);
-            if inside {
-                found = true;
-                subckt.push_str(line.trim_end());
-                subckt.push('\n');
-                nets.extend(words.iter().skip(2).map(|word| word.to_lowercase()));
-            }
-            continue;
-        }
-        if !inside {
-            continue;
-        }
-        if first.eq_ignore_ascii_case(".ends") {
-            subckt.push_str(line.trim_end());
-            subckt.push('\n');
-            inside = false;
-            continue;
-        }
+        let first = words.first().copied().unwrap_or_default();
         if first.starts_with('+') {
             return Err(format!(
-                "{file}:{}: {cell} has a continued line, which the copy does not take",
-                number + 1
+                "{file}:{number}: {cell} has a continued line, which the copy does not take"
             ));
+        }
+        if first.eq_ignore_ascii_case(".subckt") {
+            nets.extend(words.iter().skip(2).map(|word| word.to_lowercase()));
         }
         if !first.starts_with(['X', 'x']) {
             subckt.push_str(line.trim_end());
@@ -112,14 +94,12 @@ pub fn stepped_subckt(text: &str, file: &str, cell: &str) -> Result<Stepped, Str
             .position(|word| TRANSISTOR_MODELS.contains(word))
             .ok_or_else(|| {
                 format!(
-                    "{file}:{}: {cell} calls a subckt that is not a transistor model kelt reads",
-                    number + 1
+                    "{file}:{number}: {cell} calls a subckt that is not a transistor model kelt reads"
                 )
             })?;
         if model_position != 5 {
             return Err(format!(
-                "{file}:{}: a transistor needs drain, gate, source and bulk before its model",
-                number + 1
+                "{file}:{number}: a transistor needs drain, gate, source and bulk before its model"
             ));
         }
         let name = first.to_lowercase();
@@ -140,7 +120,7 @@ pub fn stepped_subckt(text: &str, file: &str, cell: &str) -> Result<Stepped, Str
         subckt.push_str(&source);
         subckt.push('\n');
         let parameters =
-            instance_parameters(line).map_err(|error| format!("{file}:{}: {error}", number + 1))?;
+            instance_parameters(line).map_err(|error| format!("{file}:{number}: {error}"))?;
         shifts.push(shift);
         transistors.push((
             Transistor {
@@ -149,9 +129,6 @@ pub fn stepped_subckt(text: &str, file: &str, cell: &str) -> Result<Stepped, Str
             },
             parameters,
         ));
-    }
-    if !found {
-        return Err(format!("{file}: no .subckt {cell}"));
     }
     if transistors.is_empty() {
         return Err(format!("{file}: {cell} has no transistor"));
@@ -532,6 +509,32 @@ pub fn screening_keys(group: usize, slews: &[f64], loads: &[f64]) -> Vec<PointKe
     keys
 }
 
+// The direct run must print the draws that the operating points gave for each seed, to the
+// digits that ngspice prints.
+pub fn same_draws(direct: &[Vec<f64>], operating: &[Vec<f64>], seed: u64) -> Result<(), String> {
+    if direct.len() < operating.len() {
+        return Err(format!(
+            "the direct run printed {} samples' draws, not {}",
+            direct.len(),
+            operating.len()
+        ));
+    }
+    for (k, (printed, drawn)) in direct.iter().zip(operating).enumerate() {
+        let same = printed.len() == drawn.len()
+            && printed
+                .iter()
+                .zip(drawn)
+                .all(|(a, b)| (a - b).abs() <= 1e-6 * a.abs().max(b.abs()));
+        if !same {
+            return Err(format!(
+                "the direct run's draws of seed {} differ from those of its operating point",
+                seed + k as u64
+            ));
+        }
+    }
+    Ok(())
+}
+
 // deviations of each sample's draws from the nominal values
 pub fn deviations(draws: &[Vec<f64>], nominal: &[f64]) -> Result<Vec<Vec<f64>>, String> {
     draws
@@ -663,21 +666,15 @@ impl Model {
         self.fill(keys)
     }
 
-    fn tables(&self, group: usize, edge: Edge, slews: &[f64], loads: &[f64]) -> Vec<Vec<Vec<f64>>> {
+    fn tables(
+        &self,
+        group: usize,
+        edge: Edge,
+        slews: &[f64],
+        loads: &[f64],
+    ) -> Result<Vec<Vec<Vec<f64>>>, String> {
         (0..4)
-            .map(|entry| {
-                slews
-                    .iter()
-                    .map(|&s| {
-                        loads
-                            .iter()
-                            .map(|&l| {
-                                entries_of(&self.entries[&PointKey::new(group, edge, s, l)])[entry]
-                            })
-                            .collect()
-                    })
-                    .collect()
-            })
+            .map(|entry| entry_table(&self.entries, group, edge, slews, loads, entry))
             .collect()
     }
 
@@ -698,28 +695,17 @@ impl Model {
         loop {
             let mut keys = Vec::new();
             for (position, (slews, loads)) in axes.iter().enumerate() {
-                for edge in [Edge::Rise, Edge::Fall] {
-                    for &slew in slews {
-                        for &load in loads {
-                            keys.push(PointKey::new(position, edge, slew, load));
-                        }
-                    }
-                }
+                keys.extend(grid_keys(position, slews, loads));
             }
             self.measure(runner, &keys)?;
 
             let mut centres = Vec::new();
             for (position, (slews, loads)) in axes.iter().enumerate() {
                 for edge in [Edge::Rise, Edge::Fall] {
-                    let tables = self.tables(position, edge, slews, loads);
+                    let tables = self.tables(position, edge, slews, loads)?;
                     for i in 0..slews.len() - 1 {
                         for j in 0..loads.len() - 1 {
-                            let key = PointKey::new(
-                                position,
-                                edge,
-                                midpoint(slews[i], slews[i + 1]),
-                                midpoint(loads[j], loads[j + 1]),
-                            );
+                            let key = centre_key(position, edge, slews, loads, i, j);
                             if !simulated.contains(&key)
                                 && centre_wanted(slews, loads, &tables, i, j)
                             {
@@ -756,55 +742,9 @@ impl Model {
                     missed.push((*key, *corners));
                 }
             }
-            let sides = |key: &PointKey, (s0, s1, l0, l1): (f64, f64, f64, f64)| {
-                let (mid_slew, mid_load) = (midpoint(s0, s1), midpoint(l0, l1));
-                let at = |slew, load| PointKey::new(key.group, key.edge, slew, load);
-                (
-                    [
-                        (at(mid_slew, l0), at(s0, l0), at(s1, l0)),
-                        (at(mid_slew, l1), at(s0, l1), at(s1, l1)),
-                    ],
-                    [
-                        (at(s0, mid_load), at(s0, l0), at(s0, l1)),
-                        (at(s1, mid_load), at(s1, l0), at(s1, l1)),
-                    ],
-                )
-            };
-            let mut wanted = Vec::new();
-            for (key, corners) in &missed {
-                let (slew_sides, load_sides) = sides(key, *corners);
-                wanted.extend(slew_sides.iter().chain(&load_sides).map(|side| side.0));
-            }
+            let wanted = side_midpoints(&missed);
             self.measure(runner, &wanted)?;
-            let mut grown = false;
-            for (key, corners) in &missed {
-                let (slew_sides, load_sides) = sides(key, *corners);
-                let side_misses = |sides: &[(PointKey, PointKey, PointKey); 2]| {
-                    sides.iter().any(|(middle, low, high)| {
-                        let (low, high) = (
-                            entries_of(&self.entries[low]),
-                            entries_of(&self.entries[high]),
-                        );
-                        let model: Vec<f64> = (0..4).map(|k| (low[k] + high[k]) / 2.0).collect();
-                        misses(&model, &entries_of(&self.entries[middle]))
-                    })
-                };
-                let choice = choose_axes(side_misses(&slew_sides), side_misses(&load_sides));
-                let (s0, s1, l0, l1) = *corners;
-                let (slews, loads) = &mut axes[key.group];
-                for (axis, value) in [
-                    (slews, choice.slew.then(|| midpoint(s0, s1))),
-                    (loads, choice.load.then(|| midpoint(l0, l1))),
-                ] {
-                    if let Some(value) = value {
-                        if axis.len() < MOST_SIGMA_POINTS && !axis.contains(&value) {
-                            axis.push(value);
-                            axis.sort_by(f64::total_cmp);
-                            grown = true;
-                        }
-                    }
-                }
-            }
+            let grown = split(&mut axes, &self.entries, &missed, MOST_SIGMA_POINTS);
             if !grown {
                 break;
             }
@@ -815,13 +755,7 @@ impl Model {
             for edge in [Edge::Rise, Edge::Fall] {
                 for i in 0..slews.len() - 1 {
                     for j in 0..loads.len() - 1 {
-                        let key = PointKey::new(
-                            position,
-                            edge,
-                            midpoint(slews[i], slews[i + 1]),
-                            midpoint(loads[j], loads[j + 1]),
-                        );
-                        if simulated.contains(&key) {
+                        if simulated.contains(&centre_key(position, edge, slews, loads, i, j)) {
                             counts.0 += 1;
                         } else {
                             counts.1 += 1;
@@ -842,26 +776,8 @@ impl Model {
         let start = self.steps.transients;
         let cell = &runner.cell.name;
         self.steps.measure(runner, keys, &self.kept)?;
-        if runner.draws.len() < self.draws.len() {
-            return Err(format!(
-                "{cell}: the direct run printed {} samples' draws, not {}",
-                runner.draws.len(),
-                self.draws.len()
-            ));
-        }
-        for (k, (direct, drawn)) in runner.draws.iter().zip(&self.draws).enumerate() {
-            let same = direct.len() == drawn.len()
-                && direct
-                    .iter()
-                    .zip(drawn)
-                    .all(|(a, b)| (a - b).abs() <= 1e-6 * a.abs().max(b.abs()));
-            if !same {
-                return Err(format!(
-                    "{cell}: the direct run's draws of seed {} differ from those of its operating point",
-                    runner.seed + k as u64
-                ));
-            }
-        }
+        same_draws(&runner.draws, &self.draws, runner.seed)
+            .map_err(|error| format!("{cell}: {error}"))?;
         let direct = deviations(&runner.draws[..self.deviations.len()], &self.nominal)?;
         for key in keys {
             let kept = &self.kept[key.group];
@@ -1111,6 +1027,22 @@ mod tests {
             1,
             1
         ));
+    }
+
+    #[test]
+    fn direct_draws_must_be_the_operating_points() {
+        let operating = vec![vec![0.01, 1.3e-7], vec![-0.02, 1.29e-7]];
+        assert!(same_draws(&operating, &operating, 1).is_ok());
+        let mut moved = operating.clone();
+        moved[1][1] = 1.2901e-7;
+        assert!(same_draws(&moved, &operating, 1)
+            .unwrap_err()
+            .contains("seed 2"));
+        assert!(same_draws(&operating[..1], &operating, 1)
+            .unwrap_err()
+            .contains("1 samples' draws, not 2"));
+        let short = vec![vec![0.01], vec![-0.02, 1.29e-7]];
+        assert!(same_draws(&short, &operating, 1).is_err());
     }
 
     #[test]

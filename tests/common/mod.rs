@@ -70,6 +70,19 @@ pub fn ngspice_with(deck: &str, values: &[(&str, f64)]) -> BTreeMap<String, f64>
     values
 }
 
+// a kit cell as kelt reads it at mos_tt, with the text of the kit netlist
+pub fn kit_cell(name: &str) -> (kelt::char::cell::Cell, String) {
+    let corner = kelt::char::corner::find("mos_tt").unwrap();
+    let files = kelt::char::cell::KitFiles::new(&pdk_root().join("ihp-sg13g2"), corner.kit_liberty);
+    let kit_doc = kelt::liberty::read(&files.liberty).unwrap();
+    let kit = kelt::liberty::library(&kit_doc, "kit").unwrap();
+    let lef = fs::read_to_string(&files.lef).unwrap();
+    let netlist = fs::read_to_string(&files.netlist).unwrap();
+    let cell = kelt::char::cell::describe(&kit, "kit", (&lef, "lef"), (&netlist, "netlist"), name)
+        .unwrap();
+    (cell, netlist)
+}
+
 pub fn sample() -> kelt::liberty::view::Library {
     let path = root().join("samples/kelt_mos_tt.lib");
     let document = kelt::liberty::read(&path).unwrap_or_else(|error| panic!("{error}"));

@@ -190,7 +190,82 @@ The correlation of delay and transition at the corners of the A to X and A to Z 
 | sg13g2_ebufn_2 A | rise | 0.775 | 0.999 | 0.776 | 0.708 |
 | sg13g2_ebufn_2 A | fall | 0.931 | 0.998 | -0.431 | 0.713 |
 
-The lightest and heaviest loads are 1 fF and 2.4 pF for sg13g2_buf_8, and 6.7 fF and 605.7 fF of net for sg13g2_ebufn_2. The full library of `make sigma` has not been built. A run on sg13g2_inv_1 and sg13g2_nand2_1, described in the sigma manual under Full library, took 162,400 transients for their three groups, on sigma grids of 7 and 8 points an axis. At the counts of these runs the 23 groups need between 0.5 and 1.1 million transients, 25 to 55 core-hours at the char run's 0.181 s of CPU time a transient.
+The lightest and heaviest loads are 1 fF and 2.4 pF for sg13g2_buf_8, and 6.7 fF and 605.7 fF of net for sg13g2_ebufn_2. The full library of `make sigma` has not been built. A Monte Carlo run on sg13g2_inv_1 and sg13g2_nand2_1 with the code of commit 4480143 on six workers, with its decks read from the cache of an interrupted run of the same decks, took 162,400 transients for their three groups, on sigma grids of 8 x 8, 8 x 8 and 7 x 8 points. Its worst gate entries were 8.377 ps in the table against 6.559 ps direct (standard error 0.523 ps) for inv_1 fall transition late at 2.1963 ns and 0.2216 pF, and 18.683 against 17.836 ps (1.420 ps) for nand2_1 A fall delay late at 0.9519 ns and 84.4 fF. At the counts of these Monte Carlo runs the 23 groups need between 0.5 and 1.1 million transients, 25 to 55 core-hours at the char run's 0.181 s of CPU time a transient.
+
+## Sensitivity
+
+The sensitivity LVF of sg13g2_inv_1 A to Y comes from `make sigma-sensitivity` in the CI run named under CI steps, with 200 samples from seed 1, and its figures are read from that run's `build/sigma/kelt_mos_tt_inv_1_lvf.sigma.txt`. The library is byte for byte the committed sample. The sg13g2_a221oi_1 A1 figures come from `kelt sigma build/a221oi/kelt_mos_tt_a221oi_1.lib --method sensitivity --samples 200 --seed 1 --related-pin A1` on the sg13g2_a221oi_1 subset of the committed sample, the command of `make sensitivity-a221oi`, run on commit cf20a57 with six workers. Its gate histogram is `doc/sensitivity_a221oi_1_a1.gate.png`, as that run wrote it, and the inv_1 histogram is `samples/kelt_mos_tt_inv_1_lvf.gate.png`.
+
+| figure | sg13g2_inv_1 A | sg13g2_a221oi_1 A1 |
+|---|---|---|
+| parameters kept | 8 of 8 | 25 of 40 |
+| transients a point | 17 | 51, and 3 nominal runs of the side states |
+| nominal grid | 12 x 12 | 11 x 9 |
+| sigma grid | 14 x 15 | 14 x 12 |
+| midpoints added, slew and load | 2 and 3 | 3 and 3 |
+| centres simulated and skipped, each edge counted apart | 69 and 295 | 68 and 218 |
+| transients of screening, sigma grid and centres, gate points | 170, 8,704, 170 | 810, 21,777, 510 |
+| transients in all, with the direct runs and nominal side-state runs | {INV_TRANSIENTS} | 26,438 |
+| wall time | {INV_TIME} on two cores | 9.6 minutes on six workers, 41.7 minutes of CPU time |
+| worst gate entry | fall transition early at 2.3 ns, 0.26 pF | fall delay early at 2.3 ns, 0.26 pF |
+| its table and direct run | 9.309 and 8.713 ps | 46.659 and 46.110 ps |
+| its error, interpolation and linearisation | 0.596, 0.365 and 0.231 ps | 0.548, 0.286 and 0.263 ps |
+| standard error of the direct run | 0.629 ps | 3.604 ps |
+| verdict | pass | pass |
+
+Each of the eight parameter sigmas of sg13g2_inv_1 agreed with its draws over seeds 1 to 200, at ratios from 0.971 to 1.106. The nmos `delvto` draws have 1.106 times the kit's sigma, as the plan found. In sg13g2_a221oi_1 the `delvto` of its first transistor has the same ratio, 1.106, and the 40 ratios lie from 0.888 to 1.155.
+
+The closed form with the kit's sigmas lies up to 4.6 ps below the direct run, where the linear model on the draws of the same seeds lies within 0.35 ps. The figures below are the delay entries of the falling output at the gate points, in ps, with the draws-based value the linear model on the direct run's draws.
+
+| cell | point | closed form | draws-based early, late | direct run early, late |
+|---|---|---|---|---|
+| sg13g2_inv_1 | 0.0251 ns, 1.9 fF | 0.496 | 0.548, 0.545 | 0.546, 0.552 |
+| sg13g2_inv_1 | 0.537 ns, 56.2 fF | 9.653 | 10.727, 10.702 | 10.732, 10.712 |
+| sg13g2_inv_1 | 0.0251 ns, 260 fF | 18.466 | 20.251, 20.076 | 19.938, 20.320 |
+| sg13g2_inv_1 | 2.3 ns, 1.9 fF | 27.243 | 29.456, 29.945 | 29.455, 30.014 |
+| sg13g2_inv_1 | 2.3 ns, 260 fF | 41.296 | 45.897, 45.778 | 45.901, 45.808 |
+| sg13g2_a221oi_1 A1 | 0.0316 ns, 2.9 fF | 1.741 | 1.761, 1.754 | 1.753, 1.778 |
+| sg13g2_a221oi_1 A1 | 0.537 ns, 79.2 fF | 13.331 | 13.678, 13.597 | 13.590, 13.702 |
+| sg13g2_a221oi_1 A1 | 0.0316 ns, 260 fF | 28.696 | 28.831, 28.407 | 28.592, 28.704 |
+| sg13g2_a221oi_1 A1 | 2.3 ns, 2.9 fF | 31.231 | 33.075, 32.998 | 32.978, 33.046 |
+| sg13g2_a221oi_1 A1 | 2.3 ns, 260 fF | 44.843 | 46.373, 46.071 | 46.110, 46.350 |
+
+With fewer samples the gate judges the sampling error too. Runs of sg13g2_inv_1 on commit 033cf52 at 100 and at 50 samples from seed 1, with their step decks and direct runs read from the cache of the 200-sample run, left the group out.
+
+| samples | sigma grid | worst gate entry | error | sampling | interpolation | linearisation |
+|---|---|---|---|---|---|---|
+| 200 | 14 x 15 | fall transition early at 2.3 ns, 0.26 pF | 0.596 ps | 0 | 0.365 ps | 0.231 ps |
+| 100 | 14 x 15 | fall delay early at 2.3 ns, 0.26 pF | 3.024 ps | 3.036 ps | -0.028 ps | 0.016 ps |
+| 50 | 13 x 14 | rise delay late at 2.0926 ns, 1.9 fF | 2.398 ps | 2.343 ps | 0.092 ps | -0.036 ps |
+
+`make screening` on commit 033cf52 with six workers screened every group of the eight cells, with its step decks read from the cache of an earlier run of the same decks that took 8.3 minutes and 40.5 minutes of CPU time. The nominal grid's transients are its points, both edges, times the transients a point, before centres, midpoints and gate points. On inv_1 and a221oi_1 A1 the whole build took 2.3 and 2.5 times those.
+
+| group | nominal grid | parameters kept | transients a point | nominal grid's transients |
+|---|---|---|---|---|
+| sg13g2_a221oi_1/Y from A1 | 11 x 9 | 25 of 40 | 51, and 3 nominal runs of the side states | 10,692 |
+| sg13g2_a221oi_1/Y from A2 | 10 x 9 | 25 of 40 | 51, and 3 nominal runs of the side states | 9,720 |
+| sg13g2_a221oi_1/Y from B1 | 10 x 10 | 24 of 40 | 49, and 3 nominal runs of the side states | 10,400 |
+| sg13g2_a221oi_1/Y from B2 | 11 x 10 | 24 of 40 | 49, and 3 nominal runs of the side states | 11,440 |
+| sg13g2_a221oi_1/Y from C1 | 12 x 12 | 26 of 40 | 53, and 9 nominal runs of the side states | 17,856 |
+| sg13g2_buf_8/X from A | 10 x 10 | 15 of 16 | 31 | 6,200 |
+| sg13g2_ebufn_2/Z from A | 9 x 10 | 24 of 32 | 49 | 8,820 |
+| sg13g2_ebufn_2/Z from TE_B three_state_enable | 14 x 16 | 31 of 32 | 63 | 28,224 |
+| sg13g2_ebufn_2/Z from TE_B three_state_disable | 13 x 2 | 24 of 32 | 49 | 2,548 |
+| sg13g2_inv_1/Y from A | 12 x 12 | 8 of 8 | 17 | 4,896 |
+| sg13g2_mux2_2/X from S when !A0&A1 | 10 x 10 | 24 of 48 | 49 | 9,800 |
+| sg13g2_mux2_2/X from S when A0&!A1 | 7 x 9 | 32 of 48 | 65 | 8,190 |
+| sg13g2_mux2_2/X from A0 | 10 x 11 | 28 of 48 | 57, and 2 nominal runs of the side states | 12,980 |
+| sg13g2_mux2_2/X from A1 | 9 x 11 | 28 of 48 | 57, and 2 nominal runs of the side states | 11,682 |
+| sg13g2_nand2_1/Y from A | 12 x 12 | 12 of 16 | 25 | 7,200 |
+| sg13g2_nand2_1/Y from B | 12 x 12 | 12 of 16 | 25 | 7,200 |
+| sg13g2_nand3b_1/Y from A_N | 9 x 9 | 24 of 32 | 49 | 7,938 |
+| sg13g2_nand3b_1/Y from B | 12 x 12 | 17 of 32 | 35 | 10,080 |
+| sg13g2_nand3b_1/Y from C | 12 x 12 | 17 of 32 | 35 | 10,080 |
+| sg13g2_xnor2_1/Y from A when B | 9 x 10 | 24 of 40 | 49 | 8,820 |
+| sg13g2_xnor2_1/Y from A when !B | 11 x 10 | 17 of 40 | 35 | 7,700 |
+| sg13g2_xnor2_1/Y from B when A | 9 x 9 | 26 of 40 | 53 | 8,586 |
+| sg13g2_xnor2_1/Y from B when !A | 10 x 11 | 17 of 40 | 35 | 7,700 |
+| all 23 groups | | | | 228,752 |
 
 ## Timed paths
 

@@ -107,21 +107,17 @@ The factor of two makes early and late equal to sigma for a Gaussian, and early 
 
 ## In CI
 
-`make sigma-gate` takes the sg13g2_buf_8 subset of the library that CI has just written, builds its LVF afresh with 200 samples from seed 1 and the gate, and fails when the group misses. signoff's `[[rebuilt]]` compares the result with `samples/kelt_mos_tt_buf_8_lvf.lib`, which `make sigma-sample` copies together with its report `samples/kelt_mos_tt_buf_8_lvf.sigma.txt` and its `.local.csv`. The step then runs `kelt playback` on rise at 0.2517 ns and 0.5184 pF with seeds 1001 to 1200, against the table's 1 to 200.
+`make sigma-sensitivity` takes the sg13g2_inv_1 subset of the library that CI has just written, builds its LVF afresh by the sensitivity method with 200 samples from seed 1, the draws comparison and the gate, and fails when the group misses or a sigma disagrees with its draws. It then runs `kelt playback` on fall at 0.9519 ns and 0.0648 pF with seeds 1001 to 1200. `make sigma-gate` does the same for sg13g2_buf_8 by Monte Carlo, with its playback on rise at 0.2517 ns and 0.5184 pF. signoff's `[[rebuilt]]` compares each LVF library with its committed sample, `samples/kelt_mos_tt_inv_1_lvf.lib` from `make sensitivity-sample` and `samples/kelt_mos_tt_buf_8_lvf.lib` from `make sigma-sample`, which copy the report, the histogram and the `.local.csv` beside it. The figures of both steps, their cost and their time on two cores are in `doc/report.md` under Sigma, Sensitivity and CI steps.
 
-The committed sample has a 4 x 5 sigma grid. Refinement split the load interval from 0.5184 to 2.4 pF once, at 1.4592 pF, because a side along load missed its straight line and no side along slew did. The build took 16,400 transients, 82 a sample in six decks, with a largest resident size of 18.1 MB for one sample deck. Its worst gate entry is rise delay late at 1.263 ns and 1.7728 pF, 19.523 ps in the table against 18.794 ps in the direct run (standard error 1.302 ps). The playback found a correlation of 0.8959 against the stored 0.8649, 0.139 apart in Fisher's z where 0.302 is allowed. These figures are from `make sigma-gate` on six workers with the code of commit 28d3cae, with the grid, first centres and playback read from the cache of earlier runs of the same decks. The step's time on two cores is in the report.
+## Outside CI
 
-## Full library
+| target | what it runs |
+|---|---|
+| `make screening` | `kelt sigma --screen-only` on the written library: the parameter sigmas and draws of every cell, and the screening of every group with the transients a point that it keeps |
+| `make sensitivity-a221oi` | the sensitivity LVF of sg13g2_a221oi_1 from A1 with its gate |
+| `make sigma` | the LVF library of every written cell at 200 samples from seed 1, into `build/lib/mos_tt/kelt_mos_tt_lvf.lib` |
 
-`make sigma` builds the LVF of every cell of the library that `make char` writes, at 200 samples from seed 1, into `build/lib/mos_tt/kelt_mos_tt_lvf.lib`, outside CI. It has not been run. Runs on subsets of the committed sample give the cost of seven of its 23 groups.
-
-| cells | groups | sigma grids | transients | gate |
-|---|---|---|---|---|
-| sg13g2_buf_8 | 1 | 4 x 5 | 16,400 | pass |
-| sg13g2_ebufn_2 | 3 | 4 x 5, 4 x 6, 8 x 2 | 51,800 | the disable group left out |
-| sg13g2_inv_1 and sg13g2_nand2_1 | 3 | 8 x 8, 8 x 8, 7 x 8 | 162,400 | pass |
-
-The inv_1 and nand2_1 run used the code of commit 4480143 on six workers, with the decks read from the cache of an interrupted run of the same decks on the four cells inv_1, nand2_1, nand3b_1 and xnor2_1. Its worst gate entries were 8.377 ps in the table against 6.559 ps direct (standard error 0.523 ps) for inv_1 fall transition late at 2.1963 ns and 0.2216 pF, and 18.683 against 17.836 ps (1.420 ps) for nand2_1 A fall delay late at 0.9519 ns and 84.4 fF. Their sigma grids reached 8 points an axis, the most that refinement allows. At these counts the 16 groups not yet run need between 270,000 and 870,000 transients, and the library between 0.5 and 1.1 million, 25 to 55 core-hours at 0.181 s of CPU time a transient. The library, its committed sample and its gate report stand on `signoff/pending` as `project:sigma-mc`.
+`make sigma` has not been run by either method and stands on `signoff/pending` as `project:sigma-mc`. The costs measured so far, by Monte Carlo on sigma grids of its own and by the sensitivity method on the nominal grids with their midpoints, are in `doc/report.md` under Sigma and Sensitivity.
 
 ## Sample decks
 
