@@ -1,6 +1,6 @@
 # Report
 
-Every figure here comes from one run unless its row names another. That run is `.ci/run` on a clean clone of commit 754edc5, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21. It characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. Both libraries it wrote are byte for byte the committed samples. The figures marked before come from the same kind of run on commit 28d3cae.
+Every figure here comes from one run unless its section or row names another. The sections Sensitivity and CI steps come from `.ci/run` on a clean clone of commit 033cf52, run in the same way. The rest comes from `.ci/run` on a clean clone of commit 754edc5, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21. It characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. Both libraries it wrote are byte for byte the committed samples. The figures marked before come from the same kind of run on commit 28d3cae.
 
 ## Cost
 
@@ -169,7 +169,7 @@ cell_fall of nand3b_1 B is 44% above cell_rise at its point, and 0 to Z of the d
 
 ## Sigma
 
-The CI step builds the LVF of sg13g2_buf_8 A to X with 200 samples from seed 1. Its figures are read from the run's `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`. The library and the `.local.csv` are byte for byte the committed samples, and the report differs from its committed copy only in CPU time and memory. The sg13g2_ebufn_2 figures come from one run of `kelt sigma` on six workers described in the sigma manual under Three-state outputs.
+The CI step builds the LVF of sg13g2_buf_8 A to X with 200 samples from seed 1. Its figures are read from the run's `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`. The library and the `.local.csv` are byte for byte the committed samples. The committed report is that of the run of commit 033cf52, which built the same library and prints the same gate entries with the parts of each error. The sg13g2_ebufn_2 figures come from one run of `kelt sigma` on six workers described in the sigma manual under Three-state outputs.
 
 | figure | sg13g2_buf_8 | sg13g2_ebufn_2 |
 |---|---|---|
@@ -194,7 +194,7 @@ The lightest and heaviest loads are 1 fF and 2.4 pF for sg13g2_buf_8, and 6.7 fF
 
 ## Sensitivity
 
-The sensitivity LVF of sg13g2_inv_1 A to Y comes from `make sigma-sensitivity` in the CI run named under CI steps, with 200 samples from seed 1, and its figures are read from that run's `build/sigma/kelt_mos_tt_inv_1_lvf.sigma.txt`. The library is byte for byte the committed sample. The sg13g2_a221oi_1 A1 figures come from `kelt sigma build/a221oi/kelt_mos_tt_a221oi_1.lib --method sensitivity --samples 200 --seed 1 --related-pin A1` on the sg13g2_a221oi_1 subset of the committed sample, the command of `make sensitivity-a221oi`, run on commit cf20a57 with six workers. Its gate histogram is `doc/sensitivity_a221oi_1_a1.gate.png`, as that run wrote it, and the inv_1 histogram is `samples/kelt_mos_tt_inv_1_lvf.gate.png`.
+The sensitivity LVF of sg13g2_inv_1 A to Y comes from `make sigma-sensitivity` in the run of commit 033cf52, with 200 samples from seed 1, and its figures are read from that run's `build/sigma/kelt_mos_tt_inv_1_lvf.sigma.txt`, committed as `samples/kelt_mos_tt_inv_1_lvf.sigma.txt`. The library, its `.local.csv` and its histogram are byte for byte the committed samples. The step's playback of fall at 0.9519 ns and 64.8 fF with seeds 1001 to 1200 found a correlation of 0.4012 against the stored 0.4498, 0.059 apart in Fisher's z where 0.302 is allowed. The sg13g2_a221oi_1 A1 figures come from `kelt sigma build/a221oi/kelt_mos_tt_a221oi_1.lib --method sensitivity --samples 200 --seed 1 --related-pin A1` on the sg13g2_a221oi_1 subset of the committed sample, the command of `make sensitivity-a221oi`, run on commit cf20a57 with six workers. Its gate histogram is `doc/sensitivity_a221oi_1_a1.gate.png`, as that run wrote it, and the inv_1 histogram is `samples/kelt_mos_tt_inv_1_lvf.gate.png`.
 
 | figure | sg13g2_inv_1 A | sg13g2_a221oi_1 A1 |
 |---|---|---|
@@ -205,8 +205,8 @@ The sensitivity LVF of sg13g2_inv_1 A to Y comes from `make sigma-sensitivity` i
 | midpoints added, slew and load | 2 and 3 | 3 and 3 |
 | centres simulated and skipped, each edge counted apart | 69 and 295 | 68 and 218 |
 | transients of screening, sigma grid and centres, gate points | 170, 8,704, 170 | 810, 21,777, 510 |
-| transients in all, with the direct runs and nominal side-state runs | {INV_TRANSIENTS} | 26,438 |
-| wall time | {INV_TIME} on two cores | 9.6 minutes on six workers, 41.7 minutes of CPU time |
+| transients in all, with the direct runs and nominal side-state runs | 11,044 | 26,438 |
+| wall time | 253 s on two cores, 494 s of ngspice CPU time in 933 decks | 9.6 minutes on six workers, 41.7 minutes of CPU time |
 | worst gate entry | fall transition early at 2.3 ns, 0.26 pF | fall delay early at 2.3 ns, 0.26 pF |
 | its table and direct run | 9.309 and 8.713 ps | 46.659 and 46.110 ps |
 | its error, interpolation and linearisation | 0.596, 0.365 and 0.231 ps | 0.548, 0.286 and 0.263 ps |
@@ -331,18 +331,20 @@ The six kit Liberty files each hold 84 cells, 319 pins, 384 timing groups and 2,
 
 ## CI steps
 
-The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all. Its char row allows at most 10,000 transients and 15 minutes.
+The run of commit 033cf52 took the times below. The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
 
 | step | time | plan |
 |---|---|---|
-| build, with crates fetched into an empty cargo home | 29 s | 1 min |
-| char of the eight cells, 9,676 transients | 604 s | 15 min for at most 10,000 transients |
-| unit and integration tests | 54 s | 2 min |
-| timed paths | 34 s | 1.5 min, with mapping |
+| build, with crates fetched into an empty cargo home | 37 s | 1 min |
+| char of the eight cells, 9,676 transients | 551 s | 15 min for at most 10,000 transients |
+| unit and integration tests | 68 s | 2 min |
+| timed paths | 39 s | 1.5 min, with mapping |
 | mapping, with the subset, scale and merge commands | 2 s | |
-| LVF of sg13g2_buf_8 at 200 samples with its gate, 16,400 transients | 518 s | no row |
-| playback of one correlation, 200 samples | 22 s | 1.5 min, with the global playback |
-| `signoff run signoff/kelt.toml`, with 58 s for the three planted faults | 69 s | 2 min |
-| `make test` in all | 1,333 s | about 35 min for the whole table |
+| LVF of sg13g2_buf_8 by Monte Carlo at 200 samples with its gate, 16,400 transients | 647 s | no row |
+| playback of its correlation, 200 samples | 30 s | 1.5 min, with the other playbacks |
+| LVF of sg13g2_inv_1 by the sensitivity method at 200 samples with its gate, 11,044 transients | 253 s | 5 min for sg13g2_inv_1 by both methods, about 12,300 transients |
+| playback of its correlation, 200 samples | 23 s | |
+| `signoff run signoff/kelt.toml`, with 89 s for the three planted faults | 100 s | 2 min |
+| `make test` in all | 1,750 s | about 35 min for the whole table |
 
-The run took 22.2 minutes. The plan's table now puts the LVF of sg13g2_inv_1 by both methods in CI in place of the LVF of sg13g2_buf_8 by Monte Carlo, which CI still runs. The steps that the plan adds later (the LVF of sg13g2_inv_1, path sigma and the global playback, about 13.5 minutes) fit within the ceiling beside the steps measured here.
+The run took 29.2 minutes. The Monte Carlo LVF of sg13g2_buf_8 has no row of its own in the plan, which puts the Monte Carlo LVF of sg13g2_inv_1 beside its sensitivity LVF once Monte Carlo is rebased on the sensitivity shape. The buf_8 step took 647 s here and 518 s in the run of commit 754edc5 for the same 1,200 decks. The path sigma gate and the global playback, which the plan adds later at about 8.5 minutes, fit within the ceiling beside the steps measured here.

@@ -17,7 +17,7 @@ Each transistor of the cell has four local parameters, the ones that the kit's `
 
 The sigmas are read at run time from the corner's `_mismatch` section of `cornerMOSlv.lib` and the files it includes. `kelt sigma` reads the `agauss` or `gauss` call that the model subckt `sg13_lv_nmos` or `sg13_lv_pmos` gives each parameter, evaluates it with the transistor's `w`, `l` and `m` from the cell's netlist line, and takes `agauss(nom, var, n)` as absolute (sigma var/n) and `gauss(nom, rvar, n)` as relative (sigma |nom| rvar/n). Where the subckt gives a parameter in several `.if` branches, every branch must give the same call. The report names the file and line of each call.
 
-Each sigma read is compared with the standard deviation of ngspice's own draws of that parameter for the 200 seeds from the table's first seed. The draws come from an operating point of each seed's sample deck, which prints `@n.xdut.xNAME.nsg13_lv_nmos[delvto]` and the rest. One more operating point at the nominal corner gives each parameter's nominal value. The two must agree within four standard errors of a standard deviation, a ratio from 0.80 to 1.20 at 200 draws. A sigma that disagrees stops the run with both figures, because a reader that takes a relative sigma as absolute errs by the nominal value. `mismatch::tests::relative_form_and_its_draws` shows that `gauss(1.5, 0.01, 1)` read as relative agrees with draws of standard deviation 0.015, and read as absolute does not.
+Each sigma read is compared with the standard deviation of ngspice's own draws of that parameter for the 200 seeds from the table's first seed. The draws come from an operating point of each seed's sample deck, which prints `@n.xdut.xNAME.nsg13_lv_nmos[delvto]` and the rest. One more operating point at the nominal corner gives each parameter's nominal value. The two must agree within four standard errors of a standard deviation, a ratio from 0.80 to 1.20 at 200 draws. A sigma that disagrees stops the run with both figures, because a reader that takes a relative sigma as absolute errs by the nominal value. `sigma::mismatch::tests::relative_form_and_its_draws` shows that `gauss(1.5, 0.01, 1)` read as relative agrees with draws of standard deviation 0.015, and read as absolute does not.
 
 ### Steps
 
@@ -25,7 +25,7 @@ A step deck holds a copy of the cell's subckt, rendered at run time from the kit
 
 | test | what it shows |
 |---|---|
-| `sigma_sensitivity::alter_after_reset_matches_an_edited_netlist` | `alter` of the nmos `l` of sg13g2_inv_1 by 2 nm gives the fall delay of a netlist with 132 nm written in, within 0.01 ps, and the next point of the deck, after its `reset`, is back at nominal |
+| `sigma_sensitivity::alter_after_reset_matches_an_edited_netlist` | `alter` of the nmos `l` of sg13g2_inv_1 by 2 nm gives the fall delay of a netlist with 132 nm written in, within 0.01 ps, and the next point of the deck, after its `reset`, lies more than 0.1 ps from it, so the `alter` did not outlive the `reset` |
 | `sigma_sensitivity::gate_series_threshold_against_alter_delvto` | a one-sigma shift of the gate-series source moves the inverter's delay within 10% of `alter delvto` by the same value, for the nmos on the falling output and the pmos on the rising output |
 
 ### Screening
