@@ -348,9 +348,8 @@ pub fn sample_deck_with(
     if seed.is_some() {
         blocks.push_str(&draw_lines(draws));
     }
-    let parameters = level_parameters(cell);
+    let mut parameters = level_parameters(cell);
     let mut sources = input_sources(cell);
-    let mut parameters = parameters;
     parameters.extend(shifts.iter().map(|name| format!("{name}=0")));
     if kind == Kind::Enable {
         parameters.push("precharge=0".to_string());
@@ -450,12 +449,7 @@ fn run_decks(
 ) -> Result<(Vec<Vec<Timing>>, Vec<Vec<f64>>), String> {
     let decks: Vec<(&[SamplePoint], Option<u64>)> =
         seeds.iter().map(|seed| (points, *seed)).collect();
-    let stage = if seeds.iter().all(Option::is_none) {
-        "nominal"
-    } else {
-        "samples"
-    };
-    let results = run_jobs(setup, cell, &decks, transistors, Devices::Kit, stage)?;
+    let results = run_jobs(setup, cell, &decks, transistors, Devices::Kit, "samples")?;
     let mut timings = vec![Vec::with_capacity(seeds.len()); points.len()];
     let mut draws = Vec::new();
     for (seed, (found, drawn)) in seeds.iter().zip(results) {

@@ -477,14 +477,11 @@ impl Steps {
         let nominal = self.timing(key, 0)?;
         let plus = self.timing(key, step_index(parameter, 1.0))?;
         let minus = self.timing(key, step_index(parameter, -1.0))?;
-        let square =
-            |a: f64, b: f64| ((a - nominal.delay).powi(2) + (b - nominal.delay).powi(2)) / 2.0;
-        let square_transition = |a: f64, b: f64| {
-            ((a - nominal.transition).powi(2) + (b - nominal.transition).powi(2)) / 2.0
-        };
+        let mean_square =
+            |a: f64, b: f64, centre: f64| ((a - centre).powi(2) + (b - centre).powi(2)) / 2.0;
         Ok([
-            square(plus.delay, minus.delay),
-            square_transition(plus.transition, minus.transition),
+            mean_square(plus.delay, minus.delay, nominal.delay),
+            mean_square(plus.transition, minus.transition, nominal.transition),
         ])
     }
 }
