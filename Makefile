@@ -16,14 +16,19 @@ SENSITIVITY_NAME := kelt_$(CORNER)_inv_1
 SENSITIVITY_SLEW := 0.9519
 SENSITIVITY_LOAD := 0.0648
 DESIGNS := adder4 mux4_xor
+CHAIN_CELLS := sg13g2_buf_8,sg13g2_nand3b_1,sg13g2_a221oi_1,sg13g2_mux2_2,sg13g2_xnor2_1
+CHAIN_PINS := sg13g2_buf_8/A sg13g2_nand3b_1/B sg13g2_a221oi_1/A1 sg13g2_mux2_2/A0 sg13g2_xnor2_1/A
+CHAIN_NAME := kelt_$(CORNER)_chain
+CHAIN_SLEW := 0.1
+PATHSIGMA := build/pathsigma
 
-.PHONY: char test unit liberty paths mapping sigma-gate sigma-sensitivity signoff sample sigma-sample sensitivity-sample sigma screening sensitivity-a221oi centres
+.PHONY: char test unit liberty paths mapping sigma-gate sigma-sensitivity signoff sample sigma-sample sensitivity-sample sigma screening sensitivity-a221oi centres chain-sigma pathsigma-gate pathsigma
 
 char:
 	@start=$$SECONDS; cargo build --release --locked; status=$$?; echo "step build: $$((SECONDS - start)) s"; exit $$status
 	@start=$$SECONDS; $(KELT) char --cells $(CELLS) --corner $(CORNER) -o $(LIBRARY); status=$$?; echo "step char: $$((SECONDS - start)) s"; exit $$status
 
-test: char unit paths mapping sigma-gate sigma-sensitivity signoff
+test: char unit paths mapping sigma-gate sigma-sensitivity pathsigma-gate signoff
 
 unit:
 	@start=$$SECONDS; cargo test --release --locked; status=$$?; echo "step unit tests: $$((SECONDS - start)) s"; exit $$status
@@ -72,6 +77,13 @@ sigma-sensitivity: char
 	$(KELT) playback $(SIGMA)/$(SENSITIVITY_NAME)_lvf.lib --cell $(SENSITIVITY_CELL) --related-pin A --edge fall --slew $(SENSITIVITY_SLEW) --load $(SENSITIVITY_LOAD) --seed 1001; \
 	status=$$?; echo "step sensitivity playback: $$((SECONDS - start)) s"; exit $$status
 
+# path sigma of the five-stage chain from the committed LVF sample against 400 Monte Carlo
+# samples of the chain, rising input
+pathsigma-gate:
+	@start=$$SECONDS; \
+	$(KELT) pathsigma samples/$(CHAIN_NAME)_lvf.lib --chain tests/cases/paths/five.chain --edge rise --slew $(CHAIN_SLEW) --samples 400 --seed 1 --step 2 -o $(PATHSIGMA)/five_rise.txt; \
+	status=$$?; echo "step path sigma: $$((SECONDS - start)) s"; exit $$status
+
 signoff:
 	@start=$$SECONDS; signoff run signoff/kelt.toml; status=$$?; echo "step signoff: $$((SECONDS - start)) s"; exit $$status
 
@@ -92,6 +104,21 @@ screening: char
 sensitivity-a221oi: char
 	$(KELT) subset $(LIBRARY) --cells sg13g2_a221oi_1 -o build/a221oi/kelt_$(CORNER)_a221oi_1.lib
 	$(KELT) sigma build/a221oi/kelt_$(CORNER)_a221oi_1.lib --method sensitivity --samples 200 --seed 1 --related-pin A1 -o build/a221oi/kelt_$(CORNER)_a221oi_1_lvf.lib
+
+# the sensitivity LVF of the five-stage chain's groups at 200 samples, committed as a sample,
+# outside CI
+chain-sigma: char
+	$(KELT) subset $(LIBRARY) --cells $(CHAIN_CELLS) -o $(SIGMA)/$(CHAIN_NAME).lib
+	$(KELT) sigma $(SIGMA)/$(CHAIN_NAME).lib --method sensitivity --samples 200 --seed 1 $(addprefix --related-pin ,$(CHAIN_PINS)) -o $(SIGMA)/$(CHAIN_NAME)_lvf.lib
+	cp $(SIGMA)/$(CHAIN_NAME)_lvf.lib $(SIGMA)/$(CHAIN_NAME)_lvf.sigma.txt $(SIGMA)/$(CHAIN_NAME)_lvf.local.csv $(SIGMA)/$(CHAIN_NAME)_lvf.gate.png samples/
+
+# the path sigma gate for both input edges with the step test at 1 ps, outside CI
+pathsigma: char
+	for edge in rise fall; do \
+	  $(KELT) pathsigma samples/$(CHAIN_NAME)_lvf.lib --chain tests/cases/paths/five.chain --edge $$edge --slew $(CHAIN_SLEW) --samples 400 --seed 1 --step 2 --step-test 1 -o $(PATHSIGMA)/five_$$edge.txt; \
+	  status=$$?; cp $(PATHSIGMA)/five_$$edge.txt samples/$(CHAIN_NAME)_five_$$edge.pathsigma.txt || exit 1; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
 
 # the written cells at 200 samples, outside CI
 sigma: char

@@ -1,6 +1,7 @@
 * kelt chain {{chain}}, input {{edge}}
 .lib cornerMOSlv.lib {{section}}
 .include sg13g2_stdcell.spice
+{{seed_option}}
 .temp {{temperature}}
 .param vdd={{vdd}} tfull=1e-12
 

@@ -81,12 +81,74 @@ enum Command {
         /// Liberty file to write
         #[arg(short, long)]
         output: PathBuf,
-        /// Only the timing groups from this input pin
+        /// Only the timing groups from this input pin, as PIN or CELL/PIN (repeatable)
         #[arg(long)]
-        related_pin: Option<String>,
+        related_pin: Vec<String>,
         /// Screen every group's parameters and write only the report (sensitivity method)
         #[arg(long)]
         screen_only: bool,
+        /// Folder for the cache and run folders
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Number of ngspice workers (default: bounded by cores and memory)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Path mean and sigma from cell sigmas, on plain numbers, on copies of one arc, or on a chain
+    Pathsigma {
+        /// LVF library written by kelt sigma, with its .local.csv beside it for --chain
+        lib: Option<PathBuf>,
+        /// Number of equal stages
+        #[arg(long)]
+        stages: Option<usize>,
+        /// Correlation between every pair of equal stages
+        #[arg(long)]
+        rho: Option<f64>,
+        /// Mean of one stage, plain number
+        #[arg(long)]
+        mean: Option<f64>,
+        /// Sigma of one stage, plain number
+        #[arg(long)]
+        sigma: Option<f64>,
+        /// Cell of the arc to copy
+        #[arg(long)]
+        cell: Option<String>,
+        /// Input pin of the arc to copy
+        #[arg(long)]
+        related_pin: Option<String>,
+        /// Condition of the arc's timing group, where the pin has more than one
+        #[arg(long)]
+        when: Option<String>,
+        /// Output edge of the copied arc, or the input edge of the chain
+        #[arg(long)]
+        edge: Option<String>,
+        /// Input slew in ns
+        #[arg(long)]
+        slew: Option<f64>,
+        /// Load of the copied arc in pF
+        #[arg(long)]
+        load: Option<f64>,
+        /// Chain description in the format of kelt paths
+        #[arg(long)]
+        chain: Option<PathBuf>,
+        /// Chain samples of the Monte Carlo gate
+        #[arg(long)]
+        samples: Option<usize>,
+        /// Seed of the gate's first sample
+        #[arg(long, default_value_t = 1)]
+        seed: u64,
+        /// Corner of the kit's cornerMOSlv.lib for the gate
+        #[arg(long, default_value = "mos_tt")]
+        corner: String,
+        /// Maximum transient step of the gate in ps
+        #[arg(long, default_value_t = 2.0)]
+        step: f64,
+        /// A second step in ps at which every gate sample is also run, for the step test
+        #[arg(long)]
+        step_test: Option<f64>,
+        /// Report to write as well as print
+        #[arg(short, long)]
+        output: Option<PathBuf>,
         /// Folder for the cache and run folders
         #[arg(long, default_value = "build")]
         build: PathBuf,
@@ -204,6 +266,51 @@ fn main() -> ExitCode {
             screen_only,
             build,
             workers: jobs,
+        }),
+        Command::Pathsigma {
+            lib,
+            stages,
+            rho,
+            mean,
+            sigma,
+            cell,
+            related_pin,
+            when,
+            edge,
+            slew,
+            load,
+            chain,
+            samples,
+            seed,
+            corner,
+            step,
+            step_test,
+            output,
+            build,
+            jobs,
+        } => pathsigma(PathsigmaArgs {
+            lib,
+            stages,
+            rho,
+            mean,
+            sigma,
+            cell,
+            related_pin,
+            when,
+            edge,
+            slew,
+            load,
+            chain,
+            gate: samples.map(|samples| kelt::path::gate::Options {
+                corner,
+                samples,
+                seed,
+                step: step * 1e-12,
+                step_test: step_test.map(|step| step * 1e-12),
+                build,
+                workers: jobs,
+            }),
+            output,
         }),
         Command::Playback {
             lib,
@@ -495,4 +602,156 @@ fn characterise(
             ExitCode::from(1)
         }
     }
+}
+
+struct PathsigmaArgs {
+    lib: Option<PathBuf>,
+    stages: Option<usize>,
+    rho: Option<f64>,
+    mean: Option<f64>,
+    sigma: Option<f64>,
+    cell: Option<String>,
+    related_pin: Option<String>,
+    when: Option<String>,
+    edge: Option<String>,
+    slew: Option<f64>,
+    load: Option<f64>,
+    chain: Option<PathBuf>,
+    gate: Option<kelt::path::gate::Options>,
+    output: Option<PathBuf>,
+}
+
+fn pathsigma(args: PathsigmaArgs) -> ExitCode {
+    match pathsigma_report(&args) {
+        Ok((text, passed)) => {
+            print!("{text}");
+            if let Some(output) = &args.output {
+                if let Err(error) = kelt::files::write_atomically(output, &text) {
+                    eprintln!("kelt pathsigma: cannot write {error}");
+                    return ExitCode::from(1);
+                }
+            }
+            if passed {
+                ExitCode::SUCCESS
+            } else {
+                eprintln!("kelt pathsigma: the path sigma misses the gate");
+                ExitCode::from(1)
+            }
+        }
+        Err(error) => {
+            eprintln!("kelt pathsigma: {error}");
+            ExitCode::from(1)
+        }
+    }
+}
+
+fn edge_of(word: Option<&str>) -> Result<kelt::char::measure::Edge, String> {
+    match word {
+        Some("rise") => Ok(kelt::char::measure::Edge::Rise),
+        Some("fall") => Ok(kelt::char::measure::Edge::Fall),
+        Some(other) => Err(format!("edge '{other}' is not rise or fall")),
+        None => Err("--edge rise or --edge fall is needed".to_string()),
+    }
+}
+
+fn needed<T: Copy>(value: Option<T>, name: &str, mode: &str) -> Result<T, String> {
+    value.ok_or_else(|| format!("{mode} needs --{name}"))
+}
+
+fn refuse_given(given: &[(bool, &str)], mode: &str) -> Result<(), String> {
+    match given.iter().find(|(present, _)| *present) {
+        Some((_, name)) => Err(format!("{mode} does not take --{name}")),
+        None => Ok(()),
+    }
+}
+
+// the report, and whether the gate passed where one was run
+fn pathsigma_report(args: &PathsigmaArgs) -> Result<(String, bool), String> {
+    use kelt::path::sigma;
+
+    let Some(lib) = &args.lib else {
+        let mode = "pathsigma on plain numbers";
+        refuse_given(
+            &[
+                (args.cell.is_some(), "cell"),
+                (args.chain.is_some(), "chain"),
+                (args.gate.is_some(), "samples"),
+            ],
+            mode,
+        )?;
+        let stages = needed(args.stages, "stages", mode)?;
+        let rho = needed(args.rho, "rho", mode)?;
+        let mean = needed(args.mean, "mean", mode)?;
+        let stage_sigma = needed(args.sigma, "sigma", mode)?;
+        let path = sigma::plain(stages, rho, mean, stage_sigma)?;
+        return Ok((
+            sigma::plain_report(stages, rho, mean, stage_sigma, &path),
+            true,
+        ));
+    };
+
+    if let Some(chain_path) = &args.chain {
+        let mode = "pathsigma on a chain";
+        refuse_given(
+            &[
+                (args.stages.is_some(), "stages"),
+                (args.rho.is_some(), "rho"),
+                (args.mean.is_some(), "mean"),
+                (args.sigma.is_some(), "sigma"),
+                (args.cell.is_some(), "cell"),
+                (args.load.is_some(), "load"),
+            ],
+            mode,
+        )?;
+        let edge = edge_of(args.edge.as_deref())?;
+        let slew = needed(args.slew, "slew", mode)? * 1e-9;
+        let (library, file) = sigma::read_library(lib)?;
+        let local = sigma::read_local_file(&sigma::local_file(lib))?;
+        let chain = kelt::path::chain::read(chain_path)?;
+        let analysis = sigma::chain_sigma(&library, &file, &local, &chain, edge, slew)?;
+        let mut text = sigma::chain_report(&analysis);
+        let mut passed = true;
+        if let Some(options) = &args.gate {
+            let gate = kelt::path::gate::run(&chain, &library, &analysis, options)?;
+            text.push_str(&kelt::path::gate::report(&analysis, &gate, options));
+            passed = gate.passed;
+        }
+        return Ok((text, passed));
+    }
+
+    let mode = "pathsigma on copies of one arc";
+    refuse_given(
+        &[
+            (args.mean.is_some(), "mean"),
+            (args.sigma.is_some(), "sigma"),
+            (args.gate.is_some(), "samples"),
+        ],
+        mode,
+    )?;
+    let stages = needed(args.stages, "stages", mode)?;
+    let rho = needed(args.rho, "rho", mode)?;
+    let cell = args
+        .cell
+        .as_deref()
+        .ok_or_else(|| format!("{mode} needs --cell, or --chain for a chain"))?;
+    let related_pin = args
+        .related_pin
+        .as_deref()
+        .ok_or_else(|| format!("{mode} needs --related-pin"))?;
+    let edge = edge_of(args.edge.as_deref())?;
+    let slew = needed(args.slew, "slew", mode)? * 1e-9;
+    let load = needed(args.load, "load", mode)? * 1e-12;
+    sigma::check_plain(stages, rho, 0.0)?;
+    let (library, file) = sigma::read_library(lib)?;
+    let arc = sigma::named_arc(
+        &library,
+        &file,
+        cell,
+        related_pin,
+        args.when.as_deref(),
+        edge,
+    )?;
+    let lookup = arc.lookup(&library, &file, slew, load)?;
+    let text = sigma::copies_report(&file, &arc, &lookup, stages, rho, slew, load)?;
+    Ok((text, true))
 }

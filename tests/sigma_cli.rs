@@ -80,6 +80,14 @@ fn unknown_methods_and_options_are_refused() {
     let mut pin = sigma_args(&library, "sensitivity", "200", &out_text);
     pin.extend(["--related-pin", "Q"]);
     refused(&pin, 1, "no timing group from pin Q", &out);
+    let mut named = sigma_args(&library, "sensitivity", "200", &out_text);
+    named.extend([
+        "--related-pin",
+        "sg13g2_inv_1/A",
+        "--related-pin",
+        "sg13g2_inv_1/B",
+    ]);
+    refused(&named, 1, "no timing group from pin sg13g2_inv_1/B", &out);
 }
 
 #[test]

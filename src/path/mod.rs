@@ -1,2 +1,4 @@
 pub mod chain;
+pub mod gate;
+pub mod sigma;
 pub mod timed;

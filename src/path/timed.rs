@@ -6,9 +6,9 @@ use std::process::Command;
 use super::chain::{self, Chain};
 use crate::char::bench::RAMP_START;
 use crate::char::cell::{subckt_ports, KitFiles};
-use crate::char::corner;
+use crate::char::corner::{self, Corner};
 use crate::char::deck::{self, number};
-use crate::char::measure::Edge;
+use crate::char::measure::{Edge, Thresholds};
 use crate::liberty::view::Library;
 use crate::spice::{self, Job, Simulator};
 
@@ -248,6 +248,104 @@ pub fn sta_arrivals(
     Ok(scaled)
 }
 
+// the chain's subckt calls and wire capacitors
+pub struct Circuit {
+    pub instances: String,
+    pub wires: String,
+}
+
+pub fn circuit(
+    chain: &Chain,
+    library: &Library,
+    ports_of: &dyn Fn(&str) -> Result<Vec<String>, String>,
+) -> Result<Circuit, String> {
+    let instances = chain::spice_instances(chain, library, ports_of)?;
+    let wires: Vec<String> = chain::nets(chain)
+        .iter()
+        .filter(|net| net.wire > 0.0)
+        .map(|net| format!("cwire_{0} {0} 0 {1}", net.name, number(net.wire)))
+        .collect();
+    Ok(Circuit {
+        instances: instances.trim_end().to_string(),
+        wires: wires.join("\n"),
+    })
+}
+
+// one transient of the chain, measured from the input's crossing to the output's last one
+pub struct Point<'a> {
+    pub name: &'a str,
+    pub ramp: f64,
+    pub step: f64,
+    pub stop: f64,
+    pub vdd: f64,
+    pub thresholds: &'a Thresholds,
+    pub input_edge: Edge,
+    pub output_edge: Edge,
+}
+
+pub fn point(point: &Point) -> Result<String, String> {
+    deck::render(
+        CHAIN_POINT,
+        &[
+            ("ramp", number(point.ramp)),
+            ("step", number(point.step)),
+            ("stop", number(point.stop)),
+            ("name", point.name.to_string()),
+            (
+                "input_level",
+                number(point.vdd * point.thresholds.delay_level(point.input_edge, true)),
+            ),
+            ("input_edge", point.input_edge.word().to_string()),
+            (
+                "output_level",
+                number(point.vdd * point.thresholds.delay_level(point.output_edge, false)),
+            ),
+            ("output_edge", point.output_edge.word().to_string()),
+        ],
+    )
+}
+
+// A seed draws a mismatch sample from the corner's _mismatch section, and no seed is the
+// nominal corner.
+pub fn deck(
+    chain: &Chain,
+    corner: &Corner,
+    seed: Option<u64>,
+    input_edge: Edge,
+    circuit: &Circuit,
+    points: &str,
+) -> Result<String, String> {
+    let vdd = corner.vdd;
+    let (input_start, input_end) = match input_edge {
+        Edge::Rise => ("0".to_string(), number(vdd)),
+        Edge::Fall => (number(vdd), "0".to_string()),
+    };
+    let (section, seed_option) = match seed {
+        Some(seed) => (
+            format!("{}_mismatch", corner.section),
+            format!(".option seed={seed}"),
+        ),
+        None => (corner.section.to_string(), String::new()),
+    };
+    deck::render(
+        CHAIN,
+        &[
+            ("chain", chain.name.clone()),
+            ("edge", input_edge.word().to_string()),
+            ("section", section),
+            ("seed_option", seed_option),
+            ("temperature", number(corner.temperature)),
+            ("vdd", number(vdd)),
+            ("input_start", input_start),
+            ("input_end", input_end),
+            ("ramp_start", number(RAMP_START)),
+            ("instances", circuit.instances.clone()),
+            ("wires", circuit.wires.clone()),
+            ("points", points.trim_end().to_string()),
+        ],
+    )
+}
+
 pub struct Summary {
     pub rows: Vec<Row>,
     pub verdict: Verdict,
@@ -286,12 +384,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let mut jobs = Vec::new();
     let mut expected = Vec::new();
     for item in &prepared {
-        let instances = chain::spice_instances(&item.chain, &library, &ports_of)?;
-        let wires: Vec<String> = chain::nets(&item.chain)
-            .iter()
-            .filter(|net| net.wire > 0.0)
-            .map(|net| format!("cwire_{0} {0} 0 {1}", net.name, number(net.wire)))
-            .collect();
+        let circuit = circuit(&item.chain, &library, &ports_of)?;
         for input_edge in [Edge::Rise, Edge::Fall] {
             let output_edge = chain::output_edge(&item.inverting, input_edge);
             let mut blocks = String::new();
@@ -313,51 +406,22 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                 let stop = RAMP_START + ramp + 1.5 * arrival.max(0.0) + 200e-12;
                 for (k, step) in [STEP, STEP / 2.0].into_iter().enumerate() {
                     let name = format!("p{}", names.len());
-                    blocks.push_str(&deck::render(
-                        CHAIN_POINT,
-                        &[
-                            ("ramp", number(ramp)),
-                            ("step", number(step)),
-                            ("stop", number(stop)),
-                            ("name", name.clone()),
-                            (
-                                "input_level",
-                                number(vdd * thresholds.delay_level(input_edge, true)),
-                            ),
-                            ("input_edge", input_edge.word().to_string()),
-                            (
-                                "output_level",
-                                number(vdd * thresholds.delay_level(output_edge, false)),
-                            ),
-                            ("output_edge", output_edge.word().to_string()),
-                        ],
-                    )?);
+                    blocks.push_str(&point(&Point {
+                        name: &name,
+                        ramp,
+                        step,
+                        stop,
+                        vdd,
+                        thresholds,
+                        input_edge,
+                        output_edge,
+                    })?);
                     names.push((name, slew_index, k == 1));
                 }
             }
-            let (input_start, input_end) = match input_edge {
-                Edge::Rise => ("0".to_string(), number(vdd)),
-                Edge::Fall => (number(vdd), "0".to_string()),
-            };
-            let text = deck::render(
-                CHAIN,
-                &[
-                    ("chain", item.chain.name.clone()),
-                    ("edge", input_edge.word().to_string()),
-                    ("section", corner.section.to_string()),
-                    ("temperature", number(corner.temperature)),
-                    ("vdd", number(vdd)),
-                    ("input_start", input_start),
-                    ("input_end", input_end),
-                    ("ramp_start", number(RAMP_START)),
-                    ("instances", instances.trim_end().to_string()),
-                    ("wires", wires.join("\n")),
-                    ("points", blocks.trim_end().to_string()),
-                ],
-            )?;
             jobs.push(Job {
                 label: format!("{} {}", item.chain.name, input_edge.word()),
-                deck: text,
+                deck: deck(&item.chain, corner, None, input_edge, &circuit, &blocks)?,
             });
             expected.push((item, input_edge, output_edge, names));
         }

@@ -36,7 +36,8 @@ pub struct Options {
     pub samples: usize,
     pub seed: u64,
     pub output: PathBuf,
-    pub related_pin: Option<String>,
+    // PIN or CELL/PIN, every group when empty
+    pub related_pin: Vec<String>,
     pub screen_only: bool,
     pub build: PathBuf,
     pub workers: Option<usize>,
@@ -327,6 +328,13 @@ pub(super) fn groups_of(
         }
     }
     Ok((groups, not_built))
+}
+
+pub(super) fn selects(wanted: &str, cell: &str, related_pin: &str) -> bool {
+    match wanted.split_once('/') {
+        Some((name, pin)) => name == cell && pin == related_pin,
+        None => wanted == related_pin,
+    }
 }
 
 pub(super) fn group_label(group: &Group) -> String {
@@ -882,13 +890,31 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     );
     let mut local = format!("{}\n", super::playback::LOCAL_HEADER);
 
+    for wanted in &options.related_pin {
+        let found = library.cells.iter().any(|cell| {
+            cell.pins.iter().any(|pin| {
+                pin.timings
+                    .iter()
+                    .any(|timing| selects(wanted, &cell.name, &unquote(&timing.related_pin)))
+            })
+        });
+        if !found {
+            return Err(format!("{file}: no timing group from pin {wanted}"));
+        }
+    }
+
     let mut selected = 0;
     for written_cell in &library.cells {
         let cell = kit.cell(&written_cell.name)?;
         let (mut groups, not_built) = groups_of(&cell, &library)?;
         summary.not_built.extend(not_built);
-        if let Some(pin) = &options.related_pin {
-            groups.retain(|group| &group.key.related_pin == pin);
+        if !options.related_pin.is_empty() {
+            groups.retain(|group| {
+                options
+                    .related_pin
+                    .iter()
+                    .any(|wanted| selects(wanted, &cell.name, &group.key.related_pin))
+            });
         }
         if groups.is_empty() {
             continue;
@@ -1100,11 +1126,11 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     if selected == 0 {
         return Err(format!(
             "{file}: no timing group{} for kelt sigma",
-            options
-                .related_pin
-                .as_ref()
-                .map(|pin| format!(" from pin {pin}"))
-                .unwrap_or_default()
+            if options.related_pin.is_empty() {
+                String::new()
+            } else {
+                format!(" from pin {}", options.related_pin.join(", "))
+            }
         ));
     }
     if options.screen_only {
@@ -1228,9 +1254,9 @@ fn report(summary: &Summary, options: &Options) -> String {
         options.seed,
         options
             .related_pin
-            .as_ref()
+            .iter()
             .map(|pin| format!(" --related-pin {pin}"))
-            .unwrap_or_default(),
+            .collect::<String>(),
         if options.screen_only { " --screen-only" } else { "" },
         summary.transients,
         usage.decks_run,
@@ -1335,6 +1361,16 @@ mod tests {
             delays,
             transitions,
         }
+    }
+
+    #[test]
+    fn related_pin_alone_or_with_its_cell() {
+        assert!(selects("A", "sg13g2_inv_1", "A"));
+        assert!(selects("A", "sg13g2_xnor2_1", "A"));
+        assert!(!selects("B", "sg13g2_inv_1", "A"));
+        assert!(selects("sg13g2_inv_1/A", "sg13g2_inv_1", "A"));
+        assert!(!selects("sg13g2_inv_1/A", "sg13g2_xnor2_1", "A"));
+        assert!(!selects("sg13g2_inv_1/B", "sg13g2_inv_1", "A"));
     }
 
     #[test]

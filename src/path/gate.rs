@@ -1,0 +1,339 @@
+use std::path::PathBuf;
+use std::time::Instant;
+
+use super::chain::Chain;
+use super::sigma::ChainSigma;
+use super::timed::{self, Circuit, Point};
+use crate::char::bench::RAMP_START;
+use crate::char::cell::{subckt_ports, KitFiles};
+use crate::char::corner;
+use crate::liberty::view::Library;
+use crate::sigma::stats;
+use crate::spice::{self, Job, Simulator};
+
+// kelt's path sigma must lie within this share of the Monte Carlo standard deviation.
+pub const SIGMA_BOUND: f64 = 0.10;
+// The sigma at the chain's step must lie within this share of the sigma at the test step.
+pub const STEP_BOUND: f64 = 0.02;
+pub const FEWEST_SAMPLES: usize = 50;
+pub const MOST_SAMPLES: usize = 1000;
+
+pub struct Options {
+    pub corner: String,
+    pub samples: usize,
+    pub seed: u64,
+    pub step: f64,
+    pub step_test: Option<f64>,
+    pub build: PathBuf,
+    pub workers: Option<usize>,
+}
+
+pub fn check_options(options: &Options) -> Result<(), String> {
+    if !(FEWEST_SAMPLES..=MOST_SAMPLES).contains(&options.samples) {
+        return Err(format!(
+            "{} samples asked for; the gate takes from {FEWEST_SAMPLES} to {MOST_SAMPLES}",
+            options.samples
+        ));
+    }
+    let steps = std::iter::once(options.step).chain(options.step_test);
+    for step in steps {
+        if !(step.is_finite() && step > 0.0 && step <= 10e-12) {
+            return Err(format!(
+                "step {} ps is not above zero and at most 10 ps",
+                step * 1e12
+            ));
+        }
+    }
+    if options.step_test == Some(options.step) {
+        return Err("the step test needs a step other than the chain's".to_string());
+    }
+    Ok(())
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Measured {
+    pub mean: f64,
+    pub sigma: f64,
+    pub standard_error: f64,
+}
+
+pub fn measured(delays: &[f64]) -> Result<Measured, String> {
+    let spread = stats::spread(delays)?;
+    Ok(Measured {
+        mean: spread.mean,
+        sigma: spread.sigma,
+        standard_error: spread.sigma_error,
+    })
+}
+
+// the signed error of kelt's sigma against the Monte Carlo sigma, as a share of the latter
+pub fn error(kelt: f64, monte_carlo: f64) -> f64 {
+    (kelt - monte_carlo) / monte_carlo
+}
+
+pub fn passes(kelt: f64, monte_carlo: f64) -> bool {
+    error(kelt, monte_carlo).abs() <= SIGMA_BOUND
+}
+
+pub fn step_change(sigma: f64, test_sigma: f64) -> f64 {
+    ((sigma - test_sigma) / test_sigma).abs()
+}
+
+pub struct Gate {
+    pub measured: Measured,
+    pub step_test: Option<(f64, Measured)>,
+    pub passed: bool,
+    pub transients: usize,
+    pub decks_run: usize,
+    pub cpu_seconds: f64,
+    pub wall_seconds: f64,
+}
+
+pub fn run(
+    chain: &Chain,
+    library: &Library,
+    analysis: &ChainSigma,
+    options: &Options,
+) -> Result<Gate, String> {
+    check_options(options)?;
+    let started = Instant::now();
+    let corner = corner::find(&options.corner)?;
+    let simulator = Simulator::new(&options.build)?;
+    let kit = KitFiles::new(&simulator.kit, corner.kit_liberty);
+    let netlist = std::fs::read_to_string(&kit.netlist)
+        .map_err(|error| format!("{}: {error}", kit.netlist.display()))?;
+    let netlist_file = kit.netlist.display().to_string();
+    let ports_of = |cell: &str| subckt_ports(&netlist, &netlist_file, cell);
+    let circuit: Circuit = timed::circuit(chain, library, &ports_of)?;
+    let thresholds = &library.thresholds;
+    let input_edge = analysis.input_edge;
+    let output_edge = analysis
+        .stages
+        .last()
+        .map(|stage| stage.output_edge)
+        .ok_or_else(|| format!("{}: no stage on the path", chain.file))?;
+    let ramp = thresholds.ramp_time(input_edge, analysis.input_slew);
+    let stop = RAMP_START + ramp + 1.5 * analysis.mean().max(0.0) + 200e-12;
+
+    let steps: Vec<f64> = std::iter::once(options.step)
+        .chain(options.step_test)
+        .collect();
+    let mut blocks = String::new();
+    for (index, step) in steps.iter().enumerate() {
+        blocks.push_str(&timed::point(&Point {
+            name: &format!("p{index}"),
+            ramp,
+            step: *step,
+            stop,
+            vdd: corner.vdd,
+            thresholds,
+            input_edge,
+            output_edge,
+        })?);
+    }
+    let mut jobs = Vec::new();
+    for sample in 0..options.samples as u64 {
+        let seed = options.seed + sample;
+        jobs.push(Job {
+            label: format!("{} seed {seed}", chain.name),
+            deck: timed::deck(chain, corner, Some(seed), input_edge, &circuit, &blocks)?,
+        });
+    }
+
+    let workers = options.workers.unwrap_or_else(spice::pool::default_workers);
+    let outcomes = spice::run_all(&simulator, jobs, workers, "kelt pathsigma", "chain samples");
+    let collected = collect(outcomes, steps.len(), options.seed, &chain.file)?;
+    let delays = &collected.delays;
+    let (decks_run, cpu_seconds) = (collected.decks_run, collected.cpu_seconds);
+    let measured_at = |index: usize| measured(&delays[index]);
+    let chain_measured = measured_at(0)?;
+    let step_test = match options.step_test {
+        Some(step) => Some((step, measured_at(1)?)),
+        None => None,
+    };
+    let step_passed = step_test
+        .as_ref()
+        .is_none_or(|(_, test)| step_change(chain_measured.sigma, test.sigma) < STEP_BOUND);
+    Ok(Gate {
+        passed: passes(analysis.sigma(), chain_measured.sigma) && step_passed,
+        measured: chain_measured,
+        step_test,
+        transients: decks_run * steps.len(),
+        decks_run,
+        cpu_seconds,
+        wall_seconds: started.elapsed().as_secs_f64(),
+    })
+}
+
+#[derive(Debug)]
+pub struct Collected {
+    // path delays by step, then by sample
+    pub delays: Vec<Vec<f64>>,
+    pub decks_run: usize,
+    pub cpu_seconds: f64,
+}
+
+// Every sample must give a path delay at every step, or the run fails naming its seed.
+pub fn collect(
+    outcomes: Vec<Result<spice::Outcome, String>>,
+    steps: usize,
+    first_seed: u64,
+    file: &str,
+) -> Result<Collected, String> {
+    let mut collected = Collected {
+        delays: vec![Vec::new(); steps],
+        decks_run: 0,
+        cpu_seconds: 0.0,
+    };
+    for (sample, outcome) in outcomes.into_iter().enumerate() {
+        let seed = first_seed + sample as u64;
+        let outcome = outcome.map_err(|error| format!("{file} seed {seed}: {error}"))?;
+        if !outcome.cached {
+            collected.decks_run += 1;
+            collected.cpu_seconds += outcome.cpu_seconds;
+        }
+        for (index, delays) in collected.delays.iter_mut().enumerate() {
+            let delay = timed::path_delay(&outcome.values, &format!("p{index}"))
+                .map_err(|message| format!("{file} seed {seed}: {message}"))?;
+            delays.push(delay);
+        }
+    }
+    Ok(collected)
+}
+
+pub fn report(analysis: &ChainSigma, gate: &Gate, options: &Options) -> String {
+    let kelt = analysis.sigma();
+    let measured = &gate.measured;
+    let mut text = format!(
+        "\nMonte Carlo       {} samples of the chain from seed {} to {}, corner {}_mismatch, step {} ps\n",
+        options.samples,
+        options.seed,
+        options.seed + options.samples as u64 - 1,
+        options.corner,
+        options.step * 1e12
+    );
+    text.push_str(&format!(
+        "ngspice mean      {:.3} ps\nngspice sigma     {:.4} ps, standard error {:.4} ps\nkelt sigma        {:.4} ps, {:+.2}% of ngspice\nwithout slew term {:.4} ps, {:+.2}% of ngspice\nbound             {:.0}%\n",
+        measured.mean * 1e12,
+        measured.sigma * 1e12,
+        measured.standard_error * 1e12,
+        kelt * 1e12,
+        error(kelt, measured.sigma) * 100.0,
+        analysis.sigma_without_slew() * 1e12,
+        error(analysis.sigma_without_slew(), measured.sigma) * 100.0,
+        SIGMA_BOUND * 100.0
+    ));
+    if let Some((step, test)) = &gate.step_test {
+        text.push_str(&format!(
+            "step test         sigma {:.4} ps at {} ps against {:.4} ps at {} ps, {:.2}% apart where under {:.0}% is allowed\n",
+            measured.sigma * 1e12,
+            options.step * 1e12,
+            test.sigma * 1e12,
+            step * 1e12,
+            step_change(measured.sigma, test.sigma) * 100.0,
+            STEP_BOUND * 100.0
+        ));
+    }
+    text.push_str(&format!(
+        "transients        {} in {} decks run, {:.0} s of ngspice CPU time, {:.0} s of wall time\nverdict           {}\n",
+        gate.transients,
+        gate.decks_run,
+        gate.cpu_seconds,
+        gate.wall_seconds,
+        if gate.passed { "pass" } else { "fail" }
+    ));
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn options(samples: usize, step: f64, step_test: Option<f64>) -> Options {
+        Options {
+            corner: "mos_tt".to_string(),
+            samples,
+            seed: 1,
+            step,
+            step_test,
+            build: PathBuf::from("build"),
+            workers: Some(1),
+        }
+    }
+
+    #[test]
+    fn bound_of_ten_percent_on_both_sides() {
+        assert!(passes(10.99, 10.0));
+        assert!(!passes(11.01, 10.0));
+        assert!(passes(9.01, 10.0));
+        assert!(!passes(8.99, 10.0));
+        assert!((error(11.0, 10.0) - 0.1).abs() < 1e-12);
+        assert!((error(10.0, 11.0) + 1.0 / 11.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn step_change_of_two_percent() {
+        assert!(step_change(10.19, 10.0) < STEP_BOUND);
+        assert!(step_change(10.21, 10.0) >= STEP_BOUND);
+        assert!(step_change(9.79, 10.0) >= STEP_BOUND);
+    }
+
+    #[test]
+    fn standard_error_of_the_sigma() {
+        let delays: Vec<f64> = (0..400)
+            .map(|k| if k % 2 == 0 { 1.0 } else { 3.0 })
+            .collect();
+        let result = measured(&delays).unwrap();
+        assert!((result.mean - 2.0).abs() < 1e-12);
+        let sigma = (400.0f64 / 399.0).sqrt();
+        assert!((result.sigma - sigma).abs() < 1e-12);
+        assert!((result.standard_error - sigma / 798f64.sqrt()).abs() < 1e-12);
+        assert!(measured(&[]).is_err());
+        assert!(measured(&[1.0, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn sample_counts_and_steps() {
+        assert!(check_options(&options(400, 2e-12, Some(1e-12))).is_ok());
+        assert!(check_options(&options(50, 2e-12, None)).is_ok());
+        assert!(check_options(&options(49, 2e-12, None)).is_err());
+        assert!(check_options(&options(1001, 2e-12, None)).is_err());
+        assert!(check_options(&options(400, 0.0, None)).is_err());
+        assert!(check_options(&options(400, 11e-12, None)).is_err());
+        assert!(check_options(&options(400, 2e-12, Some(2e-12))).is_err());
+        assert!(check_options(&options(400, 2e-12, Some(-1e-12))).is_err());
+    }
+
+    fn outcome(pairs: &[(&str, f64)]) -> Result<spice::Outcome, String> {
+        Ok(spice::Outcome {
+            values: pairs
+                .iter()
+                .map(|(name, value)| (name.to_string(), *value))
+                .collect(),
+            cached: false,
+            crashes: 0,
+            wall_seconds: 1.0,
+            cpu_seconds: 1.0,
+            peak_megabytes: 20.0,
+        })
+    }
+
+    #[test]
+    fn a_sample_without_its_measurement_fails_the_run() {
+        let good = || outcome(&[("p0_tin", 1e-10), ("p0_tout", 6e-10)]);
+        let collected = collect(vec![good(), good()], 1, 7, "five.chain").unwrap();
+        assert_eq!(collected.delays, vec![vec![5e-10, 5e-10]]);
+        assert_eq!(collected.decks_run, 2);
+        let missing = outcome(&[("p0_tin", 1e-10)]);
+        let error = collect(vec![good(), missing], 1, 7, "five.chain").unwrap_err();
+        assert!(
+            error.contains("five.chain seed 8: ngspice gave no p0_tout"),
+            "{error}"
+        );
+        let failed = Err("ngspice exited with 1".to_string());
+        let error = collect(vec![failed, good()], 1, 7, "five.chain").unwrap_err();
+        assert!(error.contains("seed 7: ngspice exited with 1"), "{error}");
+        let error = collect(vec![good()], 2, 7, "five.chain").unwrap_err();
+        assert!(error.contains("no p1_tin"), "{error}");
+    }
+}

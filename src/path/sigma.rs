@@ -1,0 +1,840 @@
+use std::path::PathBuf;
+
+use super::chain::{self, Chain, Stage};
+use crate::char::measure::Edge;
+use crate::liberty::function::parse_function;
+use crate::liberty::interp;
+use crate::liberty::unquote;
+use crate::liberty::view::{Cell, Library, Pin, Table, Timing};
+use crate::sigma::playback::{read_local, LocalRow};
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PathDelay {
+    pub mean: f64,
+    pub sigma: f64,
+}
+
+// sigma_path^2 = sum sigma_i^2 + 2 sum over pairs rho sigma_i sigma_j
+pub fn variance(sigmas: &[f64], rho: f64) -> f64 {
+    let mut total = 0.0;
+    for (position, first) in sigmas.iter().enumerate() {
+        total += first * first;
+        for second in &sigmas[position + 1..] {
+            total += 2.0 * rho * first * second;
+        }
+    }
+    total
+}
+
+pub fn check_plain(stages: usize, rho: f64, sigma: f64) -> Result<(), String> {
+    if stages < 1 {
+        return Err(format!("{stages} stages; a path needs at least 1"));
+    }
+    if !(rho.is_finite() && (-1.0..=1.0).contains(&rho)) {
+        return Err(format!("rho {rho} lies outside -1 to 1"));
+    }
+    // Below -1/(N-1) the N stages cannot all pair at rho, and the variance would go below zero.
+    if stages > 1 && rho < -1.0 / (stages - 1) as f64 {
+        return Err(format!(
+            "rho {rho} lies below -1/(N-1) = {:.6}, so {stages} stages cannot all be correlated at it",
+            -1.0 / (stages - 1) as f64
+        ));
+    }
+    if !(sigma.is_finite() && sigma >= 0.0) {
+        return Err(format!("sigma {sigma} is not a number at or above zero"));
+    }
+    Ok(())
+}
+
+// N equal stages with one correlation between every pair
+pub fn plain(stages: usize, rho: f64, mean: f64, sigma: f64) -> Result<PathDelay, String> {
+    check_plain(stages, rho, sigma)?;
+    if !mean.is_finite() {
+        return Err(format!("mean {mean} is not a number"));
+    }
+    let sigmas = vec![sigma; stages];
+    Ok(PathDelay {
+        mean: mean * stages as f64,
+        sigma: variance(&sigmas, rho).max(0.0).sqrt(),
+    })
+}
+
+// The tutorial's Simple probability calculations split each stage's sigma into an independent
+// part a and a shared part b and add them linearly, sqrt(N) a + N b. With a^2 = (1 - rho)
+// sigma^2 and b^2 = rho sigma^2 this is the comparison printed beside the variance sum.
+pub fn linear_sum(stages: usize, rho: f64, sigma: f64) -> Option<f64> {
+    (0.0..=1.0).contains(&rho).then(|| {
+        let count = stages as f64;
+        count.sqrt() * sigma * (1.0 - rho).sqrt() + count * sigma * rho.sqrt()
+    })
+}
+
+pub fn plain_report(stages: usize, rho: f64, mean: f64, sigma: f64, path: &PathDelay) -> String {
+    let mut text = format!(
+        "stages            {stages}\nrho               {rho}\nstage mean        {mean}\nstage sigma       {sigma}\npath mean         {:.4}\npath sigma        {:.4}\n",
+        path.mean, path.sigma
+    );
+    text.push_str(&format!(
+        "sigma over mean   {}\n",
+        ratio_text(path.sigma, path.mean)
+    ));
+    match linear_sum(stages, rho, sigma) {
+        Some(sum) => text.push_str(&format!(
+            "linear sum        {sum:.4} (the tutorial's sum of sqrt(N) a and N b with a^2 = (1 - rho) sigma^2 and b^2 = rho sigma^2, a comparison)\n"
+        )),
+        None => text.push_str("linear sum        none, rho is below zero\n"),
+    }
+    text
+}
+
+fn ratio_text(sigma: f64, mean: f64) -> String {
+    if mean == 0.0 {
+        "none, the mean is zero".to_string()
+    } else {
+        format!("{:.4}%", 100.0 * sigma / mean)
+    }
+}
+
+// the sigma of early and late taken together, sqrt((early^2 + late^2) / 2)
+pub fn combined(early: f64, late: f64) -> f64 {
+    ((early * early + late * late) / 2.0).sqrt()
+}
+
+// One arc read at one slew and load. Times in seconds.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Lookup {
+    pub delay: f64,
+    pub transition: f64,
+    pub delay_sigma: f64,
+    pub transition_sigma: f64,
+    // Liberty lines of the tables read, with their names
+    pub tables: Vec<(String, usize)>,
+}
+
+pub struct Arc<'a> {
+    pub cell: &'a Cell,
+    pub pin: &'a Pin,
+    pub timing: &'a Timing,
+    pub edge: Edge,
+}
+
+fn kind_of(name: &str, edge: Edge) -> String {
+    name.replace("EDGE", edge.word())
+}
+
+fn timing_type(timing: &Timing) -> String {
+    timing
+        .timing_type
+        .as_deref()
+        .map(unquote)
+        .unwrap_or_else(|| "combinational".to_string())
+}
+
+impl<'a> Arc<'a> {
+    fn table(
+        &self,
+        library: &Library,
+        file: &str,
+        kind: &str,
+        sigma_type: Option<&str>,
+    ) -> Result<&'a Table, String> {
+        let table = self
+            .timing
+            .tables
+            .iter()
+            .find(|table| {
+                table.kind == kind
+                    && table.sigma_type.as_deref().map(unquote).as_deref() == sigma_type
+            })
+            .ok_or_else(|| {
+                format!(
+                    "{file}:{}: {} from {} has no {kind}{}",
+                    self.timing.line,
+                    self.cell.name,
+                    unquote(&self.timing.related_pin),
+                    sigma_type
+                        .map(|sigma_type| format!(" with sigma_type {sigma_type}"))
+                        .unwrap_or_default()
+                )
+            })?;
+        let template = library
+            .templates
+            .iter()
+            .find(|template| template.name == table.template);
+        let variables = template.map(|template| {
+            (
+                template.variable_1.as_deref().unwrap_or(""),
+                template.variable_2.as_deref().unwrap_or(""),
+            )
+        });
+        if variables != Some(("input_net_transition", "total_output_net_capacitance")) {
+            return Err(format!(
+                "{file}:{}: {kind} of {} does not index input_net_transition and then total_output_net_capacitance",
+                table.line, self.cell.name
+            ));
+        }
+        Ok(table)
+    }
+
+    pub fn lookup(
+        &self,
+        library: &Library,
+        file: &str,
+        slew: f64,
+        load: f64,
+    ) -> Result<Lookup, String> {
+        let mut tables = Vec::new();
+        let mut read = |kind: &str, sigma_type: Option<&str>| -> Result<f64, String> {
+            let table = self.table(library, file, kind, sigma_type)?;
+            tables.push((
+                match sigma_type {
+                    Some(sigma_type) => format!("{kind} {sigma_type}"),
+                    None => kind.to_string(),
+                },
+                table.line,
+            ));
+            Ok(interp::lookup(
+                &table.index_1,
+                &table.index_2,
+                &table.values,
+                slew,
+                load,
+            ))
+        };
+        let edge = self.edge;
+        let delay = read(&kind_of("cell_EDGE", edge), None)?;
+        let transition = read(&kind_of("EDGE_transition", edge), None)?;
+        let delay_early = read(&kind_of("ocv_sigma_cell_EDGE", edge), Some("early"))?;
+        let delay_late = read(&kind_of("ocv_sigma_cell_EDGE", edge), Some("late"))?;
+        let transition_early = read(&kind_of("ocv_sigma_EDGE_transition", edge), Some("early"))?;
+        let transition_late = read(&kind_of("ocv_sigma_EDGE_transition", edge), Some("late"))?;
+        Ok(Lookup {
+            delay,
+            transition,
+            delay_sigma: combined(delay_early, delay_late),
+            transition_sigma: combined(transition_early, transition_late),
+            tables,
+        })
+    }
+
+    // the delay's slope to input slew, by a central difference on the interpolated table
+    pub fn slope(
+        &self,
+        library: &Library,
+        file: &str,
+        slew: f64,
+        load: f64,
+    ) -> Result<f64, String> {
+        let table = self.table(library, file, &kind_of("cell_EDGE", self.edge), None)?;
+        let step = SLOPE_STEP;
+        let at = |x: f64| interp::lookup(&table.index_1, &table.index_2, &table.values, x, load);
+        Ok((at(slew + step) - at(slew - step)) / (2.0 * step))
+    }
+
+    fn local_rows<'b>(&self, rows: &'b [LocalRow]) -> Vec<&'b LocalRow> {
+        let when = self.timing.when.as_deref().map(unquote).unwrap_or_default();
+        let related_pin = unquote(&self.timing.related_pin);
+        let timing_type = timing_type(self.timing);
+        rows.iter()
+            .filter(|row| {
+                row.cell == self.cell.name
+                    && row.pin == self.pin.name
+                    && row.related_pin == related_pin
+                    && row.timing_type == timing_type
+                    && row.when == when
+                    && row.edge == self.edge
+            })
+            .collect()
+    }
+
+    // The correlation of delay and transition, interpolated between the rows of the local file,
+    // which lie on the sigma table's grid, and held within -1 to 1 where it extrapolates.
+    pub fn correlation(
+        &self,
+        local: &Local,
+        slew: f64,
+        load: f64,
+    ) -> Result<(f64, Vec<usize>), String> {
+        let rows = self.local_rows(&local.rows);
+        let describe = || {
+            format!(
+                "{} {} from {}{} {}",
+                self.cell.name,
+                self.pin.name,
+                unquote(&self.timing.related_pin),
+                self.timing
+                    .when
+                    .as_deref()
+                    .map(|when| format!(" when {}", unquote(when)))
+                    .unwrap_or_default(),
+                self.edge.word()
+            )
+        };
+        if rows.is_empty() {
+            return Err(format!("{}: no row for {}", local.file, describe()));
+        }
+        let mut slews: Vec<f64> = rows.iter().map(|row| row.slew).collect();
+        let mut loads: Vec<f64> = rows.iter().map(|row| row.load).collect();
+        for axis in [&mut slews, &mut loads] {
+            axis.sort_by(f64::total_cmp);
+            axis.dedup_by(|a, b| close(*a, *b));
+        }
+        let mut values = vec![vec![f64::NAN; loads.len()]; slews.len()];
+        for row in &rows {
+            let i = slews
+                .iter()
+                .position(|slew| close(*slew, row.slew))
+                .expect("slew listed");
+            let j = loads
+                .iter()
+                .position(|load| close(*load, row.load))
+                .expect("load listed");
+            if !values[i][j].is_nan() {
+                return Err(format!(
+                    "{}:{}: a second row for {} at {} ns and {} pF",
+                    local.file,
+                    row.line,
+                    describe(),
+                    row.slew * 1e9,
+                    row.load * 1e12
+                ));
+            }
+            values[i][j] = row.correlation;
+        }
+        for (i, row) in values.iter().enumerate() {
+            for (j, value) in row.iter().enumerate() {
+                if value.is_nan() {
+                    return Err(format!(
+                        "{}: the rows of {} do not form a grid, none at {} ns and {} pF",
+                        local.file,
+                        describe(),
+                        slews[i] * 1e9,
+                        loads[j] * 1e12
+                    ));
+                }
+            }
+        }
+        let correlation = interp::lookup(&slews, &loads, &values, slew, load).clamp(-1.0, 1.0);
+        let mut lines: Vec<usize> = rows.iter().map(|row| row.line).collect();
+        lines.sort_unstable();
+        Ok((correlation, lines))
+    }
+}
+
+// half the span of the central difference for a delay's slope to input slew, in seconds
+pub const SLOPE_STEP: f64 = 1e-15;
+
+fn close(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
+}
+
+pub struct Local {
+    pub file: String,
+    pub rows: Vec<LocalRow>,
+}
+
+pub fn local_file(library: &std::path::Path) -> PathBuf {
+    let name = library
+        .file_name()
+        .map(|name| name.to_string_lossy().to_string())
+        .unwrap_or_default();
+    let stem = name.strip_suffix(".lib").unwrap_or(&name);
+    library.with_file_name(format!("{stem}.local.csv"))
+}
+
+pub fn read_local_file(path: &std::path::Path) -> Result<Local, String> {
+    let file = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{file}: {error}"))?;
+    Ok(Local {
+        rows: read_local(&text, &file)?,
+        file,
+    })
+}
+
+fn has_sigma(library: &Library) -> bool {
+    library.cells.iter().any(|cell| {
+        cell.pins.iter().any(|pin| {
+            pin.timings.iter().any(|timing| {
+                timing
+                    .tables
+                    .iter()
+                    .any(|table| table.kind.starts_with("ocv_sigma_"))
+            })
+        })
+    })
+}
+
+pub fn read_library(path: &std::path::Path) -> Result<(Library, String), String> {
+    let file = path.display().to_string();
+    let doc = crate::liberty::read(path).map_err(|error| error.to_string())?;
+    let library = crate::liberty::library(&doc, &file).map_err(|error| error.to_string())?;
+    if !has_sigma(&library) {
+        return Err(format!(
+            "{file}: no ocv_sigma table in the library; pathsigma needs one written by kelt sigma"
+        ));
+    }
+    Ok((library, file))
+}
+
+fn output_of<'a>(
+    cell: &'a Cell,
+    related_pin: &str,
+    when: Option<&str>,
+) -> Vec<(&'a Pin, &'a Timing)> {
+    let mut found = Vec::new();
+    for pin in &cell.pins {
+        for timing in &pin.timings {
+            let own_when = timing.when.as_deref().map(unquote);
+            if unquote(&timing.related_pin) == related_pin
+                && timing_type(timing) == "combinational"
+                && when.is_none_or(|when| own_when.as_deref() == Some(when))
+            {
+                found.push((pin, timing));
+            }
+        }
+    }
+    found
+}
+
+// one arc named on the command line, for N copies of it
+pub fn named_arc<'a>(
+    library: &'a Library,
+    file: &str,
+    cell: &str,
+    related_pin: &str,
+    when: Option<&str>,
+    edge: Edge,
+) -> Result<Arc<'a>, String> {
+    let found = library
+        .cell(cell)
+        .ok_or_else(|| format!("{file}: no cell {cell}"))?;
+    let groups = output_of(found, related_pin, when);
+    match groups.as_slice() {
+        [(pin, timing)] => Ok(Arc {
+            cell: found,
+            pin,
+            timing,
+            edge,
+        }),
+        [] => Err(format!(
+            "{file}: {cell} has no combinational timing group from {related_pin}{}",
+            when.map(|when| format!(" when {when}")).unwrap_or_default()
+        )),
+        _ => Err(format!(
+            "{file}: {cell} has {} combinational timing groups from {related_pin}; name one with --when",
+            groups.len()
+        )),
+    }
+}
+
+// The timing group of a chain stage: from its input to its output, with a when that the side
+// inputs meet, or none.
+fn stage_arc<'a>(
+    library: &'a Library,
+    file: &str,
+    chain: &Chain,
+    stage: &Stage,
+    edge: Edge,
+) -> Result<Arc<'a>, String> {
+    let place = format!("{}:{}", chain.file, stage.line);
+    let cell = library
+        .cell(&stage.cell)
+        .ok_or_else(|| format!("{place}: no cell {} in {file}", stage.cell))?;
+    let output = stage.output.as_deref().expect("a stage of the path");
+    let pin = cell
+        .pin(output)
+        .ok_or_else(|| format!("{place}: {} has no pin {output} in {file}", stage.cell))?;
+    let value = |name: &str| {
+        stage
+            .sides
+            .iter()
+            .find(|(pin, _)| pin == name)
+            .map(|(_, value)| *value)
+            .unwrap_or(false)
+    };
+    let mut matching = Vec::new();
+    for timing in &pin.timings {
+        if unquote(&timing.related_pin) != stage.input || timing_type(timing) != "combinational" {
+            continue;
+        }
+        let met = match &timing.when {
+            Some(when) => parse_function(&unquote(when))
+                .map_err(|message| format!("{file}:{}: {message}", timing.line))?
+                .eval(&value),
+            None => true,
+        };
+        if met {
+            matching.push(timing);
+        }
+    }
+    match matching.as_slice() {
+        [timing] => Ok(Arc {
+            cell,
+            pin,
+            timing,
+            edge,
+        }),
+        [] => Err(format!(
+            "{place}: {file} has no timing group of {} from {} to {output} under the side inputs",
+            stage.cell, stage.input
+        )),
+        _ => Err(format!(
+            "{place}: {file} has {} timing groups of {} from {} to {output} under the side inputs",
+            matching.len(),
+            stage.cell,
+            stage.input
+        )),
+    }
+}
+
+fn pin_capacitance(pin: &Pin, edge: Edge) -> Option<f64> {
+    match edge {
+        Edge::Rise => pin.rise_capacitance,
+        Edge::Fall => pin.fall_capacitance,
+    }
+    .or(pin.capacitance)
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct StageSigma {
+    pub instance: String,
+    pub cell: String,
+    pub input: String,
+    pub output: String,
+    pub line: usize,
+    pub input_edge: Edge,
+    pub output_edge: Edge,
+    pub slew: f64,
+    pub load: f64,
+    pub lookup: Lookup,
+    pub correlation: f64,
+    pub local_lines: Vec<usize>,
+    // the next stage's delay slope to input slew, zero for the last stage
+    pub next_slope: f64,
+}
+
+impl StageSigma {
+    pub fn slew_term(&self) -> f64 {
+        self.next_slope * self.lookup.transition_sigma
+    }
+
+    pub fn sigma(&self) -> f64 {
+        stage_sigma(self.lookup.delay_sigma, self.slew_term(), self.correlation)
+    }
+}
+
+// A stage's delay and its slew term, correlated as its delay and transition are.
+pub fn stage_sigma(delay_sigma: f64, slew_term: f64, correlation: f64) -> f64 {
+    (delay_sigma * delay_sigma
+        + slew_term * slew_term
+        + 2.0 * correlation * delay_sigma * slew_term)
+        .max(0.0)
+        .sqrt()
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ChainSigma {
+    pub chain: String,
+    pub chain_file: String,
+    pub library: String,
+    pub local: String,
+    pub input_edge: Edge,
+    pub input_slew: f64,
+    pub stages: Vec<StageSigma>,
+}
+
+impl ChainSigma {
+    pub fn mean(&self) -> f64 {
+        self.stages.iter().map(|stage| stage.lookup.delay).sum()
+    }
+
+    // Under local variation the stages are independent once each carries its slew term.
+    pub fn sigma(&self) -> f64 {
+        let sigmas: Vec<f64> = self.stages.iter().map(StageSigma::sigma).collect();
+        variance(&sigmas, 0.0).sqrt()
+    }
+
+    pub fn sigma_without_slew(&self) -> f64 {
+        let sigmas: Vec<f64> = self
+            .stages
+            .iter()
+            .map(|stage| stage.lookup.delay_sigma)
+            .collect();
+        variance(&sigmas, 0.0).sqrt()
+    }
+}
+
+pub fn chain_sigma(
+    library: &Library,
+    file: &str,
+    local: &Local,
+    chain: &Chain,
+    input_edge: Edge,
+    input_slew: f64,
+) -> Result<ChainSigma, String> {
+    let inverting = chain::check(chain, library)?;
+    let connections = chain::connections(chain);
+    let path: Vec<usize> = (0..chain.stages.len())
+        .filter(|index| chain.stages[*index].on_path())
+        .collect();
+
+    let mut stages: Vec<StageSigma> = Vec::new();
+    let mut arcs = Vec::new();
+    let mut edge = input_edge;
+    let mut slew = input_slew;
+    for (position, index) in path.iter().enumerate() {
+        let stage = &chain.stages[*index];
+        let output_edge = if inverting[position] {
+            edge.opposite()
+        } else {
+            edge
+        };
+        let arc = stage_arc(library, file, chain, stage, output_edge)?;
+        let net = &connections[*index].1;
+        let mut load = stage.wire;
+        for (other, (input, _)) in chain.stages.iter().zip(&connections) {
+            if input != net {
+                continue;
+            }
+            let cell = library.cell(&other.cell).expect("checked by chain::check");
+            let pin = cell.pin(&other.input).expect("checked by chain::check");
+            load += pin_capacitance(pin, output_edge).ok_or_else(|| {
+                format!(
+                    "{}:{}: {} {} has no capacitance in {file}",
+                    chain.file, other.line, other.cell, other.input
+                )
+            })?;
+        }
+        let lookup = arc.lookup(library, file, slew, load)?;
+        let (correlation, local_lines) = arc.correlation(local, slew, load)?;
+        stages.push(StageSigma {
+            instance: stage.instance.clone(),
+            cell: stage.cell.clone(),
+            input: stage.input.clone(),
+            output: stage.output.clone().expect("a stage of the path"),
+            line: stage.line,
+            input_edge: edge,
+            output_edge,
+            slew,
+            load,
+            correlation,
+            local_lines,
+            next_slope: 0.0,
+            lookup: lookup.clone(),
+        });
+        arcs.push(arc);
+        edge = output_edge;
+        slew = lookup.transition;
+    }
+    for position in 1..stages.len() {
+        let (slew, load) = (stages[position].slew, stages[position].load);
+        stages[position - 1].next_slope = arcs[position].slope(library, file, slew, load)?;
+    }
+    Ok(ChainSigma {
+        chain: chain.name.clone(),
+        chain_file: chain.file.clone(),
+        library: file.to_string(),
+        local: local.file.clone(),
+        input_edge,
+        input_slew,
+        stages,
+    })
+}
+
+fn lines_text(lines: &[usize]) -> String {
+    match (lines.first(), lines.last()) {
+        (Some(first), Some(last)) if lines.len() == last - first + 1 => {
+            format!("{first} to {last}")
+        }
+        _ => lines
+            .iter()
+            .map(usize::to_string)
+            .collect::<Vec<_>>()
+            .join(", "),
+    }
+}
+
+pub fn chain_report(analysis: &ChainSigma) -> String {
+    let mut text = format!(
+        "library           {}\nlocal file        {}\nchain             {}\ninput             {} at {:.6} ns\nvariation         local, stages independent but for the slew term\n\n",
+        analysis.library,
+        analysis.local,
+        analysis.chain_file,
+        analysis.input_edge.word(),
+        analysis.input_slew * 1e9
+    );
+    text.push_str("stage  cell              arc         edges      slew ns   load fF  delay ps  trans ps  delay sigma  trans sigma  correlation  next slope  slew term  stage sigma\n");
+    for stage in &analysis.stages {
+        text.push_str(&format!(
+            "{:<6} {:<17} {:<11} {:<10} {:>7.4} {:>9.3} {:>9.3} {:>9.3} {:>12.4} {:>12.4} {:>12.4} {:>11.4} {:>10.4} {:>12.4}\n",
+            stage.instance,
+            stage.cell,
+            format!("{} to {}", stage.input, stage.output),
+            format!("{} {}", stage.input_edge.word(), stage.output_edge.word()),
+            stage.slew * 1e9,
+            stage.load * 1e15,
+            stage.lookup.delay * 1e12,
+            stage.lookup.transition * 1e12,
+            stage.lookup.delay_sigma * 1e12,
+            stage.lookup.transition_sigma * 1e12,
+            stage.correlation,
+            stage.next_slope,
+            stage.slew_term() * 1e12,
+            stage.sigma() * 1e12
+        ));
+    }
+    text.push_str("\ntables read\n");
+    for stage in &analysis.stages {
+        let tables: Vec<String> = stage
+            .lookup
+            .tables
+            .iter()
+            .map(|(name, line)| format!("{name} line {line}"))
+            .collect();
+        text.push_str(&format!(
+            "{:<6} {}; {} lines {}\n",
+            stage.instance,
+            tables.join(", "),
+            file_name(&analysis.local),
+            lines_text(&stage.local_lines)
+        ));
+    }
+    text.push_str(&format!(
+        "\npath mean         {:.3} ps\npath sigma        {:.4} ps\nwithout slew term {:.4} ps\nsigma over mean   {}\n",
+        analysis.mean() * 1e12,
+        analysis.sigma() * 1e12,
+        analysis.sigma_without_slew() * 1e12,
+        ratio_text(analysis.sigma(), analysis.mean())
+    ));
+    text
+}
+
+fn file_name(path: &str) -> String {
+    std::path::Path::new(path)
+        .file_name()
+        .map(|name| name.to_string_lossy().to_string())
+        .unwrap_or_else(|| path.to_string())
+}
+
+// N copies of one arc at one slew and load, with one correlation between every pair
+pub fn copies_report(
+    file: &str,
+    arc: &Arc,
+    lookup: &Lookup,
+    stages: usize,
+    rho: f64,
+    slew: f64,
+    load: f64,
+) -> Result<String, String> {
+    check_plain(stages, rho, lookup.delay_sigma)?;
+    let path = plain(stages, rho, lookup.delay, lookup.delay_sigma)?;
+    let tables: Vec<String> = lookup
+        .tables
+        .iter()
+        .map(|(name, line)| format!("{name} line {line}"))
+        .collect();
+    Ok(format!(
+        "library           {file}\narc               {} {} from {}{} {}\npoint             {:.6} ns, {:.6} pF\ntables read       {}\nstage delay       {:.3} ps\nstage sigma       {:.4} ps (sqrt of the mean of early^2 and late^2)\nstages            {stages}\nrho               {rho}\npath mean         {:.3} ps\npath sigma        {:.4} ps\nsigma over mean   {}\n",
+        arc.cell.name,
+        arc.pin.name,
+        unquote(&arc.timing.related_pin),
+        arc.timing
+            .when
+            .as_deref()
+            .map(|when| format!(" when {}", unquote(when)))
+            .unwrap_or_default(),
+        arc.edge.word(),
+        slew * 1e9,
+        load * 1e12,
+        tables.join(", "),
+        lookup.delay * 1e12,
+        lookup.delay_sigma * 1e12,
+        path.mean * 1e12,
+        path.sigma * 1e12,
+        ratio_text(path.sigma, path.mean)
+    ))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn close(a: f64, b: f64, tolerance: f64) -> bool {
+        (a - b).abs() <= tolerance
+    }
+
+    #[test]
+    fn tutorial_five_stages() {
+        let correlated = plain(5, 1.0, 100.0, 5.0).unwrap();
+        assert_eq!(correlated.mean, 500.0);
+        assert!(close(correlated.sigma, 25.0, 1e-9));
+        let independent = plain(5, 0.0, 100.0, 5.0).unwrap();
+        assert!(close(independent.sigma, 11.1803, 1e-4));
+        let ten = plain(10, 0.0, 100.0, 5.0).unwrap();
+        let factor = (ten.sigma / ten.mean) / (5.0 / 100.0);
+        assert!(close(factor, 0.316, 5e-4), "{factor}");
+    }
+
+    #[test]
+    fn tutorial_mixed_case_beside_the_variance_sum() {
+        let sigma = 17f64.sqrt();
+        let rho = 16.0 / 17.0;
+        let path = plain(5, rho, 100.0, sigma).unwrap();
+        assert!(close(path.sigma, 20.1246, 1e-4), "{}", path.sigma);
+        assert!(close(linear_sum(5, rho, sigma).unwrap(), 22.2361, 1e-4));
+        assert!(close(linear_sum(5, 0.0, 5.0).unwrap(), 11.1803, 1e-4));
+        assert!(close(linear_sum(5, 1.0, 5.0).unwrap(), 25.0, 1e-9));
+        assert_eq!(linear_sum(5, -0.1, 5.0), None);
+    }
+
+    #[test]
+    fn unequal_sigmas_by_hand() {
+        // 3^2 + 4^2 + 2 * 0.5 * 3 * 4 = 37
+        assert!(close(variance(&[3.0, 4.0], 0.5), 37.0, 1e-12));
+        assert!(close(variance(&[4.0, 3.0], 0.5), 37.0, 1e-12));
+        assert!(close(variance(&[3.0, 4.0], -0.5), 13.0, 1e-12));
+        assert!(close(variance(&[3.0], 0.9), 9.0, 1e-12));
+    }
+
+    #[test]
+    fn limits_of_the_plain_numbers() {
+        assert!(plain(1, 1.0, 100.0, 5.0).is_ok());
+        assert!(plain(0, 0.0, 100.0, 5.0)
+            .unwrap_err()
+            .contains("at least 1"));
+        assert!(plain(2, 1.0001, 100.0, 5.0)
+            .unwrap_err()
+            .contains("outside -1 to 1"));
+        assert!(plain(2, -1.0001, 100.0, 5.0)
+            .unwrap_err()
+            .contains("outside -1 to 1"));
+        assert!(plain(2, -1.0, 100.0, 5.0).is_ok());
+        assert!(plain(5, -0.25, 100.0, 5.0).is_ok());
+        assert!(plain(5, -0.2501, 100.0, 5.0)
+            .unwrap_err()
+            .contains("-1/(N-1)"));
+        assert!(plain(2, 0.0, 100.0, 0.0).is_ok());
+        assert!(plain(2, 0.0, 100.0, -0.001)
+            .unwrap_err()
+            .contains("at or above zero"));
+        assert!(plain(2, f64::NAN, 100.0, 5.0).is_err());
+        assert!(plain(2, 0.0, f64::NAN, 5.0).is_err());
+    }
+
+    #[test]
+    fn stage_sigma_with_its_slew_term() {
+        // 3^2 + 4^2 + 2 * 0.5 * 3 * 4 = 37, and the term against the delay at -0.5 gives 13
+        assert!(close(stage_sigma(3.0, 4.0, 0.5), 37f64.sqrt(), 1e-12));
+        assert!(close(stage_sigma(3.0, 4.0, -0.5), 13f64.sqrt(), 1e-12));
+        assert!(close(stage_sigma(3.0, 0.0, -1.0), 3.0, 1e-12));
+        assert!(close(combined(3.0, 4.0), 12.5f64.sqrt(), 1e-12));
+    }
+
+    #[test]
+    fn local_file_beside_the_library() {
+        assert_eq!(
+            local_file(std::path::Path::new("samples/x_lvf.lib")),
+            PathBuf::from("samples/x_lvf.local.csv")
+        );
+    }
+}

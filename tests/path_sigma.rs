@@ -1,0 +1,347 @@
+mod common;
+
+use std::path::{Path, PathBuf};
+
+use common::{kelt, root, scratch};
+
+fn run(args: &[&str]) -> String {
+    let output = kelt().args(args).output().expect("cannot run kelt");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "kelt {args:?} failed:\n{stderr}");
+    String::from_utf8_lossy(&output.stdout).to_string()
+}
+
+fn refused(args: &[&str], message: &str) {
+    let output = kelt().args(args).output().expect("cannot run kelt");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    assert!(
+        stderr.contains(message),
+        "expected {message:?} in:\n{stderr}"
+    );
+    assert!(output.stdout.is_empty(), "a report was printed");
+}
+
+// the number after a label of the report
+fn figure(text: &str, label: &str) -> f64 {
+    let line = text
+        .lines()
+        .find(|line| line.starts_with(label))
+        .unwrap_or_else(|| panic!("no line {label} in:\n{text}"));
+    line[label.len()..]
+        .split_whitespace()
+        .next()
+        .and_then(|word| word.trim_end_matches('%').parse().ok())
+        .unwrap_or_else(|| panic!("no number on: {line}"))
+}
+
+fn plain(stages: &str, rho: &str, mean: &str, sigma: &str) -> String {
+    run(&[
+        "pathsigma",
+        "--stages",
+        stages,
+        "--rho",
+        rho,
+        "--mean",
+        mean,
+        "--sigma",
+        sigma,
+    ])
+}
+
+#[test]
+fn tutorial_five_and_ten_stages() {
+    let correlated = plain("5", "1", "100", "5");
+    assert_eq!(figure(&correlated, "path mean"), 500.0);
+    assert_eq!(figure(&correlated, "path sigma"), 25.0);
+    assert_eq!(figure(&correlated, "sigma over mean"), 5.0);
+    let independent = plain("5", "0", "100", "5");
+    assert_eq!(figure(&independent, "path sigma"), 11.1803);
+    assert_eq!(figure(&independent, "sigma over mean"), 2.2361);
+    let ten = plain("10", "0", "100", "5");
+    let factor = figure(&ten, "sigma over mean") / 5.0;
+    assert!((factor - 0.316).abs() < 5e-4, "{factor}");
+}
+
+#[test]
+fn tutorial_mixed_case_printed_beside_the_variance_sum() {
+    let text = plain(
+        "5",
+        &(16.0f64 / 17.0).to_string(),
+        "100",
+        &17f64.sqrt().to_string(),
+    );
+    assert_eq!(figure(&text, "path sigma"), 20.1246);
+    assert_eq!(figure(&text, "linear sum"), 22.2361);
+}
+
+#[test]
+fn rho_half_between_two_stages() {
+    let text = plain("2", "0.5", "100", "5");
+    let sigma = figure(&text, "path sigma");
+    assert!(
+        (sigma - 8.6603).abs() < 1e-4,
+        "path sigma of two stages at rho 0.5 is not 8.6603 but {sigma}"
+    );
+}
+
+#[test]
+fn plain_numbers_past_their_limits_fail() {
+    let refused_plain = |stages: &str, rho: &str, sigma: &str, message: &str| {
+        let rho = format!("--rho={rho}");
+        let sigma = format!("--sigma={sigma}");
+        refused(
+            &[
+                "pathsigma",
+                "--stages",
+                stages,
+                &rho,
+                "--mean",
+                "100",
+                &sigma,
+            ],
+            message,
+        );
+    };
+    refused_plain("5", "1.01", "5", "rho 1.01 lies outside -1 to 1");
+    refused_plain("5", "-1.01", "5", "rho -1.01 lies outside -1 to 1");
+    refused_plain("5", "-0.26", "5", "lies below -1/(N-1)");
+    refused_plain(
+        "5",
+        "0",
+        "-0.1",
+        "sigma -0.1 is not a number at or above zero",
+    );
+    refused_plain("0", "0", "5", "0 stages; a path needs at least 1");
+    refused(
+        &["pathsigma", "--stages", "5", "--rho", "0", "--sigma", "5"],
+        "needs --mean",
+    );
+    refused(
+        &[
+            "pathsigma",
+            "--stages",
+            "5",
+            "--rho",
+            "0",
+            "--mean",
+            "100",
+            "--sigma",
+            "5",
+            "--chain",
+            "x.chain",
+        ],
+        "does not take --chain",
+    );
+}
+
+fn sample(name: &str) -> String {
+    root().join("samples").join(name).display().to_string()
+}
+
+#[test]
+fn copies_of_one_arc_at_a_grid_point() {
+    let text = run(&[
+        "pathsigma",
+        &sample("kelt_mos_tt_inv_1_lvf.lib"),
+        "--stages",
+        "4",
+        "--rho",
+        "0.5",
+        "--cell",
+        "sg13g2_inv_1",
+        "--related-pin",
+        "A",
+        "--edge",
+        "fall",
+        "--slew",
+        "0.0186",
+        "--load",
+        "0.001",
+    ]);
+    // samples/kelt_mos_tt_inv_1_lvf.lib at 0.0186 ns and 0.001 pF, read from the file: cell_fall
+    // 0.0180532 ns, ocv_sigma_cell_fall early 0.000427394 ns and late 0.000423618 ns
+    let stage = ((0.427394f64.powi(2) + 0.423618f64.powi(2)) / 2.0).sqrt();
+    assert!(
+        (figure(&text, "stage sigma") - stage).abs() < 1e-4,
+        "{text}"
+    );
+    assert!(
+        (figure(&text, "stage delay") - 18.0532).abs() < 1e-3,
+        "{text}"
+    );
+    // 4 stages at rho 0.5: 4 sigma^2 + 12 * 0.5 sigma^2 = 10 sigma^2
+    let path = 10f64.sqrt() * stage;
+    assert!((figure(&text, "path sigma") - path).abs() < 1e-4, "{text}");
+    assert!(
+        (figure(&text, "path mean") - 4.0 * 18.0532).abs() < 1e-3,
+        "{text}"
+    );
+}
+
+fn copy_with_local(folder: &Path, local: Option<&str>) -> PathBuf {
+    let library = folder.join("kelt_mos_tt_inv_1_lvf.lib");
+    std::fs::copy(sample("kelt_mos_tt_inv_1_lvf.lib"), &library).unwrap();
+    if let Some(text) = local {
+        std::fs::write(folder.join("kelt_mos_tt_inv_1_lvf.local.csv"), text).unwrap();
+    }
+    library
+}
+
+fn chain_file(folder: &Path, text: &str) -> PathBuf {
+    let chain = folder.join("two.chain");
+    std::fs::write(&chain, text).unwrap();
+    chain
+}
+
+fn chain_args(library: &Path, chain: &Path) -> Vec<String> {
+    [
+        "pathsigma",
+        &library.display().to_string(),
+        "--chain",
+        &chain.display().to_string(),
+        "--edge",
+        "rise",
+        "--slew",
+        "0.1",
+    ]
+    .iter()
+    .map(|word| word.to_string())
+    .collect()
+}
+
+fn refused_words(words: &[String], message: &str) {
+    let words: Vec<&str> = words.iter().map(String::as_str).collect();
+    refused(&words, message);
+}
+
+const TWO_INVERTERS: &str = "u1 sg13g2_inv_1 A Y - 2\nu2 sg13g2_inv_1 A Y - 3\n";
+
+#[test]
+fn chains_that_cannot_be_read_fail() {
+    let folder = scratch("pathsigma-refused");
+    let local = std::fs::read_to_string(sample("kelt_mos_tt_inv_1_lvf.local.csv")).unwrap();
+
+    let missing = copy_with_local(&folder, None);
+    let chain = chain_file(&folder, TWO_INVERTERS);
+    refused_words(
+        &chain_args(&missing, &chain),
+        "kelt_mos_tt_inv_1_lvf.local.csv: No such file",
+    );
+
+    let mut garbled = local.clone();
+    garbled = garbled.replacen(",rise,", ",up,", 1);
+    let library = copy_with_local(&folder, Some(&garbled));
+    refused_words(
+        &chain_args(&library, &chain),
+        "local.csv:2: edge 'up' is not rise or fall",
+    );
+
+    let short: String = local
+        .lines()
+        .enumerate()
+        .filter(|(index, _)| *index != 2)
+        .map(|(_, line)| format!("{line}\n"))
+        .collect();
+    let library = copy_with_local(&folder, Some(&short));
+    refused_words(&chain_args(&library, &chain), "do not form a grid");
+
+    let library = copy_with_local(&folder, Some(&local));
+    let lacking = chain_file(
+        &folder,
+        "u1 sg13g2_inv_1 A Y - 2\nu2 sg13g2_nand2_1 A Y B=1 3\n",
+    );
+    refused_words(
+        &chain_args(&library, &lacking),
+        "two.chain:2: no cell sg13g2_nand2_1",
+    );
+
+    let chain = chain_file(&folder, TWO_INVERTERS);
+    refused_words(
+        &chain_args(Path::new(&sample("kelt_mos_tt.lib")), &chain),
+        "no ocv_sigma table in the library",
+    );
+    let mut with_rho = chain_args(&library, &chain);
+    with_rho.extend(["--rho".to_string(), "0.5".to_string()]);
+    refused_words(&with_rho, "pathsigma on a chain does not take --rho");
+    let mut edge = chain_args(&library, &chain);
+    edge[5] = "up".to_string();
+    refused_words(&edge, "edge 'up' is not rise or fall");
+    let mut samples = chain_args(&library, &chain);
+    samples.extend(["--samples".to_string(), "49".to_string()]);
+    refused_words(&samples, "49 samples asked for");
+}
+
+#[test]
+fn two_inverters_by_hand() {
+    let folder = scratch("pathsigma-hand");
+    let library = sample("kelt_mos_tt_inv_1_lvf.lib");
+    // 20.38897 fF of wire and the 3.01103 fF fall_capacitance of u2's A give 23.4 fF
+    let chain = chain_file(
+        &folder,
+        "u1 sg13g2_inv_1 A Y - 20.38897\nu2 sg13g2_inv_1 A Y - 3.8\n",
+    );
+    let text = run(&[
+        "pathsigma",
+        &library,
+        "--chain",
+        &chain.display().to_string(),
+        "--edge",
+        "rise",
+        "--slew",
+        "0.0966",
+    ]);
+
+    // u1 falls at 0.0966 ns and 0.0234 pF, a point of every grid: cell_fall (line 174) 103.573 ps,
+    // fall_transition (line 192) 76.0163 ps, ocv_sigma_cell_fall early and late (lines 294 and
+    // 315) 2.72381 and 2.71265 ps, ocv_sigma_fall_transition early and late (lines 336 and 357)
+    // 2.0752 and 2.061 ps, and a correlation of 0.981666 on line 261 of the local file.
+    let combined = |early: f64, late: f64| ((early * early + late * late) / 2.0).sqrt();
+    let delay_1 = 103.573;
+    let delay_sigma_1 = combined(2.72381, 2.71265);
+    let transition_sigma_1 = combined(2.0752, 2.061);
+    let correlation_1 = 0.981666;
+
+    // u2 rises at 76.0163 ps and 3.8 fF, between the slews 57.6 and 96.6 ps: cell_rise (line 138)
+    // 43.7039 and 55.4567 ps, ocv_sigma_cell_rise early (line 210) 0.785253 and 1.12873 ps, late
+    // (line 231) 0.771076 and 1.10622 ps.
+    let share = (76.0163 - 57.6) / (96.6 - 57.6);
+    let between = |low: f64, high: f64| low + share * (high - low);
+    let delay_2 = between(43.7039, 55.4567);
+    let delay_sigma_2 = combined(between(0.785253, 1.12873), between(0.771076, 1.10622));
+    let slope = (55.4567 - 43.7039) / (96.6 - 57.6);
+
+    let slew_term = slope * transition_sigma_1;
+    let stage_1 = |sign: f64| {
+        (delay_sigma_1.powi(2)
+            + slew_term.powi(2)
+            + sign * 2.0 * correlation_1 * delay_sigma_1 * slew_term)
+            .sqrt()
+    };
+    let path = (stage_1(1.0).powi(2) + delay_sigma_2.powi(2)).sqrt();
+    let without = (delay_sigma_1.powi(2) + delay_sigma_2.powi(2)).sqrt();
+    let flipped = (stage_1(-1.0).powi(2) + delay_sigma_2.powi(2)).sqrt();
+    assert!((path - without).abs() > 0.1 && (path - flipped).abs() > 0.1);
+
+    assert!(
+        (figure(&text, "path mean") - (delay_1 + delay_2)).abs() < 0.01,
+        "{text}"
+    );
+    assert!(
+        (figure(&text, "path sigma") - path).abs() < 0.01,
+        "{path}\n{text}"
+    );
+    assert!(
+        (figure(&text, "without slew term") - without).abs() < 0.01,
+        "{text}"
+    );
+    let u1 = text.lines().find(|line| line.starts_with("u1 ")).unwrap();
+    let words: Vec<f64> = u1
+        .split_whitespace()
+        .filter_map(|word| word.parse().ok())
+        .collect();
+    // slew, load, delay, transition, delay sigma, transition sigma, correlation, slope, slew term
+    assert!((words[1] - 23.4).abs() < 1e-3, "{u1}");
+    assert!((words[7] - slope).abs() < 1e-4, "{u1}");
+    assert!((words[8] - slew_term).abs() < 0.01, "{u1}");
+}
