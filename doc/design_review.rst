@@ -89,26 +89,35 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - Chain sigma is 1.19 (global) and 1.23 (local) times the sum of isolated
        cell sigmas, because each stage passes variation on through its slew.
      - high
-     - Each stage will carry the next stage's slew slope times its own
-       transition sigma.
-     - Not built. Stands as ``project:pathsigma``.
+     - Each stage carries the next stage's slope of delay to input slew times
+       its own transition sigma, correlated with its delay by the correlation
+       in the library's ``.local.csv``.
+     - ``make pathsigma-gate`` in CI judges ``kelt pathsigma`` on the chain
+       ``tests/cases/paths/five.chain`` against 400 ngspice Monte Carlo
+       samples, and ``make pathsigma`` runs both input edges. The figures
+       with and without the slew term are in ``doc/report.md`` under Path
+       sigma. ``path_sigma::two_inverters_by_hand`` checks the slew term by
+       hand.
    * - R8
      - Stages alternating fall and rise are nearly uncorrelated under global
        variation, and OpenSTA adds ocv_sigma as independent.
      - high
-     - ocv_sigma tables will carry local variation only, and global variation
-       the canonical first-order file beside the library.
-     - Not built. Stands as ``project:sigma-sensitivity`` and
-       ``project:pathsigma``.
+     - ocv_sigma tables carry local variation only, and global variation
+       will go into the canonical first-order file beside the library.
+     - The local part is built, and ``kelt pathsigma`` on a chain treats the
+       stages as independent but for the slew term. The global part stands
+       as ``project:sigma-sensitivity`` and ``project:pathsigma-gate``.
    * - R9
      - The sigma and path gates need about four hours on two workers against a
        planned 15 minutes.
      - high
      - The budget is kept in transients, and Monte Carlo runs in CI only where
        a gate needs it.
-     - The CI run counts the transients of ``kelt char`` and the report in
-       ``doc/report.md`` gives the measured cost. The sigma parts are not
-       built.
+     - The CI run counts the transients of every step, and ``doc/report.md``
+       under CI steps gives each step's time on two cores against the plan.
+       CI runs Monte Carlo for the LVF of sg13g2_buf_8, the sensitivity LVF
+       of sg13g2_inv_1, two playbacks and the 400 chain samples of the path
+       sigma gate, and the LVF of the chain's cells is built outside CI.
    * - R10
      - ngspice ran two threads with ``OMP_NUM_THREADS=1`` (19.8 s CPU in
        10.3 s wall).
@@ -287,12 +296,13 @@ not built yet names the row of ``signoff/pending`` that holds it open.
        stages with a true correlation of 0.5, assuming 1 is 12% high, and for
        a true correlation of 1, assuming 0 is 17% low.
      - high
-     - ``kelt sigma`` will write the local delay-transition covariance of each
-       table point beside the library, and ``kelt pathsigma`` will read it.
+     - ``kelt sigma`` writes the local delay-transition correlation of each
+       table point beside the library, and ``kelt pathsigma`` reads it.
      - ``kelt sigma`` writes the sigma of delay and transition and their
        correlation at every sigma point to ``.local.csv``, played back in CI
-       by ``kelt playback``. ``kelt pathsigma`` stands as
-       ``project:pathsigma``.
+       by ``kelt playback``. ``kelt pathsigma`` interpolates it at each
+       stage, tested off the grid in
+       ``path::sigma::tests::correlation_between_the_rows_of_its_grid``.
    * - S2
      - The 2 ps sigma gate compares only Monte Carlo tables, while the
        sensitivity method leaves out mobility and width. Where they carry 36%

@@ -345,3 +345,19 @@ fn two_inverters_by_hand() {
     assert!((words[7] - slope).abs() < 1e-4, "{u1}");
     assert!((words[8] - slew_term).abs() < 0.01, "{u1}");
 }
+
+#[test]
+fn a_stage_without_sigma_tables_is_refused_by_name() {
+    let folder = scratch("pathsigma-no-sigma");
+    // kelt sigma built the chain's groups only, so nand3b_1 from A_N has no ocv_sigma table
+    let chain = chain_file(
+        &folder,
+        "u1 sg13g2_buf_8 A X - 3\nu2 sg13g2_nand3b_1 A_N Y B=1,C=1 3\n",
+    );
+    let library = PathBuf::from(sample("kelt_mos_tt_chain_lvf.lib"));
+    refused_words(&chain_args(&library, &chain), "two.chain:2: stage u2: ");
+    refused_words(
+        &chain_args(&library, &chain),
+        "has no ocv_sigma_cell_rise with sigma_type early",
+    );
+}

@@ -1,12 +1,14 @@
 use std::path::PathBuf;
 use std::time::Instant;
 
-use super::chain::Chain;
+use super::chain::{self, Chain};
 use super::sigma::ChainSigma;
 use super::timed::{self, Circuit, Point};
 use crate::char::bench::RAMP_START;
 use crate::char::cell::{subckt_ports, KitFiles};
 use crate::char::corner;
+use crate::char::deck::number;
+use crate::char::measure::{Edge, Thresholds};
 use crate::liberty::view::Library;
 use crate::sigma::stats;
 use crate::spice::{self, Job, Simulator};
@@ -81,6 +83,8 @@ pub fn step_change(sigma: f64, test_sigma: f64) -> f64 {
 
 pub struct Gate {
     pub measured: Measured,
+    // each stage in the chain at the gate's step
+    pub stages: Vec<StageMeasured>,
     pub step_test: Option<(f64, Measured)>,
     pub passed: bool,
     pub transients: usize,
@@ -118,10 +122,22 @@ pub fn run(
     let steps: Vec<f64> = std::iter::once(options.step)
         .chain(options.step_test)
         .collect();
+    let nets: Vec<String> = chain::nets(chain)
+        .into_iter()
+        .skip(1)
+        .map(|net| net.name)
+        .collect();
+    let edges: Vec<Edge> = analysis
+        .stages
+        .iter()
+        .map(|stage| stage.output_edge)
+        .collect();
     let mut blocks = String::new();
     for (index, step) in steps.iter().enumerate() {
+        let name = format!("p{index}");
+        let measures = stage_measures(&name, &nets, &edges, corner.vdd, thresholds);
         blocks.push_str(&timed::point(&Point {
-            name: &format!("p{index}"),
+            name: &name,
             ramp,
             step: *step,
             stop,
@@ -129,6 +145,7 @@ pub fn run(
             thresholds,
             input_edge,
             output_edge,
+            stage_measures: &measures,
         })?);
     }
     let mut jobs = Vec::new();
@@ -142,7 +159,13 @@ pub fn run(
 
     let workers = options.workers.unwrap_or_else(spice::pool::default_workers);
     let outcomes = spice::run_all(&simulator, jobs, workers, "kelt pathsigma", "chain samples");
-    let collected = collect(outcomes, steps.len(), options.seed, &chain.file)?;
+    let collected = collect(
+        outcomes,
+        steps.len(),
+        edges.len(),
+        options.seed,
+        &chain.file,
+    )?;
     let delays = &collected.delays;
     let (decks_run, cpu_seconds) = (collected.decks_run, collected.cpu_seconds);
     let measured_at = |index: usize| measured(&delays[index]);
@@ -154,9 +177,11 @@ pub fn run(
     let step_passed = step_test
         .as_ref()
         .is_none_or(|(_, test)| step_change(chain_measured.sigma, test.sigma) < STEP_BOUND);
+    let stages = stage_figures(&collected, thresholds)?;
     Ok(Gate {
         passed: passes(analysis.sigma(), chain_measured.sigma) && step_passed,
         measured: chain_measured,
+        stages,
         step_test,
         transients: decks_run * steps.len(),
         decks_run,
@@ -165,40 +190,155 @@ pub fn run(
     })
 }
 
+// The crossings of every stage's output net, each at its delay level and its two slew levels,
+// all the last crossing as for the path's output.
+pub fn stage_measures(
+    name: &str,
+    nets: &[String],
+    edges: &[Edge],
+    vdd: f64,
+    thresholds: &Thresholds,
+) -> String {
+    let mut lines = Vec::new();
+    for (position, (net, edge)) in nets.iter().zip(edges).enumerate() {
+        let (lower, upper) = thresholds.slew_levels(*edge);
+        let levels = [
+            ("", thresholds.delay_level(*edge, false)),
+            ("_lower", lower),
+            ("_upper", upper),
+        ];
+        for (suffix, level) in levels {
+            lines.push(format!(
+                "meas tran {name}_s{}{suffix} when v({net})={} {}=LAST",
+                position + 1,
+                number(vdd * level),
+                edge.word()
+            ));
+        }
+    }
+    lines.join("\n")
+}
+
+// one sample's times at the gate's step: the input's crossing, and each stage output's
+// crossing and slew crossings
+#[derive(Clone, Debug, PartialEq)]
+pub struct Crossings {
+    pub input: f64,
+    pub stages: Vec<(f64, f64, f64)>,
+}
+
 #[derive(Debug)]
 pub struct Collected {
     // path delays by step, then by sample
     pub delays: Vec<Vec<f64>>,
+    pub crossings: Vec<Crossings>,
     pub decks_run: usize,
     pub cpu_seconds: f64,
 }
 
-// Every sample must give a path delay at every step, or the run fails naming its seed.
+// Every sample must give a path delay at every step and every stage's crossings, or the run
+// fails naming its seed.
 pub fn collect(
     outcomes: Vec<Result<spice::Outcome, String>>,
     steps: usize,
+    stages: usize,
     first_seed: u64,
     file: &str,
 ) -> Result<Collected, String> {
     let mut collected = Collected {
         delays: vec![Vec::new(); steps],
+        crossings: Vec::new(),
         decks_run: 0,
         cpu_seconds: 0.0,
     };
     for (sample, outcome) in outcomes.into_iter().enumerate() {
         let seed = first_seed + sample as u64;
-        let outcome = outcome.map_err(|error| format!("{file} seed {seed}: {error}"))?;
+        let fail = |message: String| format!("{file} seed {seed}: {message}");
+        let outcome = outcome.map_err(fail)?;
         if !outcome.cached {
             collected.decks_run += 1;
             collected.cpu_seconds += outcome.cpu_seconds;
         }
         for (index, delays) in collected.delays.iter_mut().enumerate() {
-            let delay = timed::path_delay(&outcome.values, &format!("p{index}"))
-                .map_err(|message| format!("{file} seed {seed}: {message}"))?;
+            let delay = timed::path_delay(&outcome.values, &format!("p{index}")).map_err(fail)?;
             delays.push(delay);
         }
+        let value = |name: String| {
+            outcome
+                .values
+                .get(&name)
+                .copied()
+                .filter(|value| value.is_finite())
+                .ok_or_else(|| fail(format!("ngspice gave no {name}")))
+        };
+        let mut times = Crossings {
+            input: value("p0_tin".to_string())?,
+            stages: Vec::new(),
+        };
+        for position in 1..=stages {
+            times.stages.push((
+                value(format!("p0_s{position}"))?,
+                value(format!("p0_s{position}_lower"))?,
+                value(format!("p0_s{position}_upper"))?,
+            ));
+        }
+        collected.crossings.push(times);
     }
     Ok(collected)
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct StageMeasured {
+    pub delay: Measured,
+    pub transition_sigma: f64,
+    // with the next stage's delay, none for the last stage
+    pub next_correlation: Option<f64>,
+}
+
+pub fn stage_figures(
+    collected: &Collected,
+    thresholds: &Thresholds,
+) -> Result<Vec<StageMeasured>, String> {
+    let count = collected
+        .crossings
+        .first()
+        .map(|times| times.stages.len())
+        .unwrap_or(0);
+    let delays: Vec<Vec<f64>> = (0..count)
+        .map(|position| {
+            collected
+                .crossings
+                .iter()
+                .map(|times| {
+                    let start = match position {
+                        0 => times.input,
+                        _ => times.stages[position - 1].0,
+                    };
+                    times.stages[position].0 - start
+                })
+                .collect()
+        })
+        .collect();
+    let mut figures = Vec::new();
+    for position in 0..count {
+        let transitions: Vec<f64> = collected
+            .crossings
+            .iter()
+            .map(|times| {
+                let (_, lower, upper) = times.stages[position];
+                thresholds.transition(lower, upper)
+            })
+            .collect();
+        figures.push(StageMeasured {
+            delay: measured(&delays[position])?,
+            transition_sigma: stats::spread(&transitions)?.sigma,
+            next_correlation: match delays.get(position + 1) {
+                Some(next) => Some(stats::correlation(&delays[position], next)?),
+                None => None,
+            },
+        });
+    }
+    Ok(figures)
 }
 
 pub fn report(analysis: &ChainSigma, gate: &Gate, options: &Options) -> String {
@@ -222,6 +362,36 @@ pub fn report(analysis: &ChainSigma, gate: &Gate, options: &Options) -> String {
         analysis.sigma_without_slew() * 1e12,
         error(analysis.sigma_without_slew(), measured.sigma) * 100.0,
         SIGMA_BOUND * 100.0
+    ));
+    text.push_str(
+        "\nstage  kelt: delay sigma  slew term  stage sigma   ngspice: delay mean  delay sigma  trans sigma  correlation with next\n",
+    );
+    for (stage, figures) in analysis.stages.iter().zip(&gate.stages) {
+        text.push_str(&format!(
+            "{:<6} {:>18.4} {:>10.4} {:>12.4} {:>21.3} {:>12.4} {:>12.4} {:>22}\n",
+            stage.instance,
+            stage.lookup.delay_sigma * 1e12,
+            stage.slew_term() * 1e12,
+            stage.sigma() * 1e12,
+            figures.delay.mean * 1e12,
+            figures.delay.sigma * 1e12,
+            figures.transition_sigma * 1e12,
+            figures
+                .next_correlation
+                .map(|value| format!("{value:.3}"))
+                .unwrap_or_else(|| "-".to_string())
+        ));
+    }
+    let stage_sum = gate
+        .stages
+        .iter()
+        .map(|figures| figures.delay.sigma.powi(2))
+        .sum::<f64>()
+        .sqrt();
+    text.push_str(&format!(
+        "root sum of squares of the ngspice stage sigmas {:.4} ps against its path sigma {:.4} ps\n\n",
+        stage_sum * 1e12,
+        measured.sigma * 1e12
     ));
     if let Some((step, test)) = &gate.step_test {
         text.push_str(&format!(
@@ -320,20 +490,104 @@ mod tests {
 
     #[test]
     fn a_sample_without_its_measurement_fails_the_run() {
-        let good = || outcome(&[("p0_tin", 1e-10), ("p0_tout", 6e-10)]);
-        let collected = collect(vec![good(), good()], 1, 7, "five.chain").unwrap();
+        let values = [
+            ("p0_tin", 1e-10),
+            ("p0_tout", 6e-10),
+            ("p0_s1", 6e-10),
+            ("p0_s1_lower", 5.5e-10),
+            ("p0_s1_upper", 6.4e-10),
+        ];
+        let good = || outcome(&values);
+        let collected = collect(vec![good(), good()], 1, 1, 7, "five.chain").unwrap();
         assert_eq!(collected.delays, vec![vec![5e-10, 5e-10]]);
+        assert_eq!(
+            collected.crossings[1].stages,
+            vec![(6e-10, 5.5e-10, 6.4e-10)]
+        );
         assert_eq!(collected.decks_run, 2);
-        let missing = outcome(&[("p0_tin", 1e-10)]);
-        let error = collect(vec![good(), missing], 1, 7, "five.chain").unwrap_err();
+        let missing = outcome(&values[..1]);
+        let error = collect(vec![good(), missing], 1, 1, 7, "five.chain").unwrap_err();
         assert!(
             error.contains("five.chain seed 8: ngspice gave no p0_tout"),
             "{error}"
         );
         let failed = Err("ngspice exited with 1".to_string());
-        let error = collect(vec![failed, good()], 1, 7, "five.chain").unwrap_err();
+        let error = collect(vec![failed, good()], 1, 1, 7, "five.chain").unwrap_err();
         assert!(error.contains("seed 7: ngspice exited with 1"), "{error}");
-        let error = collect(vec![good()], 2, 7, "five.chain").unwrap_err();
+        let error = collect(vec![good()], 2, 1, 7, "five.chain").unwrap_err();
         assert!(error.contains("no p1_tin"), "{error}");
+        let error = collect(vec![outcome(&values[..4])], 1, 1, 7, "five.chain").unwrap_err();
+        assert!(
+            error.contains("seed 7: ngspice gave no p0_s1_upper"),
+            "{error}"
+        );
+    }
+
+    fn thresholds() -> Thresholds {
+        Thresholds {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        }
+    }
+
+    #[test]
+    fn stage_delays_between_neighbouring_nets() {
+        let crossings = |input: f64, first: f64, second: f64, slew: f64| Crossings {
+            input,
+            stages: vec![
+                (first, first - slew / 2.0, first + slew / 2.0),
+                (second, second + 1.0, second - 1.0),
+            ],
+        };
+        let collected = Collected {
+            delays: Vec::new(),
+            crossings: vec![
+                crossings(0.0, 10.0, 30.0, 4.0),
+                crossings(1.0, 13.0, 31.0, 6.0),
+                crossings(0.0, 14.0, 36.0, 8.0),
+            ],
+            decks_run: 0,
+            cpu_seconds: 0.0,
+        };
+        let figures = stage_figures(&collected, &thresholds()).unwrap();
+        // first stage 10, 12, 14 and second 20, 18, 22
+        assert!((figures[0].delay.mean - 12.0).abs() < 1e-12);
+        assert!((figures[0].delay.sigma - 2.0).abs() < 1e-12);
+        assert!((figures[1].delay.mean - 20.0).abs() < 1e-12);
+        assert!((figures[1].delay.sigma - 2.0).abs() < 1e-12);
+        assert!((figures[0].transition_sigma - 2.0).abs() < 1e-12);
+        assert!((figures[1].transition_sigma).abs() < 1e-12);
+        // deviations -2, 0, 2 against 0, -2, 2
+        assert!((figures[0].next_correlation.unwrap() - 0.5).abs() < 1e-12);
+        assert_eq!(figures[1].next_correlation, None);
+    }
+
+    #[test]
+    fn stage_measures_at_each_edge_and_level() {
+        let text = stage_measures(
+            "p0",
+            &["n1".to_string(), "out".to_string()],
+            &[Edge::Fall, Edge::Rise],
+            1.2,
+            &thresholds(),
+        );
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines.len(), 6);
+        assert_eq!(lines[0], "meas tran p0_s1 when v(n1)=6e-1 fall=LAST");
+        assert_eq!(
+            lines[1],
+            "meas tran p0_s1_lower when v(n1)=2.4e-1 fall=LAST"
+        );
+        assert_eq!(
+            lines[5],
+            "meas tran p0_s2_upper when v(out)=9.6e-1 rise=LAST"
+        );
     }
 }

@@ -605,8 +605,14 @@ pub fn chain_sigma(
                 )
             })?;
         }
-        let lookup = arc.lookup(library, file, slew, load)?;
-        let (correlation, local_lines) = arc.correlation(local, slew, load)?;
+        let at_stage = |message: String| {
+            format!(
+                "{}:{}: stage {}: {message}",
+                chain.file, stage.line, stage.instance
+            )
+        };
+        let lookup = arc.lookup(library, file, slew, load).map_err(at_stage)?;
+        let (correlation, local_lines) = arc.correlation(local, slew, load).map_err(at_stage)?;
         stages.push(StageSigma {
             instance: stage.instance.clone(),
             cell: stage.cell.clone(),
@@ -836,5 +842,137 @@ mod tests {
             local_file(std::path::Path::new("samples/x_lvf.lib")),
             PathBuf::from("samples/x_lvf.local.csv")
         );
+    }
+
+    fn row(line: usize, slew: f64, load: f64, correlation: f64) -> LocalRow {
+        LocalRow {
+            line,
+            cell: "c".to_string(),
+            pin: "Y".to_string(),
+            related_pin: "A".to_string(),
+            timing_type: "combinational".to_string(),
+            when: String::new(),
+            edge: Edge::Fall,
+            slew,
+            load,
+            delay_sigma: 1e-12,
+            transition_sigma: 1e-12,
+            correlation,
+        }
+    }
+
+    #[test]
+    fn correlation_between_the_rows_of_its_grid() {
+        let timing = Timing {
+            related_pin: "A".to_string(),
+            timing_type: Some("combinational".to_string()),
+            timing_sense: None,
+            when: None,
+            sdf_cond: None,
+            tables: Vec::new(),
+            line: 1,
+        };
+        let pin = Pin {
+            name: "Y".to_string(),
+            direction: None,
+            function: None,
+            three_state: None,
+            capacitance: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_capacitance: None,
+            max_transition: None,
+            timings: vec![timing.clone()],
+            line: 1,
+        };
+        let cell = Cell {
+            name: "c".to_string(),
+            area: None,
+            pins: Vec::new(),
+            line: 1,
+        };
+        let arc = Arc {
+            cell: &cell,
+            pin: &pin,
+            timing: &timing,
+            edge: Edge::Fall,
+        };
+        // slews 1, 2, 4 ps and loads 10, 20, 40 fF, every value different, in shuffled order
+        let values = [[0.10, 0.20, 0.35], [0.30, 0.45, 0.50], [0.55, 0.70, 0.90]];
+        let slews = [1e-12, 2e-12, 4e-12];
+        let loads = [10e-15, 20e-15, 40e-15];
+        let mut rows = Vec::new();
+        for (i, j) in [
+            (2, 1),
+            (0, 0),
+            (1, 2),
+            (2, 2),
+            (0, 2),
+            (1, 0),
+            (2, 0),
+            (0, 1),
+            (1, 1),
+        ] {
+            rows.push(row(rows.len() + 2, slews[i], loads[j], values[i][j]));
+        }
+        let mut other = row(11, 1e-12, 10e-15, -0.9);
+        other.edge = Edge::Rise;
+        rows.push(other);
+        let local = Local {
+            file: "x.local.csv".to_string(),
+            rows: rows.clone(),
+        };
+
+        // the last interval of both axes, at a quarter of the slew's and half the load's
+        let (value, lines) = arc.correlation(&local, 2.5e-12, 30e-15).unwrap();
+        let low = 0.45 + 0.5 * (0.50 - 0.45);
+        let high = 0.70 + 0.5 * (0.90 - 0.70);
+        assert!(close(value, low + 0.25 * (high - low), 1e-12), "{value}");
+        assert_eq!(lines, (2..=10).collect::<Vec<_>>());
+        let (corner, _) = arc.correlation(&local, 4e-12, 40e-15).unwrap();
+        assert!(close(corner, 0.90, 1e-12));
+        let (beyond, _) = arc.correlation(&local, 40e-12, 400e-15).unwrap();
+        assert_eq!(beyond, 1.0);
+
+        let mut gap = rows.clone();
+        gap.remove(3);
+        let error = arc
+            .correlation(
+                &Local {
+                    file: "x.local.csv".to_string(),
+                    rows: gap,
+                },
+                2e-12,
+                20e-15,
+            )
+            .unwrap_err();
+        assert!(
+            error.contains("do not form a grid, none at 0.004 ns and 0.04 pF"),
+            "{error}"
+        );
+        let mut twice = rows.clone();
+        twice.push(row(12, 1e-12, 10e-15, 0.2));
+        let error = arc
+            .correlation(
+                &Local {
+                    file: "x.local.csv".to_string(),
+                    rows: twice,
+                },
+                2e-12,
+                20e-15,
+            )
+            .unwrap_err();
+        assert!(error.starts_with("x.local.csv:12: a second row"), "{error}");
+        let error = arc
+            .correlation(
+                &Local {
+                    file: "x.local.csv".to_string(),
+                    rows: rows[9..].to_vec(),
+                },
+                2e-12,
+                20e-15,
+            )
+            .unwrap_err();
+        assert!(error.contains("no row for c Y from A fall"), "{error}");
     }
 }

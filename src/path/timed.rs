@@ -281,6 +281,8 @@ pub struct Point<'a> {
     pub thresholds: &'a Thresholds,
     pub input_edge: Edge,
     pub output_edge: Edge,
+    // further meas lines, such as the crossings of the nets inside the chain
+    pub stage_measures: &'a str,
 }
 
 pub fn point(point: &Point) -> Result<String, String> {
@@ -301,6 +303,7 @@ pub fn point(point: &Point) -> Result<String, String> {
                 number(point.vdd * point.thresholds.delay_level(point.output_edge, false)),
             ),
             ("output_edge", point.output_edge.word().to_string()),
+            ("stage_measures", point.stage_measures.to_string()),
         ],
     )
 }
@@ -415,6 +418,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                         thresholds,
                         input_edge,
                         output_edge,
+                        stage_measures: "",
                     })?);
                     names.push((name, slew_index, k == 1));
                 }

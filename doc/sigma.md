@@ -69,7 +69,7 @@ The sensitivity method's draws for the table come from the operating points, and
 | `--samples N` | samples a point, from 50 to 200 | required |
 | `--seed S` | seed of the first sample; sample k uses S + k | required |
 | `-o, --output FILE` | Liberty file to write | required |
-| `--related-pin PIN` | only the timing groups from this input pin | every group |
+| `--related-pin PIN` | only the timing groups from this input pin, in every cell, or from one cell's pin as `CELL/PIN`; repeatable, and each must select a group of the library | every group |
 | `--screen-only` | screen every group's parameters, write only the report, for the sensitivity method | off |
 | `--build DIR` | folder for the cache and run folders | `build` |
 | `--jobs N` | ngspice workers | cores, bounded by free memory |
@@ -88,7 +88,7 @@ The written library gains a second opening comment, `Sigma added by kelt sigma -
 |---|---|
 | 0 | the library was written with sigma for every group that kelt sigma builds |
 | 1 | the library was written without the groups that missed the gate, which are named on standard error and in the report |
-| 1 | nothing was written: a sample count outside 50 to 200, an unknown method, a missing or garbled library, a library not written by `kelt char`, a kit without the corner's mismatch section, a sigma that disagrees with its draws, no group from `--related-pin`, or a failed run |
+| 1 | nothing was written: a sample count outside 50 to 200, an unknown method, a missing or garbled library, a library not written by `kelt char`, a kit without the corner's mismatch section, a sigma that disagrees with its draws, a `--related-pin` that selects no group, or a failed run |
 | 2 | a command-line error |
 
 A timing group of another type than combinational, three_state_enable or three_state_disable is named on standard error and in the report as not built. None of the eight cells has one.
@@ -115,6 +115,7 @@ The factor of two makes early and late equal to sigma for a Gaussian, and early 
 |---|---|
 | `make screening` | `kelt sigma --screen-only` on the written library: the parameter sigmas and draws of every cell, and the screening of every group with the transients a point that it keeps |
 | `make sensitivity-a221oi` | the sensitivity LVF of sg13g2_a221oi_1 from A1 with its gate |
+| `make chain-sigma` | the sensitivity LVF of the groups of the path sigma chain (doc/pathsigma.md) with its gate, copied to `samples/kelt_mos_tt_chain_lvf.lib` with its report, histogram and `.local.csv` |
 | `make sigma` | the LVF library of every written cell at 200 samples from seed 1, into `build/lib/mos_tt/kelt_mos_tt_lvf.lib` |
 
 `make sigma` has not been run by either method and stands on `signoff/pending` as `project:sigma-mc`. The costs measured so far, by Monte Carlo on sigma grids of its own and by the sensitivity method on the nominal grids with their midpoints, are in `doc/report.md` under Sigma and Sensitivity.

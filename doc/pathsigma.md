@@ -1,0 +1,77 @@
+# Path sigma
+
+`kelt pathsigma` computes the mean and sigma of a path delay from the sigmas of its stages, as sigma_path^2 = sum sigma_i^2 + 2 sum rho_ij sigma_i sigma_j over every pair of stages. It works on plain numbers, on N copies of one arc of an LVF library, and on a chain of cells in the format of the timed paths. On a chain it also runs a Monte Carlo gate in ngspice. The variation is local, as in the library's `ocv_sigma` tables. Global variation is not built yet.
+
+## Equal stages
+
+    kelt pathsigma --stages 5 --rho 0.8 --mean 100 --sigma 5
+    kelt pathsigma LIB --stages 5 --rho 0.8 --cell sg13g2_inv_1 --related-pin A --edge fall --slew 0.1 --load 0.01
+
+With plain numbers, N stages of the given mean and sigma are correlated at rho in every pair. The path mean is N times the mean, and the report gives the path sigma and sigma over mean. Rho must lie from -1 to 1 and at or above -1/(N-1), below which N stages cannot all be correlated at it. For rho from 0 to 1 the report adds the sum that the tutorial's Simple probability calculations use, sqrt(N) a + N b, where each stage's independent part a and shared part b add linearly (a^2 = (1 - rho) sigma^2, b^2 = rho sigma^2). It is printed as a comparison. The tutorial's case a = 1, b = 4 is a stage sigma of sqrt(17) at rho = 16/17, and kelt gives 20.1246 for the variance sum beside 22.2361 for the linear sum.
+
+With a library, the stage is one arc read at one slew and load. The delay is the `cell_rise` or `cell_fall` table of the output edge, and the sigma is sqrt((early^2 + late^2) / 2) of that table's two `ocv_sigma` tables, which is the standard deviation of the samples that kelt sigma took. The report names every table it read with its line.
+
+## Chains
+
+    kelt pathsigma LIB --chain tests/cases/paths/five.chain --edge rise --slew 0.1
+
+The chain file is that of `kelt paths` (doc/paths.md). `--edge` is the edge at the chain's input, and `--slew` the input slew in ns. LIB.local.csv must lie beside the library, as kelt sigma writes it.
+
+Each stage of the path is read at its input slew and its load. The load is the stage's wire plus the pin capacitance of every input on its output net, `rise_capacitance` or `fall_capacitance` for the stage's output edge, or `capacitance` where the pin has neither. The first stage's input slew is `--slew`, and each later stage's is the earlier stage's transition from the nominal tables. The timing group is the one from the stage's input to its output whose `when` the side inputs meet, or the one without `when`.
+
+A stage's output transition varies with its delay, and the next stage's delay moves with its input slew. Each stage's variation therefore includes a slew term, the next stage's nominal slope of delay to input slew times this stage's transition sigma. The slope is a central difference of 1 fs on either side on the interpolated table. The term is correlated with the stage's own delay by the correlation of delay and transition stored in LIB.local.csv, interpolated bilinearly between the rows of the group and output edge and held within -1 to 1 where it extrapolates.
+
+| figure | formula |
+|---|---|
+| stage sigma | sqrt(sigma_d^2 + (k sigma_t)^2 + 2 rho_dt sigma_d k sigma_t), with k the next stage's slope and 0 for the last stage |
+| path mean | the sum of the stages' nominal delays |
+| path sigma | the root sum of squares of the stage sigmas, the stages being independent under local variation |
+| without slew term | the root sum of squares of the stages' delay sigmas |
+
+The report gives, for each stage, its arc, edges, slew, load, delay, transition, both sigmas, the correlation, the slope, the slew term and the stage sigma. It then names each table read with its line, and the lines of the local file, and ends with the path mean, the path sigma with and without the slew term, and sigma over mean.
+
+## The Monte Carlo gate
+
+    kelt pathsigma LIB --chain tests/cases/paths/five.chain --edge rise --slew 0.1 --samples 400 --seed 1 --step 2 -o report.txt
+
+With `--samples N` the chain is simulated N times in ngspice, one deck a sample, each with `.option seed=S+k` in the netlist and the corner's `_mismatch` section. The deck is that of `kelt paths`, from `decks/chain.sp` and `decks/chain_point.sp`, with the side inputs tied to the rails and the wires as capacitors. The input is a straight ramp of the given slew, and the path delay runs from the input's delay threshold to the last crossing of the output's. Each transient ends 1.5 times kelt's path mean plus 200 ps after the ramp.
+
+| check | bound |
+|---|---|
+| kelt's path sigma against the standard deviation of the N path delays | within 10% of the latter, on either side |
+| the Monte Carlo sigma at `--step` against that at `--step-test` on the same samples | within 2% |
+
+Each deck also measures the last crossing of every stage's output net at its delay level and at both slew levels, so that the chain's own stage delays and transitions can be set beside kelt's stage figures. A stage's delay in the chain runs from the crossing of its input net to that of its output net. A sample whose deck fails or lacks any of these measurements fails the run, naming its seed.
+
+The report adds the Monte Carlo mean, its sigma with its standard error (sigma / sqrt(2(N - 1))), and kelt's sigma with and without the slew term as a share of it. A table then gives for each stage kelt's delay sigma, slew term and stage sigma beside the chain's stage delay mean, delay sigma, transition sigma and the correlation of its delay with the next stage's, and the root sum of squares of the chain's stage sigmas beside its path sigma. The report ends with the step test where it ran, the transients, CPU and wall time, and the verdict. kelt exits with 1 when the gate fails, after writing the report.
+
+The chain's stage figures describe the stages as they sit in the chain, driven by the previous stage's waveform. They are a diagnosis and no part of the verdict. kelt's stage sigma holds the slew term of the stage's own transition, which in the chain shows up in the next stage's delay, so the two columns differ stage by stage even where the path sigmas agree.
+
+## Options
+
+| option | meaning | default |
+|---|---|---|
+| `LIB` | LVF library written by kelt sigma | none, plain numbers |
+| `--stages N` | equal stages | required for plain numbers and copies |
+| `--rho R` | correlation between every pair of equal stages | required for plain numbers and copies |
+| `--mean M`, `--sigma S` | one stage's mean and sigma | required for plain numbers |
+| `--cell`, `--related-pin`, `--when` | the arc to copy, with `--when` where the pin has more than one group | |
+| `--edge rise\|fall` | the output edge of the copied arc, or the chain's input edge | required with a library |
+| `--slew NS` | input slew in ns | required with a library |
+| `--load PF` | load of the copied arc in pF | required for copies |
+| `--chain FILE` | chain description | |
+| `--samples N` | chain samples of the gate, from 50 to 1000 | no gate |
+| `--seed S` | seed of the gate's first sample | 1 |
+| `--corner NAME` | section of the kit's `cornerMOSlv.lib` for the gate | mos_tt |
+| `--step PS` | maximum transient step of the gate | 2 |
+| `--step-test PS` | a second step at which every sample also runs | no step test |
+| `-o FILE` | report to write as well as print | |
+| `--build DIR`, `--jobs N` | run folders and cache, and ngspice workers | `build`, cores |
+
+A chain is refused with its file and line where `kelt paths` refuses it, and where a stage's cell or timing group is not in the library or lacks one of its six tables. A library without any `ocv_sigma` table, a missing or garbled local file, a group whose local rows do not form a grid, and options that belong to another mode are refused with a message. Nothing is written then.
+
+## The gate in CI
+
+`make pathsigma-gate` runs the gate on every landing, on the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib` and the chain `tests/cases/paths/five.chain`, with a rising input of 0.1 ns, 400 samples from seed 1 and a 2 ps step. The chain is the one of the plan's design review: sg13g2_buf_8 A, sg13g2_nand3b_1 B, sg13g2_a221oi_1 A1, sg13g2_mux2_2 A0 and sg13g2_xnor2_1 A with B high, with 2 to 4 fF of wire on each net. Each side input is tied to the state that `kelt paths` found slowest for a rising input. `make pathsigma` runs both input edges with the step test at 1 ps outside CI and copies the reports to `samples/`.
+
+The LVF sample is made by `make chain-sigma`, the sensitivity method at 200 samples from seed 1 on the five groups of the chain, which `kelt sigma --related-pin CELL/PIN` selects. The figures of its runs are in doc/report.md under Path sigma.
