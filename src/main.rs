@@ -670,11 +670,17 @@ fn pathsigma_report(args: &PathsigmaArgs) -> Result<(String, bool), String> {
     use kelt::path::sigma;
 
     let Some(lib) = &args.lib else {
+        if args.cell.is_some() || args.chain.is_some() {
+            return Err("--cell and --chain read an LVF library, named before them".to_string());
+        }
         let mode = "pathsigma on plain numbers";
         refuse_given(
             &[
-                (args.cell.is_some(), "cell"),
-                (args.chain.is_some(), "chain"),
+                (args.related_pin.is_some(), "related-pin"),
+                (args.when.is_some(), "when"),
+                (args.edge.is_some(), "edge"),
+                (args.slew.is_some(), "slew"),
+                (args.load.is_some(), "load"),
                 (args.gate.is_some(), "samples"),
             ],
             mode,
@@ -699,6 +705,8 @@ fn pathsigma_report(args: &PathsigmaArgs) -> Result<(String, bool), String> {
                 (args.mean.is_some(), "mean"),
                 (args.sigma.is_some(), "sigma"),
                 (args.cell.is_some(), "cell"),
+                (args.related_pin.is_some(), "related-pin"),
+                (args.when.is_some(), "when"),
                 (args.load.is_some(), "load"),
             ],
             mode,

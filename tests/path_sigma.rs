@@ -128,10 +128,26 @@ fn plain_numbers_past_their_limits_fail() {
             "100",
             "--sigma",
             "5",
+            "--slew",
+            "0.1",
+        ],
+        "pathsigma on plain numbers does not take --slew",
+    );
+    refused(
+        &[
+            "pathsigma",
+            "--stages",
+            "5",
+            "--rho",
+            "0",
+            "--mean",
+            "100",
+            "--sigma",
+            "5",
             "--chain",
             "x.chain",
         ],
-        "does not take --chain",
+        "--cell and --chain read an LVF library, named before them",
     );
 }
 
@@ -359,5 +375,47 @@ fn a_stage_without_sigma_tables_is_refused_by_name() {
     refused_words(
         &chain_args(&library, &chain),
         "has no ocv_sigma_cell_rise with sigma_type early",
+    );
+}
+
+#[test]
+fn copies_of_a_pin_with_two_groups_need_when() {
+    let library = sample("kelt_mos_tt_chain_lvf.lib");
+    let args = |when: Option<&'static str>| {
+        let mut words = vec![
+            "pathsigma",
+            library.as_str(),
+            "--stages",
+            "3",
+            "--rho",
+            "0.2",
+            "--cell",
+            "sg13g2_xnor2_1",
+            "--related-pin",
+            "A",
+            "--edge",
+            "rise",
+            "--slew",
+            "0.1",
+            "--load",
+            "0.01",
+        ];
+        if let Some(when) = when {
+            words.extend(["--when", when]);
+        }
+        words
+    };
+    refused(
+        &args(None),
+        "sg13g2_xnor2_1 has 2 combinational timing groups from A; name one with --when",
+    );
+    refused(
+        &args(Some("A")),
+        "has no combinational timing group from A when A",
+    );
+    let text = run(&args(Some("B")));
+    assert!(
+        text.contains("arc               sg13g2_xnor2_1 Y from A when B rise"),
+        "{text}"
     );
 }

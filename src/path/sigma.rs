@@ -217,7 +217,6 @@ impl<'a> Arc<'a> {
         })
     }
 
-    // the delay's slope to input slew, by a central difference on the interpolated table
     pub fn slope(
         &self,
         library: &Library,
@@ -226,9 +225,13 @@ impl<'a> Arc<'a> {
         load: f64,
     ) -> Result<f64, String> {
         let table = self.table(library, file, &kind_of("cell_EDGE", self.edge), None)?;
-        let step = SLOPE_STEP;
-        let at = |x: f64| interp::lookup(&table.index_1, &table.index_2, &table.values, x, load);
-        Ok((at(slew + step) - at(slew - step)) / (2.0 * step))
+        Ok(slope(
+            &table.index_1,
+            &table.index_2,
+            &table.values,
+            slew,
+            load,
+        ))
     }
 
     fn local_rows<'b>(&self, rows: &'b [LocalRow]) -> Vec<&'b LocalRow> {
@@ -319,6 +322,13 @@ impl<'a> Arc<'a> {
         lines.sort_unstable();
         Ok((correlation, lines))
     }
+}
+
+// A delay's slope to input slew, by a central difference on the interpolated table. At a grid
+// slew it is the mean of the slopes of the two intervals that meet there.
+pub fn slope(index_1: &[f64], index_2: &[f64], values: &[Vec<f64>], slew: f64, load: f64) -> f64 {
+    let at = |x: f64| interp::lookup(index_1, index_2, values, x, load);
+    (at(slew + SLOPE_STEP) - at(slew - SLOPE_STEP)) / (2.0 * SLOPE_STEP)
 }
 
 // half the span of the central difference for a delay's slope to input slew, in seconds
@@ -732,7 +742,6 @@ pub fn copies_report(
     slew: f64,
     load: f64,
 ) -> Result<String, String> {
-    check_plain(stages, rho, lookup.delay_sigma)?;
     let path = plain(stages, rho, lookup.delay, lookup.delay_sigma)?;
     let tables: Vec<String> = lookup
         .tables
@@ -974,5 +983,31 @@ mod tests {
             )
             .unwrap_err();
         assert!(error.contains("no row for c Y from A fall"), "{error}");
+    }
+
+    #[test]
+    fn slope_off_the_grid_and_in_the_last_interval() {
+        // slews 10, 20, 40 ps and loads 1, 2, 4 fF, every value different
+        let index_1 = [10e-12, 20e-12, 40e-12];
+        let index_2 = [1e-15, 2e-15, 4e-15];
+        let values = vec![
+            vec![30e-12, 34e-12, 41e-12],
+            vec![33e-12, 38e-12, 46e-12],
+            vec![39e-12, 45e-12, 55e-12],
+        ];
+        // last interval of both axes, a quarter into the slews and half into the loads
+        let low = (45e-12 - 38e-12) / 20e-12;
+        let high = (55e-12 - 46e-12) / 20e-12;
+        let wanted = low + 0.5 * (high - low);
+        let found = slope(&index_1, &index_2, &values, 25e-12, 3e-15);
+        assert!(close(found, wanted, 1e-6), "{found} {wanted}");
+        // the first interval at its first load
+        let found = slope(&index_1, &index_2, &values, 15e-12, 1e-15);
+        assert!(close(found, 0.3, 1e-6), "{found}");
+        // at a grid slew, the mean of both intervals
+        let found = slope(&index_1, &index_2, &values, 20e-12, 1e-15);
+        assert!(close(found, (0.3 + 0.3) / 2.0, 1e-6), "{found}");
+        let found = slope(&index_1, &index_2, &values, 20e-12, 4e-15);
+        assert!(close(found, (0.5 + 0.45) / 2.0, 1e-6), "{found}");
     }
 }

@@ -267,6 +267,42 @@ With fewer samples the gate judges the sampling error too. Runs of sg13g2_inv_1 
 | sg13g2_xnor2_1/Y from B when !A | 10 x 11 | 17 of 40 | 35 | 7,700 |
 | all 23 groups | | | | 228,752 |
 
+## Path sigma
+
+The gate figures come from `make pathsigma` on commit ba1a164, run with eight workers, whose reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt` and `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` from seed 1 at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`.
+
+| figure | rising input | falling input |
+|---|---|---|
+| kelt's path mean | 585.069 ps | 467.392 ps |
+| ngspice mean | 591.649 ps | 474.281 ps |
+| ngspice sigma, with its standard error | 5.7249 ps, 0.2027 ps | 4.7314 ps, 0.1675 ps |
+| kelt's path sigma | 5.2574 ps | 4.6283 ps |
+| its error against the 10% bound | -8.17% | -2.18% |
+| kelt's sigma without the slew term, and its error | 4.5657 ps, -20.25% | 4.0403 ps, -14.61% |
+| root sum of squares of the chain's stage sigmas | 5.1445 ps | 4.2387 ps |
+| ngspice sigma at 1 ps, and its change from 2 ps | 5.7298 ps, 0.09% | 4.7331 ps, 0.04% |
+| transients, ngspice CPU time and wall time on eight workers | 800, 815 s, 103 s | 800, 739 s, 94 s |
+| verdict | pass | pass |
+
+The slew term raises kelt's sigma by 15% for both edges. The path sigma of ngspice is 1.25 (rising) and 1.17 (falling) times kelt's sigma without the slew term, against 1.23 for the local chain of the design review. The gate passes on both edges, and on the rising edge, which CI runs, by a margin of 1.8 points, about half the standard error of 3.5%.
+
+The chain's own stage figures show where the rest of the rising edge's error lies. The first three stages have the delay sigma of their tables to within 0.03 ps (1.2519 against 1.2539 ps, 1.6968 against 1.6719 ps, 2.6569 against 2.6562 ps). The fourth stage, sg13g2_mux2_2 from A0, has a delay sigma of 3.4235 ps in the chain against 2.5608 ps in its table at its lookup point. The slew term of the stage before it adds 0.7607 ps, which would give 2.67 ps. It is also 7.6 ps slower in the chain than in its table (152.099 against 144.471 ps). Its input is the 137 ps rising edge of sg13g2_a221oi_1, which is no straight ramp. A probe with uncommitted decks of the same chain, with A1 of the multiplexer tied high instead of low, gave 3.33 ps for that stage, so the side state does not explain it. Neither kelt's tables nor its slew term describe the shape of an input edge, and this stage's share is the largest part of the rising edge's 8.17%.
+
+The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two uncommitted variants of the chain, A1 low gave a path delay 3.8 ps longer than A1 high for a rising input at 0.0186 ns (556.70 against 552.92 ps), and 2.5 ps shorter for a falling input, so the chain holds the state slowest for the edge that CI runs.
+
+### The LVF of the chain's cells
+
+`make chain-sigma` built the sensitivity LVF of the chain's six groups (sg13g2_xnor2_1 from A has one group for B high and one for B low) at 200 samples from seed 1, with six workers, on the working tree of commit 11bbe8c, whose kelt sigma code it equals. Its report is committed as `samples/kelt_mos_tt_chain_lvf.sigma.txt` and its gate histogram as `samples/kelt_mos_tt_chain_lvf.gate.png`. The run took 29.1 minutes and 98,858 transients in all, with 2,368 decks run in 161 minutes of ngspice CPU time and 1,704 decks read from the cache of earlier runs, the screening and the sg13g2_a221oi_1 A1 LVF among them. Every group passed its gate.
+
+| group | parameters kept | transients a point | sigma grid | parameter step transients | worst gate entry | its error |
+|---|---|---|---|---|---|---|
+| sg13g2_buf_8/X from A | 15 of 16 | 31 | 10 x 10 | 7,615 | rise delay late at 1.6778 ns, 1.76 pF | 0.401 ps |
+| sg13g2_nand3b_1/Y from B | 17 of 32 | 35 | 13 x 13 | 15,035 | fall transition early at 2.0926 ns, 0.26 pF | 0.408 ps |
+| sg13g2_a221oi_1/Y from A1 | 25 of 40 | 51 | 14 x 12 | 23,097 | fall delay early at 2.3 ns, 0.26 pF | 0.548 ps |
+| sg13g2_mux2_2/X from A0 | 28 of 48 | 57 | 10 x 11 | 15,676 | fall delay early at 1.6778 ns, 0.44 pF | 0.314 ps |
+| sg13g2_xnor2_1/Y from A when B | 24 of 40 | 49 | 9 x 10 | 23,558 for both groups | fall delay early at 2.0926 ns, 0.22 pF | 0.450 ps |
+| sg13g2_xnor2_1/Y from A when !B | 17 of 40 | 35 | 12 x 11 | | fall delay early at 2.3 ns, 0.26 pF | 0.664 ps |
+
 ## Timed paths
 
 `make paths` timed the four chains of `tests/cases/paths/` with the written library, each at the first and the next to last slew of its first template and for both input edges. Every OpenSTA path delay lies within 10% of ngspice's, and halving the 1 ps step moved no ngspice delay by more than 0.114 ps.
