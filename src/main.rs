@@ -95,67 +95,7 @@ enum Command {
         jobs: Option<usize>,
     },
     /// Path mean and sigma from cell sigmas, on plain numbers, on copies of one arc, or on a chain
-    Pathsigma {
-        /// LVF library written by kelt sigma, with its .local.csv beside it for --chain
-        lib: Option<PathBuf>,
-        /// Number of equal stages
-        #[arg(long)]
-        stages: Option<usize>,
-        /// Correlation between every pair of equal stages
-        #[arg(long)]
-        rho: Option<f64>,
-        /// Mean of one stage, plain number
-        #[arg(long)]
-        mean: Option<f64>,
-        /// Sigma of one stage, plain number
-        #[arg(long)]
-        sigma: Option<f64>,
-        /// Cell of the arc to copy
-        #[arg(long)]
-        cell: Option<String>,
-        /// Input pin of the arc to copy
-        #[arg(long)]
-        related_pin: Option<String>,
-        /// Condition of the arc's timing group, where the pin has more than one
-        #[arg(long)]
-        when: Option<String>,
-        /// Output edge of the copied arc, or the input edge of the chain
-        #[arg(long)]
-        edge: Option<String>,
-        /// Input slew in ns
-        #[arg(long)]
-        slew: Option<f64>,
-        /// Load of the copied arc in pF
-        #[arg(long)]
-        load: Option<f64>,
-        /// Chain description in the format of kelt paths
-        #[arg(long)]
-        chain: Option<PathBuf>,
-        /// Chain samples of the Monte Carlo gate
-        #[arg(long)]
-        samples: Option<usize>,
-        /// Seed of the gate's first sample
-        #[arg(long, default_value_t = 1)]
-        seed: u64,
-        /// Corner of the kit's cornerMOSlv.lib for the gate
-        #[arg(long, default_value = "mos_tt")]
-        corner: String,
-        /// Maximum transient step of the gate in ps
-        #[arg(long, default_value_t = 2.0)]
-        step: f64,
-        /// A second step in ps at which every gate sample is also run, for the step test
-        #[arg(long)]
-        step_test: Option<f64>,
-        /// Report to write as well as print
-        #[arg(short, long)]
-        output: Option<PathBuf>,
-        /// Folder for the cache and run folders
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-        /// Number of ngspice workers (default: bounded by cores and memory)
-        #[arg(long)]
-        jobs: Option<usize>,
-    },
+    Pathsigma(PathsigmaArgs),
     /// Compare one point's stored delay-transition correlation with a run of other seeds
     Playback {
         /// Library written by kelt sigma, with its .local.csv beside it
@@ -267,51 +207,7 @@ fn main() -> ExitCode {
             build,
             workers: jobs,
         }),
-        Command::Pathsigma {
-            lib,
-            stages,
-            rho,
-            mean,
-            sigma,
-            cell,
-            related_pin,
-            when,
-            edge,
-            slew,
-            load,
-            chain,
-            samples,
-            seed,
-            corner,
-            step,
-            step_test,
-            output,
-            build,
-            jobs,
-        } => pathsigma(PathsigmaArgs {
-            lib,
-            stages,
-            rho,
-            mean,
-            sigma,
-            cell,
-            related_pin,
-            when,
-            edge,
-            slew,
-            load,
-            chain,
-            gate: samples.map(|samples| kelt::path::gate::Options {
-                corner,
-                samples,
-                seed,
-                step: step * 1e-12,
-                step_test: step_test.map(|step| step * 1e-12),
-                build,
-                workers: jobs,
-            }),
-            output,
-        }),
+        Command::Pathsigma(args) => pathsigma(args),
         Command::Playback {
             lib,
             cell,
@@ -604,25 +500,80 @@ fn characterise(
     }
 }
 
+#[derive(clap::Args)]
 struct PathsigmaArgs {
+    /// LVF library written by kelt sigma, with its .local.csv beside it for --chain
     lib: Option<PathBuf>,
+    /// Number of equal stages
+    #[arg(long)]
     stages: Option<usize>,
+    /// Correlation between every pair of equal stages
+    #[arg(long)]
     rho: Option<f64>,
+    /// Mean of one stage, plain number
+    #[arg(long)]
     mean: Option<f64>,
+    /// Sigma of one stage, plain number
+    #[arg(long)]
     sigma: Option<f64>,
+    /// Cell of the arc to copy
+    #[arg(long)]
     cell: Option<String>,
+    /// Input pin of the arc to copy
+    #[arg(long)]
     related_pin: Option<String>,
+    /// Condition of the arc's timing group, where the pin has more than one
+    #[arg(long)]
     when: Option<String>,
+    /// Output edge of the copied arc, or the input edge of the chain
+    #[arg(long)]
     edge: Option<String>,
+    /// Input slew in ns
+    #[arg(long)]
     slew: Option<f64>,
+    /// Load of the copied arc in pF
+    #[arg(long)]
     load: Option<f64>,
+    /// Chain description in the format of kelt paths
+    #[arg(long)]
     chain: Option<PathBuf>,
-    gate: Option<kelt::path::gate::Options>,
+    /// Chain samples of the Monte Carlo gate
+    #[arg(long)]
+    samples: Option<usize>,
+    /// Seed of the gate's first sample
+    #[arg(long, default_value_t = 1)]
+    seed: u64,
+    /// Corner of the kit's cornerMOSlv.lib for the gate
+    #[arg(long, default_value = "mos_tt")]
+    corner: String,
+    /// Maximum transient step of the gate in ps
+    #[arg(long, default_value_t = 2.0)]
+    step: f64,
+    /// A second step in ps at which every gate sample is also run, for the step test
+    #[arg(long)]
+    step_test: Option<f64>,
+    /// Report to write as well as print
+    #[arg(short, long)]
     output: Option<PathBuf>,
+    /// Folder for the cache and run folders
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+    /// Number of ngspice workers (default: bounded by cores and memory)
+    #[arg(long)]
+    jobs: Option<usize>,
 }
 
 fn pathsigma(args: PathsigmaArgs) -> ExitCode {
-    match pathsigma_report(&args) {
+    let gate = args.samples.map(|samples| kelt::path::gate::Options {
+        corner: args.corner.clone(),
+        samples,
+        seed: args.seed,
+        step: args.step * 1e-12,
+        step_test: args.step_test.map(|step| step * 1e-12),
+        build: args.build.clone(),
+        workers: args.jobs,
+    });
+    match pathsigma_report(&args, gate.as_ref()) {
         Ok((text, passed)) => {
             print!("{text}");
             if let Some(output) = &args.output {
@@ -666,7 +617,10 @@ fn refuse_given(given: &[(bool, &str)], mode: &str) -> Result<(), String> {
 }
 
 // the report, and whether the gate passed where one was run
-fn pathsigma_report(args: &PathsigmaArgs) -> Result<(String, bool), String> {
+fn pathsigma_report(
+    args: &PathsigmaArgs,
+    gate: Option<&kelt::path::gate::Options>,
+) -> Result<(String, bool), String> {
     use kelt::path::sigma;
 
     let Some(lib) = &args.lib else {
@@ -681,7 +635,7 @@ fn pathsigma_report(args: &PathsigmaArgs) -> Result<(String, bool), String> {
                 (args.edge.is_some(), "edge"),
                 (args.slew.is_some(), "slew"),
                 (args.load.is_some(), "load"),
-                (args.gate.is_some(), "samples"),
+                (gate.is_some(), "samples"),
             ],
             mode,
         )?;
@@ -719,7 +673,7 @@ fn pathsigma_report(args: &PathsigmaArgs) -> Result<(String, bool), String> {
         let analysis = sigma::chain_sigma(&library, &file, &local, &chain, edge, slew)?;
         let mut text = sigma::chain_report(&analysis);
         let mut passed = true;
-        if let Some(options) = &args.gate {
+        if let Some(options) = gate {
             let gate = kelt::path::gate::run(&chain, &library, &analysis, options)?;
             text.push_str(&kelt::path::gate::report(&analysis, &gate, options));
             passed = gate.passed;
@@ -732,7 +686,7 @@ fn pathsigma_report(args: &PathsigmaArgs) -> Result<(String, bool), String> {
         &[
             (args.mean.is_some(), "mean"),
             (args.sigma.is_some(), "sigma"),
-            (args.gate.is_some(), "samples"),
+            (gate.is_some(), "samples"),
         ],
         mode,
     )?;

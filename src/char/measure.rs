@@ -99,10 +99,10 @@ pub fn timing(
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    fn kit_like() -> Thresholds {
+    pub(crate) fn kit_like() -> Thresholds {
         Thresholds {
             input_rise: 0.5,
             input_fall: 0.5,

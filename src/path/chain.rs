@@ -34,6 +34,15 @@ impl Stage {
     pub fn on_path(&self) -> bool {
         self.output.is_some()
     }
+
+    // the level of a tied side input, low for a pin that is not tied
+    pub fn side(&self, pin: &str) -> bool {
+        self.sides
+            .iter()
+            .find(|(name, _)| name == pin)
+            .map(|(_, value)| *value)
+            .unwrap_or(false)
+    }
 }
 
 pub fn read(path: &Path) -> Result<Chain, String> {
@@ -215,12 +224,7 @@ pub fn check(chain: &Chain, library: &Library) -> Result<Vec<bool>, String> {
                 if name == stage.input {
                     input
                 } else {
-                    stage
-                        .sides
-                        .iter()
-                        .find(|(pin, _)| pin == name)
-                        .map(|(_, value)| *value)
-                        .unwrap_or(false)
+                    stage.side(name)
                 }
             }
         };

@@ -418,6 +418,7 @@ pub fn report(analysis: &ChainSigma, gate: &Gate, options: &Options) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::char::measure::tests::kit_like;
 
     fn options(samples: usize, step: f64, step_test: Option<f64>) -> Options {
         Options {
@@ -523,20 +524,6 @@ mod tests {
         );
     }
 
-    fn thresholds() -> Thresholds {
-        Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.2,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-        }
-    }
-
     #[test]
     fn stage_delays_between_neighbouring_nets() {
         let crossings = |input: f64, first: f64, second: f64, slew: f64| Crossings {
@@ -556,7 +543,7 @@ mod tests {
             decks_run: 0,
             cpu_seconds: 0.0,
         };
-        let figures = stage_figures(&collected, &thresholds()).unwrap();
+        let figures = stage_figures(&collected, &kit_like()).unwrap();
         // first stage 10, 12, 14 and second 20, 18, 22
         assert!((figures[0].delay.mean - 12.0).abs() < 1e-12);
         assert!((figures[0].delay.sigma - 2.0).abs() < 1e-12);
@@ -576,7 +563,7 @@ mod tests {
             &["n1".to_string(), "out".to_string()],
             &[Edge::Fall, Edge::Rise],
             1.2,
-            &thresholds(),
+            &kit_like(),
         );
         let lines: Vec<&str> = text.lines().collect();
         assert_eq!(lines.len(), 6);

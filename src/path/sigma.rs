@@ -131,6 +131,21 @@ fn timing_type(timing: &Timing) -> String {
 }
 
 impl<'a> Arc<'a> {
+    pub fn label(&self) -> String {
+        format!(
+            "{} {} from {}{} {}",
+            self.cell.name,
+            self.pin.name,
+            unquote(&self.timing.related_pin),
+            self.timing
+                .when
+                .as_deref()
+                .map(|when| format!(" when {}", unquote(when)))
+                .unwrap_or_default(),
+            self.edge.word()
+        )
+    }
+
     fn table(
         &self,
         library: &Library,
@@ -259,20 +274,7 @@ impl<'a> Arc<'a> {
         load: f64,
     ) -> Result<(f64, Vec<usize>), String> {
         let rows = self.local_rows(&local.rows);
-        let describe = || {
-            format!(
-                "{} {} from {}{} {}",
-                self.cell.name,
-                self.pin.name,
-                unquote(&self.timing.related_pin),
-                self.timing
-                    .when
-                    .as_deref()
-                    .map(|when| format!(" when {}", unquote(when)))
-                    .unwrap_or_default(),
-                self.edge.word()
-            )
-        };
+        let describe = || self.label();
         if rows.is_empty() {
             return Err(format!("{}: no row for {}", local.file, describe()));
         }
@@ -454,14 +456,6 @@ fn stage_arc<'a>(
     let pin = cell
         .pin(output)
         .ok_or_else(|| format!("{place}: {} has no pin {output} in {file}", stage.cell))?;
-    let value = |name: &str| {
-        stage
-            .sides
-            .iter()
-            .find(|(pin, _)| pin == name)
-            .map(|(_, value)| *value)
-            .unwrap_or(false)
-    };
     let mut matching = Vec::new();
     for timing in &pin.timings {
         if unquote(&timing.related_pin) != stage.input || timing_type(timing) != "combinational" {
@@ -470,7 +464,7 @@ fn stage_arc<'a>(
         let met = match &timing.when {
             Some(when) => parse_function(&unquote(when))
                 .map_err(|message| format!("{file}:{}: {message}", timing.line))?
-                .eval(&value),
+                .eval(&|name: &str| stage.side(name)),
             None => true,
         };
         if met {
@@ -749,16 +743,8 @@ pub fn copies_report(
         .map(|(name, line)| format!("{name} line {line}"))
         .collect();
     Ok(format!(
-        "library           {file}\narc               {} {} from {}{} {}\npoint             {:.6} ns, {:.6} pF\ntables read       {}\nstage delay       {:.3} ps\nstage sigma       {:.4} ps (sqrt of the mean of early^2 and late^2)\nstages            {stages}\nrho               {rho}\npath mean         {:.3} ps\npath sigma        {:.4} ps\nsigma over mean   {}\n",
-        arc.cell.name,
-        arc.pin.name,
-        unquote(&arc.timing.related_pin),
-        arc.timing
-            .when
-            .as_deref()
-            .map(|when| format!(" when {}", unquote(when)))
-            .unwrap_or_default(),
-        arc.edge.word(),
+        "library           {file}\narc               {}\npoint             {:.6} ns, {:.6} pF\ntables read       {}\nstage delay       {:.3} ps\nstage sigma       {:.4} ps (sqrt of the mean of early^2 and late^2)\nstages            {stages}\nrho               {rho}\npath mean         {:.3} ps\npath sigma        {:.4} ps\nsigma over mean   {}\n",
+        arc.label(),
         slew * 1e9,
         load * 1e12,
         tables.join(", "),
