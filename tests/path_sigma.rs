@@ -117,8 +117,8 @@ fn plain_numbers_past_their_limits_fail() {
         &["pathsigma", "--stages", "5", "--rho", "0", "--sigma", "5"],
         "needs --mean",
     );
-    refused(
-        &[
+    let with = |extra: &[&'static str]| {
+        let mut words = vec![
             "pathsigma",
             "--stages",
             "5",
@@ -128,25 +128,16 @@ fn plain_numbers_past_their_limits_fail() {
             "100",
             "--sigma",
             "5",
-            "--slew",
-            "0.1",
-        ],
+        ];
+        words.extend(extra);
+        words
+    };
+    refused(
+        &with(&["--slew", "0.1"]),
         "pathsigma on plain numbers does not take --slew",
     );
     refused(
-        &[
-            "pathsigma",
-            "--stages",
-            "5",
-            "--rho",
-            "0",
-            "--mean",
-            "100",
-            "--sigma",
-            "5",
-            "--chain",
-            "x.chain",
-        ],
+        &with(&["--chain", "x.chain"]),
         "--cell and --chain read an LVF library, named before them",
     );
 }
