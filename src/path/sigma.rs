@@ -163,10 +163,9 @@ impl<'a> Arc<'a> {
             })
             .ok_or_else(|| {
                 format!(
-                    "{file}:{}: {} from {} has no {kind}{}",
+                    "{file}:{}: {} has no {kind}{}",
                     self.timing.line,
-                    self.cell.name,
-                    unquote(&self.timing.related_pin),
+                    self.label(),
                     sigma_type
                         .map(|sigma_type| format!(" with sigma_type {sigma_type}"))
                         .unwrap_or_default()
