@@ -269,7 +269,7 @@ With fewer samples the gate judges the sampling error too. Runs of sg13g2_inv_1 
 
 ## Path sigma
 
-The gate figures come from `make pathsigma` on commit ba1a164, run with eight workers, whose reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt` and `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` from seed 1 at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`.
+The gate figures come from the commands of `make pathsigma`, run with eight workers on the code of commit ba1a164, whose reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt` and `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` from seed 1 at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`.
 
 | figure | rising input | falling input |
 |---|---|---|
@@ -286,7 +286,9 @@ The gate figures come from `make pathsigma` on commit ba1a164, run with eight wo
 
 The slew term raises kelt's sigma by 15% for both edges. The path sigma of ngspice is 1.25 (rising) and 1.17 (falling) times kelt's sigma without the slew term, against 1.23 for the local chain of the design review. The gate passes on both edges, and on the rising edge, which CI runs, by a margin of 1.8 points, about half the standard error of 3.5%.
 
-The chain's own stage figures show where the rest of the rising edge's error lies. The first three stages have the delay sigma of their tables to within 0.03 ps (1.2519 against 1.2539 ps, 1.6968 against 1.6719 ps, 2.6569 against 2.6562 ps). The fourth stage, sg13g2_mux2_2 from A0, has a delay sigma of 3.4235 ps in the chain against 2.5608 ps in its table at its lookup point. The slew term of the stage before it adds 0.7607 ps, which would give 2.67 ps. It is also 7.6 ps slower in the chain than in its table (152.099 against 144.471 ps). Its input is the 137 ps rising edge of sg13g2_a221oi_1, which is no straight ramp. A probe with uncommitted decks of the same chain, with A1 of the multiplexer tied high instead of low, gave 3.33 ps for that stage, so the side state does not explain it. Neither kelt's tables nor its slew term describe the shape of an input edge, and this stage's share is the largest part of the rising edge's 8.17%.
+The CI run of commit ba1a164 ran the rising input at 2 ps only, on two cores, and gave the same figures (CI steps below). The chain's stage figures come from the same decks, and an uncommitted probe that wrote its own decks of the chain with each net's crossings measured gave the same stage delay sigmas to four digits.
+
+The chain's own stage figures show where the rest of the rising edge's error lies. The first three stages have the delay sigma of their tables to within 0.03 ps (1.2519 against 1.2539 ps, 1.6968 against 1.6719 ps, 2.6569 against 2.6562 ps). The fourth stage, sg13g2_mux2_2 from A0, has a delay sigma of 3.4235 ps in the chain against 2.5608 ps in its table at its lookup point. Its own 2.5608 ps and the slew term of the stage before it, 0.7607 ps, taken as independent give 2.67 ps. It is also 7.6 ps slower in the chain than in its table (152.099 against 144.471 ps). Its input is the 137 ps rising edge of sg13g2_a221oi_1, which is no straight ramp. A probe with uncommitted decks of the same chain, with A1 of the multiplexer tied high instead of low, gave 3.33 ps for that stage, so the side state does not explain it. Neither kelt's tables nor its slew term describe the shape of an input edge. Had that stage 2.67 ps in the chain and every covariance stayed as it is, the chain's path variance would fall by 4.6 ps^2 to a sigma of about 5.31 ps, within 1% of kelt's, so this stage holds most of the rising edge's 8.17%.
 
 The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two uncommitted variants of the chain, A1 low gave a path delay 3.8 ps longer than A1 high for a rising input at 0.0186 ns (556.70 against 552.92 ps), and 2.5 ps shorter for a falling input, so the chain holds the state slowest for the edge that CI runs.
 
@@ -305,7 +307,7 @@ The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two
 
 ## Timed paths
 
-`make paths` timed the four chains of `tests/cases/paths/` with the written library, each at the first and the next to last slew of its first template and for both input edges. Every OpenSTA path delay lies within 10% of ngspice's, and halving the 1 ps step moved no ngspice delay by more than 0.114 ps.
+In the CI run of commit ba1a164, `make paths` timed the five chains of `tests/cases/paths/` with the written library, each at the first and the next to last slew of its first template and for both input edges. Every OpenSTA path delay lies within 10% of ngspice's, and halving the 1 ps step moved no ngspice delay by more than 0.114 ps.
 
 | chain | input | output | slew (ns) | OpenSTA (ps) | ngspice (ps) | error | step change (ps) |
 |---|---|---|---|---|---|---|---|
@@ -317,6 +319,10 @@ The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two
 | fanout | rise | fall | 1.263 | 451.81 | 468.92 | -3.65% | 0.042 |
 | fanout | fall | rise | 0.0186 | 163.14 | 179.20 | -8.96% | 0.025 |
 | fanout | fall | rise | 1.263 | 474.26 | 497.59 | -4.69% | 0.042 |
+| five | rise | rise | 0.0186 | 549.80 | 556.70 | -1.24% | 0.073 |
+| five | rise | rise | 1.263 | 769.85 | 775.79 | -0.77% | 0.068 |
+| five | fall | fall | 0.0186 | 433.20 | 440.40 | -1.63% | 0.008 |
+| five | fall | fall | 1.263 | 644.75 | 650.24 | -0.84% | 0.043 |
 | heavy | rise | rise | 0.0186 | 644.71 | 655.83 | -1.70% | 0.019 |
 | heavy | rise | rise | 1.263 | 887.05 | 893.86 | -0.76% | 0.009 |
 | heavy | fall | fall | 0.0186 | 802.14 | 793.91 | 1.04% | 0.015 |
@@ -326,7 +332,7 @@ The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two
 | select | fall | fall | 0.0186 | 436.41 | 440.39 | -0.90% | 0.020 |
 | select | fall | fall | 1.263 | 630.48 | 622.25 | 1.32% | 0.016 |
 
-The 32 chain transients, at 1 ps and at 0.5 ps, took 2.02 s of ngspice CPU time each on average. One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
+The 40 chain transients, at 1 ps and at 0.5 ps, took 2.08 s of ngspice CPU time each on average. One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
 
 The fanout chain has the largest errors, with OpenSTA up to 9% below ngspice at the fast slew. sg13g2_inv_1 drives 3 fF of wire and four sg13g2_nand2_1 inputs whose other outputs are open. A deck that measured each stage of its falling-input case (uncommitted, on commit b42cee3) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so most of the error comes from the Miller charge of the unloaded NAND gates, which makes the inverter's output far from a ramp. The pin capacitances agree with the kit's within 5%.
 
@@ -367,20 +373,21 @@ The six kit Liberty files each hold 84 cells, 319 pins, 384 timing groups and 2,
 
 ## CI steps
 
-The run of commit 033cf52 took the times below. The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
+The run of commit ba1a164 on a clean clone with two cores (`taskset -c 0,1`) and an empty home took the times below. The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
 
 | step | time | plan |
 |---|---|---|
-| build, with crates fetched into an empty cargo home | 37 s | 1 min |
-| char of the eight cells, 9,676 transients | 551 s | 15 min for at most 10,000 transients |
-| unit and integration tests | 68 s | 2 min |
-| timed paths | 39 s | 1.5 min, with mapping |
-| mapping, with the subset, scale and merge commands | 2 s | |
-| LVF of sg13g2_buf_8 by Monte Carlo at 200 samples with its gate, 16,400 transients | 647 s | no row |
-| playback of its correlation, 200 samples | 30 s | 1.5 min, with the other playbacks |
-| LVF of sg13g2_inv_1 by the sensitivity method at 200 samples with its gate, 11,044 transients | 253 s | 5 min for sg13g2_inv_1 by both methods, about 12,300 transients |
-| playback of its correlation, 200 samples | 23 s | |
-| `signoff run signoff/kelt.toml`, with 89 s for the three planted faults | 100 s | 2 min |
-| `make test` in all | 1,750 s | about 35 min for the whole table |
+| build, with crates fetched into an empty cargo home | 43 s | 1 min |
+| char of the eight cells, 9,676 transients | 618 s | 15 min for at most 10,000 transients |
+| unit and integration tests | 75 s | 2 min |
+| timed paths, five chains, 40 transients | 45 s | 1.5 min, with mapping |
+| mapping, with the subset, scale and merge commands | 1 s | |
+| LVF of sg13g2_buf_8 by Monte Carlo at 200 samples with its gate, 16,400 transients | 579 s | no row |
+| playback of its correlation, 200 samples | 24 s | 1.5 min, with the other playbacks |
+| LVF of sg13g2_inv_1 by the sensitivity method at 200 samples with its gate, 11,044 transients | 214 s | 5 min for sg13g2_inv_1 by both methods, about 12,300 transients |
+| playback of its correlation, 200 samples | 25 s | |
+| path sigma gate, rising input, 400 chain transients at 2 ps, 407 s of ngspice CPU time | 204 s | 7 min for the local and the global half, 800 chain runs at about 1 s |
+| `signoff run signoff/kelt.toml`, with 115 s for the four planted faults | 127 s | 2 min |
+| `make test` in all | 1,955 s | about 35 min for the whole table |
 
-The run took 29.2 minutes. The Monte Carlo LVF of sg13g2_buf_8 has no row of its own in the plan, which puts the Monte Carlo LVF of sg13g2_inv_1 beside its sensitivity LVF once Monte Carlo is rebased on the sensitivity shape. The buf_8 step took 647 s here and 518 s in the run of commit 754edc5 for the same 1,200 decks. The path sigma gate and the global playback, which the plan adds later at about 8.5 minutes, fit within the ceiling beside the steps measured here.
+`make test` took 32.6 minutes. The Monte Carlo LVF of sg13g2_buf_8 has no row of its own in the plan, which puts the Monte Carlo LVF of sg13g2_inv_1 beside its sensitivity LVF once Monte Carlo is rebased on the sensitivity shape. The chain transient took 1.02 s of ngspice CPU time, as the plan counted, and the local half of the path sigma gate took 3.4 minutes of its 7. The global half of the gate and the global playback are still to come, and the 32.6 minutes leave 12.4 of the 45 for them.
