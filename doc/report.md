@@ -286,7 +286,7 @@ The gate figures come from the commands of `make pathsigma`, run with eight work
 
 The slew term raises kelt's sigma by 15% for both edges. The path sigma of ngspice is 1.25 (rising) and 1.17 (falling) times kelt's sigma without the slew term, against 1.23 for the local chain of the design review. The gate passes on both edges, and on the rising edge, which CI runs, by a margin of 1.8 points, about half the standard error of 3.5%.
 
-The CI run of commit ba1a164 ran the rising input at 2 ps only, on two cores, and gave the same figures (CI steps below). The chain's stage figures come from the same decks, and an uncommitted probe that wrote its own decks of the chain with each net's crossings measured gave the same stage delay sigmas to four digits.
+The CI runs of commits ba1a164 and 0c7b209 ran the rising input at 2 ps only, on two cores, and gave the same figures (CI steps below). The chain's stage figures come from the same decks, and an uncommitted probe that wrote its own decks of the chain with each net's crossings measured gave the same stage delay sigmas to four digits.
 
 The chain's own stage figures show where the rest of the rising edge's error lies. The first three stages have the delay sigma of their tables to within 0.03 ps (1.2519 against 1.2539 ps, 1.6968 against 1.6719 ps, 2.6569 against 2.6562 ps). The fourth stage, sg13g2_mux2_2 from A0, has a delay sigma of 3.4235 ps in the chain against 2.5608 ps in its table at its lookup point. Its own 2.5608 ps and the slew term of the stage before it, 0.7607 ps, taken as independent give 2.67 ps. It is also 7.6 ps slower in the chain than in its table (152.099 against 144.471 ps). Its input is the 137 ps rising edge of sg13g2_a221oi_1, which is no straight ramp. A probe with uncommitted decks of the same chain, with A1 of the multiplexer tied high instead of low, gave 3.33 ps for that stage, so the side state does not explain it. Neither kelt's tables nor its slew term describe the shape of an input edge. Had that stage 2.67 ps in the chain and every covariance stayed as it is, the chain's path variance would fall by 4.6 ps^2 to a sigma of about 5.31 ps, within 1% of kelt's, so this stage holds most of the rising edge's 8.17%.
 
@@ -307,7 +307,7 @@ The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two
 
 ## Timed paths
 
-In the CI run of commit ba1a164, `make paths` timed the five chains of `tests/cases/paths/` with the written library, each at the first and the next to last slew of its first template and for both input edges. Every OpenSTA path delay lies within 10% of ngspice's, and halving the 1 ps step moved no ngspice delay by more than 0.114 ps.
+In the CI runs of commits ba1a164 and 0c7b209, `make paths` timed the five chains of `tests/cases/paths/` with the written library, each at the first and the next to last slew of its first template and for both input edges. Every OpenSTA path delay lies within 10% of ngspice's, and halving the 1 ps step moved no ngspice delay by more than 0.114 ps.
 
 | chain | input | output | slew (ns) | OpenSTA (ps) | ngspice (ps) | error | step change (ps) |
 |---|---|---|---|---|---|---|---|
@@ -332,7 +332,7 @@ In the CI run of commit ba1a164, `make paths` timed the five chains of `tests/ca
 | select | fall | fall | 0.0186 | 436.41 | 440.39 | -0.90% | 0.020 |
 | select | fall | fall | 1.263 | 630.48 | 622.25 | 1.32% | 0.016 |
 
-The 40 chain transients, at 1 ps and at 0.5 ps, took 2.08 s of ngspice CPU time each on average. One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
+The 40 chain transients, at 1 ps and at 0.5 ps, took 2.08 s of ngspice CPU time each on average in the first of those runs and 2.00 s in the second. One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
 
 The fanout chain has the largest errors, with OpenSTA up to 9% below ngspice at the fast slew. sg13g2_inv_1 drives 3 fF of wire and four sg13g2_nand2_1 inputs whose other outputs are open. A deck that measured each stage of its falling-input case (uncommitted, on commit b42cee3) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so most of the error comes from the Miller charge of the unloaded NAND gates, which makes the inverter's output far from a ramp. The pin capacitances agree with the kit's within 5%.
 
@@ -373,21 +373,21 @@ The six kit Liberty files each hold 84 cells, 319 pins, 384 timing groups and 2,
 
 ## CI steps
 
-The run of commit ba1a164 on a clean clone with two cores (`taskset -c 0,1`) and an empty home took the times below. The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
+The run of commit 0c7b209 on a clean clone with two cores (`taskset -c 0,1`) and an empty home took the times below, with no other run on the machine. The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
 
 | step | time | plan |
 |---|---|---|
-| build, with crates fetched into an empty cargo home | 43 s | 1 min |
-| char of the eight cells, 9,676 transients | 618 s | 15 min for at most 10,000 transients |
-| unit and integration tests | 75 s | 2 min |
-| timed paths, five chains, 40 transients | 45 s | 1.5 min, with mapping |
-| mapping, with the subset, scale and merge commands | 1 s | |
-| LVF of sg13g2_buf_8 by Monte Carlo at 200 samples with its gate, 16,400 transients | 579 s | no row |
-| playback of its correlation, 200 samples | 24 s | 1.5 min, with the other playbacks |
-| LVF of sg13g2_inv_1 by the sensitivity method at 200 samples with its gate, 11,044 transients | 214 s | 5 min for sg13g2_inv_1 by both methods, about 12,300 transients |
-| playback of its correlation, 200 samples | 25 s | |
-| path sigma gate, rising input, 400 chain transients at 2 ps, 407 s of ngspice CPU time | 204 s | 7 min for the local and the global half, 800 chain runs at about 1 s |
-| `signoff run signoff/kelt.toml`, with 115 s for the four planted faults | 127 s | 2 min |
-| `make test` in all | 1,955 s | about 35 min for the whole table |
+| build, with crates fetched into an empty cargo home | 49 s | 1 min |
+| char of the eight cells, 9,676 transients | 657 s | 15 min for at most 10,000 transients |
+| unit and integration tests | 59 s | 2 min |
+| timed paths, five chains, 40 transients | 42 s | 1.5 min, with mapping |
+| mapping, with the subset, scale and merge commands | 2 s | |
+| LVF of sg13g2_buf_8 by Monte Carlo at 200 samples with its gate, 16,400 transients | 541 s | no row |
+| playback of its correlation, 200 samples | 15 s | 1.5 min, with the other playbacks |
+| LVF of sg13g2_inv_1 by the sensitivity method at 200 samples with its gate, 11,044 transients | 204 s | 5 min for sg13g2_inv_1 by both methods, about 12,300 transients |
+| playback of its correlation, 200 samples | 23 s | |
+| path sigma gate, rising input, 400 chain transients at 2 ps, 286 s of ngspice CPU time | 143 s | 7 min for the local and the global half, 800 chain runs at about 1 s |
+| `signoff run signoff/kelt.toml`, with 74 s for the four planted faults | 81 s | 2 min |
+| `make test` in all | 1,816 s | about 35 min for the whole table |
 
-`make test` took 32.6 minutes. The Monte Carlo LVF of sg13g2_buf_8 has no row of its own in the plan, which puts the Monte Carlo LVF of sg13g2_inv_1 beside its sensitivity LVF once Monte Carlo is rebased on the sensitivity shape. The chain transient took 1.02 s of ngspice CPU time, as the plan counted, and the local half of the path sigma gate took 3.4 minutes of its 7. The global half of the gate and the global playback are still to come, and the 32.6 minutes leave 12.4 of the 45 for them.
+`make test` took 30.3 minutes. The Monte Carlo LVF of sg13g2_buf_8 has no row of its own in the plan, which puts the Monte Carlo LVF of sg13g2_inv_1 beside its sensitivity LVF once Monte Carlo is rebased on the sensitivity shape. The chain transient took 0.72 s of ngspice CPU time, below the plan's 1 s, and the local half of the path sigma gate took 2.4 minutes of its 7. The run of commit ba1a164, which shared the machine with a second CI run on two other cores for part of its time, took 204 s and 407 s of CPU time for the same step and 1,955 s for `make test`. The global half of the gate and the global playback are still to come, and the 30.3 minutes leave 14.7 of the 45 for them.
