@@ -3,9 +3,8 @@ use std::time::Instant;
 
 use super::chain::{self, Chain};
 use super::sigma::ChainSigma;
-use super::timed::{self, Circuit, Point};
+use super::timed::{self, KitNetlist, Point};
 use crate::char::bench::RAMP_START;
-use crate::char::cell::{subckt_ports, KitFiles};
 use crate::char::corner;
 use crate::char::deck::number;
 use crate::char::measure::{Edge, Thresholds};
@@ -103,12 +102,8 @@ pub fn run(
     let started = Instant::now();
     let corner = corner::find(&options.corner)?;
     let simulator = Simulator::new(&options.build)?;
-    let kit = KitFiles::new(&simulator.kit, corner.kit_liberty);
-    let netlist = std::fs::read_to_string(&kit.netlist)
-        .map_err(|error| format!("{}: {error}", kit.netlist.display()))?;
-    let netlist_file = kit.netlist.display().to_string();
-    let ports_of = |cell: &str| subckt_ports(&netlist, &netlist_file, cell);
-    let circuit: Circuit = timed::circuit(chain, library, &ports_of)?;
+    let netlist = KitNetlist::read(&simulator, corner)?;
+    let circuit = timed::circuit(chain, library, &netlist)?;
     let thresholds = &library.thresholds;
     let input_edge = analysis.input_edge;
     let output_edge = analysis

@@ -504,7 +504,6 @@ pub struct StageSigma {
     pub cell: String,
     pub input: String,
     pub output: String,
-    pub line: usize,
     pub input_edge: Edge,
     pub output_edge: Edge,
     pub slew: f64,
@@ -537,7 +536,6 @@ pub fn stage_sigma(delay_sigma: f64, slew_term: f64, correlation: f64) -> f64 {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct ChainSigma {
-    pub chain: String,
     pub chain_file: String,
     pub library: String,
     pub local: String,
@@ -616,12 +614,12 @@ pub fn chain_sigma(
         };
         let lookup = arc.lookup(library, file, slew, load).map_err(at_stage)?;
         let (correlation, local_lines) = arc.correlation(local, slew, load).map_err(at_stage)?;
+        let next_slew = lookup.transition;
         stages.push(StageSigma {
             instance: stage.instance.clone(),
             cell: stage.cell.clone(),
             input: stage.input.clone(),
             output: stage.output.clone().expect("a stage of the path"),
-            line: stage.line,
             input_edge: edge,
             output_edge,
             slew,
@@ -629,18 +627,17 @@ pub fn chain_sigma(
             correlation,
             local_lines,
             next_slope: 0.0,
-            lookup: lookup.clone(),
+            lookup,
         });
         arcs.push(arc);
         edge = output_edge;
-        slew = lookup.transition;
+        slew = next_slew;
     }
     for position in 1..stages.len() {
         let (slew, load) = (stages[position].slew, stages[position].load);
         stages[position - 1].next_slope = arcs[position].slope(library, file, slew, load)?;
     }
     Ok(ChainSigma {
-        chain: chain.name.clone(),
         chain_file: chain.file.clone(),
         library: file.to_string(),
         local: local.file.clone(),

@@ -254,12 +254,27 @@ pub struct Circuit {
     pub wires: String,
 }
 
-pub fn circuit(
-    chain: &Chain,
-    library: &Library,
-    ports_of: &dyn Fn(&str) -> Result<Vec<String>, String>,
-) -> Result<Circuit, String> {
-    let instances = chain::spice_instances(chain, library, ports_of)?;
+// the kit's cell netlist, read once for the subckt ports of every chain
+pub struct KitNetlist {
+    text: String,
+    file: String,
+}
+
+impl KitNetlist {
+    pub fn read(simulator: &Simulator, corner: &Corner) -> Result<KitNetlist, String> {
+        let kit = KitFiles::new(&simulator.kit, corner.kit_liberty);
+        let file = kit.netlist.display().to_string();
+        let text = fs::read_to_string(&kit.netlist).map_err(|error| format!("{file}: {error}"))?;
+        Ok(KitNetlist { text, file })
+    }
+
+    pub fn ports(&self, cell: &str) -> Result<Vec<String>, String> {
+        subckt_ports(&self.text, &self.file, cell)
+    }
+}
+
+pub fn circuit(chain: &Chain, library: &Library, netlist: &KitNetlist) -> Result<Circuit, String> {
+    let instances = chain::spice_instances(chain, library, &|cell| netlist.ports(cell))?;
     let wires: Vec<String> = chain::nets(chain)
         .iter()
         .filter(|net| net.wire > 0.0)
@@ -363,11 +378,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let library = crate::liberty::library(&doc, &file).map_err(|error| error.to_string())?;
     let slews = slews(&library)?;
     let simulator = Simulator::new(&options.build)?;
-    let kit = KitFiles::new(&simulator.kit, corner.kit_liberty);
-    let netlist = fs::read_to_string(&kit.netlist)
-        .map_err(|error| format!("{}: {error}", kit.netlist.display()))?;
-    let netlist_file = kit.netlist.display().to_string();
-    let ports_of = |cell: &str| subckt_ports(&netlist, &netlist_file, cell);
+    let netlist = KitNetlist::read(&simulator, corner)?;
     let thresholds = &library.thresholds;
     let vdd = corner.vdd;
 
@@ -387,7 +398,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let mut jobs = Vec::new();
     let mut expected = Vec::new();
     for item in &prepared {
-        let circuit = circuit(&item.chain, &library, &ports_of)?;
+        let circuit = circuit(&item.chain, &library, &netlist)?;
         for input_edge in [Edge::Rise, Edge::Fall] {
             let output_edge = chain::output_edge(&item.inverting, input_edge);
             let mut blocks = String::new();
