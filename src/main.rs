@@ -152,6 +152,10 @@ enum Command {
         /// Also simulate every centre that the rule skipped and report its error
         #[arg(long)]
         all_centres: bool,
+        /// Last load of every output's load index, in the kit library's capacitive_load_unit
+        /// (default: the output's max_capacitance in the kit library)
+        #[arg(long)]
+        max_load: Option<f64>,
     },
 }
 
@@ -252,7 +256,8 @@ fn main() -> ExitCode {
             build,
             jobs,
             all_centres,
-        } => characterise(cells, corner, output, build, jobs, all_centres),
+            max_load,
+        } => characterise(cells, corner, output, build, jobs, all_centres, max_load),
     }
 }
 
@@ -468,8 +473,12 @@ fn characterise(
     build: PathBuf,
     jobs: Option<usize>,
     all_centres: bool,
+    max_load: Option<f64>,
 ) -> ExitCode {
-    let command_line = format!("kelt char --cells {} --corner {corner}", cells.join(","));
+    let mut command_line = format!("kelt char --cells {} --corner {corner}", cells.join(","));
+    if let Some(load) = max_load {
+        command_line.push_str(&format!(" --max-load {load}"));
+    }
     let options = kelt::char::Options {
         cells,
         corner,
@@ -478,6 +487,7 @@ fn characterise(
         workers: jobs,
         command_line,
         all_centres,
+        max_load,
     };
     match kelt::char::run(&options) {
         Ok(summary) => {

@@ -47,6 +47,25 @@ fn unknown_cell_is_named() {
 }
 
 #[test]
+fn max_load_at_the_first_template_load_is_refused() {
+    let folder = common::scratch("max-load");
+    let output = char_in(&folder, "sg13g2_inv_1", "mos_tt")
+        .args(["--max-load", "0.001"])
+        .output()
+        .unwrap();
+    assert_refused(
+        &folder,
+        output,
+        &["--max-load 0.001 is not above the first load of the kit's delay template (0.001)"],
+    );
+    let output = char_in(&folder, "sg13g2_inv_1", "mos_tt")
+        .args(["--max-load", "pF"])
+        .output()
+        .unwrap();
+    assert_eq!(output.status.code(), Some(2));
+}
+
+#[test]
 fn missing_pdk_root_is_named() {
     let folder = common::scratch("no-pdk-root");
     let output = char_in(&folder, "sg13g2_buf_8", "mos_tt")

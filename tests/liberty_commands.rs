@@ -529,7 +529,7 @@ fn merge_refuses_each_clash() {
         ("temperature : 25.0", "temperature : 125", "operating_conditions (typical) differs between BASE:23 and OTHER:24: temperature : 25 at BASE:25 against temperature : 125 at OTHER:26"),
         ("operating_conditions (typical)", "operating_conditions (hot)", "operating_conditions (hot) of OTHER:24 is absent from BASE"),
         ("area : 5.4432;\n    pin (A) {\n      direction : input;\n      capacitance : 0.0024;", "area : 5.5;\n    pin (A) {\n      direction : input;\n      capacitance : 0.0024;", "cell (buf_b) differs between BASE:75 and OTHER:44: area : 5.4432 at BASE:76 against area : 5.5 at OTHER:45"),
-        ("index_1 (\"0.02, 0.20, 1.0\")", "index_1 (\"0.02, 0.25, 1.0\")", "lu_table_template (delay_3x3) differs between BASE:31 and OTHER:32: index_1 at BASE:34 against index_1 at OTHER:35"),
+        ("index_1 (\"0.02, 0.20, 1.0\")", "index_1 (\"0.02, 0.25, 1.0\")", "cell (buf_b) differs between BASE:75 and OTHER:44: cell_rise at OTHER:56 takes index_1 from lu_table_template (delay_3x3): index_1 at BASE:34 against index_1 at OTHER:35"),
     ];
     for (number, (from, to, message)) in clashes.iter().enumerate() {
         assert!(other.contains(from), "other.lib lacks {from:?}");
@@ -636,4 +636,356 @@ fn bad_input_for_each_command() {
         &out,
     );
     refused(&run(&["merge", &base, &base]), 2, "--output <OUTPUT>", &out);
+}
+
+const TEMPLATE_2X2: &str = "  lu_table_template (delay_2x2) {\n    variable_1 : input_net_transition;\n    \
+    variable_2 : total_output_net_capacitance;\n    index_1 (\"0.02, 0.5\");\n    index_2 (\"0.001, 0.1\");\n  }\n";
+
+// base.lib with templates placed before its first cell, whose lines they take from 37 on
+fn base_with(folder: &Path, name: &str, templates: &str) -> PathBuf {
+    let base = fs::read_to_string(case("base.lib")).unwrap();
+    assert_eq!(base.matches("  cell (inv_a) {").count(), 1);
+    let path = folder.join(name);
+    fs::write(
+        &path,
+        base.replacen(
+            "  cell (inv_a) {",
+            &format!("{templates}  cell (inv_a) {{"),
+            1,
+        ),
+    )
+    .unwrap();
+    path
+}
+
+fn counts(path: &Path) -> [usize; 4] {
+    let output = run(&["check", &path_text(path)]);
+    passed(&output);
+    let said = String::from_utf8_lossy(&output.stdout).to_string();
+    let lines: Vec<&str> = said.lines().collect();
+    ["cells", "pins", "timing", "tables"].map(|name| {
+        lines
+            .iter()
+            .find_map(|line| line.strip_prefix(&format!("{name} ")))
+            .unwrap_or_else(|| panic!("kelt check printed no {name}:\n{said}"))
+            .parse()
+            .unwrap()
+    })
+}
+
+fn templates(path: &Path) -> Vec<String> {
+    library(&load(path))
+        .groups("lu_table_template")
+        .map(|group| group.args.join(","))
+        .collect()
+}
+
+fn table_templates(group: &Group, found: &mut Vec<String>) {
+    for statement in &group.body {
+        if let Statement::Group(inner) = statement {
+            if inner.complex("values").is_some() {
+                found.push(inner.args.join(","));
+            }
+            table_templates(inner, found);
+        }
+    }
+}
+
+// Every table of the input's cells is found under its cell in the output, with the same values
+// and, for each axis, the same variable and index, a table's own index or else its template's.
+// Gives the count of tables compared.
+fn tables_kept(input: &Path, output: &Path) -> usize {
+    let (input, output) = (load(input), load(output));
+    let (input, output) = (library(&input), library(&output));
+    let mut count = 0;
+    for read in input.groups("cell") {
+        let written = cell(output, &read.args[0])
+            .unwrap_or_else(|| panic!("cell {} is not written", read.args[0]));
+        count += same_tables(read, input, written, output);
+    }
+    count
+}
+
+fn same_tables(
+    read: &Group,
+    read_library: &Group,
+    written: &Group,
+    written_library: &Group,
+) -> usize {
+    let groups = |group: &'_ Group| -> Vec<Group> {
+        group
+            .body
+            .iter()
+            .filter_map(|statement| match statement {
+                Statement::Group(inner) => Some(inner.clone()),
+                _ => None,
+            })
+            .collect()
+    };
+    let (read_groups, written_groups) = (groups(read), groups(written));
+    assert_eq!(
+        read_groups.len(),
+        written_groups.len(),
+        "groups under {} at line {}",
+        read.name,
+        read.line
+    );
+    let mut count = 0;
+    for (x, y) in read_groups.iter().zip(&written_groups) {
+        assert_eq!(x.name, y.name);
+        if x.complex("values").is_some() {
+            let place = format!("{} at line {}", x.name, x.line);
+            assert_eq!(
+                table_numbers(x.complex("values")),
+                table_numbers(y.complex("values")),
+                "{place}"
+            );
+            for number in 1..=3 {
+                assert_eq!(
+                    axis(x, read_library, number),
+                    axis(y, written_library, number),
+                    "{place} axis {number}"
+                );
+            }
+            count += 1;
+        } else {
+            assert_eq!(x.args, y.args);
+        }
+        count += same_tables(x, read_library, y, written_library);
+    }
+    count
+}
+
+fn table_numbers(complex: Option<&kelt::liberty::Complex>) -> Option<Vec<f64>> {
+    complex.map(|complex| {
+        complex
+            .args
+            .iter()
+            .flat_map(|arg| numbers(arg).unwrap())
+            .collect()
+    })
+}
+
+fn axis(table: &Group, library: &Group, number: usize) -> (Option<String>, Option<Vec<f64>>) {
+    let kind = if ["rise_power", "fall_power", "power"].contains(&table.name.as_str()) {
+        "power_lut_template"
+    } else {
+        "lu_table_template"
+    };
+    let template = library
+        .groups(kind)
+        .find(|template| template.args == table.args);
+    let index = format!("index_{number}");
+    let variable = template
+        .and_then(|template| template.simple(&format!("variable_{number}")))
+        .map(|simple| simple.value.clone());
+    let index = table
+        .complex(&index)
+        .or_else(|| template.and_then(|template| template.complex(&index)));
+    (variable, table_numbers(index))
+}
+
+#[test]
+fn merge_renames_a_template_that_the_first_holds_with_other_content() {
+    let folder = scratch("merge-rename");
+    let other = case("other.lib");
+    let other_text = path_text(&other);
+    for (name, held, renamed) in [
+        ("one", TEMPLATE_2X2.to_string(), "delay_2x2_2"),
+        (
+            "two",
+            format!(
+                "{TEMPLATE_2X2}{}",
+                TEMPLATE_2X2.replace("(delay_2x2)", "(delay_2x2_2)")
+            ),
+            "delay_2x2_3",
+        ),
+    ] {
+        let first = base_with(&folder, &format!("base_{name}.lib"), &held);
+        let first_text = path_text(&first);
+        let out = folder.join(format!("merged_{name}.lib"));
+        let output = run(&["merge", &first_text, &other_text, "-o", &path_text(&out)]);
+        passed(&output);
+        let note = format!(
+            "kelt merge: note: lu_table_template (delay_2x2) differs between {first_text}:37 and {other_text}:38: \
+             index_1 at {first_text}:40 against index_1 at {other_text}:41, and the second is written as \
+             {renamed} with the 8 tables of {other_text} that name it\n"
+        );
+        assert!(text(&output).contains(&note), "{}", text(&output));
+
+        let mut expected = templates(&first);
+        expected.push(renamed.to_string());
+        assert_eq!(templates(&out), expected);
+        assert_eq!(
+            templates(&out)
+                .iter()
+                .filter(|name| *name == "delay_3x3")
+                .count(),
+            1
+        );
+        let merged = load(&out);
+        let written = merged
+            .library()
+            .unwrap()
+            .groups("lu_table_template")
+            .find(|group| group.args == [renamed])
+            .unwrap();
+        let source = load(&other);
+        let source_template = library(&source)
+            .groups("lu_table_template")
+            .find(|group| group.args == ["delay_2x2"])
+            .unwrap();
+        assert_eq!(written.body, source_template.body);
+        let mut named = Vec::new();
+        table_templates(cell(library(&merged), "nand_c").unwrap(), &mut named);
+        assert_eq!(named, vec![renamed.to_string(); 8]);
+        let mut named = Vec::new();
+        table_templates(cell(library(&merged), "inv_a").unwrap(), &mut named);
+        assert_eq!(named, vec!["delay_3x3".to_string(); 4]);
+
+        assert_eq!(tables_kept(&first, &out), counts(&first)[3]);
+        assert_eq!(tables_kept(&other, &out), counts(&other)[3]);
+        read_by_tools(&out, &folder);
+    }
+}
+
+// buf_b of both libraries with its own indices on every table, or on all but the last
+fn with_own_indices(text: &str, tables: usize) -> String {
+    let mut text = text.to_string();
+    for start in [
+        "0.051, 0.072",
+        "0.013, 0.049",
+        "0.048, 0.066",
+        "0.012, 0.040",
+    ]
+    .iter()
+    .take(tables)
+    {
+        let from = format!("values (\"{start}");
+        assert_eq!(text.matches(&from).count(), 1, "{from}");
+        text = text.replacen(
+            &from,
+            &format!("index_1 (\"0.02, 0.2, 1.0\");\n          index_2 (\"0.001, 0.01, 0.1\");\n          {from}"),
+            1,
+        );
+    }
+    text
+}
+
+#[test]
+fn merge_writes_a_cell_once_where_its_own_indices_hide_a_template_clash() {
+    let folder = scratch("merge-own-indices");
+    let base = fs::read_to_string(case("base.lib")).unwrap();
+    let other = fs::read_to_string(case("other.lib")).unwrap().replacen(
+        "index_1 (\"0.02, 0.20, 1.0\")",
+        "index_1 (\"0.02, 0.25, 1.0\")",
+        1,
+    );
+    let first = folder.join("base_own.lib");
+    let second = folder.join("other_own.lib");
+    let (first_text, second_text) = (path_text(&first), path_text(&second));
+
+    fs::write(&first, with_own_indices(&base, 4)).unwrap();
+    fs::write(&second, with_own_indices(&other, 4)).unwrap();
+    let out = folder.join("merged.lib");
+    let output = run(&["merge", &first_text, &second_text, "-o", &path_text(&out)]);
+    passed(&output);
+    let said = text(&output);
+    assert!(said.contains(&format!(
+        "kelt merge: note: lu_table_template (delay_3x3) differs between {first_text}:31 and {second_text}:32: \
+         index_1 at {first_text}:34 against index_1 at {second_text}:35, and no table of {second_text} \
+         that is written names it, so it is left out\n"
+    )), "{said}");
+    assert!(
+        said.contains("kelt merge: note: cell buf_b is the same in both and is written once"),
+        "{said}"
+    );
+    assert_eq!(templates(&out), ["delay_3x3", "delay_2x2"]);
+    assert_eq!(tables_kept(&first, &out), counts(&first)[3]);
+    assert_eq!(tables_kept(&second, &out), counts(&second)[3]);
+    read_by_tools(&out, &folder);
+
+    fs::write(&first, with_own_indices(&base, 3)).unwrap();
+    fs::write(&second, with_own_indices(&other, 3)).unwrap();
+    let out = folder.join("refused.lib");
+    let output = run(&["merge", &first_text, &second_text, "-o", &path_text(&out)]);
+    refused(
+        &output,
+        1,
+        &format!(
+            "kelt merge: cell (buf_b) differs between {first_text}:75 and {second_text}:44: fall_transition at \
+             {second_text}:77 takes index_1 from lu_table_template (delay_3x3): index_1 at {first_text}:34 \
+             against index_1 at {second_text}:35\nkelt merge: nothing written\n"
+        ),
+        &out,
+    );
+}
+
+// The first library is the committed sample without sg13g2_inv_1, and the second a run of
+// sg13g2_inv_1 with a smaller load span, whose template of its size holds other indices.
+#[test]
+fn merge_grows_the_sample_by_a_char_run_of_a_smaller_load_span() {
+    let folder = scratch("merge-char");
+    let sample = root().join("samples/kelt_mos_tt.lib");
+    let sample_text = path_text(&sample);
+    let others: Vec<String> = cell_names(library(&load(&sample)))
+        .into_iter()
+        .filter(|name| name != "sg13g2_inv_1")
+        .collect();
+    assert_eq!(others.len(), 7);
+    let first = folder.join("seven.lib");
+    passed(&run(&[
+        "subset",
+        &sample_text,
+        "--cells",
+        &others.join(","),
+        "-o",
+        &path_text(&first),
+    ]));
+    let second = folder.join("inv_1.lib");
+    passed(&run(&[
+        "char",
+        "--cells",
+        "sg13g2_inv_1",
+        "--corner",
+        "mos_tt",
+        "--max-load",
+        "0.15",
+        "--build",
+        &path_text(&folder.join("build")),
+        "-o",
+        &path_text(&second),
+    ]));
+    let second_text = path_text(&second);
+
+    let out = folder.join("merged.lib");
+    let output = run(&["merge", &sample_text, &second_text, "-o", &path_text(&out)]);
+    refused(
+        &output,
+        1,
+        &format!("kelt merge: cell (sg13g2_inv_1) differs between {sample_text}:"),
+        &out,
+    );
+
+    let output = run(&[
+        "merge",
+        &path_text(&first),
+        &second_text,
+        "-o",
+        &path_text(&out),
+    ]);
+    passed(&output);
+    let said = text(&output);
+    assert!(
+        said.contains(") differs between ")
+            && said.contains(" and the second is written as delay_template_"),
+        "no template was renamed:\n{said}"
+    );
+    let (a, b, merged) = (counts(&first), counts(&second), counts(&out));
+    for item in 0..4 {
+        assert_eq!(merged[item], a[item] + b[item], "{said}");
+    }
+    assert_eq!(tables_kept(&first, &out), a[3]);
+    assert_eq!(tables_kept(&second, &out), b[3]);
+    read_by_tools(&out, &folder);
 }

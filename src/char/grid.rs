@@ -22,6 +22,20 @@ pub fn load_axis(template_loads: &[f64], max_capacitance: f64) -> Result<Vec<f64
     Ok(loads)
 }
 
+// The last load asked for on the command line, in the library's unit, must lie above the
+// template's first load, which every load axis keeps.
+pub fn last_load(load: f64, unit: f64, template_loads: &[f64]) -> Result<f64, String> {
+    let first = template_loads.first().copied().unwrap_or(0.0);
+    if load.is_finite() && load * unit > first {
+        Ok(load * unit)
+    } else {
+        Err(format!(
+            "--max-load {load} is not above the first load of the kit's delay template ({})",
+            first / unit
+        ))
+    }
+}
+
 // every other point of an axis, both ends kept
 pub fn every_other(axis: &[f64]) -> Vec<f64> {
     let mut kept: Vec<f64> = axis.iter().step_by(2).copied().collect();
@@ -263,6 +277,23 @@ pub fn unseen_points(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn last_load_lies_above_the_first_template_load() {
+        let template = [1e-15, 5e-15, 3e-13];
+        assert_eq!(last_load(0.05, 1e-12, &template), Ok(5e-14));
+        assert!(last_load(0.0011, 1e-12, &template).is_ok());
+        assert_eq!(
+            last_load(0.001, 1e-12, &template),
+            Err(
+                "--max-load 0.001 is not above the first load of the kit's delay template (0.001)"
+                    .to_string()
+            )
+        );
+        assert!(last_load(-0.05, 1e-12, &template).is_err());
+        assert!(last_load(f64::NAN, 1e-12, &template).is_err());
+        assert!(last_load(f64::INFINITY, 1e-12, &template).is_err());
+    }
 
     #[test]
     fn loads_scale_to_the_drive_and_keep_the_first() {

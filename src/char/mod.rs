@@ -39,6 +39,7 @@ pub struct Options {
     pub workers: Option<usize>,
     pub command_line: String,
     pub all_centres: bool,
+    pub max_load: Option<f64>,
 }
 
 fn read_text(path: &Path) -> Result<String, String> {
@@ -108,6 +109,10 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let kit = liberty::library(&kit_document, &liberty_name).map_err(|error| error.to_string())?;
     check_corner(&kit, corner, &liberty_name)?;
     let (slews, template_loads) = delay_template(&kit, &liberty_name)?;
+    let max_load = options
+        .max_load
+        .map(|load| grid::last_load(load, kit.units.capacitance, &template_loads))
+        .transpose()?;
 
     let lef = read_text(&files.lef)?;
     let netlist = read_text(&files.netlist)?;
@@ -115,13 +120,18 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let netlist_name = files.netlist.display().to_string();
     let mut cells = BTreeMap::new();
     for name in &options.cells {
-        let described = cell::describe(
+        let mut described = cell::describe(
             &kit,
             &liberty_name,
             (&lef, &lef_name),
             (&netlist, &netlist_name),
             name,
         )?;
+        if let Some(load) = max_load {
+            for output in &mut described.outputs {
+                output.max_capacitance = load;
+            }
+        }
         cells.insert(name.clone(), described);
     }
 

@@ -1,5 +1,6 @@
 use super::subset::library_of;
-use super::text::{number, numbers, unquote};
+use super::template;
+use super::text::{number, same_args, same_value, unquote};
 use super::tree::{Complex, Document, Group, Simple, Statement};
 use super::units::{capacitive_scale, scale};
 
@@ -55,6 +56,9 @@ pub fn merge(first: &Source, second: &Source) -> Result<Merged, Vec<String>> {
         sides.simple(name, &mut refusals);
     }
 
+    // templates of one name and other content
+    let mut renames = renames(&sides);
+
     // library groups and cells
     let mut header_additions = Vec::new();
     let mut cell_additions = Vec::new();
@@ -62,6 +66,13 @@ pub fn merge(first: &Source, second: &Source) -> Result<Merged, Vec<String>> {
     let mut shared_cells = Vec::new();
     for statement in &b.body {
         match statement {
+            Statement::Group(group)
+                if renames
+                    .iter()
+                    .any(|rename| std::ptr::eq(rename.second, group)) =>
+            {
+                header_additions.push(renamed(statement, &mut renames));
+            }
             Statement::Group(group) => {
                 let counterpart =
                     a.body.iter().filter_map(as_group).find(|other| {
@@ -72,6 +83,7 @@ pub fn merge(first: &Source, second: &Source) -> Result<Merged, Vec<String>> {
                     Some(other) => {
                         if let Some(difference) =
                             difference(&other.body, &group.body, first.file, second.file)
+                                .or_else(|| sides.template_reading(group, &renames))
                         {
                             refusals.push(format!(
                                 "{label} differs between {}:{} and {}:{}: {difference}",
@@ -87,9 +99,9 @@ pub fn merge(first: &Source, second: &Source) -> Result<Merged, Vec<String>> {
                     )),
                     None if group.name == "cell" => {
                         added_cells.push(group.args.join(", "));
-                        cell_additions.push(statement.clone());
+                        cell_additions.push(renamed(statement, &mut renames));
                     }
-                    None => header_additions.push(statement.clone()),
+                    None => header_additions.push(renamed(statement, &mut renames)),
                 }
             }
             Statement::Simple(simple) if !is_pinned(&simple.name) && !is_unit(&simple.name) => {
@@ -148,6 +160,37 @@ pub fn merge(first: &Source, second: &Source) -> Result<Merged, Vec<String>> {
     if !refusals.is_empty() {
         return Err(refusals);
     }
+    header_additions.retain(|statement| {
+        !renames.iter().any(|rename| {
+            rename.tables == 0
+                && matches!(statement, Statement::Group(group)
+                    if group.name == rename.second.name && group.args == [rename.to.clone()])
+        })
+    });
+    let renamed_notes = renames.iter().map(|rename| {
+        let outcome = if rename.tables == 0 {
+            format!(
+                "no table of {} that is written names it, so it is left out",
+                second.file
+            )
+        } else {
+            format!(
+                "the second is written as {} with the {} tables of {} that name it",
+                rename.to, rename.tables, second.file
+            )
+        };
+        format!(
+            "{} ({}) differs between {}:{} and {}:{}: {}, and {outcome}",
+            rename.second.name,
+            template::name_of(rename.second),
+            first.file,
+            rename.first.line,
+            second.file,
+            rename.second.line,
+            rename.difference,
+        )
+    });
+    notes.splice(0..0, renamed_notes);
 
     let first_cell = a
         .body
@@ -187,6 +230,72 @@ pub fn merge(first: &Source, second: &Source) -> Result<Merged, Vec<String>> {
     })
 }
 
+struct Rename<'a> {
+    first: &'a Group,
+    second: &'a Group,
+    to: String,
+    difference: String,
+    tables: usize,
+}
+
+// A template of the second library whose name the first holds with other content takes the
+// first name NAME_2, NAME_3 and so on that no template of any kind holds in either library,
+// because the typed view looks a table's template up by name alone.
+fn renames<'a>(sides: &Sides<'a>) -> Vec<Rename<'a>> {
+    let mut renames: Vec<Rename> = Vec::new();
+    for second in sides.b.body.iter().filter_map(as_group) {
+        if !template::is_template(second) {
+            continue;
+        }
+        let Some(first) = sides
+            .a
+            .body
+            .iter()
+            .filter_map(as_group)
+            .find(|other| other.name == second.name && same_args(&other.args, &second.args))
+        else {
+            continue;
+        };
+        let Some(difference) = difference(&first.body, &second.body, sides.a_file, sides.b_file)
+        else {
+            continue;
+        };
+        let base = template::name_of(second);
+        let taken = |name: &str| {
+            [sides.a, sides.b].iter().any(|library| {
+                library.body.iter().filter_map(as_group).any(|group| {
+                    template::is_template(group) && same_value(&template::name_of(group), name)
+                })
+            }) || renames.iter().any(|rename| rename.to == name)
+        };
+        let to = (2..)
+            .map(|count| format!("{base}_{count}"))
+            .find(|name| !taken(name))
+            .expect("some name is free");
+        renames.push(Rename {
+            first,
+            second,
+            to,
+            difference,
+            tables: 0,
+        });
+    }
+    renames
+}
+
+fn renamed(statement: &Statement, renames: &mut [Rename]) -> Statement {
+    let mut copy = statement.clone();
+    for rename in renames {
+        rename.tables += template::rename(
+            std::slice::from_mut(&mut copy),
+            &rename.second.name,
+            &template::name_of(rename.second),
+            &rename.to,
+        );
+    }
+    copy
+}
+
 struct Sides<'a> {
     a: &'a Group,
     b: &'a Group,
@@ -195,6 +304,29 @@ struct Sides<'a> {
 }
 
 impl Sides<'_> {
+    // A group that both libraries hold with equal text still differs where one of its tables
+    // reads an axis from a template that the two libraries hold with other content.
+    fn template_reading(&self, group: &Group, renames: &[Rename]) -> Option<String> {
+        renames.iter().find_map(|rename| {
+            let kind = &rename.second.name;
+            let name = template::name_of(rename.second);
+            template::tables_naming(group, kind, &name)
+                .into_iter()
+                .find_map(|table| {
+                    let (axis, x, y) =
+                        template::first_other_axis(table, rename.first, rename.second)?;
+                    Some(format!(
+                        "{} at {}:{} takes {axis} from {kind} ({name}): {} against {}",
+                        table.name,
+                        self.b_file,
+                        table.line,
+                        describe_axis(&axis, &x, self.a_file),
+                        describe_axis(&axis, &y, self.b_file)
+                    ))
+                })
+        })
+    }
+
     fn describe_simple(&self, simple: Option<&Simple>, file: &str) -> String {
         match simple {
             Some(simple) => format!("{} at {file}:{}", simple.value, simple.line),
@@ -282,6 +414,19 @@ fn capacitive_size(args: &[String]) -> Option<f64> {
     Some(count * unit)
 }
 
+fn describe_axis(name: &str, axis: &template::Axis, file: &str) -> String {
+    let found = if name.starts_with("variable") {
+        axis.variable
+            .map(|simple| (format!("{name} : {}", simple.value), simple.line))
+    } else {
+        axis.index.map(|complex| (name.to_string(), complex.line))
+    };
+    match found {
+        Some((text, line)) => format!("{text} at {file}:{line}"),
+        None => format!("no {name} in {file}"),
+    }
+}
+
 fn is_unit(name: &str) -> bool {
     UNITS.iter().any(|(unit, _)| *unit == name)
 }
@@ -331,21 +476,6 @@ fn same_key(a: &Complex, b: &Complex) -> bool {
             .collect()
     };
     key(a) == key(b)
-}
-
-// Numbers compare by value, so 1.2 equals 1.20 and 1.2e0, and text compares without its quotes.
-pub fn same_value(a: &str, b: &str) -> bool {
-    if a == b {
-        return true;
-    }
-    match (numbers(a), numbers(b)) {
-        (Ok(x), Ok(y)) => x == y,
-        _ => unquote(a).trim() == unquote(b).trim(),
-    }
-}
-
-fn same_args(a: &[String], b: &[String]) -> bool {
-    a.len() == b.len() && a.iter().zip(b).all(|(x, y)| same_value(x, y))
 }
 
 // first difference of two bodies, comments left aside
@@ -440,17 +570,6 @@ fn line(statement: &Statement) -> usize {
 mod tests {
     use super::*;
     use crate::liberty::parse;
-
-    #[test]
-    fn values_compare_by_number_and_text() {
-        assert!(same_value("1.2", "1.20"));
-        assert!(same_value("1.2", "1.2e0"));
-        assert!(same_value("\"0.5, 1\"", "\"0.50, 1.0\""));
-        assert!(same_value("\"1ns\"", "1ns"));
-        assert!(!same_value("1.2", "1.21"));
-        assert!(!same_value("\"0.5, 1\"", "\"0.5, 1, 2\""));
-        assert!(!same_value("\"1ns\"", "\"1ps\""));
-    }
 
     #[test]
     fn capacitive_units_by_size() {

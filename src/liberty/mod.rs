@@ -6,6 +6,7 @@ pub mod merge;
 pub mod parser;
 pub mod scale;
 pub mod subset;
+pub mod template;
 pub mod text;
 pub mod tree;
 pub mod units;

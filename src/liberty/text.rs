@@ -31,6 +31,21 @@ fn parse_number(text: &str) -> Option<f64> {
     text.parse::<f64>().ok().filter(|value| value.is_finite())
 }
 
+// Numbers compare by value, so 1.2 equals 1.20 and 1.2e0, and text compares without its quotes.
+pub fn same_value(a: &str, b: &str) -> bool {
+    if a == b {
+        return true;
+    }
+    match (numbers(a), numbers(b)) {
+        (Ok(x), Ok(y)) => x == y,
+        _ => unquote(a).trim() == unquote(b).trim(),
+    }
+}
+
+pub fn same_args(a: &[String], b: &[String]) -> bool {
+    a.len() == b.len() && a.iter().zip(b).all(|(x, y)| same_value(x, y))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -43,6 +58,17 @@ mod tests {
             unquote("\"L L : - : L,\\\n  H - : - : N\""),
             "L L : - : L,  H - : - : N"
         );
+    }
+
+    #[test]
+    fn values_compare_by_number_and_text() {
+        assert!(same_value("1.2", "1.20"));
+        assert!(same_value("1.2", "1.2e0"));
+        assert!(same_value("\"0.5, 1\"", "\"0.50, 1.0\""));
+        assert!(same_value("\"1ns\"", "1ns"));
+        assert!(!same_value("1.2", "1.21"));
+        assert!(!same_value("\"0.5, 1\"", "\"0.5, 1, 2\""));
+        assert!(!same_value("\"1ns\"", "\"1ps\""));
     }
 
     #[test]

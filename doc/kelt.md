@@ -14,6 +14,7 @@ kelt reads and writes Liberty without loss and characterises IHP SG13G2 standard
 | `--build DIR` | folder for the cache and the run folders | `build` |
 | `--jobs N` | ngspice workers | cores, bounded by free memory at 512 MB a worker |
 | `--all-centres` | also simulate every centre that the refinement rule skipped, and report how far each lies from the tables | off |
+| `--max-load C` | last load of every output's load index, in the kit Liberty's `capacitive_load_unit` (pF), which must lie above the template's first load | the output's `max_capacitance` in the kit Liberty |
 
 | corner | model section | kit Liberty header | vdd (V) | temperature (C) |
 |---|---|---|---|---|
@@ -81,7 +82,7 @@ Input capacitance is the charge drawn from the ramp source while it ramps, over 
 
 ### Grid and refinement
 
-Slews start from the slew index of the kit's delay template. Loads start from its load index scaled so that the last point equals the `max_capacitance` of the cell's output in the kit Liberty, with the first point kept. After each pass the centres of the grid intervals not yet checked are considered, for each output edge on its own with the two tables of that edge. Where a simulated centre misses bilinear interpolation by more than 2.5% or 1 ps, whichever is larger, the midpoints of the interval's four edges are simulated too, for the output edges that missed. The axis whose edge midpoints miss gains its midpoint, and both axes do where both or neither miss. Only a simulated centre can split an interval.
+Slews start from the slew index of the kit's delay template. Loads start from its load index scaled so that the last point equals the `max_capacitance` of the cell's output in the kit Liberty, or `--max-load` where it is given, with the first point kept. After each pass the centres of the grid intervals not yet checked are considered, for each output edge on its own with the two tables of that edge. Where a simulated centre misses bilinear interpolation by more than 2.5% or 1 ps, whichever is larger, the midpoints of the interval's four edges are simulated too, for the output edges that missed. The axis whose edge midpoints miss gains its midpoint, and both axes do where both or neither miss. Only a simulated centre can split an interval.
 
 Bilinear interpolation is exact for the twist of a surface, so its error at an interval's centre is close to h²/8 times the second derivative along each axis, where h is the interval's width on that axis. The second derivative along an axis is estimated from the grid's second differences at both ends of the interval, on both of its edges, and the largest is taken. The estimate of a table is the sum of the two axes. A centre is simulated where the estimate of either table of the edge is above a quarter of the sign-off bound (5% or 2 ps of the interpolated value), in the first interval of either axis, and where an axis has only two points. The first intervals are always simulated because the curvature is largest there and only a one-sided estimate exists, which ran up to 16 times low on the sample that this rule was first counted on (design review R25). A centre whose estimate is above half of the bound is simulated at once. The other centres that the rule keeps wait until a pass has no such centre left, because a split of a neighbouring interval shortens the second differences that flagged them, and a later pass may skip them.
 

@@ -74,9 +74,25 @@ Some attributes must agree, because a table of the second library would mean som
 | `capacitive_load_unit` | by size, so `(1, pf)` equals `(1000, ff)` |
 | every attribute whose name holds `_threshold_pct_`, `slew_derate_from_library`, every `nom_` attribute, `default_operating_conditions`, `delay_model` | by value |
 | `operating_conditions` groups | each by name, and its content by value |
-| library-level groups present in both, templates included | by name, and content by value |
-| cells present in both | by name, and content by value |
+| library-level groups present in both, other than the templates of the next row | by name, and content by value |
+| `lu_table_template`, `power_lut_template`, `output_current_template` and `ocv_table_template` groups present in both | by kind and name, and content by value, renamed where they differ (below) |
+| cells present in both | by name, and content by value, and each table's axes as read through its template |
 
 Numbers are compared by value, so 1.2 equals 1.20 and 1.2e0, and a quoted list such as `"0.5, 1"` equals `"0.50, 1.0"`. Text is compared without its quotes and surrounding white space. Comments take no part. A content comparison reports the first statement that differs, with its line in each file.
 
 A cell or group that is equal in both libraries is written once, from the first, and standard error names each such cell. Any other header attribute that differs, such as `date` or `default_max_transition`, keeps the first library's value, and standard error prints a note that gives both.
+
+### Templates of one name
+
+Two libraries written by separate `kelt char` runs can hold a template of one name with other indices, because kelt names a template by its size. A template of the second library whose name the first holds with other content is therefore renamed rather than refused. It takes the first of `NAME_2`, `NAME_3` and so on that no template of either library holds, and every table of the second library that names it is renamed with it. OpenSTA keeps the four template kinds apart, and a table names a template of the kind that follows from its group name.
+
+| table groups | template kind |
+|---|---|
+| `rise_power`, `fall_power`, `power` | `power_lut_template` |
+| `vector` | `output_current_template` |
+| `ocv_derate_factors` | `ocv_table_template` |
+| every other group that holds `values` | `lu_table_template` |
+
+Standard error gives a note for each rename with both templates' lines, the first statement that differs and the count of tables renamed. A renamed template that no written table names is left out, and its note says so. A template of one name and equal content is written once, and templates of equal content under other names are written as they are.
+
+A cell that both libraries hold is compared as text, and then each of its tables that names a renamed template is read through both templates. Where an axis reads another variable or index, because the table lacks its own index, the cell differs and the merge is refused with the table's line and both templates' lines. Where every such table carries its own indices, the cell is written once from the first library. `kelt char` writes every table with its own `index_1` and `index_2`, so a cell that two of its runs wrote alike merges once.
