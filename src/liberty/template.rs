@@ -95,24 +95,24 @@ pub fn first_other_axis<'a>(
 ) -> Option<(String, Axis<'a>, Axis<'a>)> {
     let pairs = axes(table, first).into_iter().zip(axes(table, second));
     for (number, (x, y)) in (1..).zip(pairs) {
-        let same_variable = match (x.variable, y.variable) {
-            (Some(p), Some(q)) => same_value(&p.value, &q.value),
-            (None, None) => true,
-            _ => false,
-        };
-        if !same_variable {
+        if !agree(x.variable, y.variable, |p, q| {
+            same_value(&p.value, &q.value)
+        }) {
             return Some((format!("variable_{number}"), x, y));
         }
-        let same_index = match (x.index, y.index) {
-            (Some(p), Some(q)) => same_args(&p.args, &q.args),
-            (None, None) => true,
-            _ => false,
-        };
-        if !same_index {
+        if !agree(x.index, y.index, |p, q| same_args(&p.args, &q.args)) {
             return Some((format!("index_{number}"), x, y));
         }
     }
     None
+}
+
+fn agree<T>(x: Option<T>, y: Option<T>, same: impl Fn(T, T) -> bool) -> bool {
+    match (x, y) {
+        (Some(p), Some(q)) => same(p, q),
+        (None, None) => true,
+        _ => false,
+    }
 }
 
 #[cfg(test)]
