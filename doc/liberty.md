@@ -76,7 +76,7 @@ Some attributes must agree, because a table of the second library would mean som
 | `operating_conditions` groups | each by name, and its content by value |
 | library-level groups present in both, other than the templates of the next row | by name, and content by value |
 | `lu_table_template`, `power_lut_template`, `output_current_template` and `ocv_table_template` groups present in both | by kind and name, and content by value, renamed where they differ (below) |
-| cells present in both | by name, and content by value, and each table's axes as read through its template |
+| cells present in both | by name, and content by value, and each table's axes as read through its template (below) |
 
 Numbers are compared by value, so 1.2 equals 1.20 and 1.2e0, and a quoted list such as `"0.5, 1"` equals `"0.50, 1.0"`. Text is compared without its quotes and surrounding white space. Comments take no part. A content comparison reports the first statement that differs, with its line in each file.
 
@@ -95,4 +95,4 @@ Two libraries written by separate `kelt char` runs can hold a template of one na
 
 Standard error gives a note for each rename with both templates' lines, the first statement that differs and the count of tables renamed. A renamed template that no written table names is left out, and its note says so. A template of one name and equal content is written once, and templates of equal content under other names are written as they are.
 
-A cell that both libraries hold is compared as text, and then each of its tables that names a renamed template is read through both templates. Where an axis reads another variable or index, because the table lacks its own index, the cell differs and the merge is refused with the table's line and both templates' lines. Where every such table carries its own indices, the cell is written once from the first library. `kelt char` writes every table with its own `index_1` and `index_2`, so a cell that two of its runs wrote alike merges once.
+A cell or other library-level group that both libraries hold is compared as text, and then each of its tables that names a renamed template is read through both templates. Where an axis reads another variable or index, because the table lacks its own index, the group differs and the merge is refused with the table's line and both templates' lines. Where every such table carries its own indices, the group is written once from the first library. `kelt char` writes every table with its own `index_1` and `index_2`, so a cell that two of its runs wrote alike merges once.
