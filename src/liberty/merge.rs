@@ -74,10 +74,7 @@ pub fn merge(first: &Source, second: &Source) -> Result<Merged, Vec<String>> {
                 header_additions.push(renamed(statement, &mut renames));
             }
             Statement::Group(group) => {
-                let counterpart =
-                    a.body.iter().filter_map(as_group).find(|other| {
-                        other.name == group.name && same_args(&other.args, &group.args)
-                    });
+                let counterpart = counterpart(a, group);
                 let label = format!("{} ({})", group.name, group.args.join(", "));
                 match counterpart {
                     Some(other) => {
@@ -142,12 +139,7 @@ pub fn merge(first: &Source, second: &Source) -> Result<Merged, Vec<String>> {
         }
     }
     for group in a.body.iter().filter_map(as_group) {
-        let in_second = b
-            .body
-            .iter()
-            .filter_map(as_group)
-            .any(|other| other.name == group.name && same_args(&other.args, &group.args));
-        if group.name == "operating_conditions" && !in_second {
+        if group.name == "operating_conditions" && counterpart(b, group).is_none() {
             refusals.push(format!(
                 "operating_conditions ({}) of {}:{} is absent from {}",
                 group.args.join(", "),
@@ -247,13 +239,7 @@ fn renames<'a>(sides: &Sides<'a>) -> Vec<Rename<'a>> {
         if !template::is_template(second) {
             continue;
         }
-        let Some(first) = sides
-            .a
-            .body
-            .iter()
-            .filter_map(as_group)
-            .find(|other| other.name == second.name && same_args(&other.args, &second.args))
-        else {
+        let Some(first) = counterpart(sides.a, second) else {
             continue;
         };
         let Some(difference) = difference(&first.body, &second.body, sides.a_file, sides.b_file)
@@ -448,6 +434,15 @@ fn as_group(statement: &Statement) -> Option<&Group> {
         Statement::Group(group) => Some(group),
         _ => None,
     }
+}
+
+// the library-level group of the same name and arguments
+fn counterpart<'a>(library: &'a Group, group: &Group) -> Option<&'a Group> {
+    library
+        .body
+        .iter()
+        .filter_map(as_group)
+        .find(|other| other.name == group.name && same_args(&other.args, &group.args))
 }
 
 fn simples(group: &Group) -> impl Iterator<Item = &Simple> {
