@@ -712,16 +712,16 @@ fn same_tables(
     written: &Group,
     written_library: &Group,
 ) -> usize {
-    let groups = |group: &'_ Group| -> Vec<Group> {
+    fn groups(group: &Group) -> Vec<&Group> {
         group
             .body
             .iter()
             .filter_map(|statement| match statement {
-                Statement::Group(inner) => Some(inner.clone()),
+                Statement::Group(inner) => Some(inner),
                 _ => None,
             })
             .collect()
-    };
+    }
     let (read_groups, written_groups) = (groups(read), groups(written));
     assert_eq!(
         read_groups.len(),
@@ -731,7 +731,7 @@ fn same_tables(
         read.line
     );
     let mut count = 0;
-    for (x, y) in read_groups.iter().zip(&written_groups) {
+    for (x, y) in read_groups.into_iter().zip(written_groups) {
         assert_eq!(x.name, y.name);
         if x.complex("values").is_some() {
             let place = format!("{} at line {}", x.name, x.line);
