@@ -7,7 +7,7 @@
 
 vvdd VDD 0 {vdd}
 vvss VSS 0 0
-vin in 0 pwl(0 {{input_start}} {{ramp_start}} {{input_start}} '{{ramp_start}}+tfull' {{input_end}})
+vin in 0 pwl(0 {{input_start}} {{waveform}})
 {{instances}}
 {{wires}}
 .control

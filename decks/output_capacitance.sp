@@ -7,7 +7,7 @@
 vvdd VDD 0 {vdd}
 vvss VSS 0 0
 {{side_sources}}
-vin {{pin}} 0 pwl(0 0 {{rise_start}} 0 {{rise_end}} {vdd} {{fall_start}} {vdd} {{fall_end}} 0)
+vin {{pin}} 0 pwl(0 0 {{edges}})
 xdut {{ports}} {{cell}}
 
 .control

@@ -30,6 +30,7 @@ fn thresholds() -> Thresholds {
         slew_lower_fall: 0.2,
         slew_upper_fall: 0.8,
         slew_derate: 1.0,
+        waveform: None,
     }
 }
 

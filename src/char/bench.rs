@@ -241,7 +241,10 @@ impl<'a> Context<'a> {
             ("side_parameters", side_parameters),
             ("precharge_parameter", precharge_parameter),
             ("side_sources", side_sources.join("\n")),
-            ("ramp_start", number(RAMP_START)),
+            (
+                "waveform",
+                t.pwl(&number(RAMP_START), "tfull", "input_start", "input_end"),
+            ),
             ("ports", cell.ports.join(" ")),
             ("precharge", precharge),
             ("points", blocks.trim_end().to_string()),
@@ -286,9 +289,11 @@ impl<'a> Context<'a> {
             ("output", series.output.clone()),
             ("edge", series.output_edge.word().to_string()),
             ("side_sources", side_sources(&series.state, self.vdd)),
+            (
+                "waveform",
+                t.pwl(&number(RAMP_START), "tfull", &input_start, &input_end),
+            ),
             ("input_start", input_start),
-            ("input_end", input_end),
-            ("ramp_start", number(RAMP_START)),
             ("ports", cell.ports.join(" ")),
             ("points", blocks.trim_end().to_string()),
             (

@@ -1,4 +1,7 @@
+use std::borrow::Cow;
+
 pub use crate::liberty::units::Thresholds;
+use crate::liberty::waveform::Waveform;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Edge {
@@ -39,21 +42,81 @@ impl Thresholds {
         }
     }
 
-    // The ramp is straight from rail to rail, so its full time is the threshold time
-    // (index times derate) over the share of the swing between the slew thresholds.
-    pub fn ramp_time(&self, edge: Edge, slew: f64) -> f64 {
-        let (lower, upper) = self.slew_levels(edge);
-        slew * self.slew_derate / (upper - lower)
+    pub fn shape(&self) -> Cow<'_, Waveform> {
+        match &self.waveform {
+            Some(waveform) => Cow::Borrowed(waveform),
+            None => Cow::Owned(Waveform::ramp()),
+        }
     }
 
-    // time from the start of the ramp to the input's delay threshold
+    // A falling edge is the mirror of the rising one, so its shares count the swing made.
+    fn shares_made(&self, edge: Edge, levels: [f64; 2]) -> [f64; 2] {
+        match edge {
+            Edge::Rise => levels,
+            Edge::Fall => levels.map(|level| 1.0 - level),
+        }
+    }
+
+    // The whole edge, from rail to rail, lasts so long that the time between its slew
+    // thresholds is the index times derate, as signoff and every tool scale the waveform.
+    pub fn ramp_time(&self, edge: Edge, slew: f64) -> f64 {
+        let shape = self.shape();
+        let (lower, upper) = self.slew_levels(edge);
+        let [first, second] = self.shares_made(edge, [lower, upper]);
+        let span = shape.times[shape.times.len() - 1] - shape.times[0];
+        let between = (shape.time_at(second) - shape.time_at(first)).abs() / span;
+        slew * self.slew_derate / between
+    }
+
+    // time from the start of the edge to the input's delay threshold
     pub fn input_crossing(&self, edge: Edge, slew: f64) -> f64 {
-        let share = self.delay_level(edge, true);
-        let travelled = match edge {
-            Edge::Rise => share,
-            Edge::Fall => 1.0 - share,
-        };
-        self.ramp_time(edge, slew) * travelled
+        let shape = self.shape();
+        let level = self.delay_level(edge, true);
+        let [share, _] = self.shares_made(edge, [level, level]);
+        let span = shape.times[shape.times.len() - 1] - shape.times[0];
+        self.ramp_time(edge, slew) * (shape.time_at(share) - shape.times[0]) / span
+    }
+
+    // The PWL points of an edge that starts at `start` and lasts `duration`, from level `from`
+    // to level `to`, as ngspice expressions so that parameters may set all four.
+    pub fn pwl(&self, start: &str, duration: &str, from: &str, to: &str) -> String {
+        self.shape()
+            .shape()
+            .iter()
+            .map(|&(time, share)| {
+                let at = if time == 0.0 {
+                    start.to_string()
+                } else {
+                    format!("'{start}+{duration}*{time:e}'")
+                };
+                let level = if share == 0.0 {
+                    from.to_string()
+                } else if share == 1.0 {
+                    to.to_string()
+                } else {
+                    format!("'{from}+({to}-{from})*{share:e}'")
+                };
+                format!("{at} {level}")
+            })
+            .collect::<Vec<_>>()
+            .join(" ")
+    }
+
+    // the points of one edge in seconds and volts
+    pub fn edge_points(
+        &self,
+        edge: Edge,
+        slew: f64,
+        start: f64,
+        from: f64,
+        to: f64,
+    ) -> Vec<(f64, f64)> {
+        let duration = self.ramp_time(edge, slew);
+        self.shape()
+            .shape()
+            .iter()
+            .map(|&(time, share)| (start + duration * time, from + (to - from) * share))
+            .collect()
     }
 
     pub fn transition(&self, time_lower: f64, time_upper: f64) -> f64 {
@@ -113,6 +176,7 @@ pub(crate) mod tests {
             slew_lower_fall: 0.2,
             slew_upper_fall: 0.8,
             slew_derate: 1.0,
+            waveform: None,
         }
     }
 

@@ -176,7 +176,7 @@ pub struct CapacitanceSetup {
     pub step: f64,
 }
 
-// a ramp up at RAMP_START and a ramp down once the pin has settled
+// an edge up at RAMP_START and an edge down once the pin has settled
 fn swing(
     context: &Context,
     cell: &Cell,
@@ -184,23 +184,30 @@ fn swing(
     state: &State,
     slew: f64,
     settle: f64,
-) -> (Vec<(&'static str, String)>, f64) {
+) -> (Vec<(&'static str, String)>, f64, f64) {
     let rise_start = RAMP_START;
     let rise_end = rise_start + context.ramp(Edge::Rise, slew);
     let fall_start = rise_end + settle;
     let fall_end = fall_start + context.ramp(Edge::Fall, slew);
+    let vdd = context.vdd;
+    let thresholds = &context.thresholds;
+    let mut points = thresholds.edge_points(Edge::Rise, slew, rise_start, 0.0, vdd);
+    points.extend(thresholds.edge_points(Edge::Fall, slew, fall_start, vdd, 0.0));
+    let edges: Vec<String> = points
+        .iter()
+        .map(|(time, volts)| format!("{} {}", number(*time), number(*volts)))
+        .collect();
     let mut values = context.header();
     values.extend([
         ("cell", cell.name.clone()),
         ("pin", pin.to_string()),
         ("side_sources", side_sources(state, context.vdd)),
+        ("edges", edges.join(" ")),
         ("rise_start", number(rise_start)),
-        ("rise_end", number(rise_end)),
         ("fall_start", number(fall_start)),
-        ("fall_end", number(fall_end)),
         ("ports", cell.ports.join(" ")),
     ]);
-    (values, fall_end)
+    (values, rise_end, fall_end)
 }
 
 pub fn capacitance_job(
@@ -208,7 +215,7 @@ pub fn capacitance_job(
     cell: &Cell,
     setup: &CapacitanceSetup,
 ) -> Result<Job, String> {
-    let (mut values, fall_end) = swing(
+    let (mut values, rise_end, fall_end) = swing(
         context,
         cell,
         &setup.pin,
@@ -219,6 +226,8 @@ pub fn capacitance_job(
     let fall_settled = fall_end + setup.settle;
     let stop = fall_settled + 10.0 * setup.step;
     values.extend([
+        ("rise_end", number(rise_end)),
+        ("fall_end", number(fall_end)),
         ("fall_settled", number(fall_settled)),
         ("output", setup.output.clone()),
         ("load", number(setup.load)),
@@ -294,7 +303,7 @@ pub fn output_capacitance_job(
     cell: &Cell,
     setup: &OutputCapacitanceSetup,
 ) -> Result<Job, String> {
-    let (mut values, fall_end) = swing(
+    let (mut values, _, fall_end) = swing(
         context,
         cell,
         &setup.pin,

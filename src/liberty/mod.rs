@@ -11,6 +11,7 @@ pub mod text;
 pub mod tree;
 pub mod units;
 pub mod view;
+pub mod waveform;
 pub mod writer;
 
 pub use parser::{parse, read};

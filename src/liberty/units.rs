@@ -1,5 +1,6 @@
 use super::text::{number, unquote};
 use super::tree::{Group, ParseError};
+use super::waveform::Waveform;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Units {
@@ -22,6 +23,8 @@ pub struct Thresholds {
     pub slew_lower_fall: f64,
     pub slew_upper_fall: f64,
     pub slew_derate: f64,
+    // None drives every input by a straight ramp
+    pub waveform: Option<Waveform>,
 }
 
 const PREFIXES: [(&str, f64); 7] = [
@@ -132,6 +135,7 @@ pub fn thresholds(library: &Group, file: &str) -> Result<Thresholds, ParseError>
         slew_lower_fall: fraction("slew_lower_threshold_pct_fall")?,
         slew_upper_fall: fraction("slew_upper_threshold_pct_fall")?,
         slew_derate: value("slew_derate_from_library")?.unwrap_or(1.0),
+        waveform: None,
     })
 }
 

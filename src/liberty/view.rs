@@ -1,6 +1,7 @@
 use super::text::{number, numbers, unquote};
 use super::tree::{Document, Group, ParseError, Statement};
 use super::units::{thresholds, units};
+use super::waveform;
 
 pub use super::units::{Thresholds, Units};
 
@@ -137,7 +138,10 @@ pub fn library(doc: &Document, file: &str) -> Result<Library, ParseError> {
 
     Ok(Library {
         name: reader.name(group)?,
-        thresholds: thresholds(group, file)?,
+        thresholds: Thresholds {
+            waveform: waveform::read(group, reader.units.time, file)?,
+            ..thresholds(group, file)?
+        },
         nom_process: reader.number(group, "nom_process", 1.0)?,
         nom_temperature: reader.number(group, "nom_temperature", 1.0)?,
         nom_voltage: reader.number(group, "nom_voltage", voltage)?,

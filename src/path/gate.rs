@@ -148,7 +148,15 @@ pub fn run(
         let seed = options.seed + sample;
         jobs.push(Job {
             label: format!("{} seed {seed}", chain.name),
-            deck: timed::deck(chain, corner, Some(seed), input_edge, &circuit, &blocks)?,
+            deck: timed::deck(
+                chain,
+                corner,
+                Some(seed),
+                input_edge,
+                thresholds,
+                &circuit,
+                &blocks,
+            )?,
         });
     }
 

@@ -330,6 +330,7 @@ pub fn deck(
     corner: &Corner,
     seed: Option<u64>,
     input_edge: Edge,
+    thresholds: &Thresholds,
     circuit: &Circuit,
     points: &str,
 ) -> Result<String, String> {
@@ -354,9 +355,11 @@ pub fn deck(
             ("seed_option", seed_option),
             ("temperature", number(corner.temperature)),
             ("vdd", number(vdd)),
+            (
+                "waveform",
+                thresholds.pwl(&number(RAMP_START), "tfull", &input_start, &input_end),
+            ),
             ("input_start", input_start),
-            ("input_end", input_end),
-            ("ramp_start", number(RAMP_START)),
             ("instances", circuit.instances.clone()),
             ("wires", circuit.wires.clone()),
             ("points", points.trim_end().to_string()),
@@ -436,7 +439,15 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             }
             jobs.push(Job {
                 label: format!("{} {}", item.chain.name, input_edge.word()),
-                deck: deck(&item.chain, corner, None, input_edge, &circuit, &blocks)?,
+                deck: deck(
+                    &item.chain,
+                    corner,
+                    None,
+                    input_edge,
+                    thresholds,
+                    &circuit,
+                    &blocks,
+                )?,
             });
             expected.push((item, input_edge, output_edge, names));
         }

@@ -142,16 +142,15 @@ fn level_parameters(cell: &Cell) -> Vec<String> {
         .collect()
 }
 
-fn input_sources(cell: &Cell) -> Vec<String> {
+fn input_sources(cell: &Cell, thresholds: &Thresholds) -> Vec<String> {
     cell.inputs
         .iter()
         .map(|pin| {
+            let (start, end) = (level_name(pin, "start"), level_name(pin, "end"));
             format!(
-                "vin_{0} {pin} 0 pwl(0 {{{1}}} {2} {{{1}}} '{2}+tfull' {{{3}}})",
+                "vin_{} {pin} 0 pwl(0 {{{start}}} {})",
                 pin.to_lowercase(),
-                level_name(pin, "start"),
-                number(RAMP_START),
-                level_name(pin, "end")
+                thresholds.pwl(&number(RAMP_START), "tfull", &start, &end)
             )
         })
         .collect()
@@ -349,7 +348,7 @@ pub fn sample_deck_with(
         blocks.push_str(&draw_lines(draws));
     }
     let mut parameters = level_parameters(cell);
-    let mut sources = input_sources(cell);
+    let mut sources = input_sources(cell, thresholds);
     parameters.extend(shifts.iter().map(|name| format!("{name}=0")));
     if kind == Kind::Enable {
         parameters.push("precharge=0".to_string());
@@ -519,7 +518,7 @@ pub fn draws_deck(
             ("temperature", number(setup.corner.temperature)),
             ("vdd", number(setup.corner.vdd)),
             ("levels", levels.join(" ")),
-            ("sources", input_sources(cell).join("\n")),
+            ("sources", input_sources(cell, &setup.thresholds).join("\n")),
             ("ports", cell.ports.join(" ")),
             ("output", output.name.clone()),
             (
