@@ -6,6 +6,8 @@ pub const CAPACITANCE: &str = include_str!("../../decks/capacitance.sp");
 pub const OUTPUT_CAPACITANCE: &str = include_str!("../../decks/output_capacitance.sp");
 pub const TRUTH: &str = include_str!("../../decks/truth.sp");
 pub const TRUTH_STATE: &str = include_str!("../../decks/truth_state.sp");
+pub const DRIVER: &str = include_str!("../../decks/driver.sp");
+pub const DRIVER_POINT: &str = include_str!("../../decks/driver_point.sp");
 
 pub fn render(template: &str, values: &[(&str, String)]) -> Result<String, String> {
     let mut text = String::with_capacity(template.len() + 256);

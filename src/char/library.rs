@@ -5,6 +5,7 @@ use super::engine::GroupReport;
 use super::measure::Edge;
 use super::pins::Capacitance;
 use crate::liberty::view::Units;
+use crate::liberty::waveform::{self, Waveform};
 use crate::liberty::{Comment, Document, Group, Statement};
 
 const HEADER: &[&str] = &[
@@ -89,6 +90,7 @@ pub struct Header<'a> {
     pub name: &'a str,
     pub generator: &'a str,
     pub vdd: f64,
+    pub waveform: Option<&'a Waveform>,
 }
 
 pub fn write_library(header: &Header, cells: &[CellResult]) -> Document {
@@ -113,6 +115,9 @@ pub fn write_library(header: &Header, cells: &[CellResult]) -> Document {
         "voltage_map",
         vec!["VSS".into(), "0".into()],
     ));
+    if let Some(waveform) = header.waveform {
+        body.extend(waveform::statements(waveform, units.time, &format_number));
+    }
 
     let mut templates: BTreeMap<(usize, usize), (&[f64], &[f64])> = BTreeMap::new();
     for result in cells {

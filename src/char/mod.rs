@@ -3,6 +3,7 @@ pub mod bench;
 pub mod cell;
 pub mod corner;
 pub mod deck;
+pub mod driver;
 pub mod engine;
 pub mod gate;
 pub mod grid;
@@ -30,6 +31,8 @@ type Audit = (Vec<CentreAudit>, BTreeMap<String, Vec<String>>);
 
 const OUTPUT_CAPACITANCE_SETTLE: f64 = 200e-12;
 const OUTPUT_CAPACITANCE_STEP: f64 = 1e-12;
+// the heaviest load that the driver search tries
+const DRIVER_MOST_LOAD: f64 = 2e-12;
 
 pub struct Options {
     pub cells: Vec<String>,
@@ -135,7 +138,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         cells.insert(name.clone(), described);
     }
 
-    let context = Context {
+    let mut context = Context {
         simulator: &simulator,
         corner,
         vdd: corner.vdd,
@@ -147,6 +150,26 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             .unwrap_or_else(crate::spice::pool::default_workers),
         stats: Mutex::new(Stats::default()),
     };
+
+    let driver_cell = cell::describe(
+        &kit,
+        &liberty_name,
+        (&lef, &lef_name),
+        (&netlist, &netlist_name),
+        driver::DRIVER_CELL,
+    )?;
+    let driven = driver::measure(
+        &context,
+        &driver_cell,
+        driver::MEASUREMENT_SLEW,
+        DRIVER_MOST_LOAD,
+    )?;
+    let shape = driven
+        .iter()
+        .find(|driven| driven.output_edge == driver::SHAPE_EDGE)
+        .map(|driven| driven.waveform.clone())
+        .ok_or("the driver gave no waveform of the chosen edge")?;
+    context.thresholds.waveform = Some(shape);
 
     let mut truth_jobs = Vec::new();
     let mut truth_states = Vec::new();
@@ -237,6 +260,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let report_text = render_report(
         options,
         &context,
+        &driven,
         &engine,
         &reports,
         audit.as_ref(),
@@ -273,6 +297,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             name: &name,
             generator: &generator,
             vdd: corner.vdd,
+            waveform: context.thresholds.waveform.as_ref(),
         },
         &results,
     );
@@ -445,9 +470,38 @@ fn nearest(axis: &[f64], value: f64) -> f64 {
         .expect("axis is not empty")
 }
 
+fn driver_report(driven: &[driver::Driven]) -> String {
+    let mut text = format!(
+        "driver waveform of {} at {:.4} ns, the {} output's shape written for both input edges\n",
+        driver::DRIVER_CELL,
+        driver::MEASUREMENT_SLEW * 1e9,
+        driver::SHAPE_EDGE.word()
+    );
+    let _ = writeln!(
+        text,
+        "  {:<8} {:>10} {:>10} {:>7} {:>22}",
+        "output", "load fF", "slew ns", "decks", "80% to 90% over slew"
+    );
+    for found in driven {
+        let waveform = &found.waveform;
+        let tail = (waveform.time_at(0.9) - waveform.time_at(0.8)) / found.transition;
+        let _ = writeln!(
+            text,
+            "  {:<8} {:>10.3} {:>10.5} {:>7} {:>22.3}",
+            found.output_edge.word(),
+            found.load * 1e15,
+            found.transition * 1e9,
+            found.rounds,
+            tail
+        );
+    }
+    text
+}
+
 fn render_report(
     options: &Options,
     context: &Context,
+    driven: &[driver::Driven],
     engine: &Engine,
     reports: &[GroupReport],
     audit: Option<&Audit>,
@@ -495,6 +549,8 @@ fn render_report(
         "crash reruns   {} (decks run again after ngspice failed, kept under failed/)",
         stats.crash_reruns
     );
+    let _ = writeln!(text);
+    text.push_str(&driver_report(driven));
     let _ = writeln!(text);
 
     let _ = writeln!(
