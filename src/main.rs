@@ -96,6 +96,34 @@ enum Command {
     },
     /// Path mean and sigma from cell sigmas, on plain numbers, on copies of one arc, or on a chain
     Pathsigma(PathsigmaArgs),
+    /// Drive each stage of a chain by a ramp, by candidate driver waveforms and by a replay of its real input edge
+    DriverStudy {
+        /// LVF library of the chain's cells, with its .local.csv beside it
+        lib: PathBuf,
+        /// Chain description in the format of kelt paths
+        #[arg(long)]
+        chain: PathBuf,
+        /// Input slew of the chain in ns
+        #[arg(long)]
+        slew: f64,
+        /// Samples a stage and drive
+        #[arg(long, default_value_t = 200)]
+        samples: usize,
+        /// Seed of the first sample
+        #[arg(long, default_value_t = 1)]
+        seed: u64,
+        #[arg(long, default_value = "mos_tt")]
+        corner: String,
+        /// Report to write
+        #[arg(short, long)]
+        output: PathBuf,
+        /// Folder for the cache and run folders
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Number of ngspice workers (default: bounded by cores and memory)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// Compare one point's stored delay-transition correlation with a run of other seeds
     Playback {
         /// Library written by kelt sigma, with its .local.csv beside it
@@ -212,6 +240,45 @@ fn main() -> ExitCode {
             workers: jobs,
         }),
         Command::Pathsigma(args) => pathsigma(args),
+        Command::DriverStudy {
+            lib,
+            chain,
+            slew,
+            samples,
+            seed,
+            corner,
+            output,
+            build,
+            jobs,
+        } => {
+            let command = format!(
+                "kelt driver-study {} --chain {} --slew {slew} --samples {samples} --seed {seed} --corner {corner}",
+                lib.display(),
+                chain.display()
+            );
+            let options = kelt::path::study::Options {
+                library: lib,
+                chain,
+                corner,
+                slew: slew * 1e-9,
+                samples,
+                seed,
+                build,
+                workers: jobs,
+            };
+            let written = kelt::path::study::run(&options).and_then(|study| {
+                let text = kelt::path::study::report(&study, &options, &command);
+                print!("{text}");
+                kelt::files::write_atomically(&output, &text)
+            });
+            match written {
+                Ok(()) => ExitCode::SUCCESS,
+                Err(error) => {
+                    eprintln!("kelt driver-study: {error}");
+                    ExitCode::from(1)
+                }
+            }
+        }
         Command::Playback {
             lib,
             cell,

@@ -1,4 +1,5 @@
 pub mod chain;
 pub mod gate;
 pub mod sigma;
+pub mod study;
 pub mod timed;
