@@ -22,7 +22,7 @@ CHAIN_NAME := kelt_$(CORNER)_chain
 CHAIN_SLEW := 0.1
 PATHSIGMA := build/pathsigma
 
-.PHONY: char test unit liberty paths mapping sigma-gate sigma-sensitivity signoff sample sigma-sample sensitivity-sample sigma screening sensitivity-a221oi centres chain-sigma pathsigma-gate pathsigma
+.PHONY: char test unit liberty paths mapping sigma-gate sigma-sensitivity signoff sample sigma-sample sensitivity-sample sigma screening sensitivity-a221oi centres chain-sigma pathsigma-gate pathsigma driver-study
 
 char:
 	@start=$$SECONDS; cargo build --release --locked; status=$$?; echo "step build: $$((SECONDS - start)) s"; exit $$status
@@ -112,13 +112,25 @@ chain-sigma: char
 	$(KELT) sigma $(SIGMA)/$(CHAIN_NAME).lib --method sensitivity --samples 200 --seed 1 $(addprefix --related-pin ,$(CHAIN_PINS)) -o $(SIGMA)/$(CHAIN_NAME)_lvf.lib
 	cp $(SIGMA)/$(CHAIN_NAME)_lvf.lib $(SIGMA)/$(CHAIN_NAME)_lvf.sigma.txt $(SIGMA)/$(CHAIN_NAME)_lvf.local.csv $(SIGMA)/$(CHAIN_NAME)_lvf.gate.png samples/
 
-# the path sigma gate for both input edges with the step test at 1 ps, outside CI
+# the path sigma gate for both input edges on two seed sets with the step test at 1 ps, every
+# report committed, outside CI
 pathsigma: char
-	for edge in rise fall; do \
-	  $(KELT) pathsigma samples/$(CHAIN_NAME)_lvf.lib --chain tests/cases/paths/five.chain --edge $$edge --slew $(CHAIN_SLEW) --samples 400 --seed 1 --step 2 --step-test 1 -o $(PATHSIGMA)/five_$$edge.txt; \
-	  status=$$?; cp $(PATHSIGMA)/five_$$edge.txt samples/$(CHAIN_NAME)_five_$$edge.pathsigma.txt || exit 1; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	@failed=0; \
+	for seed in 1 1001; do \
+	  for edge in rise fall; do \
+	    name=five_$$edge; [ $$seed -eq 1 ] || name=five_$${edge}_seed$$seed; \
+	    $(KELT) pathsigma samples/$(CHAIN_NAME)_lvf.lib --chain tests/cases/paths/five.chain --edge $$edge --slew $(CHAIN_SLEW) --samples 400 --seed $$seed --step 2 --step-test 1 -o $(PATHSIGMA)/$$name.txt || failed=1; \
+	    cp $(PATHSIGMA)/$$name.txt samples/$(CHAIN_NAME)_$$name.pathsigma.txt || exit 1; \
+	  done; \
+	done; \
+	exit $$failed
+
+# each stage of the five-stage chain driven by a ramp, by candidate driver waveforms and by a
+# replay of its real input edge, 200 samples, its report committed, outside CI
+driver-study:
+	cargo build --release --locked
+	$(KELT) driver-study samples/$(CHAIN_NAME)_lvf.lib --chain tests/cases/paths/five.chain --slew $(CHAIN_SLEW) --samples 200 --seed 1 -o build/study/driver_study.txt
+	cp build/study/driver_study.txt samples/$(CHAIN_NAME)_driver_study.txt
 
 # the written cells at 200 samples, outside CI
 sigma: char

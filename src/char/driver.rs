@@ -6,7 +6,7 @@ use crate::liberty::waveform::Waveform;
 use crate::spice::Job;
 
 pub const DRIVER_CELL: &str = "sg13g2_inv_1";
-pub const MEASUREMENT_SLEW: f64 = 0.3294e-9;
+pub const MEASUREMENT_SLEW: f64 = 0.0966e-9;
 // the driver's output edge whose shape the library carries for both input edges
 pub const SHAPE_EDGE: Edge = Edge::Rise;
 

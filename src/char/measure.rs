@@ -246,4 +246,72 @@ pub(crate) mod tests {
         assert!((thresholds.input_crossing(Edge::Rise, 0.6e-9) - 0.4e-9).abs() < 1e-18);
         assert!((thresholds.input_crossing(Edge::Fall, 0.6e-9) - 0.7e-9).abs() < 1e-18);
     }
+
+    // a shape whose 20% to 80% time is 0.3 ns, with a slow lead-in and a long tail
+    fn shaped() -> Thresholds {
+        Thresholds {
+            waveform: Some(Waveform {
+                slew: 0.3e-9,
+                shares: vec![0.0, 0.2, 0.5, 0.8, 1.0],
+                times: vec![0.0, 0.1e-9, 0.25e-9, 0.4e-9, 0.7e-9],
+                line: 0,
+            }),
+            ..kit_like()
+        }
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() < 1e-18
+    }
+
+    #[test]
+    fn waveform_scales_to_a_slew_other_than_its_own() {
+        let thresholds = shaped();
+        // at 0.15 ns every time halves, so the edge lasts 0.35 ns and is at 50% after 0.125 ns
+        let points = thresholds.edge_points(Edge::Rise, 0.15e-9, 20e-12, 0.0, 1.2);
+        assert_eq!(points.len(), 5);
+        assert!(close(points[2].0, 145e-12) && (points[2].1 - 0.6).abs() < 1e-12);
+        assert!(close(points[4].0, 370e-12) && points[4].1 == 1.2);
+        assert!(close(points[3].0 - points[1].0, 0.15e-9));
+        assert!(close(thresholds.ramp_time(Edge::Rise, 0.15e-9), 0.35e-9));
+        assert!(close(
+            thresholds.input_crossing(Edge::Rise, 0.15e-9),
+            0.125e-9
+        ));
+    }
+
+    #[test]
+    fn falling_edge_is_the_mirror() {
+        let thresholds = shaped();
+        let points = thresholds.edge_points(Edge::Fall, 0.6e-9, 0.0, 1.2, 0.0);
+        assert!(close(points[1].0, 0.2e-9) && (points[1].1 - 0.96).abs() < 1e-12);
+        assert!(close(points[4].0, 1.4e-9) && points[4].1 == 0.0);
+        assert!(close(thresholds.input_crossing(Edge::Fall, 0.6e-9), 0.5e-9));
+    }
+
+    #[test]
+    fn uneven_fall_thresholds_count_the_swing_made() {
+        let mut thresholds = shaped();
+        // 20% and 100% of the voltage are 80% and none of the swing made, 0.4 ns of the shape
+        thresholds.slew_lower_fall = 0.2;
+        thresholds.slew_upper_fall = 1.0;
+        assert!(close(thresholds.ramp_time(Edge::Fall, 0.4e-9), 0.7e-9));
+        // read without the mirror they would span 0.6 ns
+        thresholds.slew_lower_rise = 0.2;
+        thresholds.slew_upper_rise = 1.0;
+        assert!(close(thresholds.ramp_time(Edge::Rise, 0.6e-9), 0.7e-9));
+    }
+
+    #[test]
+    fn pwl_without_a_waveform_is_the_ramp() {
+        let text = kit_like().pwl("2e-11", "tfull", "lo", "hi");
+        assert_eq!(text, "2e-11 lo '2e-11+tfull*1e0' hi");
+        let text = shaped().pwl("2e-11", "tfull", "lo", "hi");
+        assert!(
+            text.starts_with("2e-11 lo '2e-11+tfull*1.428571428571428"),
+            "{text}"
+        );
+        assert!(text.contains("e-1' 'lo+(hi-lo)*2e-1' "), "{text}");
+        assert!(text.ends_with("'2e-11+tfull*1e0' hi"), "{text}");
+    }
 }

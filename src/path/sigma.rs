@@ -542,6 +542,8 @@ pub struct ChainSigma {
     pub input_edge: Edge,
     pub input_slew: f64,
     pub stages: Vec<StageSigma>,
+    // line of the library's normalized_driver_waveform, None for straight ramps
+    pub waveform_line: Option<usize>,
 }
 
 impl ChainSigma {
@@ -644,6 +646,11 @@ pub fn chain_sigma(
         input_edge,
         input_slew,
         stages,
+        waveform_line: library
+            .thresholds
+            .waveform
+            .as_ref()
+            .map(|waveform| waveform.line),
     })
 }
 
@@ -661,8 +668,14 @@ fn lines_text(lines: &[usize]) -> String {
 }
 
 pub fn chain_report(analysis: &ChainSigma) -> String {
+    let edges = match analysis.waveform_line {
+        Some(line) => {
+            format!("the library's normalized_driver_waveform at line {line}, scaled to each slew")
+        }
+        None => "straight ramps, the library has no normalized_driver_waveform".to_string(),
+    };
     let mut text = format!(
-        "library           {}\nlocal file        {}\nchain             {}\ninput             {} at {:.6} ns\nvariation         local, stages independent but for the slew term\n\n",
+        "library           {}\nlocal file        {}\nchain             {}\ninput             {} at {:.6} ns\ninput edges       {edges}\nvariation         local, stages independent but for the slew term\n\n",
         analysis.library,
         analysis.local,
         analysis.chain_file,

@@ -38,7 +38,7 @@ Both files are written under a temporary name and renamed when complete. A run t
 
 ### Header
 
-The library header is copied at run time from the kit Liberty of the corner: `delay_model`, the units, the delay and slew thresholds, `slew_derate_from_library`, `nom_process`, `nom_temperature`, `nom_voltage`, `operating_conditions` and `default_operating_conditions`. The corner's supply and temperature are checked against `nom_voltage` and `nom_temperature`. kelt adds `voltage_map` for VDD and VSS and one `lu_table_template` for each table size. Cell area is the product of the `SIZE` of the cell's macro in the kit LEF.
+The library header is copied at run time from the kit Liberty of the corner: `delay_model`, the units, the delay and slew thresholds, `slew_derate_from_library`, `nom_process`, `nom_temperature`, `nom_voltage`, `operating_conditions` and `default_operating_conditions`. The corner's supply and temperature are checked against `nom_voltage` and `nom_temperature`. kelt adds `voltage_map` for VDD and VSS, the driver waveform with its template, and one `lu_table_template` for each table size. Cell area is the product of the `SIZE` of the cell's macro in the kit LEF.
 
 ### Cells and arcs
 
@@ -61,24 +61,46 @@ An input of a `three_state` expression gets a `three_state_enable` and a `three_
 
 | group | stimulus | delay | transition |
 |---|---|---|---|
-| enable | Z precharged by `.ic` to the opposite rail, which ngspice releases at time zero, 20 ps before the ramp starts | input threshold to output threshold, negative where Z moves before TE_B reaches its threshold | between the slew thresholds, over the derate |
-| disable | Z held by a voltage source at 10% of the swing (0 to Z) or 90% (1 to Z), with no load | input threshold to the last time the current into the source falls to 20% of its value at the start of the ramp | the last falls of that current through the upper and lower slew thresholds, as shares of its starting value, over the derate |
+| enable | Z precharged by `.ic` to the opposite rail, which ngspice releases at time zero, 20 ps before the input edge starts | input threshold to output threshold, negative where Z moves before TE_B reaches its threshold | between the slew thresholds, over the derate |
+| disable | Z held by a voltage source at 10% of the swing (0 to Z) or 90% (1 to Z), with no load | input threshold to the last time the current into the source falls to 20% of its value at the start of the input edge | the last falls of that current through the upper and lower slew thresholds, as shares of its starting value, over the derate |
 
 A disable is timed into a held output, so its tables do not depend on the load. Its load axis holds the first and last load of the cell's axis.
 
 The plan ends the disable delay when the current has fallen to 10%. On sg13g2_ebufn_2, TE_B's ramp feeds about 8% of the starting current into Z until the ramp ends, and the current of 1 to Z dips below 10% and rises above it again at slews from 0.08 to 0.13 ns. Where that happens the crossing time of 10% jumps, which no table can follow. The test `three_state::disable_current_crosses_a_fifth_once_where_a_tenth_jumps` shows it on two pairs of ramps 2 ps apart: the first crossing of 10% moves by 18.5 ps at slew 0.08 ns and the last by 41.5 ps at 0.135 ns, while the crossings of 20% move by less than 0.1 ps. The delay therefore ends at 20%.
 
-The output's `capacitance`, `rise_capacitance` and `fall_capacitance` are measured with the driver off. The pin is driven by a ramp at the middle slew of the kit template, from 0 V to the supply and back, and the charge drawn from the ramp up to the next ramp, over the supply voltage, is taken for each edge. This is done for every assignment of the other inputs that turns the output off (TE_B high, A low or high), and the largest charge of each edge is written.
+The output's `capacitance`, `rise_capacitance` and `fall_capacitance` are measured with the driver off. The pin is driven by edges of the driver waveform at the middle slew of the kit template, from 0 V to the supply and back, and the charge drawn from the source from the start of one edge to the start of the next, over the supply voltage, is taken for each edge. This is done for every assignment of the other inputs that turns the output off (TE_B high, A low or high), and the largest charge of each edge is written.
 
 OpenSTA indexes an output's tables by the whole net capacitance, which includes the output pin's own capacitance of that edge. The tables of a three-state output are therefore written with `index_2` equal to the external load of the deck plus `rise_capacitance` for the rise tables and plus `fall_capacitance` for the fall tables, so rise and fall tables of one group carry different `index_2` values. `max_capacitance` is the smallest last index of the output's tables.
 
+### Driver waveform
+
+No cell drives a straight ramp. A cell's output leaves the rail slowly and approaches the other rail along a tail, and an input stage that switches high in the swing sees that tail. Every input edge that kelt applies is therefore the output edge of a kit cell, which the library carries as its `normalized_driver_waveform`.
+
+`kelt char` measures it before any arc, in the deck template `driver.sp` with `driver_point.sp`. The driver, sg13g2_inv_1, is driven by a straight ramp of the measurement slew, 0.0966 ns, and its output is loaded until the time between its slew thresholds equals that slew times `slew_derate_from_library`, within 0.01%. The load is found by straight-line steps inside a bracket of loads, at most eight decks an edge. Both output edges are measured and the report gives each edge's load and the time from 80% to 90% of the swing as a share of the slew. The time at which the output first crosses each of 27 levels of its swing is recorded. The first crossing is where the running extreme of the edge reaches the level, so the coupling bump beyond the rail before the edge drops out. The edge approaches the rail exponentially and never reaches it, so its ends are taken where it is within 0.5% of the swing of each rail. That tolerance is 6 mV at 1.2 V and moves only the last segment of the table, from 99% to 100%, which lies above every delay and slew threshold of the kit's Liberty.
+
+| normalized voltages written |
+|---|
+| 0, 0.01, 0.02, 0.05, 0.1 to 0.9 in steps of 0.05, 0.93, 0.95, 0.97, 0.98, 0.99, 1 |
+
+The library carries one row, the rising output edge of the driver, with the measurement slew as its single `index_1` value and its own `lu_table_template`, `driver_waveform_template`, with the variables `input_net_transition` and `normalized_voltage`. A falling input edge is its mirror. Every tool scales that one row to the slew it needs, so that the time between the library's slew thresholds is the slew times the derate, and kelt and signoff build the same edge at every slew, on and between grid points. A table of several slews would leave the two tools choosing rows differently at kelt's refined slews, because signoff takes the nearest row and kelt's refined slews lie halfway between two template slews (design review R28).
+
+The driver, the measurement slew and the choice of one shape for both edges come from `kelt driver-study`, which drives each stage after the first of the path sigma gate's chain by a straight ramp, by each candidate waveform and by a replay of the stage's real input edge from the nominal chain, 200 Monte Carlo samples a stage with mismatch on the stage alone. The candidate whose summed stage delays and root sum of squares of stage sigmas lie closest to those of the replay, taking the largest of the four errors over both chain input edges, is chosen. The study's report is committed as `samples/kelt_mos_tt_chain_driver_study.txt` and its figures are in the project report under Driver waveform.
+
+| drive | largest of the four errors |
+|---|---|
+| straight ramp | 14.64% |
+| sg13g2_inv_1 rising output at 0.0966 ns, both edges | 2.88% |
+| sg13g2_inv_1 rising output at 0.3294 ns, both edges | 3.13% |
+| sg13g2_inv_1 each input edge by its own output edge at 0.0966 ns | 3.36% |
+| sg13g2_inv_1 falling output at 0.0966 ns, both edges | 5.85% |
+
 ### Measurement
 
-The input is a straight ramp from rail to rail whose time between the slew thresholds is the index value times `slew_derate_from_library`. Delay runs from the input's delay threshold to the output's, and transition is the time between the output's slew thresholds divided by the derate. The load is an ideal capacitor. A failed measurement fails its cell, which is left out of the library. It is never replaced by a default.
+Every input edge is a PWL source from the library's driver waveform, scaled so that the time between the slew thresholds is the index value times `slew_derate_from_library`. The edge starts 20 ps into the transient, and its input threshold is crossed where the waveform crosses it. A library without a waveform, such as the kit's, drives straight ramps from rail to rail. Delay runs from the input's delay threshold to the output's, and transition is the time between the output's slew thresholds divided by the derate. The load is an ideal capacitor. A failed measurement fails its cell, which is left out of the library. It is never replaced by a default.
 
 The maximum time step of a point is one fiftieth of the expected output transition, at most 20 ps. The expected values come from a pilot run at the four corners of the grid, and later from the measured grid. The pilot runs the lightest load at a 2 ps step for 1 ns after the input threshold and the heaviest at 10 ps for 5 ns. A point whose measured transition asks for a step smaller than the one used by more than a quarter is rerun at the right step, at most twice. The stop time is twice the expected delay plus transition after the input crosses its delay threshold, and it is tripled, at most twice, when the output has not crossed its thresholds.
 
-Input capacitance is the charge drawn from the ramp source while it ramps, over the supply voltage, for rise and fall separately. `capacitance` is their mean. The point is the middle slew of the kit template and the middle load of the cell's first load index, with the input's first side state applied.
+Input capacitance is the charge drawn from the input source during its edge, over the supply voltage, for rise and fall separately. `capacitance` is their mean. The point is the middle slew of the kit template and the middle load of the cell's first load index, with the input's first side state applied.
 
 ### Grid and refinement
 
@@ -88,7 +110,7 @@ Bilinear interpolation is exact for the twist of a surface, so its error at an i
 
 `kelt char --all-centres` simulates every centre that the rule skipped once more after the gates, compares it with the written tables and adds the result to the report. It does not change the library. The test `grid::tests::a_kink_between_half_and_the_whole_bound_is_simulated` is ignored and stands on `signoff/pending`: a kink in the middle of an interval shows in the second differences at a quarter of its error at the centre, so a kink whose error lies between half of the bound and the whole bound is skipped.
 
-The midpoints asked for are taken in order of the size of the miss, and one pass fills at most half of the room left on an axis. An interval whose midpoint is not taken is checked again in the next pass. An axis holds at most 12 points. Only an interval that misses its centre by more than the sign-off bound itself (5% or 2 ps) may take its axes up to 20 points, so that the cell is not left out for want of points. The plan allows 12. With 12 points on each axis the enable group of sg13g2_ebufn_2 missed the unseen-point gate at slow slews and loads below 10 fF, where Z follows TE_B's ramp. The pass repeats until no centre misses or the axes are full.
+The midpoints asked for are taken in order of the size of the miss, and one pass fills at most half of the room left on an axis. An interval whose midpoint is not taken is checked again in the next pass. An axis holds at most 12 points. Only an interval that misses its centre by more than the sign-off bound itself (5% or 2 ps) may take its axes up to 20 points, so that the cell is not left out for want of points. The plan allows 12. With 12 points on each axis the enable group of sg13g2_ebufn_2 missed the unseen-point gate at slow slews and loads below 10 fF, where Z follows TE_B's input edge. The pass repeats until no centre misses or the axes are full.
 
 ### Own gates
 
@@ -102,7 +124,7 @@ A cell that is left out must stand on `signoff/pending` as `kelt:liberty:CELL/CO
 
 ### Runner and cache
 
-A job is one deck in a run folder of its own worker. The deck templates are in `decks/`: `arc.sp` with `arc_point.sp` for each point, `capacitance.sp`, and `truth.sp` with `truth_state.sp` for each vector. A deck holds up to 16 points of one arc. Each point sets its side state, input edge and, for an enable, the precharge level through `alterparam`, so points of every side state and output edge of the arc share one deck and one start-up of ngspice, in which it loads the kit's models. The report gives the time of one start-up. Each point ends with `destroy all`. A disable deck holds the points of one side state and edge, because its hold source depends on the edge. The templates `disable.sp` and `disable_point.sp` time disable arcs, and `output_capacitance.sp` measures a three-state output with its driver off. ngspice runs as `ngspice -b` with the kit's `.spiceinit` copied beside the deck and `set num_threads=1` appended, because ngspice ignores `OMP_NUM_THREADS`. Progress goes to standard error as jobs done of the stage's total. On a terminal it is one line that is rewritten after every job. Otherwise a line is written each time another tenth of the stage's jobs has finished, so a CI log holds at most ten lines a stage.
+A job is one deck in a run folder of its own worker. The deck templates are in `decks/`: `driver.sp` with `driver_point.sp` for the driver waveform, `arc.sp` with `arc_point.sp` for each point, `capacitance.sp`, and `truth.sp` with `truth_state.sp` for each vector. The driver deck is the only one with a straight ramp, the edge that the driver is measured under. A deck holds up to 16 points of one arc. Each point sets its side state, input edge and, for an enable, the precharge level through `alterparam`, so points of every side state and output edge of the arc share one deck and one start-up of ngspice, in which it loads the kit's models. The report gives the time of one start-up. Each point ends with `destroy all`. A disable deck holds the points of one side state and edge, because its hold source depends on the edge. The templates `disable.sp` and `disable_point.sp` time disable arcs, and `output_capacitance.sp` measures a three-state output with its driver off. ngspice runs as `ngspice -b` with the kit's `.spiceinit` copied beside the deck and `set num_threads=1` appended, because ngspice ignores `OMP_NUM_THREADS`. Progress goes to standard error as jobs done of the stage's total. On a terminal it is one line that is rewritten after every job. Otherwise a line is written each time another tenth of the stage's jobs has finished, so a CI log holds at most ten lines a stage.
 
 ngspice once ended with exit code 1 and "no simulations run" on a deck that ran clean 549 times afterwards. A job whose ngspice run fails is therefore run once more, and its deck and log are kept under `build/failed/`. A second failure fails the job, and the report counts the reruns.
 
