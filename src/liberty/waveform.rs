@@ -265,3 +265,189 @@ pub fn statements(
         ),
     ]
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::scale::format_number;
+    use crate::liberty::{library, parse};
+
+    const NANOSECOND: &str = include_str!("../../tests/cases/waveform/nanosecond.lib");
+    const PICOSECOND: &str = include_str!("../../tests/cases/waveform/picosecond.lib");
+    const WITHOUT: &str = include_str!("../../tests/cases/commands/base.lib");
+    const TABLE_INDEX_1: &str = "(driver_waveform_template) {\n    index_1 (\"0.1\");";
+    const TABLE_INDEX_2: &str = "    index_2 (\"0, 0.1, 0.2, 0.5, 0.8, 0.9, 1\");\n    values";
+
+    fn read_text(text: &str, unit: f64) -> Result<Option<Waveform>, ParseError> {
+        let doc = parse(text, "wave.lib").unwrap();
+        read(doc.library().unwrap(), unit, "wave.lib")
+    }
+
+    fn refused(text: &str, line: usize, message: &str) {
+        let error = read_text(text, 1e-9).unwrap_err();
+        assert_eq!(
+            (error.file.as_str(), error.line),
+            ("wave.lib", line),
+            "{error}"
+        );
+        assert!(error.message.contains(message), "{error}");
+    }
+
+    fn close(x: &[f64], y: &[f64]) -> bool {
+        x.len() == y.len()
+            && x.iter()
+                .zip(y)
+                .all(|(p, q)| (p - q).abs() <= 1e-12 * p.abs().max(q.abs()))
+    }
+
+    fn variant(from: &str, to: &str) -> String {
+        assert_eq!(NANOSECOND.matches(from).count(), 1, "{from}");
+        NANOSECOND.replacen(from, to, 1)
+    }
+
+    #[test]
+    fn reads_in_seconds_in_either_unit() {
+        let times = [0.0, 21e-12, 36e-12, 83e-12, 136e-12, 162e-12, 210e-12];
+        for (text, unit) in [(NANOSECOND, 1e-9), (PICOSECOND, 1e-12)] {
+            let waveform = read_text(text, unit).unwrap().unwrap();
+            assert!(close(&[waveform.slew], &[100e-12]), "{waveform:?}");
+            assert_eq!(waveform.shares, [0.0, 0.1, 0.2, 0.5, 0.8, 0.9, 1.0]);
+            assert!(close(&waveform.times, &times), "{waveform:?}");
+            assert_eq!(waveform.line, 21);
+
+            let doc = parse(text, "wave.lib").unwrap();
+            let view = library(&doc, "wave.lib").unwrap();
+            assert_eq!(view.thresholds.waveform, Some(waveform));
+        }
+        assert_eq!(read_text(WITHOUT, 1e-9).unwrap(), None);
+        let doc = parse(WITHOUT, "base.lib").unwrap();
+        assert_eq!(library(&doc, "base.lib").unwrap().thresholds.waveform, None);
+    }
+
+    #[test]
+    fn statements_read_back() {
+        let waveform = read_text(NANOSECOND, 1e-9).unwrap().unwrap();
+        let format = |value: f64| format_number(value, 15);
+        let mut doc = parse(WITHOUT, "base.lib").unwrap();
+        let Some(Statement::Group(group)) = doc.items.get_mut(1) else {
+            panic!("base.lib holds its comment and then its library");
+        };
+        group.body.extend(statements(&waveform, 1e-12, &format));
+        let again = read(doc.library().unwrap(), 1e-12, "base.lib")
+            .unwrap()
+            .unwrap();
+        assert!(close(&[again.slew], &[waveform.slew]));
+        assert_eq!(again.shares, waveform.shares);
+        assert!(close(&again.times, &waveform.times));
+    }
+
+    #[test]
+    fn accepts_times_that_barely_rise() {
+        let text = variant("0.036, 0.083", "0.036, 0.0360001");
+        let waveform = read_text(&text, 1e-9).unwrap().unwrap();
+        assert!(close(&waveform.times[2..4], &[36e-12, 36.0001e-12]));
+    }
+
+    #[test]
+    fn refuses_garbled_tables_with_their_line() {
+        refused(
+            &variant("0.036, 0.083", "0.03x6, 0.083"),
+            24,
+            "0.03x6 is not a number",
+        );
+        refused(
+            &variant("0.036, 0.083", "0.036, 0.036"),
+            24,
+            "do not rise with voltage",
+        );
+        refused(
+            &variant("0.136, 0.162", "0.162, 0.136"),
+            24,
+            "do not rise with voltage",
+        );
+        refused(
+            &variant(", 0.21\")", "\")"),
+            24,
+            "has 6 times for 7 voltages",
+        );
+        refused(
+            &variant(", 0.21\")", ", 0.21, 0.25\")"),
+            24,
+            "has 8 times for 7 voltages",
+        );
+        refused(
+            &variant(", 0.21\")", ", 0.21\", \"0, 0.1, 0.2, 0.5, 0.8, 0.9, 1\")"),
+            24,
+            "has 2 rows of values for one slew",
+        );
+        refused(
+            &variant(
+                "    values (\"0, 0.021, 0.036, 0.083, 0.136, 0.162, 0.21\");\n",
+                "",
+            ),
+            21,
+            "without values",
+        );
+        for voltages in [
+            "0, 0.1, 0.2, 0.5, 0.8, 0.9, 0.999",
+            "0.001, 0.1, 0.2, 0.5, 0.8, 0.9, 1",
+            "0, 0.1, 0.2, 0.5, 0.5, 0.9, 1",
+            "0, 0.1, 0.2, 0.5, 0.8, 0.9, 1.001",
+        ] {
+            refused(
+                &variant(
+                    TABLE_INDEX_2,
+                    &TABLE_INDEX_2.replace("0, 0.1, 0.2, 0.5, 0.8, 0.9, 1", voltages),
+                ),
+                23,
+                "normalized_voltage must rise from 0 to 1",
+            );
+        }
+        for (slews, message) in [
+            ("0.1, 0.2", "has 2 slews in index_1"),
+            ("0", "waveform slew 0 is not above zero"),
+            ("-0.1", "waveform slew -0.1 is not above zero"),
+        ] {
+            refused(
+                &variant(TABLE_INDEX_1, &TABLE_INDEX_1.replace("0.1", slews)),
+                22,
+                message,
+            );
+        }
+    }
+
+    #[test]
+    fn refuses_a_second_named_or_unknown_table() {
+        let table = &NANOSECOND[NANOSECOND.find("  normalized_driver_waveform").unwrap()
+            ..NANOSECOND.rfind('}').unwrap()];
+        refused(
+            &NANOSECOND.replacen(table, &format!("{table}{table}"), 1),
+            26,
+            "this is the second",
+        );
+        refused(
+            &variant(
+                "normalized_driver_waveform (driver_waveform_template) {\n",
+                "normalized_driver_waveform (driver_waveform_template) {\n    driver_waveform_name : slow;\n",
+            ),
+            22,
+            "names itself slow",
+        );
+        refused(
+            &variant(
+                "normalized_driver_waveform (driver_waveform_template)",
+                "normalized_driver_waveform (driver_waveform_templat)",
+            ),
+            21,
+            "unknown template driver_waveform_templat",
+        );
+        refused(
+            &variant(
+                "variable_2 : normalized_voltage",
+                "variable_2 : total_output_net_capacitance",
+            ),
+            15,
+            "does not index input_net_transition and then normalized_voltage",
+        );
+    }
+}
