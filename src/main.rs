@@ -262,7 +262,10 @@ fn main() -> ExitCode {
 }
 
 fn check(path: &Path) -> ExitCode {
-    let doc = match kelt::liberty::read(path) {
+    let checked = kelt::liberty::read(path).and_then(|doc| {
+        kelt::liberty::check::waveform(&doc, &path.display().to_string()).map(|()| doc)
+    });
+    let doc = match checked {
         Ok(doc) => doc,
         Err(error) => {
             eprintln!("kelt check: {error}");

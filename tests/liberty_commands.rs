@@ -179,6 +179,8 @@ fn subset_of_kit_typ_file() {
     }
     assert_eq!(library(&written).groups("cell").count(), 6);
     read_by_tools(&out, &folder);
+    assert_eq!(ramp_only(&out)[0], 6);
+    ramp_only(&typ());
 }
 
 #[test]
@@ -391,6 +393,7 @@ fn scale_kit_typ_file() {
         "{}",
         text(&output)
     );
+    assert_eq!(ramp_only(&out), ramp_only(&typ()));
 }
 
 #[test]
@@ -988,4 +991,427 @@ fn merge_grows_the_sample_by_a_char_run_of_a_smaller_load_span() {
     assert_eq!(tables_kept(&first, &out), a[3]);
     assert_eq!(tables_kept(&second, &out), b[3]);
     read_by_tools(&out, &folder);
+}
+
+const WAVEFORM_GROUPS: [&str; 2] = [
+    "lu_table_template (driver_waveform_template)",
+    "normalized_driver_waveform (driver_waveform_template)",
+];
+
+// the text of a library-level group, from its opening line to its closing brace
+fn block(text: &str, opening: &str) -> String {
+    let start = text
+        .find(&format!("\n  {opening} {{\n"))
+        .unwrap_or_else(|| panic!("no {opening} in:\n{text}"))
+        + 1;
+    let end = start + text[start..].find("\n  }\n").unwrap() + 5;
+    text[start..end].to_string()
+}
+
+fn waveform_of(path: &Path) -> Option<kelt::liberty::waveform::Waveform> {
+    let doc = load(path);
+    let library = library(&doc);
+    let unit = kelt::liberty::units::time_unit(library);
+    kelt::liberty::waveform::read(library, unit, &path_text(path))
+        .unwrap_or_else(|error| panic!("{error}"))
+}
+
+// a variant of a case file with each replacement made once
+fn variant(folder: &Path, source: &str, name: &str, changes: &[(&str, &str)]) -> PathBuf {
+    let mut text = fs::read_to_string(case(source)).unwrap();
+    for (from, to) in changes {
+        assert_eq!(text.matches(from).count(), 1, "{source}: {from}");
+        text = text.replacen(from, to, 1);
+    }
+    let path = folder.join(name);
+    fs::write(&path, text).unwrap();
+    path
+}
+
+// A library without a driver waveform reads as a straight ramp and passes kelt check, whose
+// counts are given.
+fn ramp_only(path: &Path) -> [usize; 4] {
+    assert!(!fs::read_to_string(path)
+        .unwrap()
+        .contains("normalized_driver_waveform"));
+    assert_eq!(waveform_of(path), None);
+    counts(path)
+}
+
+#[test]
+fn subset_and_scale_keep_the_waveform_as_written() {
+    let folder = scratch("waveform-kept");
+    let source = case("waveform_base.lib");
+    let source_path = path_text(&source);
+    let source_text = fs::read_to_string(&source).unwrap();
+    let out = folder.join("out.lib");
+    let out_text = path_text(&out);
+    let runs: [[&str; 3]; 4] = [
+        ["subset", "--cells", "buf_b"],
+        ["scale", "--group", "cell_rise"],
+        ["scale", "--group", "library"],
+        ["scale", "--group", "timing"],
+    ];
+    for options in runs {
+        let mut args = vec![options[0], &source_path, options[1], options[2]];
+        if options[0] == "scale" {
+            args.extend(["--factor", "1.1"]);
+        }
+        args.extend(["-o", &out_text]);
+        passed(&run(&args));
+        let written = fs::read_to_string(&out).unwrap();
+        for opening in WAVEFORM_GROUPS {
+            assert_eq!(
+                block(&written, opening),
+                block(&source_text, opening),
+                "{options:?}"
+            );
+        }
+        assert_eq!(written.matches("normalized_driver_waveform (").count(), 1);
+        assert_eq!(waveform_of(&out), waveform_of(&source));
+    }
+
+    // a named waveform is scaled, and a garbled one passes as written for check to refuse
+    passed(&run(&[
+        "scale",
+        &source_path,
+        "--group",
+        "normalized_driver_waveform",
+        "--factor",
+        "2",
+        "-o",
+        &out_text,
+    ]));
+    assert!(fs::read_to_string(&out)
+        .unwrap()
+        .contains("values (\"0, 0.042, 0.072, 0.166, 0.272, 0.324, 0.42\");"));
+    let garbled = variant(
+        &folder,
+        "waveform_base.lib",
+        "garbled.lib",
+        &[("0.083, 0.136", "0.083, 0.083")],
+    );
+    let garbled_text = path_text(&garbled);
+    passed(&run(&[
+        "subset",
+        &garbled_text,
+        "--cells",
+        "buf_b",
+        "-o",
+        &out_text,
+    ]));
+    let written = fs::read_to_string(&out).unwrap();
+    for opening in WAVEFORM_GROUPS {
+        assert_eq!(
+            block(&written, opening),
+            block(&fs::read_to_string(&garbled).unwrap(), opening)
+        );
+    }
+    let output = run(&["check", &out_text]);
+    assert_eq!(output.status.code(), Some(1));
+    assert_eq!(
+        String::from_utf8_lossy(&output.stderr),
+        format!("kelt check: {out_text}:46: the times of normalized_driver_waveform do not rise with voltage\n")
+    );
+
+    // a library without the table gains none
+    passed(&run(&[
+        "subset",
+        &path_text(&case("base.lib")),
+        "--cells",
+        "buf_b",
+        "-o",
+        &out_text,
+    ]));
+    assert!(!fs::read_to_string(&out)
+        .unwrap()
+        .contains("normalized_driver_waveform"));
+    assert_eq!(waveform_of(&out), None);
+}
+
+#[test]
+fn check_reads_the_driver_waveform() {
+    let folder = scratch("waveform-check");
+    let base = case("waveform_base.lib");
+    let mut expected = counts(&case("base.lib"));
+    expected[3] += 1;
+    assert_eq!(counts(&base), expected);
+    let barely = variant(
+        &folder,
+        "waveform_base.lib",
+        "barely.lib",
+        &[("0.083, 0.136", "0.083, 0.08300001")],
+    );
+    assert_eq!(counts(&barely), expected);
+
+    for (number, (from, to, line, message)) in [
+        ("0.083, 0.136", "0.083, 0.13x6", 46, "0.13x6 is not a number in \"0, 0.021, 0.036, 0.083, 0.13x6, 0.162, 0.21\""),
+        ("0.083, 0.136", "0.083, 0.083", 46, "the times of normalized_driver_waveform do not rise with voltage"),
+        ("0.9, 1\");\n    values", "0.9, 0.999\");\n    values", 45, "normalized_voltage must rise from 0 to 1"),
+        ("(driver_waveform_template) {\n    index_1 (\"0.1\")", "(driver_waveform_template) {\n    index_1 (\"0.1, 0.2\")", 44, "normalized_driver_waveform has 2 slews in index_1, and kelt reads one row that every tool scales"),
+    ]
+    .into_iter()
+    .enumerate()
+    {
+        let path = variant(&folder, "waveform_base.lib", &format!("garbled_{number}.lib"), &[(from, to)]);
+        let output = run(&["check", &path_text(&path)]);
+        assert_eq!(output.status.code(), Some(1), "{from}");
+        assert_eq!(
+            String::from_utf8_lossy(&output.stderr),
+            format!("kelt check: {}:{line}: {message}\n", path_text(&path))
+        );
+        assert!(output.stdout.is_empty());
+    }
+}
+
+#[test]
+fn merge_writes_an_equal_waveform_once() {
+    let folder = scratch("waveform-merge");
+    let same_name = folder.join("same_name.lib");
+    fs::write(
+        &same_name,
+        fs::read_to_string(case("waveform_other.lib"))
+            .unwrap()
+            .replace("waveform_100ps", "driver_waveform_template"),
+    )
+    .unwrap();
+    let other_template = variant(
+        &folder,
+        "waveform_other.lib",
+        "other_template.lib",
+        &[
+            ("lu_table_template (waveform_100ps)", "lu_table_template (driver_waveform_template)"),
+            ("index_2 (\"0.0, 0.10, 0.20, 0.50, 0.80, 0.90, 1.0\")", "index_2 (\"0, 1\")"),
+            (
+                "normalized_driver_waveform (waveform_100ps) {\n",
+                "normalized_driver_waveform (driver_waveform_template) {\n    index_1 (\"0.1\");\n    \
+                 index_2 (\"0, 0.1, 0.2, 0.5, 0.8, 0.9, 1\");\n",
+            ),
+        ],
+    );
+    let within = variant(
+        &folder,
+        "waveform_other.lib",
+        "within.lib",
+        &[("0.0830", "0.08300000000004")],
+    );
+    let base = case("waveform_base.lib");
+    let other = case("waveform_other.lib");
+    let pairs = [
+        (&base, &other, "driver_waveform_template", "waveform_100ps"),
+        (&base, &same_name, "driver_waveform_template", ""),
+        (&base, &other_template, "driver_waveform_template", ""),
+        (&base, &within, "driver_waveform_template", "waveform_100ps"),
+        (&other, &base, "waveform_100ps", "driver_waveform_template"),
+    ];
+    for (number, (first, second, kept, left)) in pairs.into_iter().enumerate() {
+        let out = folder.join(format!("merged_{number}.lib"));
+        let output = run(&[
+            "merge",
+            &path_text(first),
+            &path_text(second),
+            "-o",
+            &path_text(&out),
+        ]);
+        passed(&output);
+        let said = text(&output);
+        assert!(
+            !said.contains("template (driver_waveform") && !said.contains("(waveform_100ps)"),
+            "{said}"
+        );
+
+        let written = fs::read_to_string(&out).unwrap();
+        let first_text = fs::read_to_string(first).unwrap();
+        for opening in [
+            format!("lu_table_template ({kept})"),
+            format!("normalized_driver_waveform ({kept})"),
+        ] {
+            assert_eq!(
+                block(&written, &opening),
+                block(&first_text, &opening),
+                "{said}"
+            );
+        }
+        assert_eq!(written.matches("normalized_driver_waveform (").count(), 1);
+        assert_eq!(
+            written
+                .matches(&format!("lu_table_template ({kept})"))
+                .count(),
+            1
+        );
+        if !left.is_empty() {
+            assert!(!written.contains(left), "{left} is written");
+        }
+        assert_eq!(waveform_of(&out), waveform_of(first));
+        let mut expected = templates(first);
+        expected.extend(
+            templates(second)
+                .into_iter()
+                .filter(|name| name == "delay_2x2"),
+        );
+        assert_eq!(templates(&out), expected);
+        assert_eq!(tables_kept(second, &out), counts(second)[3] - 1);
+    }
+    read_by_tools(&folder.join("merged_0.lib"), &folder);
+}
+
+#[test]
+fn merge_refuses_a_ramp_or_another_waveform() {
+    let folder = scratch("waveform-refused");
+    let out = folder.join("merged.lib");
+    let (base, other) = (case("waveform_base.lib"), case("waveform_other.lib"));
+    let (base_text, other_text) = (path_text(&base), path_text(&other));
+    let plain_base = path_text(&case("base.lib"));
+    let plain_other = path_text(&case("other.lib"));
+    let ramp = |file: &str| {
+        format!("{file} has no normalized_driver_waveform, so its edges are straight ramps")
+    };
+    let between = |first: &str, second: &str, difference: &str| {
+        format!("kelt merge: normalized_driver_waveform differs between {first} and {second}: {difference}\nkelt merge: nothing written\n")
+    };
+    for (first, second, message) in [
+        (
+            base_text.clone(),
+            plain_other.clone(),
+            between(
+                &format!("{base_text}:43"),
+                &plain_other,
+                &ramp(&plain_other),
+            ),
+        ),
+        (
+            plain_other.clone(),
+            base_text.clone(),
+            between(
+                &plain_other,
+                &format!("{base_text}:43"),
+                &ramp(&plain_other),
+            ),
+        ),
+        (
+            plain_base.clone(),
+            other_text.clone(),
+            between(&plain_base, &format!("{other_text}:50"), &ramp(&plain_base)),
+        ),
+        (
+            other_text.clone(),
+            plain_base.clone(),
+            between(&format!("{other_text}:50"), &plain_base, &ramp(&plain_base)),
+        ),
+    ] {
+        refused(
+            &run(&["merge", &first, &second, "-o", &path_text(&out)]),
+            1,
+            &message,
+            &out,
+        );
+    }
+
+    let changes: [(&str, &str, &str); 5] = [
+        (
+            "0.0830",
+            "0.0840",
+            "time at voltage 0.5 is 8.3e-11 s against 8.4e-11 s",
+        ),
+        (
+            "0.0830",
+            "0.0830000000002",
+            "time at voltage 0.5 is 8.3e-11 s against 8.30000000002e-11 s",
+        ),
+        (
+            "index_1 (\"0.100\")",
+            "index_1 (\"0.101\")",
+            "slew 1e-10 s against 1.01e-10 s",
+        ),
+        (
+            "0.10, 0.20, 0.50",
+            "0.10, 0.25, 0.50",
+            "voltage 0.2 against 0.25 at point 3",
+        ),
+        ("0.1620, 0.2100\")", "0.2100\")", "7 voltages against 6"),
+    ];
+    for (number, (from, to, difference)) in changes.into_iter().enumerate() {
+        let mut edits = vec![(from, to)];
+        if number == 4 {
+            edits.push(("0.80, 0.90, 1.0", "0.80, 1.0"));
+        }
+        let second = variant(
+            &folder,
+            "waveform_other.lib",
+            &format!("other_{number}.lib"),
+            &edits,
+        );
+        let second_text = path_text(&second);
+        let message = between(
+            &format!("{base_text}:43"),
+            &format!("{second_text}:50"),
+            difference,
+        );
+        refused(
+            &run(&["merge", &base_text, &second_text, "-o", &path_text(&out)]),
+            1,
+            &message,
+            &out,
+        );
+    }
+
+    let same_name = folder.join("same_name.lib");
+    fs::write(
+        &same_name,
+        fs::read_to_string(&other)
+            .unwrap()
+            .replace("waveform_100ps", "driver_waveform_template")
+            .replacen("0.0830", "0.0840", 1),
+    )
+    .unwrap();
+    let same_text = path_text(&same_name);
+    refused(
+        &run(&["merge", &base_text, &same_text, "-o", &path_text(&out)]),
+        1,
+        &between(
+            &format!("{base_text}:43"),
+            &format!("{same_text}:50"),
+            "time at voltage 0.5 is 8.3e-11 s against 8.4e-11 s",
+        ),
+        &out,
+    );
+
+    let garbled = variant(
+        &folder,
+        "waveform_other.lib",
+        "garbled.lib",
+        &[("0.0830", "0.08x30")],
+    );
+    let garbled_text = path_text(&garbled);
+    let message = format!(
+        "kelt merge: {garbled_text}:51: 0.08x30 is not a number in \"0.0, 0.0210, 0.0360, 0.08x30, 0.1360, 0.1620, 0.2100\"\nkelt merge: nothing written\n"
+    );
+    refused(
+        &run(&["merge", &base_text, &garbled_text, "-o", &path_text(&out)]),
+        1,
+        &message,
+        &out,
+    );
+    refused(
+        &run(&["merge", &garbled_text, &base_text, "-o", &path_text(&out)]),
+        1,
+        &message,
+        &out,
+    );
+    let named = variant(
+        &folder,
+        "waveform_base.lib",
+        "named.lib",
+        &[(
+            "(driver_waveform_template) {\n    index_1",
+            "(driver_waveform_template) {\n    driver_waveform_name : slow;\n    index_1",
+        )],
+    );
+    let named_text = path_text(&named);
+    refused(
+        &run(&["merge", &named_text, &other_text, "-o", &path_text(&out)]),
+        1,
+        &format!("kelt merge: {named_text}:44: normalized_driver_waveform names itself slow, and kelt reads only the unnamed waveform that drives every pin\n"),
+        &out,
+    );
 }

@@ -1,4 +1,6 @@
-use super::tree::{Document, Statement};
+use super::tree::{Document, ParseError, Statement};
+use super::units::time_unit;
+use super::waveform;
 
 #[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
 pub struct Counts {
@@ -12,6 +14,16 @@ pub fn count(doc: &Document) -> Counts {
     let mut counts = Counts::default();
     tally(&doc.items, &mut counts);
     counts
+}
+
+// the library's driver waveform, read so that a garbled one is refused with its line
+pub fn waveform(doc: &Document, file: &str) -> Result<(), ParseError> {
+    match doc.library() {
+        Some(library) if library.name == "library" => {
+            waveform::read(library, time_unit(library), file).map(|_| ())
+        }
+        _ => Ok(()),
+    }
 }
 
 fn tally(items: &[Statement], counts: &mut Counts) {

@@ -1,8 +1,10 @@
+use super::scale::format_number;
 use super::subset::library_of;
 use super::template;
 use super::text::{number, same_args, same_value, unquote};
 use super::tree::{Complex, Document, Group, Simple, Statement};
-use super::units::{capacitive_scale, scale};
+use super::units::{capacitive_scale, scale, time_unit};
+use super::waveform::{self, Waveform};
 
 const UNITS: [(&str, &str); 5] = [
     ("time_unit", "s"),
@@ -56,8 +58,12 @@ pub fn merge(first: &Source, second: &Source) -> Result<Merged, Vec<String>> {
         sides.simple(name, &mut refusals);
     }
 
+    // driver waveform
+    sides.waveform(&mut refusals);
+    let left_out = waveform_groups(b);
+
     // templates of one name and other content
-    let mut renames = renames(&sides);
+    let mut renames = renames(&sides, &left_out);
 
     // library groups and cells
     let mut header_additions = Vec::new();
@@ -66,6 +72,7 @@ pub fn merge(first: &Source, second: &Source) -> Result<Merged, Vec<String>> {
     let mut shared_cells = Vec::new();
     for statement in &b.body {
         match statement {
+            Statement::Group(group) if left_out.iter().any(|left| std::ptr::eq(*left, group)) => {}
             Statement::Group(group)
                 if renames
                     .iter()
@@ -233,10 +240,11 @@ struct Rename<'a> {
 // A template of the second library whose name the first holds with other content takes the
 // first name NAME_2, NAME_3 and so on that no template of any kind holds in either library,
 // because the typed view looks a table's template up by name alone.
-fn renames<'a>(sides: &Sides<'a>) -> Vec<Rename<'a>> {
+fn renames<'a>(sides: &Sides<'a>, left_out: &[&Group]) -> Vec<Rename<'a>> {
     let mut renames: Vec<Rename> = Vec::new();
     for second in sides.b.body.iter().filter_map(as_group) {
-        if !template::is_template(second) {
+        if !template::is_template(second) || left_out.iter().any(|left| std::ptr::eq(*left, second))
+        {
             continue;
         }
         let Some(first) = counterpart(sides.a, second) else {
@@ -267,6 +275,31 @@ fn renames<'a>(sides: &Sides<'a>) -> Vec<Rename<'a>> {
         });
     }
     renames
+}
+
+// The second library's waveform table, and its template where no other table names it. Merge
+// goes on only where the first library's waveform equals it, and writes that one.
+fn waveform_groups(library: &Group) -> Vec<&Group> {
+    let tables: Vec<&Group> = library.groups("normalized_driver_waveform").collect();
+    let others: Vec<&Group> = library
+        .body
+        .iter()
+        .filter_map(as_group)
+        .filter(|group| group.name != "normalized_driver_waveform")
+        .collect();
+    let templates: Vec<&Group> = library
+        .groups("lu_table_template")
+        .filter(|template| {
+            let name = template::name_of(template);
+            tables
+                .iter()
+                .any(|table| same_args(&table.args, std::slice::from_ref(&name)))
+                && others.iter().all(|group| {
+                    template::tables_naming(group, "lu_table_template", &name).is_empty()
+                })
+        })
+        .collect();
+    [tables, templates].concat()
 }
 
 fn renamed(statement: &Statement, renames: &mut [Rename]) -> Statement {
@@ -348,6 +381,39 @@ impl Sides<'_> {
         }
     }
 
+    // A library without a waveform drives its inputs by a straight ramp, so it differs from one
+    // with a waveform.
+    fn waveform(&self, refusals: &mut Vec<String>) {
+        let read = |library: &Group, file: &str| {
+            waveform::read(library, time_unit(library), file).map_err(|error| error.to_string())
+        };
+        let (first, second) = match (read(self.a, self.a_file), read(self.b, self.b_file)) {
+            (Ok(first), Ok(second)) => (first, second),
+            (first, second) => {
+                refusals.extend(first.err());
+                refusals.extend(second.err());
+                return;
+            }
+        };
+        let place = |waveform: &Option<Waveform>, file: &str| match waveform {
+            Some(waveform) => format!("{file}:{}", waveform.line),
+            None => file.to_string(),
+        };
+        let difference = match (&first, &second) {
+            (Some(x), Some(y)) => waveform_difference(x, y),
+            (None, None) => None,
+            (Some(_), None) => Some(ramp(self.b_file)),
+            (None, Some(_)) => Some(ramp(self.a_file)),
+        };
+        if let Some(difference) = difference {
+            refusals.push(format!(
+                "normalized_driver_waveform differs between {} and {}: {difference}",
+                place(&first, self.a_file),
+                place(&second, self.b_file)
+            ));
+        }
+    }
+
     fn simple(&self, name: &str, refusals: &mut Vec<String>) {
         self.compare(name, &|x, y| same_value(&x.value, &y.value), refusals);
     }
@@ -398,6 +464,52 @@ fn capacitive_size(args: &[String]) -> Option<f64> {
     let count = number(count).ok().filter(|count| *count > 0.0)?;
     let unit = capacitive_scale(&["1".to_string(), unit.clone()])?;
     Some(count * unit)
+}
+
+fn ramp(file: &str) -> String {
+    format!("{file} has no normalized_driver_waveform, so its edges are straight ramps")
+}
+
+// first difference of two waveforms read in seconds
+fn waveform_difference(x: &Waveform, y: &Waveform) -> Option<String> {
+    let seconds = |time: f64| format!("{} s", format_number(time, 12));
+    if !close(x.slew, y.slew) {
+        return Some(format!(
+            "slew {} against {}",
+            seconds(x.slew),
+            seconds(y.slew)
+        ));
+    }
+    if x.shares.len() != y.shares.len() {
+        return Some(format!(
+            "{} voltages against {}",
+            x.shares.len(),
+            y.shares.len()
+        ));
+    }
+    let points = x
+        .shares
+        .iter()
+        .zip(&y.shares)
+        .zip(x.times.iter().zip(&y.times));
+    for (number, ((p, q), (s, t))) in (1..).zip(points) {
+        if !close(*p, *q) {
+            return Some(format!(
+                "voltage {} against {} at point {number}",
+                format_number(*p, 12),
+                format_number(*q, 12)
+            ));
+        }
+        if !close(*s, *t) {
+            return Some(format!(
+                "time at voltage {} is {} against {}",
+                format_number(*p, 12),
+                seconds(*s),
+                seconds(*t)
+            ));
+        }
+    }
+    None
 }
 
 fn describe_axis(name: &str, axis: &template::Axis, file: &str) -> String {
@@ -616,6 +728,43 @@ mod tests {
         let b = parse("library (x) {\n  area : 1;\n  // two\n}\n", "b.lib").unwrap();
         let body = |doc: &Document| doc.library().unwrap().body.clone();
         assert_eq!(difference(&body(&a), &body(&b), "a.lib", "b.lib"), None);
+    }
+
+    #[test]
+    fn waveforms_differ_first_at_the_slew_then_point_by_point() {
+        let waveform = Waveform {
+            slew: 100e-12,
+            shares: vec![0.0, 0.5, 1.0],
+            times: vec![0.0, 80e-12, 170e-12],
+            line: 1,
+        };
+        let other = |change: &dyn Fn(&mut Waveform)| {
+            let mut other = waveform.clone();
+            change(&mut other);
+            waveform_difference(&waveform, &other)
+        };
+        assert_eq!(other(&|other| other.line = 9), None);
+        assert_eq!(other(&|other| other.slew = 0.1e-9), None);
+        assert_eq!(
+            other(&|other| other.slew = 101e-12).unwrap(),
+            "slew 1e-10 s against 1.01e-10 s"
+        );
+        assert_eq!(
+            other(&|other| {
+                other.shares.insert(1, 0.2);
+                other.times.insert(1, 30e-12);
+            })
+            .unwrap(),
+            "3 voltages against 4"
+        );
+        assert_eq!(
+            other(&|other| other.shares[1] = 0.6).unwrap(),
+            "voltage 0.5 against 0.6 at point 2"
+        );
+        assert_eq!(
+            other(&|other| other.times[2] = 171e-12).unwrap(),
+            "time at voltage 1 is 1.7e-10 s against 1.71e-10 s"
+        );
     }
 
     #[test]

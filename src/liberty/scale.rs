@@ -38,9 +38,12 @@ fn walk(
                 if matched {
                     scaled.groups += 1;
                 }
+                // A driver waveform is scaled only where it is named itself, because its times
+                // shape the input edge and give no delay.
+                let waveform = group.name == "normalized_driver_waveform";
                 walk(
                     &mut group.body,
-                    inside || matched,
+                    (inside && !waveform) || matched,
                     name,
                     factor,
                     file,
@@ -219,6 +222,21 @@ mod tests {
             )
         );
         assert!(after.contains("index_1 (\"1, 2\")") && after.contains("values (\"5, 6\")"));
+    }
+
+    #[test]
+    fn a_driver_waveform_is_scaled_only_where_named() {
+        let text = include_str!("../../tests/cases/waveform/nanosecond.lib");
+        assert!(text.contains("values (\"0, 0.021, 0.036, 0.083, 0.136, 0.162, 0.21\")"));
+        let mut doc = parse(text, "nanosecond.lib").unwrap();
+        let scaled = scale(&mut doc, "nanosecond.lib", "library", 2.0).unwrap();
+        assert_eq!((scaled.groups, scaled.tables), (1, 0));
+        assert_eq!(write(&doc), write(&parse(text, "nanosecond.lib").unwrap()));
+
+        let named = "normalized_driver_waveform";
+        let scaled = scale(&mut doc, "nanosecond.lib", named, 2.0).unwrap();
+        assert_eq!((scaled.groups, scaled.tables, scaled.entries), (1, 1, 7));
+        assert!(write(&doc).contains("values (\"0, 0.042, 0.072, 0.166, 0.272, 0.324, 0.42\")"));
     }
 
     #[test]

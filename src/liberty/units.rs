@@ -67,6 +67,15 @@ pub fn capacitive_scale(args: &[String]) -> Option<f64> {
     scale(&format!("1{unit}"), "f").map(|factor| multiplier * factor)
 }
 
+// The library's time unit in seconds, or 1 where it is absent or unknown, so that a table is read
+// in the library's own numbers.
+pub fn time_unit(library: &Group) -> f64 {
+    library
+        .simple("time_unit")
+        .and_then(|simple| scale(unquote(&simple.value).trim(), "s"))
+        .unwrap_or(1.0)
+}
+
 pub fn units(library: &Group, file: &str) -> Result<Units, ParseError> {
     let error = |line: usize, message: String| ParseError {
         file: file.to_string(),
