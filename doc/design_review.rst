@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Findings R1 to R15 come from that review, R16 to
 R20 from the review of the variation plan, R21 to R25 from the review of the
-variation rework, and S1 to S3 from a second reading of the plan. Each row gives the failing case, its severity, the fix or the
+variation rework, R26 to R28 from the review of the driver waveform, and S1 to
+S3 from a second reading of the plan. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 not built yet names the row of ``signoff/pending`` that holds it open.
 
@@ -290,6 +291,46 @@ not built yet names the row of ``signoff/pending`` that holds it open.
        simulated every skipped centre of the eight cells once, in the run
        named in ``doc/report.md`` under Skipped centres, and none lay above
        half of the bound.
+   * - R26
+     - ``kelt merge`` of a kit subset without a waveform and a library with one
+       put the one waveform on all four cells. signoff reads a library without
+       a waveform as a straight ramp, so a ramp-built cell is re-simulated
+       under another edge: sg13g2_mux2_2 A0 rising at 133.6 ps goes from
+       141.78 to 151.49 ps (+6.8%).
+     - medium
+     - ``merge`` reads both waveforms, compares them as it compares the
+       thresholds, counts a missing one as a straight ramp and refuses a
+       clash. An equal waveform is written once.
+     - ``liberty_commands::merge_refuses_a_ramp_or_another_waveform`` in both
+       orders and with two waveforms under other template names, and
+       ``liberty_commands::merge_writes_an_equal_waveform_once``.
+   * - R27
+     - sg13g2_inv_1 driven by a ramp of each template slew and loaded to that
+       slew has the same tail at every slew from 96.6 ps up, so indexing the
+       waveform by slew does not separate fast edges from slow ones. With the
+       slow inverter shape, sg13g2_xnor2_1 A falling ran +4.3% in delay.
+     - medium
+     - The library carries one measured shape, chosen by ``kelt driver-study``
+       from the stage errors on the path sigma gate's chain. The report states
+       the error left on the stages fed by strong drivers.
+     - ``make driver-study`` and its committed report
+       ``samples/kelt_mos_tt_chain_driver_study.txt``, whose figures are in
+       ``doc/report.md`` under Driver waveform with the stages fed by strong
+       drivers.
+   * - R28
+     - signoff takes the nearest waveform row and scales it. kelt's refined
+       slews lie halfway between two template slews, so a table of several
+       rows leaves the two tools on different rows by rounding, about 0.3 ps
+       apart at grid points and 0.6 ps between them.
+     - low
+     - The waveform has one row, which kelt and signoff both scale to the
+       slew that they need, by the time between the library's slew
+       thresholds.
+     - ``waveform::tests::refuses_garbled_tables_with_their_line`` refuses a
+       table of two slews. ``measure::tests::waveform_scales_to_a_slew_other_than_its_own``
+       checks the scaling by hand, and signoff's ``arcs`` check of the
+       written library runs its own edges from the same row at grid points
+       and between them.
    * - S1
      - Local path sigma needs each stage's delay-to-transition correlation,
        which neither the LVF library nor the global file stores. For equal

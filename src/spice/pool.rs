@@ -158,7 +158,11 @@ pub fn run_all(
             let results = &results;
             let done = &done;
             scope.spawn(move || {
-                let folder = simulator.run_dir.join(format!("w{worker}"));
+                // Another kelt run on the same build folder has workers of the same numbers, so
+                // each folder carries the process id and goes once its worker is done.
+                let folder = simulator
+                    .run_dir
+                    .join(format!("{}-w{worker}", std::process::id()));
                 let prepared = fs::create_dir_all(&folder)
                     .and_then(|_| fs::write(folder.join(".spiceinit"), &simulator.spiceinit))
                     .map_err(|error| format!("{}: {error}", folder.display()));
@@ -180,6 +184,7 @@ pub fn run_all(
                         Progress::Silent => {}
                     }
                 }
+                let _ = fs::remove_dir_all(&folder);
             });
         }
     });
