@@ -1,9 +1,11 @@
 mod common;
 
+use common::Shape;
+use kelt::char::measure::Edge;
 use kelt::liberty::interp::lookup;
+use kelt::liberty::view::{Library, Table};
 
-fn table(cell: &str, related: &str, kind: &str) -> kelt::liberty::view::Table {
-    let library = common::sample();
+fn table(library: &Library, cell: &str, related: &str, kind: &str) -> Table {
     let cell = library
         .cell(cell)
         .unwrap_or_else(|| panic!("{cell} is not in the sample"));
@@ -20,8 +22,9 @@ fn table(cell: &str, related: &str, kind: &str) -> kelt::liberty::view::Table {
 #[test]
 fn nand3b_delay_matches_a_second_deck() {
     let (slew, load) = (0.3294e-9, 0.039e-12);
-    let rise = table("sg13g2_nand3b_1", "B", "cell_rise");
-    let fall = table("sg13g2_nand3b_1", "B", "cell_fall");
+    let library = common::sample();
+    let rise = table(&library, "sg13g2_nand3b_1", "B", "cell_rise");
+    let fall = table(&library, "sg13g2_nand3b_1", "B", "cell_fall");
     let on_grid = |index: &[f64], value: f64| {
         index
             .iter()
@@ -34,7 +37,15 @@ fn nand3b_delay_matches_a_second_deck() {
     let library_rise = lookup(&rise.index_1, &rise.index_2, &rise.values, slew, load);
     let library_fall = lookup(&fall.index_1, &fall.index_2, &fall.values, slew, load);
 
-    let values = common::ngspice("nand3b_b_delay.sp");
+    let waveform = Shape::waveform(&library);
+    let start = 100e-12;
+    let values = common::ngspice_with(
+        "nand3b_b_delay.sp",
+        &[
+            ("b_fall", waveform.pwl(&library, Edge::Fall, slew, start)),
+            ("b_rise", waveform.pwl(&library, Edge::Rise, slew, start)),
+        ],
+    );
     let simulated_rise = values["rise_delay"];
     let simulated_fall = values["fall_delay"];
 
@@ -46,13 +57,13 @@ fn nand3b_delay_matches_a_second_deck() {
     ] {
         let tolerance = (0.01 * simulated.abs()).max(0.5e-12);
         eprintln!(
-            "{name}: library {:.3} ps, second deck {:.3} ps",
+            "{name}: library {:.3} ps, waveform deck {:.3} ps",
             library * 1e12,
             simulated * 1e12
         );
         assert!(
             (library - simulated).abs() <= tolerance,
-            "{name}: library {library:e} s, second deck {simulated:e} s"
+            "{name}: library {library:e} s, waveform deck {simulated:e} s"
         );
     }
 }
@@ -99,10 +110,19 @@ fn buf8_capacitance_matches_a_resistor_step() {
 #[test]
 fn a221oi_table_takes_the_slowest_of_three_side_states() {
     let (slew, load) = (0.3294e-9, 0.0648e-12);
-    let values = common::ngspice("a221oi_a1_states.sp");
+    let library = common::sample();
+    let waveform = Shape::waveform(&library);
+    let start = 100e-12;
+    let values = common::ngspice_with(
+        "a221oi_a1_states.sp",
+        &[
+            ("a1_fall", waveform.pwl(&library, Edge::Fall, slew, start)),
+            ("a1_rise", waveform.pwl(&library, Edge::Rise, slew, start)),
+        ],
+    );
     for (kind, edge) in [("cell_rise", "rise"), ("cell_fall", "fall")] {
-        let table = table("sg13g2_a221oi_1", "A1", kind);
-        let library = lookup(&table.index_1, &table.index_2, &table.values, slew, load);
+        let table = table(&library, "sg13g2_a221oi_1", "A1", kind);
+        let tabled = lookup(&table.index_1, &table.index_2, &table.values, slew, load);
         let states: Vec<f64> = ["00", "01", "10"]
             .iter()
             .map(|state| values[&format!("{edge}_{state}")])
@@ -111,14 +131,14 @@ fn a221oi_table_takes_the_slowest_of_three_side_states() {
         let tolerance = (0.01 * slowest.abs()).max(0.5e-12);
         eprintln!(
             "{kind}: library {:.3} ps, states with B1 B2 at 00, 01 and 10 {:.3}, {:.3} and {:.3} ps",
-            library * 1e12,
+            tabled * 1e12,
             states[0] * 1e12,
             states[1] * 1e12,
             states[2] * 1e12
         );
         assert!(
-            (library - slowest).abs() <= tolerance,
-            "{kind}: library {library:e} s, slowest state {slowest:e} s"
+            (tabled - slowest).abs() <= tolerance,
+            "{kind}: library {tabled:e} s, slowest state {slowest:e} s"
         );
     }
     let mut rises = ["00", "01", "10"].map(|state| values[&format!("rise_{state}")]);

@@ -3,13 +3,15 @@ mod common;
 use std::fs;
 use std::process::Command;
 
+use common::Shape;
+use kelt::char::measure::Edge;
 use kelt::liberty::interp::lookup;
-use kelt::liberty::view::{Pin, Table, Timing};
+use kelt::liberty::view::{Library, Pin, Table, Timing};
 
 const CELL: &str = "sg13g2_ebufn_2";
 
-fn z_pin() -> Pin {
-    common::sample()
+fn z_pin(library: &Library) -> Pin {
+    library
         .cell(CELL)
         .unwrap_or_else(|| panic!("{CELL} is not in the sample"))
         .pin("Z")
@@ -62,8 +64,8 @@ fn disable_matches_a_10_ohm_pull_into_the_hold_level() {
     disable_against_a_pull(10.0);
 }
 
-// Through 100 ohm, Z's own capacitance and the charge that TE_B's ramp feeds into it move the
-// 1-to-Z point by 2.1 ps, past the tolerance.
+// Through 100 ohm, Z's own capacitance and the charge that TE_B's edge feeds into it move the
+// 1-to-Z point by 2.0 ps, past the tolerance.
 #[test]
 #[ignore = "listed miss project:disable-pull-100-ohm in signoff/pending"]
 fn disable_matches_a_100_ohm_pull_into_the_hold_level() {
@@ -71,7 +73,8 @@ fn disable_matches_a_100_ohm_pull_into_the_hold_level() {
 }
 
 fn disable_against_a_pull(ohms: f64) {
-    let z = z_pin();
+    let library = common::sample();
+    let z = z_pin(&library);
     let disable = timing(&z, "TE_B", "three_state_disable");
     let slew = 0.0966e-9;
     let zero_to_z = table(disable, "cell_rise");
@@ -82,7 +85,11 @@ fn disable_against_a_pull(ohms: f64) {
     let library_zero = at(zero_to_z, slew, zero_to_z.index_2[0]);
     let library_one = at(one_to_z, slew, one_to_z.index_2[0]);
 
-    let values = common::ngspice_with("ebufn2_disable_pull.sp", &[("pull", ohms)]);
+    let te_rise = Shape::waveform(&library).pwl(&library, Edge::Rise, slew, 100e-12);
+    let values = common::ngspice_with(
+        "ebufn2_disable_pull.sp",
+        &[("pull", format!("{ohms:e}")), ("te_rise", te_rise)],
+    );
     let simulated_zero = values["zero_to_z"];
     let simulated_one = values["one_to_z"];
 
@@ -96,33 +103,66 @@ fn disable_against_a_pull(ohms: f64) {
     assert_close("1 to Z", library_one, simulated_one, 0.05, 1e-12);
 }
 
-// The disable delay ends at 20% of the starting current, because 10% is crossed more than once.
+// The disable delay ends at 20% of the starting current. Where TE_B is a straight ramp, the
+// current crosses 10% more than once and the crossing time jumps between neighbouring slews.
+// Where TE_B is the library's waveform, each share is crossed once.
 #[test]
 fn disable_current_crosses_a_fifth_once_where_a_tenth_jumps() {
-    let values = common::ngspice("ebufn2_disable_crossings.sp");
-    let change = |first: &str, second: &str| (values[first] - values[second]).abs();
-    let first_tenth = change("first_tenth_a1", "first_tenth_a2");
-    let last_tenth = change("last_tenth_b1", "last_tenth_b2");
-    eprintln!(
-        "2 ps more ramp moves the first 10% crossing by {:.1} ps and the last by {:.1} ps",
-        first_tenth * 1e12,
-        last_tenth * 1e12
+    let library = common::sample();
+    let waveform = Shape::waveform(&library);
+    let ramp = Shape::ramp();
+    let (a1, a2, b1, b2) = (0.0804e-9, 0.0816e-9, 0.1344e-9, 0.1356e-9);
+    let edge = |shape: &Shape, slew: f64| shape.pwl(&library, Edge::Rise, slew, 20e-12);
+    let values = common::ngspice_with(
+        "ebufn2_disable_crossings.sp",
+        &[
+            ("te_a1", edge(&waveform, a1)),
+            ("te_a2", edge(&waveform, a2)),
+            ("te_b1", edge(&waveform, b1)),
+            ("te_b2", edge(&waveform, b2)),
+            ("ramp_a1", edge(&ramp, a1)),
+            ("ramp_a2", edge(&ramp, a2)),
+            ("ramp_b1", edge(&ramp, b1)),
+            ("ramp_b2", edge(&ramp, b2)),
+        ],
     );
-    assert!(first_tenth > 10e-12 && last_tenth > 10e-12);
-    for (first, second) in [
-        ("first_fifth_a1", "first_fifth_a2"),
-        ("last_fifth_b1", "last_fifth_b2"),
-    ] {
-        assert!(change(first, second) < 0.5e-12, "{first} and {second}");
+    let change = |pair: &str| (values[&format!("{pair}1")] - values[&format!("{pair}2")]).abs();
+
+    for (drive, prefix) in [("a ramp", "ramp_"), ("the waveform", "")] {
+        let first_tenth = change(&format!("{prefix}first_tenth_a"));
+        let last_tenth = change(&format!("{prefix}last_tenth_b"));
+        eprintln!(
+            "driven by {drive}, 1.2 ps more slew moves the first 10% crossing by {:.1} ps and the last by {:.1} ps",
+            first_tenth * 1e12,
+            last_tenth * 1e12
+        );
+        if prefix.is_empty() {
+            assert!(first_tenth < 0.5e-12 && last_tenth < 0.5e-12);
+        } else {
+            assert!(first_tenth > 10e-12 && last_tenth > 10e-12);
+        }
+        for pair in ["first_fifth_a", "last_fifth_b"] {
+            let pair = format!("{prefix}{pair}");
+            assert!(change(&pair) < 0.5e-12, "{pair}1 and {pair}2");
+        }
     }
 }
 
 #[test]
 fn enable_matches_a_precharge_released_by_a_switch() {
-    let z = z_pin();
+    let library = common::sample();
+    let z = z_pin(&library);
     let enable = timing(&z, "TE_B", "three_state_enable");
     let external = 1e-15;
-    let values = common::ngspice("ebufn2_enable.sp");
+    let (fast, slow) = (0.0186e-9, 1.263e-9);
+    let waveform = Shape::waveform(&library);
+    let values = common::ngspice_with(
+        "ebufn2_enable.sp",
+        &[
+            ("te_fast", waveform.pwl(&library, Edge::Fall, fast, 100e-12)),
+            ("te_slow", waveform.pwl(&library, Edge::Fall, slow, 100e-12)),
+        ],
+    );
     assert!(values["start_rise"].abs() < 0.01 && values["start_fall"] > 1.19);
 
     for (kind, own, prefix) in [
@@ -135,7 +175,7 @@ fn enable_matches_a_precharge_released_by_a_switch() {
             on_grid(&found.index_2, load),
             "{kind}: 1 fF plus Z is not on the grid"
         );
-        for (slew, speed) in [(0.0186e-9, "fast"), (1.263e-9, "slow")] {
+        for (slew, speed) in [(fast, "fast"), (slow, "slow")] {
             assert!(
                 on_grid(&found.index_1, slew),
                 "{kind}: slew {slew:e} is not on the grid"
@@ -148,7 +188,7 @@ fn enable_matches_a_precharge_released_by_a_switch() {
 
 #[test]
 fn z_capacitance_matches_a_resistor_step_with_the_driver_off() {
-    let z = z_pin();
+    let z = z_pin(&common::sample());
     assert_eq!(z.three_state.as_deref(), Some("TE_B"));
     let values = common::ngspice("ebufn2_z_capacitance.sp");
     assert!(
@@ -188,7 +228,7 @@ fn numbers_after(text: &str, label: &str) -> Vec<f64> {
 
 #[test]
 fn opensta_adds_z_capacitance_to_the_load() {
-    let z = z_pin();
+    let z = z_pin(&common::sample());
     let arc = timing(&z, "A", "combinational");
     let folder = common::scratch("dcalc");
     let library = common::root().join("samples/kelt_mos_tt.lib");
@@ -249,15 +289,21 @@ fn opensta_adds_z_capacitance_to_the_load() {
 // signoff simulates the index as an external capacitor, so this check takes its place for Z
 #[test]
 fn tables_hold_with_the_load_reduced_by_z_capacitance() {
-    let z = z_pin();
+    let library = common::sample();
+    let z = z_pin(&library);
     let (slew, net) = (0.25e-9, 0.05e-12);
     let own_rise = z.rise_capacitance.unwrap();
     let own_fall = z.fall_capacitance.unwrap();
+    let waveform = Shape::waveform(&library);
+    let edge = |edge: Edge| waveform.pwl(&library, edge, slew, 100e-12);
     let values = common::ngspice_with(
         "ebufn2_offset_point.sp",
         &[
-            ("external_rise", net - own_rise),
-            ("external_fall", net - own_fall),
+            ("external_rise", format!("{:e}", net - own_rise)),
+            ("external_fall", format!("{:e}", net - own_fall)),
+            ("a_rise", edge(Edge::Rise)),
+            ("a_fall", edge(Edge::Fall)),
+            ("te_fall", edge(Edge::Fall)),
         ],
     );
     for (related, timing_type, prefix) in [

@@ -5,6 +5,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+use kelt::char::measure::Edge;
+use kelt::liberty::view::Library;
+
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
@@ -36,8 +39,8 @@ pub fn ngspice(deck: &str) -> BTreeMap<String, f64> {
     ngspice_with(deck, &[])
 }
 
-// Each {{name}} of the deck is replaced by its value, written in farads or seconds.
-pub fn ngspice_with(deck: &str, values: &[(&str, f64)]) -> BTreeMap<String, f64> {
+// Each {{name}} of the deck is replaced by its text, such as a capacitance or a list of PWL points.
+pub fn ngspice_with(deck: &str, texts: &[(&str, String)]) -> BTreeMap<String, f64> {
     let root = pdk_root();
     let folder = scratch(deck.trim_end_matches(".sp"));
     let spiceinit =
@@ -48,8 +51,8 @@ pub fn ngspice_with(deck: &str, values: &[(&str, f64)]) -> BTreeMap<String, f64>
     )
     .unwrap();
     let mut text = fs::read_to_string(self::root().join("tests/cases/spice").join(deck)).unwrap();
-    for (name, value) in values {
-        text = text.replace(&format!("{{{{{name}}}}}"), &format!("{value:e}"));
+    for (name, value) in texts {
+        text = text.replace(&format!("{{{{{name}}}}}"), value);
     }
     assert!(
         !text.contains("{{"),
@@ -83,7 +86,7 @@ pub fn kit_cell(name: &str) -> (kelt::char::cell::Cell, String) {
     (cell, netlist)
 }
 
-pub fn sample() -> kelt::liberty::view::Library {
+pub fn sample() -> Library {
     let path = root().join("samples/kelt_mos_tt.lib");
     let document = kelt::liberty::read(&path).unwrap_or_else(|error| panic!("{error}"));
     kelt::liberty::library(&document, &path.display().to_string())
@@ -92,4 +95,71 @@ pub fn sample() -> kelt::liberty::view::Library {
 
 pub fn without(path: &Path) -> bool {
     !path.exists()
+}
+
+const VDD: f64 = 1.2;
+
+// The shape of an input edge as the share of its swing made at each time, in any time unit.
+pub struct Shape {
+    shares: Vec<f64>,
+    times: Vec<f64>,
+}
+
+impl Shape {
+    pub fn ramp() -> Shape {
+        Shape {
+            shares: vec![0.0, 1.0],
+            times: vec![0.0, 1.0],
+        }
+    }
+
+    pub fn waveform(library: &Library) -> Shape {
+        let waveform = library
+            .thresholds
+            .waveform
+            .as_ref()
+            .expect("the library has no normalized_driver_waveform");
+        Shape {
+            shares: waveform.shares.clone(),
+            times: waveform.times.clone(),
+        }
+    }
+
+    fn time_at(&self, share: f64) -> f64 {
+        let upper = (1..self.shares.len())
+            .find(|&k| self.shares[k] >= share)
+            .unwrap_or(self.shares.len() - 1);
+        let (s0, s1) = (self.shares[upper - 1], self.shares[upper]);
+        let (t0, t1) = (self.times[upper - 1], self.times[upper]);
+        t0 + (t1 - t0) * (share - s0) / (s1 - s0)
+    }
+
+    // The PWL points in seconds and volts of an edge that holds its first level from time 0 and
+    // begins at `start`. The shape is stretched so that the library's slew thresholds lie slew
+    // times derate apart, as signoff scales it.
+    pub fn pwl(&self, library: &Library, edge: Edge, slew: f64, start: f64) -> String {
+        let thresholds = &library.thresholds;
+
+        // a falling edge mirrors the rising one, so its levels count the swing made
+        let (lower, upper) = match edge {
+            Edge::Rise => (thresholds.slew_lower_rise, thresholds.slew_upper_rise),
+            Edge::Fall => (
+                1.0 - thresholds.slew_upper_fall,
+                1.0 - thresholds.slew_lower_fall,
+            ),
+        };
+        let stretch =
+            slew * thresholds.slew_derate / (self.time_at(upper) - self.time_at(lower)).abs();
+        let volts = |share: f64| match edge {
+            Edge::Rise => VDD * share,
+            Edge::Fall => VDD * (1.0 - share),
+        };
+
+        let mut points = vec![format!("0 {:e}", volts(0.0))];
+        for (time, share) in self.times.iter().zip(&self.shares) {
+            let at = start + (time - self.times[0]) * stretch;
+            points.push(format!("{at:e} {:e}", volts(*share)));
+        }
+        points.join(" ")
+    }
 }

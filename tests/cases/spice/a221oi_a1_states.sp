@@ -1,4 +1,5 @@
 * second simulation of sg13g2_a221oi_1 A1 to Y over its three side states at slew 0.3294 ns and load 0.0648 pF
+* A1 is driven by the library's waveform.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .temp 25
@@ -7,8 +8,8 @@ vvdd VDD 0 1.2
 vvss VSS 0 0
 vhigh HI 0 1.2
 vlow LO 0 0
-vfall AF 0 pwl(0 1.2 100p 1.2 649p 0)
-vrise AR 0 pwl(0 0 100p 0 649p 1.2)
+vfall AF 0 pwl({{a1_fall}})
+vrise AR 0 pwl({{a1_rise}})
 
 * B1 and B2 low, B2 high, B1 high, with A2 high and C1 low
 xrise00 YR00 AF HI LO LO LO VDD VSS sg13g2_a221oi_1

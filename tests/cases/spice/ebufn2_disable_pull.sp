@@ -1,6 +1,7 @@
 * second simulation of the disable arc of sg13g2_ebufn_2 at slew 0.0966 ns
 * Z is pulled through a resistor that the test fills in to the hold level of each table, and the
-* delay runs until Z's offset from that level has fallen to 20% of the offset before the ramp.
+* delay runs until Z's offset from that level has fallen to 20% of the offset before the edge.
+* TE_B is driven by the library's waveform.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .temp 25
@@ -9,7 +10,7 @@ vvdd VDD 0 1.2
 vvss VSS 0 0
 vlow AL 0 0
 vhigh AH 0 1.2
-vte TE_B 0 pwl(0 0 100p 0 261p 1.2)
+vte TE_B 0 pwl({{te_rise}})
 xzero ZR AL TE_B VDD VSS sg13g2_ebufn_2
 xone ZF AH TE_B VDD VSS sg13g2_ebufn_2
 rzero ZR HR {{pull}}

@@ -1,6 +1,6 @@
 * second simulation of the enable arc of sg13g2_ebufn_2 into an external 1 fF
 * Z is precharged to the opposite rail through a switch that opens at 10 ps, and TE_B falls from
-* 100 ps at slew 0.0186 ns (fast) and 1.263 ns (slow).
+* 100 ps at slew 0.0186 ns (fast) and 1.263 ns (slow) as the library's waveform.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .temp 25
@@ -11,8 +11,8 @@ vvss VSS 0 0
 vlow AL 0 0
 vhigh AH 0 1.2
 vopen OPEN 0 pwl(0 1 9p 1 10p 0)
-vfast TF 0 pwl(0 1.2 100p 1.2 131p 0)
-vslow TS 0 pwl(0 1.2 100p 1.2 2205p 0)
+vfast TF 0 pwl({{te_fast}})
+vslow TS 0 pwl({{te_slow}})
 xrise_fast ZRF AH TF VDD VSS sg13g2_ebufn_2
 xfall_fast ZFF AL TF VDD VSS sg13g2_ebufn_2
 xrise_slow ZRS AH TS VDD VSS sg13g2_ebufn_2

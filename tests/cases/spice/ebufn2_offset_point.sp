@@ -1,5 +1,6 @@
 * sg13g2_ebufn_2 at slew 0.25 ns and a total net capacitance of 0.05 pF
 * The external capacitor is the net less Z's own capacitance of the edge, which the test fills in.
+* A and TE_B are driven by the library's waveform from 100 ps.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .temp 25
@@ -11,9 +12,9 @@ vlow AL 0 0
 vhigh AH 0 1.2
 vtlow TL 0 0
 vopen OPEN 0 pwl(0 1 9p 1 10p 0)
-varise AR 0 pwl(0 0 100p 0 516.667p 1.2)
-vafall AF 0 pwl(0 1.2 100p 1.2 516.667p 0)
-vtfall TF 0 pwl(0 1.2 100p 1.2 516.667p 0)
+varise AR 0 pwl({{a_rise}})
+vafall AF 0 pwl({{a_fall}})
+vtfall TF 0 pwl({{te_fall}})
 xa_rise ZAR AR TL VDD VSS sg13g2_ebufn_2
 xa_fall ZAF AF TL VDD VSS sg13g2_ebufn_2
 xen_rise ZER AH TF VDD VSS sg13g2_ebufn_2

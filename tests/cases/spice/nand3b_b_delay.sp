@@ -1,4 +1,5 @@
 * second simulation of sg13g2_nand3b_1 B to Y at slew 0.3294 ns and load 0.039 pF
+* B is driven by the library's waveform.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .temp 25
@@ -7,8 +8,8 @@ vvdd VDD 0 1.2
 vvss VSS 0 0
 va_n A_N 0 0
 vc C 0 1.2
-vfall BF 0 pwl(0 1.2 100p 1.2 649p 0)
-vrise BR 0 pwl(0 0 100p 0 649p 1.2)
+vfall BF 0 pwl({{b_fall}})
+vrise BR 0 pwl({{b_rise}})
 xfall YR A_N BF C VDD VSS sg13g2_nand3b_1
 xrise YF A_N BR C VDD VSS sg13g2_nand3b_1
 cloadr YR 0 39f
