@@ -19,6 +19,8 @@ fn table(library: &Library, cell: &str, related: &str, kind: &str) -> Table {
         .clone()
 }
 
+// The same point is also driven by a straight ramp of the same slew. Its delay lies outside
+// twice the tolerance of the waveform deck's, so a library made from ramps fails this test.
 #[test]
 fn nand3b_delay_matches_a_second_deck() {
     let (slew, load) = (0.3294e-9, 0.039e-12);
@@ -38,32 +40,42 @@ fn nand3b_delay_matches_a_second_deck() {
     let library_fall = lookup(&fall.index_1, &fall.index_2, &fall.values, slew, load);
 
     let waveform = Shape::waveform(&library);
+    let ramp = Shape::ramp();
     let start = 100e-12;
     let values = common::ngspice_with(
         "nand3b_b_delay.sp",
         &[
             ("b_fall", waveform.pwl(&library, Edge::Fall, slew, start)),
             ("b_rise", waveform.pwl(&library, Edge::Rise, slew, start)),
+            ("ramp_fall", ramp.pwl(&library, Edge::Fall, slew, start)),
+            ("ramp_rise", ramp.pwl(&library, Edge::Rise, slew, start)),
         ],
     );
     let simulated_rise = values["rise_delay"];
     let simulated_fall = values["fall_delay"];
+    let ramp_rise = values["ramp_rise_delay"];
+    let ramp_fall = values["ramp_fall_delay"];
 
     // at this point rise and fall differ by far more than the tolerance, so a swapped edge fails
     assert!((simulated_rise - simulated_fall).abs() > 0.2 * simulated_fall);
-    for (name, library, simulated) in [
-        ("cell_rise", library_rise, simulated_rise),
-        ("cell_fall", library_fall, simulated_fall),
+    for (name, library, simulated, ramp) in [
+        ("cell_rise", library_rise, simulated_rise, ramp_rise),
+        ("cell_fall", library_fall, simulated_fall, ramp_fall),
     ] {
         let tolerance = (0.01 * simulated.abs()).max(0.5e-12);
         eprintln!(
-            "{name}: library {:.3} ps, waveform deck {:.3} ps",
+            "{name}: library {:.3} ps, waveform deck {:.3} ps, ramp deck {:.3} ps",
             library * 1e12,
-            simulated * 1e12
+            simulated * 1e12,
+            ramp * 1e12
         );
         assert!(
             (library - simulated).abs() <= tolerance,
             "{name}: library {library:e} s, waveform deck {simulated:e} s"
+        );
+        assert!(
+            (ramp - simulated).abs() > 2.0 * tolerance,
+            "{name}: the ramp deck's {ramp:e} s is within twice the tolerance of the waveform deck's {simulated:e} s"
         );
     }
 }
