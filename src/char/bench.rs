@@ -10,9 +10,10 @@ use crate::spice::{self, Job, Outcome, Simulator};
 
 pub const RAMP_START: f64 = 20e-12;
 const POINTS_PER_DECK: usize = 16;
-// TE_B's ramp feeds about 8% of the starting current of sg13g2_ebufn_2 into Z until the ramp
-// ends, so the current of 1 to Z crosses 10% more than once at slews from 0.08 to 0.13 ns and
-// the crossing time jumps between neighbouring slews. The disable delay ends at 20% instead.
+// A straight ramp on TE_B feeds about 8% of the starting current of sg13g2_ebufn_2 into Z until
+// it ends, so the current of 1 to Z crosses 10% more than once at slews from 0.08 to 0.13 ns and
+// the crossing time jumps between neighbouring slews. The disable delay ends at 20% instead,
+// which the driver waveform crosses once as well.
 pub const DISABLE_END_SHARE: f64 = 0.2;
 
 // A disable rise leaves 0 for high impedance, so the output is held near ground.

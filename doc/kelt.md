@@ -66,7 +66,7 @@ An input of a `three_state` expression gets a `three_state_enable` and a `three_
 
 A disable is timed into a held output, so its tables do not depend on the load. Its load axis holds the first and last load of the cell's axis.
 
-The plan ends the disable delay when the current has fallen to 10%. On sg13g2_ebufn_2, TE_B's ramp feeds about 8% of the starting current into Z until the ramp ends, and the current of 1 to Z dips below 10% and rises above it again at slews from 0.08 to 0.13 ns. Where that happens the crossing time of 10% jumps, which no table can follow. The test `three_state::disable_current_crosses_a_fifth_once_where_a_tenth_jumps` shows it on two pairs of ramps 2 ps apart: the first crossing of 10% moves by 18.5 ps at slew 0.08 ns and the last by 41.5 ps at 0.135 ns, while the crossings of 20% move by less than 0.1 ps. The delay therefore ends at 20%.
+The plan ends the disable delay when the current has fallen to 10%. On sg13g2_ebufn_2, a straight ramp on TE_B feeds about 8% of the starting current into Z until the ramp ends, and the current of 1 to Z dips below 10% and rises above it again at slews from 0.08 to 0.13 ns. Where that happens the crossing time of 10% jumps, which no table can follow. The test `three_state::disable_current_crosses_a_fifth_once_where_a_tenth_jumps` shows it on two pairs of ramps 1.2 ps apart: the first crossing of 10% moves by 18.5 ps at slew 0.08 ns and the last by 41.5 ps at 0.135 ns, while the crossings of 20% move by less than 0.5 ps. The delay therefore ends at 20%. Driven by the driver waveform, which leaves the rail slowly, the same pairs cross 10% once and move it by less than 0.5 ps, and 20% is kept, as the test also checks.
 
 The output's `capacitance`, `rise_capacitance` and `fall_capacitance` are measured with the driver off. The pin is driven by edges of the driver waveform at the middle slew of the kit template, from 0 V to the supply and back, and the charge drawn from the source from the start of one edge to the start of the next, over the supply voltage, is taken for each edge. This is done for every assignment of the other inputs that turns the output off (TE_B high, A low or high), and the largest charge of each edge is written.
 
