@@ -34,7 +34,7 @@ The report gives, for each stage, its arc, edges, slew, load, delay, transition,
 
     kelt pathsigma LIB --chain tests/cases/paths/five.chain --edge rise --slew 0.1 --samples 400 --seed 1 --step 2 -o report.txt
 
-With `--samples N` the chain is simulated N times in ngspice, one deck a sample, each with `.option seed=S+k` in the netlist and the corner's `_mismatch` section. The deck is that of `kelt paths`, from `decks/chain.sp` and `decks/chain_point.sp`, with the side inputs tied to the rails and the wires as capacitors. The input is a straight ramp of the given slew, and the path delay runs from the input's delay threshold to the last crossing of the output's. Each transient ends 1.5 times kelt's path mean plus 200 ps after the ramp.
+With `--samples N` the chain is simulated N times in ngspice, one deck a sample, each with `.option seed=S+k` in the netlist and the corner's `_mismatch` section. The deck is that of `kelt paths`, from `decks/chain.sp` and `decks/chain_point.sp`, with the side inputs tied to the rails and the wires as capacitors. The input is the library's driver waveform scaled to the given slew, and the path delay runs from the input's delay threshold to the last crossing of the output's. Each transient ends 1.5 times kelt's path mean plus 200 ps after the input edge.
 
 | check | bound |
 |---|---|

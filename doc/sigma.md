@@ -122,7 +122,7 @@ The factor of two makes early and late equal to sigma for a Gaussian, and early 
 
 ## Sample decks
 
-A Monte Carlo sample is one deck from `decks/sample.sp`, holding one instance of the cell with the corner's `_mismatch` model section and `.option seed=S+k` for sample k. Every input is driven by a ramp source whose start and end levels are parameters, so the points of every arc, side state and edge follow one another through `alterparam` and `reset` (`decks/sample_point.sp`). ngspice draws each transistor's mismatch once a run, and `reset` keeps the draw, so every point of a deck sees the same sample. A point's maximum step and stop time come from the nominal tables as in `kelt char`. A sample whose measurement fails fails the run, and the sample count is never reduced. `sigma_mc::a_point_alone_sees_the_same_draws` shows that a point simulated alone with seed 7 gets the same 12 delays as in a deck that holds another point before it, so midpoints and gate points can share the seeds of the grid.
+A Monte Carlo sample is one deck from `decks/sample.sp`, holding one instance of the cell with the corner's `_mismatch` model section and `.option seed=S+k` for sample k. Every input is driven by a PWL source from the library's driver waveform (kelt manual, Driver waveform), whose start and end levels are parameters, so the points of every arc, side state and edge follow one another through `alterparam` and `reset` (`decks/sample_point.sp`). ngspice draws each transistor's mismatch once a run, and `reset` keeps the draw, so every point of a deck sees the same sample. A point's maximum step and stop time come from the nominal tables as in `kelt char`. A sample whose measurement fails fails the run, and the sample count is never reduced. `sigma_mc::a_point_alone_sees_the_same_draws` shows that a point simulated alone with seed 7 gets the same 12 delays as in a deck that holds another point before it, so midpoints and gate points can share the seeds of the grid.
 
 `sigma_mc::seeds_fix_the_draws` runs 12 samples of sg13g2_buf_8 A to X rising at two points three times in separate build folders. Two runs with seed 1 give identical delays, seed 1001 gives other delays, and the mean lies within 5% of the nominal table (89.62 ps against 89.84 ps at 0.0966 ns and 24.3 fF, as printed by `cargo test --release --test sigma_mc -- --nocapture` on commit a0cd45d).
 
