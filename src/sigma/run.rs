@@ -12,7 +12,7 @@ use crate::char::cell::{describe, subckt_transistors, Cell, KitFiles, Transistor
 use crate::char::corner::{self, Corner};
 use crate::char::engine::{policy_step, policy_stop};
 use crate::char::grid::{choose_axes, midpoint, unseen_points};
-use crate::char::measure::{Edge, Thresholds};
+use crate::char::measure::{self, Edge, Thresholds};
 use crate::liberty::interp::lookup;
 use crate::liberty::scale::format_number;
 use crate::liberty::view::{Library, Table, Timing};
@@ -95,6 +95,9 @@ pub struct GroupResult {
     pub label: String,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
+    // points simulated, and those at which delay and transition take other side states
+    pub points: usize,
+    pub states_differ: usize,
     pub gate: Vec<GateEntry>,
     pub verdict: GateVerdict,
 }
@@ -389,7 +392,7 @@ fn by_kind<T>(
         .collect())
 }
 
-// every sample's delay and transition at one point
+// every sample's delay and transition at one point in one side state
 #[derive(Clone, Debug, PartialEq)]
 pub struct Raw {
     pub delays: Vec<f64>,
@@ -398,19 +401,57 @@ pub struct Raw {
 
 impl Raw {
     pub fn first(&self, samples: usize) -> Result<Measured, String> {
-        if self.delays.len() < samples || self.transitions.len() < samples {
-            return Err(format!(
-                "{} samples kept where {samples} are asked for",
-                self.delays.len().min(self.transitions.len())
-            ));
+        Raw::pair(self, self, samples)
+    }
+
+    // The delays of one side state and the transitions of another, over the same seeds. A seed
+    // draws the same devices in every state, so the correlation is that of the two values that
+    // the delay and transition tables hold.
+    pub fn pair(delay: &Raw, transition: &Raw, samples: usize) -> Result<Measured, String> {
+        let kept = delay.delays.len().min(transition.transitions.len());
+        if kept < samples {
+            return Err(format!("{kept} samples kept where {samples} are asked for"));
         }
-        let (delays, transitions) = (&self.delays[..samples], &self.transitions[..samples]);
+        let (delays, transitions) = (&delay.delays[..samples], &transition.transitions[..samples]);
         Ok(Measured {
             delay: spread(delays)?,
             transition: spread(transitions)?,
             correlation: correlation(delays, transitions)?,
         })
     }
+}
+
+// the side states of a point as positions in its arc's states, one for the delay tables and one
+// for the transition tables
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct SideStates {
+    pub delay: usize,
+    pub transition: usize,
+}
+
+impl SideStates {
+    pub fn differ(&self) -> bool {
+        self.delay != self.transition
+    }
+
+    // each state to simulate once
+    pub fn distinct(&self) -> Vec<usize> {
+        if self.differ() {
+            vec![self.delay, self.transition]
+        } else {
+            vec![self.delay]
+        }
+    }
+}
+
+// Each table takes the state of its own largest nominal value, the first of equal ones.
+pub fn side_states(nominal: &[measure::Timing]) -> Result<SideStates, String> {
+    let delays: Vec<f64> = nominal.iter().map(|timing| timing.delay).collect();
+    let transitions: Vec<f64> = nominal.iter().map(|timing| timing.transition).collect();
+    Ok(SideStates {
+        delay: slowest(&delays)?,
+        transition: slowest(&transitions)?,
+    })
 }
 
 pub(super) struct Runner<'a> {
@@ -422,8 +463,8 @@ pub(super) struct Runner<'a> {
     pub(super) measured: BTreeMap<PointKey, Measured>,
     pub(super) transients: usize,
     pub(super) draws: Vec<Vec<f64>>,
-    pub(super) raw: BTreeMap<PointKey, Raw>,
-    pub(super) states: BTreeMap<PointKey, State>,
+    pub(super) raw: BTreeMap<(PointKey, usize), Raw>,
+    pub(super) states: BTreeMap<PointKey, SideStates>,
 }
 
 impl Runner<'_> {
@@ -473,9 +514,9 @@ impl Runner<'_> {
         })
     }
 
-    // The side state slowest at nominal for each key, from nominal runs of every state where a
-    // group has more than one.
-    pub(super) fn states(&mut self, keys: &[PointKey]) -> Result<Vec<State>, String> {
+    // The side states of the delay and the transition tables for each key, from nominal runs of
+    // every state where a group has more than one.
+    pub(super) fn states(&mut self, keys: &[PointKey]) -> Result<Vec<SideStates>, String> {
         let mut wanted: Vec<PointKey> = keys
             .iter()
             .filter(|key| !self.states.contains_key(key))
@@ -499,21 +540,51 @@ impl Runner<'_> {
         })?;
         self.transients += nominal_points.len();
         for (position, key) in wanted.iter().enumerate() {
-            let states = self.groups[key.group].arc.states(key.edge);
-            let state = if states.len() > 1 {
-                let delays: Vec<f64> = owners
-                    .iter()
-                    .zip(&nominal)
-                    .filter(|(owner, _)| **owner == position)
-                    .map(|(_, timing)| timing.delay)
-                    .collect();
-                states[slowest(&delays)?].clone()
+            let runs: Vec<measure::Timing> = owners
+                .iter()
+                .zip(&nominal)
+                .filter(|(owner, _)| **owner == position)
+                .map(|(_, timing)| *timing)
+                .collect();
+            let sides = if runs.is_empty() {
+                SideStates {
+                    delay: 0,
+                    transition: 0,
+                }
             } else {
-                states.first().cloned().unwrap_or_default()
+                side_states(&runs)?
             };
-            self.states.insert(*key, state);
+            self.states.insert(*key, sides);
         }
-        Ok(keys.iter().map(|key| self.states[key].clone()).collect())
+        Ok(keys.iter().map(|key| self.states[key]).collect())
+    }
+
+    // a state of the key's edge by position, the empty state where the arc lists none
+    pub(super) fn state(&self, key: &PointKey, position: usize) -> State {
+        self.groups[key.group]
+            .arc
+            .states(key.edge)
+            .get(position)
+            .cloned()
+            .unwrap_or_default()
+    }
+
+    // a key's delay from its delay state and transition from its transition state
+    pub(super) fn paired(&self, key: &PointKey, samples: usize) -> Result<Measured, String> {
+        let sides = self
+            .states
+            .get(key)
+            .ok_or_else(|| format!("no side state at {:e} s and {:e} F", key.slew(), key.load()))?;
+        let raw = |state: usize| {
+            self.raw.get(&(*key, state)).ok_or_else(|| {
+                format!(
+                    "no samples of side state {state} at {:e} s and {:e} F",
+                    key.slew(),
+                    key.load()
+                )
+            })
+        };
+        Raw::pair(raw(sides.delay)?, raw(sides.transition)?, samples)
     }
 
     // Simulates every key not yet measured with the table's sample count.
@@ -525,9 +596,10 @@ impl Runner<'_> {
         self.measure_with(keys, transistors, self.samples)
     }
 
-    // Simulates every key not yet measured with this many samples, with the side state slowest
-    // at nominal, and keeps each sample. Direct runs also print the drawn parameters of the
-    // given transistors. The measured entries take the table's first samples.
+    // Simulates every key not yet measured with this many samples, in the side state of each of
+    // its tables, and keeps each sample. A state that both tables take is simulated once. Direct
+    // runs also print the drawn parameters of the given transistors. The measured entries take
+    // the table's first samples.
     pub(super) fn measure_with(
         &mut self,
         keys: &[PointKey],
@@ -540,24 +612,25 @@ impl Runner<'_> {
                 samples, self.samples
             ));
         }
-        let mut wanted: Vec<PointKey> = keys
+        let sides = self.states(keys)?;
+        let mut wanted: Vec<(PointKey, usize)> = keys
             .iter()
-            .filter(|key| {
+            .zip(sides)
+            .flat_map(|(key, sides)| sides.distinct().into_iter().map(|state| (*key, state)))
+            .filter(|pair| {
                 self.raw
-                    .get(key)
+                    .get(pair)
                     .map_or(true, |raw| raw.delays.len() < samples)
             })
-            .copied()
             .collect();
         wanted.sort();
         wanted.dedup();
         if wanted.is_empty() {
             return Ok(());
         }
-        let states = self.states(&wanted)?;
         let mut points = Vec::with_capacity(wanted.len());
-        for (key, state) in wanted.iter().zip(states) {
-            points.push(self.sample_point(key, state)?);
+        for (key, state) in &wanted {
+            points.push(self.sample_point(key, self.state(key, *state))?);
         }
 
         // the draws are printed by the first kind's decks and are the same in every deck of a seed
@@ -581,13 +654,18 @@ impl Runner<'_> {
             self.draws = draws;
         }
         self.transients += points.len() * samples;
-        for (key, timings) in wanted.iter().zip(timings) {
+        for (pair, timings) in wanted.iter().zip(timings) {
             let raw = Raw {
                 delays: timings.iter().map(|timing| timing.delay).collect(),
                 transitions: timings.iter().map(|timing| timing.transition).collect(),
             };
-            self.measured.insert(*key, raw.first(self.samples)?);
-            self.raw.insert(*key, raw);
+            self.raw.insert(*pair, raw);
+        }
+        let mut measured: Vec<PointKey> = wanted.iter().map(|(key, _)| *key).collect();
+        measured.dedup();
+        for key in measured {
+            let entries = self.paired(&key, self.samples)?;
+            self.measured.insert(key, entries);
         }
         Ok(())
     }
@@ -1022,9 +1100,8 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                 let (slew, load) = (key.slew(), key.load());
                 let table =
                     interpolate(table_entries, position, key.edge, slews, loads, slew, load)?;
-                let raw = &runner.raw[key];
-                let direct = raw.first(DIRECT_SAMPLES)?;
-                let first = raw.first(options.samples)?;
+                let direct = runner.paired(key, DIRECT_SAMPLES)?;
+                let first = runner.paired(key, options.samples)?;
                 let (linearised, closed) = match &model {
                     None => (None, None),
                     Some(model) => (Some(model.linearised[key]), Some(model.closed[key])),
@@ -1106,10 +1183,18 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                     ),
                 ));
             }
+            let sides: Vec<&SideStates> = runner
+                .states
+                .iter()
+                .filter(|(key, _)| key.group == position)
+                .map(|(_, sides)| sides)
+                .collect();
             summary.groups.push(GroupResult {
                 label,
                 slews: slews.clone(),
                 loads: loads.clone(),
+                points: sides.len(),
+                states_differ: sides.iter().filter(|sides| sides.differ()).count(),
                 gate: entries,
                 verdict,
             });
@@ -1295,10 +1380,12 @@ fn report(summary: &Summary, options: &Options) -> String {
     for group in &summary.groups {
         let worst = &group.gate[group.verdict.worst];
         text.push_str(&format!(
-            "{}: sigma grid {}x{}, worst {} table {:.3} ps, direct {:.3} ps, error {:.3} ps (interpolation {:.3}, linearisation {}, sampling {:.3}), standard error {:.3} ps, {}\n",
+            "{}: sigma grid {}x{}, delay and transition side states differ at {} of {} points simulated, worst {} table {:.3} ps, direct {:.3} ps, error {:.3} ps (interpolation {:.3}, linearisation {}, sampling {:.3}), standard error {:.3} ps, {}\n",
             group.label,
             group.slews.len(),
             group.loads.len(),
+            group.states_differ,
+            group.points,
             worst.label,
             worst.table * 1e12,
             worst.direct * 1e12,
@@ -1361,6 +1448,79 @@ mod tests {
             delays,
             transitions,
         }
+    }
+
+    fn nominal(values: &[(f64, f64)]) -> Vec<measure::Timing> {
+        values
+            .iter()
+            .map(|&(delay, transition)| measure::Timing { delay, transition })
+            .collect()
+    }
+
+    #[test]
+    fn each_table_takes_the_state_of_its_largest_nominal_value() {
+        let apart = side_states(&nominal(&[(117e-12, 26e-12), (108e-12, 30e-12)])).unwrap();
+        assert_eq!(
+            apart,
+            SideStates {
+                delay: 0,
+                transition: 1
+            }
+        );
+        assert!(apart.differ());
+        assert_eq!(apart.distinct(), [0, 1]);
+
+        let reversed = side_states(&nominal(&[(108e-12, 30e-12), (117e-12, 26e-12)])).unwrap();
+        assert_eq!(
+            reversed,
+            SideStates {
+                delay: 1,
+                transition: 0
+            }
+        );
+        assert_eq!(reversed.distinct(), [1, 0]);
+
+        // the first of equal ones
+        let tied = nominal(&[(90e-12, 20e-12), (100e-12, 30e-12), (100e-12, 30e-12)]);
+        let found = side_states(&tied).unwrap();
+        assert_eq!(
+            found,
+            SideStates {
+                delay: 1,
+                transition: 1
+            }
+        );
+        assert!(!found.differ());
+        assert_eq!(found.distinct(), [1]);
+
+        assert!(side_states(&[]).is_err());
+        assert!(side_states(&nominal(&[(1e-12, f64::NAN)])).is_err());
+    }
+
+    // Delays 1 to 5 ps in one state and transitions 2, 1, 4, 3, 5 ps in the other correlate by
+    // 0.8, while the first state's own transitions, twice its delays, correlate by 1.
+    #[test]
+    fn pairs_take_the_delay_and_the_transition_of_their_own_states() {
+        let delay_state = Raw {
+            delays: vec![1e-12, 2e-12, 3e-12, 4e-12, 5e-12],
+            transitions: vec![2e-12, 4e-12, 6e-12, 8e-12, 10e-12],
+        };
+        let transition_state = Raw {
+            delays: vec![9e-12; 5],
+            transitions: vec![2e-12, 1e-12, 4e-12, 3e-12, 5e-12],
+        };
+        let paired = Raw::pair(&delay_state, &transition_state, 5).unwrap();
+        let own = delay_state.first(5).unwrap();
+        assert_eq!(paired.delay, own.delay);
+        assert_eq!(
+            paired.transition,
+            spread(&transition_state.transitions).unwrap()
+        );
+        assert!((paired.correlation - 0.8).abs() < 1e-12);
+        assert!((own.correlation - 1.0).abs() < 1e-12);
+        assert!(Raw::pair(&delay_state, &transition_state, 6)
+            .unwrap_err()
+            .contains("5 samples kept"));
     }
 
     #[test]

@@ -4,7 +4,7 @@ use super::mc::{self, shift_name, Alter, Change, Devices, DRAWN_PARAMETERS};
 use super::mismatch::{compare_draws, instance_parameters, DrawCheck, Form, Mismatch, Sigma};
 use super::run::{
     centre_key, entries_of, entry_table, grid_keys, group_label, interpolate, misses,
-    side_midpoints, split, Group, Measured, PointKey, Runner,
+    side_midpoints, split, Group, Measured, PointKey, Runner, SideStates,
 };
 use super::stats::{correlation, spread};
 use crate::char::cell::{subckt_lines, Transistor, TRANSISTOR_MODELS};
@@ -329,16 +329,19 @@ pub fn step_index(parameter: usize, sign: f64) -> usize {
     }
 }
 
-// The nominal and stepped runs of every point, with the parameters each was stepped for.
+// The nominal and stepped runs of every point and side state, with the parameters each was
+// stepped for, and the side states of each point's delay and transition.
 pub struct Steps {
     pub stepped: Stepped,
     pub parameters: Vec<Parameter>,
-    pub timings: BTreeMap<(PointKey, usize), Timing>,
+    pub timings: BTreeMap<(PointKey, usize, usize), Timing>,
+    pub states: BTreeMap<PointKey, SideStates>,
     pub transients: usize,
 }
 
 impl Steps {
-    // Runs the nominal and both steps of each group's parameters at every key not yet run.
+    // Runs the nominal and both steps of each group's parameters at every key not yet run, in the
+    // side state of each of its tables. A state that both tables take is run once.
     pub(super) fn measure(
         &mut self,
         runner: &mut Runner,
@@ -353,26 +356,33 @@ impl Steps {
             }
             steps
         };
-        let mut wanted: Vec<PointKey> = keys.to_vec();
-        wanted.sort();
-        wanted.dedup();
-        wanted.retain(|key| {
-            steps_of(key)
-                .iter()
-                .any(|step| !self.timings.contains_key(&(*key, *step)))
-        });
+        let mut keys: Vec<PointKey> = keys.to_vec();
+        keys.sort();
+        keys.dedup();
+        let sides = runner.states(&keys)?;
+        let mut wanted = Vec::new();
+        for (key, sides) in keys.iter().zip(sides) {
+            self.states.insert(*key, sides);
+            for state in sides.distinct() {
+                if steps_of(key)
+                    .iter()
+                    .any(|step| !self.timings.contains_key(&(*key, state, *step)))
+                {
+                    wanted.push((*key, state));
+                }
+            }
+        }
         if wanted.is_empty() {
             return Ok(());
         }
-        let states = runner.states(&wanted)?;
         let mut decks = Vec::with_capacity(wanted.len());
         let mut owners = Vec::with_capacity(wanted.len());
-        for (key, state) in wanted.iter().zip(states) {
-            let point = runner.sample_point(key, state)?;
+        for (key, state) in &wanted {
+            let point = runner.sample_point(key, runner.state(key, *state))?;
             let mut deck = Vec::new();
             let mut owned = Vec::new();
             for step in steps_of(key) {
-                if self.timings.contains_key(&(*key, step)) {
+                if self.timings.contains_key(&(*key, *state, step)) {
                     continue;
                 }
                 let mut stepped = point.clone();
@@ -396,22 +406,36 @@ impl Steps {
                 shifts: &self.stepped.shifts,
             },
         )?;
-        for ((key, owned), found) in wanted.iter().zip(owners).zip(timings) {
+        for (((key, state), owned), found) in wanted.iter().zip(owners).zip(timings) {
             self.transients += owned.len();
             for (step, timing) in owned.into_iter().zip(found) {
-                self.timings.insert((*key, step), timing);
+                self.timings.insert((*key, *state, step), timing);
             }
         }
         Ok(())
     }
 
+    // a step's delay from the delay state's run and its transition from the transition state's
     fn timing(&self, key: &PointKey, step: usize) -> Result<Timing, String> {
-        self.timings.get(&(*key, step)).copied().ok_or_else(|| {
-            format!(
-                "no run of step {step} at {:e} s and {:e} F",
-                key.slew(),
-                key.load()
-            )
+        let sides = self
+            .states
+            .get(key)
+            .ok_or_else(|| format!("no side state at {:e} s and {:e} F", key.slew(), key.load()))?;
+        let run = |state: usize| {
+            self.timings
+                .get(&(*key, state, step))
+                .copied()
+                .ok_or_else(|| {
+                    format!(
+                        "no run of step {step} in side state {state} at {:e} s and {:e} F",
+                        key.slew(),
+                        key.load()
+                    )
+                })
+        };
+        Ok(Timing {
+            delay: run(sides.delay)?.delay,
+            transition: run(sides.transition)?.transition,
         })
     }
 
@@ -603,6 +627,7 @@ impl Model {
                 stepped,
                 parameters,
                 timings: BTreeMap::new(),
+                states: BTreeMap::new(),
                 transients: 0,
             },
             transistors,
@@ -832,7 +857,7 @@ impl Model {
                 )
             };
             text.push_str(&format!(
-                "{}: screening at the corners and middle of the {}x{} grid keeps {} of {} parameters, {} transients a point{}\n  kept      {}\n  left out  {}\n",
+                "{}: screening at the corners and middle of the {}x{} grid keeps {} of {} parameters, {} transients a point in each side state measured{}\n  kept      {}\n  left out  {}\n",
                 group_label(group),
                 group.index_1.len(),
                 group.index_2.len(),
@@ -840,7 +865,7 @@ impl Model {
                 self.steps.parameters.len(),
                 1 + 2 * screening.kept.len(),
                 if states > 1 {
-                    format!(" and {states} nominal runs of the side states")
+                    format!(", and {states} nominal runs of the side states")
                 } else {
                     String::new()
                 },

@@ -91,13 +91,13 @@ pub fn correlation(first: &[f64], second: &[f64]) -> Result<f64, String> {
     Ok(covariance / (variance_first * variance_second).sqrt())
 }
 
-// position of the side state that is slowest at nominal, the first of equal ones
+// position of the side state with the largest nominal value, the first of equal ones
 pub fn slowest(nominal: &[f64]) -> Result<usize, String> {
     if nominal.is_empty() {
         return Err("no side state to pick from".to_string());
     }
     if let Some(bad) = nominal.iter().find(|value| !value.is_finite()) {
-        return Err(format!("nominal delay {bad} is not a number"));
+        return Err(format!("nominal value {bad} is not a number"));
     }
     let mut best = 0;
     for (position, value) in nominal.iter().enumerate() {
