@@ -21,7 +21,7 @@ Each sigma read is compared with the standard deviation of ngspice's own draws o
 
 ### Steps
 
-A step deck holds a copy of the cell's subckt, rendered at run time from the kit netlist, in which every transistor's gate is driven through a source `vshift_xNAME` of value `{shift_xNAME}`. The nmos source lowers the gate and the pmos source raises it, so a positive shift raises the threshold of either type as a positive `delvto` does. Each point of the deck sets every shift through `alterparam`, calls `reset`, and then sets one instance parameter with `alter @n.xdut.xNAME.nsg13_lv_nmos[l] = VALUE` (or `w`, `factuo`, and `nsg13_lv_pmos` alike). The `alter` must follow every `reset`, because `reset` builds the instances afresh from the netlist and drops it. A deck runs at the corner's nominal section, one deck for each point, holding the nominal run and the plus and minus step of every parameter kept. A point takes the side state that is slowest at nominal, as in the Monte Carlo method.
+A step deck holds a copy of the cell's subckt, rendered at run time from the kit netlist, in which every transistor's gate is driven through a source `vshift_xNAME` of value `{shift_xNAME}`. The nmos source lowers the gate and the pmos source raises it, so a positive shift raises the threshold of either type as a positive `delvto` does. Each point of the deck sets every shift through `alterparam`, calls `reset`, and then sets one instance parameter with `alter @n.xdut.xNAME.nsg13_lv_nmos[l] = VALUE` (or `w`, `factuo`, and `nsg13_lv_pmos` alike). The `alter` must follow every `reset`, because `reset` builds the instances afresh from the netlist and drops it. A deck runs at the corner's nominal section, one deck for each point, holding the nominal run and the plus and minus step of every parameter kept. A point is run in the side state of each of its tables, as in the Monte Carlo method (see Side states).
 
 | test | what it shows |
 |---|---|
@@ -30,7 +30,7 @@ A step deck holds a copy of the cell's subckt, rendered at run time from the kit
 
 ### Screening
 
-Every parameter is stepped at the four corners and the middle point of each group's nominal grid, both output edges. A parameter's variance of an entry (delay or transition of one edge at one point) is the mean square of its two steps' changes. A parameter is left out of the group where its share of every entry's variance is below 0.2%, as long as the shares left out add up to at most 1% of every entry's variance. Parameters are taken for leaving out from the smallest largest share upwards. The report lists the parameters kept and left out, each with its largest share, and the transients a point that result, 1 + 2K for K kept, with one nominal run of each side state where the group has more than one.
+Every parameter is stepped at the four corners and the middle point of each group's nominal grid, both output edges. A parameter's variance of an entry (delay or transition of one edge at one point) is the mean square of its two steps' changes. A parameter is left out of the group where its share of every entry's variance is below 0.2%, as long as the shares left out add up to at most 1% of every entry's variance. Parameters are taken for leaving out from the smallest largest share upwards. The report lists the parameters kept and left out, each with its largest share, and the transients a point that result, 1 + 2K for K kept in each side state measured, with one nominal run of each side state where the group has more than one.
 
 ### Linear model
 
@@ -77,8 +77,8 @@ The sensitivity method's draws for the table come from the operating points, and
 | file | contents |
 |---|---|
 | `OUT` | the library as read, with `ocv_sigma` tables in every group that passed |
-| `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every written group and edge, the group (cell, pin, related_pin, timing_type, when), the point in ns and pF, the sigma of delay and of transition in ps and their correlation, from the linear samples or the Monte Carlo samples |
-| `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, the decks run and read from the cache, the ngspice CPU time a deck run and the largest resident size of one run; for the sensitivity method each parameter's sigma, form, source and draws, and each group's screening, sigma grid and centres, and the transients of each stage; for each group its worst gate entry and verdict, then every gate entry with the table value, the direct value, the error, its parts, the standard error and the closed form |
+| `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every written group and edge, the group (cell, pin, related_pin, timing_type, when), the point in ns and pF, the sigma of delay and of transition in ps and their correlation (see Side states), from the linear samples or the Monte Carlo samples |
+| `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, the decks run and read from the cache, the ngspice CPU time a deck run and the largest resident size of one run; for the sensitivity method each parameter's sigma, form, source and draws, and each group's screening, sigma grid and centres, and the transients of each stage; for each group the number of points simulated and of those at which its delay and transition side states differ, its worst gate entry and verdict, then every gate entry with the table value, the direct value, the error, its parts, the standard error and the closed form |
 | `OUT` with `.gate.png` in place of `.lib` | the histogram of the gate errors |
 | `OUT` with `.draws.csv` in place of `.lib` | for every sample of the gate's direct runs, each transistor's drawn `delvto` in V, `factuo`, `l` and `w` in m |
 
@@ -103,7 +103,7 @@ A timing group of another type than combinational, three_state_enable or three_s
 | standard error of sigma | sigma over the square root of 2 (N - 1), as for a Gaussian |
 | standard error of early and late | the standard deviation of the squared terms over the square root of N, divided by twice the semi-deviation |
 
-The factor of two makes early and late equal to sigma for a Gaussian, and early squared plus late squared is always twice sigma squared. A set with a long upper tail has late above early. Where a timing group has no `when`, each sigma point takes the side state that is slowest at nominal.
+The factor of two makes early and late equal to sigma for a Gaussian, and early squared plus late squared is always twice sigma squared. A set with a long upper tail has late above early.
 
 ## In CI
 
@@ -127,6 +127,16 @@ A Monte Carlo sample is one deck from `decks/sample.sp`, holding one instance of
 `sigma_mc::seeds_fix_the_draws` runs 12 samples of sg13g2_buf_8 A to X rising at two points three times in separate build folders. Two runs with seed 1 give identical delays, seed 1001 gives other delays, and the mean lies within 5% of the nominal table (89.62 ps against 89.84 ps at 0.0966 ns and 24.3 fF, as printed by `cargo test --release --test sigma_mc -- --nocapture` on commit a0cd45d).
 
 The gate's direct runs also print each transistor's drawn parameters. The cell's transistors are the `X` instances of its subckt in the kit netlist that call `sg13_lv_nmos` or `sg13_lv_pmos`, and the kit's model subckt holds the device as `nsg13_lv_nmos` or `nsg13_lv_pmos`, so the deck ends with `let draw_xn0_delvto = @n.xdut.xn0.nsg13_lv_nmos[delvto]` and `print draw_xn0_delvto` for each transistor and parameter. A sample that does not print every value fails the run. `sigma_mc::direct_runs_print_the_drawn_parameters` reads the four transistors of sg13g2_buf_8 for three samples, finds identical draws for one seed and other draws for another, and each drawn width within 1% of the netlist's.
+
+## Side states
+
+A timing group without `when` covers several side states of its input, and `kelt char` writes each of its four nominal tables with the largest value over those states at every point, each table on its own. Each sigma table takes the state of its own nominal table at that point. The delay sigma (`ocv_sigma_cell_rise` and `ocv_sigma_cell_fall`) comes from the state of the largest nominal delay, and the transition sigma (`ocv_sigma_rise_transition` and `ocv_sigma_fall_transition`) from the state of the largest nominal transition. Both are chosen from one nominal run of every state at each point that either method simulates, and of equal values the first state wins. Where the two states agree, one set of runs serves both tables. Where they differ, the point is simulated in both, as Monte Carlo samples or as parameter steps, and the gate compares each entry with the direct run in the state of its own table. The report gives for each group the points simulated and the number of them at which the two states differ.
+
+The correlation column of `.local.csv` pairs the delay state's delays with the transition state's transitions over the same seeds, or over the same linear samples for the sensitivity method. A seed draws the same devices in every state, so this is the correlation of the two values that the tables hold, which path sigma combines. `kelt playback` replays it in the same pair of states.
+
+sg13g2_mux2_2 A0 falling at 0.0186 ns and 0.001 pF is such a point. Its delay is 116.964 ps with A1 high and 108.305 ps with A1 low, and its transition 25.929 ps with A1 high and 29.963 ps with A1 low. `sigma_cli::each_sigma_table_takes_its_own_side_state` runs `kelt sigma --method mc --samples 50 --seed 1 --related-pin A0` on the sg13g2_mux2_2 subset of the committed library, with the group's tables cut to their first two slews and loads, and compares the written tables at that point with direct runs of the same seeds in each state through `kelt::sigma::mc::run_samples`. The late fall transition sigma is written as 0.5945 ps, the value of the A1 low run, where the A1 high run gives 0.3906 ps. The fall delay sigma equals the A1 high run's, and the stored correlation that of the A1 high delays with the A1 low transitions. The tables are cut because a run over the whole group with 50 samples took 11 min 34 s on three workers and left the group out, its rise delay early entry at 1.8852 ns and 0.0048 pF missing the gate by 2.86 ps, 2.84 ps of it sampling. The test took 146 s on two workers. `kelt sigma --method sensitivity` on the same cut library, with 50 samples from seed 1 (not a test), passed the gate with linearisation parts of at most 0.011 ps in the fall transition entries, so the linear model and the direct runs took the same state.
+
+The committed chain sample `samples/kelt_mos_tt_chain_lvf.lib` was written before this rule, with both tables of every point in the state of the largest delay, and has not been rebuilt.
 
 ## Three-state outputs
 
@@ -158,7 +168,7 @@ The disable group's load axis kept its two points, and its slew axis reached 8 p
 | `-o, --output FILE` | report | `LIB` with `.playback.txt` in place of `.lib` |
 | `--build DIR`, `--jobs N` | as for `kelt sigma` | `build`, cores |
 
-The command simulates the point with 200 samples from seed S, taking the side state that is slowest at nominal as `kelt sigma` does, and compares the sample correlation of delay and transition with the stored one. Seeds that overlap the table's are refused, because a run with the table's own seeds would reproduce it exactly. Fisher's z of a correlation from n samples has a standard error of 1 over the square root of n - 3 whatever the correlation, so the two z values must lie within 3 standard errors of their difference, 0.302 for 200 samples each. The report also prints both runs' sigma of delay and of transition, unjudged. The command exits with 0 on a pass, 1 on a miss or an error, and 2 on a command-line error. A `.local.csv` with a wrong header, a row whose field count, number, edge or correlation is wrong, or no rows is refused with the file and line. A library without the opening comment of `kelt sigma`, a missing `.local.csv` and a point that it does not hold are refused before any run (`sigma_cli::playback_refusals`).
+The command simulates the point with 200 samples from seed S in the side states that `kelt sigma` takes for the delay and the transition tables, and compares the sample correlation of the delay state's delays and the transition state's transitions with the stored one. Seeds that overlap the table's are refused, because a run with the table's own seeds would reproduce it exactly. Fisher's z of a correlation from n samples has a standard error of 1 over the square root of n - 3 whatever the correlation, so the two z values must lie within 3 standard errors of their difference, 0.302 for 200 samples each. The report also prints both runs' sigma of delay and of transition, unjudged. The command exits with 0 on a pass, 1 on a miss or an error, and 2 on a command-line error. A `.local.csv` with a wrong header, a row whose field count, number, edge or correlation is wrong, or no rows is refused with the file and line. A library without the opening comment of `kelt sigma`, a missing `.local.csv` and a point that it does not hold are refused before any run (`sigma_cli::playback_refusals`).
 
 ## LVF output
 
