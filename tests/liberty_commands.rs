@@ -984,12 +984,14 @@ fn merge_grows_the_sample_by_a_char_run_of_a_smaller_load_span() {
             && said.contains(" and the second is written as delay_template_"),
         "no template was renamed:\n{said}"
     );
+    // both inputs carry the one driver waveform, which the merge writes once
     let (a, b, merged) = (counts(&first), counts(&second), counts(&out));
-    for item in 0..4 {
+    for item in 0..3 {
         assert_eq!(merged[item], a[item] + b[item], "{said}");
     }
-    assert_eq!(tables_kept(&first, &out), a[3]);
-    assert_eq!(tables_kept(&second, &out), b[3]);
+    assert_eq!(merged[3], a[3] + b[3] - 1, "{said}");
+    assert_eq!(tables_kept(&first, &out), a[3] - 1);
+    assert_eq!(tables_kept(&second, &out), b[3] - 1);
     read_by_tools(&out, &folder);
 }
 

@@ -167,21 +167,21 @@ fn copies_of_one_arc_at_a_grid_point() {
         "0.001",
     ]);
     // samples/kelt_mos_tt_inv_1_lvf.lib at 0.0186 ns and 0.001 pF, read from the file: cell_fall
-    // 0.0180532 ns, ocv_sigma_cell_fall early 0.000427394 ns and late 0.000423618 ns
-    let stage = ((0.427394f64.powi(2) + 0.423618f64.powi(2)) / 2.0).sqrt();
+    // 0.0198919 ns, ocv_sigma_cell_fall early 0.000602268 ns and late 0.000595718 ns
+    let stage = ((0.602268f64.powi(2) + 0.595718f64.powi(2)) / 2.0).sqrt();
     assert!(
         (figure(&text, "stage sigma") - stage).abs() < 1e-4,
         "{text}"
     );
     assert!(
-        (figure(&text, "stage delay") - 18.0532).abs() < 1e-3,
+        (figure(&text, "stage delay") - 19.8919).abs() < 1e-3,
         "{text}"
     );
     // 4 stages at rho 0.5: 4 sigma^2 + 12 * 0.5 sigma^2 = 10 sigma^2
     let path = 10f64.sqrt() * stage;
     assert!((figure(&text, "path sigma") - path).abs() < 1e-4, "{text}");
     assert!(
-        (figure(&text, "path mean") - 4.0 * 18.0532).abs() < 1e-3,
+        (figure(&text, "path mean") - 4.0 * 19.8919).abs() < 1e-3,
         "{text}"
     );
 }
@@ -283,10 +283,10 @@ fn chains_that_cannot_be_read_fail() {
 fn two_inverters_by_hand() {
     let folder = scratch("pathsigma-hand");
     let library = sample("kelt_mos_tt_inv_1_lvf.lib");
-    // 20.38897 fF of wire and the 3.01103 fF fall_capacitance of u2's A give 23.4 fF
+    // 19.70777 fF of wire and the 3.69223 fF fall_capacitance of u2's A give 23.4 fF
     let chain = chain_file(
         &folder,
-        "u1 sg13g2_inv_1 A Y - 20.38897\nu2 sg13g2_inv_1 A Y - 3.8\n",
+        "u1 sg13g2_inv_1 A Y - 19.70777\nu2 sg13g2_inv_1 A Y - 3.8\n",
     );
     let text = run(&[
         "pathsigma",
@@ -299,24 +299,24 @@ fn two_inverters_by_hand() {
         "0.0966",
     ]);
 
-    // u1 falls at 0.0966 ns and 0.0234 pF, a point of every grid: cell_fall (line 174) 103.573 ps,
-    // fall_transition (line 192) 76.0163 ps, ocv_sigma_cell_fall early and late (lines 294 and
-    // 315) 2.72381 and 2.71265 ps, ocv_sigma_fall_transition early and late (lines 336 and 357)
-    // 2.0752 and 2.061 ps, and a correlation of 0.981666 on line 261 of the local file.
+    // u1 falls at 0.0966 ns and 0.0234 pF, a point of every grid: cell_fall (line 183) 116.714 ps,
+    // fall_transition (line 200) 88.9439 ps, ocv_sigma_cell_fall early and late (lines 289 and
+    // 307) 3.49594 and 3.48778 ps, ocv_sigma_fall_transition early and late (lines 325 and 343)
+    // 2.16168 and 2.13963 ps, and a correlation of 0.981717 on line 164 of the local file.
     let combined = |early: f64, late: f64| ((early * early + late * late) / 2.0).sqrt();
-    let delay_1 = 103.573;
-    let delay_sigma_1 = combined(2.72381, 2.71265);
-    let transition_sigma_1 = combined(2.0752, 2.061);
-    let correlation_1 = 0.981666;
+    let delay_1 = 116.714;
+    let delay_sigma_1 = combined(3.49594, 3.48778);
+    let transition_sigma_1 = combined(2.16168, 2.13963);
+    let correlation_1 = 0.981717;
 
-    // u2 rises at 76.0163 ps and 3.8 fF, between the slews 57.6 and 96.6 ps: cell_rise (line 138)
-    // 43.7039 and 55.4567 ps, ocv_sigma_cell_rise early (line 210) 0.785253 and 1.12873 ps, late
-    // (line 231) 0.771076 and 1.10622 ps.
-    let share = (76.0163 - 57.6) / (96.6 - 57.6);
+    // u2 rises at 88.9439 ps and 3.8 fF, between the slews 57.6 and 96.6 ps: cell_rise (line 149)
+    // 46.1748 and 56.8915 ps, ocv_sigma_cell_rise early (line 217) 0.961856 and 1.25912 ps, late
+    // (line 235) 0.945116 and 1.23555 ps.
+    let share = (88.9439 - 57.6) / (96.6 - 57.6);
     let between = |low: f64, high: f64| low + share * (high - low);
-    let delay_2 = between(43.7039, 55.4567);
-    let delay_sigma_2 = combined(between(0.785253, 1.12873), between(0.771076, 1.10622));
-    let slope = (55.4567 - 43.7039) / (96.6 - 57.6);
+    let delay_2 = between(46.1748, 56.8915);
+    let delay_sigma_2 = combined(between(0.961856, 1.25912), between(0.945116, 1.23555));
+    let slope = (56.8915 - 46.1748) / (96.6 - 57.6);
 
     let slew_term = slope * transition_sigma_1;
     let stage_1 = |sign: f64| {

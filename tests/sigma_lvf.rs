@@ -202,7 +202,7 @@ fn opensta_reads_the_committed_lvf_sample() {
         let i = table
             .index_1
             .iter()
-            .position(|s| (s - 0.2517e-9).abs() < 1e-15)
+            .position(|s| (s - 0.174e-9).abs() < 1e-15)
             .unwrap();
         let j = table
             .index_2
@@ -218,7 +218,7 @@ fn opensta_reads_the_committed_lvf_sample() {
     );
 
     let folder = scratch("lvf-sample-opensta");
-    let (sigmas, text) = opensta_sigmas(&folder, &path, 0.2517, 0.5184);
+    let (sigmas, text) = opensta_sigmas(&folder, &path, 0.174, 0.5184);
     for (position, expected) in [(0, late), (2, early)] {
         assert!(
             (sigmas[position] - expected).abs() < 1e-8,

@@ -132,7 +132,8 @@ fn one_run_uses_one_thread() {
     );
     let outcome = outcomes.into_iter().next().unwrap().unwrap();
     assert!(!outcome.cached);
-    let spiceinit = fs::read_to_string(build.join("run/w0/.spiceinit")).unwrap();
+    let folder = format!("run/{}-w0/.spiceinit", std::process::id());
+    let spiceinit = fs::read_to_string(build.join(folder)).unwrap();
     assert_eq!(spiceinit.lines().last(), Some("set num_threads=1"));
 
     eprintln!(

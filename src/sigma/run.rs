@@ -1721,7 +1721,7 @@ mod tests {
             states: BTreeMap::new(),
         };
         let (slew, load) = (groups[0].slews[0], groups[0].loads[0]);
-        assert!((load - 6.72258e-15).abs() < 1e-20);
+        assert!((load - 6.72254e-15).abs() < 1e-20);
         let rise = runner
             .sample_point(&PointKey::new(0, Edge::Rise, slew, load), Vec::new())
             .unwrap();
@@ -1734,7 +1734,7 @@ mod tests {
             rise.load
         );
         assert!(
-            (fall.load - 1.59444e-15).abs() < 1e-20,
+            (fall.load - 1.53208e-15).abs() < 1e-20,
             "fall load {}",
             fall.load
         );

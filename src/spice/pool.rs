@@ -159,7 +159,7 @@ pub fn run_all(
             let done = &done;
             scope.spawn(move || {
                 // Another kelt run on the same build folder has workers of the same numbers, so
-                // each folder carries the process id and goes once its worker is done.
+                // each folder carries the process id.
                 let folder = simulator
                     .run_dir
                     .join(format!("{}-w{worker}", std::process::id()));
@@ -184,7 +184,6 @@ pub fn run_all(
                         Progress::Silent => {}
                     }
                 }
-                let _ = fs::remove_dir_all(&folder);
             });
         }
     });

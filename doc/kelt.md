@@ -124,7 +124,7 @@ A cell that is left out must stand on `signoff/pending` as `kelt:liberty:CELL/CO
 
 ### Runner and cache
 
-A job is one deck in a run folder of its own worker. The deck templates are in `decks/`: `driver.sp` with `driver_point.sp` for the driver waveform, `arc.sp` with `arc_point.sp` for each point, `capacitance.sp`, and `truth.sp` with `truth_state.sp` for each vector. The driver deck is the only one with a straight ramp, the edge that the driver is measured under. A deck holds up to 16 points of one arc. Each point sets its side state, input edge and, for an enable, the precharge level through `alterparam`, so points of every side state and output edge of the arc share one deck and one start-up of ngspice, in which it loads the kit's models. The report gives the time of one start-up. Each point ends with `destroy all`. A disable deck holds the points of one side state and edge, because its hold source depends on the edge. The templates `disable.sp` and `disable_point.sp` time disable arcs, and `output_capacitance.sp` measures a three-state output with its driver off. ngspice runs as `ngspice -b` with the kit's `.spiceinit` copied beside the deck and `set num_threads=1` appended, because ngspice ignores `OMP_NUM_THREADS`. Progress goes to standard error as jobs done of the stage's total. On a terminal it is one line that is rewritten after every job. Otherwise a line is written each time another tenth of the stage's jobs has finished, so a CI log holds at most ten lines a stage.
+A job is one deck in a run folder of its own worker, `build/run/PID-wN`, which carries the process id so that two kelt runs on one build folder never share a worker's folder. The deck templates are in `decks/`: `driver.sp` with `driver_point.sp` for the driver waveform, `arc.sp` with `arc_point.sp` for each point, `capacitance.sp`, and `truth.sp` with `truth_state.sp` for each vector. The driver deck is the only one with a straight ramp, the edge that the driver is measured under. A deck holds up to 16 points of one arc. Each point sets its side state, input edge and, for an enable, the precharge level through `alterparam`, so points of every side state and output edge of the arc share one deck and one start-up of ngspice, in which it loads the kit's models. The report gives the time of one start-up. Each point ends with `destroy all`. A disable deck holds the points of one side state and edge, because its hold source depends on the edge. The templates `disable.sp` and `disable_point.sp` time disable arcs, and `output_capacitance.sp` measures a three-state output with its driver off. ngspice runs as `ngspice -b` with the kit's `.spiceinit` copied beside the deck and `set num_threads=1` appended, because ngspice ignores `OMP_NUM_THREADS`. Progress goes to standard error as jobs done of the stage's total. On a terminal it is one line that is rewritten after every job. Otherwise a line is written each time another tenth of the stage's jobs has finished, so a CI log holds at most ten lines a stage.
 
 ngspice once ended with exit code 1 and "no simulations run" on a deck that ran clean 549 times afterwards. A job whose ngspice run fails is therefore run once more, and its deck and log are kept under `build/failed/`. A second failure fails the job, and the report counts the reruns.
 
