@@ -136,36 +136,37 @@ signoff simulates the index of Z's tables as an external capacitor. Of its 18 ar
 
 ## Second simulations
 
-The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compare the committed sample with decks written apart from kelt's templates. They were run with `cargo test --release --test char_second_simulation --test three_state -- --nocapture` on commit 5931403, whose sample is that of commit 754edc5.
+The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compare the committed sample with decks written apart from kelt's templates. Each input edge of those decks is the library's driver waveform, scaled by the test itself from the table it reads. They were run with `cargo test --release --test char_second_simulation --test three_state -- --nocapture` on commit 79389d9, whose sample is the one that the driver waveform section names.
 
 | figure | library | second simulation | method | allowed |
 |---|---|---|---|---|
-| nand3b_1 B cell_rise at 0.3294 ns and 0.039 pF | 270.017 ps | 270.020 ps | fixed 0.1 ps step, trig and targ | 1% or 0.5 ps |
-| nand3b_1 B cell_fall at the same point | 389.985 ps | 389.984 ps | the same | 1% or 0.5 ps |
-| a221oi_1 A1 cell_rise at 0.3294 ns and 0.0648 pF | 762.257 ps | 762.209 ps | the slowest of the three side states (B1 high), each in an instance of its own, fixed 0.1 ps step | 1% or 0.5 ps |
-| a221oi_1 A1 cell_fall at the same point | 444.816 ps | 444.831 ps | the same (B1 and B2 low) | 1% or 0.5 ps |
-| buf_8 A rise_capacitance | 9.664 fF | 9.691 fF | a step through 20 kohm, charge over swing | ratio 0.8 to 1.25 |
-| buf_8 A fall_capacitance | 9.635 fF | 9.689 fF | the same | ratio 0.8 to 1.25 |
-| ebufn_2 disable cell_rise (0 to Z) at 0.0966 ns | 64.314 ps | 64.465 ps | Z pulled through 10 ohm to the hold level | 5% or 1 ps |
-| ebufn_2 disable cell_fall (1 to Z) at 0.0966 ns | 21.585 ps | 21.784 ps | the same | 5% or 1 ps |
-| ebufn_2 enable cell_rise at 0.0186 ns, 1 fF external | 30.844 ps | 30.843 ps | Z precharged through a switch opened at 10 ps | 1% or 0.5 ps |
-| ebufn_2 enable cell_rise at 1.263 ns | 1.510 ps | 1.504 ps | the same | 1% or 0.5 ps |
-| ebufn_2 enable cell_fall at 0.0186 ns | 48.245 ps | 48.244 ps | the same | 1% or 0.5 ps |
-| ebufn_2 enable cell_fall at 1.263 ns | 180.894 ps | 180.912 ps | the same | 1% or 0.5 ps |
+| nand3b_1 B cell_rise at 0.3294 ns and 0.039 pF | 293.327 ps | 293.334 ps | fixed 0.1 ps step, trig and targ | 1% or 0.5 ps |
+| nand3b_1 B cell_fall at the same point | 414.819 ps | 414.830 ps | the same | 1% or 0.5 ps |
+| the same two driven by a straight ramp of the same slew | | 270.019 and 389.983 ps | the same | must miss by more than twice the allowance |
+| a221oi_1 A1 cell_rise at 0.3294 ns and 0.0648 pF | 779.802 ps | 779.801 ps | the slowest of the three side states (B1 high), each in an instance of its own, fixed 0.1 ps step | 1% or 0.5 ps |
+| a221oi_1 A1 cell_fall at the same point | 489.457 ps | 489.478 ps | the same (B1 and B2 low) | 1% or 0.5 ps |
+| buf_8 A rise_capacitance | 9.687 fF | 9.691 fF | a step through 20 kohm, charge over swing | ratio 0.8 to 1.25 |
+| buf_8 A fall_capacitance | 9.687 fF | 9.689 fF | the same | ratio 0.8 to 1.25 |
+| ebufn_2 disable cell_rise (0 to Z) at 0.0966 ns | 65.123 ps | 65.343 ps | Z pulled through 10 ohm to the hold level | 5% or 1 ps |
+| ebufn_2 disable cell_fall (1 to Z) at 0.0966 ns | 20.751 ps | 20.940 ps | the same | 5% or 1 ps |
+| ebufn_2 enable cell_rise at 0.0186 ns, 1 fF external | 32.685 ps | 32.684 ps | Z precharged through a switch opened at 10 ps | 1% or 0.5 ps |
+| ebufn_2 enable cell_rise at 1.263 ns | 18.526 ps | 18.520 ps | the same | 1% or 0.5 ps |
+| ebufn_2 enable cell_fall at 0.0186 ns | 51.332 ps | 51.349 ps | the same | 1% or 0.5 ps |
+| ebufn_2 enable cell_fall at 1.263 ns | 178.365 ps | 178.384 ps | the same | 1% or 0.5 ps |
 | ebufn_2 Z rise_capacitance, TE_B high | 5.723 fF | 5.723 fF | a step through 20 kohm, larger of A low and high | ratio 0.8 to 1.25 |
-| ebufn_2 Z fall_capacitance, TE_B high | 5.128 fF | 5.255 fF | the same | ratio 0.8 to 1.25 |
-| ebufn_2 A cell_rise at 0.25 ns and 0.05 pF of net | 261.764 ps | 263.259 ps | external load 0.05 pF less Z's capacitance | 5% or 2 ps |
-| ebufn_2 A cell_fall at the same point | 231.477 ps | 233.317 ps | the same | 5% or 2 ps |
-| ebufn_2 A rise_transition | 192.118 ps | 192.030 ps | the same | 5% or 2 ps |
-| ebufn_2 A fall_transition | 134.118 ps | 133.997 ps | the same | 5% or 2 ps |
-| ebufn_2 enable cell_rise at the same point | 230.330 ps | 230.917 ps | the same | 5% or 2 ps |
-| ebufn_2 enable cell_fall | 204.024 ps | 205.383 ps | the same | 5% or 2 ps |
-| ebufn_2 enable rise_transition | 201.311 ps | 199.605 ps | the same | 5% or 2 ps |
-| ebufn_2 enable fall_transition | 133.677 ps | 133.685 ps | the same | 5% or 2 ps |
+| ebufn_2 Z fall_capacitance, TE_B high | 5.190 fF | 5.255 fF | the same | ratio 0.8 to 1.25 |
+| ebufn_2 A cell_rise at 0.25 ns and 0.05 pF of net | 263.918 ps | 265.306 ps | external load 0.05 pF less Z's capacitance | 5% or 2 ps |
+| ebufn_2 A cell_fall at the same point | 233.932 ps | 235.469 ps | the same | 5% or 2 ps |
+| ebufn_2 A rise_transition | 192.544 ps | 192.496 ps | the same | 5% or 2 ps |
+| ebufn_2 A fall_transition | 134.684 ps | 134.597 ps | the same | 5% or 2 ps |
+| ebufn_2 enable cell_rise at the same point | 240.801 ps | 242.360 ps | the same | 5% or 2 ps |
+| ebufn_2 enable cell_fall | 204.035 ps | 205.203 ps | the same | 5% or 2 ps |
+| ebufn_2 enable rise_transition | 214.938 ps | 214.502 ps | the same | 5% or 2 ps |
+| ebufn_2 enable fall_transition | 133.550 ps | 133.531 ps | the same | 5% or 2 ps |
 
-cell_fall of nand3b_1 B is 44% above cell_rise at its point, and 0 to Z of the disable arc is three times 1 to Z, so swapped edges or swapped disable tables fail these tests. The a221oi_1 A1 point lies off the state grid in both axes, and its slowest rise is 17.25 ps above the next side state's, so a table that lost its slowest side state there fails. Through a 100 ohm pull the disable deck gives 65.680 ps and 23.661 ps. The 1-to-Z point then lies 2.08 ps from the table where 1.18 ps is allowed, because Z's own capacitance and the charge that TE_B's ramp feeds into it act through the resistor. That case stays in the tests as an ignored test and on `signoff/pending` as `project:disable-pull-100-ohm`.
+cell_fall of nand3b_1 B is 41% above cell_rise at its point, and 0 to Z of the disable arc is three times 1 to Z, so swapped edges or swapped disable tables fail these tests. The straight ramp of the same slew gives a delay 23.3 ps (rise) and 24.8 ps (fall) shorter, so a table built from ramps fails them as well. The a221oi_1 A1 point lies off the state grid in both axes, and its slowest rise is 17.25 ps above the next side state's, so a table that lost its slowest side state there fails. Through a 100 ohm pull the disable deck gives 67.032 ps and 22.783 ps. The 1-to-Z point then lies 2.03 ps from the table where 1.14 ps is allowed, because Z's own capacitance and the charge that TE_B's edge feeds into it act through the resistor. That case stays in the tests as an ignored test and on `signoff/pending` as `project:disable-pull-100-ohm`.
 
-`three_state::opensta_adds_z_capacitance_to_the_load` runs `report_dcalc` of OpenSTA 3.1 on the sample with ebufn_2 driving 2.45 fF at an input slew of 0.1 ns. OpenSTA looks up 8.1730 fF for the rise tables and 7.5780 fF for the fall tables, against 8.1726 fF and 7.5781 fF from the external load plus Z's capacitance. Its delays equal the tables at those loads within 0.01 ps.
+`three_state::opensta_adds_z_capacitance_to_the_load` runs `report_dcalc` of OpenSTA 3.1 on the sample with ebufn_2 driving 2.45 fF at an input slew of 0.1 ns. OpenSTA looks up 8.1730 fF for the rise tables and 7.6400 fF for the fall tables, against 8.1725 fF and 7.6405 fF from the external load plus Z's capacitance. Its delays equal the tables at those loads within 0.01 ps.
 
 ## Sigma
 
