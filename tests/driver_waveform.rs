@@ -51,3 +51,33 @@ fn every_committed_library_carries_the_same_waveform() {
         );
     }
 }
+
+// The char report of the committed sample gives 22.203 fF as the load at which the rising
+// output of sg13g2_inv_1 has a slew of 0.0966 ns. A deck written apart from kelt's template
+// drives it there, and each part of its edge over the 20% to 80% time must match the table's
+// within 1%. The falling output's tail, 80% to 90% in 0.283 of the slew against 0.339, fails.
+#[test]
+fn a_second_deck_of_the_driver_gives_the_table_shape() {
+    let waveform = waveform_of("kelt_mos_tt.lib");
+    let values = common::ngspice_with("inv1_driver_edge.sp", &[("load", "22.203f".to_string())]);
+    let slew = values["t80"] - values["t20"];
+    assert!(
+        (slew / waveform.slew - 1.0).abs() < 0.005,
+        "the deck's slew is {slew:e} s against {:e} s",
+        waveform.slew
+    );
+    let table_slew = waveform.time_at(0.8) - waveform.time_at(0.2);
+    for (from, to, name_from, name_to) in [
+        (0.2, 0.5, "t20", "t50"),
+        (0.8, 0.9, "t80", "t90"),
+        (0.9, 0.98, "t90", "t98"),
+    ] {
+        let table = (waveform.time_at(to) - waveform.time_at(from)) / table_slew;
+        let deck = (values[name_to] - values[name_from]) / slew;
+        eprintln!("{from} to {to} of the swing over the slew: table {table:.4}, deck {deck:.4}");
+        assert!(
+            (table - deck).abs() < 0.01,
+            "{from} to {to}: table {table}, deck {deck}"
+        );
+    }
+}
