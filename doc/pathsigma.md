@@ -72,7 +72,7 @@ A chain is refused with its file and line where `kelt paths` refuses it, and whe
 
 ## The gate in CI
 
-`make pathsigma-gate` runs the gate on every landing, on the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib` and the chain `tests/cases/paths/five.chain`, with a rising input of 0.1 ns, 400 samples from seed 1 and a 2 ps step. The chain is the one of the plan's design review: sg13g2_buf_8 A, sg13g2_nand3b_1 B, sg13g2_a221oi_1 A1, sg13g2_mux2_2 A0 and sg13g2_xnor2_1 A with B high, with 2 to 4 fF of wire on each net. sg13g2_a221oi_1 has B1 high, the slowest of its three side states for a rising output where doc/report.md compares them under Second simulations, and sg13g2_mux2_2 has A1 low, which gave the longer path for a rising input in `kelt paths` (doc/report.md, Path sigma). `make pathsigma` runs both input edges with the step test at 1 ps outside CI and copies the reports to `samples/`.
+`make pathsigma-gate` runs the gate on every landing, on the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib` and the chain `tests/cases/paths/five.chain`, with a rising input of 0.1 ns, 400 samples from seed 1 and a 2 ps step. The chain is the one of the plan's design review: sg13g2_buf_8 A, sg13g2_nand3b_1 B, sg13g2_a221oi_1 A1, sg13g2_mux2_2 A0 and sg13g2_xnor2_1 A with B high, with 2 to 4 fF of wire on each net. sg13g2_a221oi_1 has B1 high, the slowest of its three side states for a rising output where doc/report.md compares them under Second simulations, and sg13g2_mux2_2 has A1 low, which gave the longer path for a rising input in `kelt paths` (doc/report.md, Path sigma). `make pathsigma` runs both input edges on seeds 1 to 400 and on seeds 1001 to 1400 with the step test at 1 ps outside CI and copies the four reports to `samples/`. A miss of the second seed set stands on `signoff/pending` by name with its error.
 
 The LVF sample is made by `make chain-sigma`, the sensitivity method at 200 samples from seed 1 on the chain's groups, which `kelt sigma --related-pin CELL/PIN` selects. sg13g2_xnor2_1 from A has two groups, for B high and for B low, so the sample holds six. The figures of its runs are in doc/report.md under Path sigma.
 

@@ -124,7 +124,7 @@ The factor of two makes early and late equal to sigma for a Gaussian, and early 
 
 A Monte Carlo sample is one deck from `decks/sample.sp`, holding one instance of the cell with the corner's `_mismatch` model section and `.option seed=S+k` for sample k. Every input is driven by a PWL source from the library's driver waveform (kelt manual, Driver waveform), whose start and end levels are parameters, so the points of every arc, side state and edge follow one another through `alterparam` and `reset` (`decks/sample_point.sp`). ngspice draws each transistor's mismatch once a run, and `reset` keeps the draw, so every point of a deck sees the same sample. A point's maximum step and stop time come from the nominal tables as in `kelt char`. A sample whose measurement fails fails the run, and the sample count is never reduced. `sigma_mc::a_point_alone_sees_the_same_draws` shows that a point simulated alone with seed 7 gets the same 12 delays as in a deck that holds another point before it, so midpoints and gate points can share the seeds of the grid.
 
-`sigma_mc::seeds_fix_the_draws` runs 12 samples of sg13g2_buf_8 A to X rising at two points three times in separate build folders. Two runs with seed 1 give identical delays, seed 1001 gives other delays, and the mean lies within 5% of the nominal table (89.62 ps against 89.84 ps at 0.0966 ns and 24.3 fF, as printed by `cargo test --release --test sigma_mc -- --nocapture` on commit a0cd45d).
+`sigma_mc::seeds_fix_the_draws` runs 12 samples of sg13g2_buf_8 A to X rising at two points three times in separate build folders. Two runs with seed 1 give identical delays, seed 1001 gives other delays, and the mean lies within 5% of the nominal table (94.93 ps against 95.16 ps at 0.0966 ns and 24.3 fF, as printed by `cargo test --release --test sigma_mc -- --nocapture` on commit 79389d9).
 
 The gate's direct runs also print each transistor's drawn parameters. The cell's transistors are the `X` instances of its subckt in the kit netlist that call `sg13_lv_nmos` or `sg13_lv_pmos`, and the kit's model subckt holds the device as `nsg13_lv_nmos` or `nsg13_lv_pmos`, so the deck ends with `let draw_xn0_delvto = @n.xdut.xn0.nsg13_lv_nmos[delvto]` and `print draw_xn0_delvto` for each transistor and parameter. A sample that does not print every value fails the run. `sigma_mc::direct_runs_print_the_drawn_parameters` reads the four transistors of sg13g2_buf_8 for three samples, finds identical draws for one seed and other draws for another, and each drawn width within 1% of the netlist's.
 
@@ -142,7 +142,7 @@ The committed chain sample `samples/kelt_mos_tt_chain_lvf.lib` was written befor
 
 The tables of a three-state output are indexed by the external load plus the pin's own capacitance of that edge, as `kelt char` writes them, so a sample point's capacitor is the load index less `rise_capacitance` or `fall_capacitance`. A point whose load does not exceed the pin's own capacitance fails the run. The side input that enables the output (TE_B low for sg13g2_ebufn_2) is part of the arc's side state.
 
-Enable and disable points are measured as `kelt char` measures them, each kind in decks of its own with the same seed. An enable deck adds `.ic v(Z)={precharge}`, and each point sets `precharge` to the rail opposite its output edge. A disable deck (`decks/sample_disable.sp` with `decks/sample_disable_point.sp`) holds Z with `vhold` at 10% of the supply for 0 to Z and 90% for 1 to Z and times the driver's current down to 20% of its starting value, with the slew thresholds applied to the same current. ngspice draws the mismatch of the one cell instance alike in every kind of deck. `sigma_mc::three_state_kinds_share_the_draws` runs three samples of seed 3 of A to Z, the enable and the disable of sg13g2_ebufn_2 rising at 0.0966 ns and 52.5 fF, finds identical draws in the three kinds, and each delay within 25% of the nominal table (for example 63.2 ps against 64.3 ps for the disable). `sigma::run::tests::three_state_points_take_the_load_less_the_pin_capacitance` checks the capacitor of the first sigma point of sg13g2_ebufn_2 A to Z in the committed sample, 1.0 fF for rise and 1.59444 fF for fall at a load index of 6.72258 fF.
+Enable and disable points are measured as `kelt char` measures them, each kind in decks of its own with the same seed. An enable deck adds `.ic v(Z)={precharge}`, and each point sets `precharge` to the rail opposite its output edge. A disable deck (`decks/sample_disable.sp` with `decks/sample_disable_point.sp`) holds Z with `vhold` at 10% of the supply for 0 to Z and 90% for 1 to Z and times the driver's current down to 20% of its starting value, with the slew thresholds applied to the same current. ngspice draws the mismatch of the one cell instance alike in every kind of deck. `sigma_mc::three_state_kinds_share_the_draws` runs three samples of seed 3 of A to Z, the enable and the disable of sg13g2_ebufn_2 rising at 0.0966 ns and 52.5 fF, finds identical draws in the three kinds, and each delay within 25% of the nominal table (for example 64.0 ps against 65.1 ps for the disable). `sigma::run::tests::three_state_points_take_the_load_less_the_pin_capacitance` checks the capacitor of the first sigma point of sg13g2_ebufn_2 A to Z in the committed sample, 1.0 fF for rise and 1.53208 fF for fall at a load index of 6.72254 fF.
 
 One run of `kelt sigma` on the sg13g2_ebufn_2 subset of the committed sample, with 200 samples from seed 1 on six workers, took 51,800 transients, with a largest resident size of 18.5 MB for one sample deck. It ran the code of commit 28d3cae, with part of its grid and first centres read from the cache of an interrupted run of the same decks. Its three groups came out as follows.
 
