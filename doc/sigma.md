@@ -134,9 +134,9 @@ A timing group without `when` covers several side states of its input, and `kelt
 
 The correlation column of `.local.csv` pairs the delay state's delays with the transition state's transitions over the same seeds, or over the same linear samples for the sensitivity method. A seed draws the same devices in every state, so this is the correlation of the two values that the tables hold, which path sigma combines. `kelt playback` replays it in the same pair of states.
 
-sg13g2_mux2_2 A0 falling at 0.0186 ns and 0.001 pF is such a point. Its delay is 116.964 ps with A1 high and 108.305 ps with A1 low, and its transition 25.929 ps with A1 high and 29.963 ps with A1 low. `sigma_cli::each_sigma_table_takes_its_own_side_state` runs `kelt sigma --method mc --samples 50 --seed 1 --related-pin A0` on the sg13g2_mux2_2 subset of the committed library, with the group's tables cut to their first two slews and loads, and compares the written tables at that point with direct runs of the same seeds in each state through `kelt::sigma::mc::run_samples`. The late fall transition sigma is written as 0.5945 ps, the value of the A1 low run, where the A1 high run gives 0.3906 ps. The fall delay sigma equals the A1 high run's, and the stored correlation that of the A1 high delays with the A1 low transitions. The tables are cut because a run over the whole group with 50 samples took 11 min 34 s on three workers and left the group out, its rise delay early entry at 1.8852 ns and 0.0048 pF missing the gate by 2.86 ps, 2.84 ps of it sampling. The test took 146 s on two workers. `kelt sigma --method sensitivity` on the same cut library, with 50 samples from seed 1 (not a test), passed the gate with linearisation parts of at most 0.011 ps in the fall transition entries, so the linear model and the direct runs took the same state.
+sg13g2_mux2_2 A0 falling at 0.0186 ns and 0.001 pF is such a point. Its delay is 119.697 ps with A1 high and 111.056 ps with A1 low, and its transition 25.930 ps with A1 high and 29.963 ps with A1 low. `sigma_cli::each_sigma_table_takes_its_own_side_state` runs `kelt sigma --method mc --samples 50 --seed 1 --related-pin A0` on the sg13g2_mux2_2 subset of the committed library, with the group's tables cut to their first two slews and loads, and compares the written tables at that point with direct runs of the same seeds in each state through `kelt::sigma::mc::run_samples`. The late fall transition sigma is written as 0.5947 ps, the value of the A1 low run, where the A1 high run gives 0.3907 ps. The fall delay sigma equals the A1 high run's, and the stored correlation that of the A1 high delays with the A1 low transitions. The tables are cut because a run over the whole group of the sample before the driver waveform, with 50 samples, took 11 min 34 s on three workers and left the group out, its rise delay early entry at 1.8852 ns and 0.0048 pF missing the gate by 2.86 ps, 2.84 ps of it sampling. The test took 176 s on two workers, printed by `cargo test --release --test sigma_cli each_sigma_table_takes_its_own_side_state -- --nocapture` on commit 79389d9 while another run shared the machine. `kelt sigma --method sensitivity` on the same cut library of the sample before the driver waveform, with 50 samples from seed 1 (not a test), passed the gate with linearisation parts of at most 0.011 ps in the fall transition entries, so the linear model and the direct runs took the same state.
 
-The committed chain sample `samples/kelt_mos_tt_chain_lvf.lib` was written before this rule, with both tables of every point in the state of the largest delay, and has not been rebuilt.
+The committed chain sample `samples/kelt_mos_tt_chain_lvf.lib` is written by this rule. Its report gives the points of each group at which the two states differ.
 
 ## Three-state outputs
 
