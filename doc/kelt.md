@@ -88,11 +88,11 @@ The driver, the measurement slew and the choice of one shape for both edges come
 
 | drive | largest of the four errors |
 |---|---|
-| straight ramp | 14.64% |
-| sg13g2_inv_1 rising output at 0.0966 ns, both edges | 2.88% |
-| sg13g2_inv_1 rising output at 0.3294 ns, both edges | 3.13% |
-| sg13g2_inv_1 each input edge by its own output edge at 0.0966 ns | 3.36% |
-| sg13g2_inv_1 falling output at 0.0966 ns, both edges | 5.85% |
+| straight ramp | 14.57% |
+| sg13g2_inv_1 rising output at 0.0966 ns, both edges | 2.82% |
+| sg13g2_inv_1 rising output at 0.3294 ns, both edges | 3.06% |
+| sg13g2_inv_1 each input edge by its own output edge at 0.0966 ns | 3.29% |
+| sg13g2_inv_1 falling output at 0.0966 ns, both edges | 5.79% |
 
 ### Measurement
 
