@@ -1,6 +1,53 @@
 # Report
 
-Every figure here comes from one run unless its section or row names another. The sections Sensitivity and CI steps come from `.ci/run` on a clean clone of commit 033cf52, run in the same way. The rest comes from `.ci/run` on a clean clone of commit 754edc5, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21. It characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. The char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. Both libraries it wrote are byte for byte the committed samples. The figures marked before come from the same kind of run on commit 28d3cae.
+Every figure here comes from one run unless its section or row names another. Since commit b6c3da1 every input edge of kelt's decks is the library's driver waveform, and the committed samples were made again on it. The sections Driver waveform, Second simulations, Path sigma and CI steps describe the samples made that way, and each names its runs. The sections Cost, Skipped centres, Tables, Agreement with the kit, Three-state buffer, Sigma, Sensitivity, Timed paths and Mapping describe the library of straight ramps before it and are kept as the record of those runs, with the before figures of the driver waveform taken from them. They come from `.ci/run` on a clean clone of commit 754edc5, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21, except Sensitivity, which comes from the same kind of run on commit 033cf52. That run characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. Its char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. The figures marked before in Cost come from the same kind of run on commit 28d3cae.
+
+## Driver waveform
+
+`kelt char` of the eight cells on the code of commit 11c6348, with six workers and an empty cache, measured the waveform and wrote the library committed as `samples/kelt_mos_tt.lib`, which later commits rebuild byte for byte. Its report gives the driver's two output edges.
+
+| output edge of sg13g2_inv_1 | load | slew | decks of the load search | 80% to 90% over the slew |
+|---|---|---|---|---|
+| rise, the shape written | 22.203 fF | 0.09660 ns | 4 | 0.339 |
+| fall | 30.784 fF | 0.09659 ns | 3 | 0.283 |
+
+`driver_waveform::a_second_deck_of_the_driver_gives_the_table_shape` drives sg13g2_inv_1 by a ramp of 0.0966 ns into 22.203 fF in a deck of its own. From 20% to 50%, 80% to 90% and 90% to 98% of the swing it takes 0.4343, 0.3388 and 0.7159 of its slew, the table's shares to four digits.
+
+### The driver study
+
+`make driver-study` on commit 1202de7, with three workers, ran 9,600 transients and read the rebuilt chain sample for the loads of the stages. Its report is `samples/kelt_mos_tt_chain_driver_study.txt`, and the kelt manual gives its choice under Driver waveform. Over the stages u2 to u5, against the replay of each stage's real input edge:
+
+| drive | rising input: summed delay | rising input: sigma | falling input: summed delay | falling input: sigma |
+|---|---|---|---|---|
+| straight ramp | -20.60 ps, -3.92% | -14.57% | -19.09 ps, -4.82% | -7.03% |
+| the library's waveform | +1.48 ps, +0.28% | -2.82% | +7.84 ps, +1.98% | -0.45% |
+
+The sigma column is the root sum of squares of the stage sigmas. The waveform leaves the stages that strong drivers feed slow, because their real edges are steeper in the tail than the inverter's. Those are the errors to expect beside the path figures below.
+
+| stage fed by a strong driver | input | delay against the replay | sigma against the replay |
+|---|---|---|---|
+| u2 sg13g2_nand3b_1 B, fed by sg13g2_buf_8 | fall at 18.8 ps | +5.35% | +1.19% |
+| u2 sg13g2_nand3b_1 B | rise at 18.1 ps | +1.21% | +0.96% |
+| u5 sg13g2_xnor2_1 A, fed by sg13g2_mux2_2 | fall at 46.2 ps | +5.66% | +5.38% |
+| u5 sg13g2_xnor2_1 A | rise at 36.5 ps | +2.14% | +3.19% |
+
+### Before and after
+
+Before is the library of straight ramps, the committed sample of commit 9ecf786. After is the rebuilt sample. The signoff figures after come from `signoff run signoff/kelt.toml --only arcs,reference,liberty,logic` on the rebuilt library, and before from the same checks on a copy of the configuration that named the earlier sample (uncommitted). The unseen points and timed paths before come from the sections Tables and Timed paths, whose runs wrote the same library bytes, and after from `build/lib/mos_tt/kelt_mos_tt.char.txt` and `make paths` on commit 79389d9.
+
+| figure | before | after |
+|---|---|---|
+| kit median error, signoff `reference` | 3.24% | 1.79% |
+| worst unseen point, share of the bound | 53%, nand3b_1 C rise_transition 1.06 ps | 54%, xnor2_1 A when !B cell_fall 1.76 ps |
+| signoff `arcs` items passed | 184 of 195 | 183 of 195 |
+| its worst item outside sg13g2_ebufn_2, share of the bound | 49%, mux2_2 S when A0&!A1 fall slew between points, -2.65% | 54%, a221oi_1 C1 fall slew at a grid point, +2.69% |
+| timed paths, the five chains' worst error | -8.96%, fanout falling input at 0.0186 ns | +8.28%, all_cells falling input at 0.0186 ns |
+| timed paths, range of the errors | -8.96% to +2.81% | +2.88% to +8.28% |
+| transients of the char run | 9,676 | 9,080, of which 25 are the driver's |
+
+Every failing `arcs` item is one of sg13g2_ebufn_2, under its two 'tool:' rows, 11 before and 12 after. The kit's own tables lie closer to the library driven by the waveform, at a median of 1.79%.
+
+OpenSTA now times every chain 2.9% to 8.3% slower than ngspice, where it was up to 9% fast. Two causes add up. The stages that strong drivers feed run slow, as the study shows. And pin capacitances rose by up to 21% (sg13g2_inv_1 A from 3.069 to 3.718 fF, sg13g2_nand3b_1 B from 3.029 to 3.458 fF, sg13g2_buf_8 A from 9.650 to 9.687 fF). The charge is taken over the whole input edge, and the waveform's tail lasts until the driven output has finished switching, where the ramp ended before it had and left part of the Miller charge out. A deck of sg13g2_inv_1 with 23.4 fF on its output (uncommitted) gave 3.749 fF over the waveform's edge at 0.3294 ns and 3.643 fF over the ramp's, and 3.749 fF for both once the window ran 2 ns past the edge. signoff's `arcs` check took every input capacitance within its factor of 1.35 before and after.
 
 ## Cost
 
@@ -270,41 +317,53 @@ With fewer samples the gate judges the sampling error too. Runs of sg13g2_inv_1 
 
 ## Path sigma
 
-The gate figures come from the commands of `make pathsigma`, run with eight workers on the code of commit ba1a164, whose reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt` and `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` from seed 1 at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`.
+The gate figures come from `make pathsigma` on commit 1202de7, with eight workers while the driver study ran beside it on three, whose four reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns driven by the library's waveform, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`. kelt's figures do not depend on the seeds.
 
 | figure | rising input | falling input |
 |---|---|---|
-| kelt's path mean | 585.069 ps | 467.392 ps |
-| ngspice mean | 591.649 ps | 474.281 ps |
-| ngspice sigma, with its standard error | 5.7249 ps, 0.2027 ps | 4.7314 ps, 0.1675 ps |
-| kelt's path sigma | 5.2574 ps | 4.6283 ps |
-| its error against the 10% bound | -8.17% | -2.18% |
-| kelt's sigma without the slew term, and its error | 4.5657 ps, -20.25% | 4.0403 ps, -14.61% |
-| root sum of squares of the chain's stage sigmas | 5.1445 ps | 4.2387 ps |
-| ngspice sigma at 1 ps, and its change from 2 ps | 5.7298 ps, 0.09% | 4.7331 ps, 0.04% |
-| transients, ngspice CPU time and wall time on eight workers | 800, 815 s, 103 s | 800, 739 s, 94 s |
-| verdict | pass | pass |
+| kelt's path mean | 614.802 ps | 504.844 ps |
+| kelt's path sigma | 5.9416 ps | 5.2729 ps |
+| kelt's sigma without the slew term | 5.2612 ps | 4.4518 ps |
+| seeds 1 to 400: ngspice mean | 596.825 ps | 480.582 ps |
+| seeds 1 to 400: ngspice sigma, with its standard error | 5.8308 ps, 0.2064 ps | 4.8141 ps, 0.1704 ps |
+| seeds 1 to 400: kelt's error, and without the slew term | +1.90%, -9.77% | +9.53%, -7.53% |
+| seeds 1 to 400: root sum of squares of the chain's stage sigmas | 5.2392 ps | 4.3250 ps |
+| seeds 1 to 400: ngspice sigma at 1 ps, and its change from 2 ps | 5.8351 ps, 0.07% | 4.8161 ps, 0.04% |
+| seeds 1001 to 1400: ngspice mean | 597.527 ps | 480.935 ps |
+| seeds 1001 to 1400: ngspice sigma, with its standard error | 5.9750 ps, 0.2115 ps | 5.1318 ps, 0.1817 ps |
+| seeds 1001 to 1400: kelt's error, and without the slew term | -0.56%, -11.95% | +2.75%, -13.25% |
+| seeds 1001 to 1400: ngspice sigma at 1 ps, and its change from 2 ps | 5.9778 ps, 0.05% | 5.1343 ps, 0.05% |
+| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 640 s | 800, 608 s |
+| verdict on both seed sets | pass | pass |
 
-The slew term raises kelt's sigma by 15% for both edges. The path sigma of ngspice is 1.25 (rising) and 1.17 (falling) times kelt's sigma without the slew term, against 1.23 for the local chain of the design review. The gate passes on both edges, and on the rising edge, which CI runs, by a margin of 1.8 points, about half the standard error of 3.5%.
+All four runs pass the 10% bound. Before the driver waveform the same chain gave -8.17% (rising) and -2.18% (falling) on seeds 1 to 400, and the review behind the driver waveform measured -10.81% for the rising input on seeds 1001 to 1400 in decks of its own. The falling input on seeds 1 to 400 now lies 0.47 points inside the bound, about a third of its standard error of 3.5%. The rising input, which CI runs, lies 8.1 points inside.
 
-The CI runs of commits ba1a164 and 0c7b209 ran the rising input at 2 ps only, on two cores, and gave the same figures (CI steps below). The chain's stage figures come from the same decks, and an uncommitted probe that wrote its own decks of the chain with each net's crossings measured gave the same stage delay sigmas to four digits.
+kelt's path mean lies 3.0% (rising) and 5.0% (falling) above ngspice's, because the stages that strong drivers feed run slow under the inverter's shape (Driver waveform above), and the falling chain holds two of them, u2 and u5, at +5.35% and +5.66% in the study.
 
-The chain's own stage figures show where the rest of the rising edge's error lies. The first three stages have the delay sigma of their tables to within 0.03 ps (1.2519 against 1.2539 ps, 1.6968 against 1.6719 ps, 2.6569 against 2.6562 ps). The fourth stage, sg13g2_mux2_2 from A0, has a delay sigma of 3.4235 ps in the chain against 2.5608 ps in its table at its lookup point. Its own 2.5608 ps and the slew term of the stage before it, 0.7607 ps, taken as independent give 2.67 ps. It is also 7.6 ps slower in the chain than in its table (152.099 against 144.471 ps). Its input is the 137 ps rising edge of sg13g2_a221oi_1, which is no straight ramp. A probe with uncommitted decks of the same chain, with A1 of the multiplexer tied high instead of low, gave 3.33 ps for that stage, so the side state does not explain it. Neither kelt's tables nor its slew term describe the shape of an input edge. Had that stage 2.67 ps in the chain and every covariance stayed as it is, the chain's path variance would fall by 4.6 ps^2 to a sigma of about 5.31 ps, within 1% of kelt's, so this stage holds most of the rising edge's 8.17%.
+| stage | rising input: table | rising input: chain | falling input: table | falling input: chain |
+|---|---|---|---|---|
+| u1 sg13g2_buf_8 A | 1.5839 ps | 1.5812 ps | 1.3309 ps | 1.4398 ps |
+| u2 sg13g2_nand3b_1 B | 1.7590 ps | 1.7088 ps | 1.0866 ps | 1.0164 ps |
+| u3 sg13g2_a221oi_1 A1 | 2.8190 ps | 2.6605 ps | 2.4519 ps | 2.2046 ps |
+| u4 sg13g2_mux2_2 A0 | 3.2316 ps | 3.4222 ps | 2.6715 ps | 2.7694 ps |
+| u5 sg13g2_xnor2_1 A | 1.9203 ps | 1.8000 ps | 1.9281 ps | 1.7520 ps |
+
+Each row gives the stage's delay sigma in its table at its lookup point and in the chain on seeds 1 to 400. sg13g2_mux2_2 A0, whose table held 2.5608 ps against 3.4235 ps in the chain before, now holds 3.2316 ps against 3.4222 ps. The chain's input stage switches in the tail of its input edge, which its table now sees.
 
 The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two uncommitted variants of the chain, A1 low gave a path delay 3.8 ps longer than A1 high for a rising input at 0.0186 ns (556.70 against 552.92 ps), and 2.5 ps shorter for a falling input, so the chain holds the state slowest for the edge that CI runs.
 
 ### The LVF of the chain's cells
 
-`make chain-sigma` built the sensitivity LVF of the chain's six groups (sg13g2_xnor2_1 from A has one group for B high and one for B low) at 200 samples from seed 1, with six workers, on the working tree of commit 11bbe8c, whose kelt sigma code it equals. Its report is committed as `samples/kelt_mos_tt_chain_lvf.sigma.txt` and its gate histogram as `samples/kelt_mos_tt_chain_lvf.gate.png`. The run took 29.1 minutes and 98,858 transients in all, with 2,368 decks run in 161 minutes of ngspice CPU time and 1,704 decks read from the cache of earlier runs, the screening and the sg13g2_a221oi_1 A1 LVF among them. Every group passed its gate.
+`make chain-sigma` built the sensitivity LVF of the chain's six groups (sg13g2_xnor2_1 from A has one group for B high and one for B low) at 200 samples from seed 1, with eight workers and an empty cache for its sigma decks, on commit 39dc204. Its report is committed as `samples/kelt_mos_tt_chain_lvf.sigma.txt` and its gate histogram as `samples/kelt_mos_tt_chain_lvf.gate.png`. The run took 30 minutes and 96,329 transients in 3,780 decks, at 2.76 s of ngspice CPU time a deck. Every group passed its gate. Each sigma table takes the side state of its own nominal table, and the states of delay and transition differ at 111 of 225 points of sg13g2_a221oi_1 A1 and at 145 of 220 of sg13g2_mux2_2 A0.
 
 | group | parameters kept | transients a point | sigma grid | parameter step transients | worst gate entry | its error |
 |---|---|---|---|---|---|---|
-| sg13g2_buf_8/X from A | 15 of 16 | 31 | 10 x 10 | 7,615 | rise delay late at 1.6778 ns, 1.76 pF | 0.401 ps |
-| sg13g2_nand3b_1/Y from B | 17 of 32 | 35 | 13 x 13 | 15,035 | fall transition early at 2.0926 ns, 0.26 pF | 0.408 ps |
-| sg13g2_a221oi_1/Y from A1 | 25 of 40 | 51 | 14 x 12 | 23,097 | fall delay early at 2.3 ns, 0.26 pF | 0.548 ps |
-| sg13g2_mux2_2/X from A0 | 28 of 48 | 57 | 10 x 11 | 15,676 | fall delay early at 1.6778 ns, 0.44 pF | 0.314 ps |
-| sg13g2_xnor2_1/Y from A when B | 24 of 40 | 49 | 9 x 10 | 23,558 for both groups | fall delay early at 2.0926 ns, 0.22 pF | 0.450 ps |
-| sg13g2_xnor2_1/Y from A when !B | 17 of 40 | 35 | 12 x 11 | | fall delay early at 2.3 ns, 0.26 pF | 0.664 ps |
+| sg13g2_buf_8/X from A | 15 of 16 | 31 | 10 x 10 | 7,615 | rise delay late at 1.6778 ns, 1.76 pF | 0.372 ps |
+| sg13g2_nand3b_1/Y from B | 17 of 32 | 35 | 11 x 11 | 10,450 | fall delay early at 2.0926 ns, 0.22 pF | 0.446 ps |
+| sg13g2_a221oi_1/Y from A1 | 25 of 40 | 51 | 10 x 9 | 17,556 | fall transition early at 1.6778 ns, 0.22 pF | 0.600 ps |
+| sg13g2_mux2_2/X from A0 | 33 of 48 | 67 | 8 x 11 | 24,995 | fall delay early at 1.6778 ns, 0.44 pF | 0.291 ps |
+| sg13g2_xnor2_1/Y from A when B | 24 of 40 | 49 | 9 x 10 | 20,198 for both groups | rise delay early at 2.0926 ns, 0.22 pF | 0.445 ps |
+| sg13g2_xnor2_1/Y from A when !B | 17 of 40 | 35 | 10 x 10 | | fall transition early at 2.0926 ns, 0.22 pF | 0.577 ps |
 
 ## Timed paths
 
