@@ -217,7 +217,7 @@ cell_fall of nand3b_1 B is 41% above cell_rise at its point, and 0 to Z of the d
 
 ## Sigma
 
-The CI step builds the LVF of sg13g2_buf_8 A to X with 200 samples from seed 1. Its figures are read from the run's `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`. The library and the `.local.csv` are byte for byte the committed samples. The committed report is that of the run of commit 033cf52, which built the same library and prints the same gate entries with the parts of each error. The sg13g2_ebufn_2 figures come from one run of `kelt sigma` on six workers described in the sigma manual under Three-state outputs.
+The CI step builds the LVF of sg13g2_buf_8 A to X with 200 samples from seed 1. Its figures are read from the run's `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`. The library and the `.local.csv` were byte for byte the samples committed then, which the driver waveform has since replaced. The report committed then was that of the run of commit 033cf52, which built the same library and prints the same gate entries with the parts of each error. The sg13g2_ebufn_2 figures come from one run of `kelt sigma` on six workers described in the sigma manual under Three-state outputs.
 
 | figure | sg13g2_buf_8 | sg13g2_ebufn_2 |
 |---|---|---|
@@ -242,7 +242,7 @@ The lightest and heaviest loads are 1 fF and 2.4 pF for sg13g2_buf_8, and 6.7 fF
 
 ## Sensitivity
 
-The sensitivity LVF of sg13g2_inv_1 A to Y comes from `make sigma-sensitivity` in the run of commit 033cf52, with 200 samples from seed 1, and its figures are read from that run's `build/sigma/kelt_mos_tt_inv_1_lvf.sigma.txt`, committed as `samples/kelt_mos_tt_inv_1_lvf.sigma.txt`. The library, its `.local.csv` and its histogram are byte for byte the committed samples. The step's playback of fall at 0.9519 ns and 64.8 fF with seeds 1001 to 1200 found a correlation of 0.4012 against the stored 0.4498, 0.059 apart in Fisher's z where 0.302 is allowed. The sg13g2_a221oi_1 A1 figures come from `kelt sigma build/a221oi/kelt_mos_tt_a221oi_1.lib --method sensitivity --samples 200 --seed 1 --related-pin A1` on the sg13g2_a221oi_1 subset of the committed sample, the command of `make sensitivity-a221oi`, run on commit cf20a57 with six workers. Its gate histogram is `doc/sensitivity_a221oi_1_a1.gate.png`, as that run wrote it, and the inv_1 histogram is `samples/kelt_mos_tt_inv_1_lvf.gate.png`.
+The sensitivity LVF of sg13g2_inv_1 A to Y comes from `make sigma-sensitivity` in the run of commit 033cf52, with 200 samples from seed 1, and its figures are read from that run's `build/sigma/kelt_mos_tt_inv_1_lvf.sigma.txt`, committed then as `samples/kelt_mos_tt_inv_1_lvf.sigma.txt`. The library, its `.local.csv` and its histogram were byte for byte the samples committed then, which the driver waveform has since replaced. The step's playback of fall at 0.9519 ns and 64.8 fF with seeds 1001 to 1200 found a correlation of 0.4012 against the stored 0.4498, 0.059 apart in Fisher's z where 0.302 is allowed. The sg13g2_a221oi_1 A1 figures come from `kelt sigma build/a221oi/kelt_mos_tt_a221oi_1.lib --method sensitivity --samples 200 --seed 1 --related-pin A1` on the sg13g2_a221oi_1 subset of the sample committed then, the command of `make sensitivity-a221oi`, run on commit cf20a57 with six workers. Its gate histogram is `doc/sensitivity_a221oi_1_a1.gate.png`, as that run wrote it.
 
 | figure | sg13g2_inv_1 A | sg13g2_a221oi_1 A1 |
 |---|---|---|
