@@ -186,6 +186,11 @@ fn next_load(below: Trial, above: Trial, target: f64) -> f64 {
             / (above.transition - below.transition)
 }
 
+// a trial nearer the target slew than the one known, the known one where both are as near
+fn closer(trial: &Trial, known: &Trial, target: f64) -> bool {
+    (trial.transition - target).abs() < (known.transition - target).abs()
+}
+
 fn settled(transition: f64, target: f64) -> bool {
     (transition / target - 1.0).abs() <= SLEW_TOLERANCE
 }
@@ -267,10 +272,10 @@ pub fn measure(
             }
             for (trial, shape) in &trials[side] {
                 let Some(shape) = shape else { continue };
-                let closer = best[side].as_ref().is_none_or(|(known, _)| {
-                    (trial.transition - target).abs() < (known.transition - target).abs()
-                });
-                if closer {
+                if best[side]
+                    .as_ref()
+                    .is_none_or(|(known, _)| closer(trial, known, target))
+                {
                     best[side] = Some((*trial, shape.clone()));
                 }
             }
@@ -319,6 +324,7 @@ pub fn measure(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::collections::BTreeMap;
 
     #[test]
     fn next_load_lies_on_the_line_between_the_bracket() {
@@ -338,6 +344,71 @@ mod tests {
         assert!(settled(100e-12 * (1.0 + 0.99e-4), 100e-12));
         assert!(!settled(100e-12 * (1.0 + 1.01e-4), 100e-12));
         assert!(!settled(100e-12 * (1.0 - 1.01e-4), 100e-12));
+    }
+
+    #[test]
+    fn the_nearer_trial_wins_in_either_order() {
+        let trial = |transition: f64| Trial {
+            load: 0.0,
+            transition,
+        };
+        let (low, high) = (trial(95.0), trial(98.0));
+        assert!(closer(&high, &low, 100.0));
+        assert!(!closer(&low, &high, 100.0));
+        assert!(!closer(&trial(102.0), &high, 100.0));
+    }
+
+    fn crossings(k: usize, lower: f64, upper: f64, step: f64) -> BTreeMap<String, f64> {
+        let mut values = BTreeMap::new();
+        values.insert(format!("p{k}_tlower"), lower);
+        values.insert(format!("p{k}_tupper"), upper);
+        for index in 0..SHARES.len() {
+            values.insert(format!("p{k}_v{index}"), 1e-9 + step * index as f64);
+        }
+        values
+    }
+
+    #[test]
+    fn crossings_give_the_slew_and_the_shape_from_the_first() {
+        let values = crossings(1, 2e-10, 1e-10, 1e-12);
+        let (trial, shape) = waveform(&values, 1, 0.1e-9).unwrap();
+        assert!((trial.transition - 1e-10).abs() < 1e-22);
+        let shape = shape.unwrap();
+        assert_eq!(shape.times[0], 0.0);
+        assert!((shape.times[26] - 26e-12).abs() < 1e-22);
+    }
+
+    #[test]
+    fn a_missing_crossing_leaves_the_shape_or_the_slew_out() {
+        let mut values = crossings(0, 1e-10, 2e-10, 1e-12);
+        values.remove("p0_v26");
+        let (trial, shape) = waveform(&values, 0, 0.1e-9).unwrap();
+        assert!(shape.is_none() && trial.transition.is_finite());
+        values.remove("p0_tupper");
+        let (trial, shape) = waveform(&values, 0, 0.1e-9).unwrap();
+        assert!(shape.is_none() && trial.transition.is_infinite());
+    }
+
+    #[test]
+    fn crossings_out_of_order_are_refused() {
+        let mut values = crossings(0, 1e-10, 2e-10, 1e-12);
+        values.insert("p0_v5".to_string(), 0.5e-9);
+        assert!(waveform(&values, 0, 0.1e-9)
+            .unwrap_err()
+            .contains("do not rise"));
+    }
+
+    #[test]
+    fn a_heavy_load_without_a_slew_gives_the_geometric_midpoint() {
+        let below = Trial {
+            load: 1e-15,
+            transition: 50e-12,
+        };
+        let above = Trial {
+            load: 100e-15,
+            transition: f64::INFINITY,
+        };
+        assert!((next_load(below, above, 100e-12) - 10e-15).abs() < 1e-24);
     }
 
     #[test]
