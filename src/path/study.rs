@@ -398,6 +398,14 @@ pub fn choices(study: &Study) -> Vec<(String, Vec<Errors>)> {
     found
 }
 
+// the candidate of the least worst error, the first of equal ones, never the ramp
+pub fn chosen(choices: &[(String, Vec<Errors>)]) -> Option<&(String, Vec<Errors>)> {
+    choices
+        .iter()
+        .filter(|(name, _)| name != RAMP)
+        .min_by(|a, b| worst(&a.1).total_cmp(&worst(&b.1)))
+}
+
 pub fn report(study: &Study, options: &Options, command: &str) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "command        {command}");
@@ -471,11 +479,7 @@ pub fn report(study: &Study, options: &Options, command: &str) -> String {
         }
         let _ = writeln!(text);
     }
-    let chosen = choices
-        .iter()
-        .filter(|(name, _)| name != RAMP)
-        .min_by(|a, b| worst(&a.1).total_cmp(&worst(&b.1)));
-    if let Some((name, per_edge)) = chosen {
+    if let Some((name, per_edge)) = chosen(&choices) {
         let _ = writeln!(
             text,
             "\nchosen         {name}, whose largest error of the four is {:.2}%",
@@ -506,6 +510,26 @@ mod tests {
         assert!((found.delay + 20.0).abs() < 1e-12);
         assert!((found.delay_share + 20.0 / 170.0).abs() < 1e-12);
         assert!((found.sigma_share + 0.5).abs() < 1e-12);
+    }
+
+    fn only(share: f64) -> Vec<Errors> {
+        vec![Errors {
+            delay: 0.0,
+            delay_share: share,
+            sigma_share: 0.0,
+        }]
+    }
+
+    #[test]
+    fn the_least_worst_candidate_is_chosen_in_either_order() {
+        let a = ("a".to_string(), only(0.03));
+        let b = ("b".to_string(), only(-0.02));
+        let ramp = (RAMP.to_string(), only(0.0));
+        let name = |found: &[(String, Vec<Errors>)]| chosen(found).map(|pick| pick.0.clone());
+        assert_eq!(name(&[a.clone(), b.clone()]).as_deref(), Some("b"));
+        assert_eq!(name(&[b.clone(), a.clone()]).as_deref(), Some("b"));
+        assert_eq!(name(&[ramp.clone(), a.clone()]).as_deref(), Some("a"));
+        assert_eq!(name(&[ramp]), None);
     }
 
     #[test]
