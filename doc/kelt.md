@@ -86,6 +86,20 @@ The library carries one row, the rising output edge of the driver, with the meas
 
 The driver, the measurement slew and the choice of one shape for both edges come from `kelt driver-study`, which drives each stage after the first of the path sigma gate's chain by a straight ramp, by each candidate waveform and by a replay of the stage's real input edge from the nominal chain, 200 Monte Carlo samples a stage with mismatch on the stage alone. The candidate whose summed stage delays and root sum of squares of stage sigmas lie closest to those of the replay, taking the largest of the four errors over both chain input edges, is chosen. The study's report is committed as `samples/kelt_mos_tt_chain_driver_study.txt` and its figures are in the project report under Driver waveform.
 
+    kelt driver-study samples/kelt_mos_tt_chain_lvf.lib --chain tests/cases/paths/five.chain --slew 0.1 --samples 200 --seed 1 -o build/study/driver_study.txt
+
+| option | meaning | default |
+|---|---|---|
+| `LIB` | LVF library of the chain's cells with its `.local.csv`, read for the stages' loads and the chain's input edge | required |
+| `--chain FILE` | chain description in the format of `kelt paths` | required |
+| `--slew NS` | input slew of the chain | required |
+| `--samples N`, `--seed S` | Monte Carlo samples a stage and drive, and the first seed | 200, 1 |
+| `--corner NAME` | section of the kit's `cornerMOSlv.lib` | mos_tt |
+| `-o FILE` | report to write as well as print | required |
+| `--build DIR`, `--jobs N` | run folders and cache, and ngspice workers | `build`, cores |
+
+The candidates are the rising and falling output of sg13g2_inv_1 at 0.0966 and 0.3294 ns, each for both edges, and each pair at one slew with each input edge taking the driver's output edge of the same direction. The replay of a stage is its input net in the nominal chain, recorded at the same 27 levels, so the coupling bump of the real edge drops out of it as well.
+
 | drive | largest of the four errors |
 |---|---|
 | straight ramp | 14.57% |
