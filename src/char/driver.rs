@@ -284,10 +284,7 @@ pub fn measure(
                 known.extend([below, above]);
             }
             known.sort_by(|a, b| a.load.total_cmp(&b.load));
-            let below = known
-                .iter()
-                .filter(|trial| trial.transition <= target)
-                .last();
+            let below = known.iter().rev().find(|trial| trial.transition <= target);
             let above = known.iter().find(|trial| trial.transition >= target);
             if let (Some(below), Some(above)) = (below, above) {
                 brackets[side] = Some((*below, *above));

@@ -498,6 +498,7 @@ fn driver_report(driven: &[driver::Driven]) -> String {
     text
 }
 
+#[allow(clippy::too_many_arguments)]
 fn render_report(
     options: &Options,
     context: &Context,

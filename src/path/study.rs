@@ -9,13 +9,13 @@ use super::sigma::{chain_sigma, local_file, read_library, read_local_file, Chain
 use super::timed::{self, KitNetlist, Point};
 use crate::char::arcs::Kind;
 use crate::char::bench::{Context, Stats, RAMP_START};
-use crate::char::cell::{describe, Cell, KitFiles};
 use crate::char::corner::{self, Corner};
 use crate::char::deck::number;
 use crate::char::driver::{self, SHARES, TAIL};
 use crate::char::measure::{Edge, Thresholds};
 use crate::liberty::waveform::Waveform;
 use crate::sigma::mc::{self, Change, SamplePoint, Setup};
+use crate::sigma::run::KitViews;
 use crate::spice::{self, Job, Simulator};
 
 // candidates of the library's waveform: the driver's output edge at each measurement slew
@@ -61,25 +61,6 @@ pub struct Study {
 
 pub const RAMP: &str = "ramp";
 pub const REPLAY: &str = "replay";
-
-fn kit_cell(simulator: &Simulator, corner: &Corner, name: &str) -> Result<Cell, String> {
-    let files = KitFiles::new(&simulator.kit, corner.kit_liberty);
-    let liberty_name = files.liberty.display().to_string();
-    let doc = crate::liberty::read(&files.liberty).map_err(|error| error.to_string())?;
-    let kit = crate::liberty::library(&doc, &liberty_name).map_err(|error| error.to_string())?;
-    let read = |path: &std::path::Path| {
-        std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))
-    };
-    let lef = read(&files.lef)?;
-    let netlist = read(&files.netlist)?;
-    describe(
-        &kit,
-        &liberty_name,
-        (&lef, &files.lef.display().to_string()),
-        (&netlist, &files.netlist.display().to_string()),
-        name,
-    )
-}
 
 // the share of the swing made, as a voltage of a net with this edge
 fn level(vdd: f64, edge: Edge, share: f64) -> f64 {
@@ -189,10 +170,11 @@ fn replays(
 fn candidates(
     simulator: &Simulator,
     corner: &Corner,
+    kit: &KitViews,
     thresholds: &Thresholds,
     workers: usize,
 ) -> Result<Vec<Drive>, String> {
-    let cell = kit_cell(simulator, corner, driver::DRIVER_CELL)?;
+    let cell = kit.cell(driver::DRIVER_CELL)?;
     let context = Context {
         simulator,
         corner,
@@ -238,7 +220,8 @@ pub fn run(options: &Options) -> Result<Study, String> {
     let local = read_local_file(&local_file(&options.library))?;
     let chain = chain::read(&options.chain)?;
     let thresholds = library.thresholds.clone();
-    let drives = candidates(&simulator, corner, &thresholds, workers)?;
+    let kit = KitViews::read(&simulator, corner)?;
+    let drives = candidates(&simulator, corner, &kit, &thresholds, workers)?;
 
     let mut stages = Vec::new();
     let mut transients = 0;
@@ -252,7 +235,7 @@ pub fn run(options: &Options) -> Result<Study, String> {
                 .iter()
                 .find(|line| line.instance == stage.instance)
                 .expect("a stage of the chain");
-            let cell = kit_cell(&simulator, corner, &stage.cell)?;
+            let cell = kit.cell(&stage.cell)?;
             let replay = &replays[position - 1];
             let mut figures = BTreeMap::new();
             let mut all: Vec<Drive> = drives.clone();
@@ -350,11 +333,14 @@ pub fn worst(errors: &[Errors]) -> f64 {
         .fold(0.0, f64::max)
 }
 
+// the drive's name for a stage's input edge
+type Pick = Box<dyn Fn(Edge) -> String>;
+
 // A candidate drives every stage, or, as a pair of named waveforms would, each stage by the
 // driver's output edge that matches the stage's input edge.
 pub fn choices(study: &Study) -> Vec<(String, Vec<Errors>)> {
     let mut found = Vec::new();
-    let mut named: Vec<(String, Box<dyn Fn(Edge) -> String>)> = Vec::new();
+    let mut named: Vec<(String, Pick)> = Vec::new();
     for drive in &study.drives {
         let name = drive.name.clone();
         named.push((name.clone(), Box::new(move |_| name.clone())));

@@ -620,7 +620,7 @@ impl Runner<'_> {
             .filter(|pair| {
                 self.raw
                     .get(pair)
-                    .map_or(true, |raw| raw.delays.len() < samples)
+                    .is_none_or(|raw| raw.delays.len() < samples)
             })
             .collect();
         wanted.sort();
@@ -859,7 +859,7 @@ pub const MODELS: &str = "libs.tech/ngspice/models";
 pub const CORNER_FILE: &str = "cornerMOSlv.lib";
 
 // the kit's Liberty, LEF and netlist of the corner, as kelt char reads them
-pub(super) struct KitViews {
+pub struct KitViews {
     library: Library,
     library_name: String,
     lef: (String, String),
@@ -867,7 +867,7 @@ pub(super) struct KitViews {
 }
 
 impl KitViews {
-    pub(super) fn read(simulator: &Simulator, corner: &Corner) -> Result<KitViews, String> {
+    pub fn read(simulator: &Simulator, corner: &Corner) -> Result<KitViews, String> {
         let files = KitFiles::new(&simulator.kit, corner.kit_liberty);
         let library_name = files.liberty.display().to_string();
         let doc = liberty::read(&files.liberty).map_err(|error| error.to_string())?;
@@ -885,7 +885,7 @@ impl KitViews {
         })
     }
 
-    pub(super) fn cell(&self, name: &str) -> Result<Cell, String> {
+    pub fn cell(&self, name: &str) -> Result<Cell, String> {
         describe(
             &self.library,
             &self.library_name,

@@ -317,7 +317,7 @@ pub fn centre_wanted(
     }
     tables.iter().any(|values| {
         centre_error_estimate(slews, loads, values, i, j)
-            .map_or(true, |estimate| estimate >= CENTRE_ESTIMATE)
+            .is_none_or(|estimate| estimate >= CENTRE_ESTIMATE)
     })
 }
 
