@@ -60,6 +60,26 @@ fn output_edge(cell: &Cell, input: &str) -> Result<Edge, String> {
     }
 }
 
+// The first crossing of each share of the swing on one net, named PREFIX_vK for the Kth share.
+pub fn share_crossings(prefix: &str, net: &str, edge: Edge, vdd: f64) -> Vec<String> {
+    SHARES
+        .iter()
+        .enumerate()
+        .map(|(index, share)| {
+            let share = measured_share(*share);
+            let volts = match edge {
+                Edge::Rise => vdd * share,
+                Edge::Fall => vdd * (1.0 - share),
+            };
+            format!(
+                "meas tran {prefix}_v{index} when v({net})={} {}=1",
+                number(volts),
+                edge.word()
+            )
+        })
+        .collect()
+}
+
 fn deck_text(
     context: &Context,
     cell: &Cell,
@@ -76,10 +96,6 @@ fn deck_text(
         let edge = sense_edge(input_edge);
         let (lower, upper) = thresholds.slew_levels(input_edge);
         let ramp = slew * thresholds.slew_derate / (upper - lower);
-        let level = |share: f64| match edge {
-            Edge::Rise => vdd * share,
-            Edge::Fall => vdd * (1.0 - share),
-        };
         let (slew_lower, slew_upper) = thresholds.slew_levels(edge);
         let mut crossings = vec![
             format!(
@@ -93,13 +109,7 @@ fn deck_text(
                 edge.word()
             ),
         ];
-        for (index, share) in SHARES.iter().enumerate() {
-            crossings.push(format!(
-                "meas tran p{k}_v{index} when v({output})={} {}=1",
-                number(level(measured_share(*share))),
-                edge.word()
-            ));
-        }
+        crossings.extend(share_crossings(&format!("p{k}"), output, edge, vdd));
         let (start, end) = match input_edge {
             Edge::Rise => ("0".to_string(), number(vdd)),
             Edge::Fall => (number(vdd), "0".to_string()),

@@ -61,11 +61,14 @@ impl Thresholds {
     // thresholds is the index times derate, as signoff and every tool scale the waveform.
     pub fn ramp_time(&self, edge: Edge, slew: f64) -> f64 {
         let shape = self.shape();
+        slew * self.slew_derate / (self.threshold_time(&shape, edge) / shape.span())
+    }
+
+    // time that an edge of this shape takes between the slew thresholds, unscaled
+    pub fn threshold_time(&self, shape: &Waveform, edge: Edge) -> f64 {
         let (lower, upper) = self.slew_levels(edge);
         let [first, second] = self.shares_made(edge, [lower, upper]);
-        let span = shape.times[shape.times.len() - 1] - shape.times[0];
-        let between = (shape.time_at(second) - shape.time_at(first)).abs() / span;
-        slew * self.slew_derate / between
+        (shape.time_at(second) - shape.time_at(first)).abs()
     }
 
     // time from the start of the edge to the input's delay threshold
@@ -73,8 +76,7 @@ impl Thresholds {
         let shape = self.shape();
         let level = self.delay_level(edge, true);
         let [share, _] = self.shares_made(edge, [level, level]);
-        let span = shape.times[shape.times.len() - 1] - shape.times[0];
-        self.ramp_time(edge, slew) * (shape.time_at(share) - shape.times[0]) / span
+        self.ramp_time(edge, slew) * (shape.time_at(share) - shape.times[0]) / shape.span()
     }
 
     // The PWL points of an edge that starts at `start` and lasts `duration`, from level `from`

@@ -39,11 +39,16 @@ impl Waveform {
         t0 + (t1 - t0) * (share - s0) / (s1 - s0)
     }
 
+    // time from the first point to the last
+    pub fn span(&self) -> f64 {
+        self.times[self.times.len() - 1] - self.times[0]
+    }
+
     // Each point as (share of the whole edge time, share of the swing). The shape does not
     // depend on the slew, which only sets the edge's length.
     pub fn shape(&self) -> Vec<(f64, f64)> {
         let first = self.times[0];
-        let span = self.times[self.times.len() - 1] - first;
+        let span = self.span();
         self.times
             .iter()
             .zip(&self.shares)

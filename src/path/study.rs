@@ -10,7 +10,6 @@ use super::timed::{self, KitNetlist, Point};
 use crate::char::arcs::Kind;
 use crate::char::bench::{Context, Stats, RAMP_START};
 use crate::char::corner::{self, Corner};
-use crate::char::deck::number;
 use crate::char::driver::{self, SHARES, TAIL};
 use crate::char::measure::{Edge, Thresholds};
 use crate::liberty::waveform::Waveform;
@@ -62,14 +61,6 @@ pub struct Study {
 pub const RAMP: &str = "ramp";
 pub const REPLAY: &str = "replay";
 
-// the share of the swing made, as a voltage of a net with this edge
-fn level(vdd: f64, edge: Edge, share: f64) -> f64 {
-    match edge {
-        Edge::Rise => vdd * share,
-        Edge::Fall => vdd * (1.0 - share),
-    }
-}
-
 // The nominal chain with the first crossing of every share of every inner net, from which each
 // stage's real input edge is replayed.
 fn replays(
@@ -90,18 +81,12 @@ fn replays(
         .collect();
     let mut lines = Vec::new();
     for (position, stage) in analysis.stages.iter().enumerate() {
-        for (index, share) in SHARES.iter().enumerate() {
-            lines.push(format!(
-                "meas tran p0_n{position}_v{index} when v({})={} {}=1",
-                nets[position],
-                number(level(
-                    corner.vdd,
-                    stage.output_edge,
-                    share.clamp(TAIL, 1.0 - TAIL)
-                )),
-                stage.output_edge.word()
-            ));
-        }
+        lines.extend(driver::share_crossings(
+            &format!("p0_n{position}"),
+            &nets[position],
+            stage.output_edge,
+            corner.vdd,
+        ));
     }
     let input_edge = analysis.input_edge;
     let output_edge = analysis
@@ -154,14 +139,8 @@ fn replays(
             times: times.iter().map(|time| time - first).collect(),
             line: 0,
         };
-        let (lower, upper) = thresholds.slew_levels(analysis.stages[position].output_edge);
         let edge = analysis.stages[position].output_edge;
-        let made = |level: f64| match edge {
-            Edge::Rise => level,
-            Edge::Fall => 1.0 - level,
-        };
-        let slew = (shape.time_at(made(upper)) - shape.time_at(made(lower))).abs()
-            / thresholds.slew_derate;
+        let slew = thresholds.threshold_time(&shape, edge) / thresholds.slew_derate;
         found.push(Waveform { slew, ..shape });
     }
     Ok(found)
