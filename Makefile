@@ -91,10 +91,10 @@ sample: char
 	cp $(LIBRARY) samples/kelt_$(CORNER).lib
 
 sigma-sample: sigma-gate
-	cp $(SIGMA)/$(SIGMA_NAME)_lvf.lib $(SIGMA)/$(SIGMA_NAME)_lvf.sigma.txt $(SIGMA)/$(SIGMA_NAME)_lvf.local.csv $(SIGMA)/$(SIGMA_NAME)_lvf.gate.png samples/
+	cp $(SIGMA)/$(SIGMA_NAME)_lvf.lib $(SIGMA)/$(SIGMA_NAME)_lvf.sigma.txt $(SIGMA)/$(SIGMA_NAME)_lvf.local.csv $(SIGMA)/$(SIGMA_NAME)_lvf.gate.svg samples/
 
 sensitivity-sample: sigma-sensitivity
-	cp $(SIGMA)/$(SENSITIVITY_NAME)_lvf.lib $(SIGMA)/$(SENSITIVITY_NAME)_lvf.sigma.txt $(SIGMA)/$(SENSITIVITY_NAME)_lvf.local.csv $(SIGMA)/$(SENSITIVITY_NAME)_lvf.gate.png samples/
+	cp $(SIGMA)/$(SENSITIVITY_NAME)_lvf.lib $(SIGMA)/$(SENSITIVITY_NAME)_lvf.sigma.txt $(SIGMA)/$(SENSITIVITY_NAME)_lvf.local.csv $(SIGMA)/$(SENSITIVITY_NAME)_lvf.gate.svg samples/
 
 # the screening of every group of the written cells by the sensitivity method, outside CI
 screening: char
@@ -110,7 +110,7 @@ sensitivity-a221oi: char
 chain-sigma: char
 	$(KELT) subset $(LIBRARY) --cells $(CHAIN_CELLS) -o $(SIGMA)/$(CHAIN_NAME).lib
 	$(KELT) sigma $(SIGMA)/$(CHAIN_NAME).lib --method sensitivity --samples 200 --seed 1 $(addprefix --related-pin ,$(CHAIN_PINS)) -o $(SIGMA)/$(CHAIN_NAME)_lvf.lib
-	cp $(SIGMA)/$(CHAIN_NAME)_lvf.lib $(SIGMA)/$(CHAIN_NAME)_lvf.sigma.txt $(SIGMA)/$(CHAIN_NAME)_lvf.local.csv $(SIGMA)/$(CHAIN_NAME)_lvf.gate.png samples/
+	cp $(SIGMA)/$(CHAIN_NAME)_lvf.lib $(SIGMA)/$(CHAIN_NAME)_lvf.sigma.txt $(SIGMA)/$(CHAIN_NAME)_lvf.local.csv $(SIGMA)/$(CHAIN_NAME)_lvf.gate.svg samples/
 
 # the path sigma gate for both input edges on two seed sets with the step test at 1 ps, every
 # report committed, outside CI

@@ -178,7 +178,7 @@ not built yet names the row of ``signoff/pending`` that holds it open.
        own draws and printed as a part of every gate figure. R21 and R22
        replaced the gate itself, which now judges the table against the
        direct run for both methods and every sample count.
-     - ``sigma::run::tests::linearisation_is_a_part_of_the_error``, and the
+     - ``sigma::gate::tests::linearisation_is_a_part_of_the_error``, and the
        direct runs write each transistor's drawn ``delvto``, ``factuo``,
        ``l`` and ``w`` to ``.draws.csv``
        (``sigma_mc::direct_runs_print_the_drawn_parameters``).
@@ -229,7 +229,7 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - medium
      - ``kelt sigma`` runs the gate on every group while it builds, leaves
        out a group that misses and exits with 1.
-     - ``sigma::run`` gate tests, and the gate report committed with the
+     - ``sigma::gate`` tests, and the gate report committed with the
        sg13g2_buf_8 sample. ``make sigma`` over every cell has not been run
        and stands as ``project:sigma-mc``.
    * - R21
@@ -254,7 +254,7 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - Every sample count is judged against the direct 200-sample run, and
        the report splits each figure into sampling, interpolation and, for
        the sensitivity method, linearisation.
-     - ``sigma::run::tests::gate_at_two_hundred_and_one_hundred_samples``.
+     - ``sigma::gate::tests::gate_at_two_hundred_and_one_hundred_samples``.
        The sensitivity LVF of sg13g2_inv_1 at 100 and at 50 samples (runs
        named in ``doc/report.md`` under Sensitivity) left the group out,
        with sampling parts of 3.036 and 2.343 ps in their worst entries.
@@ -266,7 +266,7 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - Each nominal interval is checked for sigma at its centre, and its
        midpoint joins the sigma table's own index up to 16 points.
      - ``sigma::sensitivity::tests::sigma_centre_estimate_just_below_and_above_a_quarter_of_the_gate``
-       and ``sigma::run::tests::refinement_bound_of_one_picosecond``. In CI
+       and ``sigma::grid::tests::refinement_bound_of_one_picosecond``. In CI
        the sigma table of sg13g2_inv_1 grows from 12 x 12 to 14 x 15
        points.
    * - R24
@@ -279,7 +279,7 @@ not built yet names the row of ``signoff/pending`` that holds it open.
        cells. sg13g2_a221oi_1 A1 keeps 25 of 40, 51 transients a point with
        3 nominal runs of its side states, and its whole build took 26,438
        transients (``doc/report.md``, Sensitivity).
-       ``sigma::sensitivity::tests`` cover the 0.2% and 1% rule.
+       ``sigma::screening::tests`` cover the 0.2% and 1% rule.
    * - R25
      - A char rule that skips every centre whose second-difference estimate is
        below a quarter of the bound skips centres above half of the bound in

@@ -3,10 +3,6 @@ use std::path::Path;
 
 // Writes beside the target under a hidden name and renames it, so a failed run leaves no partial file.
 pub fn write_atomically(path: &Path, text: &str) -> Result<(), String> {
-    write_bytes_atomically(path, text.as_bytes())
-}
-
-pub fn write_bytes_atomically(path: &Path, bytes: &[u8]) -> Result<(), String> {
     if let Some(parent) = path
         .parent()
         .filter(|parent| !parent.as_os_str().is_empty())
@@ -20,7 +16,7 @@ pub fn write_bytes_atomically(path: &Path, bytes: &[u8]) -> Result<(), String> {
             .unwrap_or_default(),
         std::process::id()
     ));
-    fs::write(&temporary, bytes).map_err(|error| {
+    fs::write(&temporary, text).map_err(|error| {
         let _ = fs::remove_file(&temporary);
         format!("{}: {error}", path.display())
     })?;

@@ -748,7 +748,7 @@ fn pathsigma_report(
         let edge = edge_of(args.edge.as_deref())?;
         let slew = needed(args.slew, "slew", mode)? * 1e-9;
         let (library, file) = sigma::read_library(lib)?;
-        let local = sigma::read_local_file(&sigma::local_file(lib))?;
+        let local = kelt::sigma::csv::read_local_file(&kelt::sigma::csv::local_path(lib))?;
         let chain = kelt::path::chain::read(chain_path)?;
         let analysis = sigma::chain_sigma(&library, &file, &local, &chain, edge, slew)?;
         let mut text = sigma::chain_report(&analysis);

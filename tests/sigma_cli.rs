@@ -10,8 +10,8 @@ use kelt::char::measure::Edge;
 use kelt::liberty::interp::lookup;
 use kelt::liberty::view::{Library, Table};
 use kelt::liberty::{unquote, Statement};
+use kelt::sigma::csv::read_local;
 use kelt::sigma::mc::{run_nominal, run_samples, Change, SamplePoint, Setup};
-use kelt::sigma::playback::read_local;
 use kelt::sigma::stats::{correlation, spread};
 use kelt::spice::Simulator;
 
@@ -142,7 +142,7 @@ fn bad_libraries_are_refused() {
 }
 
 // Playback refuses before it simulates: seeds inside the table's, a library without the
-// comment of kelt sigma, a missing local file and a point that is not in it.
+// comment of kelt sigma, a missing or garbled local file and a point that is not in it.
 #[test]
 fn playback_refusals() {
     let _ = pdk_root();
@@ -185,11 +185,18 @@ fn playback_refusals() {
         args(&lvf, "0.2517", "1001"),
         "kelt_mos_tt_buf_8_lvf.local.csv: No such file",
     );
-    std::fs::copy(
-        root().join("samples/kelt_mos_tt_buf_8_lvf.local.csv"),
+    let local =
+        std::fs::read_to_string(root().join("samples/kelt_mos_tt_buf_8_lvf.local.csv")).unwrap();
+    std::fs::write(
         folder.join("kelt_mos_tt_buf_8_lvf.local.csv"),
+        local.replacen(",rise,", ",up,", 1),
     )
     .unwrap();
+    run(
+        args(&lvf, "0.2517", "1001"),
+        "kelt_mos_tt_buf_8_lvf.local.csv:2: edge 'up' is not rise or fall",
+    );
+    std::fs::write(folder.join("kelt_mos_tt_buf_8_lvf.local.csv"), &local).unwrap();
     run(
         args(&lvf, "0.2516", "1001"),
         "no row for sg13g2_buf_8 from A combinational rise",

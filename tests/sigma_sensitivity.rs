@@ -10,7 +10,7 @@ use kelt::char::engine::{policy_step, policy_stop};
 use kelt::char::measure::{Edge, Timing};
 use kelt::liberty::interp::lookup;
 use kelt::sigma::mc::{run_steps, shift_name, Alter, Change, Devices, SamplePoint, Setup};
-use kelt::sigma::sensitivity::stepped_subckt;
+use kelt::sigma::steps::stepped_subckt;
 use kelt::spice::Simulator;
 
 const CELL: &str = "sg13g2_inv_1";

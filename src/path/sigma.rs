@@ -1,12 +1,10 @@
-use std::path::PathBuf;
-
 use super::chain::{self, Chain, Stage};
 use crate::char::measure::Edge;
 use crate::liberty::function::parse_function;
 use crate::liberty::interp;
 use crate::liberty::unquote;
 use crate::liberty::view::{Cell, Library, Pin, Table, Timing};
-use crate::sigma::playback::{read_local, LocalRow};
+use crate::sigma::csv::{close, Local, LocalRow};
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct PathDelay {
@@ -293,16 +291,6 @@ impl<'a> Arc<'a> {
                 .iter()
                 .position(|load| close(*load, row.load))
                 .expect("load listed");
-            if !values[i][j].is_nan() {
-                return Err(format!(
-                    "{}:{}: a second row for {} at {} ns and {} pF",
-                    local.file,
-                    row.line,
-                    describe(),
-                    row.slew * 1e9,
-                    row.load * 1e12
-                ));
-            }
             values[i][j] = row.correlation;
         }
         for (i, row) in values.iter().enumerate() {
@@ -334,33 +322,6 @@ pub fn slope(index_1: &[f64], index_2: &[f64], values: &[Vec<f64>], slew: f64, l
 
 // half the span of the central difference for a delay's slope to input slew, in seconds
 pub const SLOPE_STEP: f64 = 1e-15;
-
-fn close(a: f64, b: f64) -> bool {
-    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
-}
-
-pub struct Local {
-    pub file: String,
-    pub rows: Vec<LocalRow>,
-}
-
-pub fn local_file(library: &std::path::Path) -> PathBuf {
-    let name = library
-        .file_name()
-        .map(|name| name.to_string_lossy().to_string())
-        .unwrap_or_default();
-    let stem = name.strip_suffix(".lib").unwrap_or(&name);
-    library.with_file_name(format!("{stem}.local.csv"))
-}
-
-pub fn read_local_file(path: &std::path::Path) -> Result<Local, String> {
-    let file = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|error| format!("{file}: {error}"))?;
-    Ok(Local {
-        rows: read_local(&text, &file)?,
-        file,
-    })
-}
 
 fn has_sigma(library: &Library) -> bool {
     library.cells.iter().any(|cell| {
@@ -840,14 +801,6 @@ mod tests {
         assert!(close(combined(3.0, 4.0), 12.5f64.sqrt(), 1e-12));
     }
 
-    #[test]
-    fn local_file_beside_the_library() {
-        assert_eq!(
-            local_file(std::path::Path::new("samples/x_lvf.lib")),
-            PathBuf::from("samples/x_lvf.local.csv")
-        );
-    }
-
     fn row(line: usize, slew: f64, load: f64, correlation: f64) -> LocalRow {
         LocalRow {
             line,
@@ -954,19 +907,6 @@ mod tests {
             error.contains("do not form a grid, none at 0.004 ns and 0.04 pF"),
             "{error}"
         );
-        let mut twice = rows.clone();
-        twice.push(row(12, 1e-12, 10e-15, 0.2));
-        let error = arc
-            .correlation(
-                &Local {
-                    file: "x.local.csv".to_string(),
-                    rows: twice,
-                },
-                2e-12,
-                20e-15,
-            )
-            .unwrap_err();
-        assert!(error.starts_with("x.local.csv:12: a second row"), "{error}");
         let error = arc
             .correlation(
                 &Local {

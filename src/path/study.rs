@@ -5,7 +5,7 @@ use std::sync::Mutex;
 
 use super::chain::{self, Chain};
 use super::gate::{measured, Measured};
-use super::sigma::{chain_sigma, local_file, read_library, read_local_file, ChainSigma};
+use super::sigma::{chain_sigma, read_library, ChainSigma};
 use super::timed::{self, KitNetlist, Point};
 use crate::char::arcs::Kind;
 use crate::char::bench::{Context, Stats, RAMP_START};
@@ -13,8 +13,9 @@ use crate::char::corner::{self, Corner};
 use crate::char::driver::{self, SHARES, TAIL};
 use crate::char::measure::{Edge, Thresholds};
 use crate::liberty::waveform::Waveform;
+use crate::sigma::csv::{local_path, read_local_file};
+use crate::sigma::kit::KitViews;
 use crate::sigma::mc::{self, Change, SamplePoint, Setup};
-use crate::sigma::run::KitViews;
 use crate::spice::{self, Job, Simulator};
 
 // candidates of the library's waveform: the driver's output edge at each measurement slew
@@ -196,7 +197,7 @@ pub fn run(options: &Options) -> Result<Study, String> {
     let simulator = Simulator::new(&options.build)?;
     let workers = options.workers.unwrap_or_else(spice::pool::default_workers);
     let (library, file) = read_library(&options.library)?;
-    let local = read_local_file(&local_file(&options.library))?;
+    let local = read_local_file(&local_path(&options.library))?;
     let chain = chain::read(&options.chain)?;
     let thresholds = library.thresholds.clone();
     let kit = KitViews::read(&simulator, corner)?;

@@ -1,8 +1,17 @@
+pub mod csv;
+pub mod gate;
+pub mod grid;
+pub mod groups;
 pub mod histogram;
+pub mod kit;
 pub mod lvf;
 pub mod mc;
 pub mod mismatch;
 pub mod playback;
+pub mod report;
 pub mod run;
+pub mod runner;
+pub mod screening;
 pub mod sensitivity;
 pub mod stats;
+pub mod steps;

@@ -1,8 +1,11 @@
-use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+use super::csv::{close, read_local_file, sibling, LocalRow};
+use super::grid::PointKey;
+use super::groups::groups_of;
+use super::kit::{corner_of, KitViews};
 use super::mc::Setup;
-use super::run::{corner_of, groups_of, sibling, KitViews, PointKey, Runner};
+use super::runner::Runner;
 use crate::char::measure::Edge;
 use crate::liberty::scale::format_number;
 use crate::liberty::{self, Statement};
@@ -25,90 +28,6 @@ pub struct Options {
     pub output: PathBuf,
     pub build: PathBuf,
     pub workers: Option<usize>,
-}
-
-// one line of LIB.local.csv, in seconds and farads
-#[derive(Clone, Debug, PartialEq)]
-pub struct LocalRow {
-    pub line: usize,
-    pub cell: String,
-    pub pin: String,
-    pub related_pin: String,
-    pub timing_type: String,
-    pub when: String,
-    pub edge: Edge,
-    pub slew: f64,
-    pub load: f64,
-    pub delay_sigma: f64,
-    pub transition_sigma: f64,
-    pub correlation: f64,
-}
-
-pub const LOCAL_HEADER: &str =
-    "cell,pin,related_pin,timing_type,when,edge,slew_ns,load_pf,delay_sigma_ps,transition_sigma_ps,correlation";
-
-pub fn read_local(text: &str, file: &str) -> Result<Vec<LocalRow>, String> {
-    let mut lines = text.lines().enumerate();
-    match lines.next() {
-        Some((_, header)) if header == LOCAL_HEADER => {}
-        _ => return Err(format!("{file}:1: the header is not {LOCAL_HEADER}")),
-    }
-    let mut rows = Vec::new();
-    for (index, line) in lines {
-        let number = index + 1;
-        let fields: Vec<&str> = line.split(',').collect();
-        let [cell, pin, related_pin, timing_type, when, edge, slew, load, delay, transition, correlation] =
-            fields[..]
-        else {
-            return Err(format!(
-                "{file}:{number}: {} fields where the header has 11",
-                fields.len()
-            ));
-        };
-        let value = |text: &str, name: &str| -> Result<f64, String> {
-            text.parse::<f64>()
-                .ok()
-                .filter(|value| value.is_finite())
-                .ok_or_else(|| format!("{file}:{number}: {name} '{text}' is not a number"))
-        };
-        let edge = match edge {
-            "rise" => Edge::Rise,
-            "fall" => Edge::Fall,
-            other => {
-                return Err(format!(
-                    "{file}:{number}: edge '{other}' is not rise or fall"
-                ))
-            }
-        };
-        let correlation = value(correlation, "correlation")?;
-        if !(-1.0..=1.0).contains(&correlation) {
-            return Err(format!(
-                "{file}:{number}: correlation {correlation} lies outside -1 to 1"
-            ));
-        }
-        rows.push(LocalRow {
-            line: number,
-            cell: cell.to_string(),
-            pin: pin.to_string(),
-            related_pin: related_pin.to_string(),
-            timing_type: timing_type.to_string(),
-            when: when.to_string(),
-            edge,
-            slew: value(slew, "slew_ns")? * 1e-9,
-            load: value(load, "load_pf")? * 1e-12,
-            delay_sigma: value(delay, "delay_sigma_ps")? * 1e-12,
-            transition_sigma: value(transition, "transition_sigma_ps")? * 1e-12,
-            correlation,
-        });
-    }
-    if rows.is_empty() {
-        return Err(format!("{file}: no rows"));
-    }
-    Ok(rows)
-}
-
-fn close(a: f64, b: f64) -> bool {
-    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
 }
 
 pub fn find_row<'a>(rows: &'a [LocalRow], options: &Options) -> Result<&'a LocalRow, String> {
@@ -207,11 +126,9 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
             stored_seed + stored_samples as u64 - 1
         ));
     }
-    let local_path = sibling(&options.library, ".local.csv");
-    let local_name = local_path.display().to_string();
-    let local =
-        std::fs::read_to_string(&local_path).map_err(|error| format!("{local_name}: {error}"))?;
-    let rows = read_local(&local, &local_name)?;
+    let local = read_local_file(&sibling(&options.library, ".local.csv"))?;
+    let local_name = local.file.clone();
+    let rows = local.rows;
     let row = find_row(&rows, options).map_err(|error| format!("{local_name}: {error}"))?;
 
     let library = liberty::library(&doc, &file).map_err(|error| error.to_string())?;
@@ -228,8 +145,8 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
                 && group.arc.kind.liberty() == row.timing_type
         })
         .ok_or_else(|| format!("{file}: no timing group for {local_name} line {}", row.line))?;
-    let mut runner = Runner {
-        setup: Setup::new(
+    let mut runner = Runner::new(
+        Setup::new(
             &simulator,
             corner,
             library.thresholds.clone(),
@@ -237,16 +154,11 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
                 .workers
                 .unwrap_or_else(crate::spice::pool::default_workers),
         ),
-        cell: &cell,
-        groups: &groups,
-        samples: PLAYBACK_SAMPLES,
-        seed: options.seed,
-        measured: BTreeMap::new(),
-        transients: 0,
-        draws: Vec::new(),
-        raw: BTreeMap::new(),
-        states: BTreeMap::new(),
-    };
+        &cell,
+        &groups,
+        PLAYBACK_SAMPLES,
+        options.seed,
+    );
     let key = PointKey::new(position, row.edge, row.slew, row.load);
     runner.measure(&[key], &[])?;
     let measured = runner.measured[&key];
@@ -310,6 +222,7 @@ pub fn default_report(library: &Path) -> PathBuf {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::sigma::csv::{read_local, LOCAL_HEADER};
 
     const ROW: &str = "sg13g2_buf_8,X,A,combinational,,rise,0.0966,0.0324,1.2,0.8,0.9";
 
@@ -331,45 +244,11 @@ mod tests {
     }
 
     #[test]
-    fn rows_read_in_seconds_and_farads() {
+    fn rows_found_by_their_key_and_point() {
         let rows = read_local(&format!("{LOCAL_HEADER}\n{ROW}\n"), "x.csv").unwrap();
-        assert_eq!(rows.len(), 1);
-        assert!((rows[0].slew - 0.0966e-9).abs() < 1e-21);
-        assert!((rows[0].delay_sigma - 1.2e-12).abs() < 1e-24);
-        assert_eq!(rows[0].line, 2);
         assert!(find_row(&rows, &options(0.0966e-9, Edge::Rise)).is_ok());
         assert!(find_row(&rows, &options(0.0966e-9, Edge::Fall)).is_err());
         assert!(find_row(&rows, &options(0.0967e-9, Edge::Rise)).is_err());
-    }
-
-    #[test]
-    fn garbled_local_files_fail_with_their_line() {
-        let bad = |row: &str| read_local(&format!("{LOCAL_HEADER}\n{ROW}\n{row}\n"), "x.csv");
-        assert!(
-            bad("sg13g2_buf_8,X,A,combinational,,rise,0.0966,0.0324,1.2,0.8")
-                .unwrap_err()
-                .starts_with("x.csv:3: 10 fields")
-        );
-        assert!(
-            bad("sg13g2_buf_8,X,A,combinational,,rise,0.0966,0.0324,1.2,0.8,abc")
-                .unwrap_err()
-                .contains("x.csv:3: correlation 'abc'")
-        );
-        assert!(
-            bad("sg13g2_buf_8,X,A,combinational,,up,0.0966,0.0324,1.2,0.8,0.9")
-                .unwrap_err()
-                .contains("x.csv:3: edge 'up'")
-        );
-        assert!(
-            bad("sg13g2_buf_8,X,A,combinational,,rise,0.0966,0.0324,1.2,0.8,1.01")
-                .unwrap_err()
-                .contains("outside -1 to 1")
-        );
-        assert!(read_local("cell,pin\n", "x.csv")
-            .unwrap_err()
-            .starts_with("x.csv:1:"));
-        assert!(read_local(&format!("{LOCAL_HEADER}\n"), "x.csv").is_err());
-        assert!(read_local("", "x.csv").is_err());
     }
 
     #[test]

@@ -1,0 +1,146 @@
+use std::path::PathBuf;
+
+use super::gate::{GateEntry, GateVerdict, DIRECT_SAMPLES, GATE_BOUND};
+use super::histogram::{self, Histogram};
+use super::mc::Usage;
+use super::runner::Runner;
+
+// histogram bins in ps
+pub const HISTOGRAM_BIN: f64 = 0.1;
+
+pub struct GroupResult {
+    pub label: String,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    // points simulated, and those at which delay and transition take other side states
+    pub points: usize,
+    pub states_differ: usize,
+    pub gate: Vec<GateEntry>,
+    pub verdict: GateVerdict,
+}
+
+pub struct Summary {
+    pub usage: Usage,
+    pub groups: Vec<GroupResult>,
+    pub left_out: Vec<(String, String)>,
+    pub not_built: Vec<String>,
+    pub transients: usize,
+    pub report: PathBuf,
+    pub histogram: PathBuf,
+    // the sensitivity method's parameters, screening and cost, as report text
+    pub sensitivity: String,
+}
+
+impl Summary {
+    pub(super) fn add(&mut self, runner: &Runner) {
+        self.transients += runner.transients;
+        let usage = runner.setup.usage();
+        self.usage.decks_run += usage.decks_run;
+        self.usage.decks_cached += usage.decks_cached;
+        self.usage.cpu_seconds += usage.cpu_seconds;
+        self.usage.peak_megabytes = self.usage.peak_megabytes.max(usage.peak_megabytes);
+    }
+}
+
+pub fn text(summary: &Summary, command: &str, seed: u64, screen_only: bool) -> String {
+    let usage = &summary.usage;
+    let mut text = format!(
+        "command        {command}\ntransients     {}\ndecks          {} run, {} from the cache\ncpu a deck     {:.2} s (ngspice CPU time over decks run)\npeak memory    {:.1} MB (largest resident size of one ngspice run)\n{}\n",
+        summary.transients,
+        usage.decks_run,
+        usage.decks_cached,
+        if usage.decks_run > 0 {
+            usage.cpu_seconds / usage.decks_run as f64
+        } else {
+            0.0
+        },
+        usage.peak_megabytes,
+        if screen_only {
+            String::new()
+        } else {
+            format!(
+                "gate           {} ps at one-third points against {DIRECT_SAMPLES} samples from seed {}\nhistogram      {}\n",
+                GATE_BOUND * 1e12,
+                seed,
+                summary
+                    .histogram
+                    .file_name()
+                    .map(|name| name.to_string_lossy().to_string())
+                    .unwrap_or_default(),
+            )
+        },
+    );
+    text.push_str(&summary.sensitivity);
+    if summary.groups.is_empty() {
+        return text;
+    }
+    text.push_str(
+        "Gate entries in ps: the table interpolated at the point, the direct run, their error and its parts.\n\
+         interpolation is the table less the method's own value at the point, linearisation the linear model\n\
+         on the direct run's first samples less their Monte Carlo value, sampling the first samples less all\n\
+         of them, and closed the tutorial's closed form with the kit's sigmas.\n\n",
+    );
+    for group in &summary.groups {
+        let worst = &group.gate[group.verdict.worst];
+        text.push_str(&format!(
+            "{}: sigma grid {}x{}, delay and transition side states differ at {} of {} points simulated, worst {} table {:.3} ps, direct {:.3} ps, error {:.3} ps (interpolation {:.3}, linearisation {}, sampling {:.3}), standard error {:.3} ps, {}\n",
+            group.label,
+            group.slews.len(),
+            group.loads.len(),
+            group.states_differ,
+            group.points,
+            worst.label,
+            worst.table * 1e12,
+            worst.direct * 1e12,
+            worst.error() * 1e12,
+            worst.interpolation * 1e12,
+            worst
+                .linearisation
+                .map(|value| format!("{:.3}", value * 1e12))
+                .unwrap_or_else(|| "none".to_string()),
+            worst.sampling * 1e12,
+            worst.standard_error * 1e12,
+            if group.verdict.passed { "pass" } else { "left out" }
+        ));
+        for entry in &group.gate {
+            text.push_str(&format!(
+                "  {:<44} table {:>8.3}  direct {:>8.3}  error {:>7.3}  interpolation {:>7.3}  linearisation {:>7}  sampling {:>7.3}  standard error {:>6.3}  closed {:>7}\n",
+                entry.label,
+                entry.table * 1e12,
+                entry.direct * 1e12,
+                entry.error() * 1e12,
+                entry.interpolation * 1e12,
+                entry
+                    .linearisation
+                    .map(|value| format!("{:.3}", value * 1e12))
+                    .unwrap_or_else(|| "none".to_string()),
+                entry.sampling * 1e12,
+                entry.standard_error * 1e12,
+                entry
+                    .closed_form
+                    .map(|value| format!("{:.3}", value * 1e12))
+                    .unwrap_or_else(|| "none".to_string()),
+            ));
+        }
+    }
+    for item in &summary.not_built {
+        text.push_str(&format!("not built: {item}\n"));
+    }
+    text
+}
+
+// the errors of every gate entry of every group
+pub fn histogram(summary: &Summary, title: String) -> Result<String, String> {
+    let values: Vec<f64> = summary
+        .groups
+        .iter()
+        .flat_map(|group| group.gate.iter().map(|entry| entry.error() * 1e12))
+        .collect();
+    histogram::draw(&Histogram {
+        title,
+        values,
+        bin: HISTOGRAM_BIN,
+        bound: GATE_BOUND * 1e12,
+        unit: "error (ps)".to_string(),
+    })
+}

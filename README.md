@@ -29,7 +29,7 @@ The first release characterises eight cells at the typical corner mos_tt: the si
 
 | tool | used for |
 |---|---|
-| Rust with cargo | building kelt, with the crates clap and sha2 from crates.io |
+| Rust with cargo | building kelt, with the crates clap, sha2 and plotters (SVG backend only) from crates.io |
 | ngspice 45 | every simulation |
 | OpenSTA (`sta`) and Yosys | reading the written libraries inside signoff, timed paths and mapping |
 | `signoff` | the project's sign-off |
@@ -49,9 +49,9 @@ The unseen-point gate and the step test are kelt's own and run inside `kelt char
 |---|---|
 | `src/liberty/` | lexer, parser, writer, typed view, units, interpolation, functions |
 | `src/char/` | corners, arcs and side states, deck rendering, measurement, grid refinement, own gates, library writing |
-| `src/spice/` | job pool, run folders, cache |
+| `src/spice/` | job pool, run folders, cache, SPICE expressions and statements |
 | `src/path/` | chain descriptions, the timed-path comparison, path sigma and its Monte Carlo gate |
-| `src/sigma/` | the kit's mismatch sigmas, parameter steps, screening and the linear model, Monte Carlo sample decks, statistics, the sigma grids and gate, the gate histogram, and the LVF writer |
+| `src/sigma/` | the kit's mismatch sigmas, parameter steps, screening and the linear model, Monte Carlo sample decks, statistics, the sigma grids and gate, the files written beside the library (`csv.rs`), the gate histogram drawn by the `plotters` crate into `OUT.gate.svg`, and the LVF writer |
 | `sta/` | OpenSTA Tcl of the timed paths |
 | `yosys/` | the mapping script |
 | `decks/` | SPICE deck templates |

@@ -354,7 +354,7 @@ The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two
 
 ### The LVF of the chain's cells
 
-`make chain-sigma` built the sensitivity LVF of the chain's six groups (sg13g2_xnor2_1 from A has one group for B high and one for B low) at 200 samples from seed 1, with eight workers and an empty cache for its sigma decks, on commit 39dc204. Its report is committed as `samples/kelt_mos_tt_chain_lvf.sigma.txt` and its gate histogram as `samples/kelt_mos_tt_chain_lvf.gate.png`. The run took 30 minutes and 96,329 transients in 3,780 decks, at 2.76 s of ngspice CPU time a deck. Every group passed its gate. Each sigma table takes the side state of its own nominal table, and the states of delay and transition differ at 111 of 225 points of sg13g2_a221oi_1 A1 and at 145 of 220 of sg13g2_mux2_2 A0.
+`make chain-sigma` built the sensitivity LVF of the chain's six groups (sg13g2_xnor2_1 from A has one group for B high and one for B low) at 200 samples from seed 1, with eight workers and an empty cache for its sigma decks, on commit 39dc204. The run took 30 minutes and 96,329 transients in 3,780 decks, at 2.76 s of ngspice CPU time a deck. The committed report `samples/kelt_mos_tt_chain_lvf.sigma.txt` and histogram `samples/kelt_mos_tt_chain_lvf.gate.svg` come from a later `make chain-sigma` that read all 3,780 decks from that run's cache and wrote the same library and `.local.csv` byte for byte, so the report's decks and CPU lines count the cache and not that run. Every group passed its gate. Each sigma table takes the side state of its own nominal table, and the states of delay and transition differ at 111 of 225 points of sg13g2_a221oi_1 A1 and at 145 of 220 of sg13g2_mux2_2 A0.
 
 | group | parameters kept | transients a point | sigma grid | parameter step transients | worst gate entry | its error |
 |---|---|---|---|---|---|---|

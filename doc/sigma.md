@@ -56,7 +56,7 @@ The report splits each entry's error into parts that add up to it.
 | linearisation | the linear model on the direct run's first N draws less the Monte Carlo value of those N samples, for the sensitivity method |
 | sampling | the direct run's first N samples less all 200, zero at N = 200 |
 
-The sensitivity method's draws for the table come from the operating points, and its gate uses the draws that the direct run prints. The two must be the same for every seed, or the run stops. The histogram `OUT.gate.png` shows the errors of every gate entry of every group, in bins of 0.1 ps, with the bound of 2 ps on each side.
+The sensitivity method's draws for the table come from the operating points, and its gate uses the draws that the direct run prints. The two must be the same for every seed, or the run stops. The histogram `OUT.gate.svg` shows the errors of every gate entry of every group, in bins of 0.1 ps, with the bound of 2 ps drawn on each side and the error axis in ps. It is drawn by the `plotters` crate with its SVG backend alone.
 
 ## kelt sigma
 
@@ -79,7 +79,7 @@ The sensitivity method's draws for the table come from the operating points, and
 | `OUT` | the library as read, with `ocv_sigma` tables in every group that passed |
 | `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every written group and edge, the group (cell, pin, related_pin, timing_type, when), the point in ns and pF, the sigma of delay and of transition in ps and their correlation (see Side states), from the linear samples or the Monte Carlo samples |
 | `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, the decks run and read from the cache, the ngspice CPU time a deck run and the largest resident size of one run; for the sensitivity method each parameter's sigma, form, source and draws, and each group's screening, sigma grid and centres, and the transients of each stage; for each group the number of points simulated and of those at which its delay and transition side states differ, its worst gate entry and verdict, then every gate entry with the table value, the direct value, the error, its parts, the standard error and the closed form |
-| `OUT` with `.gate.png` in place of `.lib` | the histogram of the gate errors |
+| `OUT` with `.gate.svg` in place of `.lib` | the histogram of the gate errors, an SVG picture |
 | `OUT` with `.draws.csv` in place of `.lib` | for every sample of the gate's direct runs, each transistor's drawn `delvto` in V, `factuo`, `l` and `w` in m |
 
 The written library gains a second opening comment, `Sigma added by kelt sigma --method M --samples N --seed S`, from which `kelt playback` reads the table's seeds. With `--screen-only` only the report is written.
@@ -107,7 +107,7 @@ The factor of two makes early and late equal to sigma for a Gaussian, and early 
 
 ## In CI
 
-`make sigma-sensitivity` takes the sg13g2_inv_1 subset of the library that CI has just written, builds its LVF afresh by the sensitivity method with 200 samples from seed 1, the draws comparison and the gate, and fails when the group misses or a sigma disagrees with its draws. It then runs `kelt playback` on fall at 0.9519 ns and 0.0648 pF with seeds 1001 to 1200. `make sigma-gate` does the same for sg13g2_buf_8 by Monte Carlo, with its playback on rise at 0.2517 ns and 0.5184 pF. signoff's `[[rebuilt]]` compares each LVF library with its committed sample, `samples/kelt_mos_tt_inv_1_lvf.lib` from `make sensitivity-sample` and `samples/kelt_mos_tt_buf_8_lvf.lib` from `make sigma-sample`, which copy the report, the histogram and the `.local.csv` beside it. The figures of both steps, their cost and their time on two cores are in `doc/report.md` under Sigma, Sensitivity and CI steps.
+`make sigma-sensitivity` takes the sg13g2_inv_1 subset of the library that CI has just written, builds its LVF afresh by the sensitivity method with 200 samples from seed 1, the draws comparison and the gate, and fails when the group misses or a sigma disagrees with its draws. It then runs `kelt playback` on fall at 0.9519 ns and 0.0648 pF with seeds 1001 to 1200. `make sigma-gate` does the same for sg13g2_buf_8 by Monte Carlo, with its playback on rise at 0.174 ns and 0.5184 pF. signoff's `[[rebuilt]]` compares each LVF library with its committed sample, `samples/kelt_mos_tt_inv_1_lvf.lib` from `make sensitivity-sample` and `samples/kelt_mos_tt_buf_8_lvf.lib` from `make sigma-sample`, which copy the report, the histogram and the `.local.csv` beside it. The figures of both steps, their cost and their time on two cores are in `doc/report.md` under Sigma, Sensitivity and CI steps.
 
 ## Outside CI
 
@@ -142,7 +142,7 @@ The committed chain sample `samples/kelt_mos_tt_chain_lvf.lib` is written by thi
 
 The tables of a three-state output are indexed by the external load plus the pin's own capacitance of that edge, as `kelt char` writes them, so a sample point's capacitor is the load index less `rise_capacitance` or `fall_capacitance`. A point whose load does not exceed the pin's own capacitance fails the run. The side input that enables the output (TE_B low for sg13g2_ebufn_2) is part of the arc's side state.
 
-Enable and disable points are measured as `kelt char` measures them, each kind in decks of its own with the same seed. An enable deck adds `.ic v(Z)={precharge}`, and each point sets `precharge` to the rail opposite its output edge. A disable deck (`decks/sample_disable.sp` with `decks/sample_disable_point.sp`) holds Z with `vhold` at 10% of the supply for 0 to Z and 90% for 1 to Z and times the driver's current down to 20% of its starting value, with the slew thresholds applied to the same current. ngspice draws the mismatch of the one cell instance alike in every kind of deck. `sigma_mc::three_state_kinds_share_the_draws` runs three samples of seed 3 of A to Z, the enable and the disable of sg13g2_ebufn_2 rising at 0.0966 ns and 52.5 fF, finds identical draws in the three kinds, and each delay within 25% of the nominal table (for example 64.0 ps against 65.1 ps for the disable). `sigma::run::tests::three_state_points_take_the_load_less_the_pin_capacitance` checks the capacitor of the first sigma point of sg13g2_ebufn_2 A to Z in the committed sample, 1.0 fF for rise and 1.53208 fF for fall at a load index of 6.72254 fF.
+Enable and disable points are measured as `kelt char` measures them, each kind in decks of its own with the same seed. An enable deck adds `.ic v(Z)={precharge}`, and each point sets `precharge` to the rail opposite its output edge. A disable deck (`decks/sample_disable.sp` with `decks/sample_disable_point.sp`) holds Z with `vhold` at 10% of the supply for 0 to Z and 90% for 1 to Z and times the driver's current down to 20% of its starting value, with the slew thresholds applied to the same current. ngspice draws the mismatch of the one cell instance alike in every kind of deck. `sigma_mc::three_state_kinds_share_the_draws` runs three samples of seed 3 of A to Z, the enable and the disable of sg13g2_ebufn_2 rising at 0.0966 ns and 52.5 fF, finds identical draws in the three kinds, and each delay within 25% of the nominal table (for example 64.0 ps against 65.1 ps for the disable). `sigma::runner::tests::three_state_points_take_the_load_less_the_pin_capacitance` checks the capacitor of the first sigma point of sg13g2_ebufn_2 A to Z in the committed sample, 1.0 fF for rise and 1.53208 fF for fall at a load index of 6.72254 fF.
 
 One run of `kelt sigma` on the sg13g2_ebufn_2 subset of the committed sample, with 200 samples from seed 1 on six workers, took 51,800 transients, with a largest resident size of 18.5 MB for one sample deck. It ran the code of commit 28d3cae, with part of its grid and first centres read from the cache of an interrupted run of the same decks. Its three groups came out as follows.
 
@@ -156,7 +156,7 @@ The disable group's load axis kept its two points, and its slew axis reached 8 p
 
 ## Playback
 
-    kelt playback build/sigma/kelt_mos_tt_buf_8_lvf.lib --cell sg13g2_buf_8 --related-pin A --edge rise --slew 0.2517 --load 0.5184 --seed 1001
+    kelt playback build/sigma/kelt_mos_tt_buf_8_lvf.lib --cell sg13g2_buf_8 --related-pin A --edge rise --slew 0.174 --load 0.5184 --seed 1001
 
 | option | meaning | default |
 |---|---|---|
@@ -168,7 +168,7 @@ The disable group's load axis kept its two points, and its slew axis reached 8 p
 | `-o, --output FILE` | report | `LIB` with `.playback.txt` in place of `.lib` |
 | `--build DIR`, `--jobs N` | as for `kelt sigma` | `build`, cores |
 
-The command simulates the point with 200 samples from seed S in the side states that `kelt sigma` takes for the delay and the transition tables, and compares the sample correlation of the delay state's delays and the transition state's transitions with the stored one. Seeds that overlap the table's are refused, because a run with the table's own seeds would reproduce it exactly. Fisher's z of a correlation from n samples has a standard error of 1 over the square root of n - 3 whatever the correlation, so the two z values must lie within 3 standard errors of their difference, 0.302 for 200 samples each. The report also prints both runs' sigma of delay and of transition, unjudged. The command exits with 0 on a pass, 1 on a miss or an error, and 2 on a command-line error. A `.local.csv` with a wrong header, a row whose field count, number, edge or correlation is wrong, or no rows is refused with the file and line. A library without the opening comment of `kelt sigma`, a missing `.local.csv` and a point that it does not hold are refused before any run (`sigma_cli::playback_refusals`).
+The command simulates the point with 200 samples from seed S in the side states that `kelt sigma` takes for the delay and the transition tables, and compares the sample correlation of the delay state's delays and the transition state's transitions with the stored one. Seeds that overlap the table's are refused, because a run with the table's own seeds would reproduce it exactly. Fisher's z of a correlation from n samples has a standard error of 1 over the square root of n - 3 whatever the correlation, so the two z values must lie within 3 standard errors of their difference, 0.302 for 200 samples each. The report also prints both runs' sigma of delay and of transition, unjudged. The command exits with 0 on a pass, 1 on a miss or an error, and 2 on a command-line error. A `.local.csv` with a wrong header, a row whose field count, number, edge or correlation is wrong, a second row for one group, edge and point, or no rows is refused with the file and line. `kelt sigma` writes the file and `kelt playback` and `kelt pathsigma` read it through one module, `src/sigma/csv.rs`, whose tests hold these refusals. A library without the opening comment of `kelt sigma`, a missing or garbled `.local.csv` and a point that it does not hold are refused before any run (`sigma_cli::playback_refusals`).
 
 ## LVF output
 
