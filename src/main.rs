@@ -522,8 +522,11 @@ fn sigma(options: kelt::sigma::run::Options) -> ExitCode {
                     summary.report.display()
                 );
             }
+            if let Some(failure) = &summary.histogram_failure {
+                eprintln!("kelt sigma: histogram not drawn: {failure}");
+            }
             // a group that misses the gate fails the command, after the rest is written
-            if summary.left_out.is_empty() {
+            if summary.left_out.is_empty() && summary.histogram_failure.is_none() {
                 ExitCode::SUCCESS
             } else {
                 ExitCode::from(1)

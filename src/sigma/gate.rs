@@ -116,12 +116,18 @@ pub fn keys(axes: &[(Vec<f64>, Vec<f64>)]) -> Vec<PointKey> {
     keys
 }
 
+// the sensitivity method's linear model and closed form at the gate's points
+pub(super) struct Linear<'a> {
+    pub(super) linearised: &'a BTreeMap<PointKey, Measured>,
+    pub(super) closed: &'a BTreeMap<PointKey, [f64; 2]>,
+}
+
 // The four entries of each of one group's gate points: the table on its grid against the direct
 // run, with the sensitivity method's linear model and closed form where it has them.
 pub(super) fn entries(
     runner: &Runner,
     table: &BTreeMap<PointKey, Measured>,
-    linear: Option<(&BTreeMap<PointKey, Measured>, &BTreeMap<PointKey, [f64; 2]>)>,
+    linear: Option<&Linear>,
     (slews, loads): (&[f64], &[f64]),
     keys: &[PointKey],
     samples: usize,
@@ -134,7 +140,7 @@ pub(super) fn entries(
         let first = runner.paired(key, samples)?;
         let (linearised, closed) = match linear {
             None => (None, None),
-            Some((linearised, closed)) => (Some(linearised[key]), Some(closed[key])),
+            Some(linear) => (Some(linear.linearised[key]), Some(linear.closed[key])),
         };
         let errors = [
             direct.delay.early_error,

@@ -1,6 +1,8 @@
 use plotters::prelude::*;
 use plotters::style::text_anchor::{HPos, Pos, VPos};
 
+use crate::liberty::scale::format_number;
+
 pub struct Histogram {
     pub title: String,
     pub values: Vec<f64>,
@@ -15,7 +17,8 @@ const MARGIN: u32 = 10;
 const X_LABELS: u32 = 50;
 const MOST_BINS: usize = 100_000;
 
-// The bars span this many pixel columns, at most one bin to a column.
+// The plot spans this many pixel columns, at most one bin to a column, with an empty bin on
+// either side so that a bound at the last bin's edge is not drawn over the axis.
 const COLUMNS: u32 = 560;
 // Widen the plot area one pixel past the columns, since plotters maps the x range from its
 // first pixel to its last.
@@ -26,12 +29,15 @@ const BAR: RGBColor = RGBColor(160, 160, 160);
 pub fn draw(histogram: &Histogram) -> Result<String, String> {
     let (bin, bound) = (histogram.bin, histogram.bound);
     refuse(&histogram.values, bin, bound)?;
-    let half = (COLUMNS / 2) as i64;
+    let half = (COLUMNS / 2) as i64 - 1;
     let outside = |what: &str, value: f64| {
         format!(
-            "{what} {value} lies outside the drawable range from {} to below {}, since at most {COLUMNS} bins of {bin} fit the plot at one pixel column each",
-            -half as f64 * bin,
-            half as f64 * bin
+            "{what} {} lies outside the drawable range from {} to below {}, since at most {} bins of {} fit the plot at one pixel column each",
+            format_number(value, 6),
+            format_number(-half as f64 * bin, 6),
+            format_number(half as f64 * bin, 6),
+            2 * half,
+            format_number(bin, 6)
         )
     };
     for value in &histogram.values {
@@ -61,7 +67,7 @@ pub fn draw(histogram: &Histogram) -> Result<String, String> {
             .margin(MARGIN)
             .x_label_area_size(X_LABELS)
             .y_label_area_size(Y_LABELS)
-            .build_cartesian_2d(low..high, 0..top)
+            .build_cartesian_2d(low - bin..high + bin, 0..top)
             .map_err(failed)?;
         chart
             .configure_mesh()
@@ -355,28 +361,26 @@ mod tests {
 
     #[test]
     fn drawable_range_edges() {
-        let half = COLUMNS as f64 / 2.0 * 0.1;
-
-        // both ends inside take every column
-        let svg = draw(&errors(vec![-half, half - 0.05])).unwrap();
+        // bins -279 to 278 of 0.1 ps are drawable
+        let svg = draw(&errors(vec![-27.9, 27.85])).unwrap();
         let bars = bars(&svg);
         assert_eq!(bars.len(), 2);
-        assert_eq!(bars[1].0 + bars[1].2 - bars[0].0, COLUMNS as i32);
+        assert_eq!(bars[1].0 + bars[1].2 - bars[0].0, COLUMNS as i32 - 2);
         assert!(bars.iter().all(|bar| bar.2 >= 1));
 
-        let message = draw(&errors(vec![0.0, half])).unwrap_err();
+        let message = draw(&errors(vec![0.0, 27.95])).unwrap_err();
         assert_eq!(
             message,
-            "error (ps) 28 lies outside the drawable range from -28 to below 28, since at most 560 bins of 0.1 fit the plot at one pixel column each"
+            "error (ps) 27.95 lies outside the drawable range from -27.9 to below 27.9, since at most 558 bins of 0.1 fit the plot at one pixel column each"
         );
-        assert!(draw(&errors(vec![-half - 0.05]))
+        assert!(draw(&errors(vec![-27.95]))
             .unwrap_err()
-            .contains("-28.05 lies outside"));
+            .contains("-27.95 lies outside"));
         let mut wide = errors(vec![0.0]);
-        wide.bound = half;
+        wide.bound = 27.95;
         assert!(draw(&wide)
             .unwrap_err()
-            .starts_with("bound 28 lies outside"));
+            .starts_with("bound 27.95 lies outside"));
     }
 
     #[test]

@@ -27,6 +27,8 @@ pub struct Summary {
     pub transients: usize,
     pub report: PathBuf,
     pub histogram: PathBuf,
+    // why the histogram was not drawn, which fails the command after the rest is written
+    pub histogram_failure: Option<String>,
     // the sensitivity method's parameters, screening and cost, as report text
     pub sensitivity: String,
 }
@@ -62,11 +64,14 @@ pub fn text(summary: &Summary, command: &str, seed: u64, screen_only: bool) -> S
                 "gate           {} ps at one-third points against {DIRECT_SAMPLES} samples from seed {}\nhistogram      {}\n",
                 GATE_BOUND * 1e12,
                 seed,
-                summary
-                    .histogram
-                    .file_name()
-                    .map(|name| name.to_string_lossy().to_string())
-                    .unwrap_or_default(),
+                match &summary.histogram_failure {
+                    Some(failure) => format!("not drawn: {failure}"),
+                    None => summary
+                        .histogram
+                        .file_name()
+                        .map(|name| name.to_string_lossy().to_string())
+                        .unwrap_or_default(),
+                },
             )
         },
     );
@@ -143,4 +148,68 @@ pub fn histogram(summary: &Summary, title: String) -> Result<String, String> {
         bound: GATE_BOUND * 1e12,
         unit: "error (ps)".to_string(),
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::sigma::gate::{gate, gate_entry};
+
+    fn summary(errors: &[f64]) -> Summary {
+        let entries: Vec<GateEntry> = errors
+            .iter()
+            .map(|error| {
+                gate_entry(
+                    "rise delay late at 0.1000 ns, 0.0100 pF".to_string(),
+                    10e-12 + error * 1e-12,
+                    10e-12,
+                    10e-12,
+                    None,
+                    None,
+                    0.1e-12,
+                )
+            })
+            .collect();
+        let verdict = gate(&entries).unwrap();
+        Summary {
+            usage: Usage::default(),
+            groups: vec![GroupResult {
+                label: "sg13g2_inv_1/Y from A".to_string(),
+                slews: vec![1e-10, 2e-10],
+                loads: vec![1e-14, 2e-14],
+                points: 8,
+                states_differ: 0,
+                gate: entries,
+                verdict,
+            }],
+            left_out: Vec::new(),
+            not_built: Vec::new(),
+            transients: 0,
+            report: PathBuf::from("x_lvf.sigma.txt"),
+            histogram: PathBuf::from("x_lvf.gate.svg"),
+            histogram_failure: None,
+            sensitivity: String::new(),
+        }
+    }
+
+    #[test]
+    fn report_names_the_histogram_or_why_it_was_not_drawn() {
+        let drawn = summary(&[0.3, -0.4]);
+        assert!(histogram(&drawn, "x".to_string()).is_ok());
+        let written = text(&drawn, "kelt sigma x.lib", 1, false);
+        assert!(
+            written.contains("histogram      x_lvf.gate.svg\n"),
+            "{written}"
+        );
+
+        let mut far = summary(&[0.3, 30.0]);
+        let failure = histogram(&far, "x".to_string()).unwrap_err();
+        assert!(failure.contains("error (ps) 30 lies outside"), "{failure}");
+        far.histogram_failure = Some(failure);
+        let written = text(&far, "kelt sigma x.lib", 1, false);
+        assert!(
+            written.contains("histogram      not drawn: error (ps) 30 lies outside"),
+            "{written}"
+        );
+    }
 }

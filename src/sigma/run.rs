@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use super::csv::{self, LocalRow};
-use super::gate::{self, DIRECT_SAMPLES};
+use super::gate::{self, Linear, DIRECT_SAMPLES};
 use super::grid::{
     centre_key, entries_of, entry_table, grid_keys, interpolate, misses, side_midpoints, split,
     Measured, PointKey, MOST_POINTS,
@@ -130,6 +130,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         transients: 0,
         report: csv::sibling(&options.output, ".sigma.txt"),
         histogram: csv::sibling(&options.output, ".gate.svg"),
+        histogram_failure: None,
         sensitivity: String::new(),
     };
     let mut written = Written {
@@ -152,16 +153,20 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         ));
     }
 
-    let text = report::text(
-        &summary,
-        &options.command(),
-        options.seed,
-        options.screen_only,
-    );
     if options.screen_only {
+        let text = report::text(&summary, &options.command(), options.seed, true);
         crate::files::write_atomically(&summary.report, &text)?;
         return Ok(summary);
     }
+    let picture = report::histogram(
+        &summary,
+        format!(
+            "kelt sigma --method {} --samples {} --seed {}: table less direct run",
+            options.method, options.samples, options.seed
+        ),
+    );
+    summary.histogram_failure = picture.as_ref().err().cloned();
+    let text = report::text(&summary, &options.command(), options.seed, false);
     lvf::write(&mut doc, &file, &written.groups)?;
     doc.items.insert(
         1,
@@ -178,14 +183,16 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         &csv::write_local(&written.local),
     )?;
     crate::files::write_atomically(&csv::sibling(&options.output, ".draws.csv"), &written.draws)?;
-    let picture = report::histogram(
-        &summary,
-        format!(
-            "kelt sigma --method {} --samples {} --seed {}: table less direct run",
-            options.method, options.samples, options.seed
-        ),
-    )?;
-    crate::files::write_atomically(&summary.histogram, &picture)?;
+    match &picture {
+        Ok(picture) => crate::files::write_atomically(&summary.histogram, picture)?,
+        // an earlier run's picture would not match the report
+        Err(_) => {
+            if summary.histogram.exists() {
+                std::fs::remove_file(&summary.histogram)
+                    .map_err(|error| format!("{}: {error}", summary.histogram.display()))?;
+            }
+        }
+    }
     crate::files::write_atomically(&summary.report, &text)?;
     crate::files::write_atomically(&options.output, &liberty::write(&doc))?;
     Ok(summary)
@@ -301,7 +308,13 @@ impl Context<'_> {
         }
         let (table, linear) = match &model {
             None => (&runner.measured, None),
-            Some(model) => (&model.entries, Some((&model.linearised, &model.closed))),
+            Some(model) => (
+                &model.entries,
+                Some(Linear {
+                    linearised: &model.linearised,
+                    closed: &model.closed,
+                }),
+            ),
         };
         for (position, group) in groups.iter().enumerate() {
             let (slews, loads) = &axes[position];
@@ -313,7 +326,7 @@ impl Context<'_> {
             let entries = gate::entries(
                 &runner,
                 table,
-                linear,
+                linear.as_ref(),
                 (slews.as_slice(), loads.as_slice()),
                 &keys,
                 options.samples,

@@ -56,7 +56,7 @@ The report splits each entry's error into parts that add up to it.
 | linearisation | the linear model on the direct run's first N draws less the Monte Carlo value of those N samples, for the sensitivity method |
 | sampling | the direct run's first N samples less all 200, zero at N = 200 |
 
-The sensitivity method's draws for the table come from the operating points, and its gate uses the draws that the direct run prints. The two must be the same for every seed, or the run stops. The histogram `OUT.gate.svg` shows the errors of every gate entry of every group, in bins of 0.1 ps, with the bound of 2 ps drawn on each side and the error axis in ps. It is drawn by the `plotters` crate with its SVG backend alone.
+The sensitivity method's draws for the table come from the operating points, and its gate uses the draws that the direct run prints. The two must be the same for every seed, or the run stops. The histogram `OUT.gate.svg` shows the errors of every gate entry of every group, in bins of 0.1 ps, with the bound of 2 ps drawn on each side and the error axis in ps. It is drawn by the `plotters` crate with its SVG backend alone, at 640 by 400 pixels, with one pixel column a bin at the least and an empty bin on either side, so it holds errors from -27.9 ps to below 27.9 ps. Where an error lies outside that range, the report's histogram line gives the reason in place of the file name, no picture is left beside the library, the rest is written and the command exits with 1.
 
 ## kelt sigma
 
@@ -88,6 +88,7 @@ The written library gains a second opening comment, `Sigma added by kelt sigma -
 |---|---|
 | 0 | the library was written with sigma for every group that kelt sigma builds |
 | 1 | the library was written without the groups that missed the gate, which are named on standard error and in the report |
+| 1 | the library was written, but the histogram could not be drawn, as named on standard error and in the report |
 | 1 | nothing was written: a sample count outside 50 to 200, an unknown method, a missing or garbled library, a library not written by `kelt char`, a kit without the corner's mismatch section, a sigma that disagrees with its draws, a `--related-pin` that selects no group, or a failed run |
 | 2 | a command-line error |
 
