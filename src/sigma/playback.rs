@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use super::csv::{close, read_local_file, sibling, LocalRow};
+use super::csv::{close, local_path, read_local_file, sibling, LocalRow};
 use super::grid::PointKey;
 use super::groups::groups_of;
 use super::kit::{corner_of, KitViews};
@@ -126,7 +126,7 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
             stored_seed + stored_samples as u64 - 1
         ));
     }
-    let local = read_local_file(&sibling(&options.library, ".local.csv"))?;
+    let local = read_local_file(&local_path(&options.library))?;
     let local_name = local.file.clone();
     let rows = local.rows;
     let row = find_row(&rows, options).map_err(|error| format!("{local_name}: {error}"))?;
