@@ -18,6 +18,30 @@ pub const DRAWN_PARAMETERS: [&str; 4] = ["delvto", "factuo", "l", "w"];
 pub const FEWEST_SAMPLES: usize = 50;
 pub const MOST_SAMPLES: usize = 200;
 
+// The corner's section that a seed draws from: local variation from _mismatch, global from _stat.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub enum Variation {
+    #[default]
+    Local,
+    Global,
+}
+
+impl Variation {
+    pub fn section(self, corner_section: &str) -> String {
+        match self {
+            Variation::Local => format!("{corner_section}_mismatch"),
+            Variation::Global => format!("{corner_section}_stat"),
+        }
+    }
+
+    pub fn word(self) -> &'static str {
+        match self {
+            Variation::Local => "local",
+            Variation::Global => "global",
+        }
+    }
+}
+
 pub fn check_samples(samples: usize) -> Result<(), String> {
     if (FEWEST_SAMPLES..=MOST_SAMPLES).contains(&samples) {
         Ok(())
