@@ -13,5 +13,6 @@ pub mod run;
 pub mod runner;
 pub mod screening;
 pub mod sensitivity;
+pub mod stat;
 pub mod stats;
 pub mod steps;
