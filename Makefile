@@ -65,8 +65,9 @@ sigma-gate: char
 	$(KELT) playback $(SIGMA)/$(SIGMA_NAME)_lvf.lib --cell $(SIGMA_CELL) --related-pin A --edge rise --slew $(PLAYBACK_SLEW) --load $(PLAYBACK_LOAD) --seed 1001; \
 	status=$$?; echo "step playback: $$((SECONDS - start)) s"; exit $$status
 
-# inv_1's LVF afresh by the sensitivity method at 200 samples with its gate and the draws
-# comparison, and the playback of one stored correlation against 200 samples of other seeds
+# inv_1's LVF and global file afresh by the sensitivity method at 200 samples with its gate and
+# the draws comparisons, the playback of one stored correlation against 200 samples of other
+# seeds, and the playback of the global file's canonical form against 50 _stat samples
 sigma-sensitivity: char
 	@start=$$SECONDS; \
 	$(KELT) subset $(LIBRARY) --cells $(SENSITIVITY_CELL) -o $(SIGMA)/$(SENSITIVITY_NAME).lib && \
@@ -75,14 +76,22 @@ sigma-sensitivity: char
 	[ $$status -eq 0 ] || exit $$status; \
 	start=$$SECONDS; \
 	$(KELT) playback $(SIGMA)/$(SENSITIVITY_NAME)_lvf.lib --cell $(SENSITIVITY_CELL) --related-pin A --edge fall --slew $(SENSITIVITY_SLEW) --load $(SENSITIVITY_LOAD) --seed 1001; \
-	status=$$?; echo "step sensitivity playback: $$((SECONDS - start)) s"; exit $$status
+	status=$$?; echo "step sensitivity playback: $$((SECONDS - start)) s"; \
+	[ $$status -eq 0 ] || exit $$status; \
+	start=$$SECONDS; \
+	$(KELT) playback $(SIGMA)/$(SENSITIVITY_NAME)_lvf.lib --global --cell $(SENSITIVITY_CELL) --related-pin A --edge fall --slew $(SENSITIVITY_SLEW) --load $(SENSITIVITY_LOAD) --seed 1001 --samples 50; \
+	status=$$?; echo "step global playback: $$((SECONDS - start)) s"; exit $$status
 
-# path sigma of the five-stage chain from the committed LVF sample against 400 Monte Carlo
-# samples of the chain, rising input
+# path sigma of the five-stage chain from the committed LVF sample and its global file against
+# 400 Monte Carlo samples of the chain each for local and for global variation, rising input
 pathsigma-gate:
 	@start=$$SECONDS; \
 	$(KELT) pathsigma samples/$(CHAIN_NAME)_lvf.lib --chain tests/cases/paths/five.chain --edge rise --slew $(CHAIN_SLEW) --samples 400 --seed 1 --step 2 -o $(PATHSIGMA)/five_rise.txt; \
-	status=$$?; echo "step path sigma: $$((SECONDS - start)) s"; exit $$status
+	status=$$?; echo "step path sigma: $$((SECONDS - start)) s"; \
+	[ $$status -eq 0 ] || exit $$status; \
+	start=$$SECONDS; \
+	$(KELT) pathsigma samples/$(CHAIN_NAME)_lvf.lib --chain tests/cases/paths/five.chain --global --edge rise --slew $(CHAIN_SLEW) --samples 400 --seed 1 --step 2 -o $(PATHSIGMA)/five_global_rise.txt; \
+	status=$$?; echo "step global path sigma: $$((SECONDS - start)) s"; exit $$status
 
 signoff:
 	@start=$$SECONDS; signoff run signoff/kelt.toml; status=$$?; echo "step signoff: $$((SECONDS - start)) s"; exit $$status
@@ -94,7 +103,7 @@ sigma-sample: sigma-gate
 	cp $(SIGMA)/$(SIGMA_NAME)_lvf.lib $(SIGMA)/$(SIGMA_NAME)_lvf.sigma.txt $(SIGMA)/$(SIGMA_NAME)_lvf.local.csv $(SIGMA)/$(SIGMA_NAME)_lvf.gate.svg samples/
 
 sensitivity-sample: sigma-sensitivity
-	cp $(SIGMA)/$(SENSITIVITY_NAME)_lvf.lib $(SIGMA)/$(SENSITIVITY_NAME)_lvf.sigma.txt $(SIGMA)/$(SENSITIVITY_NAME)_lvf.local.csv $(SIGMA)/$(SENSITIVITY_NAME)_lvf.gate.svg samples/
+	cp $(SIGMA)/$(SENSITIVITY_NAME)_lvf.lib $(SIGMA)/$(SENSITIVITY_NAME)_lvf.sigma.txt $(SIGMA)/$(SENSITIVITY_NAME)_lvf.local.csv $(SIGMA)/$(SENSITIVITY_NAME)_lvf.global.csv $(SIGMA)/$(SENSITIVITY_NAME)_lvf.gate.svg samples/
 
 # the screening of every group of the written cells by the sensitivity method, outside CI
 screening: char
@@ -110,17 +119,20 @@ sensitivity-a221oi: char
 chain-sigma: char
 	$(KELT) subset $(LIBRARY) --cells $(CHAIN_CELLS) -o $(SIGMA)/$(CHAIN_NAME).lib
 	$(KELT) sigma $(SIGMA)/$(CHAIN_NAME).lib --method sensitivity --samples 200 --seed 1 $(addprefix --related-pin ,$(CHAIN_PINS)) -o $(SIGMA)/$(CHAIN_NAME)_lvf.lib
-	cp $(SIGMA)/$(CHAIN_NAME)_lvf.lib $(SIGMA)/$(CHAIN_NAME)_lvf.sigma.txt $(SIGMA)/$(CHAIN_NAME)_lvf.local.csv $(SIGMA)/$(CHAIN_NAME)_lvf.gate.svg samples/
+	cp $(SIGMA)/$(CHAIN_NAME)_lvf.lib $(SIGMA)/$(CHAIN_NAME)_lvf.sigma.txt $(SIGMA)/$(CHAIN_NAME)_lvf.local.csv $(SIGMA)/$(CHAIN_NAME)_lvf.global.csv $(SIGMA)/$(CHAIN_NAME)_lvf.gate.svg samples/
 
-# the path sigma gate for both input edges on two seed sets with the step test at 1 ps, every
-# report committed, outside CI
+# the path sigma gate for local and global variation, both input edges, on two seed sets with
+# the step test at 1 ps, every report committed, outside CI
 pathsigma: char
 	@failed=0; \
-	for seed in 1 1001; do \
-	  for edge in rise fall; do \
-	    name=five_$$edge; [ $$seed -eq 1 ] || name=five_$${edge}_seed$$seed; \
-	    $(KELT) pathsigma samples/$(CHAIN_NAME)_lvf.lib --chain tests/cases/paths/five.chain --edge $$edge --slew $(CHAIN_SLEW) --samples 400 --seed $$seed --step 2 --step-test 1 -o $(PATHSIGMA)/$$name.txt || failed=1; \
-	    cp $(PATHSIGMA)/$$name.txt samples/$(CHAIN_NAME)_$$name.pathsigma.txt || exit 1; \
+	for variation in local global; do \
+	  for seed in 1 1001; do \
+	    for edge in rise fall; do \
+	      name=five_$$edge; [ $$variation = local ] || name=five_global_$$edge; [ $$seed -eq 1 ] || name=$${name}_seed$$seed; \
+	      flag=; [ $$variation = local ] || flag=--global; \
+	      $(KELT) pathsigma samples/$(CHAIN_NAME)_lvf.lib --chain tests/cases/paths/five.chain $$flag --edge $$edge --slew $(CHAIN_SLEW) --samples 400 --seed $$seed --step 2 --step-test 1 -o $(PATHSIGMA)/$$name.txt || failed=1; \
+	      cp $(PATHSIGMA)/$$name.txt samples/$(CHAIN_NAME)_$$name.pathsigma.txt || exit 1; \
+	    done; \
 	  done; \
 	done; \
 	exit $$failed

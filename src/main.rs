@@ -124,10 +124,17 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
-    /// Compare one point's stored delay-transition correlation with a run of other seeds
+    /// Compare one point's stored delay-transition correlation, or with --global its canonical
+    /// form of global variation, with a run of other seeds
     Playback {
-        /// Library written by kelt sigma, with its .local.csv beside it
+        /// Library written by kelt sigma, with its .local.csv or .global.csv beside it
         lib: PathBuf,
+        /// Play back LIB.global.csv against the corner's _stat samples
+        #[arg(long)]
+        global: bool,
+        /// Samples of the global playback, 50 to 200
+        #[arg(long)]
+        samples: Option<usize>,
         #[arg(long)]
         cell: String,
         #[arg(long)]
@@ -147,7 +154,7 @@ enum Command {
         /// Load in pF, a point of the sigma grid
         #[arg(long)]
         load: f64,
-        /// Seed of the first of 200 samples, outside the table's seeds
+        /// Seed of the first sample, outside the table's seeds
         #[arg(long)]
         seed: u64,
         /// Report to write (default: beside the library, ending .playback.txt)
@@ -281,6 +288,8 @@ fn main() -> ExitCode {
         }
         Command::Playback {
             lib,
+            global,
+            samples,
             cell,
             related_pin,
             timing_type,
@@ -301,6 +310,29 @@ fn main() -> ExitCode {
                     return ExitCode::from(2);
                 }
             };
+            if global {
+                return global_playback(kelt::sigma::global_playback::Options {
+                    output: output.unwrap_or_else(|| {
+                        kelt::sigma::csv::sibling(&lib, ".global_playback.txt")
+                    }),
+                    library: lib,
+                    cell,
+                    related_pin,
+                    timing_type,
+                    when,
+                    edge,
+                    slew: slew * 1e-9,
+                    load: load * 1e-12,
+                    seed,
+                    samples: samples.unwrap_or(kelt::sigma::global_playback::FEWEST_GLOBAL_SAMPLES),
+                    build,
+                    workers: jobs,
+                });
+            }
+            if samples.is_some() {
+                eprintln!("kelt playback: --samples is for --global; the playback of the local file runs {} samples", kelt::sigma::playback::PLAYBACK_SAMPLES);
+                return ExitCode::from(2);
+            }
             playback(kelt::sigma::playback::Options {
                 output: output.unwrap_or_else(|| kelt::sigma::playback::default_report(&lib)),
                 library: lib,
@@ -482,6 +514,24 @@ fn paths(options: kelt::path::timed::Options) -> ExitCode {
 
 fn playback(options: kelt::sigma::playback::Options) -> ExitCode {
     match kelt::sigma::playback::run(&options) {
+        Ok(outcome) => {
+            eprint!("{}", outcome.report);
+            eprintln!("kelt playback: report in {}", options.output.display());
+            if outcome.passed {
+                ExitCode::SUCCESS
+            } else {
+                ExitCode::from(1)
+            }
+        }
+        Err(error) => {
+            eprintln!("kelt playback: {error}");
+            ExitCode::from(1)
+        }
+    }
+}
+
+fn global_playback(options: kelt::sigma::global_playback::Options) -> ExitCode {
+    match kelt::sigma::global_playback::run(&options) {
         Ok(outcome) => {
             eprint!("{}", outcome.report);
             eprintln!("kelt playback: report in {}", options.output.display());

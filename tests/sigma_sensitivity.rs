@@ -62,19 +62,19 @@ fn point(output_edge: Edge, change: Change) -> SamplePoint {
 
 fn alter(transistor: &str, model: &str, parameter: &str, value: f64) -> Change {
     Change {
-        shift: None,
         alter: Some(Alter {
             device: format!("@n.xdut.{transistor}.n{model}"),
             parameter: parameter.to_string(),
             value,
         }),
+        ..Change::default()
     }
 }
 
 fn shift(transistor: &str, value: f64) -> Change {
     Change {
         shift: Some((shift_name(transistor), value)),
-        alter: None,
+        ..Change::default()
     }
 }
 

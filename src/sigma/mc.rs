@@ -58,6 +58,9 @@ pub struct Setup<'a> {
     pub thresholds: Thresholds,
     pub workers: usize,
     pub usage: Mutex<Usage>,
+    // the section a seed draws from, and the global multipliers a seeded deck prints
+    pub variation: Variation,
+    pub multipliers: Vec<String>,
 }
 
 // decks run and read from the cache, and the largest resident size of one ngspice run
@@ -82,7 +85,17 @@ impl<'a> Setup<'a> {
             thresholds,
             workers,
             usage: Mutex::new(Usage::default()),
+            variation: Variation::Local,
+            multipliers: Vec::new(),
         }
+    }
+
+    // Seeds draw from the corner's _stat section, and each seeded deck prints the drawn value
+    // of every multiplier named.
+    pub fn global(mut self, multipliers: &[String]) -> Setup<'a> {
+        self.variation = Variation::Global;
+        self.multipliers = multipliers.to_vec();
+        self
     }
 
     pub fn usage(&self) -> Usage {
@@ -112,6 +125,16 @@ pub struct SamplePoint {
 pub struct Change {
     pub shift: Option<(String, f64)>,
     pub alter: Option<Alter>,
+    pub multiplier: Option<Multiplied>,
+}
+
+// A global multiplier of the corner's nominal section set through alterparam, which holds
+// until it is set again, so the deck sets it back to nominal at the next point.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Multiplied {
+    pub name: String,
+    pub value: f64,
+    pub nominal: f64,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -140,13 +163,43 @@ fn level_name(pin: &str, end: &str) -> String {
     format!("{end}_{}", pin.to_lowercase())
 }
 
-// A seed draws a mismatch sample from the corner's _mismatch section, and no seed is the
+// A seed draws a sample from the section of the setup's variation, and no seed is the
 // nominal corner.
 fn section(setup: &Setup, seed: Option<u64>) -> String {
     match seed {
-        Some(_) => format!("{}_mismatch", setup.corner.section),
+        Some(_) => setup.variation.section(setup.corner.section),
         None => setup.corner.section.to_string(),
     }
+}
+
+pub fn multiplier_name(position: usize) -> String {
+    format!("global_{position}")
+}
+
+// a source at each multiplier's value, so an operating point can print it
+fn multiplier_sources(multipliers: &[String]) -> Vec<String> {
+    multipliers
+        .iter()
+        .enumerate()
+        .map(|(position, name)| {
+            let node = multiplier_name(position);
+            format!("v{node} {node} 0 {{{name}}}")
+        })
+        .collect()
+}
+
+// ngspice prints 7 digits unless told, and the smallest sigma of the kit's _stat section is
+// 1e-9 of its nominal value.
+fn multiplier_lines(multipliers: &[String]) -> String {
+    if multipliers.is_empty() {
+        return String::new();
+    }
+    let mut lines = "op\nset numdgt=15\n".to_string();
+    for position in 0..multipliers.len() {
+        let node = multiplier_name(position);
+        lines.push_str(&format!("let draw_{node} = v({node})\nprint draw_{node}\n"));
+    }
+    lines
 }
 
 fn seed_option(seed: Option<u64>) -> String {
@@ -249,7 +302,14 @@ pub fn sample_deck_with(
             cell.name
         ));
     }
+    if seed.is_some() && points.iter().any(|point| point.change.multiplier.is_some()) {
+        return Err(format!(
+            "{}: a sample deck of drawn devices takes no multiplier steps",
+            cell.name
+        ));
+    }
     let mut blocks = String::new();
+    let mut previous: Option<&Multiplied> = None;
     for (k, point) in points.iter().enumerate() {
         if point.output != output.name || !cell.inputs.contains(&point.input) {
             return Err(format!(
@@ -310,6 +370,20 @@ pub fn sample_deck_with(
                 cell.name
             ));
         }
+        let multiplier = point.change.multiplier.as_ref();
+        if let Some(before) = previous {
+            if multiplier.is_none_or(|now| now.name != before.name) {
+                levels.push(format!(
+                    "alterparam {}={}",
+                    before.name,
+                    number(before.nominal)
+                ));
+            }
+        }
+        if let Some(now) = multiplier {
+            levels.push(format!("alterparam {}={}", now.name, number(now.value)));
+        }
+        previous = multiplier;
         for name in shifts {
             let value = match &point.change.shift {
                 Some((shifted, value)) if shifted == name => *value,
@@ -368,11 +442,13 @@ pub fn sample_deck_with(
         };
         blocks.push_str(&deck::render(template, &values)?);
     }
+    let mut sources = input_sources(cell, thresholds);
     if seed.is_some() {
         blocks.push_str(&draw_lines(draws));
+        sources.extend(multiplier_sources(&setup.multipliers));
+        blocks.push_str(&multiplier_lines(&setup.multipliers));
     }
     let mut parameters = level_parameters(cell);
-    let mut sources = input_sources(cell, thresholds);
     parameters.extend(shifts.iter().map(|name| format!("{name}=0")));
     if kind == Kind::Enable {
         parameters.push("precharge=0".to_string());
@@ -444,6 +520,24 @@ pub fn run_direct(
     run_decks(setup, cell, points, &seeds, transistors)
 }
 
+// As run_samples from the setup's _stat section, and also returns each sample's drawn value of
+// every multiplier of the setup.
+pub fn run_global(
+    setup: &Setup,
+    cell: &Cell,
+    points: &[SamplePoint],
+    seeds: &[u64],
+) -> Result<(Vec<Vec<Timing>>, Vec<Vec<f64>>), String> {
+    if setup.variation != Variation::Global || setup.multipliers.is_empty() {
+        return Err(format!(
+            "{}: a global run needs the _stat section and multipliers to print",
+            cell.name
+        ));
+    }
+    let seeds: Vec<Option<u64>> = seeds.iter().map(|seed| Some(*seed)).collect();
+    run_decks(setup, cell, points, &seeds, &[])
+}
+
 // each point's timing at the nominal corner, in decks of at most NOMINAL_POINTS points that
 // run side by side
 pub fn run_nominal(
@@ -479,7 +573,7 @@ fn run_decks(
         for (j, timing) in found.into_iter().enumerate() {
             timings[j].push(timing);
         }
-        if seed.is_some() && !transistors.is_empty() {
+        if seed.is_some() && !(transistors.is_empty() && setup.multipliers.is_empty()) {
             draws.push(drawn);
         }
     }
@@ -589,7 +683,7 @@ fn describe_seed(seed: &Option<u64>) -> String {
     }
 }
 
-fn count_usage(setup: &Setup, outcomes: &[Result<spice::Outcome, String>]) {
+pub(super) fn count_usage(setup: &Setup, outcomes: &[Result<spice::Outcome, String>]) {
     let mut usage = setup.usage.lock().expect("usage lock");
     for outcome in outcomes.iter().flatten() {
         if outcome.cached {
@@ -652,11 +746,17 @@ fn run_jobs(
     for ((points, seed), outcome) in decks.iter().zip(outcomes) {
         let describe = describe_seed(seed);
         let outcome = outcome.map_err(|error| format!("{} {describe}: {error}", cell.name))?;
-        let drawn = if seed.is_some() && !transistors.is_empty() {
+        let mut drawn = if seed.is_some() && !transistors.is_empty() {
             read_draws(cell, seed, &outcome.values, transistors)?
         } else {
             Vec::new()
         };
+        if seed.is_some() {
+            drawn.extend(
+                super::global::read_multipliers(&outcome.values, setup.multipliers.len())
+                    .map_err(|error| format!("{} {describe}: {error}", cell.name))?,
+            );
+        }
         let mut timings = Vec::with_capacity(points.len());
         for (j, point) in points.iter().enumerate() {
             let get = |suffix: &str| {

@@ -1,5 +1,7 @@
 pub mod csv;
 pub mod gate;
+pub mod global;
+pub mod global_playback;
 pub mod grid;
 pub mod groups;
 pub mod histogram;

@@ -31,6 +31,8 @@ pub struct Summary {
     pub histogram_failure: Option<String>,
     // the sensitivity method's parameters, screening and cost, as report text
     pub sensitivity: String,
+    // LIB.global.csv, which only the sensitivity method writes
+    pub global_file: Option<PathBuf>,
 }
 
 impl Summary {
@@ -61,7 +63,7 @@ pub fn text(summary: &Summary, command: &str, seed: u64, screen_only: bool) -> S
             String::new()
         } else {
             format!(
-                "gate           {} ps at one-third points against {DIRECT_SAMPLES} samples from seed {}\nhistogram      {}\n",
+                "gate           {} ps at one-third points against {DIRECT_SAMPLES} samples from seed {}\nhistogram      {}\nglobal file    {}\n",
                 GATE_BOUND * 1e12,
                 seed,
                 match &summary.histogram_failure {
@@ -71,6 +73,13 @@ pub fn text(summary: &Summary, command: &str, seed: u64, screen_only: bool) -> S
                         .file_name()
                         .map(|name| name.to_string_lossy().to_string())
                         .unwrap_or_default(),
+                },
+                match &summary.global_file {
+                    Some(path) => path
+                        .file_name()
+                        .map(|name| name.to_string_lossy().to_string())
+                        .unwrap_or_default(),
+                    None => "none, the Monte Carlo method writes no global file".to_string(),
                 },
             )
         },
@@ -189,6 +198,7 @@ mod tests {
             histogram: PathBuf::from("x_lvf.gate.svg"),
             histogram_failure: None,
             sensitivity: String::new(),
+            global_file: None,
         }
     }
 

@@ -1,8 +1,9 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use super::csv::{self, LocalRow};
+use super::csv::{self, GlobalRow, LocalRow};
 use super::gate::{self, Linear, DIRECT_SAMPLES};
+use super::global::{self, Parameters};
 use super::grid::{
     centre_key, entries_of, entry_table, grid_keys, interpolate, misses, side_midpoints, split,
     Measured, PointKey, MOST_POINTS,
@@ -66,6 +67,7 @@ enum Method {
 struct Written {
     groups: Vec<GroupSigma>,
     local: Vec<LocalRow>,
+    global: Vec<GlobalRow>,
     draws: String,
 }
 
@@ -76,6 +78,7 @@ struct Context<'a> {
     corner: &'static Corner,
     kit: KitViews,
     mismatch: Option<Mismatch>,
+    global: Option<Parameters>,
     thresholds: Thresholds,
     workers: usize,
 }
@@ -110,16 +113,24 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             &format!("{}_mismatch", corner.section),
         )?),
     };
+    let workers = options
+        .workers
+        .unwrap_or_else(crate::spice::pool::default_workers);
+    let draws_setup = Setup::new(&simulator, corner, library.thresholds.clone(), workers);
+    let global = match method {
+        Method::Mc => None,
+        Method::Sensitivity => Some(Parameters::read(&draws_setup, options.seed)?),
+    };
+    let draws_usage = draws_setup.usage();
     let context = Context {
         options,
         simulator,
         corner,
         kit,
         mismatch,
+        global,
         thresholds: library.thresholds.clone(),
-        workers: options
-            .workers
-            .unwrap_or_else(crate::spice::pool::default_workers),
+        workers,
     };
 
     let mut summary = Summary {
@@ -131,11 +142,21 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         report: csv::sibling(&options.output, ".sigma.txt"),
         histogram: csv::sibling(&options.output, ".gate.svg"),
         histogram_failure: None,
-        sensitivity: String::new(),
+        global_file: None,
+        sensitivity: context
+            .global
+            .as_ref()
+            .map(Parameters::report)
+            .unwrap_or_default(),
     };
+    summary.usage = draws_usage;
+    if context.global.is_some() {
+        summary.global_file = Some(csv::global_path(&options.output));
+    }
     let mut written = Written {
         groups: Vec::new(),
         local: Vec::new(),
+        global: Vec::new(),
         draws: csv::draws_header(&DRAWN_PARAMETERS),
     };
     let mut selected = 0;
@@ -183,6 +204,24 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         &csv::write_local(&written.local),
     )?;
     crate::files::write_atomically(&csv::sibling(&options.output, ".draws.csv"), &written.draws)?;
+    let global_path = csv::global_path(&options.output);
+    match &context.global {
+        Some(parameters) => {
+            let names: Vec<String> = parameters.steps().into_iter().map(|step| step.name).collect();
+            let columns = global::file_columns(&names, &mut written.global);
+            crate::files::write_atomically(
+                &global_path,
+                &csv::write_global(&columns, &written.global)?,
+            )?;
+        }
+        // an earlier sensitivity run's file would not match this library
+        None => {
+            if global_path.exists() {
+                std::fs::remove_file(&global_path)
+                    .map_err(|error| format!("{}: {error}", global_path.display()))?;
+            }
+        }
+    }
     match &picture {
         Ok(picture) => crate::files::write_atomically(&summary.histogram, picture)?,
         // an earlier run's picture would not match the report
@@ -257,6 +296,10 @@ impl Context<'_> {
             None => None,
             Some(mismatch) => Some(Model::new(&mut runner, &self.kit.netlist, mismatch)?),
         };
+        if let (Some(model), Some(parameters)) = (&mut model, &self.global) {
+            model.steps.globals = parameters.steps();
+        }
+        let mut global_model = global::Model::default();
         if let Some(model) = &model {
             let names = |list: &[Transistor]| -> Vec<String> {
                 list.iter()
@@ -273,9 +316,15 @@ impl Context<'_> {
         if options.screen_only {
             if let Some(model) = &mut model {
                 model.screen(&mut runner)?;
+                global_model.screen(&mut model.steps, &mut runner)?;
                 summary
                     .sensitivity
                     .push_str(&model.screening_report(&cell.name, &groups));
+                summary.sensitivity.push_str(&global_model.report(
+                    &cell.name,
+                    &groups,
+                    &model.steps,
+                ));
                 runner.transients += model.steps.transients;
             }
             summary.add(&runner);
@@ -305,6 +354,8 @@ impl Context<'_> {
         ));
         if let Some(model) = &mut model {
             model.gate(&mut runner, &gate_keys)?;
+            global_model.screen(&mut model.steps, &mut runner)?;
+            global_model.measure(&mut model.steps, &mut runner, &axes)?;
         }
         let (table, linear) = match &model {
             None => (&runner.measured, None),
@@ -341,6 +392,11 @@ impl Context<'_> {
                 written
                     .local
                     .extend(local_rows(group, position, table, slews, loads));
+                if let Some(model) = &model {
+                    written
+                        .global
+                        .extend(global_model.rows(&model.steps, group, position, slews, loads)?);
+                }
             } else {
                 let worst = &entries[verdict.worst];
                 summary.left_out.push((
@@ -373,6 +429,9 @@ impl Context<'_> {
             summary
                 .sensitivity
                 .push_str(&model.report(&cell.name, &groups, &axes));
+            summary
+                .sensitivity
+                .push_str(&global_model.report(&cell.name, &groups, &model.steps));
             runner.transients += model.steps.transients;
         }
         summary.add(&runner);

@@ -93,6 +93,7 @@ impl Model {
             steps: Steps {
                 stepped,
                 parameters,
+                globals: Vec::new(),
                 timings: BTreeMap::new(),
                 states: BTreeMap::new(),
                 transients: 0,

@@ -1,7 +1,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use super::grid::{Measured, PointKey};
-use super::mc::{self, shift_name, Alter, Change, Devices, DRAWN_PARAMETERS};
+use super::mc::{self, shift_name, Alter, Change, Devices, Multiplied, DRAWN_PARAMETERS};
 use super::mismatch::{compare_draws, DrawCheck, Mismatch, Sigma};
 use super::runner::{Runner, SideStates};
 use super::stats::{correlation, spread};
@@ -31,19 +31,27 @@ impl Parameter {
         if self.name == "delvto" {
             Change {
                 shift: Some((shift_name(&self.transistor), step)),
-                alter: None,
+                ..Change::default()
             }
         } else {
             Change {
-                shift: None,
                 alter: Some(Alter {
                     device: format!("@n.xdut.{}.n{}", self.transistor, self.model),
                     parameter: self.name.to_string(),
                     value: self.nominal + step,
                 }),
+                ..Change::default()
             }
         }
     }
+}
+
+// one global multiplier of the corner, stepped through alterparam at its nominal section
+#[derive(Clone, Debug, PartialEq)]
+pub struct GlobalStep {
+    pub name: String,
+    pub nominal: f64,
+    pub sigma: f64,
 }
 
 // A copy of the cell's subckt from the kit netlist with a source in series with every gate.
@@ -204,12 +212,47 @@ pub fn step_index(parameter: usize, sign: f64) -> usize {
 pub struct Steps {
     pub stepped: Stepped,
     pub parameters: Vec<Parameter>,
+    // numbered after the local parameters
+    pub globals: Vec<GlobalStep>,
     pub timings: BTreeMap<(PointKey, usize, usize), Timing>,
     pub states: BTreeMap<PointKey, SideStates>,
     pub transients: usize,
 }
 
 impl Steps {
+    pub fn global_index(&self, global: usize) -> usize {
+        self.parameters.len() + global
+    }
+
+    fn change(&self, parameter: usize, sign: f64) -> Result<Change, String> {
+        if let Some(local) = self.parameters.get(parameter) {
+            return Ok(local.change(sign));
+        }
+        let global = self
+            .globals
+            .get(parameter - self.parameters.len())
+            .ok_or_else(|| format!("no parameter {parameter} to step"))?;
+        Ok(Change {
+            multiplier: Some(Multiplied {
+                name: global.name.clone(),
+                value: global.nominal + sign * global.sigma,
+                nominal: global.nominal,
+            }),
+            ..Change::default()
+        })
+    }
+
+    fn sigma(&self, parameter: usize) -> Result<f64, String> {
+        match self.parameters.get(parameter) {
+            Some(local) => Ok(local.sigma.value),
+            None => self
+                .globals
+                .get(parameter - self.parameters.len())
+                .map(|global| global.sigma)
+                .ok_or_else(|| format!("no parameter {parameter} to step")),
+        }
+    }
+
     // Runs the nominal and both steps of each group's parameters at every key not yet run, in the
     // side state of each of its tables. A state that both tables take is run once.
     pub(super) fn measure(
@@ -259,7 +302,7 @@ impl Steps {
                 if step > 0 {
                     let parameter = (step - 1) / 2;
                     let sign = if step % 2 == 1 { 1.0 } else { -1.0 };
-                    stepped.change = self.parameters[parameter].change(sign);
+                    stepped.change = self.change(parameter, sign)?;
                 }
                 deck.push(stepped);
                 owned.push(step);
@@ -286,7 +329,7 @@ impl Steps {
     }
 
     // a step's delay from the delay state's run and its transition from the transition state's
-    fn timing(&self, key: &PointKey, step: usize) -> Result<Timing, String> {
+    pub fn timing(&self, key: &PointKey, step: usize) -> Result<Timing, String> {
         let sides = self
             .states
             .get(key)
@@ -319,7 +362,7 @@ impl Steps {
         let mut delay = Vec::with_capacity(parameters.len());
         let mut transition = Vec::with_capacity(parameters.len());
         for &p in parameters {
-            let sigma = self.parameters[p].sigma.value;
+            let sigma = self.sigma(p)?;
             let plus = self.timing(key, step_index(p, 1.0))?;
             let minus = self.timing(key, step_index(p, -1.0))?;
             delay.push((
