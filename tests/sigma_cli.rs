@@ -223,6 +223,89 @@ fn playback_refusals() {
     assert!(String::from_utf8_lossy(&output.stderr).contains("edge 'up' is not rise or fall"));
 }
 
+// The global playback refuses before it simulates: seeds inside those the table's sigmas were
+// checked on, a sample count out of range, a missing or garbled global file and a point that
+// is not in it. --samples belongs to the global playback.
+#[test]
+fn global_playback_refusals() {
+    let _ = pdk_root();
+    let folder = scratch("global-playback-refused");
+    let lvf = folder.join("kelt_mos_tt_inv_1_lvf.lib");
+    std::fs::copy(root().join("samples/kelt_mos_tt_inv_1_lvf.lib"), &lvf).unwrap();
+    let global_file = folder.join("kelt_mos_tt_inv_1_lvf.global.csv");
+    let report = folder.join("report.txt");
+    let args = |slew: &str, seed: &str, samples: &str, global: bool| -> Vec<String> {
+        let mut words: Vec<String> = [
+            "playback",
+            &lvf.display().to_string(),
+            "--cell",
+            "sg13g2_inv_1",
+            "--related-pin",
+            "A",
+            "--edge",
+            "fall",
+            "--slew",
+            slew,
+            "--load",
+            "0.0648",
+            "--seed",
+            seed,
+            "--samples",
+            samples,
+            "-o",
+            &report.display().to_string(),
+            "--build",
+            &folder.join("build").display().to_string(),
+        ]
+        .iter()
+        .map(|word| word.to_string())
+        .collect();
+        if global {
+            words.push("--global".to_string());
+        }
+        words
+    };
+    let run = |words: Vec<String>, code: i32, message: &str| {
+        let words: Vec<&str> = words.iter().map(String::as_str).collect();
+        refused(&words, code, message, &report);
+    };
+
+    run(
+        args("0.9519", "151", "50", true),
+        1,
+        "seeds 151 to 200 overlap the table's 1 to 200",
+    );
+    run(
+        args("0.9519", "1001", "49", true),
+        1,
+        "the global playback takes from 50 to 200",
+    );
+    run(
+        args("0.9519", "1001", "50", true),
+        1,
+        "kelt_mos_tt_inv_1_lvf.global.csv: No such file",
+    );
+    let text =
+        std::fs::read_to_string(root().join("samples/kelt_mos_tt_inv_1_lvf.global.csv")).unwrap();
+    std::fs::write(&global_file, text.replacen(",fall,", ",down,", 1)).unwrap();
+    run(
+        args("0.9519", "1001", "50", true),
+        1,
+        "kelt_mos_tt_inv_1_lvf.global.csv:134: ",
+    );
+    std::fs::write(&global_file, &text).unwrap();
+    run(
+        args("0.9518", "1001", "50", true),
+        1,
+        "no row for sg13g2_inv_1 from A combinational fall",
+    );
+    run(
+        args("0.9519", "1001", "50", false),
+        2,
+        "--samples is for --global",
+    );
+}
+
 // Keeps the first two entries of each index and row, so that the sigma grid, its centre and the
 // gate's one-third point all lie in the first interval of the committed tables.
 fn first_two(group: &mut kelt::liberty::Group) {
