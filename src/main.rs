@@ -312,9 +312,8 @@ fn main() -> ExitCode {
             };
             if global {
                 return global_playback(kelt::sigma::global_playback::Options {
-                    output: output.unwrap_or_else(|| {
-                        kelt::sigma::csv::sibling(&lib, ".global_playback.txt")
-                    }),
+                    output: output
+                        .unwrap_or_else(|| kelt::sigma::csv::sibling(&lib, ".global_playback.txt")),
                     library: lib,
                     cell,
                     related_pin,

@@ -133,7 +133,8 @@ fn canonical_form_against_one_stat_sample() {
 
     for edge in [Edge::Rise, Edge::Fall] {
         let found = row(&global.rows, edge, slew, load);
-        let (timings, draws) = run_global(&setup, &cell, &[point(edge, slew, load)], &[5001]).unwrap();
+        let (timings, draws) =
+            run_global(&setup, &cell, &[point(edge, slew, load)], &[5001]).unwrap();
         let simulated = timings[0][0];
         let mut deviations = Vec::new();
         let mut delay_changes = Vec::new();

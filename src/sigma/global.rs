@@ -45,11 +45,8 @@ pub struct Parameters {
 impl Parameters {
     pub fn read(setup: &Setup, seed: u64) -> Result<Parameters, String> {
         let section = Variation::Global.section(setup.corner.section);
-        let statistical = Statistical::read(
-            &setup.simulator.kit.join(MODELS),
-            CORNER_FILE,
-            &section,
-        )?;
+        let statistical =
+            Statistical::read(&setup.simulator.kit.join(MODELS), CORNER_FILE, &section)?;
         let names: Vec<String> = statistical
             .multipliers
             .iter()
@@ -256,9 +253,10 @@ pub fn run_draws(
     let mut draws = Vec::with_capacity(seeds.len());
     for (seed, outcome) in seeds.iter().zip(outcomes) {
         let outcome = outcome.map_err(|error| format!("{}: {error}", describe(seed)))?;
-        draws.push(read_multipliers(&outcome.values, names.len()).map_err(|error| {
-            format!("{}: {error}", describe(seed))
-        })?);
+        draws.push(
+            read_multipliers(&outcome.values, names.len())
+                .map_err(|error| format!("{}: {error}", describe(seed)))?,
+        );
     }
     Ok(draws)
 }
@@ -492,8 +490,12 @@ mod tests {
 
     #[test]
     fn draws_that_agree_are_stepped() {
-        let drawn = judge(multiplier(0.9693, Ok(0.11)), 0.9693, &exact_draws(0.9693, 0.11, 200))
-            .unwrap();
+        let drawn = judge(
+            multiplier(0.9693, Ok(0.11)),
+            0.9693,
+            &exact_draws(0.9693, 0.11, 200),
+        )
+        .unwrap();
         assert!(drawn.varied());
         let check = drawn.check.unwrap();
         assert!((check.ratio - 1.0).abs() < 1e-9);
@@ -508,7 +510,10 @@ mod tests {
             assert!(judge(multiplier(1.0, Ok(0.1)), 1.0, &inside).is_ok());
             let outside = exact_draws(1.0, 0.1 * (1.0 + sign * 1.001 * bound), 200);
             let error = judge(multiplier(1.0, Ok(0.1)), 1.0, &outside).unwrap_err();
-            assert!(error.contains("gives sigma 1e-1, while 200 draws have"), "{error}");
+            assert!(
+                error.contains("gives sigma 1e-1, while 200 draws have"),
+                "{error}"
+            );
         }
     }
 
@@ -527,7 +532,9 @@ mod tests {
             drawn: vec![drawn],
         };
         assert!(parameters.steps().is_empty());
-        assert!(parameters.report().contains("not varied, drawn standard deviation 0e0"));
+        assert!(parameters
+            .report()
+            .contains("not varied, drawn standard deviation 0e0"));
 
         let error = judge(
             multiplier(1.052, unreadable),
@@ -546,10 +553,19 @@ mod tests {
         assert!(judge(multiplier(1.0, Ok(0.1)), 1.0, &draws)
             .unwrap_err()
             .contains("stat.lib:29"));
-        let error = judge(multiplier(1.0, Ok(0.1)), 1.0001, &exact_draws(1.0, 0.1, 200))
-            .unwrap_err();
+        let error = judge(
+            multiplier(1.0, Ok(0.1)),
+            1.0001,
+            &exact_draws(1.0, 0.1, 200),
+        )
+        .unwrap_err();
         assert!(error.contains("in the nominal section"), "{error}");
-        assert!(judge(multiplier(1.0, Ok(0.1)), f64::NAN, &exact_draws(1.0, 0.1, 200)).is_err());
+        assert!(judge(
+            multiplier(1.0, Ok(0.1)),
+            f64::NAN,
+            &exact_draws(1.0, 0.1, 200)
+        )
+        .is_err());
         assert!(judge(multiplier(1.0, Ok(0.1)), 1.0, &exact_draws(1.0, 0.1, 49)).is_err());
     }
 

@@ -11,8 +11,8 @@ use super::runner::Runner;
 use super::screening::SCREEN_SUM;
 use super::stats::spread;
 use crate::char::measure::Edge;
-use crate::liberty::scale::format_number;
 use crate::liberty;
+use crate::liberty::scale::format_number;
 use crate::spice::Simulator;
 
 pub const FEWEST_GLOBAL_SAMPLES: usize = 50;
@@ -175,7 +175,8 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
         ));
     }
     let global = read_global_file(&global_path(&options.library))?;
-    let row = find_row(&global.rows, options).map_err(|error| format!("{}: {error}", global.file))?;
+    let row =
+        find_row(&global.rows, options).map_err(|error| format!("{}: {error}", global.file))?;
 
     let library = liberty::library(&doc, &file).map_err(|error| error.to_string())?;
     let simulator = Simulator::new(&options.build)?;
@@ -190,7 +191,12 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
                 && group.key.when.clone().unwrap_or_default() == row.when
                 && group.arc.kind.liberty() == row.timing_type
         })
-        .ok_or_else(|| format!("{file}: no timing group for {} line {}", global.file, row.line))?;
+        .ok_or_else(|| {
+            format!(
+                "{file}: no timing group for {} line {}",
+                global.file, row.line
+            )
+        })?;
     let workers = options
         .workers
         .unwrap_or_else(crate::spice::pool::default_workers);

@@ -207,7 +207,11 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let global_path = csv::global_path(&options.output);
     match &context.global {
         Some(parameters) => {
-            let names: Vec<String> = parameters.steps().into_iter().map(|step| step.name).collect();
+            let names: Vec<String> = parameters
+                .steps()
+                .into_iter()
+                .map(|step| step.name)
+                .collect();
             let columns = global::file_columns(&names, &mut written.global);
             crate::files::write_atomically(
                 &global_path,
@@ -393,9 +397,13 @@ impl Context<'_> {
                     .local
                     .extend(local_rows(group, position, table, slews, loads));
                 if let Some(model) = &model {
-                    written
-                        .global
-                        .extend(global_model.rows(&model.steps, group, position, slews, loads)?);
+                    written.global.extend(global_model.rows(
+                        &model.steps,
+                        group,
+                        position,
+                        slews,
+                        loads,
+                    )?);
                 }
             } else {
                 let worst = &entries[verdict.worst];

@@ -1,6 +1,6 @@
 # Sigma and LVF
 
-Local variation is written as LVF tables beside the nominal tables of each timing group. `kelt sigma` takes a library written by `kelt char` and writes early and late sigma of delay and transition for every timing group, the combinational groups and the three-state enable and disable groups of sg13g2_ebufn_2, by one of two methods. The sensitivity method steps each transistor's local parameters by one sigma and evaluates the resulting linear model on ngspice's own draws of those parameters. The Monte Carlo method simulates fixed-seed samples of the cell with the corner's mismatch models. Both methods run the same gate against direct 200-sample Monte Carlo runs at points that the tables never saw. `kelt playback` checks one stored delay-transition correlation against a run of other seeds. Global variation and its file `LIB.global.csv` are not built and stand on `signoff/pending` as `project:sigma-sensitivity`.
+Local variation is written as LVF tables beside the nominal tables of each timing group. `kelt sigma` takes a library written by `kelt char` and writes early and late sigma of delay and transition for every timing group, the combinational groups and the three-state enable and disable groups of sg13g2_ebufn_2, by one of two methods. The sensitivity method steps each transistor's local parameters by one sigma and evaluates the resulting linear model on ngspice's own draws of those parameters. The Monte Carlo method simulates fixed-seed samples of the cell with the corner's mismatch models. Both methods run the same gate against direct 200-sample Monte Carlo runs at points that the tables never saw. `kelt playback` checks one stored delay-transition correlation against a run of other seeds. The sensitivity method also steps the kit's global multipliers and writes their changes of delay and transition to `LIB.global.csv` beside the library (see Global variation), which `kelt playback --global` replays against samples of the corner's `_stat` section and `kelt pathsigma --global` sums along a path.
 
 ## Sensitivity method
 
@@ -78,9 +78,10 @@ The sensitivity method's draws for the table come from the operating points, and
 |---|---|
 | `OUT` | the library as read, with `ocv_sigma` tables in every group that passed |
 | `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every written group and edge, the group (cell, pin, related_pin, timing_type, when), the point in ns and pF, the sigma of delay and of transition in ps and their correlation (see Side states), from the linear samples or the Monte Carlo samples |
-| `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, the decks run and read from the cache, the ngspice CPU time a deck run and the largest resident size of one run; for the sensitivity method each parameter's sigma, form, source and draws, and each group's screening, sigma grid and centres, and the transients of each stage; for each group the number of points simulated and of those at which its delay and transition side states differ, its worst gate entry and verdict, then every gate entry with the table value, the direct value, the error, its parts, the standard error and the closed form |
+| `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, the decks run and read from the cache, the ngspice CPU time a deck run and the largest resident size of one run; for the sensitivity method each global multiplier's and each parameter's sigma, form, source and draws, each group's local and global screening, its sigma grid and centres, and the transients of each stage; for each group the number of points simulated and of those at which its delay and transition side states differ, its worst gate entry and verdict, then every gate entry with the table value, the direct value, the error, its parts, the standard error and the closed form |
 | `OUT` with `.gate.svg` in place of `.lib` | the histogram of the gate errors, an SVG picture |
 | `OUT` with `.draws.csv` in place of `.lib` | for every sample of the gate's direct runs, each transistor's drawn `delvto` in V, `factuo`, `l` and `w` in m |
+| `OUT` with `.global.csv` in place of `.lib` | the sensitivity method only: for every sigma point of every written group and edge, the nominal delay and transition and each kept global multiplier's changes (see Global variation) |
 
 The written library gains a second opening comment, `Sigma added by kelt sigma --method M --samples N --seed S`, from which `kelt playback` reads the table's seeds. With `--screen-only` only the report is written.
 
@@ -89,10 +90,49 @@ The written library gains a second opening comment, `Sigma added by kelt sigma -
 | 0 | the library was written with sigma for every group that kelt sigma builds |
 | 1 | the library was written without the groups that missed the gate, which are named on standard error and in the report |
 | 1 | the library was written, but the histogram could not be drawn, as named on standard error and in the report |
-| 1 | nothing was written: a sample count outside 50 to 200, an unknown method, a missing or garbled library, a library not written by `kelt char`, a kit without the corner's mismatch section, a sigma that disagrees with its draws, a `--related-pin` that selects no group, or a failed run |
+| 1 | nothing was written: a sample count outside 50 to 200, an unknown method, a missing or garbled library, a library not written by `kelt char`, a kit without the corner's mismatch section or, for the sensitivity method, its `_stat` section, a sigma that disagrees with its draws, a varied multiplier whose sigma does not read, a `--related-pin` that selects no group, or a failed run |
 | 2 | a command-line error |
 
 A timing group of another type than combinational, three_state_enable or three_state_disable is named on standard error and in the report as not built. None of the eight cells has one.
+
+## Global variation
+
+The corner's `_stat` section draws global multipliers once a run, die to die, which the ocv_sigma tables leave out because OpenSTA adds arc sigmas as independent. The sensitivity method keeps them in the tutorial's canonical first-order form (Simplified SSTA), delay = D0 + sum a_p X_p, in `LIB.global.csv`. `kelt sigma --method mc` writes no global file, its report says so, and a global file left beside `OUT` by an earlier run is removed.
+
+### Multipliers
+
+`sigma::stat` reads the `_stat` section of `cornerMOSlv.lib` and the files it includes, and skips what lies inside a subckt. A `.param` set to a `gauss` or `agauss` call is a draw, and the `.param` set to the draw's name is the multiplier that the model cards read, such as `sg13g2_lv_nmos_dphibl = mc_sg13g2_lv_nmos_dphibl`. `gauss(nom, rvar, n)` is relative (sigma |nom| rvar/n) and `agauss(nom, var, n)` absolute (sigma var/n). The kit's section holds 17 multipliers for each of nmos and pmos.
+
+An operating point of a deck that holds only the section and a source at each multiplier's value prints every multiplier (`decks/global_draws.sp`, with `set numdgt=15`, since the smallest sigma is 1e-9 of its nominal value). One deck at the nominal section gives the values that the steps start from, which must equal each draw's centre, and 200 decks with seeds S to S+199 of the `_stat` section give the draws. A multiplier whose 200 draws are all equal is not varied. The report names it with its drawn standard deviation and what the kit's text gives, and it is not stepped. The kit's pmos `muew` call lacks the comma before `num_sigmas`, does not read, and is not varied. Every other multiplier's sigma must agree with the standard deviation of its draws within four standard errors, as for the local parameters, or the run stops with both figures.
+
+| test | what it shows |
+|---|---|
+| `sigma::stat::tests::kit_counts_and_nmos_dphibl` | 17 nmos and 17 pmos multipliers, nmos `dphibl` relative with sigma 0.9693 times 0.1135 from `sg13g2_moslv_stat.lib:29` |
+| `sigma::stat::tests::nokit_has_no_stat_section` | the made-up kit nokit, which has no `mos_tt_stat`, is refused with its file |
+| `sigma_global::kit_multipliers_and_their_draws` | against the kit's draws of seeds 1 to 200, 33 multipliers are varied and pmos `muew` is not, with a drawn standard deviation of 0 |
+| `sigma::global::tests` | draws just inside and just past their bound, a varied multiplier whose sigma does not read, garbled draws and a nominal value off the draw's centre |
+
+### Global steps
+
+Each varied multiplier is stepped to plus and minus one sigma with `alterparam` at the corner's nominal section, in the step decks of the local parameters. `alterparam` holds until it is set again, so the point after a step sets the multiplier back to its nominal value before its `reset`. Every multiplier is stepped at the five screening points of each group, and kept by the local rule (a share of every screened entry's variance below 0.2% leaves it out, as long as the shares left out add up to at most 1%), screened apart from the local parameters. The kept multipliers are then stepped at every point of the group's sigma table once the local tables and their gate are done, so the global file lies on the same grid as the local one. The report lists each group's multipliers kept and left out with their largest shares and the transients of the global screening and sigma grid.
+
+### LIB.global.csv
+
+One row for each sigma point and output edge of every written group. The key columns are those of `LIB.local.csv`, followed by the nominal delay and transition in ps. For each multiplier that some written group kept, four columns follow, named after it with `_delay_plus_ps`, `_delay_minus_ps`, `_transition_plus_ps` and `_transition_minus_ps`. Each is the stepped value less the nominal one, signed, for a step of one sigma. The four fields are empty where the group left the multiplier out. `sigma::csv` writes and reads the file and refuses a header out of order, a partly empty multiplier, a multiplier empty in every row and a second row for one point, with the file and line.
+
+### Global playback
+
+    kelt playback build/sigma/kelt_mos_tt_inv_1_lvf.lib --global --cell sg13g2_inv_1 --related-pin A --edge fall --slew 0.9519 --load 0.0648 --seed 1001 --samples 50
+
+The command takes the options of Playback with `--global` and `--samples N` (50 to 200, default 50). It runs N samples of the corner's `_stat` section from seed S, one deck a sample, at one point of the global file in the side states of its delay and transition tables. Each deck also prints every multiplier's drawn value. The canonical form evaluates each sample's drawn deviations, in sigmas, with the change of their side, and the figure is the root mean square of the simulated less the predicted values over the simulated standard deviation. Seeds that overlap the 200 whose draws checked the sigmas are refused.
+
+| part of the bound | share of the simulated sigma |
+|---|---|
+| variance that screening may leave out, the square root of 1% | 0.100 |
+| linearisation, the largest linearisation part of a gate entry of the committed sg13g2_inv_1 sensitivity sample as a share of its direct value (rise transition late at 2.0926 ns and 0.0015 pF, -0.077 of 1.435 ps) | 0.054 |
+| two standard errors of a sample standard deviation, 2/sqrt(2(N-1)) | 0.202 at N = 50 |
+
+Delay and transition must both lie within the sum, 0.356 at 50 samples. The tests of `sigma::global_playback` take residuals just inside and just past it. `sigma_global::canonical_form_against_one_stat_sample` is a second simulation of the committed global file. Seed 5001 of the `_stat` section moves the delay of sg13g2_inv_1 at 0.174 ns and 0.0122 pF by +6.15 ps on the rise and -10.49 ps on the fall, and the canonical form on that sample's drawn multipliers lands within a quarter of each move of delay and of transition, where twice the sensitivities or their sign flipped do not. `sigma_cli::global_playback_refusals` shows the refusals of overlapping seeds, a sample count out of range, a missing or garbled global file, a point it does not hold, and `--samples` without `--global`.
 
 ## Statistics
 
@@ -108,7 +148,7 @@ The factor of two makes early and late equal to sigma for a Gaussian, and early 
 
 ## In CI
 
-`make sigma-sensitivity` takes the sg13g2_inv_1 subset of the library that CI has just written, builds its LVF afresh by the sensitivity method with 200 samples from seed 1, the draws comparison and the gate, and fails when the group misses or a sigma disagrees with its draws. It then runs `kelt playback` on fall at 0.9519 ns and 0.0648 pF with seeds 1001 to 1200. `make sigma-gate` does the same for sg13g2_buf_8 by Monte Carlo, with its playback on rise at 0.174 ns and 0.5184 pF. signoff's `[[rebuilt]]` compares each LVF library with its committed sample, `samples/kelt_mos_tt_inv_1_lvf.lib` from `make sensitivity-sample` and `samples/kelt_mos_tt_buf_8_lvf.lib` from `make sigma-sample`, which copy the report, the histogram and the `.local.csv` beside it. The figures of both steps, their cost and their time on two cores are in `doc/report.md` under Sigma, Sensitivity and CI steps.
+`make sigma-sensitivity` takes the sg13g2_inv_1 subset of the library that CI has just written, builds its LVF afresh by the sensitivity method with 200 samples from seed 1, the draws comparison and the gate, and fails when the group misses or a sigma disagrees with its draws. It then runs `kelt playback` on fall at 0.9519 ns and 0.0648 pF with seeds 1001 to 1200, and `kelt playback --global` at the same point with 50 samples of the `_stat` section from seed 1001. `make sigma-gate` does the same for sg13g2_buf_8 by Monte Carlo, with its playback on rise at 0.174 ns and 0.5184 pF. signoff's `[[rebuilt]]` compares each LVF library with its committed sample, `samples/kelt_mos_tt_inv_1_lvf.lib` from `make sensitivity-sample` and `samples/kelt_mos_tt_buf_8_lvf.lib` from `make sigma-sample`, which copy the report, the histogram and the `.local.csv` beside it. It also compares the global file that the sensitivity step writes, `build/sigma/kelt_mos_tt_inv_1_lvf.global.csv`, with `samples/kelt_mos_tt_inv_1_lvf.global.csv`. The figures of both steps, their cost and their time on two cores are in `doc/report.md` under Sigma, Sensitivity and CI steps.
 
 ## Outside CI
 
@@ -116,7 +156,7 @@ The factor of two makes early and late equal to sigma for a Gaussian, and early 
 |---|---|
 | `make screening` | `kelt sigma --screen-only` on the written library: the parameter sigmas and draws of every cell, and the screening of every group with the transients a point that it keeps |
 | `make sensitivity-a221oi` | the sensitivity LVF of sg13g2_a221oi_1 from A1 with its gate |
-| `make chain-sigma` | the sensitivity LVF of the groups of the path sigma chain (doc/pathsigma.md) with its gate, copied to `samples/kelt_mos_tt_chain_lvf.lib` with its report, histogram and `.local.csv` |
+| `make chain-sigma` | the sensitivity LVF of the groups of the path sigma chain (doc/pathsigma.md) with its gate, copied to `samples/kelt_mos_tt_chain_lvf.lib` with its report, histogram, `.local.csv` and `.global.csv` |
 | `make sigma` | the LVF library of every written cell at 200 samples from seed 1, into `build/lib/mos_tt/kelt_mos_tt_lvf.lib` |
 
 `make sigma` has not been run by either method and stands on `signoff/pending` as `project:sigma-mc`. The costs measured so far, by Monte Carlo on sigma grids of its own and by the sensitivity method on the nominal grids with their midpoints, are in `doc/report.md` under Sigma and Sensitivity.
