@@ -85,7 +85,7 @@ pub fn plain_report(stages: usize, rho: f64, mean: f64, sigma: f64, path: &PathD
     text
 }
 
-fn ratio_text(sigma: f64, mean: f64) -> String {
+pub fn ratio_text(sigma: f64, mean: f64) -> String {
     if mean == 0.0 {
         "none, the mean is zero".to_string()
     } else {
@@ -116,11 +116,11 @@ pub struct Arc<'a> {
     pub edge: Edge,
 }
 
-fn kind_of(name: &str, edge: Edge) -> String {
+pub fn kind_of(name: &str, edge: Edge) -> String {
     name.replace("EDGE", edge.word())
 }
 
-fn timing_type(timing: &Timing) -> String {
+pub fn timing_type(timing: &Timing) -> String {
     timing
         .timing_type
         .as_deref()
@@ -528,22 +528,47 @@ impl ChainSigma {
     }
 }
 
-pub fn chain_sigma(
-    library: &Library,
+// One stage of a chain's path, read at its input slew and load, with the next stage's slope to
+// input slew. Local and global path sigma both start from it.
+pub struct ChainStage<'a> {
+    pub arc: Arc<'a>,
+    // the chain file and line with the instance, for messages
+    pub place: String,
+    pub instance: String,
+    pub cell: String,
+    pub input: String,
+    pub output: String,
+    pub input_edge: Edge,
+    pub output_edge: Edge,
+    pub slew: f64,
+    pub load: f64,
+    pub lookup: Lookup,
+    // zero for the last stage
+    pub next_slope: f64,
+}
+
+impl ChainStage<'_> {
+    pub fn at(&self, message: String) -> String {
+        format!("{}: {message}", self.place)
+    }
+}
+
+// The stages on the chain's path with their edges, the slews carried through the nominal
+// transition tables, the loads of wire and pins, and each stage's next slope.
+pub fn walk<'a>(
+    library: &'a Library,
     file: &str,
-    local: &Local,
     chain: &Chain,
     input_edge: Edge,
     input_slew: f64,
-) -> Result<ChainSigma, String> {
+) -> Result<Vec<ChainStage<'a>>, String> {
     let inverting = chain::check(chain, library)?;
     let connections = chain::connections(chain);
     let path: Vec<usize> = (0..chain.stages.len())
         .filter(|index| chain.stages[*index].on_path())
         .collect();
 
-    let mut stages: Vec<StageSigma> = Vec::new();
-    let mut arcs = Vec::new();
+    let mut stages: Vec<ChainStage> = Vec::new();
     let mut edge = input_edge;
     let mut slew = input_slew;
     for (position, index) in path.iter().enumerate() {
@@ -569,16 +594,14 @@ pub fn chain_sigma(
                 )
             })?;
         }
-        let at_stage = |message: String| {
-            format!(
-                "{}:{}: stage {}: {message}",
-                chain.file, stage.line, stage.instance
-            )
-        };
-        let lookup = arc.lookup(library, file, slew, load).map_err(at_stage)?;
-        let (correlation, local_lines) = arc.correlation(local, slew, load).map_err(at_stage)?;
+        let place = format!("{}:{}: stage {}", chain.file, stage.line, stage.instance);
+        let lookup = arc
+            .lookup(library, file, slew, load)
+            .map_err(|message| format!("{place}: {message}"))?;
         let next_slew = lookup.transition;
-        stages.push(StageSigma {
+        stages.push(ChainStage {
+            arc,
+            place,
             instance: stage.instance.clone(),
             cell: stage.cell.clone(),
             input: stage.input.clone(),
@@ -587,18 +610,48 @@ pub fn chain_sigma(
             output_edge,
             slew,
             load,
-            correlation,
-            local_lines,
-            next_slope: 0.0,
             lookup,
+            next_slope: 0.0,
         });
-        arcs.push(arc);
         edge = output_edge;
         slew = next_slew;
     }
     for position in 1..stages.len() {
-        let (slew, load) = (stages[position].slew, stages[position].load);
-        stages[position - 1].next_slope = arcs[position].slope(library, file, slew, load)?;
+        let next = &stages[position];
+        let slope = next.arc.slope(library, file, next.slew, next.load)?;
+        stages[position - 1].next_slope = slope;
+    }
+    Ok(stages)
+}
+
+pub fn chain_sigma(
+    library: &Library,
+    file: &str,
+    local: &Local,
+    chain: &Chain,
+    input_edge: Edge,
+    input_slew: f64,
+) -> Result<ChainSigma, String> {
+    let mut stages = Vec::new();
+    for stage in walk(library, file, chain, input_edge, input_slew)? {
+        let (correlation, local_lines) = stage
+            .arc
+            .correlation(local, stage.slew, stage.load)
+            .map_err(|message| stage.at(message))?;
+        stages.push(StageSigma {
+            instance: stage.instance,
+            cell: stage.cell,
+            input: stage.input,
+            output: stage.output,
+            input_edge: stage.input_edge,
+            output_edge: stage.output_edge,
+            slew: stage.slew,
+            load: stage.load,
+            lookup: stage.lookup,
+            correlation,
+            local_lines,
+            next_slope: stage.next_slope,
+        });
     }
     Ok(ChainSigma {
         chain_file: chain.file.clone(),
@@ -607,15 +660,19 @@ pub fn chain_sigma(
         input_edge,
         input_slew,
         stages,
-        waveform_line: library
-            .thresholds
-            .waveform
-            .as_ref()
-            .map(|waveform| waveform.line),
+        waveform_line: waveform_line(library),
     })
 }
 
-fn lines_text(lines: &[usize]) -> String {
+pub fn waveform_line(library: &Library) -> Option<usize> {
+    library
+        .thresholds
+        .waveform
+        .as_ref()
+        .map(|waveform| waveform.line)
+}
+
+pub fn lines_text(lines: &[usize]) -> String {
     match (lines.first(), lines.last()) {
         (Some(first), Some(last)) if lines.len() == last - first + 1 => {
             format!("{first} to {last}")
@@ -628,13 +685,18 @@ fn lines_text(lines: &[usize]) -> String {
     }
 }
 
-pub fn chain_report(analysis: &ChainSigma) -> String {
-    let edges = match analysis.waveform_line {
+// the driver waveform's line or straight ramps, for a report's header
+pub fn edges_text(waveform_line: Option<usize>) -> String {
+    match waveform_line {
         Some(line) => {
             format!("the library's normalized_driver_waveform at line {line}, scaled to each slew")
         }
         None => "straight ramps, the library has no normalized_driver_waveform".to_string(),
-    };
+    }
+}
+
+pub fn chain_report(analysis: &ChainSigma) -> String {
+    let edges = edges_text(analysis.waveform_line);
     let mut text = format!(
         "library           {}\nlocal file        {}\nchain             {}\ninput             {} at {:.6} ns\ninput edges       {edges}\nvariation         local, stages independent but for the slew term\n\n",
         analysis.library,
@@ -689,7 +751,7 @@ pub fn chain_report(analysis: &ChainSigma) -> String {
     text
 }
 
-fn file_name(path: &str) -> String {
+pub fn file_name(path: &str) -> String {
     std::path::Path::new(path)
         .file_name()
         .map(|name| name.to_string_lossy().to_string())
