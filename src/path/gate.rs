@@ -9,6 +9,7 @@ use crate::char::corner;
 use crate::char::deck::number;
 use crate::char::measure::{Edge, Thresholds};
 use crate::liberty::view::Library;
+use crate::sigma::mc::Variation;
 use crate::sigma::stats;
 use crate::spice::{self, Job, Simulator};
 
@@ -151,7 +152,7 @@ pub fn run(
             deck: timed::deck(
                 chain,
                 corner,
-                Some(seed),
+                Some((seed, Variation::Local)),
                 input_edge,
                 thresholds,
                 &circuit,

@@ -10,6 +10,7 @@ use crate::char::corner::{self, Corner};
 use crate::char::deck::{self, number};
 use crate::char::measure::{Edge, Thresholds};
 use crate::liberty::view::Library;
+use crate::sigma::mc::Variation;
 use crate::spice::{self, Job, Simulator};
 
 pub const CHAIN: &str = include_str!("../../decks/chain.sp");
@@ -323,12 +324,12 @@ pub fn point(point: &Point) -> Result<String, String> {
     )
 }
 
-// A seed draws a mismatch sample from the corner's _mismatch section, and no seed is the
-// nominal corner.
+// A seed draws a sample from the corner's _mismatch or _stat section, as its variation names,
+// and no seed is the nominal corner.
 pub fn deck(
     chain: &Chain,
     corner: &Corner,
-    seed: Option<u64>,
+    seed: Option<(u64, Variation)>,
     input_edge: Edge,
     thresholds: &Thresholds,
     circuit: &Circuit,
@@ -340,8 +341,8 @@ pub fn deck(
         Edge::Fall => (number(vdd), "0".to_string()),
     };
     let (section, seed_option) = match seed {
-        Some(seed) => (
-            format!("{}_mismatch", corner.section),
+        Some((seed, variation)) => (
+            variation.section(corner.section),
             format!(".option seed={seed}"),
         ),
         None => (corner.section.to_string(), String::new()),
