@@ -585,7 +585,7 @@ fn characterise(
 
 #[derive(clap::Args)]
 struct PathsigmaArgs {
-    /// LVF library written by kelt sigma, with its .local.csv beside it for --chain
+    /// LVF library written by kelt sigma, with its .local.csv or .global.csv beside it for --chain
     lib: Option<PathBuf>,
     /// Number of equal stages
     #[arg(long)]
@@ -620,6 +620,9 @@ struct PathsigmaArgs {
     /// Chain description in the format of kelt paths
     #[arg(long)]
     chain: Option<PathBuf>,
+    /// Global variation of the chain from LIB.global.csv, in place of local
+    #[arg(long)]
+    global: bool,
     /// Chain samples of the Monte Carlo gate
     #[arg(long)]
     samples: Option<usize>,
@@ -699,11 +702,28 @@ fn refuse_given(given: &[(bool, &str)], mode: &str) -> Result<(), String> {
     }
 }
 
+// the chain's report with the gate's where one was run, and whether it passed
+fn with_gate(
+    mut text: String,
+    chain: &kelt::path::chain::Chain,
+    library: &kelt::liberty::view::Library,
+    analysis: kelt::path::gate::Analysis,
+    gate: Option<&kelt::path::gate::Options>,
+) -> Result<(String, bool), String> {
+    let Some(options) = gate else {
+        return Ok((text, true));
+    };
+    let gate = kelt::path::gate::run(chain, library, analysis, options)?;
+    text.push_str(&kelt::path::gate::report(analysis, &gate, options));
+    Ok((text, gate.passed))
+}
+
 // the report, and whether the gate passed where one was run
 fn pathsigma_report(
     args: &PathsigmaArgs,
     gate: Option<&kelt::path::gate::Options>,
 ) -> Result<(String, bool), String> {
+    use kelt::path::gate::Analysis;
     use kelt::path::sigma;
 
     let Some(lib) = &args.lib else {
@@ -719,6 +739,7 @@ fn pathsigma_report(
                 (args.slew.is_some(), "slew"),
                 (args.load.is_some(), "load"),
                 (gate.is_some(), "samples"),
+                (args.global, "global"),
             ],
             mode,
         )?;
@@ -751,17 +772,19 @@ fn pathsigma_report(
         let edge = edge_of(args.edge.as_deref())?;
         let slew = needed(args.slew, "slew", mode)? * 1e-9;
         let (library, file) = sigma::read_library(lib)?;
+        if args.global {
+            let global = kelt::path::global::read_beside(lib)?;
+            let chain = kelt::path::chain::read(chain_path)?;
+            let analysis =
+                kelt::path::global::global_sigma(&library, &file, &global, &chain, edge, slew)?;
+            let text = kelt::path::global::report(&analysis);
+            return with_gate(text, &chain, &library, Analysis::Global(&analysis), gate);
+        }
         let local = kelt::sigma::csv::read_local_file(&kelt::sigma::csv::local_path(lib))?;
         let chain = kelt::path::chain::read(chain_path)?;
         let analysis = sigma::chain_sigma(&library, &file, &local, &chain, edge, slew)?;
-        let mut text = sigma::chain_report(&analysis);
-        let mut passed = true;
-        if let Some(options) = gate {
-            let gate = kelt::path::gate::run(&chain, &library, &analysis, options)?;
-            text.push_str(&kelt::path::gate::report(&analysis, &gate, options));
-            passed = gate.passed;
-        }
-        return Ok((text, passed));
+        let text = sigma::chain_report(&analysis);
+        return with_gate(text, &chain, &library, Analysis::Local(&analysis), gate);
     }
 
     let mode = "pathsigma on copies of one arc";
@@ -770,6 +793,7 @@ fn pathsigma_report(
             (args.mean.is_some(), "mean"),
             (args.sigma.is_some(), "sigma"),
             (gate.is_some(), "samples"),
+            (args.global, "global"),
         ],
         mode,
     )?;

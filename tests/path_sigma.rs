@@ -410,3 +410,277 @@ fn copies_of_a_pin_with_two_groups_need_when() {
         "{text}"
     );
 }
+
+fn global_case(name: &str) -> PathBuf {
+    root().join("tests/cases/pathsigma_global").join(name)
+}
+
+// the chain's LVF sample with a global file beside it, or none
+fn with_global(folder: &Path, global: Option<&str>) -> PathBuf {
+    let library = folder.join("kelt_mos_tt_chain_lvf.lib");
+    std::fs::copy(sample("kelt_mos_tt_chain_lvf.lib"), &library).unwrap();
+    let path = folder.join("kelt_mos_tt_chain_lvf.global.csv");
+    match global {
+        Some(text) => std::fs::write(&path, text).unwrap(),
+        None => {
+            let _ = std::fs::remove_file(&path);
+        }
+    }
+    library
+}
+
+fn global_args(library: &Path) -> Vec<String> {
+    let chain = global_case("two.chain");
+    let mut words = chain_args(library, &chain);
+    words[7] = "0.0966".to_string();
+    words.push("--global".to_string());
+    words
+}
+
+#[test]
+fn two_stages_under_global_variation_by_hand() {
+    let folder = scratch("pathsigma-global-hand");
+    let text = std::fs::read_to_string(global_case("two.global.csv")).unwrap();
+    let library = with_global(&folder, Some(&text));
+    let words = global_args(&library);
+    let words: Vec<&str> = words.iter().map(String::as_str).collect();
+    let report = run(&words);
+
+    // u1, sg13g2_buf_8 from A rising, is read at 0.0966 ns and 24.275 fF (20.90777 fF of wire
+    // and the 3.36723 fF rise_capacitance of sg13g2_nand3b_1 B), a point of its grid: cell_rise
+    // (line 731) 95.155 ps and rise_transition (line 747) 24.8301 ps.
+    let delay_1 = 95.155;
+    // u2, sg13g2_nand3b_1 from B falling, is read at 24.8301 ps and 6.6 fF, between the slews
+    // 18.6 and 57.6 ps of cell_fall (line 1505), 93.5023 and 109.208 ps. Its slope is u1's next
+    // slope.
+    let share_2 = (24.8301 - 18.6) / (57.6 - 18.6);
+    let delay_2 = 93.5023 + share_2 * (109.208 - 93.5023);
+    let slope = (109.208 - 93.5023) / (57.6 - 18.6);
+
+    // Each change is interpolated between four rows of two.global.csv, given here as
+    // [slew low and load low, slew low and load high, slew high and load low, both high].
+    let bilinear = |slew: f64, load: f64, corners: [f64; 4]| {
+        let low = corners[0] + load * (corners[1] - corners[0]);
+        let high = corners[2] + load * (corners[3] - corners[2]);
+        low + slew * (high - low)
+    };
+    // u1's rows lie at 0.0576 and 0.174 ns and at 0.001 and 0.04755 pF (lines 2 to 5), so u1
+    // sits 0.039 / 0.1164 of the way in slew and half way in load.
+    let u1 = |corners: [f64; 4]| bilinear(0.039 / 0.1164, 0.023275 / 0.04655, corners);
+    // u2's rows lie at 0.0186 and 0.0576 ns and at 0.0038 and 0.0122 pF (lines 6 to 9).
+    let u2 = |corners: [f64; 4]| bilinear(share_2, 2.8 / 8.4, corners);
+
+    // sg13g2_lv_nmos_ctl: u1 delay plus and minus, transition plus and minus, then u2's delay
+    // plus and minus; the last stage's transition moves no later stage.
+    let ctl = [
+        u1([1.2, 1.6, 1.4, 2.0]),
+        u1([-1.1, -1.5, -1.3, -1.8]),
+        u1([0.3, 0.5, 0.4, 0.7]),
+        u1([-0.28, -0.46, -0.37, -0.65]),
+        u2([2.1, 3.0, 2.4, 3.5]),
+        u2([-2.0, -2.8, -2.2, -3.3]),
+    ];
+    // sg13g2_lv_pmos_dphibl moves u1's transition by 4 to 7.5 ps, the large slew term.
+    let dphibl = [
+        u1([0.8, 1.1, 0.9, 1.3]),
+        u1([-0.7, -1.0, -0.85, -1.2]),
+        u1([4.0, 6.0, 5.0, 7.5]),
+        u1([-3.6, -5.5, -4.6, -7.0]),
+        u2([0.1, 0.15, 0.12, 0.2]),
+        u2([-0.09, -0.14, -0.11, -0.18]),
+    ];
+    // sg13g2_lv_nmos_vfbo is left out of u1's rows, so only u2 moves.
+    let vfbo = [
+        0.0,
+        0.0,
+        0.0,
+        0.0,
+        u2([-0.5, -0.7, -0.6, -0.9]),
+        u2([0.45, 0.65, 0.55, 0.85]),
+    ];
+
+    // The path's change for a multiplier is u1's delay change plus the slope times u1's
+    // transition change plus u2's delay change, on each side. The factor scales the slew term.
+    let path_change = |changes: &[f64; 6], factor: f64| {
+        (
+            changes[0] + factor * slope * changes[2] + changes[4],
+            changes[1] + factor * slope * changes[3] + changes[5],
+        )
+    };
+    // late is the root sum of squares of the plus sides, early of the minus sides, and the path
+    // sigma sqrt((early^2 + late^2) / 2)
+    let sigmas = |factors: [f64; 3]| {
+        let changes = [
+            path_change(&ctl, factors[0]),
+            path_change(&dphibl, factors[1]),
+            path_change(&vfbo, factors[2]),
+        ];
+        let late = changes
+            .iter()
+            .map(|(plus, _)| plus * plus)
+            .sum::<f64>()
+            .sqrt();
+        let early = changes
+            .iter()
+            .map(|(_, minus)| minus * minus)
+            .sum::<f64>()
+            .sqrt();
+        (early, late, ((early * early + late * late) / 2.0).sqrt())
+    };
+    let (early, late, sigma) = sigmas([1.0; 3]);
+    let (early_without, late_without, without) = sigmas([0.0; 3]);
+    let (_, _, dphibl_left_out) = sigmas([1.0, 0.0, 1.0]);
+    let (_, _, dphibl_flipped) = sigmas([1.0, -1.0, 1.0]);
+    assert!(
+        (sigma - dphibl_left_out).abs() > 0.01,
+        "{sigma} {dphibl_left_out}"
+    );
+    assert!(
+        (sigma - dphibl_flipped).abs() > 0.01,
+        "{sigma} {dphibl_flipped}"
+    );
+
+    let close = |label: &str, value: f64| {
+        let found = figure(&report, label);
+        assert!(
+            (found - value).abs() < 0.01,
+            "{label} {found} against {value}\n{report}"
+        );
+    };
+    close("path mean", delay_1 + delay_2);
+    close("early sigma", early);
+    close("late sigma", late);
+    close("path sigma", sigma);
+    close("without slew term", without);
+    assert!(
+        report.contains(&format!(
+            "without slew term {without:.4} ps, early {early_without:.4} ps and late {late_without:.4} ps"
+        )),
+        "{report}"
+    );
+
+    // the stage table: slew, load, delay, transition, next slope
+    let numbers = |start: &str| -> Vec<f64> {
+        let line = report
+            .lines()
+            .find(|line| line.starts_with(start))
+            .unwrap_or_else(|| panic!("no line {start} in:\n{report}"));
+        line.split_whitespace()
+            .filter_map(|word| word.trim_end_matches('%').parse().ok())
+            .collect()
+    };
+    let stage = numbers("u1     sg13g2_buf_8");
+    assert!((stage[1] - 24.275).abs() < 1e-3, "{stage:?}");
+    assert!((stage[4] - slope).abs() < 1e-4, "{stage:?}");
+    // the share of dphibl: u1's is the mean of its plus change and its negated minus change
+    let (plus, minus) = path_change(&dphibl, 1.0);
+    let row = numbers("sg13g2_lv_pmos_dphibl");
+    let u1_share = (dphibl[0] + slope * dphibl[2] - dphibl[1] - slope * dphibl[3]) / 2.0;
+    assert!((row[0] - u1_share).abs() < 1e-4, "{row:?}");
+    assert!((row[2] - (plus - minus) / 2.0).abs() < 1e-4, "{row:?}");
+    let variance = (plus * plus + minus * minus) / 2.0;
+    assert!(
+        (row[3] - 100.0 * variance / sigma.powi(2)).abs() < 0.01,
+        "{row:?}"
+    );
+    assert!(
+        report.contains("u1     kelt_mos_tt_chain_lvf.global.csv lines 2 to 5\n"),
+        "{report}"
+    );
+    assert!(
+        report.contains("variation         global, 3 multipliers, the stages' changes summed multiplier by multiplier\n"),
+        "{report}"
+    );
+}
+
+#[test]
+fn global_files_that_cannot_be_used_fail() {
+    let folder = scratch("pathsigma-global-refused");
+    let text = std::fs::read_to_string(global_case("two.global.csv")).unwrap();
+    let refused_global = |global: Option<&str>, message: &str| {
+        let library = with_global(&folder, global);
+        refused_words(&global_args(&library), message);
+    };
+
+    refused_global(
+        None,
+        "kelt_mos_tt_chain_lvf.global.csv: no global file beside",
+    );
+    refused_global(
+        Some(&text.replacen("sg13g2_nand3b_1,Y,B,", "sg13g2_inv_1,Y,A,", 1)),
+        "kelt_mos_tt_chain_lvf.global.csv:6: ",
+    );
+    refused_global(
+        Some(&text.replacen("sg13g2_nand3b_1,Y,B,", "sg13g2_inv_1,Y,A,", 1)),
+        "kelt_mos_tt_chain_lvf.lib has no cell sg13g2_inv_1",
+    );
+    // kelt sigma wrote no sigma tables for sg13g2_nand3b_1 from A_N
+    refused_global(
+        Some(&text.replacen("sg13g2_nand3b_1,Y,B,", "sg13g2_nand3b_1,Y,A_N,", 1)),
+        "has no ocv_sigma table in the timing group sg13g2_nand3b_1 Y from A_N combinational fall at line 1398",
+    );
+    refused_global(
+        Some(&text.replacen(",rise,0.0576,0.001,", ",rise,0.0577,0.001,", 1)),
+        "global.csv:2: slew 0.0577 ns is not on index_1 of ocv_sigma_cell_rise early at line 795",
+    );
+    refused_global(
+        Some(&text.replacen(",rise,0.0576,0.04755,", ",rise,0.0576,0.0476,", 1)),
+        "global.csv:3: load 0.0476 pF is not on index_2 of ocv_sigma_cell_rise early at line 795",
+    );
+    refused_global(
+        Some(&text.replacen(",1.2000,", ",1.2x,", 1)),
+        "global.csv:2: sg13g2_lv_nmos_ctl_delay_plus_ps '1.2x' is not a number",
+    );
+    let short: String = text
+        .lines()
+        .enumerate()
+        .filter(|(index, _)| *index != 2)
+        .map(|(_, line)| format!("{line}\n"))
+        .collect();
+    refused_global(Some(&short), "two.chain:3: stage u1: ");
+    refused_global(
+        Some(&short),
+        "the rows of sg13g2_buf_8 X from A rise do not form a grid, none at 0.0576 ns and 0.04755 pF",
+    );
+}
+
+#[test]
+fn global_belongs_to_chains() {
+    refused(
+        &[
+            "pathsigma",
+            "--stages",
+            "5",
+            "--rho",
+            "0",
+            "--mean",
+            "100",
+            "--sigma",
+            "5",
+            "--global",
+        ],
+        "pathsigma on plain numbers does not take --global",
+    );
+    refused(
+        &[
+            "pathsigma",
+            &sample("kelt_mos_tt_chain_lvf.lib"),
+            "--stages",
+            "3",
+            "--rho",
+            "0.2",
+            "--cell",
+            "sg13g2_buf_8",
+            "--related-pin",
+            "A",
+            "--edge",
+            "rise",
+            "--slew",
+            "0.1",
+            "--load",
+            "0.01",
+            "--global",
+        ],
+        "pathsigma on copies of one arc does not take --global",
+    );
+}

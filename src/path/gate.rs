@@ -2,10 +2,11 @@ use std::path::PathBuf;
 use std::time::Instant;
 
 use super::chain::{self, Chain};
+use super::global::GlobalSigma;
 use super::sigma::ChainSigma;
 use super::timed::{self, KitNetlist, Point};
 use crate::char::bench::RAMP_START;
-use crate::char::corner;
+use crate::char::corner::{self, Corner};
 use crate::char::deck::number;
 use crate::char::measure::{Edge, Thresholds};
 use crate::liberty::view::Library;
@@ -81,6 +82,135 @@ pub fn step_change(sigma: f64, test_sigma: f64) -> f64 {
     ((sigma - test_sigma) / test_sigma).abs()
 }
 
+// kelt's path sigma that the gate judges, under local or global variation
+#[derive(Clone, Copy, Debug)]
+pub enum Analysis<'a> {
+    Local(&'a ChainSigma),
+    Global(&'a GlobalSigma),
+}
+
+// kelt's figures of one stage, set beside the chain's in the report
+#[derive(Clone, Debug, PartialEq)]
+pub struct StageKelt {
+    pub instance: String,
+    pub delay_sigma: f64,
+    pub slew_term: f64,
+    pub sigma: f64,
+}
+
+impl Analysis<'_> {
+    pub fn variation(self) -> Variation {
+        match self {
+            Analysis::Local(_) => Variation::Local,
+            Analysis::Global(_) => Variation::Global,
+        }
+    }
+
+    pub fn input_edge(self) -> Edge {
+        match self {
+            Analysis::Local(analysis) => analysis.input_edge,
+            Analysis::Global(analysis) => analysis.input_edge,
+        }
+    }
+
+    pub fn input_slew(self) -> f64 {
+        match self {
+            Analysis::Local(analysis) => analysis.input_slew,
+            Analysis::Global(analysis) => analysis.input_slew,
+        }
+    }
+
+    pub fn output_edges(self) -> Vec<Edge> {
+        match self {
+            Analysis::Local(analysis) => analysis
+                .stages
+                .iter()
+                .map(|stage| stage.output_edge)
+                .collect(),
+            Analysis::Global(analysis) => analysis
+                .stages
+                .iter()
+                .map(|stage| stage.output_edge)
+                .collect(),
+        }
+    }
+
+    pub fn mean(self) -> f64 {
+        match self {
+            Analysis::Local(analysis) => analysis.mean(),
+            Analysis::Global(analysis) => analysis.mean(),
+        }
+    }
+
+    pub fn sigma(self) -> f64 {
+        match self {
+            Analysis::Local(analysis) => analysis.sigma(),
+            Analysis::Global(analysis) => analysis.sigma(),
+        }
+    }
+
+    pub fn sigma_without_slew(self) -> f64 {
+        match self {
+            Analysis::Local(analysis) => analysis.sigma_without_slew(),
+            Analysis::Global(analysis) => analysis.sigma_without_slew(),
+        }
+    }
+
+    pub fn stages(self) -> Vec<StageKelt> {
+        match self {
+            Analysis::Local(analysis) => analysis
+                .stages
+                .iter()
+                .map(|stage| StageKelt {
+                    instance: stage.instance.clone(),
+                    delay_sigma: stage.lookup.delay_sigma,
+                    slew_term: stage.slew_term(),
+                    sigma: stage.sigma(),
+                })
+                .collect(),
+            Analysis::Global(analysis) => analysis
+                .stages
+                .iter()
+                .map(|stage| StageKelt {
+                    instance: stage.instance.clone(),
+                    delay_sigma: stage.delay_sigma(),
+                    slew_term: stage.slew_term(),
+                    sigma: stage.sigma(),
+                })
+                .collect(),
+        }
+    }
+}
+
+// one deck a sample, each drawing from the corner's section of the analysis's variation
+pub fn sample_decks(
+    chain: &Chain,
+    corner: &Corner,
+    analysis: Analysis,
+    options: &Options,
+    thresholds: &Thresholds,
+    circuit: &timed::Circuit,
+    blocks: &str,
+) -> Result<Vec<Job>, String> {
+    let mut jobs = Vec::new();
+    for sample in 0..options.samples as u64 {
+        let seed = options.seed + sample;
+        jobs.push(Job {
+            label: format!("{} seed {seed}", chain.name),
+            deck: timed::deck(
+                chain,
+                corner,
+                Some((seed, analysis.variation())),
+                analysis.input_edge(),
+                thresholds,
+                circuit,
+                blocks,
+            )?,
+        });
+    }
+    Ok(jobs)
+}
+
 pub struct Gate {
     pub measured: Measured,
     // each stage in the chain at the gate's step
@@ -96,7 +226,7 @@ pub struct Gate {
 pub fn run(
     chain: &Chain,
     library: &Library,
-    analysis: &ChainSigma,
+    analysis: Analysis,
     options: &Options,
 ) -> Result<Gate, String> {
     check_options(options)?;
@@ -106,13 +236,13 @@ pub fn run(
     let netlist = KitNetlist::read(&simulator, corner)?;
     let circuit = timed::circuit(chain, library, &netlist)?;
     let thresholds = &library.thresholds;
-    let input_edge = analysis.input_edge;
-    let output_edge = analysis
-        .stages
+    let input_edge = analysis.input_edge();
+    let edges = analysis.output_edges();
+    let output_edge = edges
         .last()
-        .map(|stage| stage.output_edge)
+        .copied()
         .ok_or_else(|| format!("{}: no stage on the path", chain.file))?;
-    let ramp = thresholds.ramp_time(input_edge, analysis.input_slew);
+    let ramp = thresholds.ramp_time(input_edge, analysis.input_slew());
     let stop = RAMP_START + ramp + 1.5 * analysis.mean().max(0.0) + 200e-12;
 
     let steps: Vec<f64> = std::iter::once(options.step)
@@ -122,11 +252,6 @@ pub fn run(
         .into_iter()
         .skip(1)
         .map(|net| net.name)
-        .collect();
-    let edges: Vec<Edge> = analysis
-        .stages
-        .iter()
-        .map(|stage| stage.output_edge)
         .collect();
     let mut blocks = String::new();
     for (index, step) in steps.iter().enumerate() {
@@ -144,22 +269,9 @@ pub fn run(
             stage_measures: &measures,
         })?);
     }
-    let mut jobs = Vec::new();
-    for sample in 0..options.samples as u64 {
-        let seed = options.seed + sample;
-        jobs.push(Job {
-            label: format!("{} seed {seed}", chain.name),
-            deck: timed::deck(
-                chain,
-                corner,
-                Some((seed, Variation::Local)),
-                input_edge,
-                thresholds,
-                &circuit,
-                &blocks,
-            )?,
-        });
-    }
+    let jobs = sample_decks(
+        chain, corner, analysis, options, thresholds, &circuit, &blocks,
+    )?;
 
     let workers = options.workers.unwrap_or_else(spice::pool::default_workers);
     let outcomes = spice::run_all(&simulator, jobs, workers, "kelt pathsigma", "chain samples");
@@ -345,15 +457,15 @@ pub fn stage_figures(
     Ok(figures)
 }
 
-pub fn report(analysis: &ChainSigma, gate: &Gate, options: &Options) -> String {
+pub fn report(analysis: Analysis, gate: &Gate, options: &Options) -> String {
     let kelt = analysis.sigma();
     let measured = &gate.measured;
     let mut text = format!(
-        "\nMonte Carlo       {} samples of the chain from seed {} to {}, corner {}_mismatch, step {} ps\n",
+        "\nMonte Carlo       {} samples of the chain from seed {} to {}, corner {}, step {} ps\n",
         options.samples,
         options.seed,
         options.seed + options.samples as u64 - 1,
-        options.corner,
+        analysis.variation().section(&options.corner),
         options.step * 1e12
     );
     text.push_str(&format!(
@@ -370,13 +482,13 @@ pub fn report(analysis: &ChainSigma, gate: &Gate, options: &Options) -> String {
     text.push_str(
         "\nstage  kelt: delay sigma  slew term  stage sigma   ngspice: delay mean  delay sigma  trans sigma  correlation with next\n",
     );
-    for (stage, figures) in analysis.stages.iter().zip(&gate.stages) {
+    for (stage, figures) in analysis.stages().iter().zip(&gate.stages) {
         text.push_str(&format!(
             "{:<6} {:>18.4} {:>10.4} {:>12.4} {:>21.3} {:>12.4} {:>12.4} {:>22}\n",
             stage.instance,
-            stage.lookup.delay_sigma * 1e12,
-            stage.slew_term() * 1e12,
-            stage.sigma() * 1e12,
+            stage.delay_sigma * 1e12,
+            stage.slew_term * 1e12,
+            stage.sigma * 1e12,
             figures.delay.mean * 1e12,
             figures.delay.sigma * 1e12,
             figures.transition_sigma * 1e12,
@@ -558,6 +670,68 @@ mod tests {
         // deviations -2, 0, 2 against 0, -2, 2
         assert!((figures[0].next_correlation.unwrap() - 0.5).abs() < 1e-12);
         assert_eq!(figures[1].next_correlation, None);
+    }
+
+    #[test]
+    fn each_variation_draws_from_its_section() {
+        let chain = chain::parse("u1 sg13g2_inv_1 A Y - 2\n", "one.chain", "one").unwrap();
+        let corner = corner::find("mos_tt").unwrap();
+        let circuit = timed::Circuit {
+            instances: "xu1 in out VDD VSS sg13g2_inv_1".to_string(),
+            wires: "cwire_out out 0 2e-15".to_string(),
+        };
+        let local = ChainSigma {
+            chain_file: "one.chain".to_string(),
+            library: "x.lib".to_string(),
+            local: "x.local.csv".to_string(),
+            input_edge: Edge::Rise,
+            input_slew: 1e-10,
+            stages: Vec::new(),
+            waveform_line: None,
+        };
+        let global = GlobalSigma {
+            chain_file: "one.chain".to_string(),
+            library: "x.lib".to_string(),
+            global: "x.global.csv".to_string(),
+            multipliers: Vec::new(),
+            input_edge: Edge::Rise,
+            input_slew: 1e-10,
+            stages: Vec::new(),
+            waveform_line: None,
+        };
+        let options = Options {
+            seed: 7,
+            ..options(50, 2e-12, None)
+        };
+        let thresholds = kit_like();
+        let decks = |analysis: Analysis| {
+            sample_decks(
+                &chain,
+                corner,
+                analysis,
+                &options,
+                &thresholds,
+                &circuit,
+                "",
+            )
+            .unwrap()
+        };
+        let global_decks = decks(Analysis::Global(&global));
+        let local_decks = decks(Analysis::Local(&local));
+        assert_eq!(global_decks.len(), 50);
+        assert_eq!(local_decks.len(), 50);
+        for (jobs, section) in [
+            (&global_decks, "mos_tt_stat"),
+            (&local_decks, "mos_tt_mismatch"),
+        ] {
+            let deck = &jobs[1].deck;
+            assert!(
+                deck.contains(&format!("\n.lib cornerMOSlv.lib {section}\n")),
+                "{deck}"
+            );
+            assert!(deck.contains("\n.option seed=8\n"), "{deck}");
+        }
+        assert_eq!(global_decks[49].label, "one seed 56");
     }
 
     #[test]

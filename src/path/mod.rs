@@ -1,5 +1,6 @@
 pub mod chain;
 pub mod gate;
+pub mod global;
 pub mod sigma;
 pub mod study;
 pub mod timed;
