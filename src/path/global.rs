@@ -484,7 +484,7 @@ pub fn report(analysis: &GlobalSigma) -> String {
         .unwrap_or(0)
         .max("multiplier".len());
     text.push_str(&format!(
-        "\nlargest multipliers, each change in ps the mean of the plus change and the negated minus change\n{:<width$}",
+        "\nlargest multipliers, each stage's change in ps as the mean of its plus change and its negated minus change\n{:<width$}",
         "multiplier"
     ));
     for stage in &analysis.stages {
