@@ -1,6 +1,6 @@
 # Path sigma
 
-`kelt pathsigma` computes the mean and sigma of a path delay from the sigmas of its stages, as sigma_path^2 = sum sigma_i^2 + 2 sum rho_ij sigma_i sigma_j over every pair of stages. It works on plain numbers, on N copies of one arc of an LVF library, and on a chain of cells in the format of the timed paths. On a chain it also runs a Monte Carlo gate in ngspice. The variation is local, as in the library's `ocv_sigma` tables. Global variation is not built yet.
+`kelt pathsigma` computes the mean and sigma of a path delay from the sigmas of its stages, as sigma_path^2 = sum sigma_i^2 + 2 sum rho_ij sigma_i sigma_j over every pair of stages. It works on plain numbers, on N copies of one arc of an LVF library, and on a chain of cells in the format of the timed paths. On a chain it also runs a Monte Carlo gate in ngspice. The variation is local, as in the library's `ocv_sigma` tables, or with `--global` on a chain the kit's global variation from the canonical form that `kelt sigma` writes beside the library (see Global variation).
 
 ## Equal stages
 
@@ -30,11 +30,32 @@ A stage's output transition varies with its delay, and the next stage's delay mo
 
 The report gives, for each stage, its arc, edges, slew, load, delay, transition, both sigmas, the correlation, the slope, the slew term and the stage sigma. It then names each table read with its line, and the lines of the local file, and ends with the path mean, the path sigma with and without the slew term, and sigma over mean.
 
+## Global variation
+
+    kelt pathsigma LIB --chain tests/cases/paths/five.chain --global --edge rise --slew 0.1
+
+With `--global` the chain is walked as in local mode, and LIB.global.csv beside the library (doc/sigma.md, Global variation) takes the place of the local file. Before any lookup, every row of the file must name a timing group of the library that holds `ocv_sigma` tables, at a slew and load on the indices of those tables, or the command fails with the file's line and what the library lacks.
+
+Each stage's plus and minus changes of delay and transition for multiplier p are interpolated bilinearly, without clamping, from the rows of its group and output edge, which must form a grid. A multiplier that the group left out changes nothing for that stage, and one kept at some rows of the group but not others fails the run.
+
+| figure | formula |
+|---|---|
+| stage change for p, each side | its delay change plus the next stage's nominal slope to input slew times its transition change, the slope 0 for the last stage |
+| path change for p, each side | the sum of the stages' changes |
+| late sigma | the root sum of squares over p of the path's plus changes |
+| early sigma | the root sum of squares over p of the path's minus changes |
+| path sigma | sqrt((early^2 + late^2) / 2) |
+| without slew term | the same with every slope set to 0 |
+
+The stages share the multipliers, so their correlation follows from the canonical form and no rho is given. The report gives the stage table (slew, load, nominal delay and transition, next slope), then for the five multipliers with the largest path variance each stage's change and the path's, each the mean of the plus change and the negated minus change, with the multiplier's share of the path variance, (plus^2 + minus^2)/2 over the path sigma squared. It names the global file's lines read for each stage and ends with early, late and path sigma, and the three without the slew term.
+
+`path_sigma::two_stages_under_global_variation_by_hand` works a two-stage chain (sg13g2_buf_8 A then sg13g2_nand3b_1 B, `tests/cases/pathsigma_global/two.chain`) out by hand in its comments from a copy of the chain's LVF sample and the global file `tests/cases/pathsigma_global/two.global.csv`, whose changes are written for the test, and compares every figure of the report to 0.01 ps. One multiplier's slew term, pmos `dphibl` through the transition of sg13g2_buf_8, moves the path sigma by more than 0.01 ps when it is left out or its sign is flipped. `path_sigma::global_files_that_cannot_be_used_fail` refuses a missing global file, a cell and a group the library lacks, a slew and a load off the index, a garbled number and rows that do not form a grid.
+
 ## The Monte Carlo gate
 
     kelt pathsigma LIB --chain tests/cases/paths/five.chain --edge rise --slew 0.1 --samples 400 --seed 1 --step 2 -o report.txt
 
-With `--samples N` the chain is simulated N times in ngspice, one deck a sample, each with `.option seed=S+k` in the netlist and the corner's `_mismatch` section. The deck is that of `kelt paths`, from `decks/chain.sp` and `decks/chain_point.sp`, with the side inputs tied to the rails and the wires as capacitors. The input is the library's driver waveform scaled to the given slew, and the path delay runs from the input's delay threshold to the last crossing of the output's. Each transient ends 1.5 times kelt's path mean plus 200 ps after the input edge.
+With `--samples N` the chain is simulated N times in ngspice, one deck a sample, each with `.option seed=S+k` in the netlist and the corner's `_mismatch` section, or with `--global` its `_stat` section, which draws the multipliers once for the whole chain. The deck is that of `kelt paths`, from `decks/chain.sp` and `decks/chain_point.sp`, with the side inputs tied to the rails and the wires as capacitors. The input is the library's driver waveform scaled to the given slew, and the path delay runs from the input's delay threshold to the last crossing of the output's. Each transient ends 1.5 times kelt's path mean plus 200 ps after the input edge.
 
 | check | bound |
 |---|---|
@@ -60,6 +81,7 @@ The chain's stage figures describe the stages as they sit in the chain, driven b
 | `--slew NS` | input slew in ns | required with a library |
 | `--load PF` | load of the copied arc in pF | required for copies |
 | `--chain FILE` | chain description | |
+| `--global` | global variation from LIB.global.csv, on a chain only | local |
 | `--samples N` | chain samples of the gate, from 50 to 1000 | no gate |
 | `--seed S` | seed of the gate's first sample | 1 |
 | `--corner NAME` | section of the kit's `cornerMOSlv.lib` for the gate | mos_tt |
@@ -72,9 +94,9 @@ A chain is refused with its file and line where `kelt paths` refuses it, and whe
 
 ## The gate in CI
 
-`make pathsigma-gate` runs the gate on every landing, on the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib` and the chain `tests/cases/paths/five.chain`, with a rising input of 0.1 ns, 400 samples from seed 1 and a 2 ps step. The chain is the one of the plan's design review: sg13g2_buf_8 A, sg13g2_nand3b_1 B, sg13g2_a221oi_1 A1, sg13g2_mux2_2 A0 and sg13g2_xnor2_1 A with B high, with 2 to 4 fF of wire on each net. sg13g2_a221oi_1 has B1 high, the slowest of its three side states for a rising output where doc/report.md compares them under Second simulations, and sg13g2_mux2_2 has A1 low, which gave the longer path for a rising input in `kelt paths` (doc/report.md, Path sigma). `make pathsigma` runs both input edges on seeds 1 to 400 and on seeds 1001 to 1400 with the step test at 1 ps outside CI and copies the four reports to `samples/`. A miss of the second seed set stands on `signoff/pending` by name with its error.
+`make pathsigma-gate` runs the gate on every landing, on the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib` and the chain `tests/cases/paths/five.chain`, with a rising input of 0.1 ns, 400 samples from seed 1 and a 2 ps step, once for local variation and once with `--global` from the sample's global file. The chain is the one of the plan's design review: sg13g2_buf_8 A, sg13g2_nand3b_1 B, sg13g2_a221oi_1 A1, sg13g2_mux2_2 A0 and sg13g2_xnor2_1 A with B high, with 2 to 4 fF of wire on each net. sg13g2_a221oi_1 has B1 high, the slowest of its three side states for a rising output where doc/report.md compares them under Second simulations, and sg13g2_mux2_2 has A1 low, which gave the longer path for a rising input in `kelt paths` (doc/report.md, Path sigma). `make pathsigma` runs both variations and both input edges on seeds 1 to 400 and on seeds 1001 to 1400 with the step test at 1 ps outside CI and copies the eight reports to `samples/`. A miss of the second seed set stands on `signoff/pending` by name with its error.
 
-The LVF sample is made by `make chain-sigma`, the sensitivity method at 200 samples from seed 1 on the chain's groups, which `kelt sigma --related-pin CELL/PIN` selects. sg13g2_xnor2_1 from A has two groups, for B high and for B low, so the sample holds six. The figures of its runs are in doc/report.md under Path sigma.
+The LVF sample and its global file are made by `make chain-sigma`, the sensitivity method at 200 samples from seed 1 on the chain's groups, which `kelt sigma --related-pin CELL/PIN` selects. sg13g2_xnor2_1 from A has two groups, for B high and for B low, so the sample holds six. The figures of its runs are in doc/report.md under Path sigma.
 
 ## Planted fault
 
