@@ -407,6 +407,9 @@ fn each_sigma_table_takes_its_own_side_state() {
     let folder = scratch("sigma-states");
     let library_path = mux2_first_interval(&folder);
     let out = folder.join("mux2_2_lvf.lib");
+    // an earlier sensitivity run's global file
+    let stale = folder.join("mux2_2_lvf.global.csv");
+    std::fs::write(&stale, "cell\n").unwrap();
     let output = kelt()
         .arg("sigma")
         .arg(&library_path)
@@ -422,6 +425,13 @@ fn each_sigma_table_takes_its_own_side_state() {
         output.status.success(),
         "{}",
         String::from_utf8_lossy(&output.stderr)
+    );
+    // Monte Carlo writes no global file and says so
+    assert!(!stale.exists());
+    let report = std::fs::read_to_string(folder.join("mux2_2_lvf.sigma.txt")).unwrap();
+    assert!(
+        report.contains("global file    none, written by the sensitivity method"),
+        "{report}"
     );
 
     // both states at the point

@@ -79,7 +79,7 @@ pub fn text(summary: &Summary, command: &str, seed: u64, screen_only: bool) -> S
                         .file_name()
                         .map(|name| name.to_string_lossy().to_string())
                         .unwrap_or_default(),
-                    None => "none, the Monte Carlo method writes no global file".to_string(),
+                    None => "none, written by the sensitivity method for the groups that pass the gate".to_string(),
                 },
             )
         },

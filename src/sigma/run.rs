@@ -187,6 +187,26 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         ),
     );
     summary.histogram_failure = picture.as_ref().err().cloned();
+    // a run whose groups all missed the gate writes no global file
+    let global_text = match &context.global {
+        Some(parameters) if !written.global.is_empty() => {
+            let names: Vec<String> = parameters
+                .steps()
+                .into_iter()
+                .map(|step| step.name)
+                .collect();
+            let columns = global::file_columns(&names, &mut written.global);
+            Some(
+                csv::write_global(&columns, &written.global).map_err(|error| {
+                    format!("{}: {error}", csv::global_path(&options.output).display())
+                })?,
+            )
+        }
+        _ => {
+            summary.global_file = None;
+            None
+        }
+    };
     let text = report::text(&summary, &options.command(), options.seed, false);
     lvf::write(&mut doc, &file, &written.groups)?;
     doc.items.insert(
@@ -205,19 +225,8 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     )?;
     crate::files::write_atomically(&csv::sibling(&options.output, ".draws.csv"), &written.draws)?;
     let global_path = csv::global_path(&options.output);
-    match &context.global {
-        Some(parameters) => {
-            let names: Vec<String> = parameters
-                .steps()
-                .into_iter()
-                .map(|step| step.name)
-                .collect();
-            let columns = global::file_columns(&names, &mut written.global);
-            crate::files::write_atomically(
-                &global_path,
-                &csv::write_global(&columns, &written.global)?,
-            )?;
-        }
+    match &global_text {
+        Some(text) => crate::files::write_atomically(&global_path, text)?,
         // an earlier sensitivity run's file would not match this library
         None => {
             if global_path.exists() {
