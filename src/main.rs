@@ -310,31 +310,7 @@ fn main() -> ExitCode {
                     return ExitCode::from(2);
                 }
             };
-            if global {
-                return global_playback(kelt::sigma::global_playback::Options {
-                    output: output
-                        .unwrap_or_else(|| kelt::sigma::csv::sibling(&lib, ".global_playback.txt")),
-                    library: lib,
-                    cell,
-                    related_pin,
-                    timing_type,
-                    when,
-                    edge,
-                    slew: slew * 1e-9,
-                    load: load * 1e-12,
-                    seed,
-                    samples: samples.unwrap_or(kelt::sigma::global_playback::FEWEST_GLOBAL_SAMPLES),
-                    build,
-                    workers: jobs,
-                });
-            }
-            if samples.is_some() {
-                eprintln!("kelt playback: --samples is for --global; the playback of the local file runs {} samples", kelt::sigma::playback::PLAYBACK_SAMPLES);
-                return ExitCode::from(2);
-            }
-            playback(kelt::sigma::playback::Options {
-                output: output.unwrap_or_else(|| kelt::sigma::playback::default_report(&lib)),
-                library: lib,
+            let point = kelt::sigma::playback::Point {
                 cell,
                 related_pin,
                 timing_type,
@@ -342,10 +318,41 @@ fn main() -> ExitCode {
                 edge,
                 slew: slew * 1e-9,
                 load: load * 1e-12,
+            };
+            if global {
+                let options = kelt::sigma::global_playback::Options {
+                    output: output
+                        .unwrap_or_else(|| kelt::sigma::csv::sibling(&lib, ".global_playback.txt")),
+                    library: lib,
+                    point,
+                    seed,
+                    samples: samples.unwrap_or(kelt::sigma::global_playback::FEWEST_GLOBAL_SAMPLES),
+                    build,
+                    workers: jobs,
+                };
+                return playback(
+                    &options.output,
+                    kelt::sigma::global_playback::run(&options)
+                        .map(|outcome| (outcome.report, outcome.passed)),
+                );
+            }
+            if samples.is_some() {
+                eprintln!("kelt playback: --samples is for --global; the playback of the local file runs {} samples", kelt::sigma::playback::PLAYBACK_SAMPLES);
+                return ExitCode::from(2);
+            }
+            let options = kelt::sigma::playback::Options {
+                output: output.unwrap_or_else(|| kelt::sigma::playback::default_report(&lib)),
+                library: lib,
+                point,
                 seed,
                 build,
                 workers: jobs,
-            })
+            };
+            playback(
+                &options.output,
+                kelt::sigma::playback::run(&options)
+                    .map(|outcome| (outcome.report, outcome.passed)),
+            )
         }
         Command::Char {
             cells,
@@ -511,30 +518,13 @@ fn paths(options: kelt::path::timed::Options) -> ExitCode {
     }
 }
 
-fn playback(options: kelt::sigma::playback::Options) -> ExitCode {
-    match kelt::sigma::playback::run(&options) {
-        Ok(outcome) => {
-            eprint!("{}", outcome.report);
-            eprintln!("kelt playback: report in {}", options.output.display());
-            if outcome.passed {
-                ExitCode::SUCCESS
-            } else {
-                ExitCode::from(1)
-            }
-        }
-        Err(error) => {
-            eprintln!("kelt playback: {error}");
-            ExitCode::from(1)
-        }
-    }
-}
-
-fn global_playback(options: kelt::sigma::global_playback::Options) -> ExitCode {
-    match kelt::sigma::global_playback::run(&options) {
-        Ok(outcome) => {
-            eprint!("{}", outcome.report);
-            eprintln!("kelt playback: report in {}", options.output.display());
-            if outcome.passed {
+// a playback's report and verdict, printed with the report's file
+fn playback(output: &Path, outcome: Result<(String, bool), String>) -> ExitCode {
+    match outcome {
+        Ok((report, passed)) => {
+            eprint!("{report}");
+            eprintln!("kelt playback: report in {}", output.display());
+            if passed {
                 ExitCode::SUCCESS
             } else {
                 ExitCode::from(1)

@@ -1,11 +1,8 @@
 mod common;
 
 use common::{root, sample, scratch};
-use kelt::char::arcs::Kind;
 use kelt::char::corner;
-use kelt::char::engine::{policy_step, policy_stop};
 use kelt::char::measure::Edge;
-use kelt::liberty::interp::lookup;
 use kelt::sigma::csv::{read_global_file, GlobalRow};
 use kelt::sigma::global::Parameters;
 use kelt::sigma::global_playback::predicted;
@@ -81,35 +78,7 @@ fn row<'a>(rows: &'a [GlobalRow], edge: Edge, slew: f64, load: f64) -> &'a Globa
 }
 
 fn point(output_edge: Edge, slew: f64, load: f64) -> SamplePoint {
-    let library = sample();
-    let timing = &library.cell(CELL).unwrap().pin("Y").unwrap().timings[0];
-    let (delay_kind, transition_kind) = match output_edge {
-        Edge::Rise => ("cell_rise", "rise_transition"),
-        Edge::Fall => ("cell_fall", "fall_transition"),
-    };
-    let look = |kind: &str| {
-        let table = timing
-            .tables
-            .iter()
-            .find(|table| table.kind == kind)
-            .unwrap();
-        lookup(&table.index_1, &table.index_2, &table.values, slew, load)
-    };
-    let (delay, transition) = (look(delay_kind), look(transition_kind));
-    let input_edge = output_edge.opposite();
-    SamplePoint {
-        kind: Kind::Combinational,
-        input: "A".to_string(),
-        output: "Y".to_string(),
-        state: Vec::new(),
-        input_edge,
-        output_edge,
-        slew,
-        load,
-        step: policy_step(transition),
-        stop: policy_stop(&library.thresholds, input_edge, slew, delay, transition),
-        change: Change::default(),
-    }
+    common::inverter_point(output_edge, slew, load, Change::default())
 }
 
 // Seed 5001 of the _stat section moves the delay of sg13g2_inv_1 at 0.174 ns and 0.0122 pF by

@@ -3,12 +3,9 @@ mod common;
 use std::fs;
 
 use common::{sample, scratch};
-use kelt::char::arcs::Kind;
 use kelt::char::cell::Cell;
 use kelt::char::corner;
-use kelt::char::engine::{policy_step, policy_stop};
 use kelt::char::measure::{Edge, Timing};
-use kelt::liberty::interp::lookup;
 use kelt::sigma::mc::{run_steps, shift_name, Alter, Change, Devices, SamplePoint, Setup};
 use kelt::sigma::steps::stepped_subckt;
 use kelt::spice::Simulator;
@@ -26,38 +23,7 @@ fn inverter() -> (Cell, String) {
 }
 
 fn point(output_edge: Edge, change: Change) -> SamplePoint {
-    let library = sample();
-    let timing = &library.cell(CELL).unwrap().pin("Y").unwrap().timings[0];
-    let (delay_kind, transition_kind) = match output_edge {
-        Edge::Rise => ("cell_rise", "rise_transition"),
-        Edge::Fall => ("cell_fall", "fall_transition"),
-    };
-    let look = |kind: &str| {
-        let table = timing
-            .tables
-            .iter()
-            .find(|table| table.kind == kind)
-            .unwrap();
-        lookup(&table.index_1, &table.index_2, &table.values, SLEW, LOAD)
-    };
-    let (delay, transition) = (look(delay_kind), look(transition_kind));
-    let input_edge = match output_edge {
-        Edge::Rise => Edge::Fall,
-        Edge::Fall => Edge::Rise,
-    };
-    SamplePoint {
-        kind: Kind::Combinational,
-        input: "A".to_string(),
-        output: "Y".to_string(),
-        state: Vec::new(),
-        input_edge,
-        output_edge,
-        slew: SLEW,
-        load: LOAD,
-        step: policy_step(transition),
-        stop: policy_stop(&library.thresholds, input_edge, SLEW, delay, transition),
-        change,
-    }
+    common::inverter_point(output_edge, SLEW, LOAD, change)
 }
 
 fn alter(transistor: &str, model: &str, parameter: &str, value: f64) -> Change {

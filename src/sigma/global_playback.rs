@@ -1,18 +1,16 @@
 use std::path::PathBuf;
 
-use super::csv::{close, global_path, read_global_file, GlobalChange, GlobalRow};
+use super::csv::{global_path, read_global_file, GlobalChange, GlobalRow};
 use super::global::{Parameters, GLOBAL_DRAWS_COMPARED};
 use super::grid::PointKey;
 use super::groups::groups_of;
 use super::kit::{corner_of, KitViews};
 use super::mc::{self, Setup};
-use super::playback::{seeds_overlap, table_seeds};
+use super::playback::{group_position, seeds_overlap, table_seeds, Point};
 use super::runner::Runner;
 use super::screening::SCREEN_SUM;
 use super::stats::spread;
-use crate::char::measure::Edge;
 use crate::liberty;
-use crate::liberty::scale::format_number;
 use crate::spice::Simulator;
 
 pub const FEWEST_GLOBAL_SAMPLES: usize = 50;
@@ -25,13 +23,7 @@ pub const LINEARISATION_SHARE: f64 = 0.054;
 
 pub struct Options {
     pub library: PathBuf,
-    pub cell: String,
-    pub related_pin: String,
-    pub timing_type: String,
-    pub when: Option<String>,
-    pub edge: Edge,
-    pub slew: f64,
-    pub load: f64,
+    pub point: Point,
     pub seed: u64,
     pub samples: usize,
     pub output: PathBuf,
@@ -118,34 +110,20 @@ pub struct Outcome {
     pub report: String,
 }
 
-pub fn find_row<'a>(rows: &'a [GlobalRow], options: &Options) -> Result<&'a GlobalRow, String> {
-    let when = options.when.clone().unwrap_or_default();
+pub fn find_row<'a>(rows: &'a [GlobalRow], point: &Point) -> Result<&'a GlobalRow, String> {
     rows.iter()
         .find(|row| {
-            row.cell == options.cell
-                && row.related_pin == options.related_pin
-                && row.timing_type == options.timing_type
-                && row.when == when
-                && row.edge == options.edge
-                && close(row.slew, options.slew)
-                && close(row.load, options.load)
-        })
-        .ok_or_else(|| {
-            format!(
-                "no row for {} from {} {}{} {} at {} ns and {} pF",
-                options.cell,
-                options.related_pin,
-                options.timing_type,
-                if when.is_empty() {
-                    String::new()
-                } else {
-                    format!(" when {when}")
-                },
-                options.edge.word(),
-                options.slew * 1e9,
-                options.load * 1e12
+            point.holds(
+                &row.cell,
+                &row.related_pin,
+                &row.timing_type,
+                &row.when,
+                row.edge,
+                row.slew,
+                row.load,
             )
         })
+        .ok_or_else(|| point.missing())
 }
 
 fn figure(simulated: &[f64], predicted: &[f64], bound: f64) -> Result<Figure, String> {
@@ -175,28 +153,27 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
         ));
     }
     let global = read_global_file(&global_path(&options.library))?;
-    let row =
-        find_row(&global.rows, options).map_err(|error| format!("{}: {error}", global.file))?;
+    let row = find_row(&global.rows, &options.point)
+        .map_err(|error| format!("{}: {error}", global.file))?;
 
     let library = liberty::library(&doc, &file).map_err(|error| error.to_string())?;
     let simulator = Simulator::new(&options.build)?;
     let kit = KitViews::read(&simulator, corner)?;
     let cell = kit.cell(&row.cell)?;
     let (groups, _) = groups_of(&cell, &library)?;
-    let position = groups
-        .iter()
-        .position(|group| {
-            group.key.pin == row.pin
-                && group.key.related_pin == row.related_pin
-                && group.key.when.clone().unwrap_or_default() == row.when
-                && group.arc.kind.liberty() == row.timing_type
-        })
-        .ok_or_else(|| {
-            format!(
-                "{file}: no timing group for {} line {}",
-                global.file, row.line
-            )
-        })?;
+    let position = group_position(
+        &groups,
+        &row.pin,
+        &row.related_pin,
+        &row.when,
+        &row.timing_type,
+    )
+    .ok_or_else(|| {
+        format!(
+            "{file}: no timing group for {} line {}",
+            global.file, row.line
+        )
+    })?;
     let workers = options
         .workers
         .unwrap_or_else(crate::spice::pool::default_workers);
@@ -286,23 +263,13 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
         )
     };
     let mut report = format!(
-        "command        kelt playback {} --global --cell {} --related-pin {} --timing-type {}{} --edge {} --slew {} --load {} --seed {} --samples {}\n\
+        "command        kelt playback {} --global {} --seed {} --samples {}\n\
          row            {} line {}\n\
          multipliers    {} kept of {} varied in {}\n\
          replayed       {} samples of {} from seed {}, {} transients\n\
          bound          residual at most {:.4} of the simulated sigma (square root of {SCREEN_SUM} for screening, {LINEARISATION_SHARE} linearisation, 2 standard errors of a sigma at {} samples)\n",
         options.library.display(),
-        options.cell,
-        options.related_pin,
-        options.timing_type,
-        options
-            .when
-            .as_ref()
-            .map(|when| format!(" --when {when}"))
-            .unwrap_or_default(),
-        options.edge.word(),
-        format_number(options.slew * 1e9, 6),
-        format_number(options.load * 1e12, 6),
+        options.point.arguments(),
         options.seed,
         options.samples,
         global.file,

@@ -2,7 +2,7 @@ use std::path::{Path, PathBuf};
 
 use super::csv::{close, local_path, read_local_file, sibling, LocalRow};
 use super::grid::PointKey;
-use super::groups::groups_of;
+use super::groups::{groups_of, Group};
 use super::kit::{corner_of, KitViews};
 use super::mc::Setup;
 use super::runner::Runner;
@@ -15,8 +15,9 @@ use crate::spice::Simulator;
 pub const STANDARD_ERRORS: f64 = 3.0;
 pub const PLAYBACK_SAMPLES: usize = 200;
 
-pub struct Options {
-    pub library: PathBuf,
+// one point of one timing group and edge, as a row of the file beside the library names it
+#[derive(Clone, Debug, PartialEq)]
+pub struct Point {
     pub cell: String,
     pub related_pin: String,
     pub timing_type: String,
@@ -24,40 +25,102 @@ pub struct Options {
     pub edge: Edge,
     pub slew: f64,
     pub load: f64,
+}
+
+impl Point {
+    #[allow(clippy::too_many_arguments)]
+    pub fn holds(
+        &self,
+        cell: &str,
+        related_pin: &str,
+        timing_type: &str,
+        when: &str,
+        edge: Edge,
+        slew: f64,
+        load: f64,
+    ) -> bool {
+        cell == self.cell
+            && related_pin == self.related_pin
+            && timing_type == self.timing_type
+            && when == self.when.as_deref().unwrap_or_default()
+            && edge == self.edge
+            && close(slew, self.slew)
+            && close(load, self.load)
+    }
+
+    pub fn missing(&self) -> String {
+        format!(
+            "no row for {} from {} {}{} {} at {} ns and {} pF",
+            self.cell,
+            self.related_pin,
+            self.timing_type,
+            self.when
+                .as_ref()
+                .map(|when| format!(" when {when}"))
+                .unwrap_or_default(),
+            self.edge.word(),
+            self.slew * 1e9,
+            self.load * 1e12
+        )
+    }
+
+    // the options that name the point on the command line
+    pub fn arguments(&self) -> String {
+        format!(
+            "--cell {} --related-pin {} --timing-type {}{} --edge {} --slew {} --load {}",
+            self.cell,
+            self.related_pin,
+            self.timing_type,
+            self.when
+                .as_ref()
+                .map(|when| format!(" --when {when}"))
+                .unwrap_or_default(),
+            self.edge.word(),
+            format_number(self.slew * 1e9, 6),
+            format_number(self.load * 1e12, 6),
+        )
+    }
+}
+
+pub struct Options {
+    pub library: PathBuf,
+    pub point: Point,
     pub seed: u64,
     pub output: PathBuf,
     pub build: PathBuf,
     pub workers: Option<usize>,
 }
 
-pub fn find_row<'a>(rows: &'a [LocalRow], options: &Options) -> Result<&'a LocalRow, String> {
-    let when = options.when.clone().unwrap_or_default();
+pub fn find_row<'a>(rows: &'a [LocalRow], point: &Point) -> Result<&'a LocalRow, String> {
     rows.iter()
         .find(|row| {
-            row.cell == options.cell
-                && row.related_pin == options.related_pin
-                && row.timing_type == options.timing_type
-                && row.when == when
-                && row.edge == options.edge
-                && close(row.slew, options.slew)
-                && close(row.load, options.load)
-        })
-        .ok_or_else(|| {
-            format!(
-                "no row for {} from {} {}{} {} at {} ns and {} pF",
-                options.cell,
-                options.related_pin,
-                options.timing_type,
-                if when.is_empty() {
-                    String::new()
-                } else {
-                    format!(" when {when}")
-                },
-                options.edge.word(),
-                options.slew * 1e9,
-                options.load * 1e12
+            point.holds(
+                &row.cell,
+                &row.related_pin,
+                &row.timing_type,
+                &row.when,
+                row.edge,
+                row.slew,
+                row.load,
             )
         })
+        .ok_or_else(|| point.missing())
+}
+
+// the position of the group of a row among the cell's groups
+pub(super) fn group_position(
+    groups: &[Group],
+    pin: &str,
+    related_pin: &str,
+    when: &str,
+    timing_type: &str,
+) -> Option<usize> {
+    groups.iter().position(|group| {
+        group.key.pin == pin
+            && group.key.related_pin == related_pin
+            && group.key.when.clone().unwrap_or_default() == when
+            && group.arc.kind.liberty() == timing_type
+    })
 }
 
 // The samples and first seed of the stored table, from the comment that kelt sigma writes.
@@ -129,22 +192,21 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
     let local = read_local_file(&local_path(&options.library))?;
     let local_name = local.file.clone();
     let rows = local.rows;
-    let row = find_row(&rows, options).map_err(|error| format!("{local_name}: {error}"))?;
+    let row = find_row(&rows, &options.point).map_err(|error| format!("{local_name}: {error}"))?;
 
     let library = liberty::library(&doc, &file).map_err(|error| error.to_string())?;
     let simulator = Simulator::new(&options.build)?;
     let kit = KitViews::read(&simulator, corner)?;
     let cell = kit.cell(&row.cell)?;
     let (groups, _) = groups_of(&cell, &library)?;
-    let position = groups
-        .iter()
-        .position(|group| {
-            group.key.pin == row.pin
-                && group.key.related_pin == row.related_pin
-                && group.key.when.clone().unwrap_or_default() == row.when
-                && group.arc.kind.liberty() == row.timing_type
-        })
-        .ok_or_else(|| format!("{file}: no timing group for {local_name} line {}", row.line))?;
+    let position = group_position(
+        &groups,
+        &row.pin,
+        &row.related_pin,
+        &row.when,
+        &row.timing_type,
+    )
+    .ok_or_else(|| format!("{file}: no timing group for {local_name} line {}", row.line))?;
     let mut runner = Runner::new(
         Setup::new(
             &simulator,
@@ -167,7 +229,7 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
     let bound = correlation_bound(stored_samples, PLAYBACK_SAMPLES);
     let passed = difference <= bound;
     let report = format!(
-        "command        kelt playback {} --cell {} --related-pin {} --timing-type {}{} --edge {} --slew {} --load {} --seed {}\n\
+        "command        kelt playback {} {} --seed {}\n\
          row            {local_name} line {}\n\
          stored         {} samples from seed {}\n\
          replayed       {PLAYBACK_SAMPLES} samples from seed {}, {} transients\n\
@@ -175,17 +237,7 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
          delay sigma    stored {:.4} ps, replayed {:.4} ps, not judged\n\
          transition sigma stored {:.4} ps, replayed {:.4} ps, not judged\n",
         options.library.display(),
-        options.cell,
-        options.related_pin,
-        options.timing_type,
-        options
-            .when
-            .as_ref()
-            .map(|when| format!(" --when {when}"))
-            .unwrap_or_default(),
-        options.edge.word(),
-        format_number(options.slew * 1e9, 6),
-        format_number(options.load * 1e12, 6),
+        options.point.arguments(),
         options.seed,
         row.line,
         stored_samples,
@@ -226,9 +278,8 @@ mod tests {
 
     const ROW: &str = "sg13g2_buf_8,X,A,combinational,,rise,0.0966,0.0324,1.2,0.8,0.9";
 
-    fn options(slew: f64, edge: Edge) -> Options {
-        Options {
-            library: PathBuf::from("x.lib"),
+    fn point(slew: f64, edge: Edge) -> Point {
+        Point {
             cell: "sg13g2_buf_8".to_string(),
             related_pin: "A".to_string(),
             timing_type: "combinational".to_string(),
@@ -236,19 +287,15 @@ mod tests {
             edge,
             slew,
             load: 0.0324e-12,
-            seed: 1001,
-            output: PathBuf::from("x.txt"),
-            build: PathBuf::from("build"),
-            workers: None,
         }
     }
 
     #[test]
     fn rows_found_by_their_key_and_point() {
         let rows = read_local(&format!("{LOCAL_HEADER}\n{ROW}\n"), "x.csv").unwrap();
-        assert!(find_row(&rows, &options(0.0966e-9, Edge::Rise)).is_ok());
-        assert!(find_row(&rows, &options(0.0966e-9, Edge::Fall)).is_err());
-        assert!(find_row(&rows, &options(0.0967e-9, Edge::Rise)).is_err());
+        assert!(find_row(&rows, &point(0.0966e-9, Edge::Rise)).is_ok());
+        assert!(find_row(&rows, &point(0.0966e-9, Edge::Fall)).is_err());
+        assert!(find_row(&rows, &point(0.0967e-9, Edge::Rise)).is_err());
     }
 
     #[test]

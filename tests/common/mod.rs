@@ -163,3 +163,53 @@ impl Shape {
         points.join(" ")
     }
 }
+
+// A point of sg13g2_inv_1 from A to Y at one slew and load, with its step and stop time from the
+// committed library's tables as kelt sigma takes them.
+pub fn inverter_point(
+    output_edge: Edge,
+    slew: f64,
+    load: f64,
+    change: kelt::sigma::mc::Change,
+) -> kelt::sigma::mc::SamplePoint {
+    let library = sample();
+    let timing = &library
+        .cell("sg13g2_inv_1")
+        .unwrap()
+        .pin("Y")
+        .unwrap()
+        .timings[0];
+    let (delay_kind, transition_kind) = match output_edge {
+        Edge::Rise => ("cell_rise", "rise_transition"),
+        Edge::Fall => ("cell_fall", "fall_transition"),
+    };
+    let look = |kind: &str| {
+        let table = timing
+            .tables
+            .iter()
+            .find(|table| table.kind == kind)
+            .unwrap();
+        kelt::liberty::interp::lookup(&table.index_1, &table.index_2, &table.values, slew, load)
+    };
+    let (delay, transition) = (look(delay_kind), look(transition_kind));
+    let input_edge = output_edge.opposite();
+    kelt::sigma::mc::SamplePoint {
+        kind: kelt::char::arcs::Kind::Combinational,
+        input: "A".to_string(),
+        output: "Y".to_string(),
+        state: Vec::new(),
+        input_edge,
+        output_edge,
+        slew,
+        load,
+        step: kelt::char::engine::policy_step(transition),
+        stop: kelt::char::engine::policy_stop(
+            &library.thresholds,
+            input_edge,
+            slew,
+            delay,
+            transition,
+        ),
+        change,
+    }
+}
