@@ -95,19 +95,27 @@ not built yet names the row of ``signoff/pending`` that holds it open.
        in the library's ``.local.csv``.
      - ``make pathsigma-gate`` in CI judges ``kelt pathsigma`` on the chain
        ``tests/cases/paths/five.chain`` against 400 ngspice Monte Carlo
-       samples, and ``make pathsigma`` runs both input edges. The figures
-       with and without the slew term are in ``doc/report.md`` under Path
-       sigma. ``path_sigma::two_inverters_by_hand`` checks the slew term by
-       hand.
+       samples, once for local and once for global variation, where the
+       slew term enters each multiplier's sum through the stage's transition
+       change, and ``make pathsigma`` runs both variations and both input
+       edges. The figures with and without the slew term are in
+       ``doc/report.md`` under Path sigma. ``path_sigma::two_inverters_by_hand``
+       checks the local slew term by hand and
+       ``path_sigma::two_stages_under_global_variation_by_hand`` the global
+       one.
    * - R8
      - Stages alternating fall and rise are nearly uncorrelated under global
        variation, and OpenSTA adds ocv_sigma as independent.
      - high
      - ocv_sigma tables carry local variation only, and global variation
-       will go into the canonical first-order file beside the library.
-     - The local part is built, and ``kelt pathsigma`` on a chain treats the
-       stages as independent but for the slew term. The global part stands
-       as ``project:sigma-sensitivity`` and ``project:pathsigma-gate``.
+       goes into the canonical first-order file beside the library.
+     - ``kelt sigma --method sensitivity`` writes ``LIB.global.csv``, which
+       ``kelt playback --global`` replays against ``_stat`` samples in CI.
+       Under local variation ``kelt pathsigma`` on a chain treats the stages
+       as independent but for the slew term, and with ``--global`` it sums
+       the stages' changes multiplier by multiplier, judged against 400
+       ngspice samples of the chain with the ``_stat`` section in CI
+       (``doc/report.md``, Path sigma).
    * - R9
      - The sigma and path gates need about four hours on two workers against a
        planned 15 minutes.
@@ -117,8 +125,9 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - The CI run counts the transients of every step, and ``doc/report.md``
        under CI steps gives each step's time on two cores against the plan.
        CI runs Monte Carlo for the LVF of sg13g2_buf_8, the sensitivity LVF
-       of sg13g2_inv_1, two playbacks and the 400 chain samples of the path
-       sigma gate, and the LVF of the chain's cells is built outside CI.
+       and global file of sg13g2_inv_1, three playbacks and the 400 chain
+       samples of each half of the path sigma gate, and the LVF and global
+       file of the chain's cells are built outside CI.
    * - R10
      - ngspice ran two threads with ``OMP_NUM_THREADS=1`` (19.8 s CPU in
        10.3 s wall).
