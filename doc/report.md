@@ -378,9 +378,30 @@ Each row gives the stage's delay sigma in its table at its lookup point and in t
 
 The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two uncommitted variants of the chain, A1 low gave a path delay 3.8 ps longer than A1 high for a rising input at 0.0186 ns (556.70 against 552.92 ps), and 2.5 ps shorter for a falling input, so the chain holds the state slowest for the edge that CI runs.
 
+### Global path sigma
+
+The global half of `make pathsigma` ran on commit 971b1fa with eight workers, against the committed LVF sample and its global file, with the same chain, slew, samples, steps and seed sets as the local half and the corner's `mos_tt_stat` section in every deck. Its four reports are committed as `samples/kelt_mos_tt_chain_five_global_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_global_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`.
+
+| figure | rising input | falling input |
+|---|---|---|
+| kelt's global path sigma, early and late | 43.0841 ps, 41.9072 and 44.2298 ps | 30.1117 ps, 29.3369 and 30.8671 ps |
+| kelt's sigma without the slew term | 38.7942 ps | 25.4502 ps |
+| seeds 1 to 400: ngspice mean | 598.363 ps | 481.671 ps |
+| seeds 1 to 400: ngspice sigma, with its standard error | 40.2258 ps, 1.4240 ps | 29.1908 ps, 1.0333 ps |
+| seeds 1 to 400: kelt's error, and without the slew term | +7.11%, -3.56% | +3.15%, -12.81% |
+| seeds 1 to 400: root sum of squares of the chain's stage sigmas | 20.5931 ps | 15.7399 ps |
+| seeds 1 to 400: ngspice sigma at 1 ps, and its change from 2 ps | 40.2413 ps, 0.04% | 29.1959 ps, 0.02% |
+| seeds 1001 to 1400: ngspice mean | 599.733 ps | 482.684 ps |
+| seeds 1001 to 1400: ngspice sigma, with its standard error | 40.3184 ps, 1.4273 ps | 29.1612 ps, 1.0323 ps |
+| seeds 1001 to 1400: kelt's error, and without the slew term | +6.86%, -3.78% | +3.26%, -12.73% |
+| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 568 s | 800, 524 s |
+| verdict on both seed sets | pass | pass |
+
+All four runs pass the 10% bound. The path sigma is about twice the root sum of squares of the chain's own stage sigmas, because every stage moves with the same multipliers. nmos `dphibl` carries 63.0% of the rising path's variance and nmos `dphibo` 17.5%. The rising input, which CI runs, lies 2.9 points inside the bound, about twice its standard error of 3.5%. Without the slew term the rising input would also pass and the falling one would miss by 2.8 points.
+
 ### The LVF of the chain's cells
 
-`make chain-sigma` built the sensitivity LVF of the chain's six groups (sg13g2_xnor2_1 from A has one group for B high and one for B low) at 200 samples from seed 1, with eight workers and an empty cache for its sigma decks, on commit 39dc204. The run took 30 minutes and 96,329 transients in 3,780 decks, at 2.76 s of ngspice CPU time a deck. The committed report `samples/kelt_mos_tt_chain_lvf.sigma.txt` and histogram `samples/kelt_mos_tt_chain_lvf.gate.svg` come from a later `make chain-sigma` that read all 3,780 decks from that run's cache and wrote the same library and `.local.csv` byte for byte, so the report's decks and CPU lines count the cache and not that run. Every group passed its gate. Each sigma table takes the side state of its own nominal table, and the states of delay and transition differ at 111 of 225 points of sg13g2_a221oi_1 A1 and at 145 of 220 of sg13g2_mux2_2 A0.
+The global file `samples/kelt_mos_tt_chain_lvf.global.csv` and the report beside it come from the command of `make chain-sigma` on commit d9934fc with six workers and an empty cache, which wrote the library and `.local.csv` byte for byte the committed ones. It took 48.5 minutes and 149,093 transients, 5,161 decks run and 201 read from the cache of the inv_1 run, at 3.14 s of ngspice CPU time a deck, so its global stage took 52,764 of the transients. Before it, `make chain-sigma` built the sensitivity LVF of the chain's six groups (sg13g2_xnor2_1 from A has one group for B high and one for B low) at 200 samples from seed 1, with eight workers and an empty cache for its sigma decks, on commit 39dc204. The run took 30 minutes and 96,329 transients in 3,780 decks, at 2.76 s of ngspice CPU time a deck. The histogram `samples/kelt_mos_tt_chain_lvf.gate.svg` comes from a later `make chain-sigma` that read all 3,780 decks from that run's cache and wrote the same library and `.local.csv` byte for byte, and the d9934fc run drew the same histogram. Every group passed its gate in both runs, with the figures below. Each sigma table takes the side state of its own nominal table, and the states of delay and transition differ at 111 of 225 points of sg13g2_a221oi_1 A1 and at 145 of 220 of sg13g2_mux2_2 A0.
 
 | group | parameters kept | transients a point | sigma grid | parameter step transients | worst gate entry | its error |
 |---|---|---|---|---|---|---|
