@@ -51,6 +51,28 @@ The stages share the multipliers, so their correlation follows from the canonica
 
 `path_sigma::two_stages_under_global_variation_by_hand` works a two-stage chain (sg13g2_buf_8 A then sg13g2_nand3b_1 B, `tests/cases/pathsigma_global/two.chain`) out by hand in its comments from a copy of the chain's LVF sample and the global file `tests/cases/pathsigma_global/two.global.csv`, whose changes are written for the test, and compares every figure of the report to 0.01 ps. One multiplier's slew term, pmos `dphibl` through the transition of sg13g2_buf_8, moves the path sigma by more than 0.01 ps when it is left out or its sign is flipped. `path_sigma::global_files_that_cannot_be_used_fail` refuses a missing global file, a cell and a group the library lacks, a slew and a load off the index, a garbled number and rows that do not form a grid.
 
+### Measured
+
+
+The global half of `make pathsigma` ran on commit 971b1fa with eight workers, against the committed LVF sample and its global file, with the same chain, slew, samples, steps and seed sets as the local half (doc/report.md, Path sigma) and the corner's `mos_tt_stat` section in every deck. Its four reports are committed as `samples/kelt_mos_tt_chain_five_global_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_global_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`.
+
+| figure | rising input | falling input |
+|---|---|---|
+| kelt's global path sigma, early and late | 43.0841 ps, 41.9072 and 44.2298 ps | 30.1117 ps, 29.3369 and 30.8671 ps |
+| kelt's sigma without the slew term | 38.7942 ps | 25.4502 ps |
+| seeds 1 to 400: ngspice mean | 598.363 ps | 481.671 ps |
+| seeds 1 to 400: ngspice sigma, with its standard error | 40.2258 ps, 1.4240 ps | 29.1908 ps, 1.0333 ps |
+| seeds 1 to 400: kelt's error, and without the slew term | +7.11%, -3.56% | +3.15%, -12.81% |
+| seeds 1 to 400: root sum of squares of the chain's stage sigmas | 20.5931 ps | 15.7399 ps |
+| seeds 1 to 400: ngspice sigma at 1 ps, and its change from 2 ps | 40.2413 ps, 0.04% | 29.1959 ps, 0.02% |
+| seeds 1001 to 1400: ngspice mean | 599.733 ps | 482.684 ps |
+| seeds 1001 to 1400: ngspice sigma, with its standard error | 40.3184 ps, 1.4273 ps | 29.1612 ps, 1.0323 ps |
+| seeds 1001 to 1400: kelt's error, and without the slew term | +6.86%, -3.78% | +3.26%, -12.73% |
+| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 568 s | 800, 524 s |
+| verdict on both seed sets | pass | pass |
+
+All four runs pass the 10% bound. The path sigma is about twice the root sum of squares of the chain's own stage sigmas, because every stage moves with the same multipliers. nmos `dphibl` carries 63.0% of the rising path's variance and nmos `dphibo` 17.5%. The rising input, which CI runs, lies 2.9 points inside the bound, about twice its standard error of 3.5%. Without the slew term the rising input would also pass and the falling one would miss by 2.8 points.
+
 ## The Monte Carlo gate
 
     kelt pathsigma LIB --chain tests/cases/paths/five.chain --edge rise --slew 0.1 --samples 400 --seed 1 --step 2 -o report.txt

@@ -317,29 +317,7 @@ With fewer samples the gate judges the sampling error too. Runs of sg13g2_inv_1 
 
 ## Global variation
 
-The global multipliers and the inv_1 global file come from `kelt sigma build/sigma/kelt_mos_tt_inv_1.lib --method sensitivity --samples 200 --seed 1 --jobs 6`, the command of `make sigma-sensitivity`, on the code of commit d9934fc with an empty cache, and the chain's from `make chain-sigma`'s command on commit d9934fc (see The LVF of the chain's cells). The committed reports come from later runs that read every deck from the cache and wrote the same library and files byte for byte.
-
-Of the 34 multipliers of `mos_tt_stat`, 33 vary, with draws over seeds 1 to 200 at 0.929 to 1.106 times the kit's sigma. pmos `muew` does not read (2 arguments, not 3) and its 200 draws are all 1.052, so it is not stepped.
-
-| group | multipliers kept | transients a point | global screening and sigma grid transients |
-|---|---|---|---|
-| sg13g2_inv_1/Y from A | 19 of 33 | 39 | 660 and 9,652 |
-| sg13g2_buf_8/X from A | 18 of 33 | 37 | 660 and 6,840 |
-| sg13g2_nand3b_1/Y from B | 18 of 33 | 37 | 660 and 8,352 |
-| sg13g2_a221oi_1/Y from A1 | 19 of 33 | 39 | 924 and 9,652 |
-| sg13g2_mux2_2/X from A0 | 18 of 33 | 37 | 1,188 and 9,828 |
-| sg13g2_xnor2_1/Y from A when B | 18 of 33 | 37 | 1,320 and 13,340 for both groups |
-| sg13g2_xnor2_1/Y from A when !B | 19 of 33 | 39 | |
-
-The inv_1 run took 17,650 transients in 1,180 decks, 89 s on six workers at 0.41 s of ngspice CPU time a deck, against 7,338 transients for its local tables alone. nmos `dphibl` carries up to 75.1% of an entry's variance in sg13g2_inv_1 and nmos `dphibo` up to 20.9%.
-
-`kelt playback --global` of sg13g2_inv_1 fall at 0.9519 ns and 64.8 fF, with 50 samples of `mos_tt_stat` from seed 1001 on the same code, gave the figures below against a bound of 0.356.
-
-| figure | delay | transition |
-|---|---|---|
-| simulated sigma | 70.4154 ps | 21.4793 ps |
-| canonical form's sigma on the same draws | 69.8296 ps | 20.9555 ps |
-| residual over the simulated sigma | 0.0470 | 0.1076 |
+The figures of the global multipliers, the global files of sg13g2_inv_1 and of the chain, and the global playback are in doc/sigma.md under Global variation, and those of the global path sigma gate in doc/pathsigma.md under Global variation.
 
 ## Path sigma
 
@@ -377,27 +355,6 @@ kelt's path mean lies 3.0% (rising) and 5.0% (falling) above ngspice's, because 
 Each row gives the stage's delay sigma in its table at its lookup point and in the chain on seeds 1 to 400. sg13g2_mux2_2 A0, whose table held 2.5608 ps against 3.4235 ps in the chain before, now holds 3.2316 ps against 3.4222 ps. The chain's input stage switches in the tail of its input edge, which its table now sees.
 
 The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two uncommitted variants of the chain, A1 low gave a path delay 3.8 ps longer than A1 high for a rising input at 0.0186 ns (556.70 against 552.92 ps), and 2.5 ps shorter for a falling input, so the chain holds the state slowest for the edge that CI runs.
-
-### Global path sigma
-
-The global half of `make pathsigma` ran on commit 971b1fa with eight workers, against the committed LVF sample and its global file, with the same chain, slew, samples, steps and seed sets as the local half and the corner's `mos_tt_stat` section in every deck. Its four reports are committed as `samples/kelt_mos_tt_chain_five_global_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_global_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`.
-
-| figure | rising input | falling input |
-|---|---|---|
-| kelt's global path sigma, early and late | 43.0841 ps, 41.9072 and 44.2298 ps | 30.1117 ps, 29.3369 and 30.8671 ps |
-| kelt's sigma without the slew term | 38.7942 ps | 25.4502 ps |
-| seeds 1 to 400: ngspice mean | 598.363 ps | 481.671 ps |
-| seeds 1 to 400: ngspice sigma, with its standard error | 40.2258 ps, 1.4240 ps | 29.1908 ps, 1.0333 ps |
-| seeds 1 to 400: kelt's error, and without the slew term | +7.11%, -3.56% | +3.15%, -12.81% |
-| seeds 1 to 400: root sum of squares of the chain's stage sigmas | 20.5931 ps | 15.7399 ps |
-| seeds 1 to 400: ngspice sigma at 1 ps, and its change from 2 ps | 40.2413 ps, 0.04% | 29.1959 ps, 0.02% |
-| seeds 1001 to 1400: ngspice mean | 599.733 ps | 482.684 ps |
-| seeds 1001 to 1400: ngspice sigma, with its standard error | 40.3184 ps, 1.4273 ps | 29.1612 ps, 1.0323 ps |
-| seeds 1001 to 1400: kelt's error, and without the slew term | +6.86%, -3.78% | +3.26%, -12.73% |
-| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 568 s | 800, 524 s |
-| verdict on both seed sets | pass | pass |
-
-All four runs pass the 10% bound. The path sigma is about twice the root sum of squares of the chain's own stage sigmas, because every stage moves with the same multipliers. nmos `dphibl` carries 63.0% of the rising path's variance and nmos `dphibo` 17.5%. The rising input, which CI runs, lies 2.9 points inside the bound, about twice its standard error of 3.5%. Without the slew term the rising input would also pass and the falling one would miss by 2.8 points.
 
 ### The LVF of the chain's cells
 

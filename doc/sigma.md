@@ -134,6 +134,32 @@ The command takes the options of Playback with `--global` and `--samples N` (50 
 
 Delay and transition must both lie within the sum, 0.356 at 50 samples. The tests of `sigma::global_playback` take residuals just inside and just past it. `sigma_global::canonical_form_against_one_stat_sample` is a second simulation of the committed global file. Seed 5001 of the `_stat` section moves the delay of sg13g2_inv_1 at 0.174 ns and 0.0122 pF by +6.15 ps on the rise and -10.49 ps on the fall, and the canonical form on that sample's drawn multipliers lands within a quarter of each move of delay and of transition, where twice the sensitivities or their sign flipped do not. `sigma_cli::global_playback_refusals` shows the refusals of overlapping seeds, a sample count out of range, a missing or garbled global file, a point it does not hold, and `--samples` without `--global`.
 
+### Measured
+
+The global multipliers and the inv_1 global file come from `kelt sigma build/sigma/kelt_mos_tt_inv_1.lib --method sensitivity --samples 200 --seed 1 --jobs 6`, the command of `make sigma-sensitivity`, on the code of commit d9934fc with an empty cache, and the chain's from `make chain-sigma`'s command on commit d9934fc (doc/report.md, The LVF of the chain's cells). The committed inv_1 report comes from a later run that read every deck from the cache and wrote the same library and files byte for byte. The CI time of the global stage and of the global playback on two cores is in doc/report.md under CI steps.
+
+Of the 34 multipliers of `mos_tt_stat`, 33 vary, with draws over seeds 1 to 200 at 0.929 to 1.106 times the kit's sigma. pmos `muew` does not read (2 arguments, not 3) and its 200 draws are all 1.052, so it is not stepped.
+
+| group | multipliers kept | transients a point | global screening and sigma grid transients |
+|---|---|---|---|
+| sg13g2_inv_1/Y from A | 19 of 33 | 39 | 660 and 9,652 |
+| sg13g2_buf_8/X from A | 18 of 33 | 37 | 660 and 6,840 |
+| sg13g2_nand3b_1/Y from B | 18 of 33 | 37 | 660 and 8,352 |
+| sg13g2_a221oi_1/Y from A1 | 19 of 33 | 39 | 924 and 9,652 |
+| sg13g2_mux2_2/X from A0 | 18 of 33 | 37 | 1,188 and 9,828 |
+| sg13g2_xnor2_1/Y from A when B | 18 of 33 | 37 | 1,320 and 13,340 for both groups |
+| sg13g2_xnor2_1/Y from A when !B | 19 of 33 | 39 | |
+
+The inv_1 run took 17,650 transients in 1,180 decks, 89 s on six workers at 0.41 s of ngspice CPU time a deck, against 7,338 transients for its local tables alone. nmos `dphibl` carries up to 75.1% of an entry's variance in sg13g2_inv_1 and nmos `dphibo` up to 20.9%.
+
+`kelt playback --global` of sg13g2_inv_1 fall at 0.9519 ns and 64.8 fF, with 50 samples of `mos_tt_stat` from seed 1001 on the same code, gave the figures below against a bound of 0.356.
+
+| figure | delay | transition |
+|---|---|---|
+| simulated sigma | 70.4154 ps | 21.4793 ps |
+| canonical form's sigma on the same draws | 69.8296 ps | 20.9555 ps |
+| residual over the simulated sigma | 0.0470 | 0.1076 |
+
 ## Statistics
 
 | figure | definition |
