@@ -126,6 +126,11 @@ pub fn find_row<'a>(rows: &'a [GlobalRow], point: &Point) -> Result<&'a GlobalRo
         .ok_or_else(|| point.missing())
 }
 
+// the playback passes where every figure does
+pub fn verdict(figures: &[&Figure]) -> bool {
+    figures.iter().all(|figure| figure.passed)
+}
+
 fn figure(simulated: &[f64], predicted: &[f64], bound: f64) -> Result<Figure, String> {
     let (residual, simulated_sigma) = residual_share(simulated, predicted)?;
     Ok(Figure {
@@ -252,7 +257,7 @@ pub fn run(options: &Options) -> Result<Outcome, String> {
     let bound = residual_bound(options.samples);
     let delay = figure(&simulated_delays, &predicted_delays, bound)?;
     let transition = figure(&simulated_transitions, &predicted_transitions, bound)?;
-    let passed = delay.passed && transition.passed;
+    let passed = verdict(&[&delay, &transition]);
     let line = |name: &str, figure: &Figure| {
         format!(
             "{name:<15}simulated sigma {:.4} ps, canonical form {:.4} ps, residual {:.4} of the simulated sigma, {}\n",
@@ -332,6 +337,23 @@ mod tests {
                 assert_eq!(residual <= bound, passes, "{share} {sign}");
             }
         }
+    }
+
+    #[test]
+    fn a_miss_of_either_figure_fails_in_both_orders() {
+        let simulated = [1.0, 2.0, 3.0, 4.0, 5.0];
+        let bound = residual_bound(50);
+        let offset = |share: f64| -> Vec<f64> {
+            simulated
+                .iter()
+                .map(|value| value + share * bound * 2.5f64.sqrt())
+                .collect()
+        };
+        let inside = figure(&simulated, &offset(0.5), bound).unwrap();
+        let outside = figure(&simulated, &offset(1.5), bound).unwrap();
+        assert!(verdict(&[&inside, &inside]));
+        assert!(!verdict(&[&inside, &outside]));
+        assert!(!verdict(&[&outside, &inside]));
     }
 
     #[test]
