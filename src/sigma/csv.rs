@@ -50,19 +50,6 @@ impl LocalRow {
             correlation: measured.correlation,
         }
     }
-
-    fn point(&self) -> Point<'_> {
-        Point {
-            cell: &self.cell,
-            pin: &self.pin,
-            related_pin: &self.related_pin,
-            timing_type: &self.timing_type,
-            when: &self.when,
-            edge: self.edge,
-            slew: self.slew,
-            load: self.load,
-        }
-    }
 }
 
 // LIB.local.csv as read, with the name it was read under
@@ -77,16 +64,49 @@ pub fn close(a: f64, b: f64) -> bool {
 }
 
 // the key of one point and edge of a timing group
-struct Point<'a> {
-    cell: &'a str,
-    pin: &'a str,
-    related_pin: &'a str,
-    timing_type: &'a str,
-    when: &'a str,
-    edge: Edge,
-    slew: f64,
-    load: f64,
+pub struct Point<'a> {
+    pub cell: &'a str,
+    pub pin: &'a str,
+    pub related_pin: &'a str,
+    pub timing_type: &'a str,
+    pub when: &'a str,
+    pub edge: Edge,
+    pub slew: f64,
+    pub load: f64,
 }
+
+// a row of the local or the global file
+pub trait Keyed {
+    fn point(&self) -> Point<'_>;
+    fn line(&self) -> usize;
+}
+
+// Generate both impls from one list, as local and global rows name their key fields alike.
+macro_rules! keyed {
+    ($row:ty) => {
+        impl Keyed for $row {
+            fn point(&self) -> Point<'_> {
+                Point {
+                    cell: &self.cell,
+                    pin: &self.pin,
+                    related_pin: &self.related_pin,
+                    timing_type: &self.timing_type,
+                    when: &self.when,
+                    edge: self.edge,
+                    slew: self.slew,
+                    load: self.load,
+                }
+            }
+
+            fn line(&self) -> usize {
+                self.line
+            }
+        }
+    };
+}
+
+keyed!(LocalRow);
+keyed!(GlobalRow);
 
 impl Point<'_> {
     fn same(&self, other: &Point) -> bool {
@@ -136,6 +156,46 @@ fn parse_edge(text: &str, file: &str, line: usize) -> Result<Edge, String> {
     }
 }
 
+// the key columns of a row, as both files write them
+fn key_columns(point: &Point) -> String {
+    format!(
+        "{},{},{},{},{},{},{},{}",
+        point.cell,
+        point.pin,
+        point.related_pin,
+        point.timing_type,
+        point.when,
+        point.edge.word(),
+        format_number(point.slew * 1e9, 6),
+        format_number(point.load * 1e12, 6)
+    )
+}
+
+// The lines after the header, one row each, with no two rows at one point.
+fn read_rows<'t, R: Keyed>(
+    lines: impl Iterator<Item = (usize, &'t str)>,
+    file: &str,
+    mut read_row: impl FnMut(&'t str, usize) -> Result<R, String>,
+) -> Result<Vec<R>, String> {
+    let mut rows: Vec<R> = Vec::new();
+    for (index, line) in lines {
+        let number = index + 1;
+        let row = read_row(line, number)?;
+        if let Some(first) = rows.iter().find(|first| first.point().same(&row.point())) {
+            return Err(format!(
+                "{file}:{number}: a second row for {}, first at line {}",
+                row.point(),
+                first.line()
+            ));
+        }
+        rows.push(row);
+    }
+    if rows.is_empty() {
+        return Err(format!("{file}: no rows"));
+    }
+    Ok(rows)
+}
+
 // the library's name with its extension replaced by the suffix
 pub fn sibling(library: &Path, suffix: &str) -> PathBuf {
     let stem = library
@@ -153,15 +213,8 @@ pub fn write_local(rows: &[LocalRow]) -> String {
     let mut text = format!("{LOCAL_HEADER}\n");
     for row in rows {
         text.push_str(&format!(
-            "{},{},{},{},{},{},{},{},{:.6},{:.6},{:.6}\n",
-            row.cell,
-            row.pin,
-            row.related_pin,
-            row.timing_type,
-            row.when,
-            row.edge.word(),
-            format_number(row.slew * 1e9, 6),
-            format_number(row.load * 1e12, 6),
+            "{},{:.6},{:.6},{:.6}\n",
+            key_columns(&row.point()),
             row.delay_sigma * 1e12,
             row.transition_sigma * 1e12,
             row.correlation
@@ -176,9 +229,7 @@ pub fn read_local(text: &str, file: &str) -> Result<Vec<LocalRow>, String> {
         Some((_, header)) if header == LOCAL_HEADER => {}
         _ => return Err(format!("{file}:1: the header is not {LOCAL_HEADER}")),
     }
-    let mut rows: Vec<LocalRow> = Vec::new();
-    for (index, line) in lines {
-        let number = index + 1;
+    read_rows(lines, file, |line, number| {
         let fields: Vec<&str> = line.split(',').collect();
         let [cell, pin, related_pin, timing_type, when, edge, slew, load, delay, transition, correlation] =
             fields[..]
@@ -196,7 +247,7 @@ pub fn read_local(text: &str, file: &str) -> Result<Vec<LocalRow>, String> {
                 "{file}:{number}: correlation {correlation} lies outside -1 to 1"
             ));
         }
-        let row = LocalRow {
+        Ok(LocalRow {
             line: number,
             cell: cell.to_string(),
             pin: pin.to_string(),
@@ -209,20 +260,8 @@ pub fn read_local(text: &str, file: &str) -> Result<Vec<LocalRow>, String> {
             delay_sigma: value(delay, "delay_sigma_ps")? * 1e-12,
             transition_sigma: value(transition, "transition_sigma_ps")? * 1e-12,
             correlation,
-        };
-        if let Some(first) = rows.iter().find(|first| first.point().same(&row.point())) {
-            return Err(format!(
-                "{file}:{number}: a second row for {}, first at line {}",
-                row.point(),
-                first.line
-            ));
-        }
-        rows.push(row);
-    }
-    if rows.is_empty() {
-        return Err(format!("{file}: no rows"));
-    }
-    Ok(rows)
+        })
+    })
 }
 
 pub fn read_local_file(path: &Path) -> Result<Local, String> {
@@ -308,19 +347,6 @@ impl GlobalRow {
             changes,
         }
     }
-
-    fn point(&self) -> Point<'_> {
-        Point {
-            cell: &self.cell,
-            pin: &self.pin,
-            related_pin: &self.related_pin,
-            timing_type: &self.timing_type,
-            when: &self.when,
-            edge: self.edge,
-            slew: self.slew,
-            load: self.load,
-        }
-    }
 }
 
 // LIB.global.csv as read, with the name it was read under
@@ -395,15 +421,8 @@ pub fn write_global(multipliers: &[String], rows: &[GlobalRow]) -> Result<String
     text.push('\n');
     for row in rows {
         text.push_str(&format!(
-            "{},{},{},{},{},{},{},{},{:.4},{:.4}",
-            row.cell,
-            row.pin,
-            row.related_pin,
-            row.timing_type,
-            row.when,
-            row.edge.word(),
-            format_number(row.slew * 1e9, 6),
-            format_number(row.load * 1e12, 6),
+            "{},{:.4},{:.4}",
+            key_columns(&row.point()),
             row.delay * 1e12,
             row.transition * 1e12
         ));
@@ -475,6 +494,72 @@ fn read_global_header(columns: &[&str], file: &str) -> Result<Vec<String>, Strin
     Ok(multipliers)
 }
 
+fn read_global_row(
+    line: &str,
+    number: usize,
+    columns: &[&str],
+    multipliers: &[String],
+    file: &str,
+) -> Result<GlobalRow, String> {
+    let keys = GLOBAL_KEY_HEADER.split(',').count();
+    let fields: Vec<&str> = line.split(',').collect();
+    if fields.len() != columns.len() {
+        return Err(format!(
+            "{file}:{number}: {} fields where the header has {}",
+            fields.len(),
+            columns.len()
+        ));
+    }
+    let value = |position: usize| parse_number(fields[position], columns[position], file, number);
+    let edge = parse_edge(fields[5], file, number)?;
+    let slew = value(6)? * 1e-9;
+    let load = value(7)? * 1e-12;
+    let delay = value(8)? * 1e-12;
+    let transition = value(9)? * 1e-12;
+
+    let mut changes = Vec::with_capacity(multipliers.len());
+    for (position, multiplier) in multipliers.iter().enumerate() {
+        let start = keys + position * GLOBAL_SUFFIXES.len();
+        let group = start..start + GLOBAL_SUFFIXES.len();
+        let empty: Vec<&str> = group
+            .clone()
+            .filter(|&column| fields[column].is_empty())
+            .map(|column| columns[column])
+            .collect();
+        if empty.len() == GLOBAL_SUFFIXES.len() {
+            changes.push(None);
+            continue;
+        }
+        if !empty.is_empty() {
+            return Err(format!(
+                "{file}:{number}: {multiplier} has {} empty and its other fields filled",
+                empty.join(" and ")
+            ));
+        }
+        changes.push(Some(GlobalChange {
+            delay_plus: value(start)? * 1e-12,
+            delay_minus: value(start + 1)? * 1e-12,
+            transition_plus: value(start + 2)? * 1e-12,
+            transition_minus: value(start + 3)? * 1e-12,
+        }));
+    }
+
+    Ok(GlobalRow {
+        line: number,
+        cell: fields[0].to_string(),
+        pin: fields[1].to_string(),
+        related_pin: fields[2].to_string(),
+        timing_type: fields[3].to_string(),
+        when: fields[4].to_string(),
+        edge,
+        slew,
+        load,
+        delay,
+        transition,
+        changes,
+    })
+}
+
 pub fn read_global(text: &str, file: &str) -> Result<Global, String> {
     let mut lines = text.lines().enumerate();
     let Some((_, header)) = lines.next() else {
@@ -482,80 +567,9 @@ pub fn read_global(text: &str, file: &str) -> Result<Global, String> {
     };
     let columns: Vec<&str> = header.split(',').collect();
     let multipliers = read_global_header(&columns, file)?;
-    let keys = GLOBAL_KEY_HEADER.split(',').count();
-
-    let mut rows: Vec<GlobalRow> = Vec::new();
-    for (index, line) in lines {
-        let number = index + 1;
-        let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != columns.len() {
-            return Err(format!(
-                "{file}:{number}: {} fields where the header has {}",
-                fields.len(),
-                columns.len()
-            ));
-        }
-        let value =
-            |position: usize| parse_number(fields[position], columns[position], file, number);
-        let edge = parse_edge(fields[5], file, number)?;
-        let slew = value(6)? * 1e-9;
-        let load = value(7)? * 1e-12;
-        let delay = value(8)? * 1e-12;
-        let transition = value(9)? * 1e-12;
-
-        let mut changes = Vec::with_capacity(multipliers.len());
-        for (position, multiplier) in multipliers.iter().enumerate() {
-            let start = keys + position * GLOBAL_SUFFIXES.len();
-            let group = start..start + GLOBAL_SUFFIXES.len();
-            let empty: Vec<&str> = group
-                .clone()
-                .filter(|&column| fields[column].is_empty())
-                .map(|column| columns[column])
-                .collect();
-            if empty.len() == GLOBAL_SUFFIXES.len() {
-                changes.push(None);
-                continue;
-            }
-            if !empty.is_empty() {
-                return Err(format!(
-                    "{file}:{number}: {multiplier} has {} empty and its other fields filled",
-                    empty.join(" and ")
-                ));
-            }
-            changes.push(Some(GlobalChange {
-                delay_plus: value(start)? * 1e-12,
-                delay_minus: value(start + 1)? * 1e-12,
-                transition_plus: value(start + 2)? * 1e-12,
-                transition_minus: value(start + 3)? * 1e-12,
-            }));
-        }
-
-        let row = GlobalRow {
-            line: number,
-            cell: fields[0].to_string(),
-            pin: fields[1].to_string(),
-            related_pin: fields[2].to_string(),
-            timing_type: fields[3].to_string(),
-            when: fields[4].to_string(),
-            edge,
-            slew,
-            load,
-            delay,
-            transition,
-            changes,
-        };
-        if let Some(first) = rows.iter().find(|first| first.point().same(&row.point())) {
-            return Err(format!(
-                "{file}:{number}: a second row for {}, first at line {}",
-                row.point(),
-                first.line
-            ));
-        }
-        rows.push(row);
-    }
-    if rows.is_empty() {
-        return Err(format!("{file}: no rows"));
-    }
+    let rows = read_rows(lines, file, |line, number| {
+        read_global_row(line, number, &columns, &multipliers, file)
+    })?;
     for (position, multiplier) in multipliers.iter().enumerate() {
         if rows.iter().all(|row| row.changes[position].is_none()) {
             return Err(format!(
