@@ -6,7 +6,6 @@ use super::sigma::{
     waveform_line, Arc, Lookup,
 };
 use crate::char::measure::Edge;
-use crate::liberty::interp;
 use crate::liberty::scale::format_number;
 use crate::liberty::unquote;
 use crate::liberty::view::{Library, Table, Timing};
@@ -130,22 +129,6 @@ fn zero() -> GlobalChange {
     }
 }
 
-fn rows_of<'b>(arc: &Arc, rows: &'b [GlobalRow]) -> Vec<&'b GlobalRow> {
-    let when = when_text(arc.timing);
-    let related_pin = unquote(&arc.timing.related_pin);
-    let timing_type = timing_type(arc.timing);
-    rows.iter()
-        .filter(|row| {
-            row.cell == arc.cell.name
-                && row.pin == arc.pin.name
-                && row.related_pin == related_pin
-                && row.timing_type == timing_type
-                && row.when == when
-                && row.edge == arc.edge
-        })
-        .collect()
-}
-
 // The changes of one arc for every multiplier, interpolated bilinearly between the rows of its
 // group and edge, which must form a grid, and extrapolated linearly beyond it. A multiplier that
 // the group left out changes nothing. The lines read come with them.
@@ -155,53 +138,21 @@ pub fn changes(
     slew: f64,
     load: f64,
 ) -> Result<(Vec<GlobalChange>, Vec<usize>), String> {
-    let rows = rows_of(arc, &global.rows);
-    if rows.is_empty() {
-        return Err(format!("{}: no row for {}", global.file, arc.label()));
-    }
-    let mut slews: Vec<f64> = rows.iter().map(|row| row.slew).collect();
-    let mut loads: Vec<f64> = rows.iter().map(|row| row.load).collect();
-    for axis in [&mut slews, &mut loads] {
-        axis.sort_by(f64::total_cmp);
-        axis.dedup_by(|a, b| close(*a, *b));
-    }
-    let mut grid: Vec<Vec<Option<&GlobalRow>>> = vec![vec![None; loads.len()]; slews.len()];
-    for row in &rows {
-        let i = slews
-            .iter()
-            .position(|slew| close(*slew, row.slew))
-            .expect("slew listed");
-        let j = loads
-            .iter()
-            .position(|load| close(*load, row.load))
-            .expect("load listed");
-        if let Some(first) = grid[i][j] {
-            return Err(format!(
+    let grid = arc.grid(
+        &global.file,
+        &global.rows,
+        |value| format_number(value, 6),
+        |first, row| {
+            Err(format!(
                 "{}:{}: a second row for {} at its point, first at line {}",
                 global.file,
                 row.line,
                 arc.label(),
                 first.line
-            ));
-        }
-        grid[i][j] = Some(row);
-    }
-    let mut cells = Vec::new();
-    for (i, line) in grid.iter().enumerate() {
-        let mut found = Vec::new();
-        for (j, row) in line.iter().enumerate() {
-            found.push(row.ok_or_else(|| {
-                format!(
-                    "{}: the rows of {} do not form a grid, none at {} ns and {} pF",
-                    global.file,
-                    arc.label(),
-                    format_number(slews[i] * 1e9, 6),
-                    format_number(loads[j] * 1e12, 6)
-                )
-            })?);
-        }
-        cells.push(found);
-    }
+            ))
+        },
+    )?;
+    let rows = &grid.rows;
 
     let mut result = Vec::new();
     for (p, multiplier) in global.multipliers.iter().enumerate() {
@@ -228,15 +179,11 @@ pub fn changes(
             ));
         }
         let at = |part: &dyn Fn(&GlobalChange) -> f64| {
-            let values: Vec<Vec<f64>> = cells
-                .iter()
-                .map(|line| {
-                    line.iter()
-                        .map(|row| part(row.changes[p].as_ref().expect("kept")))
-                        .collect()
-                })
-                .collect();
-            interp::lookup(&slews, &loads, &values, slew, load)
+            grid.lookup(
+                |row| part(row.changes[p].as_ref().expect("kept")),
+                slew,
+                load,
+            )
         };
         result.push(GlobalChange {
             delay_plus: at(&|change| change.delay_plus),
@@ -245,9 +192,7 @@ pub fn changes(
             transition_minus: at(&|change| change.transition_minus),
         });
     }
-    let mut lines: Vec<usize> = rows.iter().map(|row| row.line).collect();
-    lines.sort_unstable();
-    Ok((result, lines))
+    Ok((result, grid.lines()))
 }
 
 fn root_sum_of_squares(values: impl Iterator<Item = f64>) -> f64 {
@@ -535,7 +480,7 @@ pub fn report(analysis: &GlobalSigma) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::view::{Cell, Pin};
+    use crate::path::sigma::tests::{arc, group, LOADS, SHUFFLED, SLEWS};
 
     fn near(a: f64, b: f64) -> bool {
         (a - b).abs() <= 1e-9 * b.abs().max(1e-12)
@@ -575,75 +520,13 @@ mod tests {
         }
     }
 
-    struct Group {
-        cell: Cell,
-        pin: Pin,
-        timing: Timing,
-    }
-
-    fn group() -> Group {
-        let timing = Timing {
-            related_pin: "A".to_string(),
-            timing_type: Some("combinational".to_string()),
-            timing_sense: None,
-            when: None,
-            sdf_cond: None,
-            tables: Vec::new(),
-            line: 1,
-        };
-        Group {
-            cell: Cell {
-                name: "c".to_string(),
-                area: None,
-                pins: Vec::new(),
-                line: 1,
-            },
-            pin: Pin {
-                name: "Y".to_string(),
-                direction: None,
-                function: None,
-                three_state: None,
-                capacitance: None,
-                rise_capacitance: None,
-                fall_capacitance: None,
-                max_capacitance: None,
-                max_transition: None,
-                timings: vec![timing.clone()],
-                line: 1,
-            },
-            timing,
-        }
-    }
-
-    fn arc(group: &Group) -> Arc<'_> {
-        Arc {
-            cell: &group.cell,
-            pin: &group.pin,
-            timing: &group.timing,
-            edge: Edge::Fall,
-        }
-    }
-
-    // slews 1, 2, 4 ps and loads 10, 20, 40 fF, every corner different, and each of the four
-    // parts a different multiple of it
-    const SLEWS: [f64; 3] = [1e-12, 2e-12, 4e-12];
-    const LOADS: [f64; 3] = [10e-15, 20e-15, 40e-15];
+    // every point of the grid different, and each of the four parts a different multiple of it
     const VALUES: [[f64; 3]; 3] = [[1.0, 2.0, 3.5], [3.0, 4.5, 5.0], [5.5, 7.0, 9.0]];
     const PARTS: [f64; 4] = [1e-12, -0.9e-12, 0.4e-12, -0.3e-12];
 
     fn grid_rows() -> Vec<GlobalRow> {
         let mut rows = Vec::new();
-        for (i, j) in [
-            (2, 1),
-            (0, 0),
-            (1, 2),
-            (2, 2),
-            (0, 2),
-            (1, 0),
-            (2, 0),
-            (0, 1),
-            (1, 1),
-        ] {
+        for (i, j) in SHUFFLED {
             let value = VALUES[i][j];
             let parts = PARTS.map(|part| part * value);
             rows.push(row(

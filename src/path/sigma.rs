@@ -4,7 +4,7 @@ use crate::liberty::function::parse_function;
 use crate::liberty::interp;
 use crate::liberty::unquote;
 use crate::liberty::view::{Cell, Library, Pin, Table, Timing};
-use crate::sigma::csv::{close, Local, LocalRow};
+use crate::sigma::csv::{close, Keyed, Local};
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct PathDelay {
@@ -246,20 +246,80 @@ impl<'a> Arc<'a> {
         ))
     }
 
-    fn local_rows<'b>(&self, rows: &'b [LocalRow]) -> Vec<&'b LocalRow> {
+    fn rows<'b, R: Keyed>(&self, rows: &'b [R]) -> Vec<&'b R> {
         let when = self.timing.when.as_deref().map(unquote).unwrap_or_default();
         let related_pin = unquote(&self.timing.related_pin);
         let timing_type = timing_type(self.timing);
         rows.iter()
             .filter(|row| {
-                row.cell == self.cell.name
-                    && row.pin == self.pin.name
-                    && row.related_pin == related_pin
-                    && row.timing_type == timing_type
-                    && row.when == when
-                    && row.edge == self.edge
+                let point = row.point();
+                point.cell == self.cell.name
+                    && point.pin == self.pin.name
+                    && point.related_pin == related_pin
+                    && point.timing_type == timing_type
+                    && point.when == when
+                    && point.edge == self.edge
             })
             .collect()
+    }
+
+    // The rows of the arc's group and edge in a local or global file, which must fill the grid of
+    // their slews and loads. The message for a hole writes its slew and load with number. Where
+    // two rows fall on one point, second may refuse the later one, or else it takes the point.
+    pub fn grid<'b, R: Keyed>(
+        &self,
+        file: &str,
+        rows: &'b [R],
+        number: fn(f64) -> String,
+        second: impl Fn(&R, &R) -> Result<(), String>,
+    ) -> Result<Grid<'b, R>, String> {
+        let rows = self.rows(rows);
+        if rows.is_empty() {
+            return Err(format!("{file}: no row for {}", self.label()));
+        }
+        let mut slews: Vec<f64> = rows.iter().map(|row| row.point().slew).collect();
+        let mut loads: Vec<f64> = rows.iter().map(|row| row.point().load).collect();
+        for axis in [&mut slews, &mut loads] {
+            axis.sort_by(f64::total_cmp);
+            axis.dedup_by(|a, b| close(*a, *b));
+        }
+        let mut grid: Vec<Vec<Option<&R>>> = vec![vec![None; loads.len()]; slews.len()];
+        for row in &rows {
+            let point = row.point();
+            let i = slews
+                .iter()
+                .position(|slew| close(*slew, point.slew))
+                .expect("slew listed");
+            let j = loads
+                .iter()
+                .position(|load| close(*load, point.load))
+                .expect("load listed");
+            if let Some(first) = grid[i][j] {
+                second(first, row)?;
+            }
+            grid[i][j] = Some(row);
+        }
+        let mut cells = Vec::new();
+        for (i, line) in grid.iter().enumerate() {
+            let mut found = Vec::new();
+            for (j, row) in line.iter().enumerate() {
+                found.push(row.ok_or_else(|| {
+                    format!(
+                        "{file}: the rows of {} do not form a grid, none at {} ns and {} pF",
+                        self.label(),
+                        number(slews[i] * 1e9),
+                        number(loads[j] * 1e12)
+                    )
+                })?);
+            }
+            cells.push(found);
+        }
+        Ok(Grid {
+            rows,
+            slews,
+            loads,
+            cells,
+        })
     }
 
     // The correlation of delay and transition, interpolated between the rows of the local file,
@@ -270,46 +330,45 @@ impl<'a> Arc<'a> {
         slew: f64,
         load: f64,
     ) -> Result<(f64, Vec<usize>), String> {
-        let rows = self.local_rows(&local.rows);
-        let describe = || self.label();
-        if rows.is_empty() {
-            return Err(format!("{}: no row for {}", local.file, describe()));
-        }
-        let mut slews: Vec<f64> = rows.iter().map(|row| row.slew).collect();
-        let mut loads: Vec<f64> = rows.iter().map(|row| row.load).collect();
-        for axis in [&mut slews, &mut loads] {
-            axis.sort_by(f64::total_cmp);
-            axis.dedup_by(|a, b| close(*a, *b));
-        }
-        let mut values = vec![vec![f64::NAN; loads.len()]; slews.len()];
-        for row in &rows {
-            let i = slews
-                .iter()
-                .position(|slew| close(*slew, row.slew))
-                .expect("slew listed");
-            let j = loads
-                .iter()
-                .position(|load| close(*load, row.load))
-                .expect("load listed");
-            values[i][j] = row.correlation;
-        }
-        for (i, row) in values.iter().enumerate() {
-            for (j, value) in row.iter().enumerate() {
-                if value.is_nan() {
-                    return Err(format!(
-                        "{}: the rows of {} do not form a grid, none at {} ns and {} pF",
-                        local.file,
-                        describe(),
-                        slews[i] * 1e9,
-                        loads[j] * 1e12
-                    ));
-                }
-            }
-        }
-        let correlation = interp::lookup(&slews, &loads, &values, slew, load).clamp(-1.0, 1.0);
-        let mut lines: Vec<usize> = rows.iter().map(|row| row.line).collect();
+        // a later row at a point replaces the first
+        let grid = self.grid(
+            &local.file,
+            &local.rows,
+            |value| value.to_string(),
+            |_, _| Ok(()),
+        )?;
+        let correlation = grid
+            .lookup(|row| row.correlation, slew, load)
+            .clamp(-1.0, 1.0);
+        Ok((correlation, grid.lines()))
+    }
+}
+
+// The rows of one arc's group and edge on the grid of their slews and loads, the cells by slew and
+// then by load, and the rows in the file's order.
+pub struct Grid<'b, R> {
+    pub rows: Vec<&'b R>,
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    cells: Vec<Vec<&'b R>>,
+}
+
+impl<R: Keyed> Grid<'_, R> {
+    // a value of the rows, interpolated bilinearly and extrapolated linearly
+    pub fn lookup(&self, value: impl Fn(&R) -> f64, slew: f64, load: f64) -> f64 {
+        let values: Vec<Vec<f64>> = self
+            .cells
+            .iter()
+            .map(|line| line.iter().map(|row| value(row)).collect())
+            .collect();
+        interp::lookup(&self.slews, &self.loads, &values, slew, load)
+    }
+
+    // the lines of the rows, in order
+    pub fn lines(&self) -> Vec<usize> {
+        let mut lines: Vec<usize> = self.rows.iter().map(|row| row.line()).collect();
         lines.sort_unstable();
-        Ok((correlation, lines))
+        lines
     }
 }
 
@@ -789,8 +848,9 @@ pub fn copies_report(
 }
 
 #[cfg(test)]
-mod tests {
+pub(super) mod tests {
     use super::*;
+    use crate::sigma::csv::LocalRow;
 
     fn close(a: f64, b: f64, tolerance: f64) -> bool {
         (a - b).abs() <= tolerance
@@ -880,8 +940,14 @@ mod tests {
         }
     }
 
-    #[test]
-    fn correlation_between_the_rows_of_its_grid() {
+    pub(in crate::path) struct Group {
+        pub cell: Cell,
+        pub pin: Pin,
+        pub timing: Timing,
+    }
+
+    // one combinational timing group of cell c from A to Y
+    pub(in crate::path) fn group() -> Group {
         let timing = Timing {
             related_pin: "A".to_string(),
             timing_type: Some("combinational".to_string()),
@@ -891,48 +957,63 @@ mod tests {
             tables: Vec::new(),
             line: 1,
         };
-        let pin = Pin {
-            name: "Y".to_string(),
-            direction: None,
-            function: None,
-            three_state: None,
-            capacitance: None,
-            rise_capacitance: None,
-            fall_capacitance: None,
-            max_capacitance: None,
-            max_transition: None,
-            timings: vec![timing.clone()],
-            line: 1,
-        };
-        let cell = Cell {
-            name: "c".to_string(),
-            area: None,
-            pins: Vec::new(),
-            line: 1,
-        };
-        let arc = Arc {
-            cell: &cell,
-            pin: &pin,
-            timing: &timing,
+        Group {
+            cell: Cell {
+                name: "c".to_string(),
+                area: None,
+                pins: Vec::new(),
+                line: 1,
+            },
+            pin: Pin {
+                name: "Y".to_string(),
+                direction: None,
+                function: None,
+                three_state: None,
+                capacitance: None,
+                rise_capacitance: None,
+                fall_capacitance: None,
+                max_capacitance: None,
+                max_transition: None,
+                timings: vec![timing.clone()],
+                line: 1,
+            },
+            timing,
+        }
+    }
+
+    pub(in crate::path) fn arc(group: &Group) -> Arc<'_> {
+        Arc {
+            cell: &group.cell,
+            pin: &group.pin,
+            timing: &group.timing,
             edge: Edge::Fall,
-        };
-        // slews 1, 2, 4 ps and loads 10, 20, 40 fF, every value different, in shuffled order
+        }
+    }
+
+    // a grid of slews 1, 2, 4 ps and loads 10, 20, 40 fF, its points in shuffled order
+    pub(in crate::path) const SLEWS: [f64; 3] = [1e-12, 2e-12, 4e-12];
+    pub(in crate::path) const LOADS: [f64; 3] = [10e-15, 20e-15, 40e-15];
+    pub(in crate::path) const SHUFFLED: [(usize, usize); 9] = [
+        (2, 1),
+        (0, 0),
+        (1, 2),
+        (2, 2),
+        (0, 2),
+        (1, 0),
+        (2, 0),
+        (0, 1),
+        (1, 1),
+    ];
+
+    #[test]
+    fn correlation_between_the_rows_of_its_grid() {
+        let group = group();
+        let arc = arc(&group);
+        // every value different
         let values = [[0.10, 0.20, 0.35], [0.30, 0.45, 0.50], [0.55, 0.70, 0.90]];
-        let slews = [1e-12, 2e-12, 4e-12];
-        let loads = [10e-15, 20e-15, 40e-15];
         let mut rows = Vec::new();
-        for (i, j) in [
-            (2, 1),
-            (0, 0),
-            (1, 2),
-            (2, 2),
-            (0, 2),
-            (1, 0),
-            (2, 0),
-            (0, 1),
-            (1, 1),
-        ] {
-            rows.push(row(rows.len() + 2, slews[i], loads[j], values[i][j]));
+        for (i, j) in SHUFFLED {
+            rows.push(row(rows.len() + 2, SLEWS[i], LOADS[j], values[i][j]));
         }
         let mut other = row(11, 1e-12, 10e-15, -0.9);
         other.edge = Edge::Rise;
