@@ -53,15 +53,22 @@ pub struct DrawCheck {
     pub agrees: bool,
 }
 
-struct Place {
-    file: String,
-    path: PathBuf,
+pub(super) struct Place {
+    pub(super) file: String,
+    pub(super) path: PathBuf,
 }
 
-struct Open {
-    name: String,
-    file: String,
-    at: String,
+impl Place {
+    pub(super) fn at(&self, line: usize) -> String {
+        format!("{}:{line}", self.path.display())
+    }
+}
+
+// a subckt read up to its .ends, with the file and place of its .subckt
+pub(super) struct Open {
+    pub(super) name: String,
+    pub(super) file: String,
+    pub(super) at: String,
 }
 
 struct Reader<'a> {
@@ -73,22 +80,13 @@ struct Reader<'a> {
 
 impl Mismatch {
     pub fn read(models: &Path, corner_file: &str, section: &str) -> Result<Mismatch, String> {
-        let path = models.join(corner_file);
-        let text =
-            fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
-        let lines = section_lines(&text, section, &path)?;
-
         let mut reader = Reader {
             models,
             params: BTreeMap::new(),
             devices: BTreeMap::new(),
-            reading: vec![path.clone()],
+            reading: Vec::new(),
         };
-        let place = Place {
-            file: corner_file.to_string(),
-            path: path.clone(),
-        };
-        reader.statements(&place, &lines)?;
+        let (path, _) = reader.section(corner_file, section)?;
 
         // required devices
         let mut devices = BTreeMap::new();
@@ -136,84 +134,89 @@ impl Mismatch {
                 .iter()
                 .map(|(name, value)| (name.to_ascii_lowercase(), *value)),
         );
-        let evaluate = |text: &str| {
-            expression::evaluate(text, &names).map_err(|error| format!("{source}: {error}"))
-        };
 
         let (function, arguments) =
             split_call(&call.text).map_err(|error| format!("{source}: {error}"))?;
-        let form = match function.as_str() {
-            "agauss" => Form::Absolute,
-            "gauss" => Form::Relative,
-            _ => {
-                return Err(format!(
-                    "{source}: '{}' is not an agauss or gauss call",
-                    call.text
-                ))
-            }
-        };
-        if arguments.len() != 3 {
-            return Err(format!(
-                "{source}: {function} has {} arguments, not 3, in '{}'",
-                arguments.len(),
-                call.text
-            ));
-        }
-        let spread = evaluate(&arguments[1])?;
-        let count = evaluate(&arguments[2])?;
-        if count == 0.0 {
-            return Err(format!(
-                "{source}: n is 0 in '{}', so {parameter} is not drawn",
-                call.text
-            ));
-        }
-        let value = match form {
-            Form::Absolute => spread / count,
-            Form::Relative => evaluate(&arguments[0])?.abs() * spread / count,
-        };
-        if !value.is_finite() || value < 0.0 {
-            return Err(format!(
-                "{source}: sigma {value} of '{}' is negative or not a number",
-                call.text
-            ));
-        }
-        Ok(Sigma {
-            value,
-            form,
-            source,
-        })
+        call_sigma(
+            &function, &arguments, None, &names, &call.text, &source, parameter,
+        )
     }
 }
 
-impl Reader<'_> {
+// The sigma of a gauss or agauss call, spread / n for agauss and |nominal| spread / n for gauss.
+// A nominal read beforehand must be a number whatever the form, and is checked before the
+// spread. Without one, gauss alone reads it from the first argument. Drawn names the value in the
+// message for n = 0.
+pub(super) fn call_sigma(
+    function: &str,
+    arguments: &[String],
+    nominal: Option<Result<f64, String>>,
+    names: &BTreeMap<String, f64>,
+    call: &str,
+    source: &str,
+    drawn: &str,
+) -> Result<Sigma, String> {
+    let evaluate = |text: &str| {
+        expression::evaluate(text, names).map_err(|error| format!("{source}: {error}"))
+    };
+    let form = match function {
+        "agauss" => Form::Absolute,
+        "gauss" => Form::Relative,
+        _ => return Err(format!("{source}: '{call}' is not an agauss or gauss call")),
+    };
+    if arguments.len() != 3 {
+        return Err(format!(
+            "{source}: {function} has {} arguments, not 3, in '{call}'",
+            arguments.len()
+        ));
+    }
+    let nominal = nominal.transpose()?;
+    let spread = evaluate(&arguments[1])?;
+    let count = evaluate(&arguments[2])?;
+    if count == 0.0 {
+        return Err(format!(
+            "{source}: n is 0 in '{call}', so {drawn} is not drawn"
+        ));
+    }
+    let value = match (form, nominal) {
+        (Form::Absolute, _) => spread / count,
+        (Form::Relative, Some(nominal)) => nominal.abs() * spread / count,
+        (Form::Relative, None) => evaluate(&arguments[0])?.abs() * spread / count,
+    };
+    if !value.is_finite() || value < 0.0 {
+        return Err(format!(
+            "{source}: sigma {value} of '{call}' is negative or not a number"
+        ));
+    }
+    Ok(Sigma {
+        value,
+        form,
+        source: source.to_string(),
+    })
+}
+
+// A reader of a section of the models and of the files that it includes.
+pub(super) trait ModelReader {
+    // the models folder, and the files open for reading to refuse one that includes itself
+    fn files(&mut self) -> (&Path, &mut Vec<PathBuf>);
+
+    // Take a .subckt outside any other subckt, and return the subckt's name.
+    fn subckt(&mut self, statement: &Statement, at: &str) -> Result<String, String>;
+
+    // Take a statement outside a subckt, other than a .subckt, an .ends or an include.
+    fn outside(&mut self, statement: &Statement, place: &Place, at: &str) -> Result<(), String>;
+
+    // Take a statement inside a subckt, other than a .subckt or an .ends.
+    fn inside(&mut self, statement: &Statement, place: &Place, open: &Open) -> Result<(), String>;
+
     fn statements(&mut self, place: &Place, lines: &[(usize, &str)]) -> Result<(), String> {
         let mut open: Option<Open> = None;
         for statement in statements(lines) {
-            let at = format!("{}:{}", place.path.display(), statement.first());
+            let at = place.at(statement.first());
             let keyword = statement.keyword();
             match (keyword.as_str(), open.as_ref()) {
                 (".subckt", None) => {
-                    let text = statement.text();
-                    let (head, pairs) =
-                        assignments(&text).map_err(|error| format!("{at}: {error}"))?;
-                    let name = head
-                        .split_whitespace()
-                        .nth(1)
-                        .ok_or_else(|| format!("{at}: .subckt without a name"))?
-                        .to_ascii_lowercase();
-                    if DEVICES.contains(&name.as_str()) {
-                        if let Some((_, first)) = self.devices.get(&name) {
-                            return Err(format!(
-                                "{at}: subckt {name} is defined again, first at {first}"
-                            ));
-                        }
-                        let mut device = Device::default();
-                        for (parameter, value) in pairs {
-                            let value = self.value(&value, &device.defaults, &at)?;
-                            device.defaults.insert(parameter, value);
-                        }
-                        self.devices.insert(name.clone(), (device, at.clone()));
-                    }
+                    let name = self.subckt(&statement, &at)?;
                     open = Some(Open {
                         name,
                         file: place.file.clone(),
@@ -228,38 +231,9 @@ impl Reader<'_> {
                     ))
                 }
                 (".ends", None) => return Err(format!("{at}: .ends outside a subckt")),
-                (".param", None) => {
-                    let text = statement.text();
-                    let (_, pairs) =
-                        assignments(&text).map_err(|error| format!("{at}: {error}"))?;
-                    for (name, value) in pairs {
-                        let value = self.value(&value, &BTreeMap::new(), &at)?;
-                        self.params.insert(name, value);
-                    }
-                }
                 (".include" | ".inc", None) => self.include(&statement, &at)?,
-                (".param", Some(subckt)) => {
-                    let Some((device, _)) = self.devices.get(&subckt.name) else {
-                        continue;
-                    };
-                    let mut defaults = device.defaults.clone();
-                    let text = statement.text();
-                    let (_, pairs) =
-                        assignments(&text).map_err(|error| format!("{at}: {error}"))?;
-                    for (name, value) in pairs {
-                        let value = self.value(&value, &defaults, &at)?;
-                        defaults.insert(name, value);
-                    }
-                    if let Some((device, _)) = self.devices.get_mut(&subckt.name) {
-                        device.defaults = defaults;
-                    }
-                }
-                (_, Some(subckt)) if !keyword.starts_with('.') => {
-                    self.instance(subckt, &statement, place)?;
-                }
-                // skip includes inside a subckt: the kit keeps only model cards there
-                (".include" | ".inc", Some(_)) => {}
-                _ => {}
+                (_, None) => self.outside(&statement, place, &at)?,
+                (_, Some(subckt)) => self.inside(&statement, place, subckt)?,
             }
         }
         if let Some(subckt) = open {
@@ -271,10 +245,20 @@ impl Reader<'_> {
         Ok(())
     }
 
-    fn value(&self, text: &str, local: &BTreeMap<String, f64>, at: &str) -> Result<f64, String> {
-        let mut names = self.params.clone();
-        names.extend(local.clone());
-        expression::evaluate(text, &names).map_err(|error| format!("{at}: {error}"))
+    // Read the section of the corner file, and return the file's path and text.
+    fn section(&mut self, corner_file: &str, section: &str) -> Result<(PathBuf, String), String> {
+        let (models, reading) = self.files();
+        let path = models.join(corner_file);
+        let text =
+            fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
+        let lines = section_lines(&text, section, &path)?;
+        let place = Place {
+            file: corner_file.to_string(),
+            path: path.clone(),
+        };
+        reading.push(path.clone());
+        self.statements(&place, &lines)?;
+        Ok((path, text))
     }
 
     fn include(&mut self, statement: &Statement, at: &str) -> Result<(), String> {
@@ -286,8 +270,9 @@ impl Reader<'_> {
         if name.is_empty() {
             return Err(format!("{at}: .include names no file"));
         }
-        let path = self.models.join(name);
-        if self.reading.contains(&path) {
+        let (models, reading) = self.files();
+        let path = models.join(name);
+        if reading.contains(&path) {
             return Err(format!("{at}: {} includes itself", path.display()));
         }
         let included = fs::read_to_string(&path)
@@ -301,10 +286,89 @@ impl Reader<'_> {
             file: name.to_string(),
             path: path.clone(),
         };
-        self.reading.push(path);
+        reading.push(path);
         let result = self.statements(&place, &lines);
-        self.reading.pop();
+        let (_, reading) = self.files();
+        reading.pop();
         result
+    }
+}
+
+impl ModelReader for Reader<'_> {
+    fn files(&mut self) -> (&Path, &mut Vec<PathBuf>) {
+        (self.models, &mut self.reading)
+    }
+
+    fn subckt(&mut self, statement: &Statement, at: &str) -> Result<String, String> {
+        let text = statement.text();
+        let (head, pairs) = assignments(&text).map_err(|error| format!("{at}: {error}"))?;
+        let name = head
+            .split_whitespace()
+            .nth(1)
+            .ok_or_else(|| format!("{at}: .subckt without a name"))?
+            .to_ascii_lowercase();
+        if DEVICES.contains(&name.as_str()) {
+            if let Some((_, first)) = self.devices.get(&name) {
+                return Err(format!(
+                    "{at}: subckt {name} is defined again, first at {first}"
+                ));
+            }
+            let mut device = Device::default();
+            for (parameter, value) in pairs {
+                let value = self.value(&value, &device.defaults, at)?;
+                device.defaults.insert(parameter, value);
+            }
+            self.devices.insert(name.clone(), (device, at.to_string()));
+        }
+        Ok(name)
+    }
+
+    fn outside(&mut self, statement: &Statement, _place: &Place, at: &str) -> Result<(), String> {
+        if statement.keyword() != ".param" {
+            return Ok(());
+        }
+        let text = statement.text();
+        let (_, pairs) = assignments(&text).map_err(|error| format!("{at}: {error}"))?;
+        for (name, value) in pairs {
+            let value = self.value(&value, &BTreeMap::new(), at)?;
+            self.params.insert(name, value);
+        }
+        Ok(())
+    }
+
+    // Skip includes and other dot statements inside a subckt, as the kit keeps only model cards
+    // there.
+    fn inside(&mut self, statement: &Statement, place: &Place, open: &Open) -> Result<(), String> {
+        let keyword = statement.keyword();
+        if !keyword.starts_with('.') {
+            return self.instance(open, statement, place);
+        }
+        if keyword != ".param" {
+            return Ok(());
+        }
+        let Some((device, _)) = self.devices.get(&open.name) else {
+            return Ok(());
+        };
+        let at = place.at(statement.first());
+        let mut defaults = device.defaults.clone();
+        let text = statement.text();
+        let (_, pairs) = assignments(&text).map_err(|error| format!("{at}: {error}"))?;
+        for (name, value) in pairs {
+            let value = self.value(&value, &defaults, &at)?;
+            defaults.insert(name, value);
+        }
+        if let Some((device, _)) = self.devices.get_mut(&open.name) {
+            device.defaults = defaults;
+        }
+        Ok(())
+    }
+}
+
+impl Reader<'_> {
+    fn value(&self, text: &str, local: &BTreeMap<String, f64>, at: &str) -> Result<f64, String> {
+        let mut names = self.params.clone();
+        names.extend(local.clone());
+        expression::evaluate(text, &names).map_err(|error| format!("{at}: {error}"))
     }
 
     fn instance(
@@ -317,7 +381,7 @@ impl Reader<'_> {
             return Ok(());
         };
         for (line, text) in &statement.lines {
-            let at = format!("{}:{line}", place.path.display());
+            let at = place.at(*line);
             let (_, pairs) = assignments(text).map_err(|error| format!("{at}: {error}"))?;
             for (parameter, value) in pairs {
                 if !PARAMETERS.contains(&parameter.as_str()) {

@@ -1,12 +1,9 @@
 use std::collections::BTreeMap;
-use std::fs;
 use std::path::{Path, PathBuf};
 
-use super::mismatch::{Form, Sigma};
+use super::mismatch::{call_sigma, ModelReader, Open, Place, Sigma};
 use crate::spice::expression;
-use crate::spice::statements::{
-    assignments, section_lines, split_call, statements, unquote, Statement,
-};
+use crate::spice::statements::{assignments, split_call, Statement};
 
 const DRAW_FUNCTIONS: [&str; 2] = ["agauss", "gauss"];
 
@@ -43,16 +40,6 @@ struct Draw {
     sigma: Result<Sigma, String>,
 }
 
-struct Place {
-    file: String,
-    path: PathBuf,
-}
-
-struct Open {
-    name: String,
-    at: String,
-}
-
 struct Reader<'a> {
     models: &'a Path,
     params: BTreeMap<String, f64>,
@@ -63,23 +50,14 @@ struct Reader<'a> {
 
 impl Statistical {
     pub fn read(models: &Path, corner_file: &str, section: &str) -> Result<Statistical, String> {
-        let path = models.join(corner_file);
-        let text =
-            fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
-        let lines = section_lines(&text, section, &path)?;
-
         let mut reader = Reader {
             models,
             params: BTreeMap::new(),
             settings: Vec::new(),
             draws: Vec::new(),
-            reading: vec![path.clone()],
+            reading: Vec::new(),
         };
-        let place = Place {
-            file: corner_file.to_string(),
-            path: path.clone(),
-        };
-        reader.statements(&place, &lines)?;
+        let (path, text) = reader.section(corner_file, section)?;
 
         if reader.draws.is_empty() {
             let start = section_start(&text, section);
@@ -103,49 +81,38 @@ impl Statistical {
     }
 }
 
-impl Reader<'_> {
-    fn statements(&mut self, place: &Place, lines: &[(usize, &str)]) -> Result<(), String> {
-        let mut open: Option<Open> = None;
-        for statement in statements(lines) {
-            let at = format!("{}:{}", place.path.display(), statement.first());
-            let keyword = statement.keyword();
-            match (keyword.as_str(), open.as_ref()) {
-                (".subckt", None) => {
-                    let name = statement.lines[0]
-                        .1
-                        .split_whitespace()
-                        .nth(1)
-                        .ok_or_else(|| format!("{at}: .subckt without a name"))?
-                        .to_ascii_lowercase();
-                    open = Some(Open { name, at });
-                }
-                (".ends", Some(_)) => open = None,
-                (".subckt", Some(subckt)) => {
-                    return Err(format!(
-                        "{at}: .subckt inside subckt {} from {}",
-                        subckt.name, subckt.at
-                    ))
-                }
-                (".ends", None) => return Err(format!("{at}: .ends outside a subckt")),
-                (".param", None) => self.param(&statement, place)?,
-                (".include" | ".inc", None) => self.include(&statement, &at)?,
-                // skip a subckt's contents, which in the kit are model cards
-                _ => {}
-            }
-        }
-        if let Some(subckt) = open {
-            return Err(format!(
-                "{}: subckt {} has no .ends",
-                subckt.at, subckt.name
-            ));
-        }
-        Ok(())
+// The reader skips a subckt's contents, which in the kit are model cards.
+impl ModelReader for Reader<'_> {
+    fn files(&mut self) -> (&Path, &mut Vec<PathBuf>) {
+        (self.models, &mut self.reading)
     }
 
+    fn subckt(&mut self, statement: &Statement, at: &str) -> Result<String, String> {
+        Ok(statement.lines[0]
+            .1
+            .split_whitespace()
+            .nth(1)
+            .ok_or_else(|| format!("{at}: .subckt without a name"))?
+            .to_ascii_lowercase())
+    }
+
+    fn outside(&mut self, statement: &Statement, place: &Place, _at: &str) -> Result<(), String> {
+        match statement.keyword().as_str() {
+            ".param" => self.param(statement, place),
+            _ => Ok(()),
+        }
+    }
+
+    fn inside(&mut self, _: &Statement, _: &Place, _: &Open) -> Result<(), String> {
+        Ok(())
+    }
+}
+
+impl Reader<'_> {
     // Read each line of the statement apart so that a call names the line that holds it.
     fn param(&mut self, statement: &Statement, place: &Place) -> Result<(), String> {
         for (line, text) in &statement.lines {
-            let at = format!("{}:{line}", place.path.display());
+            let at = place.at(*line);
             let (_, pairs) = assignments(text).map_err(|error| format!("{at}: {error}"))?;
             for (name, value) in pairs {
                 let setting = self.settings.len();
@@ -174,36 +141,6 @@ impl Reader<'_> {
             }
         }
         Ok(())
-    }
-
-    fn include(&mut self, statement: &Statement, at: &str) -> Result<(), String> {
-        let text = statement.text();
-        let name = unquote(
-            text.split_once(char::is_whitespace)
-                .map_or("", |(_, rest)| rest),
-        );
-        if name.is_empty() {
-            return Err(format!("{at}: .include names no file"));
-        }
-        let path = self.models.join(name);
-        if self.reading.contains(&path) {
-            return Err(format!("{at}: {} includes itself", path.display()));
-        }
-        let included = fs::read_to_string(&path)
-            .map_err(|error| format!("{}: {error}, included at {at}", path.display()))?;
-        let lines: Vec<(usize, &str)> = included
-            .lines()
-            .enumerate()
-            .map(|(index, line)| (index + 1, line))
-            .collect();
-        let place = Place {
-            file: name.to_string(),
-            path: path.clone(),
-        };
-        self.reading.push(path);
-        let result = self.statements(&place, &lines);
-        self.reading.pop();
-        result
     }
 
     fn multipliers(&self) -> Result<Vec<Multiplier>, String> {
@@ -293,57 +230,24 @@ fn read_call(
     };
     let nominal =
         expression::evaluate(&arguments[0], names).map_err(|error| format!("{source}: {error}"));
-    let sigma = sigma(&function, &arguments, nominal.clone(), names, source, call);
+    let sigma = call_sigma(
+        &function,
+        &arguments,
+        Some(nominal.clone()),
+        names,
+        call,
+        source,
+        "it",
+    );
     (nominal.unwrap_or(f64::NAN), sigma)
-}
-
-fn sigma(
-    function: &str,
-    arguments: &[String],
-    nominal: Result<f64, String>,
-    names: &BTreeMap<String, f64>,
-    source: &str,
-    call: &str,
-) -> Result<Sigma, String> {
-    let evaluate = |text: &str| {
-        expression::evaluate(text, names).map_err(|error| format!("{source}: {error}"))
-    };
-    let form = if function == "agauss" {
-        Form::Absolute
-    } else {
-        Form::Relative
-    };
-    if arguments.len() != 3 {
-        return Err(format!(
-            "{source}: {function} has {} arguments, not 3, in '{call}'",
-            arguments.len()
-        ));
-    }
-    let nominal = nominal?;
-    let spread = evaluate(&arguments[1])?;
-    let count = evaluate(&arguments[2])?;
-    if count == 0.0 {
-        return Err(format!("{source}: n is 0 in '{call}', so it is not drawn"));
-    }
-    let value = match form {
-        Form::Absolute => spread / count,
-        Form::Relative => nominal.abs() * spread / count,
-    };
-    if !value.is_finite() || value < 0.0 {
-        return Err(format!(
-            "{source}: sigma {value} of '{call}' is negative or not a number"
-        ));
-    }
-    Ok(Sigma {
-        value,
-        form,
-        source: source.to_string(),
-    })
 }
 
 #[cfg(test)]
 mod tests {
+    use std::fs;
+
     use super::*;
+    use crate::sigma::mismatch::Form;
     use crate::spice::kit;
 
     fn close(a: f64, b: f64) -> bool {
