@@ -1,12 +1,12 @@
 use std::path::PathBuf;
 
-use super::csv::{global_path, read_global_file, GlobalChange, GlobalRow};
+use super::csv::{global_path, read_global_file, GlobalChange};
 use super::global::{Parameters, GLOBAL_DRAWS_COMPARED};
 use super::grid::PointKey;
 use super::groups::groups_of;
 use super::kit::{corner_of, KitViews};
 use super::mc::{self, Setup};
-use super::playback::{group_position, seeds_overlap, table_seeds, Point};
+use super::playback::{find_row, group_position, seeds_overlap, table_seeds, Point};
 use super::runner::Runner;
 use super::screening::SCREEN_SUM;
 use super::stats::spread;
@@ -108,22 +108,6 @@ pub struct Outcome {
     pub bound: f64,
     pub passed: bool,
     pub report: String,
-}
-
-pub fn find_row<'a>(rows: &'a [GlobalRow], point: &Point) -> Result<&'a GlobalRow, String> {
-    rows.iter()
-        .find(|row| {
-            point.holds(
-                &row.cell,
-                &row.related_pin,
-                &row.timing_type,
-                &row.when,
-                row.edge,
-                row.slew,
-                row.load,
-            )
-        })
-        .ok_or_else(|| point.missing())
 }
 
 // the playback passes where every figure does

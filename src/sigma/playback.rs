@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use super::csv::{close, local_path, read_local_file, sibling, LocalRow};
+use super::csv::{close, local_path, read_local_file, sibling, Keyed, LocalRow};
 use super::grid::PointKey;
 use super::groups::{groups_of, Group};
 use super::kit::{corner_of, KitViews};
@@ -28,24 +28,15 @@ pub struct Point {
 }
 
 impl Point {
-    #[allow(clippy::too_many_arguments)]
-    pub fn holds(
-        &self,
-        cell: &str,
-        related_pin: &str,
-        timing_type: &str,
-        when: &str,
-        edge: Edge,
-        slew: f64,
-        load: f64,
-    ) -> bool {
-        cell == self.cell
-            && related_pin == self.related_pin
-            && timing_type == self.timing_type
-            && when == self.when.as_deref().unwrap_or_default()
-            && edge == self.edge
-            && close(slew, self.slew)
-            && close(load, self.load)
+    pub fn holds(&self, row: &impl Keyed) -> bool {
+        let key = row.point();
+        key.cell == self.cell
+            && key.related_pin == self.related_pin
+            && key.timing_type == self.timing_type
+            && key.when == self.when.as_deref().unwrap_or_default()
+            && key.edge == self.edge
+            && close(key.slew, self.slew)
+            && close(key.load, self.load)
     }
 
     pub fn missing(&self) -> String {
@@ -91,19 +82,9 @@ pub struct Options {
     pub workers: Option<usize>,
 }
 
-pub fn find_row<'a>(rows: &'a [LocalRow], point: &Point) -> Result<&'a LocalRow, String> {
+pub fn find_row<'a, Row: Keyed>(rows: &'a [Row], point: &Point) -> Result<&'a Row, String> {
     rows.iter()
-        .find(|row| {
-            point.holds(
-                &row.cell,
-                &row.related_pin,
-                &row.timing_type,
-                &row.when,
-                row.edge,
-                row.slew,
-                row.load,
-            )
-        })
+        .find(|row| point.holds(*row))
         .ok_or_else(|| point.missing())
 }
 
