@@ -437,21 +437,23 @@ The six kit Liberty files each hold 84 cells, 319 pins, 384 timing groups and 2,
 
 ## CI steps
 
-The run of commit f6aaee1 on a clean clone with two cores (`taskset -c 0,1`) and an empty home took the times below, with no other run on the machine, against the run of commit 0c7b209 before the driver waveform. The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
+The run of commit 4512019 on a clean clone with two cores (`taskset -c 0,1`) and an empty home took the times below, against the run of commit f6aaee1 before the global half. Other work ran on the machine's other cores during it. The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
 
 | step | before | now | plan |
 |---|---|---|---|
-| build, with crates fetched into an empty cargo home | 49 s | 38 s | 1 min |
-| char of the eight cells | 657 s, 9,676 transients | 459 s, 9,080 transients at 0.098 s of ngspice CPU time each | 15 min for at most 10,000 transients |
-| unit and integration tests | 59 s | 254 s | 2 min |
-| timed paths, five chains, 40 transients | 42 s | 46 s | 1.5 min, with mapping |
-| mapping, with the subset, scale and merge commands | 2 s | 2 s | |
-| LVF of sg13g2_buf_8 by Monte Carlo at 200 samples with its gate, 16,400 transients | 541 s | 436 s | no row |
-| playback of its correlation, 200 samples | 15 s | 17 s | 1.5 min, with the other playbacks |
-| LVF of sg13g2_inv_1 by the sensitivity method at 200 samples with its gate | 204 s, 11,044 transients | 122 s, 7,338 transients | 5 min for sg13g2_inv_1 by both methods, about 12,300 transients |
-| playback of its correlation, 200 samples | 23 s | 17 s | |
-| path sigma gate, rising input, 400 chain transients at 2 ps | 143 s, 286 s of ngspice CPU time | 144 s, 286 s of ngspice CPU time | 7 min for the local and the global half, 800 chain runs at about 1 s |
-| `signoff run signoff/kelt.toml`, with the four planted faults | 81 s, 74 s of them faults | 105 s, 97 s of them faults | 2 min |
-| `make test` in all | 1,816 s | 1,640 s | about 35 min for the whole table |
+| build, with crates fetched into an empty cargo home | 38 s | 39 s | 1 min |
+| char of the eight cells | 459 s, 9,080 transients | 427 s | 15 min for at most 10,000 transients |
+| unit and integration tests | 254 s | 227 s | 2 min |
+| timed paths, five chains, 40 transients | 46 s | 36 s | 1.5 min, with mapping |
+| mapping, with the subset, scale and merge commands | 2 s | 1 s | |
+| LVF of sg13g2_buf_8 by Monte Carlo at 200 samples with its gate, 16,400 transients | 436 s | 414 s | no row |
+| playback of its correlation, 200 samples | 17 s | 17 s | 1.5 min, with the other playbacks |
+| LVF of sg13g2_inv_1 by the sensitivity method at 200 samples with its gate, and from this run its global file | 122 s, 7,338 transients | 254 s, 17,650 transients in 1,180 decks at 0.43 s of ngspice CPU time each | 5 min for sg13g2_inv_1 by both methods, about 12,300 transients |
+| playback of its correlation, 200 samples | 17 s | 15 s | |
+| global playback at the same point, 50 `_stat` samples | no step | 5 s | |
+| path sigma gate, local, rising input, 400 chain transients at 2 ps | 144 s, 286 s of ngspice CPU time | 149 s, 296 s of ngspice CPU time | 7 min for the local and the global half, 800 chain runs at about 1 s |
+| path sigma gate, global, rising input, 400 chain transients at 2 ps | no step | 144 s, 288 s of ngspice CPU time | |
+| `signoff run signoff/kelt.toml`, with the four planted faults | 105 s | 101 s, 92 s of them faults | 2 min |
+| `make test` in all | 1,640 s | 1,829 s | about 35 min for the whole table |
 
-`make test` took 27.3 minutes. The unit and integration tests gained `sigma_cli::each_sigma_table_takes_its_own_side_state`, which runs `kelt sigma` and two direct runs of sg13g2_mux2_2 and took 146 to 176 s on two workers, and `liberty_commands::merge_grows_the_sample_by_a_char_run_of_a_smaller_load_span`, which runs `kelt char` of sg13g2_inv_1. The char step ran 596 fewer transients than before, at 0.098 s of ngspice CPU time each against 0.121 s. No run split either figure further. The sensitivity LVF of sg13g2_inv_1 has an 11 x 12 sigma grid where the straight ramps gave 12 x 12. The global half of the gate and the global playback are still to come, and the 27.3 minutes leave 17.7 of the 45 for them.
+`make test` took 30.5 minutes. The global stage added 132 s and 10,312 transients to the sensitivity step, which now takes 4.2 of the plan's 5 minutes for a run by both methods, and the LVF by Monte Carlo of sg13g2_buf_8 has no row of its own. The two halves of the path sigma gate took 4.9 of their 7 minutes, and the three playbacks 37 s of their 1.5 minutes. The 30.5 minutes leave 14.5 of the plan's 45.
