@@ -66,7 +66,7 @@ fn kit_multipliers_and_their_draws() {
     let _ = std::fs::remove_dir_all(&build);
 }
 
-fn row<'a>(rows: &'a [GlobalRow], edge: Edge, slew: f64, load: f64) -> &'a GlobalRow {
+fn row(rows: &[GlobalRow], edge: Edge, slew: f64, load: f64) -> &GlobalRow {
     rows.iter()
         .find(|row| {
             row.cell == CELL

@@ -15,6 +15,9 @@ pub const SAMPLE_DISABLE_POINT: &str = include_str!("../../decks/sample_disable_
 
 pub const DRAWN_PARAMETERS: [&str; 4] = ["delvto", "factuo", "l", "w"];
 
+// each point's timing for every sample, and each sample's draws
+pub type Sampled = (Vec<Vec<Timing>>, Vec<Vec<f64>>);
+
 pub const FEWEST_SAMPLES: usize = 50;
 pub const MOST_SAMPLES: usize = 200;
 
@@ -512,7 +515,7 @@ pub fn run_direct(
     samples: usize,
     seed: u64,
     transistors: &[Transistor],
-) -> Result<(Vec<Vec<Timing>>, Vec<Vec<f64>>), String> {
+) -> Result<Sampled, String> {
     if transistors.is_empty() {
         return Err(format!("{}: no transistor to print draws of", cell.name));
     }
@@ -527,7 +530,7 @@ pub fn run_global(
     cell: &Cell,
     points: &[SamplePoint],
     seeds: &[u64],
-) -> Result<(Vec<Vec<Timing>>, Vec<Vec<f64>>), String> {
+) -> Result<Sampled, String> {
     if setup.variation != Variation::Global || setup.multipliers.is_empty() {
         return Err(format!(
             "{}: a global run needs the _stat section and multipliers to print",
@@ -563,7 +566,7 @@ fn run_decks(
     points: &[SamplePoint],
     seeds: &[Option<u64>],
     transistors: &[Transistor],
-) -> Result<(Vec<Vec<Timing>>, Vec<Vec<f64>>), String> {
+) -> Result<Sampled, String> {
     let decks: Vec<(&[SamplePoint], Option<u64>)> =
         seeds.iter().map(|seed| (points, *seed)).collect();
     let results = run_jobs(setup, cell, &decks, transistors, Devices::Kit, "samples")?;
