@@ -2,7 +2,7 @@ use super::csv::{GlobalChange, GlobalRow};
 use super::grid::{grid_keys, PointKey};
 use super::groups::{group_label, Group};
 use super::kit::{CORNER_FILE, MODELS};
-use super::mc::{self, multiplier_name, Setup, Variation};
+use super::mc::{self, multiplier_name, read_multipliers, Setup, Variation};
 use super::mismatch::{compare_draws, DrawCheck, Form};
 use super::runner::Runner;
 use super::screening::{screen, screening_keys, Screening};
@@ -259,21 +259,6 @@ pub fn run_draws(
         );
     }
     Ok(draws)
-}
-
-pub fn read_multipliers(
-    values: &std::collections::BTreeMap<String, f64>,
-    count: usize,
-) -> Result<Vec<f64>, String> {
-    (0..count)
-        .map(|position| {
-            let name = format!("draw_{}", multiplier_name(position));
-            values
-                .get(&name)
-                .copied()
-                .ok_or_else(|| format!("ngspice printed no {name}"))
-        })
-        .collect()
 }
 
 fn describe(seed: &Option<u64>) -> String {

@@ -191,6 +191,21 @@ fn multiplier_sources(multipliers: &[String]) -> Vec<String> {
         .collect()
 }
 
+pub fn read_multipliers(
+    values: &std::collections::BTreeMap<String, f64>,
+    count: usize,
+) -> Result<Vec<f64>, String> {
+    (0..count)
+        .map(|position| {
+            let name = format!("draw_{}", multiplier_name(position));
+            values
+                .get(&name)
+                .copied()
+                .ok_or_else(|| format!("ngspice printed no {name}"))
+        })
+        .collect()
+}
+
 // ngspice prints 7 digits unless told, and the smallest sigma of the kit's _stat section is
 // 1e-9 of its nominal value.
 fn multiplier_lines(multipliers: &[String]) -> String {
@@ -756,7 +771,7 @@ fn run_jobs(
         };
         if seed.is_some() {
             drawn.extend(
-                super::global::read_multipliers(&outcome.values, setup.multipliers.len())
+                read_multipliers(&outcome.values, setup.multipliers.len())
                     .map_err(|error| format!("{} {describe}: {error}", cell.name))?,
             );
         }
