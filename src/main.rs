@@ -826,6 +826,43 @@ fn pathsigma_report(
         return with_gate(text, &chain, &library, Analysis::Local(&analysis), gate);
     }
 
+    if args.edge.is_none() {
+        let mode = "pathsigma on every arc";
+        refuse_given(
+            &[
+                (args.mean.is_some(), "mean"),
+                (args.sigma.is_some(), "sigma"),
+                (gate.is_some(), "samples"),
+                (args.global, "global"),
+                (args.when.is_some(), "when"),
+            ],
+            mode,
+        )?;
+        let stages = needed(args.stages, "stages", mode)?;
+        let rho = needed(args.rho, "rho", mode)?;
+        let place = match (args.slew, args.load) {
+            (None, None) => kelt::path::stages::Place::FixedPoint,
+            (Some(slew), Some(load)) => kelt::path::stages::Place::Given {
+                slew: slew * 1e-9,
+                load: load * 1e-12,
+            },
+            _ => return Err(format!("{mode} takes --slew and --load together")),
+        };
+        sigma::check_plain(stages, rho, 0.0)?;
+        let (library, file) = sigma::read_library(lib)?;
+        let lines = kelt::path::stages::every_arc(
+            &library,
+            &file,
+            stages,
+            rho,
+            args.cell.as_deref(),
+            args.related_pin.as_deref(),
+            place,
+        )?;
+        let text = kelt::path::stages::report(&file, stages, rho, place, &lines);
+        return Ok((text, true));
+    }
+
     let mode = "pathsigma on copies of one arc";
     refuse_given(
         &[

@@ -684,3 +684,223 @@ fn global_belongs_to_chains() {
         "pathsigma on copies of one arc does not take --global",
     );
 }
+
+// the fields of the report line of a cell and input edge in the every-arc mode
+fn every_arc_line<'a>(text: &'a str, cell: &str, edges: &str) -> Vec<&'a str> {
+    let line = text
+        .lines()
+        .find(|line| line.starts_with(cell) && line.contains(edges))
+        .unwrap_or_else(|| panic!("no line of {cell} {edges} in:\n{text}"));
+    line.split_whitespace().collect()
+}
+
+// The statement of work's command, as typed, on the inv_1 sample.
+#[test]
+fn every_arc_of_the_inv_1_sample() {
+    let text = run(&[
+        "pathsigma",
+        "--stages",
+        "5",
+        "--rho",
+        "0.8",
+        &sample("kelt_mos_tt_inv_1_lvf.lib"),
+    ]);
+    let rise = every_arc_line(&text, "sg13g2_inv_1", "rise to fall to rise");
+    let fall = every_arc_line(&text, "sg13g2_inv_1", "fall to rise to fall");
+    assert!(rise.ends_with(&["settled", "in", "3"]), "{text}");
+    assert!(fall.ends_with(&["settled", "in", "2"]), "{text}");
+    assert_eq!(
+        text.lines()
+            .filter(|line| line.starts_with("sg13g2_inv_1"))
+            .count(),
+        2
+    );
+}
+
+// sg13g2_buf_8 A to X rising in samples/kelt_mos_tt_chain_lvf.lib drives a copy of itself, whose
+// A has a rise_capacitance of 0.00968708 pF (line 717). That load lies 0.00868708 / 0.023275 of
+// the way from 0.001 to 0.024275 pF, and the slews stay in the first interval, 0.0186 to 0.0576
+// ns, where rise_transition (line 747) and cell_rise (line 731) are straight in the slew.
+#[test]
+fn every_arc_line_by_hand() {
+    let text = run(&[
+        "pathsigma",
+        "--stages",
+        "5",
+        "--rho",
+        "0.8",
+        &sample("kelt_mos_tt_chain_lvf.lib"),
+        "--cell",
+        "sg13g2_buf_8",
+    ]);
+    let share = 0.00868708 / 0.023275;
+    let along = |low: f64, high: f64| low + share * (high - low);
+    // rise_transition at the load, at 0.0186 and at 0.0576 ns, and its slope in the slew
+    let transition_low = along(0.0114736, 0.0218834);
+    let transition_high = along(0.0133276, 0.0231491);
+    let slope = (transition_high - transition_low) / 0.039;
+    let transition = |slew: f64| transition_low + slope * (slew - 0.0186);
+    // from the first slew index, three passes: 0.0153589, 0.0152231 and 0.0152174 ns, the
+    // third moving the slew by 0.037%, under 0.1%
+    let first = transition(0.0186);
+    let second = transition(first);
+    let third = transition(second);
+    assert!((first - 0.0153589).abs() < 1e-7);
+    assert!((second - 0.0152231).abs() < 1e-7);
+    assert!((third - 0.0152174).abs() < 1e-7);
+    assert!((third - second).abs() < 0.001 * third);
+    assert!((second - first).abs() > 0.001 * second);
+    // the straight line's own fixed point, s = a / (1 - b)
+    let fixed = (transition_low - 0.0186 * slope) / (1.0 - slope);
+    assert!((third - fixed).abs() < 1e-6);
+
+    // cell_rise and the two ocv_sigma_cell_rise tables (lines 795 and 812) at the load, and
+    // then at the third slew, in ps
+    let at_slew = |low: f64, high: f64| low + (third - 0.0186) / 0.039 * (high - low);
+    let delay = at_slew(along(0.0478642, 0.0596049), along(0.0673315, 0.0796004)) * 1e3;
+    let early = at_slew(
+        along(0.000783634, 0.000968243),
+        along(0.0011536, 0.00131063),
+    ) * 1e3;
+    let late = at_slew(
+        along(0.000724337, 0.000903205),
+        along(0.00107713, 0.00120857),
+    ) * 1e3;
+    let sigma = ((early * early + late * late) / 2.0).sqrt();
+    // five equal stages at rho 0.8: 5 + 2 * 10 * 0.8 = 21 times sigma^2
+    let path_sigma = 21f64.sqrt() * sigma;
+
+    let line = every_arc_line(&text, "sg13g2_buf_8", "rise to rise");
+    let number = |position: usize| -> f64 { line[position].parse().unwrap() };
+    // cell, arc (3 words), when, edges (3 words), slew, load, delay, sigma, mean, path sigma
+    assert!((number(8) - third).abs() < 1e-4, "{line:?}");
+    assert!((number(9) - 9.687).abs() < 1e-3, "{line:?}");
+    assert!((number(10) - delay).abs() < 0.01, "{line:?} {delay}");
+    assert!((number(11) - sigma).abs() < 0.01, "{line:?} {sigma}");
+    assert!((number(12) - 5.0 * delay).abs() < 0.01, "{line:?}");
+    assert!((number(13) - path_sigma).abs() < 0.01, "{line:?}");
+    assert_eq!(
+        text.lines()
+            .filter(|line| line.starts_with("sg13g2_"))
+            .count(),
+        2,
+        "{text}"
+    );
+}
+
+// A transition table of sg13g2_inv_1 whose output slew is twice its input slew at every load
+// never settles, and its line says so.
+#[test]
+fn a_fixed_point_that_does_not_settle_is_reported() {
+    let folder = scratch("pathsigma-unsettled");
+    let mut document =
+        kelt::liberty::read(Path::new(&sample("kelt_mos_tt_inv_1_lvf.lib"))).unwrap();
+    let mut grown = 0;
+    let mut stack: Vec<&mut kelt::liberty::Group> = document
+        .items
+        .iter_mut()
+        .filter_map(|statement| match statement {
+            kelt::liberty::Statement::Group(group) => Some(group),
+            _ => None,
+        })
+        .collect();
+    while let Some(group) = stack.pop() {
+        if group.name == "rise_transition" || group.name == "fall_transition" {
+            let index = |name: &str| -> Vec<String> {
+                let complex = group.complex(name).unwrap();
+                complex.args[0]
+                    .trim_matches('"')
+                    .split(',')
+                    .map(|value| value.trim().to_string())
+                    .collect()
+            };
+            let (slews, loads) = (index("index_1"), index("index_2").len());
+            let rows: Vec<String> = slews
+                .iter()
+                .map(|slew| {
+                    let value: f64 = slew.parse().unwrap();
+                    format!("\"{}\"", vec![format!("{}", 2.0 * value); loads].join(", "))
+                })
+                .collect();
+            for statement in &mut group.body {
+                if let kelt::liberty::Statement::Complex(complex) = statement {
+                    if complex.name == "values" {
+                        complex.args = rows.clone();
+                    }
+                }
+            }
+            grown += 1;
+            continue;
+        }
+        for statement in &mut group.body {
+            if let kelt::liberty::Statement::Group(child) = statement {
+                stack.push(child);
+            }
+        }
+    }
+    assert_eq!(grown, 2);
+    let library = folder.join("grown.lib");
+    std::fs::write(&library, kelt::liberty::write(&document)).unwrap();
+    let text = run(&[
+        "pathsigma",
+        "--stages",
+        "3",
+        "--rho",
+        "0.5",
+        &library.display().to_string(),
+    ]);
+    let rise = every_arc_line(&text, "sg13g2_inv_1", "rise to fall to rise");
+    assert!(rise.ends_with(&["not", "settled", "after", "50"]), "{text}");
+    let fall = every_arc_line(&text, "sg13g2_inv_1", "fall to rise to fall");
+    assert!(fall.ends_with(&["not", "settled", "after", "50"]), "{text}");
+}
+
+#[test]
+fn every_arc_refusals() {
+    let inv = sample("kelt_mos_tt_inv_1_lvf.lib");
+    refused(
+        &["pathsigma", "--stages", "5", "--rho", "1.2", &inv],
+        "rho 1.2 lies outside -1 to 1",
+    );
+    refused(
+        &["pathsigma", "--stages", "0", "--rho", "0.8", &inv],
+        "0 stages; a path needs at least 1",
+    );
+    refused(
+        &[
+            "pathsigma",
+            "--stages",
+            "5",
+            "--rho",
+            "0.8",
+            &sample("kelt_mos_tt.lib"),
+        ],
+        "no ocv_sigma table in the library",
+    );
+    refused(
+        &[
+            "pathsigma",
+            "--stages",
+            "5",
+            "--rho",
+            "0.8",
+            &inv,
+            "--cell",
+            "sg13g2_buf_8",
+        ],
+        "no timing group with sigma tables in cell sg13g2_buf_8",
+    );
+    refused(
+        &[
+            "pathsigma",
+            "--stages",
+            "5",
+            "--rho",
+            "0.8",
+            &inv,
+            "--slew",
+            "0.1",
+        ],
+        "takes --slew and --load together",
+    );
+}

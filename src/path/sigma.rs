@@ -229,6 +229,16 @@ impl<'a> Arc<'a> {
         })
     }
 
+    // the first slew of the delay table, where the fixed point of copies starts
+    pub fn first_slew(&self, library: &Library, file: &str) -> Result<f64, String> {
+        let table = self.table(library, file, &kind_of("cell_EDGE", self.edge), None)?;
+        table
+            .index_1
+            .first()
+            .copied()
+            .ok_or_else(|| format!("{file}:{}: the table has no index_1", table.line))
+    }
+
     pub fn slope(
         &self,
         library: &Library,
@@ -510,7 +520,7 @@ fn stage_arc<'a>(
     }
 }
 
-fn pin_capacitance(pin: &Pin, edge: Edge) -> Option<f64> {
+pub fn pin_capacitance(pin: &Pin, edge: Edge) -> Option<f64> {
     match edge {
         Edge::Rise => pin.rise_capacitance,
         Edge::Fall => pin.fall_capacitance,

@@ -25,6 +25,8 @@ The first release characterises eight cells at the typical corner mos_tt: the si
 
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 
+`kelt pathsigma --stages 5 --rho 0.8 samples/kelt_mos_tt_chain_lvf.lib` prints the path sigma of five copies of every arc of the LVF sample, each copy driven at the slew that the arc passes to a copy of itself (doc/pathsigma.md, Every arc).
+
 ## Requirements
 
 | tool | used for |

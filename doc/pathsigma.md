@@ -1,6 +1,48 @@
 # Path sigma
 
-`kelt pathsigma` computes the mean and sigma of a path delay from the sigmas of its stages, as sigma_path^2 = sum sigma_i^2 + 2 sum rho_ij sigma_i sigma_j over every pair of stages. It works on plain numbers, on N copies of one arc of an LVF library, and on a chain of cells in the format of the timed paths. On a chain it also runs a Monte Carlo gate in ngspice. The variation is local, as in the library's `ocv_sigma` tables, or with `--global` on a chain the kit's global variation from the canonical form that `kelt sigma` writes beside the library (see Global variation).
+`kelt pathsigma` computes the mean and sigma of a path delay from the sigmas of its stages, as sigma_path^2 = sum sigma_i^2 + 2 sum rho_ij sigma_i sigma_j over every pair of stages. It works on N copies of every arc of an LVF library, on N copies of one arc at a given point, on plain numbers, and on a chain of cells in the format of the timed paths. On a chain it also runs a Monte Carlo gate in ngspice. The variation is local, as in the library's `ocv_sigma` tables, or with `--global` on a chain the kit's global variation from the canonical form that `kelt sigma` writes beside the library (see Global variation).
+
+## Every arc
+
+    kelt pathsigma --stages 5 --rho 0.8 lvf.lib
+
+With a library and neither `--chain` nor `--edge`, kelt prints one line for every combinational timing group that has sigma tables, for each input edge. The stages are N copies of the arc in a chain. Each copy is loaded by the next copy's input pin capacitance for the edge that it receives, `rise_capacitance` or `fall_capacitance` or else `capacitance`, and the last copy by the same. The output edges follow `timing_sense`, so an inverting arc alternates two stage kinds and any other arc has one. The side inputs are those of the group's tables, its `when` or, without one, the states that the sigma tables were made in.
+
+The input slew is the fixed point of the arc driving a copy of itself. It starts from the first slew index of the delay table and is carried through the nominal transition tables, one pass through the stage kinds at a time, until a pass moves it by less than 0.1%. After 50 passes that do not settle, the line says so and gives the figures at the last slew. Every stage of one kind then sees the same slew and load, so the tutorial's N equal stages apply to a real arc. `--cell` and `--related-pin` narrow the list, and `--slew NS` with `--load PF` set every stage's point in place of the fixed point.
+
+| column | meaning |
+|---|---|
+| cell, arc, when | the timing group |
+| edges | the first stage's input and output edge, and the second kind's output edge where the arc inverts |
+| slew ns, load fF | each kind's input slew and load, first/second |
+| stage delay ps, stage sigma ps | each kind's delay from `cell_rise` or `cell_fall` and sigma sqrt((early^2 + late^2) / 2) of that table's two `ocv_sigma` tables |
+| path mean ps, path sigma ps, sigma over mean | N stages taking the kinds in turn, with rho between every pair |
+| slew | the passes that settled the fixed point, or not settled after 50, or given |
+
+A three-state group is listed as not chained, because its output does not drive the input of a copy of itself, and so is a group whose `timing_sense` is neither positive_unate nor negative_unate. On the committed chain sample, `kelt pathsigma --stages 5 --rho 0.8 samples/kelt_mos_tt_chain_lvf.lib` prints the report below.
+
+    library           samples/kelt_mos_tt_chain_lvf.lib
+    stages            5
+    rho               0.8
+    slew and load     the fixed point of each arc driving a copy of itself, loaded by the copy's input pin, from the first slew index until a pass moves the slew by less than 0.1% (at most 50 passes)
+
+    cell              arc         when  edges                      slew ns     load fF  stage delay ps  stage sigma ps path mean ps path sigma ps sigma over mean  slew
+    sg13g2_a221oi_1   A1 to Y     -     rise to fall to rise 0.1005/0.0821 3.314/3.353 101.264/158.726   2.9731/2.4387      621.244       12.6477         2.0359%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     -     fall to rise to fall 0.0821/0.1005 3.353/3.314 158.726/101.264   2.4387/2.9731      678.706       12.1580         1.7913%  settled in 3
+    sg13g2_buf_8      A to X      -     rise to rise                0.0152       9.687          50.541          0.7922      252.703        3.6305         1.4367%  settled in 3
+    sg13g2_buf_8      A to X      -     fall to fall                0.0159       9.687          58.251          0.9127      291.253        4.1826         1.4361%  settled in 3
+    sg13g2_mux2_2     A0 to X     -     rise to rise                0.0289       3.520          97.652          1.8636      488.258        8.5402         1.7491%  settled in 3
+    sg13g2_mux2_2     A0 to X     -     fall to fall                0.0371       3.518         136.129          2.3420      680.647       10.7324         1.5768%  settled in 3
+    sg13g2_nand3b_1   B to Y      -     rise to fall to rise 0.0415/0.0599 3.549/3.367   83.582/57.863   1.6766/1.1813      366.473        6.7795         1.8499%  settled in 3
+    sg13g2_nand3b_1   B to Y      -     fall to rise to fall 0.0599/0.0415 3.367/3.549   57.863/83.582   1.1813/1.6766      340.754        6.3259         1.8564%  settled in 3
+    sg13g2_xnor2_1    A to Y      B     rise to rise                0.0393       5.739          99.947          1.9708      499.733        9.0315         1.8073%  settled in 3
+    sg13g2_xnor2_1    A to Y      B     fall to fall                0.0493       5.682         110.283          2.0741      551.417        9.5048         1.7237%  settled in 3
+    sg13g2_xnor2_1    A to Y      !B    rise to fall to rise 0.0838/0.0613 5.682/5.739  97.316/104.375   2.6612/1.8407      500.697       10.6987         2.1368%  settled in 3
+    sg13g2_xnor2_1    A to Y      !B    fall to rise to fall 0.0613/0.0838 5.739/5.682  104.375/97.316   1.8407/2.6612      507.756        9.9473         1.9591%  settled in 3
+
+    An inverting arc alternates two stage kinds, given as first/second. Stage sigma is sqrt((early^2 + late^2) / 2) of the delay's ocv_sigma tables.
+
+`path_sigma::every_arc_line_by_hand` works the sg13g2_buf_8 rising line out from the sample's tables: three passes from 0.0186 ns give 0.0153589, 0.0152231 and 0.0152174 ns, the third moving by 0.037%, and the delay and sigma there. `path_sigma::a_fixed_point_that_does_not_settle_is_reported` doubles the slew in every stage of sg13g2_inv_1 and finds both lines reported as not settled after 50 passes. `path_sigma::every_arc_of_the_inv_1_sample` runs the command on `samples/kelt_mos_tt_inv_1_lvf.lib`, and `path_sigma::every_arc_refusals` refuses a rho outside -1 to 1, a stage count below 1, a library without sigma tables and a cell without them.
 
 ## Equal stages
 
@@ -9,7 +51,7 @@
 
 With plain numbers, N stages of the given mean and sigma are correlated at rho in every pair. The path mean is N times the mean, and the report gives the path sigma and sigma over mean. Rho must lie from -1 to 1 and at or above -1/(N-1), below which N stages cannot all be correlated at it. For rho from 0 to 1 the report adds the sum that the tutorial's Simple probability calculations use, sqrt(N) a + N b, where each stage's independent part a and shared part b add linearly (a^2 = (1 - rho) sigma^2, b^2 = rho sigma^2). It is printed as a comparison. The tutorial's case a = 1, b = 4 is a stage sigma of sqrt(17) at rho = 16/17, and kelt gives 20.1246 for the variance sum beside 22.2361 for the linear sum.
 
-With a library, the stage is one arc read at one slew and load. The delay is the `cell_rise` or `cell_fall` table of the output edge, and the sigma is sqrt((early^2 + late^2) / 2) of that table's two `ocv_sigma` tables, which is the standard deviation of the samples that kelt sigma took. The report names every table it read with its line.
+With a library and `--edge`, the stage is one arc, with its output edge, read at one slew and load. The delay is the `cell_rise` or `cell_fall` table of the output edge, and the sigma is sqrt((early^2 + late^2) / 2) of that table's two `ocv_sigma` tables, which is the standard deviation of the samples that kelt sigma took. The report names every table it read with its line.
 
 ## Chains
 
@@ -95,13 +137,13 @@ The chain's stage figures describe the stages as they sit in the chain, driven b
 | option | meaning | default |
 |---|---|---|
 | `LIB` | LVF library written by kelt sigma | none, plain numbers |
-| `--stages N` | equal stages | required for plain numbers and copies |
+| `--stages N` | equal stages | required for every arc, one arc and plain numbers |
 | `--rho R` | correlation between every pair of equal stages | required for plain numbers and copies |
 | `--mean M`, `--sigma S` | one stage's mean and sigma | required for plain numbers |
-| `--cell`, `--related-pin`, `--when` | the arc to copy, with `--when` where the pin has more than one group | |
-| `--edge rise\|fall` | the output edge of the copied arc, or the chain's input edge | required with a library |
-| `--slew NS` | input slew in ns | required with a library |
-| `--load PF` | load of the copied arc in pF | required for copies |
+| `--cell`, `--related-pin`, `--when` | the arcs listed, or the one arc to copy, with `--when` for one arc where the pin has more than one group | every arc |
+| `--edge rise\|fall` | the output edge of the copied arc, or the chain's input edge | required for one arc and for chains |
+| `--slew NS` | input slew in ns | the fixed point for every arc, required for one arc and chains |
+| `--load PF` | load of the copied arcs in pF, with `--slew` | the next copy's input pin for every arc, required for one arc |
 | `--chain FILE` | chain description | |
 | `--global` | global variation from LIB.global.csv, on a chain only | local |
 | `--samples N` | chain samples of the gate, from 50 to 1000 | no gate |
