@@ -2,7 +2,7 @@ use super::csv::{GlobalChange, GlobalRow};
 use super::grid::{grid_keys, PointKey};
 use super::groups::{group_label, Group};
 use super::kit::{CORNER_FILE, MODELS};
-use super::mc::{self, multiplier_name, read_multipliers, Setup, Variation};
+use super::mc::{self, multiplier_lines, multiplier_sources, read_multipliers, Setup, Variation};
 use super::mismatch::{compare_draws, DrawCheck, Form};
 use super::runner::Runner;
 use super::screening::{screen, screening_keys, Screening};
@@ -188,19 +188,8 @@ pub fn judge(multiplier: Multiplier, nominal: f64, values: &[f64]) -> Result<Dra
 // An operating point with a source at each multiplier's value. The section's draws do not
 // depend on the circuit, so the deck holds no cell.
 pub fn draws_deck(setup: &Setup, names: &[String], seed: Option<u64>) -> Result<String, String> {
-    let sources: Vec<String> = names
-        .iter()
-        .enumerate()
-        .map(|(position, name)| {
-            let node = multiplier_name(position);
-            format!("v{node} {node} 0 {{{name}}}")
-        })
-        .collect();
-    let mut prints = "op\nset numdgt=15".to_string();
-    for position in 0..names.len() {
-        let node = multiplier_name(position);
-        prints.push_str(&format!("\nlet draw_{node} = v({node})\nprint draw_{node}"));
-    }
+    let sources = multiplier_sources(names);
+    let prints = multiplier_lines(names);
     deck::render(
         GLOBAL_DRAWS,
         &[
@@ -224,7 +213,7 @@ pub fn draws_deck(setup: &Setup, names: &[String], seed: Option<u64>) -> Result<
                     .unwrap_or_default(),
             ),
             ("sources", sources.join("\n")),
-            ("prints", prints),
+            ("prints", prints.trim_end().to_string()),
         ],
     )
 }

@@ -36,13 +36,6 @@ impl Variation {
             Variation::Global => format!("{corner_section}_stat"),
         }
     }
-
-    pub fn word(self) -> &'static str {
-        match self {
-            Variation::Local => "local",
-            Variation::Global => "global",
-        }
-    }
 }
 
 pub fn check_samples(samples: usize) -> Result<(), String> {
@@ -180,7 +173,7 @@ pub fn multiplier_name(position: usize) -> String {
 }
 
 // a source at each multiplier's value, so an operating point can print it
-fn multiplier_sources(multipliers: &[String]) -> Vec<String> {
+pub(super) fn multiplier_sources(multipliers: &[String]) -> Vec<String> {
     multipliers
         .iter()
         .enumerate()
@@ -208,7 +201,7 @@ pub fn read_multipliers(
 
 // ngspice prints 7 digits unless told, and the smallest sigma of the kit's _stat section is
 // 1e-9 of its nominal value.
-fn multiplier_lines(multipliers: &[String]) -> String {
+pub(super) fn multiplier_lines(multipliers: &[String]) -> String {
     if multipliers.is_empty() {
         return String::new();
     }
