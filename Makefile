@@ -22,7 +22,7 @@ CHAIN_NAME := kelt_$(CORNER)_chain
 CHAIN_SLEW := 0.1
 PATHSIGMA := build/pathsigma
 
-.PHONY: char test unit liberty paths mapping sigma-gate sigma-sensitivity signoff sample sigma-sample sensitivity-sample sigma screening sensitivity-a221oi centres chain-sigma pathsigma-gate pathsigma driver-study
+.PHONY: char test unit liberty paths mapping sigma-gate sigma-sensitivity signoff sample sigma-sample sensitivity-sample sigma screening sensitivity-a221oi centres chain-sigma pathsigma-gate pathsigma driver-study capacitance-study
 
 char:
 	@start=$$SECONDS; cargo build --release --locked; status=$$?; echo "step build: $$((SECONDS - start)) s"; exit $$status
@@ -143,6 +143,14 @@ driver-study:
 	cargo build --release --locked
 	$(KELT) driver-study samples/$(CHAIN_NAME)_lvf.lib --chain tests/cases/paths/five.chain --slew $(CHAIN_SLEW) --samples 200 --seed 1 -o build/study/driver_study.txt
 	cp build/study/driver_study.txt samples/$(CHAIN_NAME)_driver_study.txt
+
+# every input pin of the written cells in the three capacitance windows, a copy of the library
+# for each window timed over every chain, the report committed, outside CI
+capacitance-study:
+	cargo build --release --locked
+	$(KELT) char --cells $(CELLS) --corner $(CORNER) --window-copies build/study/capacitance -o build/study/capacitance/kelt_$(CORNER).lib
+	@$(KELT) capacitance-study --lib build/study/capacitance/kelt_$(CORNER).lib --corner $(CORNER) tests/cases/paths/*.chain -o build/study/capacitance/study.txt; \
+	status=$$?; cat build/study/capacitance/study.txt; cp build/study/capacitance/study.txt samples/kelt_$(CORNER)_capacitance_study.txt || exit 1; exit $$status
 
 # the written cells at 200 samples, outside CI
 sigma: char

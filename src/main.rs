@@ -191,6 +191,30 @@ enum Command {
         /// (default: the output's max_capacitance in the kit library)
         #[arg(long)]
         max_load: Option<f64>,
+        /// Also write one copy of the library for each capacitance window into this folder
+        #[arg(long)]
+        window_copies: Option<PathBuf>,
+    },
+    /// Time every chain with the library's copies of each capacitance window and choose one
+    CapacitanceStudy {
+        /// Library written by kelt char --window-copies, with its copies beside it
+        #[arg(long)]
+        lib: PathBuf,
+        /// Corner of the kit's cornerMOSlv.lib
+        #[arg(long)]
+        corner: String,
+        /// Chain descriptions
+        #[arg(required = true)]
+        chains: Vec<PathBuf>,
+        /// Report to write
+        #[arg(short, long)]
+        output: PathBuf,
+        /// Folder for the cache and run folders
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Number of ngspice workers (default: bounded by cores and memory)
+        #[arg(long)]
+        jobs: Option<usize>,
     },
 }
 
@@ -362,7 +386,32 @@ fn main() -> ExitCode {
             jobs,
             all_centres,
             max_load,
-        } => characterise(cells, corner, output, build, jobs, all_centres, max_load),
+            window_copies,
+        } => characterise(
+            cells,
+            corner,
+            output,
+            build,
+            jobs,
+            all_centres,
+            max_load,
+            window_copies,
+        ),
+        Command::CapacitanceStudy {
+            lib,
+            corner,
+            chains,
+            output,
+            build,
+            jobs,
+        } => capacitance_study(kelt::path::capacitance_study::Options {
+            library: lib,
+            corner,
+            chains,
+            report: output,
+            build,
+            workers: jobs,
+        }),
     }
 }
 
@@ -518,6 +567,31 @@ fn paths(options: kelt::path::timed::Options) -> ExitCode {
     }
 }
 
+fn capacitance_study(options: kelt::path::capacitance_study::Options) -> ExitCode {
+    match kelt::path::capacitance_study::run(&options) {
+        Ok(summary) => {
+            eprintln!(
+                "kelt capacitance-study: chosen {}; report in {}",
+                summary.choice.window.tag(),
+                options.report.display()
+            );
+            if summary.choice.window == kelt::char::pins::WRITTEN_WINDOW {
+                ExitCode::SUCCESS
+            } else {
+                eprintln!(
+                    "kelt capacitance-study: kelt char writes {}, not the chosen window",
+                    kelt::char::pins::WRITTEN_WINDOW.tag()
+                );
+                ExitCode::from(1)
+            }
+        }
+        Err(error) => {
+            eprintln!("kelt capacitance-study: {error}");
+            ExitCode::from(1)
+        }
+    }
+}
+
 // a playback's report and verdict, printed with the report's file
 fn playback(output: &Path, outcome: Result<(String, bool), String>) -> ExitCode {
     match outcome {
@@ -586,6 +660,7 @@ fn characterise(
     jobs: Option<usize>,
     all_centres: bool,
     max_load: Option<f64>,
+    window_copies: Option<PathBuf>,
 ) -> ExitCode {
     let mut command_line = format!("kelt char --cells {} --corner {corner}", cells.join(","));
     if let Some(load) = max_load {
@@ -600,6 +675,7 @@ fn characterise(
         command_line,
         all_centres,
         max_load,
+        window_copies,
     };
     match kelt::char::run(&options) {
         Ok(summary) => {

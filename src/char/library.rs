@@ -38,6 +38,7 @@ pub struct CellResult<'a> {
     pub groups: Vec<(&'a GroupReport, TimingInfo)>,
 }
 
+#[derive(Clone)]
 pub struct TimingInfo {
     pub related_pin: String,
     pub output: String,

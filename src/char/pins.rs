@@ -4,7 +4,7 @@ use super::arcs::State;
 use super::bench::{side_sources, Context, RAMP_START};
 use super::cell::Cell;
 use super::deck::{self, number};
-use super::measure::Edge;
+use super::measure::{Edge, Thresholds};
 use crate::spice::Job;
 
 pub fn truth_deck(context: &Context, cell: &Cell) -> Result<(String, Vec<Vec<bool>>), String> {
@@ -223,6 +223,12 @@ pub fn capacitance_job(
         setup.slew,
         setup.settle,
     );
+    for window in [Window::SlewEnd, Window::DelayThreshold] {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let level = window.level(&context.thresholds, edge) * context.vdd;
+            values.push((window.level_name(edge), number(level)));
+        }
+    }
     let fall_settled = fall_end + setup.settle;
     let stop = fall_settled + 10.0 * setup.step;
     values.extend([
@@ -253,6 +259,103 @@ impl Capacitance {
     }
 }
 
+// The part of an input edge whose charge gives the pin capacitance, from the edge's start to the
+// crossing that ends it. The capacitance study chose the written one.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Window {
+    WholeEdge,
+    SlewEnd,
+    DelayThreshold,
+}
+
+pub const WRITTEN_WINDOW: Window = Window::DelayThreshold;
+
+impl Window {
+    pub const ALL: [Window; 3] = [Window::WholeEdge, Window::SlewEnd, Window::DelayThreshold];
+
+    pub fn tag(self) -> &'static str {
+        match self {
+            Window::WholeEdge => "whole_edge",
+            Window::SlewEnd => "slew_end",
+            Window::DelayThreshold => "delay_threshold",
+        }
+    }
+
+    // share of the swing made at the window's end
+    pub fn share(self, thresholds: &Thresholds, edge: Edge) -> f64 {
+        match (self, edge) {
+            (Window::WholeEdge, _) => 1.0,
+            (Window::SlewEnd, Edge::Rise) => thresholds.slew_upper_rise,
+            (Window::SlewEnd, Edge::Fall) => 1.0 - thresholds.slew_lower_fall,
+            (Window::DelayThreshold, Edge::Rise) => thresholds.input_rise,
+            (Window::DelayThreshold, Edge::Fall) => 1.0 - thresholds.input_fall,
+        }
+    }
+
+    // the pin's voltage at the window's end, as a share of the supply
+    pub fn level(self, thresholds: &Thresholds, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.share(thresholds, edge),
+            Edge::Fall => 1.0 - self.share(thresholds, edge),
+        }
+    }
+
+    pub fn describe(self, thresholds: &Thresholds) -> String {
+        match self {
+            Window::WholeEdge => "whole edge".to_string(),
+            _ => {
+                let rise = self.share(thresholds, Edge::Rise) * 100.0;
+                let fall = self.share(thresholds, Edge::Fall) * 100.0;
+                if (rise - fall).abs() < 1e-9 {
+                    format!("start to {rise:.0}% crossing")
+                } else {
+                    format!("start to {rise:.0}% crossing rising, {fall:.0}% falling")
+                }
+            }
+        }
+    }
+
+    fn suffix(self) -> &'static str {
+        match self {
+            Window::WholeEdge => "",
+            Window::SlewEnd => "_slew",
+            Window::DelayThreshold => "_delay",
+        }
+    }
+
+    fn level_name(self, edge: Edge) -> &'static str {
+        match (self, edge) {
+            (Window::SlewEnd, Edge::Rise) => "rise_slew_level",
+            (Window::SlewEnd, Edge::Fall) => "fall_slew_level",
+            (Window::DelayThreshold, Edge::Rise) => "rise_delay_level",
+            (Window::DelayThreshold, Edge::Fall) => "fall_delay_level",
+            (Window::WholeEdge, _) => unreachable!("the whole edge ends at the rail"),
+        }
+    }
+}
+
+// An input pin's capacitance in every window, or an output's over the whole edge alone.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Windows(pub BTreeMap<Window, Capacitance>);
+
+impl Windows {
+    pub fn whole(value: Capacitance) -> Windows {
+        Windows(BTreeMap::from([(Window::WholeEdge, value)]))
+    }
+
+    pub fn get(&self, window: Window) -> Capacitance {
+        self.0
+            .get(&window)
+            .or_else(|| self.0.get(&Window::WholeEdge))
+            .copied()
+            .expect("every measured pin has its whole edge")
+    }
+
+    pub fn written(&self) -> Capacitance {
+        self.get(WRITTEN_WINDOW)
+    }
+}
+
 fn measured(values: &BTreeMap<String, f64>, name: &str) -> Result<f64, String> {
     values
         .get(name)
@@ -265,6 +368,10 @@ fn measured(values: &BTreeMap<String, f64>, name: &str) -> Result<f64, String> {
 fn charge_over_swing(vdd: f64, values: &BTreeMap<String, f64>) -> Result<Capacitance, String> {
     let rise = -measured(values, "q_rise")? / vdd;
     let fall = measured(values, "q_fall")? / vdd;
+    positive(rise, fall)
+}
+
+fn positive(rise: f64, fall: f64) -> Result<Capacitance, String> {
     for (edge, value) in [("rise", rise), ("fall", fall)] {
         if !(value > 0.0 && value.is_finite()) {
             return Err(format!(
@@ -275,8 +382,41 @@ fn charge_over_swing(vdd: f64, values: &BTreeMap<String, f64>) -> Result<Capacit
     Ok(Capacitance { rise, fall })
 }
 
-pub fn capacitance(vdd: f64, values: &BTreeMap<String, f64>) -> Result<Capacitance, String> {
-    let Capacitance { rise, fall } = charge_over_swing(vdd, values)?;
+// Each window's charge is divided by the voltage swept in it. ngspice finds the window's end on
+// the pin's own voltage, so an edge that never reaches the crossing leaves it unmeasured.
+fn window(
+    thresholds: &Thresholds,
+    vdd: f64,
+    pin: &str,
+    window: Window,
+    values: &BTreeMap<String, f64>,
+) -> Result<Capacitance, String> {
+    let mut found = [0.0; 2];
+    for (k, (edge, moving, sign)) in [(Edge::Rise, "rising", -1.0), (Edge::Fall, "falling", 1.0)]
+        .into_iter()
+        .enumerate()
+    {
+        let word = edge.word();
+        let share = window.share(thresholds, edge);
+        if !values.contains_key(&format!("{word}{}_end", window.suffix())) {
+            return Err(format!(
+                "capacitance {pin}: the {moving} input never reaches its {:.0}% crossing",
+                share * 100.0
+            ));
+        }
+        let charge = measured(values, &format!("q_{word}{}", window.suffix()))?;
+        found[k] = sign * charge / (share * vdd);
+    }
+    positive(found[0], found[1])
+}
+
+pub fn capacitance(
+    thresholds: &Thresholds,
+    vdd: f64,
+    pin: &str,
+    values: &BTreeMap<String, f64>,
+) -> Result<Windows, String> {
+    let whole = charge_over_swing(vdd, values)?;
     let get = |name: &str| measured(values, name);
     let after_rise = get("v_after_rise")?;
     let after_fall = get("v_after_fall")?;
@@ -287,7 +427,13 @@ pub fn capacitance(vdd: f64, values: &BTreeMap<String, f64>) -> Result<Capacitan
             ));
         }
     }
-    Ok(Capacitance { rise, fall })
+    let mut found = Windows::whole(whole);
+    for kind in [Window::SlewEnd, Window::DelayThreshold] {
+        found
+            .0
+            .insert(kind, window(thresholds, vdd, pin, kind, values)?);
+    }
+    Ok(found)
 }
 
 pub struct OutputCapacitanceSetup {
@@ -366,54 +512,121 @@ mod tests {
             .collect()
     }
 
+    fn thresholds() -> Thresholds {
+        crate::char::measure::tests::kit_like()
+    }
+
+    // charges that give 10 and 8 fF over the whole edge, 9 and 7.5 fF from the start to the
+    // 80% crossing and 6 and 5 fF from the start to the 50% crossing
+    fn three_windows() -> BTreeMap<String, f64> {
+        values(&[
+            ("q_rise", -12e-15),
+            ("q_fall", 9.6e-15),
+            ("v_after_rise", 1.2),
+            ("v_after_fall", 0.0),
+            ("rise_slew_end", 60e-12),
+            ("fall_slew_end", 420e-12),
+            ("rise_delay_end", 45e-12),
+            ("fall_delay_end", 405e-12),
+            ("q_rise_slew", -0.96 * 9e-15),
+            ("q_fall_slew", 0.96 * 7.5e-15),
+            ("q_rise_delay", -0.6 * 6e-15),
+            ("q_fall_delay", 0.6 * 5e-15),
+        ])
+    }
+
+    fn close(found: Capacitance, rise: f64, fall: f64) -> bool {
+        (found.rise - rise).abs() < 1e-21 && (found.fall - fall).abs() < 1e-21
+    }
+
     #[test]
-    fn charge_over_swing() {
-        let found = capacitance(
-            1.2,
-            &values(&[
-                ("q_rise", -12e-15),
-                ("q_fall", 9.6e-15),
-                ("v_after_rise", 1.2),
-                ("v_after_fall", 0.0),
-            ]),
-        )
-        .unwrap();
-        assert!((found.rise - 10e-15).abs() < 1e-21);
-        assert!((found.fall - 8e-15).abs() < 1e-21);
-        assert!((found.mean() - 9e-15).abs() < 1e-21);
+    fn charge_over_the_voltage_swept_in_each_window() {
+        let found = capacitance(&thresholds(), 1.2, "A", &three_windows()).unwrap();
+        assert!(close(found.get(Window::WholeEdge), 10e-15, 8e-15));
+        assert!(close(found.get(Window::SlewEnd), 9e-15, 7.5e-15));
+        assert!(close(found.get(Window::DelayThreshold), 6e-15, 5e-15));
+        assert!((found.get(Window::WholeEdge).mean() - 9e-15).abs() < 1e-21);
+    }
+
+    // The falling edge's slew window ends at the lower threshold, where 80% of the swing is made,
+    // so lowering that threshold alone moves the falling window's swing and not the rising one's.
+    #[test]
+    fn a_falling_window_ends_where_its_share_of_the_swing_is_made() {
+        let mut shifted = thresholds();
+        shifted.slew_lower_fall = 0.1;
+        shifted.slew_upper_fall = 0.7;
+        assert_eq!(Window::SlewEnd.share(&shifted, Edge::Rise), 0.8);
+        assert!((Window::SlewEnd.share(&shifted, Edge::Fall) - 0.9).abs() < 1e-12);
+        assert_eq!(Window::SlewEnd.level(&shifted, Edge::Rise), 0.8);
+        assert!((Window::SlewEnd.level(&shifted, Edge::Fall) - 0.1).abs() < 1e-12);
+        assert!((Window::SlewEnd.level(&thresholds(), Edge::Fall) - 0.2).abs() < 1e-12);
+        assert_eq!(Window::DelayThreshold.level(&thresholds(), Edge::Fall), 0.5);
+        let found = capacitance(&shifted, 1.2, "A", &three_windows()).unwrap();
+        assert!(close(
+            found.get(Window::SlewEnd),
+            9e-15,
+            0.96 * 7.5e-15 / (0.9 * 1.2)
+        ));
+        assert_eq!(
+            Window::SlewEnd.describe(&shifted),
+            "start to 80% crossing rising, 90% falling"
+        );
+        assert_eq!(
+            Window::DelayThreshold.describe(&thresholds()),
+            "start to 50% crossing"
+        );
+    }
+
+    #[test]
+    fn an_edge_that_never_reaches_the_crossing_is_refused_with_its_pin() {
+        for (end, words) in [
+            (
+                "fall_slew_end",
+                "the falling input never reaches its 80% crossing",
+            ),
+            (
+                "rise_delay_end",
+                "the rising input never reaches its 50% crossing",
+            ),
+        ] {
+            let mut partial = three_windows();
+            partial.remove(end);
+            let error = capacitance(&thresholds(), 1.2, "B1", &partial).unwrap_err();
+            assert!(
+                error.contains("capacitance B1:") && error.contains(words),
+                "{error}"
+            );
+        }
+        let mut no_charge = three_windows();
+        no_charge.remove("q_fall_delay");
+        assert!(capacitance(&thresholds(), 1.2, "A", &no_charge).is_err());
     }
 
     #[test]
     fn wrong_sign_missing_value_and_unsettled_output_fail() {
-        assert!(capacitance(
-            1.2,
-            &values(&[
-                ("q_rise", 12e-15),
-                ("q_fall", 9.6e-15),
-                ("v_after_rise", 1.2),
-                ("v_after_fall", 0.0)
-            ])
-        )
-        .is_err());
-        assert!(capacitance(
-            1.2,
-            &values(&[
-                ("q_rise", -12e-15),
-                ("v_after_rise", 1.2),
-                ("v_after_fall", 0.0)
-            ])
-        )
-        .is_err());
-        assert!(capacitance(
-            1.2,
-            &values(&[
-                ("q_rise", -12e-15),
-                ("q_fall", 9.6e-15),
-                ("v_after_rise", 0.6),
-                ("v_after_fall", 0.0)
-            ])
-        )
-        .is_err());
+        let with = |name: &str, value: f64| {
+            let mut changed = three_windows();
+            changed.insert(name.to_string(), value);
+            capacitance(&thresholds(), 1.2, "A", &changed)
+        };
+        assert!(with("q_rise", 12e-15).is_err());
+        assert!(with("q_rise_slew", 1e-15).is_err());
+        assert!(with("v_after_rise", 0.6).is_err());
+        let mut missing = three_windows();
+        missing.remove("q_fall");
+        assert!(capacitance(&thresholds(), 1.2, "A", &missing).is_err());
+    }
+
+    #[test]
+    fn an_output_has_its_whole_edge_in_every_window() {
+        let value = Capacitance {
+            rise: 5.72e-15,
+            fall: 5.19e-15,
+        };
+        let whole = Windows::whole(value);
+        for window in Window::ALL {
+            assert_eq!(whole.get(window), value);
+        }
     }
 
     #[test]

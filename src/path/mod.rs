@@ -1,3 +1,4 @@
+pub mod capacitance_study;
 pub mod chain;
 pub mod gate;
 pub mod global;

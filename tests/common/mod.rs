@@ -125,7 +125,7 @@ impl Shape {
         }
     }
 
-    fn time_at(&self, share: f64) -> f64 {
+    pub fn time_at(&self, share: f64) -> f64 {
         let upper = (1..self.shares.len())
             .find(|&k| self.shares[k] >= share)
             .unwrap_or(self.shares.len() - 1);
@@ -161,6 +161,28 @@ impl Shape {
             points.push(format!("{at:e} {:e}", volts(*share)));
         }
         points.join(" ")
+    }
+
+    // The time at which an edge built as `pwl` builds it has made `share` of its swing.
+    pub fn crossing(
+        &self,
+        library: &Library,
+        edge: Edge,
+        slew: f64,
+        start: f64,
+        share: f64,
+    ) -> f64 {
+        let thresholds = &library.thresholds;
+        let (lower, upper) = match edge {
+            Edge::Rise => (thresholds.slew_lower_rise, thresholds.slew_upper_rise),
+            Edge::Fall => (
+                1.0 - thresholds.slew_upper_fall,
+                1.0 - thresholds.slew_lower_fall,
+            ),
+        };
+        let stretch =
+            slew * thresholds.slew_derate / (self.time_at(upper) - self.time_at(lower)).abs();
+        start + (self.time_at(share) - self.times[0]) * stretch
     }
 }
 

@@ -1,0 +1,361 @@
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use super::timed::{self, Row};
+use crate::char::pins::{Window, WRITTEN_WINDOW};
+use crate::char::window_copy;
+use crate::liberty::view::Library;
+
+// Windows whose worst errors lie this close are told apart by the fanout chain.
+pub const TIE: f64 = 0.005;
+pub const FANOUT_CHAIN: &str = "fanout";
+
+pub struct Options {
+    pub library: PathBuf,
+    pub corner: String,
+    pub chains: Vec<PathBuf>,
+    pub report: PathBuf,
+    pub build: PathBuf,
+    pub workers: Option<usize>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Standing {
+    pub window: Window,
+    pub worst: f64,
+    pub fanout: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Choice {
+    pub window: Window,
+    pub reason: String,
+}
+
+// largest error by size
+pub fn worst(rows: &[&Row]) -> Option<f64> {
+    rows.iter()
+        .map(|row| row.error().abs())
+        .max_by(f64::total_cmp)
+}
+
+pub fn choose(standings: &[Standing], names: &dyn Fn(Window) -> String) -> Result<Choice, String> {
+    if let Some(bad) = standings
+        .iter()
+        .find(|standing| !(standing.worst.is_finite() && standing.fanout.is_finite()))
+    {
+        return Err(format!("{} has no finite error", names(bad.window)));
+    }
+    let best = standings
+        .iter()
+        .min_by(|a, b| a.worst.total_cmp(&b.worst))
+        .ok_or("no window was timed")?;
+    let close: Vec<&Standing> = standings
+        .iter()
+        .filter(|standing| standing.worst - best.worst <= TIE)
+        .collect();
+    if close.len() == 1 {
+        return Ok(Choice {
+            window: best.window,
+            reason: format!(
+                "{} has the smallest worst error, {:.2}%, and no other window lies within {:.1} points of it",
+                names(best.window),
+                best.worst * 100.0,
+                TIE * 100.0
+            ),
+        });
+    }
+    let chosen = close
+        .iter()
+        .min_by(|a, b| {
+            a.fanout
+                .total_cmp(&b.fanout)
+                .then(a.worst.total_cmp(&b.worst))
+        })
+        .expect("close holds the best window");
+    let others: Vec<String> = close
+        .iter()
+        .filter(|standing| standing.window != chosen.window)
+        .map(|standing| {
+            format!(
+                "{} ({:.2}% worst, {:.2}% on the fanout chain)",
+                names(standing.window),
+                standing.worst * 100.0,
+                standing.fanout * 100.0
+            )
+        })
+        .collect();
+    Ok(Choice {
+        window: chosen.window,
+        reason: format!(
+            "{} ({:.2}% worst, {:.2}% on the fanout chain) lies within {:.1} points of {} and has the smaller error on the fanout chain",
+            names(chosen.window),
+            chosen.worst * 100.0,
+            chosen.fanout * 100.0,
+            TIE * 100.0,
+            others.join(" and ")
+        ),
+    })
+}
+
+fn read_library(path: &Path) -> Result<Library, String> {
+    let file = path.display().to_string();
+    let document = crate::liberty::read(path).map_err(|error| error.to_string())?;
+    crate::liberty::library(&document, &file).map_err(|error| error.to_string())
+}
+
+// input pins with their rise and fall capacitance in farads
+fn input_pins(library: &Library, file: &Path) -> Result<Vec<(String, f64, f64)>, String> {
+    let mut found = Vec::new();
+    for cell in &library.cells {
+        for pin in &cell.pins {
+            if pin.direction.as_deref() != Some("input") {
+                continue;
+            }
+            let (Some(rise), Some(fall)) = (pin.rise_capacitance, pin.fall_capacitance) else {
+                return Err(format!(
+                    "{}:{}: input {} of {} has no rise_capacitance and fall_capacitance",
+                    file.display(),
+                    pin.line,
+                    pin.name,
+                    cell.name
+                ));
+            };
+            found.push((format!("{} {}", cell.name, pin.name), rise, fall));
+        }
+    }
+    Ok(found)
+}
+
+struct Timed {
+    window: Window,
+    pins: Vec<(String, f64, f64)>,
+    rows: Vec<Row>,
+}
+
+pub struct Summary {
+    pub choice: Choice,
+    pub standings: Vec<Standing>,
+    pub report: String,
+}
+
+pub fn run(options: &Options) -> Result<Summary, String> {
+    let folder = options
+        .library
+        .parent()
+        .map(Path::to_path_buf)
+        .unwrap_or_default();
+    let mut timed = Vec::new();
+    for window in Window::ALL {
+        let copy = window_copy(&folder, &options.library, window);
+        let library = read_library(&copy)?;
+        let pins = input_pins(&library, &copy)?;
+        let summary = timed::run(&timed::Options {
+            library: copy.clone(),
+            corner: options.corner.clone(),
+            chains: options.chains.clone(),
+            report: folder.join(format!("paths.{}.txt", window.tag())),
+            build: options.build.clone(),
+            workers: options.workers,
+        })?;
+        timed.push(Timed {
+            window,
+            pins,
+            rows: summary.rows,
+        });
+    }
+    let thresholds = read_library(&options.library)?.thresholds;
+    let names = |window: Window| window.describe(&thresholds);
+
+    // every copy times the same chains against the same ngspice runs
+    let first = &timed[0];
+    for other in &timed[1..] {
+        let same = other.rows.len() == first.rows.len()
+            && other.rows.iter().zip(&first.rows).all(|(a, b)| {
+                a.chain == b.chain
+                    && a.input_edge == b.input_edge
+                    && a.slew == b.slew
+                    && (a.spice - b.spice).abs() < 1e-15
+            });
+        if !same {
+            return Err(format!(
+                "the copies of {} and {} were not timed against the same ngspice delays",
+                names(first.window),
+                names(other.window)
+            ));
+        }
+        if other
+            .pins
+            .iter()
+            .map(|pin| &pin.0)
+            .ne(first.pins.iter().map(|pin| &pin.0))
+        {
+            return Err(format!(
+                "the copies of {} and {} hold different input pins",
+                names(first.window),
+                names(other.window)
+            ));
+        }
+    }
+
+    let mut standings = Vec::new();
+    for item in &timed {
+        let all: Vec<&Row> = item.rows.iter().collect();
+        let fanout: Vec<&Row> = item
+            .rows
+            .iter()
+            .filter(|row| row.chain == FANOUT_CHAIN)
+            .collect();
+        let fanout = worst(&fanout).ok_or_else(|| {
+            format!("no path of the {FANOUT_CHAIN} chain was timed, so a tie cannot be settled")
+        })?;
+        standings.push(Standing {
+            window: item.window,
+            worst: worst(&all).ok_or("no path was timed")?,
+            fanout,
+        });
+    }
+    let choice = choose(&standings, &names)?;
+    let report = render(options, &timed, &standings, &choice, &names);
+    crate::files::write_atomically(&options.report, &report)?;
+    Ok(Summary {
+        choice,
+        standings,
+        report,
+    })
+}
+
+fn render(
+    options: &Options,
+    timed: &[Timed],
+    standings: &[Standing],
+    choice: &Choice,
+    names: &dyn Fn(Window) -> String,
+) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "library        {}", options.library.display());
+    let _ = writeln!(text, "corner         {}", options.corner);
+    for (k, item) in timed.iter().enumerate() {
+        let _ = writeln!(
+            text,
+            "window {}       {} ({})",
+            k + 1,
+            names(item.window),
+            item.window.tag()
+        );
+    }
+    let _ = writeln!(
+        text,
+        "\ninput capacitance at the char point, rise and fall in fF, window 1 to 3"
+    );
+    for (k, (pin, _, _)) in timed[0].pins.iter().enumerate() {
+        let _ = write!(text, "{pin:<24}");
+        for item in timed {
+            let (_, rise, fall) = item.pins[k];
+            let _ = write!(text, " {:>7.3} {:>7.3}", rise * 1e15, fall * 1e15);
+        }
+        let _ = writeln!(text);
+    }
+
+    let _ = writeln!(
+        text,
+        "\nerror of OpenSTA against ngspice, window 1 to 3\nchain            input   slew ns   ngspice ps"
+    );
+    for (k, row) in timed[0].rows.iter().enumerate() {
+        let _ = write!(
+            text,
+            "{:<16} {:<6} {:>9.4} {:>12.2}",
+            row.chain,
+            row.input_edge.word(),
+            row.slew * 1e9,
+            row.spice * 1e12
+        );
+        for item in timed {
+            let _ = write!(text, " {:>7.2}%", item.rows[k].error() * 100.0);
+        }
+        let _ = writeln!(text);
+    }
+
+    let _ = writeln!(
+        text,
+        "\nwindow                          worst   fanout   range"
+    );
+    for (item, standing) in timed.iter().zip(standings) {
+        let least = item
+            .rows
+            .iter()
+            .map(Row::error)
+            .min_by(f64::total_cmp)
+            .unwrap_or(f64::NAN);
+        let most = item
+            .rows
+            .iter()
+            .map(Row::error)
+            .max_by(f64::total_cmp)
+            .unwrap_or(f64::NAN);
+        let _ = writeln!(
+            text,
+            "{:<30} {:>6.2}%  {:>6.2}%   {:+.2}% to {:+.2}%",
+            names(item.window),
+            standing.worst * 100.0,
+            standing.fanout * 100.0,
+            least * 100.0,
+            most * 100.0
+        );
+    }
+    let _ = writeln!(text, "\nchosen         {}", names(choice.window));
+    let _ = writeln!(text, "reason         {}", choice.reason);
+    let _ = writeln!(text, "kelt char writes {}", names(WRITTEN_WINDOW));
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(window: Window) -> String {
+        window.tag().to_string()
+    }
+
+    fn standing(window: Window, worst: f64, fanout: f64) -> Standing {
+        Standing {
+            window,
+            worst,
+            fanout,
+        }
+    }
+
+    #[test]
+    fn the_smaller_worst_error_wins_in_either_order() {
+        let whole = standing(Window::WholeEdge, 0.0828, 0.03);
+        let slew = standing(Window::SlewEnd, 0.0455, 0.04);
+        for order in [[whole, slew], [slew, whole]] {
+            assert_eq!(choose(&order, &names).unwrap().window, Window::SlewEnd);
+        }
+    }
+
+    #[test]
+    fn a_tie_inside_half_a_point_goes_to_the_fanout_chain() {
+        let slew = standing(Window::SlewEnd, 0.0500, 0.045);
+        let delay = standing(Window::DelayThreshold, 0.0549, 0.020);
+        for order in [[slew, delay], [delay, slew]] {
+            let choice = choose(&order, &names).unwrap();
+            assert_eq!(choice.window, Window::DelayThreshold);
+            assert!(choice.reason.contains("fanout"), "{}", choice.reason);
+        }
+
+        // just past half a point the worst error decides
+        let delay = standing(Window::DelayThreshold, 0.0551, 0.020);
+        for order in [[slew, delay], [delay, slew]] {
+            assert_eq!(choose(&order, &names).unwrap().window, Window::SlewEnd);
+        }
+    }
+
+    #[test]
+    fn no_window_or_a_window_without_an_error_fails() {
+        assert!(choose(&[], &names).is_err());
+        let slew = standing(Window::SlewEnd, 0.05, 0.04);
+        let broken = standing(Window::WholeEdge, f64::NAN, 0.03);
+        assert!(choose(&[slew, broken], &names).is_err());
+    }
+}
