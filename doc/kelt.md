@@ -15,6 +15,7 @@ kelt reads and writes Liberty without loss and characterises IHP SG13G2 standard
 | `--jobs N` | ngspice workers | cores, bounded by free memory at 512 MB a worker |
 | `--all-centres` | also simulate every centre that the refinement rule skipped, and report how far each lies from the tables | off |
 | `--max-load C` | last load of every output's load index, in the kit Liberty's `capacitive_load_unit` (pF), which must lie above the template's first load | the output's `max_capacitance` in the kit Liberty |
+| `--window-copies DIR` | also write one copy of the library for each capacitance window into `DIR`, named `OUT` with `.whole_edge.lib`, `.slew_end.lib` or `.delay_threshold.lib` in place of `.lib`, for the capacitance study | off |
 
 | corner | model section | kit Liberty header | vdd (V) | temperature (C) |
 |---|---|---|---|---|
@@ -114,7 +115,21 @@ Every input edge is a PWL source from the library's driver waveform, scaled so t
 
 The maximum time step of a point is one fiftieth of the expected output transition, at most 20 ps. The expected values come from a pilot run at the four corners of the grid, and later from the measured grid. The pilot runs the lightest load at a 2 ps step for 1 ns after the input threshold and the heaviest at 10 ps for 5 ns. A point whose measured transition asks for a step smaller than the one used by more than a quarter is rerun at the right step, at most twice. The stop time is twice the expected delay plus transition after the input crosses its delay threshold, and it is tripled, at most twice, when the output has not crossed its thresholds.
 
-Input capacitance is the charge drawn from the input source during its edge, over the supply voltage, for rise and fall separately. `capacitance` is their mean. The point is the middle slew of the kit template and the middle load of the cell's first load index, with the input's first side state applied.
+Input capacitance is the charge drawn from the input source from the start of its edge to the crossing of the input's delay threshold (50% of the swing in this kit), over the voltage swept in that window, for rise and fall separately. `capacitance` is their mean. The point is the middle slew of the kit template and the middle load of the cell's first load index, with the input's first side state applied. ngspice finds the window's end on the pin's own voltage, and an edge that never reaches it fails the cell with the pin named. The charge over the whole edge and from the start to the crossing of the far slew threshold (80% of the swing) are measured in the same transient and given in the report beside the written value. A three-state output keeps the whole edge with its driver off, as described under Three-state outputs.
+
+### Capacitance window
+
+The driver waveform's tail lasts until the driven output has switched, so a charge taken over the whole edge counts the whole Miller charge of the output. A driving cell's delay to its own 50% point depends on the charge drawn up to that crossing, and its transition on the charge up to 80%. OpenSTA takes one capacitance a pin and edge, so the window written is the one that times paths closest to ngspice.
+
+`make capacitance-study` runs `kelt char` of the eight cells with `--window-copies`, then `kelt capacitance-study`, which times every chain of `tests/cases/paths` with each copy through `kelt paths`, both input edges at 0.0186 ns and 1.263 ns as `make paths` times them, and chooses the window with the smallest worst error. Where two windows lie within 0.5 points, the one with the smaller worst error on the fanout chain is chosen. The command fails when `kelt char` writes another window than the chosen one. Its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`.
+
+| window | worst error | error on the fanout chain | range |
+|---|---|---|---|
+| whole edge | 8.28% | 7.78% | +2.88% to +8.28% |
+| start to 80% crossing | 7.68% | 4.47% | -4.47% to +7.68% |
+| start to 50% crossing, written | 6.50% | 6.50% | -6.50% to +3.33% |
+
+These are the figures of the study's run on commit 34c607d. No two windows lie within 0.5 points, so the fanout chain did not decide.
 
 ### Grid and refinement
 
