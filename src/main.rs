@@ -387,16 +387,20 @@ fn main() -> ExitCode {
             all_centres,
             max_load,
             window_copies,
-        } => characterise(
-            cells,
-            corner,
-            output,
-            build,
-            jobs,
-            all_centres,
-            max_load,
-            window_copies,
-        ),
+        } => {
+            let command_line = char_command_line(&cells, &corner, max_load);
+            characterise(kelt::char::Options {
+                cells,
+                corner,
+                output,
+                build,
+                workers: jobs,
+                command_line,
+                all_centres,
+                max_load,
+                window_copies,
+            })
+        }
         Command::CapacitanceStudy {
             lib,
             corner,
@@ -652,31 +656,16 @@ fn sigma(options: kelt::sigma::run::Options) -> ExitCode {
     }
 }
 
-fn characterise(
-    cells: Vec<String>,
-    corner: String,
-    output: PathBuf,
-    build: PathBuf,
-    jobs: Option<usize>,
-    all_centres: bool,
-    max_load: Option<f64>,
-    window_copies: Option<PathBuf>,
-) -> ExitCode {
+fn char_command_line(cells: &[String], corner: &str, max_load: Option<f64>) -> String {
     let mut command_line = format!("kelt char --cells {} --corner {corner}", cells.join(","));
     if let Some(load) = max_load {
         command_line.push_str(&format!(" --max-load {load}"));
     }
-    let options = kelt::char::Options {
-        cells,
-        corner,
-        output: output.clone(),
-        build,
-        workers: jobs,
-        command_line,
-        all_centres,
-        max_load,
-        window_copies,
-    };
+    command_line
+}
+
+fn characterise(options: kelt::char::Options) -> ExitCode {
+    let output = options.output.clone();
     match kelt::char::run(&options) {
         Ok(summary) => {
             for (cell, reason) in &summary.left_out {

@@ -80,7 +80,10 @@ fn nand3b_delay_matches_a_second_deck() {
     }
 }
 
+// The step through 20 kohm takes the charge over the whole swing, which the written window of the
+// input edge no longer holds. It stays as a listed miss on signoff/pending.
 #[test]
+#[ignore = "the library holds the charge up to the 50% crossing, 0.74 to 0.77 of the whole step's"]
 fn buf8_capacitance_matches_a_resistor_step() {
     let library = common::sample();
     let pin = library
@@ -158,80 +161,116 @@ fn a221oi_table_takes_the_slowest_of_three_side_states() {
     assert!(rises[2] - rises[1] > 0.02 * rises[2]);
 }
 
-// The input capacitance of sg13g2_inv_1 A at the char point, 0.3294 ns and 64.8 fF, against a
-// deck that takes each window's end from the waveform's own points rather than from a crossing
-// found by ngspice.
+// Input capacitances at the char point, the middle slew of the kit template (0.3294 ns) and
+// the middle load of the cell's first load index, against a deck that takes each window's end
+// from the waveform's own points rather than from a crossing found by ngspice. The pins are the
+// four whose whole-edge charge lies furthest from the written window.
 #[test]
-fn inv1_capacitance_matches_a_second_deck_in_the_written_window() {
+fn input_capacitance_matches_a_second_deck_in_the_written_window() {
     use kelt::char::pins::{Window, WRITTEN_WINDOW};
 
     let slew = 0.3294e-9;
     let library = common::sample();
-    let pin = library
-        .cell("sg13g2_inv_1")
-        .unwrap()
-        .pin("A")
-        .unwrap()
-        .clone();
     let waveform = Shape::waveform(&library);
     let start = 100e-12;
     let at = |edge: Edge, share: f64| waveform.crossing(&library, edge, slew, start, share);
     let whole = at(Edge::Rise, 1.0).max(at(Edge::Fall, 1.0));
     let number = |time: f64| format!("{time:e}");
-    let values = common::ngspice_with(
-        "inv1_capacitance_windows.sp",
-        &[
-            ("a_rise", waveform.pwl(&library, Edge::Rise, slew, start)),
-            ("a_fall", waveform.pwl(&library, Edge::Fall, slew, start)),
-            ("start", number(start)),
-            ("stop", number(whole + 500e-12)),
-            ("rise_whole", number(at(Edge::Rise, 1.0))),
-            ("rise_eighty", number(at(Edge::Rise, 0.8))),
-            ("rise_half", number(at(Edge::Rise, 0.5))),
-            ("fall_whole", number(at(Edge::Fall, 1.0))),
-            ("fall_eighty", number(at(Edge::Fall, 0.8))),
-            ("fall_half", number(at(Edge::Fall, 0.5))),
-        ],
-    );
-    assert!(
-        values["v_rise"] < 0.12 && values["v_fall"] > 1.08,
-        "an output had not switched by the end of its input edge"
-    );
-    let simulated = |window: Window, edge: Edge| {
-        let (name, share) = match window {
-            Window::WholeEdge => ("whole", 1.0),
-            Window::SlewEnd => ("eighty", 0.8),
-            Window::DelayThreshold => ("half", 0.5),
+    let cases = [
+        ("sg13g2_inv_1", "A", "{o} {p} VDD VSS", "", "64.8f"),
+        ("sg13g2_buf_8", "A", "{o} {p} VDD VSS", "", "518.4f"),
+        (
+            "sg13g2_nand3b_1",
+            "A_N",
+            "{o} {p} SB SC VDD VSS",
+            "vsb SB 0 1.2\nvsc SC 0 1.2",
+            "64.8f",
+        ),
+        (
+            "sg13g2_ebufn_2",
+            "A",
+            "{o} {p} STE VDD VSS",
+            "vste STE 0 0",
+            "129.6f",
+        ),
+    ];
+    for (cell, name, ports, sides, load) in cases {
+        let pin = library.cell(cell).unwrap().pin(name).unwrap().clone();
+        let instance = |label: &str, output: &str, input: &str| {
+            format!(
+                "x{label} {} {cell}",
+                ports.replace("{o}", output).replace("{p}", input)
+            )
         };
-        let charge = values[&format!("q_{}_{name}", edge.word())];
-        match edge {
-            Edge::Rise => -charge / (share * 1.2),
-            Edge::Fall => charge / (share * 1.2),
+        let values = common::ngspice_with(
+            "capacitance_windows.sp",
+            &[
+                ("sides", sides.to_string()),
+                ("pin_rise", waveform.pwl(&library, Edge::Rise, slew, start)),
+                ("pin_fall", waveform.pwl(&library, Edge::Fall, slew, start)),
+                (
+                    "instances",
+                    format!(
+                        "{}\n{}",
+                        instance("rise", "OR", "PR"),
+                        instance("fall", "OF", "PF")
+                    ),
+                ),
+                ("load", load.to_string()),
+                ("start", number(start)),
+                ("stop", number(whole + 500e-12)),
+                ("settled", number(whole + 400e-12)),
+                ("rise_whole", number(at(Edge::Rise, 1.0))),
+                ("rise_eighty", number(at(Edge::Rise, 0.8))),
+                ("rise_half", number(at(Edge::Rise, 0.5))),
+                ("fall_whole", number(at(Edge::Fall, 1.0))),
+                ("fall_eighty", number(at(Edge::Fall, 0.8))),
+                ("fall_half", number(at(Edge::Fall, 0.5))),
+            ],
+        );
+        for output in ["v_rise", "v_fall"] {
+            assert!(
+                (values[output] - 0.6).abs() > 0.48,
+                "{cell} {name}: {output} is {} V, so the output had not switched 400 ps after the input edges",
+                values[output]
+            );
         }
-    };
-    for window in Window::ALL {
-        eprintln!(
-            "{}: rise {:.4} fF, fall {:.4} fF",
-            window.tag(),
-            simulated(window, Edge::Rise) * 1e15,
-            simulated(window, Edge::Fall) * 1e15
-        );
-    }
-    for (edge, written) in [
-        (Edge::Rise, pin.rise_capacitance.unwrap()),
-        (Edge::Fall, pin.fall_capacitance.unwrap()),
-    ] {
-        let second = simulated(WRITTEN_WINDOW, edge);
-        eprintln!(
-            "{}_capacitance: library {:.4} fF, second deck {:.4} fF",
-            edge.word(),
-            written * 1e15,
-            second * 1e15
-        );
-        assert!(
-            (written - second).abs() <= 0.01 * second,
-            "{}: library {written:e} F, second deck {second:e} F",
-            edge.word()
-        );
+        let simulated = |window: Window, edge: Edge| {
+            let (label, share) = match window {
+                Window::WholeEdge => ("whole", 1.0),
+                Window::SlewEnd => ("eighty", 0.8),
+                Window::DelayThreshold => ("half", 0.5),
+            };
+            let charge = values[&format!("q_{}_{label}", edge.word())];
+            match edge {
+                Edge::Rise => -charge / (share * 1.2),
+                Edge::Fall => charge / (share * 1.2),
+            }
+        };
+        for window in Window::ALL {
+            eprintln!(
+                "{cell} {name} {}: rise {:.4} fF, fall {:.4} fF",
+                window.tag(),
+                simulated(window, Edge::Rise) * 1e15,
+                simulated(window, Edge::Fall) * 1e15
+            );
+        }
+        for (edge, written) in [
+            (Edge::Rise, pin.rise_capacitance.unwrap()),
+            (Edge::Fall, pin.fall_capacitance.unwrap()),
+        ] {
+            let second = simulated(WRITTEN_WINDOW, edge);
+            eprintln!(
+                "{cell} {name} {}_capacitance: library {:.4} fF, second deck {:.4} fF",
+                edge.word(),
+                written * 1e15,
+                second * 1e15
+            );
+            assert!(
+                (written - second).abs() <= 0.01 * second,
+                "{cell} {name} {}: library {written:e} F, second deck {second:e} F",
+                edge.word()
+            );
+        }
     }
 }

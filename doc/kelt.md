@@ -123,13 +123,20 @@ The driver waveform's tail lasts until the driven output has switched, so a char
 
 `make capacitance-study` runs `kelt char` of the eight cells with `--window-copies`, then `kelt capacitance-study`, which times every chain of `tests/cases/paths` with each copy through `kelt paths`, both input edges at 0.0186 ns and 1.263 ns as `make paths` times them, and chooses the window with the smallest worst error. Where two windows lie within 0.5 points, the one with the smaller worst error on the fanout chain is chosen. The command fails when `kelt char` writes another window than the chosen one. Its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`.
 
-| window | worst error | error on the fanout chain | range |
-|---|---|---|---|
-| whole edge | 8.28% | 7.78% | +2.88% to +8.28% |
-| start to 80% crossing | 7.68% | 4.47% | -4.47% to +7.68% |
-| start to 50% crossing, written | 6.50% | 6.50% | -6.50% to +3.33% |
+    kelt capacitance-study --lib build/study/capacitance/kelt_mos_tt.lib --corner mos_tt tests/cases/paths/*.chain -o study.txt
 
-These are the figures of the study's run on commit 34c607d. No two windows lie within 0.5 points, so the fanout chain did not decide.
+| option | meaning | default |
+|---|---|---|
+| `--lib FILE` | library written by `kelt char --window-copies`, with its three copies in the same folder | required |
+| `--corner NAME` | section of the kit's `cornerMOSlv.lib` | required |
+| `CHAIN ...` | chain descriptions, as for `kelt paths` | required |
+| `-o, --output FILE` | report to write | required |
+| `--build DIR` | folder for the cache and the run folders | `build` |
+| `--jobs N` | ngspice workers | cores, bounded by free memory |
+
+The report gives each input pin's rise and fall capacitance in every window, the error of every path in every window, each window's worst error, its worst error on the fanout chain and its range, the window chosen with its reason, and the window that `kelt char` writes. `kelt paths` writes its own report for each copy beside the library as `paths.TAG.txt`.
+
+The window from the start to the 50% crossing had the smallest worst error of the three, and no other lay within 0.5 points of it, so the fanout chain did not decide. The study's run and its figures are in the report under Input capacitance window.
 
 ### Grid and refinement
 

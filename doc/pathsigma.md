@@ -27,22 +27,22 @@ A three-state group is listed as not chained, because its output does not drive 
     slew and load     the fixed point of each arc driving a copy of itself, loaded by the copy's input pin, from the first slew index until a pass moves the slew by less than 0.1% (at most 50 passes)
 
     cell              arc         when  edges                      slew ns     load fF  stage delay ps  stage sigma ps path mean ps path sigma ps sigma over mean  slew
-    sg13g2_a221oi_1   A1 to Y     -     rise to fall to rise 0.1005/0.0821 3.314/3.353 101.264/158.726   2.9731/2.4387      621.244       12.6477         2.0359%  settled in 3
-    sg13g2_a221oi_1   A1 to Y     -     fall to rise to fall 0.0821/0.1005 3.353/3.314 158.726/101.264   2.4387/2.9731      678.706       12.1580         1.7913%  settled in 3
-    sg13g2_buf_8      A to X      -     rise to rise                0.0152       9.687          50.541          0.7922      252.703        3.6305         1.4367%  settled in 3
-    sg13g2_buf_8      A to X      -     fall to fall                0.0159       9.687          58.251          0.9127      291.253        4.1826         1.4361%  settled in 3
-    sg13g2_mux2_2     A0 to X     -     rise to rise                0.0289       3.520          97.652          1.8636      488.258        8.5402         1.7491%  settled in 3
-    sg13g2_mux2_2     A0 to X     -     fall to fall                0.0371       3.518         136.129          2.3420      680.647       10.7324         1.5768%  settled in 3
-    sg13g2_nand3b_1   B to Y      -     rise to fall to rise 0.0415/0.0599 3.549/3.367   83.582/57.863   1.6766/1.1813      366.473        6.7795         1.8499%  settled in 3
-    sg13g2_nand3b_1   B to Y      -     fall to rise to fall 0.0599/0.0415 3.367/3.549   57.863/83.582   1.1813/1.6766      340.754        6.3259         1.8564%  settled in 3
-    sg13g2_xnor2_1    A to Y      B     rise to rise                0.0393       5.739          99.947          1.9708      499.733        9.0315         1.8073%  settled in 3
-    sg13g2_xnor2_1    A to Y      B     fall to fall                0.0493       5.682         110.283          2.0741      551.417        9.5048         1.7237%  settled in 3
-    sg13g2_xnor2_1    A to Y      !B    rise to fall to rise 0.0838/0.0613 5.682/5.739  97.316/104.375   2.6612/1.8407      500.697       10.6987         2.1368%  settled in 3
-    sg13g2_xnor2_1    A to Y      !B    fall to rise to fall 0.0613/0.0838 5.739/5.682  104.375/97.316   1.8407/2.6612      507.756        9.9473         1.9591%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     -     rise to fall to rise 0.0932/0.0778 2.741/2.763  95.275/151.750   2.7976/2.3390      589.324       11.9818         2.0331%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     -     fall to rise to fall 0.0778/0.0932 2.763/2.741  151.750/95.275   2.3390/2.7976      645.800       11.5615         1.7903%  settled in 3
+    sg13g2_buf_8      A to X      -     rise to rise                0.0142       7.498          48.924          0.7656      244.620        3.5084         1.4342%  settled in 3
+    sg13g2_buf_8      A to X      -     fall to fall                0.0149       7.167          56.461          0.8966      282.304        4.1090         1.4555%  settled in 3
+    sg13g2_mux2_2     A0 to X     -     rise to rise                0.0266       2.596          93.975          1.8073      469.873        8.2819         1.7626%  settled in 3
+    sg13g2_mux2_2     A0 to X     -     fall to fall                0.0344       2.538         131.761          2.2923      658.806       10.5048         1.5945%  settled in 3
+    sg13g2_nand3b_1   B to Y      -     rise to fall to rise 0.0382/0.0528 2.672/2.873   76.592/52.931   1.5419/1.0936      335.637        6.2479         1.8615%  settled in 3
+    sg13g2_nand3b_1   B to Y      -     fall to rise to fall 0.0528/0.0382 2.873/2.672   52.931/76.592   1.0936/1.5419      311.976        5.8374         1.8711%  settled in 3
+    sg13g2_xnor2_1    A to Y      B     rise to rise                0.0371       5.152          97.179          1.9129      485.894        8.7660         1.8041%  settled in 3
+    sg13g2_xnor2_1    A to Y      B     fall to fall                0.0450       4.869         104.734          1.9854      523.671        9.0982         1.7374%  settled in 3
+    sg13g2_xnor2_1    A to Y      !B    rise to fall to rise 0.0788/0.0565 4.869/5.152   91.386/98.864   2.5180/1.7578      471.886       10.1522         2.1514%  settled in 3
+    sg13g2_xnor2_1    A to Y      !B    fall to rise to fall 0.0565/0.0788 5.152/4.869   98.864/91.386   1.7578/2.5180      479.364        9.4559         1.9726%  settled in 3
 
     An inverting arc alternates two stage kinds, given as first/second. Stage sigma is sqrt((early^2 + late^2) / 2) of the delay's ocv_sigma tables.
 
-`path_sigma::every_arc_line_by_hand` works the sg13g2_buf_8 rising line out from the sample's tables: three passes from 0.0186 ns give 0.0153589, 0.0152231 and 0.0152174 ns, the third moving by 0.037%, and the delay and sigma there. `path_sigma::a_fixed_point_that_does_not_settle_is_reported` doubles the slew in every stage of sg13g2_inv_1 and finds both lines reported as not settled after 50 passes. `path_sigma::every_arc_of_the_inv_1_sample` runs the command on `samples/kelt_mos_tt_inv_1_lvf.lib`, and `path_sigma::every_arc_refusals` refuses a rho outside -1 to 1, a stage count below 1, a library without sigma tables and a cell without them.
+`path_sigma::every_arc_line_by_hand` works the sg13g2_buf_8 rising line out from the sample's tables: three passes from 0.0186 ns give 0.0143801, 0.0141972 and 0.0141893 ns, the third moving by 0.056%, and the delay and sigma there. `path_sigma::a_fixed_point_that_does_not_settle_is_reported` doubles the slew in every stage of sg13g2_inv_1 and finds both lines reported as not settled after 50 passes. `path_sigma::every_arc_of_the_inv_1_sample` runs the command on `samples/kelt_mos_tt_inv_1_lvf.lib`, and `path_sigma::every_arc_refusals` refuses a rho outside -1 to 1, a stage count below 1, a library without sigma tables and a cell without them.
 
 ## Equal stages
 
@@ -96,24 +96,24 @@ The stages share the multipliers, so their correlation follows from the canonica
 ### Measured
 
 
-The global half of `make pathsigma` ran on commit 971b1fa with eight workers, against the committed LVF sample and its global file, with the same chain, slew, samples, steps and seed sets as the local half (doc/report.md, Path sigma) and the corner's `mos_tt_stat` section in every deck. Its four reports are committed as `samples/kelt_mos_tt_chain_five_global_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_global_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`.
+The global half of `make pathsigma` ran on commit 34c607d with eight workers, against the committed LVF sample and its global file, with the same chain, slew, samples, steps and seed sets as the local half (doc/report.md, Path sigma) and the corner's `mos_tt_stat` section in every deck. The sample's input capacitances are those of the window chosen by the capacitance study (kelt manual, Capacitance window). Its four reports are committed as `samples/kelt_mos_tt_chain_five_global_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_global_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`.
 
 | figure | rising input | falling input |
 |---|---|---|
-| kelt's global path sigma, early and late | 43.0841 ps, 41.9072 and 44.2298 ps | 30.1117 ps, 29.3369 and 30.8671 ps |
-| kelt's sigma without the slew term | 38.7942 ps | 25.4502 ps |
+| kelt's global path sigma, early and late | 41.6003 ps, 40.4526 and 42.7172 ps | 29.1735 ps, 28.4440 and 29.8851 ps |
+| kelt's sigma without the slew term | 37.5925 ps | 24.7707 ps |
 | seeds 1 to 400: ngspice mean | 598.363 ps | 481.671 ps |
 | seeds 1 to 400: ngspice sigma, with its standard error | 40.2258 ps, 1.4240 ps | 29.1908 ps, 1.0333 ps |
-| seeds 1 to 400: kelt's error, and without the slew term | +7.11%, -3.56% | +3.15%, -12.81% |
+| seeds 1 to 400: kelt's error, and without the slew term | +3.42%, -6.55% | -0.06%, -15.14% |
 | seeds 1 to 400: root sum of squares of the chain's stage sigmas | 20.5931 ps | 15.7399 ps |
 | seeds 1 to 400: ngspice sigma at 1 ps, and its change from 2 ps | 40.2413 ps, 0.04% | 29.1959 ps, 0.02% |
 | seeds 1001 to 1400: ngspice mean | 599.733 ps | 482.684 ps |
 | seeds 1001 to 1400: ngspice sigma, with its standard error | 40.3184 ps, 1.4273 ps | 29.1612 ps, 1.0323 ps |
-| seeds 1001 to 1400: kelt's error, and without the slew term | +6.86%, -3.78% | +3.26%, -12.73% |
-| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 568 s | 800, 524 s |
+| seeds 1001 to 1400: kelt's error, and without the slew term | +3.18%, -6.76% | +0.04%, -15.06% |
+| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 559 s | 800, 539 s |
 | verdict on both seed sets | pass | pass |
 
-All four runs pass the 10% bound. The path sigma is about twice the root sum of squares of the chain's own stage sigmas, because every stage moves with the same multipliers. nmos `dphibl` carries 63.0% of the rising path's variance and nmos `dphibo` 17.5%. The rising input, which CI runs, lies 2.9 points inside the bound, about twice its standard error of 3.5%. Without the slew term the rising input would also pass and the falling one would miss by 2.8 points.
+All four runs pass the 10% bound. The path sigma is about twice the root sum of squares of the chain's own stage sigmas, because every stage moves with the same multipliers. nmos `dphibl` carries 63.3% of the rising path's variance and nmos `dphibo` 17.5%. The rising input, which CI runs, lies 6.6 points inside the bound, about twice its standard error of 3.5%. Without the slew term the rising input would also pass and the falling one would miss by 5.1 points. The ngspice figures are those of the run on commit 971b1fa to the last digit, because the chain's decks do not read the library. Before the capacitance window, on the whole edge's capacitances, kelt gave 43.0841 ps rising (+7.11% on seeds 1 to 400) and 30.1117 ps falling (+3.15%).
 
 ## The Monte Carlo gate
 

@@ -1,6 +1,6 @@
 # Report
 
-Every figure here comes from one run unless its section or row names another. Since commit b6c3da1 every input edge of kelt's decks is the library's driver waveform, and the committed samples were made again on it. The sections Driver waveform, Second simulations, Path sigma and CI steps describe the samples made that way, and each names its runs. The sections Cost, Skipped centres, Tables, Agreement with the kit, Three-state buffer, Sigma, Sensitivity, Timed paths and Mapping describe the library of straight ramps before it and are kept as the record of those runs, with the before figures of the driver waveform taken from them. They come from `.ci/run` on a clean clone of commit 754edc5, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21, except Sensitivity, which comes from the same kind of run on commit 033cf52. That run characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. Its char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. The figures marked before in Cost come from the same kind of run on commit 28d3cae.
+Every figure here comes from one run unless its section or row names another. Since commit b6c3da1 every input edge of kelt's decks is the library's driver waveform, and the committed samples were made again on it. The sections Driver waveform, Input capacitance window, Second simulations, Path sigma and CI steps describe the samples made that way, and each names its runs. The sections Cost, Skipped centres, Tables, Agreement with the kit, Three-state buffer, Sigma, Sensitivity, Timed paths and Mapping describe the library of straight ramps before it and are kept as the record of those runs, with the before figures of the driver waveform taken from them. They come from `.ci/run` on a clean clone of commit 754edc5, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21, except Sensitivity, which comes from the same kind of run on commit 033cf52. That run characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. Its char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. The figures marked before in Cost come from the same kind of run on commit 28d3cae.
 
 ## Driver waveform
 
@@ -48,6 +48,42 @@ Before is the library of straight ramps, the committed sample of commit 9ecf786.
 Every failing `arcs` item is one of sg13g2_ebufn_2, under its two 'tool:' rows, 11 before and 12 after. The kit's own tables lie closer to the library driven by the waveform, at a median of 1.79%.
 
 OpenSTA now times every chain 2.9% to 8.3% slower than ngspice, where it was up to 9% fast. Two causes add up. The stages that strong drivers feed run slow, as the study shows. And pin capacitances rose by up to 21% (sg13g2_inv_1 A from 3.069 to 3.718 fF, sg13g2_nand3b_1 B from 3.029 to 3.458 fF, sg13g2_buf_8 A from 9.650 to 9.687 fF). The charge is taken over the whole input edge, and the waveform's tail lasts until the driven output has finished switching, where the ramp ended before it had and left part of the Miller charge out. A deck of sg13g2_inv_1 with 23.4 fF on its output (uncommitted) gave 3.749 fF over the waveform's edge at 0.3294 ns and 3.643 fF over the ramp's, and 3.749 fF for both once the window ran 2 ns past the edge. signoff's `arcs` check took every input capacitance within its factor of 1.35 before and after.
+
+## Input capacitance window
+
+`make capacitance-study` ran on commit 12648fb with eight workers, and its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. Its `kelt char` read every deck from the cache of the same command on commit 34c607d, whose study gave the same figures and chose the same window while `kelt char` still wrote the whole edge. Each chain is timed at both input edges and two slews, four paths a chain. The table gives each chain's worst error and the error on all twenty paths.
+
+| chain | whole edge | start to 80% crossing | start to 50% crossing |
+|---|---|---|---|
+| all_cells | +8.28% | +7.68% | +3.33% |
+| fanout | +7.78% | -4.47% | -6.50% |
+| five | +5.25% | +4.07% | +2.96% |
+| heavy | +4.12% | +4.17% | +2.35% |
+| select | +5.18% | +5.29% | +0.54% |
+| all paths, worst | 8.28% | 7.68% | 6.50% |
+| all paths, range | +2.88% to +8.28% | -4.47% to +7.68% | -6.50% to +3.33% |
+
+The start to the 50% crossing is written. It lowers every input capacitance at the char point, sg13g2_inv_1 A from 3.744 and 3.692 fF (rise and fall) to 2.789 and 2.678 fF, and sg13g2_buf_8 A from 9.687 to 7.498 and 7.167 fF. The fanout chain, whose inverter drives four NAND inputs, turns fast by 5.36% to 6.50% and holds the worst path. Of the other chains only five at a rising input of 0.0186 ns is fast, by 0.43%.
+
+### Before and after
+
+Before is the sample of commit 58959a3 and after the sample of commit 34c607d, whose tables are the same bytes. Only the 57 lines of the 19 input pins' `capacitance`, `rise_capacitance` and `fall_capacitance` differ. The signoff figures come from `signoff run signoff/kelt.toml --only arcs,reference` on each library. The unseen point comes from `build/lib/mos_tt/kelt_mos_tt.char.txt`, and the timed paths from the study. The path figures come from the reports of `make pathsigma` on commit 34c607d against those committed before it, whose ngspice figures are the same to the last digit.
+
+| figure | before | after |
+|---|---|---|
+| timed paths, worst error | +8.28%, all_cells falling input at 0.0186 ns | -6.50%, fanout rising input at 1.263 ns |
+| kit median error, signoff `reference` | 1.79% | 1.79% |
+| signoff `arcs` items passed | 183 of 195 | 179 of 195 |
+| worst unseen point, share of the bound | 54%, xnor2_1 A when !B cell_fall 1.761 ps | the same |
+| kelt's path mean, rising and falling input | 614.802 and 504.844 ps, +3.0% and +5.0% of ngspice | 594.956 and 491.688 ps, -0.3% and +2.3% |
+| local path sigma, rising input, error on seeds 1 to 400 and 1001 to 1400 | 5.9416 ps, +1.90% and -0.56% | 5.6859 ps, -2.49% and -4.84% |
+| local path sigma, falling input | 5.2729 ps, +9.53% and +2.75% | 5.1057 ps, +6.06% and -0.51% |
+| global path sigma, rising input | 43.0841 ps, +7.11% and +6.86% | 41.6003 ps, +3.42% and +3.18% |
+| global path sigma, falling input | 30.1117 ps, +3.15% and +3.26% | 29.1735 ps, -0.06% and +0.04% |
+
+The four `arcs` items that fail after are the capacitances of sg13g2_inv_1 A, sg13g2_buf_8 A, sg13g2_nand3b_1 A_N and sg13g2_ebufn_2 A. signoff takes the charge over the whole edge, 1.351 to 1.371 times the written value where it allows 1.35, and each stands on `signoff/pending` under a 'tool:' row. `char_second_simulation::input_capacitance_matches_a_second_deck_in_the_written_window` checks those four pins at the char point in a deck of its own, which takes each window's end from the waveform's points. The written values lie within 0.14% of it, and the whole edge lies 29% to 38% above them. The other 15 input pins pass. signoff does not compare the output capacitance of sg13g2_ebufn_2 Z, which keeps the whole edge.
+
+The LVF samples were made again by `make sigma-sample`, `make sensitivity-sample` and `make chain-sigma` on commit 34c607d. Their decks do not read the input capacitances, so every deck came from the cache of the runs that the sections Sigma, Sensitivity and Path sigma name, and the sigma tables, `.local.csv` and `.global.csv` files came back byte for byte. Only the input capacitance lines of the three libraries changed. The chain's `.sigma.txt` is kept from the run that simulated it, because the cached run's report differs only in its decks and CPU time lines.
 
 ## Cost
 
@@ -211,6 +247,8 @@ The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compar
 | ebufn_2 enable rise_transition | 214.938 ps | 214.502 ps | the same | 5% or 2 ps |
 | ebufn_2 enable fall_transition | 133.550 ps | 133.531 ps | the same | 5% or 2 ps |
 
+Since the capacitance window the two buf_8 capacitance rows no longer hold. The sample of commit 34c607d gives 7.498 fF and 7.167 fF against the step's 9.691 fF and 9.689 fF, ratios of 0.77 and 0.74. That test is ignored and stands on `signoff/pending`, and the window's own second simulation is given under Input capacitance window.
+
 cell_fall of nand3b_1 B is 41% above cell_rise at its point, and 0 to Z of the disable arc is three times 1 to Z, so swapped edges or swapped disable tables fail these tests. The straight ramp of the same slew gives a delay 23.3 ps (rise) and 24.8 ps (fall) shorter, so a table built from ramps fails them as well. The a221oi_1 A1 point lies off the state grid in both axes, and its slowest rise is 17.25 ps above the next side state's, so a table that lost its slowest side state there fails. Through a 100 ohm pull the disable deck gives 67.032 ps and 22.783 ps. The 1-to-Z point then lies 2.03 ps from the table where 1.14 ps is allowed, because Z's own capacitance and the charge that TE_B's edge feeds into it act through the resistor. That case stays in the tests as an ignored test and on `signoff/pending` as `project:disable-pull-100-ohm`.
 
 `three_state::opensta_adds_z_capacitance_to_the_load` runs `report_dcalc` of OpenSTA 3.1 on the sample with ebufn_2 driving 2.45 fF at an input slew of 0.1 ns. OpenSTA looks up 8.1730 fF for the rise tables and 7.6400 fF for the fall tables, against 8.1725 fF and 7.6405 fF from the external load plus Z's capacitance. Its delays equal the tables at those loads within 0.01 ps.
@@ -321,38 +359,38 @@ The figures of the global multipliers, the global files of sg13g2_inv_1 and of t
 
 ## Path sigma
 
-The gate figures come from `make pathsigma` on commit 1202de7, with eight workers while the driver study ran beside it on three, whose four reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns driven by the library's waveform, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`. kelt's figures do not depend on the seeds.
+The gate figures come from `make pathsigma` on commit 34c607d with eight workers, whose four local reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns driven by the library's waveform, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`, whose input capacitances are those of the window under Input capacitance window. kelt's figures do not depend on the seeds. The ngspice figures equal those of the run on commit 1202de7 to the last digit, because the chain's decks do not read the library.
 
 | figure | rising input | falling input |
 |---|---|---|
-| kelt's path mean | 614.802 ps | 504.844 ps |
-| kelt's path sigma | 5.9416 ps | 5.2729 ps |
-| kelt's sigma without the slew term | 5.2612 ps | 4.4518 ps |
+| kelt's path mean | 594.956 ps | 491.688 ps |
+| kelt's path sigma | 5.6859 ps | 5.1057 ps |
+| kelt's sigma without the slew term | 5.0569 ps | 4.3391 ps |
 | seeds 1 to 400: ngspice mean | 596.825 ps | 480.582 ps |
 | seeds 1 to 400: ngspice sigma, with its standard error | 5.8308 ps, 0.2064 ps | 4.8141 ps, 0.1704 ps |
-| seeds 1 to 400: kelt's error, and without the slew term | +1.90%, -9.77% | +9.53%, -7.53% |
+| seeds 1 to 400: kelt's error, and without the slew term | -2.49%, -13.27% | +6.06%, -9.87% |
 | seeds 1 to 400: root sum of squares of the chain's stage sigmas | 5.2392 ps | 4.3250 ps |
 | seeds 1 to 400: ngspice sigma at 1 ps, and its change from 2 ps | 5.8351 ps, 0.07% | 4.8161 ps, 0.04% |
 | seeds 1001 to 1400: ngspice mean | 597.527 ps | 480.935 ps |
 | seeds 1001 to 1400: ngspice sigma, with its standard error | 5.9750 ps, 0.2115 ps | 5.1318 ps, 0.1817 ps |
-| seeds 1001 to 1400: kelt's error, and without the slew term | -0.56%, -11.95% | +2.75%, -13.25% |
+| seeds 1001 to 1400: kelt's error, and without the slew term | -4.84%, -15.36% | -0.51%, -15.45% |
 | seeds 1001 to 1400: ngspice sigma at 1 ps, and its change from 2 ps | 5.9778 ps, 0.05% | 5.1343 ps, 0.05% |
-| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 640 s | 800, 608 s |
+| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 548 s | 800, 508 s |
 | verdict on both seed sets | pass | pass |
 
-All four runs pass the 10% bound. Before the driver waveform the same chain gave -8.17% (rising) and -2.18% (falling) on seeds 1 to 400, and the review behind the driver waveform measured -10.81% for the rising input on seeds 1001 to 1400 in decks of its own. The falling input on seeds 1 to 400 now lies 0.47 points inside the bound, about a third of its standard error of 3.5%. The rising input, which CI runs, lies 8.1 points inside.
+All four runs pass the 10% bound. Before the driver waveform the same chain gave -8.17% (rising) and -2.18% (falling) on seeds 1 to 400, and the review behind the driver waveform measured -10.81% for the rising input on seeds 1001 to 1400 in decks of its own. The falling input on seeds 1 to 400 lies 3.9 points inside the bound, about its standard error of 3.5%. The rising input, which CI runs, lies 7.5 points inside.
 
-kelt's path mean lies 3.0% (rising) and 5.0% (falling) above ngspice's, because the stages that strong drivers feed run slow under the inverter's shape (Driver waveform above), and the falling chain holds two of them, u2 and u5, at +5.35% and +5.66% in the study.
+kelt's path mean lies 0.3% below (rising) and 2.3% above (falling) ngspice's. The stages that strong drivers feed run slow under the inverter's shape (Driver waveform above), and the falling chain holds two of them, u2 and u5, at +5.35% and +5.66% in the study. With the whole edge's capacitances the path mean lay 3.0% and 5.0% above.
 
 | stage | rising input: table | rising input: chain | falling input: table | falling input: chain |
 |---|---|---|---|---|
-| u1 sg13g2_buf_8 A | 1.5839 ps | 1.5812 ps | 1.3309 ps | 1.4398 ps |
-| u2 sg13g2_nand3b_1 B | 1.7590 ps | 1.7088 ps | 1.0866 ps | 1.0164 ps |
-| u3 sg13g2_a221oi_1 A1 | 2.8190 ps | 2.6605 ps | 2.4519 ps | 2.2046 ps |
-| u4 sg13g2_mux2_2 A0 | 3.2316 ps | 3.4222 ps | 2.6715 ps | 2.7694 ps |
-| u5 sg13g2_xnor2_1 A | 1.9203 ps | 1.8000 ps | 1.9281 ps | 1.7520 ps |
+| u1 sg13g2_buf_8 A | 1.5813 ps | 1.5812 ps | 1.3278 ps | 1.4398 ps |
+| u2 sg13g2_nand3b_1 B | 1.6857 ps | 1.7088 ps | 1.0417 ps | 1.0164 ps |
+| u3 sg13g2_a221oi_1 A1 | 2.6787 ps | 2.6605 ps | 2.3172 ps | 2.2046 ps |
+| u4 sg13g2_mux2_2 A0 | 3.0746 ps | 3.4222 ps | 2.6322 ps | 2.7694 ps |
+| u5 sg13g2_xnor2_1 A | 1.8978 ps | 1.8000 ps | 1.9188 ps | 1.7520 ps |
 
-Each row gives the stage's delay sigma in its table at its lookup point and in the chain on seeds 1 to 400. sg13g2_mux2_2 A0, whose table held 2.5608 ps against 3.4235 ps in the chain before, now holds 3.2316 ps against 3.4222 ps. The chain's input stage switches in the tail of its input edge, which its table now sees.
+Each row gives the stage's delay sigma in its table at its lookup point and in the chain on seeds 1 to 400. sg13g2_mux2_2 A0, whose table held 2.5608 ps against 3.4235 ps in the chain under straight ramps, holds 3.0746 ps against 3.4222 ps (3.2316 ps with the whole edge's capacitances, which put heavier loads and so slower slews on every stage). The chain's input stage switches in the tail of its input edge, which its table now sees.
 
 The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two uncommitted variants of the chain, A1 low gave a path delay 3.8 ps longer than A1 high for a rising input at 0.0186 ns (556.70 against 552.92 ps), and 2.5 ps shorter for a falling input, so the chain holds the state slowest for the edge that CI runs.
 
