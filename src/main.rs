@@ -46,26 +46,7 @@ enum Command {
         output: PathBuf,
     },
     /// Time chains of cells with OpenSTA and ngspice and compare the path delays
-    Paths {
-        /// Liberty file to time with
-        #[arg(long)]
-        lib: PathBuf,
-        /// Corner of the kit's cornerMOSlv.lib
-        #[arg(long)]
-        corner: String,
-        /// Chain descriptions
-        #[arg(required = true)]
-        chains: Vec<PathBuf>,
-        /// Report to write
-        #[arg(short, long)]
-        output: PathBuf,
-        /// Folder for the cache and run folders
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-        /// Number of ngspice workers (default: bounded by cores and memory)
-        #[arg(long)]
-        jobs: Option<usize>,
-    },
+    Paths(ChainsArgs),
     /// Add early and late LVF sigma to a library written by kelt char
     Sigma {
         lib: PathBuf,
@@ -196,26 +177,7 @@ enum Command {
         window_copies: Option<PathBuf>,
     },
     /// Time every chain with the library's copies of each capacitance window and choose one
-    CapacitanceStudy {
-        /// Library written by kelt char --window-copies, with its copies beside it
-        #[arg(long)]
-        lib: PathBuf,
-        /// Corner of the kit's cornerMOSlv.lib
-        #[arg(long)]
-        corner: String,
-        /// Chain descriptions
-        #[arg(required = true)]
-        chains: Vec<PathBuf>,
-        /// Report to write
-        #[arg(short, long)]
-        output: PathBuf,
-        /// Folder for the cache and run folders
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-        /// Number of ngspice workers (default: bounded by cores and memory)
-        #[arg(long)]
-        jobs: Option<usize>,
-    },
+    CapacitanceStudy(ChainsArgs),
 }
 
 fn main() -> ExitCode {
@@ -234,21 +196,7 @@ fn main() -> ExitCode {
             second,
             output,
         } => merge(&first, &second, &output),
-        Command::Paths {
-            lib,
-            corner,
-            chains,
-            output,
-            build,
-            jobs,
-        } => paths(kelt::path::timed::Options {
-            library: lib,
-            corner,
-            chains,
-            report: output,
-            build,
-            workers: jobs,
-        }),
+        Command::Paths(args) => paths(args.options()),
         Command::Sigma {
             lib,
             method,
@@ -401,21 +349,7 @@ fn main() -> ExitCode {
                 window_copies,
             })
         }
-        Command::CapacitanceStudy {
-            lib,
-            corner,
-            chains,
-            output,
-            build,
-            jobs,
-        } => capacitance_study(kelt::path::capacitance_study::Options {
-            library: lib,
-            corner,
-            chains,
-            report: output,
-            build,
-            workers: jobs,
-        }),
+        Command::CapacitanceStudy(args) => capacitance_study(args.options()),
     }
 }
 
@@ -571,7 +505,7 @@ fn paths(options: kelt::path::timed::Options) -> ExitCode {
     }
 }
 
-fn capacitance_study(options: kelt::path::capacitance_study::Options) -> ExitCode {
+fn capacitance_study(options: kelt::path::timed::Options) -> ExitCode {
     match kelt::path::capacitance_study::run(&options) {
         Ok(summary) => {
             eprintln!(
@@ -683,6 +617,42 @@ fn characterise(options: kelt::char::Options) -> ExitCode {
         Err(error) => {
             eprintln!("kelt char: {error}");
             ExitCode::from(1)
+        }
+    }
+}
+
+#[derive(clap::Args)]
+struct ChainsArgs {
+    /// Liberty file to time with; for the capacitance study, the library written by kelt char
+    /// --window-copies, with its copies beside it
+    #[arg(long)]
+    lib: PathBuf,
+    /// Corner of the kit's cornerMOSlv.lib
+    #[arg(long)]
+    corner: String,
+    /// Chain descriptions
+    #[arg(required = true)]
+    chains: Vec<PathBuf>,
+    /// Report to write
+    #[arg(short, long)]
+    output: PathBuf,
+    /// Folder for the cache and run folders
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+    /// Number of ngspice workers (default: bounded by cores and memory)
+    #[arg(long)]
+    jobs: Option<usize>,
+}
+
+impl ChainsArgs {
+    fn options(self) -> kelt::path::timed::Options {
+        kelt::path::timed::Options {
+            library: self.lib,
+            corner: self.corner,
+            chains: self.chains,
+            report: self.output,
+            build: self.build,
+            workers: self.jobs,
         }
     }
 }

@@ -1,7 +1,7 @@
 use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
-use super::timed::{self, Row};
+use super::timed::{self, Options, Row};
 use crate::char::pins::{Window, WRITTEN_WINDOW};
 use crate::char::window_copy;
 use crate::liberty::view::Library;
@@ -9,15 +9,6 @@ use crate::liberty::view::Library;
 // Windows whose worst errors lie this close are told apart by the fanout chain.
 pub const TIE: f64 = 0.005;
 pub const FANOUT_CHAIN: &str = "fanout";
-
-pub struct Options {
-    pub library: PathBuf,
-    pub corner: String,
-    pub chains: Vec<PathBuf>,
-    pub report: PathBuf,
-    pub build: PathBuf,
-    pub workers: Option<usize>,
-}
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Standing {

@@ -134,10 +134,9 @@ impl Shape {
         t0 + (t1 - t0) * (share - s0) / (s1 - s0)
     }
 
-    // The PWL points in seconds and volts of an edge that holds its first level from time 0 and
-    // begins at `start`. The shape is stretched so that the library's slew thresholds lie slew
-    // times derate apart, as signoff scales it.
-    pub fn pwl(&self, library: &Library, edge: Edge, slew: f64, start: f64) -> String {
+    // The shape is stretched so that the library's slew thresholds lie slew times derate apart,
+    // as signoff scales it.
+    fn stretch(&self, library: &Library, edge: Edge, slew: f64) -> f64 {
         let thresholds = &library.thresholds;
 
         // a falling edge mirrors the rising one, so its levels count the swing made
@@ -148,8 +147,13 @@ impl Shape {
                 1.0 - thresholds.slew_lower_fall,
             ),
         };
-        let stretch =
-            slew * thresholds.slew_derate / (self.time_at(upper) - self.time_at(lower)).abs();
+        slew * thresholds.slew_derate / (self.time_at(upper) - self.time_at(lower)).abs()
+    }
+
+    // The PWL points in seconds and volts of an edge that holds its first level from time 0 and
+    // begins at `start`.
+    pub fn pwl(&self, library: &Library, edge: Edge, slew: f64, start: f64) -> String {
+        let stretch = self.stretch(library, edge, slew);
         let volts = |share: f64| match edge {
             Edge::Rise => VDD * share,
             Edge::Fall => VDD * (1.0 - share),
@@ -172,17 +176,7 @@ impl Shape {
         start: f64,
         share: f64,
     ) -> f64 {
-        let thresholds = &library.thresholds;
-        let (lower, upper) = match edge {
-            Edge::Rise => (thresholds.slew_lower_rise, thresholds.slew_upper_rise),
-            Edge::Fall => (
-                1.0 - thresholds.slew_upper_fall,
-                1.0 - thresholds.slew_lower_fall,
-            ),
-        };
-        let stretch =
-            slew * thresholds.slew_derate / (self.time_at(upper) - self.time_at(lower)).abs();
-        start + (self.time_at(share) - self.times[0]) * stretch
+        start + (self.time_at(share) - self.times[0]) * self.stretch(library, edge, slew)
     }
 }
 
