@@ -445,13 +445,11 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
     let mut results = BTreeMap::new();
-    let mut pins_of_jobs = Vec::new();
     for (name, setup) in &setups {
         match pins::capacitance_job(context, &engine.cells[name], setup) {
             Ok(job) => {
                 jobs.push(job);
                 keys.push((name.clone(), setup.pin.clone()));
-                pins_of_jobs.push(setup.pin.clone());
             }
             Err(error) => {
                 results.insert((name.clone(), setup.pin.clone()), Err(error));
@@ -460,13 +458,11 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
     }
     let counts: Vec<(String, usize)> = keys.iter().map(|(cell, _)| (cell.clone(), 1)).collect();
     let outcomes = context.run(jobs, "capacitance", &counts);
-    for ((key, pin), outcome) in keys.into_iter().zip(&pins_of_jobs).zip(outcomes) {
-        results.insert(
-            key,
-            outcome.and_then(|outcome| {
-                pins::capacitance(&context.thresholds, context.vdd, pin, &outcome.values)
-            }),
-        );
+    for (key, outcome) in keys.into_iter().zip(outcomes) {
+        let found = outcome.and_then(|outcome| {
+            pins::capacitance(&context.thresholds, context.vdd, &key.1, &outcome.values)
+        });
+        results.insert(key, found);
     }
 
     // every state of an off output, the first failure standing for the pin

@@ -350,10 +350,6 @@ impl Windows {
             .copied()
             .expect("every measured pin has its whole edge")
     }
-
-    pub fn written(&self) -> Capacitance {
-        self.get(WRITTEN_WINDOW)
-    }
 }
 
 fn measured(values: &BTreeMap<String, f64>, name: &str) -> Result<f64, String> {

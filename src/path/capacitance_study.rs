@@ -89,6 +89,21 @@ pub fn choose(standings: &[Standing], names: &dyn Fn(Window) -> String) -> Resul
     })
 }
 
+pub fn stand(window: Window, rows: &[Row]) -> Result<Standing, String> {
+    let all: Vec<&Row> = rows.iter().collect();
+    let fanout: Vec<&Row> = rows
+        .iter()
+        .filter(|row| row.chain == FANOUT_CHAIN)
+        .collect();
+    Ok(Standing {
+        window,
+        worst: worst(&all).ok_or("no path was timed")?,
+        fanout: worst(&fanout).ok_or_else(|| {
+            format!("no path of the {FANOUT_CHAIN} chain was timed, so a tie cannot be settled")
+        })?,
+    })
+}
+
 fn read_library(path: &Path) -> Result<Library, String> {
     let file = path.display().to_string();
     let document = crate::liberty::read(path).map_err(|error| error.to_string())?;
@@ -189,23 +204,10 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         }
     }
 
-    let mut standings = Vec::new();
-    for item in &timed {
-        let all: Vec<&Row> = item.rows.iter().collect();
-        let fanout: Vec<&Row> = item
-            .rows
-            .iter()
-            .filter(|row| row.chain == FANOUT_CHAIN)
-            .collect();
-        let fanout = worst(&fanout).ok_or_else(|| {
-            format!("no path of the {FANOUT_CHAIN} chain was timed, so a tie cannot be settled")
-        })?;
-        standings.push(Standing {
-            window: item.window,
-            worst: worst(&all).ok_or("no path was timed")?,
-            fanout,
-        });
-    }
+    let standings = timed
+        .iter()
+        .map(|item| stand(item.window, &item.rows))
+        .collect::<Result<Vec<_>, _>>()?;
     let choice = choose(&standings, &names)?;
     let report = render(options, &timed, &standings, &choice, &names);
     crate::files::write_atomically(&options.report, &report)?;
@@ -352,6 +354,56 @@ mod tests {
         for order in [[slew, delay], [delay, slew]] {
             assert_eq!(choose(&order, &names).unwrap().window, Window::SlewEnd);
         }
+    }
+
+    fn row(chain: &str, sta: f64) -> Row {
+        Row {
+            chain: chain.to_string(),
+            slew: 0.0186e-9,
+            input_edge: crate::char::measure::Edge::Rise,
+            output_edge: crate::char::measure::Edge::Fall,
+            sta,
+            spice: 100.0,
+            spice_half_step: 100.0,
+        }
+    }
+
+    #[test]
+    fn the_worst_error_is_the_largest_by_size_in_either_order() {
+        let fast = row("fanout", 93.5);
+        let slow = row("five", 103.33);
+        for rows in [[fast.clone(), slow.clone()], [slow.clone(), fast.clone()]] {
+            let standing = stand(Window::DelayThreshold, &rows).unwrap();
+            assert!((standing.worst - 0.065).abs() < 1e-12);
+            assert!((standing.fanout - 0.065).abs() < 1e-12);
+        }
+        let standing = stand(Window::DelayThreshold, &[row("fanout", 101.0), slow]).unwrap();
+        assert!((standing.worst - 0.0333).abs() < 1e-12);
+        assert!((standing.fanout - 0.01).abs() < 1e-12);
+    }
+
+    #[test]
+    fn rows_without_the_fanout_chain_or_any_path_fail() {
+        let error = stand(Window::SlewEnd, &[row("five", 103.0)]).unwrap_err();
+        assert!(error.contains("fanout"), "{error}");
+        assert!(stand(Window::SlewEnd, &[]).is_err());
+    }
+
+    #[test]
+    fn a_missing_copy_fails_with_its_file() {
+        let folder =
+            std::env::temp_dir().join(format!("kelt-study-missing-{}", std::process::id()));
+        let options = Options {
+            library: folder.join("kelt_mos_tt.lib"),
+            corner: "mos_tt".to_string(),
+            chains: Vec::new(),
+            report: folder.join("study.txt"),
+            build: folder.join("build"),
+            workers: Some(1),
+        };
+        let error = run(&options).err().expect("no copy was written");
+        assert!(error.contains("kelt_mos_tt.whole_edge.lib"), "{error}");
+        assert!(!options.report.exists());
     }
 
     #[test]
