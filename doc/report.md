@@ -51,7 +51,7 @@ OpenSTA now times every chain 2.9% to 8.3% slower than ngspice, where it was up 
 
 ## Input capacitance window
 
-`make capacitance-study` ran on commit 12648fb with eight workers, and its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. Its `kelt char` read every deck from the cache of the same command on commit 34c607d, whose study gave the same figures and chose the same window while `kelt char` still wrote the whole edge. Each chain is timed at both input edges and two slews, four paths a chain. The table gives each chain's worst error and the error on all twenty paths.
+`make capacitance-study` ran on commit 12648fb with eight workers, and its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. Its `kelt char` read every deck from the cache of the same command on commit 34c607d, whose study gave the same figures and chose the same window while `kelt char` still wrote the whole edge. Each chain is timed at both input edges and two slews, four paths a chain. The table gives each chain's worst error, and its last two rows the worst and the range over all twenty paths. The study's report gives every path.
 
 | chain | whole edge | start to 80% crossing | start to 50% crossing |
 |---|---|---|---|
@@ -83,7 +83,9 @@ Before is the sample of commit 58959a3 and after the sample of commit 34c607d, w
 
 The four `arcs` items that fail after are the capacitances of sg13g2_inv_1 A, sg13g2_buf_8 A, sg13g2_nand3b_1 A_N and sg13g2_ebufn_2 A. signoff takes the charge over the whole edge, 1.351 to 1.371 times the written value where it allows 1.35, and each stands on `signoff/pending` under a 'tool:' row. `char_second_simulation::input_capacitance_matches_a_second_deck_in_the_written_window` checks those four pins at the char point in a deck of its own, which takes each window's end from the waveform's points. The written values lie within 0.14% of it, and the whole edge lies 29% to 38% above them. The other 15 input pins pass. signoff does not compare the output capacitance of sg13g2_ebufn_2 Z, which keeps the whole edge.
 
-The LVF samples were made again by `make sigma-sample`, `make sensitivity-sample` and `make chain-sigma` on commit 34c607d. Their decks do not read the input capacitances, so every deck came from the cache of the runs that the sections Sigma, Sensitivity and Path sigma name, and the sigma tables, `.local.csv` and `.global.csv` files came back byte for byte. Only the input capacitance lines of the three libraries changed. The chain's `.sigma.txt` is kept from the run that simulated it, because the cached run's report differs only in its decks and CPU time lines.
+The LVF samples were made again by `make sigma-sample`, `make sensitivity-sample` and `make chain-sigma` on commit 34c607d. Their decks do not read the input capacitances, so every deck came from the build folder's cache of earlier runs of the same deck text, and the sigma tables, `.local.csv` and `.global.csv` files came back byte for byte. Only the input capacitance lines of the three libraries changed. The chain's `.sigma.txt` is kept from the run that simulated it, because the cached run's report differs only in its decks and CPU time lines.
+
+The CI step times before and after the window, on two cores, are under CI steps.
 
 ## Cost
 
@@ -475,23 +477,23 @@ The six kit Liberty files each hold 84 cells, 319 pins, 384 timing groups and 2,
 
 ## CI steps
 
-The run of commit 4512019 on a clean clone with two cores (`taskset -c 0,1`) and an empty home took the times below, against the run of commit f6aaee1 before the global half. Other work ran on the machine's other cores during it. The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
+The run of commit 752295a on a clean clone with two cores (`taskset -c 0,1`) and an empty home took the times below, against the run of commit 4512019 before the capacitance window. Other work ran on the machine's other cores during the run of 4512019 and none during this one. The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
 
 | step | before | now | plan |
 |---|---|---|---|
-| build, with crates fetched into an empty cargo home | 38 s | 39 s | 1 min |
-| char of the eight cells | 459 s, 9,080 transients | 427 s | 15 min for at most 10,000 transients |
-| unit and integration tests | 254 s | 227 s | 2 min |
-| timed paths, five chains, 40 transients | 46 s | 36 s | 1.5 min, with mapping |
-| mapping, with the subset, scale and merge commands | 2 s | 1 s | |
-| LVF of sg13g2_buf_8 by Monte Carlo at 200 samples with its gate, 16,400 transients | 436 s | 414 s | no row |
-| playback of its correlation, 200 samples | 17 s | 17 s | 1.5 min, with the other playbacks |
-| LVF of sg13g2_inv_1 by the sensitivity method at 200 samples with its gate, and from this run its global file | 122 s, 7,338 transients | 254 s, 17,650 transients in 1,180 decks at 0.43 s of ngspice CPU time each | 5 min for sg13g2_inv_1 by both methods, about 12,300 transients |
-| playback of its correlation, 200 samples | 17 s | 15 s | |
-| global playback at the same point, 50 `_stat` samples | no step | 5 s | |
-| path sigma gate, local, rising input, 400 chain transients at 2 ps | 144 s, 286 s of ngspice CPU time | 149 s, 296 s of ngspice CPU time | 7 min for the local and the global half, 800 chain runs at about 1 s |
-| path sigma gate, global, rising input, 400 chain transients at 2 ps | no step | 144 s, 288 s of ngspice CPU time | |
-| `signoff run signoff/kelt.toml`, with the four planted faults | 105 s | 101 s, 92 s of them faults | 2 min |
-| `make test` in all | 1,640 s | 1,829 s | about 35 min for the whole table |
+| build, with crates fetched into an empty cargo home | 39 s | 37 s | 1 min |
+| char of the eight cells | 427 s | 422 s | 15 min for at most 10,000 transients |
+| unit and integration tests | 227 s | 248 s | 2 min |
+| timed paths, five chains, 40 transients | 36 s | 38 s | 1.5 min, with mapping |
+| mapping, with the subset, scale and merge commands | 1 s | 2 s | |
+| LVF of sg13g2_buf_8 by Monte Carlo at 200 samples with its gate, 16,400 transients | 414 s | 489 s | no row |
+| playback of its correlation, 200 samples | 17 s | 20 s | 1.5 min, with the other playbacks |
+| LVF of sg13g2_inv_1 by the sensitivity method at 200 samples with its gate and global file, 17,650 transients in 1,180 decks | 254 s | 270 s, 0.45 s of ngspice CPU time a deck | 5 min for sg13g2_inv_1 by both methods, about 12,300 transients |
+| playback of its correlation, 200 samples | 15 s | 15 s | |
+| global playback at the same point, 50 `_stat` samples | 5 s | 5 s | |
+| path sigma gate, local, rising input, 400 chain transients at 2 ps | 149 s, 296 s of ngspice CPU time | 147 s, 294 s of ngspice CPU time | 7 min for the local and the global half, 800 chain runs at about 1 s |
+| path sigma gate, global, rising input, 400 chain transients at 2 ps | 144 s, 288 s of ngspice CPU time | 155 s, 309 s of ngspice CPU time | |
+| `signoff run signoff/kelt.toml`, with the four planted faults | 101 s, 92 s of them faults | 121 s, 112 s of them faults | 2 min |
+| `make test` in all | 1,829 s | 1,969 s | about 35 min for the whole table |
 
-`make test` took 30.5 minutes. The global stage added 132 s and 10,312 transients to the sensitivity step, which now takes 4.2 of the plan's 5 minutes for a run by both methods, and the LVF by Monte Carlo of sg13g2_buf_8 has no row of its own. The two halves of the path sigma gate took 4.9 of their 7 minutes, and the three playbacks 37 s of their 1.5 minutes. The 30.5 minutes leave 14.5 of the plan's 45.
+`make test` took 32.8 minutes, 12.2 below the plan's 45. The capacitance window adds no transient to any step, since the two windows are measured in the capacitance decks' own transients. The unit step took 248 s against its 2 minutes and the signoff step 121 s against its 2, as in earlier runs. The sensitivity step took 4.5 of its 5 minutes for a run by both methods, though it runs the sensitivity method alone. The two halves of the path sigma gate took 5.0 of their 7 minutes, and the three playbacks 40 s of their 1.5 minutes.
