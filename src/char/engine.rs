@@ -1,8 +1,9 @@
 use std::collections::{BTreeMap, HashMap, HashSet};
 
-use super::arcs::{Arc, Kind};
+use super::arcs::{Arc, Kind, State};
 use super::bench::{Context, Point, Series, RAMP_START};
 use super::cell::Cell;
+use super::conditions::{describe, difference, Difference, Sample};
 use super::gate::{self, Check, StepCheck, StepVerdict, Verdict};
 use super::grid;
 use super::measure::{Edge, Thresholds, Timing};
@@ -1147,6 +1148,62 @@ impl<'a> Engine<'a> {
             centres_skipped: 2 * intervals.len() - centres_simulated,
             tables,
         })
+    }
+
+    // Each side state of an edge with more than one, against the group's slowest value, on the
+    // points of the state grid where every state was simulated.
+    pub fn state_differences(&self, group: &Group) -> Result<Vec<Difference>, String> {
+        // an edge with one state has nothing to differ from
+        let edges: Vec<Edge> = [Edge::Rise, Edge::Fall]
+            .into_iter()
+            .filter(|&edge| group.arc.states(edge).len() > 1)
+            .collect();
+        let mut states: Vec<State> = Vec::new();
+        for &edge in &edges {
+            for state in group.arc.states(edge) {
+                if !states.contains(state) {
+                    states.push(state.clone());
+                }
+            }
+        }
+        let mut found = Vec::new();
+        for state in &states {
+            let mut samples = Vec::new();
+            for kind in TABLE_KINDS.into_iter().filter(|kind| edges.contains(&kind.edge())) {
+                let Some(series) = group
+                    .series(kind.edge())
+                    .into_iter()
+                    .find(|series| &series.state == state)
+                else {
+                    continue;
+                };
+                for &slew in &group.state_slews {
+                    for &load in &group.state_loads {
+                        let (Some((slowest, _)), Some(own)) = (
+                            self.value(group, kind, slew, load),
+                            self.measured(&series, slew, load),
+                        ) else {
+                            return Err(format!(
+                                "{}: state {} was not simulated at {:e} s and {:e} F",
+                                group.label(),
+                                describe(state),
+                                slew,
+                                load
+                            ));
+                        };
+                        samples.push(Sample {
+                            kind,
+                            slew,
+                            load,
+                            slowest,
+                            own: kind.pick(&own.timing),
+                        });
+                    }
+                }
+            }
+            found.push(difference(state, &samples)?);
+        }
+        Ok(found)
     }
 
     pub fn measured(&self, series: &Series, slew: f64, load: f64) -> Option<Measured> {

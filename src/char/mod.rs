@@ -1,6 +1,7 @@
 pub mod arcs;
 pub mod bench;
 pub mod cell;
+pub mod conditions;
 pub mod corner;
 pub mod deck;
 pub mod driver;
@@ -690,6 +691,8 @@ fn render_report(
     }
     let _ = writeln!(text);
 
+    text.push_str(&render_states(engine));
+
     if let Some(audit) = audit {
         text.push_str(&render_audit(engine, audit));
         let _ = writeln!(text);
@@ -718,6 +721,47 @@ fn render_report(
             }
         }
     }
+    text
+}
+
+// The side states of every group with more than one, each against the group's slowest value on
+// the state grid.
+fn render_states(engine: &Engine) -> String {
+    let mut text = String::new();
+    let _ = writeln!(
+        text,
+        "side states against the group without when on the state grid, largest difference against 5% or 2 ps"
+    );
+    for group in engine.groups.iter().filter(|group| {
+        !engine.failed.contains_key(&group.cell) && group.arc.when.is_none()
+    }) {
+        match engine.state_differences(group) {
+            Ok(found) => {
+                for difference in found {
+                    let _ = writeln!(
+                        text,
+                        "  {} with {}: {:.3} ps, {:.0}% of the bound, {} at {:.4} ns and {:.4} pF, {}",
+                        group.label(),
+                        conditions::describe(&difference.state),
+                        difference.seconds * 1e12,
+                        difference.share * 100.0,
+                        difference.kind.liberty(),
+                        difference.slew * 1e9,
+                        difference.load * 1e12,
+                        if difference.covered() {
+                            "covered"
+                        } else {
+                            "past the bound"
+                        }
+                    );
+                }
+            }
+            Err(error) => {
+                let _ = writeln!(text, "  {}: {error}", group.label());
+            }
+        }
+    }
+    let _ = writeln!(text);
     text
 }
 
