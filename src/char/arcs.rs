@@ -150,6 +150,24 @@ fn others(variables: &[String], input: &str) -> Vec<String> {
         .collect()
 }
 
+// The arc of one side state, with `when` and `sdf_cond` naming it, where every edge of the arc
+// holds that state.
+pub fn conditional(arc: &Arc, state: &State) -> Option<Arc> {
+    if state.is_empty()
+        || !arc.rise_states.contains(state)
+        || !arc.fall_states.contains(state)
+    {
+        return None;
+    }
+    Some(Arc {
+        rise_states: vec![state.clone()],
+        fall_states: vec![state.clone()],
+        when: Some(minterm(state)),
+        sdf_cond: Some(sdf_term(state)),
+        ..arc.clone()
+    })
+}
+
 pub fn arcs(output: &str, function: &Expr, three_state: Option<&Expr>) -> Vec<Arc> {
     let mut variables = function.variables();
     if let Some(three_state) = three_state {
@@ -319,6 +337,40 @@ mod tests {
         assert!(a1.when.is_none());
         let c1 = found.iter().find(|arc| arc.input == "C1").unwrap();
         assert_eq!(c1.fall_states.len(), 9);
+    }
+
+    #[test]
+    fn a_conditional_arc_names_its_state_and_parses_back_to_it() {
+        let found = arcs_of("!((A1*A2)+(B1*B2)+C1)");
+        let c1 = found.iter().find(|arc| arc.input == "C1").unwrap();
+        let state: State = ["A1", "A2", "B1", "B2"]
+            .iter()
+            .map(|name| (name.to_string(), false))
+            .collect();
+        let arc = conditional(c1, &state).unwrap();
+        assert_eq!(arc.rise_states, vec![state.clone()]);
+        assert_eq!(arc.fall_states, vec![state.clone()]);
+        assert_eq!(arc.when.as_deref(), Some("!A1&!A2&!B1&!B2"));
+        assert_eq!(
+            arc.sdf_cond.as_deref(),
+            Some("A1 == 1'b0 && A2 == 1'b0 && B1 == 1'b0 && B2 == 1'b0")
+        );
+        let when = crate::liberty::function::parse_function(arc.when.as_deref().unwrap()).unwrap();
+        for other in &c1.rise_states {
+            let level = |name: &str| {
+                other
+                    .iter()
+                    .find(|(known, _)| known == name)
+                    .is_some_and(|(_, high)| *high)
+            };
+            assert_eq!(when.eval(&level), other == &state, "{other:?}");
+        }
+
+        // a state that the arc does not hold, and an arc without side inputs, give none
+        let held: State = vec![("A1".to_string(), true), ("A2".to_string(), true)];
+        assert!(conditional(c1, &held).is_none());
+        let buffer = arcs_of("A");
+        assert!(conditional(&buffer[0], &Vec::new()).is_none());
     }
 
     #[test]

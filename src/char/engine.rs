@@ -1150,6 +1150,56 @@ impl<'a> Engine<'a> {
         })
     }
 
+    // Every side state of a combinational group without `when` that lies past the unseen-point
+    // bound somewhere on the state grid gets a group of its own on the first grid. The
+    // differences of every state are returned for the report.
+    pub fn add_conditional_groups(
+        &mut self,
+        slews: &[f64],
+    ) -> Result<Vec<(String, Difference)>, String> {
+        let mut found = Vec::new();
+        let mut added = Vec::new();
+        for group in &self.groups {
+            if !self.live(group) || group.arc.when.is_some() || group.arc.kind != Kind::Combinational
+            {
+                continue;
+            }
+            let output = self.cells[&group.cell]
+                .outputs
+                .iter()
+                .find(|output| output.name == group.arc.output)
+                .expect("a group's output is a cell output");
+            let loads = grid::load_axis(&self.context.template_loads, output.max_capacitance)
+                .map_err(|error| format!("{}: {error}", group.cell))?;
+            for difference in self.state_differences(group)? {
+                if !difference.covered() {
+                    let arc = super::arcs::conditional(&group.arc, &difference.state)
+                        .ok_or_else(|| {
+                            format!(
+                                "{}: state {} is not held by both edges",
+                                group.label(),
+                                describe(&difference.state)
+                            )
+                        })?;
+                    added.push(Group {
+                        cell: group.cell.clone(),
+                        arc,
+                        slews: slews.to_vec(),
+                        state_slews: grid::every_other(slews),
+                        state_loads: grid::every_other(&loads),
+                        loads: loads.clone(),
+                        checked: HashSet::new(),
+                        simulated: HashSet::new(),
+                        limit_reached: false,
+                    });
+                }
+                found.push((group.label(), difference));
+            }
+        }
+        self.groups.extend(added);
+        Ok(found)
+    }
+
     // Each side state of an edge with more than one, against the group's slowest value, on the
     // points of the state grid where every state was simulated.
     pub fn state_differences(&self, group: &Group) -> Result<Vec<Difference>, String> {

@@ -26,6 +26,7 @@ use cell::KitFiles;
 use engine::{CentreAudit, Engine, GroupReport};
 use library::{CellResult, Header, TimingInfo};
 use measure::Edge;
+use conditions::Difference;
 use pins::{Capacitance, CapacitanceSetup, OutputCapacitanceSetup, Window, Windows};
 
 type Audit = (Vec<CentreAudit>, BTreeMap<String, Vec<String>>);
@@ -203,6 +204,9 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     }
     engine.pilot();
     engine.refine();
+    let differences = engine.add_conditional_groups(&slews)?;
+    engine.pilot();
+    engine.refine();
     let reports = engine.verify();
     let audit = options.all_centres.then(|| engine.audit_centres());
 
@@ -261,6 +265,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         &reports,
         audit.as_ref(),
         &capacitances,
+        &differences,
         started.elapsed().as_secs_f64(),
     );
     crate::files::write_atomically(&report, &report_text)?;
@@ -549,6 +554,7 @@ fn render_report(
     reports: &[GroupReport],
     audit: Option<&Audit>,
     capacitances: &CapacitanceResults,
+    differences: &[(String, Difference)],
     wall_seconds: f64,
 ) -> String {
     let stats = context.stats.lock().unwrap().clone();
@@ -691,7 +697,7 @@ fn render_report(
     }
     let _ = writeln!(text);
 
-    text.push_str(&render_states(engine));
+    text.push_str(&render_states(differences));
 
     if let Some(audit) = audit {
         text.push_str(&render_audit(engine, audit));
@@ -724,42 +730,30 @@ fn render_report(
     text
 }
 
-// The side states of every group with more than one, each against the group's slowest value on
-// the state grid.
-fn render_states(engine: &Engine) -> String {
+// Each side state against the slowest of its group on the state grid, with the group of its own
+// that a state past the bound was given.
+fn render_states(differences: &[(String, Difference)]) -> String {
     let mut text = String::new();
     let _ = writeln!(
         text,
         "side states against the group without when on the state grid, largest difference against 5% or 2 ps"
     );
-    for group in engine.groups.iter().filter(|group| {
-        !engine.failed.contains_key(&group.cell) && group.arc.when.is_none()
-    }) {
-        match engine.state_differences(group) {
-            Ok(found) => {
-                for difference in found {
-                    let _ = writeln!(
-                        text,
-                        "  {} with {}: {:.3} ps, {:.0}% of the bound, {} at {:.4} ns and {:.4} pF, {}",
-                        group.label(),
-                        conditions::describe(&difference.state),
-                        difference.seconds * 1e12,
-                        difference.share * 100.0,
-                        difference.kind.liberty(),
-                        difference.slew * 1e9,
-                        difference.load * 1e12,
-                        if difference.covered() {
-                            "covered"
-                        } else {
-                            "past the bound"
-                        }
-                    );
-                }
+    for (label, difference) in differences {
+        let _ = writeln!(
+            text,
+            "  {label} with {}: {:.3} ps, {:.0}% of the bound, {} at {:.4} ns and {:.4} pF, {}",
+            conditions::describe(&difference.state),
+            difference.seconds * 1e12,
+            difference.share * 100.0,
+            difference.kind.liberty(),
+            difference.slew * 1e9,
+            difference.load * 1e12,
+            if difference.covered() {
+                "covered by the group without when"
+            } else {
+                "a group of its own"
             }
-            Err(error) => {
-                let _ = writeln!(text, "  {}: {error}", group.label());
-            }
-        }
+        );
     }
     let _ = writeln!(text);
     text
