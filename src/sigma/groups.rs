@@ -1,6 +1,6 @@
 use super::grid::sigma_axis;
 use super::lvf::TimingKey;
-use crate::char::arcs::{arcs, Arc, Kind, Sense};
+use crate::char::arcs::{arcs, conditional, Arc, Kind, Sense};
 use crate::char::cell::Cell;
 use crate::char::measure::Edge;
 use crate::liberty::unquote;
@@ -79,6 +79,23 @@ pub(super) fn groups_of(
                 }
             };
             let when = timing.when.as_ref().map(|when| unquote(when));
+            // a group of one side state, which kelt char writes beside the group without when
+            let of_one_state = || {
+                cell_arcs
+                    .iter()
+                    .filter(|arc| {
+                        arc.kind == kind
+                            && arc.input == related
+                            && arc.sense == sense
+                            && arc.when.is_none()
+                    })
+                    .flat_map(|arc| {
+                        arc.rise_states
+                            .iter()
+                            .filter_map(|state| conditional(arc, state))
+                    })
+                    .find(|arc| arc.when.is_some() && arc.when == when)
+            };
             let arc = cell_arcs
                 .iter()
                 .find(|arc| {
@@ -87,13 +104,14 @@ pub(super) fn groups_of(
                         && arc.sense == sense
                         && arc.when == when
                 })
+                .cloned()
+                .or_else(of_one_state)
                 .ok_or_else(|| {
                     format!(
                         "{}/{} from {related}: no arc of the function matches the group",
                         cell.name, output.name
                     )
-                })?
-                .clone();
+                })?;
             let nominal = table(timing, "cell_rise")?;
             groups.push(Group {
                 key: TimingKey {
