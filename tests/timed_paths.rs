@@ -15,7 +15,13 @@ fn sample_path() -> std::path::PathBuf {
     root().join("samples/kelt_mos_tt.lib")
 }
 
-fn table<'a>(pin: &'a Pin, input: &str, sides: &[(String, bool)], kind: &str) -> &'a Table {
+fn table<'a>(
+    pin: &'a Pin,
+    input: &str,
+    sides: &[(String, bool)],
+    kind: &str,
+    conditional: bool,
+) -> &'a Table {
     let side = |name: &str| {
         sides
             .iter()
@@ -23,22 +29,39 @@ fn table<'a>(pin: &'a Pin, input: &str, sides: &[(String, bool)], kind: &str) ->
             .map(|(_, value)| *value)
             .unwrap_or(false)
     };
-    let timing = pin
+    // a group whose when the side inputs meet comes before the group without when, unless the
+    // caller asks for the group that a tool without case analysis takes
+    let met: Vec<_> = pin
         .timings
         .iter()
         .filter(|timing| unquote(&timing.related_pin) == input)
-        .find(|timing| match &timing.when {
+        .filter(|timing| match &timing.when {
+            Some(_) if !conditional && other_group(pin, input, timing) => false,
             Some(when) => parse_function(&unquote(when))
                 .unwrap()
                 .eval(&|name| side(name)),
             None => true,
         })
+        .collect();
+    let timing = met
+        .iter()
+        .find(|timing| timing.when.is_some())
+        .or_else(|| met.first())
         .unwrap_or_else(|| panic!("no timing group from {input}"));
     timing
         .tables
         .iter()
         .find(|table| table.kind == kind)
         .unwrap_or_else(|| panic!("no {kind} from {input}"))
+}
+
+// a group with when beside a group without when from the same input
+fn other_group(pin: &Pin, input: &str, timing: &kelt::liberty::view::Timing) -> bool {
+    timing.when.is_some()
+        && pin
+            .timings
+            .iter()
+            .any(|other| unquote(&other.related_pin) == input && other.when.is_none())
 }
 
 fn pin_capacitance(pin: &Pin, edge: Edge) -> f64 {
@@ -51,7 +74,13 @@ fn pin_capacitance(pin: &Pin, edge: Edge) -> f64 {
 
 // Each stage is looked up at its propagated slew and at its net's load: the wire, the input pins
 // on the net at the net's edge, and the driving pin's own capacitance where it has one.
-fn hand_arrival(chain: &Chain, library: &Library, slew: f64, input_edge: Edge) -> f64 {
+fn hand_arrival(
+    chain: &Chain,
+    library: &Library,
+    slew: f64,
+    input_edge: Edge,
+    conditional: bool,
+) -> f64 {
     let inverting = chain::check(chain, library).unwrap();
     let connections = chain::connections(chain);
     let nets = chain::nets(chain);
@@ -83,8 +112,14 @@ fn hand_arrival(chain: &Chain, library: &Library, slew: f64, input_edge: Edge) -
             Edge::Rise => ("cell_rise", "rise_transition"),
             Edge::Fall => ("cell_fall", "fall_transition"),
         };
-        let delay = table(driver, &stage.input, &stage.sides, delay_kind);
-        let transition = table(driver, &stage.input, &stage.sides, transition_kind);
+        let delay = table(driver, &stage.input, &stage.sides, delay_kind, conditional);
+        let transition = table(
+            driver,
+            &stage.input,
+            &stage.sides,
+            transition_kind,
+            conditional,
+        );
         arrival += lookup(&delay.index_1, &delay.index_2, &delay.values, slew, load);
         slew = lookup(
             &transition.index_1,
@@ -112,8 +147,8 @@ fn sta_arrival_matches_hand_calculation() {
         for input_edge in [Edge::Rise, Edge::Fall] {
             let output_edge = chain::output_edge(&inverting, input_edge);
             let sta = arrivals[&(index, input_edge, output_edge)];
-            let hand = hand_arrival(&chain, &library, *slew, input_edge);
-            let swapped = hand_arrival(&chain, &library, *slew, input_edge.opposite());
+            let hand = hand_arrival(&chain, &library, *slew, input_edge, true);
+            let swapped = hand_arrival(&chain, &library, *slew, input_edge.opposite(), true);
             eprintln!(
                 "{} at {slew:e} s: OpenSTA {:.3} ps, by hand {:.3} ps, other edge {:.3} ps",
                 input_edge.word(),
@@ -156,6 +191,39 @@ fn refused(name: &str, message: &str) {
         "expected {expected:?} in:\n{stderr}"
     );
     assert!(!Path::new(&report).exists());
+}
+
+// OpenSTA takes the group of sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low when the side inputs
+// are set by case analysis, and the group without when lies more than the unseen-point bound
+// above it for the rising output.
+#[test]
+fn case_analysis_takes_the_group_of_the_side_state() {
+    let library = common::sample();
+    let chain = chain::read(&root().join("tests/cases/conditional/two.chain")).unwrap();
+    let slews = [0.0966e-9];
+    let folder = scratch("conditional-arrival");
+    let arrivals = timed::sta_arrivals(&chain, &library, &sample_path(), &folder, &slews).unwrap();
+    let inverting = chain::check(&chain, &library).unwrap();
+    for input_edge in [Edge::Rise, Edge::Fall] {
+        let output_edge = chain::output_edge(&inverting, input_edge);
+        let sta = arrivals[&(0, input_edge, output_edge)];
+        let own = hand_arrival(&chain, &library, slews[0], input_edge, true);
+        let slowest = hand_arrival(&chain, &library, slews[0], input_edge, false);
+        eprintln!(
+            "{} input: OpenSTA {:.3} ps, the state's group {:.3} ps, the group without when {:.3} ps",
+            input_edge.word(),
+            sta * 1e12,
+            own * 1e12,
+            slowest * 1e12
+        );
+        assert!((sta - own).abs() < 0.1e-12, "{sta:e} against {own:e}");
+        if input_edge == Edge::Fall {
+            assert!(
+                slowest - own > (0.05 * own).max(2e-12),
+                "{slowest:e} {own:e}"
+            );
+        }
+    }
 }
 
 #[test]

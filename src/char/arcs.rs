@@ -153,10 +153,7 @@ fn others(variables: &[String], input: &str) -> Vec<String> {
 // The arc of one side state, with `when` and `sdf_cond` naming it, where every edge of the arc
 // holds that state.
 pub fn conditional(arc: &Arc, state: &State) -> Option<Arc> {
-    if state.is_empty()
-        || !arc.rise_states.contains(state)
-        || !arc.fall_states.contains(state)
-    {
+    if state.is_empty() || !arc.rise_states.contains(state) || !arc.fall_states.contains(state) {
         return None;
     }
     Some(Arc {

@@ -90,13 +90,25 @@ mod tests {
     // At 100 ps the bound is 5 ps, and below 40 ps it is 2 ps.
     #[test]
     fn a_state_just_inside_and_just_past_the_bound() {
-        let inside = difference(&state(), &[sample(TableKind::CellRise, 104.99e-12, 100e-12)]);
+        let inside = difference(
+            &state(),
+            &[sample(TableKind::CellRise, 104.99e-12, 100e-12)],
+        );
         assert!(inside.unwrap().covered());
-        let past = difference(&state(), &[sample(TableKind::CellRise, 105.01e-12, 100e-12)]);
+        let past = difference(
+            &state(),
+            &[sample(TableKind::CellRise, 105.01e-12, 100e-12)],
+        );
         assert!(!past.unwrap().covered());
-        let small = difference(&state(), &[sample(TableKind::RiseTransition, 22.01e-12, 20e-12)]);
+        let small = difference(
+            &state(),
+            &[sample(TableKind::RiseTransition, 22.01e-12, 20e-12)],
+        );
         assert!(!small.unwrap().covered());
-        let small = difference(&state(), &[sample(TableKind::RiseTransition, 21.99e-12, 20e-12)]);
+        let small = difference(
+            &state(),
+            &[sample(TableKind::RiseTransition, 21.99e-12, 20e-12)],
+        );
         assert!(small.unwrap().covered());
     }
 

@@ -1160,7 +1160,9 @@ impl<'a> Engine<'a> {
         let mut found = Vec::new();
         let mut added = Vec::new();
         for group in &self.groups {
-            if !self.live(group) || group.arc.when.is_some() || group.arc.kind != Kind::Combinational
+            if !self.live(group)
+                || group.arc.when.is_some()
+                || group.arc.kind != Kind::Combinational
             {
                 continue;
             }
@@ -1173,14 +1175,15 @@ impl<'a> Engine<'a> {
                 .map_err(|error| format!("{}: {error}", group.cell))?;
             for difference in self.state_differences(group)? {
                 if !difference.covered() {
-                    let arc = super::arcs::conditional(&group.arc, &difference.state)
-                        .ok_or_else(|| {
+                    let arc = super::arcs::conditional(&group.arc, &difference.state).ok_or_else(
+                        || {
                             format!(
                                 "{}: state {} is not held by both edges",
                                 group.label(),
                                 describe(&difference.state)
                             )
-                        })?;
+                        },
+                    )?;
                     added.push(Group {
                         cell: group.cell.clone(),
                         arc,
@@ -1219,7 +1222,10 @@ impl<'a> Engine<'a> {
         let mut found = Vec::new();
         for state in &states {
             let mut samples = Vec::new();
-            for kind in TABLE_KINDS.into_iter().filter(|kind| edges.contains(&kind.edge())) {
+            for kind in TABLE_KINDS
+                .into_iter()
+                .filter(|kind| edges.contains(&kind.edge()))
+            {
                 let Some(series) = group
                     .series(kind.edge())
                     .into_iter()

@@ -23,10 +23,10 @@ use crate::liberty::{self, view};
 use crate::spice::{Job, Simulator};
 use bench::{Context, Stats};
 use cell::KitFiles;
+use conditions::Difference;
 use engine::{CentreAudit, Engine, GroupReport};
 use library::{CellResult, Header, TimingInfo};
 use measure::Edge;
-use conditions::Difference;
 use pins::{Capacitance, CapacitanceSetup, OutputCapacitanceSetup, Window, Windows};
 
 type Audit = (Vec<CentreAudit>, BTreeMap<String, Vec<String>>);

@@ -500,6 +500,11 @@ fn stage_arc<'a>(
             matching.push(timing);
         }
     }
+    // A group of one side state is met beside the group without when, which OpenSTA leaves for
+    // the conditional one under case analysis.
+    if matching.iter().any(|timing| timing.when.is_some()) {
+        matching.retain(|timing| timing.when.is_some());
+    }
     match matching.as_slice() {
         [timing] => Ok(Arc {
             cell,
