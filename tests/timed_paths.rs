@@ -195,7 +195,10 @@ fn refused(name: &str, message: &str) {
 
 // OpenSTA takes the group of sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low when the side inputs
 // are set by case analysis, and the group without when lies more than the unseen-point bound
-// above it for the rising output.
+// above it for the rising output. This test fails as it stands. OpenSTA 3.1 reports the group
+// without when as disabled by constant and takes the delay of the conditional group (75.4 ps at
+// 0.0966 ns and 7.7 fF for a rising input), but the slew at Y is 63.6 ps, the fall_transition of
+// the group without when, where the conditional group gives 49.9 ps.
 #[test]
 fn case_analysis_takes_the_group_of_the_side_state() {
     let library = common::sample();
