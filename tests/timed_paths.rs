@@ -198,7 +198,9 @@ fn refused(name: &str, message: &str) {
 // above it for the rising output. This test fails as it stands. OpenSTA 3.1 reports the group
 // without when as disabled by constant and takes the delay of the conditional group (75.4 ps at
 // 0.0966 ns and 7.7 fF for a rising input), but the slew at Y is 63.6 ps, the fall_transition of
-// the group without when, where the conditional group gives 49.9 ps.
+// the group without when, where the conditional group gives 49.9 ps. The OpenSTA pull request
+// "dcalc: no slew merge for constant disabled arcs" describes a like leak of a disabled arc's slew
+// into a live path, for arcs whose source pin is constant.
 #[test]
 fn case_analysis_takes_the_group_of_the_side_state() {
     let library = common::sample();
