@@ -355,7 +355,9 @@ fn main() -> ExitCode {
 
 fn check(path: &Path) -> ExitCode {
     let checked = kelt::liberty::read(path).and_then(|doc| {
-        kelt::liberty::check::waveform(&doc, &path.display().to_string()).map(|()| doc)
+        let file = path.display().to_string();
+        kelt::liberty::check::waveform(&doc, &file)?;
+        kelt::liberty::check::conditions(&doc, &file).map(|()| doc)
     });
     let doc = match checked {
         Ok(doc) => doc,
@@ -373,7 +375,10 @@ fn check(path: &Path) -> ExitCode {
 }
 
 fn read(command: &str, path: &Path) -> Option<kelt::liberty::Document> {
-    match kelt::liberty::read(path) {
+    let file = path.display().to_string();
+    let read = kelt::liberty::read(path)
+        .and_then(|doc| kelt::liberty::check::conditions(&doc, &file).map(|()| doc));
+    match read {
         Ok(doc) => Some(doc),
         Err(error) => {
             eprintln!("kelt {command}: {error}");

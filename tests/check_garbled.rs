@@ -79,3 +79,27 @@ fn missing_file() {
         "{stderr}"
     );
 }
+
+// a timing group's condition that does not read as a function, refused by check and by subset
+#[test]
+fn garbled_when() {
+    let path = garbled("garbled_when.lib");
+    refused(
+        &path,
+        8,
+        "when \"!A1&&(!A2\": misplaced operator in function !A1&&(!A2",
+    );
+    let output = Command::new(env!("CARGO_BIN_EXE_kelt"))
+        .arg("subset")
+        .arg(&path)
+        .args(["--cells", "sg13g2_a221oi_1", "-o"])
+        .arg(std::env::temp_dir().join(format!("kelt-garbled-when-{}.lib", std::process::id())))
+        .output()
+        .expect("cannot run kelt");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    assert!(
+        stderr.contains(&format!("{}:8: when", path.display())),
+        "{stderr}"
+    );
+}

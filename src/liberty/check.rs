@@ -1,5 +1,7 @@
+use super::function::parse_function;
 use super::tree::{Document, ParseError, Statement};
 use super::units::time_unit;
+use super::unquote;
 use super::waveform;
 
 #[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
@@ -24,6 +26,30 @@ pub fn waveform(doc: &Document, file: &str) -> Result<(), ParseError> {
         }
         _ => Ok(()),
     }
+}
+
+// Every `when` of a timing group must read as a function, so that a tool that takes the group
+// under case analysis meets the state it names.
+pub fn conditions(doc: &Document, file: &str) -> Result<(), ParseError> {
+    fn walk(items: &[Statement], file: &str) -> Result<(), ParseError> {
+        for item in items {
+            let Statement::Group(group) = item else {
+                continue;
+            };
+            if group.name == "timing" {
+                if let Some(simple) = group.simple("when") {
+                    parse_function(&unquote(&simple.value)).map_err(|message| ParseError {
+                        file: file.to_string(),
+                        line: simple.line,
+                        message: format!("when {}: {message}", simple.value),
+                    })?;
+                }
+            }
+            walk(&group.body, file)?;
+        }
+        Ok(())
+    }
+    walk(&doc.items, file)
 }
 
 fn tally(items: &[Statement], counts: &mut Counts) {

@@ -344,6 +344,11 @@ impl Reader<'_> {
                 }
             }
         }
+        if let Some(simple) = group.simple("when") {
+            super::function::parse_function(&unquote(&simple.value)).map_err(|message| {
+                self.error(simple.line, format!("when {}: {message}", simple.value))
+            })?;
+        }
         Ok(Timing {
             related_pin,
             timing_type: self.text(group, "timing_type"),
