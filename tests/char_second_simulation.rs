@@ -274,3 +274,76 @@ fn input_capacitance_matches_a_second_deck_in_the_written_window() {
         }
     }
 }
+
+// sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low has a timing group of its own. At 0.0966 ns and
+// 0.0066 pF, a point of its grid, its delays agree with a deck of that state, and the rising
+// output of the group without when, which holds the slowest state, lies more than the
+// unseen-point bound above it.
+#[test]
+fn a221oi_c1_group_of_its_state_matches_a_second_deck() {
+    let (slew, load) = (0.0966e-9, 0.0066e-12);
+    let library = common::sample();
+    let timings = &library
+        .cell("sg13g2_a221oi_1")
+        .unwrap()
+        .pin("Y")
+        .unwrap()
+        .timings;
+    let group = |when: Option<&str>| {
+        timings
+            .iter()
+            .find(|timing| {
+                timing.related_pin == "C1"
+                    && timing
+                        .when
+                        .as_deref()
+                        .map(kelt::liberty::unquote)
+                        .as_deref()
+                        == when
+            })
+            .unwrap_or_else(|| panic!("no group from C1 when {when:?}"))
+    };
+    let own = group(Some("!A1&!A2&!B1&!B2"));
+    let slowest = group(None);
+    let look = |timing: &kelt::liberty::view::Timing, kind: &str| {
+        let table = timing
+            .tables
+            .iter()
+            .find(|table| table.kind == kind && table.sigma_type.is_none())
+            .unwrap();
+        lookup(&table.index_1, &table.index_2, &table.values, slew, load)
+    };
+
+    let waveform = Shape::waveform(&library);
+    let start = 100e-12;
+    let values = common::ngspice_with(
+        "a221oi_c1_state.sp",
+        &[
+            ("c1_fall", waveform.pwl(&library, Edge::Fall, slew, start)),
+            ("c1_rise", waveform.pwl(&library, Edge::Rise, slew, start)),
+        ],
+    );
+    for (kind, simulated) in [
+        ("cell_rise", values["rise_delay"]),
+        ("cell_fall", values["fall_delay"]),
+    ] {
+        let tabled = look(own, kind);
+        let without = look(slowest, kind);
+        eprintln!(
+            "{kind}: group of the state {:.3} ps, second deck {:.3} ps, group without when {:.3} ps",
+            tabled * 1e12,
+            simulated * 1e12,
+            without * 1e12
+        );
+        assert!(
+            (tabled - simulated).abs() <= (0.01 * simulated).max(0.5e-12),
+            "{kind}: {tabled:e} against {simulated:e}"
+        );
+        if kind == "cell_rise" {
+            assert!(
+                without - simulated > (0.05 * simulated).max(2e-12),
+                "{without:e} against {simulated:e}"
+            );
+        }
+    }
+}
