@@ -328,7 +328,7 @@ fn first_two(group: &mut kelt::liberty::Group) {
 }
 
 // The sg13g2_mux2_2 subset of the committed library, with the tables of X from A0 cut to their
-// first two slews and loads. Over the whole group a 50-sample run takes more than ten minutes on
+// first two slews and loads and the groups of one side state from A0 left out. Over the whole group a 50-sample run takes more than ten minutes on
 // three workers and misses the gate through its sampling error, so it writes no table to compare.
 fn mux2_first_interval(folder: &Path) -> PathBuf {
     let subset = folder.join("mux2_2.lib");
@@ -352,11 +352,19 @@ fn mux2_first_interval(folder: &Path) -> PathBuf {
             _ => None,
         })
         .collect();
-    while let Some(group) = stack.pop() {
-        let from_a0 = group.name == "timing"
+    let from = |group: &kelt::liberty::Group| {
+        group.name == "timing"
             && group
                 .simple("related_pin")
-                .is_some_and(|pin| unquote(&pin.value) == "A0");
+                .is_some_and(|pin| unquote(&pin.value) == "A0")
+    };
+    while let Some(group) = stack.pop() {
+        // the groups of one side state from A0 go, so that only the group without when is cut
+        group.body.retain(|statement| match statement {
+            Statement::Group(child) => !(from(child) && child.simple("when").is_some()),
+            _ => true,
+        });
+        let from_a0 = from(group);
         for statement in &mut group.body {
             if let Statement::Group(child) = statement {
                 if from_a0 {
