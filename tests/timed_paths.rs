@@ -193,41 +193,92 @@ fn refused(name: &str, message: &str) {
     assert!(!Path::new(&report).exists());
 }
 
-// OpenSTA takes the group of sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low when the side inputs
-// are set by case analysis, and the group without when lies more than the unseen-point bound
-// above it for the rising output. This test fails as it stands. OpenSTA 3.1 reports the group
-// without when as disabled by constant and takes the delay of the conditional group (75.4 ps at
-// 0.0966 ns and 7.7 fF for a rising input), but the slew at Y is 63.6 ps, the fall_transition of
-// the group without when, where the conditional group gives 49.9 ps. The OpenSTA pull request
-// "dcalc: no slew merge for constant disabled arcs" describes a like leak of a disabled arc's slew
-// into a live path, for arcs whose source pin is constant.
+// One stage of sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low: with the side inputs set by case
+// analysis OpenSTA takes the delay of the group of that state, and with the side inputs left free
+// the delay of the group without when, which lies more than the unseen-point bound above it for
+// the rising output.
 #[test]
 fn case_analysis_takes_the_group_of_the_side_state() {
     let library = common::sample();
-    let chain = chain::read(&root().join("tests/cases/conditional/two.chain")).unwrap();
+    let chain = chain::read(&root().join("tests/cases/conditional/one.chain")).unwrap();
     let slews = [0.0966e-9];
     let folder = scratch("conditional-arrival");
     let arrivals = timed::sta_arrivals(&chain, &library, &sample_path(), &folder, &slews).unwrap();
+
+    // the same run with no tie set by case analysis
+    let script = std::fs::read_to_string(folder.join("run.tcl")).unwrap();
+    let free: String = script
+        .lines()
+        .map(|line| {
+            if line.starts_with("set ties ") {
+                "set ties {}".to_string()
+            } else {
+                line.to_string()
+            }
+        })
+        .collect::<Vec<_>>()
+        .join("\n");
+    std::fs::write(folder.join("free.tcl"), free).unwrap();
+    let output = std::process::Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit", "free.tcl"])
+        .current_dir(&folder)
+        .output()
+        .unwrap();
+    let free = timed::parse_arrivals(&String::from_utf8_lossy(&output.stdout)).unwrap();
+
     let inverting = chain::check(&chain, &library).unwrap();
     for input_edge in [Edge::Rise, Edge::Fall] {
         let output_edge = chain::output_edge(&inverting, input_edge);
         let sta = arrivals[&(0, input_edge, output_edge)];
+        let unset = free
+            .iter()
+            .find(|((_, from, to), _)| *from == input_edge && *to == output_edge)
+            .map(|(_, value)| value * library.units.time)
+            .unwrap();
         let own = hand_arrival(&chain, &library, slews[0], input_edge, true);
         let slowest = hand_arrival(&chain, &library, slews[0], input_edge, false);
         eprintln!(
-            "{} input: OpenSTA {:.3} ps, the state's group {:.3} ps, the group without when {:.3} ps",
+            "{} input: OpenSTA {:.3} ps with case analysis and {:.3} ps without, the state's group {:.3} ps, the group without when {:.3} ps",
             input_edge.word(),
             sta * 1e12,
+            unset * 1e12,
             own * 1e12,
             slowest * 1e12
         );
-        assert!((sta - own).abs() < 0.1e-12, "{sta:e} against {own:e}");
+        assert!((sta - own).abs() < 0.01e-12, "{sta:e} against {own:e}");
+        assert!(
+            (unset - slowest).abs() < 0.01e-12,
+            "{unset:e} against {slowest:e}"
+        );
         if input_edge == Edge::Fall {
             assert!(
                 slowest - own > (0.05 * own).max(2e-12),
                 "{slowest:e} {own:e}"
             );
         }
+    }
+}
+
+// The stage after sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low should see the slew of the group
+// of that state. OpenSTA 3.1 reports the group without when as disabled by constant and takes
+// the delay of the state's group, but passes on the slew of the group without when: 63.6 ps at
+// Y for a rising input at 0.0966 ns and 7.7 fF, where the state's group gives 49.9 ps. The
+// OpenSTA pull request "dcalc: no slew merge for constant disabled arcs" describes a like leak
+// for arcs whose source pin is constant. The test stays in as a listed miss.
+#[test]
+#[ignore = "OpenSTA 3.1 passes on the slew of the group without when"]
+fn the_next_stage_sees_the_slew_of_the_side_state() {
+    let library = common::sample();
+    let chain = chain::read(&root().join("tests/cases/conditional/two.chain")).unwrap();
+    let slews = [0.0966e-9];
+    let folder = scratch("conditional-slew");
+    let arrivals = timed::sta_arrivals(&chain, &library, &sample_path(), &folder, &slews).unwrap();
+    let inverting = chain::check(&chain, &library).unwrap();
+    for input_edge in [Edge::Rise, Edge::Fall] {
+        let output_edge = chain::output_edge(&inverting, input_edge);
+        let sta = arrivals[&(0, input_edge, output_edge)];
+        let own = hand_arrival(&chain, &library, slews[0], input_edge, true);
+        assert!((sta - own).abs() < 0.01e-12, "{sta:e} against {own:e}");
     }
 }
 
