@@ -87,6 +87,41 @@ The LVF samples were made again by `make sigma-sample`, `make sensitivity-sample
 
 The CI step times before and after the window, on two cores, are under CI steps.
 
+## Conditional timing groups
+
+`kelt char` of the eight cells on commit c57c126 of the branch that brought the conditional groups, with six workers and the build cache of the runs before, compared every side state of each combinational group without `when` on its state grid. It ran 5,432 transients and read 8,967 from the cache, 14,399 in all against 9,080 before, and wrote 20 groups of one side state. The tables of every group without `when` came out byte for byte those of the library before.
+
+| cell | input | side states with a group of their own | states covered by the group without `when`, largest difference |
+|---|---|---|---|
+| sg13g2_a221oi_1 | A1 | A2=1 B1=0 B2=0, A2=1 B1=0 B2=1 | A2=1 B1=1 B2=0, 1.547 ps (62% of the bound), cell_fall at 0.0186 ns and 1 fF |
+| sg13g2_a221oi_1 | A2 | A1=1 B1=0 B2=0, A1=1 B1=0 B2=1 | A1=1 B1=1 B2=0, 1.560 ps (57%), cell_fall at 0.0186 ns and 1 fF |
+| sg13g2_a221oi_1 | B1 | A1=0 A2=0 B2=1, A1=0 A2=1 B2=1 | A1=1 A2=0 B2=1, the slowest state at every point |
+| sg13g2_a221oi_1 | B2 | A1=0 A2=0 B1=1, A1=0 A2=1 B1=1 | A1=1 A2=0 B1=1, the slowest state at every point |
+| sg13g2_a221oi_1 | C1 | eight of the nine states | A1=1 A2=0 B1=1 B2=0, the slowest state at every point |
+| sg13g2_mux2_2 | A0 | S=0 A1=0, S=0 A1=1 | none |
+| sg13g2_mux2_2 | A1 | S=1 A0=0, S=1 A0=1 | none |
+
+C1 with A1, A2, B1 and B2 low lies 47.5 ps (2374% of the bound) below the group without `when` in rise_transition at 0.0186 ns and 1 fF. Both states of each mux2_2 data input get a group, because each is the slower one in one table (A1 low in fall_transition, A1 high in rise_transition, 20.4 to 23.2 ps apart at 2.5074 ns and 1 fF). No other cell has a combinational input with more than one side state.
+
+`tests/cases/paths/side_states.chain` runs through sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low and sg13g2_mux2_2 A0 with S low and A1 high. `kelt paths` on the library of main at commit edf7d07 timed it 22.20% slow for a falling input at 0.0186 ns (627.02 against 513.13 ps) and 17.11% at 1.263 ns, and the rising input 2.58% and 2.45% slow. On the library with the conditional groups the same run gave the figures below for every chain, worst 8.23%.
+
+| chain | rising input, 0.0186 ns | rising input, 1.263 ns | falling input, 0.0186 ns | falling input, 1.263 ns |
+|---|---|---|---|---|
+| all_cells | +1.21% | +1.31% | +1.19% | +1.26% |
+| fanout | -5.36% | -6.50% | -6.03% | -6.34% |
+| five | -0.43% | +0.26% | +1.16% | +2.18% |
+| heavy | +1.73% | +2.07% | +0.18% | +0.74% |
+| select | +0.16% | +0.11% | +0.54% | +0.52% |
+| side_states | +2.43% | +2.34% | +8.23% | +7.12% |
+
+all_cells holds sg13g2_a221oi_1 A1 with A2 high, B1 low and B2 high, and five holds sg13g2_mux2_2 A0 with S and A1 low, both states with a group of their own now, which took all_cells from +3.33% to +1.31% and five from +2.96% to +2.18% at their worst.
+
+OpenSTA 3.1 takes the delay of the state's group under case analysis and the group without `when` with the side inputs free (`timed_paths::case_analysis_takes_the_group_of_the_side_state`, one a221oi_1 stage at 0.0966 ns: 95.784 ps against 153.861 ps for the rising output). It passes on the slew of the group without `when` to the next stage, though, 63.6 ps at Y where the state's group gives 49.9 ps for a falling output into 7.7 fF. The stage after a221oi_1 in the side_states chain sees that slew too. The finding stands on `signoff/pending` as `project:opensta-conditional-slew`.
+
+`char_second_simulation::a221oi_c1_group_of_its_state_matches_a_second_deck` simulates that state at 0.0966 ns and 6.6 fF in a deck of its own. cell_rise is 106.951 ps in the state's group against 106.954 ps in the deck, where the group without `when` gives 168.844 ps, and cell_fall 71.843 ps against 71.845 ps.
+
+`signoff run signoff/kelt.toml --only logic,arcs,liberty,reference` on that library passed liberty (28 items), reference and logic (8), and took arcs from 179 of 195 to 339 of 355 items: every one of the 160 items of the new groups passed, and the 16 that failed are those under the 'tool:' rows. `make mapping` mapped both designs with every library.
+
 ## Cost
 
 | figure | before | now |
