@@ -283,8 +283,16 @@ pub fn report(file: &str, stages: usize, rho: f64, place: Place, lines: &[Line])
                 format!("{:.6} ns and {:.6} pF for every stage", slew * 1e9, load * 1e12),
         }
     );
+    // the when column fits the longest condition, such as that of a group of one side state
+    let width = lines
+        .iter()
+        .filter_map(|line| match line {
+            Line::Copies(copies) => copies.when.as_ref().map(String::len),
+            Line::Unchained(_) => None,
+        })
+        .fold(5, usize::max);
     text.push_str(&format!(
-        "{:<17} {:<11} {:<5} {:<20} {:>13} {:>11} {:>15} {:>15} {:>12} {:>13} {:>15}  slew\n",
+        "{:<17} {:<11} {:<width$} {:<20} {:>13} {:>11} {:>15} {:>15} {:>12} {:>13} {:>15}  slew\n",
         "cell",
         "arc",
         "when",
@@ -314,7 +322,7 @@ pub fn report(file: &str, stages: usize, rho: f64, place: Place, lines: &[Line])
                     _ => String::new(),
                 };
                 text.push_str(&format!(
-                    "{:<17} {:<11} {:<5} {:<20} {:>13} {:>11} {:>15} {:>15} {:>12.3} {:>13.4} {:>15}  {}\n",
+                    "{:<17} {:<11} {:<width$} {:<20} {:>13} {:>11} {:>15} {:>15} {:>12.3} {:>13.4} {:>15}  {}\n",
                     copies.cell,
                     format!("{} to {}", copies.related_pin, copies.pin),
                     copies.when.as_deref().unwrap_or("-"),

@@ -26,19 +26,27 @@ A three-state group is listed as not chained, because its output does not drive 
     rho               0.8
     slew and load     the fixed point of each arc driving a copy of itself, loaded by the copy's input pin, from the first slew index until a pass moves the slew by less than 0.1% (at most 50 passes)
 
-    cell              arc         when  edges                      slew ns     load fF  stage delay ps  stage sigma ps path mean ps path sigma ps sigma over mean  slew
-    sg13g2_a221oi_1   A1 to Y     -     rise to fall to rise 0.0932/0.0778 2.741/2.763  95.275/151.750   2.7976/2.3390      589.324       11.9818         2.0331%  settled in 3
-    sg13g2_a221oi_1   A1 to Y     -     fall to rise to fall 0.0778/0.0932 2.763/2.741  151.750/95.275   2.3390/2.7976      645.800       11.5615         1.7903%  settled in 3
-    sg13g2_buf_8      A to X      -     rise to rise                0.0142       7.498          48.924          0.7656      244.620        3.5084         1.4342%  settled in 3
-    sg13g2_buf_8      A to X      -     fall to fall                0.0149       7.167          56.461          0.8966      282.304        4.1090         1.4555%  settled in 3
-    sg13g2_mux2_2     A0 to X     -     rise to rise                0.0266       2.596          93.975          1.8073      469.873        8.2819         1.7626%  settled in 3
-    sg13g2_mux2_2     A0 to X     -     fall to fall                0.0344       2.538         131.761          2.2923      658.806       10.5048         1.5945%  settled in 3
-    sg13g2_nand3b_1   B to Y      -     rise to fall to rise 0.0382/0.0528 2.672/2.873   76.592/52.931   1.5419/1.0936      335.637        6.2479         1.8615%  settled in 3
-    sg13g2_nand3b_1   B to Y      -     fall to rise to fall 0.0528/0.0382 2.873/2.672   52.931/76.592   1.0936/1.5419      311.976        5.8374         1.8711%  settled in 3
-    sg13g2_xnor2_1    A to Y      B     rise to rise                0.0371       5.152          97.179          1.9129      485.894        8.7660         1.8041%  settled in 3
-    sg13g2_xnor2_1    A to Y      B     fall to fall                0.0450       4.869         104.734          1.9854      523.671        9.0982         1.7374%  settled in 3
-    sg13g2_xnor2_1    A to Y      !B    rise to fall to rise 0.0788/0.0565 4.869/5.152   91.386/98.864   2.5180/1.7578      471.886       10.1522         2.1514%  settled in 3
-    sg13g2_xnor2_1    A to Y      !B    fall to rise to fall 0.0565/0.0788 5.152/4.869   98.864/91.386   1.7578/2.5180      479.364        9.4559         1.9726%  settled in 3
+    cell              arc         when           edges                      slew ns     load fF  stage delay ps  stage sigma ps path mean ps path sigma ps sigma over mean  slew
+    sg13g2_a221oi_1   A1 to Y     -              rise to fall to rise 0.0932/0.0778 2.741/2.763  95.275/151.750   2.7976/2.3390      589.326       11.9818         2.0331%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     -              fall to rise to fall 0.0778/0.0932 2.763/2.741  151.750/95.275   2.3390/2.7976      645.801       11.5615         1.7903%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     A2&!B1&!B2&!C1 rise to fall to rise 0.0668/0.0612 2.741/2.763  84.265/118.859   2.3594/1.9416      490.515       10.0483         2.0485%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     A2&!B1&!B2&!C1 fall to rise to fall 0.0612/0.0668 2.763/2.741  118.859/84.265   1.9416/2.3594      525.109        9.6654         1.8407%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     A2&!B1&B2&!C1  rise to fall to rise 0.0794/0.0616 2.741/2.763  87.176/129.902   2.5169/2.0896      521.331       10.7527         2.0625%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     A2&!B1&B2&!C1  fall to rise to fall 0.0616/0.0794 2.763/2.741  129.902/87.176   2.0896/2.5169      564.057       10.3610         1.8369%  settled in 3
+    sg13g2_buf_8      A to X      -              rise to rise                0.0142       7.498          48.924          0.7656      244.620        3.5084         1.4342%  settled in 3
+    sg13g2_buf_8      A to X      -              fall to fall                0.0149       7.167          56.461          0.8966      282.304        4.1090         1.4555%  settled in 3
+    sg13g2_mux2_2     A0 to X     -              rise to rise                0.0266       2.596          93.975          1.8073      469.877        8.2820         1.7626%  settled in 3
+    sg13g2_mux2_2     A0 to X     -              fall to fall                0.0344       2.539         131.762          2.2923      658.810       10.5048         1.5945%  settled in 3
+    sg13g2_mux2_2     A0 to X     !S&!A1         rise to rise                0.0233       2.596          92.406          1.7708      462.030        8.1149         1.7563%  settled in 3
+    sg13g2_mux2_2     A0 to X     !S&!A1         fall to fall                0.0344       2.539         124.167          2.3018      620.834       10.5481         1.6990%  settled in 3
+    sg13g2_mux2_2     A0 to X     !S&A1          rise to rise                0.0266       2.596          88.126          1.7050      440.628        7.8132         1.7732%  settled in 3
+    sg13g2_mux2_2     A0 to X     !S&A1          fall to fall                0.0291       2.539         129.374          2.2699      646.868       10.4020         1.6081%  settled in 3
+    sg13g2_nand3b_1   B to Y      -              rise to fall to rise 0.0382/0.0528 2.672/2.873   76.592/52.931   1.5419/1.0936      335.637        6.2479         1.8615%  settled in 3
+    sg13g2_nand3b_1   B to Y      -              fall to rise to fall 0.0528/0.0382 2.873/2.672   52.931/76.592   1.0936/1.5419      311.976        5.8374         1.8711%  settled in 3
+    sg13g2_xnor2_1    A to Y      B              rise to rise                0.0371       5.152          97.179          1.9129      485.894        8.7660         1.8041%  settled in 3
+    sg13g2_xnor2_1    A to Y      B              fall to fall                0.0450       4.869         104.734          1.9854      523.671        9.0982         1.7374%  settled in 3
+    sg13g2_xnor2_1    A to Y      !B             rise to fall to rise 0.0788/0.0565 4.869/5.152   91.386/98.864   2.5180/1.7578      471.886       10.1522         2.1514%  settled in 3
+    sg13g2_xnor2_1    A to Y      !B             fall to rise to fall 0.0565/0.0788 5.152/4.869   98.864/91.386   1.7578/2.5180      479.364        9.4559         1.9726%  settled in 3
 
     An inverting arc alternates two stage kinds, given as first/second. Stage sigma is sqrt((early^2 + late^2) / 2) of the delay's ocv_sigma tables.
 
