@@ -299,9 +299,9 @@ fn two_inverters_by_hand() {
         "0.0966",
     ]);
 
-    // u1 falls at 0.0966 ns and 0.0234 pF, a point of every grid: cell_fall (line 183) 116.714 ps,
-    // fall_transition (line 200) 88.9439 ps, ocv_sigma_cell_fall early and late (lines 289 and
-    // 307) 3.49594 and 3.48778 ps, ocv_sigma_fall_transition early and late (lines 325 and 343)
+    // u1 falls at 0.0966 ns and 0.0234 pF, a point of every grid: cell_fall (line 195) 116.714 ps,
+    // fall_transition (line 212) 88.9439 ps, ocv_sigma_cell_fall early and late (lines 301 and
+    // 319) 3.49594 and 3.48778 ps, ocv_sigma_fall_transition early and late (lines 337 and 355)
     // 2.16168 and 2.13963 ps, and a correlation of 0.981717 on line 164 of the local file.
     let combined = |early: f64, late: f64| ((early * early + late * late) / 2.0).sqrt();
     let delay_1 = 116.714;
@@ -309,9 +309,9 @@ fn two_inverters_by_hand() {
     let transition_sigma_1 = combined(2.16168, 2.13963);
     let correlation_1 = 0.981717;
 
-    // u2 rises at 88.9439 ps and 3.8 fF, between the slews 57.6 and 96.6 ps: cell_rise (line 149)
-    // 46.1748 and 56.8915 ps, ocv_sigma_cell_rise early (line 217) 0.961856 and 1.25912 ps, late
-    // (line 235) 0.945116 and 1.23555 ps.
+    // u2 rises at 88.9439 ps and 3.8 fF, between the slews 57.6 and 96.6 ps: cell_rise (line 161)
+    // 46.1748 and 56.8915 ps, ocv_sigma_cell_rise early (line 229) 0.961856 and 1.25912 ps, late
+    // (line 247) 0.945116 and 1.23555 ps.
     let share = (88.9439 - 57.6) / (96.6 - 57.6);
     let between = |low: f64, high: f64| low + share * (high - low);
     let delay_2 = between(46.1748, 56.8915);
@@ -448,10 +448,10 @@ fn two_stages_under_global_variation_by_hand() {
 
     // u1, sg13g2_buf_8 from A rising, is read at 0.0966 ns and 24.275 fF (21.40248 fF of wire
     // and the 2.87252 fF rise_capacitance of sg13g2_nand3b_1 B), a point of its grid: cell_rise
-    // (line 731) 95.155 ps and rise_transition (line 747) 24.8301 ps.
+    // (line 2235) 95.155 ps and rise_transition (line 2251) 24.8301 ps.
     let delay_1 = 95.155;
     // u2, sg13g2_nand3b_1 from B falling, is read at 24.8301 ps and 6.6 fF, between the slews
-    // 18.6 and 57.6 ps of cell_fall (line 1505), 93.5023 and 109.208 ps. Its slope is u1's next
+    // 18.6 and 57.6 ps of cell_fall (line 3517), 93.5023 and 109.208 ps. Its slope is u1's next
     // slope.
     let share_2 = (24.8301 - 18.6) / (57.6 - 18.6);
     let delay_2 = 93.5023 + share_2 * (109.208 - 93.5023);
@@ -617,15 +617,15 @@ fn global_files_that_cannot_be_used_fail() {
     // kelt sigma wrote no sigma tables for sg13g2_nand3b_1 from A_N
     refused_global(
         Some(&text.replacen("sg13g2_nand3b_1,Y,B,", "sg13g2_nand3b_1,Y,A_N,", 1)),
-        "has no ocv_sigma table in the timing group sg13g2_nand3b_1 Y from A_N combinational fall at line 1398",
+        "has no ocv_sigma table in the timing group sg13g2_nand3b_1 Y from A_N combinational fall at line 3410",
     );
     refused_global(
         Some(&text.replacen(",rise,0.0576,0.001,", ",rise,0.0577,0.001,", 1)),
-        "global.csv:2: slew 0.0577 ns is not on index_1 of ocv_sigma_cell_rise early at line 795",
+        "global.csv:2: slew 0.0577 ns is not on index_1 of ocv_sigma_cell_rise early at line 2299",
     );
     refused_global(
         Some(&text.replacen(",rise,0.0576,0.04755,", ",rise,0.0576,0.0476,", 1)),
-        "global.csv:3: load 0.0476 pF is not on index_2 of ocv_sigma_cell_rise early at line 795",
+        "global.csv:3: load 0.0476 pF is not on index_2 of ocv_sigma_cell_rise early at line 2299",
     );
     refused_global(
         Some(&text.replacen(",1.2000,", ",1.2x,", 1)),
@@ -718,9 +718,9 @@ fn every_arc_of_the_inv_1_sample() {
 }
 
 // sg13g2_buf_8 A to X rising in samples/kelt_mos_tt_chain_lvf.lib drives a copy of itself, whose
-// A has a rise_capacitance of 0.0074985 pF (line 717). That load lies 0.0064985 / 0.023275 of
+// A has a rise_capacitance of 0.0074985 pF (line 2221). That load lies 0.0064985 / 0.023275 of
 // the way from 0.001 to 0.024275 pF. The slews lie below the first index, 0.0186 ns, where
-// rise_transition (line 747) and cell_rise (line 731) go on along their first interval, 0.0186
+// rise_transition (line 2251) and cell_rise (line 2235) go on along their first interval, 0.0186
 // to 0.0576 ns, straight in the slew.
 #[test]
 fn every_arc_line_by_hand() {
@@ -755,7 +755,7 @@ fn every_arc_line_by_hand() {
     let fixed = (transition_low - 0.0186 * slope) / (1.0 - slope);
     assert!((third - fixed).abs() < 1e-6);
 
-    // cell_rise and the two ocv_sigma_cell_rise tables (lines 795 and 812) at the load, and
+    // cell_rise and the two ocv_sigma_cell_rise tables (lines 2299 and 2316) at the load, and
     // then at the third slew, in ps
     let at_slew = |low: f64, high: f64| low + (third - 0.0186) / 0.039 * (high - low);
     let delay = at_slew(along(0.0478642, 0.0596049), along(0.0673315, 0.0796004)) * 1e3;
