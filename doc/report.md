@@ -396,38 +396,38 @@ The figures of the global multipliers, the global files of sg13g2_inv_1 and of t
 
 ## Path sigma
 
-The gate figures come from `make pathsigma` on commit 34c607d with eight workers, whose four local reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns driven by the library's waveform, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`, whose input capacitances are those of the window under Input capacitance window. kelt's figures do not depend on the seeds. The ngspice figures equal those of the run on commit 1202de7 to the last digit, because the chain's decks do not read the library.
+The gate figures come from `make pathsigma` on commit 5a3e667 with six workers while other runs shared the machine, whose four local reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns driven by the library's waveform, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`. That sample holds the input capacitances of the window under Input capacitance window and the groups of one side state under Conditional timing groups, and the chain's u4, sg13g2_mux2_2 A0 with S and A1 low, is read from its group of that state. kelt's figures do not depend on the seeds. The ngspice figures equal those of the run on commit 1202de7 to the last digit, because the chain's decks do not read the library.
 
 | figure | rising input | falling input |
 |---|---|---|
-| kelt's path mean | 594.956 ps | 491.688 ps |
-| kelt's path sigma | 5.6859 ps | 5.1057 ps |
-| kelt's sigma without the slew term | 5.0569 ps | 4.3391 ps |
+| kelt's path mean | 592.910 ps | 486.627 ps |
+| kelt's path sigma | 5.6472 ps | 5.1494 ps |
+| kelt's sigma without the slew term | 5.0285 ps | 4.3938 ps |
 | seeds 1 to 400: ngspice mean | 596.825 ps | 480.582 ps |
 | seeds 1 to 400: ngspice sigma, with its standard error | 5.8308 ps, 0.2064 ps | 4.8141 ps, 0.1704 ps |
-| seeds 1 to 400: kelt's error, and without the slew term | -2.49%, -13.27% | +6.06%, -9.87% |
+| seeds 1 to 400: kelt's error, and without the slew term | -3.15%, -13.76% | +6.97%, -8.73% |
 | seeds 1 to 400: root sum of squares of the chain's stage sigmas | 5.2392 ps | 4.3250 ps |
 | seeds 1 to 400: ngspice sigma at 1 ps, and its change from 2 ps | 5.8351 ps, 0.07% | 4.8161 ps, 0.04% |
 | seeds 1001 to 1400: ngspice mean | 597.527 ps | 480.935 ps |
 | seeds 1001 to 1400: ngspice sigma, with its standard error | 5.9750 ps, 0.2115 ps | 5.1318 ps, 0.1817 ps |
-| seeds 1001 to 1400: kelt's error, and without the slew term | -4.84%, -15.36% | -0.51%, -15.45% |
+| seeds 1001 to 1400: kelt's error, and without the slew term | -5.49%, -15.84% | +0.34%, -14.38% |
 | seeds 1001 to 1400: ngspice sigma at 1 ps, and its change from 2 ps | 5.9778 ps, 0.05% | 5.1343 ps, 0.05% |
-| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 548 s | 800, 508 s |
+| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 751 s | 800, 683 s |
 | verdict on both seed sets | pass | pass |
 
-All four runs pass the 10% bound. Before the driver waveform the same chain gave -8.17% (rising) and -2.18% (falling) on seeds 1 to 400, and the review behind the driver waveform measured -10.81% for the rising input on seeds 1001 to 1400 in decks of its own. The falling input on seeds 1 to 400 lies 3.9 points inside the bound, about its standard error of 3.5%. The rising input, which CI runs, lies 7.5 points inside.
+All four runs pass the 10% bound. Before the driver waveform the same chain gave -8.17% (rising) and -2.18% (falling) on seeds 1 to 400, and the review behind the driver waveform measured -10.81% for the rising input on seeds 1001 to 1400 in decks of its own. The falling input on seeds 1 to 400 lies 3.0 points inside the bound, about its standard error of 3.5%. The rising input, which CI runs, lies 6.9 points inside. Before the conditional groups, with the group without `when` at u4, the sample gave 5.6859 ps (-2.49%) and 5.1057 ps (+6.06%) on seeds 1 to 400.
 
-kelt's path mean lies 0.3% below (rising) and 2.3% above (falling) ngspice's. The stages that strong drivers feed run slow under the inverter's shape (Driver waveform above), and the falling chain holds two of them, u2 and u5, at +5.35% and +5.66% in the study. With the whole edge's capacitances the path mean lay 3.0% and 5.0% above.
+kelt's path mean lies 0.7% below (rising) and 1.3% above (falling) ngspice's. The stages that strong drivers feed run slow under the inverter's shape (Driver waveform above), and the falling chain holds two of them, u2 and u5, at +5.35% and +5.66% in the study. With the whole edge's capacitances the path mean lay 3.0% and 5.0% above, and with the input capacitance window but no conditional groups -0.3% and +2.3%.
 
 | stage | rising input: table | rising input: chain | falling input: table | falling input: chain |
 |---|---|---|---|---|
 | u1 sg13g2_buf_8 A | 1.5813 ps | 1.5812 ps | 1.3278 ps | 1.4398 ps |
 | u2 sg13g2_nand3b_1 B | 1.6857 ps | 1.7088 ps | 1.0417 ps | 1.0164 ps |
 | u3 sg13g2_a221oi_1 A1 | 2.6787 ps | 2.6605 ps | 2.3172 ps | 2.2046 ps |
-| u4 sg13g2_mux2_2 A0 | 3.0746 ps | 3.4222 ps | 2.6322 ps | 2.7694 ps |
-| u5 sg13g2_xnor2_1 A | 1.8978 ps | 1.8000 ps | 1.9188 ps | 1.7520 ps |
+| u4 sg13g2_mux2_2 A0 | 3.0747 ps | 3.4222 ps | 2.7215 ps | 2.7694 ps |
+| u5 sg13g2_xnor2_1 A | 1.8205 ps | 1.8000 ps | 1.9188 ps | 1.7520 ps |
 
-Each row gives the stage's delay sigma in its table at its lookup point and in the chain on seeds 1 to 400. sg13g2_mux2_2 A0, whose table held 2.5608 ps against 3.4235 ps in the chain under straight ramps, holds 3.0746 ps against 3.4222 ps (3.2316 ps with the whole edge's capacitances, which put heavier loads and so slower slews on every stage). The chain's input stage switches in the tail of its input edge, which its table now sees.
+Each row gives the stage's delay sigma in its table at its lookup point and in the chain on seeds 1 to 400. sg13g2_mux2_2 A0, whose table held 2.5608 ps against 3.4235 ps in the chain under straight ramps, holds 3.0747 ps against 3.4222 ps (3.2316 ps with the whole edge's capacitances, which put heavier loads and so slower slews on every stage). The chain's input stage switches in the tail of its input edge, which its table now sees.
 
 The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two uncommitted variants of the chain, A1 low gave a path delay 3.8 ps longer than A1 high for a rising input at 0.0186 ns (556.70 against 552.92 ps), and 2.5 ps shorter for a falling input, so the chain holds the state slowest for the edge that CI runs.
 
