@@ -139,6 +139,21 @@ pub struct Group {
 }
 
 impl Group {
+    // a group on the first grid, its state grid every other point of each axis
+    fn new(cell: &str, arc: Arc, slews: &[f64], loads: Vec<f64>) -> Group {
+        Group {
+            cell: cell.to_string(),
+            arc,
+            slews: slews.to_vec(),
+            state_slews: grid::every_other(slews),
+            state_loads: grid::every_other(&loads),
+            loads,
+            checked: HashSet::new(),
+            simulated: HashSet::new(),
+            limit_reached: false,
+        }
+    }
+
     pub fn series(&self, edge: Edge) -> Vec<Series> {
         let input_edge = self.arc.input_edge(edge);
         self.arc
@@ -266,17 +281,7 @@ impl<'a> Engine<'a> {
                         Kind::Disable => vec![loads[0], loads[loads.len() - 1]],
                         _ => loads.clone(),
                     };
-                    groups.push(Group {
-                        cell: cell.name.clone(),
-                        arc,
-                        slews: slews.to_vec(),
-                        state_slews: grid::every_other(slews),
-                        state_loads: grid::every_other(&loads),
-                        loads,
-                        checked: HashSet::new(),
-                        simulated: HashSet::new(),
-                        limit_reached: false,
-                    });
+                    groups.push(Group::new(&cell.name, arc, slews, loads));
                 }
             }
         }
@@ -1184,17 +1189,7 @@ impl<'a> Engine<'a> {
                             )
                         },
                     )?;
-                    added.push(Group {
-                        cell: group.cell.clone(),
-                        arc,
-                        slews: slews.to_vec(),
-                        state_slews: grid::every_other(slews),
-                        state_loads: grid::every_other(&loads),
-                        loads: loads.clone(),
-                        checked: HashSet::new(),
-                        simulated: HashSet::new(),
-                        limit_reached: false,
-                    });
+                    added.push(Group::new(&group.cell, arc, slews, loads.clone()));
                 }
                 found.push((group.label(), difference));
             }
