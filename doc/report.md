@@ -122,6 +122,8 @@ OpenSTA 3.1 takes the delay of the state's group under case analysis and the gro
 
 `signoff run signoff/kelt.toml --only logic,arcs,liberty,reference` on that library passed liberty (28 items), reference and logic (8), and took arcs from 179 of 195 to 339 of 355 items: every one of the 160 items of the new groups passed, and the 16 that failed are those under the 'tool:' rows. `make mapping` mapped both designs with every library.
 
+The CI step times before and after the conditional groups, on two cores, are under CI steps.
+
 ## Cost
 
 | figure | before | now |
@@ -512,23 +514,23 @@ The six kit Liberty files each hold 84 cells, 319 pins, 384 timing groups and 2,
 
 ## CI steps
 
-The run of commit 752295a on a clean clone with two cores (`taskset -c 0,1`) and an empty home took the times below, against the run of commit 4512019 before the capacitance window. Other work ran on the machine's other cores during the run of 4512019 and none during this one. The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
+Three runs on a clean clone with two cores (`taskset -c 0,1`) and an empty home took the times below. Commit 4512019 came before the capacitance window, commit 752295a brought it, and commit 5a3e667 of the branch that brought the conditional groups added them and the side_states chain. Other work ran on the machine's other cores during the run of 4512019 and none during that of 752295a. Whether other work ran during the run of 5a3e667 was not recorded. The plan's CI table gives each step's budget in minutes on two cores, with a ceiling of 45 minutes in all.
 
-| step | before | now | plan |
-|---|---|---|---|
-| build, with crates fetched into an empty cargo home | 39 s | 37 s | 1 min |
-| char of the eight cells | 427 s | 422 s | 15 min for at most 10,000 transients |
-| unit and integration tests | 227 s | 248 s | 2 min |
-| timed paths, five chains, 40 transients | 36 s | 38 s | 1.5 min, with mapping |
-| mapping, with the subset, scale and merge commands | 1 s | 2 s | |
-| LVF of sg13g2_buf_8 by Monte Carlo at 200 samples with its gate, 16,400 transients | 414 s | 489 s | no row |
-| playback of its correlation, 200 samples | 17 s | 20 s | 1.5 min, with the other playbacks |
-| LVF of sg13g2_inv_1 by the sensitivity method at 200 samples with its gate and global file, 17,650 transients in 1,180 decks | 254 s | 270 s, 0.45 s of ngspice CPU time a deck | 5 min for sg13g2_inv_1 by both methods, about 12,300 transients |
-| playback of its correlation, 200 samples | 15 s | 15 s | |
-| global playback at the same point, 50 `_stat` samples | 5 s | 5 s | |
-| path sigma gate, local, rising input, 400 chain transients at 2 ps | 149 s, 296 s of ngspice CPU time | 147 s, 294 s of ngspice CPU time | 7 min for the local and the global half, 800 chain runs at about 1 s |
-| path sigma gate, global, rising input, 400 chain transients at 2 ps | 144 s, 288 s of ngspice CPU time | 155 s, 309 s of ngspice CPU time | |
-| `signoff run signoff/kelt.toml`, with the four planted faults | 101 s, 92 s of them faults | 121 s, 112 s of them faults | 2 min |
-| `make test` in all | 1,829 s | 1,969 s | about 35 min for the whole table |
+| step | 4512019 | 752295a | 5a3e667 | plan |
+|---|---|---|---|---|
+| build, with crates fetched into an empty cargo home | 39 s | 37 s | 48 s | 1 min |
+| char of the eight cells | 427 s | 422 s, 9,080 transients | 718 s, 14,399 transients | 15 min for at most 10,000 transients |
+| unit and integration tests | 227 s | 248 s | 265 s | 2 min |
+| timed paths | 36 s | 38 s, five chains, 40 transients | 63 s, six chains, 48 transients | 1.5 min, with mapping |
+| mapping, with the subset, scale and merge commands | 1 s | 2 s | 1 s | |
+| LVF of sg13g2_buf_8 by Monte Carlo at 200 samples with its gate, 16,400 transients | 414 s | 489 s | 473 s | no row |
+| playback of its correlation, 200 samples | 17 s | 20 s | 22 s | 1.5 min, with the other playbacks |
+| LVF of sg13g2_inv_1 by the sensitivity method at 200 samples with its gate and global file, 17,650 transients in 1,180 decks | 254 s | 270 s, 0.45 s of ngspice CPU time a deck | 269 s, 0.45 s a deck | 5 min for sg13g2_inv_1 by both methods, about 12,300 transients |
+| playback of its correlation, 200 samples | 15 s | 15 s | 14 s | |
+| global playback at the same point, 50 `_stat` samples | 5 s | 5 s | 5 s | |
+| path sigma gate, local, rising input, 400 chain transients at 2 ps | 149 s, 296 s of ngspice CPU time | 147 s, 294 s | 142 s, 283 s | 7 min for the local and the global half, 800 chain runs at about 1 s |
+| path sigma gate, global, rising input, 400 chain transients at 2 ps | 144 s, 288 s of ngspice CPU time | 155 s, 309 s | 136 s, 271 s | |
+| `signoff run signoff/kelt.toml`, with the four planted faults | 101 s, 92 s of them faults | 121 s, 112 s | 110 s, 100 s | 2 min |
+| `make test` in all | 1,829 s | 1,969 s | 2,266 s | about 35 min for the whole table |
 
-`make test` took 32.8 minutes, 12.2 below the plan's 45. The capacitance window adds no transient to any step, since the two windows are measured in the capacitance decks' own transients. The unit step took 248 s against its 2 minutes and the signoff step 121 s against its 2, as in earlier runs. The sensitivity step took 4.5 of its 5 minutes for a run by both methods, though it runs the sensitivity method alone. The two halves of the path sigma gate took 5.0 of their 7 minutes, and the three playbacks 40 s of their 1.5 minutes.
+`make test` took 37.8 minutes on commit 5a3e667, 7.2 below the plan's 45. The capacitance window added no transient to any step, since the two windows are measured in the capacitance decks' own transients. The conditional groups took the char step from 9,080 to 14,399 transients, past the plan's 10,000 for that step and within its 15 minutes, and the timed paths step from 38 to 63 s, past its 1.5 minutes with mapping. The unit step took 265 s against its 2 minutes and the signoff step 110 s against its 2, as in earlier runs. The sensitivity step took 4.5 of its 5 minutes for a run by both methods, though it runs the sensitivity method alone. The two halves of the path sigma gate took 4.6 of their 7 minutes, and the three playbacks 41 s of their 1.5 minutes.
