@@ -28,6 +28,8 @@ pub struct GateEntry {
     pub standard_error: f64,
     // the table less the method's own value at the point
     pub interpolation: f64,
+    // the rebased value at the point less the linear model's, the ratio's correction
+    pub rebase: Option<f64>,
     // the linear model on the direct run's first samples less their Monte Carlo value
     pub linearisation: Option<f64>,
     // the direct run's first samples less all of them
@@ -41,30 +43,43 @@ impl GateEntry {
     }
 }
 
+// the sensitivity method's values at a gate point, and the rebased value where Monte Carlo
+// scales them
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Shape {
+    pub linearised: Option<f64>,
+    pub rebased: Option<f64>,
+    pub closed_form: Option<f64>,
+}
+
 // The parts add up to the table less the direct run: interpolation from the table to the
-// method's own value, linearisation from the linear model to Monte Carlo on the same draws,
-// and sampling from the first samples to all of them.
-#[allow(clippy::too_many_arguments)]
+// method's own value, the rebase from that value to the linear model's, linearisation from the
+// linear model to Monte Carlo on the same draws, and sampling from the first samples to all of
+// them.
 pub fn gate_entry(
     label: String,
     table: f64,
     first: f64,
     direct: f64,
-    linearised: Option<f64>,
-    closed_form: Option<f64>,
+    shape: Shape,
     standard_error: f64,
 ) -> GateEntry {
-    let linearisation = linearised.map(|linear| linear - first);
-    let interpolation = table - linearised.unwrap_or(first);
+    let linearisation = shape.linearised.map(|linear| linear - first);
+    let own = shape.rebased.or(shape.linearised).unwrap_or(first);
+    let rebase = match (shape.rebased, shape.linearised) {
+        (Some(rebased), Some(linear)) => Some(rebased - linear),
+        _ => None,
+    };
     GateEntry {
         label,
         table,
         direct,
         standard_error,
-        interpolation,
+        interpolation: table - own,
+        rebase,
         linearisation,
         sampling: first - direct,
-        closed_form,
+        closed_form: shape.closed_form,
     }
 }
 
@@ -86,6 +101,7 @@ pub fn gate(entries: &[GateEntry]) -> Result<GateVerdict, String> {
             || !entry.sampling.is_finite()
             || !entry.interpolation.is_finite()
             || entry.linearisation.is_some_and(|value| !value.is_finite())
+            || entry.rebase.is_some_and(|value| !value.is_finite())
     }) {
         return Err(format!("{} has no value", bad.label));
     }
@@ -116,10 +132,12 @@ pub fn keys(axes: &[(Vec<f64>, Vec<f64>)]) -> Vec<PointKey> {
     keys
 }
 
-// the sensitivity method's linear model and closed form at the gate's points
+// the sensitivity method's linear model and closed form at the gate's points, and the rebased
+// values where Monte Carlo scales the linear model
 pub(super) struct Linear<'a> {
     pub(super) linearised: &'a BTreeMap<PointKey, Measured>,
     pub(super) closed: &'a BTreeMap<PointKey, [f64; 2]>,
+    pub(super) rebased: Option<&'a BTreeMap<PointKey, Measured>>,
 }
 
 // The four entries of each of one group's gate points: the table on its grid against the direct
@@ -138,9 +156,13 @@ pub(super) fn entries(
         let interpolated = interpolate(table, key.group, key.edge, slews, loads, slew, load)?;
         let direct = runner.paired(key, DIRECT_SAMPLES)?;
         let first = runner.paired(key, samples)?;
-        let (linearised, closed) = match linear {
-            None => (None, None),
-            Some(linear) => (Some(linear.linearised[key]), Some(linear.closed[key])),
+        let (linearised, closed, rebased) = match linear {
+            None => (None, None, None),
+            Some(linear) => (
+                Some(linear.linearised[key]),
+                Some(linear.closed[key]),
+                linear.rebased.map(|rebased| rebased[key]),
+            ),
         };
         let errors = [
             direct.delay.early_error,
@@ -160,8 +182,11 @@ pub(super) fn entries(
                 interpolated[entry],
                 entries_of(&first)[entry],
                 entries_of(&direct)[entry],
-                linearised.map(|measured| entries_of(&measured)[entry]),
-                closed.map(|sigmas| sigmas[entry / 2]),
+                Shape {
+                    linearised: linearised.map(|measured| entries_of(&measured)[entry]),
+                    rebased: rebased.map(|measured| entries_of(&measured)[entry]),
+                    closed_form: closed.map(|sigmas| sigmas[entry / 2]),
+                },
                 errors[entry],
             ));
         }
@@ -175,7 +200,7 @@ mod tests {
     use crate::sigma::runner::Raw;
 
     fn entry(table: f64, direct: f64) -> GateEntry {
-        gate_entry("x".to_string(), table, direct, direct, None, None, 0.1e-12)
+        gate_entry("x".to_string(), table, direct, direct, Shape::default(), 0.1e-12)
     }
 
     // 200 samples whose first 100 have a larger spread than all of them
@@ -214,7 +239,14 @@ mod tests {
                 (all + 2.01e-12, false),
                 (all - 2.01e-12, false),
             ] {
-                let judged = gate_entry("late".to_string(), table, first, all, None, None, 0.1e-12);
+                let judged = gate_entry(
+                    "late".to_string(),
+                    table,
+                    first,
+                    all,
+                    Shape::default(),
+                    0.1e-12,
+                );
                 assert!((judged.sampling - (first - all)).abs() < 1e-18);
                 assert!(
                     (judged.interpolation + judged.sampling - judged.error()).abs() < 1e-18,
@@ -238,8 +270,11 @@ mod tests {
             10e-12,
             9e-12,
             8.5e-12,
-            Some(9.4e-12),
-            Some(9.2e-12),
+            Shape {
+                linearised: Some(9.4e-12),
+                rebased: None,
+                closed_form: Some(9.2e-12),
+            },
             0.1e-12,
         );
         assert!((judged.linearisation.unwrap() - 0.4e-12).abs() < 1e-18);
@@ -251,6 +286,29 @@ mod tests {
             .abs()
                 < 1e-18
         );
+    }
+
+    // Table 10 ps, rebased 9.7 ps, linear model 9.4 ps, Monte Carlo on the table's samples
+    // 9 ps and on all of the direct run's 8.5 ps.
+    #[test]
+    fn the_rebase_is_a_part_of_the_error() {
+        let judged = gate_entry(
+            "x".to_string(),
+            10e-12,
+            9e-12,
+            8.5e-12,
+            Shape {
+                linearised: Some(9.4e-12),
+                rebased: Some(9.7e-12),
+                closed_form: None,
+            },
+            0.1e-12,
+        );
+        assert!((judged.interpolation - 0.3e-12).abs() < 1e-18);
+        assert!((judged.rebase.unwrap() - 0.3e-12).abs() < 1e-18);
+        assert!((judged.linearisation.unwrap() - 0.4e-12).abs() < 1e-18);
+        assert!((judged.sampling - 0.5e-12).abs() < 1e-18);
+        assert!((judged.error() - 1.5e-12).abs() < 1e-18);
     }
 
     #[test]
@@ -270,11 +328,26 @@ mod tests {
             1e-12,
             1e-12,
             1e-12,
-            Some(f64::NAN),
-            None,
+            Shape {
+                linearised: Some(f64::NAN),
+                ..Shape::default()
+            },
             0.0,
         );
         assert!(gate(&[no_linear]).is_err());
+        let no_rebase = gate_entry(
+            "x".to_string(),
+            1e-12,
+            1e-12,
+            1e-12,
+            Shape {
+                linearised: Some(1e-12),
+                rebased: Some(f64::NAN),
+                closed_form: None,
+            },
+            0.0,
+        );
+        assert!(gate(&[no_rebase]).is_err());
         let short = Raw {
             delays: vec![1.0; 100],
             transitions: vec![1.0; 100],

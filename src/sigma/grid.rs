@@ -7,8 +7,6 @@ use crate::liberty::interp::lookup;
 
 // A midpoint joins the sigma grid where interpolation misses it by more than this.
 pub const REFINE_BOUND: f64 = 1e-12;
-pub const FIRST_POINTS: usize = 4;
-pub const MOST_POINTS: usize = 8;
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Measured {
@@ -43,19 +41,6 @@ impl PointKey {
     pub fn load(&self) -> f64 {
         f64::from_bits(self.load)
     }
-}
-
-// a subset of the nominal index with both ends
-pub fn sigma_axis(nominal: &[f64]) -> Vec<f64> {
-    if nominal.len() <= FIRST_POINTS {
-        return nominal.to_vec();
-    }
-    let last = nominal.len() - 1;
-    let mut axis: Vec<f64> = (0..FIRST_POINTS)
-        .map(|k| nominal[(k * last + (FIRST_POINTS - 1) / 2) / (FIRST_POINTS - 1)])
-        .collect();
-    axis.dedup();
-    axis
 }
 
 // every point of a sigma grid, both edges
@@ -274,14 +259,5 @@ mod tests {
         assert!(misses(&far, &measured));
         assert!(misses(&[6.01e-12, 5e-12, 2e-12, 2e-12], &measured));
         assert!(misses(&[3.99e-12, 5e-12, 2e-12, 2e-12], &measured));
-    }
-
-    #[test]
-    fn sigma_axis_keeps_both_ends() {
-        let nominal = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0];
-        assert_eq!(sigma_axis(&nominal), [1.0, 4.0, 7.0, 10.0]);
-        let seven = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0];
-        assert_eq!(sigma_axis(&seven), [1.0, 3.0, 5.0, 7.0]);
-        assert_eq!(sigma_axis(&[1.0, 2.0, 3.0]), [1.0, 2.0, 3.0]);
     }
 }

@@ -1,4 +1,3 @@
-use super::grid::sigma_axis;
 use super::lvf::TimingKey;
 use crate::char::arcs::{arcs, conditional, Arc, Kind, Sense};
 use crate::char::cell::Cell;
@@ -10,9 +9,7 @@ pub(super) struct Group {
     pub(super) key: TimingKey,
     pub(super) arc: Arc,
     pub(super) timing: Timing,
-    pub(super) slews: Vec<f64>,
-    pub(super) loads: Vec<f64>,
-    // the nominal tables' indices, where the sensitivity method's sigma tables start
+    // the nominal tables' indices, where the sigma tables start
     pub(super) index_1: Vec<f64>,
     pub(super) index_2: Vec<f64>,
     // the output pin's own capacitance for rise and fall, which the load index includes
@@ -124,8 +121,6 @@ pub(super) fn groups_of(
                 },
                 arc,
                 timing: timing.clone(),
-                slews: sigma_axis(&nominal.index_1),
-                loads: sigma_axis(&nominal.index_2),
                 index_1: nominal.index_1.clone(),
                 index_2: nominal.index_2.clone(),
                 own,

@@ -10,6 +10,7 @@ pub mod lvf;
 pub mod mc;
 pub mod mismatch;
 pub mod playback;
+pub mod rebase;
 pub mod report;
 pub mod run;
 pub mod runner;

@@ -92,12 +92,23 @@ pub fn text(summary: &Summary, command: &str, seed: u64, screen_only: bool) -> S
         "Gate entries in ps: the table interpolated at the point, the direct run, their error and its parts.\n\
          interpolation is the table less the method's own value at the point, linearisation the linear model\n\
          on the direct run's first samples less their Monte Carlo value, sampling the first samples less all\n\
-         of them, and closed the tutorial's closed form with the kit's sigmas.\n\n",
+         of them, and closed the tutorial's closed form with the kit's sigmas.\n",
     );
+    let rebased = summary
+        .groups
+        .iter()
+        .any(|group| group.gate.iter().any(|entry| entry.rebase.is_some()));
+    if rebased {
+        text.push_str(
+            "The method's own value is the linear model times the ratio interpolated from the coarse points,\n\
+             and rebase is that value less the linear model.\n",
+        );
+    }
+    text.push('\n');
     for group in &summary.groups {
         let worst = &group.gate[group.verdict.worst];
         text.push_str(&format!(
-            "{}: sigma grid {}x{}, delay and transition side states differ at {} of {} points simulated, worst {} table {:.3} ps, direct {:.3} ps, error {:.3} ps (interpolation {:.3}, linearisation {}, sampling {:.3}), standard error {:.3} ps, {}\n",
+            "{}: sigma grid {}x{}, delay and transition side states differ at {} of {} points simulated, worst {} table {:.3} ps, direct {:.3} ps, error {:.3} ps (interpolation {:.3}, {}linearisation {}, sampling {:.3}), standard error {:.3} ps, {}\n",
             group.label,
             group.slews.len(),
             group.loads.len(),
@@ -109,6 +120,10 @@ pub fn text(summary: &Summary, command: &str, seed: u64, screen_only: bool) -> S
             worst.error() * 1e12,
             worst.interpolation * 1e12,
             worst
+                .rebase
+                .map(|value| format!("rebase {:.3}, ", value * 1e12))
+                .unwrap_or_default(),
+            worst
                 .linearisation
                 .map(|value| format!("{:.3}", value * 1e12))
                 .unwrap_or_else(|| "none".to_string()),
@@ -118,12 +133,16 @@ pub fn text(summary: &Summary, command: &str, seed: u64, screen_only: bool) -> S
         ));
         for entry in &group.gate {
             text.push_str(&format!(
-                "  {:<44} table {:>8.3}  direct {:>8.3}  error {:>7.3}  interpolation {:>7.3}  linearisation {:>7}  sampling {:>7.3}  standard error {:>6.3}  closed {:>7}\n",
+                "  {:<44} table {:>8.3}  direct {:>8.3}  error {:>7.3}  interpolation {:>7.3}  {}linearisation {:>7}  sampling {:>7.3}  standard error {:>6.3}  closed {:>7}\n",
                 entry.label,
                 entry.table * 1e12,
                 entry.direct * 1e12,
                 entry.error() * 1e12,
                 entry.interpolation * 1e12,
+                entry
+                    .rebase
+                    .map(|value| format!("rebase {:>7.3}  ", value * 1e12))
+                    .unwrap_or_default(),
                 entry
                     .linearisation
                     .map(|value| format!("{:.3}", value * 1e12))
@@ -162,7 +181,7 @@ pub fn histogram(summary: &Summary, title: String) -> Result<String, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::sigma::gate::{gate, gate_entry};
+    use crate::sigma::gate::{gate, gate_entry, Shape};
 
     fn summary(errors: &[f64]) -> Summary {
         let entries: Vec<GateEntry> = errors
@@ -173,8 +192,7 @@ mod tests {
                     10e-12 + error * 1e-12,
                     10e-12,
                     10e-12,
-                    None,
-                    None,
+                    Shape::default(),
                     0.1e-12,
                 )
             })

@@ -4,14 +4,12 @@ use std::path::PathBuf;
 use super::csv::{self, GlobalRow, LocalRow};
 use super::gate::{self, Linear, DIRECT_SAMPLES};
 use super::global::{self, Parameters};
-use super::grid::{
-    centre_key, entries_of, entry_table, grid_keys, interpolate, misses, side_midpoints, split,
-    Measured, PointKey, MOST_POINTS,
-};
+use super::grid::{entry_table, Measured, PointKey};
 use super::groups::{group_label, groups_of, kinds, selects, Group};
 use super::kit::{corner_of, KitViews, CORNER_FILE, MODELS};
 use super::lvf::{self, GroupSigma, SigmaTable};
 use super::mc::{self, Setup, Usage, DRAWN_PARAMETERS};
+use super::rebase::{self, Rebase};
 use super::mismatch::Mismatch;
 use super::report::{self, GroupResult, Summary};
 use super::runner::{Runner, SideStates};
@@ -74,10 +72,11 @@ struct Written {
 // the setup that every cell of one run shares
 struct Context<'a> {
     options: &'a Options,
+    method: Method,
     simulator: Simulator,
     corner: &'static Corner,
     kit: KitViews,
-    mismatch: Option<Mismatch>,
+    mismatch: Mismatch,
     global: Option<Parameters>,
     thresholds: Thresholds,
     workers: usize,
@@ -105,14 +104,11 @@ pub fn run(options: &Options) -> Result<Summary, String> {
 
     let simulator = Simulator::new(&options.build)?;
     let kit = KitViews::read(&simulator, corner)?;
-    let mismatch = match method {
-        Method::Mc => None,
-        Method::Sensitivity => Some(Mismatch::read(
-            &simulator.kit.join(MODELS),
-            CORNER_FILE,
-            &format!("{}_mismatch", corner.section),
-        )?),
-    };
+    let mismatch = Mismatch::read(
+        &simulator.kit.join(MODELS),
+        CORNER_FILE,
+        &format!("{}_mismatch", corner.section),
+    )?;
     let workers = options
         .workers
         .unwrap_or_else(crate::spice::pool::default_workers);
@@ -124,6 +120,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let draws_usage = draws_setup.usage();
     let context = Context {
         options,
+        method,
         simulator,
         corner,
         kit,
@@ -305,48 +302,38 @@ impl Context<'_> {
             options.seed,
         );
 
-        let mut model = match &self.mismatch {
-            None => None,
-            Some(mismatch) => Some(Model::new(&mut runner, &self.kit.netlist, mismatch)?),
-        };
-        if let (Some(model), Some(parameters)) = (&mut model, &self.global) {
+        let mut model = Model::new(&mut runner, &self.kit.netlist, &self.mismatch)?;
+        if let Some(parameters) = &self.global {
             model.steps.globals = parameters.steps();
         }
         let mut global_model = global::Model::default();
-        if let Some(model) = &model {
-            let names = |list: &[Transistor]| -> Vec<String> {
-                list.iter()
-                    .map(|transistor| transistor.name.clone())
-                    .collect()
-            };
-            if names(model.transistors()) != names(&transistors) {
-                return Err(format!(
-                    "{}: the copy of the subckt and the kit netlist list other transistors",
-                    cell.name
-                ));
-            }
+        let names = |list: &[Transistor]| -> Vec<String> {
+            list.iter()
+                .map(|transistor| transistor.name.clone())
+                .collect()
+        };
+        if names(model.transistors()) != names(&transistors) {
+            return Err(format!(
+                "{}: the copy of the subckt and the kit netlist list other transistors",
+                cell.name
+            ));
         }
         if options.screen_only {
-            if let Some(model) = &mut model {
-                model.screen(&mut runner)?;
-                global_model.screen(&mut model.steps, &mut runner)?;
-                summary
-                    .sensitivity
-                    .push_str(&model.screening_report(&cell.name, &groups));
-                summary.sensitivity.push_str(&global_model.report(
-                    &cell.name,
-                    &groups,
-                    &model.steps,
-                ));
-                runner.transients += model.steps.transients;
-            }
+            model.screen(&mut runner)?;
+            global_model.screen(&mut model.steps, &mut runner)?;
+            summary
+                .sensitivity
+                .push_str(&model.screening_report(&cell.name, &groups));
+            summary.sensitivity.push_str(&global_model.report(
+                &cell.name,
+                &groups,
+                &model.steps,
+            ));
+            runner.transients += model.steps.transients;
             summary.add(&runner);
             return Ok(groups.len());
         }
-        let axes = match &mut model {
-            None => mc_axes(&mut runner)?,
-            Some(model) => model.refine(&mut runner)?,
-        };
+        let axes = model.refine(&mut runner)?;
 
         // gate at one-third points with the table's first seed
         let gate_keys = gate::keys(&axes);
@@ -365,20 +352,37 @@ impl Context<'_> {
             &runner.draws,
             DRAWN_PARAMETERS.len(),
         ));
-        if let Some(model) = &mut model {
-            model.gate(&mut runner, &gate_keys)?;
+        model.gate(&mut runner, &gate_keys)?;
+        if self.method == Method::Sensitivity {
             global_model.screen(&mut model.steps, &mut runner)?;
             global_model.measure(&mut model.steps, &mut runner, &axes)?;
         }
-        let (table, linear) = match &model {
-            None => (&runner.measured, None),
-            Some(model) => (
-                &model.entries,
-                Some(Linear {
-                    linearised: &model.linearised,
-                    closed: &model.closed,
-                }),
-            ),
+
+        // Monte Carlo scales the sensitivity method's tables point by point
+        let shape_cost = runner.transients + model.steps.transients;
+        let mut rebases = Vec::new();
+        let mut rebased_table = BTreeMap::new();
+        let mut rebased_gate = BTreeMap::new();
+        if self.method == Method::Mc {
+            for (position, (slews, loads)) in axes.iter().enumerate() {
+                let (rebase, table) =
+                    rebase::run(&mut runner, &model, position, (slews, loads))?;
+                rebased_table.extend(table);
+                for key in gate_keys.iter().filter(|key| key.group == position) {
+                    let ratio = rebase.ratio_at(key, (slews, loads));
+                    rebased_gate.insert(*key, rebase::scaled(&model.linearised[key], &ratio));
+                }
+                rebases.push(rebase);
+            }
+        }
+        let table = match self.method {
+            Method::Mc => &rebased_table,
+            Method::Sensitivity => &model.entries,
+        };
+        let linear = Linear {
+            linearised: &model.linearised,
+            closed: &model.closed,
+            rebased: (self.method == Method::Mc).then_some(&rebased_gate),
         };
         for (position, group) in groups.iter().enumerate() {
             let (slews, loads) = &axes[position];
@@ -390,14 +394,26 @@ impl Context<'_> {
             let entries = gate::entries(
                 &runner,
                 table,
-                linear.as_ref(),
+                Some(&linear),
                 (slews.as_slice(), loads.as_slice()),
                 &keys,
                 options.samples,
             )?;
             let verdict = gate::gate(&entries)?;
             let label = group_label(group);
-            if verdict.passed {
+            let unresolved = rebases
+                .get(position)
+                .and_then(|rebase: &Rebase| rebase.unresolved.as_ref());
+            if let Some(check) = unresolved {
+                summary.left_out.push((
+                    label.clone(),
+                    format!(
+                        "the coarse grid cannot grow past {} points an axis and {}",
+                        rebase::MOST_COARSE_POINTS,
+                        check.describe()
+                    ),
+                ));
+            } else if verdict.passed {
                 written.groups.push(GroupSigma {
                     key: group.key.clone(),
                     tables: sigma_tables(table, position, slews, loads)?,
@@ -405,7 +421,7 @@ impl Context<'_> {
                 written
                     .local
                     .extend(local_rows(group, position, table, slews, loads));
-                if let Some(model) = &model {
+                if self.method == Method::Sensitivity {
                     written.global.extend(global_model.rows(
                         &model.steps,
                         group,
@@ -442,14 +458,29 @@ impl Context<'_> {
                 verdict,
             });
         }
-        if let Some(model) = &model {
-            summary
-                .sensitivity
-                .push_str(&model.report(&cell.name, &groups, &axes));
+        summary
+            .sensitivity
+            .push_str(&model.report(&cell.name, &groups, &axes));
+        if self.method == Method::Sensitivity {
             summary
                 .sensitivity
                 .push_str(&global_model.report(&cell.name, &groups, &model.steps));
-            runner.transients += model.steps.transients;
+        }
+        runner.transients += model.steps.transients;
+        if self.method == Method::Mc {
+            for (position, rebase) in rebases.iter().enumerate() {
+                let (slews, loads) = &axes[position];
+                summary.sensitivity.push_str(
+                    &rebase.report(&group_label(&groups[position]), (slews, loads)),
+                );
+            }
+            summary.sensitivity.push_str(&format!(
+                "{} cost: the sensitivity method {shape_cost} transients without its global stage, Monte Carlo at coarse points {} and at check points {}, {} in all\n\n",
+                cell.name,
+                rebases.iter().map(|rebase| rebase.coarse_transients).sum::<usize>(),
+                rebases.iter().map(|rebase| rebase.check_transients).sum::<usize>(),
+                runner.transients,
+            ));
         }
         summary.add(&runner);
         Ok(groups.len())
@@ -503,77 +534,4 @@ fn local_rows(
         }
     }
     rows
-}
-
-// The Monte Carlo method's own sigma grid: a subset of the nominal index, refined where a
-// centre misses by more than REFINE_BOUND.
-fn mc_axes(runner: &mut Runner) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
-    let mut axes: Vec<(Vec<f64>, Vec<f64>)> = runner
-        .groups
-        .iter()
-        .map(|group| (group.slews.clone(), group.loads.clone()))
-        .collect();
-    let mut checked: Vec<PointKey> = Vec::new();
-    loop {
-        let mut keys = Vec::new();
-        for (position, (slews, loads)) in axes.iter().enumerate() {
-            keys.extend(grid_keys(position, slews, loads));
-        }
-        runner.measure(&keys, &[])?;
-
-        // centre of every interval not checked yet
-        let mut centres = Vec::new();
-        for (position, (slews, loads)) in axes.iter().enumerate() {
-            for i in 0..slews.len() - 1 {
-                for j in 0..loads.len() - 1 {
-                    for edge in [Edge::Rise, Edge::Fall] {
-                        let key = centre_key(position, edge, slews, loads, i, j);
-                        if !checked.contains(&key) {
-                            centres.push(key);
-                        }
-                    }
-                }
-            }
-        }
-        if centres.is_empty() {
-            break;
-        }
-        runner.measure(&centres, &[])?;
-        checked.extend(&centres);
-
-        // judge every centre on the axes it was taken from
-        let mut missed = Vec::new();
-        for key in &centres {
-            let (slews, loads) = &axes[key.group];
-            let (slew, load) = (key.slew(), key.load());
-            let model = interpolate(
-                &runner.measured,
-                key.group,
-                key.edge,
-                slews,
-                loads,
-                slew,
-                load,
-            )?;
-            if misses(&model, &entries_of(&runner.measured[key])) {
-                let i = slews.partition_point(|&known| known < slew);
-                let j = loads.partition_point(|&known| known < load);
-                let corners = (slews[i - 1], slews[i], loads[j - 1], loads[j]);
-                missed.push((*key, corners));
-            }
-        }
-
-        // a group whose axes are both full cannot grow, so its sides are not simulated
-        missed.retain(|(key, _)| {
-            let (slews, loads) = &axes[key.group];
-            slews.len() < MOST_POINTS || loads.len() < MOST_POINTS
-        });
-        runner.measure(&side_midpoints(&missed), &[])?;
-        let grown = split(&mut axes, &runner.measured, &missed, MOST_POINTS);
-        if !grown {
-            break;
-        }
-    }
-
-    Ok(axes)
 }

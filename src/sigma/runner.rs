@@ -51,6 +51,18 @@ pub struct Raw {
 }
 
 impl Raw {
+    fn first_pair<'a>(
+        delay: &'a Raw,
+        transition: &'a Raw,
+        samples: usize,
+    ) -> Result<(&'a [f64], &'a [f64]), String> {
+        let kept = delay.delays.len().min(transition.transitions.len());
+        if kept < samples {
+            return Err(format!("{kept} samples kept where {samples} are asked for"));
+        }
+        Ok((&delay.delays[..samples], &transition.transitions[..samples]))
+    }
+
     pub fn first(&self, samples: usize) -> Result<Measured, String> {
         Raw::pair(self, self, samples)
     }
@@ -59,11 +71,7 @@ impl Raw {
     // draws the same devices in every state, so the correlation is that of the two values that
     // the delay and transition tables hold.
     pub fn pair(delay: &Raw, transition: &Raw, samples: usize) -> Result<Measured, String> {
-        let kept = delay.delays.len().min(transition.transitions.len());
-        if kept < samples {
-            return Err(format!("{kept} samples kept where {samples} are asked for"));
-        }
-        let (delays, transitions) = (&delay.delays[..samples], &transition.transitions[..samples]);
+        let (delays, transitions) = Raw::first_pair(delay, transition, samples)?;
         Ok(Measured {
             delay: spread(delays)?,
             transition: spread(transitions)?,
@@ -241,8 +249,25 @@ impl<'a> Runner<'a> {
             .unwrap_or_default()
     }
 
+    // each of the first samples' delay from the key's delay state and transition from its
+    // transition state
+    pub(super) fn paired_samples(
+        &self,
+        key: &PointKey,
+        samples: usize,
+    ) -> Result<(Vec<f64>, Vec<f64>), String> {
+        let (delay, transition) = self.paired_raw(key)?;
+        let (delays, transitions) = Raw::first_pair(delay, transition, samples)?;
+        Ok((delays.to_vec(), transitions.to_vec()))
+    }
+
     // a key's delay from its delay state and transition from its transition state
     pub(super) fn paired(&self, key: &PointKey, samples: usize) -> Result<Measured, String> {
+        let (delay, transition) = self.paired_raw(key)?;
+        Raw::pair(delay, transition, samples)
+    }
+
+    fn paired_raw(&self, key: &PointKey) -> Result<(&Raw, &Raw), String> {
         let sides = self
             .states
             .get(key)
@@ -256,7 +281,7 @@ impl<'a> Runner<'a> {
                 )
             })
         };
-        Raw::pair(raw(sides.delay)?, raw(sides.transition)?, samples)
+        Ok((raw(sides.delay)?, raw(sides.transition)?))
     }
 
     // Simulates every key not yet measured with the table's sample count.
@@ -464,7 +489,7 @@ mod tests {
             200,
             1,
         );
-        let (slew, load) = (groups[0].slews[0], groups[0].loads[0]);
+        let (slew, load) = (groups[0].index_1[0], groups[0].index_2[0]);
         assert!((load - 6.72254e-15).abs() < 1e-20);
         let rise = runner
             .sample_point(&PointKey::new(0, Edge::Rise, slew, load), Vec::new())

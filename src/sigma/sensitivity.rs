@@ -280,6 +280,15 @@ impl Model {
         Ok(())
     }
 
+    // the linear model's delay and transition of each of the table's samples at a point
+    pub(super) fn samples(&self, key: &PointKey) -> Result<(Vec<f64>, Vec<f64>), String> {
+        let kept = self
+            .kept
+            .get(key.group)
+            .ok_or_else(|| format!("group {} was not screened", key.group))?;
+        self.steps.linear_values(key, kept, &self.deviations)
+    }
+
     pub(super) fn transistors(&self) -> &[Transistor] {
         &self.transistors
     }

@@ -379,6 +379,20 @@ impl Steps {
         Ok((nominal, delay, transition))
     }
 
+    // the linear model's delay and transition of each sample over the given deviations
+    pub fn linear_values(
+        &self,
+        key: &PointKey,
+        parameters: &[usize],
+        deviations: &[Vec<f64>],
+    ) -> Result<(Vec<f64>, Vec<f64>), String> {
+        let (nominal, delay_slopes, transition_slopes) = self.slopes(key, parameters)?;
+        Ok((
+            linear_samples(nominal.delay, &delay_slopes, deviations)?,
+            linear_samples(nominal.transition, &transition_slopes, deviations)?,
+        ))
+    }
+
     // the linear model's spread of delay and transition over the given deviations
     pub fn linear(
         &self,
@@ -386,9 +400,7 @@ impl Steps {
         parameters: &[usize],
         deviations: &[Vec<f64>],
     ) -> Result<Measured, String> {
-        let (nominal, delay_slopes, transition_slopes) = self.slopes(key, parameters)?;
-        let delays = linear_samples(nominal.delay, &delay_slopes, deviations)?;
-        let transitions = linear_samples(nominal.transition, &transition_slopes, deviations)?;
+        let (delays, transitions) = self.linear_values(key, parameters, deviations)?;
         Ok(Measured {
             delay: spread(&delays)?,
             transition: spread(&transitions)?,
