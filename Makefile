@@ -9,12 +9,13 @@ LIBERTY := build/liberty
 SIGMA := build/sigma
 SIGMA_CELL := sg13g2_buf_8
 SIGMA_NAME := kelt_$(CORNER)_buf_8
-PLAYBACK_SLEW := 0.174
-PLAYBACK_LOAD := 0.5184
 SENSITIVITY_CELL := sg13g2_inv_1
 SENSITIVITY_NAME := kelt_$(CORNER)_inv_1
 SENSITIVITY_SLEW := 0.9519
 SENSITIVITY_LOAD := 0.0648
+MC_NAME := kelt_$(CORNER)_inv_1_mc
+PLAYBACK_SLEW := 0.4851
+PLAYBACK_LOAD := 0.0178
 DESIGNS := adder4 mux4_xor
 CHAIN_CELLS := sg13g2_buf_8,sg13g2_nand3b_1,sg13g2_a221oi_1,sg13g2_mux2_2,sg13g2_xnor2_1
 CHAIN_PINS := sg13g2_buf_8/A sg13g2_nand3b_1/B sg13g2_a221oi_1/A1 sg13g2_mux2_2/A0 sg13g2_xnor2_1/A
@@ -22,13 +23,13 @@ CHAIN_NAME := kelt_$(CORNER)_chain
 CHAIN_SLEW := 0.1
 PATHSIGMA := build/pathsigma
 
-.PHONY: char test unit liberty paths mapping sigma-gate sigma-sensitivity signoff sample sigma-sample sensitivity-sample sigma screening sensitivity-a221oi centres chain-sigma pathsigma-gate pathsigma driver-study capacitance-study
+.PHONY: char test unit liberty paths mapping sigma-gate sigma-sensitivity signoff sample sigma-sample mc-sample sensitivity-sample sigma screening sensitivity-a221oi centres chain-sigma pathsigma-gate pathsigma driver-study capacitance-study
 
 char:
 	@start=$$SECONDS; cargo build --release --locked; status=$$?; echo "step build: $$((SECONDS - start)) s"; exit $$status
 	@start=$$SECONDS; $(KELT) char --cells $(CELLS) --corner $(CORNER) -o $(LIBRARY); status=$$?; echo "step char: $$((SECONDS - start)) s"; exit $$status
 
-test: char unit paths mapping sigma-gate sigma-sensitivity pathsigma-gate signoff
+test: char unit paths mapping sigma-sensitivity sigma-gate pathsigma-gate signoff
 
 unit:
 	@start=$$SECONDS; cargo test --release --locked; status=$$?; echo "step unit tests: $$((SECONDS - start)) s"; exit $$status
@@ -53,16 +54,17 @@ mapping: liberty
 	done; \
 	echo "step mapping: $$((SECONDS - start)) s"
 
-# buf_8's LVF afresh at 200 samples with its gate, and the playback of one stored correlation
-# against 200 samples of other seeds
+# inv_1's LVF afresh by Monte Carlo rebased on the sensitivity shape at 200 samples with its
+# gate, and the playback of the correlation at a coarse point against 200 samples of other
+# seeds. Run after sigma-sensitivity, its sensitivity decks come from the build's cache.
 sigma-gate: char
 	@start=$$SECONDS; \
-	$(KELT) subset $(LIBRARY) --cells $(SIGMA_CELL) -o $(SIGMA)/$(SIGMA_NAME).lib && \
-	$(KELT) sigma $(SIGMA)/$(SIGMA_NAME).lib --method mc --samples 200 --seed 1 -o $(SIGMA)/$(SIGMA_NAME)_lvf.lib; \
-	status=$$?; cat $(SIGMA)/$(SIGMA_NAME)_lvf.sigma.txt 2>/dev/null; echo "step sigma: $$((SECONDS - start)) s"; \
+	$(KELT) subset $(LIBRARY) --cells $(SENSITIVITY_CELL) -o $(SIGMA)/$(SENSITIVITY_NAME).lib && \
+	$(KELT) sigma $(SIGMA)/$(SENSITIVITY_NAME).lib --method mc --samples 200 --seed 1 -o $(SIGMA)/$(MC_NAME)_lvf.lib; \
+	status=$$?; cat $(SIGMA)/$(MC_NAME)_lvf.sigma.txt 2>/dev/null; echo "step sigma: $$((SECONDS - start)) s"; \
 	[ $$status -eq 0 ] || exit $$status; \
 	start=$$SECONDS; \
-	$(KELT) playback $(SIGMA)/$(SIGMA_NAME)_lvf.lib --cell $(SIGMA_CELL) --related-pin A --edge rise --slew $(PLAYBACK_SLEW) --load $(PLAYBACK_LOAD) --seed 1001; \
+	$(KELT) playback $(SIGMA)/$(MC_NAME)_lvf.lib --cell $(SENSITIVITY_CELL) --related-pin A --edge rise --slew $(PLAYBACK_SLEW) --load $(PLAYBACK_LOAD) --seed 1001; \
 	status=$$?; echo "step playback: $$((SECONDS - start)) s"; exit $$status
 
 # inv_1's LVF and global file afresh by the sensitivity method at 200 samples with its gate and
@@ -99,7 +101,14 @@ signoff:
 sample: char
 	cp $(LIBRARY) samples/kelt_$(CORNER).lib
 
-sigma-sample: sigma-gate
+mc-sample: sigma-gate
+	cp $(SIGMA)/$(MC_NAME)_lvf.lib $(SIGMA)/$(MC_NAME)_lvf.sigma.txt $(SIGMA)/$(MC_NAME)_lvf.local.csv $(SIGMA)/$(MC_NAME)_lvf.gate.svg samples/
+
+# buf_8's LVF by Monte Carlo rebased on the sensitivity shape at 200 samples, committed as a
+# sample, outside CI
+sigma-sample: char
+	$(KELT) subset $(LIBRARY) --cells $(SIGMA_CELL) -o $(SIGMA)/$(SIGMA_NAME).lib
+	$(KELT) sigma $(SIGMA)/$(SIGMA_NAME).lib --method mc --samples 200 --seed 1 -o $(SIGMA)/$(SIGMA_NAME)_lvf.lib
 	cp $(SIGMA)/$(SIGMA_NAME)_lvf.lib $(SIGMA)/$(SIGMA_NAME)_lvf.sigma.txt $(SIGMA)/$(SIGMA_NAME)_lvf.local.csv $(SIGMA)/$(SIGMA_NAME)_lvf.gate.svg samples/
 
 sensitivity-sample: sigma-sensitivity

@@ -200,7 +200,14 @@ mod tests {
     use crate::sigma::runner::Raw;
 
     fn entry(table: f64, direct: f64) -> GateEntry {
-        gate_entry("x".to_string(), table, direct, direct, Shape::default(), 0.1e-12)
+        gate_entry(
+            "x".to_string(),
+            table,
+            direct,
+            direct,
+            Shape::default(),
+            0.1e-12,
+        )
     }
 
     // 200 samples whose first 100 have a larger spread than all of them

@@ -768,43 +768,103 @@ fn run_jobs(
                     .map_err(|error| format!("{} {describe}: {error}", cell.name))?,
             );
         }
-        let mut timings = Vec::with_capacity(points.len());
-        for (j, point) in points.iter().enumerate() {
-            let get = |suffix: &str| {
-                outcome
-                    .values
-                    .get(&format!("p{j}_{suffix}"))
-                    .copied()
-                    .ok_or_else(|| {
-                        format!(
-                            "{} {} to {} at {:e} s and {:e} F, {describe}: no {suffix}",
-                            cell.name, point.input, point.output, point.slew, point.load,
-                        )
-                    })
-            };
-            let crossings = Crossings {
-                input: get("tin")?,
-                output: get("tout")?,
-                lower: get("tlower")?,
-                upper: get("tupper")?,
-            };
-            // the driver current of a disable falls, whichever edge its table describes
-            let edge = match point.kind {
-                Kind::Disable => Edge::Fall,
-                _ => point.output_edge,
-            };
-            let timing = measure::timing(&setup.thresholds, edge, &crossings)
-                .map_err(|message| format!("{} {describe}: {message}", cell.name))?;
-            timings.push(timing);
-        }
+        let timings = read_timings(&setup.thresholds, &cell.name, points, seed, &outcome.values)?;
         results.push((timings, drawn));
     }
     Ok(results)
 }
 
+// Every point's timing from one deck's printed values. A crossing that was not found fails,
+// naming the cell, the point and the seed.
+pub fn read_timings(
+    thresholds: &Thresholds,
+    cell: &str,
+    points: &[SamplePoint],
+    seed: &Option<u64>,
+    values: &std::collections::BTreeMap<String, f64>,
+) -> Result<Vec<Timing>, String> {
+    let describe = describe_seed(seed);
+    let mut timings = Vec::with_capacity(points.len());
+    for (j, point) in points.iter().enumerate() {
+        let get = |suffix: &str| {
+            values
+                .get(&format!("p{j}_{suffix}"))
+                .copied()
+                .ok_or_else(|| {
+                    format!(
+                        "{cell} {} to {} at {:e} s and {:e} F, {describe}: no {suffix}",
+                        point.input, point.output, point.slew, point.load,
+                    )
+                })
+        };
+        let crossings = Crossings {
+            input: get("tin")?,
+            output: get("tout")?,
+            lower: get("tlower")?,
+            upper: get("tupper")?,
+        };
+        // the driver current of a disable falls, whichever edge its table describes
+        let edge = match point.kind {
+            Kind::Disable => Edge::Fall,
+            _ => point.output_edge,
+        };
+        let timing = measure::timing(thresholds, edge, &crossings)
+            .map_err(|message| format!("{cell} {describe}: {message}"))?;
+        timings.push(timing);
+    }
+    Ok(timings)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn point() -> SamplePoint {
+        SamplePoint {
+            kind: Kind::Combinational,
+            input: "A".to_string(),
+            output: "Y".to_string(),
+            state: State::default(),
+            input_edge: Edge::Rise,
+            output_edge: Edge::Fall,
+            slew: 1e-10,
+            load: 1e-14,
+            step: 1e-12,
+            stop: 1e-9,
+            change: Change::default(),
+        }
+    }
+
+    // A sample whose output never crossed its threshold, and one whose crossings give a
+    // negative transition, fail the run with their seed.
+    #[test]
+    fn a_missing_or_failed_sample_names_its_seed() {
+        let thresholds = crate::char::measure::tests::kit_like();
+        let mut values: std::collections::BTreeMap<String, f64> = [
+            ("p0_tin", 100e-12),
+            ("p0_tout", 130e-12),
+            ("p0_tlower", 140e-12),
+            ("p0_tupper", 120e-12),
+        ]
+        .into_iter()
+        .map(|(name, value)| (name.to_string(), value))
+        .collect();
+        let found =
+            read_timings(&thresholds, "sg13g2_inv_1", &[point()], &Some(7), &values).unwrap();
+        assert!((found[0].delay - 30e-12).abs() < 1e-18);
+        assert!((found[0].transition - 20e-12).abs() < 1e-18);
+
+        values.remove("p0_tout");
+        let missing =
+            read_timings(&thresholds, "sg13g2_inv_1", &[point()], &Some(7), &values).unwrap_err();
+        assert!(missing.contains("sample seed 7: no tout"), "{missing}");
+
+        values.insert("p0_tout".to_string(), 130e-12);
+        values.insert("p0_tlower".to_string(), 110e-12);
+        let failed =
+            read_timings(&thresholds, "sg13g2_inv_1", &[point()], &Some(12), &values).unwrap_err();
+        assert!(failed.contains("sg13g2_inv_1 sample seed 12"), "{failed}");
+    }
 
     #[test]
     fn sample_count_limits() {

@@ -215,7 +215,9 @@ impl Check {
 // the check that misses by more, the one kept of two that miss alike
 pub fn worse(kept: Option<Check>, check: Check) -> Check {
     match kept {
-        Some(kept) if (kept.written - kept.direct).abs() >= (check.written - check.direct).abs() => {
+        Some(kept)
+            if (kept.written - kept.direct).abs() >= (check.written - check.direct).abs() =>
+        {
             kept
         }
         _ => check,
@@ -265,9 +267,9 @@ fn written(
                     monte_carlo[&key]
                 } else {
                     let ratio = ratio_at(&coarse_slews, &coarse_loads, &ratio_table, slew, load);
-                    let sensitivity = shape
-                        .get(&key)
-                        .ok_or_else(|| format!("no sensitivity entry at {slew:e} s and {load:e} F"))?;
+                    let sensitivity = shape.get(&key).ok_or_else(|| {
+                        format!("no sensitivity entry at {slew:e} s and {load:e} F")
+                    })?;
                     scaled(sensitivity, &ratio)
                 };
                 table.insert(key, entry);
@@ -278,11 +280,7 @@ fn written(
 }
 
 // the check point of every interval of the coarse grid that is not itself a coarse point
-fn check_keys(
-    rebase: &Rebase,
-    position: usize,
-    (slews, loads): (&[f64], &[f64]),
-) -> Vec<PointKey> {
+fn check_keys(rebase: &Rebase, position: usize, (slews, loads): (&[f64], &[f64])) -> Vec<PointKey> {
     let mut keys = Vec::new();
     for pair_i in rebase.slews.windows(2) {
         for pair_j in rebase.loads.windows(2) {
@@ -301,11 +299,7 @@ fn check_keys(
 
 impl Rebase {
     // the ratio at a point off the grid, as the written table has it
-    pub fn ratio_at(
-        &self,
-        key: &PointKey,
-        (slews, loads): (&[f64], &[f64]),
-    ) -> [f64; 6] {
+    pub fn ratio_at(&self, key: &PointKey, (slews, loads): (&[f64], &[f64])) -> [f64; 6] {
         let coarse_slews: Vec<f64> = self.slews.iter().map(|&i| slews[i]).collect();
         let coarse_loads: Vec<f64> = self.loads.iter().map(|&j| loads[j]).collect();
         let table: Vec<Vec<[f64; 6]>> = coarse_slews
@@ -329,12 +323,12 @@ impl Rebase {
                 .join(" ")
         };
         let mut text = format!(
-            "{label}: rebase on a coarse grid of {}x{} points of the {}x{} sigma grid, {} check points, Monte Carlo at coarse points {} and at check points {} transients\n  coarse slews ns  {}\n  coarse loads pF  {}\n  ratio of Monte Carlo to the sensitivity method with its jackknife standard error at each coarse point, {}\n",
+            "{label}: rebase on a coarse grid of {}x{} points of the {}x{} sigma grid, {} check points on each edge, Monte Carlo at coarse points {} and at check points {} transients\n  coarse slews ns  {}\n  coarse loads pF  {}\n  The entries at the coarse points are direct Monte Carlo values, and LIB.local.csv holds their Monte Carlo\n  correlation. Every other entry is the sensitivity entry times the ratio interpolated between coarse\n  points, with the linear model's correlation.\n  ratio of Monte Carlo to the sensitivity method with its jackknife standard error at each coarse point, {}\n",
             self.slews.len(),
             self.loads.len(),
             slews.len(),
             loads.len(),
-            self.checked,
+            self.checked / 2,
             self.coarse_transients,
             self.check_transients,
             axis(&self.slews, slews, 1e9),
@@ -420,8 +414,14 @@ pub(super) fn run(
                 .entries
                 .get(key)
                 .ok_or_else(|| format!("{label}: no sensitivity entry at a coarse point"))?;
-            let ratio = ratios(shape, &runner.measured[key])
-                .map_err(|error| format!("{label} {} at {:e} s and {:e} F: {error}", key.edge.word(), key.slew(), key.load()))?;
+            let ratio = ratios(shape, &runner.measured[key]).map_err(|error| {
+                format!(
+                    "{label} {} at {:e} s and {:e} F: {error}",
+                    key.edge.word(),
+                    key.slew(),
+                    key.load()
+                )
+            })?;
             let (delays, transitions) = runner.paired_samples(key, runner.samples)?;
             let (linear_delays, linear_transitions) = model.samples(key)?;
             let error = ratio_errors(
@@ -431,7 +431,13 @@ pub(super) fn run(
             .map_err(|error| format!("{label}: {error}"))?;
             rebase.ratios.insert(*key, (ratio, error));
         }
-        let table = written(&rebase, &model.entries, &runner.measured, position, (slews, loads))?;
+        let table = written(
+            &rebase,
+            &model.entries,
+            &runner.measured,
+            position,
+            (slews, loads),
+        )?;
 
         let checks = check_keys(&rebase, position, (slews, loads));
         let start = runner.transients;
@@ -450,27 +456,35 @@ pub(super) fn run(
             }
         }
         rebase.checked = checks.len();
+        if !rebase.place(missed, (slews, loads)) {
+            return Ok((rebase, table));
+        }
+    }
+}
+
+impl Rebase {
+    // Adds each missed check point's slew and load to the coarse axes that have room. A miss
+    // that adds neither is kept as unresolved, the worst of them. Returns whether an axis grew.
+    pub fn place(&mut self, missed: Vec<Check>, (slews, loads): (&[f64], &[f64])) -> bool {
         let mut grown = false;
-        rebase.unresolved = None;
+        self.unresolved = None;
         for mut check in missed {
             let i = slews.partition_point(|&slew| slew < check.key.slew());
             let j = loads.partition_point(|&load| load < check.key.load());
-            if grow(&mut rebase.slews, i) {
+            if grow(&mut self.slews, i) {
                 check.added.0 = Some(slews[i]);
             }
-            if grow(&mut rebase.loads, j) {
+            if grow(&mut self.loads, j) {
                 check.added.1 = Some(loads[j]);
             }
             if check.added == (None, None) {
-                rebase.unresolved = Some(worse(rebase.unresolved.take(), check));
+                self.unresolved = Some(worse(self.unresolved.take(), check));
             } else {
                 grown = true;
-                rebase.added.push(check);
+                self.added.push(check);
             }
         }
-        if !grown {
-            return Ok((rebase, table));
-        }
+        grown
     }
 }
 
@@ -544,7 +558,10 @@ mod tests {
     fn ratios_need_a_positive_shape() {
         let shape = measured([2e-12, 2e-12, 2e-12, 1e-12, 1e-12, 1e-12]);
         let level = measured([3e-12, 2e-12, 4e-12, 1e-12, 0.5e-12, 2e-12]);
-        assert_eq!(ratios(&shape, &level).unwrap(), [1.5, 1.0, 2.0, 1.0, 0.5, 2.0]);
+        assert_eq!(
+            ratios(&shape, &level).unwrap(),
+            [1.5, 1.0, 2.0, 1.0, 0.5, 2.0]
+        );
         let flat = measured([2e-12, 2e-12, 2e-12, 1e-12, 0.0, 1e-12]);
         assert!(ratios(&flat, &level)
             .unwrap_err()
@@ -556,7 +573,9 @@ mod tests {
     // Monte Carlo exactly 1.1 times the linear samples gives a ratio of 1.1 with no error.
     #[test]
     fn ratio_errors_of_a_fixed_ratio_and_of_noise() {
-        let linear: Vec<f64> = (0..50).map(|k| ((k * 37 % 50) as f64 - 24.5) * 1e-13).collect();
+        let linear: Vec<f64> = (0..50)
+            .map(|k| ((k * 37 % 50) as f64 - 24.5) * 1e-13)
+            .collect();
         let scaled: Vec<f64> = linear.iter().map(|value| value * 1.1).collect();
         let errors = ratio_errors((&scaled, &scaled), (&linear, &linear)).unwrap();
         assert!(errors.iter().all(|error| *error < 1e-9), "{errors:?}");
@@ -631,6 +650,50 @@ mod tests {
         assert_eq!(worse(Some(small.clone()), large.clone()), large);
         assert_eq!(worse(Some(large.clone()), small.clone()), large);
         assert_eq!(worse(None, small.clone()), small);
+    }
+
+    fn rebase(slews: Vec<usize>, loads: Vec<usize>) -> Rebase {
+        Rebase {
+            slews,
+            loads,
+            ratios: BTreeMap::new(),
+            checked: 0,
+            added: Vec::new(),
+            unresolved: None,
+            coarse_transients: 0,
+            check_transients: 0,
+        }
+    }
+
+    // A miss at slew index 3 and load index 4 joins a grid of 3 x 3, while on a grid already
+    // at 6 points an axis it stays as the group's unresolved miss.
+    #[test]
+    fn a_full_coarse_grid_keeps_the_miss() {
+        let axis: Vec<f64> = (1..=11).map(|k| k as f64 * 1e-10).collect();
+        let loads: Vec<f64> = (1..=11).map(|k| k as f64 * 1e-14).collect();
+        let missed = |written: f64| Check {
+            key: PointKey::new(0, Edge::Fall, axis[3], loads[4]),
+            entry: 1,
+            written,
+            direct: 5e-12,
+            added: (None, None),
+        };
+
+        let mut open = rebase(first_coarse(11), first_coarse(11));
+        assert!(open.place(vec![missed(6.2e-12)], (&axis, &loads)));
+        assert_eq!(open.slews, [0, 3, 5, 10]);
+        assert_eq!(open.loads, [0, 4, 5, 10]);
+        assert_eq!(open.added[0].added, (Some(axis[3]), Some(loads[4])));
+        assert!(open.unresolved.is_none());
+
+        let full = vec![0, 2, 5, 7, 8, 10];
+        let mut closed = rebase(full.clone(), full.clone());
+        assert!(!closed.place(vec![missed(6.2e-12), missed(3.1e-12)], (&axis, &loads)));
+        assert_eq!(closed.slews, full);
+        assert!(closed.added.is_empty());
+        let kept = closed.unresolved.as_ref().unwrap();
+        assert_eq!(kept.written, 3.1e-12);
+        assert!(kept.describe().contains("fall delay late at 0.4000 ns, 0.0500 pF is 3.100 ps written and 5.000 ps by Monte Carlo"), "{}", kept.describe());
     }
 
     #[test]

@@ -9,8 +9,8 @@ use super::groups::{group_label, groups_of, kinds, selects, Group};
 use super::kit::{corner_of, KitViews, CORNER_FILE, MODELS};
 use super::lvf::{self, GroupSigma, SigmaTable};
 use super::mc::{self, Setup, Usage, DRAWN_PARAMETERS};
-use super::rebase::{self, Rebase};
 use super::mismatch::Mismatch;
+use super::rebase::{self, Rebase};
 use super::report::{self, GroupResult, Summary};
 use super::runner::{Runner, SideStates};
 use super::sensitivity::Model;
@@ -324,11 +324,9 @@ impl Context<'_> {
             summary
                 .sensitivity
                 .push_str(&model.screening_report(&cell.name, &groups));
-            summary.sensitivity.push_str(&global_model.report(
-                &cell.name,
-                &groups,
-                &model.steps,
-            ));
+            summary
+                .sensitivity
+                .push_str(&global_model.report(&cell.name, &groups, &model.steps));
             runner.transients += model.steps.transients;
             summary.add(&runner);
             return Ok(groups.len());
@@ -365,8 +363,7 @@ impl Context<'_> {
         let mut rebased_gate = BTreeMap::new();
         if self.method == Method::Mc {
             for (position, (slews, loads)) in axes.iter().enumerate() {
-                let (rebase, table) =
-                    rebase::run(&mut runner, &model, position, (slews, loads))?;
+                let (rebase, table) = rebase::run(&mut runner, &model, position, (slews, loads))?;
                 rebased_table.extend(table);
                 for key in gate_keys.iter().filter(|key| key.group == position) {
                     let ratio = rebase.ratio_at(key, (slews, loads));
@@ -408,7 +405,8 @@ impl Context<'_> {
                 summary.left_out.push((
                     label.clone(),
                     format!(
-                        "the coarse grid cannot grow past {} points an axis and {}",
+                        "a check point that misses by more than {} ps has no room on the coarse grid of at most {} points an axis: {}",
+                        rebase::CHECK_BOUND * 1e12,
                         rebase::MOST_COARSE_POINTS,
                         check.describe()
                     ),
@@ -470,9 +468,9 @@ impl Context<'_> {
         if self.method == Method::Mc {
             for (position, rebase) in rebases.iter().enumerate() {
                 let (slews, loads) = &axes[position];
-                summary.sensitivity.push_str(
-                    &rebase.report(&group_label(&groups[position]), (slews, loads)),
-                );
+                summary
+                    .sensitivity
+                    .push_str(&rebase.report(&group_label(&groups[position]), (slews, loads)));
             }
             summary.sensitivity.push_str(&format!(
                 "{} cost: the sensitivity method {shape_cost} transients without its global stage, Monte Carlo at coarse points {} and at check points {}, {} in all\n\n",
