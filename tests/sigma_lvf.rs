@@ -228,3 +228,165 @@ fn opensta_reads_the_committed_lvf_sample() {
     }
     let _ = fs::remove_dir_all(&folder);
 }
+
+// The samples that kelt sigma --method mc writes, built on samples/kelt_mos_tt.lib.
+const MC_SAMPLES: [&str; 2] = [
+    "samples/kelt_mos_tt_inv_1_mc_lvf.lib",
+    "samples/kelt_mos_tt_buf_8_lvf.lib",
+];
+
+// Each timing group of a committed LVF sample with sigma tables, its tables in the file's order,
+// and the same sigma tables written again by lvf::write into the library the sample was built on.
+fn rewritten(sample: &str) -> Vec<(String, Vec<Table>, Vec<Table>)> {
+    let path = root().join(sample);
+    let doc = read(&path).unwrap();
+    let view = library(&doc, sample).unwrap();
+    let mut groups = Vec::new();
+    let mut found = Vec::new();
+    for cell in &view.cells {
+        for pin in &cell.pins {
+            for timing in &pin.timings {
+                let sigmas: Vec<Table> = timing
+                    .tables
+                    .iter()
+                    .filter(|table| table.sigma_type.is_some())
+                    .cloned()
+                    .collect();
+                if sigmas.is_empty() {
+                    continue;
+                }
+                let side = |kind: &str, side: &str| -> Vec<Vec<f64>> {
+                    sigmas
+                        .iter()
+                        .find(|table| {
+                            table.kind == format!("ocv_sigma_{kind}")
+                                && table.sigma_type.as_deref() == Some(side)
+                        })
+                        .unwrap_or_else(|| panic!("{sample}: no ocv_sigma_{kind} {side}"))
+                        .values
+                        .clone()
+                };
+                let tables = lvf::KINDS
+                    .iter()
+                    .map(|kind| {
+                        let early = sigmas
+                            .iter()
+                            .find(|table| table.kind == format!("ocv_sigma_{kind}"))
+                            .unwrap();
+                        SigmaTable {
+                            kind: kind.to_string(),
+                            index_1: early.index_1.clone(),
+                            index_2: early.index_2.clone(),
+                            early: side(kind, "early"),
+                            late: side(kind, "late"),
+                        }
+                    })
+                    .collect();
+                groups.push(GroupSigma {
+                    key: TimingKey {
+                        cell: cell.name.clone(),
+                        pin: pin.name.clone(),
+                        related_pin: timing.related_pin.clone(),
+                        timing_type: timing.timing_type.clone(),
+                        timing_sense: timing.timing_sense.clone(),
+                        when: timing.when.clone(),
+                    },
+                    tables,
+                });
+                found.push((cell.name.clone(), pin.name.clone(), timing.clone(), sigmas));
+            }
+        }
+    }
+    assert!(!groups.is_empty(), "{sample} has no sigma table");
+
+    let base = root().join("samples/kelt_mos_tt.lib");
+    let mut doc = read(&base).unwrap();
+    lvf::write(&mut doc, &base.display().to_string(), &groups).unwrap();
+    let text = write(&doc);
+    let again = parse(&text, "rewritten.lib").unwrap();
+    let view = library(&again, "rewritten.lib").unwrap();
+    found
+        .into_iter()
+        .map(|(cell, pin, timing, sigmas)| {
+            let written = view
+                .cell(&cell)
+                .unwrap()
+                .pin(&pin)
+                .unwrap()
+                .timings
+                .iter()
+                .find(|other| {
+                    other.related_pin == timing.related_pin
+                        && other.timing_type == timing.timing_type
+                        && other.when == timing.when
+                })
+                .unwrap()
+                .tables
+                .iter()
+                .filter(|table| table.sigma_type.is_some())
+                .cloned()
+                .collect();
+            (format!("{sample} {cell}/{pin} from {}", timing.related_pin), sigmas, written)
+        })
+        .collect()
+}
+
+fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-5 * a.abs().max(b.abs())
+}
+
+// Every sigma table of the Monte Carlo samples, written again, reads back under its own
+// sigma_type, early as early and late as late.
+#[test]
+fn mc_samples_read_back_by_sigma_type() {
+    for sample in MC_SAMPLES {
+        for (label, sigmas, written) in rewritten(sample) {
+            for table in &sigmas {
+                let side = table.sigma_type.as_deref().unwrap();
+                let again = written
+                    .iter()
+                    .find(|other| other.kind == table.kind && other.sigma_type == table.sigma_type)
+                    .unwrap();
+                for (row, values) in table.values.iter().enumerate() {
+                    for (column, value) in values.iter().enumerate() {
+                        let read = again.values[row][column];
+                        assert!(
+                            same(read, *value),
+                            "{side} sigma of {} of {label} reads {read:e} s at row {row} column {column} written again, the sample {value:e} s",
+                            table.kind
+                        );
+                    }
+                }
+            }
+        }
+    }
+}
+
+// Every sigma table of the Monte Carlo samples, written again in the library's time unit, holds
+// the sample's numbers, whichever sigma_type they stand under.
+#[test]
+fn mc_samples_written_again_in_the_time_unit() {
+    for sample in MC_SAMPLES {
+        for (label, sigmas, written) in rewritten(sample) {
+            for kind in sigmas.iter().map(|table| table.kind.clone()) {
+                let sorted = |tables: &[Table]| -> Vec<f64> {
+                    let mut values: Vec<f64> = tables
+                        .iter()
+                        .filter(|table| table.kind == kind)
+                        .flat_map(|table| table.values.iter().flatten().copied())
+                        .collect();
+                    values.sort_by(f64::total_cmp);
+                    values
+                };
+                let (sample_values, written_values) = (sorted(&sigmas), sorted(&written));
+                assert_eq!(sample_values.len(), written_values.len(), "{label} {kind}");
+                for (value, read) in sample_values.iter().zip(&written_values) {
+                    assert!(
+                        same(*read, *value),
+                        "an entry of {kind} of {label} written again reads {read:e} s where the sample holds {value:e} s"
+                    );
+                }
+            }
+        }
+    }
+}
