@@ -326,7 +326,11 @@ fn rewritten(sample: &str) -> Vec<(String, Vec<Table>, Vec<Table>)> {
                 .filter(|table| table.sigma_type.is_some())
                 .cloned()
                 .collect();
-            (format!("{sample} {cell}/{pin} from {}", timing.related_pin), sigmas, written)
+            (
+                format!("{sample} {cell}/{pin} from {}", timing.related_pin),
+                sigmas,
+                written,
+            )
         })
         .collect()
 }

@@ -41,8 +41,14 @@ pub fn ngspice(deck: &str) -> BTreeMap<String, f64> {
 
 // Each {{name}} of the deck is replaced by its text, such as a capacitance or a list of PWL points.
 pub fn ngspice_with(deck: &str, texts: &[(&str, String)]) -> BTreeMap<String, f64> {
+    ngspice_in(deck.trim_end_matches(".sp"), deck, texts)
+}
+
+// As ngspice_with, in a scratch folder of the given name, so that runs of one deck may go on
+// side by side.
+pub fn ngspice_in(name: &str, deck: &str, texts: &[(&str, String)]) -> BTreeMap<String, f64> {
     let root = pdk_root();
-    let folder = scratch(deck.trim_end_matches(".sp"));
+    let folder = scratch(name);
     let spiceinit =
         fs::read_to_string(root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit")).unwrap();
     fs::write(
