@@ -23,7 +23,7 @@ CHAIN_NAME := kelt_$(CORNER)_chain
 CHAIN_SLEW := 0.1
 PATHSIGMA := build/pathsigma
 
-.PHONY: char test unit liberty paths mapping sigma-gate sigma-sensitivity signoff sample sigma-sample mc-sample sensitivity-sample sigma screening sensitivity-a221oi centres chain-sigma pathsigma-gate pathsigma driver-study capacitance-study
+.PHONY: char test unit liberty paths mapping sigma-gate sigma-sensitivity signoff sample sigma-sample mc-sample ebufn-sigma sensitivity-sample sigma screening sensitivity-a221oi centres chain-sigma pathsigma-gate pathsigma driver-study capacitance-study
 
 char:
 	@start=$$SECONDS; cargo build --release --locked; status=$$?; echo "step build: $$((SECONDS - start)) s"; exit $$status
@@ -113,6 +113,13 @@ sigma-sample: char
 
 sensitivity-sample: sigma-sensitivity
 	cp $(SIGMA)/$(SENSITIVITY_NAME)_lvf.lib $(SIGMA)/$(SENSITIVITY_NAME)_lvf.sigma.txt $(SIGMA)/$(SENSITIVITY_NAME)_lvf.local.csv $(SIGMA)/$(SENSITIVITY_NAME)_lvf.global.csv $(SIGMA)/$(SENSITIVITY_NAME)_lvf.gate.svg samples/
+
+# sg13g2_ebufn_2's groups from TE_B by Monte Carlo rebased on the sensitivity shape at 200
+# samples, its report committed, outside CI
+ebufn-sigma: char
+	$(KELT) subset $(LIBRARY) --cells sg13g2_ebufn_2 -o $(SIGMA)/kelt_$(CORNER)_ebufn_2.lib
+	$(KELT) sigma $(SIGMA)/kelt_$(CORNER)_ebufn_2.lib --method mc --samples 200 --seed 1 --related-pin TE_B -o $(SIGMA)/kelt_$(CORNER)_ebufn_2_lvf.lib
+	cp $(SIGMA)/kelt_$(CORNER)_ebufn_2_lvf.sigma.txt samples/kelt_$(CORNER)_ebufn_2_te_b_lvf.sigma.txt
 
 # the screening of every group of the written cells by the sensitivity method, outside CI
 screening: char

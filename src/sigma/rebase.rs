@@ -161,13 +161,23 @@ pub fn check_index(axis: &[f64], low: usize, high: usize) -> usize {
         .unwrap_or(low)
 }
 
+// the entry furthest from Monte Carlo, the first of equally far ones
+pub fn largest_difference(written: &Measured, monte_carlo: &Measured) -> (usize, f64) {
+    let (written, direct) = (entries_of(written), entries_of(monte_carlo));
+    let mut largest = (0, written[0] - direct[0]);
+    for k in 1..4 {
+        let difference = written[k] - direct[k];
+        if difference.abs() > largest.1.abs() {
+            largest = (k, difference);
+        }
+    }
+    largest
+}
+
 // the entry that misses Monte Carlo most, where it misses by more than CHECK_BOUND
 pub fn check_miss(written: &Measured, monte_carlo: &Measured) -> Option<(usize, f64)> {
-    let (written, direct) = (entries_of(written), entries_of(monte_carlo));
-    (0..4)
-        .map(|k| (k, written[k] - direct[k]))
-        .filter(|(_, difference)| difference.abs() > CHECK_BOUND)
-        .max_by(|a, b| a.1.abs().total_cmp(&b.1.abs()))
+    let largest = largest_difference(written, monte_carlo);
+    (largest.1.abs() > CHECK_BOUND).then_some(largest)
 }
 
 // Adds an index to a coarse axis below its limit. Returns whether it was added.
@@ -231,7 +241,8 @@ pub struct Rebase {
     pub slews: Vec<usize>,
     pub loads: Vec<usize>,
     pub ratios: BTreeMap<PointKey, ([f64; 6], [f64; 6])>,
-    pub checked: usize,
+    // every check point of the last pass with its entry furthest from Monte Carlo
+    pub checks: Vec<Check>,
     pub added: Vec<Check>,
     pub unresolved: Option<Check>,
     pub coarse_transients: usize,
@@ -328,7 +339,7 @@ impl Rebase {
             self.loads.len(),
             slews.len(),
             loads.len(),
-            self.checked / 2,
+            self.checks.len() / 2,
             self.coarse_transients,
             self.check_transients,
             axis(&self.slews, slews, 1e9),
@@ -346,6 +357,12 @@ impl Rebase {
                 text.push_str(&format!("  {:.3} ({:.3})", ratio[k], error[k]));
             }
             text.push('\n');
+        }
+        text.push_str(
+            "  check points of the last pass, each with its entry furthest from Monte Carlo\n",
+        );
+        for check in &self.checks {
+            text.push_str(&format!("    {}\n", check.describe()));
         }
         if self.added.is_empty() {
             text.push_str("  coarse points added  none\n");
@@ -388,7 +405,7 @@ pub(super) fn run(
         slews: first_coarse(slews.len()),
         loads: first_coarse(loads.len()),
         ratios: BTreeMap::new(),
-        checked: 0,
+        checks: Vec::new(),
         added: Vec::new(),
         unresolved: None,
         coarse_transients: 0,
@@ -443,19 +460,25 @@ pub(super) fn run(
         let start = runner.transients;
         runner.measure(&checks, &[])?;
         rebase.check_transients += runner.transients - start;
-        let mut missed = Vec::new();
-        for key in &checks {
-            if let Some((entry, _)) = check_miss(&table[key], &runner.measured[key]) {
-                missed.push(Check {
+        rebase.checks = checks
+            .iter()
+            .map(|key| {
+                let (entry, _) = largest_difference(&table[key], &runner.measured[key]);
+                Check {
                     key: *key,
                     entry,
                     written: entries_of(&table[key])[entry],
                     direct: entries_of(&runner.measured[key])[entry],
                     added: (None, None),
-                });
-            }
-        }
-        rebase.checked = checks.len();
+                }
+            })
+            .collect();
+        let missed: Vec<Check> = rebase
+            .checks
+            .iter()
+            .filter(|check| (check.written - check.direct).abs() > CHECK_BOUND)
+            .cloned()
+            .collect();
         if !rebase.place(missed, (slews, loads)) {
             return Ok((rebase, table));
         }
@@ -627,6 +650,15 @@ mod tests {
             assert_eq!(reversed.is_some(), misses, "reversed {written:e}");
         }
 
+        // the furthest of two entries under the bound, in both orders
+        let mut near = [5e-12; 6];
+        near[1] = 5.3e-12;
+        near[4] = 4.5e-12;
+        assert_eq!(largest_difference(&measured(near), &direct).0, 2);
+        near[1] = 4.5e-12;
+        near[4] = 5.3e-12;
+        assert_eq!(largest_difference(&measured(near), &direct).0, 0);
+
         // the worst of two missing entries, in both orders
         let mut two = [5e-12; 6];
         two[1] = 6.5e-12;
@@ -657,7 +689,7 @@ mod tests {
             slews,
             loads,
             ratios: BTreeMap::new(),
-            checked: 0,
+            checks: Vec::new(),
             added: Vec::new(),
             unresolved: None,
             coarse_transients: 0,

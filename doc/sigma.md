@@ -1,6 +1,6 @@
 # Sigma and LVF
 
-Local variation is written as LVF tables beside the nominal tables of each timing group. `kelt sigma` takes a library written by `kelt char` and writes early and late sigma of delay and transition for every timing group, the combinational groups and the three-state enable and disable groups of sg13g2_ebufn_2, by one of two methods. The sensitivity method steps each transistor's local parameters by one sigma and evaluates the resulting linear model on ngspice's own draws of those parameters. The Monte Carlo method simulates fixed-seed samples of the cell with the corner's mismatch models. Both methods run the same gate against direct 200-sample Monte Carlo runs at points that the tables never saw. `kelt playback` checks one stored delay-transition correlation against a run of other seeds. The sensitivity method also steps the kit's global multipliers and writes their changes of delay and transition to `LIB.global.csv` beside the library (see Global variation), which `kelt playback --global` replays against samples of the corner's `_stat` section and `kelt pathsigma --global` sums along a path.
+Local variation is written as LVF tables beside the nominal tables of each timing group. `kelt sigma` takes a library written by `kelt char` and writes early and late sigma of delay and transition for every timing group, the combinational groups and the three-state enable and disable groups of sg13g2_ebufn_2, by one of two methods. The sensitivity method steps each transistor's local parameters by one sigma and evaluates the resulting linear model on ngspice's own draws of those parameters. The Monte Carlo method simulates fixed-seed samples of the cell with the corner's mismatch models at a coarse subset of the sensitivity method's sigma grid and scales the sensitivity tables by the ratio of the two. Both methods run the same gate against direct 200-sample Monte Carlo runs at points that the tables never saw. `kelt playback` checks one stored delay-transition correlation against a run of other seeds. The sensitivity method also steps the kit's global multipliers and writes their changes of delay and transition to `LIB.global.csv` beside the library (see Global variation), which `kelt playback --global` replays against samples of the corner's `_stat` section and `kelt pathsigma --global` sums along a path.
 
 ## Sensitivity method
 
@@ -42,7 +42,19 @@ Sigma tables start from the indices of their group's nominal tables. The centre 
 
 ## Monte Carlo method
 
-Each group starts from a 4 x 4 sigma grid taken from its nominal indices, ends included. The centre of every interval is then simulated with the same seeds for both output edges. Where interpolation misses any of the four entries of an edge (delay and transition, early and late) by more than 1 ps, the midpoints of the interval's four sides are simulated for that edge. The slew midpoint joins the slew axis where a side along slew misses its straight line by more than 1 ps, and the load midpoint the load axis where a side along load does. Where both or neither do, the miss comes from the twist of the surface and both join, as in `kelt char`. An axis holds at most 8 points. The pass repeats until no centre misses or the axes are full. The disable tables of sg13g2_ebufn_2 do not depend on the load, so their sides along load do not miss and their two load points stay. Sigma points need not be nominal grid points, so each sigma table carries its own indices.
+Monte Carlo sets the level of the sigma tables and the sensitivity method their shape. `kelt sigma --method mc` first runs the sensitivity method on each group as under Sensitivity method, without its global stage, which gives the sigma grid and an entry at every point of it from the linear model on the table's seeds. Monte Carlo with the same seeds then runs at a coarse subset of that grid, both ends and the middle index of each axis to start. At a coarse point the written entries are the Monte Carlo values. At every other point each value (sigma, early and late, of delay and of transition, each output edge) is the sensitivity value there times the ratio of Monte Carlo to the sensitivity method, interpolated bilinearly between the coarse points.
+
+Each interval of the coarse grid is then checked by Monte Carlo at the sigma point nearest its middle in both axes, unless that point is itself a coarse point. Where a written entry misses Monte Carlo there by more than 1 ps, the point's slew and load join the coarse axes, up to 6 points an axis, and the pass repeats on the grown grid. A check that misses and can add neither its slew nor its load leaves the group out of the written library with its error. The disable tables of sg13g2_ebufn_2 do not depend on the load, so their grid keeps its two load points.
+
+The report gives for each group its coarse axes, the ratio at every coarse point with its jackknife standard error over the paired samples, each coarse point added with the check that added it, and the transients of Monte Carlo at the coarse points and at the check points. It then gives each cell's cost, the sensitivity method's transients without its global stage, the Monte Carlo transients and their sum. `LIB.local.csv` holds the Monte Carlo correlation at the coarse points and the linear model's elsewhere, as the report says.
+
+| test | what it shows |
+|---|---|
+| `sigma::rebase::tests::ratio_off_the_coarse_grid_by_hand` | on coarse corners with ratios 1.0, 1.2, 0.9 and 1.5, the ratio at 2.5 ns and 25 fF, in the last interval of both axes, is 1.30 by hand, a sensitivity entry of 4 ps is written as 5.2 ps, and one value of its own at one corner gives 1.6375 |
+| `sigma::rebase::tests::a_check_just_past_the_bound_misses_in_both_orders` | a written entry 1.01 ps above or below Monte Carlo misses and 0.99 ps does not, with the two values in either order, and of two missing entries the larger miss is named in either order |
+| `sigma::rebase::tests::a_full_coarse_grid_keeps_the_miss` | a miss on a 3 x 3 grid adds its slew and load, and on a grid of 6 points an axis it stays as the group's miss, the larger of two |
+| `sigma::mc::tests::a_missing_or_failed_sample_names_its_seed` | a sample without an output crossing, or with its slew crossings in the wrong order, fails with its seed |
+| `sigma_second_simulation::rebased_entry_off_the_coarse_grid_matches_a_second_deck` | the four fall entries of `samples/kelt_mos_tt_inv_1_mc_lvf.lib` at 0.9519 ns and 0.0648 pF, in the last coarse interval of both axes, against seeds 1 to 200 of a deck written apart from kelt's templates, within 2 ps |
 
 ## The gate
 
@@ -52,8 +64,9 @@ The report splits each entry's error into parts that add up to it.
 
 | part | definition |
 |---|---|
-| interpolation | the table interpolated at the point less the method's own value there: the linear model on the direct run's first N draws for the sensitivity method, the first N samples of the direct run for Monte Carlo |
-| linearisation | the linear model on the direct run's first N draws less the Monte Carlo value of those N samples, for the sensitivity method |
+| interpolation | the table interpolated at the point less the method's own value there: the linear model on the direct run's first N draws for the sensitivity method, and that value times the ratio interpolated from the coarse points for Monte Carlo |
+| rebase | for Monte Carlo, the method's own value less the linear model's, the correction that the ratio makes |
+| linearisation | the linear model on the direct run's first N draws less the Monte Carlo value of those N samples |
 | sampling | the direct run's first N samples less all 200, zero at N = 200 |
 
 The sensitivity method's draws for the table come from the operating points, and its gate uses the draws that the direct run prints. The two must be the same for every seed, or the run stops. The histogram `OUT.gate.svg` shows the errors of every gate entry of every group, in bins of 0.1 ps, with the bound of 2 ps drawn on each side and the error axis in ps. It is drawn by the `plotters` crate with its SVG backend alone, at 640 by 400 pixels, with one pixel column a bin at the least and an empty bin on either side, so it holds errors from -27.9 ps to below 27.9 ps. Where an error lies outside that range, the report's histogram line gives the reason in place of the file name, no picture is left beside the library, the rest is written and the command exits with 1.
@@ -65,7 +78,7 @@ The sensitivity method's draws for the table come from the operating points, and
 | option | meaning | default |
 |---|---|---|
 | `LIB` | library written by `kelt char`, whose opening comment names the corner | required |
-| `--method sensitivity` or `mc` | the linear model on the kit's own draws, or Monte Carlo | required |
+| `--method sensitivity` or `mc` | the linear model on the kit's own draws, or Monte Carlo rebased on it | required |
 | `--samples N` | samples a point, from 50 to 200 | required |
 | `--seed S` | seed of the first sample; sample k uses S + k | required |
 | `-o, --output FILE` | Liberty file to write | required |
@@ -78,7 +91,7 @@ The sensitivity method's draws for the table come from the operating points, and
 |---|---|
 | `OUT` | the library as read, with `ocv_sigma` tables in every group that passed |
 | `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every written group and edge, the group (cell, pin, related_pin, timing_type, when), the point in ns and pF, the sigma of delay and of transition in ps and their correlation (see Side states), from the linear samples or the Monte Carlo samples |
-| `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, the decks run and read from the cache, the ngspice CPU time a deck run and the largest resident size of one run; for the sensitivity method each global multiplier's and each parameter's sigma, form, source and draws, each group's local and global screening, its sigma grid and centres, and the transients of each stage; for each group the number of points simulated and of those at which its delay and transition side states differ, its worst gate entry and verdict, then every gate entry with the table value, the direct value, the error, its parts, the standard error and the closed form |
+| `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, the decks run and read from the cache, the ngspice CPU time a deck run and the largest resident size of one run; for the sensitivity method each global multiplier's and each parameter's sigma, form, source and draws, each group's local and global screening, its sigma grid and centres, and the transients of each stage; for Monte Carlo each group's rebase and each cell's cost (see Monte Carlo method); for each group the number of points simulated and of those at which its delay and transition side states differ, its worst gate entry and verdict, then every gate entry with the table value, the direct value, the error, its parts, the standard error and the closed form |
 | `OUT` with `.gate.svg` in place of `.lib` | the histogram of the gate errors, an SVG picture |
 | `OUT` with `.draws.csv` in place of `.lib` | for every sample of the gate's direct runs, each transistor's drawn `delvto` in V, `factuo`, `l` and `w` in m |
 | `OUT` with `.global.csv` in place of `.lib` | the sensitivity method only: for every sigma point of every written group and edge, the nominal delay and transition and each kept global multiplier's changes (see Global variation) |
@@ -174,7 +187,7 @@ The factor of two makes early and late equal to sigma for a Gaussian, and early 
 
 ## In CI
 
-`make sigma-sensitivity` takes the sg13g2_inv_1 subset of the library that CI has just written, builds its LVF afresh by the sensitivity method with 200 samples from seed 1, the draws comparison and the gate, and fails when the group misses or a sigma disagrees with its draws. It then runs `kelt playback` on fall at 0.9519 ns and 0.0648 pF with seeds 1001 to 1200, and `kelt playback --global` at the same point with 50 samples of the `_stat` section from seed 1001. `make sigma-gate` does the same for sg13g2_buf_8 by Monte Carlo, with its playback on rise at 0.174 ns and 0.5184 pF. signoff's `[[rebuilt]]` compares each LVF library with its committed sample, `samples/kelt_mos_tt_inv_1_lvf.lib` from `make sensitivity-sample` and `samples/kelt_mos_tt_buf_8_lvf.lib` from `make sigma-sample`, which copy the report, the histogram and the `.local.csv` beside it. It also compares the global file that the sensitivity step writes, `build/sigma/kelt_mos_tt_inv_1_lvf.global.csv`, with `samples/kelt_mos_tt_inv_1_lvf.global.csv`. The figures of both steps, their cost and their time on two cores are in `doc/report.md` under Sigma, Sensitivity and CI steps.
+`make sigma-sensitivity` takes the sg13g2_inv_1 subset of the library that CI has just written, builds its LVF afresh by the sensitivity method with 200 samples from seed 1, the draws comparison and the gate, and fails when the group misses or a sigma disagrees with its draws. It then runs `kelt playback` on fall at 0.9519 ns and 0.0648 pF with seeds 1001 to 1200, and `kelt playback --global` at the same point with 50 samples of the `_stat` section from seed 1001. `make sigma-gate` then builds the same subset by Monte Carlo with 200 samples from seed 1 and its gate, with its playback on rise at 0.4851 ns and 0.0178 pF, a coarse point. It runs after the sensitivity step, so its sensitivity decks are read from the build's cache. signoff's `[[rebuilt]]` compares each LVF library with its committed sample, `samples/kelt_mos_tt_inv_1_lvf.lib` from `make sensitivity-sample` and `samples/kelt_mos_tt_inv_1_mc_lvf.lib` from `make mc-sample`, which copy the report, the histogram and the `.local.csv` beside it. It also compares the global file that the sensitivity step writes, `build/sigma/kelt_mos_tt_inv_1_lvf.global.csv`, with `samples/kelt_mos_tt_inv_1_lvf.global.csv`. The figures of both steps, their cost and their time on two cores are in `doc/report.md` under Sigma, Sensitivity and CI steps.
 
 ## Outside CI
 
@@ -183,6 +196,7 @@ The factor of two makes early and late equal to sigma for a Gaussian, and early 
 | `make screening` | `kelt sigma --screen-only` on the written library: the parameter sigmas and draws of every cell, and the screening of every group with the transients a point that it keeps |
 | `make sensitivity-a221oi` | the sensitivity LVF of sg13g2_a221oi_1 from A1 with its gate |
 | `make chain-sigma` | the sensitivity LVF of the groups of the path sigma chain (doc/pathsigma.md) with its gate, copied to `samples/kelt_mos_tt_chain_lvf.lib` with its report, histogram, `.local.csv` and `.global.csv` |
+| `make sigma-sample` | the LVF of sg13g2_buf_8 by Monte Carlo at 200 samples from seed 1 with its gate, copied to `samples/kelt_mos_tt_buf_8_lvf.lib` with its report, histogram and `.local.csv` |
 | `make sigma` | the LVF library of every written cell at 200 samples from seed 1, into `build/lib/mos_tt/kelt_mos_tt_lvf.lib` |
 
 `make sigma` has not been run by either method and stands on `signoff/pending` as `project:sigma-mc`. The costs measured so far, by Monte Carlo on sigma grids of its own and by the sensitivity method on the nominal grids with their midpoints, are in `doc/report.md` under Sigma and Sensitivity.
@@ -223,7 +237,7 @@ The disable group's load axis kept its two points, and its slew axis reached 8 p
 
 ## Playback
 
-    kelt playback build/sigma/kelt_mos_tt_buf_8_lvf.lib --cell sg13g2_buf_8 --related-pin A --edge rise --slew 0.174 --load 0.5184 --seed 1001
+    kelt playback build/sigma/kelt_mos_tt_inv_1_mc_lvf.lib --cell sg13g2_inv_1 --related-pin A --edge rise --slew 0.4851 --load 0.0178 --seed 1001
 
 | option | meaning | default |
 |---|---|---|
@@ -250,5 +264,7 @@ OpenSTA 3.1 reads the tables with `sta::set_pocv_mode normal` and no warning. It
 | `sigma_lvf::early_and_late_read_back_by_sigma_type` | a skewed set (one delay 4 ps above 50 ps and four 1 ps below) gives late 2.828 ps and early 1.414 ps by hand, times the scale of each entry, and both read back by `sigma_type` |
 | `sigma_lvf::written_entry_in_nanoseconds` | the written late entries in a 1ns library are 0.00565685 and 0.00848528 |
 | `sigma_lvf::opensta_reads_the_sigma_tables` | OpenSTA's delay sigma of sg13g2_buf_8 at 1.263 ns and 0.5184 pF equals the late entry for max and the early entry for min |
+| `sigma_lvf::mc_samples_read_back_by_sigma_type` | every sigma table of `samples/kelt_mos_tt_inv_1_mc_lvf.lib` and `samples/kelt_mos_tt_buf_8_lvf.lib`, written again into the library they were built on, reads back under its own `sigma_type` |
+| `sigma_lvf::mc_samples_written_again_in_the_time_unit` | the same tables written again hold the samples' numbers in the library's time unit, whichever `sigma_type` they stand under |
 
-The planted faults `tests/faults/early_late_swap.patch` and `tests/faults/sigma_unit.patch` are caught by the first two tests under signoff's `faults` check.
+The planted faults `tests/faults/early_late_swap.patch` and `tests/faults/sigma_unit.patch` are caught under signoff's `faults` check by the first two tests, and on the Monte Carlo samples by the last two.
