@@ -1,6 +1,6 @@
 # Report
 
-Every figure here comes from one run unless its section or row names another. Since commit b6c3da1 every input edge of kelt's decks is the library's driver waveform, and the committed samples were made again on it. The sections Driver waveform, Input capacitance window, Second simulations, Path sigma and CI steps describe the samples made that way, and each names its runs. The sections Cost, Skipped centres, Tables, Agreement with the kit, Three-state buffer, Sigma, Sensitivity, Timed paths and Mapping describe the library of straight ramps before it and are kept as the record of those runs, with the before figures of the driver waveform taken from them. They come from `.ci/run` on a clean clone of commit 754edc5, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21, except Sensitivity, which comes from the same kind of run on commit 033cf52. That run characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. Its char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. The figures marked before in Cost come from the same kind of run on commit 28d3cae.
+Every figure here comes from one run unless its section or row names another. Since commit b6c3da1 every input edge of kelt's decks is the library's driver waveform, and the committed samples were made again on it. The sections Driver waveform, Input capacitance window, Conditional timing groups, Monte Carlo rebased on the sensitivity shape, Second simulations, Path sigma and CI steps describe the samples made that way, and each names its runs. The sections Cost, Skipped centres, Tables, Agreement with the kit, Three-state buffer, Sigma, Sensitivity, Timed paths and Mapping describe the library of straight ramps before it and are kept as the record of those runs, with the before figures of the driver waveform taken from them. They come from `.ci/run` on a clean clone of commit 754edc5, limited to two cores by `taskset -c 0,1`, with an empty `HOME`, on 2026-12-21, except Sensitivity, which comes from the same kind of run on commit 033cf52. That run characterised eight cells at mos_tt with an empty cache, the six of the specification and sg13g2_inv_1 and sg13g2_nand2_1, and built the LVF of sg13g2_buf_8. Its char figures are read from `build/lib/mos_tt/kelt_mos_tt.char.txt`, the sigma figures from `build/sigma/kelt_mos_tt_buf_8_lvf.sigma.txt` and `.local.csv`, the timed paths from `build/paths/report.txt` and the kit comparison from `build/signoff/kelt/`. The figures marked before in Cost come from the same kind of run on commit 28d3cae.
 
 ## Driver waveform
 
@@ -123,6 +123,41 @@ OpenSTA 3.1 takes the delay of the state's group under case analysis and the gro
 `signoff run signoff/kelt.toml --only logic,arcs,liberty,reference` on that library passed liberty (28 items), reference and logic (8), and took arcs from 179 of 195 to 339 of 355 items: every one of the 160 items of the new groups passed, and the 16 that failed are those under the 'tool:' rows. `make mapping` mapped both designs with every library.
 
 The CI step times before and after the conditional groups, on two cores, are under CI steps.
+
+## Monte Carlo rebased on the sensitivity shape
+
+`kelt sigma --method mc` on the code of commit 8e7f23d, with six workers, built sg13g2_inv_1 and sg13g2_buf_8 at 200 samples from seed 1. Each run read the sensitivity decks that earlier runs of the same deck text had left in the cache (`make sigma-sensitivity` for inv_1, `make chain-sigma` for buf_8 A) and ran the Monte Carlo decks, 400 for each cell. The committed samples `samples/kelt_mos_tt_inv_1_mc_lvf.lib` and `samples/kelt_mos_tt_buf_8_lvf.lib` come from `make mc-sample` and `make sigma-sample` on commit a62d296, which read every deck from the cache of those runs and add the check points to the reports. The sections Sigma and Three-state buffer give the Monte Carlo method on sigma grids of its own, before the rebase.
+
+| figure | sg13g2_inv_1 A | sg13g2_buf_8 A |
+|---|---|---|
+| sigma grid, from the sensitivity method | 11 x 12 | 10 x 10 |
+| coarse grid, coarse points added | 3 x 3, none | 3 x 3, none |
+| ratio of Monte Carlo to the sensitivity method, over the 108 values of the coarse points | 0.957 to 1.058 | 0.990 to 1.013 |
+| largest difference at a check point | 0.073 ps, rise transition early at 1.263 ns, 0.18 pF | 0.030 ps, rise transition early at 1.263 ns, 1.44 pF |
+| transients of the sensitivity method without its global stage | 7,338 | 9,615 |
+| transients of Monte Carlo, coarse points and check points | 3,600 and 1,600 | 3,600 and 1,600 |
+| transients of the rebased method | 12,538 | 14,815 |
+| transients of the Monte Carlo method before, on a sigma grid of its own | no run of inv_1 alone; 162,400 for inv_1 and nand2_1 together | 16,400 on a 4 x 5 grid |
+| transients of the sensitivity method with its global stage | 17,650 | not run alone |
+| worst gate entry | rise transition late at 2.0926 ns, 0.22 pF | rise delay late at 1.6778 ns, 1.76 pF |
+| its table against the direct run, standard error | 19.451 against 19.206 ps, 1.456 ps | 20.773 against 20.409 ps, 1.446 ps |
+| its parts: interpolation, rebase, linearisation, sampling | 0.193, 0.146, -0.093, 0.000 ps | 0.362, -0.006, 0.009, 0.000 ps |
+| worst gate entry before | no run of inv_1 alone | 0.686 ps, rise delay late at 1.263 ns, 1.7728 pF, all interpolation |
+
+The ratio's jackknife standard error over the paired samples runs from 0.001 to 0.022 on inv_1. Its largest departures from 1, 0.957 and 1.058, lie in the fall transition early and rise transition late entries at 2.5074 ns and 1 fF, which are 1.70 and 1.27 ps, so the rebase moves them by less than 0.1 ps.
+
+`sigma_second_simulation::rebased_entry_off_the_coarse_grid_matches_a_second_deck` ran seeds 1 to 200 of sg13g2_inv_1 in a deck of its own at 0.9519 ns and 0.0648 pF, in the last coarse interval of both axes.
+
+| entry | written | second deck |
+|---|---|---|
+| cell_fall early | 21.416 ps | 21.431 ps |
+| cell_fall late | 21.865 ps | 21.864 ps |
+| fall_transition early | 6.653 ps | 6.630 ps |
+| fall_transition late | 6.768 ps | 6.739 ps |
+
+`kelt playback` of the inv_1 sample's correlation at the coarse point rise 0.4851 ns and 0.0178 pF, seeds 1001 to 1200, gave 0.8745 against the stored 0.8803, 0.025 apart in Fisher's z against a bound of 0.302. The disable group of sg13g2_ebufn_2 now passes its gate, as the sigma manual gives under Three-state outputs, and its pending row is gone.
+
+The CI step times before and after the rebase, on two cores, are under CI steps.
 
 ## Cost
 

@@ -199,7 +199,7 @@ The factor of two makes early and late equal to sigma for a Gaussian, and early 
 | `make sigma-sample` | the LVF of sg13g2_buf_8 by Monte Carlo at 200 samples from seed 1 with its gate, copied to `samples/kelt_mos_tt_buf_8_lvf.lib` with its report, histogram and `.local.csv` |
 | `make sigma` | the LVF library of every written cell at 200 samples from seed 1, into `build/lib/mos_tt/kelt_mos_tt_lvf.lib` |
 
-`make sigma` has not been run by either method and stands on `signoff/pending` as `project:sigma-mc`. The costs measured so far, by Monte Carlo on sigma grids of its own and by the sensitivity method on the nominal grids with their midpoints, are in `doc/report.md` under Sigma and Sensitivity.
+`make sigma` has not been run by either method and stands on `signoff/pending` as `project:sigma-mc`. The costs measured so far are in `doc/report.md` under Monte Carlo rebased on the sensitivity shape, Sigma and Sensitivity.
 
 ## Sample decks
 
@@ -233,7 +233,16 @@ One run of `kelt sigma` on the sg13g2_ebufn_2 subset of the committed sample, wi
 | Z from TE_B three_state_enable | 4 x 6 | rise delay late at 0.6406 ns, 0.1272 pF | 8.888 ps | 8.125 ps | 0.580 ps | pass |
 | Z from TE_B three_state_disable | 8 x 2 | fall transition late at 0.0673 ns, 0.2064 pF | 3.338 ps | 0.336 ps | 0.026 ps | left out |
 
-The disable group's load axis kept its two points, and its slew axis reached 8 points with the miss still standing, so the group is left out of that library and stands on `signoff/pending` with its error. OpenSTA 3.1 read the written library with `sta::set_pocv_mode normal` and no warning. `kelt playback` of the enable group rising at 0.3294 ns and 83.7 fF with seeds 1001 to 1200 gave a correlation of 0.9280 against the stored 0.9363, 0.064 apart in Fisher's z.
+The disable group's load axis kept its two points, and its slew axis reached 8 points with the miss still standing, so the group was left out of that library. OpenSTA 3.1 read the written library with `sta::set_pocv_mode normal` and no warning. `kelt playback` of the enable group rising at 0.3294 ns and 83.7 fF with seeds 1001 to 1200 gave a correlation of 0.9280 against the stored 0.9363, 0.064 apart in Fisher's z.
+
+On the library of the driver waveform, `make ebufn-sigma` builds the two groups from TE_B by the rebased Monte Carlo method with 200 samples from seed 1. Its run on commit 8e7f23d with five workers took 43,662 transients in 1,942 decks, at 2.35 s of ngspice CPU time a deck and a largest resident size of 51.3 MB for one deck. The committed report `samples/kelt_mos_tt_ebufn_2_te_b_lvf.sigma.txt` comes from a second run on commit a62d296 that read every deck from the cache of the first and adds the check points to the report.
+
+| group | sigma grid | coarse grid | ratio | largest check difference | worst gate entry | table | direct run | verdict |
+|---|---|---|---|---|---|---|---|---|
+| Z from TE_B three_state_enable | 13 x 16 | 3 x 3 | 0.978 to 1.021 | 0.062 ps | fall delay late at 2.3 ns, 0.4457 pF | 26.990 ps | 26.804 ps | pass |
+| Z from TE_B three_state_disable | 10 x 2 | 3 x 2 | 0.887 to 1.062 | 0.231 ps | rise delay late at 0.1224 ns, 0.2064 pF | 2.544 ps | 2.371 ps | pass |
+
+The disable group's check point between 0.0186 and 0.0966 ns is 0.0576 ns, where the library of straight ramps had its long upper tail. There the written 1-to-Z delay sigma is 0.62 ps and Monte Carlo lies within 0.016 ps of each written 1-to-Z entry, so the tail is gone with the driver waveform's edge and no coarse point was added.
 
 ## Playback
 
