@@ -156,7 +156,8 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - ``sigma_mc::seeds_fix_the_draws`` (one seed twice gives identical
        delays, another seed others), ``sigma_mc::a_point_alone_sees_the_same_draws``
        and the deck checks in the same test. ``make sigma-gate`` in CI
-       builds sg13g2_buf_8 with the gate on every landing.
+       builds sg13g2_inv_1 by Monte Carlo rebased on the sensitivity
+       method with the gate on every landing.
    * - R13
      - Local sensitivity costs 1 + 4T runs a point, 49 for sg13g2_mux2_2.
      - medium

@@ -460,7 +460,7 @@ pub(super) fn run(
         let start = runner.transients;
         runner.measure(&checks, &[])?;
         rebase.check_transients += runner.transients - start;
-        rebase.checks = checks
+        let found = checks
             .iter()
             .map(|key| {
                 let (entry, _) = largest_difference(&table[key], &runner.measured[key]);
@@ -473,19 +473,25 @@ pub(super) fn run(
                 }
             })
             .collect();
-        let missed: Vec<Check> = rebase
-            .checks
-            .iter()
-            .filter(|check| (check.written - check.direct).abs() > CHECK_BOUND)
-            .cloned()
-            .collect();
-        if !rebase.place(missed, (slews, loads)) {
+        if !rebase.take(found, (slews, loads)) {
             return Ok((rebase, table));
         }
     }
 }
 
 impl Rebase {
+    // Keeps the checks of a pass and places those that miss Monte Carlo by more than
+    // CHECK_BOUND. Returns whether an axis grew.
+    pub fn take(&mut self, checks: Vec<Check>, axes: (&[f64], &[f64])) -> bool {
+        let missed = checks
+            .iter()
+            .filter(|check| (check.written - check.direct).abs() > CHECK_BOUND)
+            .cloned()
+            .collect();
+        self.checks = checks;
+        self.place(missed, axes)
+    }
+
     // Adds each missed check point's slew and load to the coarse axes that have room. A miss
     // that adds neither is kept as unresolved, the worst of them. Returns whether an axis grew.
     pub fn place(&mut self, missed: Vec<Check>, (slews, loads): (&[f64], &[f64])) -> bool {
@@ -726,6 +732,42 @@ mod tests {
         let kept = closed.unresolved.as_ref().unwrap();
         assert_eq!(kept.written, 3.1e-12);
         assert!(kept.describe().contains("fall delay late at 0.4000 ns, 0.0500 pF is 3.100 ps written and 5.000 ps by Monte Carlo"), "{}", kept.describe());
+    }
+
+    // A check point 1.01 ps from Monte Carlo joins the coarse grid and one 0.99 ps from it does
+    // not, with the written entry above or below.
+    #[test]
+    fn a_check_just_past_the_bound_gains_its_point() {
+        let axis: Vec<f64> = (1..=11).map(|k| k as f64 * 1e-10).collect();
+        let check = |written: f64| Check {
+            key: PointKey::new(0, Edge::Rise, axis[2], axis[7] * 1e-4),
+            entry: 3,
+            written,
+            direct: 5e-12,
+            added: (None, None),
+        };
+        let loads: Vec<f64> = axis.iter().map(|value| value * 1e-4).collect();
+        for (written, grows) in [
+            (6.01e-12, true),
+            (3.99e-12, true),
+            (5.99e-12, false),
+            (4.01e-12, false),
+        ] {
+            let mut pass = rebase(first_coarse(11), first_coarse(11));
+            assert_eq!(
+                pass.take(vec![check(written)], (&axis, &loads)),
+                grows,
+                "{written:e}"
+            );
+            assert_eq!(pass.checks.len(), 1);
+            if grows {
+                assert_eq!(pass.slews, [0, 2, 5, 10]);
+                assert_eq!(pass.loads, [0, 5, 7, 10]);
+            } else {
+                assert_eq!(pass.slews, first_coarse(11));
+                assert!(pass.added.is_empty());
+            }
+        }
     }
 
     #[test]
