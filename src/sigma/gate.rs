@@ -11,7 +11,7 @@ pub const GATE_BOUND: f64 = 2e-12;
 // The gate's direct runs take this many samples from the table's first seed.
 pub const DIRECT_SAMPLES: usize = 200;
 
-const ENTRY_NAMES: [&str; 4] = [
+pub const ENTRY_NAMES: [&str; 4] = [
     "delay early",
     "delay late",
     "transition early",

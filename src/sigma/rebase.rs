@@ -1,5 +1,6 @@
 use std::collections::BTreeMap;
 
+use super::gate::ENTRY_NAMES;
 use super::grid::{entries_of, Measured, PointKey};
 use super::groups::group_label;
 use super::runner::Runner;
@@ -47,7 +48,7 @@ pub fn ratios(sensitivity: &Measured, monte_carlo: &Measured) -> Result<[f64; 6]
     let (shape, level) = (values_of(sensitivity), values_of(monte_carlo));
     let mut ratios = [0.0; 6];
     for k in 0..6 {
-        if !(shape[k].is_finite() && shape[k] > 0.0) || !level[k].is_finite() {
+        if !(shape[k].is_finite() && shape[k] > 0.0 && level[k].is_finite()) {
             return Err(format!(
                 "{} is {:e} s by the sensitivity method and {:e} s by Monte Carlo, which gives no ratio",
                 VALUE_NAMES[k], shape[k], level[k]
@@ -190,14 +191,7 @@ pub fn grow(coarse: &mut Vec<usize>, index: usize) -> bool {
     true
 }
 
-const ENTRY_NAMES: [&str; 4] = [
-    "delay early",
-    "delay late",
-    "transition early",
-    "transition late",
-];
-
-// a check point whose written entry missed Monte Carlo
+// a check point with the written entry furthest from Monte Carlo there
 #[derive(Clone, Debug, PartialEq)]
 pub struct Check {
     pub key: PointKey,
@@ -309,6 +303,55 @@ fn check_keys(rebase: &Rebase, position: usize, (slews, loads): (&[f64], &[f64])
 }
 
 impl Rebase {
+    pub fn new(slews: Vec<usize>, loads: Vec<usize>) -> Rebase {
+        Rebase {
+            slews,
+            loads,
+            ratios: BTreeMap::new(),
+            checks: Vec::new(),
+            added: Vec::new(),
+            unresolved: None,
+            coarse_transients: 0,
+            check_transients: 0,
+        }
+    }
+
+    // Keeps the checks of a pass and places those that miss Monte Carlo by more than
+    // CHECK_BOUND. Returns whether an axis grew.
+    pub fn take(&mut self, checks: Vec<Check>, axes: (&[f64], &[f64])) -> bool {
+        let missed = checks
+            .iter()
+            .filter(|check| (check.written - check.direct).abs() > CHECK_BOUND)
+            .cloned()
+            .collect();
+        self.checks = checks;
+        self.place(missed, axes)
+    }
+
+    // Adds each missed check point's slew and load to the coarse axes that have room. A miss
+    // that adds neither is kept as unresolved, the worst of them. Returns whether an axis grew.
+    pub fn place(&mut self, missed: Vec<Check>, (slews, loads): (&[f64], &[f64])) -> bool {
+        let mut grown = false;
+        self.unresolved = None;
+        for mut check in missed {
+            let i = slews.partition_point(|&slew| slew < check.key.slew());
+            let j = loads.partition_point(|&load| load < check.key.load());
+            if grow(&mut self.slews, i) {
+                check.added.0 = Some(slews[i]);
+            }
+            if grow(&mut self.loads, j) {
+                check.added.1 = Some(loads[j]);
+            }
+            if check.added == (None, None) {
+                self.unresolved = Some(worse(self.unresolved.take(), check));
+            } else {
+                grown = true;
+                self.added.push(check);
+            }
+        }
+        grown
+    }
+
     // the ratio at a point off the grid, as the written table has it
     pub fn ratio_at(&self, key: &PointKey, (slews, loads): (&[f64], &[f64])) -> [f64; 6] {
         let coarse_slews: Vec<f64> = self.slews.iter().map(|&i| slews[i]).collect();
@@ -401,16 +444,7 @@ pub(super) fn run(
     (slews, loads): (&[f64], &[f64]),
 ) -> Result<(Rebase, BTreeMap<PointKey, Measured>), String> {
     let label = group_label(&runner.groups[position]);
-    let mut rebase = Rebase {
-        slews: first_coarse(slews.len()),
-        loads: first_coarse(loads.len()),
-        ratios: BTreeMap::new(),
-        checks: Vec::new(),
-        added: Vec::new(),
-        unresolved: None,
-        coarse_transients: 0,
-        check_transients: 0,
-    };
+    let mut rebase = Rebase::new(first_coarse(slews.len()), first_coarse(loads.len()));
     loop {
         let mut coarse = Vec::new();
         for edge in [Edge::Rise, Edge::Fall] {
@@ -476,44 +510,6 @@ pub(super) fn run(
         if !rebase.take(found, (slews, loads)) {
             return Ok((rebase, table));
         }
-    }
-}
-
-impl Rebase {
-    // Keeps the checks of a pass and places those that miss Monte Carlo by more than
-    // CHECK_BOUND. Returns whether an axis grew.
-    pub fn take(&mut self, checks: Vec<Check>, axes: (&[f64], &[f64])) -> bool {
-        let missed = checks
-            .iter()
-            .filter(|check| (check.written - check.direct).abs() > CHECK_BOUND)
-            .cloned()
-            .collect();
-        self.checks = checks;
-        self.place(missed, axes)
-    }
-
-    // Adds each missed check point's slew and load to the coarse axes that have room. A miss
-    // that adds neither is kept as unresolved, the worst of them. Returns whether an axis grew.
-    pub fn place(&mut self, missed: Vec<Check>, (slews, loads): (&[f64], &[f64])) -> bool {
-        let mut grown = false;
-        self.unresolved = None;
-        for mut check in missed {
-            let i = slews.partition_point(|&slew| slew < check.key.slew());
-            let j = loads.partition_point(|&load| load < check.key.load());
-            if grow(&mut self.slews, i) {
-                check.added.0 = Some(slews[i]);
-            }
-            if grow(&mut self.loads, j) {
-                check.added.1 = Some(loads[j]);
-            }
-            if check.added == (None, None) {
-                self.unresolved = Some(worse(self.unresolved.take(), check));
-            } else {
-                grown = true;
-                self.added.push(check);
-            }
-        }
-        grown
     }
 }
 
@@ -690,19 +686,6 @@ mod tests {
         assert_eq!(worse(None, small.clone()), small);
     }
 
-    fn rebase(slews: Vec<usize>, loads: Vec<usize>) -> Rebase {
-        Rebase {
-            slews,
-            loads,
-            ratios: BTreeMap::new(),
-            checks: Vec::new(),
-            added: Vec::new(),
-            unresolved: None,
-            coarse_transients: 0,
-            check_transients: 0,
-        }
-    }
-
     // A miss at slew index 3 and load index 4 joins a grid of 3 x 3, while on a grid already
     // at 6 points an axis it stays as the group's unresolved miss.
     #[test]
@@ -717,7 +700,7 @@ mod tests {
             added: (None, None),
         };
 
-        let mut open = rebase(first_coarse(11), first_coarse(11));
+        let mut open = Rebase::new(first_coarse(11), first_coarse(11));
         assert!(open.place(vec![missed(6.2e-12)], (&axis, &loads)));
         assert_eq!(open.slews, [0, 3, 5, 10]);
         assert_eq!(open.loads, [0, 4, 5, 10]);
@@ -725,7 +708,7 @@ mod tests {
         assert!(open.unresolved.is_none());
 
         let full = vec![0, 2, 5, 7, 8, 10];
-        let mut closed = rebase(full.clone(), full.clone());
+        let mut closed = Rebase::new(full.clone(), full.clone());
         assert!(!closed.place(vec![missed(6.2e-12), missed(3.1e-12)], (&axis, &loads)));
         assert_eq!(closed.slews, full);
         assert!(closed.added.is_empty());
@@ -753,7 +736,7 @@ mod tests {
             (5.99e-12, false),
             (4.01e-12, false),
         ] {
-            let mut pass = rebase(first_coarse(11), first_coarse(11));
+            let mut pass = Rebase::new(first_coarse(11), first_coarse(11));
             assert_eq!(
                 pass.take(vec![check(written)], (&axis, &loads)),
                 grows,
