@@ -101,7 +101,7 @@ The written library gains a second opening comment, `Sigma added by kelt sigma -
 | exit code | meaning |
 |---|---|
 | 0 | the library was written with sigma for every group that kelt sigma builds |
-| 1 | the library was written without the groups that missed the gate, which are named on standard error and in the report |
+| 1 | the library was written without the groups that missed the gate or, for Monte Carlo, had a check point that missed with no room left on the coarse grid, which are named on standard error and in the report |
 | 1 | the library was written, but the histogram could not be drawn, as named on standard error and in the report |
 | 1 | nothing was written: a sample count outside 50 to 200, an unknown method, a missing or garbled library, a library not written by `kelt char`, a kit without the corner's mismatch section or, for the sensitivity method, its `_stat` section, a sigma that disagrees with its draws, a varied multiplier whose sigma does not read, a `--related-pin` that selects no group, or a failed run |
 | 2 | a command-line error |
