@@ -17,6 +17,8 @@ pub struct GroupResult {
     pub states_differ: usize,
     pub gate: Vec<GateEntry>,
     pub verdict: GateVerdict,
+    // a check point of the Monte Carlo rebase that missed with no room left on the coarse grid
+    pub rebase_missed: bool,
 }
 
 pub struct Summary {
@@ -129,7 +131,11 @@ pub fn text(summary: &Summary, command: &str, seed: u64, screen_only: bool) -> S
                 .unwrap_or_else(|| "none".to_string()),
             worst.sampling * 1e12,
             worst.standard_error * 1e12,
-            if group.verdict.passed { "pass" } else { "left out" }
+            match (group.verdict.passed, group.rebase_missed) {
+                (true, false) => "pass",
+                (true, true) => "left out by the rebase's check points",
+                (false, _) => "left out",
+            }
         ));
         for entry in &group.gate {
             text.push_str(&format!(
@@ -208,6 +214,7 @@ mod tests {
                 states_differ: 0,
                 gate: entries,
                 verdict,
+                rebase_missed: false,
             }],
             left_out: Vec::new(),
             not_built: Vec::new(),
@@ -218,6 +225,22 @@ mod tests {
             sensitivity: String::new(),
             global_file: None,
         }
+    }
+
+    // A group within the gate whose rebase left a miss is reported as left out, and a group
+    // past the gate as left out whatever its rebase.
+    #[test]
+    fn a_group_left_out_by_the_rebase_says_so() {
+        let mut within = summary(&[0.3]);
+        assert!(text(&within, "kelt sigma x.lib", 1, false).contains(", pass\n"));
+        within.groups[0].rebase_missed = true;
+        let written = text(&within, "kelt sigma x.lib", 1, false);
+        assert!(
+            written.contains(", left out by the rebase's check points\n"),
+            "{written}"
+        );
+        let past = summary(&[2.5]);
+        assert!(text(&past, "kelt sigma x.lib", 1, false).contains(", left out\n"));
     }
 
     #[test]

@@ -454,6 +454,7 @@ impl Context<'_> {
                 states_differ: sides.iter().filter(|sides| sides.differ()).count(),
                 gate: entries,
                 verdict,
+                rebase_missed: unresolved.is_some(),
             });
         }
         summary
