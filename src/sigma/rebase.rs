@@ -595,6 +595,19 @@ mod tests {
         assert!(ratios(&shape, &broken).unwrap_err().contains("delay early"));
     }
 
+    // Linear delays 0, 1, 2, 3 ps against Monte Carlo 0, 1, 2, 5 ps. Leaving out each sample in
+    // turn, the sigmas are 1 and 2.0817, 1.5275 and 2.5166, 1.5275 and 2.6458, 1 and 1, so the
+    // ratios are 2.0817, 1.6475, 1.7321 and 1.0000 about their mean 1.6153, and the standard
+    // error is the square root of 3/4 of their summed squares 0.6108, 0.6768.
+    #[test]
+    fn ratio_error_of_four_samples_by_hand() {
+        let linear = [0.0, 1e-12, 2e-12, 3e-12];
+        let level = [0.0, 1e-12, 2e-12, 5e-12];
+        let errors = ratio_errors((&level, &level), (&linear, &linear)).unwrap();
+        assert!((errors[0] - 0.6768).abs() < 1e-4, "{errors:?}");
+        assert!((errors[3] - 0.6768).abs() < 1e-4, "{errors:?}");
+    }
+
     // Monte Carlo exactly 1.1 times the linear samples gives a ratio of 1.1 with no error.
     #[test]
     fn ratio_errors_of_a_fixed_ratio_and_of_noise() {
