@@ -51,8 +51,11 @@ The report gives for each group its coarse axes, the ratio at every coarse point
 | test | what it shows |
 |---|---|
 | `sigma::rebase::tests::ratio_off_the_coarse_grid_by_hand` | on coarse corners with ratios 1.0, 1.2, 0.9 and 1.5, the ratio at 2.5 ns and 25 fF, in the last interval of both axes, is 1.30 by hand, a sensitivity entry of 4 ps is written as 5.2 ps, and one value of its own at one corner gives 1.6375 |
+| `sigma::rebase::tests::ratio_error_of_four_samples_by_hand` | the jackknife standard error of the ratio, 0.6768 for four paired samples worked out by hand |
 | `sigma::rebase::tests::a_check_just_past_the_bound_misses_in_both_orders` | a written entry 1.01 ps above or below Monte Carlo misses and 0.99 ps does not, with the two values in either order, and of two missing entries the larger miss is named in either order |
+| `sigma::rebase::tests::a_check_just_past_the_bound_gains_its_point` | a check point 1.01 ps above or below Monte Carlo adds its slew and load to a 3 x 3 grid, and one 0.99 ps above or below does not |
 | `sigma::rebase::tests::a_full_coarse_grid_keeps_the_miss` | a miss on a 3 x 3 grid adds its slew and load, and on a grid of 6 points an axis it stays as the group's miss, the larger of two |
+| `sigma::report::tests::a_group_left_out_by_the_rebase_says_so` | a group within the gate whose rebase kept a miss is reported as left out by the rebase's check points |
 | `sigma::mc::tests::a_missing_or_failed_sample_names_its_seed` | a sample without an output crossing, or with its slew crossings in the wrong order, fails with its seed |
 | `sigma_second_simulation::rebased_entry_off_the_coarse_grid_matches_a_second_deck` | the four fall entries of `samples/kelt_mos_tt_inv_1_mc_lvf.lib` at 0.9519 ns and 0.0648 pF, in the last coarse interval of both axes, against seeds 1 to 200 of a deck written apart from kelt's templates, within 2 ps |
 
