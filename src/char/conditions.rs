@@ -1,6 +1,6 @@
 use super::arcs::State;
-use super::engine::TableKind;
 use super::grid;
+use super::measure::TableKind;
 
 // A side state's largest difference from the group without `when`, taken over the points of
 // the state grid and the four tables, as a share of the unseen-point bound at the state's own

@@ -6,7 +6,7 @@ use super::cell::Cell;
 use super::conditions::{describe, difference, Difference, Sample};
 use super::gate::{self, Check, StepCheck, StepVerdict, Verdict};
 use super::grid;
-use super::measure::{Edge, Thresholds, Timing};
+use super::measure::{kinds_of, Edge, TableKind, Thresholds, Timing, TABLE_KINDS};
 use crate::liberty::interp::lookup;
 
 // The pilot only gives the first estimates of delay and transition, so the lightest load is
@@ -46,46 +46,6 @@ pub fn policy_stop(
         + thresholds.input_crossing(input_edge, slew)
         + 2.0 * (delay.max(0.0) + transition)
         + 20e-12
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
-pub enum TableKind {
-    CellRise,
-    RiseTransition,
-    CellFall,
-    FallTransition,
-}
-
-pub const TABLE_KINDS: [TableKind; 4] = [
-    TableKind::CellRise,
-    TableKind::RiseTransition,
-    TableKind::CellFall,
-    TableKind::FallTransition,
-];
-
-impl TableKind {
-    pub fn edge(self) -> Edge {
-        match self {
-            TableKind::CellRise | TableKind::RiseTransition => Edge::Rise,
-            TableKind::CellFall | TableKind::FallTransition => Edge::Fall,
-        }
-    }
-
-    pub fn pick(self, timing: &Timing) -> f64 {
-        match self {
-            TableKind::CellRise | TableKind::CellFall => timing.delay,
-            TableKind::RiseTransition | TableKind::FallTransition => timing.transition,
-        }
-    }
-
-    pub fn liberty(self) -> &'static str {
-        match self {
-            TableKind::CellRise => "cell_rise",
-            TableKind::RiseTransition => "rise_transition",
-            TableKind::CellFall => "cell_fall",
-            TableKind::FallTransition => "fall_transition",
-        }
-    }
 }
 
 type Key = (u64, u64);
@@ -207,13 +167,6 @@ pub struct TableReport {
     pub centres: Verdict,
     pub unseen: Verdict,
     pub step: StepVerdict,
-}
-
-pub fn kinds_of(edge: Edge) -> [TableKind; 2] {
-    match edge {
-        Edge::Rise => [TableKind::CellRise, TableKind::RiseTransition],
-        Edge::Fall => [TableKind::CellFall, TableKind::FallTransition],
-    }
 }
 
 // Each centre holds the two tables of its edge in the order of kinds_of.

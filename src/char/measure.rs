@@ -163,6 +163,53 @@ pub fn timing(
     })
 }
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum TableKind {
+    CellRise,
+    RiseTransition,
+    CellFall,
+    FallTransition,
+}
+
+pub const TABLE_KINDS: [TableKind; 4] = [
+    TableKind::CellRise,
+    TableKind::RiseTransition,
+    TableKind::CellFall,
+    TableKind::FallTransition,
+];
+
+impl TableKind {
+    pub fn edge(self) -> Edge {
+        match self {
+            TableKind::CellRise | TableKind::RiseTransition => Edge::Rise,
+            TableKind::CellFall | TableKind::FallTransition => Edge::Fall,
+        }
+    }
+
+    pub fn pick(self, timing: &Timing) -> f64 {
+        match self {
+            TableKind::CellRise | TableKind::CellFall => timing.delay,
+            TableKind::RiseTransition | TableKind::FallTransition => timing.transition,
+        }
+    }
+
+    pub fn liberty(self) -> &'static str {
+        match self {
+            TableKind::CellRise => "cell_rise",
+            TableKind::RiseTransition => "rise_transition",
+            TableKind::CellFall => "cell_fall",
+            TableKind::FallTransition => "fall_transition",
+        }
+    }
+}
+
+pub fn kinds_of(edge: Edge) -> [TableKind; 2] {
+    match edge {
+        Edge::Rise => [TableKind::CellRise, TableKind::RiseTransition],
+        Edge::Fall => [TableKind::CellFall, TableKind::FallTransition],
+    }
+}
+
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;

@@ -794,7 +794,7 @@ fn render_audit(engine: &Engine, (audits, failures): &Audit) -> String {
                             worst.error * 1e12,
                             worst.ratio * 100.0,
                             owners[worst.centre].0.label,
-                            engine::kinds_of(owners[worst.centre].1)[worst.table].liberty(),
+                            measure::kinds_of(owners[worst.centre].1)[worst.table].liberty(),
                             at(check.slew, check.load)
                         )
                     }
@@ -824,7 +824,7 @@ fn render_audit(engine: &Engine, (audits, failures): &Audit) -> String {
                         text,
                         "  {} {} at {}: table {:.3} ps, ngspice {:.3} ps, error {:.3} ps ({:.0}% of bound)",
                         audit.label,
-                        engine::kinds_of(*edge)[table].liberty(),
+                        measure::kinds_of(*edge)[table].liberty(),
                         at(check.slew, check.load),
                         check.model * 1e12,
                         check.measured * 1e12,
