@@ -279,4 +279,4 @@ OpenSTA 3.1 reads the tables with `sta::set_pocv_mode normal` and no warning. It
 | `sigma_lvf::mc_samples_read_back_by_sigma_type` | every sigma table of `samples/kelt_mos_tt_inv_1_mc_lvf.lib` and `samples/kelt_mos_tt_buf_8_lvf.lib`, written again into the library they were built on, reads back under its own `sigma_type` |
 | `sigma_lvf::mc_samples_written_again_in_the_time_unit` | the same tables written again hold the samples' numbers in the library's time unit, whichever `sigma_type` they stand under |
 
-The planted faults `tests/faults/early_late_swap.patch` and `tests/faults/sigma_unit.patch` are caught under signoff's `faults` check by the first two tests, and on the Monte Carlo samples by the last two.
+The planted faults `tests/faults/early_late_swap.patch` and `tests/faults/sigma_unit.patch` are caught under signoff's `faults` check by the first two tests, and on the Monte Carlo samples by the last two, as the faults named early-late-swap-mc-samples and sigma-unit-mc-samples.
