@@ -93,7 +93,7 @@ The sensitivity method's draws for the table come from the operating points, and
 | file | contents |
 |---|---|
 | `OUT` | the library as read, with `ocv_sigma` tables in every group that passed |
-| `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every written group and edge, the group (cell, pin, related_pin, timing_type, when), the point in ns and pF, the sigma of delay and of transition in ps and their correlation (see Side states), from the linear samples or the Monte Carlo samples |
+| `OUT` with `.local.csv` in place of `.lib` | for every sigma point of every written group and edge, the group (cell, pin, related_pin, timing_type, when), the point in ns and pF, the sigma of delay and of transition in ps and their correlation (see Side states), from the linear samples, or for Monte Carlo from its samples at the coarse points and elsewhere the rebased sigmas with the linear samples' correlation |
 | `OUT` with `.sigma.txt` in place of `.lib` | transients asked for, whether simulated or read from the cache, the decks run and read from the cache, the ngspice CPU time a deck run and the largest resident size of one run; for the sensitivity method each global multiplier's and each parameter's sigma, form, source and draws, each group's local and global screening, its sigma grid and centres, and the transients of each stage; for Monte Carlo each group's rebase and each cell's cost (see Monte Carlo method); for each group the number of points simulated and of those at which its delay and transition side states differ, its worst gate entry and verdict, then every gate entry with the table value, the direct value, the error, its parts, the standard error and the closed form |
 | `OUT` with `.gate.svg` in place of `.lib` | the histogram of the gate errors, an SVG picture |
 | `OUT` with `.draws.csv` in place of `.lib` | for every sample of the gate's direct runs, each transistor's drawn `delvto` in V, `factuo`, `l` and `w` in m |
