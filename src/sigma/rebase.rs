@@ -252,36 +252,38 @@ fn written(
     position: usize,
     (slews, loads): (&[f64], &[f64]),
 ) -> Result<BTreeMap<PointKey, Measured>, String> {
-    let coarse_slews: Vec<f64> = rebase.slews.iter().map(|&i| slews[i]).collect();
-    let coarse_loads: Vec<f64> = rebase.loads.iter().map(|&j| loads[j]).collect();
     let mut table = BTreeMap::new();
     for edge in [Edge::Rise, Edge::Fall] {
-        let ratio_table: Vec<Vec<[f64; 6]>> = coarse_slews
-            .iter()
-            .map(|&slew| {
-                coarse_loads
-                    .iter()
-                    .map(|&load| rebase.ratios[&PointKey::new(position, edge, slew, load)].0)
-                    .collect()
-            })
-            .collect();
+        let ratios = rebase.coarse_ratios(position, edge, (slews, loads));
         for (i, &slew) in slews.iter().enumerate() {
             for (j, &load) in loads.iter().enumerate() {
                 let key = PointKey::new(position, edge, slew, load);
                 let entry = if rebase.slews.contains(&i) && rebase.loads.contains(&j) {
                     monte_carlo[&key]
                 } else {
-                    let ratio = ratio_at(&coarse_slews, &coarse_loads, &ratio_table, slew, load);
                     let sensitivity = shape.get(&key).ok_or_else(|| {
                         format!("no sensitivity entry at {slew:e} s and {load:e} F")
                     })?;
-                    scaled(sensitivity, &ratio)
+                    scaled(sensitivity, &ratios.at(slew, load))
                 };
                 table.insert(key, entry);
             }
         }
     }
     Ok(table)
+}
+
+// the coarse axes in seconds and farads of one group and edge, with the ratios at each point
+struct CoarseRatios {
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    table: Vec<Vec<[f64; 6]>>,
+}
+
+impl CoarseRatios {
+    fn at(&self, slew: f64, load: f64) -> [f64; 6] {
+        ratio_at(&self.slews, &self.loads, &self.table, slew, load)
+    }
 }
 
 // the check point of every interval of the coarse grid that is not itself a coarse point
@@ -352,20 +354,34 @@ impl Rebase {
         grown
     }
 
-    // the ratio at a point off the grid, as the written table has it
-    pub fn ratio_at(&self, key: &PointKey, (slews, loads): (&[f64], &[f64])) -> [f64; 6] {
+    fn coarse_ratios(
+        &self,
+        group: usize,
+        edge: Edge,
+        (slews, loads): (&[f64], &[f64]),
+    ) -> CoarseRatios {
         let coarse_slews: Vec<f64> = self.slews.iter().map(|&i| slews[i]).collect();
         let coarse_loads: Vec<f64> = self.loads.iter().map(|&j| loads[j]).collect();
-        let table: Vec<Vec<[f64; 6]>> = coarse_slews
+        let table = coarse_slews
             .iter()
             .map(|&slew| {
                 coarse_loads
                     .iter()
-                    .map(|&load| self.ratios[&PointKey::new(key.group, key.edge, slew, load)].0)
+                    .map(|&load| self.ratios[&PointKey::new(group, edge, slew, load)].0)
                     .collect()
             })
             .collect();
-        ratio_at(&coarse_slews, &coarse_loads, &table, key.slew(), key.load())
+        CoarseRatios {
+            slews: coarse_slews,
+            loads: coarse_loads,
+            table,
+        }
+    }
+
+    // the ratio at a point off the grid, as the written table has it
+    pub fn ratio_at(&self, key: &PointKey, axes: (&[f64], &[f64])) -> [f64; 6] {
+        self.coarse_ratios(key.group, key.edge, axes)
+            .at(key.slew(), key.load())
     }
 
     pub fn report(&self, label: &str, (slews, loads): (&[f64], &[f64])) -> String {
