@@ -6,11 +6,19 @@ link_design $design
 foreach {net load} $loads {
   set_load $load [get_nets $net]
 }
-# A constant pin still passes its own zero slew through its arcs into the slew of the output,
-# so the arcs from each tied pin are disabled as well as the pin set by case analysis.
-foreach {port instance pin value} $ties {
+foreach {port value} $ties {
   set_case_analysis $value [get_ports $port]
-  set_disable_timing -from $pin [get_cells $instance]
+}
+
+# OpenSTA 3.1 still takes the slew of an arc that case analysis disables (one from a tied pin,
+# a group whose when the ties make false, or the group without when beside a true one) into
+# the output's slew, so every such arc is disabled outright.
+foreach instance [get_cells *] {
+  foreach edge [join [get_timing_edges -of_objects $instance]] {
+    if {[$edge is_disabled_constant]} {
+      set_disable_timing $edge
+    }
+  }
 }
 
 foreach slew $slews {

@@ -259,14 +259,11 @@ fn case_analysis_takes_the_group_of_the_side_state() {
     }
 }
 
-// The stage after sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low should see the slew of the group
-// of that state. OpenSTA 3.1 reports the group without when as disabled by constant and takes
-// the delay of the state's group, but passes on the slew of the group without when: 63.6 ps at
-// Y for a rising input at 0.0966 ns and 7.7 fF, where the state's group gives 49.9 ps. The
-// OpenSTA pull request "dcalc: no slew merge for constant disabled arcs" describes a like leak
-// for arcs whose source pin is constant. The test stays in as a listed miss.
+// The stage after sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low must see the slew of the group
+// of that state. OpenSTA 3.1 takes into an output's slew the arcs that it reports as disabled by
+// constant, here the group without when (63.6 ps at Y for a rising input at 0.0966 ns into 7.7 fF,
+// where the state's group gives 49.9 ps), so sta/timed_path.tcl disables those arcs outright.
 #[test]
-#[ignore = "OpenSTA 3.1 passes on the slew of the group without when"]
 fn the_next_stage_sees_the_slew_of_the_side_state() {
     let library = common::sample();
     let chain = chain::read(&root().join("tests/cases/conditional/two.chain")).unwrap();

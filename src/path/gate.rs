@@ -267,6 +267,7 @@ pub fn run(
             input_edge,
             output_edge,
             stage_measures: &measures,
+            reltol: None,
         })?);
     }
     let jobs = sample_decks(

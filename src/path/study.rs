@@ -106,6 +106,7 @@ fn replays(
         input_edge,
         output_edge,
         stage_measures: &lines.join("\n"),
+        reltol: None,
     })?;
     let deck = timed::deck(
         chain, corner, None, input_edge, thresholds, &circuit, &block,

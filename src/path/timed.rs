@@ -22,6 +22,10 @@ pub const PATH_BOUND: f64 = 0.10;
 // Halving the step must move the path delay by less than this.
 pub const STEP_BOUND: f64 = 0.2e-12;
 pub const STEP: f64 = 1e-12;
+// ngspice's default reltol of 1e-3 moves the delay of a chain of six stages by up to 0.24 ps,
+// either way, from one step to the next, which the step test would take for a step error.
+// The timed paths therefore run at 1e-4.
+pub const RELTOL: f64 = 1e-4;
 
 pub struct Options {
     pub library: PathBuf,
@@ -195,9 +199,8 @@ pub fn sta_arrivals(
     for stage in &chain.stages {
         for (pin, value) in &stage.sides {
             ties.push(format!(
-                "{} {} {pin} {}",
+                "{} {}",
                 chain::tie_port(stage, pin),
-                stage.instance,
                 u8::from(*value)
             ));
         }
@@ -299,6 +302,8 @@ pub struct Point<'a> {
     pub output_edge: Edge,
     // further meas lines, such as the crossings of the nets inside the chain
     pub stage_measures: &'a str,
+    // ngspice's own reltol where None
+    pub reltol: Option<f64>,
 }
 
 pub fn point(point: &Point) -> Result<String, String> {
@@ -320,6 +325,13 @@ pub fn point(point: &Point) -> Result<String, String> {
             ),
             ("output_edge", point.output_edge.word().to_string()),
             ("stage_measures", point.stage_measures.to_string()),
+            (
+                "tolerance",
+                point
+                    .reltol
+                    .map(|reltol| format!("option reltol={}", number(reltol)))
+                    .unwrap_or_default(),
+            ),
         ],
     )
 }
@@ -434,6 +446,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
                         input_edge,
                         output_edge,
                         stage_measures: "",
+                        reltol: Some(RELTOL),
                     })?);
                     names.push((name, slew_index, k == 1));
                 }
