@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Findings R1 to R15 come from that review, R16 to
 R20 from the review of the variation plan, R21 to R25 from the review of the
-variation rework, R26 to R28 from the review of the driver waveform, and S1 to
-S3 from a second reading of the plan. Each row gives the failing case, its severity, the fix or the
+variation rework, R26 to R28 from the review of the driver waveform, S1 to
+S3 from a second reading of the plan, and P1 from a timed path that missed its bound. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 not built yet names the row of ``signoff/pending`` that holds it open.
 
@@ -373,3 +373,10 @@ not built yet names the row of ``signoff/pending`` that holds it open.
        ``liberty_roundtrip::repeated_attributes_survive``. A probe that made
        the parser drop part of each value passed the tree comparison and
        failed the token comparison.
+   * - P1
+     - OpenSTA 3.1 merges slews over false conditional groups. Six a221oi_1
+       C1 stages timed 19.3% slow.
+     - high
+     - ``sta/timed_path.tcl`` disables every arc disabled by constant.
+     - ``make paths`` on ``repeat_c1`` and ``repeat_xnor``, and
+       ``timed_paths::the_next_stage_sees_the_slew_of_the_side_state``.

@@ -47,7 +47,7 @@ Pins, directions, functions and `three_state` expressions come from the kit Libe
 
 For each input of an output's function, a side state is an assignment of the other inputs under which the output follows the input and is driven. Every side state is simulated on the state grid, which takes every other point of each axis of the first grid with both ends kept (4 by 4 of the kit template's 7 slews by the cell's 7 loads). At every other point, those of the first grid included, only the states that are slowest at a corner of the enclosing interval of the state grid are simulated, taken for either table of the edge. A state that is slowest at none of those corners would have to cross another state's curve twice within one interval. A run of code that differed only in simulating every state at all 49 points of the first grid (uncommitted, on six workers) wrote the same tables except four of sg13g2_mux2_2 A0 and A1, which differ by at most 0.014 ps, and the same input capacitances within 0.001 fF, whose settling window follows the states simulated at the capacitance point. The state grid took 1,000 of that run's 10,676 transients off. The test `char_second_simulation::a221oi_table_takes_the_slowest_of_three_side_states` compares one point off the state grid with a deck that simulates all three side states of sg13g2_a221oi_1 A1. An input with one sense gets one timing group without `when`, whose tables hold at every point the largest value over its side states, taken for each of the four tables on its own. An input with both senses gets one group a sense, with `when` and `sdf_cond`. Each group has `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`.
 
-A group without `when` holds the slowest side state at every point, so a path whose side inputs hold a faster state would be timed by the slowest state's table. After the first grids are refined, every side state of a combinational group without `when` is compared on the state grid with the group's four tables. A state that differs by more than the unseen-point bound (5% or 2 ps) at some point gets a timing group of its own, with `when` and `sdf_cond` naming the state (for example `!A1&!A2&!B1&!B2` and `A1 == 1'b0 && A2 == 1'b0 && B1 == 1'b0 && B2 == 1'b0`). Its tables start from the first grid and are refined and gated like any other group's. The group without `when` stays and still holds the slowest state, so a tool that ignores conditions stays on the safe side. A state within the bound everywhere is covered by the group without `when`. The report lists every state with its largest difference, the table and point where it lies, and whether it got a group of its own. OpenSTA takes the group of a state when the side inputs are set by `set_case_analysis`, as `kelt paths` sets them.
+A group without `when` holds the slowest side state at every point, so a path whose side inputs hold a faster state would be timed by the slowest state's table. After the first grids are refined, every side state of a combinational group without `when` is compared on the state grid with the group's four tables. A state that differs by more than the unseen-point bound (5% or 2 ps) at some point gets a timing group of its own, with `when` and `sdf_cond` naming the state (for example `!A1&!A2&!B1&!B2` and `A1 == 1'b0 && A2 == 1'b0 && B1 == 1'b0 && B2 == 1'b0`). Its tables start from the first grid and are refined and gated like any other group's. The group without `when` stays and still holds the slowest state, so a tool that ignores conditions stays on the safe side. A state within the bound everywhere is covered by the group without `when`. The report lists every state with its largest difference, the table and point where it lies, and whether it got a group of its own. OpenSTA takes the delay and the output slew of a state's group when the side inputs are set by `set_case_analysis` and the arcs that it then reports as disabled by constant are disabled with `set_disable_timing`, as `sta/timed_path.tcl` does (Timed paths and mapping, kelt paths). With case analysis alone it passes on the slew of the group without `when`.
 
 | cell | groups |
 |---|---|
@@ -123,7 +123,7 @@ Input capacitance is the charge drawn from the input source from the start of it
 
 The driver waveform's tail lasts until the driven output has switched, so a charge taken over the whole edge counts the whole Miller charge of the output. A driving cell's delay to its own 50% point depends on the charge drawn up to that crossing, and its transition on the charge up to 80%. OpenSTA takes one capacitance a pin and edge, so the window written is the one that times paths closest to ngspice.
 
-`make capacitance-study` runs `kelt char` of the eight cells with `--window-copies`, then `kelt capacitance-study`, which times every chain of `tests/cases/paths` with each copy through `kelt paths`, both input edges at 0.0186 ns and 1.263 ns as `make paths` times them, and chooses the window with the smallest worst error. Where two windows lie within 0.5 points, the one with the smaller worst error on the fanout chain is chosen. The command fails when `kelt char` writes another window than the chosen one. Its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`.
+`make capacitance-study` runs `kelt char` of the eight cells with `--window-copies`, then `kelt capacitance-study`, which times every chain of `tests/cases/paths` with each copy through `kelt paths`, both input edges at 0.0186 ns and 1.263 ns as `make paths` times them, and chooses the window with the smallest worst error. Where two windows lie within 0.5 points, the one with the smaller worst error on the fanout chain is chosen. The command fails when `kelt char` writes another window than the chosen one. Its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. `kelt char` writes the start to the 50% crossing, and the latest study chose the start to the 80% crossing, which stands on `signoff/pending` as `project:capacitance-window`.
 
     kelt capacitance-study --lib build/study/capacitance/kelt_mos_tt.lib --corner mos_tt tests/cases/paths/*.chain -o study.txt
 

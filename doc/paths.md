@@ -42,9 +42,9 @@ A chain is refused with its file and line when a field is missing, a cell or pin
 
 Each chain is written as a structural Verilog netlist for OpenSTA and as a SPICE deck from `decks/chain.sp` and `decks/chain_point.sp`, so both tools see the same circuit. The deck includes the corner's model section and the kit's `sg13g2_stdcell.spice`, ties side inputs to VDD or VSS, and places a capacitor of the wire value on every net. The input is the edge of `kelt char`, the library's driver waveform scaled so that the time between the library's slew thresholds equals the slew times `slew_derate_from_library`. OpenSTA's `set_input_transition` then names the same edge.
 
-`sta/timed_path.tcl` is plain OpenSTA Tcl. It reads the library and the netlist, sets the wire capacitance of every net with `set_load`, ties each side input with `set_case_analysis`, sets the input slew with `set_input_transition` and prints the arrival at `out` for a rising and a falling input as `arrival SLEW FROM TO VALUE`. OpenSTA passes the zero slew of a constant pin through that pin's arcs into the output's slew, although the arc is disabled for delay. The script therefore also disables the arcs from each tied pin with `set_disable_timing`, because otherwise the slower slew of a tied input of sg13g2_nand2_1 replaces the path's own.
+`sta/timed_path.tcl` is plain OpenSTA Tcl. It reads the library and the netlist, sets the wire capacitance of every net with `set_load`, ties each side input with `set_case_analysis`, sets the input slew with `set_input_transition` and prints the arrival at `out` for a rising and a falling input as `arrival SLEW FROM TO VALUE`. Under case analysis OpenSTA 3.1 reports an arc as disabled by constant when it starts at a tied pin, when its group's `when` is false, or when it belongs to the group without `when` and another group's `when` of the same pins is true. It takes the delay from the remaining arcs but the output's slew from all of them, so the slowest state's slew would pass to the next stage. The script therefore disables every arc that OpenSTA reports as disabled by constant with `set_disable_timing`, and each stage then passes on the slew of the group that the side inputs select. A user who times a design with the library under case analysis needs the same lines.
 
-Each chain is timed at two input slews, the first and the next to last `index_1` value of the library's first template, and for both input edges. The delay is measured between the library's input and output delay thresholds, to the last crossing of the output. Every point is simulated at a 1 ps maximum step and again at 0.5 ps. OpenSTA runs first, and each transient ends 1.5 times its arrival plus 200 ps after the input edge ends, so the run length follows the chain.
+Each chain is timed at two input slews, the first and the next to last `index_1` value of the library's first template, and for both input edges. The delay is measured between the library's input and output delay thresholds, to the last crossing of the output. Every point is simulated at a 1 ps maximum step and again at 0.5 ps, with ngspice's `reltol` at 1e-4. At the default of 1e-3 the step test would measure the solver's tolerance rather than the step, as the report shows under Timed paths. OpenSTA runs first, and each transient ends 1.5 times its arrival plus 200 ps after the input edge ends, so the run length follows the chain.
 
 | check | bound |
 |---|---|

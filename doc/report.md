@@ -51,19 +51,24 @@ OpenSTA now times every chain 2.9% to 8.3% slower than ngspice, where it was up 
 
 ## Input capacitance window
 
-`make capacitance-study` ran on commit 12648fb with eight workers, and its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. Its `kelt char` read every deck from the cache of the same command on commit 34c607d, whose study gave the same figures and chose the same window while `kelt char` still wrote the whole edge. Each chain is timed at both input edges and two slews, four paths a chain. The table gives each chain's worst error, and its last two rows the worst and the range over all twenty paths. The study's report gives every path.
+`make capacitance-study` ran on commit 13359ab with six workers, and its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. Its `kelt char` read every deck from the build folder's cache of `make char` on the same commit. Each chain is timed at both input edges and two slews, four paths a chain. The table gives each chain's worst error, and its last two rows the worst and the range over all 32 paths. The study's report gives every path.
 
 | chain | whole edge | start to 80% crossing | start to 50% crossing |
 |---|---|---|---|
-| all_cells | +8.28% | +7.68% | +3.33% |
-| fanout | +7.78% | -4.47% | -6.50% |
-| five | +5.25% | +4.07% | +2.96% |
-| heavy | +4.12% | +4.17% | +2.35% |
-| select | +5.18% | +5.29% | +0.54% |
-| all paths, worst | 8.28% | 7.68% | 6.50% |
-| all paths, range | +2.88% to +8.28% | -4.47% to +7.68% | -6.50% to +3.33% |
+| all_cells | +4.24% | +3.08% | -1.96% |
+| fanout | +7.77% | -4.45% | -6.49% |
+| five | +4.36% | +3.34% | +2.18% |
+| heavy | +2.86% | +2.64% | +1.60% |
+| repeat_c1 | +8.08% | +3.84% | +3.25% |
+| repeat_xnor | +1.94% | +2.50% | -1.68% |
+| select | +4.75% | +5.22% | -0.55% |
+| side_states | +5.58% | +2.56% | +1.02% |
+| all paths, worst | 8.08% | 5.22% | 6.49% |
+| all paths, range | +0.49% to +8.08% | -4.45% to +5.22% | -6.49% to +3.25% |
 
-The start to the 50% crossing is written. It lowers every input capacitance at the char point, sg13g2_inv_1 A from 3.744 and 3.692 fF (rise and fall) to 2.789 and 2.678 fF, and sg13g2_buf_8 A from 9.687 to 7.498 and 7.167 fF. The fanout chain, whose inverter drives four NAND inputs, turns fast by 5.36% to 6.50% and holds the worst path. Of the other chains only five at a rising input of 0.0186 ns is fast, by 0.43%.
+The study chose the start to the 80% crossing, 1.27 points below the written window, and exits with 1 because `kelt char` writes the start to the 50% crossing. The earlier run of the study on commit 12648fb, before `sta/timed_path.tcl` disabled every arc that case analysis disables, chose the written window at 6.50% against 7.68%. The finding stands on `signoff/pending` as `project:capacitance-window`.
+
+The start to the 50% crossing lowers every input capacitance at the char point against the whole edge, sg13g2_inv_1 A from 3.744 and 3.692 fF (rise and fall) to 2.789 and 2.678 fF, and sg13g2_buf_8 A from 9.687 to 7.498 and 7.167 fF. The fanout chain, whose inverter drives four NAND inputs, is fast by 5.36% to 6.49% and holds the worst path.
 
 ### Before and after
 
@@ -103,20 +108,9 @@ The CI step times before and after the window, on two cores, are under CI steps.
 
 C1 with A1, A2, B1 and B2 low lies 47.5 ps (2374% of the bound) below the group without `when` in rise_transition at 0.0186 ns and 1 fF. Both states of each mux2_2 data input get a group, because each is the slower one in one table (A1 low in fall_transition, A1 high in rise_transition, 20.4 to 23.2 ps apart at 2.5074 ns and 1 fF). No other cell has a combinational input with more than one side state.
 
-`tests/cases/paths/side_states.chain` runs through sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low and sg13g2_mux2_2 A0 with S low and A1 high. `kelt paths` on the library of main at commit edf7d07 timed it 22.20% slow for a falling input at 0.0186 ns (627.02 against 513.13 ps) and 17.11% at 1.263 ns, and the rising input 2.58% and 2.45% slow. On the library with the conditional groups the same run gave the figures below for every chain, worst 8.23%.
+`tests/cases/paths/side_states.chain` runs through sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low and sg13g2_mux2_2 A0 with S low and A1 high. `kelt paths` on the library of main at commit edf7d07 timed it 22.20% slow for a falling input at 0.0186 ns (627.02 against 513.13 ps) and 17.11% at 1.263 ns, and the rising input 2.58% and 2.45% slow. With the groups it lies within -0.30% to +1.02%, as the table under Timed paths gives. all_cells holds sg13g2_a221oi_1 A1 with A2 high, B1 low and B2 high, and five holds sg13g2_mux2_2 A0 with S and A1 low, both states with a group of their own.
 
-| chain | rising input, 0.0186 ns | rising input, 1.263 ns | falling input, 0.0186 ns | falling input, 1.263 ns |
-|---|---|---|---|---|
-| all_cells | +1.21% | +1.31% | +1.19% | +1.26% |
-| fanout | -5.36% | -6.50% | -6.03% | -6.34% |
-| five | -0.43% | +0.26% | +1.16% | +2.18% |
-| heavy | +1.73% | +2.07% | +0.18% | +0.74% |
-| select | +0.16% | +0.11% | +0.54% | +0.52% |
-| side_states | +2.43% | +2.34% | +8.23% | +7.12% |
-
-all_cells holds sg13g2_a221oi_1 A1 with A2 high, B1 low and B2 high, and five holds sg13g2_mux2_2 A0 with S and A1 low, both states with a group of their own now, which took all_cells from +3.33% to +1.31% and five from +2.96% to +2.18% at their worst.
-
-OpenSTA 3.1 takes the delay of the state's group under case analysis and the group without `when` with the side inputs free (`timed_paths::case_analysis_takes_the_group_of_the_side_state`, one a221oi_1 stage at 0.0966 ns: 95.784 ps against 153.861 ps for the rising output). It passes on the slew of the group without `when` to the next stage, though, 63.6 ps at Y where the state's group gives 49.9 ps for a falling output into 7.7 fF. The stage after a221oi_1 in the side_states chain sees that slew too. The finding stands on `signoff/pending` as `project:opensta-conditional-slew`.
+OpenSTA 3.1 takes the delay of the state's group under case analysis and the group without `when` with the side inputs free (`timed_paths::case_analysis_takes_the_group_of_the_side_state`, one a221oi_1 stage at 0.0966 ns: 95.784 ps against 153.861 ps for the rising output). With case analysis alone it passes on the slew of the group without `when`, 63.6 ps at Y where the state's group gives 49.9 ps for a falling output into 7.7 fF. `sta/timed_path.tcl` disables the arcs that OpenSTA reports as disabled by constant, and `timed_paths::the_next_stage_sees_the_slew_of_the_side_state` then finds the path of `tests/cases/conditional/two.chain`, that stage and an inverter, within 0.01 ps of the tables at both input edges.
 
 `char_second_simulation::a221oi_c1_group_of_its_state_matches_a_second_deck` simulates that state at 0.0966 ns and 6.6 fF in a deck of its own. cell_rise is 106.951 ps in the state's group against 106.954 ps in the deck, where the group without `when` gives 168.844 ps, and cell_fall 71.843 ps against 71.845 ps.
 
@@ -483,34 +477,48 @@ The global file `samples/kelt_mos_tt_chain_lvf.global.csv` and the report beside
 
 ## Timed paths
 
-In the CI runs of commits ba1a164 and 0c7b209, `make paths` timed the five chains of `tests/cases/paths/` with the written library, each at the first and the next to last slew of its first template and for both input edges. Every OpenSTA path delay lies within 10% of ngspice's, and halving the 1 ps step moved no ngspice delay by more than 0.114 ps.
+`make paths` timed the eight chains of `tests/cases/paths/` with the library of commit 13359ab, each at the first and the next to last slew of its first template and for both input edges, with six workers and an empty build folder. Every OpenSTA path delay lies within 10% of ngspice's, and halving the 1 ps step moved no ngspice delay by more than 0.031 ps.
 
 | chain | input | output | slew (ns) | OpenSTA (ps) | ngspice (ps) | error | step change (ps) |
 |---|---|---|---|---|---|---|---|
-| all_cells | rise | fall | 0.0186 | 654.36 | 662.41 | -1.21% | 0.078 |
-| all_cells | rise | fall | 1.263 | 878.87 | 885.68 | -0.77% | 0.114 |
-| all_cells | fall | rise | 0.0186 | 792.71 | 771.08 | 2.81% | 0.003 |
-| all_cells | fall | rise | 1.263 | 1,002.82 | 980.15 | 2.31% | 0.010 |
-| fanout | rise | fall | 0.0186 | 128.53 | 139.42 | -7.81% | 0.010 |
-| fanout | rise | fall | 1.263 | 451.81 | 468.92 | -3.65% | 0.042 |
-| fanout | fall | rise | 0.0186 | 163.14 | 179.20 | -8.96% | 0.025 |
-| fanout | fall | rise | 1.263 | 474.26 | 497.59 | -4.69% | 0.042 |
-| five | rise | rise | 0.0186 | 549.80 | 556.70 | -1.24% | 0.073 |
-| five | rise | rise | 1.263 | 769.85 | 775.79 | -0.77% | 0.068 |
-| five | fall | fall | 0.0186 | 433.20 | 440.40 | -1.63% | 0.008 |
-| five | fall | fall | 1.263 | 644.75 | 650.24 | -0.84% | 0.043 |
-| heavy | rise | rise | 0.0186 | 644.71 | 655.83 | -1.70% | 0.019 |
-| heavy | rise | rise | 1.263 | 887.05 | 893.86 | -0.76% | 0.009 |
-| heavy | fall | fall | 0.0186 | 802.14 | 793.91 | 1.04% | 0.015 |
-| heavy | fall | fall | 1.263 | 1,028.66 | 1,016.98 | 1.15% | 0.052 |
-| select | rise | rise | 0.0186 | 428.72 | 425.83 | 0.68% | 0.021 |
-| select | rise | rise | 1.263 | 637.27 | 622.08 | 2.44% | 0.069 |
-| select | fall | fall | 0.0186 | 436.41 | 440.39 | -0.90% | 0.020 |
-| select | fall | fall | 1.263 | 630.48 | 622.25 | 1.32% | 0.016 |
+| all_cells | rise | fall | 0.0186 | 665.45 | 665.89 | -0.07% | 0.007 |
+| all_cells | rise | fall | 1.263 | 883.97 | 880.95 | 0.34% | 0.000 |
+| all_cells | fall | rise | 0.0186 | 759.38 | 774.55 | -1.96% | 0.015 |
+| all_cells | fall | rise | 1.263 | 964.15 | 976.35 | -1.25% | 0.031 |
+| fanout | rise | fall | 0.0186 | 135.27 | 142.94 | -5.36% | 0.000 |
+| fanout | rise | fall | 1.263 | 435.91 | 466.18 | -6.49% | 0.003 |
+| fanout | fall | rise | 0.0186 | 171.59 | 182.61 | -6.04% | 0.002 |
+| fanout | fall | rise | 1.263 | 464.16 | 495.63 | -6.35% | 0.001 |
+| five | rise | rise | 0.0186 | 555.73 | 560.15 | -0.79% | 0.010 |
+| five | rise | rise | 1.263 | 771.00 | 771.07 | -0.01% | 0.006 |
+| five | fall | fall | 0.0186 | 448.91 | 443.80 | 1.15% | 0.005 |
+| five | fall | fall | 1.263 | 660.35 | 646.29 | 2.18% | 0.009 |
+| heavy | rise | rise | 0.0186 | 666.05 | 659.27 | 1.03% | 0.005 |
+| heavy | rise | rise | 1.263 | 903.41 | 889.17 | 1.60% | 0.005 |
+| heavy | fall | fall | 0.0186 | 794.20 | 797.28 | -0.39% | 0.009 |
+| heavy | fall | fall | 1.263 | 1,015.98 | 1,012.97 | 0.30% | 0.009 |
+| repeat_c1 | rise | rise | 0.0186 | 445.99 | 443.86 | 0.48% | 0.001 |
+| repeat_c1 | rise | rise | 1.263 | 717.21 | 694.60 | 3.25% | 0.010 |
+| repeat_c1 | fall | fall | 0.0186 | 479.61 | 480.60 | -0.21% | 0.002 |
+| repeat_c1 | fall | fall | 1.263 | 759.71 | 748.86 | 1.45% | 0.004 |
+| repeat_xnor | rise | rise | 0.0186 | 663.36 | 673.25 | -1.47% | 0.014 |
+| repeat_xnor | rise | rise | 1.263 | 875.55 | 881.18 | -0.64% | 0.017 |
+| repeat_xnor | fall | fall | 0.0186 | 747.22 | 759.97 | -1.68% | 0.008 |
+| repeat_xnor | fall | fall | 1.263 | 965.73 | 973.83 | -0.83% | 0.009 |
+| select | rise | rise | 0.0186 | 426.73 | 429.10 | -0.55% | 0.006 |
+| select | rise | rise | 1.263 | 615.15 | 617.54 | -0.39% | 0.003 |
+| select | fall | fall | 0.0186 | 445.79 | 443.67 | 0.48% | 0.006 |
+| select | fall | fall | 1.263 | 621.48 | 618.53 | 0.48% | 0.006 |
+| side_states | rise | rise | 0.0186 | 549.48 | 547.47 | 0.37% | 0.007 |
+| side_states | rise | rise | 1.263 | 764.95 | 758.49 | 0.85% | 0.004 |
+| side_states | fall | fall | 0.0186 | 511.63 | 513.14 | -0.30% | 0.005 |
+| side_states | fall | fall | 1.263 | 722.97 | 715.64 | 1.02% | 0.007 |
 
-The 40 chain transients, at 1 ps and at 0.5 ps, took 2.08 s of ngspice CPU time each on average in the first of those runs and 2.00 s in the second. One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
+repeat_c1 and repeat_xnor pass six times in a row through one group of one side state, sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low and sg13g2_xnor2_1 A with B high. At ngspice's default `reltol` of 1e-3, halving the step moved the falling path of repeat_xnor at 1.263 ns by 0.235 ps. A deck of that path alone gave 973.825, 974.060, 973.919 and 973.869 ps at steps of 1, 0.5, 0.25 and 0.125 ps, and at `reltol` 1e-4 it gave 973.832, 973.823 and 973.836 ps at 1, 0.5 and 0.25 ps (uncommitted copies of the deck that `kelt paths` wrote on commit 6bd14f8, with the step and `reltol` changed). The 64 chain transients of the run above took 2.37 s of ngspice CPU time each on average.
 
-The fanout chain has the largest errors, with OpenSTA up to 9% below ngspice at the fast slew. sg13g2_inv_1 drives 3 fF of wire and four sg13g2_nand2_1 inputs whose other outputs are open. A deck that measured each stage of its falling-input case (uncommitted, on commit b42cee3) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so most of the error comes from the Miller charge of the unloaded NAND gates, which makes the inverter's output far from a ramp. The pin capacitances agree with the kit's within 5%.
+One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
+
+The fanout chain has the largest errors, with OpenSTA 5.36% to 6.49% below ngspice. sg13g2_inv_1 drives 3 fF of wire and four sg13g2_nand2_1 inputs whose other outputs are open. A deck that measured each stage of its falling-input case (uncommitted, on commit b42cee3) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so most of the error comes from the Miller charge of the unloaded NAND gates, which makes the inverter's output far from a ramp. The pin capacitances agree with the kit's within 5%.
 
 ## Mapping
 
