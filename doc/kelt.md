@@ -138,7 +138,7 @@ The driver waveform's tail lasts until the driven output has switched, so a char
 
 The report gives each input pin's rise and fall capacitance in every window, the error of every path in every window, each window's worst error, its worst error on the fanout chain and its range, the window chosen with its reason, and the window that `kelt char` writes. `kelt paths` writes its own report for each copy beside the library as `paths.TAG.txt`.
 
-The window from the start to the 50% crossing had the smallest worst error of the three, and no other lay within 0.5 points of it, so the fanout chain did not decide. The study's run and its figures are in the report under Input capacitance window.
+In the study of commit 12648fb, before `sta/timed_path.tcl` disabled every arc that case analysis disables, the window from the start to the 50% crossing had the smallest worst error of the three, and no other lay within 0.5 points of it, so the fanout chain did not decide. The report gives the latest study's run and its figures under Input capacitance window, and that of 12648fb in its worst errors.
 
 ### Grid and refinement
 
