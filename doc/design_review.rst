@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Findings R1 to R15 come from that review, R16 to
 R20 from the review of the variation plan, R21 to R25 from the review of the
 variation rework, R26 to R28 from the review of the driver waveform, S1 to
-S3 from a second reading of the plan, and P1 from a timed path that missed its bound. Each row gives the failing case, its severity, the fix or the
+S3 from a second reading of the plan, and P1 and P2 from timed paths that missed their bound. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 not built yet names the row of ``signoff/pending`` that holds it open.
 
@@ -380,3 +380,10 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - ``sta/timed_path.tcl`` disables every arc disabled by constant.
      - ``make paths`` on ``repeat_c1`` and ``repeat_xnor``, and
        ``timed_paths::the_next_stage_sees_the_slew_of_the_side_state``.
+   * - P2
+     - Receivers with open outputs draw more charge than the 50% window
+       held. An inverter driving eight NAND inputs timed 12.2% fast.
+     - high
+     - The 80% window at the third load, chosen by the study.
+     - ``make paths`` on ``fanout4`` and ``fanout8``, and
+       ``make capacitance-study``.

@@ -80,10 +80,9 @@ fn nand3b_delay_matches_a_second_deck() {
     }
 }
 
-// The step through 20 kohm takes the charge over the whole swing, which the written window of the
-// input edge no longer holds. It stays as a listed miss on signoff/pending.
+// The step through 20 kohm takes the charge over the whole swing, which a window of the input
+// edge need not hold, so the written values may lie up to a factor of 1.25 from it.
 #[test]
-#[ignore = "the library holds the charge up to the 50% crossing, 0.74 to 0.77 of the whole step's"]
 fn buf8_capacitance_matches_a_resistor_step() {
     let library = common::sample();
     let pin = library
@@ -162,9 +161,10 @@ fn a221oi_table_takes_the_slowest_of_three_side_states() {
 }
 
 // Input capacitances at the char point, the middle slew of the kit template (0.3294 ns) and
-// the middle load of the cell's first load index, against a deck that takes each window's end
-// from the waveform's own points rather than from a crossing found by ngspice. The pins are the
-// four whose whole-edge charge lies furthest from the written window.
+// the third load of the cell's first load index, against a deck that takes each window's end
+// from the waveform's own points rather than from a crossing found by ngspice. sg13g2_nand2_1 A
+// has the whole-edge charge furthest above the written window, and sg13g2_buf_8 A the written
+// window furthest above the whole edge.
 #[test]
 fn input_capacitance_matches_a_second_deck_in_the_written_window() {
     use kelt::char::pins::{Window, WRITTEN_WINDOW};
@@ -177,21 +177,28 @@ fn input_capacitance_matches_a_second_deck_in_the_written_window() {
     let whole = at(Edge::Rise, 1.0).max(at(Edge::Fall, 1.0));
     let number = |time: f64| format!("{time:e}");
     let cases = [
-        ("sg13g2_inv_1", "A", "{o} {p} VDD VSS", "", "64.8f"),
-        ("sg13g2_buf_8", "A", "{o} {p} VDD VSS", "", "518.4f"),
+        ("sg13g2_inv_1", "A", "{o} {p} VDD VSS", "", "39f"),
+        ("sg13g2_buf_8", "A", "{o} {p} VDD VSS", "", "312f"),
+        (
+            "sg13g2_nand2_1",
+            "A",
+            "{o} {p} SB VDD VSS",
+            "vsb SB 0 1.2",
+            "39f",
+        ),
         (
             "sg13g2_nand3b_1",
             "A_N",
             "{o} {p} SB SC VDD VSS",
             "vsb SB 0 1.2\nvsc SC 0 1.2",
-            "64.8f",
+            "39f",
         ),
         (
             "sg13g2_ebufn_2",
             "A",
             "{o} {p} STE VDD VSS",
             "vste STE 0 0",
-            "129.6f",
+            "78f",
         ),
     ];
     for (cell, name, ports, sides, load) in cases {

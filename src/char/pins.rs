@@ -268,7 +268,7 @@ pub enum Window {
     DelayThreshold,
 }
 
-pub const WRITTEN_WINDOW: Window = Window::DelayThreshold;
+pub const WRITTEN_WINDOW: Window = Window::SlewEnd;
 
 impl Window {
     pub const ALL: [Window; 3] = [Window::WholeEdge, Window::SlewEnd, Window::DelayThreshold];

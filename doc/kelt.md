@@ -117,13 +117,13 @@ Every input edge is a PWL source from the library's driver waveform, scaled so t
 
 The maximum time step of a point is one fiftieth of the expected output transition, at most 20 ps. The expected values come from a pilot run at the four corners of the grid, and later from the measured grid. The pilot runs the lightest load at a 2 ps step for 1 ns after the input threshold and the heaviest at 10 ps for 5 ns. A point whose measured transition asks for a step smaller than the one used by more than a quarter is rerun at the right step, at most twice. The stop time is twice the expected delay plus transition after the input crosses its delay threshold, and it is tripled, at most twice, when the output has not crossed its thresholds.
 
-Input capacitance is the charge drawn from the input source from the start of its edge to the crossing of the input's delay threshold (50% of the swing in this kit), over the voltage swept in that window, for rise and fall separately. `capacitance` is their mean. The point is the middle slew of the kit template and the middle load of the cell's first load index, with the input's first side state applied. ngspice finds the window's end on the pin's own voltage, and an edge that never reaches it fails the cell with the pin named. The charge over the whole edge and from the start to the crossing of the far slew threshold (80% of the swing) are measured in the same transient and given in the report beside the written value. A three-state output keeps the whole edge with its driver off, as described under Three-state outputs.
+Input capacitance is the charge drawn from the input source from the start of its edge to the crossing of the far slew threshold (80% of the swing in this kit), over the voltage swept in that window, for rise and fall separately. `capacitance` is their mean. The point is the middle slew of the kit template and the third load of the cell's first load index, with the input's first side state applied. ngspice finds the window's end on the pin's own voltage, and an edge that never reaches it fails the cell with the pin named. The charge over the whole edge and from the start to the crossing of the input's delay threshold (50% of the swing) are measured in the same transient and given in the report beside the written value. A three-state output keeps the whole edge with its driver off, as described under Three-state outputs.
 
 ### Capacitance window
 
-The driver waveform's tail lasts until the driven output has switched, so a charge taken over the whole edge counts the whole Miller charge of the output. A driving cell's delay to its own 50% point depends on the charge drawn up to that crossing, and its transition on the charge up to 80%. OpenSTA takes one capacitance a pin and edge, so the window written is the one that times paths closest to ngspice.
+The driver waveform's tail lasts until the driven output has switched, so a charge taken over the whole edge counts the whole Miller charge of the output. A driving cell's delay to its own 50% point depends on the charge drawn up to that crossing, and its transition on the charge up to 80%. The charge up to a crossing also depends on the receiver's own load, because the faster its output switches, the more of the Miller charge falls before the input's crossing. The point takes the third load of the index, nearer the light loads that receivers drive in the chains than the middle load, and the report compares the two under Input capacitance window. OpenSTA takes one capacitance a pin and edge, so the window written is the one that times paths closest to ngspice.
 
-`make capacitance-study` runs `kelt char` of the eight cells with `--window-copies`, then `kelt capacitance-study`, which times every chain of `tests/cases/paths` with each copy through `kelt paths`, both input edges at 0.0186 ns and 1.263 ns as `make paths` times them, and chooses the window with the smallest worst error. Where two windows lie within 0.5 points, the one with the smaller worst error on the fanout chain is chosen. The command fails when `kelt char` writes another window than the chosen one. Its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. `kelt char` writes the start to the 50% crossing, and the latest study chose the start to the 80% crossing, which stands on `signoff/pending` as `project:capacitance-window`.
+`make capacitance-study` runs `kelt char` of the eight cells with `--window-copies`, then `kelt capacitance-study`, which times every chain of `tests/cases/paths` with each copy through `kelt paths`, both input edges at 0.0186 ns and 1.263 ns as `make paths` times them, and chooses the window with the smallest worst error. Where two windows lie within 0.5 points, the one with the smaller worst error on the fanout chain is chosen. The command fails when `kelt char` writes another window than the chosen one. Its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. `kelt char` writes the start to the 80% crossing, which the study chose over the ten chains of `tests/cases/paths`: all_cells, fanout, fanout4, fanout8, five, heavy, repeat_c1, repeat_xnor, select and side_states. It lay within 0.5 points of the whole edge, and the fanout chain decided. The report gives the study's run and its figures under Input capacitance window.
 
     kelt capacitance-study --lib build/study/capacitance/kelt_mos_tt.lib --corner mos_tt tests/cases/paths/*.chain -o study.txt
 
@@ -137,8 +137,6 @@ The driver waveform's tail lasts until the driven output has switched, so a char
 | `--jobs N` | ngspice workers | cores, bounded by free memory |
 
 The report gives each input pin's rise and fall capacitance in every window, the error of every path in every window, each window's worst error, its worst error on the fanout chain and its range, the window chosen with its reason, and the window that `kelt char` writes. `kelt paths` writes its own report for each copy beside the library as `paths.TAG.txt`.
-
-In the study of commit 12648fb, before `sta/timed_path.tcl` disabled every arc that case analysis disables, the window from the start to the 50% crossing had the smallest worst error of the three, and no other lay within 0.5 points of it, so the fanout chain did not decide. The report gives the latest study's run and its figures under Input capacitance window, and that of 12648fb in its worst errors.
 
 ### Grid and refinement
 
