@@ -22,6 +22,17 @@ pub fn load_axis(template_loads: &[f64], max_capacitance: f64) -> Result<Vec<f64
     Ok(loads)
 }
 
+// A receiver draws more charge before its input's window ends the faster its own output
+// switches, so input capacitance takes the third load of the first index, a light one.
+pub fn capacitance_load(loads: &[f64]) -> Result<f64, String> {
+    loads.get(2).copied().ok_or_else(|| {
+        format!(
+            "the load index has {} loads, and the capacitance point takes the third",
+            loads.len()
+        )
+    })
+}
+
 // The last load asked for on the command line, in the library's unit, must lie above the
 // template's first load, which every load axis keeps.
 pub fn last_load(load: f64, unit: f64, template_loads: &[f64]) -> Result<f64, String> {
@@ -277,6 +288,15 @@ pub fn unseen_points(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_capacitance_point_takes_the_third_load() {
+        assert_eq!(capacitance_load(&[0.001, 0.0234, 0.039, 0.0648]), Ok(0.039));
+        assert_eq!(capacitance_load(&[0.001, 0.0234, 0.039]), Ok(0.039));
+        let error = capacitance_load(&[0.001, 0.0234]).unwrap_err();
+        assert!(error.contains("has 2 loads"), "{error}");
+        assert!(capacitance_load(&[]).is_err());
+    }
 
     #[test]
     fn last_load_lies_above_the_first_template_load() {

@@ -365,9 +365,6 @@ fn reports_by_group<'r>(
         .collect()
 }
 
-// the third load of the first load index
-const CAPACITANCE_LOAD_INDEX: usize = 2;
-
 type CapacitanceResults = BTreeMap<(String, String), Result<Windows, String>>;
 
 fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceResults, String> {
@@ -389,15 +386,8 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
                 .find(|output| output.name == group.arc.output)
                 .expect("a group's output is a cell output");
             let initial = grid::load_axis(&context.template_loads, output.max_capacitance)?;
-            // A receiver draws more charge before its input's window ends the faster its own
-            // output switches, so the point takes a light load of the first index.
-            let load = *initial.get(CAPACITANCE_LOAD_INDEX).ok_or_else(|| {
-                format!(
-                    "{} {pin}: the load index has no load {} for the capacitance point",
-                    cell.name,
-                    CAPACITANCE_LOAD_INDEX + 1
-                )
-            })?;
+            let load = grid::capacitance_load(&initial)
+                .map_err(|error| format!("{} {pin}: {error}", cell.name))?;
             // the states simulated at the point, which off the state grid are not all of them
             let mut settle: f64 = 0.0;
             let mut step: f64 = 20e-12;
