@@ -27,30 +27,30 @@ A three-state group is listed as not chained, because its output does not drive 
     slew and load     the fixed point of each arc driving a copy of itself, loaded by the copy's input pin, from the first slew index until a pass moves the slew by less than 0.1% (at most 50 passes)
 
     cell              arc         when           edges                      slew ns     load fF  stage delay ps  stage sigma ps path mean ps path sigma ps sigma over mean  slew
-    sg13g2_a221oi_1   A1 to Y     -              rise to fall to rise 0.0932/0.0778 2.741/2.763  95.275/151.750   2.7976/2.3390      589.326       11.9818         2.0331%  settled in 3
-    sg13g2_a221oi_1   A1 to Y     -              fall to rise to fall 0.0778/0.0932 2.763/2.741  151.750/95.275   2.3390/2.7976      645.801       11.5615         1.7903%  settled in 3
-    sg13g2_a221oi_1   A1 to Y     A2&!B1&!B2&!C1 rise to fall to rise 0.0668/0.0612 2.741/2.763  84.265/118.859   2.3594/1.9416      490.515       10.0483         2.0485%  settled in 3
-    sg13g2_a221oi_1   A1 to Y     A2&!B1&!B2&!C1 fall to rise to fall 0.0612/0.0668 2.763/2.741  118.859/84.265   1.9416/2.3594      525.109        9.6654         1.8407%  settled in 3
-    sg13g2_a221oi_1   A1 to Y     A2&!B1&B2&!C1  rise to fall to rise 0.0794/0.0616 2.741/2.763  87.176/129.902   2.5169/2.0896      521.331       10.7527         2.0625%  settled in 3
-    sg13g2_a221oi_1   A1 to Y     A2&!B1&B2&!C1  fall to rise to fall 0.0616/0.0794 2.763/2.741  129.902/87.176   2.0896/2.5169      564.057       10.3610         1.8369%  settled in 3
-    sg13g2_buf_8      A to X      -              rise to rise                0.0142       7.498          48.924          0.7656      244.620        3.5084         1.4342%  settled in 3
-    sg13g2_buf_8      A to X      -              fall to fall                0.0149       7.167          56.461          0.8966      282.304        4.1090         1.4555%  settled in 3
-    sg13g2_mux2_2     A0 to X     -              rise to rise                0.0266       2.596          93.975          1.8073      469.877        8.2820         1.7626%  settled in 3
-    sg13g2_mux2_2     A0 to X     -              fall to fall                0.0344       2.539         131.762          2.2923      658.810       10.5048         1.5945%  settled in 3
-    sg13g2_mux2_2     A0 to X     !S&!A1         rise to rise                0.0233       2.596          92.406          1.7708      462.030        8.1149         1.7563%  settled in 3
-    sg13g2_mux2_2     A0 to X     !S&!A1         fall to fall                0.0344       2.539         124.167          2.3018      620.834       10.5481         1.6990%  settled in 3
-    sg13g2_mux2_2     A0 to X     !S&A1          rise to rise                0.0266       2.596          88.126          1.7050      440.628        7.8132         1.7732%  settled in 3
-    sg13g2_mux2_2     A0 to X     !S&A1          fall to fall                0.0291       2.539         129.374          2.2699      646.868       10.4020         1.6081%  settled in 3
-    sg13g2_nand3b_1   B to Y      -              rise to fall to rise 0.0382/0.0528 2.672/2.873   76.592/52.931   1.5419/1.0936      335.637        6.2479         1.8615%  settled in 3
-    sg13g2_nand3b_1   B to Y      -              fall to rise to fall 0.0528/0.0382 2.873/2.672   52.931/76.592   1.0936/1.5419      311.976        5.8374         1.8711%  settled in 3
-    sg13g2_xnor2_1    A to Y      B              rise to rise                0.0371       5.152          97.179          1.9129      485.894        8.7660         1.8041%  settled in 3
-    sg13g2_xnor2_1    A to Y      B              fall to fall                0.0450       4.869         104.734          1.9854      523.671        9.0982         1.7374%  settled in 3
-    sg13g2_xnor2_1    A to Y      !B             rise to fall to rise 0.0788/0.0565 4.869/5.152   91.386/98.864   2.5180/1.7578      471.886       10.1522         2.1514%  settled in 3
-    sg13g2_xnor2_1    A to Y      !B             fall to rise to fall 0.0565/0.0788 5.152/4.869   98.864/91.386   1.7578/2.5180      479.364        9.4559         1.9726%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     -              rise to fall to rise 0.0943/0.0798 3.103/2.844  97.713/153.198   2.8494/2.3615      599.536       12.1656         2.0292%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     -              fall to rise to fall 0.0798/0.0943 2.844/3.103  153.198/97.714   2.3615/2.8494      655.020       11.7185         1.7890%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     A2&!B1&!B2&!C1 rise to fall to rise 0.0677/0.0634 3.103/2.844  86.628/120.293   2.4112/1.9657      500.468       10.2351         2.0451%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     A2&!B1&!B2&!C1 fall to rise to fall 0.0634/0.0677 2.844/3.103  120.293/86.628   1.9657/2.4112      534.133        9.8270         1.8398%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     A2&!B1&B2&!C1  rise to fall to rise 0.0805/0.0638 3.103/2.844  89.658/131.402   2.5690/2.1141      531.776       10.9410         2.0574%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     A2&!B1&B2&!C1  fall to rise to fall 0.0638/0.0805 2.844/3.103  131.402/89.658   2.1141/2.5690      573.520       10.5242         1.8350%  settled in 3
+    sg13g2_buf_8      A to X      -              rise to rise                0.0155      10.335          51.019          0.8001      255.096        3.6664         1.4373%  settled in 3
+    sg13g2_buf_8      A to X      -              fall to fall                0.0161      10.033          58.496          0.9149      292.480        4.1927         1.4335%  settled in 3
+    sg13g2_mux2_2     A0 to X     -              rise to rise                0.0285       3.354          96.989          1.8535      484.946        8.4939         1.7515%  settled in 3
+    sg13g2_mux2_2     A0 to X     -              fall to fall                0.0360       3.107         134.297          2.3212      671.483       10.6371         1.5841%  settled in 3
+    sg13g2_mux2_2     A0 to X     !S&!A1         rise to rise                0.0248       3.354          95.274          1.8141      476.369        8.3131         1.7451%  settled in 3
+    sg13g2_mux2_2     A0 to X     !S&!A1         fall to fall                0.0360       3.107         127.137          2.3512      635.684       10.7746         1.6950%  settled in 3
+    sg13g2_mux2_2     A0 to X     !S&A1          rise to rise                0.0285       3.354          91.585          1.7624      457.927        8.0761         1.7636%  settled in 3
+    sg13g2_mux2_2     A0 to X     !S&A1          fall to fall                0.0302       3.107         131.721          2.2972      658.603       10.5272         1.5984%  settled in 3
+    sg13g2_nand3b_1   B to Y      -              rise to fall to rise 0.0396/0.0551 2.947/3.138   78.927/55.000   1.5892/1.1285      346.781        6.4421         1.8577%  settled in 3
+    sg13g2_nand3b_1   B to Y      -              fall to rise to fall 0.0551/0.0396 3.138/2.947   54.999/78.927   1.1285/1.5892      322.853        6.0201         1.8647%  settled in 3
+    sg13g2_xnor2_1    A to Y      B              rise to rise                0.0401       5.959         100.986          1.9924      504.932        9.1304         1.8082%  settled in 3
+    sg13g2_xnor2_1    A to Y      B              fall to fall                0.0501       5.818         111.212          2.0888      556.061        9.5723         1.7214%  settled in 3
+    sg13g2_xnor2_1    A to Y      !B             rise to fall to rise 0.0856/0.0622 5.818/5.959  98.713/106.092   2.6988/1.8667      508.325       10.8499         2.1344%  settled in 3
+    sg13g2_xnor2_1    A to Y      !B             fall to rise to fall 0.0622/0.0856 5.959/5.818  106.092/98.713   1.8667/2.6988      515.704       10.0878         1.9561%  settled in 3
 
     An inverting arc alternates two stage kinds, given as first/second. Stage sigma is sqrt((early^2 + late^2) / 2) of the delay's ocv_sigma tables.
 
-`path_sigma::every_arc_line_by_hand` works the sg13g2_buf_8 rising line out from the sample's tables: three passes from 0.0186 ns give 0.0143801, 0.0141972 and 0.0141893 ns, the third moving by 0.056%, and the delay and sigma there. `path_sigma::a_fixed_point_that_does_not_settle_is_reported` doubles the slew in every stage of sg13g2_inv_1 and finds both lines reported as not settled after 50 passes. `path_sigma::every_arc_of_the_inv_1_sample` runs the command on `samples/kelt_mos_tt_inv_1_lvf.lib`, and `path_sigma::every_arc_refusals` refuses a rho outside -1 to 1, a stage count below 1, a library without sigma tables and a cell without them.
+`path_sigma::every_arc_line_by_hand` works the sg13g2_buf_8 rising line out from the sample's tables: three passes from 0.0186 ns give 0.0156485, 0.0155260 and 0.0155209 ns, the third moving by 0.033%, and the delay and sigma there. `path_sigma::a_fixed_point_that_does_not_settle_is_reported` doubles the slew in every stage of sg13g2_inv_1 and finds both lines reported as not settled after 50 passes. `path_sigma::every_arc_of_the_inv_1_sample` runs the command on `samples/kelt_mos_tt_inv_1_lvf.lib`, and `path_sigma::every_arc_refusals` refuses a rho outside -1 to 1, a stage count below 1, a library without sigma tables and a cell without them.
 
 ## Equal stages
 
