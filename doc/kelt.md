@@ -105,11 +105,11 @@ The candidates are the rising and falling output of sg13g2_inv_1 at 0.0966 and 0
 
 | drive | largest of the four errors |
 |---|---|
-| straight ramp | 14.57% |
-| sg13g2_inv_1 rising output at 0.0966 ns, both edges | 2.82% |
-| sg13g2_inv_1 rising output at 0.3294 ns, both edges | 3.06% |
-| sg13g2_inv_1 each input edge by its own output edge at 0.0966 ns | 3.29% |
-| sg13g2_inv_1 falling output at 0.0966 ns, both edges | 5.79% |
+| straight ramp | 14.69% |
+| sg13g2_inv_1 rising output at 0.0966 ns, both edges | 2.85% |
+| sg13g2_inv_1 rising output at 0.3294 ns, both edges | 3.09% |
+| sg13g2_inv_1 each input edge by its own output edge at 0.0966 ns | 3.33% |
+| sg13g2_inv_1 falling output at 0.0966 ns, both edges | 5.85% |
 
 ### Measurement
 
@@ -121,9 +121,9 @@ Input capacitance is the charge drawn from the input source from the start of it
 
 ### Capacitance window
 
-The driver waveform's tail lasts until the driven output has switched, so a charge taken over the whole edge counts the whole Miller charge of the output. A driving cell's delay to its own 50% point depends on the charge drawn up to that crossing, and its transition on the charge up to 80%. The charge up to a crossing also depends on the receiver's own load, because the faster its output switches, the more of the Miller charge falls before the input's crossing. The point takes the third load of the index, nearer the light loads that receivers drive in the chains than the middle load, and the report compares the two under Input capacitance window. OpenSTA takes one capacitance a pin and edge, so the window written is the one that times paths closest to ngspice.
+The driver waveform's tail lasts until the driven output has switched, so a charge taken over the whole edge counts the whole Miller charge of the output. A driving cell's delay to its own 50% point depends on the charge drawn up to that crossing, and its transition on the charge up to 80%. The charge up to a crossing also depends on the receiver's own load, because the faster its output switches, the more of the Miller charge falls before the input's crossing. The point takes the third load of the index, nearer the light loads that receivers drive in the chains than the middle load. At the middle load the study chooses the whole edge, whose heavier loads put the path sigma gate's falling input past its bound. The report compares the two loads under Input capacitance window. OpenSTA takes one capacitance a pin and edge, so the window written is the one that times paths closest to ngspice.
 
-`make capacitance-study` runs `kelt char` of the eight cells with `--window-copies`, then `kelt capacitance-study`, which times every chain of `tests/cases/paths` with each copy through `kelt paths`, both input edges at 0.0186 ns and 1.263 ns as `make paths` times them, and chooses the window with the smallest worst error. Where two windows lie within 0.5 points, the one with the smaller worst error on the fanout chain is chosen. The command fails when `kelt char` writes another window than the chosen one. Its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. `kelt char` writes the start to the 80% crossing, which the study chose over the ten chains of `tests/cases/paths`: all_cells, fanout, fanout4, fanout8, five, heavy, repeat_c1, repeat_xnor, select and side_states. It lay within 0.5 points of the whole edge, and the fanout chain decided. The report gives the study's run and its figures under Input capacitance window.
+`make capacitance-study` runs `kelt char` of the eight cells with `--window-copies`, then `kelt capacitance-study`, which times every chain of `tests/cases/paths` with each copy through `kelt paths`, both input edges at 0.0186 ns and 1.263 ns as `make paths` times them, and chooses the window with the smallest worst error. Where two windows lie within 0.5 points, the one with the smaller worst error on the fanout chain is chosen. The command fails when `kelt char` writes another window than the chosen one. Its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. `kelt char` writes the start to the 80% crossing, which the study chose over the ten chains of `tests/cases/paths`, namely all_cells, fanout, fanout4, fanout8, five, heavy, repeat_c1, repeat_xnor, select and side_states. It lay within 0.5 points of the whole edge, and the fanout chain decided. The report gives the study's run and its figures under Input capacitance window.
 
     kelt capacitance-study --lib build/study/capacitance/kelt_mos_tt.lib --corner mos_tt tests/cases/paths/*.chain -o study.txt
 

@@ -104,24 +104,24 @@ The stages share the multipliers, so their correlation follows from the canonica
 ### Measured
 
 
-The global half of `make pathsigma` ran on commit 5a3e667 with six workers, against the committed LVF sample and its global file, with the same chain, slew, samples, steps and seed sets as the local half (doc/report.md, Path sigma) and the corner's `mos_tt_stat` section in every deck. The sample's input capacitances are those of the window chosen by the capacitance study (kelt manual, Capacitance window), and u4, sg13g2_mux2_2 A0 with S and A1 low, is read from its group of one side state (kelt manual, Cells and arcs). Its four reports are committed as `samples/kelt_mos_tt_chain_five_global_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_global_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`.
+The global half of `make pathsigma` ran on commit c881e47 with six workers, against the committed LVF sample and its global file, with the same chain, slew, samples, steps and seed sets as the local half (doc/report.md, Path sigma) and the corner's `mos_tt_stat` section in every deck. The sample's input capacitances are those of the window chosen by the capacitance study (kelt manual, Capacitance window), and u4, sg13g2_mux2_2 A0 with S and A1 low, is read from its group of one side state (kelt manual, Cells and arcs). Its four reports are committed as `samples/kelt_mos_tt_chain_five_global_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_global_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`.
 
 | figure | rising input | falling input |
 |---|---|---|
-| kelt's global path sigma, early and late | 41.0894 ps, 39.9218 and 42.2247 ps | 30.7759 ps, 29.9901 and 31.5420 ps |
-| kelt's sigma without the slew term | 37.3465 ps | 26.3646 ps |
+| kelt's global path sigma, early and late | 42.2299 ps, 41.0454 and 43.3822 ps | 31.3255 ps, 30.5122 and 32.1181 ps |
+| kelt's sigma without the slew term | 38.2927 ps | 26.7677 ps |
 | seeds 1 to 400: ngspice mean | 598.363 ps | 481.671 ps |
 | seeds 1 to 400: ngspice sigma, with its standard error | 40.2258 ps, 1.4240 ps | 29.1908 ps, 1.0333 ps |
-| seeds 1 to 400: kelt's error, and without the slew term | +2.15%, -7.16% | +5.43%, -9.68% |
+| seeds 1 to 400: kelt's error, and without the slew term | +4.98%, -4.81% | +7.31%, -8.30% |
 | seeds 1 to 400: root sum of squares of the chain's stage sigmas | 20.5931 ps | 15.7399 ps |
 | seeds 1 to 400: ngspice sigma at 1 ps, and its change from 2 ps | 40.2413 ps, 0.04% | 29.1959 ps, 0.02% |
 | seeds 1001 to 1400: ngspice mean | 599.733 ps | 482.684 ps |
 | seeds 1001 to 1400: ngspice sigma, with its standard error | 40.3184 ps, 1.4273 ps | 29.1612 ps, 1.0323 ps |
-| seeds 1001 to 1400: kelt's error, and without the slew term | +1.91%, -7.37% | +5.54%, -9.59% |
-| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 617 s | 800, 604 s |
+| seeds 1001 to 1400: kelt's error, and without the slew term | +4.74%, -5.02% | +7.42%, -8.21% |
+| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 608 s | 800, 663 s |
 | verdict on both seed sets | pass | pass |
 
-All four runs pass the 10% bound. The path sigma is about twice the root sum of squares of the chain's own stage sigmas, because every stage moves with the same multipliers. nmos `dphibl` carries 63.0% of the rising path's variance and nmos `dphibo` 17.4%. The rising input, which CI runs, lies 7.9 points inside the bound, about twice its standard error of 3.5%. Without the slew term both inputs would also pass, the falling one by 0.3 points. The ngspice figures are those of the run on commit 971b1fa to the last digit, because the chain's decks do not read the library. Before the capacitance window, on the whole edge's capacitances, kelt gave 43.0841 ps rising (+7.11% on seeds 1 to 400) and 30.1117 ps falling (+3.15%), and with the window but before the conditional groups 41.6003 ps (+3.42%) and 29.1735 ps (-0.06%).
+All four runs pass the 10% bound. The path sigma is about twice the root sum of squares of the chain's own stage sigmas, because every stage moves with the same multipliers. nmos `dphibl` carries 62.7% of the rising path's variance and nmos `dphibo` 17.4%. The rising input, which CI runs, lies 5.0 points inside the bound, about 1.4 times its standard error of 3.5%. Without the slew term both inputs would also pass. The ngspice figures are those of the run on commit 971b1fa to the last digit, because the chain's decks do not read the library. With the input capacitances of commit 4469427, the start to the 50% crossing at the middle load, kelt gave 41.0894 ps rising (+2.15% on seeds 1 to 400) and 30.7759 ps falling (+5.43%).
 
 ## The Monte Carlo gate
 

@@ -4,7 +4,7 @@ Every figure here comes from one run unless its section or row names another. Si
 
 ## Driver waveform
 
-`kelt char` of the eight cells on the code of commit 11c6348, with six workers and an empty cache, measured the waveform and wrote the library committed as `samples/kelt_mos_tt.lib`, which later commits rebuild byte for byte. Its report gives the driver's two output edges.
+`kelt char` of the eight cells on the code of commit 11c6348, with six workers and an empty cache, measured the waveform and wrote the library committed as `samples/kelt_mos_tt.lib`, whose tables later commits rebuild byte for byte. Its report gives the driver's two output edges.
 
 | output edge of sg13g2_inv_1 | load | slew | decks of the load search | 80% to 90% over the slew |
 |---|---|---|---|---|
@@ -15,19 +15,19 @@ Every figure here comes from one run unless its section or row names another. Si
 
 ### The driver study
 
-`make driver-study` on commit 1202de7, with three workers, ran 9,600 transients and read the rebuilt chain sample for the loads of the stages. Its report is `samples/kelt_mos_tt_chain_driver_study.txt`, and the kelt manual gives its choice under Driver waveform. Over the stages u2 to u5, against the replay of each stage's real input edge:
+`make driver-study` on commit c881e47, with six workers, ran 9,600 transients and read the chain sample for the loads of the stages. Its report is `samples/kelt_mos_tt_chain_driver_study.txt`, and the kelt manual gives its choice under Driver waveform. Over the stages u2 to u5, against the replay of each stage's real input edge:
 
 | drive | rising input: summed delay | rising input: sigma | falling input: summed delay | falling input: sigma |
 |---|---|---|---|---|
-| straight ramp | -20.60 ps, -3.92% | -14.57% | -19.09 ps, -4.82% | -7.03% |
-| the library's waveform | +1.48 ps, +0.28% | -2.82% | +7.84 ps, +1.98% | -0.45% |
+| straight ramp | -20.62 ps, -3.94% | -14.69% | -19.05 ps, -4.84% | -7.04% |
+| the library's waveform | +1.48 ps, +0.28% | -2.85% | +7.90 ps, +2.01% | -0.29% |
 
 The sigma column is the root sum of squares of the stage sigmas. The waveform leaves the stages that strong drivers feed slow, because their real edges are steeper in the tail than the inverter's. Those are the errors to expect beside the path figures below.
 
 | stage fed by a strong driver | input | delay against the replay | sigma against the replay |
 |---|---|---|---|
-| u2 sg13g2_nand3b_1 B, fed by sg13g2_buf_8 | fall at 18.8 ps | +5.35% | +1.19% |
-| u2 sg13g2_nand3b_1 B | rise at 18.1 ps | +1.21% | +0.96% |
+| u2 sg13g2_nand3b_1 B, fed by sg13g2_buf_8 | fall at 18.8 ps | +5.54% | +1.12% |
+| u2 sg13g2_nand3b_1 B | rise at 18.1 ps | +1.23% | +0.98% |
 | u5 sg13g2_xnor2_1 A, fed by sg13g2_mux2_2 | fall at 46.2 ps | +5.66% | +5.38% |
 | u5 sg13g2_xnor2_1 A | rise at 36.5 ps | +2.14% | +3.19% |
 
@@ -51,46 +51,57 @@ OpenSTA now times every chain 2.9% to 8.3% slower than ngspice, where it was up 
 
 ## Input capacitance window
 
-`make capacitance-study` ran on commit 13359ab with six workers, and its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. Its `kelt char` read every deck from the build folder's cache of `make char` on the same commit. Each chain is timed at both input edges and two slews, four paths a chain. The table gives each chain's worst error, and its last two rows the worst and the range over all 32 paths. The study's report gives every path.
+`make capacitance-study` ran on commit b0a5e3f with two workers, and its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. Its decks had been simulated by a run of the study on the same code before `kelt char` wrote the chosen window, which gave the same figures, and the committed run read every deck from that run's cache. The same study on commit 1782956, which holds the ten chains and measures the windows at the middle load, gives the comparison at the middle load. Each chain is timed at both input edges and two slews, four paths a chain. The table gives each chain's worst error, and its last two rows the worst and the range over all 40 paths. The study's report gives every path.
 
-| chain | whole edge | start to 80% crossing | start to 50% crossing |
+| chain | third load: whole edge | third load: start to 80% crossing | third load: start to 50% crossing | middle load: whole edge | middle load: start to 80% crossing | middle load: start to 50% crossing |
+|---|---|---|---|---|---|---|
+| all_cells | +4.52% | +3.24% | -1.95% | +4.24% | +3.08% | -1.96% |
+| fanout | +8.33% | -3.21% | -6.41% | +7.77% | -4.45% | -6.49% |
+| fanout4 | +9.99% | -7.86% | -12.39% | +8.26% | -9.98% | -12.53% |
+| fanout8 | +5.53% | -9.66% | -12.17% | +4.78% | -11.13% | -12.25% |
+| five | +4.51% | +3.41% | +2.18% | +4.36% | +3.34% | +2.18% |
+| heavy | +2.88% | +2.66% | +1.60% | +2.86% | +2.64% | +1.60% |
+| repeat_c1 | +9.31% | +4.43% | +3.27% | +8.08% | +3.84% | +3.25% |
+| repeat_xnor | +1.87% | +2.48% | -1.67% | +1.94% | +2.50% | -1.68% |
+| select | +4.79% | +5.23% | -0.55% | +4.75% | +5.22% | -0.55% |
+| side_states | +5.76% | +2.76% | +1.03% | +5.58% | +2.56% | +1.02% |
+| all paths, worst | 9.99% | 9.66% | 12.39% | 8.26% | 11.13% | 12.53% |
+| all paths, range | +0.49% to +9.99% | -9.66% to +5.23% | -12.39% to +3.27% | -1.00% to +8.26% | -11.13% to +5.22% | -12.53% to +3.25% |
+
+At the third load the study chose the start to the 80% crossing. It lies within 0.5 points of the whole edge, and its error on the fanout chain is the smaller, 3.21% against 8.33%. Its worst path is fanout8's falling input at 0.0186 ns, 9.66% fast. The window from the start to the 50% crossing, which `kelt char` wrote before, times fanout4 and fanout8 more than 12% fast at either load.
+
+At the middle load the whole edge has the smallest worst error, 8.26%. Its capacitances put heavier loads on every stage of the path sigma gate's chain, and the gate's falling input then misses its bound. The whole-edge copy of that study, subset to the chain's cells and given sigma tables by `kelt sigma` from the cache of `make chain-sigma`, gave a local path sigma of 5.3152 ps against ngspice's 4.8141 ps on seeds 1 to 400, +10.41% where 10% is allowed, and +3.57% on seeds 1001 to 1400 (uncommitted, on commit c881e47). Its rising input gave +1.24% and -1.20%. The start to the 80% crossing at the third load holds both the timed paths and every path sigma report.
+
+A receiver's charge up to the 80% crossing grows as its own load falls, and the whole edge hardly moves. sg13g2_inv_1 A gives 3.095 and 2.976 fF (rise and fall) at the third load (39 fF) against 2.967 and 2.859 fF at the middle load (64.8 fF), and over the whole edge 3.748 and 3.746 fF against 3.744 and 3.692 fF. sg13g2_buf_8 A, whose input drives its own first stage, gives 10.335 and 10.033 fF against 10.356 and 10.070 fF, above its whole edge of 9.689 fF at either load.
+
+`char_second_simulation::input_capacitance_matches_a_second_deck_in_the_written_window` measures five pins at the char point in a deck of its own, which takes each window's end from the waveform's points. On the sample of commit b0a5e3f the written values lie within 0.06% of it.
+
+| pin | written rise, fall (fF) | second deck rise, fall (fF) | whole edge rise, fall (fF) |
 |---|---|---|---|
-| all_cells | +4.24% | +3.08% | -1.96% |
-| fanout | +7.77% | -4.45% | -6.49% |
-| five | +4.36% | +3.34% | +2.18% |
-| heavy | +2.86% | +2.64% | +1.60% |
-| repeat_c1 | +8.08% | +3.84% | +3.25% |
-| repeat_xnor | +1.94% | +2.50% | -1.68% |
-| select | +4.75% | +5.22% | -0.55% |
-| side_states | +5.58% | +2.56% | +1.02% |
-| all paths, worst | 8.08% | 5.22% | 6.49% |
-| all paths, range | +0.49% to +8.08% | -4.45% to +5.22% | -6.49% to +3.25% |
-
-The study chose the start to the 80% crossing, 1.27 points below the written window, and exits with 1 because `kelt char` writes the start to the 50% crossing. The earlier run of the study on commit 12648fb, before `sta/timed_path.tcl` disabled every arc that case analysis disables, chose the written window at 6.50% against 7.68%. The finding stands on `signoff/pending` as `project:capacitance-window`.
-
-The start to the 50% crossing lowers every input capacitance at the char point against the whole edge, sg13g2_inv_1 A from 3.744 and 3.692 fF (rise and fall) to 2.789 and 2.678 fF, and sg13g2_buf_8 A from 9.687 to 7.498 and 7.167 fF. The fanout chain, whose inverter drives four NAND inputs, is fast by 5.36% to 6.49% and holds the worst path.
+| sg13g2_inv_1 A | 3.0952, 2.9761 | 3.0962, 2.9768 | 3.7489, 3.7457 |
+| sg13g2_buf_8 A | 10.3345, 10.0329 | 10.3364, 10.0342 | 9.6900, 9.6889 |
+| sg13g2_nand2_1 A | 2.9003, 2.9682 | 2.9013, 2.9689 | 3.7314, 3.7453 |
+| sg13g2_nand3b_1 A_N | 3.0003, 2.9669 | 3.0008, 2.9677 | 2.7984, 2.7964 |
+| sg13g2_ebufn_2 A | 3.5375, 3.4566 | 3.5381, 3.4568 | 3.2980, 3.2990 |
 
 ### Before and after
 
-Before is the sample of commit 58959a3 and after the sample of commit 34c607d, whose tables are the same bytes. Only the 57 lines of the 19 input pins' `capacitance`, `rise_capacitance` and `fall_capacitance` differ. The signoff figures come from `signoff run signoff/kelt.toml --only arcs,reference` on each library. The unseen point comes from `build/lib/mos_tt/kelt_mos_tt.char.txt`, and the timed paths from the study. The path figures come from the reports of `make pathsigma` on commit 34c607d against those committed before it, whose ngspice figures are the same to the last digit.
+Before is the sample of commit 4469427, the start to the 50% crossing at the middle load, and after the sample of commit b0a5e3f, whose tables are the same bytes. Only the 57 lines of the 19 input pins' `capacitance`, `rise_capacitance` and `fall_capacitance` differ. The timed paths come from `kelt paths` on the two new chains with the sample of commit 4469427 and the report under Timed paths on commit 13359ab for the eight others, and from `make paths` on commit b0a5e3f. The signoff figures come from `signoff run signoff/kelt.toml --only arcs,reference` on each library. The path figures come from the reports of `make pathsigma` on commit c881e47 against those committed before it, whose ngspice figures are the same to the last digit.
 
 | figure | before | after |
 |---|---|---|
-| timed paths, worst error | +8.28%, all_cells falling input at 0.0186 ns | -6.50%, fanout rising input at 1.263 ns |
-| kit median error, signoff `reference` | 1.79% | 1.79% |
-| signoff `arcs` items passed | 183 of 195 | 179 of 195 |
-| worst unseen point, share of the bound | 54%, xnor2_1 A when !B cell_fall 1.761 ps | the same |
-| kelt's path mean, rising and falling input | 614.802 and 504.844 ps, +3.0% and +5.0% of ngspice | 594.956 and 491.688 ps, -0.3% and +2.3% |
-| local path sigma, rising input, error on seeds 1 to 400 and 1001 to 1400 | 5.9416 ps, +1.90% and -0.56% | 5.6859 ps, -2.49% and -4.84% |
-| local path sigma, falling input | 5.2729 ps, +9.53% and +2.75% | 5.1057 ps, +6.06% and -0.51% |
-| global path sigma, rising input | 43.0841 ps, +7.11% and +6.86% | 41.6003 ps, +3.42% and +3.18% |
-| global path sigma, falling input | 30.1117 ps, +3.15% and +3.26% | 29.1735 ps, -0.06% and +0.04% |
+| timed paths, worst error over the ten chains | -12.53%, fanout4 falling input at 0.0186 ns | -9.66%, fanout8 falling input at 0.0186 ns |
+| kit median error, signoff `reference` | 1.63% | 1.63% |
+| signoff `arcs` items passed | 339 of 355 | 343 of 355 |
+| kelt's path mean, rising and falling input | 592.910 and 486.627 ps, -0.7% and +1.3% of ngspice | 608.920 and 494.430 ps, +2.0% and +2.9% |
+| local path sigma, rising input, error on seeds 1 to 400 and 1001 to 1400 | 5.6472 ps, -3.15% and -5.49% | 5.8537 ps, +0.39% and -2.03% |
+| local path sigma, falling input | 5.1494 ps, +6.97% and +0.34% | 5.2374 ps, +8.79% and +2.06% |
+| global path sigma, rising input | 41.0894 ps, +2.15% and +1.91% | 42.2299 ps, +4.98% and +4.74% |
+| global path sigma, falling input | 30.7759 ps, +5.43% and +5.54% | 31.3255 ps, +7.31% and +7.42% |
 
-The four `arcs` items that fail after are the capacitances of sg13g2_inv_1 A, sg13g2_buf_8 A, sg13g2_nand3b_1 A_N and sg13g2_ebufn_2 A. signoff takes the charge over the whole edge, 1.351 to 1.371 times the written value where it allows 1.35, and each stands on `signoff/pending` under a 'tool:' row. `char_second_simulation::input_capacitance_matches_a_second_deck_in_the_written_window` checks those four pins at the char point in a deck of its own, which takes each window's end from the waveform's points. The written values lie within 0.14% of it, and the whole edge lies 29% to 38% above them. The other 15 input pins pass. signoff does not compare the output capacitance of sg13g2_ebufn_2 Z, which keeps the whole edge.
+The four `arcs` items that failed before were the capacitances of sg13g2_inv_1 A, sg13g2_buf_8 A, sg13g2_nand3b_1 A_N and sg13g2_ebufn_2 A, where signoff's whole-edge charge lay 1.351 to 1.371 times the written value and it allows 1.35. All 19 input pins pass after. The 12 items that fail are those of sg13g2_ebufn_2 under its two 'tool:' rows. signoff does not compare the output capacitance of sg13g2_ebufn_2 Z, which keeps the whole edge.
 
-The LVF samples were made again by `make sigma-sample`, `make sensitivity-sample` and `make chain-sigma` on commit 34c607d. Their decks do not read the input capacitances, so every deck came from the build folder's cache of earlier runs of the same deck text, and the sigma tables, `.local.csv` and `.global.csv` files came back byte for byte. Only the input capacitance lines of the three libraries changed. The chain's `.sigma.txt` is kept from the run that simulated it, because the cached run's report differs only in its decks and CPU time lines.
-
-The CI step times before and after the window, on two cores, are under CI steps.
+The LVF samples were made again by `make chain-sigma`, `make sensitivity-sample`, `make mc-sample` and `make sigma-sample` on commit 12d964a. Their decks do not read the input capacitances, so every deck came from the build folder's cache of the same commands on commit 4469427, where `make chain-sigma` ran 7,169 decks and wrote the committed chain library, `.local.csv` and `.global.csv` byte for byte. The sigma tables, `.local.csv` and `.global.csv` files came back byte for byte, and only the input capacitance lines of the four libraries changed. The `.sigma.txt` reports of sg13g2_inv_1 and sg13g2_buf_8 came back byte for byte as well. The chain's is kept from the run that simulated it, because the cached run's report differs only in its decks and CPU time lines.
 
 ## Conditional timing groups
 
@@ -315,7 +326,7 @@ The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compar
 | ebufn_2 enable rise_transition | 214.938 ps | 214.502 ps | the same | 5% or 2 ps |
 | ebufn_2 enable fall_transition | 133.550 ps | 133.531 ps | the same | 5% or 2 ps |
 
-Since the capacitance window the two buf_8 capacitance rows no longer hold. The sample of commit 34c607d gives 7.498 fF and 7.167 fF against the step's 9.691 fF and 9.689 fF, ratios of 0.77 and 0.74. That test is ignored and stands on `signoff/pending`, and the window's own second simulation is given under Input capacitance window.
+The two buf_8 capacitance rows hold the whole edge of commit 79389d9. The sample of commit b0a5e3f, which writes the start to the 80% crossing, gives 10.335 fF and 10.033 fF against the step's 9.691 fF and 9.689 fF, ratios of 1.067 and 1.036, and the test passes. Under the window from the start to the 50% crossing (7.498 fF and 7.167 fF, ratios of 0.77 and 0.74) it failed. The window's own second simulation is given under Input capacitance window.
 
 cell_fall of nand3b_1 B is 41% above cell_rise at its point, and 0 to Z of the disable arc is three times 1 to Z, so swapped edges or swapped disable tables fail these tests. The straight ramp of the same slew gives a delay 23.3 ps (rise) and 24.8 ps (fall) shorter, so a table built from ramps fails them as well. The a221oi_1 A1 point lies off the state grid in both axes, and its slowest rise is 17.25 ps above the next side state's, so a table that lost its slowest side state there fails. Through a 100 ohm pull the disable deck gives 67.032 ps and 22.783 ps. The 1-to-Z point then lies 2.03 ps from the table where 1.14 ps is allowed, because Z's own capacitance and the charge that TE_B's edge feeds into it act through the resistor. That case stays in the tests as an ignored test and on `signoff/pending` as `project:disable-pull-100-ohm`.
 
@@ -427,40 +438,38 @@ The figures of the global multipliers, the global files of sg13g2_inv_1 and of t
 
 ## Path sigma
 
-The gate figures come from `make pathsigma` on commit 5a3e667 with six workers while other runs shared the machine, whose four local reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns driven by the library's waveform, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`. That sample holds the input capacitances of the window under Input capacitance window and the groups of one side state under Conditional timing groups, and the chain's u4, sg13g2_mux2_2 A0 with S and A1 low, is read from its group of that state. kelt's figures do not depend on the seeds. The ngspice figures equal those of the run on commit 1202de7 to the last digit, because the chain's decks do not read the library.
+The gate figures come from `make pathsigma` on commit c881e47 with six workers, whose four local reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns driven by the library's waveform, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`. That sample holds the input capacitances of the window under Input capacitance window and the groups of one side state under Conditional timing groups, and the chain's u4, sg13g2_mux2_2 A0 with S and A1 low, is read from its group of that state. kelt's figures do not depend on the seeds. The ngspice figures equal those of the run on commit 1202de7 to the last digit, because the chain's decks do not read the library.
 
 | figure | rising input | falling input |
 |---|---|---|
-| kelt's path mean | 592.910 ps | 486.627 ps |
-| kelt's path sigma | 5.6472 ps | 5.1494 ps |
-| kelt's sigma without the slew term | 5.0285 ps | 4.3938 ps |
+| kelt's path mean | 608.920 ps | 494.430 ps |
+| kelt's path sigma | 5.8537 ps | 5.2374 ps |
+| kelt's sigma without the slew term | 5.1947 ps | 4.4560 ps |
 | seeds 1 to 400: ngspice mean | 596.825 ps | 480.582 ps |
 | seeds 1 to 400: ngspice sigma, with its standard error | 5.8308 ps, 0.2064 ps | 4.8141 ps, 0.1704 ps |
-| seeds 1 to 400: kelt's error, and without the slew term | -3.15%, -13.76% | +6.97%, -8.73% |
+| seeds 1 to 400: kelt's error, and without the slew term | +0.39%, -10.91% | +8.79%, -7.44% |
 | seeds 1 to 400: root sum of squares of the chain's stage sigmas | 5.2392 ps | 4.3250 ps |
 | seeds 1 to 400: ngspice sigma at 1 ps, and its change from 2 ps | 5.8351 ps, 0.07% | 4.8161 ps, 0.04% |
 | seeds 1001 to 1400: ngspice mean | 597.527 ps | 480.935 ps |
 | seeds 1001 to 1400: ngspice sigma, with its standard error | 5.9750 ps, 0.2115 ps | 5.1318 ps, 0.1817 ps |
-| seeds 1001 to 1400: kelt's error, and without the slew term | -5.49%, -15.84% | +0.34%, -14.38% |
+| seeds 1001 to 1400: kelt's error, and without the slew term | -2.03%, -13.06% | +2.06%, -13.17% |
 | seeds 1001 to 1400: ngspice sigma at 1 ps, and its change from 2 ps | 5.9778 ps, 0.05% | 5.1343 ps, 0.05% |
-| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 751 s | 800, 683 s |
+| transients of each run, and its ngspice CPU time on seeds 1 to 400 | 800, 673 s | 800, 554 s for the 756 simulated |
 | verdict on both seed sets | pass | pass |
 
-All four runs pass the 10% bound. Before the driver waveform the same chain gave -8.17% (rising) and -2.18% (falling) on seeds 1 to 400, and the review behind the driver waveform measured -10.81% for the rising input on seeds 1001 to 1400 in decks of its own. The falling input on seeds 1 to 400 lies 3.0 points inside the bound, about its standard error of 3.5%. The rising input, which CI runs, lies 6.9 points inside. Before the conditional groups, with the group without `when` at u4, the sample gave 5.6859 ps (-2.49%) and 5.1057 ps (+6.06%) on seeds 1 to 400.
+All four runs pass the 10% bound. The falling input on seeds 1 to 400 read 44 of its transients from the cache of an interrupted run of the same decks. It lies 1.2 points inside the bound, a third of its standard error of 3.5%. The rising input, which CI runs, lies 9.6 points inside. Before the input capacitance of the start to the 80% crossing at the third load, the sample of commit 4469427 gave 5.6472 ps (-3.15% and -5.49% on the two seed sets) and 5.1494 ps (+6.97% and +0.34%). Before the driver waveform the same chain gave -8.17% (rising) and -2.18% (falling) on seeds 1 to 400.
 
-kelt's path mean lies 0.7% below (rising) and 1.3% above (falling) ngspice's. The stages that strong drivers feed run slow under the inverter's shape (Driver waveform above), and the falling chain holds two of them, u2 and u5, at +5.35% and +5.66% in the study. With the whole edge's capacitances the path mean lay 3.0% and 5.0% above, and with the input capacitance window but no conditional groups -0.3% and +2.3%.
+kelt's path mean lies 2.0% (rising) and 2.9% (falling) above ngspice's. The stages that strong drivers feed run slow under the inverter's shape (Driver waveform above), and the falling chain holds two of them, u2 and u5. With the start to the 50% crossing at the middle load the path mean lay 0.7% below and 1.3% above.
 
 | stage | rising input: table | rising input: chain | falling input: table | falling input: chain |
 |---|---|---|---|---|
-| u1 sg13g2_buf_8 A | 1.5813 ps | 1.5812 ps | 1.3278 ps | 1.4398 ps |
-| u2 sg13g2_nand3b_1 B | 1.6857 ps | 1.7088 ps | 1.0417 ps | 1.0164 ps |
-| u3 sg13g2_a221oi_1 A1 | 2.6787 ps | 2.6605 ps | 2.3172 ps | 2.2046 ps |
-| u4 sg13g2_mux2_2 A0 | 3.0747 ps | 3.4222 ps | 2.7215 ps | 2.7694 ps |
-| u5 sg13g2_xnor2_1 A | 1.8205 ps | 1.8000 ps | 1.9188 ps | 1.7520 ps |
+| u1 sg13g2_buf_8 A | 1.5827 ps | 1.5812 ps | 1.3288 ps | 1.4398 ps |
+| u2 sg13g2_nand3b_1 B | 1.7318 ps | 1.7088 ps | 1.0483 ps | 1.0164 ps |
+| u3 sg13g2_a221oi_1 A1 | 2.7891 ps | 2.6605 ps | 2.3831 ps | 2.2046 ps |
+| u4 sg13g2_mux2_2 A0 | 3.2084 ps | 3.4222 ps | 2.7552 ps | 2.7694 ps |
+| u5 sg13g2_xnor2_1 A | 1.8460 ps | 1.8000 ps | 1.9292 ps | 1.7520 ps |
 
-Each row gives the stage's delay sigma in its table at its lookup point and in the chain on seeds 1 to 400. sg13g2_mux2_2 A0, whose table held 2.5608 ps against 3.4235 ps in the chain under straight ramps, holds 3.0747 ps against 3.4222 ps (3.2316 ps with the whole edge's capacitances, which put heavier loads and so slower slews on every stage). The chain's input stage switches in the tail of its input edge, which its table now sees.
-
-The chain ties A1 of sg13g2_mux2_2 low. In `kelt paths` of commit 1a99da1 on two uncommitted variants of the chain, A1 low gave a path delay 3.8 ps longer than A1 high for a rising input at 0.0186 ns (556.70 against 552.92 ps), and 2.5 ps shorter for a falling input, so the chain holds the state slowest for the edge that CI runs.
+Each row gives the stage's delay sigma in its table at its lookup point and in the chain on seeds 1 to 400. sg13g2_mux2_2 A0, whose table held 2.5608 ps against 3.4235 ps in the chain under straight ramps, holds 3.2084 ps against 3.4222 ps. The chain's input stage switches in the tail of its input edge, which its table now sees. The larger input capacitances put heavier loads and so slower slews on every stage, which raise each stage's sigma and slew term. kelt's path sigma rose by 3.7% (rising) and 1.7% (falling) against the sample of commit 4469427, with the same ngspice figures.
 
 ### The LVF of the chain's cells
 
@@ -477,48 +486,56 @@ The global file `samples/kelt_mos_tt_chain_lvf.global.csv` and the report beside
 
 ## Timed paths
 
-`make paths` timed the eight chains of `tests/cases/paths/` with the library of commit 13359ab, each at the first and the next to last slew of its first template and for both input edges, with six workers and an empty build folder. Every OpenSTA path delay lies within 10% of ngspice's, and halving the 1 ps step moved no ngspice delay by more than 0.031 ps.
+`make paths` timed the ten chains of `tests/cases/paths/` with the library of commit b0a5e3f, each at the first and the next to last slew of its first template and for both input edges, with two workers. Every deck came from the build folder's cache of the capacitance study's run of the same deck text on that code. Every OpenSTA path delay lies within 10% of ngspice's, the worst 9.66% below it, and halving the 1 ps step moved no ngspice delay by more than 0.031 ps.
 
 | chain | input | output | slew (ns) | OpenSTA (ps) | ngspice (ps) | error | step change (ps) |
 |---|---|---|---|---|---|---|---|
-| all_cells | rise | fall | 0.0186 | 665.45 | 665.89 | -0.07% | 0.007 |
-| all_cells | rise | fall | 1.263 | 883.97 | 880.95 | 0.34% | 0.000 |
-| all_cells | fall | rise | 0.0186 | 759.38 | 774.55 | -1.96% | 0.015 |
-| all_cells | fall | rise | 1.263 | 964.15 | 976.35 | -1.25% | 0.031 |
-| fanout | rise | fall | 0.0186 | 135.27 | 142.94 | -5.36% | 0.000 |
-| fanout | rise | fall | 1.263 | 435.91 | 466.18 | -6.49% | 0.003 |
-| fanout | fall | rise | 0.0186 | 171.59 | 182.61 | -6.04% | 0.002 |
-| fanout | fall | rise | 1.263 | 464.16 | 495.63 | -6.35% | 0.001 |
-| five | rise | rise | 0.0186 | 555.73 | 560.15 | -0.79% | 0.010 |
-| five | rise | rise | 1.263 | 771.00 | 771.07 | -0.01% | 0.006 |
-| five | fall | fall | 0.0186 | 448.91 | 443.80 | 1.15% | 0.005 |
-| five | fall | fall | 1.263 | 660.35 | 646.29 | 2.18% | 0.009 |
-| heavy | rise | rise | 0.0186 | 666.05 | 659.27 | 1.03% | 0.005 |
-| heavy | rise | rise | 1.263 | 903.41 | 889.17 | 1.60% | 0.005 |
-| heavy | fall | fall | 0.0186 | 794.20 | 797.28 | -0.39% | 0.009 |
-| heavy | fall | fall | 1.263 | 1,015.98 | 1,012.97 | 0.30% | 0.009 |
-| repeat_c1 | rise | rise | 0.0186 | 445.99 | 443.86 | 0.48% | 0.001 |
-| repeat_c1 | rise | rise | 1.263 | 717.21 | 694.60 | 3.25% | 0.010 |
-| repeat_c1 | fall | fall | 0.0186 | 479.61 | 480.60 | -0.21% | 0.002 |
-| repeat_c1 | fall | fall | 1.263 | 759.71 | 748.86 | 1.45% | 0.004 |
-| repeat_xnor | rise | rise | 0.0186 | 663.36 | 673.25 | -1.47% | 0.014 |
-| repeat_xnor | rise | rise | 1.263 | 875.55 | 881.18 | -0.64% | 0.017 |
-| repeat_xnor | fall | fall | 0.0186 | 747.22 | 759.97 | -1.68% | 0.008 |
-| repeat_xnor | fall | fall | 1.263 | 965.73 | 973.83 | -0.83% | 0.009 |
-| select | rise | rise | 0.0186 | 426.73 | 429.10 | -0.55% | 0.006 |
-| select | rise | rise | 1.263 | 615.15 | 617.54 | -0.39% | 0.003 |
-| select | fall | fall | 0.0186 | 445.79 | 443.67 | 0.48% | 0.006 |
-| select | fall | fall | 1.263 | 621.48 | 618.53 | 0.48% | 0.006 |
-| side_states | rise | rise | 0.0186 | 549.48 | 547.47 | 0.37% | 0.007 |
-| side_states | rise | rise | 1.263 | 764.95 | 758.49 | 0.85% | 0.004 |
-| side_states | fall | fall | 0.0186 | 511.63 | 513.14 | -0.30% | 0.005 |
-| side_states | fall | fall | 1.263 | 722.97 | 715.64 | 1.02% | 0.007 |
+| all_cells | rise | fall | 0.0186 | 687.48 | 665.89 | 3.24% | 0.007 |
+| all_cells | rise | fall | 1.263 | 906.50 | 880.95 | 2.90% | 0.000 |
+| all_cells | fall | rise | 0.0186 | 792.88 | 774.55 | 2.37% | 0.015 |
+| all_cells | fall | rise | 1.263 | 998.07 | 976.35 | 2.22% | 0.031 |
+| fanout | rise | fall | 0.0186 | 141.00 | 142.94 | -1.35% | 0.000 |
+| fanout | rise | fall | 1.263 | 451.39 | 466.18 | -3.17% | 0.003 |
+| fanout | fall | rise | 0.0186 | 178.13 | 182.61 | -2.45% | 0.002 |
+| fanout | fall | rise | 1.263 | 479.70 | 495.63 | -3.21% | 0.001 |
+| fanout4 | rise | rise | 0.0186 | 509.32 | 549.48 | -7.31% | 0.003 |
+| fanout4 | rise | rise | 1.263 | 862.49 | 896.69 | -3.81% | 0.000 |
+| fanout4 | fall | fall | 0.0186 | 666.45 | 723.26 | -7.86% | 0.003 |
+| fanout4 | fall | fall | 1.263 | 1,001.95 | 1,052.58 | -4.81% | 0.006 |
+| fanout8 | rise | fall | 0.0186 | 182.45 | 196.45 | -7.13% | 0.000 |
+| fanout8 | rise | fall | 1.263 | 565.44 | 612.70 | -7.71% | 0.023 |
+| fanout8 | fall | rise | 0.0186 | 225.39 | 249.49 | -9.66% | 0.002 |
+| fanout8 | fall | rise | 1.263 | 595.67 | 655.93 | -9.19% | 0.004 |
+| five | rise | rise | 0.0186 | 571.72 | 560.15 | 2.06% | 0.010 |
+| five | rise | rise | 1.263 | 787.21 | 771.07 | 2.09% | 0.006 |
+| five | fall | fall | 0.0186 | 456.70 | 443.80 | 2.91% | 0.005 |
+| five | fall | fall | 1.263 | 668.31 | 646.29 | 3.41% | 0.009 |
+| heavy | rise | rise | 0.0186 | 675.31 | 659.27 | 2.43% | 0.005 |
+| heavy | rise | rise | 1.263 | 912.85 | 889.17 | 2.66% | 0.005 |
+| heavy | fall | fall | 0.0186 | 809.98 | 797.28 | 1.59% | 0.009 |
+| heavy | fall | fall | 1.263 | 1,031.83 | 1,012.97 | 1.86% | 0.009 |
+| repeat_c1 | rise | rise | 0.0186 | 452.93 | 443.86 | 2.04% | 0.001 |
+| repeat_c1 | rise | rise | 1.263 | 725.40 | 694.60 | 4.43% | 0.010 |
+| repeat_c1 | fall | fall | 0.0186 | 488.91 | 480.60 | 1.73% | 0.002 |
+| repeat_c1 | fall | fall | 1.263 | 771.94 | 748.86 | 3.08% | 0.004 |
+| repeat_xnor | rise | rise | 0.0186 | 681.50 | 673.25 | 1.23% | 0.014 |
+| repeat_xnor | rise | rise | 1.263 | 894.22 | 881.18 | 1.48% | 0.017 |
+| repeat_xnor | fall | fall | 0.0186 | 778.85 | 759.97 | 2.48% | 0.008 |
+| repeat_xnor | fall | fall | 1.263 | 997.22 | 973.83 | 2.40% | 0.009 |
+| select | rise | rise | 0.0186 | 446.67 | 429.10 | 4.09% | 0.006 |
+| select | rise | rise | 1.263 | 647.64 | 617.54 | 4.87% | 0.003 |
+| select | fall | fall | 0.0186 | 463.14 | 443.67 | 4.39% | 0.006 |
+| select | fall | fall | 1.263 | 650.85 | 618.53 | 5.23% | 0.006 |
+| side_states | rise | rise | 0.0186 | 561.12 | 547.47 | 2.49% | 0.007 |
+| side_states | rise | rise | 1.263 | 776.80 | 758.49 | 2.41% | 0.004 |
+| side_states | fall | fall | 0.0186 | 523.79 | 513.14 | 2.07% | 0.005 |
+| side_states | fall | fall | 1.263 | 735.43 | 715.64 | 2.76% | 0.007 |
 
-repeat_c1 and repeat_xnor pass six times in a row through one group of one side state, sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low and sg13g2_xnor2_1 A with B high. At ngspice's default `reltol` of 1e-3, halving the step moved the falling path of repeat_xnor at 1.263 ns by 0.235 ps. A deck of that path alone gave 973.825, 974.060, 973.919 and 973.869 ps at steps of 1, 0.5, 0.25 and 0.125 ps, and at `reltol` 1e-4 it gave 973.832, 973.823 and 973.836 ps at 1, 0.5 and 0.25 ps (uncommitted copies of the deck that `kelt paths` wrote on commit 6bd14f8, with the step and `reltol` changed). The 64 chain transients of the run above took 2.37 s of ngspice CPU time each on average.
+repeat_c1 and repeat_xnor pass six times in a row through one group of one side state, sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low and sg13g2_xnor2_1 A with B high. At ngspice's default `reltol` of 1e-3, halving the step moved the falling path of repeat_xnor at 1.263 ns by 0.235 ps. A deck of that path alone gave 973.825, 974.060, 973.919 and 973.869 ps at steps of 1, 0.5, 0.25 and 0.125 ps, and at `reltol` 1e-4 it gave 973.832, 973.823 and 973.836 ps at 1, 0.5 and 0.25 ps (uncommitted copies of the deck that `kelt paths` wrote on commit 6bd14f8, with the step and `reltol` changed). The 64 chain transients of the eight chains of `make paths` on commit 13359ab, with an empty build folder, took 2.37 s of ngspice CPU time each on average.
 
 One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
 
-The fanout chain has the largest errors, with OpenSTA 5.36% to 6.49% below ngspice. sg13g2_inv_1 drives 3 fF of wire and four sg13g2_nand2_1 inputs whose other outputs are open. A deck that measured each stage of its falling-input case (uncommitted, on commit b42cee3) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so most of the error comes from the Miller charge of the unloaded NAND gates, which makes the inverter's output far from a ramp. The pin capacitances agree with the kit's within 5%.
+The chains whose nets carry several receivers have the largest errors, OpenSTA 7.13% to 9.66% below ngspice on fanout8 and 3.81% to 7.86% on fanout4. Their receivers off the path have open outputs, which switch while the driver's edge is still passing and draw the Miller charge that the written window cuts off. A deck that measured each stage of fanout's falling-input case (uncommitted, on commit b42cee3, with the library of that commit) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so the driver's output is far from a ramp where unloaded gates switch on it.
 
 ## Mapping
 
