@@ -86,7 +86,7 @@ A receiver's charge up to the 80% crossing grows as its own load falls, and the 
 
 ### Before and after
 
-Before is the sample of commit 4469427, the start to the 50% crossing at the middle load, and after the sample of commit b0a5e3f, whose tables are the same bytes. Only the 57 lines of the 19 input pins' `capacitance`, `rise_capacitance` and `fall_capacitance` differ. The timed paths come from `kelt paths` on the two new chains with the sample of commit 4469427 and the report under Timed paths on commit 13359ab for the eight others, and from `make paths` on commit b0a5e3f. The signoff figures come from `signoff run signoff/kelt.toml --only arcs,reference` on each library. The path figures come from the reports of `make pathsigma` on commit c881e47 against those committed before it, whose ngspice figures are the same to the last digit.
+Before is the sample of commit 4469427, the start to the 50% crossing at the middle load, and after the sample of commit b0a5e3f, whose tables are the same bytes. Only the 57 lines of the 19 input pins' `capacitance`, `rise_capacitance` and `fall_capacitance` differ. The timed paths before come from `kelt paths` on fanout4 and fanout8 with the sample of commit 4469427 and from `make paths` on commit 13359ab for the eight other chains, whose worst was -6.49%. Those after come from `make paths` on commit b0a5e3f. The signoff figures come from `signoff run signoff/kelt.toml --only arcs,reference` on each library. The path figures come from the reports of `make pathsigma` on commit c881e47 against those committed before it, whose ngspice figures are the same to the last digit.
 
 | figure | before | after |
 |---|---|---|
