@@ -163,7 +163,8 @@ fn a221oi_table_takes_the_slowest_of_three_side_states() {
 // Input capacitances at the char point, the middle slew of the kit template (0.3294 ns) and
 // the third load of the cell's first load index, against a deck that takes each window's end
 // from the waveform's own points rather than from a crossing found by ngspice. The whole edge
-// lies above the written window on the first two pins and below it on the other three.
+// lies above the written window on sg13g2_inv_1 A and sg13g2_nand2_1 A and below it on the
+// other three pins.
 #[test]
 fn input_capacitance_matches_a_second_deck_in_the_written_window() {
     use kelt::char::pins::{Window, WRITTEN_WINDOW};
