@@ -160,8 +160,8 @@ driver-study:
 	$(KELT) driver-study samples/$(CHAIN_NAME)_lvf.lib --chain tests/cases/paths/five.chain --slew $(CHAIN_SLEW) --samples 200 --seed 1 -o build/study/driver_study.txt
 	cp build/study/driver_study.txt samples/$(CHAIN_NAME)_driver_study.txt
 
-# every input pin of the written cells in the three capacitance windows, a copy of the library
-# for each window timed over every chain, the report committed, outside CI
+# every input pin of the written cells in each capacitance window at each slew of the kit
+# template, a copy of the library for each timed over every chain, the report committed, outside CI
 capacitance-study:
 	cargo build --release --locked
 	$(KELT) char --cells $(CELLS) --corner $(CORNER) --window-copies build/study/capacitance -o build/study/capacitance/kelt_$(CORNER).lib

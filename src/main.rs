@@ -172,11 +172,13 @@ enum Command {
         /// (default: the output's max_capacitance in the kit library)
         #[arg(long)]
         max_load: Option<f64>,
-        /// Also write one copy of the library for each capacitance window into this folder
+        /// Also write one copy of the library for each slew of the kit template and each
+        /// capacitance window into this folder
         #[arg(long)]
         window_copies: Option<PathBuf>,
     },
-    /// Time every chain with the library's copies of each capacitance window and choose one
+    /// Time every chain with the library's copies of each slew and capacitance window and
+    /// choose one
     CapacitanceStudy(ChainsArgs),
 }
 
@@ -513,17 +515,21 @@ fn paths(options: kelt::path::timed::Options) -> ExitCode {
 fn capacitance_study(options: kelt::path::timed::Options) -> ExitCode {
     match kelt::path::capacitance_study::run(&options) {
         Ok(summary) => {
+            let written = kelt::char::pins::Point::WRITTEN;
+            let chosen = summary.choice.point;
             eprintln!(
-                "kelt capacitance-study: chosen {}; report in {}",
-                summary.choice.window.tag(),
+                "kelt capacitance-study: chosen {} at {:.4} ns; report in {}",
+                chosen.window.tag(),
+                chosen.slew * 1e9,
                 options.report.display()
             );
-            if summary.choice.window == kelt::char::pins::WRITTEN_WINDOW {
+            if chosen.matches(&written) {
                 ExitCode::SUCCESS
             } else {
                 eprintln!(
-                    "kelt capacitance-study: kelt char writes {}, not the chosen window",
-                    kelt::char::pins::WRITTEN_WINDOW.tag()
+                    "kelt capacitance-study: kelt char writes {} at {:.4} ns, not the chosen copy",
+                    written.window.tag(),
+                    written.slew * 1e9
                 );
                 ExitCode::from(1)
             }

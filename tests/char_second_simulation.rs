@@ -160,15 +160,15 @@ fn a221oi_table_takes_the_slowest_of_three_side_states() {
     assert!(rises[2] - rises[1] > 0.02 * rises[2]);
 }
 
-// Input capacitances at the char point, the middle slew of the kit template (0.3294 ns) and
-// the first load of the cell's load index (1 fF), against a deck that takes each window's end
-// from the waveform's own points rather than from a crossing found by ngspice. The whole edge
-// lies above the written value on all five pins.
+// Input capacitances at the char point, the written slew (0.174 ns) and the first load of the
+// cell's load index (1 fF), against a deck that takes each window's end from the waveform's own
+// points rather than from a crossing found by ngspice. The whole edge lies above the written
+// value on all five pins.
 #[test]
 fn input_capacitance_matches_a_second_deck_in_the_written_window() {
-    use kelt::char::pins::{Window, WRITTEN_WINDOW};
+    use kelt::char::pins::{Window, WRITTEN_SLEW, WRITTEN_WINDOW};
 
-    let slew = 0.3294e-9;
+    let slew = WRITTEN_SLEW;
     let library = common::sample();
     let waveform = Shape::waveform(&library);
     let start = 100e-12;

@@ -32,6 +32,21 @@ pub fn capacitance_load(loads: &[f64]) -> Result<f64, String> {
         .ok_or_else(|| "the load index has no load for the capacitance point".to_string())
 }
 
+// The written slew must be one of the kit template's, so that the capacitance point lies on
+// every cell's slew index.
+pub fn capacitance_slew(template_slews: &[f64], written: f64) -> Result<f64, String> {
+    template_slews
+        .iter()
+        .copied()
+        .find(|slew| (slew - written).abs() <= 1e-6 * written)
+        .ok_or_else(|| {
+            format!(
+                "the kit template has no slew of {} ns for the capacitance point",
+                written * 1e9
+            )
+        })
+}
+
 // The last load asked for on the command line, in the library's unit, must lie above the
 // template's first load, which every load axis keeps.
 pub fn last_load(load: f64, unit: f64, template_loads: &[f64]) -> Result<f64, String> {
@@ -294,6 +309,19 @@ mod tests {
         assert_eq!(capacitance_load(&[0.0066]), Ok(0.0066));
         let error = capacitance_load(&[]).unwrap_err();
         assert!(error.contains("no load"), "{error}");
+    }
+
+    #[test]
+    fn the_capacitance_point_takes_the_written_slew_of_the_template() {
+        let template = [0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9];
+        assert_eq!(capacitance_slew(&template, 0.174e-9), Ok(0.174e-9));
+        assert_eq!(
+            capacitance_slew(&template, 0.174e-9 * (1.0 + 0.9e-6)),
+            Ok(0.174e-9)
+        );
+        let error = capacitance_slew(&template, 0.174e-9 * (1.0 + 1.1e-6)).unwrap_err();
+        assert!(error.contains("0.174"), "{error}");
+        assert!(capacitance_slew(&[], 0.174e-9).is_err());
     }
 
     #[test]

@@ -27,7 +27,7 @@ use conditions::Difference;
 use engine::{CentreAudit, Engine, GroupReport};
 use library::{CellResult, Header, TimingInfo};
 use measure::Edge;
-use pins::{Capacitance, CapacitanceSetup, OutputCapacitanceSetup, Window, Windows};
+use pins::{Capacitance, CapacitanceSetup, OutputCapacitanceSetup, Point, Window, Windows};
 
 type Audit = (Vec<CentreAudit>, BTreeMap<String, Vec<String>>);
 
@@ -210,7 +210,10 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let reports = engine.verify();
     let audit = options.all_centres.then(|| engine.audit_centres());
 
-    let capacitances = measure_capacitances(&engine, &slews)?;
+    let capacitance_slew = grid::capacitance_slew(&slews, pins::WRITTEN_SLEW)?;
+    let outputs = output_capacitances(&engine, slews[slews.len() / 2]);
+    let mut capacitances = input_capacitances(&engine, capacitance_slew)?;
+    capacitances.extend(outputs.clone());
     for (name, result) in &capacitances {
         if let Err(error) = result {
             engine
@@ -302,22 +305,30 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let document = library::write_library(&header, &results);
     crate::files::write_atomically(&options.output, &liberty::write(&document))?;
 
-    // one copy a window, which only the input pins' capacitances tell apart
+    // one copy a slew of the template and window, which only the input pins' capacitances tell apart
     if let Some(folder) = &options.window_copies {
-        for window in Window::ALL {
-            let copies: Vec<CellResult> = results
-                .iter()
-                .map(|result| CellResult {
-                    cell: result.cell,
-                    capacitance: pin_capacitances(&capacitances, &result.cell.name, window),
-                    groups: result.groups.clone(),
-                })
-                .collect();
-            let document = library::write_library(&header, &copies);
-            crate::files::write_atomically(
-                &window_copy(folder, &options.output, window),
-                &liberty::write(&document),
-            )?;
+        for &slew in &slews {
+            let mut found = if slew == capacitance_slew {
+                capacitances.clone()
+            } else {
+                input_capacitances(&engine, slew)?
+            };
+            found.extend(outputs.clone());
+            for window in Window::ALL {
+                let copies: Vec<CellResult> = results
+                    .iter()
+                    .map(|result| CellResult {
+                        cell: result.cell,
+                        capacitance: pin_capacitances(&found, &result.cell.name, window),
+                        groups: result.groups.clone(),
+                    })
+                    .collect();
+                let document = library::write_library(&header, &copies);
+                crate::files::write_atomically(
+                    &window_copy(folder, &options.output, Point { slew, window }),
+                    &liberty::write(&document),
+                )?;
+            }
         }
     }
 
@@ -345,13 +356,97 @@ fn pin_capacitances(
         .collect()
 }
 
-// the copy of a library whose input capacitances come from one window
-pub fn window_copy(folder: &Path, output: &Path, window: Window) -> PathBuf {
-    let stem = output
+fn copy_stem(output: &Path) -> String {
+    output
         .file_stem()
         .map(|stem| stem.to_string_lossy().to_string())
-        .unwrap_or_else(|| "kelt".to_string());
-    folder.join(format!("{stem}.{}.lib", window.tag()))
+        .unwrap_or_else(|| "kelt".to_string())
+}
+
+// the copy of a library whose input capacitances come from one window at one slew, named with
+// the slew in picoseconds
+pub fn window_copy(folder: &Path, output: &Path, point: Point) -> PathBuf {
+    folder.join(format!(
+        "{}.{}.{}ps.lib",
+        copy_stem(output),
+        point.window.tag(),
+        (point.slew * 1e13).round() / 10.0
+    ))
+}
+
+// every copy beside a library that kelt char --window-copies wrote, by slew and then window
+pub fn window_copies(folder: &Path, output: &Path) -> Result<Vec<(Point, PathBuf)>, String> {
+    let stem = copy_stem(output);
+    let entries =
+        std::fs::read_dir(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+    let mut found = Vec::new();
+    for entry in entries {
+        let name = entry
+            .map_err(|error| format!("{}: {error}", folder.display()))?
+            .file_name()
+            .to_string_lossy()
+            .to_string();
+        let Some(rest) = name
+            .strip_prefix(&format!("{stem}."))
+            .and_then(|rest| rest.strip_suffix("ps.lib"))
+        else {
+            continue;
+        };
+        let Some(window) = Window::ALL
+            .into_iter()
+            .find(|window| rest.starts_with(&format!("{}.", window.tag())))
+        else {
+            return Err(format!(
+                "{}: no capacitance window in the name of {name}",
+                folder.display()
+            ));
+        };
+        let picoseconds: f64 = rest[window.tag().len() + 1..].parse().map_err(|_| {
+            format!(
+                "{}: no slew in picoseconds in the name of {name}",
+                folder.display()
+            )
+        })?;
+        let point = Point {
+            slew: picoseconds * 1e-12,
+            window,
+        };
+        found.push((point, folder.join(&name)));
+    }
+    if found.is_empty() {
+        return Err(format!(
+            "{}: no copy of {stem}.lib, which kelt char --window-copies writes",
+            folder.display()
+        ));
+    }
+    found.sort_by(|a, b| {
+        a.0.slew
+            .total_cmp(&b.0.slew)
+            .then(a.0.window.cmp(&b.0.window))
+    });
+    for pair in found.windows(2) {
+        if pair[0].0.matches(&pair[1].0) {
+            return Err(format!(
+                "{} and {} hold the same window at the same slew",
+                pair[0].1.display(),
+                pair[1].1.display()
+            ));
+        }
+    }
+    let mut slews: Vec<f64> = found.iter().map(|(point, _)| point.slew).collect();
+    slews.dedup_by(|a, b| (*a - *b).abs() <= 1e-6 * b.abs());
+    for slew in slews {
+        for window in Window::ALL {
+            let point = Point { slew, window };
+            if !found.iter().any(|(other, _)| other.matches(&point)) {
+                return Err(format!(
+                    "{} is missing",
+                    window_copy(folder, output, point).display()
+                ));
+            }
+        }
+    }
+    Ok(found)
 }
 
 fn reports_by_group<'r>(
@@ -367,9 +462,8 @@ fn reports_by_group<'r>(
 
 type CapacitanceResults = BTreeMap<(String, String), Result<Windows, String>>;
 
-fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceResults, String> {
+fn input_capacitances(engine: &Engine, slew: f64) -> Result<CapacitanceResults, String> {
     let context = engine.context;
-    let slew = slews[slews.len() / 2];
     let mut setups = Vec::new();
     for cell in engine.live_cells() {
         for pin in &cell.inputs {
@@ -428,27 +522,6 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
         }
     }
 
-    let mut output_setups = Vec::new();
-    for cell in engine.live_cells() {
-        for output in &cell.outputs {
-            let Some((_, three_state)) = &output.three_state else {
-                continue;
-            };
-            for state in arcs::off_states(&output.function, three_state) {
-                output_setups.push((
-                    cell.name.clone(),
-                    OutputCapacitanceSetup {
-                        pin: output.name.clone(),
-                        state,
-                        slew,
-                        settle: OUTPUT_CAPACITANCE_SETTLE,
-                        step: OUTPUT_CAPACITANCE_STEP,
-                    },
-                ));
-            }
-        }
-    }
-
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
     let mut results = BTreeMap::new();
@@ -470,6 +543,32 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
             pins::capacitance(&context.thresholds, context.vdd, &key.1, &outcome.values)
         });
         results.insert(key, found);
+    }
+    Ok(results)
+}
+
+// a three-state output's capacitance with its driver off, the largest over its off states
+fn output_capacitances(engine: &Engine, slew: f64) -> CapacitanceResults {
+    let context = engine.context;
+    let mut output_setups = Vec::new();
+    for cell in engine.live_cells() {
+        for output in &cell.outputs {
+            let Some((_, three_state)) = &output.three_state else {
+                continue;
+            };
+            for state in arcs::off_states(&output.function, three_state) {
+                output_setups.push((
+                    cell.name.clone(),
+                    OutputCapacitanceSetup {
+                        pin: output.name.clone(),
+                        state,
+                        slew,
+                        settle: OUTPUT_CAPACITANCE_SETTLE,
+                        step: OUTPUT_CAPACITANCE_STEP,
+                    },
+                ));
+            }
+        }
     }
 
     // every state of an off output, the first failure standing for the pin
@@ -502,13 +601,15 @@ fn measure_capacitances(engine: &Engine, slews: &[f64]) -> Result<CapacitanceRes
             outcome.and_then(|outcome| pins::output_capacitance(context.vdd, &outcome.values)),
         );
     }
-    for (key, found) in by_pin {
-        results.insert(
-            key,
-            found.and_then(|found| pins::largest(&found).map(Windows::whole)),
-        );
-    }
-    Ok(results)
+    by_pin
+        .into_iter()
+        .map(|(key, found)| {
+            (
+                key,
+                found.and_then(|found| pins::largest(&found).map(Windows::whole)),
+            )
+        })
+        .collect()
 }
 
 fn nearest(axis: &[f64], value: f64) -> f64 {

@@ -261,7 +261,7 @@ impl Capacitance {
 
 // The part of an input edge whose charge gives the pin capacitance, from the edge's start to the
 // crossing that ends it, or the mean of the two crossings' capacitances. The capacitance study
-// chose the written one.
+// chose the written one together with the slew of the written point.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Window {
     WholeEdge,
@@ -271,6 +271,34 @@ pub enum Window {
 }
 
 pub const WRITTEN_WINDOW: Window = Window::DelayAndSlew;
+pub const WRITTEN_SLEW: f64 = 0.174e-9;
+
+// a slew of the kit template and a window, one library copy of the capacitance study
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Point {
+    pub slew: f64,
+    pub window: Window,
+}
+
+impl Point {
+    pub const WRITTEN: Point = Point {
+        slew: WRITTEN_SLEW,
+        window: WRITTEN_WINDOW,
+    };
+
+    // slews read back from a file name carry rounding, so they match to a part in a million
+    pub fn matches(&self, other: &Point) -> bool {
+        self.window == other.window && (self.slew - other.slew).abs() <= 1e-6 * self.slew.abs()
+    }
+
+    pub fn describe(&self, thresholds: &Thresholds) -> String {
+        format!(
+            "{} at {:.4} ns",
+            self.window.describe(thresholds),
+            self.slew * 1e9
+        )
+    }
+}
 
 impl Window {
     pub const ALL: [Window; 4] = [

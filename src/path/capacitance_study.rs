@@ -2,24 +2,25 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 use super::timed::{self, Options, Row};
-use crate::char::pins::{Window, WRITTEN_WINDOW};
-use crate::char::window_copy;
+use crate::char::measure::Thresholds;
+use crate::char::pins::{Point, Window};
+use crate::char::window_copies;
 use crate::liberty::view::Library;
 
-// Windows whose worst errors lie this close are told apart by the fanout chain.
+// Points whose worst errors lie this close are told apart by the fanout chain.
 pub const TIE: f64 = 0.005;
 pub const FANOUT_CHAIN: &str = "fanout";
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Standing {
-    pub window: Window,
+    pub point: Point,
     pub worst: f64,
     pub fanout: f64,
 }
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Choice {
-    pub window: Window,
+    pub point: Point,
     pub reason: String,
 }
 
@@ -30,27 +31,27 @@ pub fn worst(rows: &[&Row]) -> Option<f64> {
         .max_by(f64::total_cmp)
 }
 
-pub fn choose(standings: &[Standing], names: &dyn Fn(Window) -> String) -> Result<Choice, String> {
+pub fn choose(standings: &[Standing], names: &dyn Fn(Point) -> String) -> Result<Choice, String> {
     if let Some(bad) = standings
         .iter()
         .find(|standing| !(standing.worst.is_finite() && standing.fanout.is_finite()))
     {
-        return Err(format!("{} has no finite error", names(bad.window)));
+        return Err(format!("{} has no finite error", names(bad.point)));
     }
     let best = standings
         .iter()
         .min_by(|a, b| a.worst.total_cmp(&b.worst))
-        .ok_or("no window was timed")?;
+        .ok_or("no copy was timed")?;
     let close: Vec<&Standing> = standings
         .iter()
         .filter(|standing| standing.worst - best.worst <= TIE)
         .collect();
     if close.len() == 1 {
         return Ok(Choice {
-            window: best.window,
+            point: best.point,
             reason: format!(
-                "{} has the smallest worst error, {:.2}%, and no other window lies within {:.1} points of it",
-                names(best.window),
+                "{} has the smallest worst error, {:.2}%, and no other copy lies within {:.1} points of it",
+                names(best.point),
                 best.worst * 100.0,
                 TIE * 100.0
             ),
@@ -66,21 +67,21 @@ pub fn choose(standings: &[Standing], names: &dyn Fn(Window) -> String) -> Resul
         .expect("close holds the best window");
     let others: Vec<String> = close
         .iter()
-        .filter(|standing| standing.window != chosen.window)
+        .filter(|standing| standing.point != chosen.point)
         .map(|standing| {
             format!(
                 "{} ({:.2}% worst, {:.2}% on the fanout chain)",
-                names(standing.window),
+                names(standing.point),
                 standing.worst * 100.0,
                 standing.fanout * 100.0
             )
         })
         .collect();
     Ok(Choice {
-        window: chosen.window,
+        point: chosen.point,
         reason: format!(
             "{} ({:.2}% worst, {:.2}% on the fanout chain) lies within {:.1} points of {} and has the smaller error on the fanout chain",
-            names(chosen.window),
+            names(chosen.point),
             chosen.worst * 100.0,
             chosen.fanout * 100.0,
             TIE * 100.0,
@@ -89,14 +90,14 @@ pub fn choose(standings: &[Standing], names: &dyn Fn(Window) -> String) -> Resul
     })
 }
 
-pub fn stand(window: Window, rows: &[Row]) -> Result<Standing, String> {
+pub fn stand(point: Point, rows: &[Row]) -> Result<Standing, String> {
     let all: Vec<&Row> = rows.iter().collect();
     let fanout: Vec<&Row> = rows
         .iter()
         .filter(|row| row.chain == FANOUT_CHAIN)
         .collect();
     Ok(Standing {
-        window,
+        point,
         worst: worst(&all).ok_or("no path was timed")?,
         fanout: worst(&fanout).ok_or_else(|| {
             format!("no path of the {FANOUT_CHAIN} chain was timed, so a tie cannot be settled")
@@ -134,7 +135,7 @@ fn input_pins(library: &Library, file: &Path) -> Result<Vec<(String, f64, f64)>,
 }
 
 struct Timed {
-    window: Window,
+    point: Point,
     pins: Vec<(String, f64, f64)>,
     rows: Vec<Row>,
 }
@@ -152,26 +153,25 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         .map(Path::to_path_buf)
         .unwrap_or_default();
     let mut timed = Vec::new();
-    for window in Window::ALL {
-        let copy = window_copy(&folder, &options.library, window);
+    for (point, copy) in window_copies(&folder, &options.library)? {
         let library = read_library(&copy)?;
         let pins = input_pins(&library, &copy)?;
         let summary = timed::run(&timed::Options {
             library: copy.clone(),
             corner: options.corner.clone(),
             chains: options.chains.clone(),
-            report: folder.join(format!("paths.{}.txt", window.tag())),
+            report: copy.with_extension("paths.txt"),
             build: options.build.clone(),
             workers: options.workers,
         })?;
         timed.push(Timed {
-            window,
+            point,
             pins,
             rows: summary.rows,
         });
     }
     let thresholds = read_library(&options.library)?.thresholds;
-    let names = |window: Window| window.describe(&thresholds);
+    let names = |point: Point| point.describe(&thresholds);
 
     // every copy times the same chains against the same ngspice runs
     let first = &timed[0];
@@ -186,8 +186,8 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         if !same {
             return Err(format!(
                 "the copies of {} and {} were not timed against the same ngspice delays",
-                names(first.window),
-                names(other.window)
+                names(first.point),
+                names(other.point)
             ));
         }
         if other
@@ -198,18 +198,18 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         {
             return Err(format!(
                 "the copies of {} and {} hold different input pins",
-                names(first.window),
-                names(other.window)
+                names(first.point),
+                names(other.point)
             ));
         }
     }
 
     let standings = timed
         .iter()
-        .map(|item| stand(item.window, &item.rows))
+        .map(|item| stand(item.point, &item.rows))
         .collect::<Result<Vec<_>, _>>()?;
     let choice = choose(&standings, &names)?;
-    let report = render(options, &timed, &standings, &choice, &names);
+    let report = render(options, &timed, &standings, &choice, &thresholds);
     crate::files::write_atomically(&options.report, &report)?;
     Ok(Summary {
         choice,
@@ -223,7 +223,7 @@ fn render(
     timed: &[Timed],
     standings: &[Standing],
     choice: &Choice,
-    names: &dyn Fn(Window) -> String,
+    thresholds: &Thresholds,
 ) -> String {
     let mut text = String::new();
     let chains: Vec<String> = options
@@ -240,34 +240,50 @@ fn render(
     );
     let _ = writeln!(text, "library        {}", options.library.display());
     let _ = writeln!(text, "corner         {}", options.corner);
-    for (k, item) in timed.iter().enumerate() {
+    let by_slew: Vec<&[Timed]> = timed.chunks(Window::ALL.len()).collect();
+    let slews: Vec<String> = by_slew
+        .iter()
+        .map(|group| format!("{:.4}", group[0].point.slew * 1e9))
+        .collect();
+    let _ = writeln!(text, "slews ns       {}", slews.join(" "));
+    for (k, window) in Window::ALL.iter().enumerate() {
         let _ = writeln!(
             text,
             "window {}       {} ({})",
             k + 1,
-            names(item.window),
-            item.window.tag()
+            window.describe(thresholds),
+            window.tag()
         );
     }
-    let count = timed.len();
-    let _ = writeln!(
-        text,
-        "\ninput capacitance at the char point, rise and fall in fF, window 1 to {count}"
-    );
-    for (k, (pin, _, _)) in timed[0].pins.iter().enumerate() {
-        let _ = write!(text, "{pin:<24}");
-        for item in timed {
-            let (_, rise, fall) = item.pins[k];
-            let _ = write!(text, " {:>7.3} {:>7.3}", rise * 1e15, fall * 1e15);
-        }
-        let _ = writeln!(text);
-    }
+    let count = Window::ALL.len();
 
     let _ = writeln!(
         text,
-        "\nerror of OpenSTA against ngspice, window 1 to {count}\nchain              input   slew ns   ngspice ps"
+        "\ninput capacitance of each copy, rise and fall in fF, window 1 to {count}"
     );
-    for (k, row) in timed[0].rows.iter().enumerate() {
+    for group in &by_slew {
+        let _ = writeln!(text, "slew {:.4} ns", group[0].point.slew * 1e9);
+        for (k, (pin, _, _)) in group[0].pins.iter().enumerate() {
+            let _ = write!(text, "{pin:<24}");
+            for item in group.iter() {
+                let (_, rise, fall) = item.pins[k];
+                let _ = write!(text, " {:>7.3} {:>7.3}", rise * 1e15, fall * 1e15);
+            }
+            let _ = writeln!(text);
+        }
+    }
+
+    let chosen = by_slew
+        .iter()
+        .find(|group| group.iter().any(|item| item.point == choice.point))
+        .copied()
+        .unwrap_or(by_slew[0]);
+    let _ = writeln!(
+        text,
+        "\nerror of OpenSTA against ngspice at the chosen slew, {:.4} ns, window 1 to {count}\nchain              input   slew ns   ngspice ps",
+        chosen[0].point.slew * 1e9
+    );
+    for (k, row) in chosen[0].rows.iter().enumerate() {
         let _ = write!(
             text,
             "{:<18} {:<6} {:>9.4} {:>12.2}",
@@ -276,7 +292,7 @@ fn render(
             row.slew * 1e9,
             row.spice * 1e12
         );
-        for item in timed {
+        for item in chosen.iter() {
             let _ = write!(text, " {:>7.2}%", item.rows[k].error() * 100.0);
         }
         let _ = writeln!(text);
@@ -284,7 +300,7 @@ fn render(
 
     let _ = writeln!(
         text,
-        "\nwindow                                        worst   fanout   range"
+        "\nslew ns   window                                        worst   fanout   range"
     );
     for (item, standing) in timed.iter().zip(standings) {
         let least = item
@@ -301,17 +317,26 @@ fn render(
             .unwrap_or(f64::NAN);
         let _ = writeln!(
             text,
-            "{:<44} {:>6.2}%  {:>6.2}%   {:+.2}% to {:+.2}%",
-            names(item.window),
+            "{:<9.4} {:<44} {:>6.2}%  {:>6.2}%   {:+.2}% to {:+.2}%",
+            item.point.slew * 1e9,
+            item.point.window.describe(thresholds),
             standing.worst * 100.0,
             standing.fanout * 100.0,
             least * 100.0,
             most * 100.0
         );
     }
-    let _ = writeln!(text, "\nchosen         {}", names(choice.window));
+    let _ = writeln!(
+        text,
+        "\nchosen         {}",
+        choice.point.describe(thresholds)
+    );
     let _ = writeln!(text, "reason         {}", choice.reason);
-    let _ = writeln!(text, "kelt char writes {}", names(WRITTEN_WINDOW));
+    let _ = writeln!(
+        text,
+        "kelt char writes {}",
+        Point::WRITTEN.describe(thresholds)
+    );
     text
 }
 
@@ -319,13 +344,20 @@ fn render(
 mod tests {
     use super::*;
 
-    fn names(window: Window) -> String {
-        window.tag().to_string()
+    fn names(point: Point) -> String {
+        format!("{} at {} ns", point.window.tag(), point.slew * 1e9)
     }
 
-    fn standing(window: Window, worst: f64, fanout: f64) -> Standing {
-        Standing {
+    fn at(nanoseconds: f64, window: Window) -> Point {
+        Point {
+            slew: nanoseconds * 1e-9,
             window,
+        }
+    }
+
+    fn standing(point: Point, worst: f64, fanout: f64) -> Standing {
+        Standing {
+            point,
             worst,
             fanout,
         }
@@ -333,27 +365,42 @@ mod tests {
 
     #[test]
     fn the_smaller_worst_error_wins_in_either_order() {
-        let whole = standing(Window::WholeEdge, 0.0828, 0.03);
-        let slew = standing(Window::SlewEnd, 0.0455, 0.04);
+        let whole = standing(at(0.174, Window::WholeEdge), 0.0828, 0.03);
+        let slew = standing(at(0.174, Window::SlewEnd), 0.0455, 0.04);
         for order in [[whole, slew], [slew, whole]] {
-            assert_eq!(choose(&order, &names).unwrap().window, Window::SlewEnd);
+            assert_eq!(
+                choose(&order, &names).unwrap().point,
+                at(0.174, Window::SlewEnd)
+            );
+        }
+
+        // the same window at two slews
+        let fast = standing(at(0.0966, Window::DelayAndSlew), 0.1040, 0.02);
+        let slow = standing(at(0.3294, Window::DelayAndSlew), 0.0952, 0.03);
+        for order in [[fast, slow], [slow, fast]] {
+            let choice = choose(&order, &names).unwrap();
+            assert_eq!(choice.point, at(0.3294, Window::DelayAndSlew));
+            assert!(choice.reason.contains("0.3294"), "{}", choice.reason);
         }
     }
 
     #[test]
     fn a_tie_inside_half_a_point_goes_to_the_fanout_chain() {
-        let slew = standing(Window::SlewEnd, 0.0500, 0.045);
-        let delay = standing(Window::DelayThreshold, 0.0549, 0.020);
+        let slew = standing(at(0.174, Window::SlewEnd), 0.0500, 0.045);
+        let delay = standing(at(0.0966, Window::DelayThreshold), 0.0549, 0.020);
         for order in [[slew, delay], [delay, slew]] {
             let choice = choose(&order, &names).unwrap();
-            assert_eq!(choice.window, Window::DelayThreshold);
+            assert_eq!(choice.point, at(0.0966, Window::DelayThreshold));
             assert!(choice.reason.contains("fanout"), "{}", choice.reason);
         }
 
         // just past half a point the worst error decides
-        let delay = standing(Window::DelayThreshold, 0.0551, 0.020);
+        let delay = standing(at(0.0966, Window::DelayThreshold), 0.0551, 0.020);
         for order in [[slew, delay], [delay, slew]] {
-            assert_eq!(choose(&order, &names).unwrap().window, Window::SlewEnd);
+            assert_eq!(
+                choose(&order, &names).unwrap().point,
+                at(0.174, Window::SlewEnd)
+            );
         }
     }
 
@@ -371,29 +418,35 @@ mod tests {
 
     #[test]
     fn the_worst_error_is_the_largest_by_size_in_either_order() {
+        let point = at(0.174, Window::DelayThreshold);
         let fast = row("fanout", 93.5);
         let slow = row("five", 103.33);
         for rows in [[fast.clone(), slow.clone()], [slow.clone(), fast.clone()]] {
-            let standing = stand(Window::DelayThreshold, &rows).unwrap();
+            let standing = stand(point, &rows).unwrap();
             assert!((standing.worst - 0.065).abs() < 1e-12);
             assert!((standing.fanout - 0.065).abs() < 1e-12);
         }
-        let standing = stand(Window::DelayThreshold, &[row("fanout", 101.0), slow]).unwrap();
+        let standing = stand(point, &[row("fanout", 101.0), slow]).unwrap();
         assert!((standing.worst - 0.0333).abs() < 1e-12);
         assert!((standing.fanout - 0.01).abs() < 1e-12);
     }
 
     #[test]
     fn rows_without_the_fanout_chain_or_any_path_fail() {
-        let error = stand(Window::SlewEnd, &[row("five", 103.0)]).unwrap_err();
+        let point = at(0.174, Window::SlewEnd);
+        let error = stand(point, &[row("five", 103.0)]).unwrap_err();
         assert!(error.contains("fanout"), "{error}");
-        assert!(stand(Window::SlewEnd, &[]).is_err());
+        assert!(stand(point, &[]).is_err());
     }
 
-    #[test]
-    fn a_missing_copy_fails_with_its_file() {
+    // a folder holding the named copies as empty files, and the study's error on it
+    fn study_error(label: &str, names: &[&str]) -> String {
         let folder =
-            std::env::temp_dir().join(format!("kelt-study-missing-{}", std::process::id()));
+            std::env::temp_dir().join(format!("kelt-study-{label}-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        for name in names {
+            std::fs::write(folder.join(name), "").unwrap();
+        }
         let options = Options {
             library: folder.join("kelt_mos_tt.lib"),
             corner: "mos_tt".to_string(),
@@ -402,16 +455,47 @@ mod tests {
             build: folder.join("build"),
             workers: Some(1),
         };
-        let error = run(&options).err().expect("no copy was written");
-        assert!(error.contains("kelt_mos_tt.whole_edge.lib"), "{error}");
+        let error = run(&options).err().expect("no study runs on these copies");
         assert!(!options.report.exists());
+        std::fs::remove_dir_all(&folder).unwrap();
+        error
     }
 
     #[test]
-    fn no_window_or_a_window_without_an_error_fails() {
+    fn a_missing_or_garbled_copy_fails_with_its_file() {
+        let error = study_error("none", &[]);
+        assert!(error.contains("no copy of kelt_mos_tt.lib"), "{error}");
+
+        let error = study_error(
+            "missing",
+            &[
+                "kelt_mos_tt.slew_end.174ps.lib",
+                "kelt_mos_tt.delay_threshold.174ps.lib",
+                "kelt_mos_tt.delay_and_slew.174ps.lib",
+            ],
+        );
+        assert!(
+            error.contains("kelt_mos_tt.whole_edge.174ps.lib is missing"),
+            "{error}"
+        );
+
+        let error = study_error("slew", &["kelt_mos_tt.whole_edge.fastps.lib"]);
+        assert!(
+            error.contains(
+                "no slew in picoseconds in the name of kelt_mos_tt.whole_edge.fastps.lib"
+            ),
+            "{error}"
+        );
+
+        let error = study_error("window", &["kelt_mos_tt.middle.174ps.lib"]);
+        assert!(error.contains("no capacitance window"), "{error}");
+    }
+
+    #[test]
+    fn no_copy_or_a_copy_without_an_error_fails() {
         assert!(choose(&[], &names).is_err());
-        let slew = standing(Window::SlewEnd, 0.05, 0.04);
-        let broken = standing(Window::WholeEdge, f64::NAN, 0.03);
+        let slew = standing(at(0.174, Window::SlewEnd), 0.05, 0.04);
+        let broken = standing(at(0.174, Window::WholeEdge), f64::NAN, 0.03);
         assert!(choose(&[slew, broken], &names).is_err());
     }
 }
