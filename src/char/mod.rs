@@ -958,3 +958,76 @@ fn render_audit(engine: &Engine, (audits, failures): &Audit) -> String {
     }
     text
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn folder(label: &str) -> PathBuf {
+        let folder =
+            std::env::temp_dir().join(format!("kelt-copies-{label}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    #[test]
+    fn copies_are_named_by_window_and_slew_and_read_back_in_order() {
+        let folder = folder("order");
+        let output = Path::new("build/kelt_mos_tt.lib");
+        let slews = [1.263e-9, 0.0186e-9, 0.174e-9];
+        for slew in slews {
+            for window in Window::ALL {
+                std::fs::write(window_copy(&folder, output, Point { slew, window }), "").unwrap();
+            }
+        }
+        std::fs::write(folder.join("kelt_mos_tt.lib"), "").unwrap();
+        std::fs::write(
+            folder.join("kelt_mos_tt.delay_and_slew.174ps.paths.txt"),
+            "",
+        )
+        .unwrap();
+        assert!(folder.join("kelt_mos_tt.whole_edge.18.6ps.lib").exists());
+        assert!(folder
+            .join("kelt_mos_tt.delay_and_slew.1263ps.lib")
+            .exists());
+
+        let found = window_copies(&folder, output).unwrap();
+        assert_eq!(found.len(), 12);
+        let expected = [0.0186e-9, 0.174e-9, 1.263e-9]
+            .into_iter()
+            .flat_map(|slew| Window::ALL.map(|window| Point { slew, window }));
+        for ((point, path), expected) in found.iter().zip(expected) {
+            assert!(point.matches(&expected), "{point:?} against {expected:?}");
+            assert_eq!(path, &window_copy(&folder, output, expected));
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn two_copies_of_one_window_and_slew_fail() {
+        let folder = folder("twice");
+        let output = Path::new("kelt_mos_tt.lib");
+        for window in Window::ALL {
+            std::fs::write(
+                window_copy(
+                    &folder,
+                    output,
+                    Point {
+                        slew: 0.174e-9,
+                        window,
+                    },
+                ),
+                "",
+            )
+            .unwrap();
+        }
+        std::fs::write(folder.join("kelt_mos_tt.slew_end.174.0ps.lib"), "").unwrap();
+        let error = window_copies(&folder, output).unwrap_err();
+        assert!(
+            error.contains("the same window at the same slew"),
+            "{error}"
+        );
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}
