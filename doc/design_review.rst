@@ -394,3 +394,10 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - Mean of the 50% and 80% windows at the first load.
      - ``make paths`` on ``fanout12``, ``fanout16`` and both
        ``inv_to_*_buf8`` chains.
+   * - P4
+     - At the middle slew single NAND and inverter receivers on bare nets
+       timed 10.2% slow.
+     - high
+     - The study chooses the slew as well, now 0.174 ns.
+     - ``make paths`` on ``single_inv``, ``single_nand`` and
+       ``single_nand_wire1``.

@@ -15,19 +15,19 @@ Every figure here comes from one run unless its section or row names another. Si
 
 ### The driver study
 
-`make driver-study` on commit 40430e9, with six workers, ran 9,600 transients and read the chain sample for the loads of the stages. Its report is `samples/kelt_mos_tt_chain_driver_study.txt`, and the kelt manual gives its choice under Driver waveform. Over the stages u2 to u5, against the replay of each stage's real input edge:
+`make driver-study` ran 9,600 transients with four workers on a copy of the chain sample that carried the input capacitances of commit 58aed72 (uncommitted), and read the sample for the loads of the stages. The same command on the sample of commit 99510fd, which is that copy byte for byte, read every deck from the cache and wrote the committed report. Its report is `samples/kelt_mos_tt_chain_driver_study.txt`, and the kelt manual gives its choice under Driver waveform. Over the stages u2 to u5, against the replay of each stage's real input edge:
 
 | drive | rising input: summed delay | rising input: sigma | falling input: summed delay | falling input: sigma |
 |---|---|---|---|---|
-| straight ramp | -20.53 ps, -3.96% | -14.88% | -18.99 ps, -4.85% | -7.05% |
-| the library's waveform | +1.53 ps, +0.29% | -2.85% | +7.94 ps, +2.03% | -0.18% |
+| straight ramp | -20.49 ps, -3.98% | -15.02% | -18.96 ps, -4.87% | -7.07% |
+| the library's waveform | +1.55 ps, +0.30% | -2.86% | +7.97 ps, +2.05% | -0.12% |
 
 The sigma column is the root sum of squares of the stage sigmas. The waveform leaves the stages that strong drivers feed slow, because their real edges are steeper in the tail than the inverter's. Those are the errors to expect beside the path figures below.
 
 | stage fed by a strong driver | input | delay against the replay | sigma against the replay |
 |---|---|---|---|
-| u2 sg13g2_nand3b_1 B, fed by sg13g2_buf_8 | fall at 18.8 ps | +5.43% | +1.19% |
-| u2 sg13g2_nand3b_1 B | rise at 18.1 ps | +1.22% | +0.98% |
+| u2 sg13g2_nand3b_1 B, fed by sg13g2_buf_8 | fall at 18.8 ps | +5.52% | +1.13% |
+| u2 sg13g2_nand3b_1 B | rise at 18.1 ps | +1.24% | +1.00% |
 | u5 sg13g2_xnor2_1 A, fed by sg13g2_mux2_2 | fall at 46.2 ps | +5.66% | +5.38% |
 | u5 sg13g2_xnor2_1 A | rise at 36.5 ps | +2.14% | +3.19% |
 
@@ -51,60 +51,75 @@ OpenSTA now times every chain 2.9% to 8.3% slower than ngspice, where it was up 
 
 ## Input capacitance window
 
-`make capacitance-study` ran on commit 2dce0b5 with six workers, and its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. It measured every window at the first load of each cell's load index and timed the fourteen chains of `tests/cases/paths` with each window's copy of the library. Each chain is timed at both input edges and two slews, four paths a chain. The table gives each chain's worst error, and its last two rows the worst and the range over all 56 paths. The study's report gives every path.
+`make capacitance-study` ran on commit cd65304 with two workers, and its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. It measured every window of every input pin at the first load of its cell's load index and at each of the seven slews of the kit template, and timed the seventeen chains of `tests/cases/paths` with each of the 28 copies of the library. Each chain is timed at both input edges and two slews, four paths a chain. Its chain decks came from the build folder's cache of a run of the same study on a build of that tree with six workers. The first table gives each copy's worst error over the 68 paths.
+
+| slew (ns) | whole edge | start to 50% crossing | start to 80% crossing | mean of the 50% and 80% windows |
+|---|---|---|---|---|
+| 0.0186 | +15.14% | -23.95% | -21.42% | -22.44% |
+| 0.0966 | +15.39% | -19.34% | +16.62% | -13.44% |
+| 0.174 | +15.40% | -18.12% | +19.57% | +9.52% |
+| 0.3294 | +15.41% | -16.89% | +19.70% | +10.24% |
+| 0.6408 | +15.41% | -15.64% | +19.74% | +10.92% |
+| 1.263 | +15.41% | -14.34% | +19.76% | +11.72% |
+| 2.5074 | +15.41% | -12.91% | +19.77% | +12.71% |
+
+Only the mean of the two windows at 0.174 ns holds every chain within 10%, and it was chosen. At faster slews the mean times the nets of many receivers too fast, fanout16 by 13.44% at 0.0966 ns. At slower slews it times the chains of single receivers too slow, single_nand by 10.24% at 0.3294 ns, the slew written before. The whole edge counts the receiver's whole Miller charge at every slew and times single_inv 15.1% to 15.4% slow. The second table gives each chain's worst error at 0.174 ns, and its last two rows the worst and the range over all 68 paths.
 
 | chain | whole edge | start to 50% crossing | start to 80% crossing | mean of the 50% and 80% windows |
 |---|---|---|---|---|
-| all_cells | +4.56% | -1.81% | +4.95% | +2.53% |
-| fanout | +8.38% | -5.70% | +11.39% | +3.78% |
-| fanout12 | +3.45% | -14.32% | +7.91% | -4.02% |
-| fanout16 | +1.85% | -16.89% | +6.33% | -6.11% |
-| fanout4 | +10.18% | -10.28% | +14.76% | +4.29% |
-| fanout8 | +5.58% | -10.76% | +9.64% | -2.70% |
-| five | +4.54% | +2.23% | +4.00% | +3.11% |
-| heavy | +2.89% | +1.63% | +2.80% | +2.22% |
-| inv_to_four_buf8 | +10.30% | -8.02% | +10.29% | +2.91% |
-| inv_to_three_buf8 | +10.74% | -4.94% | +11.42% | +4.37% |
-| repeat_c1 | +9.89% | +3.81% | +11.29% | +7.55% |
-| repeat_xnor | +1.87% | -1.66% | +2.05% | +0.62% |
-| select | +4.80% | +0.46% | +5.69% | +3.08% |
-| side_states | +5.78% | +1.23% | +6.50% | +3.72% |
-| all paths, worst | 10.74% | 16.89% | 14.76% | 7.55% |
-| all paths, range | -0.58% to +10.74% | -16.89% to +3.81% | +1.04% to +14.76% | -6.11% to +7.55% |
+| all_cells | +4.52% | -2.35% | +3.73% | +1.74% |
+| fanout | +8.33% | -6.85% | +10.42% | +2.76% |
+| fanout12 | +3.44% | -15.54% | +7.07% | -5.75% |
+| fanout16 | +1.84% | -18.12% | +5.48% | -8.21% |
+| fanout4 | +10.17% | -11.83% | +12.75% | +2.77% |
+| fanout8 | +5.57% | -11.84% | +8.92% | -4.10% |
+| five | +4.50% | +2.09% | +3.15% | +2.62% |
+| heavy | +2.88% | +1.56% | +2.48% | +2.02% |
+| inv_to_four_buf8 | +10.30% | -8.96% | +5.29% | -2.87% |
+| inv_to_three_buf8 | +10.73% | -5.78% | +7.52% | +2.06% |
+| repeat_c1 | +9.88% | +3.32% | +9.51% | +6.42% |
+| repeat_xnor | +1.81% | -1.94% | +1.15% | -0.81% |
+| select | +4.76% | -0.89% | +5.02% | +2.49% |
+| side_states | +5.77% | +0.95% | +5.99% | +3.25% |
+| single_inv | +15.40% | -2.23% | +19.57% | +9.52% |
+| single_nand | +15.32% | -0.91% | +17.47% | +8.71% |
+| single_nand_wire1 | +13.58% | +1.44% | +15.31% | +8.36% |
+| all paths, worst | 15.40% | 18.12% | 19.57% | 9.52% |
+| all paths, range | -0.59% to +15.40% | -18.12% to +3.32% | +0.25% to +19.57% | -8.21% to +9.52% |
 
-The mean of the two windows holds every chain within 10% and was chosen. Each window alone fails. The 80% window times fanout, fanout4, repeat_c1 and the two chains of sg13g2_buf_8 receivers more than 10% slow, and the 50% window times fanout4, fanout8, fanout12 and fanout16 more than 10% fast. The whole edge fails inv_to_three_buf8, inv_to_four_buf8 and fanout4 by less than 0.8 points.
+Each window alone fails at 0.174 ns. The whole edge times fanout4, both chains of sg13g2_buf_8 receivers and the three chains of single receivers more than 10% slow, and so does the 80% window with fanout in place of the sg13g2_buf_8 chains. The 50% window times fanout4, fanout8, fanout12 and fanout16 more than 10% fast.
 
-`char_second_simulation::input_capacitance_matches_a_second_deck_in_the_written_window` measures five pins at the char point (0.3294 ns, 1 fF) in a deck of its own, which takes each window's end from the waveform's points. On the sample of commit 3e4eaa9 the written values lie within 0.02% of it.
+`char_second_simulation::input_capacitance_matches_a_second_deck_in_the_written_window` measures five pins at the char point (0.174 ns, 1 fF) in a deck of its own, which takes each window's end from the waveform's points. On the sample of commit 58aed72 the written values lie within 0.015% of it.
 
 | pin | written rise, fall (fF) | second deck rise, fall (fF) | start to 50%, rise and fall (fF) | start to 80%, rise and fall (fF) | whole edge rise, fall (fF) |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 A | 3.4712, 3.3996 | 3.4715, 3.3992 | 2.9078, 2.8091 | 4.0351, 3.9894 | 3.7490, 3.7484 |
-| sg13g2_buf_8 A | 8.8354, 8.4251 | 8.8366, 8.4252 | 7.5045, 7.1768 | 10.1688, 9.6736 | 9.6903, 9.6891 |
-| sg13g2_nand2_1 A | 3.4409, 3.3938 | 3.4409, 3.3941 | 2.8536, 2.7991 | 4.0283, 3.9891 | 3.7485, 3.7486 |
-| sg13g2_nand3b_1 A_N | 2.5676, 2.4879 | 2.5679, 2.4880 | 2.1377, 2.0623 | 2.9982, 2.9138 | 2.7986, 2.7983 |
-| sg13g2_ebufn_2 A | 2.9785, 2.8636 | 2.9786, 2.8636 | 2.5143, 2.4151 | 3.4428, 3.3121 | 3.2998, 3.2996 |
+| sg13g2_inv_1 A | 3.4302, 3.3563 | 3.4305, 3.3560 | 2.8298, 2.7361 | 4.0312, 3.9759 | 3.7489, 3.7481 |
+| sg13g2_buf_8 A | 8.2802, 7.9308 | 8.2814, 7.9310 | 7.3627, 7.0564 | 9.2001, 8.8056 | 9.6897, 9.6883 |
+| sg13g2_nand2_1 A | 3.3162, 3.3253 | 3.3163, 3.3258 | 2.7864, 2.7161 | 3.8461, 3.9354 | 3.7480, 3.7486 |
+| sg13g2_nand3b_1 A_N | 2.4580, 2.3930 | 2.4582, 2.3932 | 2.0914, 2.0193 | 2.8251, 2.7670 | 2.7985, 2.7982 |
+| sg13g2_ebufn_2 A | 2.8227, 2.7046 | 2.8229, 2.7047 | 2.4654, 2.3705 | 3.1804, 3.0388 | 3.2997, 3.2994 |
 
 The windows' columns come from the second deck.
 
 ### Before and after
 
-Before is the sample of commit e9e8afd, the start to the 80% crossing at the third load, and after the sample of commit 3e4eaa9, whose tables are the same bytes. Only the 57 lines of the 19 input pins' `capacitance`, `rise_capacitance` and `fall_capacitance` differ. The timed paths before come from the study on commit b6dfcbc, which timed the fourteen chains with the third load's copies, and after from `make paths` on commit 2dce0b5. The signoff figures come from `signoff run signoff/kelt.toml --only arcs,reference` on the sample of commit b0a5e3f, which commit e9e8afd holds unchanged, and on the sample of commit 3e4eaa9. The path figures come from the reports of `make pathsigma` on commit 847a072 against those committed before it, whose ngspice figures are the same to the last digit.
+Before is the sample of commit 96f77cf, the mean of the two windows at the middle slew of the kit template, 0.3294 ns, and after the sample of commit 58aed72, whose tables are the same bytes. Only the 57 lines of the 19 input pins' `capacitance`, `rise_capacitance` and `fall_capacitance` differ. The timed paths before come from `make paths` on commit 7aa2b0f, which added the three chains of single receivers, and after from `make paths` on commit cd65304. The signoff figures before come from the CI run of commit 96f77cf, and after from `signoff run signoff/kelt.toml --only arcs,reference` on the sample of commit 58aed72. The path figures come from the reports of `make pathsigma` on the samples of commit 99510fd against those committed before it, whose ngspice figures are the same to the last digit.
 
 | figure | before | after |
 |---|---|---|
-| timed paths, worst error over the fourteen chains | -15.75%, fanout16 falling input at 0.0186 ns | +7.55%, repeat_c1 rising input at 1.263 ns |
-| timed paths, range of the errors | -15.75% to +12.02% | -6.11% to +7.55% |
+| timed paths, worst error over the seventeen chains | +10.24%, single_nand falling input at 1.263 ns | +9.52%, single_inv rising input at 0.0186 ns |
+| timed paths, range of the errors | -6.11% to +10.24% | -8.21% to +9.52% |
 | kit median error, signoff `reference` | 1.63% | 1.63% |
 | signoff `arcs` items passed | 343 of 355 | 343 of 355 |
-| kelt's path mean, rising and falling input | 608.920 and 494.430 ps, +2.0% and +2.9% of ngspice | 602.187 and 492.251 ps, +0.9% and +2.4% |
-| local path sigma, rising input, error on seeds 1 to 400 and 1001 to 1400 | 5.8537 ps, +0.39% and -2.03% | 5.7595 ps, -1.22% and -3.61% |
-| local path sigma, falling input | 5.2374 ps, +8.79% and +2.06% | 5.2120 ps, +8.27% and +1.56% |
-| global path sigma, rising input | 42.2299 ps, +4.98% and +4.74% | 41.8221 ps, +3.97% and +3.73% |
-| global path sigma, falling input | 31.3255 ps, +7.31% and +7.42% | 31.1209 ps, +6.61% and +6.72% |
+| kelt's path mean, rising and falling input | 602.187 and 492.251 ps, +0.9% and +2.4% of ngspice | 596.814 and 489.224 ps, 0.0% and +1.8% of ngspice |
+| local path sigma, rising input, error on seeds 1 to 400 and 1001 to 1400 | 5.7595 ps, -1.22% and -3.61% | 5.6939 ps, -2.35% and -4.70% |
+| local path sigma, falling input | 5.2120 ps, +8.27% and +1.56% | 5.1752 ps, +7.50% and +0.85% |
+| global path sigma, rising input | 41.8221 ps, +3.97% and +3.73% | 41.3973 ps, +2.91% and +2.68% |
+| global path sigma, falling input | 31.1209 ps, +6.61% and +6.72% | 30.9290 ps, +5.95% and +6.06% |
 
 The 12 `arcs` items that fail are those of sg13g2_ebufn_2 under its two 'tool:' rows, before and after.
 
-The LVF samples were made again by `make chain-sigma` on commit 2dce0b5 with six workers and an empty cache, and by `make sensitivity-sample`, `make mc-sample` and `make sigma-sample` on commits 3e4eaa9 and 7ac37ca with two workers. Their decks do not read the input capacitances. The sigma tables, `.local.csv` and `.global.csv` files and histograms came back byte for byte, only the input capacitance lines of the four libraries changed, and the `.sigma.txt` reports differ only in their deck count, CPU time and memory lines.
+The LVF samples were made again on the code of commit cd65304 by `make sensitivity-sample`, `make mc-sample` and `make sigma-sample` with four workers, and by `make chain-sigma` with eight workers, which read 5,282 of its 7,174 decks from the cache of a stopped run of the same command. Their decks do not read the input capacitances. The sigma tables, `.local.csv` and `.global.csv` files and histograms came back byte for byte, only the input capacitance lines of the four libraries changed, and the `.sigma.txt` reports differ only in their deck count, CPU time and memory lines.
 
 ## Conditional timing groups
 
@@ -329,7 +344,7 @@ The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compar
 | ebufn_2 enable rise_transition | 214.938 ps | 214.502 ps | the same | 5% or 2 ps |
 | ebufn_2 enable fall_transition | 133.550 ps | 133.531 ps | the same | 5% or 2 ps |
 
-The two buf_8 capacitance rows hold the whole edge of commit 79389d9. The sample of commit 3e4eaa9, which writes the mean of the 50% and 80% windows at the first load, gives 8.835 fF and 8.425 fF against the step's 9.691 fF and 9.689 fF, ratios of 0.912 and 0.870, and the test passes. The window's own second simulation is given under Input capacitance window.
+The two buf_8 capacitance rows hold the whole edge of commit 79389d9. The sample of commit 58aed72, which writes the mean of the 50% and 80% windows at 0.174 ns and the first load, gives 8.280 fF and 7.931 fF against the step's 9.691 fF and 9.689 fF, ratios of 0.854 and 0.819, and the test passes. The window's own second simulation is given under Input capacitance window.
 
 cell_fall of nand3b_1 B is 41% above cell_rise at its point, and 0 to Z of the disable arc is three times 1 to Z, so swapped edges or swapped disable tables fail these tests. The straight ramp of the same slew gives a delay 23.3 ps (rise) and 24.8 ps (fall) shorter, so a table built from ramps fails them as well. The a221oi_1 A1 point lies off the state grid in both axes, and its slowest rise is 17.25 ps above the next side state's, so a table that lost its slowest side state there fails. Through a 100 ohm pull the disable deck gives 67.032 ps and 22.783 ps. The 1-to-Z point then lies 2.03 ps from the table where 1.14 ps is allowed, because Z's own capacitance and the charge that TE_B's edge feeds into it act through the resistor. That case stays in the tests as an ignored test and on `signoff/pending` as `project:disable-pull-100-ohm`.
 
@@ -441,42 +456,42 @@ The figures of the global multipliers, the global files of sg13g2_inv_1 and of t
 
 ## Path sigma
 
-The gate figures come from `make pathsigma` on commit 847a072 with six workers, whose four local reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns driven by the library's waveform, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`. That sample holds the input capacitances of the window under Input capacitance window and the groups of one side state under Conditional timing groups, and the chain's u4, sg13g2_mux2_2 A0 with S and A1 low, is read from its group of that state. kelt's figures do not depend on the seeds. The ngspice figures equal those of the run on commit 1202de7 to the last digit, because the chain's decks do not read the library.
+The gate figures come from `make pathsigma` on the samples of commit 99510fd with eight workers, whose four local reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns driven by the library's waveform, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`. That sample holds the input capacitances of the written point under Input capacitance window and the groups of one side state under Conditional timing groups, and the chain's u4, sg13g2_mux2_2 A0 with S and A1 low, is read from its group of that state. kelt's figures do not depend on the seeds. The ngspice figures equal those of the run on commit 1202de7 to the last digit. The chain's decks differ from that run's only in their stop time, which follows kelt's path mean.
 
 | figure | rising input | falling input |
 |---|---|---|
-| kelt's path mean | 602.187 ps | 492.251 ps |
-| kelt's path sigma | 5.7595 ps | 5.2120 ps |
-| kelt's sigma without the slew term | 5.1172 ps | 4.4378 ps |
+| kelt's path mean | 596.814 ps | 489.224 ps |
+| kelt's path sigma | 5.6939 ps | 5.1752 ps |
+| kelt's sigma without the slew term | 5.0654 ps | 4.4126 ps |
 | seeds 1 to 400: ngspice mean | 596.825 ps | 480.582 ps |
 | seeds 1 to 400: ngspice sigma, with its standard error | 5.8308 ps, 0.2064 ps | 4.8141 ps, 0.1704 ps |
-| seeds 1 to 400: kelt's error, and without the slew term | -1.22%, -12.24% | +8.27%, -7.82% |
+| seeds 1 to 400: kelt's error, and without the slew term | -2.35%, -13.13% | +7.50%, -8.34% |
 | seeds 1 to 400: root sum of squares of the chain's stage sigmas | 5.2392 ps | 4.3250 ps |
 | seeds 1 to 400: ngspice sigma at 1 ps, and its change from 2 ps | 5.8351 ps, 0.07% | 4.8161 ps, 0.04% |
 | seeds 1001 to 1400: ngspice mean | 597.527 ps | 480.935 ps |
 | seeds 1001 to 1400: ngspice sigma, with its standard error | 5.9750 ps, 0.2115 ps | 5.1318 ps, 0.1817 ps |
-| seeds 1001 to 1400: kelt's error, and without the slew term | -3.61%, -14.36% | +1.56%, -13.52% |
+| seeds 1001 to 1400: kelt's error, and without the slew term | -4.70%, -15.22% | +0.85%, -14.01% |
 | seeds 1001 to 1400: ngspice sigma at 1 ps, and its change from 2 ps | 5.9778 ps, 0.05% | 5.1343 ps, 0.05% |
-| transients of each run, and the ngspice CPU time of its decks on seeds 1 to 400 | 800, 633 s | 800, 633 s |
+| transients of each run, and the ngspice CPU time of its decks on seeds 1 to 400 | 800, 799 s | 800, 642 s |
 | verdict on both seed sets | pass | pass |
 
-All four runs pass the 10% bound. Every deck came from the build folder's cache of the same decks, run with two workers on a copy of the committed chain sample that carried the same input capacitances (uncommitted), and the CPU times above are those of that run. The falling input on seeds 1 to 400 lies 1.7 points inside the bound, half its standard error of 3.5%. The rising input, which CI runs, lies 8.8 points inside. Before the driver waveform the same chain gave -8.17% (rising) and -2.18% (falling) on seeds 1 to 400.
+All four runs pass the 10% bound. Every deck came from the build folder's cache of the same decks, run with four workers on a copy of the committed chain sample that carried the same input capacitances (uncommitted), and the CPU times above are those of that run. The falling input on seeds 1 to 400 lies 2.5 points inside the bound, 0.7 of its standard error of 3.5%. The rising input, which CI runs, lies 7.7 points inside. Before the driver waveform the same chain gave -8.17% (rising) and -2.18% (falling) on seeds 1 to 400.
 
-kelt's path mean lies 0.9% (rising) and 2.4% (falling) above ngspice's. The stages that strong drivers feed run slow under the inverter's shape (Driver waveform above), and the falling chain holds two of them, u2 and u5.
+kelt's path mean lies 0.01 ps below ngspice's for the rising input and 1.8% above it for the falling input. The stages that strong drivers feed run slow under the inverter's shape (Driver waveform above), and the falling chain holds two of them, u2 and u5.
 
 | stage | rising input: table | rising input: chain | falling input: table | falling input: chain |
 |---|---|---|---|---|
-| u1 sg13g2_buf_8 A | 1.5839 ps | 1.5812 ps | 1.3299 ps | 1.4398 ps |
-| u2 sg13g2_nand3b_1 B | 1.7349 ps | 1.7088 ps | 1.0697 ps | 1.0164 ps |
-| u3 sg13g2_a221oi_1 A1 | 2.7364 ps | 2.6605 ps | 2.3640 ps | 2.2046 ps |
-| u4 sg13g2_mux2_2 A0 | 3.1339 ps | 3.4222 ps | 2.7374 ps | 2.7694 ps |
-| u5 sg13g2_xnor2_1 A | 1.8323 ps | 1.8000 ps | 1.9235 ps | 1.7520 ps |
+| u1 sg13g2_buf_8 A | 1.5823 ps | 1.5812 ps | 1.3294 ps | 1.4398 ps |
+| u2 sg13g2_nand3b_1 B | 1.7063 ps | 1.7088 ps | 1.0527 ps | 1.0164 ps |
+| u3 sg13g2_a221oi_1 A1 | 2.7022 ps | 2.6605 ps | 2.3348 ps | 2.2046 ps |
+| u4 sg13g2_mux2_2 A0 | 3.0993 ps | 3.4222 ps | 2.7297 ps | 2.7694 ps |
+| u5 sg13g2_xnor2_1 A | 1.8265 ps | 1.8000 ps | 1.9216 ps | 1.7520 ps |
 
-Each row gives the stage's delay sigma in its table at its lookup point and in the chain on seeds 1 to 400. sg13g2_mux2_2 A0, whose table held 2.5608 ps against 3.4235 ps in the chain under straight ramps, holds 3.1339 ps against 3.4222 ps. The chain's input stage switches in the tail of its input edge, which its table now sees. Against the capacitances of commit e9e8afd the loads of u3 and u4 fell by 0.43 fF and that of u1 rose by 0.22 fF on the rising input. Input capacitance window gives the path figures before and after.
+Each row gives the stage's delay sigma in its table at its lookup point and in the chain on seeds 1 to 400. sg13g2_mux2_2 A0, whose table held 2.5608 ps against 3.4235 ps in the chain under straight ramps, holds 3.0993 ps against 3.4222 ps. The chain's input stage switches in the tail of its input edge, which its table now sees. Input capacitance window gives the path figures before and after the capacitance point moved to 0.174 ns.
 
 ### The LVF of the chain's cells
 
-The global file `samples/kelt_mos_tt_chain_lvf.global.csv` and the report beside it come from the command of `make chain-sigma` on commit d9934fc with six workers and an empty cache, which wrote the library and `.local.csv` byte for byte the committed ones. It took 48.5 minutes and 149,093 transients, 5,161 decks run and 201 read from the cache of the inv_1 run, at 3.14 s of ngspice CPU time a deck, so its global stage took 52,764 of the transients. Before it, `make chain-sigma` built the sensitivity LVF of the chain's six groups (sg13g2_xnor2_1 from A has one group for B high and one for B low) at 200 samples from seed 1, with eight workers and an empty cache for its sigma decks, on commit 39dc204. The run took 30 minutes and 96,329 transients in 3,780 decks, at 2.76 s of ngspice CPU time a deck. The histogram `samples/kelt_mos_tt_chain_lvf.gate.svg` comes from a later `make chain-sigma` that read all 3,780 decks from that run's cache and wrote the same library and `.local.csv` byte for byte, and the d9934fc run drew the same histogram. Every group passed its gate in both runs, with the figures below. Each sigma table takes the side state of its own nominal table, and the states of delay and transition differ at 111 of 225 points of sg13g2_a221oi_1 A1 and at 145 of 220 of sg13g2_mux2_2 A0.
+The global file `samples/kelt_mos_tt_chain_lvf.global.csv` comes from the command of `make chain-sigma` on commit d9934fc with six workers and an empty cache, which wrote the sigma tables and `.local.csv` byte for byte the committed ones. It took 48.5 minutes and 149,093 transients, 5,161 decks run and 201 read from the cache of the inv_1 run, at 3.14 s of ngspice CPU time a deck, so its global stage took 52,764 of the transients. Before it, `make chain-sigma` built the sensitivity LVF of the chain's six groups (sg13g2_xnor2_1 from A has one group for B high and one for B low) at 200 samples from seed 1, with eight workers and an empty cache for its sigma decks, on commit 39dc204. The run took 30 minutes and 96,329 transients in 3,780 decks, at 2.76 s of ngspice CPU time a deck. The histogram `samples/kelt_mos_tt_chain_lvf.gate.svg` comes from a later `make chain-sigma` that read all 3,780 decks from that run's cache and wrote the same library and `.local.csv` byte for byte, and the d9934fc run drew the same histogram. Every group passed its gate in both runs, with the figures below. Each sigma table takes the side state of its own nominal table, and the states of delay and transition differ at 111 of 225 points of sg13g2_a221oi_1 A1 and at 145 of 220 of sg13g2_mux2_2 A0.
 
 | group | parameters kept | transients a point | sigma grid | parameter step transients | worst gate entry | its error |
 |---|---|---|---|---|---|---|
@@ -489,72 +504,84 @@ The global file `samples/kelt_mos_tt_chain_lvf.global.csv` and the report beside
 
 ## Timed paths
 
-`make paths` timed the fourteen chains of `tests/cases/paths/` with the library of commit 2dce0b5, each at the first and the next to last slew of its first template and for both input edges, with six workers. Every deck came from the build folder's cache of the capacitance study's run of the same deck text on that code. Every OpenSTA path delay lies within 10% of ngspice's, the worst 7.55% above it, and halving the 1 ps step moved no ngspice delay by more than 0.031 ps.
+`make paths` timed the seventeen chains of `tests/cases/paths/` with the library of commit cd65304, each at the first and the next to last slew of its first template and for both input edges, with two workers. Every deck came from the build folder's cache of the capacitance study's run of the same deck text on that code. Every OpenSTA path delay lies within 10% of ngspice's, the worst 9.52% above it, and halving the 1 ps step moved no ngspice delay by more than 0.031 ps.
 
 | chain | input | output | slew (ns) | OpenSTA (ps) | ngspice (ps) | error | step change (ps) |
 |---|---|---|---|---|---|---|---|
-| all_cells | rise | fall | 0.0186 | 682.72 | 665.89 | 2.53% | 0.007 |
-| all_cells | rise | fall | 1.263 | 901.48 | 880.95 | 2.33% | 0.000 |
-| all_cells | fall | rise | 0.0186 | 782.80 | 774.55 | 1.06% | 0.015 |
-| all_cells | fall | rise | 1.263 | 987.76 | 976.35 | 1.17% | 0.031 |
-| fanout | rise | fall | 0.0186 | 148.34 | 142.94 | 3.78% | 0.000 |
-| fanout | rise | fall | 1.263 | 471.22 | 466.18 | 1.08% | 0.003 |
-| fanout | fall | rise | 0.0186 | 187.42 | 182.61 | 2.63% | 0.002 |
-| fanout | fall | rise | 1.263 | 501.63 | 495.63 | 1.21% | 0.001 |
-| fanout12 | rise | fall | 0.0186 | 239.54 | 246.14 | -2.68% | 0.003 |
-| fanout12 | rise | fall | 1.263 | 692.77 | 720.76 | -3.88% | 0.025 |
-| fanout12 | fall | rise | 0.0186 | 301.74 | 313.79 | -3.84% | 0.003 |
-| fanout12 | fall | rise | 1.263 | 749.50 | 780.88 | -4.02% | 0.002 |
-| fanout16 | rise | fall | 0.0186 | 281.53 | 294.33 | -4.35% | 0.008 |
-| fanout16 | rise | fall | 1.263 | 774.33 | 812.48 | -4.70% | 0.021 |
-| fanout16 | fall | rise | 0.0186 | 353.38 | 376.37 | -6.11% | 0.002 |
-| fanout16 | fall | rise | 1.263 | 844.68 | 888.05 | -4.88% | 0.003 |
-| fanout4 | rise | rise | 0.0186 | 563.99 | 549.48 | 2.64% | 0.003 |
-| fanout4 | rise | rise | 1.263 | 935.17 | 896.69 | 4.29% | 0.000 |
-| fanout4 | fall | fall | 0.0186 | 738.15 | 723.26 | 2.06% | 0.003 |
-| fanout4 | fall | fall | 1.263 | 1,096.47 | 1,052.58 | 4.17% | 0.006 |
-| fanout8 | rise | fall | 0.0186 | 196.43 | 196.45 | -0.01% | 0.000 |
-| fanout8 | rise | fall | 1.263 | 596.18 | 612.70 | -2.70% | 0.023 |
-| fanout8 | fall | rise | 0.0186 | 246.22 | 249.49 | -1.31% | 0.002 |
-| fanout8 | fall | rise | 1.263 | 638.26 | 655.93 | -2.69% | 0.004 |
-| five | rise | rise | 0.0186 | 564.98 | 560.15 | 0.86% | 0.010 |
-| five | rise | rise | 1.263 | 780.60 | 771.07 | 1.24% | 0.006 |
-| five | fall | fall | 0.0186 | 454.50 | 443.80 | 2.41% | 0.005 |
-| five | fall | fall | 1.263 | 666.41 | 646.29 | 3.11% | 0.009 |
-| heavy | rise | rise | 0.0186 | 671.43 | 659.27 | 1.84% | 0.005 |
-| heavy | rise | rise | 1.263 | 908.88 | 889.17 | 2.22% | 0.005 |
-| heavy | fall | fall | 0.0186 | 802.60 | 797.28 | 0.67% | 0.009 |
-| heavy | fall | fall | 1.263 | 1,024.43 | 1,012.97 | 1.13% | 0.009 |
-| inv_to_four_buf8 | rise | rise | 0.0186 | 223.34 | 217.01 | 2.91% | 0.004 |
-| inv_to_four_buf8 | rise | rise | 1.263 | 644.74 | 637.68 | 1.11% | 0.001 |
-| inv_to_four_buf8 | fall | fall | 0.0186 | 251.54 | 249.75 | 0.72% | 0.001 |
-| inv_to_four_buf8 | fall | fall | 1.263 | 667.20 | 663.59 | 0.54% | 0.002 |
-| inv_to_three_buf8 | rise | fall | 0.0186 | 253.05 | 242.45 | 4.37% | 0.003 |
-| inv_to_three_buf8 | rise | fall | 1.263 | 640.36 | 626.06 | 2.28% | 0.002 |
-| inv_to_three_buf8 | fall | rise | 0.0186 | 296.42 | 288.61 | 2.71% | 0.003 |
-| inv_to_three_buf8 | fall | rise | 1.263 | 675.35 | 664.15 | 1.69% | 0.006 |
-| repeat_c1 | rise | rise | 0.0186 | 467.74 | 443.86 | 5.38% | 0.001 |
-| repeat_c1 | rise | rise | 1.263 | 747.04 | 694.60 | 7.55% | 0.010 |
-| repeat_c1 | fall | fall | 0.0186 | 504.84 | 480.60 | 5.04% | 0.002 |
-| repeat_c1 | fall | fall | 1.263 | 792.83 | 748.86 | 5.87% | 0.004 |
-| repeat_xnor | rise | rise | 0.0186 | 671.83 | 673.25 | -0.21% | 0.014 |
-| repeat_xnor | rise | rise | 1.263 | 884.27 | 881.18 | 0.35% | 0.017 |
-| repeat_xnor | fall | fall | 0.0186 | 761.39 | 759.97 | 0.19% | 0.008 |
-| repeat_xnor | fall | fall | 1.263 | 979.84 | 973.83 | 0.62% | 0.009 |
-| select | rise | rise | 0.0186 | 438.95 | 429.10 | 2.30% | 0.006 |
-| select | rise | rise | 1.263 | 633.36 | 617.54 | 2.56% | 0.003 |
-| select | fall | fall | 0.0186 | 455.86 | 443.67 | 2.75% | 0.006 |
-| select | fall | fall | 1.263 | 637.57 | 618.53 | 3.08% | 0.006 |
-| side_states | rise | rise | 0.0186 | 567.85 | 547.47 | 3.72% | 0.007 |
-| side_states | rise | rise | 1.263 | 783.73 | 758.49 | 3.33% | 0.004 |
-| side_states | fall | fall | 0.0186 | 525.58 | 513.14 | 2.42% | 0.005 |
-| side_states | fall | fall | 1.263 | 737.69 | 715.64 | 3.08% | 0.007 |
+| all_cells | rise | fall | 0.0186 | 677.48 | 665.89 | 1.74% | 0.007 |
+| all_cells | rise | fall | 1.263 | 896.18 | 880.95 | 1.73% | 0.000 |
+| all_cells | fall | rise | 0.0186 | 775.97 | 774.55 | 0.18% | 0.015 |
+| all_cells | fall | rise | 1.263 | 980.89 | 976.35 | 0.46% | 0.031 |
+| fanout | rise | fall | 0.0186 | 146.88 | 142.94 | 2.76% | 0.000 |
+| fanout | rise | fall | 1.263 | 467.06 | 466.18 | 0.19% | 0.003 |
+| fanout | fall | rise | 0.0186 | 184.48 | 182.61 | 1.02% | 0.002 |
+| fanout | fall | rise | 1.263 | 493.82 | 495.63 | -0.36% | 0.001 |
+| fanout12 | rise | fall | 0.0186 | 236.73 | 246.14 | -3.82% | 0.003 |
+| fanout12 | rise | fall | 1.263 | 687.42 | 720.76 | -4.63% | 0.025 |
+| fanout12 | fall | rise | 0.0186 | 295.75 | 313.79 | -5.75% | 0.003 |
+| fanout12 | fall | rise | 1.263 | 738.57 | 780.88 | -5.42% | 0.002 |
+| fanout16 | rise | fall | 0.0186 | 277.92 | 294.33 | -5.57% | 0.008 |
+| fanout16 | rise | fall | 1.263 | 767.30 | 812.48 | -5.56% | 0.021 |
+| fanout16 | fall | rise | 0.0186 | 345.48 | 376.37 | -8.21% | 0.002 |
+| fanout16 | fall | rise | 1.263 | 830.50 | 888.05 | -6.48% | 0.003 |
+| fanout4 | rise | rise | 0.0186 | 553.44 | 549.48 | 0.72% | 0.003 |
+| fanout4 | rise | rise | 1.263 | 921.51 | 896.69 | 2.77% | 0.000 |
+| fanout4 | fall | fall | 0.0186 | 724.44 | 723.26 | 0.16% | 0.003 |
+| fanout4 | fall | fall | 1.263 | 1,077.68 | 1,052.58 | 2.38% | 0.006 |
+| fanout8 | rise | fall | 0.0186 | 194.29 | 196.45 | -1.10% | 0.000 |
+| fanout8 | rise | fall | 1.263 | 591.52 | 612.70 | -3.46% | 0.023 |
+| fanout8 | fall | rise | 0.0186 | 241.80 | 249.49 | -3.08% | 0.002 |
+| fanout8 | fall | rise | 1.263 | 629.02 | 655.93 | -4.10% | 0.004 |
+| five | rise | rise | 0.0186 | 559.62 | 560.15 | -0.10% | 0.010 |
+| five | rise | rise | 1.263 | 775.04 | 771.07 | 0.51% | 0.006 |
+| five | fall | fall | 0.0186 | 451.49 | 443.80 | 1.73% | 0.005 |
+| five | fall | fall | 1.263 | 663.21 | 646.29 | 2.62% | 0.009 |
+| heavy | rise | rise | 0.0186 | 669.69 | 659.27 | 1.58% | 0.005 |
+| heavy | rise | rise | 1.263 | 907.10 | 889.17 | 2.02% | 0.005 |
+| heavy | fall | fall | 0.0186 | 799.83 | 797.28 | 0.32% | 0.009 |
+| heavy | fall | fall | 1.263 | 1,021.64 | 1,012.97 | 0.86% | 0.009 |
+| inv_to_four_buf8 | rise | rise | 0.0186 | 217.13 | 217.01 | 0.06% | 0.004 |
+| inv_to_four_buf8 | rise | rise | 1.263 | 629.35 | 637.68 | -1.31% | 0.001 |
+| inv_to_four_buf8 | fall | fall | 0.0186 | 242.59 | 249.75 | -2.87% | 0.001 |
+| inv_to_four_buf8 | fall | fall | 1.263 | 647.74 | 663.59 | -2.39% | 0.002 |
+| inv_to_three_buf8 | rise | fall | 0.0186 | 247.44 | 242.45 | 2.06% | 0.003 |
+| inv_to_three_buf8 | rise | fall | 1.263 | 627.83 | 626.06 | 0.28% | 0.002 |
+| inv_to_three_buf8 | fall | rise | 0.0186 | 288.85 | 288.61 | 0.08% | 0.003 |
+| inv_to_three_buf8 | fall | rise | 1.263 | 659.87 | 664.15 | -0.64% | 0.006 |
+| repeat_c1 | rise | rise | 0.0186 | 462.97 | 443.86 | 4.30% | 0.001 |
+| repeat_c1 | rise | rise | 1.263 | 739.22 | 694.60 | 6.42% | 0.010 |
+| repeat_c1 | fall | fall | 0.0186 | 500.45 | 480.60 | 4.13% | 0.002 |
+| repeat_c1 | fall | fall | 1.263 | 787.07 | 748.86 | 5.10% | 0.004 |
+| repeat_xnor | rise | rise | 0.0186 | 667.79 | 673.25 | -0.81% | 0.014 |
+| repeat_xnor | rise | rise | 1.263 | 880.10 | 881.18 | -0.12% | 0.017 |
+| repeat_xnor | fall | fall | 0.0186 | 755.95 | 759.97 | -0.53% | 0.008 |
+| repeat_xnor | fall | fall | 1.263 | 974.43 | 973.83 | 0.06% | 0.009 |
+| select | rise | rise | 0.0186 | 436.14 | 429.10 | 1.64% | 0.006 |
+| select | rise | rise | 1.263 | 629.29 | 617.54 | 1.90% | 0.003 |
+| select | fall | fall | 0.0186 | 453.72 | 443.67 | 2.26% | 0.006 |
+| select | fall | fall | 1.263 | 633.90 | 618.53 | 2.49% | 0.006 |
+| side_states | rise | rise | 0.0186 | 565.28 | 547.47 | 3.25% | 0.007 |
+| side_states | rise | rise | 1.263 | 780.98 | 758.49 | 2.97% | 0.004 |
+| side_states | fall | fall | 0.0186 | 521.15 | 513.14 | 1.56% | 0.005 |
+| side_states | fall | fall | 1.263 | 733.11 | 715.64 | 2.44% | 0.007 |
+| single_inv | rise | rise | 0.0186 | 226.94 | 207.22 | 9.52% | 0.012 |
+| single_inv | rise | rise | 1.263 | 409.89 | 380.13 | 7.83% | 0.009 |
+| single_inv | fall | fall | 0.0186 | 229.13 | 211.01 | 8.58% | 0.012 |
+| single_inv | fall | fall | 1.263 | 394.19 | 367.21 | 7.35% | 0.012 |
+| single_nand | rise | rise | 0.0186 | 313.75 | 289.71 | 8.30% | 0.010 |
+| single_nand | rise | rise | 1.263 | 499.48 | 462.06 | 8.10% | 0.006 |
+| single_nand | fall | fall | 0.0186 | 329.97 | 305.26 | 8.09% | 0.007 |
+| single_nand | fall | fall | 1.263 | 497.97 | 458.05 | 8.71% | 0.013 |
+| single_nand_wire1 | rise | rise | 0.0186 | 358.60 | 333.44 | 7.54% | 0.008 |
+| single_nand_wire1 | rise | rise | 1.263 | 564.06 | 522.69 | 7.92% | 0.007 |
+| single_nand_wire1 | fall | fall | 0.0186 | 377.52 | 351.45 | 7.42% | 0.006 |
+| single_nand_wire1 | fall | fall | 1.263 | 564.92 | 521.34 | 8.36% | 0.014 |
 
 repeat_c1 and repeat_xnor pass six times in a row through one group of one side state, sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low and sg13g2_xnor2_1 A with B high. At ngspice's default `reltol` of 1e-3, halving the step moved the falling path of repeat_xnor at 1.263 ns by 0.235 ps. A deck of that path alone gave 973.825, 974.060, 973.919 and 973.869 ps at steps of 1, 0.5, 0.25 and 0.125 ps, and at `reltol` 1e-4 it gave 973.832, 973.823 and 973.836 ps at 1, 0.5 and 0.25 ps (uncommitted copies of the deck that `kelt paths` wrote on commit 6bd14f8, with the step and `reltol` changed). The 64 chain transients of the eight chains of `make paths` on commit 13359ab, with an empty build folder, took 2.37 s of ngspice CPU time each on average.
 
 One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
 
-The nets of many receivers are timed fast and the rest slow. fanout16 lies 4.3% to 6.1% below ngspice and fanout12 2.7% to 4.0% below. Their receivers off the path have open outputs, which switch while the driver's edge is still passing, so the second half of the net's edge carries Miller charge that no single capacitance gives the driver's delay and transition both. A deck that measured each stage of fanout's falling-input case (uncommitted, on commit b42cee3, with the library of that commit) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so the driver's output is far from a ramp where unloaded gates switch on it. repeat_c1, whose receivers are sg13g2_a221oi_1 C1 driving the next stage, lies 5.0% to 7.5% above.
+The nets of many receivers are timed fast. fanout16 lies 5.6% to 8.2% below ngspice and fanout12 3.8% to 5.8% below. Their receivers off the path have open outputs, which switch while the driver's edge is still passing, so the second half of the net's edge carries Miller charge that no single capacitance gives the driver's delay and transition both. A deck that measured each stage of fanout's falling-input case (uncommitted, on commit b42cee3, with the library of that commit) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so the driver's output is far from a ramp where unloaded gates switch on it. The chains of single receivers are timed slow, single_inv, single_nand and single_nand_wire1 7.3% to 9.5% above ngspice. The net of one receiver has a fast edge, so the receiver's output has hardly moved when its input crosses 50% and 80%, and it draws less charge than at the written point's slew. repeat_c1, whose receivers are sg13g2_a221oi_1 C1 driving the next stage, lies 4.1% to 6.4% above.
 
 ## Mapping
 
