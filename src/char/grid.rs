@@ -32,13 +32,19 @@ pub fn capacitance_load(loads: &[f64]) -> Result<f64, String> {
         .ok_or_else(|| "the load index has no load for the capacitance point".to_string())
 }
 
+// Slews read back from a file name or a constant carry rounding, so they match to a part in a
+// million of the first.
+pub fn same_slew(first: f64, second: f64) -> bool {
+    (first - second).abs() <= 1e-6 * first.abs()
+}
+
 // The written slew must be one of the kit template's, so that the capacitance point lies on
 // every cell's slew index.
 pub fn capacitance_slew(template_slews: &[f64], written: f64) -> Result<f64, String> {
     template_slews
         .iter()
         .copied()
-        .find(|slew| (slew - written).abs() <= 1e-6 * written)
+        .find(|&slew| same_slew(slew, written))
         .ok_or_else(|| {
             format!(
                 "the kit template has no slew of {} ns for the capacitance point",

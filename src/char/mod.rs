@@ -434,7 +434,7 @@ pub fn window_copies(folder: &Path, output: &Path) -> Result<Vec<(Point, PathBuf
         }
     }
     let mut slews: Vec<f64> = found.iter().map(|(point, _)| point.slew).collect();
-    slews.dedup_by(|a, b| (*a - *b).abs() <= 1e-6 * b.abs());
+    slews.dedup_by(|later, kept| grid::same_slew(*kept, *later));
     for slew in slews {
         for window in Window::ALL {
             let point = Point { slew, window };

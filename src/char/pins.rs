@@ -286,9 +286,8 @@ impl Point {
         window: WRITTEN_WINDOW,
     };
 
-    // slews read back from a file name carry rounding, so they match to a part in a million
     pub fn matches(&self, other: &Point) -> bool {
-        self.window == other.window && (self.slew - other.slew).abs() <= 1e-6 * self.slew.abs()
+        self.window == other.window && super::grid::same_slew(self.slew, other.slew)
     }
 
     pub fn describe(&self, thresholds: &Thresholds) -> String {
