@@ -305,7 +305,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let document = library::write_library(&header, &results);
     crate::files::write_atomically(&options.output, &liberty::write(&document))?;
 
-    // one copy a slew of the template and window, which only the input pins' capacitances tell apart
+    // one copy for each slew of the template and window, told apart by input capacitances alone
     if let Some(folder) = &options.window_copies {
         for &slew in &slews {
             let mut found = if slew == capacitance_slew {
