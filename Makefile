@@ -35,7 +35,7 @@ unit:
 	@start=$$SECONDS; cargo test --release --locked; status=$$?; echo "step unit tests: $$((SECONDS - start)) s"; exit $$status
 
 paths: char
-	@start=$$SECONDS; $(KELT) paths --lib $(LIBRARY) --corner $(CORNER) tests/cases/paths/*.chain -o build/paths/report.txt; status=$$?; cat build/paths/report.txt 2>/dev/null; echo "step timed paths: $$((SECONDS - start)) s"; exit $$status
+	@start=$$SECONDS; $(KELT) paths --lib $(LIBRARY) --kit-lib $(KIT_LIBRARY) --corner $(CORNER) tests/cases/paths/*.chain -o build/paths/report.txt; status=$$?; cat build/paths/report.txt 2>/dev/null; echo "step timed paths: $$((SECONDS - start)) s"; exit $$status
 
 # the six-cell subset of the kit, its scaled copy, and both merged with the kit's inverter and NAND
 liberty: char

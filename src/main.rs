@@ -46,7 +46,7 @@ enum Command {
         output: PathBuf,
     },
     /// Time chains of cells with OpenSTA and ngspice and compare the path delays
-    Paths(ChainsArgs),
+    Paths(PathsArgs),
     /// Add early and late LVF sigma to a library written by kelt char
     Sigma {
         lib: PathBuf,
@@ -664,6 +664,26 @@ impl ChainsArgs {
             report: self.output,
             build: self.build,
             workers: self.jobs,
+            kit_library: None,
+        }
+    }
+}
+
+#[derive(clap::Args)]
+struct PathsArgs {
+    #[command(flatten)]
+    chains: ChainsArgs,
+    /// The kit's Liberty file, timed by OpenSTA on the same paths and slews and reported beside
+    /// the library, not judged
+    #[arg(long)]
+    kit_lib: Option<PathBuf>,
+}
+
+impl PathsArgs {
+    fn options(self) -> kelt::path::timed::Options {
+        kelt::path::timed::Options {
+            kit_library: self.kit_lib,
+            ..self.chains.options()
         }
     }
 }

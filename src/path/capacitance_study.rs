@@ -163,6 +163,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             report: copy.with_extension("paths.txt"),
             build: options.build.clone(),
             workers: options.workers,
+            kit_library: None,
         })?;
         timed.push(Timed {
             point,
@@ -413,6 +414,7 @@ mod tests {
             sta,
             spice: 100.0,
             spice_half_step: 100.0,
+            kit: None,
         }
     }
 
@@ -454,6 +456,7 @@ mod tests {
             report: folder.join("study.txt"),
             build: folder.join("build"),
             workers: Some(1),
+            kit_library: None,
         };
         let error = run(&options).err().expect("no study runs on these copies");
         assert!(!options.report.exists());

@@ -1,5 +1,6 @@
 use std::path::Path;
 
+use crate::char::grid::same_slew;
 use crate::char::measure::Edge;
 use crate::liberty::function::parse_function;
 use crate::liberty::unquote;
@@ -22,6 +23,8 @@ pub struct Chain {
     pub name: String,
     pub file: String,
     pub stages: Vec<Stage>,
+    // input slews in seconds that the chain is timed at beside the library's two, ascending
+    pub slews: Vec<f64>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -57,6 +60,7 @@ pub fn read(path: &Path) -> Result<Chain, String> {
 
 pub fn parse(text: &str, file: &str, name: &str) -> Result<Chain, String> {
     let mut stages: Vec<Stage> = Vec::new();
+    let mut slews: Option<Vec<f64>> = None;
     for (index, raw) in text.lines().enumerate() {
         let line = index + 1;
         let content = raw.split('#').next().unwrap_or("").trim();
@@ -65,6 +69,13 @@ pub fn parse(text: &str, file: &str, name: &str) -> Result<Chain, String> {
         }
         let error = |message: String| format!("{file}:{line}: {message}");
         let words: Vec<&str> = content.split_whitespace().collect();
+        if words[0] == SLEWS {
+            if slews.is_some() {
+                return Err(error(format!("a second {SLEWS} line")));
+            }
+            slews = Some(parse_slews(&words[1..]).map_err(error)?);
+            continue;
+        }
         let [instance, cell, input, output, sides, wire] = words[..] else {
             return Err(error(format!(
                 "expected six fields (instance, cell, input, output, side inputs, wire fF), found {}",
@@ -144,7 +155,31 @@ pub fn parse(text: &str, file: &str, name: &str) -> Result<Chain, String> {
         name: name.to_string(),
         file: file.to_string(),
         stages,
+        slews: slews.unwrap_or_default(),
     })
+}
+
+pub const SLEWS: &str = "slews";
+
+fn parse_slews(words: &[&str]) -> Result<Vec<f64>, String> {
+    if words.is_empty() {
+        return Err(format!("{SLEWS} needs one input slew in ns or more"));
+    }
+    let mut slews: Vec<f64> = Vec::new();
+    for word in words {
+        let slew = word
+            .parse::<f64>()
+            .ok()
+            .filter(|value| value.is_finite() && *value > 0.0)
+            .map(|nanoseconds| nanoseconds * 1e-9)
+            .ok_or_else(|| format!("slew {word} is not a number of ns above zero"))?;
+        if slews.iter().any(|other| same_slew(*other, slew)) {
+            return Err(format!("slew {word} is given twice"));
+        }
+        slews.push(slew);
+    }
+    slews.sort_by(f64::total_cmp);
+    Ok(slews)
 }
 
 fn is_name(text: &str) -> bool {
@@ -461,11 +496,50 @@ mod tests {
             ),
             ("u1 inv A Y B 1\n", "x.chain:1: side input B is not PIN=0"),
             ("\n# nothing\n", "x.chain: no stage"),
+            (
+                "slews\nu1 inv A Y - 1\n",
+                "x.chain:1: slews needs one input slew",
+            ),
+            (
+                "u1 inv A Y - 1\nslews 0.1 x\n",
+                "x.chain:2: slew x is not a number",
+            ),
+            (
+                "slews 0\nu1 inv A Y - 1\n",
+                "x.chain:1: slew 0 is not a number",
+            ),
+            (
+                "slews -0.1\nu1 inv A Y - 1\n",
+                "x.chain:1: slew -0.1 is not a number",
+            ),
+            (
+                "slews 0.1 0.10\nu1 inv A Y - 1\n",
+                "x.chain:1: slew 0.10 is given twice",
+            ),
+            (
+                "slews 0.1\nu1 inv A Y - 1\nslews 0.2\n",
+                "x.chain:3: a second slews line",
+            ),
         ];
         for (text, message) in cases {
             let error = parse(text, "x.chain", "x").unwrap_err();
             assert!(error.starts_with(message), "{error}");
         }
+    }
+
+    #[test]
+    fn a_slews_line_gives_further_slews_in_ascending_order() {
+        let chain = parse(
+            "slews 0.3294 0.174  # middle\nu1 inv A Y - 1\n",
+            "x.chain",
+            "x",
+        )
+        .unwrap();
+        assert_eq!(chain.slews.len(), 2);
+        assert!(same_slew(chain.slews[0], 0.174e-9) && same_slew(chain.slews[1], 0.3294e-9));
+        assert_eq!(chain.stages.len(), 1);
+        assert_eq!(chain.stages[0].line, 2);
+        assert!(parse(TEXT, "x.chain", "x").unwrap().slews.is_empty());
     }
 
     #[test]

@@ -8,6 +8,7 @@ use crate::char::bench::RAMP_START;
 use crate::char::cell::{subckt_ports, KitFiles};
 use crate::char::corner::{self, Corner};
 use crate::char::deck::{self, number};
+use crate::char::grid::same_slew;
 use crate::char::measure::{Edge, Thresholds};
 use crate::liberty::view::Library;
 use crate::sigma::mc::Variation;
@@ -34,6 +35,8 @@ pub struct Options {
     pub report: PathBuf,
     pub build: PathBuf,
     pub workers: Option<usize>,
+    // a second library, such as the kit's own, timed on the same chains and slews and not judged
+    pub kit_library: Option<PathBuf>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -45,6 +48,7 @@ pub struct Row {
     pub sta: f64,
     pub spice: f64,
     pub spice_half_step: f64,
+    pub kit: Option<f64>,
 }
 
 impl Row {
@@ -54,6 +58,10 @@ impl Row {
 
     pub fn step_change(&self) -> f64 {
         (self.spice - self.spice_half_step).abs()
+    }
+
+    pub fn kit_error(&self) -> Option<f64> {
+        self.kit.map(|kit| (kit - self.spice) / self.spice)
     }
 }
 
@@ -156,6 +164,18 @@ pub fn slews(library: &Library) -> Result<Vec<f64>, String> {
     Ok(vec![index[0], index[index.len() - 2]])
 }
 
+// the library's two slews and those of the chain's slews line, ascending, each once
+pub fn chain_slews(library_slews: &[f64], chain: &Chain) -> Vec<f64> {
+    let mut slews = library_slews.to_vec();
+    for slew in &chain.slews {
+        if !slews.iter().any(|other| same_slew(*other, *slew)) {
+            slews.push(*slew);
+        }
+    }
+    slews.sort_by(f64::total_cmp);
+    slews
+}
+
 fn sta_text(value: f64) -> String {
     format!("{value}")
 }
@@ -163,7 +183,9 @@ fn sta_text(value: f64) -> String {
 struct Prepared {
     chain: Chain,
     inverting: Vec<bool>,
+    slews: Vec<f64>,
     arrivals: Arrivals,
+    kit_arrivals: Option<Arrivals>,
 }
 
 pub type Arrivals = BTreeMap<(usize, Edge, Edge), f64>;
@@ -392,7 +414,16 @@ pub fn run(options: &Options) -> Result<Summary, String> {
     let file = options.library.display().to_string();
     let doc = crate::liberty::read(&options.library).map_err(|error| error.to_string())?;
     let library = crate::liberty::library(&doc, &file).map_err(|error| error.to_string())?;
-    let slews = slews(&library)?;
+    let library_slews = slews(&library)?;
+    let kit = match &options.kit_library {
+        Some(path) => {
+            let file = path.display().to_string();
+            let doc = crate::liberty::read(path).map_err(|error| error.to_string())?;
+            let kit = crate::liberty::library(&doc, &file).map_err(|error| error.to_string())?;
+            Some((path, kit))
+        }
+        None => None,
+    };
     let simulator = Simulator::new(&options.build)?;
     let netlist = KitNetlist::read(&simulator, corner)?;
     let thresholds = &library.thresholds;
@@ -403,11 +434,27 @@ pub fn run(options: &Options) -> Result<Summary, String> {
         let chain = chain::read(path)?;
         let inverting = chain::check(&chain, &library)?;
         let folder = options.build.join("paths").join(&chain.name);
+        let slews = chain_slews(&library_slews, &chain);
         let arrivals = sta_arrivals(&chain, &library, &options.library, &folder, &slews)?;
+        let kit_arrivals = match &kit {
+            Some((path, kit)) => {
+                chain::check(&chain, kit)?;
+                Some(sta_arrivals(
+                    &chain,
+                    kit,
+                    path,
+                    &folder.join("kit"),
+                    &slews,
+                )?)
+            }
+            None => None,
+        };
         prepared.push(Prepared {
             chain,
             inverting,
+            slews,
             arrivals,
+            kit_arrivals,
         });
     }
 
@@ -419,7 +466,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             let output_edge = chain::output_edge(&item.inverting, input_edge);
             let mut blocks = String::new();
             let mut names = Vec::new();
-            for (slew_index, slew) in slews.iter().enumerate() {
+            for (slew_index, slew) in item.slews.iter().enumerate() {
                 let arrival = item
                     .arrivals
                     .get(&(slew_index, input_edge, output_edge))
@@ -488,14 +535,28 @@ pub fn run(options: &Options) -> Result<Summary, String> {
             let [(full, slew_index, _), (half, _, _)] = pair else {
                 return Err("a point lacks its half-step run".to_string());
             };
+            let key = (*slew_index, input_edge, output_edge);
+            let kit = match &item.kit_arrivals {
+                Some(arrivals) => Some(arrivals.get(&key).copied().ok_or_else(|| {
+                    format!(
+                        "{}: OpenSTA gave no path with the second library for {} in, {} out at {:e} s",
+                        item.chain.file,
+                        input_edge.word(),
+                        output_edge.word(),
+                        item.slews[*slew_index]
+                    )
+                })?),
+                None => None,
+            };
             rows.push(Row {
                 chain: item.chain.name.clone(),
-                slew: slews[*slew_index],
+                slew: item.slews[*slew_index],
                 input_edge,
                 output_edge,
-                sta: item.arrivals[&(*slew_index, input_edge, output_edge)],
+                sta: item.arrivals[&key],
                 spice: delay(full)?,
                 spice_half_step: delay(half)?,
+                kit,
             });
         }
     }
@@ -511,7 +572,7 @@ pub fn run(options: &Options) -> Result<Summary, String> {
 
 pub fn report(summary: &Summary, options: &Options) -> String {
     let mut text = format!(
-        "library        {}\ncorner         {}\nbound          {:.0}% of the ngspice delay, step change under {:.1} ps\nstep           {} ps, checked against {} ps\ncpu a transient {}\n\n",
+        "library        {}\ncorner         {}\nbound          {:.0}% of the ngspice delay, step change under {:.1} ps\nstep           {} ps, checked against {} ps\ncpu a transient {}\n",
         options.library.display(),
         options.corner,
         PATH_BOUND * 100.0,
@@ -523,12 +584,23 @@ pub fn report(summary: &Summary, options: &Options) -> String {
             None => "none run, every deck came from the cache".to_string(),
         }
     );
+    if let Some(kit) = &options.kit_library {
+        text.push_str(&format!(
+            "kit library    {}, timed by OpenSTA on the same paths and not judged\n",
+            kit.display()
+        ));
+    }
+    text.push('\n');
     text.push_str(
-        "chain              input  output   slew ns    OpenSTA ps   ngspice ps    error   step ps\n",
+        "chain              input  output   slew ns    OpenSTA ps   ngspice ps    error   step ps",
     );
+    if options.kit_library.is_some() {
+        text.push_str("    kit ps  kit error");
+    }
+    text.push('\n');
     for row in &summary.rows {
         text.push_str(&format!(
-            "{:<18} {:<6} {:<6} {:>9.4} {:>13.2} {:>12.2} {:>7.2}% {:>9.3}\n",
+            "{:<18} {:<6} {:<6} {:>9.4} {:>13.2} {:>12.2} {:>7.2}% {:>9.3}",
             row.chain,
             row.input_edge.word(),
             row.output_edge.word(),
@@ -538,6 +610,10 @@ pub fn report(summary: &Summary, options: &Options) -> String {
             row.error() * 100.0,
             row.step_change() * 1e12
         ));
+        if let (Some(kit), Some(error)) = (row.kit, row.kit_error()) {
+            text.push_str(&format!(" {:>9.2} {:>9.2}%", kit * 1e12, error * 100.0));
+        }
+        text.push('\n');
     }
     let worst = &summary.rows[summary.verdict.worst];
     let worst_step = &summary.rows[summary.verdict.worst_step];
@@ -569,6 +645,7 @@ mod tests {
             sta,
             spice,
             spice_half_step: spice,
+            kit: None,
         }
     }
 
@@ -598,6 +675,34 @@ mod tests {
         assert!(!verdict.passed);
         assert_eq!(verdict.worst_step, 1);
         assert_eq!(judge(&[moved, other]).unwrap().worst_step, 0);
+    }
+
+    #[test]
+    fn a_chain_adds_its_slews_to_the_library_two_once_each() {
+        let chain = chain::parse(
+            "slews 0.3294 0.0186 0.174\nu1 inv A Y - 1\n",
+            "x.chain",
+            "x",
+        )
+        .unwrap();
+        let slews = chain_slews(&[0.0186e-9, 1.263e-9], &chain);
+        let wanted = [0.0186e-9, 0.174e-9, 0.3294e-9, 1.263e-9];
+        assert_eq!(slews.len(), wanted.len());
+        assert!(slews.iter().zip(wanted).all(|(a, b)| same_slew(*a, b)));
+        let plain = chain::parse("u1 inv A Y - 1\n", "x.chain", "x").unwrap();
+        assert_eq!(
+            chain_slews(&[0.0186e-9, 1.263e-9], &plain),
+            [0.0186e-9, 1.263e-9]
+        );
+    }
+
+    #[test]
+    fn the_kit_error_is_against_the_same_ngspice_delay() {
+        let mut timed = row(110e-12, 100e-12);
+        assert_eq!(timed.kit_error(), None);
+        timed.kit = Some(95e-12);
+        assert!((timed.kit_error().unwrap() + 0.05).abs() < 1e-12);
+        assert!((timed.error() - 0.10).abs() < 1e-12);
     }
 
     #[test]

@@ -25,7 +25,9 @@ u3          sg13g2_nand2_1  A      Y       B=1          2
 u4          sg13g2_inv_1    A      Y       -            4
 ```
 
-A chain is refused with its file and line when a field is missing, a cell or pin is not in the library, a side input is left open or given twice, the side inputs do not make the output follow the input, or a three-state output is off under them.
+A line that begins with `slews` lists further input slews in ns at which the chain is timed, beside the two that every chain is timed at, so no instance may be named `slews`. A chain has one such line at most.
+
+A chain is refused with its file and line when a field is missing, a slew is not a number of ns above zero or is given twice, a cell or pin is not in the library, a side input is left open or given twice, the side inputs do not make the output follow the input, or a three-state output is off under them.
 
 ## kelt paths
 
@@ -39,19 +41,20 @@ A chain is refused with its file and line when a field is missing, a cell or pin
 | `-o, --output FILE` | report to write | required |
 | `--build DIR` | folder for the cache, run folders and OpenSTA files | `build` |
 | `--jobs N` | ngspice workers | cores, bounded by free memory |
+| `--kit-lib FILE` | a second library, timed by OpenSTA on the same paths and reported beside the first without a verdict | none |
 
 Each chain is written as a structural Verilog netlist for OpenSTA and as a SPICE deck from `decks/chain.sp` and `decks/chain_point.sp`, so both tools see the same circuit. The deck includes the corner's model section and the kit's `sg13g2_stdcell.spice`, ties side inputs to VDD or VSS, and places a capacitor of the wire value on every net. The input is the edge of `kelt char`, the library's driver waveform scaled so that the time between the library's slew thresholds equals the slew times `slew_derate_from_library`. OpenSTA's `set_input_transition` then names the same edge.
 
 `sta/timed_path.tcl` is plain OpenSTA Tcl. It reads the library and the netlist, sets the wire capacitance of every net with `set_load`, ties each side input with `set_case_analysis`, sets the input slew with `set_input_transition` and prints the arrival at `out` for a rising and a falling input as `arrival SLEW FROM TO VALUE`. Under case analysis OpenSTA 3.1 reports an arc as disabled by constant when it starts at a tied pin, when its group's `when` is false, or when it belongs to the group without `when` and another group's `when` of the same pins is true. It takes the delay from the remaining arcs but the output's slew from all of them, so the slowest state's slew would pass to the next stage. The script therefore disables every arc that OpenSTA reports as disabled by constant with `set_disable_timing`, and each stage then passes on the slew of the group that the side inputs select. A user who times a design with the library under case analysis needs the same lines.
 
-Each chain is timed at two input slews, the first and the next to last `index_1` value of the library's first template, and for both input edges. The delay is measured between the library's input and output delay thresholds, to the last crossing of the output. Every point is simulated at a 1 ps maximum step and again at 0.5 ps, with ngspice's `reltol` at 1e-4. At the default of 1e-3 the step test would measure the solver's tolerance rather than the step, as the report shows under Timed paths. OpenSTA runs first, and each transient ends 1.5 times its arrival plus 200 ps after the input edge ends, so the run length follows the chain.
+Each chain is timed at two input slews, the first and the next to last `index_1` value of the library's first template, and at the slews of its `slews` line, for both input edges. `make paths` times every chain at 0.0186 and 1.263 ns, and single_inv, single_nand and fanout16 at the template's middle slews 0.174 and 0.3294 ns as well. The delay is measured between the library's input and output delay thresholds, to the last crossing of the output. Every point is simulated at a 1 ps maximum step and again at 0.5 ps, with ngspice's `reltol` at 1e-4. At the default of 1e-3 the step test would measure the solver's tolerance rather than the step, as the report shows under Timed paths. OpenSTA runs first, and each transient ends 1.5 times its arrival plus 200 ps after the input edge ends, so the run length follows the chain.
 
 | check | bound |
 |---|---|
 | OpenSTA's path delay against ngspice's | within 10% |
 | change of ngspice's path delay when the step is halved | under 0.2 ps |
 
-The report gives, for every chain, edge and slew, both delays, the error and the step change, then the worst of each and the verdict. kelt exits with 1 when a path misses either bound, and with 1 and no report when a chain is refused or a run fails, including a warning from OpenSTA.
+The report gives, for every chain, edge and slew, both delays, the error and the step change, then the worst of each and the verdict. With `--kit-lib` it adds the second library's delay and its error against the same ngspice delay. `make paths` passes the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, read from `$PDK_ROOT` at run time, and its errors are a record that no verdict reads. kelt exits with 1 when a path misses either bound, and with 1 and no report when a chain is refused or a run fails, including a warning from OpenSTA.
 
 ## Mapping
 
