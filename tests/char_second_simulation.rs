@@ -160,7 +160,7 @@ fn a221oi_table_takes_the_slowest_of_three_side_states() {
     assert!(rises[2] - rises[1] > 0.02 * rises[2]);
 }
 
-// Input capacitances at the char point, the written slew (0.174 ns) and the first load of the
+// Input capacitances at the char point, the written slew (0.3294 ns) and the first load of the
 // cell's load index (1 fF), against a deck that takes each window's end from the waveform's own
 // points rather than from a crossing found by ngspice. The whole edge lies above the written
 // value on all five pins.
@@ -252,8 +252,9 @@ fn input_capacitance_matches_a_second_deck_in_the_written_window() {
             Window::WholeEdge => crossing("whole", 1.0, edge),
             Window::SlewEnd => crossing("eighty", 0.8, edge),
             Window::DelayThreshold => crossing("half", 0.5, edge),
-            Window::DelayAndSlew => {
-                (crossing("half", 0.5, edge) + crossing("eighty", 0.8, edge)) / 2.0
+            Window::DelayAndSlew(weight) => {
+                let share = f64::from(weight) / 100.0;
+                share * crossing("half", 0.5, edge) + (1.0 - share) * crossing("eighty", 0.8, edge)
             }
         };
         for window in Window::ALL {

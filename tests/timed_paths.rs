@@ -280,6 +280,35 @@ fn the_next_stage_sees_the_slew_of_the_side_state() {
 }
 
 #[test]
+fn chain_with_garbled_slews_is_refused() {
+    refused(
+        "garbled_slews.chain",
+        "2: slew fast is not a number of ns above zero",
+    );
+}
+
+#[test]
+fn a_missing_kit_library_fails_before_any_run() {
+    let folder = scratch("missing-kit-library");
+    let report = folder.join("report.txt");
+    let output = kelt()
+        .args(["paths", "--lib"])
+        .arg(sample_path())
+        .args(["--kit-lib", "nokit.lib", "--corner", "mos_tt", "-o"])
+        .arg(&report)
+        .arg("--build")
+        .arg(&folder)
+        .arg(root().join("tests/cases/paths/single_inv.chain"))
+        .output()
+        .expect("cannot run kelt");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    assert!(stderr.contains("kelt paths: nokit.lib"), "{stderr}");
+    assert!(!report.exists());
+    assert!(!folder.join("paths").exists());
+}
+
+#[test]
 fn chain_with_open_side_input_is_refused() {
     refused("open_side.chain", "3: side input C1 of u2 is left open");
 }

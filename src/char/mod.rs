@@ -983,17 +983,17 @@ mod tests {
         }
         std::fs::write(folder.join("kelt_mos_tt.lib"), "").unwrap();
         std::fs::write(
-            folder.join("kelt_mos_tt.delay_and_slew.174ps.paths.txt"),
+            folder.join("kelt_mos_tt.delay_and_slew_55.174ps.paths.txt"),
             "",
         )
         .unwrap();
         assert!(folder.join("kelt_mos_tt.whole_edge.18.6ps.lib").exists());
         assert!(folder
-            .join("kelt_mos_tt.delay_and_slew.1263ps.lib")
+            .join("kelt_mos_tt.delay_and_slew_60.1263ps.lib")
             .exists());
 
         let found = window_copies(&folder, output).unwrap();
-        assert_eq!(found.len(), 12);
+        assert_eq!(found.len(), 3 * Window::ALL.len());
         let expected = [0.0186e-9, 0.174e-9, 1.263e-9]
             .into_iter()
             .flat_map(|slew| Window::ALL.map(|window| Point { slew, window }));

@@ -260,18 +260,19 @@ impl Capacitance {
 }
 
 // The part of an input edge whose charge gives the pin capacitance, from the edge's start to the
-// crossing that ends it, or the mean of the two crossings' capacitances. The capacitance study
-// chose the written one together with the slew of the written point.
+// crossing that ends it, or a weighted mean of the two crossings' capacitances. The capacitance
+// study chose the written one together with the slew of the written point.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Window {
     WholeEdge,
     SlewEnd,
     DelayThreshold,
-    DelayAndSlew,
+    // the delay window's weight in percent, the slew window taking the rest
+    DelayAndSlew(u8),
 }
 
-pub const WRITTEN_WINDOW: Window = Window::DelayAndSlew;
-pub const WRITTEN_SLEW: f64 = 0.174e-9;
+pub const WRITTEN_WINDOW: Window = Window::DelayAndSlew(65);
+pub const WRITTEN_SLEW: f64 = 0.3294e-9;
 
 // a slew of the kit template and a window, one library copy of the capacitance study
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -300,19 +301,22 @@ impl Point {
 }
 
 impl Window {
-    pub const ALL: [Window; 4] = [
+    pub const ALL: [Window; 7] = [
         Window::WholeEdge,
         Window::SlewEnd,
         Window::DelayThreshold,
-        Window::DelayAndSlew,
+        Window::DelayAndSlew(50),
+        Window::DelayAndSlew(55),
+        Window::DelayAndSlew(60),
+        Window::DelayAndSlew(65),
     ];
 
-    pub fn tag(self) -> &'static str {
+    pub fn tag(self) -> String {
         match self {
-            Window::WholeEdge => "whole_edge",
-            Window::SlewEnd => "slew_end",
-            Window::DelayThreshold => "delay_threshold",
-            Window::DelayAndSlew => "delay_and_slew",
+            Window::WholeEdge => "whole_edge".to_string(),
+            Window::SlewEnd => "slew_end".to_string(),
+            Window::DelayThreshold => "delay_threshold".to_string(),
+            Window::DelayAndSlew(weight) => format!("delay_and_slew_{weight}"),
         }
     }
 
@@ -320,7 +324,9 @@ impl Window {
     pub fn share(self, thresholds: &Thresholds, edge: Edge) -> f64 {
         match (self, edge) {
             (Window::WholeEdge, _) => 1.0,
-            (Window::DelayAndSlew, _) => unreachable!("the mean of two windows has no one end"),
+            (Window::DelayAndSlew(_), _) => {
+                unreachable!("the mean of two windows has no one end")
+            }
             (Window::SlewEnd, Edge::Rise) => thresholds.slew_upper_rise,
             (Window::SlewEnd, Edge::Fall) => 1.0 - thresholds.slew_lower_fall,
             (Window::DelayThreshold, Edge::Rise) => thresholds.input_rise,
@@ -339,9 +345,9 @@ impl Window {
     pub fn describe(self, thresholds: &Thresholds) -> String {
         match self {
             Window::WholeEdge => "whole edge".to_string(),
-            Window::DelayAndSlew => {
+            Window::DelayAndSlew(weight) => {
                 let (delay, slew) = (Window::DelayThreshold, Window::SlewEnd);
-                match (delay.percent(thresholds), slew.percent(thresholds)) {
+                let mean = match (delay.percent(thresholds), slew.percent(thresholds)) {
                     (Some(delay), Some(slew)) => {
                         format!("mean of start to {delay:.0}% and to {slew:.0}% crossings")
                     }
@@ -350,6 +356,11 @@ impl Window {
                         delay.describe(thresholds),
                         slew.describe(thresholds)
                     ),
+                };
+                if weight == 50 {
+                    mean
+                } else {
+                    format!("{mean} weighted {weight} to {}", 100 - weight)
                 }
             }
             _ => match self.percent(thresholds) {
@@ -375,7 +386,7 @@ impl Window {
             Window::WholeEdge => "",
             Window::SlewEnd => "_slew",
             Window::DelayThreshold => "_delay",
-            Window::DelayAndSlew => unreachable!("the mean of two windows is not measured"),
+            Window::DelayAndSlew(_) => unreachable!("the mean of two windows is not measured"),
         }
     }
 
@@ -386,7 +397,9 @@ impl Window {
             (Window::DelayThreshold, Edge::Rise) => "rise_delay_level",
             (Window::DelayThreshold, Edge::Fall) => "fall_delay_level",
             (Window::WholeEdge, _) => unreachable!("the whole edge ends at the rail"),
-            (Window::DelayAndSlew, _) => unreachable!("the mean of two windows has no one end"),
+            (Window::DelayAndSlew(_), _) => {
+                unreachable!("the mean of two windows has no one end")
+            }
         }
     }
 }
@@ -487,14 +500,20 @@ pub fn capacitance(
             .insert(kind, window(thresholds, vdd, pin, kind, values)?);
     }
     let (delay, slew) = (found.0[&Window::DelayThreshold], found.0[&Window::SlewEnd]);
-    found.0.insert(
-        Window::DelayAndSlew,
-        Capacitance {
-            rise: (delay.rise + slew.rise) / 2.0,
-            fall: (delay.fall + slew.fall) / 2.0,
-        },
-    );
+    for window in Window::ALL {
+        if let Window::DelayAndSlew(weight) = window {
+            found.0.insert(window, delay_and_slew(delay, slew, weight));
+        }
+    }
     Ok(found)
+}
+
+pub fn delay_and_slew(delay: Capacitance, slew: Capacitance, weight: u8) -> Capacitance {
+    let share = f64::from(weight) / 100.0;
+    Capacitance {
+        rise: share * delay.rise + (1.0 - share) * slew.rise,
+        fall: share * delay.fall + (1.0 - share) * slew.fall,
+    }
 }
 
 pub struct OutputCapacitanceSetup {
@@ -607,7 +626,21 @@ mod tests {
         assert!(close(found.get(Window::SlewEnd), 9e-15, 7.5e-15));
         assert!(close(found.get(Window::DelayThreshold), 6e-15, 5e-15));
         assert!((found.get(Window::WholeEdge).mean() - 9e-15).abs() < 1e-21);
-        assert!(close(found.get(Window::DelayAndSlew), 7.5e-15, 6.25e-15));
+        assert!(close(
+            found.get(Window::DelayAndSlew(50)),
+            7.5e-15,
+            6.25e-15
+        ));
+        assert!(close(
+            found.get(Window::DelayAndSlew(55)),
+            7.35e-15,
+            6.125e-15
+        ));
+        assert!(close(
+            found.get(Window::DelayAndSlew(65)),
+            7.05e-15,
+            5.875e-15
+        ));
     }
 
     // The falling edge's slew window ends at the lower threshold, where 80% of the swing is made,
@@ -638,15 +671,19 @@ mod tests {
             "start to 50% crossing"
         );
         assert_eq!(
-            Window::DelayAndSlew.describe(&thresholds()),
+            Window::DelayAndSlew(50).describe(&thresholds()),
             "mean of start to 50% and to 80% crossings"
         );
         assert_eq!(
-            Window::DelayAndSlew.describe(&shifted),
+            Window::DelayAndSlew(55).describe(&thresholds()),
+            "mean of start to 50% and to 80% crossings weighted 55 to 45"
+        );
+        assert_eq!(
+            Window::DelayAndSlew(50).describe(&shifted),
             "mean of start to 50% crossing and start to 80% crossing rising, 90% falling"
         );
         assert!(close(
-            found.get(Window::DelayAndSlew),
+            found.get(Window::DelayAndSlew(50)),
             (6e-15 + 9e-15) / 2.0,
             (5e-15 + 0.96 * 7.5e-15 / (0.9 * 1.2)) / 2.0
         ));

@@ -376,11 +376,11 @@ mod tests {
         }
 
         // the same window at two slews
-        let fast = standing(at(0.0966, Window::DelayAndSlew), 0.1040, 0.02);
-        let slow = standing(at(0.3294, Window::DelayAndSlew), 0.0952, 0.03);
+        let fast = standing(at(0.0966, Window::DelayAndSlew(50)), 0.1040, 0.02);
+        let slow = standing(at(0.3294, Window::DelayAndSlew(50)), 0.0952, 0.03);
         for order in [[fast, slow], [slow, fast]] {
             let choice = choose(&order, &names).unwrap();
-            assert_eq!(choice.point, at(0.3294, Window::DelayAndSlew));
+            assert_eq!(choice.point, at(0.3294, Window::DelayAndSlew(50)));
             assert!(choice.reason.contains("0.3294"), "{}", choice.reason);
         }
     }
@@ -474,7 +474,7 @@ mod tests {
             &[
                 "kelt_mos_tt.slew_end.174ps.lib",
                 "kelt_mos_tt.delay_threshold.174ps.lib",
-                "kelt_mos_tt.delay_and_slew.174ps.lib",
+                "kelt_mos_tt.delay_and_slew_50.174ps.lib",
             ],
         );
         assert!(

@@ -706,6 +706,35 @@ mod tests {
     }
 
     #[test]
+    fn the_report_gives_the_kit_columns_only_with_a_kit_library() {
+        let mut timed = row(111e-12, 100e-12);
+        timed.kit = Some(95e-12);
+        let summary = Summary {
+            verdict: judge(std::slice::from_ref(&timed)).unwrap(),
+            rows: vec![timed],
+            cpu_per_transient: None,
+        };
+        let mut options = Options {
+            library: PathBuf::from("kelt.lib"),
+            corner: "mos_tt".to_string(),
+            chains: Vec::new(),
+            report: PathBuf::from("report.txt"),
+            build: PathBuf::from("build"),
+            workers: None,
+            kit_library: Some(PathBuf::from("kit.lib")),
+        };
+        let text = report(&summary, &options);
+        assert!(text.contains("kit library    kit.lib"), "{text}");
+        assert!(text.contains("kit ps  kit error"), "{text}");
+        assert!(text.contains("  111.00       100.00   11.00%"), "{text}");
+        assert!(text.contains("95.00     -5.00%"), "{text}");
+        assert!(text.contains("verdict        fail"), "{text}");
+        options.kit_library = None;
+        let text = report(&summary, &options);
+        assert!(!text.contains("kit"), "{text}");
+    }
+
+    #[test]
     fn missing_values_fail() {
         assert!(judge(&[]).is_err());
         assert!(judge(&[row(f64::NAN, 100e-12)]).is_err());
