@@ -301,7 +301,7 @@ impl Point {
 }
 
 impl Window {
-    pub const ALL: [Window; 7] = [
+    pub const ALL: [Window; 8] = [
         Window::WholeEdge,
         Window::SlewEnd,
         Window::DelayThreshold,
@@ -309,6 +309,7 @@ impl Window {
         Window::DelayAndSlew(55),
         Window::DelayAndSlew(60),
         Window::DelayAndSlew(65),
+        Window::DelayAndSlew(70),
     ];
 
     pub fn tag(self) -> String {

@@ -17,7 +17,7 @@ The first release characterises eight cells at the typical corner mos_tt: the si
 | `make pathsigma-gate` | computes the local and the global path sigma of `tests/cases/paths/five.chain` for a rising input from the committed LVF sample and its global file, and fails when either misses the standard deviation of 400 ngspice Monte Carlo samples of the chain with that variation by more than 10% |
 | `make pathsigma` | runs the path sigma gate for local and global variation, both input edges, on seeds 1 to 400 and 1001 to 1400 with a step test at 1 ps and copies the eight reports to `samples/`, outside CI |
 | `make driver-study` | drives each stage of the path sigma chain by a straight ramp, by candidate driver waveforms and by a replay of its real input edge, and copies the report that chose the library's waveform to `samples/`, outside CI |
-| `make capacitance-study` | measures every input pin in four capacitance windows at each slew of the kit template, times every chain with a copy of the library for each, and copies the report that chose the written window and slew to `samples/`, outside CI |
+| `make capacitance-study` | measures every input pin in eight capacitance windows at each slew of the kit template, times every chain with a copy of the library for each, and copies the report that chose the written window and slew to `samples/`, outside CI |
 | `make sigma-sample` | writes the LVF of sg13g2_buf_8 by Monte Carlo at 200 samples and copies it to `samples/`, outside CI |
 | `make chain-sigma` | writes the sensitivity LVF of the chain's groups at 200 samples and copies it to `samples/`, outside CI |
 | `make sigma` | writes the LVF library of the written cells at 200 samples, outside CI |
