@@ -1,7 +1,7 @@
 use std::fmt::Write as _;
 use std::path::Path;
 
-use super::timed::{self, Options, Row};
+use super::timed::{self, read_library, Options, Row};
 use crate::char::measure::Thresholds;
 use crate::char::pins::{Point, Window};
 use crate::char::window_copies;
@@ -103,12 +103,6 @@ pub fn stand(point: Point, rows: &[Row]) -> Result<Standing, String> {
             format!("no path of the {FANOUT_CHAIN} chain was timed, so a tie cannot be settled")
         })?,
     })
-}
-
-fn read_library(path: &Path) -> Result<Library, String> {
-    let file = path.display().to_string();
-    let document = crate::liberty::read(path).map_err(|error| error.to_string())?;
-    crate::liberty::library(&document, &file).map_err(|error| error.to_string())
 }
 
 // input pins with their rise and fall capacitance in farads

@@ -149,6 +149,12 @@ pub fn path_delay(values: &BTreeMap<String, f64>, name: &str) -> Result<f64, Str
     Ok(output - input)
 }
 
+pub fn read_library(path: &Path) -> Result<Library, String> {
+    let file = path.display().to_string();
+    let document = crate::liberty::read(path).map_err(|error| error.to_string())?;
+    crate::liberty::library(&document, &file).map_err(|error| error.to_string())
+}
+
 pub fn slews(library: &Library) -> Result<Vec<f64>, String> {
     let template = library
         .templates
@@ -411,17 +417,10 @@ pub struct Summary {
 
 pub fn run(options: &Options) -> Result<Summary, String> {
     let corner = corner::find(&options.corner)?;
-    let file = options.library.display().to_string();
-    let doc = crate::liberty::read(&options.library).map_err(|error| error.to_string())?;
-    let library = crate::liberty::library(&doc, &file).map_err(|error| error.to_string())?;
+    let library = read_library(&options.library)?;
     let library_slews = slews(&library)?;
     let kit = match &options.kit_library {
-        Some(path) => {
-            let file = path.display().to_string();
-            let doc = crate::liberty::read(path).map_err(|error| error.to_string())?;
-            let kit = crate::liberty::library(&doc, &file).map_err(|error| error.to_string())?;
-            Some((path, kit))
-        }
+        Some(path) => Some((path, read_library(path)?)),
         None => None,
     };
     let simulator = Simulator::new(&options.build)?;
