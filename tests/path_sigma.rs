@@ -283,10 +283,10 @@ fn chains_that_cannot_be_read_fail() {
 fn two_inverters_by_hand() {
     let folder = scratch("pathsigma-hand");
     let library = sample("kelt_mos_tt_inv_1_lvf.lib");
-    // 20.04368 fF of wire and the 3.35632 fF fall_capacitance of u2's A give 23.4 fF
+    // 20.1776 fF of wire and the 3.2224 fF fall_capacitance of u2's A give 23.4 fF
     let chain = chain_file(
         &folder,
-        "u1 sg13g2_inv_1 A Y - 20.04368\nu2 sg13g2_inv_1 A Y - 3.8\n",
+        "u1 sg13g2_inv_1 A Y - 20.1776\nu2 sg13g2_inv_1 A Y - 3.8\n",
     );
     let text = run(&[
         "pathsigma",
@@ -446,8 +446,8 @@ fn two_stages_under_global_variation_by_hand() {
     let words: Vec<&str> = words.iter().map(String::as_str).collect();
     let report = run(&words);
 
-    // u1, sg13g2_buf_8 from A rising, is read at 0.0966 ns and 24.275 fF (21.20884 fF of wire
-    // and the 3.06616 fF rise_capacitance of sg13g2_nand3b_1 B), a point of its grid: cell_rise
+    // u1, sg13g2_buf_8 from A rising, is read at 0.0966 ns and 24.275 fF (21.06786 fF of wire
+    // and the 3.20714 fF rise_capacitance of sg13g2_nand3b_1 B), a point of its grid: cell_rise
     // (line 2235) 95.155 ps and rise_transition (line 2251) 24.8301 ps.
     let delay_1 = 95.155;
     // u2, sg13g2_nand3b_1 from B falling, is read at 24.8301 ps and 6.6 fF, between the slews
@@ -734,21 +734,21 @@ fn every_arc_line_by_hand() {
         "--cell",
         "sg13g2_buf_8",
     ]);
-    let share = 0.00728024 / 0.023275;
+    let share = 0.007436 / 0.023275;
     let along = |low: f64, high: f64| low + share * (high - low);
     // rise_transition at the load, at 0.0186 and at 0.0576 ns, and its slope in the slew
     let transition_low = along(0.0114736, 0.0218834);
     let transition_high = along(0.0133276, 0.0231491);
     let slope = (transition_high - transition_low) / 0.039;
     let transition = |slew: f64| transition_low + slope * (slew - 0.0186);
-    // from the first slew index, three passes: 0.0147297, 0.0145640 and 0.0145569 ns, the
-    // third moving the slew by 0.049%, under 0.1%
+    // from the first slew index, three passes: 0.0147994, 0.0146370 and 0.0146301 ns, the
+    // third moving the slew by 0.047%, under 0.1%
     let first = transition(0.0186);
     let second = transition(first);
     let third = transition(second);
-    assert!((first - 0.0147297).abs() < 1e-7);
-    assert!((second - 0.0145640).abs() < 1e-7);
-    assert!((third - 0.0145569).abs() < 1e-7);
+    assert!((first - 0.0147994).abs() < 1e-7);
+    assert!((second - 0.0146370).abs() < 1e-7);
+    assert!((third - 0.0146301).abs() < 1e-7);
     assert!((third - second).abs() < 0.001 * third);
     assert!((second - first).abs() > 0.001 * second);
     // the straight line's own fixed point, s = a / (1 - b)
@@ -775,7 +775,7 @@ fn every_arc_line_by_hand() {
     let number = |position: usize| -> f64 { line[position].parse().unwrap() };
     // cell, arc (3 words), when, edges (3 words), slew, load, delay, sigma, mean, path sigma
     assert!((number(8) - third).abs() < 1e-4, "{line:?}");
-    assert!((number(9) - 8.28024).abs() < 1e-3, "{line:?}");
+    assert!((number(9) - 8.436).abs() < 1e-3, "{line:?}");
     assert!((number(10) - delay).abs() < 0.01, "{line:?} {delay}");
     assert!((number(11) - sigma).abs() < 0.01, "{line:?} {sigma}");
     assert!((number(12) - 5.0 * delay).abs() < 0.01, "{line:?}");
