@@ -391,13 +391,19 @@ not built yet names the row of ``signoff/pending`` that holds it open.
      - At the third load no window timed both buf_8 receivers (12.0% slow)
        and twelve NAND receivers (13.1% fast).
      - high
-     - Mean of the 50% and 80% windows at the first load.
+     - A mean of the 50% and 80% windows at the first load.
      - ``make paths`` on ``fanout12``, ``fanout16`` and both
        ``inv_to_*_buf8`` chains.
    * - P4
      - At the middle slew single NAND and inverter receivers on bare nets
        timed 10.2% slow.
      - high
-     - The study chooses the slew as well, now 0.174 ns.
+     - The study chooses the slew as well.
      - ``make paths`` on ``single_inv``, ``single_nand`` and
        ``single_nand_wire1``.
+   * - P5
+     - single_inv timed 10.26% slow at a middle slew of the template.
+     - high
+     - The study weighs the two windows, now 65 to 35 at 0.3294 ns.
+     - ``make paths`` at the middle slews on ``single_inv``,
+       ``single_nand`` and ``fanout16``.

@@ -10,7 +10,7 @@ The first release characterises eight cells at the typical corner mos_tt: the si
 |---|---|
 | `make char` | builds kelt and characterises the eight cells into `build/lib/mos_tt/kelt_mos_tt.lib` |
 | `make test` | runs `make char`, `cargo test --release`, `make paths`, `make mapping`, `make sigma-sensitivity`, `make sigma-gate`, `make pathsigma-gate` and `signoff run signoff/kelt.toml` |
-| `make paths` | times the chains of `tests/cases/paths/` with OpenSTA and ngspice and fails when a path delay misses 10% |
+| `make paths` | times the chains of `tests/cases/paths/` with OpenSTA and ngspice and fails when a path delay misses 10%, and reports beside them OpenSTA's delays with the kit's typ library, which no verdict reads |
 | `make mapping` | writes the six-cell subset of the kit, its scaled copy and their merges with the kit's inverter and NAND, and maps two designs with each library that CI writes |
 | `make sigma-gate` | writes the LVF of sg13g2_inv_1 afresh by Monte Carlo rebased on the sensitivity method at 200 samples with its gate into `build/sigma/`, and plays the stored correlation at a coarse point back against 200 samples of other seeds |
 | `make sigma-sensitivity` | writes the LVF and the global file of sg13g2_inv_1 afresh by the sensitivity method at 200 samples with its gate into `build/sigma/`, plays one stored correlation back against 200 samples of other seeds, and plays the global file back at the same point against 50 samples of the kit's `_stat` section |

@@ -15,7 +15,7 @@ kelt reads and writes Liberty without loss and characterises IHP SG13G2 standard
 | `--jobs N` | ngspice workers | cores, bounded by free memory at 512 MB a worker |
 | `--all-centres` | also simulate every centre that the refinement rule skipped, and report how far each lies from the tables | off |
 | `--max-load C` | last load of every output's load index, in the kit Liberty's `capacitive_load_unit` (pF), which must lie above the template's first load | the output's `max_capacitance` in the kit Liberty |
-| `--window-copies DIR` | also write one copy of the library for each slew of the kit template and each capacitance window into `DIR`, for the capacitance study. A copy is named `OUT` with the window's tag (`whole_edge`, `slew_end`, `delay_threshold` or `delay_and_slew`) and the slew in ps in place of `lib`, such as `kelt_mos_tt.delay_and_slew.174ps.lib` | off |
+| `--window-copies DIR` | also write one copy of the library for each slew of the kit template and each capacitance window into `DIR`, for the capacitance study. A copy is named `OUT` with the window's tag (`whole_edge`, `slew_end`, `delay_threshold`, or `delay_and_slew_` and the delay window's weight in percent) and the slew in ps in place of `lib`, such as `kelt_mos_tt.delay_and_slew_55.174ps.lib` | off |
 
 | corner | model section | kit Liberty header | vdd (V) | temperature (C) |
 |---|---|---|---|---|
@@ -117,13 +117,13 @@ Every input edge is a PWL source from the library's driver waveform, scaled so t
 
 The maximum time step of a point is one fiftieth of the expected output transition, at most 20 ps. The expected values come from a pilot run at the four corners of the grid, and later from the measured grid. The pilot runs the lightest load at a 2 ps step for 1 ns after the input threshold and the heaviest at 10 ps for 5 ns. A point whose measured transition asks for a step smaller than the one used by more than a quarter is rerun at the right step, at most twice. The stop time is twice the expected delay plus transition after the input crosses its delay threshold, and it is tripled, at most twice, when the output has not crossed its thresholds.
 
-Every input pin is written with the same rule. Its charge drawn from the input source is taken from the start of its edge to the crossing of the input's delay threshold (50% of the swing) and to the crossing of the far slew threshold (80% of the swing in this kit), each over the voltage swept in its window. The written `rise_capacitance` and `fall_capacitance` are the mean of the two windows' capacitances for that edge, and `capacitance` is the mean of rise and fall. The point is the 0.174 ns slew of the kit template and the first load of the cell's load index (1 fF), with the input's first side state applied. ngspice finds each window's end on the pin's own voltage, and an edge that never reaches it fails the cell with the pin named. The charge over the whole edge is measured in the same transient, and the report gives every window beside the written value. A three-state output keeps the whole edge with its driver off, as described under Three-state outputs.
+Every input pin is written with the same rule. Its charge drawn from the input source is taken from the start of its edge to the crossing of the input's delay threshold (50% of the swing) and to the crossing of the far slew threshold (80% of the swing in this kit), each over the voltage swept in its window. The written `rise_capacitance` and `fall_capacitance` are a weighted mean of the two windows' capacitances for that edge, 65% of the 50% window and 35% of the 80% window, and `capacitance` is the mean of rise and fall. The point is the 0.3294 ns slew of the kit template, its middle slew, and the first load of the cell's load index (1 fF), with the input's first side state applied. ngspice finds each window's end on the pin's own voltage, and an edge that never reaches it fails the cell with the pin named. The charge over the whole edge is measured in the same transient, and the report gives every window beside the written value. A three-state output keeps the whole edge with its driver off, as described under Three-state outputs.
 
 ### Capacitance window
 
-The driver waveform's tail lasts until the driven output has switched, so a charge taken over the whole edge counts the whole Miller charge of the receiver. A driving cell's delay to its own 50% point depends on the charge drawn up to that crossing, and its transition on the charge up to 80%. OpenSTA takes one capacitance a pin and edge for both, so the mean of the two windows is written. The charge up to a crossing also depends on how far the receiver's output has moved by then. The first load is nearest the open and lightly loaded receivers of the timed paths. The slower the input edge, the more of the receiver's output swing and Miller charge falls before the crossings, so sg13g2_nand2_1 A rises from 3.011 fF at 0.0966 ns to 3.316 fF at 0.174 ns and 3.441 fF at 0.3294 ns. A net of one receiver and no wire has a fast edge, and a net of sixteen receivers a slow one, and one capacitance a pin must serve both. At 0.3294 ns the study times single_nand 10.24% slow, at 0.0966 ns it times fanout16 13.44% fast, and at 0.174 ns both lie within 10%.
+The driver waveform's tail lasts until the driven output has switched, so a charge taken over the whole edge counts the whole Miller charge of the receiver. A driving cell's delay to its own 50% point depends on the charge drawn up to that crossing, and its transition on the charge up to 80%. OpenSTA takes one capacitance a pin and edge for both, so a weighted mean of the two windows is written. The charge up to a crossing also depends on how far the receiver's output has moved by then. The first load is nearest the open and lightly loaded receivers of the timed paths. The slower the input edge, the more of the receiver's output swing and Miller charge falls before the crossings, so the plain mean of sg13g2_nand2_1 A rises from 3.011 fF at 0.0966 ns to 3.316 fF at 0.174 ns and 3.441 fF at 0.3294 ns. A net of one receiver and no wire has a fast edge, and a net of sixteen receivers a slow one, and one capacitance a pin must serve both. The plain mean at 0.174 ns times single_inv 10.26% slow, and at 0.3294 ns single_nand 11.26% slow, where fanout16 lies 8.21% and 6.11% fast. A larger weight on the 50% window lowers every pin's capacitance by nearly the same share, and at 65% and 0.3294 ns both ends lie within 10%.
 
-`make capacitance-study` runs `kelt char` of the eight cells with `--window-copies`, which measures every input pin in the four windows at each of the seven slews of the kit template, all at the first load. Then `kelt capacitance-study` times every chain of `tests/cases/paths` with each of the 28 copies through `kelt paths`, both input edges at 0.0186 ns and 1.263 ns as `make paths` times them, and chooses the copy with the smallest worst error. Where two copies lie within 0.5 points, the one with the smaller worst error on the fanout chain is chosen. The command fails when `kelt char` writes another window or slew than the chosen one. Its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. The four windows are the whole edge, the start to the 50% crossing, the start to the 80% crossing and the mean of the last two. It chose the mean at 0.174 ns over the seventeen chains of `tests/cases/paths`, namely all_cells, fanout, fanout4, fanout8, fanout12, fanout16, five, heavy, inv_to_three_buf8, inv_to_four_buf8, repeat_c1, repeat_xnor, select, side_states, single_inv, single_nand and single_nand_wire1. The load is not compared by the study. The report gives the study's run and its figures under Input capacitance window.
+`make capacitance-study` runs `kelt char` of the eight cells with `--window-copies`, which measures every input pin in the eight windows at each of the seven slews of the kit template, all at the first load. Then `kelt capacitance-study` times every chain of `tests/cases/paths` with each of the 56 copies through `kelt paths`, at the slews and input edges that `make paths` times, and chooses the copy with the smallest worst error. Where copies lie within 0.5 points of the smallest worst error, the one among them with the smallest worst error on the fanout chain is chosen. The command fails when `kelt char` writes another window or slew than the chosen one. Its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. The eight windows are the whole edge, the start to the 50% crossing, the start to the 80% crossing and five weighted means of the last two, whose weights on the 50% window are 50%, 55%, 60%, 65% and 70%. It chose the mean weighted 65 to 35 at 0.3294 ns over the seventeen chains of `tests/cases/paths`, namely all_cells, fanout, fanout4, fanout8, fanout12, fanout16, five, heavy, inv_to_three_buf8, inv_to_four_buf8, repeat_c1, repeat_xnor, select, side_states, single_inv, single_nand and single_nand_wire1, each at 0.0186 and 1.263 ns and single_inv, single_nand and fanout16 at 0.174 and 0.3294 ns as well. The mean weighted 55 to 45 at 0.174 ns has the smallest worst error, 9.30%, and the chosen copy lies within 0.5 points of it at 9.36% with the smallest error on the fanout chain of the copies in that band. The load is not compared by the study. The report gives the study's run and its figures under Input capacitance window.
 
     kelt capacitance-study --lib build/study/capacitance/kelt_mos_tt.lib --corner mos_tt tests/cases/paths/*.chain -o study.txt
 

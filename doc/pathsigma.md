@@ -27,30 +27,30 @@ A three-state group is listed as not chained, because its output does not drive 
     slew and load     the fixed point of each arc driving a copy of itself, loaded by the copy's input pin, from the first slew index until a pass moves the slew by less than 0.1% (at most 50 passes)
 
     cell              arc         when           edges                      slew ns     load fF  stage delay ps  stage sigma ps path mean ps path sigma ps sigma over mean  slew
-    sg13g2_a221oi_1   A1 to Y     -              rise to fall to rise 0.0949/0.0789 2.901/2.900  96.879/153.410   2.8404/2.3630      597.457       12.1433         2.0325%  settled in 3
-    sg13g2_a221oi_1   A1 to Y     -              fall to rise to fall 0.0789/0.0949 2.900/2.901  153.410/96.879   2.3630/2.8404      653.987       11.7059         1.7899%  settled in 3
-    sg13g2_a221oi_1   A1 to Y     A2&!B1&!B2&!C1 rise to fall to rise 0.0682/0.0624 2.901/2.900  85.741/120.350   2.3984/1.9646      497.924       10.1979         2.0481%  settled in 3
-    sg13g2_a221oi_1   A1 to Y     A2&!B1&!B2&!C1 fall to rise to fall 0.0624/0.0682 2.900/2.901  120.350/85.741   1.9646/2.3984      532.532        9.8005         1.8404%  settled in 3
-    sg13g2_a221oi_1   A1 to Y     A2&!B1&B2&!C1  rise to fall to rise 0.0811/0.0628 2.901/2.900  88.788/131.584   2.5600/2.1149      529.531       10.9177         2.0618%  settled in 3
-    sg13g2_a221oi_1   A1 to Y     A2&!B1&B2&!C1  fall to rise to fall 0.0628/0.0811 2.900/2.901  131.584/88.788   2.1149/2.5600      572.327       10.5099         1.8363%  settled in 3
-    sg13g2_buf_8      A to X      -              rise to rise                0.0146       8.280          49.501          0.7751      247.507        3.5521         1.4352%  settled in 3
-    sg13g2_buf_8      A to X      -              fall to fall                0.0152       7.931          57.003          0.9015      285.014        4.1313         1.4495%  settled in 3
-    sg13g2_mux2_2     A0 to X     -              rise to rise                0.0269       2.727          94.497          1.8153      472.487        8.3188         1.7606%  settled in 3
-    sg13g2_mux2_2     A0 to X     -              fall to fall                0.0347       2.637         132.203          2.2974      661.014       10.5279         1.5927%  settled in 3
-    sg13g2_mux2_2     A0 to X     !S&!A1         rise to rise                0.0235       2.727          92.903          1.7783      464.514        8.1493         1.7544%  settled in 3
-    sg13g2_mux2_2     A0 to X     !S&!A1         fall to fall                0.0347       2.637         124.683          2.3104      623.417       10.5875         1.6983%  settled in 3
-    sg13g2_mux2_2     A0 to X     !S&A1          rise to rise                0.0269       2.727          88.725          1.7149      443.623        7.8589         1.7715%  settled in 3
-    sg13g2_mux2_2     A0 to X     !S&A1          fall to fall                0.0293       2.637         129.782          2.2747      648.909       10.4238         1.6064%  settled in 3
-    sg13g2_nand3b_1   B to Y      -              rise to fall to rise 0.0396/0.0564 3.114/3.066   80.021/55.317   1.6077/1.1336      350.695        6.5024         1.8541%  settled in 3
-    sg13g2_nand3b_1   B to Y      -              fall to rise to fall 0.0564/0.0396 3.066/3.114   55.316/80.021   1.1336/1.6077      325.991        6.0682         1.8615%  settled in 3
-    sg13g2_xnor2_1    A to Y      B              rise to rise                0.0378       5.349          98.108          1.9324      490.541        8.8555         1.8053%  settled in 3
-    sg13g2_xnor2_1    A to Y      B              fall to fall                0.0464       5.131         106.524          2.0142      532.620        9.2300         1.7329%  settled in 3
-    sg13g2_xnor2_1    A to Y      !B             rise to fall to rise 0.0805/0.0581 5.131/5.349  93.318/100.688   2.5655/1.7854      481.330       10.3337         2.1469%  settled in 3
-    sg13g2_xnor2_1    A to Y      !B             fall to rise to fall 0.0581/0.0805 5.349/5.131  100.688/93.318   1.7854/2.5655      488.700        9.6194         1.9684%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     -              rise to fall to rise 0.0965/0.0798 3.006/3.030  98.149/154.901   2.8762/2.3842      604.249       12.2809         2.0324%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     -              fall to rise to fall 0.0798/0.0965 3.030/3.006  154.901/98.149   2.3842/2.8762      661.001       11.8300         1.7897%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     A2&!B1&!B2&!C1 rise to fall to rise 0.0695/0.0632 3.006/3.030  86.889/121.668   2.4303/1.9846      504.005       10.3225         2.0481%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     A2&!B1&!B2&!C1 fall to rise to fall 0.0632/0.0695 3.030/3.006  121.668/86.889   1.9846/2.4303      538.784        9.9141         1.8401%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     A2&!B1&B2&!C1  rise to fall to rise 0.0827/0.0637 3.006/3.030  90.059/133.091   2.5962/2.1373      536.360       11.0583         2.0617%  settled in 3
+    sg13g2_a221oi_1   A1 to Y     A2&!B1&B2&!C1  fall to rise to fall 0.0637/0.0827 3.030/3.006  133.091/90.059   2.1373/2.5962      579.392       10.6378         1.8360%  settled in 3
+    sg13g2_buf_8      A to X      -              rise to rise                0.0146       8.436          49.616          0.7770      248.082        3.5608         1.4353%  settled in 3
+    sg13g2_buf_8      A to X      -              fall to fall                0.0153       8.051          57.088          0.9023      285.439        4.1348         1.4486%  settled in 3
+    sg13g2_mux2_2     A0 to X     -              rise to rise                0.0272       2.825          94.888          1.8213      474.438        8.3463         1.7592%  settled in 3
+    sg13g2_mux2_2     A0 to X     -              fall to fall                0.0349       2.726         132.597          2.3019      662.986       10.5485         1.5911%  settled in 3
+    sg13g2_mux2_2     A0 to X     !S&!A1         rise to rise                0.0237       2.825          93.274          1.7839      466.371        8.1750         1.7529%  settled in 3
+    sg13g2_mux2_2     A0 to X     !S&!A1         fall to fall                0.0349       2.726         125.146          2.3181      625.728       10.6228         1.6977%  settled in 3
+    sg13g2_mux2_2     A0 to X     !S&A1          rise to rise                0.0272       2.825          89.172          1.7224      445.862        7.8930         1.7703%  settled in 3
+    sg13g2_mux2_2     A0 to X     !S&A1          fall to fall                0.0295       2.726         130.147          2.2789      650.735       10.4433         1.6048%  settled in 3
+    sg13g2_nand3b_1   B to Y      -              rise to fall to rise 0.0402/0.0564 3.109/3.207   80.185/55.875   1.6131/1.1430      352.307        6.5345         1.8548%  settled in 3
+    sg13g2_nand3b_1   B to Y      -              fall to rise to fall 0.0564/0.0402 3.207/3.109   55.875/80.185   1.1430/1.6131      327.997        6.1039         1.8610%  settled in 3
+    sg13g2_xnor2_1    A to Y      B              rise to rise                0.0381       5.417          98.427          1.9391      492.134        8.8861         1.8056%  settled in 3
+    sg13g2_xnor2_1    A to Y      B              fall to fall                0.0466       5.168         106.775          2.0182      533.877        9.2485         1.7323%  settled in 3
+    sg13g2_xnor2_1    A to Y      !B             rise to fall to rise 0.0810/0.0583 5.168/5.417  93.719/101.203   2.5768/1.7934      483.562       10.3793         2.1464%  settled in 3
+    sg13g2_xnor2_1    A to Y      !B             fall to rise to fall 0.0583/0.0810 5.417/5.168  101.203/93.719   1.7934/2.5768      491.046        9.6619         1.9676%  settled in 3
 
     An inverting arc alternates two stage kinds, given as first/second. Stage sigma is sqrt((early^2 + late^2) / 2) of the delay's ocv_sigma tables.
 
-`path_sigma::every_arc_line_by_hand` works the sg13g2_buf_8 rising line out from the sample's tables: three passes from 0.0186 ns give 0.0147297, 0.0145640 and 0.0145569 ns, the third moving by 0.049%, and the delay and sigma there. `path_sigma::a_fixed_point_that_does_not_settle_is_reported` doubles the slew in every stage of sg13g2_inv_1 and finds both lines reported as not settled after 50 passes. `path_sigma::every_arc_of_the_inv_1_sample` runs the command on `samples/kelt_mos_tt_inv_1_lvf.lib`, and `path_sigma::every_arc_refusals` refuses a rho outside -1 to 1, a stage count below 1, a library without sigma tables and a cell without them.
+`path_sigma::every_arc_line_by_hand` works the sg13g2_buf_8 rising line out from the sample's tables: three passes from 0.0186 ns give 0.0147994, 0.0146370 and 0.0146301 ns, the third moving by 0.047%, and the delay and sigma there. `path_sigma::a_fixed_point_that_does_not_settle_is_reported` doubles the slew in every stage of sg13g2_inv_1 and finds both lines reported as not settled after 50 passes. `path_sigma::every_arc_of_the_inv_1_sample` runs the command on `samples/kelt_mos_tt_inv_1_lvf.lib`, and `path_sigma::every_arc_refusals` refuses a rho outside -1 to 1, a stage count below 1, a library without sigma tables and a cell without them.
 
 ## Equal stages
 
@@ -104,24 +104,24 @@ The stages share the multipliers, so their correlation follows from the canonica
 ### Measured
 
 
-The global half of `make pathsigma` ran on the samples of commit 99510fd with eight workers, against the committed LVF sample and its global file, with the same chain, slew, samples, steps and seed sets as the local half (doc/report.md, Path sigma) and the corner's `mos_tt_stat` section in every deck. The sample's input capacitances are those of the window and slew chosen by the capacitance study (kelt manual, Capacitance window), and u4, sg13g2_mux2_2 A0 with S and A1 low, is read from its group of one side state (kelt manual, Cells and arcs). Its four reports are committed as `samples/kelt_mos_tt_chain_five_global_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_global_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`.
+The global half of `make pathsigma` ran on the samples of commit 6d94a19 with eight workers, against the committed LVF sample and its global file, with the same chain, slew, samples, steps and seed sets as the local half (doc/report.md, Path sigma) and the corner's `mos_tt_stat` section in every deck. The sample's input capacitances are those of the window and slew chosen by the capacitance study (kelt manual, Capacitance window), and u4, sg13g2_mux2_2 A0 with S and A1 low, is read from its group of one side state (kelt manual, Cells and arcs). Its four reports are committed as `samples/kelt_mos_tt_chain_five_global_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_global_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`.
 
 | figure | rising input | falling input |
 |---|---|---|
-| kelt's global path sigma, early and late | 41.3973 ps, 40.2221 and 42.5401 ps | 30.9290 ps, 30.1375 and 31.7008 ps |
-| kelt's sigma without the slew term | 37.5944 ps | 26.4821 ps |
+| kelt's global path sigma, early and late | 41.6013 ps, 40.4211 and 42.7488 ps | 31.0214 ps, 30.2268 and 31.7961 ps |
+| kelt's sigma without the slew term | 37.7578 ps | 26.5513 ps |
 | seeds 1 to 400: ngspice mean | 598.363 ps | 481.671 ps |
 | seeds 1 to 400: ngspice sigma, with its standard error | 40.2258 ps, 1.4240 ps | 29.1908 ps, 1.0333 ps |
-| seeds 1 to 400: kelt's error, and without the slew term | +2.91%, -6.54% | +5.95%, -9.28% |
+| seeds 1 to 400: kelt's error, and without the slew term | +3.42%, -6.14% | +6.27%, -9.04% |
 | seeds 1 to 400: root sum of squares of the chain's stage sigmas | 20.5931 ps | 15.7399 ps |
 | seeds 1 to 400: ngspice sigma at 1 ps, and its change from 2 ps | 40.2413 ps, 0.04% | 29.1959 ps, 0.02% |
 | seeds 1001 to 1400: ngspice mean | 599.733 ps | 482.684 ps |
 | seeds 1001 to 1400: ngspice sigma, with its standard error | 40.3184 ps, 1.4273 ps | 29.1612 ps, 1.0323 ps |
-| seeds 1001 to 1400: kelt's error, and without the slew term | +2.68%, -6.76% | +6.06%, -9.19% |
-| transients of each run, and the ngspice CPU time of its decks on seeds 1 to 400 | 800, 671 s | 800, 677 s |
+| seeds 1001 to 1400: kelt's error, and without the slew term | +3.18%, -6.35% | +6.38%, -8.95% |
+| transients of each run, and the ngspice CPU time of its decks on seeds 1 to 400 | 800, 722 s | 800, 687 s |
 | verdict on both seed sets | pass | pass |
 
-All four runs pass the 10% bound. The path sigma is about twice the root sum of squares of the chain's own stage sigmas, because every stage moves with the same multipliers. nmos `dphibl` carries 63.0% of the rising path's variance and nmos `dphibo` 17.4%. The rising input, which CI runs, lies 7.1 points inside the bound, about twice its standard error of 3.5%. Without the slew term both inputs would also pass. The ngspice figures are those of the run on commit 971b1fa to the last digit, because the chain's decks differ from that run's only in their stop time, which follows kelt's path mean. Every deck came from the cache of a run on a copy of the sample with the same input capacitances, as for the local half, and the CPU times are that run's.
+All four runs pass the 10% bound. The path sigma is about twice the root sum of squares of the chain's own stage sigmas, because every stage moves with the same multipliers. nmos `dphibl` carries 63.0% of the rising path's variance and nmos `dphibo` 17.4%. The rising input, which CI runs, lies 6.6 points inside the bound, about twice its standard error of 3.5%. Without the slew term both inputs would also pass. The ngspice figures are those of the run on commit 971b1fa to the last digit, because the chain's decks differ from that run's only in their stop time, which follows kelt's path mean. Every deck came from the cache of a run on a copy of the sample with the same input capacitances, as for the local half, and the CPU times are that run's.
 
 ## The Monte Carlo gate
 

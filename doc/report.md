@@ -51,75 +51,75 @@ OpenSTA now times every chain 2.9% to 8.3% slower than ngspice, where it was up 
 
 ## Input capacitance window
 
-`make capacitance-study` ran on commit cd65304 with two workers, and its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. It measured every window of every input pin at the first load of its cell's load index and at each of the seven slews of the kit template, and timed the seventeen chains of `tests/cases/paths` with each of the 28 copies of the library. Each chain is timed at both input edges and two slews, four paths a chain. Its chain decks came from the build folder's cache of a run of the same study on a build of that tree with six workers. The first table gives each copy's worst error over the 68 paths.
+`make capacitance-study` ran on commit 4e94189 with eight workers, and its report is committed as `samples/kelt_mos_tt_capacitance_study.txt`. It measured every window of every input pin at the first load of its cell's load index and at each of the seven slews of the kit template, and timed the seventeen chains of `tests/cases/paths` with each of the 56 copies of the library. Each chain is timed at both input edges and two slews, and single_inv, single_nand and fanout16 at four slews, 80 paths in all. The decks of 49 copies came from the build folder's cache of a run of the same study with the seven windows of commit 1bcc71b. The first table gives each copy's worst error over the 80 paths with the sign of the end of its range where it lies. A column named by two numbers is the mean of the 50% and 80% windows with those weights.
 
-| slew (ns) | whole edge | start to 50% crossing | start to 80% crossing | mean of the 50% and 80% windows |
-|---|---|---|---|---|
-| 0.0186 | +15.14% | -23.95% | -21.42% | -22.44% |
-| 0.0966 | +15.39% | -19.34% | +16.62% | -13.44% |
-| 0.174 | +15.40% | -18.12% | +19.57% | +9.52% |
-| 0.3294 | +15.41% | -16.89% | +19.70% | +10.24% |
-| 0.6408 | +15.41% | -15.64% | +19.74% | +10.92% |
-| 1.263 | +15.41% | -14.34% | +19.76% | +11.72% |
-| 2.5074 | +15.41% | -12.91% | +19.77% | +12.71% |
+| slew (ns) | whole edge | start to 80% | start to 50% | 50 to 50 | 55 to 45 | 60 to 40 | 65 to 35 | 70 to 30 |
+|---|---|---|---|---|---|---|---|---|
+| 0.0186 | +15.68% | -21.42% | -23.95% | -22.44% | -22.54% | -22.64% | -22.75% | -22.85% |
+| 0.0966 | +16.33% | +16.96% | -19.34% | -13.44% | -14.03% | -14.63% | -15.22% | -15.81% |
+| 0.174 | +16.34% | +19.78% | -18.12% | +10.26% | +9.30% | -10.20% | -11.20% | -12.20% |
+| 0.3294 | +16.35% | +20.12% | -16.89% | +11.26% | +10.36% | +9.45% | -9.36% | -10.44% |
+| 0.6408 | +16.35% | +20.19% | -15.64% | +11.90% | +11.05% | +10.20% | +9.36% | -9.53% |
+| 1.263 | +16.35% | +20.22% | -14.34% | +12.60% | +11.82% | +11.03% | +10.25% | +9.47% |
+| 2.5074 | +16.36% | +20.23% | -12.91% | +13.44% | +12.74% | +12.04% | +11.34% | +10.64% |
 
-Only the mean of the two windows at 0.174 ns holds every chain within 10%, and it was chosen. At faster slews the mean times the nets of many receivers too fast, fanout16 by 13.44% at 0.0966 ns. At slower slews it times the chains of single receivers too slow, single_nand by 10.24% at 0.3294 ns, the slew written before. The whole edge counts the receiver's whole Miller charge at every slew and times single_inv 15.1% to 15.4% slow. The second table gives each chain's worst error at 0.174 ns, and its last two rows the worst and the range over all 68 paths.
+The mean weighted 55 to 45 at 0.174 ns has the smallest worst error, 9.30%, and five copies lie within 0.5 points of it, 65 to 35 and 60 to 40 at 0.3294 ns, 65 to 35 and 70 to 30 at 0.6408 ns, and 70 to 30 at 1.263 ns. Of the six, the mean weighted 65 to 35 at 0.3294 ns has the smallest error on the fanout chain, 1.47% against 1.53% to 2.47%, and was chosen. Its worst error is 9.36%. The plain mean at 0.174 ns, written before, times single_inv 10.26% slow at a rising input of 0.174 ns. A larger weight on the 50% window lowers every pin's capacitance by nearly the same share, so at each slew it trades the chains of single receivers against fanout16, and the slower the copy's slew, the larger the weight that balances them. The second table gives each chain's worst error at 0.3294 ns, and its last two rows the worst and the range over all 80 paths.
 
-| chain | whole edge | start to 50% crossing | start to 80% crossing | mean of the 50% and 80% windows |
-|---|---|---|---|---|
-| all_cells | +4.52% | -2.35% | +3.73% | +1.74% |
-| fanout | +8.33% | -6.85% | +10.42% | +2.76% |
-| fanout12 | +3.44% | -15.54% | +7.07% | -5.75% |
-| fanout16 | +1.84% | -18.12% | +5.48% | -8.21% |
-| fanout4 | +10.17% | -11.83% | +12.75% | +2.77% |
-| fanout8 | +5.57% | -11.84% | +8.92% | -4.10% |
-| five | +4.50% | +2.09% | +3.15% | +2.62% |
-| heavy | +2.88% | +1.56% | +2.48% | +2.02% |
-| inv_to_four_buf8 | +10.30% | -8.96% | +5.29% | -2.87% |
-| inv_to_three_buf8 | +10.73% | -5.78% | +7.52% | +2.06% |
-| repeat_c1 | +9.88% | +3.32% | +9.51% | +6.42% |
-| repeat_xnor | +1.81% | -1.94% | +1.15% | -0.81% |
-| select | +4.76% | -0.89% | +5.02% | +2.49% |
-| side_states | +5.77% | +0.95% | +5.99% | +3.25% |
-| single_inv | +15.40% | -2.23% | +19.57% | +9.52% |
-| single_nand | +15.32% | -0.91% | +17.47% | +8.71% |
-| single_nand_wire1 | +13.58% | +1.44% | +15.31% | +8.36% |
-| all paths, worst | 15.40% | 18.12% | 19.57% | 9.52% |
-| all paths, range | -0.59% to +15.40% | -18.12% to +3.32% | +0.25% to +19.57% | -8.21% to +9.52% |
+| chain | whole edge | start to 80% | start to 50% | 50 to 50 | 55 to 45 | 60 to 40 | 65 to 35 | 70 to 30 |
+|---|---|---|---|---|---|---|---|---|
+| all_cells | +4.56% | +4.95% | -1.81% | +2.53% | +2.29% | +2.04% | +1.80% | +1.59% |
+| fanout | +8.38% | +11.39% | -5.70% | +3.78% | +3.01% | +2.24% | +1.47% | -1.56% |
+| fanout12 | +3.45% | +7.91% | -14.32% | -4.02% | -4.85% | -5.85% | -6.85% | -7.90% |
+| fanout16 | +1.96% | +6.33% | -16.89% | -6.11% | -7.19% | -8.28% | -9.36% | -10.44% |
+| fanout4 | +10.18% | +14.76% | -10.28% | +4.29% | +3.26% | +2.23% | -1.66% | -2.90% |
+| fanout8 | +5.58% | +9.64% | -10.76% | -2.70% | -3.42% | -4.15% | -4.88% | -5.61% |
+| five | +4.54% | +4.00% | +2.23% | +3.11% | +3.02% | +2.94% | +2.85% | +2.76% |
+| heavy | +2.89% | +2.80% | +1.63% | +2.22% | +2.16% | +2.10% | +2.04% | +1.98% |
+| inv_to_four_buf8 | +10.30% | +10.29% | -8.02% | +2.91% | +2.18% | +1.44% | -1.90% | -2.78% |
+| inv_to_three_buf8 | +10.74% | +11.42% | -4.94% | +4.37% | +3.67% | +2.96% | +2.26% | +1.56% |
+| repeat_c1 | +9.89% | +11.29% | +3.81% | +7.55% | +7.18% | +6.81% | +6.43% | +6.06% |
+| repeat_xnor | +1.87% | +2.05% | -1.66% | +0.62% | +0.47% | -0.46% | -0.59% | -0.71% |
+| select | +4.80% | +5.69% | +0.46% | +3.08% | +2.82% | +2.55% | +2.29% | +2.03% |
+| side_states | +5.78% | +6.50% | +1.23% | +3.72% | +3.44% | +3.16% | +2.87% | +2.58% |
+| single_inv | +15.96% | +19.91% | +1.93% | +10.93% | +10.02% | +9.11% | +8.20% | +7.30% |
+| single_nand | +16.35% | +20.12% | +2.30% | +11.26% | +10.36% | +9.45% | +8.55% | +7.66% |
+| single_nand_wire1 | +13.59% | +16.84% | +2.38% | +9.56% | +8.84% | +8.12% | +7.40% | +6.68% |
+| all paths, worst | 16.35% | 20.12% | 16.89% | 11.26% | 10.36% | 9.45% | 9.36% | 10.44% |
+| all paths, range | -0.58% to +16.35% | +1.04% to +20.12% | -16.89% to +3.81% | -6.11% to +11.26% | -7.19% to +10.36% | -8.28% to +9.45% | -9.36% to +8.55% | -10.44% to +7.66% |
 
-Each window alone fails at 0.174 ns. The whole edge times fanout4, both chains of sg13g2_buf_8 receivers and the three chains of single receivers more than 10% slow, and so does the 80% window with fanout in place of the sg13g2_buf_8 chains. The 50% window times fanout4, fanout8, fanout12 and fanout16 more than 10% fast.
+Each window alone fails at 0.3294 ns. The whole edge times fanout4, both chains of sg13g2_buf_8 receivers and the three chains of single receivers more than 10% slow, and the 80% window these and fanout and repeat_c1. The 50% window times fanout4, fanout8, fanout12 and fanout16 more than 10% fast.
 
-`char_second_simulation::input_capacitance_matches_a_second_deck_in_the_written_window` measures five pins at the char point (0.174 ns, 1 fF) in a deck of its own, which takes each window's end from the waveform's points. On the sample of commit 58aed72 the written values lie within 0.015% of it.
+`char_second_simulation::input_capacitance_matches_a_second_deck_in_the_written_window` measures five pins at the char point (0.3294 ns, 1 fF) in a deck of its own, which takes each window's end from the waveform's points. On the sample of commit 1bcc71b the written values lie within 0.012% of it.
 
 | pin | written rise, fall (fF) | second deck rise, fall (fF) | start to 50%, rise and fall (fF) | start to 80%, rise and fall (fF) | whole edge rise, fall (fF) |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 A | 3.4302, 3.3563 | 3.4305, 3.3560 | 2.8298, 2.7361 | 4.0312, 3.9759 | 3.7489, 3.7481 |
-| sg13g2_buf_8 A | 8.2802, 7.9308 | 8.2814, 7.9310 | 7.3627, 7.0564 | 9.2001, 8.8056 | 9.6897, 9.6883 |
-| sg13g2_nand2_1 A | 3.3162, 3.3253 | 3.3163, 3.3258 | 2.7864, 2.7161 | 3.8461, 3.9354 | 3.7480, 3.7486 |
-| sg13g2_nand3b_1 A_N | 2.4580, 2.3930 | 2.4582, 2.3932 | 2.0914, 2.0193 | 2.8251, 2.7670 | 2.7985, 2.7982 |
-| sg13g2_ebufn_2 A | 2.8227, 2.7046 | 2.8229, 2.7047 | 2.4654, 2.3705 | 3.1804, 3.0388 | 3.2997, 3.2994 |
+| sg13g2_inv_1 A | 3.3021, 3.2224 | 3.3023, 3.2222 | 2.9078, 2.8091 | 4.0351, 3.9894 | 3.7490, 3.7484 |
+| sg13g2_buf_8 A | 8.4360, 8.0505 | 8.4370, 8.0507 | 7.5045, 7.1768 | 10.1688, 9.6736 | 9.6903, 9.6891 |
+| sg13g2_nand2_1 A | 3.2647, 3.2152 | 3.2647, 3.2156 | 2.8536, 2.7991 | 4.0283, 3.9891 | 3.7485, 3.7486 |
+| sg13g2_nand3b_1 A_N | 2.4386, 2.3601 | 2.4389, 2.3603 | 2.1377, 2.0623 | 2.9982, 2.9138 | 2.7986, 2.7983 |
+| sg13g2_ebufn_2 A | 2.8392, 2.7290 | 2.8393, 2.7290 | 2.5143, 2.4151 | 3.4428, 3.3121 | 3.2998, 3.2996 |
 
 The windows' columns come from the second deck.
 
 ### Before and after
 
-Before is the sample of commit 96f77cf, the mean of the two windows at the middle slew of the kit template, 0.3294 ns, and after the sample of commit 58aed72, whose tables are the same bytes. Only the 57 lines of the 19 input pins' `capacitance`, `rise_capacitance` and `fall_capacitance` differ. The timed paths before come from `make paths` on commit 7aa2b0f, which added the three chains of single receivers, and after from `make paths` on commit cd65304. The signoff figures before come from the CI run of commit 96f77cf, and after from `signoff run signoff/kelt.toml --only arcs,reference` on the sample of commit 58aed72. The path figures come from the reports of `make pathsigma` on the samples of commit 99510fd against those committed before it, whose ngspice figures are the same to the last digit.
+Before is the sample of commit 2938eea, the plain mean of the two windows at 0.174 ns, and after the sample of commit 1bcc71b, whose tables are the same bytes. Only the 57 lines of the 19 input pins' `capacitance`, `rise_capacitance` and `fall_capacitance` differ. The timed paths before come from `make paths` on commit 1cc4567, which added the middle slews, and after from `make paths` on commit 1bcc71b. The signoff figures before come from the CI run of commit 2938eea, and after from `signoff run signoff/kelt.toml --only arcs,reference` on the library of commit 1bcc71b. The path figures come from the reports of `make pathsigma` on the samples of commit 6d94a19 against those committed before it, whose ngspice figures are the same to the last digit.
 
 | figure | before | after |
 |---|---|---|
-| timed paths, worst error over the seventeen chains | +10.24%, single_nand falling input at 1.263 ns | +9.52%, single_inv rising input at 0.0186 ns |
-| timed paths, range of the errors | -6.11% to +10.24% | -8.21% to +9.52% |
+| timed paths, worst error over 80 paths | +10.26%, single_inv rising input at 0.174 ns | -9.36%, fanout16 falling input at 0.0186 ns |
+| timed paths, range of the errors | -8.21% to +10.26% | -9.36% to +8.55% |
 | kit median error, signoff `reference` | 1.63% | 1.63% |
 | signoff `arcs` items passed | 343 of 355 | 343 of 355 |
-| kelt's path mean, rising and falling input | 602.187 and 492.251 ps, +0.9% and +2.4% of ngspice | 596.814 and 489.224 ps, 0.0% and +1.8% of ngspice |
-| local path sigma, rising input, error on seeds 1 to 400 and 1001 to 1400 | 5.7595 ps, -1.22% and -3.61% | 5.6939 ps, -2.35% and -4.70% |
-| local path sigma, falling input | 5.2120 ps, +8.27% and +1.56% | 5.1752 ps, +7.50% and +0.85% |
-| global path sigma, rising input | 41.8221 ps, +3.97% and +3.73% | 41.3973 ps, +2.91% and +2.68% |
-| global path sigma, falling input | 31.1209 ps, +6.61% and +6.72% | 30.9290 ps, +5.95% and +6.06% |
+| kelt's path mean, rising and falling input | 596.814 and 489.224 ps, 0.0% and +1.8% of ngspice | 599.396 and 490.646 ps, +0.4% and +2.1% of ngspice |
+| local path sigma, rising input, error on seeds 1 to 400 and 1001 to 1400 | 5.6939 ps, -2.35% and -4.70% | 5.7257 ps, -1.80% and -4.17% |
+| local path sigma, falling input | 5.1752 ps, +7.50% and +0.85% | 5.1940 ps, +7.89% and +1.21% |
+| global path sigma, rising input | 41.3973 ps, +2.91% and +2.68% | 41.6013 ps, +3.42% and +3.18% |
+| global path sigma, falling input | 30.9290 ps, +5.95% and +6.06% | 31.0214 ps, +6.27% and +6.38% |
 
-The 12 `arcs` items that fail are those of sg13g2_ebufn_2 under its two 'tool:' rows, before and after.
+The 12 `arcs` items that fail are those of sg13g2_ebufn_2 under its two 'tool:' rows, before and after, with the same figures.
 
-The LVF samples were made again on the code of commit cd65304 by `make sensitivity-sample`, `make mc-sample` and `make sigma-sample` with four workers, and by `make chain-sigma` with eight workers, which read 5,282 of its 7,174 decks from the cache of a stopped run of the same command. Their decks do not read the input capacitances. The sigma tables, `.local.csv` and `.global.csv` files and histograms came back byte for byte, only the input capacitance lines of the four libraries changed, and the `.sigma.txt` reports differ only in their deck count, CPU time and memory lines.
+The LVF samples were made again from the library of commit 1bcc71b by `make sensitivity-sample`, `make mc-sample` and `make sigma-sample` with eight workers and by `make chain-sigma` with eight workers. Every sigma deck of the first three came from the build folder's cache of runs of the same commands on the library before, so their `.sigma.txt` reports give no decks run and no CPU time or memory. `make chain-sigma` ran 3,771 of its 7,174 decks and read the rest from the cache of a stopped run of the same command on the library before. Their decks do not read the input capacitances. The sigma tables, `.local.csv` and `.global.csv` files and histograms came back byte for byte, only the input capacitance lines of the four libraries changed, and the `.sigma.txt` reports differ only in their deck count, CPU time and memory lines.
 
 ## Conditional timing groups
 
@@ -344,7 +344,7 @@ The tests in `tests/char_second_simulation.rs` and `tests/three_state.rs` compar
 | ebufn_2 enable rise_transition | 214.938 ps | 214.502 ps | the same | 5% or 2 ps |
 | ebufn_2 enable fall_transition | 133.550 ps | 133.531 ps | the same | 5% or 2 ps |
 
-The two buf_8 capacitance rows hold the whole edge of commit 79389d9. The sample of commit 58aed72, which writes the mean of the 50% and 80% windows at 0.174 ns and the first load, gives 8.280 fF and 7.931 fF against the step's 9.691 fF and 9.689 fF, ratios of 0.854 and 0.819, and the test passes. The window's own second simulation is given under Input capacitance window.
+The two buf_8 capacitance rows hold the whole edge of commit 79389d9. The sample of commit 1bcc71b, which writes the 50% and 80% windows weighted 65 to 35 at 0.3294 ns and the first load, gives 8.436 fF and 8.051 fF against the step's 9.691 fF and 9.689 fF, ratios of 0.870 and 0.831, and the test passes. The window's own second simulation is given under Input capacitance window.
 
 cell_fall of nand3b_1 B is 41% above cell_rise at its point, and 0 to Z of the disable arc is three times 1 to Z, so swapped edges or swapped disable tables fail these tests. The straight ramp of the same slew gives a delay 23.3 ps (rise) and 24.8 ps (fall) shorter, so a table built from ramps fails them as well. The a221oi_1 A1 point lies off the state grid in both axes, and its slowest rise is 17.25 ps above the next side state's, so a table that lost its slowest side state there fails. Through a 100 ohm pull the disable deck gives 67.032 ps and 22.783 ps. The 1-to-Z point then lies 2.03 ps from the table where 1.14 ps is allowed, because Z's own capacitance and the charge that TE_B's edge feeds into it act through the resistor. That case stays in the tests as an ignored test and on `signoff/pending` as `project:disable-pull-100-ohm`.
 
@@ -456,38 +456,38 @@ The figures of the global multipliers, the global files of sg13g2_inv_1 and of t
 
 ## Path sigma
 
-The gate figures come from `make pathsigma` on the samples of commit 99510fd with eight workers, whose four local reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns driven by the library's waveform, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`. That sample holds the input capacitances of the written point under Input capacitance window and the groups of one side state under Conditional timing groups, and the chain's u4, sg13g2_mux2_2 A0 with S and A1 low, is read from its group of that state. kelt's figures do not depend on the seeds. The ngspice figures equal those of the run on commit 1202de7 to the last digit. The chain's decks differ from that run's only in their stop time, which follows kelt's path mean.
+The gate figures come from `make pathsigma` on the samples of commit 6d94a19 with eight workers, whose four local reports are committed as `samples/kelt_mos_tt_chain_five_rise.pathsigma.txt`, `samples/kelt_mos_tt_chain_five_fall.pathsigma.txt` and the same names ending `_seed1001.pathsigma.txt`. Each ran 400 samples of `tests/cases/paths/five.chain` at a 2 ps step and again at 1 ps, with an input slew of 0.1 ns driven by the library's waveform, against the committed LVF sample `samples/kelt_mos_tt_chain_lvf.lib`. That sample holds the input capacitances of the written point under Input capacitance window and the groups of one side state under Conditional timing groups, and the chain's u4, sg13g2_mux2_2 A0 with S and A1 low, is read from its group of that state. kelt's figures do not depend on the seeds. The ngspice figures equal those of the run on commit 1202de7 to the last digit. The chain's decks differ from that run's only in their stop time, which follows kelt's path mean.
 
 | figure | rising input | falling input |
 |---|---|---|
-| kelt's path mean | 596.814 ps | 489.224 ps |
-| kelt's path sigma | 5.6939 ps | 5.1752 ps |
-| kelt's sigma without the slew term | 5.0654 ps | 4.4126 ps |
+| kelt's path mean | 599.396 ps | 490.646 ps |
+| kelt's path sigma | 5.7257 ps | 5.1940 ps |
+| kelt's sigma without the slew term | 5.0906 ps | 4.4252 ps |
 | seeds 1 to 400: ngspice mean | 596.825 ps | 480.582 ps |
 | seeds 1 to 400: ngspice sigma, with its standard error | 5.8308 ps, 0.2064 ps | 4.8141 ps, 0.1704 ps |
-| seeds 1 to 400: kelt's error, and without the slew term | -2.35%, -13.13% | +7.50%, -8.34% |
+| seeds 1 to 400: kelt's error, and without the slew term | -1.80%, -12.70% | +7.89%, -8.08% |
 | seeds 1 to 400: root sum of squares of the chain's stage sigmas | 5.2392 ps | 4.3250 ps |
 | seeds 1 to 400: ngspice sigma at 1 ps, and its change from 2 ps | 5.8351 ps, 0.07% | 4.8161 ps, 0.04% |
 | seeds 1001 to 1400: ngspice mean | 597.527 ps | 480.935 ps |
 | seeds 1001 to 1400: ngspice sigma, with its standard error | 5.9750 ps, 0.2115 ps | 5.1318 ps, 0.1817 ps |
-| seeds 1001 to 1400: kelt's error, and without the slew term | -4.70%, -15.22% | +0.85%, -14.01% |
+| seeds 1001 to 1400: kelt's error, and without the slew term | -4.17%, -14.80% | +1.21%, -13.77% |
 | seeds 1001 to 1400: ngspice sigma at 1 ps, and its change from 2 ps | 5.9778 ps, 0.05% | 5.1343 ps, 0.05% |
-| transients of each run, and the ngspice CPU time of its decks on seeds 1 to 400 | 800, 799 s | 800, 642 s |
+| transients of each run, and the ngspice CPU time of its decks on seeds 1 to 400 | 800, 698 s | 800, 676 s |
 | verdict on both seed sets | pass | pass |
 
-All four runs pass the 10% bound. Every deck came from the build folder's cache of the same decks, run with four workers on a copy of the committed chain sample that carried the same input capacitances (uncommitted), and the CPU times above are those of that run. The falling input on seeds 1 to 400 lies 2.5 points inside the bound, 0.7 of its standard error of 3.5%. The rising input, which CI runs, lies 7.7 points inside. Before the driver waveform the same chain gave -8.17% (rising) and -2.18% (falling) on seeds 1 to 400.
+All four runs pass the 10% bound. Every deck came from the build folder's cache of the same decks, run with four workers on a copy of the committed chain sample that carried the same input capacitances (uncommitted), and the CPU times above are those of that run. The falling input on seeds 1 to 400 lies 2.1 points inside the bound, 0.6 of its standard error of 3.5%. The rising input, which CI runs, lies 8.2 points inside. Before the driver waveform the same chain gave -8.17% (rising) and -2.18% (falling) on seeds 1 to 400.
 
-kelt's path mean lies 0.01 ps below ngspice's for the rising input and 1.8% above it for the falling input. The stages that strong drivers feed run slow under the inverter's shape (Driver waveform above), and the falling chain holds two of them, u2 and u5.
+kelt's path mean lies 0.4% above ngspice's for the rising input and 2.1% above it for the falling input. The stages that strong drivers feed run slow under the inverter's shape (Driver waveform above), and the falling chain holds two of them, u2 and u5.
 
 | stage | rising input: table | rising input: chain | falling input: table | falling input: chain |
 |---|---|---|---|---|
-| u1 sg13g2_buf_8 A | 1.5823 ps | 1.5812 ps | 1.3294 ps | 1.4398 ps |
-| u2 sg13g2_nand3b_1 B | 1.7063 ps | 1.7088 ps | 1.0527 ps | 1.0164 ps |
-| u3 sg13g2_a221oi_1 A1 | 2.7022 ps | 2.6605 ps | 2.3348 ps | 2.2046 ps |
-| u4 sg13g2_mux2_2 A0 | 3.0993 ps | 3.4222 ps | 2.7297 ps | 2.7694 ps |
-| u5 sg13g2_xnor2_1 A | 1.8265 ps | 1.8000 ps | 1.9216 ps | 1.7520 ps |
+| u1 sg13g2_buf_8 A | 1.5831 ps | 1.5812 ps | 1.3294 ps | 1.4398 ps |
+| u2 sg13g2_nand3b_1 B | 1.7200 ps | 1.7088 ps | 1.0621 ps | 1.0164 ps |
+| u3 sg13g2_a221oi_1 A1 | 2.7192 ps | 2.6605 ps | 2.3506 ps | 2.2046 ps |
+| u4 sg13g2_mux2_2 A0 | 3.1162 ps | 3.4222 ps | 2.7327 ps | 2.7694 ps |
+| u5 sg13g2_xnor2_1 A | 1.8288 ps | 1.8000 ps | 1.9221 ps | 1.7520 ps |
 
-Each row gives the stage's delay sigma in its table at its lookup point and in the chain on seeds 1 to 400. sg13g2_mux2_2 A0, whose table held 2.5608 ps against 3.4235 ps in the chain under straight ramps, holds 3.0993 ps against 3.4222 ps. The chain's input stage switches in the tail of its input edge, which its table now sees. Input capacitance window gives the path figures before and after the capacitance point moved to 0.174 ns.
+Each row gives the stage's delay sigma in its table at its lookup point and in the chain on seeds 1 to 400. sg13g2_mux2_2 A0, whose table held 2.5608 ps against 3.4235 ps in the chain under straight ramps, holds 3.1162 ps against 3.4222 ps. The chain's input stage switches in the tail of its input edge, which its table now sees. Input capacitance window gives the path figures before and after the capacitance point moved to 0.3294 ns and the weights 65 to 35.
 
 ### The LVF of the chain's cells
 
@@ -504,84 +504,98 @@ The global file `samples/kelt_mos_tt_chain_lvf.global.csv` comes from the comman
 
 ## Timed paths
 
-`make paths` timed the seventeen chains of `tests/cases/paths/` with the library of commit cd65304, each at the first and the next to last slew of its first template and for both input edges, with two workers. Every deck came from the build folder's cache of the capacitance study's run of the same deck text on that code. Every OpenSTA path delay lies within 10% of ngspice's, the worst 9.52% above it, and halving the 1 ps step moved no ngspice delay by more than 0.031 ps.
+`make paths` timed the seventeen chains of `tests/cases/paths/` with the library of commit 1bcc71b, each at the first and the next to last slew of its first template and single_inv, single_nand and fanout16 at 0.174 and 0.3294 ns as well, for both input edges, with eight workers. Every deck came from the build folder's cache of the capacitance study's run of the same deck text on that code. Every OpenSTA path delay lies within 10% of ngspice's, the worst 9.36% below it, and halving the 1 ps step moved no ngspice delay by more than 0.031 ps. The last two columns time the same netlists by OpenSTA with the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, a record that no verdict reads.
 
-| chain | input | output | slew (ns) | OpenSTA (ps) | ngspice (ps) | error | step change (ps) |
-|---|---|---|---|---|---|---|---|
-| all_cells | rise | fall | 0.0186 | 677.48 | 665.89 | 1.74% | 0.007 |
-| all_cells | rise | fall | 1.263 | 896.18 | 880.95 | 1.73% | 0.000 |
-| all_cells | fall | rise | 0.0186 | 775.97 | 774.55 | 0.18% | 0.015 |
-| all_cells | fall | rise | 1.263 | 980.89 | 976.35 | 0.46% | 0.031 |
-| fanout | rise | fall | 0.0186 | 146.88 | 142.94 | 2.76% | 0.000 |
-| fanout | rise | fall | 1.263 | 467.06 | 466.18 | 0.19% | 0.003 |
-| fanout | fall | rise | 0.0186 | 184.48 | 182.61 | 1.02% | 0.002 |
-| fanout | fall | rise | 1.263 | 493.82 | 495.63 | -0.36% | 0.001 |
-| fanout12 | rise | fall | 0.0186 | 236.73 | 246.14 | -3.82% | 0.003 |
-| fanout12 | rise | fall | 1.263 | 687.42 | 720.76 | -4.63% | 0.025 |
-| fanout12 | fall | rise | 0.0186 | 295.75 | 313.79 | -5.75% | 0.003 |
-| fanout12 | fall | rise | 1.263 | 738.57 | 780.88 | -5.42% | 0.002 |
-| fanout16 | rise | fall | 0.0186 | 277.92 | 294.33 | -5.57% | 0.008 |
-| fanout16 | rise | fall | 1.263 | 767.30 | 812.48 | -5.56% | 0.021 |
-| fanout16 | fall | rise | 0.0186 | 345.48 | 376.37 | -8.21% | 0.002 |
-| fanout16 | fall | rise | 1.263 | 830.50 | 888.05 | -6.48% | 0.003 |
-| fanout4 | rise | rise | 0.0186 | 553.44 | 549.48 | 0.72% | 0.003 |
-| fanout4 | rise | rise | 1.263 | 921.51 | 896.69 | 2.77% | 0.000 |
-| fanout4 | fall | fall | 0.0186 | 724.44 | 723.26 | 0.16% | 0.003 |
-| fanout4 | fall | fall | 1.263 | 1,077.68 | 1,052.58 | 2.38% | 0.006 |
-| fanout8 | rise | fall | 0.0186 | 194.29 | 196.45 | -1.10% | 0.000 |
-| fanout8 | rise | fall | 1.263 | 591.52 | 612.70 | -3.46% | 0.023 |
-| fanout8 | fall | rise | 0.0186 | 241.80 | 249.49 | -3.08% | 0.002 |
-| fanout8 | fall | rise | 1.263 | 629.02 | 655.93 | -4.10% | 0.004 |
-| five | rise | rise | 0.0186 | 559.62 | 560.15 | -0.10% | 0.010 |
-| five | rise | rise | 1.263 | 775.04 | 771.07 | 0.51% | 0.006 |
-| five | fall | fall | 0.0186 | 451.49 | 443.80 | 1.73% | 0.005 |
-| five | fall | fall | 1.263 | 663.21 | 646.29 | 2.62% | 0.009 |
-| heavy | rise | rise | 0.0186 | 669.69 | 659.27 | 1.58% | 0.005 |
-| heavy | rise | rise | 1.263 | 907.10 | 889.17 | 2.02% | 0.005 |
-| heavy | fall | fall | 0.0186 | 799.83 | 797.28 | 0.32% | 0.009 |
-| heavy | fall | fall | 1.263 | 1,021.64 | 1,012.97 | 0.86% | 0.009 |
-| inv_to_four_buf8 | rise | rise | 0.0186 | 217.13 | 217.01 | 0.06% | 0.004 |
-| inv_to_four_buf8 | rise | rise | 1.263 | 629.35 | 637.68 | -1.31% | 0.001 |
-| inv_to_four_buf8 | fall | fall | 0.0186 | 242.59 | 249.75 | -2.87% | 0.001 |
-| inv_to_four_buf8 | fall | fall | 1.263 | 647.74 | 663.59 | -2.39% | 0.002 |
-| inv_to_three_buf8 | rise | fall | 0.0186 | 247.44 | 242.45 | 2.06% | 0.003 |
-| inv_to_three_buf8 | rise | fall | 1.263 | 627.83 | 626.06 | 0.28% | 0.002 |
-| inv_to_three_buf8 | fall | rise | 0.0186 | 288.85 | 288.61 | 0.08% | 0.003 |
-| inv_to_three_buf8 | fall | rise | 1.263 | 659.87 | 664.15 | -0.64% | 0.006 |
-| repeat_c1 | rise | rise | 0.0186 | 462.97 | 443.86 | 4.30% | 0.001 |
-| repeat_c1 | rise | rise | 1.263 | 739.22 | 694.60 | 6.42% | 0.010 |
-| repeat_c1 | fall | fall | 0.0186 | 500.45 | 480.60 | 4.13% | 0.002 |
-| repeat_c1 | fall | fall | 1.263 | 787.07 | 748.86 | 5.10% | 0.004 |
-| repeat_xnor | rise | rise | 0.0186 | 667.79 | 673.25 | -0.81% | 0.014 |
-| repeat_xnor | rise | rise | 1.263 | 880.10 | 881.18 | -0.12% | 0.017 |
-| repeat_xnor | fall | fall | 0.0186 | 755.95 | 759.97 | -0.53% | 0.008 |
-| repeat_xnor | fall | fall | 1.263 | 974.43 | 973.83 | 0.06% | 0.009 |
-| select | rise | rise | 0.0186 | 436.14 | 429.10 | 1.64% | 0.006 |
-| select | rise | rise | 1.263 | 629.29 | 617.54 | 1.90% | 0.003 |
-| select | fall | fall | 0.0186 | 453.72 | 443.67 | 2.26% | 0.006 |
-| select | fall | fall | 1.263 | 633.90 | 618.53 | 2.49% | 0.006 |
-| side_states | rise | rise | 0.0186 | 565.28 | 547.47 | 3.25% | 0.007 |
-| side_states | rise | rise | 1.263 | 780.98 | 758.49 | 2.97% | 0.004 |
-| side_states | fall | fall | 0.0186 | 521.15 | 513.14 | 1.56% | 0.005 |
-| side_states | fall | fall | 1.263 | 733.11 | 715.64 | 2.44% | 0.007 |
-| single_inv | rise | rise | 0.0186 | 226.94 | 207.22 | 9.52% | 0.012 |
-| single_inv | rise | rise | 1.263 | 409.89 | 380.13 | 7.83% | 0.009 |
-| single_inv | fall | fall | 0.0186 | 229.13 | 211.01 | 8.58% | 0.012 |
-| single_inv | fall | fall | 1.263 | 394.19 | 367.21 | 7.35% | 0.012 |
-| single_nand | rise | rise | 0.0186 | 313.75 | 289.71 | 8.30% | 0.010 |
-| single_nand | rise | rise | 1.263 | 499.48 | 462.06 | 8.10% | 0.006 |
-| single_nand | fall | fall | 0.0186 | 329.97 | 305.26 | 8.09% | 0.007 |
-| single_nand | fall | fall | 1.263 | 497.97 | 458.05 | 8.71% | 0.013 |
-| single_nand_wire1 | rise | rise | 0.0186 | 358.60 | 333.44 | 7.54% | 0.008 |
-| single_nand_wire1 | rise | rise | 1.263 | 564.06 | 522.69 | 7.92% | 0.007 |
-| single_nand_wire1 | fall | fall | 0.0186 | 377.52 | 351.45 | 7.42% | 0.006 |
-| single_nand_wire1 | fall | fall | 1.263 | 564.92 | 521.34 | 8.36% | 0.014 |
+| chain | input | output | slew (ns) | OpenSTA (ps) | ngspice (ps) | error | step change (ps) | kit's library (ps) | kit's library error |
+|---|---|---|---|---|---|---|---|---|---|
+| all_cells | rise | fall | 0.0186 | 677.88 | 665.89 | 1.80% | 0.007 | 676.86 | 1.65% |
+| all_cells | rise | fall | 1.263 | 896.57 | 880.95 | 1.77% | 0.000 | 912.62 | 3.59% |
+| all_cells | fall | rise | 0.0186 | 776.12 | 774.55 | 0.20% | 0.015 | 780.90 | 0.82% |
+| all_cells | fall | rise | 1.263 | 981.03 | 976.35 | 0.48% | 0.031 | 1,008.87 | 3.33% |
+| fanout | rise | fall | 0.0186 | 145.05 | 142.94 | 1.47% | 0.000 | 133.91 | -6.31% |
+| fanout | rise | fall | 1.263 | 462.34 | 466.18 | -0.82% | 0.003 | 419.15 | -10.09% |
+| fanout | fall | rise | 0.0186 | 183.13 | 182.61 | 0.28% | 0.002 | 169.35 | -7.26% |
+| fanout | fall | rise | 1.263 | 491.32 | 495.63 | -0.87% | 0.001 | 448.44 | -9.52% |
+| fanout12 | rise | fall | 0.0186 | 231.77 | 246.14 | -5.84% | 0.003 | 219.32 | -10.90% |
+| fanout12 | rise | fall | 1.263 | 678.19 | 720.76 | -5.91% | 0.025 | 663.17 | -7.99% |
+| fanout12 | fall | rise | 0.0186 | 292.28 | 313.79 | -6.85% | 0.003 | 269.42 | -14.14% |
+| fanout12 | fall | rise | 1.263 | 732.67 | 780.88 | -6.17% | 0.002 | 704.05 | -9.84% |
+| fanout16 | rise | fall | 0.0186 | 271.55 | 294.33 | -7.74% | 0.008 | 258.25 | -12.26% |
+| fanout16 | rise | fall | 0.174 | 370.27 | 392.24 | -5.60% | 0.012 | 356.25 | -9.18% |
+| fanout16 | rise | fall | 0.3294 | 450.38 | 476.29 | -5.44% | 0.021 | 436.12 | -8.44% |
+| fanout16 | rise | fall | 1.263 | 755.36 | 812.48 | -7.03% | 0.021 | 741.24 | -8.77% |
+| fanout16 | fall | rise | 0.0186 | 341.13 | 376.37 | -9.36% | 0.002 | 315.22 | -16.25% |
+| fanout16 | fall | rise | 0.174 | 436.84 | 470.02 | -7.06% | 0.001 | 403.06 | -14.25% |
+| fanout16 | fall | rise | 0.3294 | 518.53 | 553.11 | -6.25% | 0.001 | 482.57 | -12.75% |
+| fanout16 | fall | rise | 1.263 | 823.18 | 888.05 | -7.30% | 0.003 | 787.88 | -11.28% |
+| fanout4 | rise | rise | 0.0186 | 543.63 | 549.48 | -1.06% | 0.003 | 514.49 | -6.37% |
+| fanout4 | rise | rise | 1.263 | 907.51 | 896.69 | 1.21% | 0.000 | 845.63 | -5.69% |
+| fanout4 | fall | fall | 0.0186 | 711.26 | 723.26 | -1.66% | 0.003 | 678.84 | -6.14% |
+| fanout4 | fall | fall | 1.263 | 1,061.83 | 1,052.58 | 0.88% | 0.006 | 995.01 | -5.47% |
+| fanout8 | rise | fall | 0.0186 | 190.48 | 196.45 | -3.04% | 0.000 | 179.92 | -8.42% |
+| fanout8 | rise | fall | 1.263 | 583.23 | 612.70 | -4.81% | 0.023 | 568.69 | -7.18% |
+| fanout8 | fall | rise | 0.0186 | 239.10 | 249.49 | -4.16% | 0.002 | 220.10 | -11.78% |
+| fanout8 | fall | rise | 1.263 | 623.92 | 655.93 | -4.88% | 0.004 | 599.55 | -8.60% |
+| five | rise | rise | 0.0186 | 562.19 | 560.15 | 0.36% | 0.010 | 566.23 | 1.08% |
+| five | rise | rise | 1.263 | 777.71 | 771.07 | 0.86% | 0.006 | 798.65 | 3.58% |
+| five | fall | fall | 0.0186 | 452.90 | 443.80 | 2.05% | 0.005 | 448.18 | 0.99% |
+| five | fall | fall | 1.263 | 664.69 | 646.29 | 2.85% | 0.009 | 680.47 | 5.29% |
+| heavy | rise | rise | 0.0186 | 669.90 | 659.27 | 1.61% | 0.005 | 673.28 | 2.13% |
+| heavy | rise | rise | 1.263 | 907.33 | 889.17 | 2.04% | 0.005 | 919.86 | 3.45% |
+| heavy | fall | fall | 0.0186 | 800.18 | 797.28 | 0.36% | 0.009 | 807.48 | 1.28% |
+| heavy | fall | fall | 1.263 | 1,021.99 | 1,012.97 | 0.89% | 0.009 | 1,044.77 | 3.14% |
+| inv_to_four_buf8 | rise | rise | 0.0186 | 218.53 | 217.01 | 0.70% | 0.004 | 239.98 | 10.59% |
+| inv_to_four_buf8 | rise | rise | 1.263 | 632.95 | 637.68 | -0.74% | 0.001 | 680.68 | 6.74% |
+| inv_to_four_buf8 | fall | fall | 0.0186 | 244.99 | 249.75 | -1.90% | 0.001 | 269.81 | 8.03% |
+| inv_to_four_buf8 | fall | fall | 1.263 | 653.07 | 663.59 | -1.58% | 0.002 | 704.18 | 6.12% |
+| inv_to_three_buf8 | rise | fall | 0.0186 | 247.93 | 242.45 | 2.26% | 0.003 | 257.09 | 6.04% |
+| inv_to_three_buf8 | rise | fall | 1.263 | 629.96 | 626.06 | 0.62% | 0.002 | 659.33 | 5.31% |
+| inv_to_three_buf8 | fall | rise | 0.0186 | 289.80 | 288.61 | 0.41% | 0.003 | 300.43 | 4.10% |
+| inv_to_three_buf8 | fall | rise | 1.263 | 663.02 | 664.15 | -0.17% | 0.006 | 693.65 | 4.44% |
+| repeat_c1 | rise | rise | 0.0186 | 462.17 | 443.86 | 4.12% | 0.001 | 449.77 | 1.33% |
+| repeat_c1 | rise | rise | 1.263 | 739.30 | 694.60 | 6.43% | 0.010 | 682.84 | -1.69% |
+| repeat_c1 | fall | fall | 0.0186 | 498.49 | 480.60 | 3.72% | 0.002 | 485.67 | 1.05% |
+| repeat_c1 | fall | fall | 1.263 | 784.35 | 748.86 | 4.74% | 0.004 | 735.74 | -1.75% |
+| repeat_xnor | rise | rise | 0.0186 | 669.31 | 673.25 | -0.59% | 0.014 | 675.31 | 0.31% |
+| repeat_xnor | rise | rise | 1.263 | 881.67 | 881.18 | 0.06% | 0.017 | 876.66 | -0.51% |
+| repeat_xnor | fall | fall | 0.0186 | 757.18 | 759.97 | -0.37% | 0.008 | 774.21 | 1.87% |
+| repeat_xnor | fall | fall | 1.263 | 975.65 | 973.83 | 0.19% | 0.009 | 987.55 | 1.41% |
+| select | rise | rise | 0.0186 | 435.46 | 429.10 | 1.48% | 0.006 | 437.36 | 1.92% |
+| select | rise | rise | 1.263 | 628.14 | 617.54 | 1.72% | 0.003 | 603.76 | -2.23% |
+| select | fall | fall | 0.0186 | 452.80 | 443.67 | 2.06% | 0.006 | 445.69 | 0.45% |
+| select | fall | fall | 1.263 | 632.71 | 618.53 | 2.29% | 0.006 | 602.15 | -2.65% |
+| side_states | rise | rise | 0.0186 | 563.17 | 547.47 | 2.87% | 0.007 | 543.80 | -0.67% |
+| side_states | rise | rise | 1.263 | 778.94 | 758.49 | 2.70% | 0.004 | 776.33 | 2.35% |
+| side_states | fall | fall | 0.0186 | 521.80 | 513.14 | 1.69% | 0.005 | 522.06 | 1.74% |
+| side_states | fall | fall | 1.263 | 733.71 | 715.64 | 2.52% | 0.007 | 753.26 | 5.26% |
+| single_inv | rise | rise | 0.0186 | 222.49 | 207.22 | 7.37% | 0.012 | 209.56 | 1.13% |
+| single_inv | rise | rise | 0.174 | 277.62 | 256.57 | 8.20% | 0.014 | 254.23 | -0.91% |
+| single_inv | rise | rise | 0.3294 | 308.42 | 285.33 | 8.09% | 0.015 | 278.17 | -2.51% |
+| single_inv | rise | rise | 1.263 | 402.28 | 380.13 | 5.83% | 0.009 | 356.86 | -6.12% |
+| single_inv | fall | fall | 0.0186 | 224.61 | 211.01 | 6.44% | 0.012 | 210.94 | -0.03% |
+| single_inv | fall | fall | 0.174 | 279.35 | 259.60 | 7.61% | 0.012 | 254.41 | -2.00% |
+| single_inv | fall | fall | 0.3294 | 307.27 | 286.26 | 7.34% | 0.012 | 277.59 | -3.03% |
+| single_inv | fall | fall | 1.263 | 386.58 | 367.21 | 5.27% | 0.012 | 343.73 | -6.39% |
+| single_nand | rise | rise | 0.0186 | 309.60 | 289.71 | 6.87% | 0.010 | 279.21 | -3.62% |
+| single_nand | rise | rise | 0.174 | 366.22 | 338.50 | 8.19% | 0.009 | 324.82 | -4.04% |
+| single_nand | rise | rise | 0.3294 | 397.26 | 367.03 | 8.24% | 0.011 | 349.44 | -4.79% |
+| single_nand | rise | rise | 1.263 | 493.16 | 462.06 | 6.73% | 0.006 | 430.49 | -6.83% |
+| single_nand | fall | fall | 0.0186 | 325.81 | 305.26 | 6.73% | 0.007 | 293.41 | -3.88% |
+| single_nand | fall | fall | 0.174 | 381.22 | 351.79 | 8.37% | 0.009 | 337.68 | -4.01% |
+| single_nand | fall | fall | 0.3294 | 409.82 | 377.52 | 8.55% | 0.009 | 361.41 | -4.27% |
+| single_nand | fall | fall | 1.263 | 492.49 | 458.05 | 7.52% | 0.013 | 430.17 | -6.09% |
+| single_nand_wire1 | rise | rise | 0.0186 | 354.66 | 333.44 | 6.36% | 0.008 | 317.88 | -4.67% |
+| single_nand_wire1 | rise | rise | 1.263 | 558.33 | 522.69 | 6.82% | 0.007 | 481.83 | -7.82% |
+| single_nand_wire1 | fall | fall | 0.0186 | 373.55 | 351.45 | 6.29% | 0.006 | 334.58 | -4.80% |
+| single_nand_wire1 | fall | fall | 1.263 | 559.91 | 521.34 | 7.40% | 0.014 | 484.48 | -7.07% |
+
+The kit's library times single_inv within -6.39% to +1.13%, single_nand within -6.83% to -3.62% and single_nand_wire1 within -7.82% to -4.67% of ngspice. It gives no measured reason for a wider bound on chains of single receivers, so the 10% bound stands for them. It times fanout16 8.44% to 16.25% fast, fanout12 7.99% to 14.14% fast and inv_to_four_buf8 up to 10.59% slow.
 
 repeat_c1 and repeat_xnor pass six times in a row through one group of one side state, sg13g2_a221oi_1 C1 with A1, A2, B1 and B2 low and sg13g2_xnor2_1 A with B high. At ngspice's default `reltol` of 1e-3, halving the step moved the falling path of repeat_xnor at 1.263 ns by 0.235 ps. A deck of that path alone gave 973.825, 974.060, 973.919 and 973.869 ps at steps of 1, 0.5, 0.25 and 0.125 ps, and at `reltol` 1e-4 it gave 973.832, 973.823 and 973.836 ps at 1, 0.5 and 0.25 ps (uncommitted copies of the deck that `kelt paths` wrote on commit 6bd14f8, with the step and `reltol` changed). The 64 chain transients of the eight chains of `make paths` on commit 13359ab, with an empty build folder, took 2.37 s of ngspice CPU time each on average.
 
 One transient of the eight-stage all_cells chain at the slow slew, 3.83 ns long at a 1 ps step, took 6.7 s on one core when run alone on commit b8ee5d6, the least of three runs. With 2 ps against 1 ps the largest change was 0.184 ps, in all_cells at the slow slew with a falling input. That run was made on uncommitted code that differed only in the step, so 1 ps is the step that the chains need.
 
-The nets of many receivers are timed fast. fanout16 lies 5.6% to 8.2% below ngspice and fanout12 3.8% to 5.8% below. Their receivers off the path have open outputs, which switch while the driver's edge is still passing, so the second half of the net's edge carries Miller charge that no single capacitance gives the driver's delay and transition both. A deck that measured each stage of fanout's falling-input case (uncommitted, on commit b42cee3, with the library of that commit) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so the driver's output is far from a ramp where unloaded gates switch on it. The chains of single receivers are timed slow, single_inv, single_nand and single_nand_wire1 7.3% to 9.5% above ngspice. The net of one receiver has a fast edge, so the receiver's output has hardly moved when its input crosses 50% and 80%, and it draws less charge than at the written point's slew. repeat_c1, whose receivers are sg13g2_a221oi_1 C1 driving the next stage, lies 4.1% to 6.4% above.
+The nets of many receivers are timed fast. fanout16 lies 5.44% to 9.36% below ngspice and fanout12 5.84% to 6.85% below. Their receivers off the path have open outputs, which switch while the driver's edge is still passing, so the second half of the net's edge carries Miller charge that no single capacitance gives the driver's delay and transition both. A deck that measured each stage of fanout's falling-input case (uncommitted, on commit b42cee3, with the library of that commit) gave 55.6 ps for the inverter against 59.7 ps in OpenSTA, and a 20% to 80% time at its output of 84.6 ps against 67.2 ps in the table. The next stage, sg13g2_nand2_1 driven by that slower edge, took 77.9 ps against 64.6 ps. With 5 fF on each open output the inverter's edge took 71.6 ps and the NAND 73.2 ps, so the driver's output is far from a ramp where unloaded gates switch on it. The chains of single receivers are timed slow, single_inv, single_nand and single_nand_wire1 5.27% to 8.55% above ngspice. The net of one receiver has a fast edge, so the receiver's output has hardly moved when its input crosses 50% and 80%, and it draws less charge than at the written point's slew. repeat_c1, whose receivers are sg13g2_a221oi_1 C1 driving the next stage, lies 3.72% to 6.43% above.
 
 ## Mapping
 
