@@ -369,6 +369,19 @@ mod tests {
             );
         }
 
+        // two weights of the mean at one slew
+        let even = standing(at(0.3294, Window::DelayAndSlew(50)), 0.1126, 0.0378);
+        let weighted = standing(at(0.3294, Window::DelayAndSlew(65)), 0.0936, 0.0147);
+        for order in [[even, weighted], [weighted, even]] {
+            let choice = choose(&order, &names).unwrap();
+            assert_eq!(choice.point, at(0.3294, Window::DelayAndSlew(65)));
+            assert!(
+                choice.reason.contains("delay_and_slew_65"),
+                "{}",
+                choice.reason
+            );
+        }
+
         // the same window at two slews
         let fast = standing(at(0.0966, Window::DelayAndSlew(50)), 0.1040, 0.02);
         let slow = standing(at(0.3294, Window::DelayAndSlew(50)), 0.0952, 0.03);
