@@ -168,6 +168,90 @@ fn sta_arrival_matches_hand_calculation() {
     }
 }
 
+// OpenSTA takes the upper end of a pin's rise_capacitance_range and fall_capacitance_range in
+// max analysis, which the kit's library gives and kelt's view does not read, so the hand
+// calculation puts those ends in place of the pins' capacitances.
+fn with_range_maxima(library: &mut Library, text: &str) {
+    let (mut cell, mut pin) = (String::new(), String::new());
+    for line in text.lines().map(str::trim) {
+        let name = |line: &str| {
+            line.split(['(', ')'])
+                .nth(1)
+                .unwrap_or("")
+                .trim()
+                .to_string()
+        };
+        if line.starts_with("cell (") {
+            cell = name(line);
+        } else if line.starts_with("pin (") {
+            pin = name(line);
+        } else if let Some(edge) = ["rise", "fall"]
+            .into_iter()
+            .find(|edge| line.starts_with(&format!("{edge}_capacitance_range")))
+        {
+            let Some(target) = library.cells.iter_mut().find(|c| c.name == cell) else {
+                continue;
+            };
+            let upper: f64 = name(line)
+                .split(',')
+                .nth(1)
+                .unwrap()
+                .trim()
+                .parse()
+                .unwrap();
+            let value = Some(upper * library.units.capacitance);
+            let found = target.pins.iter_mut().find(|p| p.name == pin).unwrap();
+            match edge {
+                "rise" => found.rise_capacitance = value,
+                _ => found.fall_capacitance = value,
+            }
+        }
+    }
+}
+
+// The kit's typ library, read from PDK_ROOT, goes through the same OpenSTA flow as the second
+// library of kelt paths, and its arrival must follow its own tables and not kelt's.
+#[test]
+fn sta_arrival_with_the_kit_library_matches_hand_calculation() {
+    let kit_path = Path::new(&std::env::var("PDK_ROOT").expect("PDK_ROOT is set"))
+        .join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+    let kit = timed::read_library(&kit_path).unwrap();
+    let mut ranged = kit.clone();
+    with_range_maxima(&mut ranged, &std::fs::read_to_string(&kit_path).unwrap());
+    let library = common::sample();
+    let chain = chain::read(&root().join("tests/cases/paths/single_nand.chain")).unwrap();
+    let slews = [0.174e-9];
+    let folder = scratch("kit-arrival");
+    let arrivals = timed::sta_arrivals(&chain, &kit, &kit_path, &folder, &slews).unwrap();
+    let inverting = chain::check(&chain, &kit).unwrap();
+    for input_edge in [Edge::Rise, Edge::Fall] {
+        let output_edge = chain::output_edge(&inverting, input_edge);
+        let sta = arrivals[&(0, input_edge, output_edge)];
+        let hand = hand_arrival(&chain, &ranged, slews[0], input_edge, true);
+        let plain = hand_arrival(&chain, &kit, slews[0], input_edge, true);
+        let kelt = hand_arrival(&chain, &library, slews[0], input_edge, true);
+        eprintln!(
+            "{}: OpenSTA with the kit's library {:.3} ps, its tables by hand {:.3} ps, kelt's tables {:.3} ps",
+            input_edge.word(),
+            sta * 1e12,
+            hand * 1e12,
+            kelt * 1e12
+        );
+        assert!(
+            (sta - hand).abs() < 0.01e-12,
+            "OpenSTA gives {sta:e} s and the kit's tables {hand:e} s"
+        );
+        assert!(
+            (kelt - hand).abs() > 1e-12,
+            "kelt's and the kit's tables are too close to tell apart"
+        );
+        assert!(
+            (plain - sta).abs() > 1e-12,
+            "the kit's capacitances without their ranges give OpenSTA's arrival as well"
+        );
+    }
+}
+
 fn refused(name: &str, message: &str) {
     let folder = scratch(&format!("chain-{name}"));
     let report = folder.join("report.txt");

@@ -54,7 +54,7 @@ Each chain is timed at two input slews, the first and the next to last `index_1`
 | OpenSTA's path delay against ngspice's | within 10% |
 | change of ngspice's path delay when the step is halved | under 0.2 ps |
 
-The report gives, for every chain, edge and slew, both delays, the error and the step change, then the worst of each and the verdict. With `--kit-lib` it adds the second library's delay and its error against the same ngspice delay. `make paths` passes the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, read from `$PDK_ROOT` at run time, and its errors are a record that no verdict reads. kelt exits with 1 when a path misses either bound, and with 1 and no report when a chain is refused or a run fails, including a warning from OpenSTA.
+The report gives, for every chain, edge and slew, both delays, the error and the step change, then the worst of each and the verdict. With `--kit-lib` it adds the second library's delay and its error against the same ngspice delay. `make paths` passes the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, read from `$PDK_ROOT` at run time, and its errors are a record that no verdict reads. The kit's input pins carry `rise_capacitance_range` and `fall_capacitance_range`, whose upper ends OpenSTA takes for the max delays that it reports, so the kit's column loads each net with those. `timed_paths::sta_arrival_with_the_kit_library_matches_hand_calculation` works single_nand at 0.174 ns out from the kit's tables with those ends and finds OpenSTA's arrival within 0.01 ps, and more than 1 ps from the same tables with the plain capacitances. kelt exits with 1 when a path misses either bound, and with 1 and no report when a chain is refused or a run fails, including a warning from OpenSTA.
 
 ## Mapping
 

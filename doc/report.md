@@ -504,7 +504,7 @@ The global file `samples/kelt_mos_tt_chain_lvf.global.csv` comes from the comman
 
 ## Timed paths
 
-`make paths` timed the seventeen chains of `tests/cases/paths/` with the library of commit 1bcc71b, each at the first and the next to last slew of its first template and single_inv, single_nand and fanout16 at 0.174 and 0.3294 ns as well, for both input edges, with eight workers. Every deck came from the build folder's cache of the capacitance study's run of the same deck text on that code. Every OpenSTA path delay lies within 10% of ngspice's, the worst 9.36% below it, and halving the 1 ps step moved no ngspice delay by more than 0.031 ps. The last two columns time the same netlists by OpenSTA with the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, a record that no verdict reads.
+`make paths` timed the seventeen chains of `tests/cases/paths/` with the library of commit 1bcc71b, each at the first and the next to last slew of its first template and single_inv, single_nand and fanout16 at 0.174 and 0.3294 ns as well, for both input edges, with eight workers. Every deck came from the build folder's cache of the capacitance study's run of the same deck text on that code. Every OpenSTA path delay lies within 10% of ngspice's, the worst 9.36% below it, and halving the 1 ps step moved no ngspice delay by more than 0.031 ps. The last two columns time the same netlists by OpenSTA with the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, a record that no verdict reads. OpenSTA loads each net of those with the upper ends of the kit's input capacitance ranges.
 
 | chain | input | output | slew (ns) | OpenSTA (ps) | ngspice (ps) | error | step change (ps) | kit's library (ps) | kit's library error |
 |---|---|---|---|---|---|---|---|---|---|
